@@ -1,0 +1,47 @@
+# MAHTIX build
+PYTHON ?= python3
+BUILD := build
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
+
+.PHONY: all netlist model test loop dco clean
+
+all: netlist cosim model
+
+# Run the unit tests of the measurements and the logic
+test: netlist cosim
+	$(PYTHON) -m pytest -q
+	$(MAKE) logic-test
+
+# Close the transistor loop at typical in both modes and plot the lock transient
+loop: all
+	@mkdir -p doc/plots
+	$(PYTHON) benches/loop.py --corner tt --fallback 0 --plot doc/plots/lock_tt_rs.png
+	$(PYTHON) benches/loop.py --corner tt --fallback 1 --plot doc/plots/lock_tt_fb.png
+
+# Compile the Verilog-A oscillator of the behavioural loop
+model: $(BUILD)/model/dco.osdi
+
+# Sweep the oscillator at typical
+dco: all
+	$(PYTHON) benches/dco.py --corner tt
+
+# Netlist every leaf schematic as a subcircuit
+netlist: $(NETLISTS) $(BUILD)/netlist/kitcells.spice
+
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/asap7/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+
+# Convert the kit's standard cells for ngspice
+$(BUILD)/netlist/kitcells.spice: tools/kitcells.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/kitcells.py $@
+
+-include mk/*.mk
+
+clean:
+	rm -rf $(BUILD)

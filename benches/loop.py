@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Loop bench: the whole IP on transistors from preset codes in the tracking gear"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mahtix import dco, measure, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "loop.sp"
+COSIM = ROOT / "build" / "cosim" / "mahtix_cosim.so"
+
+TARGET_HZ = 4.0e9
+DIVIDE = 16
+PERIOD = 4e-9
+FIRST_EDGE = 1e-9
+REF_EDGE = 30e-12
+PORT_EDGE = 20e-12
+PHASE_ERROR = 25e-12
+STEP_CYCLE = 12
+RUN_CYCLES = 100
+HOLD = 64
+WINDOW = 10e-12
+STEP = 4e-12
+
+# Register map of the logic
+CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
+GEAR_TRACKING = 3
+FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
+
+
+def find_code(at):
+    """Band and fine code nearest the target, measured on the oscillator alone."""
+    presets = dco.settle("loop", at)
+    middle = (dco.FINE_MAX + 1) // 2
+    low, high, measured = 0, dco.BANDS - 1, {}
+    while low <= high:
+        band = (low + high) // 2
+        measured[band] = dco.frequency("loop", at, band, middle, presets)
+        print(f"band {band}: {measured[band] / 1e9:.4f} GHz at fine {middle}", flush=True)
+        if measured[band] > TARGET_HZ:
+            low = band + 1
+        else:
+            high = band - 1
+    band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
+    codes = {middle: measured[band]}
+    other = middle + (128 if measured[band] < TARGET_HZ else -128)
+    codes[other] = dco.frequency("loop", at, band, other, presets)
+    for _ in range(2):
+        (first, f_first), (second, f_second) = sorted(codes.items(), key=lambda item: abs(item[1] - TARGET_HZ))[:2]
+        gain = (f_first - f_second) / (first - second)
+        if gain <= 0:
+            raise spice.SimulationError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
+        fine = int(round(first + (TARGET_HZ - f_first) / gain))
+        fine = min(max(fine, 0), dco.FINE_MAX)
+        if fine in codes:
+            break
+        codes[fine] = dco.frequency("loop", at, band, fine, presets)
+        print(f"band {band} fine {fine}: {codes[fine] / 1e9:.5f} GHz", flush=True)
+    fine = min(codes, key=lambda key: abs(codes[key] - TARGET_HZ))
+    return band, fine, codes[fine], presets
+
+
+def edge_times(count, shift_from=None, shift=0.0):
+    """Rising edges of the reference, with every edge from cycle shift_from on moved by shift."""
+    times = FIRST_EDGE + PERIOD * np.arange(count)
+    if shift_from is not None:
+        times[shift_from:] += shift
+    return times
+
+
+def reference_source(edges, vdd, stop):
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + PERIOD / 2
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    points = [point for point in points if point[0] <= stop]
+    pairs = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+    return f"Vref refsrc 0 PWL({pairs})"
+
+
+def port_sources(writes, edges, vdd):
+    """PWL sources for reset and the register port: rst_n rises before the first edge, and each write
+    (edge index, address, data) is set up half a period before its edge and held half a period after."""
+    levels = {"rst_n": [(0.0, 0), (FIRST_EDGE / 2, 1)]}
+    names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
+    for name in names:
+        levels[name] = [(0.0, 0)]
+    for index, address, data in writes:
+        start, end = edges[index] - PERIOD / 2, edges[index] + PERIOD / 2
+        for name in names:
+            if name in ("reg_sel", "reg_write"):
+                bit = 1
+            elif name.startswith("reg_addr"):
+                bit = address >> int(name[8:]) & 1
+            else:
+                bit = data >> int(name[9:]) & 1
+            levels[name] += [(start, bit), (end, 0)]
+    lines = []
+    for name, changes in levels.items():
+        points, last = [(0.0, changes[0][1] * vdd)], changes[0][1]
+        for time, bit in changes[1:]:
+            if bit != last:
+                points += [(time, last * vdd), (time + PORT_EDGE, bit * vdd)]
+                last = bit
+        pairs = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+        lines.append(f"Vc{name} c_{name} 0 PWL({pairs})")
+    return "\n".join(lines)
+
+
+def deck(at, edges, writes, presets, stop):
+    if not COSIM.exists():
+        raise spice.SimulationError(f"no logic library at {COSIM}: run make cosim first")
+    preset = " ".join(f"v(xmahtix.{node})={value:.6g}" for node, value in presets.items())
+    return "\n".join([DECK.read_text(), f'.model mahtix_logic d_cosim simulation="{COSIM}" delay=10p',
+                      reference_source(edges, at.vdd, stop), port_sources(writes, edges, at.vdd), f".ic {preset}"])
+
+
+def control(fallback, run):
+    return run | GEAR_TRACKING << 1 | fallback << 3 | 1 << 4
+
+
+def fine_codes(waves, times, vdd):
+    """The fine code at the DAC at each time, read back from its active-low lines."""
+    codes = []
+    for time in times:
+        index = min(np.searchsorted(waves["time"], time), len(waves["time"]) - 1)
+        low = [waves[f"v(xmahtix.{line})"][index] < vdd / 2 for line in FINE_LINES]
+        codes.append(64 * sum(low[:15]) + sum(bit << k for k, bit in enumerate(low[15:])))
+    return np.array(codes)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
+    parser.add_argument("--fallback", type=int, default=None)
+    parser.add_argument("--plot", default=None, help="write the lock transient to this PNG")
+    args = parser.parse_args()
+    at = spice.corner(args.corner)
+    if args.fallback is not None:
+        at = at.replace(fallback=args.fallback)
+    fallback = int(at.params["fallback"])
+    print(f"loop bench at {at}", flush=True)
+
+    # Find the codes on the oscillator alone
+    band, fine, found, dco_presets = find_code(at)
+    print(f"preset band {band} fine {fine}, oscillator alone at {found / 1e9:.5f} GHz", flush=True)
+    presets = {node: value for node, value in dco_presets.items()}
+    writes = [(2, CTRL, control(fallback, 0)), (3, BAND, band), (4, FINE, fine), (5, NDIV, DIVIDE)]
+    save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
+
+    # Pre-roll in hold to find where the divider edge falls
+    edges = edge_times(STEP_CYCLE + 2)
+    stop = edges[STEP_CYCLE] + PERIOD / 2
+    print(f"pre-roll of {STEP_CYCLE} reference cycles in hold", flush=True)
+    first = spice.Simulation("loop", f"preroll_{at.name}_fb{fallback}", at).run(
+        deck(at, edges, writes, presets, stop), save=save, stop=stop, step=STEP, minutes=30)
+    waves = first.waves
+    reference = measure.crossings(waves["time"], waves["v(xmahtix.ref)"], at.vdd / 2)
+    divider = measure.crossings(waves["time"], waves["v(xmahtix.div)"], at.vdd / 2)
+    at_step = reference[np.argmin(abs(reference - (edges[STEP_CYCLE] + 10e-12)))]
+    nearest = divider[np.argmin(abs(divider - at_step))]
+    shift = nearest - PHASE_ERROR - at_step
+    print(f"divider edge {1e12 * (nearest - at_step):+.1f} ps from the reference at cycle {STEP_CYCLE}; "
+          f"reference moved by {1e12 * shift:+.1f} ps", flush=True)
+
+    # Closed loop from the phase step on
+    count = STEP_CYCLE + RUN_CYCLES
+    edges = edge_times(count + 1, STEP_CYCLE, shift)
+    stop = edges[count - 1] + PERIOD / 2
+    writes.append((STEP_CYCLE + 1, CTRL, control(fallback, 1)))
+    save += ["v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
+    print(f"closed loop for {RUN_CYCLES} reference cycles", flush=True)
+    second = spice.Simulation("loop", f"loop_{at.name}_fb{fallback}", at).run(
+        deck(at, edges, writes, presets, stop), save=save, stop=stop, step=STEP, minutes=55)
+    waves = second.waves
+    reference = measure.crossings(waves["time"], waves["v(xmahtix.ref)"], at.vdd / 2)
+    divider = measure.crossings(waves["time"], waves["v(xmahtix.div)"], at.vdd / 2)
+    reference = reference[reference > edges[STEP_CYCLE + 1]]
+    check = measure.lock_check(reference, divider, PERIOD, hold=HOLD, window=WINDOW)
+    errors, slips = measure.edge_pairs(reference, divider, PERIOD)
+    codes = fine_codes(waves, reference + PERIOD / 2, at.vdd)
+    for cycle, (error, code) in enumerate(zip(errors, codes)):
+        print(f"cycle {cycle:3d}: divider {1e12 * error:+7.2f} ps, fine {code}", flush=True)
+
+    # Figures over the held cycles, or the last ones where the loop did not lock
+    start = reference[check.settle_cycle] if check.locked else reference[-HOLD]
+    end = reference[-1]
+    current = -waves["i(vdd)"]
+    power = measure.average_power(waves["time"], current, at.vdd, start, end)
+    clock = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
+    spur = measure.reference_spur(clock[(clock >= start) & (clock <= end)], 1 / PERIOD)
+    cycles = (first.cpu_seconds + second.cpu_seconds) / (STEP_CYCLE + count)
+    print(f"settled at cycle {check.settle_cycle}, held {check.held_cycles} cycles, mean error "
+          f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:.2f} ps, slips {slips}", flush=True)
+    if args.plot:
+        plot(args.plot, errors, codes, at)
+    print(f"locked = {1 if check.locked else 0}")
+    print(f"power_mw = {1e3 * power:.4f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"cpu_s_per_cycle = {cycles:.3f}")
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    print(f"final_fine = {int(codes[-1])}")
+
+
+def plot(path, errors, codes, at):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot(1e12 * np.asarray(errors), ".-", markersize=3)
+    top.set_ylabel("divider - reference (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.step(range(len(codes)), codes, where="post")
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("reference cycle after the loop is closed")
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle(f"Transistor loop at {at.name}, fallback {int(at.params['fallback'])}: lock transient (schematic)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""MAHTIX bang-bang digital PLL on ASAP7."""

@@ -1,0 +1,267 @@
+"""ngspice runs for the benches"""
+import os
+import re
+import subprocess
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mahtix.limits.toml"
+KITCELLS = ROOT / "build" / "netlist" / "kitcells.spice"
+PARAMETERS = ("rscale", "cscale", "cwire", "fallback")
+
+# Lines of an ngspice log that void a run
+FATAL = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"too (few|many) parameters for subcircuit|unknown subckt|could not find|unable to find definition|"
+    r"no such vector|can't find|singular matrix|gmin stepping failed|source stepping failed|unimplemented",
+    re.I | re.M)
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\b", re.I | re.M)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)|^(\w+)\s*=\s*failed", re.I | re.M)
+DONE = "mahtix run complete"
+
+
+class SimulationError(RuntimeError):
+    """A simulation that failed, aborted, or left a result missing."""
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    def replace(self, **changes):
+        """A copy with some parameters changed, such as the mode."""
+        params = dict(self.params)
+        for key, value in changes.items():
+            if key not in PARAMETERS:
+                raise SimulationError(f"unknown corner parameter {key}")
+            params[key] = float(value)
+        return Corner(self.name, self.process, self.vdd, self.temp, params)
+
+    def __str__(self):
+        words = " ".join(f"{key}={value:g}" for key, value in self.params.items())
+        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C, {words})"
+
+
+def corners():
+    """The specification's corners, from the locked limits file."""
+    if not LIMITS.exists():
+        raise SimulationError(f"no limits file at {LIMITS}")
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  {key: float(value) for key, value in entry.get("params", {}).items()})
+            for entry in table["corner"]}
+
+
+def corner(name=None, **overrides):
+    """The corner that signoff names in the environment, else the named one (tt by default)."""
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        environ = os.environ
+        params = {key: float(environ[f"SIGNOFF_{key.upper()}"]) for key in PARAMETERS if f"SIGNOFF_{key.upper()}" in environ}
+        missing = [key for key in PARAMETERS if key not in params]
+        if missing:
+            raise SimulationError(f"signoff set no value for {', '.join(missing)}")
+        found = Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                       float(environ["SIGNOFF_TEMP"]), params)
+    else:
+        table = corners()
+        if (name or "tt") not in table:
+            raise SimulationError(f"no corner {name} in {LIMITS.name}")
+        found = table[name or "tt"]
+        found = Corner(found.name, found.process, found.vdd, found.temp, dict(found.params))
+    for key, value in overrides.items():
+        if key == "temp":
+            found.temp = float(value)
+        elif key == "vdd":
+            found.vdd = float(value)
+        elif key in PARAMETERS:
+            found.params[key] = float(value)
+        else:
+            raise SimulationError(f"unknown corner setting {key}")
+    return found
+
+
+def header(at):
+    """Models, temperature and corner parameters. Under signoff its own header is read and only the
+    temperature and parameters are written again, so that a bench can run its point in both modes."""
+    if "SIGNOFF_HEADER" in os.environ and "SIGNOFF_CORNER" in os.environ:
+        path = Path(os.environ["SIGNOFF_HEADER"])
+        if not path.exists():
+            raise SimulationError(f"signoff's header {path} is missing")
+        kept = [line for line in path.read_text().split("\n")
+                if not re.match(r"(?i)\s*\.(temp\b|param\s+(vdd|%s)\s*=)" % "|".join(PARAMETERS), line)]
+        if not any(line.lower().startswith(".include") for line in kept):
+            raise SimulationError(f"signoff's header {path} loads no models")
+    else:
+        root = os.environ.get("PDK_ROOT", "")
+        models = Path(root, "asap7", "models", "ngspice", f"7nm_{at.process.upper()}.pm")
+        if not models.exists():
+            raise SimulationError(f"no models at {models}")
+        kept = [f".include {models}"]
+    lines = kept + [f".temp {at.temp:g}", f".param vdd={at.vdd:g}"]
+    lines += [f".param {key}={value:g}" for key, value in at.params.items()]
+    return "\n".join(line for line in lines if line.strip())
+
+
+def subcircuit_names(text):
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def netlists(folder):
+    """Include lines for the leaf netlists, the hand-written levels and the kit cells that they lack."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        leaves = [Path(os.environ["SIGNOFF_NETLIST"])]
+    else:
+        leaves = sorted(path for path in (ROOT / "build" / "netlist").glob("*.spice") if path != KITCELLS)
+    if not leaves or not all(path.exists() for path in leaves):
+        raise SimulationError("no leaf netlists: run make netlist first")
+    levels = sorted((ROOT / "spice").glob("*.spice"))
+    text = "\n".join(path.read_text() for path in leaves + levels)
+    defined = subcircuit_names(text)
+    used = {words[-1].lower() for words in (line.split() for line in text.split("\n") if line[:1] in "xX")
+            if len(words) > 2 and "=" not in words[-1]}
+    wanted = sorted(used - defined)
+    lines = [f'.include "{path}"' for path in leaves + levels]
+    if wanted:
+        lines.append(f'.include "{kit_cells(folder, wanted)}"')
+    return "\n".join(lines)
+
+
+def kit_cells(folder, wanted):
+    """A file with the kit cells that the netlists use but do not define."""
+    if not KITCELLS.exists():
+        raise SimulationError(f"{KITCELLS} is missing: run make netlist first")
+    parts = {}
+    for chunk in re.split(r"(?im)^\.subckt\s+", KITCELLS.read_text())[1:]:
+        name = chunk.split(None, 1)[0].lower()
+        parts[name] = ".subckt " + chunk.split("\n.ends", 1)[0] + "\n.ends"
+    order = []
+
+    def add(name):
+        if name in order:
+            return
+        if name not in parts:
+            raise SimulationError(f"subcircuit {name} is defined nowhere")
+        for line in parts[name].split("\n")[1:]:
+            words = line.split()
+            if words and words[0][0] in "xX":
+                add(words[-1].lower())
+        order.append(name)
+
+    for name in wanted:
+        add(name)
+    path = Path(folder) / "kitcells.spice"
+    path.write_text("\n".join(parts[name] for name in order) + "\n")
+    return path
+
+
+def run_folder(bench, name):
+    base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "run" / bench
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@dataclass
+class Result:
+    log: str
+    measures: dict
+    waves: dict
+    cpu_seconds: float
+
+
+class Simulation:
+    """One ngspice run in its own folder."""
+
+    def __init__(self, bench, name, at=None):
+        self.at = at or corner()
+        self.folder = run_folder(bench, name)
+        self.name = name
+
+    def spiceinit(self):
+        lines = ["set num_threads=1", "set ngbehavior=hs", "set numdgt=12",
+                 f"osdi {os.environ.get('PDK_ROOT', '')}/asap7/models/osdi/bsimcmg.osdi"]
+        lines += [f"osdi {path}" for path in sorted((ROOT / "build" / "model").glob("*.osdi"))]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, body, save=(), stop=None, step=None, measures=(), minutes=30, extra_control=""):
+        """Run a transient of `stop` seconds with the given body and return the saved waves and measures.
+
+        Every name in `measures` must be found; every vector in `save` is written to waves.csv."""
+        if stop is None or step is None:
+            raise SimulationError("a run needs its stop time and time step")
+        self.spiceinit()
+        waves = self.folder / "waves.txt"
+        vectors = " ".join(save)
+        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                   f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", "rusage time"]
+        if save:
+            control.append(f"wrdata {waves} {vectors}")
+        control += [extra_control, f"echo {DONE}", ".endc"]
+        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder), body,
+                *(f".save {vector}" for vector in save), *control, ".end", ""]
+        path = self.folder / "deck.sp"
+        path.write_text("\n".join(deck))
+        if waves.exists():
+            waves.unlink()
+        started = time.process_time()
+        before = os.times()
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
+                                  timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(self.folder)})
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{self.name}: ngspice ran out of its {minutes} minutes") from None
+        after = os.times()
+        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        log = done.stdout + done.stderr
+        (self.folder / "deck.log").write_text(log)
+        check(log, self.name, done.returncode)
+        found = {name.lower(): float(value) for name, value in MEASURE.findall(log)}
+        missing = [name for name in measures if name.lower() not in found]
+        if missing:
+            raise SimulationError(f"{self.name}: the measure {', '.join(missing)} found nothing; see {self.folder}/deck.log")
+        data = read_waves(waves, stop, self.name) if save else {}
+        return Result(log, found, data, cpu if cpu > 0 else time.process_time() - started)
+
+
+def check(log, name, returncode):
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {returncode}: {first(FATAL, log) or log.strip()[-300:]}")
+    if fatal := first(FATAL, log):
+        raise SimulationError(f"{name}: ngspice said: {fatal}")
+    if failed := [next(filter(None, match)) for match in FAILED.findall(log)]:
+        raise SimulationError(f"{name}: the measure {', '.join(sorted(set(failed)))} failed")
+    if DONE not in log:
+        raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
+
+
+def first(pattern, text):
+    for line in text.split("\n"):
+        if pattern.search(line):
+            return line.strip()[:300]
+    return ""
+
+
+def read_waves(path, stop, name):
+    """The columns of a wrdata file by vector name, checked to reach the end of the run."""
+    if not path.exists():
+        raise SimulationError(f"{name}: ngspice wrote no waveform file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{name}: unreadable waveform file: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
+        raise SimulationError(f"{name}: the waveform file has {table.shape} values for {len(names)} names")
+    if table[-1, 0] < stop * (1 - 1e-6):
+        raise SimulationError(f"{name}: the transient stopped at {table[-1, 0]:.4g} s of {stop:.4g} s")
+    return {key.lower(): table[:, index] for index, key in enumerate(names)}

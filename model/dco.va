@@ -1,0 +1,61 @@
+// MAHTIX behavioural DCO
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
+    inout [0:4] bandn;
+    inout [0:14] fine_unary;
+    inout [0:5] fine_binary;
+    inout div, phase;
+    electrical [0:4] bandn;
+    electrical [0:14] fine_unary;
+    electrical [0:5] fine_binary;
+    electrical div, phase;
+
+    parameter real vdd = 0.7 from (0:inf);
+    parameter real fmid = 4.0e9 from (0:inf);
+    parameter real band_step = 0.03 from [0:1);
+    parameter real fine_lsb = 0.35e6 from [0:inf);
+    parameter integer ndiv = 16 from [1:inf);
+    parameter real phase0 = 0;
+    parameter real start = 0 from [0:inf);
+    parameter real edge_time = 0.2e-12 from (0:inf);
+
+    // Scale of the phase equation, in amperes per hertz
+    parameter real scale = 1e-12 from (0:inf);
+
+    real band, fine, frequency, cycles, target, sharpness;
+    genvar k;
+
+    analog begin
+        // Decode the lines with a smooth threshold. Keep the 0.5 * (1 + tanh) form, because
+        // OpenVAF folds 1 * (0.5 + 0.5 * tanh(x)) in a sum to 0.5 * tanh(x) - 0.5.
+        band = 0;
+        for (k = 0; k < 5; k = k + 1)
+            band = band + pow(2, k) * 0.5 * (1 - tanh((V(bandn[k]) - vdd / 2) / (0.02 * vdd)));
+        fine = 0;
+        for (k = 0; k < 15; k = k + 1)
+            fine = fine + 64 * 0.5 * (1 + tanh((V(fine_unary[k]) - vdd / 2) / (0.02 * vdd)));
+        for (k = 0; k < 6; k = k + 1)
+            fine = fine + pow(2, k) * 0.5 * (1 + tanh((V(fine_binary[k]) - vdd / 2) / (0.02 * vdd)));
+
+        frequency = fmid * pow(1 + band_step, band - 16) * (1 + fine_lsb / fmid * (fine - 512));
+
+        // Run at fmid until start, while the code lines have not been driven yet
+        if ($abstime < start)
+            frequency = fmid;
+
+        // Integrate only the excess phase over a ramp at fmid, in cycles, so the node stays
+        // small and the solver's relative tolerance does not erode it over thousands of cycles
+        I(phase) <+ scale * ddt(V(phase)) - scale * (frequency - fmid);
+
+        // Divide by ndiv, rising where the total phase is a multiple of ndiv. The edge lands
+        // between time points, so the detector resolves it only at the reference's own edge.
+        cycles = fmid * $abstime + V(phase) + phase0;
+        sharpness = ndiv / (`M_TWO_PI * fmid * edge_time);
+        target = 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * cycles / ndiv)));
+
+        V(div) <+ target;
+    end
+endmodule

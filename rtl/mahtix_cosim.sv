@@ -1,0 +1,46 @@
+// MAHTIX logic for d_cosim
+
+module mahtix_cosim (
+    input  logic [26:0] in,
+    output logic [54:0] out
+);
+
+    logic [15:0] reg_rdata;
+    logic        lock;
+    logic        cal_fail;
+    logic [4:0]  band;
+    logic [14:0] fine_unary;
+    logic [5:0]  fine_binary;
+    logic [3:0]  trim;
+    logic        fallback;
+    logic [4:0]  ndiv;
+    logic        dco_en;
+
+    mahtix_ctrl ctrl (
+        .ref_clk    (in[0]),
+        .div_clk    (in[1]),
+        .early      (in[2]),
+        .cmp        (in[3]),
+        .rst_n      (in[4]),
+        .reg_sel    (in[5]),
+        .reg_write  (in[6]),
+        .reg_addr   (in[10:7]),
+        .reg_wdata  (in[26:11]),
+        .reg_rdata  (reg_rdata),
+        .lock       (lock),
+        .cal_fail   (cal_fail),
+        .band       (band),
+        .fine       (),
+        .fine_unary (fine_unary),
+        .fine_binary(fine_binary),
+        .trim       (trim),
+        .fallback   (fallback),
+        .ndiv       (ndiv),
+        .dco_en     (dco_en)
+    );
+
+    // Complement every line but the DAC's, which is active low after its inverter
+    assign out = {~cal_fail, ~reg_rdata, ~lock, ~ndiv, ~dco_en, ~fallback, ~trim,
+                  fine_binary, fine_unary, ~band};
+
+endmodule

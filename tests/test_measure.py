@@ -1,0 +1,548 @@
+"""Measurement library tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from mahtix.measure import (
+    MeasureError,
+    average_power,
+    band_overlap,
+    crossings,
+    edge_pairs,
+    frequency,
+    lock_check,
+    reference_spur,
+    step_errors,
+)
+
+PS = 1e-12
+NS = 1e-9
+F_REF = 250e6
+T_REF = 1 / F_REF
+
+
+def square_wave(rises, falls, slew, stop, step=1 * PS, swing=0.7):
+    # Draw a trapezoid through the corner points
+    corners_time = [0.0]
+    corners_value = [0.0]
+    for rise, fall in zip(rises, falls):
+        corners_time += [rise, rise + slew, fall, fall + slew]
+        corners_value += [0.0, swing, swing, 0.0]
+    corners_time.append(stop)
+    corners_value.append(0.0)
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, corners_time, corners_value)
+
+
+def reference_edges(count, start=2 * NS):
+    return start + T_REF * np.arange(count)
+
+
+# Crossings
+
+def test_crossings_rise_and_fall_of_a_25_percent_duty_square():
+    rises = [100 * PS, 1100 * PS, 2100 * PS]
+    falls = [350 * PS, 1350 * PS, 2350 * PS]
+    time, value = square_wave(rises, falls, slew=20 * PS, stop=3 * NS)
+
+    up = crossings(time, value, 0.35, "rise")
+    down = crossings(time, value, 0.35, "fall")
+
+    np.testing.assert_allclose(up, np.array(rises) + 10 * PS, atol=1e-3 * PS)
+    np.testing.assert_allclose(down, np.array(falls) + 10 * PS, atol=1e-3 * PS)
+
+
+def test_crossings_interpolate_between_coarse_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+
+    np.testing.assert_allclose(crossings(time, value, 0.25, "rise"), [0.25, 2.25])
+    np.testing.assert_allclose(crossings(time, value, 0.25, "fall"), [1.75])
+
+
+def test_crossings_count_a_sample_on_the_level_once():
+    time = np.arange(5.0)
+    value = np.array([0.0, 0.5, 1.0, 0.5, 0.0])
+
+    np.testing.assert_allclose(crossings(time, value, 0.5, "rise"), [1.0])
+    np.testing.assert_allclose(crossings(time, value, 0.5, "fall"), [3.0])
+
+
+@pytest.mark.parametrize(
+    "time, value, level, edge",
+    [
+        (None, [0.0, 1.0], 0.5, "rise"),
+        ([0.0, 1.0], None, 0.5, "rise"),
+        ([], [], 0.5, "rise"),
+        ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 0.5, "rise"),
+        ([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rise"),
+        ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, "rise"),
+        ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.5, "rise"),
+        ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], None, "rise"),
+        ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5, "both"),
+        ([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], 0.5, "rise"),
+        ([[0.0, 1.0]], [[0.0, 1.0]], 0.5, "rise"),
+    ],
+    ids=[
+        "no time", "no value", "empty", "nan", "lengths", "unsorted",
+        "repeated time", "no level", "bad edge", "no crossing", "two-dimensional",
+    ],
+)
+def test_crossings_reject_garbled_input(time, value, level, edge):
+    with pytest.raises(MeasureError):
+        crossings(time, value, level, edge)
+
+
+# Frequency
+
+def test_frequency_of_a_4_ghz_sine():
+    time = np.arange(0.0, 10 * NS, 0.5 * PS)
+    value = 0.35 + 0.1 * np.sin(2 * np.pi * 4e9 * time + 0.3)
+
+    assert frequency(time, value, 0.35) == pytest.approx(4e9, rel=1e-5)
+
+
+def chirp():
+    # Step from 3 GHz to 4 GHz at 5 ns with continuous phase
+    time = np.arange(0.0, 12 * NS, 0.25 * PS)
+    phase = np.where(
+        time < 5 * NS,
+        2 * np.pi * 3e9 * time,
+        2 * np.pi * (3e9 * 5 * NS + 4e9 * (time - 5 * NS)),
+    )
+    return time, np.sin(phase - 0.5)
+
+
+def test_frequency_skip_drops_the_start():
+    time, value = chirp()
+
+    assert frequency(time, value, 0.0, skip=5.5 * NS) == pytest.approx(4e9, rel=1e-4)
+    whole = frequency(time, value, 0.0)
+    assert 3.4e9 < whole < 3.7e9
+
+
+def test_frequency_counts_the_last_periods():
+    time, value = chirp()
+
+    assert frequency(time, value, 0.0, periods=20) == pytest.approx(4e9, rel=1e-4)
+    assert frequency(time, value, 0.0, periods=20, skip=0.0) == pytest.approx(4e9, rel=1e-4)
+
+
+@pytest.mark.parametrize(
+    "periods, skip",
+    [(0, 0.0), (2.5, 0.0), (True, 0.0), (10_000, 0.0), (None, 20 * NS), (None, math.nan)],
+    ids=["zero periods", "fractional periods", "bool periods", "too many periods",
+         "skip past the end", "nan skip"],
+)
+def test_frequency_rejects_bad_window(periods, skip):
+    time, value = chirp()
+    with pytest.raises(MeasureError):
+        frequency(time, value, 0.0, periods=periods, skip=skip)
+
+
+def test_frequency_needs_two_crossings():
+    time = np.arange(0.0, 1 * NS, 1 * PS)
+    value = np.where(time > 0.5 * NS, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        frequency(time, value, 0.5)
+
+
+# Edge pairing
+
+def test_edge_pairs_late_divider_is_positive():
+    ref = reference_edges(40)
+    errors, slips = edge_pairs(ref, ref + 25 * PS, T_REF)
+
+    np.testing.assert_allclose(errors, 25 * PS, atol=1e-6 * PS)
+    assert slips == 0
+
+
+def test_edge_pairs_early_divider_is_negative():
+    ref = reference_edges(40)
+    errors, slips = edge_pairs(ref, ref - 30 * PS, T_REF)
+
+    np.testing.assert_allclose(errors, -30 * PS, atol=1e-6 * PS)
+    assert slips == 0
+
+
+def test_edge_pairs_counts_a_missing_and_an_extra_edge():
+    ref = reference_edges(40)
+    divider = ref + 10 * PS
+
+    missing = np.delete(divider, 17)
+    errors, slips = edge_pairs(ref, missing, T_REF)
+    assert slips == 1
+    assert abs(errors[17]) > T_REF / 2
+
+    extra = np.sort(np.append(divider, ref[25] + 1.5 * NS))
+    errors, slips = edge_pairs(ref, extra, T_REF)
+    assert slips == 1
+    assert errors[25] == pytest.approx(10 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize(
+    "ref, divider, period",
+    [
+        (None, [1.0], 1.0),
+        ([1.0, 2.0], None, 1.0),
+        ([], [1.0], 1.0),
+        ([1.0, 2.0], [], 1.0),
+        ([1.0, math.nan], [1.0, 2.0], 1.0),
+        ([2.0, 1.0], [1.0, 2.0], 1.0),
+        ([1.0, 2.0], [2.0, 1.0], 1.0),
+        ([1.0, 2.0], [1.0, 2.0], 0.0),
+        ([1.0, 2.0], [1.0, 2.0], None),
+        ([1.0, 2.0], [10.0, 11.0], 1.0),
+    ],
+    ids=["no ref", "no divider", "empty ref", "empty divider", "nan", "unsorted ref",
+         "unsorted divider", "zero period", "no period", "no overlap"],
+)
+def test_edge_pairs_reject_garbled_input(ref, divider, period):
+    with pytest.raises(MeasureError):
+        edge_pairs(ref, divider, period)
+
+
+# Lock check
+
+def settling_divider(ref, outlier_first, outlier_second):
+    # Settle at cycle 30 to 2 ps with 3 ps of bang-bang dither
+    cycle = np.arange(ref.size)
+    error = np.where(cycle < 30, 100 * PS, 2 * PS + np.where(cycle % 2, 3 * PS, -3 * PS))
+    error[50] = outlier_first
+    error[70] = outlier_second
+    return ref + error
+
+
+def test_lock_check_finds_the_settle_cycle():
+    ref = reference_edges(130)
+    result = lock_check(ref, settling_divider(ref, 2 * PS, 2 * PS), T_REF)
+
+    assert result.locked
+    assert result.settle_cycle == 30
+    assert result.held_cycles == 100
+    assert result.mean_error == pytest.approx(2 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize(
+    "first, second, peak",
+    [(14 * PS, -10 * PS, 14 * PS), (-10 * PS, 14 * PS, 14 * PS),
+     (-14 * PS, 10 * PS, -14 * PS), (10 * PS, -14 * PS, -14 * PS)],
+    ids=["positive first", "positive second", "negative first", "negative second"],
+)
+def test_lock_check_peak_keeps_its_sign(first, second, peak):
+    ref = reference_edges(130)
+    result = lock_check(ref, settling_divider(ref, first, second), T_REF)
+
+    assert result.locked
+    assert result.settle_cycle == 30
+    assert result.peak_error == pytest.approx(peak, abs=1e-3 * PS)
+
+
+def test_lock_check_slip_late_in_the_run_breaks_lock():
+    ref = reference_edges(130)
+    divider = np.delete(settling_divider(ref, 2 * PS, 2 * PS), 100)
+    result = lock_check(ref, divider, T_REF)
+
+    assert not result.locked
+    assert result.settle_cycle is None
+    assert result.held_cycles == 0
+
+
+def test_lock_check_needs_hold_cycles():
+    ref = reference_edges(90)
+    result = lock_check(ref, settling_divider(ref, 2 * PS, 2 * PS), T_REF)
+
+    assert not result.locked
+    assert result.settle_cycle is None
+    assert result.peak_error == pytest.approx(100 * PS)
+
+
+def test_lock_check_rejects_a_large_static_offset():
+    ref = reference_edges(130)
+    result = lock_check(ref, ref + 45 * PS, T_REF)
+
+    assert not result.locked
+    assert result.mean_error == pytest.approx(45 * PS)
+
+
+def test_lock_check_rejects_wander_beyond_the_window():
+    ref = reference_edges(130)
+    wander = 30 * PS * np.sin(2 * np.pi * np.arange(130) / 40)
+    result = lock_check(ref, ref + wander, T_REF)
+
+    assert not result.locked
+
+
+@pytest.mark.parametrize(
+    "hold, window",
+    [(0, 20 * PS), (2.0, 20 * PS), (64, 0.0), (64, None), (None, 20 * PS)],
+    ids=["zero hold", "float hold", "zero window", "no window", "no hold"],
+)
+def test_lock_check_rejects_bad_settings(hold, window):
+    ref = reference_edges(130)
+    with pytest.raises(MeasureError):
+        lock_check(ref, ref, T_REF, hold=hold, window=window)
+
+
+def test_lock_check_rejects_missing_edges():
+    with pytest.raises(MeasureError):
+        lock_check(None, reference_edges(10), T_REF)
+    with pytest.raises(MeasureError):
+        lock_check(reference_edges(10), [], T_REF)
+
+
+# Reference spur
+
+def spur_clock(spur_dbc, tone=F_REF, f0=4e9, periods=40, phase=0.7):
+    # Modulate the edge times for the wanted sideband level
+    beta = 2 * 10 ** (spur_dbc / 20)
+    amplitude = beta / (2 * np.pi * f0)
+    ideal = 1 * NS + np.arange(int(periods * f0 / F_REF)) / f0
+    return ideal + amplitude * np.sin(2 * np.pi * tone * ideal + phase)
+
+
+@pytest.mark.parametrize("spur_dbc", [-30.0, -40.0, -60.0])
+def test_reference_spur_reads_a_known_tone(spur_dbc):
+    assert reference_spur(spur_clock(spur_dbc), F_REF) == pytest.approx(spur_dbc, abs=0.5)
+
+
+def test_reference_spur_over_a_fractional_record():
+    edges = spur_clock(-40.0, periods=9.3)
+    assert reference_spur(edges, F_REF) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_reference_spur_ignores_the_second_harmonic():
+    assert reference_spur(spur_clock(-30.0, tone=2 * F_REF), F_REF) < -100
+
+
+def test_reference_spur_of_a_clean_clock_is_the_floor():
+    edges = 1 * NS + np.arange(640) / 4e9
+    spur = reference_spur(edges, F_REF)
+
+    assert math.isfinite(spur)
+    assert spur == -200.0
+
+
+@pytest.mark.parametrize(
+    "edges, f_ref",
+    [
+        (None, F_REF),
+        ([], F_REF),
+        (np.arange(80) / 4e9, None),
+        (np.arange(80) / 4e9, 0.0),
+        (np.arange(60) / 4e9, F_REF),
+        (np.append(np.arange(80) / 4e9, math.nan), F_REF),
+        (np.arange(80)[::-1] / 4e9, F_REF),
+        (np.arange(640) / 4e9, 3e9),
+    ],
+    ids=["no edges", "empty", "no f_ref", "zero f_ref", "short record", "nan",
+         "unsorted", "above half the clock rate"],
+)
+def test_reference_spur_rejects_garbled_input(edges, f_ref):
+    with pytest.raises(MeasureError):
+        reference_spur(edges, f_ref)
+
+
+# Average power
+
+def test_average_power_of_a_rippled_supply_current():
+    time = np.linspace(0.0, 20 * NS, 8001)
+    current = 10e-3 + 4e-3 * np.sin(2 * np.pi * 1e9 * time)
+
+    assert average_power(time, current, 0.7, 5 * NS, 15 * NS) == pytest.approx(7e-3, rel=1e-5)
+
+
+def test_average_power_interpolates_the_window_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    current = 2.0 * time
+    volts = np.array([1.0, 1.0, 1.0, 2.0, 2.0])
+
+    assert average_power(time, current, 1.0, 0.3, 2.6) == pytest.approx(2.9)
+    assert average_power(time, current, volts, 0.5, 1.5) == pytest.approx(2.0)
+    assert average_power(time, current, volts, 3.2, 3.8) == pytest.approx(14.0)
+
+
+def test_average_power_keeps_the_sign_given():
+    time = np.linspace(0.0, 1.0, 11)
+    assert average_power(time, -np.ones(11), 0.7, 0.0, 1.0) == pytest.approx(-0.7)
+
+
+@pytest.mark.parametrize(
+    "time, current, volts, start, stop",
+    [
+        (None, [1.0, 1.0], 0.7, 0.0, 1.0),
+        ([0.0, 1.0], None, 0.7, 0.0, 1.0),
+        ([0.0, 1.0], [1.0, 1.0], None, 0.0, 1.0),
+        ([], [], 0.7, 0.0, 1.0),
+        ([0.0, 1.0], [1.0, math.nan], 0.7, 0.0, 1.0),
+        ([0.0, 1.0, 2.0], [1.0, 1.0], 0.7, 0.0, 1.0),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], [0.7, 0.7], 0.0, 1.0),
+        ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 0.7, 0.0, 1.0),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.7, 1.5, 0.5),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.7, 0.5, 2.5),
+        ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], "0.7", 0.0, 1.0),
+    ],
+    ids=["no time", "no current", "no volts", "empty", "nan", "lengths",
+         "volts length", "unsorted", "reversed window", "window past the end",
+         "text volts"],
+)
+def test_average_power_rejects_garbled_input(time, current, volts, start, stop):
+    with pytest.raises(MeasureError):
+        average_power(time, current, volts, start, stop)
+
+
+# Fine DAC step error
+
+def fine_dac(carry_steps, lsb=0.35e6, start=3.9e9):
+    # Build a ramp whose carry steps are scaled by the given factors
+    steps = np.full(1023, lsb)
+    for carry, factor in carry_steps.items():
+        steps[carry - 1] = factor * lsb
+    frequencies = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.arange(1024), frequencies
+
+
+def test_step_errors_of_a_clean_dac_are_zero():
+    codes, frequencies = fine_dac({})
+    carries = list(range(64, 1024, 64))
+    errors, worst = step_errors(codes, frequencies, carries)
+
+    assert sorted(errors) == carries
+    assert all(abs(error) < 1e-6 for error in errors.values())
+    assert abs(worst) < 1e-6
+
+
+@pytest.mark.parametrize(
+    "carry_steps, worst",
+    [({64: 1.5, 128: -0.5}, -1.5), ({64: -0.5, 128: 1.5}, -1.5),
+     ({64: 3.0, 128: 0.5}, 2.0), ({64: 0.5, 128: 3.0}, 2.0)],
+    ids=["negative second", "negative first", "positive first", "positive second"],
+)
+def test_step_errors_worst_keeps_its_sign(carry_steps, worst):
+    codes, frequencies = fine_dac(carry_steps)
+    errors, found = step_errors(codes, frequencies, [64, 128])
+
+    assert errors[64] == pytest.approx(carry_steps[64] - 1)
+    assert errors[128] == pytest.approx(carry_steps[128] - 1)
+    assert found == pytest.approx(worst)
+
+
+def test_step_errors_from_the_codes_around_each_carry_only():
+    codes, frequencies = fine_dac({512: 2.2})
+    keep = np.isin(codes, np.arange(509, 515))
+    errors, worst = step_errors(codes[keep][::-1], frequencies[keep][::-1], [512])
+
+    assert errors == pytest.approx({512: 1.2})
+    assert worst == pytest.approx(1.2)
+
+
+def test_step_errors_of_a_falling_dac():
+    codes, frequencies = fine_dac({64: 0.25}, lsb=-0.35e6)
+    errors, worst = step_errors(codes, frequencies, [64])
+    assert worst == pytest.approx(-0.75)
+
+
+@pytest.mark.parametrize(
+    "codes, frequencies, carries",
+    [
+        (None, [1.0] * 6, [64]),
+        (list(range(61, 67)), None, [64]),
+        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], None),
+        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], []),
+        ([], [], [64]),
+        (list(range(61, 67)), [1.0, 2.0, math.nan, 4.0, 5.0, 6.0], [64]),
+        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0], [64]),
+        (list(range(62, 67)), [2.0, 3.0, 4.0, 5.0, 6.0], [64]),
+        ([61, 62, 63, 64, 65, 65], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [64]),
+        ([61, 62, 63, 64.5, 65, 66], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [64]),
+        (list(range(61, 67)), [1.0] * 6, [64]),
+        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [64.0]),
+    ],
+    ids=["no codes", "no frequencies", "no carries", "empty carries", "empty codes",
+         "nan", "lengths", "missing code", "repeated code", "fractional code",
+         "flat", "float carry"],
+)
+def test_step_errors_reject_garbled_input(codes, frequencies, carries):
+    with pytest.raises(MeasureError):
+        step_errors(codes, frequencies, carries)
+
+
+# Band overlap
+
+GHZ = 1e9
+
+
+def test_band_overlap_least_pair_in_range():
+    bands = [
+        (6.0 * GHZ, 6.6 * GHZ),
+        (5.0 * GHZ, 5.5 * GHZ),
+        (4.6 * GHZ, 5.2 * GHZ),
+        (4.1 * GHZ, 4.72 * GHZ),
+        (3.6 * GHZ, 4.19 * GHZ),
+        (3.1 * GHZ, 3.7 * GHZ),
+        (2.7 * GHZ, 3.2 * GHZ),
+        (1.5 * GHZ, 2.0 * GHZ),
+    ]
+    least, covered = band_overlap(bands)
+
+    assert least == pytest.approx(0.09 / 0.62 * 100)
+    assert covered
+
+
+@pytest.mark.parametrize(
+    "bands, least",
+    [
+        ([(4.4, 5.0), (3.9, 4.472), (3.2, 4.043)], 12.0),
+        ([(4.4, 5.0), (3.9, 4.55), (3.2, 3.978)], 12.0),
+    ],
+    ids=["least first", "least second"],
+)
+def test_band_overlap_in_both_orders(bands, least):
+    found, covered = band_overlap([(low * GHZ, high * GHZ) for low, high in bands])
+
+    assert found == pytest.approx(least)
+    assert covered
+
+
+def test_band_overlap_reports_a_gap():
+    bands = [(4.4 * GHZ, 5.0 * GHZ), (3.9 * GHZ, 4.3 * GHZ), (3.0 * GHZ, 4.0 * GHZ)]
+    least, covered = band_overlap(bands)
+
+    assert least == pytest.approx(-100 / 6)
+    assert not covered
+
+
+def test_band_overlap_reports_a_short_range():
+    bands = [(4.4 * GHZ, 5.0 * GHZ), (3.9 * GHZ, 4.52 * GHZ), (3.4 * GHZ, 4.0 * GHZ)]
+    least, covered = band_overlap(bands)
+
+    assert least == pytest.approx(0.1 / 0.62 * 100)
+    assert not covered
+
+
+@pytest.mark.parametrize(
+    "bands",
+    [
+        None,
+        [],
+        [(4.0 * GHZ, 5.0 * GHZ)],
+        [(4.4 * GHZ, 5.0 * GHZ), (3.9 * GHZ, math.nan)],
+        [(4.4 * GHZ, 5.0 * GHZ), (4.52 * GHZ, 3.9 * GHZ)],
+        [(3.9 * GHZ, 4.52 * GHZ), (4.4 * GHZ, 5.0 * GHZ)],
+        [4.4 * GHZ, 5.0 * GHZ, 3.9 * GHZ],
+        [(7.0 * GHZ, 8.0 * GHZ), (6.0 * GHZ, 7.1 * GHZ)],
+    ],
+    ids=["missing", "empty", "one band", "nan", "fmin above fmax", "rising order",
+         "flat list", "out of range"],
+)
+def test_band_overlap_rejects_garbled_input(bands):
+    with pytest.raises(MeasureError):
+        band_overlap(bands)
+
+
+def test_band_overlap_rejects_an_empty_range():
+    bands = [(4.4 * GHZ, 5.0 * GHZ), (3.9 * GHZ, 4.52 * GHZ)]
+    with pytest.raises(MeasureError):
+        band_overlap(bands, low=4.5 * GHZ, high=4.0 * GHZ)

@@ -1,0 +1,16 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=resistor
+format="@name @pinlist @value $ @reason"
+template="name=R1 value=\\"\{1k*rscale\}\\" reason=\\"\\""
+}
+V {}
+S {}
+E {}
+L 4 0 -30 0 -15 {}
+L 4 0 15 0 30 {}
+B 4 -5 -15 5 15 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=p dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=m dir=inout}
+T {@value} 15 -10 0 0 0.2 0.2 {}
+T {@name} 15 2 0 0 0.2 0.2 {}

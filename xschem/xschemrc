@@ -1,0 +1,7 @@
+# Project library: the kit device symbols made for MAHTIX, then xschem's own devices
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
+set netlist_type spice
+set top_is_subckt 1
+set undo_type memory
