@@ -17,15 +17,16 @@ def sweep(at, mode):
     at = at.replace(fallback=mode)
     tag = MODES[mode]
     print(f"{tag}: settling the bias at {at}", flush=True)
-    presets = dco.settle("dco", at)
+    middle = dco.settle("dco", at)
+    presets = {code: dco.settle("dco", at, fine=code, presets=middle) for code in (0, dco.FINE_MAX)}
     ranges = []
     for band in range(dco.BANDS):
-        low = dco.frequency("dco", at, band, 0, presets)
-        high = dco.frequency("dco", at, band, dco.FINE_MAX, presets)
+        low = dco.frequency("dco", at, band, 0, presets[0])
+        high = dco.frequency("dco", at, band, dco.FINE_MAX, presets[dco.FINE_MAX])
         ranges.append((low, high))
         print(f"{tag} band {band:2d}: {low / 1e9:.4f} .. {high / 1e9:.4f} GHz, span {(high - low) / 1e6:.1f} MHz", flush=True)
     print(f"{tag}: stepping the fine code through the unary carries at band {MID_BAND}", flush=True)
-    steps = dco.carry_steps("dco", at, MID_BAND, presets)
+    steps = dco.carry_steps("dco", at, MID_BAND, middle)
     return ranges, steps
 
 

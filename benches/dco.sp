@@ -1,9 +1,10 @@
 * DCO bench: the oscillator with its bias, codes through kit inverters, reference through 50 ohm
-.param band=16 trim=8
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
 
-* supply and reference
+* supply
 Vdd vdd 0 {vdd}
+
+* reference
 Vref refsrc 0 PULSE(0 {vdd} 1n 30p 30p {2n - 30p} 4n)
 Rref refsrc refin 50
 Xrefbuf refin ref vdd 0 ref_buf

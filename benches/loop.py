@@ -25,7 +25,7 @@ STEP_CYCLE = 12
 RUN_CYCLES = 100
 HOLD = 64
 WINDOW = 10e-12
-STEP = 4e-12
+STEP = dco.STEP_S
 
 # Register map of the logic
 CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
@@ -34,35 +34,35 @@ FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
 
 
 def find_code(at):
-    """Band and fine code nearest the target, measured on the oscillator alone."""
-    presets = dco.settle("loop", at)
+    """Band and fine code nearest the target, measured on the oscillator alone, and the settled
+    state of the oscillator there."""
     middle = (dco.FINE_MAX + 1) // 2
+    base = dco.settle("loop", at, fine=middle)
     low, high, measured = 0, dco.BANDS - 1, {}
     while low <= high:
         band = (low + high) // 2
-        measured[band] = dco.frequency("loop", at, band, middle, presets)
+        measured[band] = dco.frequency("loop", at, band, middle, base)
         print(f"band {band}: {measured[band] / 1e9:.4f} GHz at fine {middle}", flush=True)
         if measured[band] > TARGET_HZ:
             low = band + 1
         else:
             high = band - 1
     band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
-    codes = {middle: measured[band]}
+    codes, states = {middle: measured[band]}, {middle: base}
     other = middle + (128 if measured[band] < TARGET_HZ else -128)
-    codes[other] = dco.frequency("loop", at, band, other, presets)
-    for _ in range(2):
+    codes[other], states[other] = dco.settled_frequency("loop", at, band, other, base)
+    for _ in range(4):
         (first, f_first), (second, f_second) = sorted(codes.items(), key=lambda item: abs(item[1] - TARGET_HZ))[:2]
         gain = (f_first - f_second) / (first - second)
         if gain <= 0:
             raise spice.SimulationError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
-        fine = int(round(first + (TARGET_HZ - f_first) / gain))
-        fine = min(max(fine, 0), dco.FINE_MAX)
+        fine = min(max(int(round(first + (TARGET_HZ - f_first) / gain)), 0), dco.FINE_MAX)
         if fine in codes:
             break
-        codes[fine] = dco.frequency("loop", at, band, fine, presets)
+        codes[fine], states[fine] = dco.settled_frequency("loop", at, band, fine, states[first])
         print(f"band {band} fine {fine}: {codes[fine] / 1e9:.5f} GHz", flush=True)
     fine = min(codes, key=lambda key: abs(codes[key] - TARGET_HZ))
-    return band, fine, codes[fine], presets
+    return band, fine, codes[fine], states[fine]
 
 
 def edge_times(count, shift_from=None, shift=0.0):
@@ -149,7 +149,7 @@ def main():
     # Find the codes on the oscillator alone
     band, fine, found, dco_presets = find_code(at)
     print(f"preset band {band} fine {fine}, oscillator alone at {found / 1e9:.5f} GHz", flush=True)
-    presets = {node: value for node, value in dco_presets.items()}
+    presets = {node: value for node, value in dco_presets.items() if node.startswith("xdco.")}
     writes = [(2, CTRL, control(fallback, 0)), (3, BAND, band), (4, FINE, fine), (5, NDIV, DIVIDE)]
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
 

@@ -8,15 +8,21 @@ BANDS = 32
 FINE_MAX = 1023
 REFERENCE = 250e6
 
-# Bias nodes preset from a settling run, so that each short run starts settled
-PRESETS = []
-# Ring nodes preset too, so that the noiseless ring starts at once
-KICK = []
+# The ring's first nodes, kicked apart in the first settling run because a noiseless ring rests
+# at its balanced point
+KICK = ["xdco.ring1p", "xdco.ring1n"]
 
-SETTLE_S = 150e-9
-RUN_S = 6e-9
-SKIP_S = 2e-9
-STEP_S = 4e-12
+# Settling runs go on in chunks until the bias lines drift less than SETTLED_V in the last
+# tenth of a chunk, for at most SETTLE_CHUNKS chunks
+SETTLE_S = 200e-9
+RESETTLE_S = 80e-9
+SETTLE_CHUNKS = 5
+SETTLED_V = 0.2e-3
+SETTLE_NODES = ["xdco.pbias", "xdco.pref", "xdco.nbias"]
+RUN_S = 5e-9
+SKIP_S = 1e-9
+# BSIM-CMG gates driven from the 50 ohm reference stall Newton at a 2 ps step
+STEP_S = 1.5e-12
 
 
 def fine_sources(schedule, vdd, edge=20e-12):
@@ -43,19 +49,48 @@ def body(at, band, fine, trim=8, presets=None):
     schedule = [(0.0, fine)] if isinstance(fine, int) else list(fine)
     if any(not 0 <= code <= FINE_MAX for _, code in schedule) or not 0 <= band < BANDS:
         raise ValueError(f"code out of range: band {band}, fine {schedule}")
-    lines = [f".param band={band} trim={trim}", BENCH.read_text(), fine_sources(schedule, at.vdd)]
+    lines = [BENCH.read_text(), f".param band={band} trim={trim}", fine_sources(schedule, at.vdd)]
     if presets:
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in presets.items()))
     return "\n".join(lines)
 
 
-def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1):
-    """Run the oscillator from power-up until its bias has settled, and return the node voltages to preset."""
-    nodes = PRESETS + KICK
-    name = f"settle_{at.name}_fb{int(at.params['fallback'])}_t{at.temp:g}"
-    result = spice.Simulation(bench, name, at).run(body(at, band, fine), save=[f"v({node})" for node in nodes],
-                                                   stop=SETTLE_S, step=STEP_S)
-    return {node: float(result.waves[f"v({node})"][-1]) for node in nodes}
+def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
+    """Run the oscillator until its bias has settled, from power-up or from earlier presets, and
+    return every node voltage at the end, to start later runs from."""
+    state = presets or {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
+    stop = RESETTLE_S if presets else SETTLE_S
+    for chunk in range(SETTLE_CHUNKS):
+        name = f"settle_{at.name}_fb{int(at.params['fallback'])}_t{at.temp:g}_b{band}_f{fine}_{chunk}"
+        result = spice.Simulation(bench, name, at).run(body(at, band, fine, presets=state), save="all",
+                                                       stop=stop, step=STEP_S, grid=stop / 10,
+                                                       uic=not presets and chunk == 0)
+        state = snapshot(result.waves)
+        drift = max(abs(result.waves[node][-1] - result.waves[node][-2]) for node in SETTLE_NODES)
+        print(f"settling band {band} fine {fine}: run {chunk}, bias drift {1e3 * drift:.3f} mV", flush=True)
+        if drift < SETTLED_V:
+            return state
+        stop, presets = RESETTLE_S, state
+    raise spice.SimulationError(f"the bias at band {band}, fine {fine} was still moving after {SETTLE_CHUNKS} runs")
+
+
+def settled_frequency(bench, at, band, fine, presets):
+    """Frequency at a fine code after the bias has settled there, and the settled state."""
+    state = settle(bench, at, band, fine, presets)
+    return frequency(bench, at, band, fine, state), state
+
+
+def snapshot(waves):
+    """The last value of every node voltage, leaving out device-internal nodes and branch currents."""
+    found = {}
+    for name, values in waves.items():
+        if name.startswith("v(") and "#" not in name:
+            found[name[2:-1]] = float(values[-1])
+        elif name != "time" and "#" not in name and "(" not in name:
+            found[name] = float(values[-1])
+    if not found:
+        raise spice.SimulationError("the settling run saved no node voltages")
+    return found
 
 
 def frequency(bench, at, band, fine, presets, trim=8):

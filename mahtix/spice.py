@@ -14,11 +14,12 @@ LIMITS = ROOT / "signoff" / "mahtix.limits.toml"
 KITCELLS = ROOT / "build" / "netlist" / "kitcells.spice"
 PARAMETERS = ("rscale", "cscale", "cwire", "fallback")
 
-# Lines of an ngspice log that void a run
+# Lines of an ngspice log that void a run. A singular matrix or a failed gmin step is only a
+# stage of the operating point search, which ends in "op failed" when nothing converges.
 FATAL = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"too (few|many) parameters for subcircuit|unknown subckt|could not find|unable to find definition|"
-    r"no such vector|can't find|singular matrix|gmin stepping failed|source stepping failed|unimplemented",
+    r"no such vector|can't find|unimplemented|op failed",
     re.I | re.M)
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\b", re.I | re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)|^(\w+)\s*=\s*failed", re.I | re.M)
@@ -115,7 +116,7 @@ def subcircuit_names(text):
     return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def netlists(folder):
+def netlists(folder, body=""):
     """Include lines for the leaf netlists, the hand-written levels and the kit cells that they lack."""
     if "SIGNOFF_NETLIST" in os.environ:
         leaves = [Path(os.environ["SIGNOFF_NETLIST"])]
@@ -124,7 +125,7 @@ def netlists(folder):
     if not leaves or not all(path.exists() for path in leaves):
         raise SimulationError("no leaf netlists: run make netlist first")
     levels = sorted((ROOT / "spice").glob("*.spice"))
-    text = "\n".join(path.read_text() for path in leaves + levels)
+    text = re.sub(r"\n\+", " ", "\n".join([path.read_text() for path in leaves + levels] + [body]))
     defined = subcircuit_names(text)
     used = {words[-1].lower() for words in (line.split() for line in text.split("\n") if line[:1] in "xX")
             if len(words) > 2 and "=" not in words[-1]}
@@ -192,7 +193,7 @@ class Simulation:
         lines += [f"osdi {path}" for path in sorted((ROOT / "build" / "model").glob("*.osdi"))]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, body, save=(), stop=None, step=None, measures=(), minutes=30, extra_control=""):
+    def run(self, body, save=(), stop=None, step=None, measures=(), minutes=30, extra_control="", grid=None, uic=False):
         """Run a transient of `stop` seconds with the given body and return the saved waves and measures.
 
         Every name in `measures` must be found; every vector in `save` is written to waves.csv."""
@@ -200,14 +201,17 @@ class Simulation:
             raise SimulationError("a run needs its stop time and time step")
         self.spiceinit()
         waves = self.folder / "waves.txt"
-        vectors = " ".join(save)
+        vectors = " ".join(save) if save != "all" else ""
         control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                   f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", "rusage time"]
-        if save:
+                   f"tran {grid or step:.6g} {stop:.9g} 0 {step:.6g}{' uic' if uic else ''}", "rusage time"]
+        if save == "all":
+            control.append(f"wrdata {waves} all")
+        elif save:
             control.append(f"wrdata {waves} {vectors}")
         control += [extra_control, f"echo {DONE}", ".endc"]
-        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder), body,
-                *(f".save {vector}" for vector in save), *control, ".end", ""]
+        saves = [".options interp", ".save all"] if save == "all" else [f".save {vector}" for vector in save]
+        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body), body,
+                *saves, *control, ".end", ""]
         path = self.folder / "deck.sp"
         path.write_text("\n".join(deck))
         if waves.exists():

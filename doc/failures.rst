@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each entry gives the symptom, its cause, the fix, and the run that showed it. Runs named as scratch runs were block transients at tt outside the committed benches, and their decks are not kept.
+
+Ring cell
+---------
+
+The plain cell does not oscillate
+   Symptom: with a 96-fin pair and 128-fin loads the ring decayed to its balanced point. Cause: a cell with 200 mV of swing has a small-signal gain near Vswing/(2·n·UT), about 3 at best, and the first cut had 2.1 at the balanced point. Fix: a 256-fin pair in weak inversion and an NMOS cross-coupled pair of 128 fins across the outputs, which gives a gain of 3.4. The cross-coupled pair is an addition to the plan's cell of a pair, loads and a tail. Run: scratch transient of the dco level at tt with ideal bias.
+
+Load size and gain pull against each other
+   Symptom: loads large enough for 400 mV at twice the current lowered the reduced-swing gain below the start-up limit. Cause: the same PMOS serves both modes. Fix: 96 fins of pmos_slvt, a compromise that holds 400 mV at ss. At full gate drive the weakest load corner is ss at 125 C, not -40 C. Run: scratch headroom deck at ss, -40 C, 0.665 V.
+
+The ring swing falls short of the replica
+   Symptom: ring nodes reach 75 to 80 % of the replica swing. Cause: the stages do not settle fully within a half period at 4 GHz. Fix: none yet. The replica still sets the swing's scale, and the trim range covers the amplifier offset of about 10 mV. Run: scratch transient at tt in both modes.
+
+The tail does not double in fallback
+   Symptom: the tail reaches about 1.56 times its reduced-swing current. Cause: the tail sits at 0.24 V while the nbias diode sits at 0.48 V, so the mirror ratio moves with the mode. Fix: none yet. The frequency is about the same in both modes, which is what the loop needs. Run: scratch headroom deck at ss, -40 C, 0.665 V in fallback.
+
+Bias and replica
+----------------
+
+The replica amplifier sticks in fallback
+   Symptom: rep sat at 0.12 V. Cause: the 2-fin lvt NMOS mirror put the PMOS input device in triode at inputs near 0.15 V. Fix: an 8-fin slvt mirror. Run: scratch settling transient in fallback.
+
+The swing reference is 9 mV low
+   Symptom: swref 9 mV under its target in fallback. Cause: the drop across a 1-fin ladder switch. Fix: a 4-fin switch. Run: scratch DC check of the ladder.
+
+en does not turn the tail off
+   Symptom: with en low, nbias stayed at 0.21 V. Cause: a weak pull-down against the DAC current. Fix: a 16-fin pull-down, which holds nbias at 45 mV. Run: scratch DC check of fine_dac.
+
+Fine DAC and capacitor bank
+---------------------------
+
+Floating capacitor plates stop the operating point
+   Symptom: no DC solution at band 16. Cause: the bottom plates of switched-off bits float. Fix: 100 kohm (scaled by rscale) from each plate to vss. Run: scratch operating point of the dco level.
+
+A unary carry steps short by 0.9 LSB
+   Symptom: a step error of -0.9 LSB at the carries. Cause: the drop across the 1-fin switch of each unary element. Fix: 4-fin unary switches, which leave -0.07 LSB at the carry from 447 to 448. Run: scratch fine-code transients at band 8, 1 ps step, 40 periods.
+
+Detector, converters and buffers
+--------------------------------
+
+PMOS devices read as transmission lines
+   Symptom: "Unable to find definition of model" for every PMOS. Cause: ngspice reads an instance named P as a transmission line. Fix: every MOS device, PMOS too, is named N. Run: first scratch netlist of bbpd.
+
+The converter's duty is 25 % at 200 mV
+   Symptom: d2c output high a quarter of the period in reduced swing. Cause: with the tail gate at vdd and lvt loads, the amplifier output sat at 0.25 V, below the inverter threshold. Fix: a self-biased tail and 1-fin slvt loads, which give 51 to 53 %. Run: scratch d2c transient with sine inputs at 4 GHz.
+
+The detector output cannot be retimed by ref
+   Symptom: a latch transparent while ref is high changed 60 ps after the next edge, and a flop on the falling edge changed 2.0 ns after the edge, both outside the window in which the logic registers early. Cause: at 50 % duty neither edge of ref lies inside the window. Fix: an RC delay of about 1 ns on the decision, from a resistor into MOS gate capacitance, so that only rscale spreads it. Run: scratch bbpd transient over skews at tt.
+
+The detector offset is 8.3 ps
+   Symptom: the decision flipped 8.3 ps from zero skew at the sources. Cause: the StrongARM samples about 4 ps after ref, and ref_buf is about 5 ps slower than the divider's driver. Fix: two inverters on div inside bbpd, which also keep the offset steady with doubled wire load. A single inverter was tried first and deadlocked the StrongARM. Run: scratch bbpd skew search at tt.
+
+Divider
+-------
+
+TSPC nodes have no operating point
+   Symptom: NaN on every node and "timestep too small" at the start of the transient, and "Transient op failed" at ss. Cause: the internal nodes of a TSPC flop are undriven at DC while its clock is inactive. Fix: every deck that holds the divider or the prescaler ramps the supply from zero over 100 ps and starts the transient from initial conditions (uic). Run: scratch divider transient, then the dco bench's first settling run, which failed at node xpresc.a2t.
+
+The swallow counter locks up
+   Symptom: a 2-state loop at P = 6 and a 3-state loop at P = 8, with N = 16 measuring a wrong period and 37.5 % duty. Cause: a plain twisted ring is not self-starting. Fix: a mark term and a y3/y5 term in the first stage clear every lock-up state, checked over all 32 start states at P = 6 to 9. Run: logic sweep of the counter, then scratch transients from six lock-up states.
+
+Prescaler wire loads on nets that nothing drives
+   Symptom: "singular matrix" at node xpresc.a2t in the dco bench's first operating point, and six prescaler nets carrying a wire load that no device touches. Cause: the wire loads named a2, a2t, a3t, b2, b2t and b3t where the flops' nodes are a_s2, a_t2, a_t3, b_s2, b_t2 and b_t3, so the real nodes had no load and six capacitors floated. Fix: the loads sit on the real nodes. Run: the schematic generators' netlist comparison, then make netlist.
+
+The retimer's hold margin is thin
+   Symptom: at ff and 5 GHz the counter output changed 24 ps after the sampling edge. Fix: the retimer samples on the falling clock edge, which gives at least 59 ps of setup and 122 ps of hold. Run: scratch divider transients at ff, 5 GHz.
+
+Logic and co-simulation
+-----------------------
+
+Read-back garbled above bit 31
+   Symptom: a register read back 65408 in place of 11. Cause: the shim that vlnggen compiles tests output bits with an int shift, which fails for bits 31 and up of the 55-bit output vector. Fix: the cosim target compiles a copy of the shim with 64-bit shifts. Run: make model-registers.
+
+OpenVAF folds a decoder expression wrongly
+   Symptom: fine 492 decoded as 491 in the Verilog-A oscillator. Cause: OpenVAF folded w·(0.5 + 0.5·tanh(x)) with w = 1 into 0.5·tanh(x) - 0.5. Fix: the decoder uses 0.5·(1 + tanh(x)), and every band bit and ten fine codes were checked through a probe port. Run: make model-registers.
+
+d_cosim drives nothing until its first input event
+   Symptom: 390 ps of phase error at the start of the behavioural loop. Cause: d_cosim leaves its outputs undriven until the first input event after t = 0, so the oscillator read band 31, fine 0 for about 1 ns. Fix: the Verilog-A oscillator holds its centre frequency until a start time of 2 ns. Run: make model-loop.
+
+Simulation
+----------
+
+Newton stalls at gates driven from the reference source
+   Symptom: "Timestep too small" with trouble at node refin or xrefbuf.mid, at 4, 3.9, 3.7, 3.3 and 2 ps of maximum step, with trap or gear, KLU or Sparse, and with tighter or looser tolerances. A lone inverter driven through 50 ohm beside a ring showed the same stall at an ideal source driving gates. Cause: not found. The stall follows fast drain swings under gates that a stiff source holds, which points at the BSIM-CMG model's charge derivatives under OSDI. Fix: a maximum step of 1.5 ps, which ran 150 ns of the dco bench clean, at 0.73 s of CPU a nanosecond. Run: the dco bench's settling deck at tt with each step and option.

@@ -1,0 +1,56 @@
+# MAHTIX
+
+MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-link transmitter on ASAP7. It multiplies a 250 MHz reference by an integer N from 13 to 19 (3.25 to 4.75 GHz, 4.0 GHz in normal use). The oscillator is a four-stage differential ring of saturated delay cells that runs at 200 mV of swing, set by a replica bias, with a 400 mV fallback mode. A StrongARM detector gives one early or late decision per reference cycle, a TSPC divide-by-2/3 prescaler with a swallow counter divides the oscillator, and a proportional-integral filter in SystemVerilog turns the decisions into a 10-bit fine current code. The design is pre-layout, on the kit's predictive 0.7 V FinFET models, for 0.665 to 0.735 V and -40 to 125 C.
+
+```
+ refclk ─► ref_buf ─┬──────────────► bbpd (StrongARM + SR latch) ──► early ─┐
+                    │                    ▲ div                             ▼
+                    │   ┌── divider ◄── d2c (Q)                      mahtix_ctrl (250 MHz)
+                    │   │   ÷2/3 TSPC + swallow counter + retimer    register block, PI filter
+                    │   └───────────────────────────────► div_clk    (co-simulated with Verilator)
+                    ├───────────────────────────────────► ref_clk          │
+                    └─► sc_bias (I = Cref·Vref·fref)                        │
+                            ▼                                              │
+   band[4:0]  fine (15 unary + 6 binary lines)  trim[3:0]  fallback  ◄── kit inverters
+        ▼                  ▼
+   cap_bank x4       fine_dac ─► nbias ─► 4 x dco_cell ◄── pbias ◄── replica_bias ◄─ swing_cmp ─► cmp
+                                            │ I        │ Q
+                                            ▼          ▼
+                                          d2c        d2c ─► divider      (d2c on every stage)
+                                            ▼
+                                          outbuf ─► clkout ─► serializer clock input
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Build everything and close the transistor loop at typical in both modes, with the lock-transient plots written to `doc/plots/`:
+
+    make loop
+
+Run the tests (measurement code, runner, logic):
+
+    make test
+
+## Tools
+
+The build needs ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Verilator with ngspice's vlnggen script, Python 3.11 with numpy, scipy and matplotlib, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
+
+Sign-off is done by `signoff`, a tool the project needs and does not contain. CI runs `signoff run signoff/mahtix.toml` on every landing. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Every row that is not met yet is listed with its reason in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf schematics and the ASAP7 device symbols made for the project |
+| `spice/` | Hand-written levels above the leaves: `dco`, `divider`, `mahtix` |
+| `rtl/` | Control logic and its co-simulation wrapper |
+| `model/` | Verilog-A oscillator and the behavioural loop |
+| `benches/` | ngspice bench decks and the scripts that run them |
+| `mahtix/` | Python runner and measurement code |
+| `tools/` | Generators of the kit-cell netlist and the schematics |
+| `doc/` | Datasheet, design review, failure log and plots |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
