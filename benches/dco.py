@@ -25,6 +25,8 @@ def sweep(at, mode):
         high = dco.frequency("dco", at, band, dco.FINE_MAX, presets[dco.FINE_MAX])
         ranges.append((low, high))
         print(f"{tag} band {band:2d}: {low / 1e9:.4f} .. {high / 1e9:.4f} GHz, span {(high - low) / 1e6:.1f} MHz", flush=True)
+    if mode:
+        return ranges, None
     print(f"{tag}: stepping the fine code through the unary carries at band {MID_BAND}", flush=True)
     steps = dco.carry_steps("dco", at, MID_BAND, middle)
     return ranges, steps
@@ -35,17 +37,19 @@ def report(tag, ranges, steps):
     lows = [low for low, _ in ranges]
     highs = [high for _, high in ranges]
     gain = (ranges[MID_BAND][1] - ranges[MID_BAND][0]) / dco.FINE_MAX
-    codes = sorted(steps)
-    carries = list(range(64, dco.FINE_MAX + 1, 64))
-    errors, worst = measure.step_errors(codes, [steps[code] for code in codes], carries)
-    for carry in carries:
-        print(f"{tag} carry {carry:4d}: step error {errors[carry]:+.2f} LSB", flush=True)
     print(f"{tag}: 3.25 to 4.75 GHz covered with no gap: {'yes' if covered else 'no'}", flush=True)
     print(f"{tag}_fmin_ghz = {min(lows) / 1e9:.4f}")
     print(f"{tag}_fmax_ghz = {max(highs) / 1e9:.4f}")
     print(f"{tag}_overlap_pct = {overlap:.2f}")
     print(f"{tag}_fine_lsb_mhz = {gain / 1e6:.4f}")
-    print(f"{tag}_carry_error_lsb = {worst:.3f}")
+    # The carry steps are measured in reduced swing, the mode that the budget of the DAC is set for
+    if steps:
+        codes = sorted(steps)
+        carries = list(range(64, dco.FINE_MAX + 1, 64))
+        errors, worst = measure.step_errors(codes, [steps[code] for code in codes], carries)
+        for carry in carries:
+            print(f"{tag} carry {carry:4d}: step error {errors[carry]:+.2f} LSB", flush=True)
+        print(f"{tag}_carry_error_lsb = {worst:.3f}")
 
 
 def main():

@@ -31,6 +31,9 @@ STEP = dco.STEP_S
 CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
 GEAR_TRACKING = 3
 FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
+# Nets around the oscillator that have the same names in the dco bench and in mahtix
+DCO_NETS = {"ref", "clk_i", "clk_q", "cmp", "en", "fb", *FINE_LINES, *(f"b{k}" for k in range(5)),
+            *(f"t{k}" for k in range(4))}
 
 
 def find_code(at):
@@ -84,26 +87,32 @@ def reference_source(edges, vdd, stop):
 
 
 def port_sources(writes, edges, vdd):
-    """PWL sources for reset and the register port: rst_n rises before the first edge, and each write
+    """PWL sources for reset and the register port: rst_n falls at once, so that the logic evaluates
+    from the start, and rises half a period before the first edge. Each write
     (edge index, address, data) is set up half a period before its edge and held half a period after."""
-    levels = {"rst_n": [(0.0, 0), (FIRST_EDGE / 2, 1)]}
     names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
+    windows = sorted((edges[index] - PERIOD / 2, address, data) for index, address, data in writes)
+    changes = {"rst_n": [(0.0, 1), (PORT_EDGE / 20, 0), (FIRST_EDGE / 2, 1)]}
     for name in names:
-        levels[name] = [(0.0, 0)]
-    for index, address, data in writes:
-        start, end = edges[index] - PERIOD / 2, edges[index] + PERIOD / 2
-        for name in names:
+        levels = []
+        for start, address, data in windows:
             if name in ("reg_sel", "reg_write"):
                 bit = 1
             elif name.startswith("reg_addr"):
                 bit = address >> int(name[8:]) & 1
             else:
                 bit = data >> int(name[9:]) & 1
-            levels[name] += [(start, bit), (end, 0)]
+            levels.append((start, bit))
+            levels.append((start + PERIOD, 0))
+        # A write that starts where the last one ends replaces its closing level
+        merged = {}
+        for time, bit in levels:
+            merged[round(time, 15)] = bit
+        changes[name] = [(0.0, 0)] + sorted(merged.items())
     lines = []
-    for name, changes in levels.items():
-        points, last = [(0.0, changes[0][1] * vdd)], changes[0][1]
-        for time, bit in changes[1:]:
+    for name, steps in changes.items():
+        points, last = [(0.0, steps[0][1] * vdd)], steps[0][1]
+        for time, bit in steps[1:]:
             if bit != last:
                 points += [(time, last * vdd), (time + PORT_EDGE, bit * vdd)]
                 last = bit
@@ -115,9 +124,18 @@ def port_sources(writes, edges, vdd):
 def deck(at, edges, writes, presets, stop):
     if not COSIM.exists():
         raise spice.SimulationError(f"no logic library at {COSIM}: run make cosim first")
-    preset = " ".join(f"v(xmahtix.{node})={value:.6g}" for node, value in presets.items())
+    preset = " ".join([f"v(vdd)={at.vdd:.6g}"] + [f"v(xmahtix.{node})={value:.6g}" for node, value in presets.items()])
     return "\n".join([DECK.read_text(), f'.model mahtix_logic d_cosim simulation="{COSIM}" delay=10p',
                       reference_source(edges, at.vdd, stop), port_sources(writes, edges, at.vdd), f".ic {preset}"])
+
+
+def run_loop(name, at, edges, writes, presets, stop, save):
+    """One run of the whole deck, with the rising edges at the detector's reference and divider inputs."""
+    result = spice.Simulation("loop", name, at).run(deck(at, edges, writes, presets, stop), save=save, stop=stop,
+                                                    step=STEP, minutes=55, uic=True)
+    waves = result.waves
+    return (result, measure.crossings(waves["time"], waves["v(xmahtix.ref)"], at.vdd / 2),
+            measure.crossings(waves["time"], waves["v(xmahtix.div)"], at.vdd / 2))
 
 
 def control(fallback, run):
@@ -149,19 +167,17 @@ def main():
     # Find the codes on the oscillator alone
     band, fine, found, dco_presets = find_code(at)
     print(f"preset band {band} fine {fine}, oscillator alone at {found / 1e9:.5f} GHz", flush=True)
-    presets = {node: value for node, value in dco_presets.items() if node.startswith("xdco.")}
-    writes = [(2, CTRL, control(fallback, 0)), (3, BAND, band), (4, FINE, fine), (5, NDIV, DIVIDE)]
+    presets = {node: value for node, value in dco_presets.items() if node.startswith("xdco.") or node in DCO_NETS}
+    # Write the mode first and the fine code next: until they land, the reset codes pull the bias
+    # away from its presets
+    writes = [(2, CTRL, control(fallback, 0)), (3, FINE, fine), (4, BAND, band), (5, NDIV, DIVIDE)]
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
 
     # Pre-roll in hold to find where the divider edge falls
     edges = edge_times(STEP_CYCLE + 2)
     stop = edges[STEP_CYCLE] + PERIOD / 2
     print(f"pre-roll of {STEP_CYCLE} reference cycles in hold", flush=True)
-    first = spice.Simulation("loop", f"preroll_{at.name}_fb{fallback}", at).run(
-        deck(at, edges, writes, presets, stop), save=save, stop=stop, step=STEP, minutes=30)
-    waves = first.waves
-    reference = measure.crossings(waves["time"], waves["v(xmahtix.ref)"], at.vdd / 2)
-    divider = measure.crossings(waves["time"], waves["v(xmahtix.div)"], at.vdd / 2)
+    first, reference, divider = run_loop(f"preroll_{at.name}_fb{fallback}", at, edges, writes, presets, stop, save)
     at_step = reference[np.argmin(abs(reference - (edges[STEP_CYCLE] + 10e-12)))]
     nearest = divider[np.argmin(abs(divider - at_step))]
     shift = nearest - PHASE_ERROR - at_step
@@ -175,11 +191,8 @@ def main():
     writes.append((STEP_CYCLE + 1, CTRL, control(fallback, 1)))
     save += ["v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
     print(f"closed loop for {RUN_CYCLES} reference cycles", flush=True)
-    second = spice.Simulation("loop", f"loop_{at.name}_fb{fallback}", at).run(
-        deck(at, edges, writes, presets, stop), save=save, stop=stop, step=STEP, minutes=55)
+    second, reference, divider = run_loop(f"loop_{at.name}_fb{fallback}", at, edges, writes, presets, stop, save)
     waves = second.waves
-    reference = measure.crossings(waves["time"], waves["v(xmahtix.ref)"], at.vdd / 2)
-    divider = measure.crossings(waves["time"], waves["v(xmahtix.div)"], at.vdd / 2)
     reference = reference[reference > edges[STEP_CYCLE + 1]]
     check = measure.lock_check(reference, divider, PERIOD, hold=HOLD, window=WINDOW)
     errors, slips = measure.edge_pairs(reference, divider, PERIOD)

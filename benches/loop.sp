@@ -15,9 +15,6 @@ Aport [c_rst_n c_reg_sel c_reg_write c_reg_addr0 c_reg_addr1 c_reg_addr2 c_reg_a
 + reg_wdata8 reg_wdata9 reg_wdata10 reg_wdata11 reg_wdata12 reg_wdata13 reg_wdata14 reg_wdata15] port_bridge
 .model port_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-* The divider's TSPC nodes float at DC, so a shunt to ground lets the operating point solve.
-.options rshunt=1e9
-
 * the IP
 Xmahtix refclk clkout vdd 0 rst_n reg_sel reg_write reg_addr0 reg_addr1 reg_addr2 reg_addr3
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7

@@ -21,6 +21,9 @@ The tail does not double in fallback
 Bias and replica
 ----------------
 
+The fine code acts slowly and first in the wrong direction
+   Symptom: a fine-code step of 128 LSB moved the frequency 30 % of its final step the wrong way within 4 ns, then reached its final value with a time constant near 12 ns, and the loop deck's pre-roll took about 30 reference cycles to settle after the reset codes. Cause: at a fixed pbias a change of tail current changes the swing but hardly the delay, so the frequency follows only as the replica loop moves pbias, and that loop was slow, with 2 pF on pbias and 20 uA in its amplifier. Fix: 250 fF on pbias and 60 uA in the amplifier, after which a 63 LSB step settles in about 2 ns with no wrong-way kick. The reference now ripples the frequency by about 3.5 MHz peak at 250 MHz. Run: dco deck at band 9 and 13, tt, with the fine code stepped at 20 or 40 ns.
+
 The replica amplifier sticks in fallback
    Symptom: rep sat at 0.12 V. Cause: the 2-fin lvt NMOS mirror put the PMOS input device in triode at inputs near 0.15 V. Fix: an 8-fin slvt mirror. Run: scratch settling transient in fallback.
 
@@ -86,3 +89,12 @@ Simulation
 
 Newton stalls at gates driven from the reference source
    Symptom: "Timestep too small" with trouble at node refin or xrefbuf.mid, at 4, 3.9, 3.7, 3.3 and 2 ps of maximum step, with trap or gear, KLU or Sparse, and with tighter or looser tolerances. A lone inverter driven through 50 ohm beside a ring showed the same stall at an ideal source driving gates. Cause: not found. The stall follows fast drain swings under gates that a stiff source holds, which points at the BSIM-CMG model's charge derivatives under OSDI. Fix: a maximum step of 1.5 ps, which ran 150 ns of the dco bench clean, at 0.73 s of CPU a nanosecond. Run: the dco bench's settling deck at tt with each step and option.
+
+A shunt conductance moves the oscillator
+   Symptom: the loop deck ran the oscillator 16 MHz (0.4 %, about 55 LSB) above the frequency that the dco bench measured at the same code, so the tracking gear slipped from the start. Cause: ``.options rshunt=1e9``, added so that the divider's TSPC nodes have an operating point, loads the high-impedance outputs of the bias amplifiers and the replica's resistor ladder. Fix: a shunt of 1e12 ohm, which left the frequency unchanged to 20 kHz. Run: the dco deck at band 9, fine 583, tt, with each shunt.
+
+Reset codes disturb the bias before the presets are written
+   Symptom: in the pre-roll the divider period started 18 % long and settled over about 30 reference cycles. Cause: the logic drives its reset codes (band 16, fine 512) until the register writes land two edges after reset, and the replica loop and the DAC's output node recover with a time constant near 26 ns. Fix: FINE is written first, at the earliest edge. Run: loop bench pre-roll at tt, band 9, fine 583.
+
+The tail cannot be held while the logic starts
+   Symptom: nbias fell to 5 mV within 1 ns of the start of the loop deck and the ring stopped. Cause: d_cosim drives nothing until its first input event, and Verilator starts every register at zero, so dco_en read 0 and the asynchronous reset, taken from the synchronised reset, never saw an edge. Fix: the registers reset at once on rst_n as well as on the synchronised release, the bench pulls rst_n low 10 ps after the start, and the logic-to-circuit bridges start low, which the kit inverters turn into dco_en = 1. Run: loop bench pre-roll at tt with the oscillator's nodes saved.

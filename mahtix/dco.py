@@ -15,11 +15,11 @@ KICK = ["xdco.ring1p", "xdco.ring1n"]
 # Settling runs go on in chunks until the bias lines drift less than SETTLED_V in the last
 # tenth of a chunk, for at most SETTLE_CHUNKS chunks
 SETTLE_S = 200e-9
-RESETTLE_S = 80e-9
+RESETTLE_S = 30e-9
 SETTLE_CHUNKS = 5
 SETTLED_V = 0.2e-3
 SETTLE_NODES = ["xdco.pbias", "xdco.pref", "xdco.nbias"]
-RUN_S = 5e-9
+RUN_S = 3e-9
 SKIP_S = 1e-9
 # BSIM-CMG gates driven from the 50 ohm reference stall Newton at a 2 ps step
 STEP_S = 1.5e-12

@@ -266,6 +266,11 @@ def read_waves(path, stop, name):
         raise SimulationError(f"{name}: unreadable waveform file: {error}") from None
     if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
         raise SimulationError(f"{name}: the waveform file has {table.shape} values for {len(names)} names")
+    # Drop repeated time points: ngspice writes the time of a digital event twice
+    keep = np.concatenate(([True], np.diff(table[:, 0]) > 0))
+    table = table[keep]
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise SimulationError(f"{name}: time runs backwards in the waveform file")
     if table[-1, 0] < stop * (1 - 1e-6):
         raise SimulationError(f"{name}: the transient stopped at {table[-1, 0]:.4g} s of {stop:.4g} s")
     return {key.lower(): table[:, index] for index, key in enumerate(names)}

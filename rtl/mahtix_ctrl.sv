@@ -47,40 +47,44 @@ module mahtix_ctrl (
     assign reset_n = reset_sync[1];
 
     // Register block
-    logic        run;
-    logic [1:0]  gear;
-    logic        fallback_reg;
-    logic        dco_en_reg;
-    logic [4:0]  band_reg;
-    logic [9:0]  fine_reg;
-    logic [3:0]  trim_reg;
-    logic [4:0]  ndiv_reg;
+    typedef struct packed {
+        logic       run;
+        logic [1:0] gear;
+        logic       fallback;
+        logic       dco_en;
+        logic [4:0] band;
+        logic [9:0] fine;
+        logic [3:0] trim;
+        logic [4:0] ndiv;
+    } registers_t;
+
+    localparam registers_t REGISTERS_RESET = '{run: 1'b0, gear: 2'd3, fallback: 1'b0, dco_en: 1'b1,
+                                               band: 5'd16, fine: 10'd512, trim: 4'd8, ndiv: 5'd16};
+
+    registers_t  registers;
     logic        write_strobe;
 
     assign write_strobe = reg_sel & reg_write;
 
-    always_ff @(posedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            run          <= 1'b0;
-            gear         <= 2'd3;
-            fallback_reg <= 1'b0;
-            dco_en_reg   <= 1'b1;
-            band_reg     <= 5'd16;
-            fine_reg     <= 10'd512;
-            trim_reg     <= 4'd8;
-            ndiv_reg     <= 5'd16;
+    // Registers reset at once on rst_n and stay reset until the synchronised release, so that
+    // they also reset in a simulation that starts with rst_n low
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            registers <= REGISTERS_RESET;
+        end else if (!reset_n) begin
+            registers <= REGISTERS_RESET;
         end else if (write_strobe) begin
             case (reg_addr)
                 ADDR_CTRL: begin
-                    run          <= reg_wdata[0];
-                    gear         <= reg_wdata[2:1];
-                    fallback_reg <= reg_wdata[3];
-                    dco_en_reg   <= reg_wdata[4];
+                    registers.run      <= reg_wdata[0];
+                    registers.gear     <= reg_wdata[2:1];
+                    registers.fallback <= reg_wdata[3];
+                    registers.dco_en   <= reg_wdata[4];
                 end
-                ADDR_BAND: band_reg <= reg_wdata[4:0];
-                ADDR_FINE: fine_reg <= reg_wdata[9:0];
-                ADDR_TRIM: trim_reg <= reg_wdata[3:0];
-                ADDR_NDIV: ndiv_reg <= reg_wdata[4:0];
+                ADDR_BAND: registers.band <= reg_wdata[4:0];
+                ADDR_FINE: registers.fine <= reg_wdata[9:0];
+                ADDR_TRIM: registers.trim <= reg_wdata[3:0];
+                ADDR_NDIV: registers.ndiv <= reg_wdata[4:0];
                 default: ;
             endcase
         end
@@ -91,11 +95,11 @@ module mahtix_ctrl (
         reg_rdata = 16'd0;
         if (reg_sel) begin
             case (reg_addr)
-                ADDR_CTRL:   reg_rdata = {11'd0, dco_en_reg, fallback_reg, gear, run};
-                ADDR_BAND:   reg_rdata = {11'd0, band_reg};
-                ADDR_FINE:   reg_rdata = {6'd0, fine_reg};
-                ADDR_TRIM:   reg_rdata = {12'd0, trim_reg};
-                ADDR_NDIV:   reg_rdata = {11'd0, ndiv_reg};
+                ADDR_CTRL:   reg_rdata = {11'd0, registers.dco_en, registers.fallback, registers.gear, registers.run};
+                ADDR_BAND:   reg_rdata = {11'd0, registers.band};
+                ADDR_FINE:   reg_rdata = {6'd0, registers.fine};
+                ADDR_TRIM:   reg_rdata = {12'd0, registers.trim};
+                ADDR_NDIV:   reg_rdata = {11'd0, registers.ndiv};
                 ADDR_STATUS: reg_rdata = {14'd0, cal_fail, lock};
                 ADDR_CODE:   reg_rdata = {6'd0, fine};
                 default:     reg_rdata = 16'd0;
@@ -108,7 +112,7 @@ module mahtix_ctrl (
     logic [5:0] gain_i;
 
     always_comb begin
-        case (gear)
+        case (registers.gear)
             2'd0:    begin gain_p = 6'd32; gain_i = 6'd32; end
             2'd1:    begin gain_p = 6'd16; gain_i = 6'd8;  end
             2'd2:    begin gain_p = 6'd8;  gain_i = 6'd2;  end
@@ -119,9 +123,10 @@ module mahtix_ctrl (
     // Register the decision
     logic early_q;
 
-    always_ff @(posedge ref_clk or negedge reset_n) begin
-        if (!reset_n) early_q <= 1'b0;
-        else          early_q <= early;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)        early_q <= 1'b0;
+        else if (!reset_n) early_q <= 1'b0;
+        else               early_q <= early;
     end
 
     // Step both paths, down when early
@@ -157,19 +162,22 @@ module mahtix_ctrl (
 
     assign fine_write = write_strobe && (reg_addr == ADDR_FINE);
 
-    always_ff @(posedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral <= 14'(512 << FRACTION);
+            fine     <= 10'd512;
+        end else if (!reset_n) begin
             integral <= 14'(512 << FRACTION);
             fine     <= 10'd512;
         end else if (fine_write) begin
             integral <= {reg_wdata[9:0], 4'd0};
-            fine     <= run ? fine : reg_wdata[9:0];
-        end else if (run) begin
+            fine     <= registers.run ? fine : reg_wdata[9:0];
+        end else if (registers.run) begin
             integral <= integral_next;
             fine     <= code_next;
         end else begin
-            integral <= {fine_reg, 4'd0};
-            fine     <= fine_reg;
+            integral <= {registers.fine, 4'd0};
+            fine     <= registers.fine;
         end
     end
 
@@ -181,11 +189,11 @@ module mahtix_ctrl (
     assign fine_binary = fine[5:0];
 
     // Drive the remaining outputs
-    assign band     = band_reg;
-    assign trim     = trim_reg;
-    assign fallback = fallback_reg;
-    assign ndiv     = ndiv_reg;
-    assign dco_en   = dco_en_reg;
+    assign band     = registers.band;
+    assign trim     = registers.trim;
+    assign fallback = registers.fallback;
+    assign ndiv     = registers.ndiv;
+    assign dco_en   = registers.dco_en;
     assign lock     = 1'b0;
     assign cal_fail = 1'b0;
 

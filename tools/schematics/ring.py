@@ -110,14 +110,14 @@ def replica_bias():
     N8   nmos_slvt  4     trim0         t0          sense         on resistance under 10 % of its resistor
     R10  {400k*rscale}    sense         vss                       0.6 uA, 0.2 % of the replica current
     * error amplifier
-    N9   nmos_lvt   2     amp_bias      nbias       vss           20 uA copied from nbias
+    N9   nmos_lvt   6     amp_bias      nbias       vss           60 uA copied from nbias, for a fast replica loop
     N10  pmos_lvt   4     amp_bias      amp_bias    vdd           diode for the amplifier tail
     N11  pmos_lvt   4     amp_tail      amp_bias    vdd           copies N10
     N12  pmos_slvt  8     amp_mirror    sense       amp_tail      slvt for inputs down to 0.13 V
     N13  pmos_slvt  8     pbias         target      amp_tail      matches N12
     N14  nmos_slvt  8     amp_mirror    amp_mirror  vss           low Vgs keeps N12 saturated at 0.15 V input
     N15  nmos_slvt  8     pbias         amp_mirror  vss           matches N14, pulls pbias to 0.03 V
-    C3   {2p*cscale}      pbias         vdd                       dominant pole, settles in 60 ns, to vdd so the loads ride supply steps
+    C3   {250f*cscale}    pbias         vdd                       dominant pole, about 3 ns, to vdd so the loads ride supply steps
     """)
     sheet.wire_loads(["replica_tail", "ladder_top", "target", "trim3", "trim2", "trim1", "trim0",
                       "sense", "amp_tail", "amp_mirror", "amp_bias"])
