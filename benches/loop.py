@@ -26,12 +26,15 @@ RUN_CYCLES = 100
 HOLD = 64
 WINDOW = 10e-12
 STEP = dco.STEP_S
+START_S = 0.8e-9
+SOURCES = {"vdd", "refsrc"}
 
 # Register map of the logic
 CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
 GEAR_TRACKING = 3
 FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
-# Nets around the oscillator that have the same names in the dco bench and in mahtix
+# Nets around the oscillator that have the same names in the dco bench and in mahtix. The
+# reference buffer's inner node is among them: left at zero it sends a false edge into sc_bias.
 DCO_NETS = {"ref", "clk_i", "clk_q", "cmp", "en", "fb", *FINE_LINES, *(f"b{k}" for k in range(5)),
             *(f"t{k}" for k in range(4))}
 
@@ -87,12 +90,12 @@ def reference_source(edges, vdd, stop):
 
 
 def port_sources(writes, edges, vdd):
-    """PWL sources for reset and the register port: rst_n falls at once, so that the logic evaluates
-    from the start, and rises half a period before the first edge. Each write
+    """PWL sources for reset and the register port: rst_n starts low, so that the logic's first
+    evaluation resets it, and rises half a period before the first edge. Each write
     (edge index, address, data) is set up half a period before its edge and held half a period after."""
     names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
     windows = sorted((edges[index] - PERIOD / 2, address, data) for index, address, data in writes)
-    changes = {"rst_n": [(0.0, 1), (PORT_EDGE / 20, 0), (FIRST_EDGE / 2, 1)]}
+    changes = {"rst_n": [(0.0, 0), (FIRST_EDGE / 2, 1)]}
     for name in names:
         levels = []
         for start, address, data in windows:
@@ -122,20 +125,36 @@ def port_sources(writes, edges, vdd):
 
 
 def deck(at, edges, writes, presets, stop):
+    """The loop deck with every node in presets (full names) held at its value for the operating point."""
     if not COSIM.exists():
         raise spice.SimulationError(f"no logic library at {COSIM}: run make cosim first")
-    preset = " ".join([f"v(vdd)={at.vdd:.6g}"] + [f"v(xmahtix.{node})={value:.6g}" for node, value in presets.items()])
+    preset = " ".join(f"v({node})={value:.6g}" for node, value in presets.items())
     return "\n".join([DECK.read_text(), f'.model mahtix_logic d_cosim simulation="{COSIM}" delay=10p',
                       reference_source(edges, at.vdd, stop), port_sources(writes, edges, at.vdd), f".ic {preset}"])
 
 
-def run_loop(name, at, edges, writes, presets, stop, save):
+def run_loop(name, at, edges, writes, presets, stop, save, uic=False):
     """One run of the whole deck, with the rising edges at the detector's reference and divider inputs."""
     result = spice.Simulation("loop", name, at).run(deck(at, edges, writes, presets, stop), save=save, stop=stop,
-                                                    step=STEP, minutes=55, uic=True)
+                                                    step=STEP, minutes=55, uic=uic)
+    if save == "all":
+        return result, None, None
     waves = result.waves
     return (result, measure.crossings(waves["time"], waves["v(xmahtix.ref)"], at.vdd / 2),
             measure.crossings(waves["time"], waves["v(xmahtix.div)"], at.vdd / 2))
+
+
+def start_state(at, oscillator):
+    """Every node of the loop deck at a consistent start: a short run from initial conditions gives the
+    divider, detector and interface their state, and the oscillator keeps its settled one. The TSPC nodes
+    of the divider float at DC, so the operating point needs them all."""
+    held = {f"xmahtix.{node}": value for node, value in oscillator.items()}
+    edges = edge_times(2)
+    first, _, _ = run_loop(f"start_{at.name}_fb{int(at.params['fallback'])}", at, edges, [],
+                           held | {"vdd": at.vdd}, START_S, "all", uic=True)
+    found = {node: value for node, value in dco.snapshot(first.waves).items()
+             if node not in SOURCES and not node.startswith("c_")}
+    return found | held
 
 
 def control(fallback, run):
@@ -167,7 +186,9 @@ def main():
     # Find the codes on the oscillator alone
     band, fine, found, dco_presets = find_code(at)
     print(f"preset band {band} fine {fine}, oscillator alone at {found / 1e9:.5f} GHz", flush=True)
-    presets = {node: value for node, value in dco_presets.items() if node.startswith("xdco.") or node in DCO_NETS}
+    oscillator = {node: value for node, value in dco_presets.items()
+                  if node.startswith(("xdco.", "xrefbuf.")) or node in DCO_NETS}
+    presets = start_state(at, oscillator)
     # Write the mode first and the fine code next: until they land, the reset codes pull the bias
     # away from its presets
     writes = [(2, CTRL, control(fallback, 0)), (3, FINE, fine), (4, BAND, band), (5, NDIV, DIVIDE)]

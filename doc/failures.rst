@@ -21,6 +21,9 @@ The tail does not double in fallback
 Bias and replica
 ----------------
 
+The swing comparator's kickback moves the replica
+   Symptom: the same code ran 0.3 % faster when a run started from initial conditions than when it started from an operating point, and rep sat 3 mV higher. Cause: the StrongARM's kickback onto rep and swref depends on its last decision, and with inputs equal to within millivolts that decision depends on the run's history, so the replica settled to a different point. Fix: 20 kohm and 100 fF between rep and swref and the comparator's inputs, so that the kickback lands on the capacitors. Run: the dco deck at band 8, fine 364, tt, started both ways.
+
 The fine code acts slowly and first in the wrong direction
    Symptom: a fine-code step of 128 LSB moved the frequency 30 % of its final step the wrong way within 4 ns, then reached its final value with a time constant near 12 ns, and the loop deck's pre-roll took about 30 reference cycles to settle after the reset codes. Cause: at a fixed pbias a change of tail current changes the swing but hardly the delay, so the frequency follows only as the replica loop moves pbias, and that loop was slow, with 2 pF on pbias and 20 uA in its amplifier. Fix: 250 fF on pbias and 60 uA in the amplifier, after which a 63 LSB step settles in about 2 ns with no wrong-way kick. The reference now ripples the frequency by about 3.5 MHz peak at 250 MHz. Run: dco deck at band 9 and 13, tt, with the fine code stepped at 20 or 40 ns.
 

@@ -12,12 +12,14 @@ REFERENCE = 250e6
 # at its balanced point
 KICK = ["xdco.ring1p", "xdco.ring1n"]
 
-# Settling runs go on in chunks until the bias lines drift less than SETTLED_V in the last
-# tenth of a chunk, for at most SETTLE_CHUNKS chunks
+# Settling runs go on in chunks until the bias lines drift less than SETTLED_V over the last
+# reference period, for at most SETTLE_CHUNKS chunks
+# Every settling run lasts whole reference periods, so that its end state fits the start of the next run.
 SETTLE_S = 200e-9
-RESETTLE_S = 30e-9
-SETTLE_CHUNKS = 5
-SETTLED_V = 0.2e-3
+RESETTLE_S = 32e-9
+SETTLE_CHUNKS = 6
+SETTLED_V = 0.1e-3
+REFERENCE_S = 4e-9
 SETTLE_NODES = ["xdco.pbias", "xdco.pref", "xdco.nbias"]
 RUN_S = 3e-9
 SKIP_S = 1e-9
@@ -63,7 +65,7 @@ def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
     for chunk in range(SETTLE_CHUNKS):
         name = f"settle_{at.name}_fb{int(at.params['fallback'])}_t{at.temp:g}_b{band}_f{fine}_{chunk}"
         result = spice.Simulation(bench, name, at).run(body(at, band, fine, presets=state), save="all",
-                                                       stop=stop, step=STEP_S, grid=stop / 10,
+                                                       stop=stop, step=STEP_S, grid=REFERENCE_S,
                                                        uic=not presets and chunk == 0)
         state = snapshot(result.waves)
         drift = max(abs(result.waves[node][-1] - result.waves[node][-2]) for node in SETTLE_NODES)

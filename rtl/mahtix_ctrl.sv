@@ -38,9 +38,14 @@ module mahtix_ctrl (
     // Synchronise reset release
     logic [1:0] reset_sync;
     logic       reset_n;
+    logic       reset;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) reset_sync <= 2'b00;
+    // Use an active-high copy of rst_n as the asynchronous reset. Its first evaluation is a rising
+    // edge, so a simulation that starts with rst_n low resets every register at once.
+    assign reset = ~rst_n;
+
+    always_ff @(posedge ref_clk or posedge reset) begin
+        if (reset) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
@@ -66,10 +71,9 @@ module mahtix_ctrl (
 
     assign write_strobe = reg_sel & reg_write;
 
-    // Registers reset at once on rst_n and stay reset until the synchronised release, so that
-    // they also reset in a simulation that starts with rst_n low
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // Registers reset at once on rst_n and stay reset until the synchronised release
+    always_ff @(posedge ref_clk or posedge reset) begin
+        if (reset) begin
             registers <= REGISTERS_RESET;
         end else if (!reset_n) begin
             registers <= REGISTERS_RESET;
@@ -123,8 +127,8 @@ module mahtix_ctrl (
     // Register the decision
     logic early_q;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)        early_q <= 1'b0;
+    always_ff @(posedge ref_clk or posedge reset) begin
+        if (reset)         early_q <= 1'b0;
         else if (!reset_n) early_q <= 1'b0;
         else               early_q <= early;
     end
@@ -162,8 +166,8 @@ module mahtix_ctrl (
 
     assign fine_write = write_strobe && (reg_addr == ADDR_FINE);
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or posedge reset) begin
+        if (reset) begin
             integral <= 14'(512 << FRACTION);
             fine     <= 10'd512;
         end else if (!reset_n) begin

@@ -10,7 +10,13 @@ Xbias ref en fallback pref vdd vss sc_bias
 Xdac un0 un1 un2 un3 un4 un5 un6 un7 un8 un9 un10 un11 un12 un13 un14
 + ln0 ln1 ln2 ln3 ln4 ln5 pref en nbias vdd vss fine_dac
 Xreplica nbias t0 t1 t2 t3 fallback pbias rep swref vdd vss replica_bias
-Xswing ref swref rep cmp vdd vss swing_cmp
+Xswing ref swref_cmp rep_cmp cmp vdd vss swing_cmp
+
+* comparator inputs, filtered so that its kickback stays off the replica loop
+Rrep_cmp rep rep_cmp {20k*rscale}
+Crep_cmp rep_cmp vss {100f*cscale}
+Rswref_cmp swref swref_cmp {20k*rscale}
+Cswref_cmp swref_cmp vss {100f*cscale}
 
 * ring, inverted between stages 4 and 1
 Xcell1 ring4n ring4p ring1p ring1n nbias pbias vdd vss dco_cell
@@ -49,6 +55,8 @@ Cwpbias pbias vss {cwire}
 Cwpref pref vss {cwire}
 Cwrep rep vss {cwire}
 Cwswref swref vss {cwire}
+Cwrep_cmp rep_cmp vss {cwire}
+Cwswref_cmp swref_cmp vss {cwire}
 Cwclk_i clk_i vss {cwire}
 Cwclk_q clk_q vss {cwire}
 Cwspare2 spare2 vss {cwire}
