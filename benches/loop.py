@@ -21,7 +21,8 @@ FIRST_EDGE = 1e-9
 REF_EDGE = 30e-12
 PORT_EDGE = 20e-12
 PHASE_ERROR = 25e-12
-STEP_CYCLE = 12
+STEP_CYCLE = 40
+SETTLED_CYCLES = 8
 RUN_CYCLES = 100
 HOLD = 64
 WINDOW = 10e-12
@@ -68,7 +69,7 @@ def find_code(at):
         codes[fine], states[fine] = dco.settled_frequency("loop", at, band, fine, states[first])
         print(f"band {band} fine {fine}: {codes[fine] / 1e9:.5f} GHz", flush=True)
     fine = min(codes, key=lambda key: abs(codes[key] - TARGET_HZ))
-    return band, fine, codes[fine], states[fine]
+    return band, fine, codes[fine], gain, states[fine]
 
 
 def edge_times(count, shift_from=None, shift=0.0):
@@ -157,6 +158,12 @@ def start_state(at, oscillator):
     return found | held
 
 
+def presets_written(fallback, band, fine):
+    """Register writes of the pre-roll. The mode goes first and the fine code next, because until they
+    land the reset codes pull the bias away from its presets."""
+    return [(2, CTRL, control(fallback, 0)), (3, FINE, fine), (4, BAND, band), (5, NDIV, DIVIDE)]
+
+
 def control(fallback, run):
     return run | GEAR_TRACKING << 1 | fallback << 3 | 1 << 4
 
@@ -184,21 +191,31 @@ def main():
     print(f"loop bench at {at}", flush=True)
 
     # Find the codes on the oscillator alone
-    band, fine, found, dco_presets = find_code(at)
+    band, fine, found, gain, dco_presets = find_code(at)
     print(f"preset band {band} fine {fine}, oscillator alone at {found / 1e9:.5f} GHz", flush=True)
     oscillator = {node: value for node, value in dco_presets.items()
                   if node.startswith(("xdco.", "xrefbuf.")) or node in DCO_NETS}
     presets = start_state(at, oscillator)
-    # Write the mode first and the fine code next: until they land, the reset codes pull the bias
-    # away from its presets
-    writes = [(2, CTRL, control(fallback, 0)), (3, FINE, fine), (4, BAND, band), (5, NDIV, DIVIDE)]
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
-
-    # Pre-roll in hold to find where the divider edge falls
     edges = edge_times(STEP_CYCLE + 2)
     stop = edges[STEP_CYCLE] + PERIOD / 2
-    print(f"pre-roll of {STEP_CYCLE} reference cycles in hold", flush=True)
-    first, reference, divider = run_loop(f"preroll_{at.name}_fb{fallback}", at, edges, writes, presets, stop, save)
+
+    # Pre-roll in hold, then correct the fine code by the frequency that the whole deck shows, because
+    # its bias settles a few tenths of a percent away from the oscillator's alone
+    runs = []
+    for attempt in range(2):
+        writes = presets_written(fallback, band, fine)
+        print(f"pre-roll of {STEP_CYCLE} reference cycles in hold at fine {fine}", flush=True)
+        result, reference, divider = run_loop(f"preroll{attempt}_{at.name}_fb{fallback}", at, edges, writes,
+                                              presets, stop, save)
+        runs.append(result)
+        late = divider[divider > edges[STEP_CYCLE - SETTLED_CYCLES]]
+        frequency = DIVIDE * (len(late) - 1) / (late[-1] - late[0])
+        print(f"whole deck at {frequency / 1e9:.5f} GHz over the last {len(late) - 1} cycles", flush=True)
+        if attempt == 0:
+            fine = min(max(int(round(fine + (TARGET_HZ - frequency) / gain)), 0), dco.FINE_MAX)
+
+    # Place the reference edge 25 ps ahead of the divider edge
     at_step = reference[np.argmin(abs(reference - (edges[STEP_CYCLE] + 10e-12)))]
     nearest = divider[np.argmin(abs(divider - at_step))]
     shift = nearest - PHASE_ERROR - at_step
@@ -228,7 +245,7 @@ def main():
     power = measure.average_power(waves["time"], current, at.vdd, start, end)
     clock = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
     spur = measure.reference_spur(clock[(clock >= start) & (clock <= end)], 1 / PERIOD)
-    cycles = (first.cpu_seconds + second.cpu_seconds) / (STEP_CYCLE + count)
+    cycles = (sum(run.cpu_seconds for run in runs) + second.cpu_seconds) / (2 * STEP_CYCLE + count)
     print(f"settled at cycle {check.settle_cycle}, held {check.held_cycles} cycles, mean error "
           f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:.2f} ps, slips {slips}", flush=True)
     if args.plot:

@@ -13,7 +13,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
                             ▼                                              │
    band[4:0]  fine (15 unary + 6 binary lines)  trim[3:0]  fallback  ◄── kit inverters
         ▼                  ▼
-   cap_bank x4       fine_dac ─► nbias ─► 4 x dco_cell ◄── pbias ◄── replica_bias ◄─ swing_cmp ─► cmp
+   cap_bank x4       fine_dac ─► nbias ─► 4 x dco_cell ◄── pbias ◄── replica_bias ─► swing_cmp ─► cmp
                                             │ I        │ Q
                                             ▼          ▼
                                           d2c        d2c ─► divider      (d2c on every stage)
