@@ -80,4 +80,59 @@ Registers
 
 The sequencer, the swing trim, the band search and lock detection are not built yet. A write to NDIV must restart band search and a loss of lock must restart acquisition once the sequencer exists. Until then you set band and fine yourself through the register port.
 
-RESULTS_SECTIONS
+Oscillator at typical
+---------------------
+
+The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic. The ring runs every band at both fine ends in both modes, with the reference through 50 ohm, the code lines through kit inverters and its real loads. The other corners are run by ``signoff run``, and their figures are in the sign-off report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reduced swing (200 mV)
+     - Fallback (400 mV)
+   * - Lowest frequency (band 31, fine 0)
+     - 2.155 GHz
+     - 2.294 GHz
+   * - Highest frequency (band 0, fine 1023)
+     - 5.582 GHz
+     - 5.770 GHz
+   * - Least band overlap over 3.25 to 4.75 GHz
+     - 56.7 % of a band
+     - 49.0 % of a band
+   * - Fine gain at band 16
+     - 0.277 MHz per LSB
+     - 0.230 MHz per LSB
+   * - Worst step at a unary carry, band 16
+     - -3.2 LSB
+     - not measured
+
+The carry steps are taken with each code held for one reference period and the frequency averaged over its last 3 ns. Every carry reads between -2.3 and -3.2 LSB, which points at the settling that follows the switching of seven DAC elements at once rather than at a static step error. A static measurement with longer holds has not been run.
+
+LOOP_SECTION
+
+Behavioural loop
+----------------
+
+``make model-loop`` runs the Verilog-A oscillator (a fitted form with 4.0 GHz at band 16, fine 512, a 3 % band step and a 0.35 MHz fine LSB), a behavioural divider and detector, and the logic through d_cosim. It is a model run, not fitted to the transistor oscillator yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Start
+     - Locked
+     - Settling cycle
+     - Phase error over the last 64 cycles
+   * - Tracking gear
+     - fine 20 LSB low
+     - yes
+     - 919
+     - -3.65 to +3.33 ps
+   * - Acquisition gears, then tracking
+     - fine 100 LSB low
+     - yes
+     - 194
+     - -3.69 to +4.19 ps
+
+In lock the code alternates between 508 and 516 around an integral of 512, with a period of 10 reference cycles. The slow settling from 20 LSB off in the tracking gear follows from KI = 1/16 LSB a cycle.
