@@ -17,7 +17,8 @@ COSIM = ROOT / "build" / "cosim" / "mahtix_cosim.so"
 TARGET_HZ = 4.0e9
 DIVIDE = 16
 PERIOD = 4e-9
-FIRST_EDGE = 1e-9
+FIRST_EDGE = 4e-9
+RESET_RELEASE = 0.5e-9
 REF_EDGE = 30e-12
 PORT_EDGE = 20e-12
 PHASE_ERROR = 25e-12
@@ -72,12 +73,9 @@ def find_code(at):
     return band, fine, codes[fine], gain, states[fine]
 
 
-def edge_times(count, shift_from=None, shift=0.0):
-    """Rising edges of the reference, with every edge from cycle shift_from on moved by shift."""
-    times = FIRST_EDGE + PERIOD * np.arange(count)
-    if shift_from is not None:
-        times[shift_from:] += shift
-    return times
+def edge_times(count, shift=0.0):
+    """Rising edges of the reference, every one moved by shift from the nominal grid."""
+    return FIRST_EDGE + shift + PERIOD * np.arange(count)
 
 
 def reference_source(edges, vdd, stop):
@@ -92,11 +90,11 @@ def reference_source(edges, vdd, stop):
 
 def port_sources(writes, edges, vdd):
     """PWL sources for reset and the register port: rst_n starts low, so that the logic's first
-    evaluation resets it, and rises half a period before the first edge. Each write
+    evaluation resets it, and rises before the first edge. Each write
     (edge index, address, data) is set up half a period before its edge and held half a period after."""
     names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
     windows = sorted((edges[index] - PERIOD / 2, address, data) for index, address, data in writes)
-    changes = {"rst_n": [(0.0, 0), (FIRST_EDGE / 2, 1)]}
+    changes = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)]}
     for name in names:
         levels = []
         for start, address, data in windows:
@@ -197,36 +195,44 @@ def main():
                   if node.startswith(("xdco.", "xrefbuf.")) or node in DCO_NETS}
     presets = start_state(at, oscillator)
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
-    edges = edge_times(STEP_CYCLE + 2)
-    stop = edges[STEP_CYCLE] + PERIOD / 2
 
-    # Pre-roll in hold, then correct the fine code by the frequency that the whole deck shows, because
-    # its bias settles a few tenths of a percent away from the oscillator's alone
-    runs = []
-    for attempt in range(2):
-        writes = presets_written(fallback, band, fine)
-        print(f"pre-roll of {STEP_CYCLE} reference cycles in hold at fine {fine}", flush=True)
-        result, reference, divider = run_loop(f"preroll{attempt}_{at.name}_fb{fallback}", at, edges, writes,
-                                              presets, stop, save)
+    def preroll(name, fine, shift):
+        """A run in hold up to the cycle where the loop closes: the frequency over its last cycles,
+        and the reference edge and the divider edge nearest it at that cycle."""
+        edges = edge_times(STEP_CYCLE + 2, shift)
+        stop = edges[STEP_CYCLE] + PERIOD / 2
+        result, reference, divider = run_loop(f"{name}_{at.name}_fb{fallback}", at, edges,
+                                              presets_written(fallback, band, fine), presets, stop, save)
         runs.append(result)
         late = divider[divider > edges[STEP_CYCLE - SETTLED_CYCLES]]
         frequency = DIVIDE * (len(late) - 1) / (late[-1] - late[0])
-        print(f"whole deck at {frequency / 1e9:.5f} GHz over the last {len(late) - 1} cycles", flush=True)
-        if attempt == 0:
-            fine = min(max(int(round(fine + (TARGET_HZ - frequency) / gain)), 0), dco.FINE_MAX)
+        edge = reference[np.argmin(abs(reference - edges[STEP_CYCLE]))]
+        print(f"{name}: fine {fine}, reference moved {1e12 * shift:+.1f} ps: whole deck at "
+              f"{frequency / 1e9:.5f} GHz", flush=True)
+        return frequency, edge, divider
 
-    # Place the reference edge 25 ps ahead of the divider edge
-    at_step = reference[np.argmin(abs(reference - (edges[STEP_CYCLE] + 10e-12)))]
-    nearest = divider[np.argmin(abs(divider - at_step))]
-    shift = nearest - PHASE_ERROR - at_step
-    print(f"divider edge {1e12 * (nearest - at_step):+.1f} ps from the reference at cycle {STEP_CYCLE}; "
-          f"reference moved by {1e12 * shift:+.1f} ps", flush=True)
+    # Correct the fine code by the frequency of the whole deck, whose bias settles a little away
+    # from the oscillator's alone
+    runs = []
+    frequency, _, _ = preroll("preroll0", fine, 0.0)
+    fine = min(max(int(round(fine + (TARGET_HZ - frequency) / gain)), 0), dco.FINE_MAX)
 
-    # Closed loop from the phase step on
+    # Move the whole reference grid so that its edge leads the divider by the phase error where the
+    # loop closes. Moving it moves the register writes and the bias's clock too, so the divider's
+    # response to the move is measured once and the move solved from it.
+    frequency, edge, divider = preroll("preroll1", fine, 0.0)
+    target = divider[np.argmin(abs(divider - edge))]
+    trial = (target - edge - PHASE_ERROR + PERIOD / 2) % PERIOD - PERIOD / 2
+    _, moved_edge, moved_divider = preroll("preroll2", fine, trial)
+    follows = (moved_divider[np.argmin(abs(moved_divider - target))] - target) / trial
+    shift = (target - edge - PHASE_ERROR) / (1 - follows)
+    print(f"divider follows {follows:+.3f} of a reference move; reference moved {1e12 * shift:+.1f} ps", flush=True)
+
+    # Closed loop from the phase error on
     count = STEP_CYCLE + RUN_CYCLES
-    edges = edge_times(count + 1, STEP_CYCLE, shift)
+    edges = edge_times(count + 1, shift)
     stop = edges[count - 1] + PERIOD / 2
-    writes.append((STEP_CYCLE + 1, CTRL, control(fallback, 1)))
+    writes = presets_written(fallback, band, fine) + [(STEP_CYCLE + 1, CTRL, control(fallback, 1))]
     save += ["v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
     print(f"closed loop for {RUN_CYCLES} reference cycles", flush=True)
     second, reference, divider = run_loop(f"loop_{at.name}_fb{fallback}", at, edges, writes, presets, stop, save)
@@ -245,7 +251,7 @@ def main():
     power = measure.average_power(waves["time"], current, at.vdd, start, end)
     clock = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
     spur = measure.reference_spur(clock[(clock >= start) & (clock <= end)], 1 / PERIOD)
-    cycles = (sum(run.cpu_seconds for run in runs) + second.cpu_seconds) / (2 * STEP_CYCLE + count)
+    cycles = (sum(run.cpu_seconds for run in runs) + second.cpu_seconds) / (len(runs) * STEP_CYCLE + count)
     print(f"settled at cycle {check.settle_cycle}, held {check.held_cycles} cycles, mean error "
           f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:.2f} ps, slips {slips}", flush=True)
     if args.plot:

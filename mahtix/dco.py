@@ -17,9 +17,10 @@ KICK = ["xdco.ring1p", "xdco.ring1n"]
 # Every settling run lasts whole reference periods, so that its end state fits the start of the next run.
 SETTLE_S = 200e-9
 RESETTLE_S = 32e-9
-SETTLE_CHUNKS = 6
+SETTLE_CHUNKS = 12
 SETTLED_V = 0.1e-3
 REFERENCE_S = 4e-9
+LEVELS = ("dco",)
 SETTLE_NODES = ["xdco.pbias", "xdco.pref", "xdco.nbias"]
 RUN_S = 3e-9
 SKIP_S = 1e-9
@@ -64,7 +65,7 @@ def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
     stop = RESETTLE_S if presets else SETTLE_S
     for chunk in range(SETTLE_CHUNKS):
         name = f"settle_{at.name}_fb{int(at.params['fallback'])}_t{at.temp:g}_b{band}_f{fine}_{chunk}"
-        result = spice.Simulation(bench, name, at).run(body(at, band, fine, presets=state), save="all",
+        result = spice.Simulation(bench, name, at, LEVELS).run(body(at, band, fine, presets=state), save="all",
                                                        stop=stop, step=STEP_S, grid=REFERENCE_S,
                                                        uic=not presets and chunk == 0)
         state = snapshot(result.waves)
@@ -98,7 +99,7 @@ def snapshot(waves):
 def frequency(bench, at, band, fine, presets, trim=8):
     """Oscillator frequency in Hz at one code, from the I-phase CMOS clock over whole reference periods."""
     name = f"f_{at.name}_fb{int(at.params['fallback'])}_t{at.temp:g}_b{band}_f{fine}"
-    result = spice.Simulation(bench, name, at).run(body(at, band, fine, trim, presets), save=["v(clk_i)"],
+    result = spice.Simulation(bench, name, at, LEVELS).run(body(at, band, fine, trim, presets), save=["v(clk_i)"],
                                                    stop=RUN_S, step=STEP_S)
     waves = result.waves
     return measure.frequency(waves["time"], waves["v(clk_i)"], at.vdd / 2, skip=SKIP_S)
@@ -113,7 +114,7 @@ def carry_steps(bench, at, band, presets, hold=3e-9, window=2e-9):
     schedule = [(0.0, codes[0])] + [(start + index * hold, code) for index, code in enumerate(codes)]
     stop = start + len(codes) * hold
     name = f"carry_{at.name}_fb{int(at.params['fallback'])}_t{at.temp:g}_b{band}"
-    result = spice.Simulation(bench, name, at).run(body(at, band, schedule, presets=presets), save=["v(clk_i)"],
+    result = spice.Simulation(bench, name, at, LEVELS).run(body(at, band, schedule, presets=presets), save=["v(clk_i)"],
                                                    stop=stop, step=STEP_S)
     time, clock = result.waves["time"], result.waves["v(clk_i)"]
     found = {}

@@ -116,15 +116,18 @@ def subcircuit_names(text):
     return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def netlists(folder, body=""):
-    """Include lines for the leaf netlists, the hand-written levels and the kit cells that they lack."""
+def netlists(folder, body="", levels=None):
+    """Include lines for the leaf netlists, the hand-written levels (all, or those named) and the kit
+    cells that they lack."""
     if "SIGNOFF_NETLIST" in os.environ:
         leaves = [Path(os.environ["SIGNOFF_NETLIST"])]
     else:
         leaves = sorted(path for path in (ROOT / "build" / "netlist").glob("*.spice") if path != KITCELLS)
     if not leaves or not all(path.exists() for path in leaves):
         raise SimulationError("no leaf netlists: run make netlist first")
-    levels = sorted((ROOT / "spice").glob("*.spice"))
+    levels = sorted((ROOT / "spice").glob("*.spice")) if levels is None else [ROOT / "spice" / f"{name}.spice" for name in levels]
+    if not all(path.exists() for path in levels):
+        raise SimulationError(f"a hand-written level is missing: {', '.join(str(path) for path in levels)}")
     text = re.sub(r"\n\+", " ", "\n".join([path.read_text() for path in leaves + levels] + [body]))
     defined = subcircuit_names(text)
     used = {words[-1].lower() for words in (line.split() for line in text.split("\n") if line[:1] in "xX")
@@ -182,8 +185,9 @@ class Result:
 class Simulation:
     """One ngspice run in its own folder."""
 
-    def __init__(self, bench, name, at=None):
+    def __init__(self, bench, name, at=None, levels=None):
         self.at = at or corner()
+        self.levels = levels
         self.folder = run_folder(bench, name)
         self.name = name
 
@@ -196,7 +200,18 @@ class Simulation:
     def run(self, body, save=(), stop=None, step=None, measures=(), minutes=30, extra_control="", grid=None, uic=False):
         """Run a transient of `stop` seconds with the given body and return the saved waves and measures.
 
-        Every name in `measures` must be found; every vector in `save` is written to waves.csv."""
+        Every name in `measures` must be found; every vector in `save` is written to waves.txt. A run
+        whose time step collapses is run once more with two thirds of the step, because BSIM-CMG gates
+        driven from a stiff source can stall Newton at a step that serves elsewhere."""
+        try:
+            return self.attempt(body, save, stop, step, measures, minutes, extra_control, grid, uic)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"{self.name}: the time step collapsed, running again at {2 * step / 3:.3g} s", flush=True)
+            return self.attempt(body, save, stop, 2 * step / 3, measures, minutes, extra_control, grid, uic)
+
+    def attempt(self, body, save, stop, step, measures, minutes, extra_control, grid, uic):
         if stop is None or step is None:
             raise SimulationError("a run needs its stop time and time step")
         self.spiceinit()
@@ -210,7 +225,7 @@ class Simulation:
             control.append(f"wrdata {waves} {vectors}")
         control += [extra_control, f"echo {DONE}", ".endc"]
         saves = [".options interp", ".save all"] if save == "all" else [f".save {vector}" for vector in save]
-        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body), body,
+        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body, self.levels), body,
                 *saves, *control, ".end", ""]
         path = self.folder / "deck.sp"
         path.write_text("\n".join(deck))
