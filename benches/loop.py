@@ -24,7 +24,8 @@ PORT_EDGE = 20e-12
 PHASE_ERROR = 25e-12
 STEP_CYCLE = 40
 SETTLED_CYCLES = 8
-RUN_CYCLES = 100
+CORRECTIONS = 3
+RUN_CYCLES = 300
 HOLD = 64
 WINDOW = 10e-12
 STEP = dco.STEP_S
@@ -212,20 +213,34 @@ def main():
         return frequency, edge, divider
 
     # Correct the fine code by the frequency of the whole deck, whose bias settles a little away
-    # from the oscillator's alone
-    runs = []
-    frequency, _, _ = preroll("preroll0", fine, 0.0)
-    fine = min(max(int(round(fine + (TARGET_HZ - frequency) / gain)), 0), dco.FINE_MAX)
+    # from the oscillator's alone, until it is within one LSB
+    runs, measured, phases = [], {}, {}
+    for attempt in range(CORRECTIONS + 1):
+        if fine in measured:
+            break
+        measured[fine], *phases[fine] = preroll(f"preroll{attempt}", fine, 0.0)
+        if abs(measured[fine] - TARGET_HZ) < gain or attempt == CORRECTIONS:
+            break
+        if len(measured) > 1:
+            (first, f_first), (second, f_second) = list(measured.items())[-2:]
+            if (f_first - f_second) / (first - second) > 0:
+                gain = (f_first - f_second) / (first - second)
+        fine = min(max(int(round(fine + (TARGET_HZ - measured[fine]) / gain)), 0), dco.FINE_MAX)
+    fine = min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
+    edge, divider = phases[fine]
 
     # Move the whole reference grid so that its edge leads the divider by the phase error where the
     # loop closes. Moving it moves the register writes and the bias's clock too, so the divider's
     # response to the move is measured once and the move solved from it.
-    frequency, edge, divider = preroll("preroll1", fine, 0.0)
     target = divider[np.argmin(abs(divider - edge))]
     trial = (target - edge - PHASE_ERROR + PERIOD / 2) % PERIOD - PERIOD / 2
-    _, moved_edge, moved_divider = preroll("preroll2", fine, trial)
+    _, moved_edge, moved_divider = preroll("moved", fine, trial)
     follows = (moved_divider[np.argmin(abs(moved_divider - target))] - target) / trial
-    shift = (target - edge - PHASE_ERROR) / (1 - follows)
+    # Of the moves that put a divider edge 25 ps behind the reference, take the smallest that keeps
+    # the first edge after the reset release
+    earliest = RESET_RELEASE + PERIOD / 4 - FIRST_EDGE
+    moves = [(target - edge - PHASE_ERROR + turn * PERIOD) / (1 - follows) for turn in (-1, 0, 1)]
+    shift = min((move for move in moves if move > earliest), key=abs)
     print(f"divider follows {follows:+.3f} of a reference move; reference moved {1e12 * shift:+.1f} ps", flush=True)
 
     # Closed loop from the phase error on

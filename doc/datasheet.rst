@@ -109,7 +109,14 @@ The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corne
 
 The carry steps are taken with each code held for one reference period and the frequency averaged over its last 3 ns. Every carry reads between -2.3 and -3.2 LSB, which points at the settling that follows the switching of seven DAC elements at once rather than at a static step error. A static measurement with longer holds has not been run.
 
-LOOP_SECTION
+Closed loop at typical
+----------------------
+
+The loop bench (``python3 benches/loop.py --corner tt --fallback 0``, schematic) finds the band and fine code nearest 4.0 GHz on the oscillator alone, corrects the fine code by the whole deck's frequency in pre-rolls of 40 reference cycles in hold, places the reference edge 25 ps ahead of the divider edge, and then runs 300 reference cycles with the PI filter in the tracking gear. Every block of the plan is transistors, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges and clkout is loaded by a kit clock buffer and 1 fF.
+
+LOOP_TABLE
+
+Lock means that, from some cycle on, every divider edge lies within 10 ps of the mean phase error of those cycles, that mean lies within 20 ps, no cycle slips, and at least 64 such cycles follow. Power is the average of the IP's supply over the held cycles, or over the last 64 cycles where the loop does not lock. The spur is fitted to the edge times of clkout over the same cycles. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
 Behavioural loop
 ----------------

@@ -81,6 +81,6 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 CPU time of the transistor loop
 -------------------------------
 
-The plan budgets 20 minutes of one core for a loop run of at most 110 reference cycles, about 11 s a cycle. The transistor deck runs at about 4.3 to 5.1 s of CPU a reference cycle on this machine, with ngspice on one thread and a 1.5 ps maximum step (``cpu_s_per_cycle`` of the loop bench at tt, schematic). The step is smaller than the plan assumed, because BSIM-CMG gates driven from the 50 ohm reference stall Newton at 2 ps and above (see ``doc/failures.rst``).
+The plan budgets 20 minutes of one core for a loop run of at most 110 reference cycles, about 11 s a cycle. The transistor deck runs at 3.8 to 3.9 s of CPU a reference cycle (``cpu_s_per_cycle`` of the loop bench in the signoff run of commit 24e1197, at tt, ss and ff, schematic), and at 4.3 to 5.1 s in earlier runs with other jobs sharing the machine. ngspice runs on one thread with a 1.5 ps maximum step. The step is smaller than the plan assumed, because BSIM-CMG gates driven from the 50 ohm reference stall Newton at 2 ps and above (see ``doc/failures.rst``).
 
-The loop bench costs more cycles than the plan's 110, because the whole deck's bias must settle before the loop closes. It runs three pre-rolls of 40 cycles in hold (one to correct the fine code by the whole deck's frequency, two to place the reference edge 25 ps ahead of the divider) and then 140 cycles with the loop closed, 260 cycles in all, about 19 minutes of one core, plus about 5 minutes to find the codes on the oscillator alone. The dco bench takes about 20 minutes a point, against the plan's 6, because each mode needs about 300 ns of settling before its 64 short runs. These two benches set the length of CI, whose own duration ``.ci/run`` prints.
+The loop bench costs more cycles than the plan's 110, because the whole deck's bias must settle before the loop closes and the tracking gear's integral is slow. It runs two to four pre-rolls of 40 cycles in hold (to correct the fine code by the whole deck's frequency and to place the reference edge 25 ps ahead of the divider) and then 340 cycles with the loop closed, about 500 cycles or 33 minutes of one core, plus about 5 minutes to find the codes on the oscillator alone. The dco bench takes 15 to 20 minutes a point, against the plan's 6, because each mode needs 200 to 600 ns of settling before its 64 short runs. The signoff run of commit 24e1197, with 100 closed-loop cycles, took 41 minutes of CI on 8 cores, and ``.ci/run`` prints its own duration.

@@ -101,3 +101,14 @@ Reset codes disturb the bias before the presets are written
 
 The tail cannot be held while the logic starts
    Symptom: nbias fell to 5 mV within 1 ns of the start of the loop deck and the ring stopped. Cause: d_cosim drives nothing until its first input event, and Verilator starts every register at zero, so dco_en read 0 and the asynchronous reset, taken from the synchronised reset, never saw an edge. Fix: the registers reset at once on rst_n as well as on the synchronised release, the bench pulls rst_n low 10 ps after the start, and the logic-to-circuit bridges start low, which the kit inverters turn into dco_en = 1. Run: loop bench pre-roll at tt with the oscillator's nodes saved.
+
+Closed loop
+-----------
+
+The tracking gear holds phase only while the oscillator's frequency is within about KP = 4 LSB (about 1 MHz, 0.03 %) of the target, and its integral moves 1/16 LSB a cycle. The loop bench therefore needs the whole deck's bias settled to a few hundredths of a percent of frequency when the loop closes. These are the attempts so far.
+
+First attempt: codes from the oscillator alone, a 12-cycle pre-roll, and the reference stepped where the loop closes
+   Symptom: no lock, the divider ran to +880 ps and back. Cause: the whole deck ran 0.4 % fast (the 1 Gohm shunt, mended above), and the reference step of up to 2 ns disturbs sc_bias, which is clocked by the reference, so the oscillator moved by about 1 % for tens of cycles. Run: loop bench at tt, fallback 0, band 9, fine 583.
+
+Second attempt: 40-cycle pre-rolls, the fine code corrected by the whole deck's frequency, and the reference grid moved from the start by the divider's measured response
+   Symptom: no lock at tt in either mode. In reduced swing the loop closed 245 ps from lock in place of 25 ps and the divider drifted about 5 ps a cycle; in fallback it closed 31 ps from lock and drifted 1.5 ps a cycle, while the integral moved the code 9 LSB in 90 cycles. Cause: the divider follows 0.4 to 0.9 of a move of the reference grid, because the register writes and sc_bias's clock move with it, and the bias had not settled to 0.03 % within 40 cycles. Run: signoff run of commit 24e1197, loop bench at tt, ss and ff.

@@ -23,7 +23,22 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/mahtix.toml` of commit 24e1197 in a clean clone (all on the schematic, pre-layout, at the specification's corners), except the loop rows, which come from the loop bench of this commit as noted. No figure comes from a layout, and no jitter has been estimated yet. Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst figure, where | Source | State |
+|---|---|---|---|---|
+| Range, reduced swing | 3.25 to 4.75 GHz | 1.71 to 4.40 GHz at ss, 125 C; no clock found at ff, 125 C | schematic, dco bench | not met |
+| Range, fallback | 3.25 to 4.75 GHz | highest 3.99 GHz at ss, 125 C; no clock found at ff, 125 C | schematic, dco bench | not met |
+| Band overlap, reduced swing | at least 20 % | 41 % (no value at ff, 125 C) | schematic, dco bench | not met at ff, 125 C |
+| Band overlap, fallback | at least 20 % | 11 % at ss, 125 C | schematic, dco bench | not met |
+| Lock at typical, reduced swing | 1 | LOCK_RS | schematic, loop bench | LOCK_RS_STATE |
+| Lock at typical, fallback | 1 | LOCK_FB | schematic, loop bench | LOCK_FB_STATE |
+| Lock at every corner | 1 | LOCK_CORNERS | schematic, loop bench | LOCK_CORNERS_STATE |
+| Reference spur, tracking gear | at most -35 dBc | SPUR | schematic, loop bench | SPUR_STATE |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | POWER | schematic, loop bench | met |
+| Quadrature, detector offset, model rows, jitter, logic bench, flow | see the specification | | | not built yet |
+
+At tt the oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.77 GHz in fallback, with 0.28 and 0.23 MHz per fine LSB (dco bench at tt, schematic, see `doc/datasheet.rst`).
 
 ## Commands
 
