@@ -114,7 +114,32 @@ Closed loop at typical
 
 The loop bench (``python3 benches/loop.py --corner tt --fallback 0``, schematic) finds the band and fine code nearest 4.0 GHz on the oscillator alone, corrects the fine code by the whole deck's frequency in pre-rolls of 40 reference cycles in hold, places the reference edge 25 ps ahead of the divider edge, and then runs 300 reference cycles with the PI filter in the tracking gear. Every block of the plan is transistors, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges and clkout is loaded by a kit clock buffer and 1 fF.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reduced swing
+     - Fallback
+   * - Preset band and fine code (oscillator alone, then corrected in the whole deck)
+     - 8, 359 then 376
+     - 10, 481 then 475
+   * - Phase error where the loop closes
+     - +219 ps
+     - +33 ps
+   * - Locked within 300 cycles
+     - no (phase reached -319 ps, then turned)
+     - no (phase reached +332 ps, then turned)
+   * - Power of the IP's supply over the last 64 cycles
+     - 3.76 mW
+     - 6.55 mW
+   * - Reference spur at clkout over the last 64 cycles
+     - -49.7 dBc
+     - -56.7 dBc
+   * - CPU a reference cycle, one core
+     - 4.08 s
+     - 4.06 s
+
+The loop does not lock yet, because the whole deck's bias drifts by 17 to 22 LSB over hundreds of cycles after the start (``doc/failures.rst``). The figures come from the loop bench at tt on the schematic. The lock transients are in ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``, which ``make loop`` writes.
 
 Lock means that, from some cycle on, every divider edge lies within 10 ps of the mean phase error of those cycles, that mean lies within 20 ps, no cycle slips, and at least 64 such cycles follow. Power is the average of the IP's supply over the held cycles, or over the last 64 cycles where the loop does not lock. The spur is fitted to the edge times of clkout over the same cycles. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 

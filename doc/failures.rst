@@ -112,3 +112,6 @@ First attempt: codes from the oscillator alone, a 12-cycle pre-roll, and the ref
 
 Second attempt: 40-cycle pre-rolls, the fine code corrected by the whole deck's frequency, and the reference grid moved from the start by the divider's measured response
    Symptom: no lock at tt in either mode. In reduced swing the loop closed 245 ps from lock in place of 25 ps and the divider drifted about 5 ps a cycle; in fallback it closed 31 ps from lock and drifted 1.5 ps a cycle, while the integral moved the code 9 LSB in 90 cycles. Cause: the divider follows 0.4 to 0.9 of a move of the reference grid, because the register writes and sc_bias's clock move with it, and the bias had not settled to 0.03 % within 40 cycles. Run: signoff run of commit 24e1197, loop bench at tt, ss and ff.
+
+Third attempt: the fine code corrected until the whole deck is within one LSB, and 300 closed-loop cycles
+   Symptom: no lock at tt in either mode. In reduced swing the loop closed 219 ps from lock, the code rose to 382 and then fell to 359 as the phase ran to -319 ps and turned; in fallback it closed 33 ps from lock and the phase ran to +332 ps while the code climbed from 475 to 497. Cause: after the start the whole deck's bias keeps moving by 17 to 22 LSB over hundreds of cycles, and moving the reference grid to place the edge moved the frequency by another 1 MHz, so the tracking gear meets an offset several times its KP and its integral needs hundreds of cycles. The slow mode has not been found; sc_bias, with 10 pF at its integrating node, is the suspect. Run: loop bench at tt in both modes on the commit that sets 300 closed-loop cycles.

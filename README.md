@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-The figures below come from `signoff run signoff/mahtix.toml` of commit 24e1197 in a clean clone (all on the schematic, pre-layout, at the specification's corners), except the loop rows, which come from the loop bench of this commit as noted. No figure comes from a layout, and no jitter has been estimated yet. Rows that are not met stand in `signoff/pending` with their reasons.
+The figures below come from `signoff run signoff/mahtix.toml` of commit 24e1197 in a clean clone (all on the schematic, pre-layout, at the specification's corners), except where a loop row names the loop bench of this commit, run at tt with `python3 benches/loop.py`. No figure comes from a layout, and no jitter has been estimated yet. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -31,11 +31,11 @@ The figures below come from `signoff run signoff/mahtix.toml` of commit 24e1197 
 | Range, fallback | 3.25 to 4.75 GHz | highest 3.99 GHz at ss, 125 C; no clock found at ff, 125 C | schematic, dco bench | not met |
 | Band overlap, reduced swing | at least 20 % | 41 % (no value at ff, 125 C) | schematic, dco bench | not met at ff, 125 C |
 | Band overlap, fallback | at least 20 % | 11 % at ss, 125 C | schematic, dco bench | not met |
-| Lock at typical, reduced swing | 1 | LOCK_RS | schematic, loop bench | LOCK_RS_STATE |
-| Lock at typical, fallback | 1 | LOCK_FB | schematic, loop bench | LOCK_FB_STATE |
-| Lock at every corner | 1 | LOCK_CORNERS | schematic, loop bench | LOCK_CORNERS_STATE |
-| Reference spur, tracking gear | at most -35 dBc | SPUR | schematic, loop bench | SPUR_STATE |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | POWER | schematic, loop bench | met |
+| Lock at typical, reduced swing | 1 | 0: the phase ran to -319 ps before the integral turned it (loop bench at tt, 300 cycles) | schematic, loop bench | not met |
+| Lock at typical, fallback | 1 | 0: the phase ran to +332 ps before the integral turned it (loop bench at tt, 300 cycles) | schematic, loop bench | not met |
+| Lock at every corner | 1 | 0 at tt, ss and ff (signoff run of 24e1197, 100 cycles) | schematic, loop bench | not met |
+| Reference spur, tracking gear | at most -35 dBc | -35.6 dBc at ff, from cycles that were not locked (signoff run of 24e1197); -49.7 dBc at tt (loop bench, 300 cycles) | schematic, loop bench | met, but not yet in lock |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.76 mW at tt, 4.0 GHz (loop bench, 300 cycles); 6.55 mW in fallback | schematic, loop bench | met |
 | Quadrature, detector offset, model rows, jitter, logic bench, flow | see the specification | | | not built yet |
 
 At tt the oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.77 GHz in fallback, with 0.28 and 0.23 MHz per fine LSB (dco bench at tt, schematic, see `doc/datasheet.rst`).
