@@ -33,8 +33,8 @@ The figures below come from `signoff run signoff/mahtix.toml` of commit 24e1197 
 | Band overlap, fallback | at least 20 % | 11 % at ss, 125 C | schematic, dco bench | not met |
 | Lock at typical, reduced swing | 1 | 0: the phase ran to -319 ps before the integral turned it (loop bench at tt, 300 cycles) | schematic, loop bench | not met |
 | Lock at typical, fallback | 1 | 0: the phase ran to +332 ps before the integral turned it (loop bench at tt, 300 cycles) | schematic, loop bench | not met |
-| Lock at every corner | 1 | 0 at tt, ss and ff (signoff run of 24e1197, 100 cycles) | schematic, loop bench | not met |
-| Reference spur, tracking gear | at most -35 dBc | -35.6 dBc at ff, from cycles that were not locked (signoff run of 24e1197); -49.7 dBc at tt (loop bench, 300 cycles) | schematic, loop bench | met, but not yet in lock |
+| Lock at every corner | 1 | 0 at tt, ss and ff (loop bench, 300 cycles; at ss one cycle slipped) | schematic, loop bench | not met |
+| Reference spur, tracking gear | at most -35 dBc | -35.5 dBc at ff, -61.1 dBc at ss, -49.7 dBc at tt, all from cycles that were not in lock (loop bench, 300 cycles) | schematic, loop bench | met, but not yet in lock |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.76 mW at tt, 4.0 GHz (loop bench, 300 cycles); 6.55 mW in fallback | schematic, loop bench | met |
 | Quadrature, detector offset, model rows, jitter, logic bench, flow | see the specification | | | not built yet |
 
