@@ -234,7 +234,7 @@ def main():
     # response to the move is measured once and the move solved from it.
     target = divider[np.argmin(abs(divider - edge))]
     trial = (target - edge - PHASE_ERROR + PERIOD / 2) % PERIOD - PERIOD / 2
-    _, moved_edge, moved_divider = preroll("moved", fine, trial)
+    _, _, moved_divider = preroll("moved", fine, trial)
     follows = (moved_divider[np.argmin(abs(moved_divider - target))] - target) / trial
     # Of the moves that put a divider edge 25 ps behind the reference, take the smallest that keeps
     # the first edge after the reset release
