@@ -14,11 +14,13 @@ test: netlist cosim
 	$(PYTHON) -m pytest -q
 	$(MAKE) logic-test
 
-# Close the transistor loop at typical in both modes and plot the lock transient
+# Close the transistor loop at typical in both modes, long enough to settle and hold lock, and plot
+# the lock transient. Each run takes about an hour and a half of CPU.
+LOCK_CYCLES = 120
 loop: all
 	@mkdir -p doc/plots
-	$(PYTHON) benches/loop.py --corner tt --fallback 0 --plot doc/plots/lock_tt_rs.png
-	$(PYTHON) benches/loop.py --corner tt --fallback 1 --plot doc/plots/lock_tt_fb.png
+	$(PYTHON) benches/loop.py --corner tt --fallback 0 --cycles $(LOCK_CYCLES) --plot doc/plots/lock_tt_rs.png
+	$(PYTHON) benches/loop.py --corner tt --fallback 1 --cycles $(LOCK_CYCLES) --plot doc/plots/lock_tt_fb.png
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi

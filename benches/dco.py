@@ -13,22 +13,20 @@ MID_BAND = 16
 
 
 def sweep(at, mode):
-    """Frequencies of every band at fine 0 and fine 1023, and the steps at the unary carries."""
+    """Frequencies of every band at fine 0 and fine 1023, each mode settled from power-up, and the steps
+    at the unary carries in reduced swing at the typical corner and 25 C, where the DAC is budgeted."""
     at = at.replace(fallback=mode)
     tag = MODES[mode]
     print(f"{tag}: settling the bias at {at}", flush=True)
-    middle = dco.settle("dco", at)
-    presets = {code: dco.settle("dco", at, fine=code, presets=middle) for code in (0, dco.FINE_MAX)}
-    ranges = []
-    for band in range(dco.BANDS):
-        low = dco.frequency("dco", at, band, 0, presets[0])
-        high = dco.frequency("dco", at, band, dco.FINE_MAX, presets[dco.FINE_MAX])
-        ranges.append((low, high))
-        print(f"{tag} band {band:2d}: {low / 1e9:.4f} .. {high / 1e9:.4f} GHz, span {(high - low) / 1e6:.1f} MHz", flush=True)
-    if mode:
-        return ranges, None
-    print(f"{tag}: stepping the fine code through the unary carries at band {MID_BAND}", flush=True)
-    steps = dco.carry_steps("dco", at, MID_BAND, middle)
+    state = dco.settle("dco", at, MID_BAND, 0)
+    ranges = dco.band_ranges("dco", at, state)
+    for band, (low, high) in enumerate(ranges):
+        print(f"{tag} band {band:2d}: {low / 1e9:.4f} .. {high / 1e9:.4f} GHz, span {(high - low) / 1e6:.1f} MHz",
+              flush=True)
+    steps = None
+    if mode == 0 and at.name == "tt" and at.temp == 25:
+        print(f"{tag}: stepping the fine code through the unary carries at band {MID_BAND}", flush=True)
+        steps = dco.carry_steps("dco", at, MID_BAND, state)
     return ranges, steps
 
 
@@ -42,12 +40,11 @@ def report(tag, ranges, steps):
     print(f"{tag}_fmax_ghz = {max(highs) / 1e9:.4f}")
     print(f"{tag}_overlap_pct = {overlap:.2f}")
     print(f"{tag}_fine_lsb_mhz = {gain / 1e6:.4f}")
-    # The carry steps are measured in reduced swing, the mode that the budget of the DAC is set for
+    # The carry steps are measured in reduced swing, the mode that the budget of the DAC is set for,
+    # against the mean LSB of the same band
     if steps:
-        codes = sorted(steps)
-        carries = list(range(64, dco.FINE_MAX + 1, 64))
-        errors, worst = measure.step_errors(codes, [steps[code] for code in codes], carries)
-        for carry in carries:
+        errors, worst = measure.carry_errors(steps, gain)
+        for carry in sorted(errors):
             print(f"{tag} carry {carry:4d}: step error {errors[carry]:+.2f} LSB", flush=True)
         print(f"{tag}_carry_error_lsb = {worst:.3f}")
 
@@ -60,9 +57,7 @@ def main():
     overrides = {} if args.temp is None else {"temp": args.temp}
     at = spice.corner(args.corner, **overrides)
     print(f"dco bench at {at}", flush=True)
-    results = {}
-    for mode in MODES:
-        results[mode] = sweep(at, mode)
+    results = {mode: sweep(at, mode) for mode in MODES}
     for mode, (ranges, steps) in results.items():
         report(MODES[mode], ranges, steps)
 
@@ -70,6 +65,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,23 +17,39 @@ COSIM = ROOT / "build" / "cosim" / "mahtix_cosim.so"
 TARGET_HZ = 4.0e9
 DIVIDE = 16
 PERIOD = 4e-9
-FIRST_EDGE = 4e-9
+# The first reference edge comes 1 ns after the start, as in the oscillator deck whose state the loop
+# deck starts from, so that sc_bias misses no edge: 3 ns without one lift its integrating node by
+# about 6 mV, which the bias takes some 40 reference cycles to recover
+FIRST_EDGE = 1e-9
 RESET_RELEASE = 0.5e-9
 REF_EDGE = 30e-12
 PORT_EDGE = 20e-12
 PHASE_ERROR = 25e-12
-STEP_CYCLE = 40
+# The loop closes at reference edge CLOSE_CYCLE, after a pre-roll in hold in which the register
+# writes land and the bias takes the preset codes. The whole deck is run twice: once to measure its
+# frequency and phase at the presets, and once with the fine code corrected and the reference placed.
+CLOSE_CYCLE = 16
 SETTLED_CYCLES = 8
-CORRECTIONS = 3
-RUN_CYCLES = 300
+# The reference steps its phase once, at this edge, after the last register write
+PHASE_STEP_CYCLE = 6
+# Closed-loop cycles of a signoff run. A cycle of the whole transistor deck takes about half a
+# minute of CPU, so a run fits the CI's time only with a short closed loop, shorter than the 64 held
+# cycles that locked = 1 needs; make loop runs 120.
+RUN_CYCLES = 16
 HOLD = 64
 WINDOW = 10e-12
 STEP = dco.STEP_S
 START_S = 0.8e-9
+# Time-out of a run of the whole deck: twice what a reference cycle takes on a slow machine
+MINUTES_A_CYCLE = 1.0
 SOURCES = {"vdd", "refsrc"}
 
-# Register map of the logic
+# Register map of the logic, and the codes that it drives from reset until the presets land
 CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
+RESET_BAND, RESET_FINE = 16, 512
+# The fine gain is measured FINE_SPAN codes either side of the reset code, each held FINE_HOLD
+FINE_SPAN = 128
+FINE_HOLD = 24e-9
 GEAR_TRACKING = 3
 FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
 # Nets around the oscillator that have the same names in the dco bench and in mahtix. The
@@ -43,40 +59,37 @@ DCO_NETS = {"ref", "clk_i", "clk_q", "cmp", "en", "fb", *FINE_LINES, *(f"b{k}" f
 
 
 def find_code(at):
-    """Band and fine code nearest the target, measured on the oscillator alone, and the settled
-    state of the oscillator there."""
-    middle = (dco.FINE_MAX + 1) // 2
-    base = dco.settle("loop", at, fine=middle)
+    """Band and fine code nearest the target, measured on the oscillator alone, the fine gain there,
+    and the oscillator's state settled at the logic's reset codes, which the whole deck starts from."""
+    base = dco.settle("loop", at, RESET_BAND, RESET_FINE)
     low, high, measured = 0, dco.BANDS - 1, {}
     while low <= high:
         band = (low + high) // 2
-        measured[band] = dco.frequency("loop", at, band, middle, base)
-        print(f"band {band}: {measured[band] / 1e9:.4f} GHz at fine {middle}", flush=True)
+        measured[band] = dco.frequency("loop", at, band, RESET_FINE, base)
+        print(f"band {band}: {measured[band] / 1e9:.4f} GHz at fine {RESET_FINE}", flush=True)
         if measured[band] > TARGET_HZ:
             low = band + 1
         else:
             high = band - 1
     band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
-    codes, states = {middle: measured[band]}, {middle: base}
-    other = middle + (128 if measured[band] < TARGET_HZ else -128)
-    codes[other], states[other] = dco.settled_frequency("loop", at, band, other, base)
-    for _ in range(4):
-        (first, f_first), (second, f_second) = sorted(codes.items(), key=lambda item: abs(item[1] - TARGET_HZ))[:2]
-        gain = (f_first - f_second) / (first - second)
-        if gain <= 0:
-            raise spice.SimulationError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
-        fine = min(max(int(round(first + (TARGET_HZ - f_first) / gain)), 0), dco.FINE_MAX)
-        if fine in codes:
-            break
-        codes[fine], states[fine] = dco.settled_frequency("loop", at, band, fine, states[first])
-        print(f"band {band} fine {fine}: {codes[fine] / 1e9:.5f} GHz", flush=True)
-    fine = min(codes, key=lambda key: abs(codes[key] - TARGET_HZ))
-    return band, fine, codes[fine], gain, states[fine]
+    # Fine gain from two codes around the reset code, each held after a jump
+    codes = (RESET_FINE - FINE_SPAN, RESET_FINE + FINE_SPAN)
+    low_f, high_f = dco.sweep("loop", f"fine_b{band}", at, [dco.Step(band, code, FINE_HOLD) for code in codes], base)
+    gain = (high_f - low_f) / (codes[1] - codes[0])
+    if gain <= 0:
+        raise spice.SimulationError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
+    fine = min(max(int(round(RESET_FINE + (TARGET_HZ - measured[band]) / gain)), 0), dco.FINE_MAX)
+    print(f"band {band}: fine gain {gain / 1e6:.4f} MHz per LSB, fine {fine} expected at "
+          f"{(measured[band] + gain * (fine - RESET_FINE)) / 1e9:.5f} GHz", flush=True)
+    return band, fine, gain, base
 
 
 def edge_times(count, shift=0.0):
-    """Rising edges of the reference, every one moved by shift from the nominal grid."""
-    return FIRST_EDGE + shift + PERIOD * np.arange(count)
+    """Rising edges of the reference: the nominal grid, with the edges from PHASE_STEP_CYCLE on moved
+    by shift. The edges before it, at which the register writes land, stay where they are."""
+    edges = FIRST_EDGE + PERIOD * np.arange(count)
+    edges[PHASE_STEP_CYCLE:] += shift
+    return edges
 
 
 def reference_source(edges, vdd, stop):
@@ -136,7 +149,7 @@ def deck(at, edges, writes, presets, stop):
 def run_loop(name, at, edges, writes, presets, stop, save, uic=False):
     """One run of the whole deck, with the rising edges at the detector's reference and divider inputs."""
     result = spice.Simulation("loop", name, at).run(deck(at, edges, writes, presets, stop), save=save, stop=stop,
-                                                    step=STEP, minutes=55, uic=uic)
+                                                    step=STEP, minutes=MINUTES_A_CYCLE * stop / PERIOD + 10, uic=uic)
     if save == "all":
         return result, None, None
     waves = result.waves
@@ -158,8 +171,8 @@ def start_state(at, oscillator):
 
 
 def presets_written(fallback, band, fine):
-    """Register writes of the pre-roll. The mode goes first and the fine code next, because until they
-    land the reset codes pull the bias away from its presets."""
+    """Register writes of the pre-roll, at the first edges after the reset's release: the mode and the
+    fine code first, because until they land the reset codes hold the bias away from the presets."""
     return [(2, CTRL, control(fallback, 0)), (3, FINE, fine), (4, BAND, band), (5, NDIV, DIVIDE)]
 
 
@@ -181,92 +194,76 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
     parser.add_argument("--fallback", type=int, default=None)
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="closed-loop reference cycles")
     parser.add_argument("--plot", default=None, help="write the lock transient to this PNG")
     args = parser.parse_args()
+    if args.cycles < 1:
+        raise ValueError(f"--cycles {args.cycles} is not a count of cycles")
     at = spice.corner(args.corner)
     if args.fallback is not None:
         at = at.replace(fallback=args.fallback)
     fallback = int(at.params["fallback"])
-    print(f"loop bench at {at}", flush=True)
+    print(f"loop bench at {at}, {args.cycles} closed-loop cycles", flush=True)
 
-    # Find the codes on the oscillator alone
-    band, fine, found, gain, dco_presets = find_code(at)
-    print(f"preset band {band} fine {fine}, oscillator alone at {found / 1e9:.5f} GHz", flush=True)
-    oscillator = {node: value for node, value in dco_presets.items()
+    # Find the codes on the oscillator alone, and start the whole deck from its state at the reset codes
+    band, fine, gain, base = find_code(at)
+    oscillator = {node: value for node, value in base.items()
                   if node.startswith(("xdco.", "xrefbuf.")) or node in DCO_NETS}
     presets = start_state(at, oscillator)
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
 
-    def preroll(name, fine, shift):
-        """A run in hold up to the cycle where the loop closes: the frequency over its last cycles,
-        and the reference edge and the divider edge nearest it at that cycle."""
-        edges = edge_times(STEP_CYCLE + 2, shift)
-        stop = edges[STEP_CYCLE] + PERIOD / 2
-        result, reference, divider = run_loop(f"{name}_{at.name}_fb{fallback}", at, edges,
-                                              presets_written(fallback, band, fine), presets, stop, save)
-        runs.append(result)
-        late = divider[divider > edges[STEP_CYCLE - SETTLED_CYCLES]]
-        frequency = DIVIDE * (len(late) - 1) / (late[-1] - late[0])
-        edge = reference[np.argmin(abs(reference - edges[STEP_CYCLE]))]
-        print(f"{name}: fine {fine}, reference moved {1e12 * shift:+.1f} ps: whole deck at "
-              f"{frequency / 1e9:.5f} GHz", flush=True)
-        return frequency, edge, divider
+    # First run of the whole deck, in hold up to the edge where the loop will close: its frequency
+    # over the last cycles, and the reference and divider edges there
+    edges = edge_times(CLOSE_CYCLE + 2)
+    stop = edges[CLOSE_CYCLE] + PERIOD / 2
+    first, reference, divider = run_loop(f"hold_{at.name}_fb{fallback}", at, edges,
+                                         presets_written(fallback, band, fine), presets, stop, save)
+    windows = []
+    for end in (CLOSE_CYCLE - SETTLED_CYCLES, CLOSE_CYCLE):
+        late = divider[(divider > edges[end - SETTLED_CYCLES]) & (divider <= edges[end])]
+        windows.append(DIVIDE * (len(late) - 1) / (late[-1] - late[0]))
+    measured = windows[-1]
+    ref_edge = reference[np.argmin(abs(reference - edges[CLOSE_CYCLE]))]
+    div_edge = divider[np.argmin(abs(divider - ref_edge))]
+    print(f"whole deck in hold at fine {fine}: {windows[0] / 1e9:.5f} GHz over cycles "
+          f"{CLOSE_CYCLE - 2 * SETTLED_CYCLES}-{CLOSE_CYCLE - SETTLED_CYCLES}, {measured / 1e9:.5f} GHz over the "
+          f"last {SETTLED_CYCLES}; divider {1e12 * (div_edge - ref_edge):+.1f} ps from the reference", flush=True)
 
-    # Correct the fine code by the frequency of the whole deck, whose bias settles a little away
-    # from the oscillator's alone, until it is within one LSB
-    runs, measured, phases = [], {}, {}
-    for attempt in range(CORRECTIONS + 1):
-        if fine in measured:
-            break
-        measured[fine], *phases[fine] = preroll(f"preroll{attempt}", fine, 0.0)
-        if abs(measured[fine] - TARGET_HZ) < gain or attempt == CORRECTIONS:
-            break
-        if len(measured) > 1:
-            (first, f_first), (second, f_second) = list(measured.items())[-2:]
-            if (f_first - f_second) / (first - second) > 0:
-                gain = (f_first - f_second) / (first - second)
-        fine = min(max(int(round(fine + (TARGET_HZ - measured[fine]) / gain)), 0), dco.FINE_MAX)
-    fine = min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
-    edge, divider = phases[fine]
+    # Correct the fine code by the whole deck's frequency, predict where the divider edge moves with it
+    # (the fine write lands at edge 3), and step the reference's phase after the writes so that its edge
+    # leads the divider by the phase error where the loop closes
+    corrected = min(max(int(round(fine + (TARGET_HZ - measured) / gain)), 0), dco.FINE_MAX)
+    moved = gain * (corrected - fine) / TARGET_HZ * (div_edge - edges[3])
+    shift = (div_edge - moved - PHASE_ERROR - ref_edge + PERIOD / 2) % PERIOD - PERIOD / 2
+    fine = corrected
+    print(f"fine corrected to {fine}, divider expected {1e12 * -moved:+.1f} ps later; reference phase stepped "
+          f"{1e12 * shift:+.1f} ps at edge {PHASE_STEP_CYCLE}", flush=True)
 
-    # Move the whole reference grid so that its edge leads the divider by the phase error where the
-    # loop closes. Moving it moves the register writes and the bias's clock too, so the divider's
-    # response to the move is measured once and the move solved from it.
-    target = divider[np.argmin(abs(divider - edge))]
-    trial = (target - edge - PHASE_ERROR + PERIOD / 2) % PERIOD - PERIOD / 2
-    _, _, moved_divider = preroll("moved", fine, trial)
-    follows = (moved_divider[np.argmin(abs(moved_divider - target))] - target) / trial
-    # Of the moves that put a divider edge 25 ps behind the reference, take the smallest that keeps
-    # the first edge after the reset release
-    earliest = RESET_RELEASE + PERIOD / 4 - FIRST_EDGE
-    moves = [(target - edge - PHASE_ERROR + turn * PERIOD) / (1 - follows) for turn in (-1, 0, 1)]
-    shift = min((move for move in moves if move > earliest), key=abs)
-    print(f"divider follows {follows:+.3f} of a reference move; reference moved {1e12 * shift:+.1f} ps", flush=True)
-
-    # Closed loop from the phase error on
-    count = STEP_CYCLE + RUN_CYCLES
+    # Second run: the same pre-roll with the corrected code and the reference placed, then the closed loop
+    count = CLOSE_CYCLE + args.cycles
     edges = edge_times(count + 1, shift)
     stop = edges[count - 1] + PERIOD / 2
-    writes = presets_written(fallback, band, fine) + [(STEP_CYCLE + 1, CTRL, control(fallback, 1))]
+    writes = presets_written(fallback, band, fine) + [(CLOSE_CYCLE + 1, CTRL, control(fallback, 1))]
     save += ["v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-    print(f"closed loop for {RUN_CYCLES} reference cycles", flush=True)
+    print(f"closed loop for {args.cycles} reference cycles", flush=True)
     second, reference, divider = run_loop(f"loop_{at.name}_fb{fallback}", at, edges, writes, presets, stop, save)
     waves = second.waves
-    reference = reference[reference > edges[STEP_CYCLE + 1]]
+    reference = reference[reference > edges[CLOSE_CYCLE + 1]]
     check = measure.lock_check(reference, divider, PERIOD, hold=HOLD, window=WINDOW)
     errors, slips = measure.edge_pairs(reference, divider, PERIOD)
     codes = fine_codes(waves, reference + PERIOD / 2, at.vdd)
     for cycle, (error, code) in enumerate(zip(errors, codes)):
         print(f"cycle {cycle:3d}: divider {1e12 * error:+7.2f} ps, fine {code}", flush=True)
 
-    # Figures over the held cycles, or the last ones where the loop did not lock
-    start = reference[check.settle_cycle] if check.locked else reference[-HOLD]
+    # Figures over the held cycles, or over the last HOLD cycles (all of a shorter run) where the loop
+    # did not lock
+    start = reference[check.settle_cycle] if check.locked else reference[max(len(reference) - HOLD, 0)]
     end = reference[-1]
     current = -waves["i(vdd)"]
     power = measure.average_power(waves["time"], current, at.vdd, start, end)
     clock = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
     spur = measure.reference_spur(clock[(clock >= start) & (clock <= end)], 1 / PERIOD)
-    cycles = (sum(run.cpu_seconds for run in runs) + second.cpu_seconds) / (len(runs) * STEP_CYCLE + count)
+    cycles = (first.cpu_seconds + second.cpu_seconds) / (CLOSE_CYCLE + 1 + count)
     print(f"settled at cycle {check.settle_cycle}, held {check.held_cycles} cycles, mean error "
           f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:.2f} ps, slips {slips}", flush=True)
     if args.plot:

@@ -81,6 +81,6 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 CPU time of the transistor loop
 -------------------------------
 
-The plan budgets 20 minutes of one core for a loop run of at most 110 reference cycles, about 11 s a cycle. The transistor deck runs at 3.8 to 3.9 s of CPU a reference cycle (``cpu_s_per_cycle`` of the loop bench in the signoff run of commit 24e1197, at tt, ss and ff, schematic), and at 4.3 to 5.1 s in earlier runs with other jobs sharing the machine. ngspice runs on one thread with a 1.5 ps maximum step. The step is smaller than the plan assumed, because BSIM-CMG gates driven from the 50 ohm reference stall Newton at 2 ps and above (see ``doc/failures.rst``).
+The plan budgets 20 minutes of one core for a loop run of at most 110 reference cycles, about 11 s a cycle. On the 8-core machine where the benches were last run, the whole transistor deck takes about 34 s of CPU a reference cycle with other runs beside it, and the oscillator's deck about 4.7 s a nanosecond when it runs alone (scratch runs of both decks at tt, schematic); how fast CI's machine is was not measured. The signoff run of commit 24e1197 had measured 3.8 to 3.9 s a cycle on a faster machine. ngspice runs on one thread with a 1.5 ps maximum step, smaller than the plan assumed, because BSIM-CMG gates stall Newton at larger steps (see ``doc/failures.rst``).
 
-The loop bench costs more cycles than the plan's 110, because the whole deck's bias must settle before the loop closes and the tracking gear's integral is slow. It runs two to four pre-rolls of 40 cycles in hold (to correct the fine code by the whole deck's frequency and to place the reference edge 25 ps ahead of the divider) and then 340 cycles with the loop closed, about 500 cycles or 33 minutes of one core, plus about 5 minutes to find the codes on the oscillator alone. The dco bench takes 15 to 20 minutes a point, against the plan's 6, because each mode needs 200 to 600 ns of settling before its 64 short runs. The signoff run of commit 24e1197, with 100 closed-loop cycles, took 41 minutes of CI on 8 cores, and ``.ci/run`` prints its own duration.
+At 34 s a cycle a loop run of the plan's 110 cycles takes an hour of one core, three times the budget, and the CI run of the commit with 300 closed-loop cycles did not finish in its two hours. The benches are now sized for that machine: the loop bench runs the whole deck twice, 17 cycles in hold to measure its frequency and phase and then the same pre-roll with the fine code corrected and the reference placed, and under signoff it closes the loop for 16 cycles. That is fewer than the 64 held cycles that lock needs, so no signoff run can show lock until the deck runs faster; ``make loop`` closes it for 120 cycles at tt in both modes, about 75 minutes of one core each. The dco bench sweeps every band in one run at each fine end, settles the bias without the ring first, and leaves out the static code inverters and the loads that the loop deck carries. ``.ci/run`` prints its own duration, and the loop runs start first in signoff.

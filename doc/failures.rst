@@ -93,6 +93,18 @@ Simulation
 Newton stalls at gates driven from the reference source
    Symptom: "Timestep too small" with trouble at node refin or xrefbuf.mid, at 4, 3.9, 3.7, 3.3 and 2 ps of maximum step, with trap or gear, KLU or Sparse, and with tighter or looser tolerances. A lone inverter driven through 50 ohm beside a ring showed the same stall at an ideal source driving gates. Cause: not found. The stall follows fast drain swings under gates that a stiff source holds, which points at the BSIM-CMG model's charge derivatives under OSDI. Fix: a maximum step of 1.5 ps, which ran 150 ns of the dco bench clean, at 0.73 s of CPU a nanosecond. Run: the dco bench's settling deck at tt with each step and option.
 
+The settling check passed a bias that was still moving
+   Symptom: the whole deck's frequency went on moving by 17 to 22 LSB over hundreds of cycles after runs that started from a state the dco bench called settled. Cause: the check compared single samples 4 ns apart against 0.1 mV. From power-up, sc_bias's amplifier slews the filter capacitors for about 100 ns and the bias then settles with a time constant of about 27 ns at tt and 46 ns at ss: a scratch transient of sc_bias and the DAC alone reached 1 mV of its end value on nbias after 216 ns and 10 uV after 352 ns, while 1 mV on nbias moves the ring by about 0.9 %. Single samples also carry the ring's ripple, so a tight limit on them never passes. Fix: the bias first settles in the deck without the ring, which runs at a 3 ps step for about a tenth of the cost a nanosecond, until the mean of each bias line over four reference periods moves less than 2 uV a period. The whole oscillator then settles from there in 36 ns runs until its own frequency, measured over four periods, moves less than 1e-5 a period; means of the bias lines with the ring running read 4 to 5 uV a period of drift that did not fall from one run to the next, the ring's ripple left in the window or a mode slower than the runs. Run: scratch sc_bias transient at tt over 3 us, scratch oscillator transients from power-up over 160 ns, then the dco bench at tt and ss.
+
+The bias follows a full-scale fine jump for tens of nanoseconds
+   Symptom: in the first one-run band sweeps, band 16 at fine 1023 moved 0.13 % at tt between the start and the end of the second sweep, 40 ns after the jump from fine 0, and 0.19 % at ss, 125 C after 80 ns. Cause: not confirmed. The DAC's own nodes settle within a nanosecond; the suspected path is the jump of nbias coupling into pref through the gate-drain capacitance of the DAC's 24-fin mirror, after which pref comes back through sc_bias's two 15 ns filter sections. Fix in the bench: the bias settles again, under the settling check, at fine 1023 before the second sweep, and each sweep starts and ends at band 16 and must agree there to 0.05 %. The path into pref is open, and it bears on the loop, whose every fine step gives the same kick in small. Run: dco bench at tt and at ss, 125 C.
+
+A larger time step stalls at the reference everywhere
+   Symptom: at a 3, 4 or 5 ps maximum step the oscillator deck stops with "timestep too small" at node refin, ref or an inner node of a kit inverter, after 5 to 51 ns. A capacitor of 0.15 or 2 fF on refin, edges shaped by tanh, gear integration, 100 Newton iterations a point and looser tolerances each moved the stall but did not remove it; the trouble holds at time steps of 1e-23 s, which points at a discontinuity in the device model rather than at the step control. The deck without the ring runs clean at 3 ps in most runs, and its runs fall back to 2 ps when it stalls. Fix: none found; the oscillator and loop decks keep 1.5 ps. Run: scratch 10 and 60 ns runs of the dco bench's settling deck at tt with each setting.
+
+The CI did not finish in its two hours
+   Symptom: the CI run of the commit with 300 closed-loop cycles was stopped at 7200 s during signoff's benches. Cause: on the machine of the next session, of the same kind, a nanosecond of the oscillator deck took 4.7 s of CPU and a reference cycle of the whole deck about 34 s with other runs beside it, about six times the rates recorded when the benches were sized; the benches are now sized for that machine. Each dco point ran 128 separate frequency runs with their own start-up, and each loop run about 500 cycles of the whole deck. Fix: each fine end's band sweep is one run; the dco bench leaves out the static code inverters and the loads that the loop deck carries; the carry steps run at tt and 25 C only; the loop bench runs the whole deck twice (16 cycles in hold to measure, then the same with the code corrected and the reference placed) and closes the loop for 16 cycles under signoff, and the loop runs start first. Run: issues ci of that commit, then timed runs of both benches at tt.
+
 A shunt conductance moves the oscillator
    Symptom: the loop deck ran the oscillator 16 MHz (0.4 %, about 55 LSB) above the frequency that the dco bench measured at the same code, so the tracking gear slipped from the start. Cause: ``.options rshunt=1e9``, added so that the divider's TSPC nodes have an operating point, loads the high-impedance outputs of the bias amplifiers and the replica's resistor ladder. Fix: a shunt of 1e12 ohm, which left the frequency unchanged to 20 kHz. Run: the dco deck at band 9, fine 583, tt, with each shunt.
 
@@ -115,3 +127,6 @@ Second attempt: 40-cycle pre-rolls, the fine code corrected by the whole deck's 
 
 Third attempt: the fine code corrected until the whole deck is within one LSB, and 300 closed-loop cycles
    Symptom: no lock at tt in either mode. In reduced swing the loop closed 219 ps from lock, the code rose to 382 and then fell to 359 as the phase ran to -319 ps and turned; in fallback it closed 33 ps from lock and the phase ran to +332 ps while the code climbed from 475 to 497. Cause: after the start the whole deck's bias keeps moving by 17 to 22 LSB over hundreds of cycles, and moving the reference grid to place the edge moved the frequency by another 1 MHz, so the tracking gear meets an offset several times its KP and its integral needs hundreds of cycles. The slow mode has not been found; sc_bias, with 10 pF at its integrating node, is the suspect. Run: loop bench at tt in both modes on the commit that sets 300 closed-loop cycles.
+
+The loop deck's first reference edge came 3 ns late
+   Symptom: in a 48-cycle run of the whole deck in hold at tt, from the oscillator's settled state, sc_bias's integrating node rose from 352 to 363 mV in the first 6 ns, pref moved by 3.7 mV, and the whole deck ran 3 % slow at cycle 8 and was still 0.12 % slow at cycle 47. Cause: the oscillator's state is taken where its next reference edge is 1 ns away, but the loop deck's first edge came at 4 ns, so sc_bias went 3 ns without discharging its node while its current source kept charging it. Fix: the loop deck's first reference edge comes at 1 ns. Run: scratch hold run of the loop deck at band 8, fine 353.

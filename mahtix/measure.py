@@ -314,45 +314,23 @@ def average_power(time, current, volts, start, stop):
 
 # Fine DAC carries
 
-def step_errors(codes, frequencies, carries):
+def carry_errors(steps, lsb):
     """Return the fine DAC step error at each unary carry, in LSB.
 
-    For a carry code c the step is f(c) - f(c-1), the LSB is the mean of the
-    four neighbouring steps from code c-3 to code c+2, and the error is
-    step / LSB - 1. Returns a dict of carry to error and the error of largest
-    magnitude, with its sign.
+    steps maps each carry code c to the measured step f(c) - f(c-1) in Hz,
+    and lsb is the mean step of the DAC in Hz (its span over its codes).
+    The error is step / lsb - 1. Returns a dict of carry to error and the
+    error of largest magnitude, with its sign.
     """
-    codes = _vector("codes", codes)
-    frequencies = _vector("frequencies", frequencies)
-    _same_length(codes=codes, frequencies=frequencies)
-    if not np.all(codes == np.round(codes)):
-        raise MeasureError("codes must be whole numbers")
-    codes = codes.astype(int)
-    unique, counts = np.unique(codes, return_counts=True)
-    if np.any(counts > 1):
-        raise MeasureError(f"code {unique[counts > 1][0]} appears more than once")
-    lookup = dict(zip(codes.tolist(), frequencies.tolist()))
-
-    if carries is None:
-        raise MeasureError("carries is missing")
-    carries = [_count("carry", carry, 3) for carry in carries]
-    if not carries:
-        raise MeasureError("carries is empty")
-
+    if not steps:
+        raise MeasureError("steps is missing or empty")
+    lsb = _scalar("lsb", lsb)
+    if lsb == 0:
+        raise MeasureError("lsb is zero")
     errors = {}
-    for carry in carries:
-        # Gather the six codes around the carry
-        needed = range(carry - 3, carry + 3)
-        missing = [code for code in needed if code not in lookup]
-        if missing:
-            raise MeasureError(f"carry {carry} needs codes {missing}, which are missing")
-        steps = np.diff([lookup[code] for code in needed])
-
-        lsb = np.mean(np.delete(steps, 2))
-        if lsb == 0:
-            raise MeasureError(f"the steps around carry {carry} average to zero")
-        errors[carry] = float(steps[2] / lsb - 1)
-
+    for carry, step in steps.items():
+        carry = _count("carry", carry, 1)
+        errors[carry] = float(_scalar(f"step at carry {carry}", step) / lsb - 1)
     worst = max(errors.values(), key=abs)
     return errors, worst
 

@@ -2,7 +2,6 @@
 import os
 import re
 import subprocess
-import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -197,19 +196,25 @@ class Simulation:
         lines += [f"osdi {path}" for path in sorted((ROOT / "build" / "model").glob("*.osdi"))]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, body, save=(), stop=None, step=None, measures=(), minutes=30, extra_control="", grid=None, uic=False):
+    def run(self, body, save=(), stop=None, step=None, measures=(), minutes=30, extra_control="", grid=None, uic=False,
+            floor=None):
         """Run a transient of `stop` seconds with the given body and return the saved waves and measures.
 
         Every name in `measures` must be found; every vector in `save` is written to waves.txt. A run
-        whose time step collapses is run once more with two thirds of the step, because BSIM-CMG gates
-        driven from a stiff source can stall Newton at a step that serves elsewhere."""
-        try:
-            return self.attempt(body, save, stop, step, measures, minutes, extra_control, grid, uic)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            print(f"{self.name}: the time step collapsed, running again at {2 * step / 3:.3g} s", flush=True)
-            return self.attempt(body, save, stop, 2 * step / 3, measures, minutes, extra_control, grid, uic)
+        whose time step collapses is run again with two thirds of the step, once, or as long as the
+        step stays at or above `floor`, because BSIM-CMG gates can stall Newton at a step that serves
+        elsewhere."""
+        if step is None:
+            raise SimulationError("a run needs its stop time and time step")
+        floor = 2 * step / 3 if floor is None else floor
+        while True:
+            try:
+                return self.attempt(body, save, stop, step, measures, minutes, extra_control, grid, uic)
+            except SimulationError as error:
+                if "timestep too small" not in str(error).lower() or 2 * step / 3 < floor * (1 - 1e-9):
+                    raise
+                step = 2 * step / 3
+                print(f"{self.name}: the time step collapsed, running again at {step:.3g} s", flush=True)
 
     def attempt(self, body, save, stop, step, measures, minutes, extra_control, grid, uic):
         if stop is None or step is None:
@@ -217,21 +222,25 @@ class Simulation:
         self.spiceinit()
         waves = self.folder / "waves.txt"
         vectors = " ".join(save) if save != "all" else ""
+        # A run that saves every vector keeps only its last two grid periods, at every time point for the
+        # measures, and writes them resampled onto the grid
+        kept = max(stop - 2 * grid, 0.0) if save == "all" and grid else 0.0
         control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                   f"tran {grid or step:.6g} {stop:.9g} 0 {step:.6g}{' uic' if uic else ''}", "rusage time"]
+                   f"tran {grid or step:.6g} {stop:.9g} {kept:.9g} {step:.6g}{' uic' if uic else ''}", "rusage time",
+                   extra_control]
         if save == "all":
+            control += ["linearize"] if grid else []
             control.append(f"wrdata {waves} all")
         elif save:
             control.append(f"wrdata {waves} {vectors}")
-        control += [extra_control, f"echo {DONE}", ".endc"]
-        saves = [".options interp", ".save all"] if save == "all" else [f".save {vector}" for vector in save]
+        control += [f"echo {DONE}", ".endc"]
+        saves = [".save all"] if save == "all" else [f".save {vector}" for vector in save]
         deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body, self.levels), body,
                 *saves, *control, ".end", ""]
         path = self.folder / "deck.sp"
         path.write_text("\n".join(deck))
         if waves.exists():
             waves.unlink()
-        started = time.process_time()
         before = os.times()
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
@@ -248,7 +257,9 @@ class Simulation:
         if missing:
             raise SimulationError(f"{self.name}: the measure {', '.join(missing)} found nothing; see {self.folder}/deck.log")
         data = read_waves(waves, stop, self.name) if save else {}
-        return Result(log, found, data, cpu if cpu > 0 else time.process_time() - started)
+        if cpu <= 0:
+            raise SimulationError(f"{self.name}: no CPU time was counted for ngspice")
+        return Result(log, found, data, cpu)
 
 
 def check(log, name, returncode):

@@ -9,12 +9,12 @@ from mahtix.measure import (
     MeasureError,
     average_power,
     band_overlap,
+    carry_errors,
     crossings,
     edge_pairs,
     frequency,
     lock_check,
     reference_spur,
-    step_errors,
 )
 
 PS = 1e-12
@@ -395,78 +395,50 @@ def test_average_power_rejects_garbled_input(time, current, volts, start, stop):
 
 # Fine DAC step error
 
-def fine_dac(carry_steps, lsb=0.35e6, start=3.9e9):
-    # Build a ramp whose carry steps are scaled by the given factors
-    steps = np.full(1023, lsb)
-    for carry, factor in carry_steps.items():
-        steps[carry - 1] = factor * lsb
-    frequencies = start + np.concatenate(([0.0], np.cumsum(steps)))
-    return np.arange(1024), frequencies
+LSB = 0.35e6
 
 
-def test_step_errors_of_a_clean_dac_are_zero():
-    codes, frequencies = fine_dac({})
+def test_carry_errors_of_a_clean_dac_are_zero():
     carries = list(range(64, 1024, 64))
-    errors, worst = step_errors(codes, frequencies, carries)
+    errors, worst = carry_errors({carry: LSB for carry in carries}, LSB)
 
     assert sorted(errors) == carries
-    assert all(abs(error) < 1e-6 for error in errors.values())
-    assert abs(worst) < 1e-6
+    assert all(abs(error) < 1e-12 for error in errors.values())
+    assert abs(worst) < 1e-12
+
+
+def test_carry_errors_in_lsb():
+    # A step of twice the LSB is one LSB too long, a missing step one LSB short
+    errors, _ = carry_errors({64: 2 * LSB, 128: 0.0, 192: 1.25 * LSB}, LSB)
+    assert errors == pytest.approx({64: 1.0, 128: -1.0, 192: 0.25})
 
 
 @pytest.mark.parametrize(
-    "carry_steps, worst",
+    "factors, worst",
     [({64: 1.5, 128: -0.5}, -1.5), ({64: -0.5, 128: 1.5}, -1.5),
      ({64: 3.0, 128: 0.5}, 2.0), ({64: 0.5, 128: 3.0}, 2.0)],
     ids=["negative second", "negative first", "positive first", "positive second"],
 )
-def test_step_errors_worst_keeps_its_sign(carry_steps, worst):
-    codes, frequencies = fine_dac(carry_steps)
-    errors, found = step_errors(codes, frequencies, [64, 128])
-
-    assert errors[64] == pytest.approx(carry_steps[64] - 1)
-    assert errors[128] == pytest.approx(carry_steps[128] - 1)
+def test_carry_errors_worst_keeps_its_sign(factors, worst):
+    errors, found = carry_errors({carry: factor * LSB for carry, factor in factors.items()}, LSB)
     assert found == pytest.approx(worst)
 
 
-def test_step_errors_from_the_codes_around_each_carry_only():
-    codes, frequencies = fine_dac({512: 2.2})
-    keep = np.isin(codes, np.arange(509, 515))
-    errors, worst = step_errors(codes[keep][::-1], frequencies[keep][::-1], [512])
-
-    assert errors == pytest.approx({512: 1.2})
-    assert worst == pytest.approx(1.2)
-
-
-def test_step_errors_of_a_falling_dac():
-    codes, frequencies = fine_dac({64: 0.25}, lsb=-0.35e6)
-    errors, worst = step_errors(codes, frequencies, [64])
+def test_carry_errors_of_a_falling_dac():
+    errors, worst = carry_errors({64: -0.25 * LSB}, -LSB)
     assert worst == pytest.approx(-0.75)
 
 
 @pytest.mark.parametrize(
-    "codes, frequencies, carries",
-    [
-        (None, [1.0] * 6, [64]),
-        (list(range(61, 67)), None, [64]),
-        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], None),
-        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], []),
-        ([], [], [64]),
-        (list(range(61, 67)), [1.0, 2.0, math.nan, 4.0, 5.0, 6.0], [64]),
-        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0], [64]),
-        (list(range(62, 67)), [2.0, 3.0, 4.0, 5.0, 6.0], [64]),
-        ([61, 62, 63, 64, 65, 65], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [64]),
-        ([61, 62, 63, 64.5, 65, 66], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [64]),
-        (list(range(61, 67)), [1.0] * 6, [64]),
-        (list(range(61, 67)), [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [64.0]),
-    ],
-    ids=["no codes", "no frequencies", "no carries", "empty carries", "empty codes",
-         "nan", "lengths", "missing code", "repeated code", "fractional code",
-         "flat", "float carry"],
+    "steps, lsb",
+    [(None, LSB), ({}, LSB), ({64: LSB}, None), ({64: LSB}, 0.0), ({64: math.nan}, LSB),
+     ({64: None}, LSB), ({64.5: LSB}, LSB), ({-64: LSB}, LSB), ({64: LSB}, math.inf)],
+    ids=["no steps", "empty steps", "no lsb", "zero lsb", "nan step", "missing step",
+         "fractional carry", "negative carry", "infinite lsb"],
 )
-def test_step_errors_reject_garbled_input(codes, frequencies, carries):
+def test_carry_errors_reject_garbled_input(steps, lsb):
     with pytest.raises(MeasureError):
-        step_errors(codes, frequencies, carries)
+        carry_errors(steps, lsb)
 
 
 # Band overlap

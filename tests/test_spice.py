@@ -80,21 +80,61 @@ def level(source, time):
     return float(np.interp(time, times, values))
 
 
-def test_fine_sources_drive_the_inverted_lines():
-    # code 5 * 64 + 37: five unary elements on, binary 100101
-    lines = dco.fine_sources([(0.0, 357)], 0.7).split("\n")
-    unary = [level(line, 0.0) for line in lines[:15]]
-    binary = [level(line, 0.0) for line in lines[15:]]
-    assert unary == [0.7] * 5 + [0.0] * 10
-    assert binary == [0.7, 0.0, 0.7, 0.0, 0.0, 0.7]
+def lines_by_name(text):
+    return {line.split()[1]: line for line in text.split("\n")}
 
 
-def test_fine_sources_step_at_their_time():
-    lines = dco.fine_sources([(0.0, 63), (1e-9, 64)], 0.7).split("\n")
-    assert level(lines[0], 0.5e-9) == 0.0 and level(lines[0], 1.1e-9) == 0.7
-    assert level(lines[15], 0.5e-9) == 0.7 and level(lines[15], 1.1e-9) == 0.0
+def test_line_sources_drive_the_lines_at_the_bank_and_the_dac():
+    # band 19 = 10011; fine 5 * 64 + 37: five unary elements on, binary 100101, both active low
+    lines = lines_by_name(dco.line_sources([(0.0, 19, 357)], 0.7))
+    assert [level(lines[f"b{k}"], 0.0) for k in range(5)] == [0.7, 0.7, 0.0, 0.0, 0.7]
+    assert [level(lines[f"un{k}"], 0.0) for k in range(15)] == [0.0] * 5 + [0.7] * 10
+    assert [level(lines[f"ln{k}"], 0.0) for k in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.7, 0.0]
 
 
-def test_fine_code_out_of_range_fails():
+def test_line_sources_step_at_their_time():
+    lines = lines_by_name(dco.line_sources([(0.0, 3, 63), (1e-9, 4, 64)], 0.7))
+    assert level(lines["un0"], 0.5e-9) == 0.7 and level(lines["un0"], 1.1e-9) == 0.0
+    assert level(lines["ln0"], 0.5e-9) == 0.0 and level(lines["ln0"], 1.1e-9) == 0.7
+    assert level(lines["b2"], 0.5e-9) == 0.0 and level(lines["b2"], 1.1e-9) == 0.7
+    assert level(lines["b0"], 0.5e-9) == 0.7 and level(lines["b0"], 1.1e-9) == 0.0
+
+
+@pytest.mark.parametrize("codes", [(3, 1024), (3, -1), (32, 0), (-1, 0)])
+def test_code_out_of_range_fails(codes):
     with pytest.raises(ValueError):
-        dco.body(spice.corner("tt"), 3, 1024)
+        dco.body(spice.corner("tt"), codes)
+
+
+def stalling(monkeypatch, tmp_path, message="doAnalyses: TRAN:  Timestep too small"):
+    """A simulation whose every attempt fails with message, recording the steps it tried."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tried = []
+
+    def attempt(self, body, save, stop, step, *rest):
+        tried.append(step)
+        raise spice.SimulationError(f"run: ngspice exited with 1: {message}")
+
+    monkeypatch.setattr(spice.Simulation, "attempt", attempt)
+    return spice.Simulation("test", "run", spice.corner("tt")), tried
+
+
+def test_a_collapsed_step_is_retried_once_at_two_thirds(monkeypatch, tmp_path):
+    simulation, tried = stalling(monkeypatch, tmp_path)
+    with pytest.raises(spice.SimulationError):
+        simulation.run("", stop=1e-9, step=1.5e-12)
+    assert tried == pytest.approx([1.5e-12, 1.0e-12])
+
+
+def test_a_collapsed_step_steps_down_to_its_floor(monkeypatch, tmp_path):
+    simulation, tried = stalling(monkeypatch, tmp_path)
+    with pytest.raises(spice.SimulationError):
+        simulation.run("", stop=1e-9, step=3e-12, floor=1.3e-12)
+    assert tried == pytest.approx([3e-12, 2e-12, 4e-12 / 3])
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    simulation, tried = stalling(monkeypatch, tmp_path, "singular matrix")
+    with pytest.raises(spice.SimulationError):
+        simulation.run("", stop=1e-9, step=3e-12, floor=1.3e-12)
+    assert tried == [3e-12]

@@ -42,7 +42,7 @@ At tt the oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.77 GH
 
 ## Commands
 
-Build everything and close the transistor loop at typical in both modes, with the lock-transient plots written to `doc/plots/`:
+Build everything and close the transistor loop at typical in both modes for 120 reference cycles, with the lock-transient plots written to `doc/plots/` (about an hour and a half of one core a mode on an 8-core machine of this project's kind):
 
     make loop
 
