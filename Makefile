@@ -19,8 +19,8 @@ test: netlist cosim
 LOCK_CYCLES = 120
 loop: all
 	@mkdir -p doc/plots
-	$(PYTHON) benches/loop.py --corner tt --fallback 0 --cycles $(LOCK_CYCLES) --plot doc/plots/lock_tt_rs.png
-	$(PYTHON) benches/loop.py --corner tt --fallback 1 --cycles $(LOCK_CYCLES) --plot doc/plots/lock_tt_fb.png
+	$(PYTHON) benches/loop.py --corner tt --fallback 0 --cycles $(LOCK_CYCLES) --hold-cycles 24 --plot doc/plots/lock_tt_rs.png
+	$(PYTHON) benches/loop.py --corner tt --fallback 1 --cycles $(LOCK_CYCLES) --hold-cycles 24 --plot doc/plots/lock_tt_fb.png
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi

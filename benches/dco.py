@@ -25,7 +25,7 @@ def sweep(at, mode):
               flush=True)
     steps = None
     if mode == 0 and at.name == "tt" and at.temp == 25:
-        print(f"{tag}: stepping the fine code through the unary carries at band {MID_BAND}", flush=True)
+        print(f"{tag}: stepping the fine code across the unary carries {dco.CARRIES} at band {MID_BAND}", flush=True)
         steps = dco.carry_steps("dco", at, MID_BAND, state)
     return ranges, steps
 

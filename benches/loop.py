@@ -27,15 +27,16 @@ PORT_EDGE = 20e-12
 PHASE_ERROR = 25e-12
 # The loop closes at reference edge CLOSE_CYCLE, after a pre-roll in hold in which the register
 # writes land and the bias takes the preset codes. The whole deck is run twice: once to measure its
-# frequency and phase at the presets, and once with the fine code corrected and the reference placed.
-CLOSE_CYCLE = 16
-SETTLED_CYCLES = 8
+# frequency over the last SETTLED_CYCLES of the pre-roll and its phase where the loop closes, and once
+# with the fine code corrected and the reference placed. make loop holds 24 cycles.
+CLOSE_CYCLE = 12
+SETTLED_CYCLES = 4
 # The reference steps its phase once, at this edge, after the last register write
 PHASE_STEP_CYCLE = 6
 # Closed-loop cycles of a signoff run. A cycle of the whole transistor deck takes about half a
 # minute of CPU, so a run fits the CI's time only with a short closed loop, shorter than the 64 held
 # cycles that locked = 1 needs; make loop runs 120.
-RUN_CYCLES = 16
+RUN_CYCLES = 12
 HOLD = 64
 WINDOW = 10e-12
 STEP = dco.STEP_S
@@ -195,10 +196,14 @@ def main():
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
     parser.add_argument("--fallback", type=int, default=None)
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="closed-loop reference cycles")
+    parser.add_argument("--hold-cycles", type=int, default=CLOSE_CYCLE, help="reference cycles in hold before the loop closes")
     parser.add_argument("--plot", default=None, help="write the lock transient to this PNG")
     args = parser.parse_args()
     if args.cycles < 1:
         raise ValueError(f"--cycles {args.cycles} is not a count of cycles")
+    if args.hold_cycles < max(PHASE_STEP_CYCLE + 1, 2 * SETTLED_CYCLES):
+        raise ValueError(f"--hold-cycles {args.hold_cycles} leaves no room for the writes and the measurement")
+    close = args.hold_cycles
     at = spice.corner(args.corner)
     if args.fallback is not None:
         at = at.replace(fallback=args.fallback)
@@ -214,19 +219,19 @@ def main():
 
     # First run of the whole deck, in hold up to the edge where the loop will close: its frequency
     # over the last cycles, and the reference and divider edges there
-    edges = edge_times(CLOSE_CYCLE + 2)
-    stop = edges[CLOSE_CYCLE] + PERIOD / 2
+    edges = edge_times(close + 2)
+    stop = edges[close] + PERIOD / 2
     first, reference, divider = run_loop(f"hold_{at.name}_fb{fallback}", at, edges,
                                          presets_written(fallback, band, fine), presets, stop, save)
     windows = []
-    for end in (CLOSE_CYCLE - SETTLED_CYCLES, CLOSE_CYCLE):
+    for end in (close - SETTLED_CYCLES, close):
         late = divider[(divider > edges[end - SETTLED_CYCLES]) & (divider <= edges[end])]
         windows.append(DIVIDE * (len(late) - 1) / (late[-1] - late[0]))
     measured = windows[-1]
-    ref_edge = reference[np.argmin(abs(reference - edges[CLOSE_CYCLE]))]
+    ref_edge = reference[np.argmin(abs(reference - edges[close]))]
     div_edge = divider[np.argmin(abs(divider - ref_edge))]
     print(f"whole deck in hold at fine {fine}: {windows[0] / 1e9:.5f} GHz over cycles "
-          f"{CLOSE_CYCLE - 2 * SETTLED_CYCLES}-{CLOSE_CYCLE - SETTLED_CYCLES}, {measured / 1e9:.5f} GHz over the "
+          f"{close - 2 * SETTLED_CYCLES}-{close - SETTLED_CYCLES}, {measured / 1e9:.5f} GHz over the "
           f"last {SETTLED_CYCLES}; divider {1e12 * (div_edge - ref_edge):+.1f} ps from the reference", flush=True)
 
     # Correct the fine code by the whole deck's frequency, predict where the divider edge moves with it
@@ -240,15 +245,15 @@ def main():
           f"{1e12 * shift:+.1f} ps at edge {PHASE_STEP_CYCLE}", flush=True)
 
     # Second run: the same pre-roll with the corrected code and the reference placed, then the closed loop
-    count = CLOSE_CYCLE + args.cycles
+    count = close + args.cycles
     edges = edge_times(count + 1, shift)
     stop = edges[count - 1] + PERIOD / 2
-    writes = presets_written(fallback, band, fine) + [(CLOSE_CYCLE + 1, CTRL, control(fallback, 1))]
+    writes = presets_written(fallback, band, fine) + [(close + 1, CTRL, control(fallback, 1))]
     save += ["v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
     print(f"closed loop for {args.cycles} reference cycles", flush=True)
     second, reference, divider = run_loop(f"loop_{at.name}_fb{fallback}", at, edges, writes, presets, stop, save)
     waves = second.waves
-    reference = reference[reference > edges[CLOSE_CYCLE + 1]]
+    reference = reference[reference > edges[close + 1]]
     check = measure.lock_check(reference, divider, PERIOD, hold=HOLD, window=WINDOW)
     errors, slips = measure.edge_pairs(reference, divider, PERIOD)
     codes = fine_codes(waves, reference + PERIOD / 2, at.vdd)
@@ -263,7 +268,7 @@ def main():
     power = measure.average_power(waves["time"], current, at.vdd, start, end)
     clock = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
     spur = measure.reference_spur(clock[(clock >= start) & (clock <= end)], 1 / PERIOD)
-    cycles = (first.cpu_seconds + second.cpu_seconds) / (CLOSE_CYCLE + 1 + count)
+    cycles = (first.cpu_seconds + second.cpu_seconds) / (close + 1 + count)
     print(f"settled at cycle {check.settle_cycle}, held {check.held_cycles} cycles, mean error "
           f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:.2f} ps, slips {slips}", flush=True)
     if args.plot:

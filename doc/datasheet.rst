@@ -83,7 +83,7 @@ The sequencer, the swing trim, the band search and lock detection are not built 
 Oscillator at typical
 ---------------------
 
-The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic. The ring runs every band at both fine ends in both modes, with the reference through 50 ohm, the code lines through kit inverters and its real loads. The other corners are run by ``signoff run``, and their figures are in the sign-off report.
+The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic, on the commit that introduced the one-run band sweeps. In each mode the bias settles from power-up, first without the ring and then with it, until the ring's frequency moves less than 2e-5 a reference period; every band is then held 1.4 ns in one run at fine 0, the bias settles again at fine 1023, and a second run holds every band there. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. Band 16 moved by 0.06 to 0.19 % over a sweep, for a reason not found yet (``doc/failures.rst``). The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -92,22 +92,22 @@ The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corne
      - Reduced swing (200 mV)
      - Fallback (400 mV)
    * - Lowest frequency (band 31, fine 0)
-     - 2.155 GHz
-     - 2.294 GHz
+     - 2.153 GHz
+     - 2.287 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 5.582 GHz
-     - 5.770 GHz
+     - 5.583 GHz
+     - 5.767 GHz
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 56.7 % of a band
-     - 49.0 % of a band
+     - 55.8 % of a band
+     - 49.7 % of a band
    * - Fine gain at band 16
      - 0.277 MHz per LSB
-     - 0.230 MHz per LSB
+     - 0.232 MHz per LSB
    * - Worst step at a unary carry, band 16
-     - -3.2 LSB
+     - not known yet (see below)
      - not measured
 
-The carry steps are taken with each code held for one reference period and the frequency averaged over its last 3 ns. Every carry reads between -2.3 and -3.2 LSB, which points at the settling that follows the switching of seven DAC elements at once rather than at a static step error. A static measurement with longer holds has not been run.
+The carry steps are not yet measured well. Held 2 ns after the jump from the last carry and 1.5 ns at each of c - 1, c and c - 1, the carries read +15 to +39 LSB and the first -22 LSB, which is the DAC still following the 63-LSB jumps, not a static error; with holds of one reference period they had read -2.3 to -3.2 LSB. A measurement with longer holds is under way.
 
 Closed loop at typical
 ----------------------

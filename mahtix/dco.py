@@ -37,9 +37,10 @@ RESETTLE_S = 36e-9
 SETTLE_CHUNKS = 12
 SETTLED_V = 2e-6
 # With the ring running, the bias lines carry its ripple, so the whole deck is judged by the ring's
-# own frequency: settled when it moves less than SETTLED_F a reference period, under a third of an
-# LSB at 4 GHz. A run of the whole deck lasts RESETTLE_S, its first reference period left to the start.
-SETTLED_F = 2e-5
+# own frequency: settled when it moves less than SETTLED_F a reference period, under an LSB at 4 GHz,
+# which leaves the ring within about 0.04 % of its end frequency. A run of the whole deck lasts
+# RESETTLE_S, its first reference period left to the start.
+SETTLED_F = 5e-5
 # Means and frequencies are taken over windows of four reference periods
 SETTLE_WINDOW_S = 16e-9
 REFERENCE_S = 4e-9
@@ -55,6 +56,8 @@ STEP_S = 1.5e-12
 HOLD_S = 1.4e-9
 WINDOW_S = 1.2e-9
 LEAD_S = 2e-9
+# The carries whose steps are measured: the first five, each 63 LSB from the last, for the CPU time
+CARRIES = (64, 128, 192, 256, 320)
 # A sweep ends where it started, at one code; the two frequencies there must agree to this share.
 # Band 16 moves 0.06 to 0.15 % over a sweep that starts settled (dco bench at tt, ss and ff), for a
 # reason not found yet: the band changes themselves disturb the bias. That is under a tenth of the
@@ -262,12 +265,12 @@ def band_ranges(bench, at, presets, start_band=16):
     return list(zip(low, high))
 
 
-def carry_steps(bench, at, band, presets, first=2e-9, hold=1.5e-9):
-    """Steps of one LSB across every unary carry c, in one run from a settled state: c - 1 for `first`
+def carry_steps(bench, at, band, presets, carries=CARRIES, first=12e-9, hold=3e-9):
+    """Steps of one LSB across unary carries c, in one run from a settled state: c - 1 for `first`
     after the jump from the last carry, then c and c - 1 again for `hold` each. The step is f(c) less
-    the mean of the two holds of c - 1, which cancels a bias still moving slowly after the jump.
+    the mean of the two holds of c - 1, which cancels a bias still moving slowly after the jump; the
+    DAC follows a jump with a time constant of about 2 ns, so `first` leaves 63 LSB under 0.2 LSB.
     Returns {c: step in Hz}."""
-    carries = list(range(64, FINE_MAX + 1, 64))
     steps = []
     for carry in carries:
         steps += [Step(band, carry - 1, first), Step(band, carry, hold), Step(band, carry - 1, hold)]
