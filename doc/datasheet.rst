@@ -83,7 +83,7 @@ The sequencer, the swing trim, the band search and lock detection are not built 
 Oscillator at typical
 ---------------------
 
-The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic, on the commit that introduced the one-run band sweeps. In each mode the bias settles from power-up, first without the ring and then with it, until the ring's frequency moves less than 2e-5 a reference period; every band is then held 1.4 ns in one run at fine 0, the bias settles again at fine 1023, and a second run holds every band there. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. Band 16 moved by 0.06 to 0.19 % over a sweep, for a reason not found yet (``doc/failures.rst``). The other corners are run by ``signoff run``.
+The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic, on commit 65ceea2 and again on the code of this commit, whose fallback figures and carries are given. In each mode the bias settles from power-up, first without the ring and then with it, until the ring's frequency moves less than 2e-5 a reference period; every band is then held 1.4 ns in one run at fine 0, the bias settles again at fine 1023, and a second run holds every band there. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. Band 16 moved by 0.06 to 0.19 % over a sweep, for a reason not found yet (``doc/failures.rst``). The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -96,52 +96,61 @@ The oscillator was swept at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corne
      - 2.287 GHz
    * - Highest frequency (band 0, fine 1023)
      - 5.583 GHz
-     - 5.767 GHz
+     - 5.765 GHz
    * - Least band overlap over 3.25 to 4.75 GHz
      - 55.8 % of a band
-     - 49.7 % of a band
+     - 50.0 % of a band
    * - Fine gain at band 16
      - 0.277 MHz per LSB
-     - 0.232 MHz per LSB
+     - 0.233 MHz per LSB
    * - Worst step at a unary carry, band 16
      - not known yet (see below)
      - not measured
 
-The carry steps are not yet measured well. Held 2 ns after the jump from the last carry and 1.5 ns at each of c - 1, c and c - 1, the carries read +15 to +39 LSB and the first -22 LSB, which is the DAC still following the 63-LSB jumps, not a static error; with holds of one reference period they had read -2.3 to -3.2 LSB. A measurement with longer holds is under way.
+The carry steps are not yet measured well. Held 2 ns after the jump from the last carry and 1.5 ns at each of c - 1, c and c - 1, the carries read +15 to +39 LSB and the first -22 LSB; held 12 ns and then 3 ns at each, the first five carries read -4.3 to -15.5 LSB; with holds of one reference period they had read -2.3 to -3.2 LSB. The reading follows the holds, so it is the DAC and the bias still following the jumps, not a static error, and the bench's ``rs_carry_error_lsb`` is not a carry error until a measurement with settled codes replaces it.
 
 Closed loop at typical
 ----------------------
 
-The loop bench (``python3 benches/loop.py --corner tt --fallback 0``, schematic) finds the band and fine code nearest 4.0 GHz on the oscillator alone, corrects the fine code by the whole deck's frequency in pre-rolls of 40 reference cycles in hold, places the reference edge 25 ps ahead of the divider edge, and then runs 300 reference cycles with the PI filter in the tracking gear. Every block of the plan is transistors, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges and clkout is loaded by a kit clock buffer and 1 fF.
+The loop bench (``python3 benches/loop.py``, schematic) finds the band and fine code nearest 4.0 GHz on the oscillator alone: the bias settles at the logic's reset codes (band 16, fine 512), a binary search over the bands at fine 512 picks the band, and two codes 128 LSB either side of 512 give the fine gain there. The whole deck then starts from the oscillator's settled state and runs in hold while the register writes land (mode and fine code first), to measure its frequency over the last four of 12 cycles and the divider's phase where the loop will close. A second run repeats that pre-roll with the fine code corrected by the measured frequency and the reference's phase stepped once, after the writes, so that its edge leads the divider by 25 ps where the loop closes, and then runs the PI filter in the tracking gear. Every block of the plan is transistors, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges and clkout is loaded by a kit clock buffer and 1 fF.
+
+Under signoff the loop is closed for 8 reference cycles, which cannot show lock (``doc/design_review.rst``); ``make loop`` holds 24 cycles and closes it for 120. The loop bench on the code of this commit, run outside signoff with 12 closed-loop cycles and 24 ns holds for the fine gain (the signoff run now uses 8 and 12 ns) and six other runs beside it, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Reduced swing
-     - Fallback
-   * - Preset band and fine code (oscillator alone, then corrected in the whole deck)
-     - 8, 359 then 376
-     - 10, 481 then 475
-   * - Phase error where the loop closes
-     - +219 ps
-     - +33 ps
-   * - Locked within 300 cycles
-     - no (phase reached -319 ps, then turned)
-     - no (phase reached +332 ps, then turned)
-   * - Power of the IP's supply over the last 64 cycles
-     - 3.76 mW
-     - 6.55 mW
-   * - Reference spur at clkout over the last 64 cycles
-     - -49.7 dBc
-     - -56.7 dBc
-   * - CPU a reference cycle, one core
-     - 4.08 s
-     - 4.06 s
+     - tt, reduced swing
+     - tt, fallback
+     - ss, 125 C, reduced swing
+   * - Band, fine code from the oscillator alone, then corrected in the whole deck
+     - 8, 355 then 323
+     - 10, 497 then 299
+     - 2, 611 then 610
+   * - Whole deck in hold, cycles 4 to 8 and 8 to 12
+     - 4.01132, 4.01109 GHz
+     - 4.16939, 4.05458 GHz
+     - 3.99924, 4.00029 GHz
+   * - Mean phase error over the 12 closed cycles
+     - +690.8 ps
+     - +117.4 ps
+     - +67.9 ps
+   * - Power of the IP's supply over the 12 closed cycles
+     - 3.68 mW
+     - 6.32 mW
+     - 3.75 mW
+   * - Reference spur at clkout over the same cycles
+     - -43.3 dBc
+     - -51.3 dBc
+     - -63.1 dBc
+   * - CPU a reference cycle, one core, with six other runs
+     - 43.3 s
+     - 44.1 s
+     - 43.7 s
 
-The loop does not lock yet, because the whole deck's bias drifts by 17 to 22 LSB over hundreds of cycles after the start (``doc/failures.rst``). The figures come from the loop bench at tt on the schematic. The lock transients are in ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``, which ``make loop`` writes.
+In reduced swing the whole deck now holds its frequency in hold, but the reference's phase step of up to 1.8 ns, six cycles before the loop closes, moves the divider: at tt the mean phase error over the closed cycles was +690.8 ps where 25 ps was aimed at. In fallback the logic drives reduced swing for the first 9 ns, until the mode write lands, and the whole deck was still 3 % off and moving when the loop closed. The closed-loop figures of the last runs that went to their end are those of the three attempts in ``doc/failures.rst``, on earlier code, and none of them locked; ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png`` are the third attempt's transients, 300 closed-loop cycles at tt, which ``make loop`` overwrites. The figures of the signoff run are in the README.
 
-Lock means that, from some cycle on, every divider edge lies within 10 ps of the mean phase error of those cycles, that mean lies within 20 ps, no cycle slips, and at least 64 such cycles follow. Power is the average of the IP's supply over the held cycles, or over the last 64 cycles where the loop does not lock. The spur is fitted to the edge times of clkout over the same cycles. None of these figures is random jitter: ngspice devices are noiseless in a transient.
+Lock means that, from some cycle on, every divider edge lies within 10 ps of the mean phase error of those cycles, that mean lies within 20 ps, no cycle slips, and at least 64 such cycles follow. Power is the average of the IP's supply over the held cycles, or over the last 64 cycles (all of a shorter run) where the loop does not lock. The spur is fitted to the edge times of clkout over the same cycles. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
 Behavioural loop
 ----------------

@@ -23,22 +23,20 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-The figures below come from `signoff run signoff/mahtix.toml` of commit 24e1197 in a clean clone (all on the schematic, pre-layout, at the specification's corners), except where a loop row names the loop bench of this commit, run at tt with `python3 benches/loop.py`. No figure comes from a layout, and no jitter has been estimated yet. Rows that are not met stand in `signoff/pending` with their reasons.
+All figures are from the schematic (transistors, pre-layout) at the specification's corners; none comes from a layout, and no jitter has been estimated yet. Each figure names its run. The full `signoff run` of the current benches has not been run to its end: a run of commit f45938a was stopped after 20 minutes, when its reduced-swing sweeps at seven points had finished (given as "signoff run stopped"), and the loop bench was then run alone at tt in both modes and at ss and ff in reduced swing, and the dco bench at tt and at ss, 125 C, on this commit ("of this commit"); the figures of the other points come from the signoff run of commit 24e1197, whose dco bench measured every band in separate runs with a looser settling check. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
-| Range, reduced swing | 3.25 to 4.75 GHz | 1.71 to 4.40 GHz at ss, 125 C; no clock found at ff, 125 C | schematic, dco bench | not met |
-| Range, fallback | 3.25 to 4.75 GHz | highest 3.99 GHz at ss, 125 C; no clock found at ff, 125 C | schematic, dco bench | not met |
-| Band overlap, reduced swing | at least 20 % | 41 % (no value at ff, 125 C) | schematic, dco bench | not met at ff, 125 C |
-| Band overlap, fallback | at least 20 % | 11 % at ss, 125 C | schematic, dco bench | not met |
-| Lock at typical, reduced swing | 1 | 0: the phase ran to -319 ps before the integral turned it (loop bench at tt, 300 cycles) | schematic, loop bench | not met |
-| Lock at typical, fallback | 1 | 0: the phase ran to +332 ps before the integral turned it (loop bench at tt, 300 cycles) | schematic, loop bench | not met |
-| Lock at every corner | 1 | 0 at tt, ss and ff (loop bench, 300 cycles; at ss one cycle slipped) | schematic, loop bench | not met |
-| Reference spur, tracking gear | at most -35 dBc | -35.5 dBc at ff, -61.1 dBc at ss, -49.7 dBc at tt, all from cycles that were not in lock (loop bench, 300 cycles) | schematic, loop bench | met, but not yet in lock |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.76 mW at tt, 4.0 GHz (loop bench, 300 cycles); 6.55 mW in fallback | schematic, loop bench | met |
+| Range, reduced swing | 3.25 to 4.75 GHz | 1.90 to 4.96 GHz at ss, -40 C and 2.15 to 6.58 GHz elsewhere among seven points (signoff run stopped); 4.69 and 4.40 GHz at ss, 25 and 125 C (24e1197); no clock at ff, 125 C | schematic, dco bench | not met |
+| Range, fallback | 3.25 to 4.75 GHz | 2.29 to 5.76 GHz at tt (dco bench of this commit); highest 3.99 GHz at ss, 125 C (24e1197); no clock at ff, 125 C | schematic, dco bench | not met |
+| Band overlap, reduced swing | at least 20 % | 51.9 % at ss, -40 C, least of seven points (signoff run stopped); no value at ff, 125 C | schematic, dco bench | not met at ff, 125 C |
+| Band overlap, fallback | at least 20 % | 50.0 % at tt (dco bench of this commit); 11 % at ss, 125 C (24e1197) | schematic, dco bench | not met |
+| Lock at typical, both modes, and at every corner | 1 | 0: under signoff the loop closes for 8 cycles, fewer than lock needs (CPU time, see `doc/design_review.rst`); three 300-cycle attempts on earlier code did not lock | schematic, loop bench | not met |
+| Reference spur, tracking gear | at most -35 dBc | -43.3 dBc at tt, -63.1 dBc at ss, 125 C, -51.3 dBc at tt in fallback, LOOP_FF (loop bench of this commit, 12 closed-loop cycles, not in lock) | schematic, loop bench | met, but not in lock |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.68 mW at tt, 4.0 GHz (loop bench of this commit, 12 closed-loop cycles, not in lock); 3.75 mW at ss, 125 C; 6.32 mW at tt in fallback | schematic, loop bench | met |
 | Quadrature, detector offset, model rows, jitter, logic bench, flow | see the specification | | | not built yet |
 
-At tt the oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.77 GHz in fallback, with 0.28 and 0.23 MHz per fine LSB (dco bench at tt, schematic, see `doc/datasheet.rst`).
+The oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.76 GHz in fallback at tt, with 0.277 and 0.233 MHz per fine LSB (dco bench at tt on this commit, schematic, see `doc/datasheet.rst`). In hold at 4.0 GHz the whole transistor deck now holds its frequency to 0.006 % at tt and 0.03 % at ss over the last eight cycles of the loop bench's pre-roll, where the earlier code drifted by 17 to 22 LSB over hundreds of cycles; the loop has not yet been run long enough to lock on this code.
 
 ## Commands
 
