@@ -36,7 +36,7 @@ PHASE_STEP_CYCLE = 6
 # Closed-loop cycles of a signoff run. A cycle of the whole transistor deck takes about half a
 # minute of CPU, so a run fits the CI's time only with a short closed loop, shorter than the 64 held
 # cycles that locked = 1 needs; make loop runs 120.
-RUN_CYCLES = 8
+RUN_CYCLES = 12
 HOLD = 64
 WINDOW = 10e-12
 STEP = dco.STEP_S
@@ -50,7 +50,7 @@ CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
 RESET_BAND, RESET_FINE = 16, 512
 # The fine gain is measured FINE_SPAN codes either side of the reset code, each held FINE_HOLD
 FINE_SPAN = 128
-FINE_HOLD = 12e-9
+FINE_HOLD = 24e-9
 GEAR_TRACKING = 3
 FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
 # Nets around the oscillator that have the same names in the dco bench and in mahtix. The

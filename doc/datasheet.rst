@@ -114,7 +114,7 @@ Closed loop at typical
 
 The loop bench (``python3 benches/loop.py``, schematic) finds the band and fine code nearest 4.0 GHz on the oscillator alone: the bias settles at the logic's reset codes (band 16, fine 512), a binary search over the bands at fine 512 picks the band, and two codes 128 LSB either side of 512 give the fine gain there. The whole deck then starts from the oscillator's settled state and runs in hold while the register writes land (mode and fine code first), to measure its frequency over the last four of 12 cycles and the divider's phase where the loop will close. A second run repeats that pre-roll with the fine code corrected by the measured frequency and the reference's phase stepped once, after the writes, so that its edge leads the divider by 25 ps where the loop closes, and then runs the PI filter in the tracking gear. Every block of the plan is transistors, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges and clkout is loaded by a kit clock buffer and 1 fF.
 
-Under signoff the loop is closed for 8 reference cycles, which cannot show lock (``doc/design_review.rst``); ``make loop`` holds 24 cycles and closes it for 120. The loop bench on the code of this commit, run outside signoff with 12 closed-loop cycles and 24 ns holds for the fine gain (the signoff run now uses 8 and 12 ns) and six other runs beside it, gave:
+Under signoff the loop is closed for 12 reference cycles, which cannot show lock (``doc/design_review.rst``); ``make loop`` holds 24 cycles and closes it for 120. The loop bench on the code of this commit, run outside signoff with its settings and six other runs beside it, gave (at ff, -40 C: power 3.62 mW, spur -35.15 dBc, mean phase error -426.8 ps):
 
 .. list-table::
    :header-rows: 1

@@ -27,13 +27,13 @@ All figures are from the schematic (transistors, pre-layout) at the specificatio
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
-| Range, reduced swing | 3.25 to 4.75 GHz | 1.90 to 4.96 GHz at ss, -40 C and 2.15 to 6.58 GHz elsewhere among seven points (signoff run stopped); 4.69 and 4.40 GHz at ss, 25 and 125 C (24e1197); no clock at ff, 125 C | schematic, dco bench | not met |
+| Range, reduced swing | 3.25 to 4.75 GHz | 1.90 to 4.96 GHz at ss, -40 C and 2.15 to 6.58 GHz elsewhere among seven points (signoff run stopped); 1.71 to 4.41 GHz at ss, 125 C (dco bench of this commit); 4.69 GHz at ss, 25 C (24e1197); no clock at ff, 125 C | schematic, dco bench | not met |
 | Range, fallback | 3.25 to 4.75 GHz | 2.29 to 5.76 GHz at tt (dco bench of this commit); highest 3.99 GHz at ss, 125 C (24e1197); no clock at ff, 125 C | schematic, dco bench | not met |
-| Band overlap, reduced swing | at least 20 % | 51.9 % at ss, -40 C, least of seven points (signoff run stopped); no value at ff, 125 C | schematic, dco bench | not met at ff, 125 C |
+| Band overlap, reduced swing | at least 20 % | 39.3 % at ss, 125 C (dco bench of this commit); 51.9 % or more at seven other points (signoff run stopped); no value at ff, 125 C | schematic, dco bench | not met at ff, 125 C |
 | Band overlap, fallback | at least 20 % | 50.0 % at tt (dco bench of this commit); 11 % at ss, 125 C (24e1197) | schematic, dco bench | not met |
-| Lock at typical, both modes, and at every corner | 1 | 0: under signoff the loop closes for 8 cycles, fewer than lock needs (CPU time, see `doc/design_review.rst`); three 300-cycle attempts on earlier code did not lock | schematic, loop bench | not met |
-| Reference spur, tracking gear | at most -35 dBc | -43.3 dBc at tt, -63.1 dBc at ss, 125 C, -51.3 dBc at tt in fallback, LOOP_FF (loop bench of this commit, 12 closed-loop cycles, not in lock) | schematic, loop bench | met, but not in lock |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.68 mW at tt, 4.0 GHz (loop bench of this commit, 12 closed-loop cycles, not in lock); 3.75 mW at ss, 125 C; 6.32 mW at tt in fallback | schematic, loop bench | met |
+| Lock at typical, both modes, and at every corner | 1 | 0: under signoff the loop closes for 12 cycles, fewer than lock needs (CPU time, see `doc/design_review.rst`); three 300-cycle attempts on earlier code did not lock | schematic, loop bench | not met |
+| Reference spur, tracking gear | at most -35 dBc | -43.3 dBc at tt, -63.1 dBc at ss, 125 C, -51.3 dBc at tt in fallback, -35.15 dBc at ff, -40 C, 0.15 dB inside the limit (loop bench of this commit, 12 closed-loop cycles, not in lock) | schematic, loop bench | met, but not in lock |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.68 mW at tt, 4.0 GHz (loop bench of this commit, 12 closed-loop cycles, not in lock); 3.75 mW at ss, 125 C; 3.62 mW at ff, -40 C; 6.32 mW at tt in fallback | schematic, loop bench | met |
 | Quadrature, detector offset, model rows, jitter, logic bench, flow | see the specification | | | not built yet |
 
 The oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.76 GHz in fallback at tt, with 0.277 and 0.233 MHz per fine LSB (dco bench at tt on this commit, schematic, see `doc/datasheet.rst`). In hold at 4.0 GHz the whole transistor deck now holds its frequency to 0.006 % at tt and 0.03 % at ss over the last eight cycles of the loop bench's pre-roll, where the earlier code drifted by 17 to 22 LSB over hundreds of cycles; the loop has not yet been run long enough to lock on this code.
