@@ -15,7 +15,7 @@ test: netlist cosim
 	$(MAKE) logic-test
 
 # Close the transistor loop at typical in both modes, long enough to settle and hold lock, and plot
-# the lock transient. Each run takes about an hour and a half of CPU.
+# the lock transient. Each run takes about two hours of CPU.
 LOCK_CYCLES = 120
 loop: all
 	@mkdir -p doc/plots

@@ -40,7 +40,7 @@ The oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.76 GHz in f
 
 ## Commands
 
-Build everything and close the transistor loop at typical in both modes for 120 reference cycles, with the lock-transient plots written to `doc/plots/` (about an hour and a half of one core a mode on an 8-core machine of this project's kind):
+Build everything and close the transistor loop at typical in both modes for 120 reference cycles, with the lock-transient plots written to `doc/plots/` (about two hours of one core a mode: 24 cycles in hold twice and 120 closed, at 34 to 44 s a cycle):
 
     make loop
 
