@@ -235,10 +235,11 @@ def main():
           f"last {SETTLED_CYCLES}; divider {1e12 * (div_edge - ref_edge):+.1f} ps from the reference", flush=True)
 
     # Correct the fine code by the whole deck's frequency, predict where the divider edge moves with it
-    # (the fine write lands at edge 3), and step the reference's phase after the writes so that its edge
+    # from the edge where the fine write lands, and step the reference's phase after the writes so that its edge
     # leads the divider by the phase error where the loop closes
     corrected = min(max(int(round(fine + (TARGET_HZ - measured) / gain)), 0), dco.FINE_MAX)
-    moved = gain * (corrected - fine) / TARGET_HZ * (div_edge - edges[3])
+    fine_edge = next(index for index, address, _ in presets_written(fallback, band, fine) if address == FINE)
+    moved = gain * (corrected - fine) / TARGET_HZ * (div_edge - edges[fine_edge])
     shift = (div_edge - moved - PHASE_ERROR - ref_edge + PERIOD / 2) % PERIOD - PERIOD / 2
     fine = corrected
     print(f"fine corrected to {fine}, divider expected {1e12 * -moved:+.1f} ps later; reference phase stepped "

@@ -155,13 +155,10 @@ def settle_run(bench, name, at, text, stop, step, levels, uic):
                 names.append(f"mean{index}_{half}")
                 lines.append(f"meas tran {names[-1]} avg v({node}) from={start:.9g} to={end:.9g}")
     result = simulation.run(text, save="all", stop=stop, step=step, grid=SETTLE_WINDOW_S, uic=uic, measures=names,
-                            extra_control="\n".join(lines), floor=min(step, BIAS_STEP_FLOOR_S) if not levels else STEP_FLOOR_S)
+                            extra_control="\n".join(lines), floor=STEP_FLOOR_S if levels else BIAS_STEP_FLOOR_S)
     if levels:
         waves = spice.read_waves(clock, stop, name)
-        found = []
-        for start, end in windows:
-            keep = (waves["time"] >= start) & (waves["time"] <= end)
-            found.append(measure.frequency(waves["time"][keep], waves["v(clk_i)"][keep], at.vdd / 2))
+        found = [window_frequency(waves["time"], waves["v(clk_i)"], start, end, at.vdd) for start, end in windows]
         drift = abs(found[1] - found[0]) / found[0]
     else:
         means = result.measures
@@ -195,12 +192,6 @@ def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
     raise spice.SimulationError(f"the oscillator at band {band}, fine {fine} was still moving after {SETTLE_CHUNKS} runs")
 
 
-def settled_frequency(bench, at, band, fine, presets):
-    """Frequency at a fine code after the bias has settled there, and the settled state."""
-    state = settle(bench, at, band, fine, presets)
-    return frequency(bench, at, band, fine, state), state
-
-
 def snapshot(waves):
     """The last value of every node voltage, leaving out device-internal nodes and branch currents."""
     found = {}
@@ -212,6 +203,12 @@ def snapshot(waves):
     if not found:
         raise spice.SimulationError("the settling run saved no node voltages")
     return found
+
+
+def window_frequency(time, clock, start, end, vdd):
+    """Frequency of the CMOS clock between start and end, from its rising crossings of half the supply."""
+    keep = (time >= start) & (time <= end)
+    return measure.frequency(time[keep], clock[keep], vdd / 2)
 
 
 def frequency(bench, at, band, fine, presets, trim=8):
@@ -242,8 +239,7 @@ def sweep(bench, name, at, steps, presets):
             found.append(None)
             continue
         end = begin + step.hold
-        keep = (time >= end - min(WINDOW_S, step.hold)) & (time <= end)
-        found.append(measure.frequency(time[keep], clock[keep], at.vdd / 2))
+        found.append(window_frequency(time, clock, end - min(WINDOW_S, step.hold), end, at.vdd))
     return found[1:]
 
 
