@@ -70,7 +70,7 @@ The swallow counter locks up
    Symptom: a 2-state loop at P = 6 and a 3-state loop at P = 8, with N = 16 measuring a wrong period and 37.5 % duty. Cause: a plain twisted ring is not self-starting. Fix: a mark term and a y3/y5 term in the first stage clear every lock-up state, checked over all 32 start states at P = 6 to 9. Run: logic sweep of the counter, then scratch transients from six lock-up states.
 
 Prescaler wire loads on nets that nothing drives
-   Symptom: "singular matrix" at node xpresc.a2t in the dco bench's first operating point, and six prescaler nets carrying a wire load that no device touches. Cause: the wire loads named a2, a2t, a3t, b2, b2t and b3t where the flops' nodes are a_s2, a_t2, a_t3, b_s2, b_t2 and b_t3, so the real nodes had no load and six capacitors floated. Fix: the loads sit on the real nodes. Run: the schematic generators' netlist comparison, then make netlist.
+   Symptom: "singular matrix" at node xpresc.a2t in the dco bench's first operating point, and six prescaler nets carrying a wire load that no device touches. Cause: the wire loads named a2, a2t, a3t, b2, b2t and b3t where the flops' nodes are a_s2, a_t2, a_t3, b_s2, b_t2 and b_t3, so the real nodes had no load and six capacitors floated. Fix: the loads sit on the real nodes. Run: a comparison of the netlists before and after the fix, then make netlist.
 
 The retimer's hold margin is thin
    Symptom: at ff and 5 GHz the counter output changed 24 ps after the sampling edge. Fix: the retimer samples on the falling clock edge, which gives at least 59 ps of setup and 122 ps of hold. Run: scratch divider transients at ff, 5 GHz.

@@ -1,1 +1,0 @@
-"""Leaf schematic generators"""

@@ -64,6 +64,6 @@ Sign-off is done by `signoff`, a tool the project needs and does not contain. CI
 | `model/` | Verilog-A oscillator and the behavioural loop |
 | `benches/` | ngspice bench decks and the scripts that run them |
 | `mahtix/` | Python runner and measurement code |
-| `tools/` | Generators of the kit-cell netlist and the schematics |
+| `tools/` | Converter of the kit's standard cells for ngspice |
 | `doc/` | Datasheet, design review, failure log and plots |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
