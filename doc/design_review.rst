@@ -1,7 +1,7 @@
 MAHTIX design review
 ====================
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below was worked as a concrete failing case and fixed in the plan. A second reading of the plan added three cases (11 to 13). The last column names the test or run that covers each fix, or says plainly that it is not built yet. Every case that is not built yet also stands in ``signoff/pending``.
+The plan was first reviewed before any circuit was drawn, from the specification and the plan alone. Each finding was worked as a concrete failing case and fixed in the plan (cases 1 to 10), and a second reading of the plan added cases 11 to 13. Cases 14 to 22 come from the first transistor loop, from its measured runs of the schematic and from arithmetic on its sizes. Cases 23 to 27 come from a reading of the revised plan, worked by arithmetic, and case 28 from a check of the jitter model's reference paper. The last column names the test or run that covers each fix, or says plainly that it is not built yet. Cases 16 and 17 are open, with no fix chosen. Every row of the specification that a case leaves unmet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,81 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - moderate
      - Measure the carry steps over the fixed mismatch seeds and hold them to 2 LSB, sizing the elements to meet it.
      - Not built yet: dco_mismatch with carry steps.
+   * - 14
+     - The whole transistor deck runs too slowly (see the CPU time below) to settle and then hold lock for 64 cycles in one run. That takes over an hour at each corner and cannot fit in CI. Three runs of 300 cycles on earlier code did not lock.
+     - serious
+     - Lock is shown at every corner by the specification's two runs. A settling run of the behavioural loop, fitted to the block benches at that corner, is followed by ten reference cycles of the transistor deck started in lock.
+     - Not built yet: the two-run loop proof behind ``lock_tt_rs``, ``lock_tt_fb`` and ``lock_corners``. The loop bench closes the transistor loop for 12 cycles after a 12-cycle pre-roll, and it has not locked.
+   * - 15
+     - The tracking gear pulls in only about KP times the fine gain, 4 x 0.277 MHz = 1.1 MHz. In the first loop the whole deck ran 16 LSB (4.4 MHz) away from the code found on the oscillator alone, so over 300 cycles the phase slewed from +220 ps to -320 ps while the integral moved 1/16 LSB a cycle.
+     - serious
+     - No run starts out of lock in the tracking gear. The settling run starts in gear 0 with the fine code at mid-scale.
+     - Not built yet: the settling run of the two-run loop proof and the gear cases of the logic bench. The PI filter in ``rtl/mahtix_ctrl.sv`` has the gears, and ``make model-loop`` runs the behavioural loop, not yet fitted, from the tracking and the acquisition gear.
+   * - 16
+     - At ff, 125 C, 0.735 V the ring does not oscillate in either mode. Its nodes stay between 0.63 and 0.71 V, and the converter's output peaks at 0.17 V.
+     - serious
+     - None yet, because the cause is not found. It is to be found from the operating point of every bias line at that corner, and the fix must keep start-up margin where fast transistors meet slow passives and the reverse.
+     - Open. The dco bench rows ``range_*`` and ``overlap_*`` have no value at ff, 125 C. The crossing runs are not built yet.
+   * - 17
+     - At ss, 125 C the top band reaches 4.41 GHz in reduced swing, and in fallback the ring reaches only 3.99 to 4.58 GHz at ss over temperature, against 4.75 GHz.
+     - serious
+     - None yet, because the cause is not analysed. The range is to be bought with more current or a range code, for 3.10 to 4.99 GHz at every point in both modes.
+     - Open. The dco bench rows ``range_rs_high`` and ``range_fb_high`` fail at ss.
+   * - 18
+     - Each converter's input pair has 2 fins a side and 1-fin loads, about 14 mV sigma of input-referred offset. At the ring's slope of 4 to 6 mV/ps (200 mV, 4 GHz) that is 2.3 to 3.5 ps a converter and 3.3 to 5 ps sigma on the I to Q spacing, about twice that at the worst of 30 seeds, against 3 ps.
+     - serious
+     - The converters' input pairs and loads are sized for the quadrature row. Their gates add little to the ring's own load of 256 fins.
+     - Not built yet: the dco_mismatch bench and its ``quadrature`` row. The converters keep their first sizes.
+   * - 19
+     - The fine DAC's elements run at about 10 nA a fin (Iref/4 through the 480-fin scale diode), deep in weak inversion, where sigma(I)/I is about 30 % for one fin. The carry error then has a sigma of about 3.4 LSB and reaches nearly 10 LSB at the worst of 15 carries over 30 seeds, against 2 LSB, and the proportional step in lock widens with it.
+     - moderate
+     - The elements run at a current density where they match (stacked or degenerated devices, then scaled down), and the jitter run takes the worst measured carry.
+     - Not built yet: the carry row of dco_mismatch and the jitter run. The dco bench measures the carries with matched devices only.
+   * - 20
+     - The reference spur was -35.15 dBc at ff, -40 C, 0.15 dB inside the limit, over 12 cycles out of lock. The replica loop had been sped up to 250 fF and 60 uA, and the reference ripples the ring by about 3.5 MHz peak.
+     - moderate
+     - The ripple path is found, and the spur is brought to -45 dBc at every corner in lock.
+     - Partly built: the loop bench prints ``spur_dbc`` from the transistor run at every corner, but out of lock. The ripple path is not found yet.
+   * - 21
+     - A band change or a full-scale fine step moves the bias, so band 16 reads 0.06 to 0.3 % apart within one sweep, by a path not found yet. Every fine step in lock gives the same kick on a smaller scale.
+     - moderate
+     - The path is found before the range is re-centred. Until then the dco bench prints band 16's drift from the start to the end of every sweep.
+     - Built: the dco bench's drift print, which fails a sweep that moves more than 1 %. The path is not found yet.
+   * - 22
+     - A bias wait of 64 reference cycles (256 ns) in the sequencer is too short for sc_bias, which slews for about 100 ns from power-up and then settles with time constants of 27 ns at tt to 46 ns at ss, reaching 10 uV only after 350 ns at tt.
+     - moderate
+     - The wait is set from the settling measured at ss, 125 C, starting from 128 cycles, inside the 8 us lock budget.
+     - Not built yet: the sequencer, and the model bench's ``lock_time`` rows, which start from reset.
+   * - 23
+     - A transistor run started from a code fitted on the oscillator alone carries the whole deck's offset (16 LSB in the first loop), where the tracking gear holds 4. The phase drifts about 3.3 ps a cycle away from lock and the decisions never reverse, yet a check of the code steps passes the loop while it slews away. A 20 % comparison of the phase after a 20 ps step is about one decision wide.
+     - serious
+     - A short run in hold measures the whole deck's divider period and loads the offset into the code and the integral, and fails above one LSB. The run must show a decision reversal, and ``step_error_pct`` compares the slopes of recovery.
+     - Partly built: the loop bench's pre-roll in hold measures the whole deck's frequency and corrects the fine code before the loop closes. The integral preload, the one-LSB check, the reversal check, the model run and the rows ``lock_*`` and ``step_agreement`` are not built yet.
+   * - 24
+     - At the oscillator deck's rate (see the CPU time below), 8 minutes buys 102 ns of oscillator time, less than the 188 points of a full sweep with its carries. Settling the bias with the ring running adds 55 to 83 minutes a run.
+     - serious
+     - The dco bench is given 12 minutes. The bias settles without the ring, only the bands that the rows need are run, and the carries move to dco_mismatch.
+     - Partly built: the dco bench settles the bias without the ring first and steps the carries at tt, 25 C only, but it still sweeps every band. ``.ci/run`` prints its own duration. The dco bench has not been timed against 12 minutes, and dco_mismatch is not built yet.
+   * - 25
+     - The fallback bit and a range code change the reference current after the bias wait, so trim decides on a replica that is still moving and can set cal_fail where fallback would have worked. A range code of 1.25 in fallback asks the loads for 2.5 times the nominal tail at 400 mV, and lock then takes up to 8.55 us.
+     - serious
+     - The bias wait follows reset, fallback and every range change, and trim runs again after a range change. The loads are sized for the largest tail at 400 mV, or the code is limited in fallback. Lock is budgeted at 6.69 us.
+     - Not built yet: the sequencer, trim, the range code, the logic bench's trim cases and the model bench rows ``lock_time_rs`` and ``lock_time_fb``.
+   * - 26
+     - A single filter pole slow enough to reject the 250 MHz ripple by 40 dB (64 ns at tt, 108 ns at ss) takes about 1.1 us to settle, longer than the bias wait.
+     - serious
+     - Two filter poles, or a hold capacitor charged on the opposite phase, with the spur measured in lock at every corner.
+     - Partly built: sc_bias filters its output through two RC sections of 15 ns each, and the loop bench prints ``spur_dbc`` at every corner. No run measures the spur in lock yet.
+   * - 27
+     - The first loop draws 3.68 mW, where the DCO was given 5.0 mW for its 2.5 ps jitter share at ss. Scaled to the measured power the DCO's share is 3.2 to 5.2 ps and the total at ss 3.8 to 5.6 ps, against the specification's 5.0 ps.
+     - serious
+     - ``rj_rs`` is estimated at ss from .noise before the ring is resized, and the DCO is brought back to the power that its share needs.
+     - Not built yet: the jitter budget and the model row ``rj_rs``. The ring is not resized yet.
+   * - 28
+     - Equation 23 of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time" (Section IV), as printed, gives the inner first-passage density of a path above the barrier a drift towards the barrier (x' - mu t), where the path drifts away from it (x' + mu t). With a barrier b = 1 and a drift mu = 1 it returns 0.707 times the first-passage spread at low noise, so it never converges to it, and 0.140 at sigma = 0.2 where a seeded Monte Carlo of the drifting ramp gives 0.207. With the drift away from the barrier it agrees with the Monte Carlo within 0.1 %. The correct spread exceeds the first-passage spread by a factor of about 1 + sigma^2 at low noise, so the paper's worked examples (Sections V.B.1 and V.B.2) cannot be reproduced, and at the ring's own noise the last-passage correction is small.
+     - serious
+     - The inner term is derived afresh for a path that starts above the barrier and drifts away from it, and the three pytest checks of the budget decide. The worked examples are kept as comparison cases that are expected to disagree, not tuned to match. The ring's jitter then follows from its noise current and power rather than from the last-passage correction.
+     - Not built yet: the jitter budget and its pytest checks (first passage against the inverse Gaussian, last passage against a seeded Monte Carlo within 5 %, convergence at low noise), and the model rows ``rj_rs`` and ``rj_fb``. The Monte Carlo that gave the figures of this case (200,000 paths, 20,000 steps a cell period) is not part of the project.
 
 CPU time of the transistor loop
 -------------------------------
