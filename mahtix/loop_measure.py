@@ -1,0 +1,133 @@
+"""Measurements of the divider and of the loop's transistor cycles"""
+
+import numpy as np
+
+from .measure import MeasureError, _count, _same_length, _scalar, _times, _vector
+
+
+def duty_cycle(rises, falls, periods):
+    """Share of the period spent high, averaged over the last `periods` whole periods, each from one
+    rising edge to the next."""
+    rises = _times("rises", rises)
+    falls = _times("falls", falls)
+    periods = _count("periods", periods, 1)
+    if rises.size < periods + 1:
+        raise MeasureError(f"duty cycle over {periods} periods needs {periods + 1} rising edges, found {rises.size}")
+    shares = []
+    for start, end in zip(rises[-periods - 1:-1], rises[-periods:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"the period from {start:.6g} s holds {inside.size} falling edges, not one")
+        shares.append((inside[0] - start) / (end - start))
+    return float(np.mean(shares))
+
+
+def edge_delays(causes, effects):
+    """Time from the latest cause edge before each effect edge to that effect edge."""
+    causes = _times("causes", causes)
+    effects = _times("effects", effects)
+    index = np.searchsorted(causes, effects, side="left") - 1
+    if np.any(index < 0):
+        raise MeasureError("an effect edge comes before every cause edge")
+    return effects - causes[index]
+
+
+def step_time_constant(edges, step_time):
+    """Time constant of a frequency step from the oscillator's rising edges: the time after step_time
+    at which the frequency of each period has covered 1 - 1/e of its way from the mean of the periods
+    before the step to the mean of the last quarter of the periods after it."""
+    edges = _times("edges", edges)
+    step_time = _scalar("step_time", step_time)
+    middles = (edges[1:] + edges[:-1]) / 2
+    frequencies = 1 / np.diff(edges)
+    before = frequencies[edges[1:] <= step_time]
+    after_time = middles[edges[:-1] >= step_time]
+    after = frequencies[edges[:-1] >= step_time]
+    if before.size < 2 or after.size < 8:
+        raise MeasureError(f"a step needs 2 periods before and 8 after it, found {before.size} and {after.size}")
+    start = before.mean()
+    end = after[-(after.size // 4):].mean()
+    if abs(end - start) < 1e-6 * start:
+        raise MeasureError("the frequency did not step")
+    covered = (after - start) / (end - start)
+    reached = np.flatnonzero(covered >= 1 - np.exp(-1))
+    if reached.size == 0:
+        raise MeasureError("the frequency never covered 63 % of its step")
+    k = reached[0]
+    if k == 0:
+        return float(max(after_time[0] - step_time, 0.0))
+    # Interpolate between the periods either side of the crossing
+    fraction = (1 - np.exp(-1) - covered[k - 1]) / (covered[k] - covered[k - 1])
+    return float(after_time[k - 1] + fraction * (after_time[k] - after_time[k - 1]) - step_time)
+
+
+def count_errors(divider_edges, clock_edges, ratio):
+    """Divider periods that do not span exactly `ratio` periods of the clock that drives the divider."""
+    divider_edges = _times("divider_edges", divider_edges)
+    clock_edges = _times("clock_edges", clock_edges)
+    ratio = _count("ratio", ratio, 1)
+    if divider_edges.size < 2:
+        raise MeasureError("counting needs at least two divider edges")
+    counts = np.diff(np.searchsorted(clock_edges, divider_edges))
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def sign_errors(errors, early, threshold):
+    """Decisions of the wrong sign. errors is the divider edge less the reference edge at the detector's
+    inputs, early the detector's decision (1 when the divider came first); a cycle whose error is within
+    threshold of zero is not judged."""
+    errors = _vector("errors", errors)
+    early = _vector("early", early)
+    _same_length(errors=errors, early=early)
+    threshold = _scalar("threshold", threshold, positive=True)
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
+    judged = np.abs(errors) > threshold
+    wrong = judged & ((errors < 0) != (early == 1))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def code_step_errors(step_times, step_sizes, divider_edges, within=2):
+    """Code steps after which no divider period within `within` periods moved the right way. A step
+    up raises the frequency, so the first whole periods after it must be shorter than the last whole
+    period before it; a later step ends the periods that count for an earlier one."""
+    step_times = _times("step_times", step_times)
+    step_sizes = _vector("step_sizes", step_sizes)
+    _same_length(step_times=step_times, step_sizes=step_sizes)
+    divider_edges = _times("divider_edges", divider_edges)
+    within = _count("within", within, 1)
+    if np.any(step_sizes == 0):
+        raise MeasureError("a code step of zero is not a step")
+    periods = np.diff(divider_edges)
+    wrong, judged = 0, 0
+    for index, (time, size) in enumerate(zip(step_times, step_sizes)):
+        before = np.flatnonzero(divider_edges[1:] <= time)
+        after = np.flatnonzero(divider_edges[:-1] >= time)[:within]
+        if before.size == 0 or after.size == 0:
+            continue
+        following = step_times[index + 1] if index + 1 < step_times.size else np.inf
+        after = [k for j, k in enumerate(after) if j == 0 or divider_edges[k] < following]
+        judged += 1
+        moved = periods[after] - periods[before[-1]]
+        if not np.any(np.sign(moved) == -np.sign(size)):
+            wrong += 1
+    return wrong, judged
+
+
+def reversals(early):
+    """Changes of decision from one judged cycle to the next."""
+    early = _vector("early", early)
+    return int(np.count_nonzero(np.diff(early) != 0))
+
+
+def recovery_slope(errors, step_index):
+    """Phase change a cycle after a step of the reference, less the change a cycle before it, from
+    straight-line fits over the cycles before the step and from the step on."""
+    errors = _vector("errors", errors)
+    step_index = _count("step_index", step_index, 2)
+    if errors.size - step_index < 3:
+        raise MeasureError(f"a recovery needs 3 cycles from the step, found {errors.size - step_index}")
+    cycles = np.arange(errors.size)
+    before = np.polyfit(cycles[:step_index], errors[:step_index], 1)[0]
+    after = np.polyfit(cycles[step_index:], errors[step_index:], 1)[0]
+    return float(after - before)
