@@ -117,6 +117,8 @@ def code_step_errors(step_times, step_sizes, divider_edges, within=2):
 def reversals(early):
     """Changes of decision from one judged cycle to the next."""
     early = _vector("early", early)
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
     return int(np.count_nonzero(np.diff(early) != 0))
 
 
