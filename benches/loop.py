@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole IP on transistors from preset codes in the tracking gear"""
+"""Loop bench: a fitted settling run and ten transistor cycles started in lock"""
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -8,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mahtix import dco, measure, spice  # noqa: E402
+from mahtix import dco, divider, loop_measure, measure, model, spice, stimulus  # noqa: E402
+from mahtix.stimulus import BAND, CTRL, FINE, PERIOD, control  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
@@ -16,52 +18,74 @@ COSIM = ROOT / "build" / "cosim" / "mahtix_cosim.so"
 
 TARGET_HZ = 4.0e9
 DIVIDE = 16
-PERIOD = 4e-9
+GEAR_TRACKING = 3
 # The first reference edge comes 1 ns after the start, as in the oscillator deck whose state the loop
-# deck starts from, so that sc_bias misses no edge: 3 ns without one lift its integrating node by
-# about 6 mV, which the bias takes some 40 reference cycles to recover
+# deck starts from, so that sc_bias misses no edge
 FIRST_EDGE = 1e-9
-RESET_RELEASE = 0.5e-9
-REF_EDGE = 30e-12
-PORT_EDGE = 20e-12
-PHASE_ERROR = 25e-12
-# The loop closes at reference edge CLOSE_CYCLE, after a pre-roll in hold in which the register
-# writes land and the bias takes the preset codes. The whole deck is run twice: once to measure its
-# frequency over the last SETTLED_CYCLES of the pre-roll and its phase where the loop closes, and once
-# with the fine code corrected and the reference placed. make loop holds 24 cycles.
-CLOSE_CYCLE = 12
-SETTLED_CYCLES = 4
-# The reference steps its phase once, at this edge, after the last register write
-PHASE_STEP_CYCLE = 6
-# Closed-loop cycles of a signoff run. A cycle of the whole transistor deck takes about half a
-# minute of CPU, so a run fits the CI's time only with a short closed loop, shorter than the 64 held
-# cycles that locked = 1 needs; make loop runs 120.
-RUN_CYCLES = 12
+STEP = dco.STEP_S
+RESET_BAND, RESET_FINE = 16, 512
+
+# Oscillator fit: the fine gain and its time constant from one step of FINE_SPAN codes either side of
+# the reset code, each held FINE_HOLD
+FINE_SPAN = 128
+FINE_HOLD = 16e-9
+FINE_WINDOW = 4e-9
+# The ring restarts from the operating point, so the first code is held FINE_LEAD longer
+FINE_LEAD = 2e-9
+
+# Settling run: gear 0 from the closing edge with the fine code at mid-scale and the divider
+# SETTLE_ERROR late, each acquisition gear GEAR_CYCLES, then tracking until HOLD cycles have held lock
+SETTLE_CLOSE = 4
+SETTLE_ERROR = 60e-12
+GEAR_CYCLES = 32
 HOLD = 64
 WINDOW = 10e-12
-STEP = dco.STEP_S
+SETTLE_MARGIN = 96
+# A cycle of the fitted run: at most this many minutes of a slow machine
+SETTLE_MINUTES_A_CYCLE = 0.05
+
+# Transistor run: mode, fine code and band written at edges 2 to 4 after the reset, the loop closed
+# at CLOSE; a first pass in hold measures the divider over the periods from CLOSE on, and the run
+# proper closes the loop for CLOSED_CYCLES with the reference stepped PHASE_STEP later at edge
+# CLOSE + STEP_CYCLE
+CLOSE = 5
+HOLD_PERIODS = 4
+CLOSED_CYCLES = 10
+STEP_CYCLE = 3
+PHASE_STEP = 20e-12
+START_ERROR = 5e-12
+START_BOUND = 10e-12
+SIGN_THRESHOLD = 3e-12
+OFFSET_BOUND_LSB = 1.0
+# The detector's decision passes an RC delay of about 1 ns and is read by the logic at the next edge
+DECISION_DELAY = 3e-9
 START_S = 0.8e-9
-# Time-out of a run of the whole deck: twice what a reference cycle takes on a slow machine
 MINUTES_A_CYCLE = 1.0
 SOURCES = {"vdd", "refsrc"}
-
-# Register map of the logic, and the codes that it drives from reset until the presets land
-CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
-RESET_BAND, RESET_FINE = 16, 512
-# The fine gain is measured FINE_SPAN codes either side of the reset code, each held FINE_HOLD
-FINE_SPAN = 128
-FINE_HOLD = 24e-9
-GEAR_TRACKING = 3
 FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
 # Nets around the oscillator that have the same names in the dco bench and in mahtix. The
 # reference buffer's inner node is among them: left at zero it sends a false edge into sc_bias.
 DCO_NETS = {"ref", "clk_i", "clk_q", "cmp", "en", "fb", *FINE_LINES, *(f"b{k}" for k in range(5)),
             *(f"t{k}" for k in range(4))}
+# Nodes that run with the ring: the ring and its banks and converters, the output buffer and its load,
+# the divider and the detector. Taking them a time D later from one run of the whole deck, with the
+# bias left as settled, moves every divider edge D earlier against the reference.
+RING_NODES = ("xmahtix.xdco.ring", "xmahtix.xdco.xcell", "xmahtix.xdco.xbank", "xmahtix.xdco.xd2c",
+              "xmahtix.xdco.spare", "xmahtix.clk_i", "xmahtix.clk_q", "xmahtix.xoutbuf.", "clkout", "xload.",
+              "xmahtix.xdivider.", "xmahtix.div", "xmahtix.xbbpd.", "xmahtix.early", "xmahtix.xbufdiv.",
+              "xmahtix.xbufearly.")
 
 
-def find_code(at):
-    """Band and fine code nearest the target, measured on the oscillator alone, the fine gain there,
-    and the oscillator's state settled at the logic's reset codes, which the whole deck starts from."""
+def cpu_note(label, seconds, spent):
+    spent.append(seconds)
+    print(f"{label}: {seconds:.0f} s of CPU, {sum(spent):.0f} s so far", flush=True)
+
+
+# Oscillator and divider at the corner
+
+def oscillator(at):
+    """The band nearest the target at mid-scale fine, the band frequencies met on the way, the fine gain
+    and time constant there, and the oscillator's state settled at the logic's reset codes."""
     base = dco.settle("loop", at, RESET_BAND, RESET_FINE)
     low, high, measured = 0, dco.BANDS - 1, {}
     while low <= high:
@@ -73,112 +97,162 @@ def find_code(at):
         else:
             high = band - 1
     band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
-    # Fine gain from two codes around the reset code, each held after a jump
+
+    # Step the fine code once at that band: gain from the end of each hold, time constant from the step
     codes = (RESET_FINE - FINE_SPAN, RESET_FINE + FINE_SPAN)
-    low_f, high_f = dco.sweep("loop", f"fine_b{band}", at, [dco.Step(band, code, FINE_HOLD) for code in codes], base)
-    gain = (high_f - low_f) / (codes[1] - codes[0])
+    schedule = [(0.0, band, codes[0]), (FINE_LEAD + FINE_HOLD, band, codes[1])]
+    stop = FINE_LEAD + 2 * FINE_HOLD
+    result = spice.Simulation("loop", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
+        dco.body(at, schedule, presets=base), save=["v(clk_i)"], stop=stop, step=STEP)
+    time, clock = result.waves["time"], result.waves["v(clk_i)"]
+    ends = [dco.window_frequency(time, clock, end - FINE_WINDOW, end, at.vdd) for end in (schedule[1][0], stop)]
+    gain = (ends[1] - ends[0]) / (codes[1] - codes[0])
     if gain <= 0:
         raise spice.SimulationError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
-    fine = min(max(int(round(RESET_FINE + (TARGET_HZ - measured[band]) / gain)), 0), dco.FINE_MAX)
-    print(f"band {band}: fine gain {gain / 1e6:.4f} MHz per LSB, fine {fine} expected at "
-          f"{(measured[band] + gain * (fine - RESET_FINE)) / 1e9:.5f} GHz", flush=True)
-    return band, fine, gain, base
+    edges = measure.crossings(time, clock, at.vdd / 2)
+    tau = loop_measure.step_time_constant(edges[edges > FINE_LEAD], schedule[1][0])
+    measured[band] = (ends[0] + ends[1]) / 2
+    print(f"band {band}: fine gain {gain / 1e6:.4f} MHz per LSB, time constant {1e9 * tau:.2f} ns, "
+          f"{measured[band] / 1e9:.5f} GHz at fine {RESET_FINE}", flush=True)
+    return band, measured, gain, tau, base
 
 
-def edge_times(count, shift=0.0):
-    """Rising edges of the reference: the nominal grid, with the edges from PHASE_STEP_CYCLE on moved
-    by shift. The edges before it, at which the register writes land, stay where they are."""
+def fitted(at, spent):
+    before = os.times()
+    band, measured, gain, tau, base = oscillator(at)
+    after = os.times()
+    cpu_note("oscillator", after.children_user - before.children_user + after.children_system - before.children_system,
+             spent)
+    cut, cpu = divider.run("loop", at, DIVIDE, TARGET_HZ)
+    spent.append(cpu)
+    fit = model.Fit(fmid=measured[band], band0=band, band_step=model.band_step(measured), fine_lsb=gain, tau=tau,
+                    duty=cut.duty, delay=cut.delay)
+    print(f"fit: {fit.fmid / 1e9:.5f} GHz at band {band}, band step {100 * fit.band_step:.2f} %, "
+          f"{gain / 1e6:.4f} MHz per LSB, tau {1e9 * tau:.2f} ns, divider duty {100 * cut.duty:.1f} %, "
+          f"delay {1e12 * cut.delay:.1f} ps", flush=True)
+    return fit, base
+
+
+# Fitted runs
+
+def edge_times(count, shift=0.0, from_edge=None):
     edges = FIRST_EDGE + PERIOD * np.arange(count)
-    edges[PHASE_STEP_CYCLE:] += shift
+    if from_edge is not None:
+        edges[from_edge:] += shift
     return edges
 
 
-def reference_source(edges, vdd, stop):
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        fall = rise + PERIOD / 2
-        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
-    points = [point for point in points if point[0] <= stop]
-    pairs = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
-    return f"Vref refsrc 0 PWL({pairs})"
+def placed_phase(at, fit, name, close, error):
+    """phase0 that puts the fitted divider `error` after the reference at the detector at edge close,
+    from a short run at phase0 = 0; the model runs at fmid until that edge."""
+    edges = edge_times(close + 2)
+    stop = edges[close] + PERIOD / 2
+    _, reference, div = model.run("loop", f"{name}_place", at, fit, DIVIDE, edges, [], stop, 0.0,
+                                  edges[close], ["v(ref)", "v(div)"])
+    ref_edge = reference[np.argmin(abs(reference - edges[close]))]
+    first = div[np.argmin(abs(div - ref_edge))] - ref_edge
+    # A later divider edge needs less phase at the start
+    return -fit.fmid * (((error - first) % (DIVIDE / fit.fmid))), edges[close]
 
 
-def port_sources(writes, edges, vdd):
-    """PWL sources for reset and the register port: rst_n starts low, so that the logic's first
-    evaluation resets it, and rises before the first edge. Each write
-    (edge index, address, data) is set up half a period before its edge and held half a period after."""
-    names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
-    windows = sorted((edges[index] - PERIOD / 2, address, data) for index, address, data in writes)
-    changes = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)]}
-    for name in names:
-        levels = []
-        for start, address, data in windows:
-            if name in ("reg_sel", "reg_write"):
-                bit = 1
-            elif name.startswith("reg_addr"):
-                bit = address >> int(name[8:]) & 1
-            else:
-                bit = data >> int(name[9:]) & 1
-            levels.append((start, bit))
-            levels.append((start + PERIOD, 0))
-        # A write that starts where the last one ends replaces its closing level
-        merged = {}
-        for time, bit in levels:
-            merged[round(time, 15)] = bit
-        changes[name] = [(0.0, 0)] + sorted(merged.items())
-    lines = []
-    for name, steps in changes.items():
-        points, last = [(0.0, steps[0][1] * vdd)], steps[0][1]
-        for time, bit in steps[1:]:
-            if bit != last:
-                points += [(time, last * vdd), (time + PORT_EDGE, bit * vdd)]
-                last = bit
-        pairs = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
-        lines.append(f"Vc{name} c_{name} 0 PWL({pairs})")
-    return "\n".join(lines)
+def settling_run(at, fit, mode):
+    """The fitted loop from the preset band with the fine code at mid-scale, the divider SETTLE_ERROR late
+    and gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking."""
+    residual = abs(TARGET_HZ - fit.fmid) / fit.fine_lsb
+    # Gear 0 pulls the integral in at about KI * KP / residual LSB a cycle while the phase slips (KI = 2,
+    # KP = 32), so it is held for twice the residual squared over 2 KI KP cycles, and at least two stages
+    acquisition = int(max(2 * GEAR_CYCLES, 2 * residual ** 2 / (2 * 2 * 32)))
+    tracking = SETTLE_CLOSE + acquisition + 2 * GEAR_CYCLES
+    count = tracking + HOLD + SETTLE_MARGIN
+    writes = [(2, CTRL, control(mode, 0, 0)), (3, BAND, fit.band0), (SETTLE_CLOSE, CTRL, control(mode, 1, 0)),
+              (SETTLE_CLOSE + acquisition, CTRL, control(mode, 1, 1)),
+              (SETTLE_CLOSE + acquisition + GEAR_CYCLES, CTRL, control(mode, 1, 2)),
+              (tracking, CTRL, control(mode, 1, GEAR_TRACKING))]
+    name = f"settle_{dco.tag(at)}"
+    phase0, start = placed_phase(at, fit, name, SETTLE_CLOSE, SETTLE_ERROR)
+    edges = edge_times(count + 1)
+    stop = edges[count - 1] + PERIOD / 2
+    print(f"settling run: {residual:.0f} LSB from the target at mid-scale, gear 0 for {acquisition} cycles, "
+          f"tracking from cycle {tracking - SETTLE_CLOSE}, {count} cycles in all", flush=True)
+    save = ["v(ref)", "v(div)"] + [f"v({line})" for line in model.FINE_LINES]
+    result, reference, div = model.run("loop", name, at, fit, DIVIDE, edges, writes, stop, phase0, start, save,
+                                       minutes=SETTLE_MINUTES_A_CYCLE * count + 5)
+    reference = reference[reference > edges[SETTLE_CLOSE] - PERIOD / 2]
+    errors, slips = measure.edge_pairs(reference, div, PERIOD)
+    codes = model.fine_codes(result.waves, reference + PERIOD / 2, at.vdd)
+    check = measure.lock_check(reference[tracking - SETTLE_CLOSE:], div, PERIOD, hold=HOLD, window=WINDOW)
+    held = codes[tracking - SETTLE_CLOSE + (check.settle_cycle or 0):]
+    fine = int(round(np.mean(held)))
+    print(f"settling run: start error {1e12 * errors[0]:+.1f} ps, {slips} slips; locked {int(check.locked)}, "
+          f"held {check.held_cycles} cycles from tracking cycle {check.settle_cycle}, mean error "
+          f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:+.2f} ps, mean code {np.mean(held):.2f} "
+          f"({result.cpu_seconds:.0f} s of CPU)", flush=True)
+    return check, errors, codes, fine, tracking - SETTLE_CLOSE, result.cpu_seconds
 
+
+# Transistor runs
 
 def deck(at, edges, writes, presets, stop):
-    """The loop deck with every node in presets (full names) held at its value for the operating point."""
     if not COSIM.exists():
         raise spice.SimulationError(f"no logic library at {COSIM}: run make cosim first")
-    preset = " ".join(f"v({node})={value:.6g}" for node, value in presets.items())
+    preset = " ".join(f"v({node})={value:.9g}" for node, value in presets.items())
     return "\n".join([DECK.read_text(), f'.model mahtix_logic d_cosim simulation="{COSIM}" delay=10p',
-                      reference_source(edges, at.vdd, stop), port_sources(writes, edges, at.vdd), f".ic {preset}"])
+                      stimulus.reference_source(edges, at.vdd, stop), stimulus.port_sources(writes, edges, at.vdd),
+                      f".ic {preset}"])
 
 
-def run_loop(name, at, edges, writes, presets, stop, save, uic=False):
-    """One run of the whole deck, with the rising edges at the detector's reference and divider inputs."""
+def run_whole(name, at, edges, writes, presets, stop, save, uic=False):
     result = spice.Simulation("loop", name, at).run(deck(at, edges, writes, presets, stop), save=save, stop=stop,
                                                     step=STEP, minutes=MINUTES_A_CYCLE * stop / PERIOD + 10, uic=uic)
-    if save == "all":
-        return result, None, None
+    return result
+
+
+def detector_edges(result, vdd):
     waves = result.waves
-    return (result, measure.crossings(waves["time"], waves["v(xmahtix.ref)"], at.vdd / 2),
-            measure.crossings(waves["time"], waves["v(xmahtix.div)"], at.vdd / 2))
+    return (measure.crossings(waves["time"], waves["v(xmahtix.ref)"], vdd / 2),
+            measure.crossings(waves["time"], waves["v(xmahtix.div)"], vdd / 2))
 
 
-def start_state(at, oscillator):
-    """Every node of the loop deck at a consistent start: a short run from initial conditions gives the
-    divider, detector and interface their state, and the oscillator keeps its settled one. The TSPC nodes
-    of the divider float at DC, so the operating point needs them all."""
-    held = {f"xmahtix.{node}": value for node, value in oscillator.items()}
+def ring_states(at, base, spent):
+    """Every node of the loop deck at a consistent start, and the ring's nodes over a reference period
+    after it. A short run from initial conditions gives the divider, detector and interface their state,
+    the oscillator keeping its settled one; the TSPC nodes of the divider float at DC, so the operating
+    point needs them all. A second run goes on from there for a reference period."""
+    held = {f"xmahtix.{node}": value for node, value in base.items()
+            if node.startswith(("xdco.", "xrefbuf.")) or node in DCO_NETS}
     edges = edge_times(2)
-    first, _, _ = run_loop(f"start_{at.name}_fb{int(at.params['fallback'])}", at, edges, [],
-                           held | {"vdd": at.vdd}, START_S, "all", uic=True)
-    found = {node: value for node, value in dco.snapshot(first.waves).items()
+    tag = dco.tag(at)
+    first = run_whole(f"start_{tag}", at, edges, [], held | {"vdd": at.vdd}, START_S, "all", uic=True)
+    cpu_note("start of the whole deck", first.cpu_seconds, spent)
+    state = {node: value for node, value in dco.snapshot(first.waves).items()
              if node not in SOURCES and not node.startswith("c_")}
-    return found | held
+    ring = sorted(node for node in state if node.startswith(RING_NODES))
+    if not any(node.startswith("xmahtix.xdivider.") for node in ring):
+        raise spice.SimulationError("the start run saved no divider node")
+    second = run_whole(f"ring_{tag}", at, edges, [], state | {"vdd": at.vdd}, PERIOD + 0.5e-9,
+                       [f"v({node})" for node in ring], uic=True)
+    cpu_note("ring states over a reference period", second.cpu_seconds, spent)
+    return state | held, ring, second.waves
 
 
-def presets_written(fallback, band, fine):
-    """Register writes of the pre-roll, at the first edges after the reset's release: the mode and the
-    fine code first, because until they land the reset codes hold the bias away from the presets."""
-    return [(2, CTRL, control(fallback, 0)), (3, FINE, fine), (4, BAND, band), (5, NDIV, DIVIDE)]
+def advanced(start, ring, waves, delay):
+    """The start state with the ring's nodes taken `delay` later; returns the state and the delay of the
+    nearest time point."""
+    index = int(np.argmin(abs(waves["time"] - delay)))
+    state = dict(start) | {node: float(waves[f"v({node})"][index]) for node in ring}
+    return state, float(waves["time"][index])
 
 
-def control(fallback, run):
-    return run | GEAR_TRACKING << 1 | fallback << 3 | 1 << 4
+def preset_writes(mode, band, fine):
+    return [(2, CTRL, control(mode, 0, GEAR_TRACKING)), (3, FINE, fine), (4, BAND, band)]
+
+
+def period_frequency(divider_edges, start, end):
+    """Oscillator frequency from the divider periods between two times."""
+    inside = divider_edges[(divider_edges >= start) & (divider_edges <= end)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"fewer than two divider edges between {start:.4g} and {end:.4g} s")
+    return DIVIDE * (inside.size - 1) / (inside[-1] - inside[0])
 
 
 def fine_codes(waves, times, vdd):
@@ -191,114 +265,198 @@ def fine_codes(waves, times, vdd):
     return np.array(codes)
 
 
+def code_steps(waves, vdd, merge=100e-12):
+    """Times and sizes of the changes of the fine code at the DAC. The lines of one change do not switch
+    together, so changes within `merge` of the first are one step."""
+    time = waves["time"]
+    codes = fine_codes(waves, time, vdd)
+    changes = np.flatnonzero(np.diff(codes) != 0) + 1
+    times, sizes, k = [], [], 0
+    while k < changes.size:
+        first = changes[k]
+        while k + 1 < changes.size and time[changes[k + 1]] - time[first] < merge:
+            k += 1
+        size = codes[changes[k]] - codes[first - 1]
+        if size:
+            times.append(time[first])
+            sizes.append(size)
+        k += 1
+    return np.array(times), np.array(sizes)
+
+
+def transistor_run(at, base, band, fine, gain, tau, mode, spent):
+    tag = dco.tag(at)
+    start, ring, ring_waves = ring_states(at, base, spent)
+    hold_state, _ = advanced(start, ring, ring_waves, 0.0)
+    save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
+
+    # Measure the whole deck in hold over the periods from the closing edge
+    edges = edge_times(CLOSE + HOLD_PERIODS + 1)
+    stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
+    first = run_whole(f"hold_{tag}", at, edges, preset_writes(mode, band, fine), hold_state, stop, save)
+    cpu_note("whole deck in hold", first.cpu_seconds, spent)
+    reference, div = detector_edges(first, at.vdd)
+    preroll_window = (edges[3] + PERIOD / 2, edges[CLOSE] + PERIOD / 2)
+    preroll = period_frequency(div, *preroll_window)
+    held = period_frequency(div, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
+    offset = (TARGET_HZ - held) / gain
+    corrected = min(max(int(round(fine + offset)), 0), dco.FINE_MAX)
+    ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
+    error = div[np.argmin(abs(div - ref_edge))] - ref_edge
+    print(f"whole deck in hold at fine {fine}: {held / 1e9:.6f} GHz from the closing edge, {offset:+.2f} LSB from "
+          f"the target; divider {1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
+
+    # Place the divider: the corrected code moves it earlier from the fine write on, and the ring's
+    # nodes taken later move it earlier by as much
+    landed = edges[3] + tau
+    moved = gain * (corrected - fine) / TARGET_HZ * (edges[CLOSE] - landed)
+    delay = (error - moved - START_ERROR) % PERIOD
+    state, delay = advanced(start, ring, ring_waves, delay)
+    print(f"fine corrected to {corrected}; divider expected {1e12 * -moved:+.1f} ps from the code, ring nodes "
+          f"taken {1e12 * delay:.1f} ps later", flush=True)
+
+    # Close the loop in the tracking gear, with the reference's phase stepped once
+    count = CLOSE + CLOSED_CYCLES
+    edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
+    stop = edges[count] + DECISION_DELAY
+    writes = preset_writes(mode, band, corrected) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
+    save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
+    second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save)
+    cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
+    waves = second.waves
+    reference, div = detector_edges(second, at.vdd)
+    reference = reference[reference > edges[CLOSE] - PERIOD / 2][:CLOSED_CYCLES]
+    errors, slips = measure.edge_pairs(reference, div, PERIOD)
+
+    # Judge the cycles
+    remaining = (period_frequency(div, *preroll_window) - preroll + held - TARGET_HZ) / gain
+    early = np.interp(reference + DECISION_DELAY, waves["time"], waves["v(xmahtix.early)"]) > at.vdd / 2
+    clock = measure.crossings(waves["time"], waves["v(xmahtix.clk_q)"], at.vdd / 2)
+    closed_div = div[(div > reference[0] - PERIOD / 2) & (div < reference[-1] + PERIOD / 2)]
+    counts, _ = loop_measure.count_errors(closed_div, clock, DIVIDE)
+    signs, judged = loop_measure.sign_errors(errors, early.astype(float), SIGN_THRESHOLD)
+    step_times, step_sizes = code_steps(waves, at.vdd)
+    keep = step_times > reference[0]
+    code_errors, code_judged = loop_measure.code_step_errors(step_times[keep], step_sizes[keep], div)
+    turns = loop_measure.reversals(early.astype(float))
+    codes = fine_codes(waves, reference + DECISION_DELAY, at.vdd)
+    for cycle, (value, decision, code) in enumerate(zip(errors, early, codes)):
+        print(f"cycle {cycle:2d}: divider {1e12 * value:+7.2f} ps, {'early' if decision else 'late '}, fine {code}",
+              flush=True)
+    passed = (abs(errors[0]) <= START_BOUND and abs(remaining) <= OFFSET_BOUND_LSB and slips == 0 and counts == 0
+              and signs == 0 and code_errors == 0 and turns >= 1)
+    print(f"transistor run: start {1e12 * errors[0]:+.2f} ps, {remaining:+.2f} LSB left, {counts} count errors, "
+          f"{signs} of {judged} decisions of the wrong sign, {code_errors} of {code_judged} code steps the wrong "
+          f"way, {turns} reversals: {'pass' if passed else 'fail'}", flush=True)
+
+    # Power and spur over the closed cycles
+    window = (reference[0], reference[-1])
+    power = measure.average_power(waves["time"], -waves["i(vdd)"], at.vdd, *window)
+    edges_out = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
+    spur = measure.reference_spur(edges_out[(edges_out >= window[0]) & (edges_out <= window[1])], 1 / PERIOD)
+    whole_cpu = first.cpu_seconds + second.cpu_seconds
+    whole_cycles = (CLOSE + HOLD_PERIODS + 0.25) + (count + DECISION_DELAY / PERIOD)
+    return dict(passed=passed, errors=errors, early=early, codes=codes, remaining=remaining, counts=counts, signs=signs,
+                code_errors=code_errors, turns=turns, power=power, spur=spur, corrected=corrected, band=band,
+                frequency=held + gain * (corrected - fine), cpu_per_cycle=whole_cpu / whole_cycles)
+
+
+def model_step(at, fit, band, fine, frequency, start_error, mode):
+    """The fitted loop from the transistor run's corrected start with the same step; its recovery slope."""
+    # Run the model at the whole deck's frequency at that code
+    shifted = model.Fit(**(vars(fit) | {"fmid": frequency / fit.frequency(band, fine) * fit.fmid}))
+    writes = preset_writes(mode, band, fine) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
+    name = f"step_{dco.tag(at)}"
+    phase0, start = placed_phase(at, shifted, name, CLOSE, start_error)
+    count = CLOSE + CLOSED_CYCLES
+    edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
+    stop = edges[count] + DECISION_DELAY
+    result, reference, div = model.run("loop", name, at, shifted, DIVIDE, edges, writes, stop, phase0, start,
+                                       ["v(ref)", "v(div)"])
+    reference = reference[reference > edges[CLOSE] - PERIOD / 2][:CLOSED_CYCLES]
+    errors, _ = measure.edge_pairs(reference, div, PERIOD)
+    return errors, result.cpu_seconds
+
+
+def plot(path, at, settle, transistor, model_errors):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(2, 2, figsize=(9.6, 5.4))
+    check, errors, codes, tracking = settle
+    axes[0][0].plot(1e12 * errors, ".-", markersize=2, linewidth=0.6)
+    axes[0][0].axvline(tracking, color="grey", linewidth=0.8)
+    axes[0][0].set_ylabel("divider - reference (ps)")
+    axes[0][0].set_title("settling run (fitted oscillator and divider)", fontsize=9)
+    axes[1][0].step(range(len(codes)), codes, where="post")
+    axes[1][0].set_ylabel("fine code")
+    axes[1][0].set_xlabel("reference cycle after the loop closes")
+    cycles = np.arange(len(transistor["errors"]))
+    axes[0][1].plot(cycles, 1e12 * transistor["errors"], "o-", markersize=3, label="transistors")
+    axes[0][1].plot(cycles, 1e12 * model_errors, "s--", markersize=3, label="fitted model")
+    axes[0][1].legend(fontsize=8)
+    axes[0][1].set_title("transistor cycles started in lock, 20 ps step", fontsize=9)
+    axes[1][1].step(cycles, transistor["codes"], where="post", label="fine code")
+    twin = axes[1][1].twinx()
+    twin.plot(cycles, transistor["early"].astype(int), "x", color="tab:red", label="early")
+    twin.set_yticks([0, 1])
+    axes[1][1].set_xlabel("closed reference cycle")
+    for axis in (axes[0][0], axes[1][0], axes[0][1], axes[1][1]):
+        axis.grid(True, alpha=0.3)
+    figure.suptitle(f"Loop at {at.name}, fallback {int(at.params['fallback'])} (schematic and fitted model)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    print(f"wrote {path}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
     parser.add_argument("--fallback", type=int, default=None)
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="closed-loop reference cycles")
-    parser.add_argument("--hold-cycles", type=int, default=CLOSE_CYCLE, help="reference cycles in hold before the loop closes")
-    parser.add_argument("--plot", default=None, help="write the lock transient to this PNG")
+    parser.add_argument("--plot", default=None, help="write both runs to this PNG")
     args = parser.parse_args()
-    if args.cycles < 1:
-        raise ValueError(f"--cycles {args.cycles} is not a count of cycles")
-    if args.hold_cycles < max(PHASE_STEP_CYCLE + 1, 2 * SETTLED_CYCLES):
-        raise ValueError(f"--hold-cycles {args.hold_cycles} leaves no room for the writes and the measurement")
-    close = args.hold_cycles
     at = spice.corner(args.corner)
     if args.fallback is not None:
         at = at.replace(fallback=args.fallback)
-    fallback = int(at.params["fallback"])
-    print(f"loop bench at {at}, {args.cycles} closed-loop cycles", flush=True)
+    mode = int(at.params["fallback"])
+    print(f"loop bench at {at}", flush=True)
+    before = os.times()
+    spent = []
 
-    # Find the codes on the oscillator alone, and start the whole deck from its state at the reset codes
-    band, fine, gain, base = find_code(at)
-    oscillator = {node: value for node, value in base.items()
-                  if node.startswith(("xdco.", "xrefbuf.")) or node in DCO_NETS}
-    presets = start_state(at, oscillator)
-    save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
-
-    # First run of the whole deck, in hold up to the edge where the loop will close: its frequency
-    # over the last cycles, and the reference and divider edges there
-    edges = edge_times(close + 2)
-    stop = edges[close] + PERIOD / 2
-    first, reference, divider = run_loop(f"hold_{at.name}_fb{fallback}", at, edges,
-                                         presets_written(fallback, band, fine), presets, stop, save)
-    windows = []
-    for end in (close - SETTLED_CYCLES, close):
-        late = divider[(divider > edges[end - SETTLED_CYCLES]) & (divider <= edges[end])]
-        windows.append(DIVIDE * (len(late) - 1) / (late[-1] - late[0]))
-    measured = windows[-1]
-    ref_edge = reference[np.argmin(abs(reference - edges[close]))]
-    div_edge = divider[np.argmin(abs(divider - ref_edge))]
-    print(f"whole deck in hold at fine {fine}: {windows[0] / 1e9:.5f} GHz over cycles "
-          f"{close - 2 * SETTLED_CYCLES}-{close - SETTLED_CYCLES}, {measured / 1e9:.5f} GHz over the "
-          f"last {SETTLED_CYCLES}; divider {1e12 * (div_edge - ref_edge):+.1f} ps from the reference", flush=True)
-
-    # Correct the fine code by the whole deck's frequency, predict where the divider edge moves with it
-    # from the edge where the fine write lands, and step the reference's phase after the writes so that its edge
-    # leads the divider by the phase error where the loop closes
-    corrected = min(max(int(round(fine + (TARGET_HZ - measured) / gain)), 0), dco.FINE_MAX)
-    fine_edge = next(index for index, address, _ in presets_written(fallback, band, fine) if address == FINE)
-    moved = gain * (corrected - fine) / TARGET_HZ * (div_edge - edges[fine_edge])
-    shift = (div_edge - moved - PHASE_ERROR - ref_edge + PERIOD / 2) % PERIOD - PERIOD / 2
-    fine = corrected
-    print(f"fine corrected to {fine}, divider expected {1e12 * -moved:+.1f} ps later; reference phase stepped "
-          f"{1e12 * shift:+.1f} ps at edge {PHASE_STEP_CYCLE}", flush=True)
-
-    # Second run: the same pre-roll with the corrected code and the reference placed, then the closed loop
-    count = close + args.cycles
-    edges = edge_times(count + 1, shift)
-    stop = edges[count - 1] + PERIOD / 2
-    writes = presets_written(fallback, band, fine) + [(close + 1, CTRL, control(fallback, 1))]
-    save += ["v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-    print(f"closed loop for {args.cycles} reference cycles", flush=True)
-    second, reference, divider = run_loop(f"loop_{at.name}_fb{fallback}", at, edges, writes, presets, stop, save)
-    waves = second.waves
-    reference = reference[reference > edges[close + 1]]
-    check = measure.lock_check(reference, divider, PERIOD, hold=HOLD, window=WINDOW)
-    errors, slips = measure.edge_pairs(reference, divider, PERIOD)
-    codes = fine_codes(waves, reference + PERIOD / 2, at.vdd)
-    for cycle, (error, code) in enumerate(zip(errors, codes)):
-        print(f"cycle {cycle:3d}: divider {1e12 * error:+7.2f} ps, fine {code}", flush=True)
-
-    # Figures over the held cycles, or over the last HOLD cycles (all of a shorter run) where the loop
-    # did not lock
-    start = reference[check.settle_cycle] if check.locked else reference[max(len(reference) - HOLD, 0)]
-    end = reference[-1]
-    current = -waves["i(vdd)"]
-    power = measure.average_power(waves["time"], current, at.vdd, start, end)
-    clock = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
-    spur = measure.reference_spur(clock[(clock >= start) & (clock <= end)], 1 / PERIOD)
-    cycles = (first.cpu_seconds + second.cpu_seconds) / (close + 1 + count)
-    print(f"settled at cycle {check.settle_cycle}, held {check.held_cycles} cycles, mean error "
-          f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:.2f} ps, slips {slips}", flush=True)
+    fit, base = fitted(at, spent)
+    check, errors, codes, fine, tracking, cpu = settling_run(at, fit, mode)
+    cpu_note("settling run", cpu, spent)
+    transistor = transistor_run(at, base, fit.band0, fine, fit.fine_lsb, fit.tau, mode, spent)
+    model_errors, cpu = model_step(at, fit, fit.band0, transistor["corrected"], transistor["frequency"],
+                                   transistor["errors"][0], mode)
+    cpu_note("fitted step run", cpu, spent)
+    slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE)
+    slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE)
+    if abs(slope_model) < 1e-13:
+        raise measure.MeasureError("the fitted run did not recover from the step")
+    step_error = 100 * abs(slope - slope_model) / abs(slope_model)
+    after = os.times()
     if args.plot:
-        plot(args.plot, errors, codes, at)
-    print(f"locked = {1 if check.locked else 0}")
-    print(f"power_mw = {1e3 * power:.4f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"cpu_s_per_cycle = {cycles:.3f}")
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine}")
-    print(f"final_fine = {int(codes[-1])}")
+        plot(args.plot, at, (check, errors, codes, tracking), transistor, model_errors)
 
-
-def plot(path, errors, codes, at):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot(1e12 * np.asarray(errors), ".-", markersize=3)
-    top.set_ylabel("divider - reference (ps)")
-    top.grid(True, alpha=0.3)
-    bottom.step(range(len(codes)), codes, where="post")
-    bottom.set_ylabel("fine code")
-    bottom.set_xlabel("reference cycle after the loop is closed")
-    bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"Transistor loop at {at.name}, fallback {int(at.params['fallback'])}: lock transient (schematic)")
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    print(f"wrote {path}", flush=True)
+    locked = check.locked and transistor["passed"]
+    print(f"settle_locked = {int(check.locked)}")
+    print(f"settle_cycles = {check.settle_cycle + tracking if check.locked else -1}")
+    print(f"settle_fine = {fine}")
+    print(f"transistor_offset_lsb = {transistor['remaining']:.3f}")
+    print(f"transistor_start_error_ps = {1e12 * transistor['errors'][0]:.2f}")
+    print(f"transistor_count_errors = {transistor['counts']}")
+    print(f"transistor_sign_errors = {transistor['signs']}")
+    print(f"transistor_code_errors = {transistor['code_errors']}")
+    print(f"transistor_reversals = {transistor['turns']}")
+    print(f"transistor_recovery_ps = {1e12 * slope:.3f}")
+    print(f"model_recovery_ps = {1e12 * slope_model:.3f}")
+    print(f"step_error_pct = {step_error:.2f}")
+    print(f"locked = {int(locked)}")
+    print(f"power_mw = {1e3 * transistor['power']:.4f}")
+    print(f"spur_dbc = {transistor['spur']:.2f}")
+    print(f"cpu_s_per_cycle = {transistor['cpu_per_cycle']:.3f}")
+    print(f"cpu_s = {(after.children_user - before.children_user) + (after.children_system - before.children_system):.0f}")
 
 
 if __name__ == "__main__":

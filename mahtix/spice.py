@@ -23,6 +23,10 @@ FATAL = re.compile(
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\b", re.I | re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)|^(\w+)\s*=\s*failed", re.I | re.M)
 DONE = "mahtix run complete"
+# BSIM-CMG's currents carry roundoff of about a picoampere, so at the default abstol of 1 pA Newton wanders
+# for tens of iterations a time point at the detector's high-impedance nodes. 10 pA is far below the
+# nanoamperes that any node of the design carries.
+OPTIONS = ".options abstol=1e-11"
 
 
 class SimulationError(RuntimeError):
@@ -236,7 +240,7 @@ class Simulation:
         control += [f"echo {DONE}", ".endc"]
         saves = [".save all"] if save == "all" else [f".save {vector}" for vector in save]
         deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body, self.levels), body,
-                *saves, *control, ".end", ""]
+                OPTIONS, *saves, *control, ".end", ""]
         path = self.folder / "deck.sp"
         path.write_text("\n".join(deck))
         if waves.exists():

@@ -12,12 +12,17 @@ module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
     electrical [0:14] fine_unary;
     electrical [0:5] fine_binary;
     electrical div, phase;
+    electrical offset;
 
     parameter real vdd = 0.7 from (0:inf);
     parameter real fmid = 4.0e9 from (0:inf);
+    parameter integer band0 = 16 from [0:31];
     parameter real band_step = 0.03 from [0:1);
     parameter real fine_lsb = 0.35e6 from [0:inf);
+    parameter real tau = 0 from [0:inf);
     parameter integer ndiv = 16 from [1:inf);
+    parameter real duty = 0.5 from (0:1);
+    parameter real delay = 0 from [0:inf);
     parameter real phase0 = 0;
     parameter real start = 0 from [0:inf);
     parameter real edge_time = 0.2e-12 from (0:inf);
@@ -25,7 +30,7 @@ module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
     // Scale of the phase equation, in amperes per hertz
     parameter real scale = 1e-12 from (0:inf);
 
-    real band, fine, frequency, cycles, target, sharpness;
+    real band, fine, target, cycles, level, sharpness;
     genvar k;
 
     analog begin
@@ -40,22 +45,27 @@ module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
         for (k = 0; k < 6; k = k + 1)
             fine = fine + pow(2, k) * 0.5 * (1 + tanh((V(fine_binary[k]) - vdd / 2) / (0.02 * vdd)));
 
-        frequency = fmid * pow(1 + band_step, band - 16) * (1 + fine_lsb / fmid * (fine - 512));
+        // Relative frequency offset from fmid that the codes ask for: a higher band adds
+        // capacitance and lowers the frequency, and the fine gain scales with the band
+        target = pow(1 + band_step, band0 - band) * (1 + fine_lsb / fmid * (fine - 512)) - 1;
 
         // Run at fmid until start, while the code lines have not been driven yet
         if ($abstime < start)
-            frequency = fmid;
+            target = 0;
+
+        // Follow the codes with the oscillator's own time constant
+        I(offset) <+ tau * ddt(V(offset)) + V(offset) - target;
 
         // Integrate only the excess phase over a ramp at fmid, in cycles, so the node stays
         // small and the solver's relative tolerance does not erode it over thousands of cycles
-        I(phase) <+ scale * ddt(V(phase)) - scale * (frequency - fmid);
+        I(phase) <+ scale * ddt(V(phase)) - scale * fmid * V(offset);
 
-        // Divide by ndiv, rising where the total phase is a multiple of ndiv. The edge lands
-        // between time points, so the detector resolves it only at the reference's own edge.
-        cycles = fmid * $abstime + V(phase) + phase0;
-        sharpness = ndiv / (`M_TWO_PI * fmid * edge_time);
-        target = 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * cycles / ndiv)));
-
-        V(div) <+ target;
+        // Divide by ndiv: high for the first duty share of every ndiv cycles, delay after the
+        // oscillator's edge. The edge lands between time points, so the detector resolves it only
+        // at the reference's own edge.
+        cycles = fmid * ($abstime - delay) + V(phase) + phase0;
+        sharpness = ndiv / (`M_TWO_PI * fmid * edge_time * sin(`M_PI * duty));
+        level = cos(`M_TWO_PI * cycles / ndiv - `M_PI * duty) - cos(`M_PI * duty);
+        V(div) <+ 0.5 * vdd * (1 + tanh(sharpness * level));
     end
 endmodule

@@ -1,0 +1,57 @@
+"""Divider runs shared by the loop and model benches"""
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import loop_measure, measure, spice
+from .dco import tag
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "divider.sp"
+REFERENCE_S = 4e-9
+CLOCK_EDGE = 20e-12
+STEP_S = 1.5e-12
+LEVELS = ("divider",)
+# Periods of the divider left to start-up, then measured
+START_PERIODS = 1
+MEASURED_PERIODS = 2
+
+
+@dataclass
+class Divider:
+    ratio: int
+    duty: float
+    delay: float
+
+
+def ratio_sources(ratio, vdd):
+    """Static sources for N = 2P + S: S on n0 and P on n4..n1."""
+    if not 13 <= ratio <= 19:
+        raise ValueError(f"division ratio {ratio} out of range")
+    code = (ratio // 2) << 1 | ratio % 2
+    return "\n".join(f"Vn{k} n{k} 0 {vdd * (code >> k & 1):g}" for k in range(5))
+
+
+def run(bench, at, ratio, clock_hz):
+    """Duty cycle and clock-to-output delay of the transistor divider at one ratio, clocked at clock_hz.
+    The delay runs from the clock's rising edge at the prescaler's input to the divider's rising edge."""
+    period = 1 / clock_hz
+    stop = (START_PERIODS + MEASURED_PERIODS + 0.5) * ratio * period
+    lines = [BENCH.read_text(), ratio_sources(ratio, at.vdd),
+             f"Vclk clksrc 0 PULSE(0 {at.vdd:g} 200p {CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})",
+             f"Vref refsrc 0 PULSE(0 {at.vdd:g} 1n 30p 30p {REFERENCE_S / 2 - 30e-12:.6g} {REFERENCE_S:g})"]
+    name = f"divider_{tag(at)}_n{ratio}"
+    result = spice.Simulation(bench, name, at, LEVELS).run("\n".join(lines), save=["v(clk)", "v(div)"], stop=stop,
+                                                           step=STEP_S, uic=True)
+    waves = result.waves
+    level = at.vdd / 2
+    rises = measure.crossings(waves["time"], waves["v(div)"], level, "rise")
+    falls = measure.crossings(waves["time"], waves["v(div)"], level, "fall")
+    clock = measure.crossings(waves["time"], waves["v(clk)"], level, "rise")
+    rises = rises[rises > START_PERIODS * ratio * period]
+    errors, counts = loop_measure.count_errors(rises, clock, ratio)
+    if errors:
+        raise spice.SimulationError(f"{name}: divider periods of {list(counts)} clock periods where {ratio} were set")
+    duty = loop_measure.duty_cycle(rises, falls, MEASURED_PERIODS - 1)
+    delay = float(loop_measure.edge_delays(clock, rises).mean())
+    print(f"divider at N = {ratio}, {clock_hz / 1e9:.3f} GHz: duty {100 * duty:.1f} %, delay {1e12 * delay:.1f} ps "
+          f"({result.cpu_seconds:.0f} s of CPU)", flush=True)
+    return Divider(ratio, duty, delay), result.cpu_seconds

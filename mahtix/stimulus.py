@@ -1,0 +1,63 @@
+"""Reference, reset and register-port sources for the loop decks"""
+
+PERIOD = 4e-9
+REF_EDGE = 30e-12
+PORT_EDGE = 20e-12
+RESET_RELEASE = 0.5e-9
+
+# Register map of the logic
+CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
+MANUAL = 1 << 5
+DCO_EN = 1 << 4
+
+
+def control(fallback, run, gear):
+    """CTRL word for the register-driven loop: manual, oscillator enabled, the mode, gear and run."""
+    return MANUAL | DCO_EN | fallback << 3 | gear << 1 | run
+
+
+def reference_source(edges, vdd, stop):
+    """Vref as a PWL with REF_EDGE edges and 50 % duty, rising at each of edges."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + PERIOD / 2
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd),
+                   (fall + REF_EDGE / 2, 0.0)]
+    points = [point for point in points if point[0] <= stop]
+    pairs = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+    return f"Vref refsrc 0 PWL({pairs})"
+
+
+def port_sources(writes, edges, vdd):
+    """PWL sources for reset and the register port: rst_n starts low, so that the logic's first
+    evaluation resets it, and rises before the first edge. Each write (edge index, address, data) is
+    set up half a period before its edge and held half a period after."""
+    names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
+    windows = sorted((edges[index] - PERIOD / 2, address, data) for index, address, data in writes)
+    changes = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)]}
+    for name in names:
+        levels = []
+        for start, address, data in windows:
+            if name in ("reg_sel", "reg_write"):
+                bit = 1
+            elif name.startswith("reg_addr"):
+                bit = address >> int(name[8:]) & 1
+            else:
+                bit = data >> int(name[9:]) & 1
+            levels.append((start, bit))
+            levels.append((start + PERIOD, 0))
+        # A write that starts where the last one ends replaces its closing level
+        merged = {}
+        for time, bit in levels:
+            merged[round(time, 15)] = bit
+        changes[name] = [(0.0, 0)] + sorted(merged.items())
+    lines = []
+    for name, steps in changes.items():
+        points, last = [(0.0, steps[0][1] * vdd)], steps[0][1]
+        for time, bit in steps[1:]:
+            if bit != last:
+                points += [(time, last * vdd), (time + PORT_EDGE, bit * vdd)]
+                last = bit
+        pairs = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+        lines.append(f"Vc{name} c_{name} 0 PWL({pairs})")
+    return "\n".join(lines)
