@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop dco clean
+.PHONY: all netlist model test loop dco jitter clean
 
 all: netlist cosim model
 
@@ -21,6 +21,12 @@ loop: all
 	@mkdir -p doc/plots
 	$(PYTHON) benches/loop.py --corner tt --fallback 0 --cycles $(LOCK_CYCLES) --hold-cycles 24 --plot doc/plots/lock_tt_rs.png
 	$(PYTHON) benches/loop.py --corner tt --fallback 1 --cycles $(LOCK_CYCLES) --hold-cycles 24 --plot doc/plots/lock_tt_fb.png
+
+# Estimate the random jitter at the slow corner in both modes from device noise, and plot the phase
+# noise by source
+jitter: all
+	@mkdir -p doc/plots
+	$(PYTHON) benches/jitter.py --corner ss --plot doc/plots/jitter_ss.png
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi

@@ -166,21 +166,27 @@ def settle_run(bench, name, at, text, stop, step, levels, uic):
     return snapshot(result.waves), drift * REFERENCE_S / SETTLE_WINDOW_S
 
 
+def settle_bias(bench, at, band=16, fine=FINE_MAX // 2 + 1):
+    """Settle the bias from power-up in the deck without the ring and return every node voltage at
+    the end."""
+    state = {INTEGRATOR: at.vdd / 2}
+    for chunk in range(SETTLE_CHUNKS):
+        state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_bias{chunk}", at,
+                                  bias_body(at, band, fine, state), BIAS_SETTLE_S if chunk == 0 else BIAS_RESETTLE_S,
+                                  BIAS_STEP_S, (), chunk == 0)
+        print(f"settling the bias without the ring at band {band} fine {fine}: run {chunk}, drift "
+              f"{1e6 * drift:.2f} uV a period", flush=True)
+        if drift < SETTLED_V:
+            break
+    return state
+
+
 def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
     """Run the oscillator until its bias has settled, from power-up or from earlier presets, and
     return every node voltage at the end, to start later runs from. From power-up the bias settles
     first without the ring, and the ring is kicked apart when it joins."""
     if presets is None:
-        state = {INTEGRATOR: at.vdd / 2}
-        for chunk in range(SETTLE_CHUNKS):
-            state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_bias{chunk}", at,
-                                      bias_body(at, band, fine, state), BIAS_SETTLE_S if chunk == 0 else BIAS_RESETTLE_S,
-                                      BIAS_STEP_S, (), chunk == 0)
-            print(f"settling the bias without the ring at band {band} fine {fine}: run {chunk}, drift "
-                  f"{1e6 * drift:.2f} uV a period", flush=True)
-            if drift < SETTLED_V:
-                break
-        presets = state | {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
+        presets = settle_bias(bench, at, band, fine) | {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
     state = presets
     for chunk in range(SETTLE_CHUNKS):
         state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_{chunk}", at,

@@ -235,12 +235,27 @@ class Simulation:
             control.append(f"wrdata {waves} {vectors}")
         control += [f"echo {DONE}", ".endc"]
         saves = [".save all"] if save == "all" else [f".save {vector}" for vector in save]
-        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body, self.levels), body,
-                *saves, *control, ".end", ""]
-        path = self.folder / "deck.sp"
-        path.write_text("\n".join(deck))
         if waves.exists():
             waves.unlink()
+        log, cpu = self.execute(body, saves + control, minutes)
+        found = {name.lower(): float(value) for name, value in MEASURE.findall(log)}
+        missing = [name for name in measures if name.lower() not in found]
+        if missing:
+            raise SimulationError(f"{self.name}: the measure {', '.join(missing)} found nothing; see {self.folder}/deck.log")
+        data = read_waves(waves, stop, self.name) if save else {}
+        return Result(log, found, data, cpu)
+
+    def analyse(self, body, control, minutes=10):
+        """Run the body with its own control lines, which must end with the runner's completion
+        echo, and return the log and the CPU time."""
+        self.spiceinit()
+        return self.execute(body, [".control", *control, f"echo {DONE}", ".endc"], minutes)
+
+    def execute(self, body, control, minutes):
+        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body, self.levels), body,
+                *control, ".end", ""]
+        path = self.folder / "deck.sp"
+        path.write_text("\n".join(deck))
         before = os.times()
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
@@ -252,14 +267,9 @@ class Simulation:
         log = done.stdout + done.stderr
         (self.folder / "deck.log").write_text(log)
         check(log, self.name, done.returncode)
-        found = {name.lower(): float(value) for name, value in MEASURE.findall(log)}
-        missing = [name for name in measures if name.lower() not in found]
-        if missing:
-            raise SimulationError(f"{self.name}: the measure {', '.join(missing)} found nothing; see {self.folder}/deck.log")
-        data = read_waves(waves, stop, self.name) if save else {}
         if cpu <= 0:
             raise SimulationError(f"{self.name}: no CPU time was counted for ngspice")
-        return Result(log, found, data, cpu)
+        return log, cpu
 
 
 def check(log, name, returncode):

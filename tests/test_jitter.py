@@ -1,0 +1,299 @@
+"""Jitter budget tests"""
+
+import math
+
+import numpy as np
+import pytest
+from scipy import integrate, special, stats
+
+from mahtix import jitter
+from mahtix.jitter import JitterError
+
+PS = 1e-12
+FS = 1e-15
+F0 = 4e9
+
+
+def unit_ramp(ratio):
+    # Barrier 1 V and slope 1 V/s, so the stage delay is 1 s and sigma is the noise ratio
+    return 1.0, 1.0, ratio
+
+
+# The specification's three checks
+
+@pytest.mark.parametrize("barrier, slope, sigma", [(1.0, 8e9, 284.0), (0.2, 1.6e9, 132.0), (0.1, 4e9, 3e3),
+                                                   unit_ramp(0.05), unit_ramp(0.25)])
+def test_first_passage_spread_matches_the_inverse_gaussian_closed_form(barrier, slope, sigma):
+    mean, shape = barrier / slope, barrier ** 2 / sigma ** 2
+    scipy_spread = stats.invgauss(mean / shape, scale=shape).std()
+    print(f"first passage at b={barrier}, mu={slope:g}, sigma={sigma:g}: {jitter.first_passage_spread(barrier, slope, sigma):.6g} s")
+
+    assert jitter.inverse_gaussian_spread(barrier, slope, sigma) == pytest.approx(scipy_spread, rel=1e-9)
+    assert jitter.first_passage_spread(barrier, slope, sigma) == pytest.approx(scipy_spread, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.1, 0.2])
+def test_last_passage_spread_matches_a_seeded_monte_carlo_ramp(ratio):
+    derived = jitter.last_passage_spread(*unit_ramp(ratio))
+    simulated = jitter.passage_monte_carlo(*unit_ramp(ratio), paths=20000, steps=1000, seed=7)
+    print(f"noise ratio {ratio}: last passage {derived:.5f}, Monte Carlo {simulated:.5f}")
+
+    assert simulated == pytest.approx(derived, rel=0.05)
+
+
+@pytest.mark.parametrize("ratio", [1e-3, 3e-3, 1e-2])
+def test_last_and_first_passage_converge_at_low_noise(ratio):
+    last = jitter.last_passage_spread(*unit_ramp(ratio))
+    first = jitter.first_passage_spread(*unit_ramp(ratio))
+    print(f"noise ratio {ratio}: last / first = {last / first:.6f}")
+
+    assert last / first == pytest.approx(1.0, abs=3 * ratio)
+
+
+def test_last_passage_exceeds_first_passage_more_as_noise_grows():
+    ratios = [jitter.last_passage_spread(*unit_ramp(ratio)) / ratio for ratio in (0.02, 0.1, 0.2)]
+
+    assert 1 < ratios[0] < ratios[1] < ratios[2]
+
+
+def test_monte_carlo_first_passage_matches_the_inverse_gaussian():
+    simulated = jitter.passage_monte_carlo(*unit_ramp(0.1), paths=20000, steps=1000, seed=3, last=False)
+
+    assert simulated == pytest.approx(0.1, rel=0.05)
+
+
+# Worked examples of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time",
+# Section V.B.1 and V.B.2, with the published cycle jitter first-passage and last-passage. The
+# last-passage figures cannot be reproduced from a drifting ramp; the disagreement is printed.
+PAPER_EXAMPLES = {"V.B.1": (8e9, 1.0, 284.0, 1.1 * PS, 2.0 * PS), "V.B.2": (1.6e9, 0.2, 132.0, 2.6 * PS, 4.0 * PS)}
+
+
+@pytest.mark.parametrize("section", sorted(PAPER_EXAMPLES))
+def test_paper_worked_examples_are_compared(section):
+    slope, barrier, sigma, paper_first, paper_last = PAPER_EXAMPLES[section]
+    first = jitter.cycle_jitter(jitter.inverse_gaussian_spread(barrier, slope, sigma))
+    last = jitter.cycle_jitter(jitter.last_passage_spread(barrier, slope, sigma))
+    print(f"Section {section}: cycle jitter first passage {first / PS:.3f} ps (paper {paper_first / PS} ps), "
+          f"last passage {last / PS:.3f} ps (paper {paper_last / PS} ps, {paper_last / last:.2f} times ours)")
+
+    assert first == pytest.approx(paper_first, rel=0.05)
+    assert last == pytest.approx(first, rel=1e-3)
+
+
+def printed_equation_23_spread(ratio, points=201):
+    """Equation 23 as printed, in units of the stage delay, whose inner first-passage term drifts towards
+    the barrier; the inner integral is the inverse Gaussian distribution of that density. Returns the
+    mean and the spread."""
+    def inner(distance, span):
+        scale = ratio * math.sqrt(span)
+        return (special.ndtr((span - distance) / scale)
+                + np.exp(2 * distance / ratio ** 2 + special.log_ndtr(-(distance + span) / scale)))
+
+    def cdf(u):
+        if u <= 0:
+            return 0.0
+        if u >= 2:
+            return 1.0
+        spread = ratio * math.sqrt(u)
+        top = max(u - 1, 0) + 14 * spread
+        if top <= 0:
+            return 0.0
+
+        def density(x):
+            return math.exp(-((x + 1 - u) / spread) ** 2 / 2) / (spread * math.sqrt(2 * math.pi)) * (1 - inner(x, 2 - u))
+
+        return integrate.quad(density, 0, top)[0] / special.ndtr(1 / (ratio * math.sqrt(2)))
+
+    # Find where its mass lies over the whole cell period, then integrate there
+    coarse = np.linspace(0, 2, 81)
+    levels = np.array([cdf(u) for u in coarse])
+    low = coarse[max(np.flatnonzero(levels < 1e-9).max(initial=0), 0)]
+    high = coarse[min(np.flatnonzero(levels > 1 - 1e-9).min(initial=80), 80)]
+    grid = np.linspace(low, high, points)
+    below = 1 - np.array([cdf(u) for u in grid])
+    mean = low + integrate.simpson(below, x=grid)
+    square = low ** 2 + integrate.simpson(2 * grid * below, x=grid)
+    return mean, math.sqrt(square - mean ** 2)
+
+
+def test_printed_equation_23_is_compared_with_the_derived_distribution():
+    for ratio in (0.01, 0.2):
+        mean, printed = printed_equation_23_spread(ratio)
+        derived_mean, derived = jitter.last_passage_moments(*unit_ramp(ratio))
+        print(f"noise ratio {ratio}: equation 23 as printed, mean {mean:.4f} and spread {printed:.4f}; derived, "
+              f"mean {derived_mean:.4f} and spread {derived:.4f}; first passage, mean 1 and spread {ratio:.4f}")
+        assert np.isfinite(printed) and np.isfinite(mean)
+
+
+# Ring figures
+
+def test_cycle_jitter_is_the_stage_spread_times_root_eight():
+    assert jitter.cycle_jitter(100 * FS) == pytest.approx(282.8427 * FS, rel=1e-6)
+
+
+def test_white_phase_noise_known_answer():
+    level = jitter.white_phase_noise(1e6, F0, 1 * PS)
+
+    assert 10 * math.log10(level) == pytest.approx(-71.938, abs=1e-3)
+
+
+def test_rms_jitter_of_white_phase_noise_known_answer():
+    frequency = np.geomspace(1e3, 1e9, 200)
+    level = jitter.white_phase_noise(frequency, F0, 1 * PS)
+    expected = math.sqrt(2 * F0 ** 3 * PS ** 2 * (1 / 1e5 - 1 / 1e8)) / (2 * math.pi * F0)
+
+    assert jitter.rms_jitter(frequency, level, F0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_isf_phase_noise_known_answer_and_either_sign():
+    frequency = np.array([1e5, 1e6])
+    psd = np.array([1e-20, 1e-21])
+    expected = F0 ** 2 * (2e3) ** 2 * psd / (2 * frequency ** 2)
+
+    np.testing.assert_allclose(jitter.isf_phase_noise(frequency, F0, 2e3, psd), expected, rtol=1e-12)
+    np.testing.assert_allclose(jitter.isf_phase_noise(frequency, F0, -2e3, psd), expected, rtol=1e-12)
+
+
+def test_isf_dc_of_a_shifted_cosine():
+    phases = (np.arange(24) * 0.382) % 1.0
+    values = 3.0 + 5.0 * np.cos(2 * np.pi * phases + 0.4)
+
+    assert jitter.isf_dc(phases, values) == pytest.approx(3.0, abs=0.05)
+    assert jitter.isf_dc(phases, -values) == pytest.approx(-3.0, abs=0.05)
+
+
+def test_kick_delays_recover_delay_and_sign_under_drifting_frequency():
+    period = 250 * PS
+    count = 120
+    # Chirp the period by 0.1 % over the run
+    periods = period * (1 + 1e-3 * np.arange(count) / count)
+    kicks = 2 * period + period * 3.382 * (np.arange(10) + 0.5)
+    applied = np.where(np.arange(10) % 2 == 0, 0.8 * PS, -0.3 * PS)
+    crossings = np.concatenate(([0.0], np.cumsum(periods)))
+    for kick, delay in zip(kicks, applied):
+        # Half the delay in the kick's period and half in the next
+        slot = np.searchsorted(crossings, kick, side="right")
+        crossings[slot:] += delay / 2
+        crossings[slot + 1:] += delay / 2
+
+    phases, delays, used = jitter.kick_delays(crossings, kicks)
+
+    np.testing.assert_allclose(delays, applied[used], atol=2 * FS)
+    assert used.size == 10
+    assert np.all((phases >= 0) & (phases < 1))
+
+
+def test_kick_delays_reject_garbled_input():
+    crossings = np.arange(20) * 250 * PS
+    with pytest.raises(JitterError):
+        jitter.kick_delays(crossings[::-1], [1e-9])
+    with pytest.raises(JitterError):
+        jitter.kick_delays(crossings, [])
+    with pytest.raises(JitterError):
+        jitter.kick_delays(crossings, [crossings[-1] - 10 * PS])
+    with pytest.raises(JitterError):
+        jitter.kick_delays(crossings[:3], [0.3e-9])
+
+
+def test_ramp_slope_at_crossings_of_a_sine():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    amplitude = 0.1
+    positive = amplitude / 2 * np.sin(2 * np.pi * F0 * time)
+    found, slopes = jitter.ramp_at_crossings(time, positive, -positive)
+
+    np.testing.assert_allclose(slopes[1:], 2 * np.pi * F0 * amplitude, rtol=1e-3)
+    np.testing.assert_allclose(np.diff(found), 1 / F0, rtol=1e-6)
+    with pytest.raises(JitterError):
+        jitter.ramp_at_crossings(time, np.ones_like(time), np.zeros_like(time))
+
+
+@pytest.mark.parametrize("bad", [-1.0, 0.0, float("nan"), float("inf"), "one", None])
+def test_ramp_model_rejects_garbled_parameters(bad):
+    with pytest.raises(JitterError):
+        jitter.noise_ratio(1.0, bad, 1.0)
+    with pytest.raises(JitterError):
+        jitter.inverse_gaussian_spread(bad, 1.0, 1.0)
+
+
+def test_last_passage_refuses_a_stage_that_would_not_switch():
+    with pytest.raises(JitterError):
+        jitter.last_passage_spread(*unit_ramp(0.8))
+
+
+def test_rms_jitter_rejects_a_short_or_garbled_spectrum():
+    frequency = np.geomspace(1e6, 1e9, 50)
+    with pytest.raises(JitterError):
+        jitter.rms_jitter(frequency, np.ones(50), F0)
+    full = np.geomspace(1e3, 1e9, 50)
+    with pytest.raises(JitterError):
+        jitter.rms_jitter(full, np.full(50, np.nan), F0)
+    with pytest.raises(JitterError):
+        jitter.rms_jitter(full[::-1], np.ones(50), F0)
+
+
+# Bang-bang loop
+
+def white_fm(cycle, seed=5, cycles=2 ** 15):
+    frequency = np.geomspace(1e3, 2e8, 400)
+    level = jitter.white_phase_noise(frequency, F0, cycle)
+    return frequency, level, jitter.timing_noise(frequency, level, F0, cycles, seed=seed)
+
+
+def test_timing_noise_has_the_phase_noise_it_was_made_from():
+    frequency, level, noise = white_fm(0.05 * PS, cycles=2 ** 16)
+    grid, psd = jitter.timing_psd(noise)
+    expected = jitter.rms_jitter(frequency, level, F0)
+
+    assert jitter.psd_rms(grid, psd) == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("offset", [+2e-4, -2e-4])
+def test_loop_tracks_a_frequency_offset_of_either_sign(offset):
+    loop = jitter.Loop(F0, 0.28e6, code=512.0)
+    # The oscillator runs fast or slow by about three codes, so its edges drift each reference cycle
+    drift = -offset * np.arange(4096) / loop.reference
+    error, _ = jitter.run_loop(loop, drift)
+
+    assert np.max(np.abs(error[-1024:])) < 20 * PS
+
+
+def test_time_domain_loop_agrees_with_the_linearised_loop_on_white_fm():
+    loop = jitter.Loop(F0, 0.28e6)
+    frequency, level, noise = white_fm(0.05 * PS)
+    error, seen = jitter.run_loop(loop, noise)
+    quiet, _ = jitter.run_loop(loop, np.zeros(noise.size))
+    timed = jitter.psd_rms(*jitter.timing_psd(error))
+    gain = math.sqrt(2 / math.pi) / np.std(seen)
+    linear = jitter.rms_jitter(frequency, level * jitter.linear_error_transfer(frequency, loop, gain), F0)
+    limit_cycle = jitter.psd_rms(*jitter.timing_psd(quiet))
+    print(f"time domain {timed / PS:.3f} ps, linearised {linear / PS:.3f} ps, limit cycle {limit_cycle / PS:.3f} ps")
+
+    assert linear < timed < 3 * linear + limit_cycle
+
+
+def test_linear_transfer_suppresses_low_offsets_and_passes_high_ones():
+    loop = jitter.Loop(F0, 0.28e6)
+    transfer = jitter.linear_error_transfer([1e4, 1.2e8], loop, 1 / PS)
+
+    assert transfer[0] < 1e-3
+    assert transfer[1] > 0.3
+
+
+def test_isf_dc_rejects_phases_that_do_not_cover_the_period():
+    with pytest.raises(JitterError):
+        jitter.isf_dc(np.full(12, 0.25), np.ones(12))
+    with pytest.raises(JitterError):
+        jitter.isf_dc(np.linspace(0, 1.2, 12), np.ones(12))
+    with pytest.raises(JitterError):
+        jitter.isf_dc(np.linspace(0, 0.9, 4), np.ones(4))
+
+
+def test_last_passage_distribution_rises_from_zero_to_one_about_the_stage_delay():
+    times = np.array([0.0, 0.5, 0.9, 1.0, 1.1, 1.5, 2.0])
+    slope = 0.1 / (250 * PS)
+    levels = jitter.last_passage_cdf(times * 250 * PS, 0.1, slope, 0.1 * math.sqrt(0.1 * slope))
+
+    assert levels[0] == 0.0 and levels[-1] == 1.0
+    assert np.all(np.diff(levels) >= 0)
+    assert levels[3] == pytest.approx(0.5, abs=0.05)
+    assert levels[2] < 0.2 and levels[4] > 0.8
