@@ -247,7 +247,7 @@ def mode_budget(at, fine_gain=None):
     tag = MODES[int(at.params["fallback"])]
     before = os.times()
     print(f"{tag}: settling the bias without the ring at band {BAND}, fine {FINE}", flush=True)
-    presets = dco.settle_bias(BENCH, at, BAND, FINE) | {dco.KICK[0]: at.vdd, dco.KICK[1]: at.vdd - 0.2}
+    presets = dco.kicked(dco.settle_bias(BENCH, at, BAND, FINE), at)
     after = os.times()
     cpu = {"bias": after.children_user - before.children_user + after.children_system - before.children_system}
     print(f"{tag}: ring transient with {KICKS} charge kicks of {1e15 * KICK_CHARGE:g} fC on {KICKED}"

@@ -1,7 +1,7 @@
 MAHTIX datasheet
 ================
 
-MAHTIX is an integer-N bang-bang digital PLL for the serializer clock of a serial-link transmitter on ASAP7. It multiplies a 250 MHz reference by N = 13 to 19 and delivers 3.25 to 4.75 GHz at ``clkout``. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from the behavioural model. Nothing here comes from a layout, and no random jitter has been estimated yet.
+MAHTIX is an integer-N bang-bang digital PLL for the serializer clock of a serial-link transmitter on ASAP7. It multiplies a 250 MHz reference by N = 13 to 19 and delivers 3.25 to 4.75 GHz at ``clkout``. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from the behavioural model. Nothing here comes from a layout. Random jitter is an estimate from device noise on the schematic, since ngspice devices are noiseless in a transient.
 
 Ports
 -----
@@ -177,3 +177,70 @@ Behavioural loop
      - -3.69 to +4.19 ps
 
 In lock the code alternates between 508 and 516 around an integral of 512, with a period of 10 reference cycles. The slow settling from 20 LSB off in the tracking gear follows from KI = 1/16 LSB a cycle.
+
+Jitter budget
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter below is an estimate from device noise and simulated sensitivities, on the schematic. ``make jitter`` runs ``python3 benches/jitter.py --corner ss --plot doc/plots/jitter_ss.png``, and the model bench can call the same estimate through ``budget(at)``. In each mode the bench takes these steps at band 2, fine 611 (4.0 GHz in reduced swing at ss, 125 C):
+
+1. The bias settles without the ring, as in the dco bench.
+2. One ring transient from that state gives the frequency, the differential slope of stage 2 where it crosses and the voltage of every ring node at that instant, then the delay caused by 24 charge kicks of 1.5 fC of alternating sign on ring2p at scattered phases (the impulse sensitivity function), then the fine gain from a step of 128 codes up and back.
+3. A .noise and .ac of the oscillator frozen at that instant (every ring node held by a source, sc_bias left out and pref held at its mean, the sparse solver) give the short-circuit noise current of stage 2's outputs, the sum of the noise currents of all eight ring nodes and the differential capacitance of stage 2.
+
+The white noise of stage 2 sets a drifting Brownian ramp, whose last-passage time across the crossing is integrated numerically (the distribution is derived for a path that drifts away from the barrier once past it). Its spread is the single-stage jitter, the cycle jitter is that spread times the square root of eight, and L(f) = f0³ σc² / f². The slow noise of all eight nodes, flicker and the bias lines, enters through the DC term of the impulse sensitivity function. Both are turned into timing noise at the reference rate and run through a seeded time-domain model of the tracking gear (KP = 4 codes, KI = 1/16 code, two reference cycles of latency, the measured fine gain), whose output is integrated from 100 kHz to 100 MHz. The loop linearised with the detector gain of its own input jitter is printed beside it. The first-passage form, the last-passage form and its Monte Carlo check are in ``tests/test_jitter.py``. The worked examples of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time" (Section V.B) give 1.1 and 2.6 ps of first-passage cycle jitter, which the tests reproduce, and 2 and 4 ps of last-passage cycle jitter, which a drifting ramp does not: at their noise levels the two forms agree within 0.01 %. The paper's equation 23 as printed, whose inner term drifts towards the barrier, puts the crossing at 1.5 stage delays with 0.71 times the first-passage spread at low noise.
+
+The figures of ``make jitter`` on the code of this commit, all estimates from device noise on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss, 125 C, 0.665 V
+     - Reduced swing (200 mV)
+     - Fallback (400 mV)
+   * - Frequency at band 2, fine 611
+     - 3.998 GHz
+     - 3.661 GHz
+   * - Stage 2 slope at its crossing, differential
+     - 4.35 mV/ps
+     - 9.30 mV/ps
+   * - Differential capacitance of stage 2
+     - 155.1 fF
+     - 155.7 fF
+   * - White differential noise current of stage 2
+     - 24.0 pA/rtHz
+     - 23.8 pA/rtHz
+   * - Single-stage jitter, first passage and last passage
+     - 140.7 and 140.7 fs
+     - 67.9 and 67.9 fs
+   * - Cycle jitter of the free-running ring
+     - 0.398 ps
+     - 0.192 ps
+   * - Noise on pbias and on nbias at 1 MHz
+     - 147 and 10.2 nV/rtHz
+     - 114 and 9.1 nV/rtHz
+   * - DC term of the impulse sensitivity function
+     - -0.049 ps/fC
+     - -0.037 ps/fC
+   * - Fine gain
+     - 0.116 MHz a code
+     - 0.123 MHz a code
+   * - Loop with the ring's white noise alone
+     - 4.84 ps
+     - 1.69 ps
+   * - Loop with the slow noise through the ISF alone
+     - 22.2 ps
+     - 20.4 ps
+   * - Loop without noise (its limit cycle)
+     - 0.67 ps
+     - 0.78 ps
+   * - Loop with all of the ring's noise, time domain (linearised)
+     - 45.4 ps (39.1 ps)
+     - 29.0 ps (32.9 ps)
+   * - Reference and divider
+     - 1.0 ps
+     - 1.0 ps
+   * - Random jitter, 100 kHz to 100 MHz (``rj_rs_ps``, ``rj_fb_ps``)
+     - 45.4 ps
+     - 29.1 ps
+
+The DCO's share is 45.4 ps in reduced swing and 29.0 ps in fallback, far over its 2.5 ps budget, and both rows of the specification (5.0 and 4.0 ps) are missed. The noise on pbias, which drives all eight loads together, is the largest source, and at ss the tracking gear's step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's random walk of about 1.6 ps, so the loop cannot follow the oscillator (``doc/failures.rst``). The ring and its bias are to be resized from this estimate. Note the limits of the estimate: sc_bias's own noise is left out, the reference and the divider carry the plan's 1.0 ps allotment because they have no noise estimate yet, the fine DAC's step errors are not modelled, and the noise of the frozen instant at stage 2's crossing stands for the whole cycle. ``doc/plots/jitter_ss.png`` shows the phase noise by source. The ngspice runs of one mode took 392 s of one core in reduced swing and 355 s in fallback (bias settling 207 and 170 s, the ring transient 181 and 180 s at a 1 ps step, the noise analyses 4 and 5 s), past the 4 minutes aimed at, and ``make jitter`` took 6.9 minutes with the two modes side by side.

@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At 3.0 mW the DCO's thermal floor at ss exceeds its 2.5 ps share, and the paper's worked ratios do not follow from a drifting ramp.
      - moderate
      - DCO budget raised to 5.0 mW. The last-passage distribution is derived afresh and held to a seeded Monte Carlo ramp.
-     - Not built yet: the jitter budget and its pytest suite.
+     - Built: ``tests/test_jitter.py`` holds the first-passage spread to the inverse-Gaussian closed form, the last-passage spread to a seeded Monte Carlo ramp within 5 % and the two to each other at low noise, and prints the paper's worked examples beside ours. ``make jitter`` estimates rj_rs and rj_fb at ss; the model bench does not print them yet.
    * - 9
      - A binary 10-bit DAC with a 1-fin LSB has a mid-scale step error of 3.2 LSB sigma.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The linear jitter estimate gave 2.9 ps where a cycle model gave 3.5 ps.
      - moderate
      - Gains and the bang-bang share taken from a seeded time-domain run.
-     - Not built yet: the model bench's time-domain run.
+     - Built in ``benches/jitter.py``, which prints the seeded time-domain loop beside the linearised one. The model bench does not call it yet.
    * - 11
      - A swallow counter that outputs a one-prescaler-cycle pulse (2 of 16 DCO periods) reads high 12.5 % of the time while the loop is out of lock, so decisions lean late and the loop slips for ever.
      - serious

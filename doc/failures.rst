@@ -130,3 +130,9 @@ Third attempt: the fine code corrected until the whole deck is within one LSB, a
 
 The loop deck's first reference edge came 3 ns late
    Symptom: in a 48-cycle run of the whole deck in hold at tt, from the oscillator's settled state, sc_bias's integrating node rose from 352 to 363 mV in the first 6 ns, pref moved by 3.7 mV, and the whole deck ran 3 % slow at cycle 8 and was still 0.12 % slow at cycle 47. Cause: the oscillator's state is taken where its next reference edge is 1 ns away, but the loop deck's first edge came at 4 ns, so sc_bias went 3 ns without discharging its node while its current source kept charging it. Fix: the loop deck's first reference edge comes at 1 ns. Run: scratch hold run of the loop deck at band 8, fine 353.
+
+Jitter
+------
+
+The oscillator's random jitter is many times its budget at ss
+   Symptom: at ss, 125 C, band 2, fine 611, the locked loop's random jitter from 100 kHz to 100 MHz is estimated at 45.4 ps in reduced swing and 29.0 ps in fallback, against 5.0 and 4.0 ps, and the DCO's part alone at 45.4 and 29.0 ps against its 2.5 ps. Cause: two effects add. First, the noise on pbias (147 nV/rtHz at 1 MHz in reduced swing, flat to about 30 MHz) drives all eight loads together, and the ring turns that common current into frequency through the DC term of its impulse sensitivity function; alone it gives 22.2 ps in the loop. Second, at ss the fine gain is 0.116 MHz a code, so the tracking gear's proportional step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's own white random walk of about 1.6 ps a reference cycle (0.40 ps of cycle jitter over 16 periods), and the bang-bang loop cannot follow the oscillator (its detector sees 66 ps rms). The white noise of the delay cells alone gives 4.8 ps through the loop, and the last-passage correction is below 0.01 % at the ring's noise ratio of 0.0045. Fix: none yet. The replica amplifier's noise on pbias and the fine gain at ss are to be set from this estimate when the ring and its bias are resized. Run: ``make jitter`` at ss on the schematic (estimate from device noise).

@@ -181,12 +181,17 @@ def settle_bias(bench, at, band=16, fine=FINE_MAX // 2 + 1):
     return state
 
 
+def kicked(state, at):
+    """A bias state with the ring's first nodes pulled apart, to start the ring from."""
+    return state | {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
+
+
 def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
     """Run the oscillator until its bias has settled, from power-up or from earlier presets, and
     return every node voltage at the end, to start later runs from. From power-up the bias settles
     first without the ring, and the ring is kicked apart when it joins."""
     if presets is None:
-        presets = settle_bias(bench, at, band, fine) | {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
+        presets = kicked(settle_bias(bench, at, band, fine), at)
     state = presets
     for chunk in range(SETTLE_CHUNKS):
         state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_{chunk}", at,
