@@ -92,7 +92,7 @@ def window(values, low, high):
     return values[(values >= low) & (values <= high)]
 
 
-def ring_figures(at, result, kicks, step_at):
+def ring_figures(result, kicks, step_at):
     """Frequency, the ramp of stage 2 and every ring node at its crossings, the kicks' delays and the
     fine gain, from the ring transient."""
     waves = result.waves
@@ -188,7 +188,7 @@ def noise_run(at, state, f0):
     return frequency, spectra, found, cpu
 
 
-def estimate(at, ring, frequency, spectra, op, fine_gain):
+def estimate(ring, frequency, spectra, op, fine_gain):
     """Phase noise of the free-running ring by source, the loop's shaping, and the jitter figures."""
     f0 = ring["f0"]
     capacitance = op["cdm_f0"]
@@ -254,14 +254,14 @@ def mode_budget(at, fine_gain=None):
           + ("" if fine_gain else f" and a fine step of {FINE_STEP} codes"), flush=True)
     result, kicks, step_at = ring_run(at, presets, measure_gain=fine_gain is None)
     cpu["ring"] = result.cpu_seconds
-    ring = ring_figures(at, result, kicks, step_at)
+    ring = ring_figures(result, kicks, step_at)
     fine_gain = fine_gain or ring["fine_gain"]
     print(f"{tag}: {ring['f0'] / 1e9:.4f} GHz, stage 2 ramp {ring['slope'] / 1e9:.2f} mV/ps at its crossing, "
           f"differential swing {1e3 * ring['swing']:.1f} mV, fine gain {fine_gain / 1e6:.4f} MHz a code, "
           f"{ring['kicks']} kicks with clean periods", flush=True)
     print(f"{tag}: .noise of the ring frozen at stage 2's crossing", flush=True)
     frequency, spectra, op, cpu["noise"] = noise_run(at, ring["state"], ring["f0"])
-    figures = estimate(at, ring, frequency, spectra, op, fine_gain)
+    figures = estimate(ring, frequency, spectra, op, fine_gain)
     figures["cpu"] = cpu
     figures["op"] = op
     figures["tag"] = tag
@@ -296,7 +296,8 @@ def report(figures):
           flush=True)
     for name, value in figures["alone"].items():
         print(f"{tag}: loop with the DCO's {name} alone (estimate): {1e12 * value:.3f} ps", flush=True)
-    print(f"{tag}: loop without noise, its limit cycle: {1e12 * figures['limit_cycle']:.3f} ps", flush=True)
+    print(f"{tag}: loop without noise, its limit cycle (deterministic, not random jitter): "
+          f"{1e12 * figures['limit_cycle']:.3f} ps", flush=True)
     print(f"{tag}: loop with all of the DCO's noise (estimate): {1e12 * figures['timed']:.3f} ps, linearised "
           f"{1e12 * figures['linear']:.3f} ps", flush=True)
     print(f"{tag}: reference and divider: {REFERENCE_DIVIDER_PS:.1f} ps, the plan's allotment, not estimated", flush=True)
