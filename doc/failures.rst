@@ -135,4 +135,4 @@ Jitter
 ------
 
 The oscillator's random jitter is many times its budget at ss
-   Symptom: at ss, 125 C, band 2, fine 611, the locked loop's random jitter from 100 kHz to 100 MHz is estimated at 45.4 ps in reduced swing and 29.0 ps in fallback, against 5.0 and 4.0 ps, and the DCO's part alone at 45.4 and 29.0 ps against its 2.5 ps. Cause: two effects add. First, the noise on pbias (147 nV/rtHz at 1 MHz in reduced swing, flat to about 30 MHz) drives all eight loads together, and the ring turns that common current into frequency through the DC term of its impulse sensitivity function; alone it gives 22.2 ps in the loop. Second, at ss the fine gain is 0.116 MHz a code, so the tracking gear's proportional step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's own white random walk of about 1.6 ps a reference cycle (0.40 ps of cycle jitter over 16 periods), and the bang-bang loop cannot follow the oscillator (its detector sees 66 ps rms). The white noise of the delay cells alone gives 4.8 ps through the loop, and the last-passage correction is below 0.01 % at the ring's noise ratio of 0.0045. Fix: none yet. The replica amplifier's noise on pbias and the fine gain at ss are to be set from this estimate when the ring and its bias are resized. Run: ``make jitter`` at ss on the schematic (estimate from device noise).
+   Symptom: at ss, 125 C, band 2, fine 611, the locked loop's random jitter from 100 kHz to 100 MHz is estimated at 45.4 ps in reduced swing and 29.0 ps in fallback, against 5.0 and 4.0 ps, and the DCO's part alone at 45.4 and 29.0 ps against its 2.5 ps. Cause: two effects add. First, the noise on pbias (147 nV/rtHz at 1 MHz in reduced swing, flat to about 30 MHz) drives all eight loads together, and the ring turns that common current into frequency through the DC term of its impulse sensitivity function; alone it gives 22.2 ps in the loop. Most of that noise is the thermal noise of the replica's resistor ladders, 160 to 400 kohm each: with them made noiseless in a scratch rerun of the reduced-swing noise deck, pbias carried 41 nV/rtHz at 1 MHz and the eight nodes' summed current 0.46 nA/rtHz in place of 1.69 nA/rtHz. Second, at ss the fine gain is 0.116 MHz a code, so the tracking gear's proportional step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's own white random walk of about 1.6 ps a reference cycle (0.40 ps of cycle jitter over 16 periods), and the bang-bang loop cannot follow the oscillator (its detector sees 66 ps rms). The white noise of the delay cells alone gives 4.8 ps through the loop, and the last-passage correction is below 0.01 % at the ring's noise ratio of 0.0045. Fix: none yet. The replica's ladder noise on pbias and the fine gain at ss are to be set from this estimate when the ring and its bias are resized. Run: ``make jitter`` at ss on the schematic (estimate from device noise).
