@@ -68,15 +68,21 @@ def ring_body(at, presets, kicks, fine_step_at=None):
     return "\n".join([dco.body(at, schedule, presets=presets), f"Bkick 0 {KICKED} I={peak:.6e}*(0{''.join(terms)})"])
 
 
-def ring_run(at, presets, measure_gain=True):
-    """One transient of the ring: start-up, the kicks, and the fine step. Returns the waves, the kick
-    times and the fine step's time, or None."""
+def ring_schedule(measure_gain=True):
+    """Kick times, the fine step's time (or None) and the end of the ring transient."""
     kicks = LEAD_S + PERIOD_GUESS * KICK_SPACING * (np.arange(KICKS) + 0.5)
     stop = kicks[-1] + 4 * PERIOD_GUESS
     step_at = None
     if measure_gain:
         step_at = stop + FINE_WINDOW_S
         stop = step_at + 2 * FINE_HOLD_S
+    return kicks, step_at, stop
+
+
+def ring_run(at, presets, measure_gain=True):
+    """One transient of the ring: start-up, the kicks, and the fine step. Returns the waves, the kick
+    times and the fine step's time, or None."""
+    kicks, step_at, stop = ring_schedule(measure_gain)
     name = f"ring_{dco.tag(at)}_b{BAND}_f{FINE}"
     simulation = spice.Simulation(BENCH, name, at, dco.LEVELS)
     result = simulation.run(ring_body(at, presets, kicks, step_at), save=[f"v({node})" for node in RING + BIAS],

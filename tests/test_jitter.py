@@ -1,6 +1,9 @@
 """Jitter budget tests"""
 
+import importlib.util
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -8,6 +11,8 @@ from scipy import integrate, special, stats
 
 from mahtix import jitter
 from mahtix.jitter import JitterError
+from mahtix.measure import MeasureError
+from mahtix.spice import SimulationError
 
 PS = 1e-12
 FS = 1e-15
@@ -297,3 +302,54 @@ def test_last_passage_distribution_rises_from_zero_to_one_about_the_stage_delay(
     assert np.all(np.diff(levels) >= 0)
     assert levels[3] == pytest.approx(0.5, abs=0.05)
     assert levels[2] < 0.2 and levels[4] > 0.8
+
+
+# Figures of the ring transient
+
+def jitter_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "jitter.py"
+    spec = importlib.util.spec_from_file_location("jitter_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def synthetic_ring(bench, frequency, fine_shift, delay_per_kick, running=True):
+    # Eight nodes of a 4-stage differential ring as sines, stage k lagging by k eighths of a period
+    kicks, step_at, stop = bench.ring_schedule()
+    time = np.arange(0, stop, 0.5 * PS)
+    rate = np.full(time.size, frequency)
+    rate[(time >= step_at) & (time < step_at + bench.FINE_HOLD_S)] *= 1 + fine_shift
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
+    for index, kick in enumerate(kicks):
+        sign = 1 if index % 2 == 0 else -1
+        phase -= 2 * np.pi * frequency * sign * delay_per_kick * (time >= kick)
+    amplitude = 0.08 if running else 0.0
+    waves = {"time": time}
+    for stage in range(1, 5):
+        swing = amplitude * np.sin(phase - (stage - 1) * np.pi / 4)
+        waves[f"v(xdco.ring{stage}p)"] = 0.57 + swing
+        waves[f"v(xdco.ring{stage}n)"] = 0.57 - swing
+    for node in ("nbias", "pbias", "pref"):
+        waves[f"v(xdco.{node})"] = np.full(time.size, 0.3)
+    return SimpleNamespace(waves=waves), kicks, step_at
+
+
+def test_ring_figures_known_answer():
+    bench = jitter_bench()
+    result, kicks, step_at = synthetic_ring(bench, 4e9, 0.01, 0.2 * PS)
+    ring = bench.ring_figures(result, kicks, step_at)
+
+    assert ring["f0"] == pytest.approx(4e9, rel=1e-5)
+    assert ring["slope"] == pytest.approx(2 * np.pi * 4e9 * 0.16, rel=1e-3)
+    assert ring["fine_gain"] == pytest.approx(0.01 * 4e9 / bench.FINE_STEP, rel=0.02)
+    assert ring["kicks"] >= 20
+    # A kick of either sign delays by 0.2 ps for its own charge, so every sensitivity is positive
+    np.testing.assert_allclose(ring["sensitivity"], 0.2 * PS / bench.KICK_CHARGE, rtol=0.02)
+
+
+def test_ring_figures_fail_on_a_ring_that_does_not_run():
+    bench = jitter_bench()
+    result, kicks, step_at = synthetic_ring(bench, 4e9, 0.01, 0.0, running=False)
+    with pytest.raises((SimulationError, MeasureError, JitterError)):
+        bench.ring_figures(result, kicks, step_at)
