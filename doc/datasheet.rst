@@ -245,4 +245,4 @@ The figures of ``make jitter`` on the code of this commit, all estimates from de
 
 The DC term of the impulse sensitivity function was checked by a scratch ring transient at ss from the same settled bias, with 5 uA injected into each of the eight ring nodes for 6 ns: the frequency rose by 0.206 % in reduced swing and 0.138 % in fallback, where the DC term predicts 0.197 % and 0.146 %.
 
-The DCO's share is 45.4 ps in reduced swing and 29.0 ps in fallback, far over its 2.5 ps budget, and both rows of the specification (5.0 and 4.0 ps) are missed. The noise on pbias, which drives all eight loads together, is the largest source, and most of it is the thermal noise of the replica's resistor ladders (a scratch rerun of the reduced-swing noise deck with those resistors noiseless cut pbias's noise at 1 MHz from 147 to 41 nV/rtHz), and at ss the tracking gear's step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's random walk of about 1.6 ps, so the loop cannot follow the oscillator (``doc/failures.rst``). The ring and its bias are to be resized from this estimate. Note the limits of the estimate: sc_bias's own noise is left out, the reference and the divider carry the plan's 1.0 ps allotment because they have no noise estimate yet, the fine DAC's step errors are not modelled, and the noise of the frozen instant at stage 2's crossing stands for the whole cycle. ``doc/plots/jitter_ss.png`` shows the phase noise by source. The ngspice runs of one mode took 392 s of one core in reduced swing and 355 s in fallback (bias settling 207 and 170 s, the ring transient 181 and 180 s at a 1 ps step, the noise analyses 4 and 5 s), past the 4 minutes aimed at, and ``make jitter`` took 6.9 minutes with the two modes side by side.
+The DCO's share is 45.4 ps in reduced swing and 29.0 ps in fallback, far over its 2.5 ps budget, and both rows of the specification (5.0 and 4.0 ps) are missed. The noise on pbias, which drives all eight loads together, is the largest source, and most of it is the thermal noise of the replica's resistor ladders (a scratch rerun of the reduced-swing noise deck with those resistors noiseless cut pbias's noise at 1 MHz from 147 to 41 nV/rtHz), and at ss the tracking gear's step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's random walk of about 1.6 ps, so the loop cannot follow the oscillator (``doc/failures.rst``). The ring and its bias are to be resized from this estimate. Note the limits of the estimate: sc_bias's own noise is left out, the reference and the divider carry the plan's 1.0 ps allotment because they have no noise estimate yet, the fine DAC's step errors are not modelled, and the noise of the frozen instant at stage 2's crossing stands for the whole cycle. ``doc/plots/jitter_ss.png`` shows the phase noise by source. The ngspice runs of one mode took 422 s of one core in reduced swing and 346 s in fallback (bias settling 232 and 167 s, the ring transient 185 and 176 s at a 1 ps step, the noise analyses 5 and 3 s), past the 4 minutes aimed at, and ``make jitter`` took 7.2 minutes with the two modes side by side and other runs on the machine.
