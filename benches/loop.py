@@ -52,6 +52,8 @@ RESET_BAND, RESET_FINE = 16, 512
 FINE_SPAN = 128
 FINE_HOLD = 24e-9
 GEAR_TRACKING = 3
+# CTRL's manual bit stops the sequencer, so the registers drive the codes from the first write on
+MANUAL = 1
 FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
 # Nets around the oscillator that have the same names in the dco bench and in mahtix. The
 # reference buffer's inner node is among them: left at zero it sends a false edge into sc_bias.
@@ -178,7 +180,7 @@ def presets_written(fallback, band, fine):
 
 
 def control(fallback, run):
-    return run | GEAR_TRACKING << 1 | fallback << 3 | 1 << 4
+    return run | GEAR_TRACKING << 1 | fallback << 3 | 1 << 4 | MANUAL << 5
 
 
 def fine_codes(waves, times, vdd):

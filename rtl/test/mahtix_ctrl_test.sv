@@ -93,7 +93,7 @@ module mahtix_ctrl_test;
     endtask
 
     task automatic set_gear(input int gear);
-        write_reg(4'd0, 16'(5'b10000 | (gear << 1) | 1));
+        write_reg(4'd0, 16'(6'b110000 | (gear << 1) | 1));
         case (gear)
             0: begin gain_p = 32; gain_i = 32; end
             1: begin gain_p = 16; gain_i = 8; end
@@ -140,17 +140,23 @@ module mahtix_ctrl_test;
         check("unmapped address", data, 0);
         check("rdata without reg_sel", int'(reg_rdata), 0);
 
+        // Take the loop from the sequencer
+        $display("manual mode");
+        write_reg(4'd0, 16'h0036);
+        expect_reg("CTRL", 4'd0, 'h36);
+        expect_reg("STATUS", 4'd8, 9 << 2);
+
         // Write and read back every register
         $display("register read-back");
         write_reg(4'd1, 16'd11);
         write_reg(4'd3, 16'd5);
         write_reg(4'd4, 16'd19);
-        write_reg(4'd0, 16'h0008 | 16'h0010 | 16'h0004);
+        write_reg(4'd0, 16'h0020 | 16'h0008 | 16'h0010 | 16'h0004);
         write_reg(4'd2, 16'd709);
         expect_reg("BAND", 4'd1, 11);
         expect_reg("TRIM", 4'd3, 5);
         expect_reg("NDIV", 4'd4, 19);
-        expect_reg("CTRL", 4'd0, 'h1c);
+        expect_reg("CTRL", 4'd0, 'h3c);
         expect_reg("FINE", 4'd2, 709);
         expect_reg("code in use", 4'd9, 709);
         check("band output", int'(band), 11);
