@@ -50,6 +50,8 @@ module mahtix_ctrl #(
     localparam int QUALIFY_CYCLES = 64;
     localparam int HISTORY        = 256;
     localparam logic signed [9:0] DECISION_LIMIT = 10'sd96;
+    localparam logic signed [6:0] BALANCED_SUM = 7'sd8;
+    localparam logic [3:0] RUN_LIMIT = 4'd6;
 
     typedef enum logic [3:0] {
         STATE_BIAS     = 4'd0,
@@ -366,6 +368,43 @@ module mahtix_ctrl #(
         end
     end
 
+    // Measure the run of equal decisions, which stays short only while the phase dithers
+    logic [3:0] run_length;
+    logic       long_run;
+
+    assign long_run = (run_length > RUN_LIMIT);
+
+    always_ff @(posedge ref_clk or posedge reset) begin
+        if (reset)                     run_length <= 4'd0;
+        else if (!reset_n)             run_length <= 4'd0;
+        else if (early != early_q)     run_length <= 4'd0;
+        else if (run_length != 4'hf)   run_length <= run_length + 4'd1;
+    end
+
+    // Track the decisions since acquisition last slipped, over one stage
+    logic [STAGE_CYCLES-1:0] recent;
+    logic signed [6:0]       recent_sum;
+    logic signed [6:0]       recent_sum_next;
+    logic signed [1:0]       recent_out;
+    logic                    recent_balanced;
+
+    assign recent_out      = recent[STAGE_CYCLES-1] ? -2'sd1 : 2'sd1;
+    assign recent_sum_next = recent_sum + 7'(decision_in) - 7'(recent_out);
+    assign recent_balanced = (recent_sum_next <= BALANCED_SUM) && (recent_sum_next >= -BALANCED_SUM);
+
+    always_ff @(posedge ref_clk or posedge reset) begin
+        if (reset) begin
+            recent     <= {(STAGE_CYCLES / 2){2'b01}};
+            recent_sum <= 7'sd0;
+        end else if (!reset_n || manual || state != STATE_ACQUIRE || slipped || long_run || band_step) begin
+            recent     <= {(STAGE_CYCLES / 2){2'b01}};
+            recent_sum <= 7'sd0;
+        end else begin
+            recent     <= {recent[STAGE_CYCLES-2:0], early_q};
+            recent_sum <= recent_sum_next;
+        end
+    end
+
     // Qualify and lose lock
     logic [6:0] quiet_count;
     logic       slipped;
@@ -543,8 +582,9 @@ module mahtix_ctrl #(
                         else if (rail_low && seq_band != 5'd31) seq_band <= seq_band + 5'd1;
                     end else begin
                         rail_count  <= (rail_high || rail_low) ? rail_count + 6'd1 : 6'd0;
-                        quiet_count <= slipped ? 7'd0 : quiet_count + 7'd1;
-                        if (!slipped && quiet_count == 7'(STAGE_CYCLES - 1)) begin
+                        if (slipped || long_run)       quiet_count <= 7'd0;
+                        else if (quiet_count != 7'h7f) quiet_count <= quiet_count + 7'd1;
+                        if (!slipped && !long_run && quiet_count >= 7'(STAGE_CYCLES - 1) && recent_balanced) begin
                             state      <= STATE_GEAR1;
                             wait_count <= 8'd0;
                         end

@@ -1,0 +1,623 @@
+// Closed-loop logic bench
+
+`timescale 1ps / 1fs
+
+module mahtix_ctrl_bench;
+
+    localparam real REF_PERIOD = 4000.0;
+    localparam real REF_HZ = 250.0e6;
+    localparam real CODE_DELAY = 20.0;
+    localparam real SAMPLE_DELAY = 10.0;
+
+    // Oscillator: 4.0 GHz at band 16 and fine 512, 3 % a band, 0.28 MHz a fine LSB at 4 GHz
+    localparam real CENTRE_HZ = 4.0e9;
+    localparam real BAND_STEP = 0.03;
+    localparam real FINE_LSB_HZ = 0.28e6;
+
+    // Sequencer states as STATUS reports them
+    localparam int BIAS = 0;
+    localparam int TRIM = 1;
+    localparam int SEARCH = 2;
+    localparam int ACQUIRE = 3;
+    localparam int GEAR1 = 4;
+    localparam int GEAR2 = 5;
+    localparam int TRACK = 6;
+    localparam int LOCKED = 7;
+    localparam int CAL_FAIL = 8;
+    localparam int MANUAL = 9;
+
+    // Random walk of the oscillator's phase a reference cycle, rms
+    localparam real RANDOM_WALK_PS = 1.1;
+
+    // Cycles from reset to lock allowed by the 8 us budget
+    localparam int LOCK_BUDGET = 2000;
+
+    logic        ref_clk = 1'b0;
+    logic        div_clk;
+    logic        rst_n = 1'b0;
+    logic        early = 1'b0;
+    logic        cmp = 1'b0;
+    logic        reg_sel = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    logic [15:0] reg_rdata;
+    logic        lock;
+    logic        cal_fail;
+    logic [4:0]  band;
+    logic [9:0]  fine;
+    logic [14:0] fine_unary;
+    logic [5:0]  fine_binary;
+    logic [3:0]  trim;
+    logic        fallback;
+    logic [4:0]  ndiv;
+    logic        dco_en;
+
+    mahtix_ctrl dut (.*);
+
+    // Reference, rising at REF_PERIOD / 2 + k REF_PERIOD
+    initial forever #(REF_PERIOD / 2) ref_clk = ~ref_clk;
+
+    // Oscillator settings that the cases change
+    real offset = 1.0;
+    real jitter_ps = 0.0;
+    real start_phase = 0.0;
+    real kick_ps = 0.0;
+    logic div_model = 1'b0;
+    logic div_forced = 1'b0;
+    logic div_force_level = 1'b0;
+    int unsigned noise_state = 32'd12345;
+
+    assign div_clk = div_forced ? div_force_level : div_model;
+
+    function automatic real band_hz(input int band_code, input int fine_code, input real scale);
+        return CENTRE_HZ * scale * $pow(1.0 + BAND_STEP, 16.0 - band_code)
+               * (1.0 + FINE_LSB_HZ / CENTRE_HZ * (fine_code - 512));
+    endfunction
+
+    function automatic real dco_hz();
+        return band_hz(int'(band), int'(fine), offset);
+    endfunction
+
+    // Draw a unit normal with a fixed-seed xorshift and Box-Muller
+    function automatic real uniform();
+        noise_state ^= noise_state << 13;
+        noise_state ^= noise_state >> 17;
+        noise_state ^= noise_state << 5;
+        return (real'(noise_state) + 1.0) / 4294967297.0;
+    endfunction
+
+    function automatic real gaussian();
+        real first = uniform();
+        real second = uniform();
+        return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+    endfunction
+
+    // Divider: phase counts oscillator cycles since the last rising edge of the divider
+    real phase = 0.0;
+    real phase_time = 0.0;
+    real hz = CENTRE_HZ;
+    real last_rise = 0.0;
+    int  divide = 16;
+    bit  restart_model = 1'b0;
+
+    initial begin
+        forever begin
+            real now;
+            real update;
+            real target;
+            real to_edge;
+            if (restart_model) begin
+                restart_model = 1'b0;
+                phase = start_phase;
+                divide = int'(ndiv);
+                div_model = 1'b0;
+            end
+            now = $realtime;
+            phase += hz * (now - phase_time) * 1.0e-12;
+            phase_time = now;
+            update = REF_PERIOD * ($floor((now - REF_PERIOD / 2 - CODE_DELAY) / REF_PERIOD) + 1.0)
+                     + REF_PERIOD / 2 + CODE_DELAY;
+            target = (phase < divide / 2.0) ? divide / 2.0 : real'(divide);
+            to_edge = (target - phase) / hz * 1.0e12;
+            if (to_edge < 0.0) to_edge = 0.0;
+            if (now + to_edge < update) begin
+                #(to_edge);
+                phase_time = $realtime;
+                if (target == real'(divide)) begin
+                    phase = 0.0;
+                    div_model = 1'b1;
+                    last_rise = $realtime;
+                    divide = int'(ndiv);
+                end else begin
+                    phase = target;
+                    div_model = 1'b0;
+                end
+            end else begin
+                #(update - now);
+                phase += hz * ($realtime - phase_time) * 1.0e-12;
+                phase_time = $realtime;
+                hz = dco_hz();
+                phase -= kick_ps * 1.0e-12 * hz;
+                kick_ps = 0.0;
+                if (jitter_ps > 0.0) phase += gaussian() * jitter_ps * 1.0e-12 * hz;
+            end
+        end
+    end
+
+    // Bang-bang detector: the reference samples the divider
+    always @(posedge ref_clk) begin
+        logic sample;
+        sample = div_clk;
+        #(SAMPLE_DELAY);
+        early = sample;
+    end
+
+    // Replica: 10 mV a trim code (20 mV in fallback) around the target at code 8, less an offset,
+    // and never above the most that its load can carry
+    real replica_offset_mv = 0.0;
+    real reduced_limit_mv = 1000.0;
+    real fallback_limit_mv = 1000.0;
+
+    function automatic logic replica_reached();
+        real target_mv;
+        real swing_mv;
+        real limit_mv;
+        target_mv = fallback ? 400.0 : 200.0;
+        swing_mv = target_mv + (real'(trim) - 8.0) * (fallback ? 20.0 : 10.0) - replica_offset_mv;
+        limit_mv = fallback ? fallback_limit_mv : reduced_limit_mv;
+        if (swing_mv > limit_mv) swing_mv = limit_mv;
+        return swing_mv >= target_mv;
+    endfunction
+
+    always @(posedge ref_clk) begin
+        logic answer;
+        answer = replica_reached();
+        #(SAMPLE_DELAY);
+        cmp = answer;
+    end
+
+    // Phase error of the divider at each reference edge, negative when the divider is early
+    real phase_error_ps = 0.0;
+
+    always @(posedge ref_clk) begin
+        automatic real now = $realtime;
+        automatic real ahead = (divide - (phase + hz * (now - phase_time) * 1.0e-12)) / hz * 1.0e12;
+        phase_error_ps = (now - last_rise < ahead) ? last_rise - now : ahead;
+    end
+
+    // Count events over a case
+    int cycles = 0;
+    int slips = 0;
+    int lock_losses = 0;
+    int band_changes = 0;
+    int searches = 0;
+    logic lock_last = 1'b0;
+    logic [4:0] band_last = 5'd16;
+    int state_last = BIAS;
+    bit trace = 1'b0;
+
+    initial trace = $test$plusargs("trace");
+
+    always @(posedge ref_clk) begin
+        #1;
+        cycles++;
+        if (dut.slip != 0) slips++;
+        if (lock_last && !lock) lock_losses++;
+        if (band != band_last && int'(dut.state) != SEARCH) band_changes++;
+        if (int'(dut.state) == SEARCH && state_last != SEARCH) searches++;
+        if (trace) $display("%0t state %0d band %0d fine %0d edges %0d slip %0d early %0b phase %.1f lock %0b rise %.1f hz %.4e p %.3f",
+                            $realtime, int'(dut.state), band, fine, dut.div_edges, dut.slip, early,
+                            phase_error_ps, lock, last_rise, hz, phase);
+        lock_last = lock;
+        band_last = band;
+        state_last = int'(dut.state);
+    end
+
+    task automatic clear_counts();
+        slips = 0;
+        lock_losses = 0;
+        band_changes = 0;
+        searches = 0;
+    endtask
+
+    // Case bookkeeping
+    int failures = 0;
+    int misses = 0;
+    string case_name;
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        misses = 0;
+        $display("case %s", name);
+    endtask
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            misses++;
+            $display("  miss: %s", what);
+        end
+    endtask
+
+    task automatic end_case();
+        if (misses == 0) begin
+            $display("case %s: pass", case_name);
+        end else begin
+            failures++;
+            $display("case %s: FAIL", case_name);
+        end
+    endtask
+
+    // Register port, driven between rising edges
+    task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
+        @(negedge ref_clk);
+        reg_sel = 1'b1;
+        reg_write = 1'b1;
+        reg_addr = addr;
+        reg_wdata = data;
+        @(negedge ref_clk);
+        reg_sel = 1'b0;
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_reg(input logic [3:0] addr, output int data);
+        @(negedge ref_clk);
+        reg_sel = 1'b1;
+        reg_addr = addr;
+        #1 data = int'(reg_rdata);
+        reg_sel = 1'b0;
+    endtask
+
+    // Reset the logic and the models, and release reset between edges
+    task automatic reset_all(input int n = 16, input real scale = 1.0, input real phase_start = 5.3);
+        @(negedge ref_clk);
+        rst_n = 1'b0;
+        offset = scale;
+        jitter_ps = 0.0;
+        start_phase = phase_start;
+        replica_offset_mv = 0.0;
+        reduced_limit_mv = 1000.0;
+        fallback_limit_mv = 1000.0;
+        div_forced = 1'b0;
+        restart_model = 1'b1;
+        repeat (2) @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (2) @(negedge ref_clk);
+        if (n != 16) write_reg(4'd4, 16'(n));
+        clear_counts();
+    endtask
+
+    task automatic wait_state(input int wanted, input int limit, output bit reached);
+        reached = 1'b0;
+        for (int k = 0; k < limit && !reached; k++) begin
+            @(posedge ref_clk);
+            #2 reached = (int'(dut.state) == wanted);
+        end
+    endtask
+
+    task automatic wait_lock(input int limit, output int waited);
+        waited = -1;
+        for (int k = 0; k < limit; k++) begin
+            @(posedge ref_clk);
+            #2 if (lock) begin
+                waited = k + 1;
+                break;
+            end
+        end
+    endtask
+
+    function automatic real residual_bands(input int n);
+        return $ln(band_hz(int'(band), 512, offset) / (n * REF_HZ)) / $ln(1.0 + BAND_STEP);
+    endfunction
+
+    function automatic real abs(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    function automatic real frequency_error(input int n);
+        return dco_hz() / (n * REF_HZ) - 1.0;
+    endfunction
+
+    // Reset in each state
+    task automatic reset_in(input string name, input int wanted, input real limit_mv, input real fallback_mv);
+        bit reached;
+        begin_case({"reset in ", name});
+        reset_all();
+        reduced_limit_mv = limit_mv;
+        fallback_limit_mv = fallback_mv;
+        if (wanted == MANUAL) write_reg(4'd0, 16'h0036);
+        if (wanted == BIAS && fallback_mv < 1000.0) begin
+            wait_state(TRIM, 400, reached);
+            while (reached && !fallback) @(posedge ref_clk);
+            reached = fallback && int'(dut.state) == BIAS;
+        end else begin
+            wait_state(wanted, 4000, reached);
+        end
+        check(reached, $sformatf("state %0d never reached", wanted));
+        repeat (3) @(posedge ref_clk);
+        reduced_limit_mv = 1000.0;
+        fallback_limit_mv = 1000.0;
+        #1000 rst_n = 1'b0;
+        #1;
+        check(int'(dut.state) == BIAS, $sformatf("state %0d in reset", int'(dut.state)));
+        check(band == 5'd16 && fine == 10'd512 && trim == 4'd8, "codes not at their reset values");
+        check(!fallback && !lock && !cal_fail && dco_en && ndiv == 5'd16, "flags not at their reset values");
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (100) @(posedge ref_clk);
+        #1 check(int'(dut.state) == BIAS && trim == 4'd8, "bias wait cut short after reset");
+        wait_state(SEARCH, 400, reached);
+        check(reached, "sequence did not restart");
+        end_case();
+    endtask
+
+    // Lock from reset and check the search, the band and the final frequency
+    task automatic lock_from_reset(input string name, input int n, input real scale, output int waited);
+        bit reached;
+        int released;
+        real residual;
+        begin_case(name);
+        reset_all(n, scale);
+        released = cycles;
+        wait_state(ACQUIRE, 1200, reached);
+        check(reached, "band search did not finish");
+        residual = residual_bands(n);
+        $display("  band %0d, residual %.3f band step at fine 512", band, residual);
+        check(residual <= 0.65 && residual >= -0.65, "band search left more than 0.65 band step");
+        clear_counts();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no lock");
+        $display("  lock %0d cycles after reset", cycles - released);
+        check(cycles - released <= LOCK_BUDGET, "lock from reset over 8 us");
+        repeat (64) @(posedge ref_clk);
+        $display("  fine %0d, error %.2e, phase %.2f ps, lock %0b", fine, frequency_error(n), phase_error_ps, lock);
+        check(lock && frequency_error(n) < 1.0e-3 && frequency_error(n) > -1.0e-3, "not locked at the target");
+        check(band_changes == 0, $sformatf("%0d band steps", band_changes));
+    endtask
+
+    // Start acquisition at a chosen residual and lock with no band step
+    task automatic residual_case(input real residual);
+        bit reached;
+        int waited;
+        real nominal;
+        begin_case($sformatf("residual %.2f band step", residual));
+        reset_all();
+        wait_state(ACQUIRE, 1200, reached);
+        check(reached, "band search did not finish");
+        nominal = band_hz(int'(band), 512, 1.0);
+        offset = 16.0 * REF_HZ * $pow(1.0 + BAND_STEP, residual) / nominal;
+        clear_counts();
+        wait_lock(LOCK_BUDGET, waited);
+        $display("  band %0d, lock after %0d cycles of acquisition, fine %0d", band, waited, fine);
+        check(waited > 0, "no lock");
+        check(band_changes == 0 && searches == 0, $sformatf("%0d band steps, %0d searches", band_changes, searches));
+        end_case();
+    endtask
+
+    // Divider skewed around the reference edge
+    task automatic skew_case();
+        real start;
+        int early_count;
+        begin_case("divider 10 ps early then 10 ps late");
+        reset_all();
+        write_reg(4'd0, 16'h0036);
+        @(posedge ref_clk);
+        div_forced = 1'b1;
+        start = $realtime;
+        for (int k = 0; k < 4; k++) begin
+            #(start + k * REF_PERIOD + REF_PERIOD / 2 - 10.0 - $realtime) div_force_level = 1'b0;
+            #(REF_PERIOD / 2) div_force_level = 1'b1;
+        end
+        clear_counts();
+        early_count = 0;
+        for (int k = 4; k < 1004; k++) begin
+            real skew = (k < 504) ? -10.0 : 10.0;
+            #(start + k * REF_PERIOD + REF_PERIOD / 2 + skew - $realtime) div_force_level = 1'b0;
+            #(REF_PERIOD / 2) div_force_level = 1'b1;
+            early_count += int'(early);
+        end
+        $display("  %0d early decisions of 1000, %0d slips", early_count, slips);
+        check(slips == 0, "slips counted");
+        check(early_count >= 498 && early_count <= 502, "decisions do not follow the skew");
+        div_forced = 1'b0;
+        end_case();
+    endtask
+
+    // Gear shift into tracking at several phases of the limit cycle
+    task automatic gear_shift_case();
+        bit reached;
+        int waited;
+        real peak;
+        real target;
+        real shift_error;
+        real worst = 0.0;
+        begin_case("gear shift at the worst limit-cycle phase");
+        for (int run = 0; run < 8; run++) begin
+            reset_all(16, 1.004 + 0.0015 * run, 2.0 * run);
+            wait_state(GEAR2, 2000, reached);
+            check(reached, "gear 2 never reached");
+
+            // Measure the limit cycle in gear 2, then kick the phase to its peak just before the shift
+            peak = 0.0;
+            while (int'(dut.state) == GEAR2 && int'(dut.wait_count) < 29) begin
+                @(posedge ref_clk);
+                #2 if (abs(phase_error_ps) > peak) peak = abs(phase_error_ps);
+            end
+            target = (run % 2 == 0) ? peak : -peak;
+            kick_ps = target - phase_error_ps;
+            wait_state(TRACK, 200, reached);
+            check(reached, "tracking gear never reached");
+            shift_error = phase_error_ps;
+            jitter_ps = RANDOM_WALK_PS;
+            clear_counts();
+            wait_lock(400, waited);
+            repeat (1000) @(posedge ref_clk);
+            $display("  run %0d: limit cycle %.2f ps, phase %.2f ps at the shift, lock after %0d cycles, %0d losses, %0d slips",
+                     run, peak, shift_error, waited, lock_losses, slips);
+            if (abs(shift_error) > abs(worst)) worst = shift_error;
+            check(waited > 0 && lock_losses == 0 && slips == 0 && lock, $sformatf("run %0d lost lock", run));
+        end
+        $display("  worst phase at the shift %.2f ps", worst);
+        end_case();
+    endtask
+
+    // NDIV written while locked
+    task automatic ndiv_case();
+        int waited;
+        begin_case("NDIV write while locked");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+        write_reg(4'd4, 16'd18);
+        @(posedge ref_clk);
+        #2 check(int'(dut.state) == SEARCH, "the write did not restart band search");
+        wait_lock(LOCK_BUDGET, waited);
+        repeat (64) @(posedge ref_clk);
+        $display("  relock after %0d cycles at band %0d, error %.2e", waited, band, frequency_error(18));
+        check(waited > 0 && lock, "no lock at N = 18");
+        check(frequency_error(18) < 1.0e-3 && frequency_error(18) > -1.0e-3, "not at 4.5 GHz");
+        end_case();
+    endtask
+
+    // Oscillator jumps while locked
+    task automatic jump_case(input real jump, input bit search_allowed);
+        int waited;
+        bit reached;
+        begin_case($sformatf("frequency jump of %.1f %%", 100.0 * jump));
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+        offset = offset * (1.0 + jump);
+        wait_state(ACQUIRE, 200, reached);
+        check(reached && lock_losses == 1, "lock not lost");
+        wait_lock(2 * LOCK_BUDGET, waited);
+        repeat (64) @(posedge ref_clk);
+        $display("  relock after %0d cycles, %0d band steps, %0d searches, error %.2e", waited, band_changes,
+                 searches, frequency_error(16));
+        check(waited > 0 && lock, "no relock");
+        check(search_allowed || searches == 0, "band search restarted");
+        check(frequency_error(16) < 1.0e-3 && frequency_error(16) > -1.0e-3, "not at 4.0 GHz");
+        end_case();
+    endtask
+
+    // Oscillator out of reach until acquisition times out, then back
+    task automatic timeout_case();
+        int waited;
+        int lost;
+        int searched;
+        bit reached;
+        begin_case("acquisition time-out restarts band search");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+        offset = 0.5;
+        wait_state(ACQUIRE, 200, reached);
+        lost = cycles;
+        wait_state(SEARCH, 3000, reached);
+        searched = cycles - lost;
+        $display("  band search %0d cycles after lock was lost, %0d band steps", searched, band_changes);
+        check(reached && searched >= 1536, "band search not restarted by the time-out");
+        offset = 1.0;
+        wait_lock(2 * LOCK_BUDGET, waited);
+        check(waited > 0, "no relock");
+        end_case();
+    endtask
+
+    initial begin
+        bit reached;
+        int waited;
+        int first_trim;
+
+        // Reset in each state
+        reset_in("the bias wait", BIAS, 1000.0, 1000.0);
+        reset_in("the trim", TRIM, 1000.0, 1000.0);
+        reset_in("the bias wait after fallback", BIAS, 100.0, 1000.0);
+        reset_in("band search", SEARCH, 1000.0, 1000.0);
+        reset_in("acquisition", ACQUIRE, 1000.0, 1000.0);
+        reset_in("gear 1", GEAR1, 1000.0, 1000.0);
+        reset_in("gear 2", GEAR2, 1000.0, 1000.0);
+        reset_in("lock qualification", TRACK, 1000.0, 1000.0);
+        reset_in("lock", LOCKED, 1000.0, 1000.0);
+        reset_in("calibration failure", CAL_FAIL, 100.0, 100.0);
+        reset_in("manual", MANUAL, 1000.0, 1000.0);
+
+        // Trim that succeeds at 200 mV
+        begin_case("trim succeeds");
+        reset_all();
+        replica_offset_mv = 25.0;
+        first_trim = -1;
+        for (int k = 0; k < 400 && int'(dut.state) != SEARCH; k++) begin
+            @(posedge ref_clk);
+            #2 if (first_trim < 0 && trim != 4'd8) first_trim = k + 1;
+        end
+        $display("  trim %0d, fallback %0b, first trim step after %0d cycles", trim, fallback, first_trim);
+        check(int'(dut.state) == SEARCH && trim == 4'd11 && !fallback, "trim not 11 at 200 mV");
+        check(first_trim >= 128, "trim started inside the bias wait");
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no lock");
+        end_case();
+
+        // Trim that fails once and succeeds in fallback
+        begin_case("trim fails once");
+        reset_all();
+        reduced_limit_mv = 150.0;
+        replica_offset_mv = -15.0;
+        for (int k = 0; k < 400 && !fallback; k++) begin
+            @(posedge ref_clk);
+            #2;
+        end
+        first_trim = -1;
+        for (int k = 0; k < 400 && int'(dut.state) != SEARCH; k++) begin
+            @(posedge ref_clk);
+            #2 if (first_trim < 0 && trim != 4'd8) first_trim = k + 1;
+        end
+        $display("  trim %0d, fallback %0b, cal_fail %0b, first trim step %0d cycles after fallback",
+                 trim, fallback, cal_fail, first_trim);
+        check(int'(dut.state) == SEARCH && fallback && !cal_fail, "no second trim in fallback");
+        check(trim == 4'd8, "trim not 8 at 400 mV");
+        check(first_trim >= 128, "second trim started inside the bias wait");
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0 && fallback, "no lock in fallback");
+        end_case();
+
+        // Trim that fails in both modes
+        begin_case("trim fails twice");
+        reset_all();
+        reduced_limit_mv = 150.0;
+        fallback_limit_mv = 300.0;
+        wait_state(CAL_FAIL, 1000, reached);
+        check(reached && cal_fail && fallback, "cal_fail not set");
+        clear_counts();
+        repeat (2000) @(posedge ref_clk);
+        #2 check(int'(dut.state) == CAL_FAIL && cal_fail && !lock, "sequencer left the failure");
+        check(band == 5'd16 && fine == 10'd512 && band_changes == 0, "codes moved after the failure");
+        end_case();
+
+        // Band search and lock at the ends and the middle of N
+        for (int n = 13; n <= 19; n += 3) begin
+            lock_from_reset($sformatf("band search and lock at N = %0d", n), n, 1.0, waited);
+            $display("  lock %0d cycles after acquisition began", waited);
+            end_case();
+        end
+
+        // Residuals at the start of acquisition
+        residual_case(0.0);
+        residual_case(0.3);
+        residual_case(0.5);
+        residual_case(0.65);
+
+        skew_case();
+        gear_shift_case();
+        ndiv_case();
+        jump_case(0.02, 1'b0);
+        jump_case(0.10, 1'b1);
+        timeout_case();
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
