@@ -9,10 +9,11 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
 all: netlist cosim model
 
-# Run the unit tests of the measurements and the logic
+# Run the unit tests of the measurements and the logic, and the logic bench
 test: netlist cosim
 	$(PYTHON) -m pytest -q
 	$(MAKE) logic-test
+	$(PYTHON) benches/logic.py --require-pass
 
 # Close the transistor loop at typical in both modes, long enough to settle and hold lock, and plot
 # the lock transient. Each run takes about two hours of CPU.

@@ -6,9 +6,13 @@ LOGIC_RTL := rtl/mahtix_ctrl.sv
 COSIM_RTL := rtl/mahtix_cosim.sv $(LOGIC_RTL)
 COSIM_DIR := $(BUILD)/cosim
 
-.PHONY: logic-test cosim
+.PHONY: logic-test logic cosim
 
-# Run the filter and register test
+# Run the closed-loop bench and the reset test, as signoff does
+logic:
+	$(PYTHON) benches/logic.py
+
+# Run the filter and register test in manual mode
 logic-test: $(BUILD)/logic/test/Vmahtix_ctrl_test
 	$<
 

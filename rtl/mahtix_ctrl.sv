@@ -206,6 +206,7 @@ module mahtix_ctrl #(
     logic [3:0] count_last;
     logic [3:0] div_edges;
     logic signed [4:0] slip;
+    logic       slipped;
 
     always_ff @(negedge ref_clk or posedge reset) begin
         if (reset) gray_fall <= 4'd0;
@@ -227,6 +228,7 @@ module mahtix_ctrl #(
     // Reference edges less divider edges in the last cycle
     assign div_edges = count_now - count_last;
     assign slip      = 5'sd1 - $signed({div_edges[3], div_edges});
+    assign slipped   = (slip != 5'sd0);
 
     // Synchronise the swing comparator
     logic [1:0] cmp_sync;
@@ -407,12 +409,10 @@ module mahtix_ctrl #(
 
     // Qualify and lose lock
     logic [6:0] quiet_count;
-    logic       slipped;
     logic       lose_lock;
     logic       qualified;
     logic       locked;
 
-    assign slipped   = (slip != 5'sd0);
     assign lose_lock = slipped || (tracking_last && decisions_wide);
     assign qualified = tracking && tracking_last && !lose_lock && quiet_count >= 7'(QUALIFY_CYCLES - 1);
 
@@ -599,7 +599,8 @@ module mahtix_ctrl #(
                         quiet_count <= 7'd0;
                         rail_count  <= 6'd0;
                     end else if (wait_count == 8'(STAGE_CYCLES - 1)) begin
-                        state       <= (state == STATE_GEAR1) ? STATE_GEAR2 : STATE_TRACK;
+                        if (state == STATE_GEAR1) state <= STATE_GEAR2;
+                        else                      state <= STATE_TRACK;
                         wait_count  <= 8'd0;
                         quiet_count <= 7'd0;
                     end else begin
