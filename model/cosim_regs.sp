@@ -7,22 +7,25 @@ vvdd vdd 0 {vdd}
 vref ref 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
 vrst rst 0 pwl(0 0 2n 0 2.01n {vdd})
 
-* Register port: write BAND = 11 at 13 ns, FINE = 709 at 21 ns, then read 1, 2, 9 and 0
-vsel sel 0 pwl(0 0 10n 0 10.01n {vdd} 34n {vdd} 34.01n 0)
-vwrite write 0 pwl(0 0 10n 0 10.01n {vdd} 14n {vdd} 14.01n 0 18n 0 18.01n {vdd} 22n {vdd} 22.01n 0)
-vaddr0 addr0 0 pwl(0 0 10n 0 10.01n {vdd} 18n {vdd} 18.01n 0 26n 0 26.01n {vdd} 30n {vdd} 30.01n 0)
+* Register port: write CTRL = 54 (manual) at 13 ns, BAND = 11 at 17 ns and FINE = 709 at 21 ns, then
+* read 2, 9, 0 and 1
+vsel sel 0 pwl(0 0 10n 0 10.01n {vdd} 38n {vdd})
+vwrite write 0 pwl(0 0 10n 0 10.01n {vdd} 22n {vdd} 22.01n 0)
+vaddr0 addr0 0 pwl(0 0 14n 0 14.01n {vdd} 18n {vdd} 18.01n 0 26n 0 26.01n {vdd} 30n {vdd} 30.01n 0 34n 0 34.01n {vdd})
 vaddr1 addr1 0 pwl(0 0 18n 0 18.01n {vdd} 26n {vdd} 26.01n 0)
 vaddr3 addr3 0 pwl(0 0 26n 0 26.01n {vdd} 30n {vdd} 30.01n 0)
-vwd0 wd0 0 pwl(0 0 10n 0 10.01n {vdd} 14n {vdd} 14.01n 0 18n 0 18.01n {vdd} 22n {vdd} 22.01n 0)
-vwd1 wd1 0 pwl(0 0 10n 0 10.01n {vdd} 14n {vdd} 14.01n 0)
-vwd2 wd2 0 pwl(0 0 18n 0 18.01n {vdd} 22n {vdd} 22.01n 0)
-vwd3 wd3 0 pwl(0 0 10n 0 10.01n {vdd} 14n {vdd} 14.01n 0)
+vwd0 wd0 0 pwl(0 0 14n 0 14.01n {vdd} 22n {vdd} 22.01n 0)
+vwd1 wd1 0 pwl(0 0 10n 0 10.01n {vdd} 18n {vdd} 18.01n 0)
+vwd2 wd2 0 pwl(0 0 10n 0 10.01n {vdd} 14n {vdd} 14.01n 0 18n 0 18.01n {vdd} 22n {vdd} 22.01n 0)
+vwd3 wd3 0 pwl(0 0 14n 0 14.01n {vdd} 18n {vdd} 18.01n 0)
+vwd4 wd4 0 pwl(0 0 10n 0 10.01n {vdd} 14n {vdd} 14.01n 0)
+vwd5 wd5 0 pwl(0 0 10n 0 10.01n {vdd} 14n {vdd} 14.01n 0)
 vwd6 wd6 0 pwl(0 0 18n 0 18.01n {vdd} 22n {vdd} 22.01n 0)
 vwd7 wd7 0 pwl(0 0 18n 0 18.01n {vdd} 22n {vdd} 22.01n 0)
 vwd9 wd9 0 pwl(0 0 18n 0 18.01n {vdd} 22n {vdd} 22.01n 0)
 
 * Bridge into the logic, most significant input first
-abits [0 0 0 0 0 0 wd9 0 wd7 wd6 0 0 wd3 wd2 wd1 wd0
+abits [0 0 0 0 0 0 wd9 0 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0
 + addr3 0 addr1 addr0 write sel rst 0 0 0 ref]
 + [d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9 d_wdata8
 + d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0
@@ -53,7 +56,7 @@ abbits [q_band4 q_band3 q_band2 q_band1 q_band0] [bandn4 bandn3 bandn2 bandn1 ba
 
 .control
 set num_threads=1
-tran 10p 34n
+tran 10p 38n
 
 * Decode the read data, whose lines are complemented
 let rdata = 0 * time
@@ -80,11 +83,11 @@ while k < 6
   let k = k + 1
 end
 
-meas tran band_read find rdata at=16n
+meas tran band_read find rdata at=36n
 meas tran fine_read find rdata at=24n
 meas tran code_read find rdata at=28n
 meas tran ctrl_read find rdata at=32n
 meas tran fine_lines find code at=24n
-echo "expected: band_read = 11, fine_read = 709, code_read = 709, ctrl_read = 22, fine_lines = 709"
+echo "expected: band_read = 11, fine_read = 709, code_read = 709, ctrl_read = 54, fine_lines = 709"
 .endc
 .end

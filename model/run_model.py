@@ -122,7 +122,7 @@ def loop(case):
 def registers():
     print("registers: running model/cosim_regs.sp", flush=True)
     text, _ = run_deck(ROOT / "model" / "cosim_regs.sp", ROOT / "build" / "model" / "cosim_regs.log")
-    wanted = {"band_read": 11, "fine_read": 709, "code_read": 709, "ctrl_read": 22, "fine_lines": 709}
+    wanted = {"band_read": 11, "fine_read": 709, "code_read": 709, "ctrl_read": 54, "fine_lines": 709}
     failures = 0
     for name, value in wanted.items():
         got = measure(text, name)

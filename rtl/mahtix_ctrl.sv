@@ -427,7 +427,7 @@ module mahtix_ctrl #(
     assign lock = locked;
 
     // Sequencer
-    logic [7:0]  wait_count;
+    logic [9:0]  wait_count;
     logic [10:0] acquire_count;
     logic [5:0]  rail_count;
     logic [3:0]  trim_code;
@@ -462,7 +462,7 @@ module mahtix_ctrl #(
             seq_band      <= 5'd16;
             seq_trim      <= 4'd8;
             seq_fallback  <= 1'b0;
-            wait_count    <= 8'd0;
+            wait_count    <= 10'd0;
             acquire_count <= 11'd0;
             rail_count    <= 6'd0;
             quiet_count   <= 7'd0;
@@ -475,7 +475,7 @@ module mahtix_ctrl #(
             seq_band      <= 5'd16;
             seq_trim      <= 4'd8;
             seq_fallback  <= 1'b0;
-            wait_count    <= 8'd0;
+            wait_count    <= 10'd0;
             acquire_count <= 11'd0;
             rail_count    <= 6'd0;
             quiet_count   <= 7'd0;
@@ -492,33 +492,33 @@ module mahtix_ctrl #(
             seq_band     <= 5'd16;
             seq_trim     <= 4'd8;
             seq_fallback <= 1'b0;
-            wait_count   <= 8'd0;
+            wait_count   <= 10'd0;
             quiet_count  <= 7'd0;
         end else if (ndiv_write && loop_running) begin
             state        <= STATE_SEARCH;
             seq_band     <= 5'b10000;
             search_step  <= 3'd0;
-            wait_count   <= 8'd0;
+            wait_count   <= 10'd0;
             window_count <= 9'd0;
         end else begin
             case (state)
                 // Wait for the bias, then start the trim from the top code
                 STATE_BIAS: begin
-                    if (wait_count == 8'(BIAS_CYCLES - 1)) begin
+                    if (wait_count == 10'(BIAS_CYCLES - 1)) begin
                         state      <= STATE_TRIM;
-                        wait_count <= 8'd0;
+                        wait_count <= 10'd0;
                         trim_code  <= 4'd15;
                         trim_step  <= 3'd0;
                         seq_trim   <= 4'd7;
                     end else begin
-                        wait_count <= wait_count + 8'd1;
+                        wait_count <= wait_count + 10'd1;
                     end
                 end
 
                 // Clear each bit that still reaches the target, then check the final code
                 STATE_TRIM: begin
-                    if (wait_count == 8'(TRIM_SETTLE - 1)) begin
-                        wait_count <= 8'd0;
+                    if (wait_count == 10'(TRIM_SETTLE - 1)) begin
+                        wait_count <= 10'd0;
                         if (trim_step == 3'd4) begin
                             if (cmp_sync[1]) begin
                                 state       <= STATE_SEARCH;
@@ -538,17 +538,17 @@ module mahtix_ctrl #(
                             seq_trim  <= (trim_step == 3'd3) ? trim_kept : trim_kept & ~(4'b0100 >> trim_step);
                         end
                     end else begin
-                        wait_count <= wait_count + 8'd1;
+                        wait_count <= wait_count + 10'd1;
                     end
                 end
 
                 // Keep each band bit while the divider runs at or above the reference
                 STATE_SEARCH: begin
-                    if (wait_count < 8'(SEARCH_SETTLE)) begin
-                        wait_count   <= wait_count + 8'd1;
+                    if (wait_count < 10'(SEARCH_SETTLE)) begin
+                        wait_count   <= wait_count + 10'd1;
                         window_count <= 9'd0;
-                    end else if (wait_count == 8'(SEARCH_SETTLE) + window_cycles - 8'd1) begin
-                        wait_count   <= 8'd0;
+                    end else if (wait_count == 10'(SEARCH_SETTLE) + 10'(window_cycles) - 10'd1) begin
+                        wait_count   <= 10'd0;
                         window_count <= 9'd0;
                         if (search_step == 3'd4) begin
                             state         <= STATE_ACQUIRE;
@@ -561,7 +561,7 @@ module mahtix_ctrl #(
                             seq_band    <= band_kept | (search_bit >> 1);
                         end
                     end else begin
-                        wait_count   <= wait_count + 8'd1;
+                        wait_count   <= wait_count + 10'd1;
                         window_count <= window_count + 9'(div_edges);
                     end
                 end
@@ -573,7 +573,7 @@ module mahtix_ctrl #(
                         state        <= STATE_SEARCH;
                         seq_band     <= 5'b10000;
                         search_step  <= 3'd0;
-                        wait_count   <= 8'd0;
+                        wait_count   <= 10'd0;
                         window_count <= 9'd0;
                     end else if (band_step) begin
                         rail_count  <= 6'd0;
@@ -586,7 +586,7 @@ module mahtix_ctrl #(
                         else if (quiet_count != 7'h7f) quiet_count <= quiet_count + 7'd1;
                         if (!slipped && !long_run && quiet_count >= 7'(STAGE_CYCLES - 1) && recent_balanced) begin
                             state      <= STATE_GEAR1;
-                            wait_count <= 8'd0;
+                            wait_count <= 10'd0;
                         end
                     end
                 end
@@ -598,13 +598,13 @@ module mahtix_ctrl #(
                         state       <= STATE_ACQUIRE;
                         quiet_count <= 7'd0;
                         rail_count  <= 6'd0;
-                    end else if (wait_count == 8'(STAGE_CYCLES - 1)) begin
+                    end else if (wait_count == 10'(STAGE_CYCLES - 1)) begin
                         if (state == STATE_GEAR1) state <= STATE_GEAR2;
                         else                      state <= STATE_TRACK;
-                        wait_count  <= 8'd0;
+                        wait_count  <= 10'd0;
                         quiet_count <= 7'd0;
                     end else begin
-                        wait_count <= wait_count + 8'd1;
+                        wait_count <= wait_count + 10'd1;
                     end
                 end
 

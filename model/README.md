@@ -53,7 +53,7 @@ These figures were printed by `make model-loop`, `make model-registers` and `mak
 
 In lock the code alternates between 508 and 516 around an integral of 512 in a limit cycle of 10 reference cycles. The tracking case settles slowly because the integral moves 1/16 LSB a cycle, so the 20 LSB offset takes at least 320 cycles to remove and the phase first runs out to about 780 ps.
 
-The register deck reads back BAND = 11, FINE = 709, CODE = 709 and CTRL = 22, and decodes 709 from the DAC lines. The phase check gives an error of 0 ps after 2 us at fine 492.
+The register deck writes CTRL with manual set, then BAND and FINE, reads back BAND = 11, FINE = 709, CODE = 709 and CTRL = 54, and decodes 709 from the DAC lines. The phase check gives an error of 0 ps after 2 us at fine 492.
 
 ## Known problems
 
