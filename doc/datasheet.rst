@@ -26,13 +26,17 @@ Ports
      - 3.25 to 4.75 GHz CMOS clock to the serializer clock input
    * - lock
      - output
-     - High while the loop is locked. Lock detection is not built yet, and lock is held low.
+     - High while the loop is locked. It is asserted after the last gear stage and 64 reference cycles with no cycle slip, and drops on a slip or when the sum of the last 256 detector decisions exceeds 96 in size.
    * - reg_sel, reg_write, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0]
      - register port
      - Synchronous to the reference. A write takes place at the rising edge of refclk where reg_sel and reg_write are high. reg_rdata follows reg_addr while reg_sel is high.
 
 Registers
 ---------
+
+After reset the logic brings the loop up by itself: it waits 128 reference cycles for the bias, trims the replica swing, searches the band for the written NDIV, acquires with the filter and asserts ``lock``. If the trim fails at 200 mV it sets fallback, waits for the bias again and trims at 400 mV. A second failure sets cal_fail (STATUS bit 1) and stops, and lock stays low. You can follow the sequence in STATUS bits 5:2 and read the codes in use from ACTIVE. A write to NDIV restarts band search, and a loss of lock restarts acquisition, then band search if acquisition has not locked within 1536 reference cycles.
+
+To set the codes yourself, write CTRL with manual = 1. The sequencer stops at once and the registers drive the loop. run = 0 then holds band and fine at BAND and FINE, and run = 1 runs the filter in CTRL's gear from the fine code last written.
 
 .. list-table::
    :header-rows: 1
@@ -44,41 +48,44 @@ Registers
      - Function
    * - 0
      - CTRL
-     - 0 run, 2:1 gear, 3 fallback, 4 dco_en
-     - run 0, gear 3, fallback 0, dco_en 1
-     - run = 1 runs the PI filter, run = 0 holds band and fine at their registers. Gears 0 to 2 are the acquisition stages (KP 32, 16, 8 LSB and KI 2, 1/2, 1/8 LSB), gear 3 is tracking (KP 4 LSB, KI 1/16 LSB).
+     - 0 run, 2:1 gear, 3 fallback, 4 dco_en, 5 manual
+     - run 0, gear 3, fallback 0, dco_en 1, manual 0
+     - manual = 0 lets the sequencer own band, fine, gear, trim and fallback. manual = 1 stops it and hands the loop to the registers, where run = 1 runs the PI filter and run = 0 holds band and fine at their registers. Gears 0 to 2 are the acquisition stages (KP 32, 16, 8 LSB and KI 2, 1/2, 1/8 LSB), gear 3 is tracking (KP 4 LSB, KI 1/16 LSB). A write that clears manual restarts the sequence from the bias wait. dco_en drives the oscillator enable in both modes.
    * - 1
      - BAND
      - 4:0
      - 16
-     - Capacitor bank code. A higher band gives a lower frequency.
+     - Capacitor bank code in manual mode. A higher band gives a lower frequency.
    * - 2
      - FINE
      - 9:0
      - 512
-     - Fine DAC code. A write also loads the filter's integral, so the filter starts from it.
+     - Fine DAC code in manual mode. A write also loads the filter's integral, so the filter starts from it.
    * - 3
      - TRIM
      - 3:0
      - 8
-     - Replica swing target. A higher code gives a larger swing, by about 10 mV a step in reduced swing.
+     - Replica swing target in manual mode. A higher code gives a larger swing, by about 10 mV a step in reduced swing.
    * - 4
      - NDIV
      - 4:0
      - 16
-     - Division ratio N = 2P + S, with S = NDIV[0] and P = NDIV[4:1] from 6 to 9.
+     - Division ratio N = 2P + S, with S = NDIV[0] and P = NDIV[4:1] from 6 to 9. A write restarts band search once the sequencer has reached it.
    * - 8
      - STATUS
-     - 0 lock, 1 cal_fail
+     - 0 lock, 1 cal_fail, 5:2 state
      - 0
-     - Read only.
+     - Read only. States: 0 bias wait, 1 trim, 2 band search, 3 acquisition, 4 and 5 the second and third gear stages, 6 lock qualification, 7 locked, 8 calibration failure, 9 manual.
    * - 9
      - CODE
      - 9:0
      - 512
      - Read only: the fine code that the DAC receives.
-
-The sequencer, the swing trim, the band search and lock detection are not built yet. A write to NDIV must restart band search and a loss of lock must restart acquisition once the sequencer exists. Until then you set band and fine yourself through the register port.
+   * - 10
+     - ACTIVE
+     - 4:0 band, 8:5 trim, 9 fallback, 11:10 gear
+     - 0xd10
+     - Read only: the band, trim, mode and gear that the loop uses.
 
 Oscillator at typical
 ---------------------

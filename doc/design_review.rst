@@ -26,22 +26,22 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The slip count used as a phase error makes acquisition underdamped, and the loop hops between two bands.
      - serious
      - The slip count feeds the integral alone, and the band steps only after the integral stays near a rail for 32 cycles.
-     - Not built yet: acquisition, band stepping, and the logic-bench case with residuals of 0 to 0.65 band step.
+     - Built in the logic. The logic bench's residual cases (0, 0.3, 0.5 and 0.65 band step) lock with no band step. The model bench's lock from reset is not built yet.
    * - 4
      - The slip counter sampled on the aligned edge flips at lock, so lock is never asserted.
      - serious
      - The Gray count is sampled on the falling edge of ref_clk.
-     - Not built yet: slip counting and the logic-bench case with the divider 10 ps early, then late, for 500 cycles.
+     - Built. The logic bench's case with the divider 10 ps early, then late, for 500 cycles each counts no slip.
    * - 5
      - After a gear shift a 25 to 40 ps residual needs 40 equal decisions, and a 16-decision loss rule drops lock.
      - serious
      - Staged gears of 32 cycles, tracking KP of 4 LSB, lock lost only on a slip or a decision sum above 96 in 256.
-     - Partly built: the tracking gear of the PI filter, and the loop bench, which must hold lock for 64 cycles. The staged gears, the loss rule and the 400 us noisy model run are not built yet.
+     - Built in the logic: the staged gears and the loss rule. The logic bench's gear-shift case kicks the phase to the peak of the gear-2 limit cycle before the shift and holds lock for 1000 cycles with a 1.1 ps random walk. The loop bench must hold lock for 64 cycles. The 400 us noisy model run is not built yet.
    * - 6
      - Fallback doubles the tail current and the load drop, so a load that fails at 200 mV fails again at 400 mV.
      - serious
      - Loads and the pbias range sized for 400 mV at ss, -40 C, 0.665 V. Trim runs again after fallback, and a second failure sets cal_fail.
-     - Built: the dco bench runs both modes at every corner. The logic-bench case where both trims fail is not built yet.
+     - Built: the dco bench runs both modes at every corner, and the logic bench's cases where the trim fails once and twice set fallback, then cal_fail with lock low.
    * - 7
      - A loop bench started 60 ps off needs about 310 cycles, 52 minutes at the budgeted rate.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - N can be written only through the register port, and no path leads back to band search after a write to N or a loss of lock, so the loop never relocks at a new N.
      - serious
      - A write to N restarts band search, and loss of lock restarts acquisition, then band search if that times out.
-     - Not built yet: the sequencer. The loop bench already sets N through the register port.
+     - Built in the logic. The logic bench relocks after a write of NDIV while locked, reacquires after a frequency jump, and restarts band search when acquisition times out. The model bench's run with N written through the register port is not built yet.
    * - 13
      - The fine DAC carry error is checked with matched devices, but a 4-fin unary element has a sigma of about 4.8 LSB, so some chips have a 13 LSB gap at a carry.
      - moderate

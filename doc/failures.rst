@@ -87,6 +87,9 @@ OpenVAF folds a decoder expression wrongly
 d_cosim drives nothing until its first input event
    Symptom: 390 ps of phase error at the start of the behavioural loop. Cause: d_cosim leaves its outputs undriven until the first input event after t = 0, so the oscillator read band 31, fine 0 for about 1 ns. Fix: the Verilog-A oscillator holds its centre frequency until a start time of 2 ns. Run: make model-loop.
 
+Acquisition handed a slewing phase to the gear stages
+   Symptom: with band and fine code exactly on target, lock was asserted 160 cycles after acquisition began with the divider 808 ps early and the oscillator 0.66 % slow, and then lost. Cause: acquisition ended after 32 cycles without a slip, but a phase that slews less than a reference period in 32 cycles slips no edge, so the gear stages took over while the integral was still far off. Fix: acquisition ends only after 32 slip-free cycles in which no run of equal decisions exceeds 6 and the decisions sum to within 8, which means the phase dithers about the edge. Run: the logic bench's case of band search and lock at N = 16 (benches/logic.py) on the logic of commit 8115b0f.
+
 Simulation
 ----------
 

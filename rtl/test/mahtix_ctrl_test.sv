@@ -134,6 +134,7 @@ module mahtix_ctrl_test;
         expect_reg("NDIV", 4'd4, 16);
         expect_reg("STATUS", 4'd8, 0);
         expect_reg("code in use", 4'd9, 512);
+        expect_reg("ACTIVE", 4'd10, 'hd10);
         check("band output", int'(band), 16);
         check("dco_en output", int'(dco_en), 1);
         read_reg(4'd5, data);

@@ -40,7 +40,7 @@ Run each case with make from the repository root. `make model-loop` prints `lock
 | tracking | band 16, fine 492 (20 LSB low), tracking gear | 6 us |
 | acquisition | band 16, fine 412 (100 LSB low), gear 0 for 128 cycles, then gears 1 and 2 for 32 cycles each, then tracking | 2.5 us |
 
-The register writes come from the d_source files `loop_tracking.vec` and `loop_acquisition.vec`.
+The register writes come from the d_source files `loop_tracking.vec` and `loop_acquisition.vec`. Each first writes CTRL with manual set, which stops the sequencer and hands band, fine and gear to the registers.
 
 ## Results
 

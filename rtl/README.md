@@ -1,26 +1,35 @@
 # MAHTIX control logic
 
-The control logic (`mahtix_ctrl`) runs on the 250 MHz reference. It contains the register block and the proportional-integral filter that turns one bang-bang decision per reference cycle into the 10-bit fine code. The sequencer, swing trim, band search and lock detect are not built yet, so `lock` and `cal_fail` are held low and `band` follows the BAND register.
+The control logic (`mahtix_ctrl`) runs on the 250 MHz reference. From reset its sequencer waits for the bias, trims the replica swing, searches the band, acquires frequency and phase with the proportional-integral filter and asserts lock. The register block can also take the loop from the sequencer, so that a bench presets band, fine code and gear itself. Every flop is clocked by ref_clk except the divider's Gray counter, which is clocked by div_clk.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| ref_clk | input | 250 MHz reference, clocks every flop |
-| div_clk | input | Divider output, not used yet |
+| ref_clk | input | 250 MHz reference, clocks every flop but the divider count |
+| div_clk | input | Divider output, clocks the Gray-coded divider count |
 | rst_n | input | Reset, asserted asynchronously and released after two ref_clk edges |
-| early | input | Detector decision, 1 when the divider edge came first |
-| cmp | input | Swing comparator, not used yet |
+| early | input | Detector decision, 1 when the divider edge came first (oscillator fast) |
+| cmp | input | Swing comparator, 1 when the replica has reached its target |
 | reg_sel, reg_write, reg_addr[3:0], reg_wdata[15:0] | input | Register port |
 | reg_rdata[15:0] | output | Read data, combinational, 0 unless reg_sel is asserted |
-| band[4:0] | output | Capacitor bank code |
+| band[4:0] | output | Capacitor bank code. A higher code gives a lower frequency. |
 | fine[9:0] | output | Fine code in use |
 | fine_unary[14:0] | output | Thermometer code of fine[9:6] (bit k set for k < fine[9:6]) |
 | fine_binary[5:0] | output | fine[5:0] |
-| trim[3:0], fallback | output | Swing trim code and 400 mV mode |
+| trim[3:0] | output | Replica swing target code |
+| fallback | output | 400 mV mode |
 | ndiv[4:0] | output | Division ratio |
 | dco_en | output | Oscillator enable |
-| lock, cal_fail | output | Held low |
+| lock | output | High while the loop is locked |
+| cal_fail | output | High when the swing trim has failed in both modes |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| BIAS_CYCLES | 128 | Bias wait after reset and after fallback is set, in reference cycles (at most 1024) |
+| TRIM_SETTLE | 10 | Reference cycles a trim code is held before the comparator is read |
+| SEARCH_SETTLE | 8 | Reference cycles a trial band is held before its count starts |
+| ACQUIRE_LIMIT | 1536 | Reference cycles from the start of acquisition after which band search starts again |
 
 ## Registers
 
@@ -28,30 +37,79 @@ A register is written at the rising edge of ref_clk when reg_sel and reg_write a
 
 | Address | Name | Bits | Reset |
 |---|---|---|---|
-| 0 | CTRL | 0 run, 2:1 gear, 3 fallback, 4 dco_en | run 0, gear 3, fallback 0, dco_en 1 (0x16) |
+| 0 | CTRL | 0 run, 2:1 gear, 3 fallback, 4 dco_en, 5 manual | run 0, gear 3, fallback 0, dco_en 1, manual 0 (0x16) |
 | 1 | BAND | 4:0 | 16 |
 | 2 | FINE | 9:0 | 512 |
 | 3 | TRIM | 3:0 | 8 |
 | 4 | NDIV | 4:0 | 16 |
-| 8 | STATUS, read only | 0 lock, 1 cal_fail | 0 |
+| 8 | STATUS, read only | 0 lock, 1 cal_fail, 5:2 sequencer state | 0 |
 | 9 | CODE, read only | 9:0, the fine code in use | 512 |
+| 10 | ACTIVE, read only | 4:0 band, 8:5 trim, 9 fallback, 11:10 gear, each as the loop uses it | 0xd10 |
 
-While run is 0 the filter holds the fine code at the FINE register and its integral follows it. A write to FINE while run is 1 loads the integral, so the filter continues from the written code.
+With manual = 0 the sequencer owns band, fine, gear, trim and fallback, and the BAND, FINE, TRIM registers and CTRL's run, gear and fallback have no effect. dco_en and NDIV always drive their outputs. A write to NDIV while the sequencer is in band search or any later state restarts band search.
+
+A write of CTRL with manual = 1 stops the sequencer at once (state 9), and from the next edge the registers drive the loop. With run = 0 the fine code holds at the FINE register and the integral follows it. With run = 1 the filter runs in CTRL's gear, and a write to FINE loads the integral, so the filter continues from the written code. Slips do not reach the integral in manual mode. A write of CTRL that clears manual restarts the sequencer from its bias wait with fallback cleared.
+
+## Sequence
+
+| State | Code | Codes driven | Leaves when |
+|---|---|---|---|
+| Bias wait | 0 | band 16, fine 512, trim 8 | BIAS_CYCLES have passed, to the trim |
+| Trim | 1 | fine 512, trim under search | the search ends: to band search if the comparator reads 1 at the final code, else to a bias wait with fallback set, or to calibration failure if fallback was already set |
+| Band search | 2 | fine 512, band under search | five steps are done, to acquisition |
+| Acquisition | 3 | gear 0 | 32 slip-free cycles with no run of more than 6 equal decisions and a decision sum within 8, to gear 1 |
+| Gear 1 | 4 | gear 1 | 32 cycles, to gear 2 |
+| Gear 2 | 5 | gear 2 | 32 cycles, to lock qualification |
+| Lock qualification | 6 | gear 3 | 64 slip-free cycles, to lock |
+| Lock | 7 | gear 3, lock asserted | a slip, or a sum of the last 256 decisions beyond ±96, back to acquisition |
+| Calibration failure | 8 | cal_fail asserted, lock low | reset only |
+| Manual | 9 | registers | a write of CTRL that clears manual |
+
+A slip in gear 1, gear 2 or lock qualification returns the loop to acquisition. ACQUIRE_LIMIT counts from the start of acquisition (after band search or a loss of lock) through the gear stages, and band search starts again when it runs out.
+
+The trim starts at code 15 and clears bits 3 to 0 in turn, keeping each cleared bit when the comparator still reads 1. It then holds the final code once more, and a 0 from the comparator there means that no code reaches the target. The result is the lowest code at which the replica reaches its target. The second trim after fallback is the same search at 400 mV.
+
+Band search is binary, from band 16, with the fine code at mid-scale. Each step holds its trial band for SEARCH_SETTLE cycles and then counts divider edges over 64 reference cycles (first three steps) or 128 (last two). Because the divider divides by the written NDIV, the target count equals the window. A step keeps its band bit when the count reaches the window less 1/64 of it, which is about half a band step below the target, so the residual is centred on zero.
+
+Acquisition runs the filter on the decision on both paths and adds 64 LSB to the integral for each slip (reference edges less divider edges). The band steps by one, and the integral returns to mid-scale, only after the integral has stayed within KP of a rail for 32 cycles: down from the top rail (oscillator slow), up from the bottom rail. The slips are counted by a 4-bit Gray counter on div_clk, sampled on the falling edge of ref_clk and retimed on the rising edge. At lock the divider edge sits on the rising edge, so the sampled count changes half a period away from it and reads a slip only when one has happened.
+
+Lock detection also runs in manual mode while run = 1 and CTRL selects gear 3, by the same rules (64 slip-free cycles to assert, a slip or the decision sum to drop).
 
 ## Filter
 
-The decision `early` is registered at each rising edge, and d is -1 when it is 1 (oscillator fast) and +1 otherwise. At the next edge the code becomes the integral plus KP·d, and the integral moves by KI·d. The loop latency is therefore two reference cycles. The integral carries 4 fractional bits, and both the code and the integral are clamped to 0..1023.
+The decision `early` is registered at each rising edge, and d is -1 when it is 1 and +1 otherwise. At the next edge the code becomes the integral plus KP·d, and the integral moves by KI·d, plus 64 LSB a slip under the sequencer. The loop latency is therefore two reference cycles. The integral carries 4 fractional bits, and both the code and the integral are clamped to 0..1023.
 
 | Gear | Stage | KP (LSB) | KI (LSB) |
 |---|---|---|---|
-| 0 | acquisition 1 | 32 | 2 |
-| 1 | acquisition 2 | 16 | 1/2 |
-| 2 | acquisition 3 | 8 | 1/8 |
+| 0 | acquisition | 32 | 2 |
+| 1 | second stage | 16 | 1/2 |
+| 2 | third stage | 8 | 1/8 |
 | 3 | tracking | 4 | 1/16 |
 
-## Test
+## Tests
 
-Run `make logic-test`. It builds `rtl/test/mahtix_ctrl_test.sv` with Verilator and checks the reset values, the read-back of every register, the hold with run low, the first steps in the tracking gear (+KP at once, the integral step after 17 decisions, the two-cycle latency of a change of sign), both clamps in the fastest gear, a FINE write while running and the asynchronous reset. The code is compared with a reference filter in the testbench at every edge. The test prints PASS and fails the target otherwise.
+Run `make logic` for the closed-loop bench and the reset test, as signoff runs them, or `make test`, which also fails on a failed case or an unknown output. `make logic-test` runs `test/mahtix_ctrl_test.sv` in Verilator, which checks the registers and the filter in manual mode against a reference filter at every edge.
+
+`benches/logic.py` builds `test/mahtix_ctrl_bench.sv` with Verilator (`--binary --timing`) and runs it, then compiles `test/mahtix_ctrl_reset.sv` with Icarus (`iverilog -g2012`) and runs it. It prints `failures = N`, the count of failed cases, and `reset_unknowns = N`, and exits non-zero when a tool fails or a figure is missing. Add `+trace` to the bench binary for a line a reference cycle.
+
+The bench closes the loops around behavioural models. The oscillator runs at 4.0 GHz at band 16 and fine 512, with a 3 % band step and 0.28 MHz a fine LSB, and takes new codes 20 ps after each reference edge. The divider divides by the logic's ndiv with a 50 % duty, the detector samples the divider at the reference edge, and the replica's comparator reads 1 when the swing for the trim code (10 mV a code, 20 mV in fallback, around the target at code 8, less an offset) reaches 200 mV or 400 mV and the load can carry it. Each case prints pass or FAIL, and a failed check prints a miss line.
+
+| Case | What must hold |
+|---|---|
+| Reset in each of the 11 states (the fallback bias wait and manual among them) | Codes, flags and state at their reset values before a clock edge, a full bias wait, then the sequence again |
+| Trim succeeds (25 mV offset) | Trim 11 at 200 mV, first trim step no earlier than 128 cycles after reset, then lock |
+| Trim fails once (load short of 200 mV) | Fallback set, trim 8 at 400 mV, a full bias wait before the second trim, then lock |
+| Trim fails twice | cal_fail set, lock low, state and codes unchanged for 2000 cycles |
+| Band search and lock at N = 13, 16, 19 | Residual within 0.65 band step, lock within 2000 cycles (8 us) of reset, frequency within 0.1 %, no band step |
+| Residual of 0, 0.3, 0.5 and 0.65 band step at the start of acquisition | Lock with no band step and no new search |
+| Divider 10 ps early, then 10 ps late, 500 cycles each | No slip counted, decisions follow the skew |
+| Gear shift into tracking, 8 runs, the phase kicked to the peak of the gear-2 limit cycle (alternate signs) just before the shift, 1.1 ps rms random walk a cycle after it | Lock with no slip and no loss over 1000 cycles |
+| NDIV written from 16 to 18 while locked | Band search restarts, lock at 4.5 GHz |
+| Frequency jump of 2 % while locked | Lock lost, acquisition relocks with no new search |
+| Frequency jump of 10 % while locked | Lock lost, relock |
+| Oscillator at half its frequency while locked | Band search restarts after ACQUIRE_LIMIT cycles of acquisition, relock when the oscillator returns |
+
+The reset test asserts rst_n from the power-up state and counts the output bits that are X or Z before the first clock edge, four cycles after reset is released, and in the read data of all 16 addresses.
 
 ## Co-simulation
 
@@ -85,5 +143,7 @@ Run `make cosim` to build `build/cosim/mahtix_cosim.so`. The d_cosim instance li
 alogic [in26 in25 ... in0] [out54 out53 ... out0] logic
 .model logic d_cosim simulation="build/cosim/mahtix_cosim.so" delay=10p
 ```
+
+A deck that presets the loop must write CTRL with manual = 1 first, because until then the sequencer drives the codes. Its bias wait holds band 16, fine 512, trim 8 and fallback 0, the registers' reset values, so the codes do not move before that write lands.
 
 Note that two workarounds are built into the `cosim` target. The shim that vlnggen compiles tests output bits with a 32-bit shift, so bits 31 and up of a 55-bit vector read wrongly (the register read-back returned 65408 for 11). The target compiles a copy of the shim with 64-bit shifts instead. vlnggen also names its library after the first `.v` source and writes a bare `.so` for SystemVerilog sources, so the target renames it.
