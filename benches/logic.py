@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "mahtix_ctrl.sv"
 BENCH = ROOT / "rtl" / "test" / "mahtix_ctrl_bench.sv"
 RESET_TEST = ROOT / "rtl" / "test" / "mahtix_ctrl_reset.sv"
+INCLUDE = ROOT / "rtl" / "test"
 
 
 class BenchError(Exception):
@@ -41,7 +42,7 @@ def closed_loop(work):
     build = work / "bench"
     build.mkdir(parents=True, exist_ok=True)
     run(["verilator", "--binary", "--timing", "--build-jobs", "2", "-Wno-fatal", "--top-module",
-         "mahtix_ctrl_bench", "--Mdir", build, "-o", "Vmahtix_ctrl_bench", BENCH, RTL], build / "build.log", work)
+         "mahtix_ctrl_bench", f"-I{INCLUDE}", "--Mdir", build, "-o", "Vmahtix_ctrl_bench", BENCH, RTL], build / "build.log", work)
     output = run([build / "Vmahtix_ctrl_bench"], build / "run.log", work)
     for line in output.splitlines():
         if line.startswith("case ") and line.endswith((": pass", ": FAIL")):
@@ -60,7 +61,7 @@ def reset_test(work):
     build = work / "reset"
     build.mkdir(parents=True, exist_ok=True)
     image = build / "mahtix_ctrl_reset.vvp"
-    run(["iverilog", "-g2012", "-o", image, RESET_TEST, RTL], build / "build.log", work)
+    run(["iverilog", "-g2012", "-I", INCLUDE, "-o", image, RESET_TEST, RTL], build / "build.log", work)
     output = run(["vvp", "-n", image], build / "run.log", work)
     for line in output.splitlines():
         if line.startswith("  "):

@@ -16,9 +16,9 @@ logic:
 logic-test: $(BUILD)/logic/test/Vmahtix_ctrl_test
 	$<
 
-$(BUILD)/logic/test/Vmahtix_ctrl_test: rtl/test/mahtix_ctrl_test.sv $(LOGIC_RTL)
+$(BUILD)/logic/test/Vmahtix_ctrl_test: rtl/test/mahtix_ctrl_test.sv rtl/test/mahtix_ctrl_signals.svh $(LOGIC_RTL)
 	@mkdir -p $(@D)
-	$(VERILATOR) --binary --timing --build-jobs 2 -Wno-fatal --top-module mahtix_ctrl_test --Mdir $(@D) \
+	$(VERILATOR) --binary --timing --build-jobs 2 -Wno-fatal --top-module mahtix_ctrl_test -Irtl/test --Mdir $(@D) \
 		-o Vmahtix_ctrl_test rtl/test/mahtix_ctrl_test.sv $(LOGIC_RTL) >$(@D)/build.log 2>&1 \
 		|| { tail -40 $(@D)/build.log; exit 1; }
 

@@ -471,18 +471,9 @@ module mahtix_ctrl #(
             search_step   <= 3'd0;
             window_count  <= 9'd0;
         end else if (!reset_n) begin
-            state         <= STATE_BIAS;
-            seq_band      <= 5'd16;
-            seq_trim      <= 4'd8;
-            seq_fallback  <= 1'b0;
-            wait_count    <= 10'd0;
-            acquire_count <= 11'd0;
-            rail_count    <= 6'd0;
-            quiet_count   <= 7'd0;
-            trim_code     <= 4'd15;
-            trim_step     <= 3'd0;
-            search_step   <= 3'd0;
-            window_count  <= 9'd0;
+            // Hold the bias wait at its start; nothing else moves before it ends
+            state      <= STATE_BIAS;
+            wait_count <= 10'd0;
         end else if (ctrl_write && reg_wdata[5]) begin
             state       <= STATE_MANUAL;
             quiet_count <= 7'd0;

@@ -4,49 +4,12 @@
 
 module mahtix_ctrl_reset;
 
-    logic        ref_clk = 1'b0;
-    logic        div_clk = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        early = 1'b0;
-    logic        cmp = 1'b0;
-    logic        reg_sel = 1'b0;
-    logic        reg_write = 1'b0;
-    logic [3:0]  reg_addr = 4'd0;
-    logic [15:0] reg_wdata = 16'd0;
-    logic [15:0] reg_rdata;
-    logic        lock;
-    logic        cal_fail;
-    logic [4:0]  band;
-    logic [9:0]  fine;
-    logic [14:0] fine_unary;
-    logic [5:0]  fine_binary;
-    logic [3:0]  trim;
-    logic        fallback;
-    logic [4:0]  ndiv;
-    logic        dco_en;
+    `include "mahtix_ctrl_signals.svh"
 
-    mahtix_ctrl dut (
-        .ref_clk    (ref_clk),
-        .div_clk    (div_clk),
-        .rst_n      (rst_n),
-        .early      (early),
-        .cmp        (cmp),
-        .reg_sel    (reg_sel),
-        .reg_write  (reg_write),
-        .reg_addr   (reg_addr),
-        .reg_wdata  (reg_wdata),
-        .reg_rdata  (reg_rdata),
-        .lock       (lock),
-        .cal_fail   (cal_fail),
-        .band       (band),
-        .fine       (fine),
-        .fine_unary (fine_unary),
-        .fine_binary(fine_binary),
-        .trim       (trim),
-        .fallback   (fallback),
-        .ndiv       (ndiv),
-        .dco_en     (dco_en)
-    );
+    logic div_clk = 1'b0;
+    logic rst_n = 1'b1;
+
+    mahtix_ctrl dut (.*);
 
     always #2 ref_clk = ~ref_clk;
     always #1.95 div_clk = ~div_clk;
