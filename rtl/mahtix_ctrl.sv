@@ -471,7 +471,7 @@ module mahtix_ctrl #(
             search_step   <= 3'd0;
             window_count  <= 9'd0;
         end else if (!reset_n) begin
-            // Hold the bias wait at its start; nothing else moves before it ends
+            // Hold only the bias wait, because nothing else moves before it ends
             state      <= STATE_BIAS;
             wait_count <= 10'd0;
         end else if (ctrl_write && reg_wdata[5]) begin
@@ -533,7 +533,7 @@ module mahtix_ctrl #(
                     end
                 end
 
-                // Keep each band bit while the divider runs at or above the reference
+                // Keep each band bit while the count reaches the window less 1/64
                 STATE_SEARCH: begin
                     if (wait_count < 10'(SEARCH_SETTLE)) begin
                         wait_count   <= wait_count + 10'd1;
