@@ -60,6 +60,8 @@ OFFSET_BOUND_LSB = 1.0
 # The detector's decision passes an RC delay of about 1 ns and is read by the logic at the next edge
 DECISION_DELAY = 3e-9
 START_S = 0.8e-9
+# The ring states span a divider period at the reset codes, 16 periods down to 2.5 GHz
+RING_STATES_S = 6.5e-9
 MINUTES_A_CYCLE = 1.0
 SOURCES = {"vdd", "refsrc"}
 FINE_LINES = [f"un{k}" for k in range(15)] + [f"ln{k}" for k in range(6)]
@@ -214,7 +216,7 @@ def detector_edges(result, vdd):
 
 
 def ring_states(at, base, spent):
-    """Every node of the loop deck at a consistent start, and the ring's nodes over a reference period
+    """Every node of the loop deck at a consistent start, and the ring's nodes over a divider period
     after it. A short run from initial conditions gives the divider, detector and interface their state,
     the oscillator keeping its settled one; the TSPC nodes of the divider float at DC, so the operating
     point needs them all. A second run goes on from there for a reference period."""
@@ -229,18 +231,27 @@ def ring_states(at, base, spent):
     ring = sorted(node for node in state if node.startswith(RING_NODES))
     if not any(node.startswith("xmahtix.xdivider.") for node in ring):
         raise spice.SimulationError("the start run saved no divider node")
-    second = run_whole(f"ring_{tag}", at, edges, [], state | {"vdd": at.vdd}, PERIOD + 0.5e-9,
+    second = run_whole(f"ring_{tag}", at, edges, [], state | {"vdd": at.vdd}, RING_STATES_S,
                        [f"v({node})" for node in ring], uic=True)
-    cpu_note("ring states over a reference period", second.cpu_seconds, spent)
+    cpu_note("ring states over a divider period", second.cpu_seconds, spent)
     return state | held, ring, second.waves
 
 
-def advanced(start, ring, waves, delay):
-    """The start state with the ring's nodes taken `delay` later; returns the state and the delay of the
-    nearest time point."""
-    index = int(np.argmin(abs(waves["time"] - delay)))
+def advanced(start, ring, waves, cycles):
+    """The start state with the ring's nodes taken where the ring has run `cycles` periods further, by
+    the edges of clk_q; returns the state and the periods of the nearest time point."""
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(xmahtix.clk_q)"], 0.5 * max(waves["v(xmahtix.clk_q)"]))
+    if edges.size < 2:
+        raise measure.MeasureError("the ring states hold fewer than two edges of clk_q")
+    count = np.arange(edges.size, dtype=float)
+    period = edges[1] - edges[0]
+    phase = np.where(time < edges[0], (time - edges[0]) / period, np.interp(time, edges, count))
+    if cycles > phase[-1] - phase[0]:
+        raise spice.SimulationError(f"the ring states span {phase[-1] - phase[0]:.2f} periods, not {cycles:.2f}")
+    index = int(np.argmin(abs(phase - phase[0] - cycles)))
     state = dict(start) | {node: float(waves[f"v({node})"][index]) for node in ring}
-    return state, float(waves["time"][index])
+    return state, float(phase[index] - phase[0])
 
 
 def preset_writes(mode, band, fine):
@@ -296,8 +307,6 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     first = run_whole(f"hold_{tag}", at, edges, preset_writes(mode, band, fine), hold_state, stop, save)
     cpu_note("whole deck in hold", first.cpu_seconds, spent)
     reference, div = detector_edges(first, at.vdd)
-    preroll_window = (edges[3] + PERIOD / 2, edges[CLOSE] + PERIOD / 2)
-    preroll = period_frequency(div, *preroll_window)
     held = period_frequency(div, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
     offset = (TARGET_HZ - held) / gain
     corrected = min(max(int(round(fine + offset)), 0), dco.FINE_MAX)
@@ -307,13 +316,13 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
           f"the target; divider {1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
 
     # Place the divider: the corrected code moves it earlier from the fine write on, and the ring's
-    # nodes taken later move it earlier by as much
+    # nodes taken some periods further move it earlier by as many periods at the closing edge
     landed = edges[3] + tau
     moved = gain * (corrected - fine) / TARGET_HZ * (edges[CLOSE] - landed)
-    delay = (error - moved - START_ERROR) % PERIOD
-    state, delay = advanced(start, ring, ring_waves, delay)
+    cycles = (error - moved - START_ERROR) % PERIOD * TARGET_HZ
+    state, cycles = advanced(start, ring, ring_waves, cycles)
     print(f"fine corrected to {corrected}; divider expected {1e12 * -moved:+.1f} ps from the code, ring nodes "
-          f"taken {1e12 * delay:.1f} ps later", flush=True)
+          f"taken {cycles:.3f} periods further", flush=True)
 
     # Close the loop in the tracking gear, with the reference's phase stepped once
     count = CLOSE + CLOSED_CYCLES
@@ -329,7 +338,11 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     errors, slips = measure.edge_pairs(reference, div, PERIOD)
 
     # Judge the cycles
-    remaining = (period_frequency(div, *preroll_window) - preroll + held - TARGET_HZ) / gain
+    # What remains of the offset: the divider's frequency over the closed cycles less what the code's
+    # moves from the loaded code explain
+    codes_closed = fine_codes(waves, np.linspace(reference[0] - tau, reference[-1] - tau, 64 * CLOSED_CYCLES), at.vdd)
+    remaining = ((period_frequency(div, reference[0], reference[-1]) - TARGET_HZ) / gain
+                 - (codes_closed.mean() - corrected))
     early = np.interp(reference + DECISION_DELAY, waves["time"], waves["v(xmahtix.early)"]) > at.vdd / 2
     clock = measure.crossings(waves["time"], waves["v(xmahtix.clk_q)"], at.vdd / 2)
     closed_div = div[(div > reference[0] - PERIOD / 2) & (div < reference[-1] + PERIOD / 2)]
