@@ -36,6 +36,34 @@ The swing reference is 9 mV low
 en does not turn the tail off
    Symptom: with en low, nbias stayed at 0.21 V. Cause: a weak pull-down against the DAC current. Fix: a 16-fin pull-down, which holds nbias at 45 mV. Run: scratch DC check of fine_dac.
 
+The ring does not start at ff, 125 C
+   Symptom: at ff, 125 C, 0.735 V in reduced swing the dco bench's first settling run kept the ring nodes between 0.63 and 0.71 V and clk_i below 0.2 V. From the same settled bias the ring did oscillate at band 16, fine 0, at 3.9 GHz, but with 156 mV of differential swing, under half the replica's, which does not switch the converters. Fallback from its own settled bias ran at 4.16 GHz at the same code.
+
+   Cause: the replica amplifier runs out of output range. At ff, 125 C the loads need pbias near 0.36 V for the 210 mV target, while amp_tail sits at only 0.48 V because the slvt input pair's threshold falls with temperature. N13 left saturation at pbias 0.336 V (0.140 V across it, vdssat 0.159 V), and the replica settled 41 mV short. The single-stage amplifier's error grows with the distance between pbias and amp_mirror: it reads +41 mV at ff, 125 C and -25 mV at ss, 125 C (pbias 0.136 V). At 125 C the pair's gm/I falls from 23.5 to 20.2 per volt, so even an exact swing gives a cell gain of only about 2.4, and the 41 mV shortfall took it to 1.87. The small-signal gain of the four stages where their phase closes the loop fell to 2.2, against 23 at tt and 5.6 at ss, 125 C, where the ring runs. Every other bias line was in saturation and near its usual level: the tail device had 0.50 V across it (vdssat 0.15 V), the pair and cross-coupled devices 0.16 V (vdssat 0.10 V), the DAC mirror 0.40 V, and sc_bias held its integrating node at 0.383 V and pref at 0.439 V. The table gives the operating points, reduced swing, band 16, fine 512, before the fix.
+
+   ================================  =========  ==========  ===========
+   Quantity                          tt, 25 C   ff, -40 C   ff, 125 C
+   ================================  =========  ==========  ===========
+   sc_bias node x, gate (V)          0.353,     0.371,      0.383,
+                                     0.331      0.376       0.433
+   pref, nbias (V)                   0.337,     0.384,      0.439,
+                                     0.387      0.358       0.338
+   pbias, rep, swref (V)             0.259,     0.355,      0.336,
+                                     0.503,     0.541,      0.565,
+                                     0.498      0.524       0.523
+   N13 drain-source, vdssat (V)      0.244,     0.177,      0.140,
+                                     0.132      0.098       0.159
+   Ring common mode, tail (V)        0.629,     0.677,      0.668,
+                                     0.415      0.462       0.505
+   Pair gm/I (1/V)                   23.5       30.7        20.2
+   Cell gain                         3.33       4.80        1.87
+   Loop gain where the phase closes  23         97          2.2
+   ================================  =========  ==========  ===========
+
+   Fix: lvt devices for the amplifier's input pair (N12, N13), which lift amp_tail by about 50 mV, and a second device under each side of the NMOS mirror (N16, N17) so that its ratio holds while pbias sits far from amp_mirror. The replica then settles 23 mV short at ff, 125 C, 0.735 V and 15 mV short at 0.665 V, the cell gain there is 2.15 and 2.01, and the loop gain where the phase closes is 3.95 and 3.0. The ring runs at both supplies, at 3.79 and 3.53 GHz at band 16, fine 512, with clk_i swinging rail to rail at a duty of 33 and 40 %. Fallback at ff, 125 C runs at 4.20 GHz with 51 % duty. At tt the same code runs at 3.145 GHz where it ran at 3.192 GHz, because the replica error there fell from +4.7 to +0.1 mV. This fix is partial. The loop gain at ff, 125 C stays below that of ss, 125 C (6.0 after the fix), and the duty of 33 % is poor. At the passive crossings the loop gain rose from 3.2 to 4.5 (ff, 125 C, rscale and cscale 1.2) and from 4.2 to 5.0 (ss, 125 C, 0.8). The cell gain in fallback moved from 70 to 54 at ss, -40 C, 0.665 V and from 24.5 to 27.4 at tt, both still short of the cross-coupled pair's latch. The amplifier's tail current at ss, -40 C in reduced swing fell from 35 to 27 uA, which slows the replica loop there by about a fifth. The remaining error needs an amplifier with more gain and output range than one stage gives at 0.665 V. A trim code of 12 in place of 8 brought the replica to its target at ff, 125 C and gave 37 % duty.
+
+   Run: scratch settling runs of the bias without the ring (dco.settle's first phase, 400 ns) at each corner, then scratch operating points of the oscillator with pref held at its settled value, with the ring broken before cell 1 for an AC loop gain, and scratch 6 to 12 ns transients of the dco deck from the settled bias at band 16, fine 512. All figures come from the schematic.
+
 Fine DAC and capacitor bank
 ---------------------------
 
