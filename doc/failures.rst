@@ -62,7 +62,7 @@ The ring does not start at ff, 125 C
 
    Fix: lvt devices for the amplifier's input pair (N12, N13), which lift amp_tail by about 50 mV, and a second device under each side of the NMOS mirror (N16, N17) so that its ratio holds while pbias sits far from amp_mirror. The replica then settles 23 mV short at ff, 125 C, 0.735 V and 15 mV short at 0.665 V, the cell gain there is 2.15 and 2.01, and the loop gain where the phase closes is 3.95 and 3.0. The ring runs at both supplies, at 3.79 and 3.53 GHz at band 16, fine 512, with clk_i swinging rail to rail at a duty of 33 and 40 %. Fallback at ff, 125 C runs at 4.20 GHz with 51 % duty. At tt the same code runs at 3.145 GHz where it ran at 3.192 GHz, because the replica error there fell from +4.7 to +0.1 mV. This fix is partial. The loop gain at ff, 125 C stays below that of ss, 125 C (6.0 after the fix), and the duty of 33 % is poor. At the passive crossings the loop gain rose from 3.2 to 4.5 (ff, 125 C, rscale and cscale 1.2) and from 4.2 to 5.0 (ss, 125 C, 0.8). The cell gain in fallback moved from 70 to 54 at ss, -40 C, 0.665 V and from 24.5 to 27.4 at tt, both still short of the cross-coupled pair's latch. The amplifier's tail current at ss, -40 C in reduced swing fell from 35 to 27 uA, which slows the replica loop there by about a fifth. The remaining error needs an amplifier with more gain and output range than one stage gives at 0.665 V. A trim code of 12 in place of 8 brought the replica to its target at ff, 125 C and gave 37 % duty.
 
-   Run: scratch settling runs of the bias without the ring (dco.settle's first phase, 400 ns) at each corner, then scratch operating points of the oscillator with pref held at its settled value, with the ring broken before cell 1 for an AC loop gain, and scratch 6 to 12 ns transients of the dco deck from the settled bias at band 16, fine 512. All figures come from the schematic.
+   Run: scratch settling runs of the bias without the ring (dco.settle's first phase, 400 ns) at each corner, then scratch operating points of the oscillator with pref held at its settled value, with the ring broken before cell 1 for an AC loop gain, and scratch 6 to 12 ns transients of the dco deck from the settled bias at band 16, fine 512, then the dco bench at ff, 125 C on the fix, which settled and swept every band in both modes: 2.567 to 6.599 GHz with 67.8 % overlap in reduced swing and 2.864 to 7.166 GHz with 65.1 % in fallback, in 1400 s of CPU. All figures come from the schematic.
 
 Fine DAC and capacitor bank
 ---------------------------
