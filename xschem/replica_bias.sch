@@ -111,26 +111,36 @@ C {devices/lab_pin.sym} 420 730 0 1 {name=l65 lab=amp_tail}
 C {devices/lab_pin.sym} 380 760 0 0 {name=l66 lab=amp_bias}
 C {devices/lab_pin.sym} 420 790 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 420 760 0 1 {name=l68 lab=vdd}
-C {asap7/pfet.sym} 600 760 0 0 {name=N12 model=pmos_slvt nfin=8 reason="slvt for inputs down to 0.13 V"}
+C {asap7/pfet.sym} 600 760 0 0 {name=N12 model=pmos_lvt nfin=8 reason="lvt lifts amp_tail, keeps N13 saturated at pbias 0.35 V"}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l69 lab=amp_mirror}
 C {devices/lab_pin.sym} 580 760 0 0 {name=l70 lab=sense}
 C {devices/lab_pin.sym} 620 790 0 1 {name=l71 lab=amp_tail}
 C {devices/lab_pin.sym} 620 760 0 1 {name=l72 lab=vdd}
-C {asap7/pfet.sym} 800 760 0 0 {name=N13 model=pmos_slvt nfin=8 reason="matches N12"}
+C {asap7/pfet.sym} 800 760 0 0 {name=N13 model=pmos_lvt nfin=8 reason="matches N12"}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l73 lab=pbias}
 C {devices/lab_pin.sym} 780 760 0 0 {name=l74 lab=target}
 C {devices/lab_pin.sym} 820 790 0 1 {name=l75 lab=amp_tail}
 C {devices/lab_pin.sym} 820 760 0 1 {name=l76 lab=vdd}
-C {asap7/nfet.sym} 1000 760 0 0 {name=N14 model=nmos_slvt nfin=8 reason="low Vgs keeps N12 saturated at 0.15 V input"}
+C {asap7/nfet.sym} 1000 760 0 0 {name=N14 model=nmos_slvt nfin=8 reason="low Vgs keeps N12 saturated at 0.13 V input"}
 C {devices/lab_pin.sym} 1020 730 0 1 {name=l77 lab=amp_mirror}
 C {devices/lab_pin.sym} 980 760 0 0 {name=l78 lab=amp_mirror}
-C {devices/lab_pin.sym} 1020 790 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 1020 790 0 1 {name=l79 lab=mirror_left}
 C {devices/lab_pin.sym} 1020 760 0 1 {name=l80 lab=vss}
-C {asap7/nfet.sym} 1200 760 0 0 {name=N15 model=nmos_slvt nfin=8 reason="matches N14, pulls pbias to 0.03 V"}
+C {asap7/nfet.sym} 1200 760 0 0 {name=N15 model=nmos_slvt nfin=8 reason="matches N14"}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l81 lab=pbias}
 C {devices/lab_pin.sym} 1180 760 0 0 {name=l82 lab=amp_mirror}
-C {devices/lab_pin.sym} 1220 790 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1220 790 0 1 {name=l83 lab=mirror_right}
 C {devices/lab_pin.sym} 1220 760 0 1 {name=l84 lab=vss}
+C {asap7/nfet.sym} 1600 760 0 0 {name=N16 model=nmos_slvt nfin=8 reason="stacked under N14, holds the mirror ratio over the pbias range"}
+C {devices/lab_pin.sym} 1620 730 0 1 {name=l109 lab=mirror_left}
+C {devices/lab_pin.sym} 1580 760 0 0 {name=l110 lab=amp_mirror}
+C {devices/lab_pin.sym} 1620 790 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1620 760 0 1 {name=l112 lab=vss}
+C {asap7/nfet.sym} 1800 760 0 0 {name=N17 model=nmos_slvt nfin=8 reason="matches N16"}
+C {devices/lab_pin.sym} 1820 730 0 1 {name=l113 lab=mirror_right}
+C {devices/lab_pin.sym} 1780 760 0 0 {name=l114 lab=amp_mirror}
+C {devices/lab_pin.sym} 1820 790 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1820 760 0 1 {name=l116 lab=vss}
 C {asap7/cap.sym} 1400 760 0 0 {name=C3 value="\{250f*cscale\}" reason="dominant pole, about 3 ns, to vdd so the loads ride supply steps"}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l85 lab=pbias}
 C {devices/lab_pin.sym} 1400 790 0 1 {name=l86 lab=vdd}
@@ -168,3 +178,9 @@ C {devices/lab_pin.sym} 200 1150 0 1 {name=l106 lab=vss}
 C {asap7/cap.sym} 400 1120 0 0 {name=C14 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 400 1090 0 1 {name=l107 lab=amp_bias}
 C {devices/lab_pin.sym} 400 1150 0 1 {name=l108 lab=vss}
+C {asap7/cap.sym} 600 1120 0 0 {name=C15 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 600 1090 0 1 {name=l117 lab=mirror_left}
+C {devices/lab_pin.sym} 600 1150 0 1 {name=l118 lab=vss}
+C {asap7/cap.sym} 800 1120 0 0 {name=C16 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 800 1090 0 1 {name=l119 lab=mirror_right}
+C {devices/lab_pin.sym} 800 1150 0 1 {name=l120 lab=vss}
