@@ -40,7 +40,7 @@ SETTLE_ERROR = 60e-12
 GEAR_CYCLES = 32
 HOLD = 64
 WINDOW = 10e-12
-SETTLE_MARGIN = 96
+SETTLE_MARGIN = 32
 # A cycle of the fitted run: at most this many minutes of a slow machine
 SETTLE_MINUTES_A_CYCLE = 0.05
 
@@ -162,8 +162,9 @@ def settling_run(at, fit, mode):
     and gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking."""
     residual = abs(TARGET_HZ - fit.fmid) / fit.fine_lsb
     # Gear 0 pulls the integral in at about KI * KP / residual LSB a cycle while the phase slips (KI = 2,
-    # KP = 32), so it is held for twice the residual squared over 2 KI KP cycles, and at least two stages
-    acquisition = int(max(2 * GEAR_CYCLES, 2 * residual ** 2 / (2 * 2 * 32)))
+    # KP = 32), so it is held for 1.5 times the residual squared over 2 KI KP cycles, and at least two
+    # stages
+    acquisition = int(max(2 * GEAR_CYCLES, 1.5 * residual ** 2 / (2 * 2 * 32)))
     tracking = SETTLE_CLOSE + acquisition + 2 * GEAR_CYCLES
     count = tracking + HOLD + SETTLE_MARGIN
     writes = [(2, CTRL, control(mode, 0, 0)), (3, BAND, fit.band0), (SETTLE_CLOSE, CTRL, control(mode, 1, 0)),

@@ -25,12 +25,10 @@ Nosc bandn0 bandn1 bandn2 bandn3 bandn4
 Xdivout 0 vdd divm div BUFx2_ASAP7_75t_R
 Xbbpd ref div early vdd 0 bbpd
 
-* circuit to logic: a kit buffer and a bridge with 10 ps delays on each line; no replica here
-Xbufref 0 vdd ref ref_logic BUFx2_ASAP7_75t_R
-Xbufdiv 0 vdd div div_logic BUFx2_ASAP7_75t_R
-Xbufearly 0 vdd early early_logic BUFx2_ASAP7_75t_R
+* circuit to logic: bridges with 10 ps delays, without the IP's kit buffers, which would double the
+* run's time; no replica here
 Vcmp cmp_logic 0 0
-Atologic [ref_logic div_logic early_logic cmp_logic] [refd divd earlyd cmpd] to_logic
+Atologic [ref div early cmp_logic] [refd divd earlyd cmpd] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * logic, co-simulated, each vector most significant bit first

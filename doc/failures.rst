@@ -109,6 +109,9 @@ Logic and co-simulation
 Read-back garbled above bit 31
    Symptom: a register read back 65408 in place of 11. Cause: the shim that vlnggen compiles tests output bits with an int shift, which fails for bits 31 and up of the 55-bit output vector. Fix: the cosim target compiles a copy of the shim with 64-bit shifts. Run: make model-registers.
 
+The Verilog-A oscillator's bands ran the wrong way
+   Symptom: the model's frequency rose with the band code. Cause: the fitted form was written as fmid times (1 + band_step) to the power band - 16, while a higher band adds capacitance and lowers the transistor oscillator's frequency. It did not show in the behavioural loop, which stays at band 16. Fix: the model takes its reference band (band0) and falls with the band code, with the fine gain scaled to the band. Run: reading the model against the loop bench's band search at tt.
+
 OpenVAF folds a decoder expression wrongly
    Symptom: fine 492 decoded as 491 in the Verilog-A oscillator. Cause: OpenVAF folded w·(0.5 + 0.5·tanh(x)) with w = 1 into 0.5·tanh(x) - 0.5. Fix: the decoder uses 0.5·(1 + tanh(x)), and every band bit and ten fine codes were checked through a probe port. Run: make model-registers.
 
@@ -129,6 +132,9 @@ The settling check passed a bias that was still moving
 
 The bias follows a full-scale fine jump for tens of nanoseconds
    Symptom: in the first one-run band sweeps, band 16 at fine 1023 moved 0.13 % at tt between the start and the end of the second sweep, 40 ns after the jump from fine 0, and 0.19 % at ss, 125 C after 80 ns. Cause: not confirmed. The DAC's own nodes settle within a nanosecond; the suspected path is the jump of nbias coupling into pref through the gate-drain capacitance of the DAC's 24-fin mirror, after which pref comes back through sc_bias's two 15 ns filter sections. Later runs showed that band 16 moves 0.06 to 0.3 % over a sweep even when the sweep starts from a state settled at its own code (0.31 % at ss, 125 C), so the band changes themselves move the bias, by a path not found yet. Fix in the bench: the second sweep holds fine 1023 for 40 ns before it measures, as the first version did, each sweep starts and ends at band 16 and prints how far it moved there, and a sweep that moved more than 1 % fails as unsettled. The range and overlap figures carry that error: 0.3 % is about 12 MHz of range and three to four points of overlap at 4 GHz. Settling again at fine 1023 with the settling check cost two to four minutes of CPU a mode, which the CI's time does not allow. The path into pref is open, and it bears on the loop, whose every fine step gives the same kick in small. Run: dco bench at tt and at ss, 125 C, and the signoff run stopped at 20 minutes.
+
+The detector stalls Newton at the default current tolerance
+   Symptom: the fitted loop's deck, with only ref_buf, bbpd and four kit buffers as transistors, took 121 s of CPU for six reference cycles, at 10 to 29 Newton iterations a time point. Cause: the detector's SR latch and its 650 kohm output delay carry nanoamperes, and BSIM-CMG's currents under OSDI carry roundoff near the default abstol of 1 pA, so Newton wanders there. Removing the latch and output stage, or setting abstol to 10 pA, each brought 5 ns of the deck from 126 s to under 2 s; the oscillator deck, at 3 iterations a point, did not change. Fix: every deck runs with abstol = 10 pA, far below the nanoamperes that any node of the design carries. Run: scratch profiles of the fitted loop's deck at tt with each block and option.
 
 A larger time step stalls at the reference everywhere
    Symptom: at a 3, 4 or 5 ps maximum step the oscillator deck stops with "timestep too small" at node refin, ref or an inner node of a kit inverter, after 5 to 51 ns. A capacitor of 0.15 or 2 fF on refin, edges shaped by tanh, gear integration, 100 Newton iterations a point and looser tolerances each moved the stall but did not remove it; the trouble holds at time steps of 1e-23 s, which points at a discontinuity in the device model rather than at the step control. The deck without the ring runs clean at 3 ps in most runs, and its runs fall back to 2 ps when it stalls. Fix: none found; the oscillator and loop decks keep 1.5 ps. Run: scratch 10 and 60 ns runs of the dco bench's settling deck at tt with each setting.
