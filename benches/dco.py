@@ -1,52 +1,148 @@
 #!/usr/bin/env python3
-"""DCO bench: every band at both fine ends in both modes"""
+"""DCO bench: range, band overlap and fine gain in both modes"""
 import argparse
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mahtix import dco, measure, spice  # noqa: E402
+from mahtix.dco import Step  # noqa: E402
 
 MODES = {0: "rs", 1: "fb"}
-MID_BAND = 16
+LOW, HIGH = 3.25e9, 4.75e9
+TARGET = 4.0e9
+TOP, BOTTOM = 0, dco.BANDS - 1
+# Band 8 runs near the target at every corner measured, and the drift is judged there
+DRIFT_BAND = 8
+
+# The bias settles without the ring in runs of BIAS_CHUNK_S after the first, which the check
+# passes within one or two chunks at tt. Fallback starts from the settled reduced-swing bias
+# rather than from power-up, which saves the first 100 ns of slew.
+BIAS_CHUNK_S = 64e-9
+# At a 10 ps maximum step the deck without the ring ends 400 ns from power-up at tt within 7 uV of
+# the 5 ps run on every bias line, about 0.005 % of the ring's frequency, for 57 % of the CPU time
+BIAS_STEP_S = 10e-12
+
+# The probe run starts the ring at band 31, holds it JOIN_S, and measures each probe band over
+# PROBE_PERIODS periods. Its holds are sized for FLOOR_HZ, below band 31 at ss, 125 C in fallback
+# (1.57 GHz), because nothing is measured yet.
+JOIN_S = 1e-9
+FLOOR_HZ = 1.25e9
+PROBES = (BOTTOM, 16, DRIFT_BAND, TOP)
+PROBE_PERIODS = 2
+PROBE_JUMP_S = 3e-9
+# The measuring run sizes each hold for a frequency GUARD below the one expected from the probes,
+# and holds JUMP_S after each full-scale fine jump before the next hold: at ss, 125 C in fallback
+# the ring comes within 0.1 % of its new frequency about 7 ns after a jump, at tt within 4 ns.
+# MARGIN bands more than the probes call for are measured on each side of the range.
+GUARD = 0.9
+JUMP_S = 7e-9
+MARGIN = 1
 
 
-def sweep(at, mode):
-    """Frequencies of every band at fine 0 and fine 1023, each mode settled from power-up, and the steps
-    at the unary carries in reduced swing at the typical corner and 25 C, where the DAC is budgeted."""
+def settle(at, presets):
+    """The bias of one mode settled without the ring at fine 0, from power-up or from presets."""
+    first = dco.BIAS_SETTLE_S if presets is None else BIAS_CHUNK_S
+    return dco.settle_bias("dco", at, BOTTOM, 0, presets, first=first, chunk=BIAS_CHUNK_S, step=BIAS_STEP_S)
+
+
+def probe(at, tag, bias):
+    """Start the ring from the settled bias and measure the probe bands at fine 0 and the top band
+    at both fine ends. Returns the probes at fine 0, the ratio of full scale to fine 0, and the
+    state at the end, where the top band sits at full scale."""
+    floor = dco.hold_time(FLOOR_HZ, 1 + dco.LEAD_PERIODS + PROBE_PERIODS)
+    steps = [Step(BOTTOM, 0, JOIN_S, measured=False)] + [Step(band, 0, floor) for band in PROBES]
+    # Hold full scale to the end of a whole reference period, so that the next run's reference
+    # edges follow on
+    held = sum(step.hold for step in steps) + PROBE_JUMP_S + floor
+    periods = math.ceil(held / dco.REFERENCE_S - 1e-6)
+    steps.append(Step(TOP, dco.FINE_MAX, PROBE_JUMP_S + floor + periods * dco.REFERENCE_S - held))
+    print(f"{tag}: starting the ring at band {BOTTOM} and probing bands {', '.join(map(str, PROBES))}", flush=True)
+    try:
+        found, state = dco.hold_run("dco", f"{tag}_probe", at, steps, dco.kicked(bias, at), keep=True,
+                                    periods=PROBE_PERIODS)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{tag}: the ring gave no clock of {FLOOR_HZ / 1e9:g} GHz or more in the probe "
+                                   f"run: {error}") from None
+    fine0 = dict(zip(PROBES, found[1:-1]))
+    for band, value in fine0.items():
+        print(f"{tag} probe band {band:2d} fine 0: {value / 1e9:.4f} GHz", flush=True)
+    ratio = found[-1] / fine0[TOP]
+    print(f"{tag} probe band {TOP:2d} fine {dco.FINE_MAX}: {found[-1] / 1e9:.4f} GHz, {100 * (ratio - 1):.2f} % "
+          f"over fine 0", flush=True)
+    return fine0, ratio, state
+
+
+def schedule(expected, ratio, first, last):
+    """The holds of the measuring run and the code that each measured hold stands for. The run
+    starts at the top band at full scale, where the probe ended, holds every band of the span at
+    full scale, jumps once to fine 0 at band 31, comes back up the span, and ends at the drift
+    band, which the probe measured before its own jump."""
+    def hold(band, fine):
+        return dco.hold_time(GUARD * expected[band] * (ratio if fine else 1))
+
+    span = range(first, last + 1)
+    codes = [(TOP, dco.FINE_MAX)] + [(band, dco.FINE_MAX) for band in span if band != TOP]
+    codes += [(BOTTOM, 0)] + [(band, 0) for band in reversed(span) if band not in (BOTTOM, DRIFT_BAND)]
+    codes.append((DRIFT_BAND, 0))
+    steps = [Step(TOP, dco.FINE_MAX, dco.LEAD_S, measured=False)]
+    for (band, fine), previous in zip(codes, [dco.FINE_MAX] + [fine for _, fine in codes]):
+        if fine != previous:
+            steps.append(Step(band, fine, JUMP_S, measured=False))
+        steps.append(Step(band, fine, hold(band, fine)))
+    return steps, codes
+
+
+def sweep(at, mode, presets):
+    """Settle one mode's bias, probe the bands and measure the span in one run. Returns the bias
+    state and the figures of the mode."""
     at = at.replace(fallback=mode)
     tag = MODES[mode]
     print(f"{tag}: settling the bias at {at}", flush=True)
-    state = dco.settle("dco", at, MID_BAND, 0)
-    ranges = dco.band_ranges("dco", at, state)
-    for band, (low, high) in enumerate(ranges):
+    bias = settle(at, presets)
+    probes, ratio, state = probe(at, tag, bias)
+
+    # The span's bands come from the probes: every band whose fine-0 frequency, interpolated in
+    # period, lies below HIGH and whose full scale, at the top band's ratio, reaches LOW, and MARGIN
+    # bands more each side. check_margins then shows from the measured edges that no band outside
+    # the span reaches the range.
+    expected = measure.expected_bands(probes, dco.BANDS)
+    first, last = measure.span_bands(expected, ratio, LOW, HIGH, MARGIN)
+    steps, codes = schedule(expected, ratio, first, last)
+    print(f"{tag}: measuring bands {first} to {last} at both fine ends in one run of "
+          f"{1e9 * sum(step.hold for step in steps):.1f} ns", flush=True)
+    found = [value for value in dco.hold_run("dco", f"{tag}_span", at, steps, state)[0] if value is not None]
+    measured = dict(zip(codes, found))
+
+    # Drift from the probe, before both full-scale jumps, to the end of the run
+    drift = measured[(DRIFT_BAND, 0)] / probes[DRIFT_BAND] - 1
+    print(f"{tag}: band {DRIFT_BAND} at fine 0 moved {100 * drift:+.4f} % from the probe to the end of the run",
+          flush=True)
+    if abs(drift) > dco.SWEEP_DRIFT:
+        raise spice.SimulationError(f"{tag}: the bias moved {100 * drift:+.3f} % during the run")
+    ranges = [(measured[(band, 0)], measured[(band, dco.FINE_MAX)]) for band in range(first, last + 1)]
+    for band, (low, high) in zip(range(first, last + 1), ranges):
         print(f"{tag} band {band:2d}: {low / 1e9:.4f} .. {high / 1e9:.4f} GHz, span {(high - low) / 1e6:.1f} MHz",
               flush=True)
-    steps = None
-    if mode == 0 and at.name == "tt" and at.temp == 25:
-        print(f"{tag}: stepping the fine code across the unary carries {dco.CARRIES} at band {MID_BAND}", flush=True)
-        steps = dco.carry_steps("dco", at, MID_BAND, state)
-    return ranges, steps
+    measure.check_margins(ranges, first, dco.BANDS, LOW, HIGH)
+    return bias, {"lowest": measured[(BOTTOM, 0)], "highest": measured[(TOP, dco.FINE_MAX)], "first": first,
+                  "ranges": ranges}
 
 
-def report(tag, ranges, steps):
-    overlap, covered = measure.band_overlap(ranges)
-    lows = [low for low, _ in ranges]
-    highs = [high for _, high in ranges]
-    gain = (ranges[MID_BAND][1] - ranges[MID_BAND][0]) / dco.FINE_MAX
+def report(tag, figures):
+    ranges, first = figures["ranges"], figures["first"]
+    overlap, covered = measure.band_overlap(ranges, LOW, HIGH)
+    # Fine gain at the band whose span is centred nearest the target
+    centre = min(range(len(ranges)), key=lambda index: abs(sum(ranges[index]) / 2 - TARGET))
+    gain = (ranges[centre][1] - ranges[centre][0]) / dco.FINE_MAX
     print(f"{tag}: 3.25 to 4.75 GHz covered with no gap: {'yes' if covered else 'no'}", flush=True)
-    print(f"{tag}_fmin_ghz = {min(lows) / 1e9:.4f}")
-    print(f"{tag}_fmax_ghz = {max(highs) / 1e9:.4f}")
+    print(f"{tag}: fine gain taken at band {first + centre}", flush=True)
+    print(f"{tag}_fmin_ghz = {figures['lowest'] / 1e9:.4f}")
+    print(f"{tag}_fmax_ghz = {figures['highest'] / 1e9:.4f}")
     print(f"{tag}_overlap_pct = {overlap:.2f}")
     print(f"{tag}_fine_lsb_mhz = {gain / 1e6:.4f}")
-    # The carry steps are measured in reduced swing, the mode that the budget of the DAC is set for,
-    # against the mean LSB of the same band
-    if steps:
-        errors, worst = measure.carry_errors(steps, gain)
-        for carry in sorted(errors):
-            print(f"{tag} carry {carry:4d}: step error {errors[carry]:+.2f} LSB", flush=True)
-        print(f"{tag}_carry_error_lsb = {worst:.3f}")
 
 
 def main():
@@ -57,9 +153,12 @@ def main():
     overrides = {} if args.temp is None else {"temp": args.temp}
     at = spice.corner(args.corner, **overrides)
     print(f"dco bench at {at}", flush=True)
-    results = {mode: sweep(at, mode) for mode in MODES}
-    for mode, (ranges, steps) in results.items():
-        report(MODES[mode], ranges, steps)
+    results, bias = {}, None
+    for mode in MODES:
+        bias, results[mode] = sweep(at, mode, bias)
+    for mode, figures in results.items():
+        report(MODES[mode], figures)
+    print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}")
 
 
 if __name__ == "__main__":
@@ -67,4 +166,5 @@ if __name__ == "__main__":
         main()
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}", file=sys.stderr)
         sys.exit(1)

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A 4-bit bank over 2.4 : 1 steps 9.3 % between the top bands, more than the fine range, which leaves 4.56 to 4.58 GHz unreachable at ss.
      - serious
      - 5-bit bank with a top step of at most 4.5 %, fine range 9 %.
-     - Built. The dco bench prints every band's span and the rows ``overlap_rs`` and ``overlap_fb`` at every corner and temperature.
+     - Built. The dco bench prints the span of every band that reaches 3.25 to 4.75 GHz, with one band beyond each edge, and the rows ``overlap_rs`` and ``overlap_fb`` at every corner and temperature.
    * - 2
      - A tail reference set by a resistor moves as 1/rscale, so one code spreads 2.04 : 1 over corners and 3.25 to 4.0 GHz is lost at ff.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A binary 10-bit DAC with a 1-fin LSB has a mid-scale step error of 3.2 LSB sigma.
      - moderate
      - Top 4 bits as 15 equal elements.
-     - Built: the dco bench prints the step error at every unary carry and the worst of them (``*_carry_error_lsb``). dco_mismatch is not built yet.
+     - Not built yet: the carry steps are to be measured from settled codes by dco_mismatch. The dco bench no longer measures them, because its holds after a jump of one carry read the DAC and the bias still moving.
    * - 10
      - The linear jitter estimate gave 2.9 ps where a cycle model gave 3.5 ps.
      - moderate

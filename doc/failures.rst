@@ -97,13 +97,16 @@ The settling check passed a bias that was still moving
    Symptom: the whole deck's frequency went on moving by 17 to 22 LSB over hundreds of cycles after runs that started from a state the dco bench called settled. Cause: the check compared single samples 4 ns apart against 0.1 mV. From power-up, sc_bias's amplifier slews the filter capacitors for about 100 ns and the bias then settles with a time constant of about 27 ns at tt and 46 ns at ss: a scratch transient of sc_bias and the DAC alone reached 1 mV of its end value on nbias after 216 ns and 10 uV after 352 ns, while 1 mV on nbias moves the ring by about 0.9 %. Single samples also carry the ring's ripple, so a tight limit on them never passes. Fix: the bias first settles in the deck without the ring, which runs at a 3 ps step for about a tenth of the cost a nanosecond, until the mean of each bias line over four reference periods moves less than 2 uV a period. The whole oscillator then settles from there in 36 ns runs until its own frequency, measured over four periods, moves less than 1e-5 a period; means of the bias lines with the ring running read 4 to 5 uV a period of drift that did not fall from one run to the next, the ring's ripple left in the window or a mode slower than the runs. Run: scratch sc_bias transient at tt over 3 us, scratch oscillator transients from power-up over 160 ns, then the dco bench at tt and ss.
 
 The bias follows a full-scale fine jump for tens of nanoseconds
-   Symptom: in the first one-run band sweeps, band 16 at fine 1023 moved 0.13 % at tt between the start and the end of the second sweep, 40 ns after the jump from fine 0, and 0.19 % at ss, 125 C after 80 ns. Cause: not confirmed. The DAC's own nodes settle within a nanosecond; the suspected path is the jump of nbias coupling into pref through the gate-drain capacitance of the DAC's 24-fin mirror, after which pref comes back through sc_bias's two 15 ns filter sections. Later runs showed that band 16 moves 0.06 to 0.3 % over a sweep even when the sweep starts from a state settled at its own code (0.31 % at ss, 125 C), so the band changes themselves move the bias, by a path not found yet. Fix in the bench: the second sweep holds fine 1023 for 40 ns before it measures, as the first version did, each sweep starts and ends at band 16 and prints how far it moved there, and a sweep that moved more than 1 % fails as unsettled. The range and overlap figures carry that error: 0.3 % is about 12 MHz of range and three to four points of overlap at 4 GHz. Settling again at fine 1023 with the settling check cost two to four minutes of CPU a mode, which the CI's time does not allow. The path into pref is open, and it bears on the loop, whose every fine step gives the same kick in small. Run: dco bench at tt and at ss, 125 C, and the signoff run stopped at 20 minutes.
+   Symptom: in the first one-run band sweeps, band 16 at fine 1023 moved 0.13 % at tt between the start and the end of the second sweep, 40 ns after the jump from fine 0, and 0.19 % at ss, 125 C after 80 ns. Cause: not confirmed. The DAC's own nodes settle within a nanosecond; the suspected path is the jump of nbias coupling into pref through the gate-drain capacitance of the DAC's 24-fin mirror, after which pref comes back through sc_bias's two 15 ns filter sections. Later runs showed that band 16 moves 0.06 to 0.3 % over a sweep even when the sweep starts from a state settled at its own code (0.31 % at ss, 125 C), so the band changes themselves move the bias, by a path not found yet. Fix in the bench: the second sweep holds fine 1023 for 40 ns before it measures, as the first version did, each sweep starts and ends at band 16 and prints how far it moved there, and a sweep that moved more than 1 % fails as unsettled. The range and overlap figures carry that error: 0.3 % is about 12 MHz of range and three to four points of overlap at 4 GHz. Settling again at fine 1023 with the settling check cost two to four minutes of CPU a mode, which the CI's time does not allow. The path into pref is open, and it bears on the loop, whose every fine step gives the same kick in small. Run: dco bench at tt and at ss, 125 C, and the signoff run stopped at 20 minutes. The bench now measures both fine ends in one run with two full-scale jumps, each followed by 7 ns without a measurement, because in scratch transients band 8 came within 0.07 % of its new frequency 3.7 ns after a jump at tt and within 0.08 % after 7.4 ns at ss, 125 C in fallback. It judges the drift at band 8, fine 0, from the probe run before the first jump to the end of the measuring run.
 
 A larger time step stalls at the reference everywhere
    Symptom: at a 3, 4 or 5 ps maximum step the oscillator deck stops with "timestep too small" at node refin, ref or an inner node of a kit inverter, after 5 to 51 ns. A capacitor of 0.15 or 2 fF on refin, edges shaped by tanh, gear integration, 100 Newton iterations a point and looser tolerances each moved the stall but did not remove it; the trouble holds at time steps of 1e-23 s, which points at a discontinuity in the device model rather than at the step control. The deck without the ring runs clean at 3 ps in most runs, and its runs fall back to 2 ps when it stalls. Fix: none found; the oscillator and loop decks keep 1.5 ps. Run: scratch 10 and 60 ns runs of the dco bench's settling deck at tt with each setting.
 
 The CI did not finish in its two hours
    Symptom: the CI run of the commit with 300 closed-loop cycles was stopped at 7200 s during signoff's benches. Cause: on the machine of the next session, of the same kind, a nanosecond of the oscillator deck took 4.7 s of CPU and a reference cycle of the whole deck about 34 s with other runs beside it, about six times the rates recorded when the benches were sized; the benches are now sized for that machine. Each dco point ran 128 separate frequency runs with their own start-up, and each loop run about 500 cycles of the whole deck. Fix: each fine end's band sweep is one run; the dco bench leaves out the static code inverters and the loads that the loop deck carries; five carry steps run at tt and 25 C only; the loop bench runs the whole deck twice (12 cycles in hold to measure, then the same with the code corrected and the reference placed) and closes the loop for 12 cycles under signoff. Listing the loop bench first in the configuration did not make signoff start it first. Run: issues ci of that commit, then timed runs of both benches at tt.
+
+Band 31 fills no measuring window at ss, 125 C
+   Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, one period more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
 
 A shunt conductance moves the oscillator
    Symptom: the loop deck ran the oscillator 16 MHz (0.4 %, about 55 LSB) above the frequency that the dco bench measured at the same code, so the tracking gear slipped from the start. Cause: ``.options rshunt=1e9``, added so that the divider's TSPC nodes have an operating point, loads the high-impedance outputs of the bias amplifiers and the replica's resistor ladder. Fix: a shunt of 1e12 ohm, which left the frequency unchanged to 20 kHz. Run: the dco deck at band 9, fine 583, tt, with each shunt.

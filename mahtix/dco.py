@@ -55,20 +55,19 @@ SKIP_S = 1e-9
 STEP_S = 1.5e-12
 STEP_FLOOR_S = 0.6e-12
 
-# Sweeps hold each code for HOLD_S and take the frequency over its last WINDOW_S, two periods at
-# 1.7 GHz.
-HOLD_S = 1.4e-9
-WINDOW_S = 1.2e-9
+# Every frequency is taken over the last WINDOW_PERIODS periods of its hold, and at least
+# LEAD_PERIODS whole periods must lie between the hold's first rising crossing and the window: after a
+# change from band 9 to band 7 at tt the first whole period ran 0.7 % fast and the second 0.05 %. A
+# hold sized by hold_time spans one period more than both at the lowest frequency expected, for the
+# phase of the first crossing, so that a slow code, such as band 31 at ss, 125 C in fallback
+# (1.57 GHz), fills its window as a fast one does.
+WINDOW_PERIODS = 3
+LEAD_PERIODS = 1
 LEAD_S = 2e-9
-# After a full-scale jump of the fine code the sweep holds the new code this long before it measures:
-# the DAC follows in a few nanoseconds, and a slower part, which the sweep's own check bounds, stays
-JUMP_S = 40e-9
-# The carries whose steps are measured: the first five, each 63 LSB from the last, for the CPU time
-CARRIES = (64, 128, 192, 256, 320)
-# A sweep ends where it started, at one code; the two frequencies there must agree to this share.
-# Band 16 moves 0.06 to 0.3 % over a sweep that starts settled (dco bench at tt, ss and ff), for a
-# reason not found yet: the band changes themselves disturb the bias. The drift is printed, and a
-# sweep that moves more than SWEEP_DRIFT, 40 MHz at 4 GHz, fails as unsettled.
+# A code measured before and after a run of band changes and full-scale fine jumps must read the
+# same to this share. Those changes move the bias by a path not found yet (band 16 moved 0.06 to
+# 0.3 % over the earlier one-run band sweeps at tt, ss and ff); a run that moves more than
+# SWEEP_DRIFT, 40 MHz at 4 GHz, fails as unsettled.
 SWEEP_DRIFT = 1e-2
 
 
@@ -166,21 +165,33 @@ def settle_run(bench, name, at, text, stop, step, levels, uic):
     return snapshot(result.waves), drift * REFERENCE_S / SETTLE_WINDOW_S
 
 
+def settle_bias(bench, at, band, fine, presets=None, first=BIAS_SETTLE_S, chunk=BIAS_RESETTLE_S, step=BIAS_STEP_S):
+    """Settle the bias in the deck without the ring, from power-up or from presets, over a first run
+    of `first` and then runs of `chunk`, each at a maximum step of `step`, and return every node
+    voltage at the end."""
+    state = {INTEGRATOR: at.vdd / 2} if presets is None else presets
+    for index in range(SETTLE_CHUNKS):
+        state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_bias{index}", at,
+                                  bias_body(at, band, fine, state), first if index == 0 else chunk,
+                                  step, (), index == 0 and presets is None)
+        print(f"settling the bias without the ring at band {band} fine {fine}: run {index}, drift "
+              f"{1e6 * drift:.2f} uV a period", flush=True)
+        if drift < SETTLED_V:
+            return state
+    raise spice.SimulationError(f"the bias at band {band}, fine {fine} was still moving after {SETTLE_CHUNKS} runs")
+
+
+def kicked(state, at):
+    """A settled state with the ring's first nodes pulled apart, to start the ring."""
+    return state | {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
+
+
 def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
     """Run the oscillator until its bias has settled, from power-up or from earlier presets, and
     return every node voltage at the end, to start later runs from. From power-up the bias settles
     first without the ring, and the ring is kicked apart when it joins."""
     if presets is None:
-        state = {INTEGRATOR: at.vdd / 2}
-        for chunk in range(SETTLE_CHUNKS):
-            state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_bias{chunk}", at,
-                                      bias_body(at, band, fine, state), BIAS_SETTLE_S if chunk == 0 else BIAS_RESETTLE_S,
-                                      BIAS_STEP_S, (), chunk == 0)
-            print(f"settling the bias without the ring at band {band} fine {fine}: run {chunk}, drift "
-                  f"{1e6 * drift:.2f} uV a period", flush=True)
-            if drift < SETTLED_V:
-                break
-        presets = state | {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
+        presets = kicked(settle_bias(bench, at, band, fine), at)
     state = presets
     for chunk in range(SETTLE_CHUNKS):
         state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_{chunk}", at,
@@ -220,61 +231,60 @@ def frequency(bench, at, band, fine, presets, trim=8):
     return measure.frequency(waves["time"], waves["v(clk_i)"], at.vdd / 2, skip=SKIP_S)
 
 
-def sweep(bench, name, at, steps, presets):
-    """Hold each step's code in turn in one run from a settled state, and return the frequency over
-    the last WINDOW_S of each measured hold, in the order of the steps (None where not measured)."""
-    # The ring restarts from the operating point at the start of the run, so the first code is held
-    # LEAD_S before its own hold
-    steps = [Step(steps[0].band, steps[0].fine, LEAD_S, measured=False)] + list(steps)
+def hold_time(lowest, periods=1 + LEAD_PERIODS + WINDOW_PERIODS):
+    """How long a code must be held to give `periods` periods at the lowest frequency expected."""
+    if not lowest > 0:
+        raise ValueError(f"expected frequency {lowest} is not positive")
+    return periods / lowest
+
+
+def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS):
+    """Hold each step's code in turn in one run from presets, and return the frequency over the last
+    `periods` periods of each measured hold, in the order of the steps (None where not measured),
+    and with keep every node voltage at the end (else None)."""
     schedule, start = [], 0.0
     for step in steps:
         schedule.append((start, step.band, step.fine))
         start += step.hold
-    result = spice.Simulation(bench, f"{name}_{tag(at)}", at, LEVELS).run(body(at, schedule, presets=presets),
-                                                                          save=["v(clk_i)"], stop=start, step=STEP_S)
-    time, clock = result.waves["time"], result.waves["v(clk_i)"]
+    simulation = spice.Simulation(bench, f"{name}_{tag(at)}", at, LEVELS)
+    text = body(at, schedule, presets=presets)
+    if keep:
+        # Every vector is kept over the whole run and written for its end alone, and the clock is
+        # written before that resampling
+        clock = simulation.folder / "clock.txt"
+        if clock.exists():
+            clock.unlink()
+        result = simulation.run(text, save="all", stop=start, step=STEP_S, grid=start / 2,
+                                extra_control=f"wrdata {clock} v(clk_i)")
+        waves = spice.read_waves(clock, start, simulation.name)
+        state = snapshot(result.waves)
+    else:
+        waves = simulation.run(text, save=["v(clk_i)"], stop=start, step=STEP_S).waves
+        state = None
+    time, clock = waves["time"], waves["v(clk_i)"]
     found = []
-    for (begin, _, _), step in zip(schedule, steps):
+    for (begin, band, fine), step in zip(schedule, steps):
         if not step.measured:
             found.append(None)
             continue
-        end = begin + step.hold
-        found.append(window_frequency(time, clock, end - min(WINDOW_S, step.hold), end, at.vdd))
-    return found[1:]
+        inside = (time >= begin) & (time <= begin + step.hold)
+        try:
+            edges = measure.crossings(time[inside], clock[inside], at.vdd / 2)
+            if edges.size <= LEAD_PERIODS:
+                raise measure.MeasureError(f"{edges.size} rising crossings leave no lead of {LEAD_PERIODS} periods")
+            found.append(measure.frequency(time[inside], clock[inside], at.vdd / 2, periods=periods,
+                                           skip=edges[LEAD_PERIODS]))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{simulation.name}, band {band}, fine {fine} held {1e9 * step.hold:.3g} ns "
+                                       f"from {1e9 * begin:.4g} ns: {error}") from None
+    return found, state
 
 
-def band_sweep(bench, at, code, presets, start_band=16, jump=0.0):
-    """Every band at one fine code in one run, from a state settled at start_band, held `jump` first
-    at start_band and this code where the state was settled at another. The run starts and ends at
-    start_band, and the two frequencies there must agree to SWEEP_DRIFT, or the bias was still
-    moving. Returns the frequency of every band."""
-    steps = [Step(start_band, code, jump, measured=False)] if jump else []
-    steps += [Step(start_band, code, HOLD_S)] + [Step(band, code, HOLD_S) for band in range(BANDS)]
-    steps.append(Step(start_band, code, HOLD_S))
-    found = [value for value in sweep(bench, f"bands_f{code}", at, steps, presets) if value is not None]
-    drift = (found[-1] - found[0]) / found[0]
-    print(f"band sweep at fine {code}: band {start_band} moved {100 * drift:+.4f} % over the sweep", flush=True)
-    if abs(drift) > SWEEP_DRIFT:
-        raise spice.SimulationError(f"the bias moved {100 * drift:+.3f} % during the band sweep at fine {code}")
-    return found[1:-1]
-
-
-def band_ranges(bench, at, presets, start_band=16):
-    """Every band at fine 0 and at fine 1023, from a state settled at start_band and fine 0; the second
-    sweep holds fine 1023 for JUMP_S first. Returns [(f at fine 0, f at fine 1023)] for every band."""
-    low = band_sweep(bench, at, 0, presets, start_band)
-    high = band_sweep(bench, at, FINE_MAX, presets, start_band, jump=JUMP_S)
-    return list(zip(low, high))
-
-
-def carry_steps(bench, at, band, presets, carries=CARRIES, first=12e-9, hold=3e-9):
-    """Steps of one LSB across unary carries c, in one run from a settled state: c - 1 for `first`
-    after the jump from the last carry, then c and c - 1 again for `hold` each. The step is f(c) less
-    the mean of the two holds of c - 1, which cancels a bias still moving slowly after the jump; the
-    DAC follows a jump with a time constant of about 2 ns, so `first` leaves 63 LSB under 0.2 LSB.
-    Returns {c: step in Hz}."""
-    steps = []
-    for carry in carries:
-        steps += [Step(band, carry - 1, first), Step(band, carry, hold), Step(band, carry - 1, hold)]
-    found = sweep(bench, f"carry_b{band}", at, steps, presets)
-    return {carry: found[3 * k + 1] - (found[3 * k] + found[3 * k + 2]) / 2 for k, carry in enumerate(carries)}
+def sweep(bench, name, at, steps, presets):
+    """Hold each step's code in turn in one run from a settled state, and return the frequency over
+    the last WINDOW_PERIODS periods of each measured hold, in the order of the steps (None where
+    not measured)."""
+    # The ring restarts from the operating point at the start of the run, so the first code is held
+    # LEAD_S before its own hold
+    steps = [Step(steps[0].band, steps[0].fine, LEAD_S, measured=False)] + list(steps)
+    return hold_run(bench, name, at, steps, presets)[0][1:]

@@ -337,15 +337,7 @@ def carry_errors(steps, lsb):
 
 # Coarse band overlap
 
-def band_overlap(band_ranges, low=3.25e9, high=4.75e9):
-    """Return the least overlap of adjacent bands in percent and the coverage.
-
-    band_ranges holds (fmin, fmax) for every band in band order, with the
-    frequency falling as the band rises. The overlap of bands k and k+1 is
-    (fmax[k+1] - fmin[k]) / (fmax[k] - fmin[k]) * 100, negative for a gap.
-    Only pairs in which either band reaches into [low, high] are counted.
-    The second value is True when the bands cover [low, high] without a gap.
-    """
+def _ranges(band_ranges, least):
     if band_ranges is None:
         raise MeasureError("band_ranges is missing")
     try:
@@ -354,15 +346,10 @@ def band_overlap(band_ranges, low=3.25e9, high=4.75e9):
         raise MeasureError(f"band_ranges is not numeric: {error}") from error
     if bands.ndim != 2 or bands.shape[1] != 2:
         raise MeasureError(f"band_ranges must be (fmin, fmax) pairs, got shape {bands.shape}")
-    if bands.shape[0] < 2:
-        raise MeasureError(f"band_ranges needs at least 2 bands, got {bands.shape[0]}")
+    if bands.shape[0] < least:
+        raise MeasureError(f"band_ranges needs at least {least} bands, got {bands.shape[0]}")
     if not np.all(np.isfinite(bands)):
         raise MeasureError("band_ranges holds a NaN or infinite value")
-    low = _scalar("low", low, positive=True)
-    high = _scalar("high", high, positive=True)
-    if not high > low:
-        raise MeasureError(f"high {high!r} must exceed low {low!r}")
-
     fmin, fmax = bands[:, 0], bands[:, 1]
     narrow = np.flatnonzero(fmax <= fmin)
     if narrow.size:
@@ -372,6 +359,28 @@ def band_overlap(band_ranges, low=3.25e9, high=4.75e9):
         raise MeasureError(
             f"band {rising[0] + 1} is not below band {rising[0]}, so the bands are out of order"
         )
+    return bands
+
+
+def _range(low, high):
+    low = _scalar("low", low, positive=True)
+    high = _scalar("high", high, positive=True)
+    if not high > low:
+        raise MeasureError(f"high {high!r} must exceed low {low!r}")
+    return low, high
+
+def band_overlap(band_ranges, low=3.25e9, high=4.75e9):
+    """Return the least overlap of adjacent bands in percent and the coverage.
+
+    band_ranges holds (fmin, fmax) for every band in band order, with the
+    frequency falling as the band rises. The overlap of bands k and k+1 is
+    (fmax[k+1] - fmin[k]) / (fmax[k] - fmin[k]) * 100, negative for a gap.
+    Only pairs in which either band reaches into [low, high] are counted.
+    The second value is True when the bands cover [low, high] without a gap.
+    """
+    bands = _ranges(band_ranges, 2)
+    low, high = _range(low, high)
+    fmin, fmax = bands[:, 0], bands[:, 1]
 
     # Score the pairs that touch the range
     reaches = (fmax >= low) & (fmin <= high)
@@ -389,3 +398,82 @@ def band_overlap(band_ranges, low=3.25e9, high=4.75e9):
         reach = max(reach, band_max)
     covered = bool(reach >= high)
     return least, covered
+
+
+# Bands to measure
+
+def expected_bands(probes, count):
+    """Return the expected frequency of each of count bands at one fine code.
+
+    probes maps at least two bands to their measured frequency at that code,
+    falling as the band rises. The period is taken as linear in the band
+    between probes, as equal steps of bank capacitance give, and is
+    extrapolated from the end pairs.
+    """
+    if not probes:
+        raise MeasureError("probes is missing or empty")
+    count = _count("count", count, 2)
+    bands = sorted(_count("probe band", band, 0) for band in probes)
+    if len(bands) < 2:
+        raise MeasureError(f"probes needs at least 2 bands, got {len(bands)}")
+    if bands[-1] >= count:
+        raise MeasureError(f"probe band {bands[-1]} is beyond the {count} bands")
+    periods = np.array([1 / _scalar(f"probe at band {band}", probes[band], positive=True) for band in bands])
+    if np.any(np.diff(periods) <= 0):
+        raise MeasureError("the probes do not fall in frequency as the band rises")
+
+    # Interpolate the period, and extend the end segments
+    every = np.arange(count)
+    slope_below = (periods[1] - periods[0]) / (bands[1] - bands[0])
+    slope_above = (periods[-1] - periods[-2]) / (bands[-1] - bands[-2])
+    period = np.interp(every, bands, periods)
+    period = np.where(every < bands[0], periods[0] + (every - bands[0]) * slope_below, period)
+    period = np.where(every > bands[-1], periods[-1] + (every - bands[-1]) * slope_above, period)
+    if np.any(period <= 0):
+        raise MeasureError("the probes extrapolate to a band with no period")
+    return 1 / period
+
+
+def span_bands(expected, fine_ratio, low=3.25e9, high=4.75e9, margin=1):
+    """Return the first and last band whose span can meet [low, high], widened by margin bands.
+
+    expected holds the frequency of every band at fine 0, in band order, and
+    fine_ratio is f(full scale) / f(fine 0), measured at one band and taken
+    for all. The result is clipped to the bands given.
+    """
+    slowest = _vector("expected", expected)
+    if np.any(slowest <= 0):
+        raise MeasureError("expected holds a frequency at or below zero")
+    fine_ratio = _scalar("fine_ratio", fine_ratio, positive=True)
+    if fine_ratio <= 1:
+        raise MeasureError(f"fine_ratio {fine_ratio!r} does not raise the frequency")
+    margin = _count("margin", margin, 0)
+    low, high = _range(low, high)
+    meets = np.flatnonzero((slowest * fine_ratio >= low) & (slowest <= high))
+    if not meets.size:
+        raise MeasureError(f"no band is expected to reach into [{low!r}, {high!r}] Hz")
+    return max(int(meets[0]) - margin, 0), min(int(meets[-1]) + margin, slowest.size - 1)
+
+
+def check_margins(band_ranges, first, count, low=3.25e9, high=4.75e9):
+    """Check that no band outside a measured run of bands can reach [low, high].
+
+    band_ranges holds (fmin, fmax) of bands first, first + 1, and so on, with
+    the frequency falling as the band rises. Unless the run starts at band 0,
+    its first band must lie wholly above high, and unless it ends at the last
+    of count bands, its last band wholly below low. Raises MeasureError
+    otherwise.
+    """
+    bands = _ranges(band_ranges, 1)
+    first = _count("first", first, 0)
+    count = _count("count", count, 1)
+    low, high = _range(low, high)
+    last = first + len(bands) - 1
+    if last >= count:
+        raise MeasureError(f"bands {first} to {last} run beyond the {count} bands")
+    if first > 0 and bands[0, 0] <= high:
+        raise MeasureError(f"band {first}, the first measured, reaches down to {bands[0, 0]!r} Hz, "
+                           f"so band {first - 1} may reach into the range too")
+    if last < count - 1 and bands[-1, 1] >= low:
+        raise MeasureError(f"band {last}, the last measured, reaches up to {bands[-1, 1]!r} Hz, "
+                           f"so band {last + 1} may reach into the range too")

@@ -184,6 +184,9 @@ class Result:
 class Simulation:
     """One ngspice run in its own folder."""
 
+    # CPU seconds of every ngspice run of this process, failed attempts too
+    cpu_seconds = 0.0
+
     def __init__(self, bench, name, at=None, levels=None):
         self.at = at or corner()
         self.levels = levels
@@ -249,6 +252,7 @@ class Simulation:
             raise SimulationError(f"{self.name}: ngspice ran out of its {minutes} minutes") from None
         after = os.times()
         cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        Simulation.cpu_seconds += cpu
         log = done.stdout + done.stderr
         (self.folder / "deck.log").write_text(log)
         check(log, self.name, done.returncode)

@@ -10,11 +10,14 @@ from mahtix.measure import (
     average_power,
     band_overlap,
     carry_errors,
+    check_margins,
     crossings,
     edge_pairs,
+    expected_bands,
     frequency,
     lock_check,
     reference_spur,
+    span_bands,
 )
 
 PS = 1e-12
@@ -518,3 +521,122 @@ def test_band_overlap_rejects_an_empty_range():
     bands = [(4.4 * GHZ, 5.0 * GHZ), (3.9 * GHZ, 4.52 * GHZ)]
     with pytest.raises(MeasureError):
         band_overlap(bands, low=4.5 * GHZ, high=4.0 * GHZ)
+
+
+# Bands to measure
+
+def bank(band, ratio=1.0):
+    # Period linear in the band: 5.2 GHz at band 0, 2.15 GHz at band 31
+    return ratio / (1 / (5.2 * GHZ) + band * (1 / (2.15 * GHZ) - 1 / (5.2 * GHZ)) / 31)
+
+
+def test_expected_bands_follow_a_linear_period():
+    found = expected_bands({0: bank(0), 10: bank(10), 31: bank(31)}, 32)
+
+    np.testing.assert_allclose(found, [bank(band) for band in range(32)], rtol=1e-12)
+
+
+def test_expected_bands_extend_the_end_pairs():
+    found = expected_bands({16: bank(16), 8: bank(8)}, 32)
+
+    assert found[0] == pytest.approx(bank(0), rel=1e-12)
+    assert found[31] == pytest.approx(bank(31), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "probes, count",
+    [
+        (None, 32),
+        ({}, 32),
+        ({8: 4 * GHZ}, 32),
+        ({0: 5 * GHZ, 8: math.nan}, 32),
+        ({0: 3 * GHZ, 8: 4 * GHZ}, 32),
+        ({0: 5 * GHZ, 32: 2 * GHZ}, 32),
+        ({-1: 5 * GHZ, 8: 4 * GHZ}, 32),
+        ({0.5: 5 * GHZ, 8: 4 * GHZ}, 32),
+        ({0: 5 * GHZ, 8: 0.0}, 32),
+        ({5: 10 * GHZ, 6: 1 * GHZ}, 32),
+        ({0: 5 * GHZ, 8: 4 * GHZ}, None),
+    ],
+    ids=["missing", "empty", "one probe", "nan", "rising", "beyond the bands", "negative band",
+         "fractional band", "zero frequency", "no period at band 0", "no count"],
+)
+def test_expected_bands_reject_garbled_input(probes, count):
+    with pytest.raises(MeasureError):
+        expected_bands(probes, count)
+
+
+EXPECTED = [bank(band) for band in range(32)]
+
+
+def test_span_bands_of_the_bank():
+    # Band 2 starts at 4.76 GHz and band 3 at 4.57; band 15 reaches 3.36 GHz at full scale and
+    # band 16 3.27, band 17 3.19
+    assert span_bands(EXPECTED, 1.09, margin=0) == (3, 16)
+    assert span_bands(EXPECTED, 1.09) == (2, 17)
+    assert span_bands(EXPECTED, 1.09, margin=3) == (0, 19)
+
+
+def test_span_bands_take_the_full_scale_end_of_the_slow_bands():
+    # Without the fine span band 16 stops below 3.25 GHz
+    assert span_bands(EXPECTED, 1.001, margin=0) == (3, 13)
+    assert span_bands(EXPECTED, 1.2, margin=0)[1] == 20
+
+
+def test_span_bands_clip_to_the_bank():
+    assert span_bands(EXPECTED, 1.09, low=2.0 * GHZ, high=6.0 * GHZ, margin=2) == (0, 31)
+
+
+@pytest.mark.parametrize(
+    "expected, ratio, margin",
+    [
+        (None, 1.09, 1),
+        ([], 1.09, 1),
+        ([5 * GHZ, math.nan], 1.09, 1),
+        ([5 * GHZ, -4 * GHZ], 1.09, 1),
+        (EXPECTED, 0.92, 1),
+        (EXPECTED, None, 1),
+        (EXPECTED, 1.09, -1),
+        ([9 * GHZ, 8 * GHZ], 1.09, 1),
+    ],
+    ids=["missing", "empty", "nan", "negative", "falling fine code", "no ratio", "negative margin",
+         "out of range"],
+)
+def test_span_bands_reject_garbled_input(expected, ratio, margin):
+    with pytest.raises(MeasureError):
+        span_bands(expected, ratio, margin=margin)
+
+
+def spans(first, last):
+    return [(bank(band), bank(band, 1.09)) for band in range(first, last + 1)]
+
+
+def test_check_margins_passes_a_span_with_clear_edges():
+    check_margins(spans(2, 17), 2, 32)
+    check_margins(spans(0, 17), 0, 32)
+    check_margins(spans(2, 31), 2, 32)
+
+
+@pytest.mark.parametrize("first, last", [(3, 17), (2, 16), (3, 16)],
+                         ids=["first band in range", "last band in range", "both"])
+def test_check_margins_fails_an_edge_band_in_range(first, last):
+    with pytest.raises(MeasureError):
+        check_margins(spans(first, last), first, 32)
+
+
+@pytest.mark.parametrize(
+    "ranges, first, count",
+    [
+        (None, 2, 32),
+        ([], 2, 32),
+        (spans(2, 17), 20, 32),
+        (spans(2, 17), None, 32),
+        (spans(2, 17)[::-1], 2, 32),
+        ([(4.8 * GHZ, math.nan)], 2, 32),
+        ([(4.8 * GHZ, 4.7 * GHZ)], 2, 32),
+    ],
+    ids=["missing", "empty", "beyond the bands", "no first band", "rising order", "nan", "fmax below fmin"],
+)
+def test_check_margins_reject_garbled_input(ranges, first, count):
+    with pytest.raises(MeasureError):
+        check_margins(ranges, first, count)
