@@ -14,12 +14,13 @@ MODES = {0: "rs", 1: "fb"}
 LOW, HIGH = 3.25e9, 4.75e9
 TARGET = 4.0e9
 TOP, BOTTOM = 0, dco.BANDS - 1
-# Band 8 runs near the target at every corner measured, and the drift is judged there
+# The drift is judged at band 8, which the probe measures before either full-scale jump
 DRIFT_BAND = 8
 
-# The bias settles without the ring in runs of BIAS_CHUNK_S after the first, which the check
-# passes within one or two chunks at tt. Fallback starts from the settled reduced-swing bias
-# rather than from power-up, which saves the first 100 ns of slew.
+# The bias settles without the ring in runs of BIAS_CHUNK_S after the first, so that a bias close to
+# its end is not run 200 ns further. Fallback starts from the settled reduced-swing bias and took
+# 384 ns at tt and 512 ns at ss, 125 C to settle, against 600 ns from power-up in a scratch run at
+# ss, 125 C.
 BIAS_CHUNK_S = 64e-9
 # At a 10 ps maximum step the deck without the ring ends 400 ns from power-up at tt within 7 uV of
 # the 5 ps run on every bias line, about 0.005 % of the ring's frequency, for 57 % of the CPU time
@@ -59,10 +60,11 @@ def probe(at, tag, bias):
     held = sum(step.hold for step in steps) + PROBE_JUMP_S + floor
     periods = math.ceil(held / dco.REFERENCE_S - 1e-6)
     steps.append(Step(TOP, dco.FINE_MAX, PROBE_JUMP_S + floor + periods * dco.REFERENCE_S - held))
+    # The ring's first run from the deck without it has stalled at ff at 1.5 and 1 ps, as in dco.settle
     print(f"{tag}: starting the ring at band {BOTTOM} and probing bands {', '.join(map(str, PROBES))}", flush=True)
     try:
         found, state = dco.hold_run("dco", f"{tag}_probe", at, steps, dco.kicked(bias, at), keep=True,
-                                    periods=PROBE_PERIODS)
+                                    periods=PROBE_PERIODS, floor=dco.STEP_FLOOR_S)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{tag}: the ring gave no clock of {FLOOR_HZ / 1e9:g} GHz or more in the probe "
                                    f"run: {error}") from None

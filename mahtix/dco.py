@@ -238,10 +238,11 @@ def hold_time(lowest, periods=1 + LEAD_PERIODS + WINDOW_PERIODS):
     return periods / lowest
 
 
-def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS):
+def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS, floor=None):
     """Hold each step's code in turn in one run from presets, and return the frequency over the last
     `periods` periods of each measured hold, in the order of the steps (None where not measured),
-    and with keep every node voltage at the end (else None)."""
+    and with keep every node voltage at the end (else None). A run whose step collapses is run
+    again at a smaller step, down to `floor`."""
     schedule, start = [], 0.0
     for step in steps:
         schedule.append((start, step.band, step.fine))
@@ -255,11 +256,11 @@ def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS
         if clock.exists():
             clock.unlink()
         result = simulation.run(text, save="all", stop=start, step=STEP_S, grid=start / 2,
-                                extra_control=f"wrdata {clock} v(clk_i)")
+                                extra_control=f"wrdata {clock} v(clk_i)", floor=floor)
         waves = spice.read_waves(clock, start, simulation.name)
         state = snapshot(result.waves)
     else:
-        waves = simulation.run(text, save=["v(clk_i)"], stop=start, step=STEP_S).waves
+        waves = simulation.run(text, save=["v(clk_i)"], stop=start, step=STEP_S, floor=floor).waves
         state = None
     time, clock = waves["time"], waves["v(clk_i)"]
     found = []
