@@ -106,7 +106,10 @@ The CI did not finish in its two hours
    Symptom: the CI run of the commit with 300 closed-loop cycles was stopped at 7200 s during signoff's benches. Cause: on the machine of the next session, of the same kind, a nanosecond of the oscillator deck took 4.7 s of CPU and a reference cycle of the whole deck about 34 s with other runs beside it, about six times the rates recorded when the benches were sized; the benches are now sized for that machine. Each dco point ran 128 separate frequency runs with their own start-up, and each loop run about 500 cycles of the whole deck. Fix: each fine end's band sweep is one run; the dco bench leaves out the static code inverters and the loads that the loop deck carries; five carry steps run at tt and 25 C only; the loop bench runs the whole deck twice (12 cycles in hold to measure, then the same with the code corrected and the reference placed) and closes the loop for 12 cycles under signoff. Listing the loop bench first in the configuration did not make signoff start it first. Run: issues ci of that commit, then timed runs of both benches at tt.
 
 Band 31 fills no measuring window at ss, 125 C
-   Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, one period more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
+   Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, two periods more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
+
+The first period after a band change runs fast
+   Symptom: in the dco bench at tt with windows in periods, band 7 at fine 0 read 4.0121 GHz when held after band 9, 0.29 % above the 4.0004 GHz it read after band 8 and above the trend of its neighbours, and band 16 read a span of 304 MHz between neighbours of 280 and 269 MHz. Cause: a hold of 4.4 periods can hold only four rising crossings, and then its three-period window starts at the first whole period after the change. After the change from band 9 to band 7 that period ran 0.7 % fast, the next 0.05 %. Fix: at least one whole period after the hold's first rising crossing is left out before the window, and each hold is sized for one period more. Run: the dco bench at tt, then again with the lead period, which read band 7 at 4.0008 GHz and band 16 at 283 MHz.
 
 A shunt conductance moves the oscillator
    Symptom: the loop deck ran the oscillator 16 MHz (0.4 %, about 55 LSB) above the frequency that the dco bench measured at the same code, so the tracking gear slipped from the start. Cause: ``.options rshunt=1e9``, added so that the divider's TSPC nodes have an operating point, loads the high-impedance outputs of the bias amplifiers and the replica's resistor ladder. Fix: a shunt of 1e12 ohm, which left the frequency unchanged to 20 kHz. Run: the dco deck at band 9, fine 583, tt, with each shunt.
