@@ -28,10 +28,12 @@ BIAS_STEP_S = 10e-12
 
 # The probe run starts the ring at band 31, holds it JOIN_S, and measures each probe band over
 # PROBE_PERIODS periods. Its holds are sized for FLOOR_HZ, below band 31 at ss, 125 C in fallback
-# (1.57 GHz), because nothing is measured yet.
+# (1.57 GHz), because nothing is measured yet. It ends with band 31 at full scale, because the fine
+# span grows towards the slow bands (8.1 % at band 0 and 8.7 % at band 24 at ff, -40 C), and only
+# the slow edge of the range depends on it.
 JOIN_S = 1e-9
 FLOOR_HZ = 1.25e9
-PROBES = (BOTTOM, 16, DRIFT_BAND, TOP)
+PROBES = (BOTTOM, 24, 16, DRIFT_BAND, TOP)
 PROBE_PERIODS = 2
 PROBE_JUMP_S = 3e-9
 # The measuring run sizes each hold for a frequency GUARD below the one expected from the probes,
@@ -50,16 +52,16 @@ def settle(at, presets):
 
 
 def probe(at, tag, bias):
-    """Start the ring from the settled bias and measure the probe bands at fine 0 and the top band
-    at both fine ends. Returns the probes at fine 0, the ratio of full scale to fine 0, and the
-    state at the end, where the top band sits at full scale."""
+    """Start the ring from the settled bias and measure the probe bands at fine 0 and band 31 at
+    full scale. Returns the probes at fine 0, the ratio of full scale to fine 0 at band 31, and the
+    state at the end."""
     floor = dco.hold_time(FLOOR_HZ, 1 + dco.LEAD_PERIODS + PROBE_PERIODS)
     steps = [Step(BOTTOM, 0, JOIN_S, measured=False)] + [Step(band, 0, floor) for band in PROBES]
     # Hold full scale to the end of a whole reference period, so that the next run's reference
     # edges follow on
     held = sum(step.hold for step in steps) + PROBE_JUMP_S + floor
     periods = math.ceil(held / dco.REFERENCE_S - 1e-6)
-    steps.append(Step(TOP, dco.FINE_MAX, PROBE_JUMP_S + floor + periods * dco.REFERENCE_S - held))
+    steps.append(Step(BOTTOM, dco.FINE_MAX, PROBE_JUMP_S + floor + periods * dco.REFERENCE_S - held))
     # The ring's first run from the deck without it has stalled at ff at 1.5 and 1 ps, as in dco.settle
     print(f"{tag}: starting the ring at band {BOTTOM} and probing bands {', '.join(map(str, PROBES))}", flush=True)
     try:
@@ -71,17 +73,17 @@ def probe(at, tag, bias):
     fine0 = dict(zip(PROBES, found[1:-1]))
     for band, value in fine0.items():
         print(f"{tag} probe band {band:2d} fine 0: {value / 1e9:.4f} GHz", flush=True)
-    ratio = found[-1] / fine0[TOP]
-    print(f"{tag} probe band {TOP:2d} fine {dco.FINE_MAX}: {found[-1] / 1e9:.4f} GHz, {100 * (ratio - 1):.2f} % "
+    ratio = found[-1] / fine0[BOTTOM]
+    print(f"{tag} probe band {BOTTOM:2d} fine {dco.FINE_MAX}: {found[-1] / 1e9:.4f} GHz, {100 * (ratio - 1):.2f} % "
           f"over fine 0", flush=True)
     return fine0, ratio, state
 
 
 def schedule(expected, ratio, first, last):
     """The holds of the measuring run and the code that each measured hold stands for. The run
-    starts at the top band at full scale, where the probe ended, holds every band of the span at
-    full scale, jumps once to fine 0 at band 31, comes back up the span, and ends at the drift
-    band, which the probe measured before its own jump."""
+    starts at the top band at full scale, as the probe ended at full scale, holds every band of the
+    span there, jumps once to fine 0 at band 31, comes back up the span, and ends at the drift band,
+    which the probe measured before its own jump."""
     def hold(band, fine):
         return dco.hold_time(GUARD * expected[band] * (ratio if fine else 1))
 
@@ -107,7 +109,7 @@ def sweep(at, mode, presets):
     probes, ratio, state = probe(at, tag, bias)
 
     # The span's bands come from the probes: every band whose fine-0 frequency, interpolated in
-    # period, lies below HIGH and whose full scale, at the top band's ratio, reaches LOW, and MARGIN
+    # period, lies below HIGH and whose full scale, at band 31's ratio, reaches LOW, and MARGIN
     # bands more each side. check_margins then shows from the measured edges that no band outside
     # the span reaches the range.
     expected = measure.expected_bands(probes, dco.BANDS)

@@ -83,7 +83,7 @@ The sequencer, the swing trim, the band search and lock detection are not built 
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic, on the code of this commit. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 16, 8 and 0 at fine 0 and band 0 at fine 1023. From the probes, with the period taken as linear in the band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic, on the code of this commit. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -95,24 +95,24 @@ The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --co
      - 2.152 GHz
      - 2.287 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 5.565 GHz
+     - 5.569 GHz
      - 5.746 GHz
    * - Bands measured at both fine ends
      - 1 to 17
      - 3 to 19
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 56.0 % of a band
-     - 48.3 % of a band
+     - 56.1 % of a band
+     - 48.2 % of a band
    * - Fine gain, at the band centred nearest 4.0 GHz
-     - 0.345 MHz per LSB (band 8)
+     - 0.344 MHz per LSB (band 8)
      - 0.270 MHz per LSB (band 10)
    * - Drift of band 8, fine 0, over the run
+     - +0.15 %
      - +0.10 %
-     - +0.08 %
 
-The run took 610 s of CPU on one core (``cpu_s``), with other simulations running on the machine. The earlier bench, which swept every band and settled the ring with the whole deck running, took about 29 minutes of one core a point and gave 2.153 and 2.287 GHz at the bottom, 5.583 and 5.765 GHz at the top and 55.8 and 50.0 % of overlap.
+The run took 598 s of CPU on one core (``cpu_s``), with other simulations running on the machine. The earlier bench, which swept every band and settled the ring with the whole deck running, took about 29 minutes of one core a point and gave 2.153 and 2.287 GHz at the bottom, 5.583 and 5.765 GHz at the top and 55.8 and 50.0 % of overlap.
 
-The whole deck is no longer settled with the ring running before the measurement. In scratch transients from the settled bias, the ring at band 8 started within a nanosecond; at tt it was within 0.35 % of its later frequency after 1 ns and within the reference ripple of about 0.05 % after 5 ns, while at ss, 125 C in fallback it moved a further 0.07 % over the 10 ns after that. The probe run gives the ring about 10 ns at fine 0 before it measures band 8, and the drift of band 8 from the probe to the end of the run bounds what remains together with the effect of the band changes and the jumps.
+The whole deck is no longer settled with the ring running before the measurement. In scratch transients from the settled bias, the ring at band 8 started within a nanosecond; at tt it was within 0.35 % of its later frequency after 1 ns and within the reference ripple of about 0.05 % after 5 ns, while at ss, 125 C in fallback it moved a further 0.07 % over the 10 ns after that. The probe run gives the ring about 14 ns at fine 0 before it measures band 8, and the drift of band 8 from the probe to the end of the run bounds what remains together with the effect of the band changes and the jumps.
 
 The steps at the unary carries are not measured by this bench. They are to be measured from settled codes by the dco_mismatch bench, which is not built yet.
 
