@@ -83,4 +83,4 @@ CPU time of the transistor loop
 
 The plan budgets 20 minutes of one core for a loop run of at most 110 reference cycles, about 11 s a cycle. On the 8-core machine where the benches were last run, the whole transistor deck takes 34 to 44 s of CPU a reference cycle with other runs beside it (``cpu_s_per_cycle`` 43.3 to 44.1 s in the loop bench at tt and ss with six other runs), and the oscillator's deck about 4.7 s a nanosecond when it runs alone (scratch runs of both decks at tt, schematic); how fast CI's machine is was not measured. The signoff run of commit 24e1197 had measured 3.8 to 3.9 s a cycle on a faster machine. ngspice runs on one thread with a 1.5 ps maximum step, smaller than the plan assumed, because BSIM-CMG gates stall Newton at larger steps (see ``doc/failures.rst``).
 
-At 34 s a cycle a loop run of the plan's 110 cycles takes an hour of one core, three times the budget, and the CI run of the commit with 300 closed-loop cycles did not finish in its two hours. The benches are now sized for that machine: the loop bench runs the whole deck twice, 13 cycles in hold to measure its frequency and phase and then the same 12-cycle pre-roll with the fine code corrected and the reference placed, and under signoff it closes the loop for 12 cycles. That is fewer than the 64 held cycles that lock needs, so no signoff run can show lock until the deck runs faster; ``make loop`` holds 24 cycles and closes the loop for 120 at tt in both modes, about two hours of one core each. The dco bench sweeps every band in one run at each fine end, settles the bias without the ring first, leaves out the static code inverters and the loads that the loop deck carries, and steps the first five unary carries at tt and 25 C only. signoff starts the twelve dco points before the five loop runs, so the last loop run starts when the second round of dco points ends. ``.ci/run`` prints its own duration.
+At 34 s a cycle a loop run of the plan's 110 cycles takes an hour of one core, three times the budget, and the CI run of the commit with 300 closed-loop cycles did not finish in its two hours. The benches are now sized for that machine: the loop bench runs the whole deck twice, 13 cycles in hold to measure its frequency and phase and then the same 12-cycle pre-roll with the fine code corrected and the reference placed, and under signoff it closes the loop for 12 cycles. That is fewer than the 64 held cycles that lock needs, so no signoff run can show lock until the deck runs faster; ``make loop`` holds 24 cycles and closes the loop for 120 at tt in both modes, about two hours of one core each. The dco bench settles the bias without the ring, measures in one run a mode only band 31 at fine 0, band 0 at fine 1023 and both fine ends of the bands that can reach 3.25 to 4.75 GHz, chosen from a probe run, and leaves out the static code inverters and the loads that the loop deck carries. It took 598 s of CPU at tt, 517 s at ss, 125 C and 723 s at ff, -40 C, where its first run with the ring stepped down from 1.5 to 1 ps and the span held 19 and 21 bands. signoff starts the twelve dco points before the five loop runs, so the last loop run starts when the second round of dco points ends. ``.ci/run`` prints its own duration.

@@ -111,6 +111,9 @@ Band 31 fills no measuring window at ss, 125 C
 The first period after a band change runs fast
    Symptom: in the dco bench at tt with windows in periods, band 7 at fine 0 read 4.0121 GHz when held after band 9, 0.29 % above the 4.0004 GHz it read after band 8 and above the trend of its neighbours, and band 16 read a span of 304 MHz between neighbours of 280 and 269 MHz. Cause: a hold of 4.4 periods can hold only four rising crossings, and then its three-period window starts at the first whole period after the change. After the change from band 9 to band 7 that period ran 0.7 % fast, the next 0.05 %. Fix: at least one whole period after the hold's first rising crossing is left out before the window, and each hold is sized for one period more. Run: the dco bench at tt, then again with the lead period, which read band 7 at 4.0008 GHz and band 16 at 283 MHz.
 
+The probes missed a band at ff, -40 C
+   Symptom: the dco bench failed in reduced swing at ff, -40 C because band 24, the last band it measured and meant as a margin, reached 3.297 GHz at fine 1023. Cause: the bands were chosen from probes at bands 31, 16, 8 and 0 with the fine span of band 0, and band 24 ran 1 % above the period interpolated between bands 16 and 31 while its fine span was 8.7 % against 8.1 % at band 0. Fix: a probe at band 24 as well, and the fine span taken at band 31, which only the slow edge of the range depends on. Run: the dco bench at ff, -40 C, before and after the fix.
+
 A shunt conductance moves the oscillator
    Symptom: the loop deck ran the oscillator 16 MHz (0.4 %, about 55 LSB) above the frequency that the dco bench measured at the same code, so the tracking gear slipped from the start. Cause: ``.options rshunt=1e9``, added so that the divider's TSPC nodes have an operating point, loads the high-impedance outputs of the bias amplifiers and the replica's resistor ladder. Fix: a shunt of 1e12 ohm, which left the frequency unchanged to 20 kHz. Run: the dco deck at band 9, fine 583, tt, with each shunt.
 

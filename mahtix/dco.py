@@ -272,7 +272,8 @@ def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS
         try:
             edges = measure.crossings(time[inside], clock[inside], at.vdd / 2)
             if edges.size <= LEAD_PERIODS:
-                raise measure.MeasureError(f"{edges.size} rising crossings leave no lead of {LEAD_PERIODS} periods")
+                raise measure.MeasureError(f"too few rising crossings ({edges.size}) for a lead of {LEAD_PERIODS} "
+                                           f"periods")
             found.append(measure.frequency(time[inside], clock[inside], at.vdd / 2, periods=periods,
                                            skip=edges[LEAD_PERIODS]))
         except measure.MeasureError as error:
