@@ -112,6 +112,8 @@ The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --co
 
 The run took 598 s of CPU on one core (``cpu_s``), with other simulations running on the machine. The earlier bench, which swept every band and settled the ring with the whole deck running, took about 29 minutes of one core a point and gave 2.153 and 2.287 GHz at the bottom, 5.583 and 5.765 GHz at the top and 55.8 and 50.0 % of overlap.
 
+Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
+
 The whole deck is no longer settled with the ring running before the measurement. In scratch transients from the settled bias, the ring at band 8 started within a nanosecond; at tt it was within 0.35 % of its later frequency after 1 ns and within the reference ripple of about 0.05 % after 5 ns, while at ss, 125 C in fallback it moved a further 0.07 % over the 10 ns after that. The probe run gives the ring about 14 ns at fine 0 before it measures band 8, and the drift of band 8 from the probe to the end of the run bounds what remains together with the effect of the band changes and the jumps.
 
 The steps at the unary carries are not measured by this bench. They are to be measured from settled codes by the dco_mismatch bench, which is not built yet.
