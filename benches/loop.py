@@ -49,10 +49,10 @@ SETTLE_MINUTES_A_CYCLE = 0.05
 # proper closes the loop for CLOSED_CYCLES with the reference stepped PHASE_STEP later at edge
 # CLOSE + STEP_CYCLE
 CLOSE = 5
-HOLD_PERIODS = 4
+HOLD_PERIODS = 2
 CLOSED_CYCLES = 10
 STEP_CYCLE = 3
-PHASE_STEP = 20e-12
+PHASE_STEP = 12e-12
 START_ERROR = 5e-12
 START_BOUND = 10e-12
 SIGN_THRESHOLD = 3e-12
@@ -301,28 +301,46 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     start, ring, ring_waves = ring_states(at, base, spent)
     hold_state, _ = advanced(start, ring, ring_waves, 0.0)
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
+    whole = []
 
-    # Measure the whole deck in hold over the periods from the closing edge
-    edges = edge_times(CLOSE + HOLD_PERIODS + 1)
-    stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
-    first = run_whole(f"hold_{tag}", at, edges, preset_writes(mode, band, fine), hold_state, stop, save)
-    cpu_note("whole deck in hold", first.cpu_seconds, spent)
-    reference, div = detector_edges(first, at.vdd)
-    held = period_frequency(div, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
-    offset = (TARGET_HZ - held) / gain
+    # Measure the whole deck in hold at the settling run's code and again at the code corrected by the
+    # fine gain; the two give the whole deck's own gain for the last correction
+    def hold(code, label):
+        edges = edge_times(CLOSE + HOLD_PERIODS + 1)
+        stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
+        result = run_whole(f"{label}_{tag}", at, edges, preset_writes(mode, band, code), hold_state, stop, save)
+        cpu_note(f"whole deck in hold at fine {code}", result.cpu_seconds, spent)
+        whole.append((result.cpu_seconds, CLOSE + HOLD_PERIODS + 0.25))
+        reference, div = detector_edges(result, at.vdd)
+        frequency = period_frequency(div, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
+        ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
+        error = div[np.argmin(abs(div - ref_edge))] - ref_edge
+        print(f"whole deck in hold at fine {code}: {frequency / 1e9:.6f} GHz from the closing edge, "
+              f"{(TARGET_HZ - frequency) / gain:+.2f} LSB from the target at the bench's gain; divider "
+              f"{1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
+        return frequency, error
+
+    held, error = hold(fine, "hold")
+    first_code = min(max(int(round(fine + (TARGET_HZ - held) / gain)), 0), dco.FINE_MAX)
+    if first_code != fine:
+        again, moved = hold(first_code, "rehold")
+        whole_gain = (again - held) / (first_code - fine)
+        if whole_gain <= 0:
+            raise spice.SimulationError(f"the whole deck's fine gain {whole_gain:.3g} Hz per LSB is not positive")
+        per_code = (moved - error) / (first_code - fine)
+        held, error, fine = again, moved, first_code
+    else:
+        whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - edge_times(4)[3] - tau)
+    offset = (TARGET_HZ - held) / whole_gain
     corrected = min(max(int(round(fine + offset)), 0), dco.FINE_MAX)
-    ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
-    error = div[np.argmin(abs(div - ref_edge))] - ref_edge
-    print(f"whole deck in hold at fine {fine}: {held / 1e9:.6f} GHz from the closing edge, {offset:+.2f} LSB from "
-          f"the target; divider {1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
+    print(f"whole deck: {whole_gain / 1e6:.4f} MHz per LSB, {offset:+.2f} LSB from the target at fine {fine}", flush=True)
 
-    # Place the divider: the corrected code moves it earlier from the fine write on, and the ring's
-    # nodes taken some periods further move it earlier by as many periods at the closing edge
-    landed = edges[3] + tau
-    moved = gain * (corrected - fine) / TARGET_HZ * (edges[CLOSE] - landed)
-    cycles = (error - moved - START_ERROR) % PERIOD * TARGET_HZ
+    # Place the divider: the corrected code moves it by per_code a code at the closing edge, and the
+    # ring's nodes taken some periods further move it earlier by as many periods
+    moved = per_code * (corrected - fine)
+    cycles = (error + moved - START_ERROR) % PERIOD * TARGET_HZ
     state, cycles = advanced(start, ring, ring_waves, cycles)
-    print(f"fine corrected to {corrected}; divider expected {1e12 * -moved:+.1f} ps from the code, ring nodes "
+    print(f"fine corrected to {corrected}; divider expected {1e12 * moved:+.1f} ps from the code, ring nodes "
           f"taken {cycles:.3f} periods further", flush=True)
 
     # Close the loop in the tracking gear, with the reference's phase stepped once
@@ -333,17 +351,19 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
     second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save)
     cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
+    whole.append((second.cpu_seconds, count + DECISION_DELAY / PERIOD))
     waves = second.waves
     reference, div = detector_edges(second, at.vdd)
     reference = reference[reference > edges[CLOSE] - PERIOD / 2][:CLOSED_CYCLES]
     errors, slips = measure.edge_pairs(reference, div, PERIOD)
 
     # Judge the cycles
-    # What remains of the offset: the divider's frequency over the closed cycles less what the code's
-    # moves from the loaded code explain
-    codes_closed = fine_codes(waves, np.linspace(reference[0] - tau, reference[-1] - tau, 64 * CLOSED_CYCLES), at.vdd)
-    remaining = ((period_frequency(div, reference[0], reference[-1]) - TARGET_HZ) / gain
-                 - (codes_closed.mean() - corrected))
+    # What remains of the offset: the divider's frequency over the cycles before the step, less what
+    # the code's moves from the loaded code explain at the whole deck's gain
+    before = (reference[0] - tau, reference[STEP_CYCLE] - tau)
+    codes_before = fine_codes(waves, np.linspace(*before, 64 * STEP_CYCLE), at.vdd)
+    remaining = ((period_frequency(div, reference[0], reference[STEP_CYCLE]) - TARGET_HZ) / whole_gain
+                 - (codes_before.mean() - corrected))
     early = np.interp(reference + DECISION_DELAY, waves["time"], waves["v(xmahtix.early)"]) > at.vdd / 2
     clock = measure.crossings(waves["time"], waves["v(xmahtix.clk_q)"], at.vdd / 2)
     closed_div = div[(div > reference[0] - PERIOD / 2) & (div < reference[-1] + PERIOD / 2)]
@@ -368,11 +388,10 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     power = measure.average_power(waves["time"], -waves["i(vdd)"], at.vdd, *window)
     edges_out = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
     spur = measure.reference_spur(edges_out[(edges_out >= window[0]) & (edges_out <= window[1])], 1 / PERIOD)
-    whole_cpu = first.cpu_seconds + second.cpu_seconds
-    whole_cycles = (CLOSE + HOLD_PERIODS + 0.25) + (count + DECISION_DELAY / PERIOD)
+    whole_cpu, whole_cycles = np.sum(whole, axis=0)
     return dict(passed=passed, errors=errors, early=early, codes=codes, remaining=remaining, counts=counts, signs=signs,
                 code_errors=code_errors, turns=turns, power=power, spur=spur, corrected=corrected, band=band,
-                frequency=held + gain * (corrected - fine), cpu_per_cycle=whole_cpu / whole_cycles)
+                frequency=held + whole_gain * (corrected - fine), cpu_per_cycle=whole_cpu / whole_cycles)
 
 
 def model_step(at, fit, band, fine, frequency, start_error, mode):
