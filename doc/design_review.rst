@@ -81,17 +81,17 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The whole transistor deck runs too slowly (see the CPU time below) to settle and then hold lock for 64 cycles in one run. That takes over an hour at each corner and cannot fit in CI. Three runs of 300 cycles on earlier code did not lock.
      - serious
      - Lock is shown at every corner by the specification's two runs. A settling run of the behavioural loop, fitted to the block benches at that corner, is followed by ten reference cycles of the transistor deck started in lock.
-     - Not built yet: the two-run loop proof behind ``lock_tt_rs``, ``lock_tt_fb`` and ``lock_corners``. The loop bench closes the transistor loop for 12 cycles after a 12-cycle pre-roll, and it has not locked.
+     - Built: the loop bench's settling run (the fitted Verilog-A oscillator and divider, transistor ref_buf and bbpd, the logic through d_cosim) and its transistor run (ten closed cycles from two passes in hold), behind ``lock_tt_rs``, ``lock_tt_fb`` and ``lock_corners``. Fallback does not pass yet (``doc/failures.rst``).
    * - 15
      - The tracking gear pulls in only about KP times the fine gain, 4 x 0.277 MHz = 1.1 MHz. In the first loop the whole deck ran 16 LSB (4.4 MHz) away from the code found on the oscillator alone, so over 300 cycles the phase slewed from +220 ps to -320 ps while the integral moved 1/16 LSB a cycle.
      - serious
      - No run starts out of lock in the tracking gear. The settling run starts in gear 0 with the fine code at mid-scale.
-     - Not built yet: the settling run of the two-run loop proof and the gear cases of the logic bench. The PI filter in ``rtl/mahtix_ctrl.sv`` has the gears, and ``make model-loop`` runs the behavioural loop, not yet fitted, from the tracking and the acquisition gear.
+     - Built: the settling run starts in gear 0 at mid-scale with the divider 60 ps late and steps the gears through the register port; the logic bench's gear cases.
    * - 16
      - At ff, 125 C, 0.735 V the ring does not oscillate in either mode. Its nodes stay between 0.63 and 0.71 V, and the converter's output peaks at 0.17 V.
      - serious
      - None yet, because the cause is not found. It is to be found from the operating point of every bias line at that corner, and the fix must keep start-up margin where fast transistors meet slow passives and the reverse.
-     - Open. The dco bench rows ``range_*`` and ``overlap_*`` have no value at ff, 125 C. The crossing runs are not built yet.
+     - Partly built: the cause is the replica amplifier's output range at 125 C (``doc/failures.rst``), and its wider range starts the ring there, with less start-up margin than at ss, 125 C. The crossing runs are not built yet.
    * - 17
      - At ss, 125 C the top band reaches 4.41 GHz in reduced swing, and in fallback the ring reaches only 3.99 to 4.58 GHz at ss over temperature, against 4.75 GHz.
      - serious
@@ -126,12 +126,12 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - A transistor run started from a code fitted on the oscillator alone carries the whole deck's offset (16 LSB in the first loop), where the tracking gear holds 4. The phase drifts about 3.3 ps a cycle away from lock and the decisions never reverse, yet a check of the code steps passes the loop while it slews away. A 20 % comparison of the phase after a 20 ps step is about one decision wide.
      - serious
      - A short run in hold measures the whole deck's divider period and loads the offset into the code and the integral, and fails above one LSB. The run must show a decision reversal, and ``step_error_pct`` compares the slopes of recovery.
-     - Partly built: the loop bench's pre-roll in hold measures the whole deck's frequency and corrects the fine code before the loop closes. The integral preload, the one-LSB check, the reversal check, the model run and the rows ``lock_*`` and ``step_agreement`` are not built yet.
+     - Built: two passes in hold give the whole deck's frequency and its own fine gain, the run proper loads the offset through FINE (which also loads the integral) and fails above one LSB, and it checks the count, the signs, the code steps and a reversal. The fitted model runs the same start and step for ``step_error_pct``.
    * - 24
      - At the oscillator deck's rate (see the CPU time below), 8 minutes buys 102 ns of oscillator time, less than the 188 points of a full sweep with its carries. Settling the bias with the ring running adds 55 to 83 minutes a run.
      - serious
      - The dco bench is given 12 minutes. The bias settles without the ring, only the bands that the rows need are run, and the carries move to dco_mismatch.
-     - Partly built: the dco bench settles the bias without the ring first and steps the carries at tt, 25 C only, but it still sweeps every band. ``.ci/run`` prints its own duration. The dco bench has not been timed against 12 minutes, and dco_mismatch is not built yet.
+     - Built: the dco bench settles the bias without the ring, measures only the bands whose span meets the range in one transient a mode, with windows counted in periods, and leaves the carries to dco_mismatch, which is not built yet. It took 517 to 723 s of CPU a point at tt, ss, 125 C and ff, -40 C. ``.ci/run`` prints its own duration.
    * - 25
      - The fallback bit and a range code change the reference current after the bias wait, so trim decides on a replica that is still moving and can set cal_fail where fallback would have worked. A range code of 1.25 in fallback asks the loads for 2.5 times the nominal tail at 400 mV, and lock then takes up to 8.55 us.
      - serious

@@ -177,6 +177,21 @@ Third attempt: the fine code corrected until the whole deck is within one LSB, a
 The loop deck's first reference edge came 3 ns late
    Symptom: in a 48-cycle run of the whole deck in hold at tt, from the oscillator's settled state, sc_bias's integrating node rose from 352 to 363 mV in the first 6 ns, pref moved by 3.7 mV, and the whole deck ran 3 % slow at cycle 8 and was still 0.12 % slow at cycle 47. Cause: the oscillator's state is taken where its next reference edge is 1 ns away, but the loop deck's first edge came at 4 ns, so sc_bias went 3 ns without discharging its node while its current source kept charging it. Fix: the loop deck's first reference edge comes at 1 ns. Run: scratch hold run of the loop deck at band 8, fine 353.
 
+Fourth attempt: the two runs of the loop proof, with the divider placed by the ring's state
+   The loop bench now proves lock by a fitted settling run and ten transistor cycles started in lock. The transistor run starts the ring's nodes (ring, banks, converters, output buffer, divider and detector) from one run of the whole deck, taken some periods later than the bias's settled state, so that the divider moves against the reference without touching the reference's grid, which sc_bias is clocked by. These cases came up on the way, all at tt in reduced swing from band 8.
+
+A ring state taken later moves the divider by ring periods, not by time
+   Symptom: the ring's nodes were taken 1791 ps later to move the divider 1791 ps earlier, and the loop closed with the divider 517 ps late in place of 5 ps. Cause: the states run at the reset codes (band 16, about 3.3 GHz), while the divider edge that counts comes after the band write, at 4.0 GHz, so 1791 ps of the first run is 5.9 periods and moves the divider by 1.47 ns. Fix: the advance is counted in periods of clk_q in the states' run and turned into time at the target frequency. Run: scratch transistor run of the loop bench at tt, band 8, fine 355.
+
+The fine correction moves the divider further than the oscillator's gain says
+   Symptom: with the ring placed by periods, the loop closed with the divider 23.4 ps late where 5 ps was aimed, and 3.1 LSB of offset remained. Cause: the correction of 34 LSB is written four cycles before the loop closes, and the whole deck's response to it there is not the oscillator bench's settled gain (0.346 MHz a code at band 8): the divider moved 36 ps where 17.6 ps was predicted. Fix: a second pass in hold at the corrected code gives the whole deck's own gain and its divider move a code, and the run proper is placed and corrected by those. Run: the same, second transistor run.
+
+A reference phase step moves the oscillator through sc_bias
+   Symptom: after the reference stepped 20 ps later at the third closed cycle, the divider's period grew a little more every cycle for seven cycles, to about 0.085 % (10 LSB) at the tenth, while every decision was late and the code stood at the loaded code plus KP. Cause: sc_bias is clocked by the reference, so a later edge leaves one longer period of charge on its integrating node, and the bias carries that into the tail current for tens of nanoseconds. It acts as a second path from the reference's phase to the oscillator's frequency, which the fitted model does not have. Fix: the step is 12 ps, the least that still gives a recovery of 5 ps over four cycles; the path itself is open, and step_agreement shows it. Run: the same, second transistor run.
+
+The logic's reset drives reduced swing into a fallback start
+   Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switches C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias takes some 150 ns to recover, against the four cycles of pre-roll. Fix: none yet. Doubling the tail in fallback in the DAC's mirror, with sc_bias the same in both modes, would remove both this and the bias wait after fallback. lock_tt_fb stays open. Run: scratch transistor run of the loop bench at tt in fallback, band 10, fine 497.
+
 Jitter
 ------
 

@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop_model.sp"
 COSIM = ROOT / "build" / "cosim" / "mahtix_cosim.so"
 OSDI = ROOT / "build" / "model" / "dco.osdi"
-# Without the ring the deck runs clean at a 2.5 ps step; a run whose step collapses steps down to 1.5 ps
+# Without the ring the deck runs clean at a 2.5 ps step; a run whose step collapses steps down to 0.6 ps
 STEP_S = 2.5e-12
-STEP_FLOOR_S = 1.5e-12
+STEP_FLOOR_S = 0.6e-12
 # Rise time of the model's divider output into its kit buffer
 EDGE_S = 10e-12
 FINE_LINES = [f"fu{k}" for k in range(15)] + [f"fb{k}" for k in range(6)]
