@@ -50,6 +50,7 @@ SETTLE_MINUTES_A_CYCLE = 0.05
 # CLOSE + STEP_CYCLE
 CLOSE = 5
 HOLD_PERIODS = 2
+MIN_GAIN_SPAN = 4
 CLOSED_CYCLES = 10
 STEP_CYCLE = 3
 PHASE_STEP = 12e-12
@@ -144,17 +145,18 @@ def edge_times(count, shift=0.0, from_edge=None):
     return edges
 
 
-def placed_phase(at, fit, name, close, error):
+def placed_phase(at, fit, name, close, error, fine0=512):
     """phase0 that puts the fitted divider `error` after the reference at the detector at edge close,
-    from a short run at phase0 = 0; the model runs at fmid until that edge."""
+    from a short run at phase0 = 0; the model runs at band0 and fine0 until that edge."""
     edges = edge_times(close + 2)
     stop = edges[close] + PERIOD / 2
     _, reference, div = model.run("loop", f"{name}_place", at, fit, DIVIDE, edges, [], stop, 0.0,
-                                  edges[close], ["v(ref)", "v(div)"])
+                                  edges[close], ["v(ref)", "v(div)"], fine0=fine0)
     ref_edge = reference[np.argmin(abs(reference - edges[close]))]
     first = div[np.argmin(abs(div - ref_edge))] - ref_edge
     # A later divider edge needs less phase at the start
-    return -fit.fmid * (((error - first) % (DIVIDE / fit.fmid))), edges[close]
+    before = fit.frequency(fit.band0, fine0)
+    return -before * ((error - first) % (DIVIDE / before)), edges[close]
 
 
 def settling_run(at, fit, mode):
@@ -321,16 +323,17 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
         return frequency, error
 
     held, error = hold(fine, "hold")
+    whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - edge_times(4)[3] - tau)
     first_code = min(max(int(round(fine + (TARGET_HZ - held) / gain)), 0), dco.FINE_MAX)
     if first_code != fine:
         again, moved = hold(first_code, "rehold")
-        whole_gain = (again - held) / (first_code - fine)
-        if whole_gain <= 0:
-            raise spice.SimulationError(f"the whole deck's fine gain {whole_gain:.3g} Hz per LSB is not positive")
-        per_code = (moved - error) / (first_code - fine)
+        # A step of a few codes gives the gain no better than the oscillator bench does
+        if abs(first_code - fine) >= MIN_GAIN_SPAN:
+            whole_gain = (again - held) / (first_code - fine)
+            if whole_gain <= 0:
+                raise spice.SimulationError(f"the whole deck's fine gain {whole_gain:.3g} Hz per LSB is not positive")
+            per_code = (moved - error) / (first_code - fine)
         held, error, fine = again, moved, first_code
-    else:
-        whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - edge_times(4)[3] - tau)
     offset = (TARGET_HZ - held) / whole_gain
     corrected = min(max(int(round(fine + offset)), 0), dco.FINE_MAX)
     print(f"whole deck: {whole_gain / 1e6:.4f} MHz per LSB, {offset:+.2f} LSB from the target at fine {fine}", flush=True)
@@ -400,12 +403,12 @@ def model_step(at, fit, band, fine, frequency, start_error, mode):
     shifted = model.Fit(**(vars(fit) | {"fmid": frequency / fit.frequency(band, fine) * fit.fmid}))
     writes = preset_writes(mode, band, fine) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
     name = f"step_{dco.tag(at)}"
-    phase0, start = placed_phase(at, shifted, name, CLOSE, start_error)
+    phase0, start = placed_phase(at, shifted, name, CLOSE, start_error, fine)
     count = CLOSE + CLOSED_CYCLES
     edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
     stop = edges[count] + DECISION_DELAY
     result, reference, div = model.run("loop", name, at, shifted, DIVIDE, edges, writes, stop, phase0, start,
-                                       ["v(ref)", "v(div)"])
+                                       ["v(ref)", "v(div)"], fine0=fine)
     reference = reference[reference > edges[CLOSE] - PERIOD / 2][:CLOSED_CYCLES]
     errors, _ = measure.edge_pairs(reference, div, PERIOD)
     return errors, result.cpu_seconds
@@ -428,7 +431,7 @@ def plot(path, at, settle, transistor, model_errors):
     axes[0][1].plot(cycles, 1e12 * transistor["errors"], "o-", markersize=3, label="transistors")
     axes[0][1].plot(cycles, 1e12 * model_errors, "s--", markersize=3, label="fitted model")
     axes[0][1].legend(fontsize=8)
-    axes[0][1].set_title("transistor cycles started in lock, 20 ps step", fontsize=9)
+    axes[0][1].set_title(f"transistor cycles started in lock, {1e12 * PHASE_STEP:.0f} ps step", fontsize=9)
     axes[1][1].step(cycles, transistor["codes"], where="post", label="fine code")
     twin = axes[1][1].twinx()
     twin.plot(cycles, transistor["early"].astype(int), "x", color="tab:red", label="early")
@@ -457,24 +460,39 @@ def main():
     spent = []
 
     fit, base = fitted(at, spent)
-    check, errors, codes, fine, tracking, cpu = settling_run(at, fit, mode)
-    cpu_note("settling run", cpu, spent)
+
+    # A settling run that cannot finish leaves locked at 0, and the transistor run then starts from the
+    # fit's code, so that power and spur are still measured
+    try:
+        check, errors, codes, fine, tracking, cpu = settling_run(at, fit, mode)
+        cpu_note("settling run", cpu, spent)
+        settled = check.locked
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"settling run failed: {error}", flush=True)
+        check, settled = None, False
+        fine = min(max(int(round(512 + (TARGET_HZ - fit.fmid) / fit.fine_lsb)), 0), dco.FINE_MAX)
     transistor = transistor_run(at, base, fit.band0, fine, fit.fine_lsb, fit.tau, mode, spent)
-    model_errors, cpu = model_step(at, fit, fit.band0, transistor["corrected"], transistor["frequency"],
-                                   transistor["errors"][0], mode)
-    cpu_note("fitted step run", cpu, spent)
-    slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE)
-    slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE)
-    if abs(slope_model) < 1e-13:
-        raise measure.MeasureError("the fitted run did not recover from the step")
-    step_error = 100 * abs(slope - slope_model) / abs(slope_model)
+
+    # Compare the recovery from the step with the fitted model's, where the model runs
+    step_error, model_errors = None, None
+    try:
+        model_errors, cpu = model_step(at, fit, fit.band0, transistor["corrected"], transistor["frequency"],
+                                       transistor["errors"][0], mode)
+        cpu_note("fitted step run", cpu, spent)
+        slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE)
+        slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE)
+        if abs(slope_model) < 1e-13:
+            raise measure.MeasureError("the fitted run did not recover from the step")
+        step_error = 100 * abs(slope - slope_model) / abs(slope_model)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"fitted step run failed, so step_error_pct is not printed: {error}", flush=True)
     after = os.times()
-    if args.plot:
+    if args.plot and check is not None and model_errors is not None:
         plot(args.plot, at, (check, errors, codes, tracking), transistor, model_errors)
 
-    locked = check.locked and transistor["passed"]
-    print(f"settle_locked = {int(check.locked)}")
-    print(f"settle_cycles = {check.settle_cycle + tracking if check.locked else -1}")
+    locked = settled and transistor["passed"]
+    print(f"settle_locked = {int(settled)}")
+    print(f"settle_cycles = {check.settle_cycle + tracking if settled else -1}")
     print(f"settle_fine = {fine}")
     print(f"transistor_offset_lsb = {transistor['remaining']:.3f}")
     print(f"transistor_start_error_ps = {1e12 * transistor['errors'][0]:.2f}")
@@ -482,9 +500,10 @@ def main():
     print(f"transistor_sign_errors = {transistor['signs']}")
     print(f"transistor_code_errors = {transistor['code_errors']}")
     print(f"transistor_reversals = {transistor['turns']}")
-    print(f"transistor_recovery_ps = {1e12 * slope:.3f}")
-    print(f"model_recovery_ps = {1e12 * slope_model:.3f}")
-    print(f"step_error_pct = {step_error:.2f}")
+    if step_error is not None:
+        print(f"transistor_recovery_ps = {1e12 * slope:.3f}")
+        print(f"model_recovery_ps = {1e12 * slope_model:.3f}")
+        print(f"step_error_pct = {step_error:.2f}")
     print(f"locked = {int(locked)}")
     print(f"power_mw = {1e3 * transistor['power']:.4f}")
     print(f"spur_dbc = {transistor['spur']:.2f}")

@@ -125,12 +125,26 @@ The whole deck is no longer settled with the ring running before the measurement
 
 The steps at the unary carries are not measured by this bench. They are to be measured from settled codes by the dco_mismatch bench, which is not built yet.
 
-Closed loop at typical
-----------------------
+Closed loop
+-----------
 
-The loop bench (``python3 benches/loop.py``, schematic) finds the band and fine code nearest 4.0 GHz on the oscillator alone: the bias settles at the logic's reset codes (band 16, fine 512), a binary search over the bands at fine 512 picks the band, and two codes 128 LSB either side of 512 give the fine gain there. The whole deck then starts from the oscillator's settled state and runs in hold while the register writes land (mode and fine code first), to measure its frequency over the last four of 12 cycles and the divider's phase where the loop will close. A second run repeats that pre-roll with the fine code corrected by the measured frequency and the reference's phase stepped once, after the writes, so that its edge leads the divider by 25 ps where the loop closes, and then runs the PI filter in the tracking gear. Every block of the plan is transistors, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges and clkout is loaded by a kit clock buffer and 1 fF.
+A closed loop of the whole transistor deck costs about 45 s of CPU a reference cycle, so settling and then holding lock for 64 cycles would take over an hour a corner. The loop bench (``python3 benches/loop.py``) therefore proves lock at each corner by two runs, as the specification allows, and prints ``locked = 1`` only when both pass. Every figure it prints names the run that made it.
 
-Under signoff the loop is closed for 12 reference cycles, which cannot show lock (``doc/design_review.rst``); ``make loop`` holds 24 cycles and closes it for 120. The loop bench on the code of this commit, run outside signoff with its settings and six other runs beside it, gave (at ff, -40 C: power 3.62 mW, spur -35.15 dBc, mean phase error -426.8 ps):
+Block measurements
+   The bias settles at the logic's reset codes (band 16, fine 512), first without the ring and then with it, and a binary search over the bands at fine 512 picks the band nearest 4.0 GHz. One step of the fine code from 384 to 640 at that band gives the fine gain from the end of each 16 ns hold and the time constant of the response from the step. The transistor divider, clocked at 4.0 GHz through a kit buffer and loaded by the detector, gives its duty cycle and its delay from the clock's edge at N = 16.
+
+Settling run (fitted model)
+   The Verilog-A oscillator takes the band frequencies met in the search, the fine gain and the time constant, and the Verilog-A divider the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. Its mean code over the held cycles is the transistor run's start.
+
+Transistor run (schematic)
+   The whole deck starts from the oscillator's settled state, with the divider, detector and interface taken from a short run of the whole deck. Two passes in hold, with the mode, fine code and band written at the second to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge: one at the settling run's code and one at the code corrected by the fine gain. The two give the whole deck's own fine gain and how far the divider moves a code, because the whole deck does not follow the oscillator bench there. The run proper loads the corrected code through FINE, which also loads the integral, and takes the ring's nodes (ring, banks, converters, output buffer, divider, detector) as many periods later as place the divider 5 ps late at the closing edge, without moving the reference that sc_bias is clocked by. It then runs ten closed cycles in the tracking gear with the reference stepped 12 ps later at the third. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step moves the divider period the right way within two periods, and the decisions reverse at least once. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles.
+
+Step agreement (fitted model)
+   The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
+
+Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
+
+The loop bench was run outside signoff at tt in both modes and at ss, 125 C in reduced swing, with other runs beside it, on the bench of this commit before two late changes: the fitted model now holds the preset code's frequency, not fmid, until its start, and the bench's own gain is used where the second pass moves the code by fewer than 4 LSB. The comparison figures below are from the model with that change, rerun alone from the same transistor figures.
 
 .. list-table::
    :header-rows: 1
@@ -139,34 +153,50 @@ Under signoff the loop is closed for 12 reference cycles, which cannot show lock
      - tt, reduced swing
      - tt, fallback
      - ss, 125 C, reduced swing
-   * - Band, fine code from the oscillator alone, then corrected in the whole deck
-     - 8, 355 then 323
-     - 10, 497 then 299
-     - 2, 611 then 610
-   * - Whole deck in hold, cycles 4 to 8 and 8 to 12
-     - 4.01132, 4.01109 GHz
-     - 4.16939, 4.05458 GHz
-     - 3.99924, 4.00029 GHz
-   * - Mean phase error over the 12 closed cycles
-     - +690.8 ps
-     - +117.4 ps
-     - +67.9 ps
-   * - Power of the IP's supply over the 12 closed cycles
-     - 3.68 mW
-     - 6.32 mW
-     - 3.75 mW
-   * - Reference spur at clkout over the same cycles
-     - -43.3 dBc
-     - -51.3 dBc
-     - -63.1 dBc
-   * - CPU a reference cycle, one core, with six other runs
-     - 43.3 s
-     - 44.1 s
-     - 43.7 s
+   * - Band, frequency at fine 512, fine gain, time constant
+     - 8, 3.9908 GHz, 0.356 MHz, 1.9 ns
+     - 10, 3.9846 GHz, 0.283 MHz, 1.2 ns
+     - 2, 3.9483 GHz, 0.250 MHz, 4.8 ns
+   * - Divider duty and delay at N = 16
+     - 50.1 %, 140 ps
+     - 50.1 %, 140 ps
+     - 50.2 %, 146 ps
+   * - Settling run: locked, cycles to tracking, mean code held
+     - yes, 128, 538
+     - yes, 128, 566
+     - yes, 567, 719
+   * - Whole deck in hold at the settling code
+     - 4.0156 GHz (44 LSB fast)
+     - 4.1510 GHz (533 LSB fast)
+     - 4.0003 GHz (1.3 LSB fast)
+   * - Transistor run: start error, offset left
+     - -14.1 ps, -0.78 LSB
+     - +35.9 ps, +6.9 LSB
+     - +7.5 ps, +0.18 LSB
+   * - Count errors, wrong signs, wrong code steps, reversals
+     - 0, 1 of 10, 0 of 2, 1
+     - 0, 0, 1, 0
+     - 0, 3 of 10, 1 of 4, 1
+   * - Recovery after the 12 ps step, transistors and model
+     - +2.62 and +1.35 ps a cycle
+     - not compared (no row)
+     - -2.83 and -1.11 ps a cycle
+   * - Power of the IP's supply over the closed cycles
+     - 3.83 mW
+     - 6.01 mW
+     - 3.81 mW
+   * - Reference spur at clkout over the closed cycles
+     - -52.2 dBc
+     - -27.3 dBc
+     - -62.9 dBc
+   * - CPU of the whole deck a reference cycle, and of the bench
+     - 42.9 s, 2263 s
+     - 45.0 s, 2201 s
+     - 42.6 s, 2683 s
 
-In reduced swing the whole deck now holds its frequency in hold, but the reference's phase step of up to 1.8 ns, six cycles before the loop closes, moves the divider: at tt the mean phase error over the closed cycles was +690.8 ps where 25 ps was aimed at. In fallback the logic drives reduced swing for the first 9 ns, until the mode write lands, and the whole deck was still 3 % off and moving when the loop closed. The closed-loop figures of the last runs that went to their end are those of the three attempts in ``doc/failures.rst``, on earlier code, and none of them locked; ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png`` are the third attempt's transients, 300 closed-loop cycles at tt, which ``make loop`` overwrites. The figures of the signoff run are in the README.
+No corner passes the transistor run yet, so ``locked`` is 0 everywhere. The settling runs lock at every point run. In reduced swing the transistor runs show the right count and correct in the right direction, and their failures come from three sources, each in ``doc/failures.rst``. The detector's own offset lies between -4 and -10 ps at tt and ss, so decisions at errors of -4 to -8 ps come out late, against the 3 ps threshold of the sign check. The ring state taken some periods later moved the divider about 19 ps further than the passes in hold predicted at tt, outside the 10 ps bound. A reference phase step moves the oscillator through sc_bias, which is clocked by the reference, so the transistors recover about twice as fast as the fitted model, which has no such path (94 % at tt and 155 % at ss against the 20 % of the specification). In fallback the logic's reset leaves the whole deck 2.8 % fast when the loop closes. ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
 
-Lock means that, from some cycle on, every divider edge lies within 10 ps of the mean phase error of those cycles, that mean lies within 20 ps, no cycle slips, and at least 64 such cycles follow. Power is the average of the IP's supply over the held cycles, or over the last 64 cycles (all of a shorter run) where the loop does not lock. The spur is fitted to the edge times of clkout over the same cycles. None of these figures is random jitter: ngspice devices are noiseless in a transient.
+The 300-cycle run of the whole deck from mid-scale in gear 0 (``make loop-long``) is not built yet.
 
 Behavioural loop
 ----------------

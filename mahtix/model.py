@@ -48,18 +48,19 @@ def band_step(measured):
     return float(np.exp(-slope) - 1)
 
 
-def card(fit, ndiv, phase0, start, vdd):
+def card(fit, ndiv, phase0, start, vdd, fine0=512):
     return (f".model mahtix_fitted mahtix_dco vdd={vdd:g} fmid={fit.fmid:.9g} band0={fit.band0} "
             f"band_step={fit.band_step:.6g} fine_lsb={fit.fine_lsb:.6g} tau={fit.tau:.6g} ndiv={ndiv} "
-            f"duty={fit.duty:.6g} delay={fit.delay:.6g} phase0={phase0:.9g} start={start:.9g} edge_time={EDGE_S:g}")
+            f"duty={fit.duty:.6g} delay={fit.delay:.6g} phase0={phase0:.9g} start={start:.9g} fine0={fine0} "
+            f"edge_time={EDGE_S:g}")
 
 
-def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, minutes=30):
+def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, minutes=30, fine0=512):
     """One run of the fitted loop; returns the result and the rising edges at the detector's inputs."""
     for path in (COSIM, OSDI):
         if not path.exists():
             raise spice.SimulationError(f"{path} is missing: run make all first")
-    body = "\n".join([DECK.read_text(), card(fit, ndiv, phase0, start, at.vdd),
+    body = "\n".join([DECK.read_text(), card(fit, ndiv, phase0, start, at.vdd, fine0),
                       f'.model mahtix_logic d_cosim simulation="{COSIM}" delay=10p',
                       stimulus.reference_source(edges, at.vdd, stop), stimulus.port_sources(writes, edges, at.vdd)])
     # The phase node has no operating point, so the run starts from initial conditions

@@ -25,6 +25,7 @@ module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
     parameter real delay = 0 from [0:inf);
     parameter real phase0 = 0;
     parameter real start = 0 from [0:inf);
+    parameter integer fine0 = 512 from [0:1023];
     parameter real edge_time = 0.2e-12 from (0:inf);
 
     // Scale of the phase equation, in amperes per hertz
@@ -49,9 +50,9 @@ module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
         // capacitance and lowers the frequency, and the fine gain scales with the band
         target = pow(1 + band_step, band0 - band) * (1 + fine_lsb / fmid * (fine - 512)) - 1;
 
-        // Run at fmid until start, while the code lines have not been driven yet
+        // Run at band0 and fine0 until start, while the code lines have not been driven yet
         if ($abstime < start)
-            target = 0;
+            target = fine_lsb / fmid * (fine0 - 512);
 
         // Follow the codes with the oscillator's own time constant
         I(offset) <+ tau * ddt(V(offset)) + V(offset) - target;

@@ -23,34 +23,35 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) at the specification's corners; none comes from a layout, and no jitter has been estimated yet. Each figure names its run. The full `signoff run` of the current benches has not been run to its end: a run of commit f45938a was stopped after 20 minutes, when its reduced-swing sweeps at seven points had finished (given as "signoff run stopped"), and the loop bench was then run alone at tt in both modes and at ss and ff in reduced swing, and the dco bench at tt and at ss, 125 C, on this commit ("of this commit"); the figures of the other points come from the signoff run of commit 24e1197, whose dco bench measured every band in separate runs with a looser settling check. Rows that are not met stand in `signoff/pending` with their reasons.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures below come from runs of the benches outside signoff on the code of this commit, with other runs beside them (dco bench at ss and ff, 125 C; loop bench at tt in both modes and at ss, 125 C, before the fitted model's start change, with the comparison rerun after it), from the dco bench at tt, ss, 125 C and ff, -40 C on the commit that sized its sweep by periods, before the replica amplifier's change of this commit, and from `make jitter`. The whole `signoff run` of this commit is run by CI. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
-| Range, reduced swing | 3.25 to 4.75 GHz | 1.90 to 4.96 GHz at ss, -40 C and 2.15 to 6.58 GHz elsewhere among seven points (signoff run stopped); 1.71 to 4.41 GHz at ss, 125 C (dco bench of this commit); 4.69 GHz at ss, 25 C (24e1197); no clock at ff, 125 C | schematic, dco bench | not met |
-| Range, fallback | 3.25 to 4.75 GHz | 2.29 to 5.76 GHz at tt (dco bench of this commit); highest 3.99 GHz at ss, 125 C (24e1197); no clock at ff, 125 C | schematic, dco bench | not met |
-| Band overlap, reduced swing | at least 20 % | 39.3 % at ss, 125 C (dco bench of this commit); 51.9 % or more at seven other points (signoff run stopped); no value at ff, 125 C | schematic, dco bench | not met at ff, 125 C |
-| Band overlap, fallback | at least 20 % | 50.0 % at tt (dco bench of this commit); 11 % at ss, 125 C (24e1197) | schematic, dco bench | not met |
-| Lock at typical, both modes, and at every corner | 1 | 0: under signoff the loop closes for 12 cycles, fewer than lock needs (CPU time, see `doc/design_review.rst`); three 300-cycle attempts on earlier code did not lock | schematic, loop bench | not met |
-| Reference spur, tracking gear | at most -35 dBc | -43.3 dBc at tt, -63.1 dBc at ss, 125 C, -51.3 dBc at tt in fallback, -35.15 dBc at ff, -40 C, 0.15 dB inside the limit (loop bench of this commit, 12 closed-loop cycles, not in lock) | schematic, loop bench | met, but not in lock |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.68 mW at tt, 4.0 GHz (loop bench of this commit, 12 closed-loop cycles, not in lock); 3.75 mW at ss, 125 C; 3.62 mW at ff, -40 C; 6.32 mW at tt in fallback | schematic, loop bench | met |
-| Quadrature, detector offset, model rows, jitter, logic bench, flow | see the specification | | | not built yet |
-
-The oscillator spans 2.15 to 5.58 GHz in reduced swing and 2.29 to 5.76 GHz in fallback at tt, with 0.277 and 0.233 MHz per fine LSB (dco bench at tt on this commit, schematic, see `doc/datasheet.rst`). In hold at 4.0 GHz the whole transistor deck now holds its frequency to 0.006 % at tt and 0.03 % at ss over the last eight cycles of the loop bench's pre-roll, where the earlier code drifted by 17 to 22 LSB over hundreds of cycles; the loop has not yet been run long enough to lock on this code.
+| Range, reduced swing | 3.25 to 4.75 GHz | 1.70 to 4.355 GHz at ss, 125 C; 2.57 to 6.57 GHz at ff, 125 C; 2.15 to 5.57 GHz at tt | schematic, dco bench | not met at ss, 125 C |
+| Range, fallback | 3.25 to 4.75 GHz | 1.55 to 3.95 GHz at ss, 125 C; 2.87 to 7.15 GHz at ff, 125 C; 2.29 to 5.75 GHz at tt | schematic, dco bench | not met at ss, 125 C |
+| Band overlap, reduced swing | at least 20 % | 40.4 % at ss, 125 C; 56 to 67 % at tt and ff | schematic, dco bench | met where run |
+| Band overlap, fallback | at least 20 % | 10.3 % at ss, 125 C; 48 to 65 % at tt and ff | schematic, dco bench | not met at ss, 125 C |
+| Lock on transistors at tt, both modes, and at every corner | 1 | 0 at tt in both modes and at ss, 125 C: the settling runs lock at all three, and the ten transistor cycles show the right count and corrections of the right direction, but fail on the detector's own offset of -4 to -10 ps against the 3 ps sign threshold, a start 14 ps off at tt, and in fallback on the reset's bias disturbance (`doc/datasheet.rst`) | fitted model and schematic, loop bench | not met |
+| Model against transistors, phase step | at most 20 % | 94 % at tt and 155 % at ss, 125 C: the transistors recover about twice as fast, through sc_bias, which the reference clocks | model and schematic, loop bench | not met |
+| Reference spur, tracking gear | at most -35 dBc | -52.2 dBc at tt and -62.9 dBc at ss, 125 C over the ten closed cycles | schematic, loop bench | met |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.83 mW over the ten closed cycles at tt (6.01 mW in fallback) | schematic, loop bench | met |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 45.4 ps and 29.1 ps, estimated from device noise (`make jitter`) | estimate, schematic noise | not met |
+| Logic bench, reset test | 0 failures, 0 unknowns | 0 of 27 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
+| Quadrature, detector offset, lock time, flow | see the specification | | | not built yet |
 
 ## Commands
 
-Build everything and close the transistor loop at typical in both modes for 120 reference cycles, with the lock-transient plots written to `doc/plots/` (about two hours of one core a mode: 24 cycles in hold twice and 120 closed, at 34 to 44 s a cycle):
+Build everything and prove lock at typical in both modes, with the settling run and the transistor cycles of each mode plotted to `doc/plots/` (about 40 minutes of one core a mode, most of it the whole transistor deck at about 45 s a reference cycle):
 
     make loop
 
-Run the tests (measurement code, runner, logic):
+Run the tests (measurement code, runner, jitter model, logic bench and reset test):
 
     make test
 
 ## Tools
 
-The build needs ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Verilator with ngspice's vlnggen script, Python 3.11 with numpy, scipy and matplotlib, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
+The build needs ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Verilator with ngspice's vlnggen script, Icarus Verilog, Python 3.11 with numpy, scipy and matplotlib, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
 
 Sign-off is done by `signoff`, a tool the project needs and does not contain. CI runs `signoff run signoff/mahtix.toml` on every landing. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Every row that is not met yet is listed with its reason in `signoff/pending`, which CI prints.
 

@@ -6,16 +6,23 @@ The behavioural loop closes the product logic around a Verilog-A DCO in ngspice.
 
 `dco.va` reads its codes from the logic's outputs through dac_bridges. Each line counts as high above vdd/2, with a smooth threshold 2 % of vdd wide. The band lines are complemented as they leave the logic, and the fine lines are not. The frequency is
 
-f = fmid · (1 + band_step)^(band - 16) · (1 + fine_lsb / fmid · (fine - 512))
+f = fmid · (1 + band_step)^(band0 - band) · (1 + fine_lsb / fmid · (fine - 512))
+
+The frequency follows the codes with a first-order lag of time constant tau.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| fmid | 4.0 GHz | Frequency at band 16 and fine 512 |
+| fmid | 4.0 GHz | Frequency at band0 and fine 512 |
+| band0 | 16 | Band at which fmid is given |
+| tau | 0 | Time constant of the response to a code change |
+| duty | 0.5 | Duty cycle of the divider output |
+| delay | 0 | Divider output delay after the oscillator's edge |
+| fine0 | 512 | Fine code held, with band0, until start |
 | band_step | 0.03 | Relative step of one band |
 | fine_lsb | 0.35 MHz | Fine step at fmid |
 | ndiv | 16 | Division ratio of the divider output |
 | phase0 | 0 | Phase at time 0, in DCO cycles |
-| start | 0 | Time before which the DCO runs at fmid |
+| start | 0 | Time before which the DCO runs at band0 and fine0 |
 | edge_time | 0.2 ps | Rise time of the divider output |
 | vdd | 0.7 V | Supply of the code lines and of the divider output |
 
