@@ -29,7 +29,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 |---|---|---|---|---|
 | Range, reduced swing | 3.25 to 4.75 GHz | 1.70 to 4.355 GHz at ss, 125 C; 2.57 to 6.57 GHz at ff, 125 C; 2.15 to 5.57 GHz at tt | schematic, dco bench | not met at ss, 125 C |
 | Range, fallback | 3.25 to 4.75 GHz | 1.55 to 3.95 GHz at ss, 125 C; 2.87 to 7.15 GHz at ff, 125 C; 2.29 to 5.75 GHz at tt | schematic, dco bench | not met at ss, 125 C |
-| Band overlap, reduced swing | at least 20 % | 40.4 % at ss, 125 C; 56 to 67 % at tt and ff | schematic, dco bench | met where run |
+| Band overlap, reduced swing | at least 20 % | 40.4 % at ss, 125 C; 56 to 67 % at tt and ff; no value at tt, 125 C, where the probe run stops at its first time point | schematic, dco bench | not met at tt, 125 C |
 | Band overlap, fallback | at least 20 % | 10.3 % at ss, 125 C; 48 to 65 % at tt and ff | schematic, dco bench | not met at ss, 125 C |
 | Lock on transistors at tt, both modes, and at every corner | 1 | 0 at tt in both modes and at ss, 125 C: the settling runs lock at all three, and the ten transistor cycles show the right count and corrections of the right direction, but fail on the detector's own offset of -4 to -10 ps against the 3 ps sign threshold, a start 14 ps off at tt, and in fallback on the reset's bias disturbance (`doc/datasheet.rst`) | fitted model and schematic, loop bench | not met |
 | Model against transistors, phase step | at most 20 % | 94 % at tt and 155 % at ss, 125 C: the transistors recover about twice as fast, through sc_bias, which the reference clocks | model and schematic, loop bench | not met |
