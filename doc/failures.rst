@@ -189,6 +189,9 @@ The fine correction moves the divider further than the oscillator's gain says
 A reference phase step moves the oscillator through sc_bias
    Symptom: after the reference stepped 20 ps later at the third closed cycle, the divider's period grew a little more every cycle for seven cycles, to about 0.085 % (10 LSB) at the tenth, while every decision was late and the code stood at the loaded code plus KP. Cause: sc_bias is clocked by the reference, so a later edge leaves one longer period of charge on its integrating node, and the bias carries that into the tail current for tens of nanoseconds. It acts as a second path from the reference's phase to the oscillator's frequency, which the fitted model does not have. Fix: the step is 12 ps, the least that still gives a recovery of 5 ps over four cycles; the path itself is open, and step_agreement shows it. Run: the same, second transistor run.
 
+The reference spur misses at ff, -40 C in the closed cycles
+   Symptom: the signoff run of commit 850a363 read -32.87 dBc at ff, -40 C against -35 dBc (-52.2 dBc at tt, -62.9 dBc at ss, 125 C), where the first loop's bench had read -35.15 dBc there out of lock. Cause: the spur is fitted to clkout's edges over the ten closed cycles, and at ff the 12 ps reference step moved the oscillator through sc_bias so far that the divider ran from +24 to +168 ps in six cycles; the edge times then carry a frequency ramp that a straight-line trend does not remove, and part of it falls on the 250 MHz tone. Fix: none yet. The spur is to be taken over cycles in the tracking gear without the step, and the path from the reference into sc_bias is the one that rows 20 and 26 of the design review already name. Run: the signoff run of commit 850a363, loop bench at ff, -40 C.
+
 The logic's reset drives reduced swing into a fallback start
    Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switches C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias takes some 150 ns to recover, against the four cycles of pre-roll. Fix: none yet. Doubling the tail in fallback in the DAC's mirror, with sc_bias the same in both modes, would remove both this and the bias wait after fallback. lock_tt_fb stays open. Run: scratch transistor run of the loop bench at tt in fallback, band 10, fine 497.
 

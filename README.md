@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures below come from runs of the benches outside signoff on the code of this commit, with other runs beside them (dco bench at ss and ff, 125 C; loop bench at tt in both modes and at ss, 125 C, before the fitted model's start change, with the comparison rerun after it), from the dco bench at tt, ss, 125 C and ff, -40 C on the commit that sized its sweep by periods, before the replica amplifier's change of this commit, and from `make jitter`. The whole `signoff run` of this commit is run by CI. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures below come from runs of the benches outside signoff on the code of this commit, with other runs beside them (dco bench at ss and ff, 125 C; loop bench at tt in both modes and at ss, 125 C, before the fitted model's start change, with the comparison rerun after it), from the dco bench at tt, ss, 125 C and ff, -40 C on the commit that sized its sweep by periods, before the replica amplifier's change of this commit, and from `make jitter`. `.ci/run` on a clean clone of commit 850a363 took 3829 s on 8 cores and ended SIGNOFF FAIL on one row, the spur at ff, -40 C; every other row that failed stands in `signoff/pending`. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Band overlap, fallback | at least 20 % | 10.3 % at ss, 125 C; 48 to 65 % at tt and ff | schematic, dco bench | not met at ss, 125 C |
 | Lock on transistors at tt, both modes, and at every corner | 1 | 0 at tt in both modes and at ss, 125 C: the settling runs lock at all three, and the ten transistor cycles show the right count and corrections of the right direction, but fail on the detector's own offset of -4 to -10 ps against the 3 ps sign threshold, a start 14 ps off at tt, and in fallback on the reset's bias disturbance (`doc/datasheet.rst`) | fitted model and schematic, loop bench | not met |
 | Model against transistors, phase step | at most 20 % | 94 % at tt and 155 % at ss, 125 C: the transistors recover about twice as fast, through sc_bias, which the reference clocks | model and schematic, loop bench | not met |
-| Reference spur, tracking gear | at most -35 dBc | -52.2 dBc at tt and -62.9 dBc at ss, 125 C over the ten closed cycles | schematic, loop bench | met |
+| Reference spur, tracking gear | at most -35 dBc | -32.87 dBc at ff, -40 C (signoff run of commit 850a363), -52.2 dBc at tt and -62.9 dBc at ss, 125 C over the ten closed cycles, which hold the reference step | schematic, loop bench | not met at ff |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.83 mW over the ten closed cycles at tt (6.01 mW in fallback) | schematic, loop bench | met |
 | Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 45.4 ps and 29.1 ps, estimated from device noise (`make jitter`) | estimate, schematic noise | not met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 27 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
