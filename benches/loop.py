@@ -271,12 +271,7 @@ def period_frequency(divider_edges, start, end):
 
 def fine_codes(waves, times, vdd):
     """The fine code at the DAC at each time, read back from its active-low lines."""
-    codes = []
-    for time in times:
-        index = min(np.searchsorted(waves["time"], time), len(waves["time"]) - 1)
-        low = [waves[f"v(xmahtix.{line})"][index] < vdd / 2 for line in FINE_LINES]
-        codes.append(64 * sum(low[:15]) + sum(bit << k for k, bit in enumerate(low[15:])))
-    return np.array(codes)
+    return model.line_codes(waves, times, vdd, [f"v(xmahtix.{line})" for line in FINE_LINES], active_high=False)
 
 
 def code_steps(waves, vdd, merge=100e-12):

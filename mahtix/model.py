@@ -72,11 +72,15 @@ def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, mi
             measure.crossings(waves["time"], waves["v(div)"], level))
 
 
+def line_codes(waves, times, vdd, lines, active_high=True):
+    """The fine code on 15 unary and 6 binary lines (waveform names in `lines`, unary first) at each
+    time, reading each line at the first time point at or after it."""
+    index = np.minimum(np.searchsorted(waves["time"], np.asarray(times)), len(waves["time"]) - 1)
+    levels = np.array([waves[line][index] for line in lines])
+    bits = (levels > vdd / 2) if active_high else (levels < vdd / 2)
+    return 64 * bits[:15].sum(axis=0) + sum(bits[15 + k].astype(int) << k for k in range(6))
+
+
 def fine_codes(waves, times, vdd):
     """The fine code that the model reads at each time, from its active-high lines."""
-    codes = []
-    for time in times:
-        index = min(np.searchsorted(waves["time"], time), len(waves["time"]) - 1)
-        high = [waves[f"v({line})"][index] > vdd / 2 for line in FINE_LINES]
-        codes.append(64 * sum(high[:15]) + sum(bit << k for k, bit in enumerate(high[15:])))
-    return np.array(codes)
+    return line_codes(waves, times, vdd, [f"v({line})" for line in FINE_LINES])
