@@ -140,7 +140,7 @@ A larger time step stalls at the reference everywhere
    Symptom: at a 3, 4 or 5 ps maximum step the oscillator deck stops with "timestep too small" at node refin, ref or an inner node of a kit inverter, after 5 to 51 ns. A capacitor of 0.15 or 2 fF on refin, edges shaped by tanh, gear integration, 100 Newton iterations a point and looser tolerances each moved the stall but did not remove it; the trouble holds at time steps of 1e-23 s, which points at a discontinuity in the device model rather than at the step control. The deck without the ring runs clean at 3 ps in most runs, and its runs fall back to 2 ps when it stalls. Fix: none found; the oscillator and loop decks keep 1.5 ps. Run: scratch 10 and 60 ns runs of the dco bench's settling deck at tt with each setting.
 
 The CI did not finish in its two hours
-   Symptom: the CI run of the commit with 300 closed-loop cycles was stopped at 7200 s during signoff's benches. Cause: on the machine of the next session, of the same kind, a nanosecond of the oscillator deck took 4.7 s of CPU and a reference cycle of the whole deck about 34 s with other runs beside it, about six times the rates recorded when the benches were sized; the benches are now sized for that machine. Each dco point ran 128 separate frequency runs with their own start-up, and each loop run about 500 cycles of the whole deck. Fix: each fine end's band sweep is one run; the dco bench leaves out the static code inverters and the loads that the loop deck carries; five carry steps run at tt and 25 C only; the loop bench runs the whole deck twice (12 cycles in hold to measure, then the same with the code corrected and the reference placed) and closes the loop for 12 cycles under signoff. Listing the loop bench first in the configuration did not make signoff start it first. Run: issues ci of that commit, then timed runs of both benches at tt.
+   Symptom: the CI run of the commit with 300 closed-loop cycles was stopped at 7200 s during signoff's benches. Cause: on the machine that ran it, of the same kind as the one the benches were sized on, a nanosecond of the oscillator deck took 4.7 s of CPU and a reference cycle of the whole deck about 34 s with other runs beside it, about six times the rates recorded when the benches were sized; the benches are now sized for that machine. Each dco point ran 128 separate frequency runs with their own start-up, and each loop run about 500 cycles of the whole deck. Fix: each fine end's band sweep is one run; the dco bench leaves out the static code inverters and the loads that the loop deck carries; five carry steps run at tt and 25 C only; the loop bench runs the whole deck twice (12 cycles in hold to measure, then the same with the code corrected and the reference placed) and closes the loop for 12 cycles under signoff. Listing the loop bench first in the configuration did not make signoff start it first. Run: the CI output of that commit, then timed runs of both benches at tt.
 
 Band 31 fills no measuring window at ss, 125 C
    Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, two periods more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
