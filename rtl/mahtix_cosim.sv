@@ -39,8 +39,10 @@ module mahtix_cosim (
         .dco_en     (dco_en)
     );
 
-    // Complement every line but the DAC's, which is active low after its inverter
-    assign out = {~cal_fail, ~reg_rdata, ~lock, ~ndiv, ~dco_en, ~fallback, ~trim,
+    // Complement every line that reaches the circuit through a kit inverter. The DAC's lines are
+    // active low after theirs, and the fallback line goes through a kit buffer, so that it is low
+    // while d_cosim holds its outputs low before their first value.
+    assign out = {~cal_fail, ~reg_rdata, ~lock, ~ndiv, ~dco_en, fallback, ~trim,
                   fine_binary, fine_unary, ~band};
 
 endmodule

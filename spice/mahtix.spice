@@ -36,11 +36,12 @@ Atocircuit [ lb0 lb1 lb2 lb3 lb4 lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu
 + ll3 ll4 ll5 lt0 lt1 lt2 lt3 len lnd0 lnd1 lnd2 lnd3 lnd4 ] [ lb0_a lb1_a lb2_a lb3_a lb4_a lu0_a lu1_a lu2_a
 + lu3_a lu4_a lu5_a lu6_a lu7_a lu8_a lu9_a lu10_a lu11_a lu12_a lu13_a lu14_a ll0_a ll1_a ll2_a ll3_a ll4_a
 + ll5_a lt0_a lt1_a lt2_a lt3_a len_a lnd0_a lnd1_a lnd2_a lnd3_a lnd4_a ] mahtix_to_circuit
-* Lines start low until the logic first evaluates, which the kit inverters turn into dco_en = 1.
-* The fallback line starts high instead, so that sc_bias never sees a false fallback.
+* d_cosim drives every output low from time zero until its first output, a delay later, and the kit
+* inverters turn that into high lines (dco_en = 1). The fallback line alone goes through a kit
+* buffer with its logic level, so that it starts low: high for those 18 ps, it switched sc_bias's
+* second capacitor onto its integrating node, and the bias took tens of cycles to come back.
 .model mahtix_to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)
-Atofallback [ lfb ] [ lfb_a ] mahtix_to_fallback
-.model mahtix_to_fallback dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=10p t_fall=10p)
+Atofallback [ lfb ] [ lfb_a ] mahtix_to_circuit
 Xinvlb0 vss vdd lb0_a b0 INVx1_ASAP7_75t_R
 Xinvlb1 vss vdd lb1_a b1 INVx1_ASAP7_75t_R
 Xinvlb2 vss vdd lb2_a b2 INVx1_ASAP7_75t_R
@@ -71,7 +72,7 @@ Xinvlt0 vss vdd lt0_a t0 INVx1_ASAP7_75t_R
 Xinvlt1 vss vdd lt1_a t1 INVx1_ASAP7_75t_R
 Xinvlt2 vss vdd lt2_a t2 INVx1_ASAP7_75t_R
 Xinvlt3 vss vdd lt3_a t3 INVx1_ASAP7_75t_R
-Xinvlfb vss vdd lfb_a fb INVx1_ASAP7_75t_R
+Xbuflfb vss vdd lfb_a fb BUFx2_ASAP7_75t_R
 Xinvlen vss vdd len_a en INVx1_ASAP7_75t_R
 Xinvlnd0 vss vdd lnd0_a n0 INVx1_ASAP7_75t_R
 Xinvlnd1 vss vdd lnd1_a n1 INVx1_ASAP7_75t_R
