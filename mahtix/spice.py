@@ -210,16 +210,29 @@ class Simulation:
         Every name in `measures` must be found; every vector in `save` is written to waves.txt. A run
         whose time step collapses is run again with two thirds of the step, once, or as long as the
         step stays at or above `floor`, because BSIM-CMG gates can stall Newton at a step that serves
-        elsewhere."""
+        elsewhere. A run that still stalls at its first time point is run once more from its initial
+        conditions (uic) at the first step: the dco bench's probe at tt, 125 C stalled so at every step
+        down to 0.67 ps and ran from its initial conditions."""
         if step is None:
             raise SimulationError("a run needs its stop time and time step")
         floor = 2 * step / 3 if floor is None else floor
+        first = step
         while True:
             try:
                 return self.attempt(body, save, stop, step, measures, minutes, extra_control, grid, uic)
             except SimulationError as error:
-                if "timestep too small" not in str(error).lower() or 2 * step / 3 < floor * (1 - 1e-9):
+                message = str(error).lower()
+                if "timestep too small" not in message:
                     raise
+                if 2 * step / 3 < floor * (1 - 1e-9):
+                    # A run that stalls at its first time point at every step has an operating point
+                    # that the transient cannot leave; it starts once more from the initial conditions
+                    if uic or "initial timepoint" not in message:
+                        raise
+                    uic, step = True, first
+                    print(f"{self.name}: the time step collapsed at the first time point down to the floor, "
+                          f"running again from the initial conditions at {step:.3g} s", flush=True)
+                    continue
                 step = 2 * step / 3
                 print(f"{self.name}: the time step collapsed, running again at {step:.3g} s", flush=True)
 

@@ -111,8 +111,8 @@ def stalling(monkeypatch, tmp_path, message="doAnalyses: TRAN:  Timestep too sma
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tried = []
 
-    def attempt(self, body, save, stop, step, *rest):
-        tried.append(step)
+    def attempt(self, body, save, stop, step, measures, minutes, extra_control, grid, uic):
+        tried.append((step, uic) if uic else step)
         raise spice.SimulationError(f"run: ngspice exited with 1: {message}")
 
     monkeypatch.setattr(spice.Simulation, "attempt", attempt)
@@ -138,3 +138,27 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         simulation.run("", stop=1e-9, step=3e-12, floor=1.3e-12)
     assert tried == [3e-12]
+
+
+def test_a_stall_at_the_first_time_point_runs_once_from_initial_conditions(monkeypatch, tmp_path):
+    simulation, tried = stalling(monkeypatch, tmp_path,
+                                 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "a"')
+    with pytest.raises(spice.SimulationError):
+        simulation.run("", stop=1e-9, step=1.5e-12, floor=1e-12)
+    assert tried[:2] == pytest.approx([1.5e-12, 1.0e-12])
+    assert tried[2] == (1.5e-12, True)
+    assert len(tried) == 4 and tried[3] == (1.0e-12, True)
+
+
+def test_a_stall_later_in_the_run_is_not_run_from_initial_conditions(monkeypatch, tmp_path):
+    simulation, tried = stalling(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; trouble with node")
+    with pytest.raises(spice.SimulationError):
+        simulation.run("", stop=1e-9, step=1.5e-12, floor=1e-12)
+    assert tried == pytest.approx([1.5e-12, 1.0e-12])
+
+
+def test_a_run_from_initial_conditions_is_not_retried_from_them(monkeypatch, tmp_path):
+    simulation, tried = stalling(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; initial timepoint")
+    with pytest.raises(spice.SimulationError):
+        simulation.run("", stop=1e-9, step=1.5e-12, uic=True)
+    assert tried == [(1.5e-12, True), (1.0e-12, True)]
