@@ -125,6 +125,8 @@ The whole deck is no longer settled with the ring running before the measurement
 
 The steps at the unary carries are not measured by this bench. They are to be measured from settled codes by the dco_mismatch bench, which is not built yet.
 
+At tt, 125 C the probe run stalled at its first time point at every step down to 0.67 ps in the signoff run of commit 850a363 (trouble at the swing comparator's tail, which the deck without the ring leaves out of the settled state). A run that stalls so at its floor now starts once more from its initial conditions. The dco bench at tt, 125 C (0.7 V) outside signoff on the code of this commit then read 2.102 to 5.480 GHz with 60.01 % of overlap in reduced swing and 2.194 to 5.566 GHz with 45.42 % in fallback, 0.384 and 0.262 MHz a fine code, in 684 s of CPU, on the schematic.
+
 Closed loop
 -----------
 
@@ -144,57 +146,57 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The loop bench was run outside signoff at tt in both modes and at ss, 125 C in reduced swing, with other runs beside it, on the bench of this commit before two late changes: the fitted model now holds the preset code's frequency, not fmid, until its start, and the bench's own gain is used where the second pass moves the code by fewer than 4 LSB. The comparison figures below are from the model with that change, rerun alone from the same transistor figures.
+The loop bench was run outside signoff in reduced swing at tt, at ss, 125 C and at ff, -40 C, three runs side by side, on the code of this commit. In fallback the figures are from the run at tt on the bench of commit 850a363, before the fallback line's start was mended; that run is not repeated here.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt, reduced swing
-     - tt, fallback
      - ss, 125 C, reduced swing
+     - ff, -40 C, reduced swing
    * - Band, frequency at fine 512, fine gain, time constant
      - 8, 3.9908 GHz, 0.356 MHz, 1.9 ns
-     - 10, 3.9846 GHz, 0.283 MHz, 1.2 ns
      - 2, 3.9483 GHz, 0.250 MHz, 4.8 ns
+     - 14, 3.9605 GHz, 0.336 MHz, 0.9 ns
    * - Divider duty and delay at N = 16
      - 50.1 %, 140 ps
-     - 50.1 %, 140 ps
      - 50.2 %, 146 ps
+     - 50.1 %, 137 ps
    * - Settling run: locked, cycles to tracking, mean code held
      - yes, 128, 538
-     - yes, 128, 566
      - yes, 567, 719
+     - yes, 226, 630
    * - Whole deck in hold at the settling code
-     - 4.0156 GHz (44 LSB fast)
-     - 4.1510 GHz (533 LSB fast)
-     - 4.0003 GHz (1.3 LSB fast)
+     - 4.0015 GHz (4.2 LSB fast)
+     - 3.9993 GHz (2.7 LSB slow)
+     - 4.0019 GHz (5.8 LSB fast)
    * - Transistor run: start error, offset left
-     - -14.1 ps, -0.78 LSB
-     - +35.9 ps, +6.9 LSB
-     - +7.5 ps, +0.18 LSB
+     - -13.8 ps, -2.62 LSB
+     - +7.8 ps, -0.65 LSB
+     - +35.0 ps, -0.55 LSB
    * - Count errors, wrong signs, wrong code steps, reversals
-     - 0, 1 of 10, 0 of 2, 1
-     - 0, 0, 1, 0
-     - 0, 3 of 10, 1 of 4, 1
-   * - Recovery after the 12 ps step, transistors and model
-     - +2.62 and +1.35 ps a cycle
-     - not compared (no row)
-     - -2.83 and -1.11 ps a cycle
+     - 0, 0 of 10, 0 of 2, 0
+     - 0, 3 of 9, 1 of 3, 1
+     - 0, 0 of 10, 0 of 1, 0
+   * - Recovery after the 12 ps step, transistors and model, and step_error_pct
+     - +1.98 and +1.37 ps a cycle, 44.3 %
+     - -2.27 and -1.10 ps a cycle, 105.7 %
+     - +0.64 and -0.84 ps a cycle, 175.6 %
    * - Power of the IP's supply over the closed cycles
      - 3.83 mW
-     - 6.01 mW
      - 3.81 mW
+     - 3.70 mW
    * - Reference spur at clkout over the closed cycles
-     - -52.2 dBc
-     - -27.3 dBc
-     - -62.9 dBc
+     - -48.5 dBc
+     - -65.8 dBc
+     - -35.6 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 42.9 s, 2263 s
-     - 45.0 s, 2201 s
-     - 42.6 s, 2683 s
+     - 42.6 s, 2202 s
+     - 39.1 s, 2512 s
+     - 44.3 s, 2915 s
 
-No corner passes the transistor run yet, so ``locked`` is 0 everywhere. The settling runs lock at every point run. In reduced swing the transistor runs show the right count and correct in the right direction, and their failures come from three sources, each in ``doc/failures.rst``. The detector's own offset lies between -4 and -10 ps at tt and ss, so decisions at errors of -4 to -8 ps come out late, against the 3 ps threshold of the sign check. The ring state taken some periods later moved the divider about 19 ps further than the passes in hold predicted at tt, outside the 10 ps bound. A reference phase step moves the oscillator through sc_bias, which is clocked by the reference, so the transistors recover about twice as fast as the fitted model, which has no such path (94 % at tt and 155 % at ss against the 20 % of the specification). In fallback the logic's reset leaves the whole deck 2.8 % fast when the loop closes. ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
+No corner passes the transistor run yet, so ``locked`` is 0 everywhere. The settling runs lock at every point run. With the fallback line's start mended (``doc/failures.rst``), the whole deck in hold now runs within 6 LSB of the oscillator bench at the settling code at all three corners, where it ran 44 LSB fast at tt and 144 LSB fast at ff before, and the phase no longer runs away at ff. The transistor runs show the right count and correct in the right direction, and their failures come from two sources. The divider lands 19 ps early at tt and 30 ps late at ff where 5 ps late is aimed: the ring state taken some periods later also changes where in its cycle the ring meets the band write of the pre-roll, and the band change then costs a different phase. In a scratch pair of runs at tt (the hold at fine 534 and the closed run's start, with the logic's output delay cut to 0.01 ps so that no start glitch remains), the two runs' divider edges stood 7.411 periods of the band-16 ring apart, as placed, until the band write, and the closed run's divider came 15 ps earlier than placed after it. With the start outside the 10 ps bound, the step at the third cycle does not carry the phase through zero, so the decisions never reverse. At ss, 125 C the detector's own offset of about -7 ps makes decisions at errors of -3 to -7 ps come out late, against the 3 ps threshold of the sign check. The recovery slopes after the step are now small at tt and ff, so step_error_pct, their ratio, swings widely (44 % at tt, 176 % at ff). In fallback the logic's reset leaves the whole deck 2.8 % fast when the loop closes (run of commit 850a363). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
 
 The 300-cycle run of the whole deck from mid-scale in gear 0 (``make loop-long``) is not built yet.
 

@@ -160,6 +160,9 @@ Reset codes disturb the bias before the presets are written
 The tail cannot be held while the logic starts
    Symptom: nbias fell to 5 mV within 1 ns of the start of the loop deck and the ring stopped. Cause: d_cosim drives nothing until its first input event, and Verilator starts every register at zero, so dco_en read 0 and the asynchronous reset, taken from the synchronised reset, never saw an edge. Fix: the registers reset at once on rst_n as well as on the synchronised release, the bench pulls rst_n low 10 ps after the start, and the logic-to-circuit bridges start low, which the kit inverters turn into dco_en = 1. Run: loop bench pre-roll at tt with the oscillator's nodes saved.
 
+The fallback line went high for the logic's first 18 ps
+   Symptom: in the signoff run of commit 850a363 at ff, -40 C in reduced swing, the whole deck's frequency rose 1 % over its first three pre-roll cycles at band 16 (3.766 to 3.800 GHz, against a steady 3.763 GHz in the oscillator bench from the same state), and after the band write fell 48 MHz (140 LSB) over ten cycles, 5 MHz a cycle, so that the first hold pass read 144 LSB fast and the closed cycles ran away. sc_bias's integrating node and pref moved over the same cycles, and neither moved in the oscillator bench over 60 ns after the same band change. Cause: d_cosim drives every output low from time zero until its first output, 10 ps later, and the kit inverter on the fallback line turned that into fallback = 1 for about 18 ps (as it did trim = 15 and band 31), which switched sc_bias's second capacitor onto its integrating node; the 10 pF node and the two 15 ns sections of pref then took tens of cycles to come back. The bridge's undefined level, meant to keep the line low, never applies, because d_cosim starts its outputs at zero, not unknown. Fix: the fallback line reaches the circuit through a kit buffer with its logic level, so that it is low from the start. With the line held low for the first 40 ps the pre-roll ran flat at 3.763 GHz and the hold at band 14, fine 630, read 4.0079, 4.0023 and 4.0019 GHz over its first three cycles in place of 4.0553, 4.0514 and 4.0466 GHz. Run: scratch hold runs of the loop deck at ff, -40 C, band 14, fine 630, taken from the signoff run's hold deck, as it was, with the logic's output delay cut to 0.01 ps, and with the fallback line held low for 40 ps.
+
 Closed loop
 -----------
 
@@ -187,10 +190,13 @@ The fine correction moves the divider further than the oscillator's gain says
    Symptom: with the ring placed by periods, the loop closed with the divider 23.4 ps late where 5 ps was aimed, and 3.1 LSB of offset remained. Cause: the correction of 34 LSB is written four cycles before the loop closes, and the whole deck's response to it there is not the oscillator bench's settled gain (0.346 MHz a code at band 8): the divider moved 36 ps where 17.6 ps was predicted. Fix: a second pass in hold at the corrected code gives the whole deck's own gain and its divider move a code, and the run proper is placed and corrected by those. Run: the same, second transistor run.
 
 A reference phase step moves the oscillator through sc_bias
-   Symptom: after the reference stepped 20 ps later at the third closed cycle, the divider's period grew a little more every cycle for seven cycles, to about 0.085 % (10 LSB) at the tenth, while every decision was late and the code stood at the loaded code plus KP. Cause: sc_bias is clocked by the reference, so a later edge leaves one longer period of charge on its integrating node, and the bias carries that into the tail current for tens of nanoseconds. It acts as a second path from the reference's phase to the oscillator's frequency, which the fitted model does not have. Fix: the step is 12 ps, the least that still gives a recovery of 5 ps over four cycles; the path itself is open, and step_agreement shows it. Run: the same, second transistor run.
+   Symptom: after the reference stepped 20 ps later at the third closed cycle, the divider's period grew a little more every cycle for seven cycles, to about 0.085 % (10 LSB) at the tenth, while every decision was late and the code stood at the loaded code plus KP. Cause: sc_bias is clocked by the reference, so a later edge leaves one longer period of charge on its integrating node, and the bias carries that into the tail current for tens of nanoseconds. It acts as a second path from the reference's phase to the oscillator's frequency, which the fitted model does not have. Fix: the step is 12 ps, the least that still gives a recovery of 5 ps over four cycles; the path itself is open, and step_agreement shows it. Run: the same, second transistor run. Those runs carried the fallback line's start glitch (above), whose drift began before the step and was of the same size. After its fix the loop bench at tt and ff, -40 C showed no such growth after the step, so the reference's path through sc_bias is not confirmed as the cause of this symptom.
 
 The reference spur misses at ff, -40 C in the closed cycles
-   Symptom: the signoff run of commit 850a363 read -32.87 dBc at ff, -40 C against -35 dBc (-52.2 dBc at tt, -62.9 dBc at ss, 125 C), where the first loop's bench had read -35.15 dBc there out of lock. Cause: the spur is fitted to clkout's edges over the ten closed cycles, and at ff the 12 ps reference step moved the oscillator through sc_bias so far that the divider ran from +24 to +168 ps in six cycles; the edge times then carry a frequency ramp that a straight-line trend does not remove, and part of it falls on the 250 MHz tone. Fix: none yet. The spur is to be taken over cycles in the tracking gear without the step, and the path from the reference into sc_bias is the one that rows 20 and 26 of the design review already name. Run: the signoff run of commit 850a363, loop bench at ff, -40 C.
+   Symptom: the signoff run of commit 850a363 read -32.87 dBc at ff, -40 C against -35 dBc (-52.2 dBc at tt, -62.9 dBc at ss, 125 C), where the first loop's bench had read -35.15 dBc there out of lock. Cause: the spur is fitted to clkout's edges over the ten closed cycles, and at ff the divider ran from +24 to +168 ps in six cycles; the edge times then carry a frequency ramp that a straight-line trend does not remove, and part of it falls on the 250 MHz tone. That run was first put down to the 12 ps reference step, but its frequency had been falling 5 MHz a cycle since the band write, before the step: it was the fallback line's start glitch (above). Fix: the fallback line's kit buffer. The loop bench at ff, -40 C outside signoff on the commit of that fix read -35.58 dBc, with the divider steady near +20 ps after the step, 0.58 dB inside the limit. Run: the signoff run of commit 850a363 and the loop bench at ff, -40 C outside signoff on the commit of the fix.
+
+The divider lands off its aim when the ring state is taken later
+   Symptom: the transistor runs started 13.8 ps early at tt, 2.8 ps later than aimed at ss, 125 C and 30 ps late at ff, -40 C, where 5 ps late was aimed from the passes in hold. Cause: the ring's nodes are taken some periods later from a run at the reset codes (band 16), and the band write of the pre-roll then meets the ring at another point of its cycle, where the band change costs another phase. In a scratch pair at tt with the logic's output delay cut to 0.01 ps, so that no start glitch remained, the hold at fine 534 and the closed run's start kept their divider edges 7.411 band-16 periods apart, as placed, until the band write, and the closed run's divider came 15 ps earlier than placed after it. Fix: none yet. A second pass in hold taken at the advanced state would measure the placement with the band write in it, at the cost of the pass it replaces. Run: loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the commit of the fallback line's fix, and the scratch pair of runs from its decks at tt.
 
 The logic's reset drives reduced swing into a fallback start
    Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switches C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias takes some 150 ns to recover, against the four cycles of pre-roll. Fix: none yet. Doubling the tail in fallback in the DAC's mirror, with sc_bias the same in both modes, would remove both this and the bias wait after fallback. lock_tt_fb stays open. Run: scratch transistor run of the loop bench at tt in fallback, band 10, fine 497.
