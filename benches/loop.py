@@ -300,12 +300,14 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
     whole = []
 
-    # Measure the whole deck in hold at the settling run's code and again at the code corrected by the
-    # fine gain; the two give the whole deck's own gain for the last correction
-    def hold(code, label):
+    # Measure the whole deck in hold at the settling run's code, then again at the code corrected by the
+    # fine gain with the ring's nodes taken where they place the divider. The first pass gives the
+    # divider's place and the frequency, the second the whole deck's own gain and the place with the
+    # pre-roll's band write met at the ring's new point in its cycle, which moves the divider by itself
+    def hold(code, label, state):
         edges = edge_times(CLOSE + HOLD_PERIODS + 1)
         stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
-        result = run_whole(f"{label}_{tag}", at, edges, preset_writes(mode, band, code), hold_state, stop, save)
+        result = run_whole(f"{label}_{tag}", at, edges, preset_writes(mode, band, code), state, stop, save)
         cpu_note(f"whole deck in hold at fine {code}", result.cpu_seconds, spent)
         whole.append((result.cpu_seconds, CLOSE + HOLD_PERIODS + 0.25))
         reference, div = detector_edges(result, at.vdd)
@@ -317,29 +319,32 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
               f"{1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
         return frequency, error
 
-    held, error = hold(fine, "hold")
+    # Ring periods that move the divider by a time at the target, and a reference period of them
+    periods = lambda time: time * TARGET_HZ
+    cycle = periods(PERIOD)
+    held, error = hold(fine, "hold", hold_state)
     whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - edge_times(4)[3] - tau)
     first_code = min(max(int(round(fine + (TARGET_HZ - held) / gain)), 0), dco.FINE_MAX)
-    if first_code != fine:
-        again, moved = hold(first_code, "rehold")
-        # A step of a few codes gives the gain no better than the oscillator bench does
-        if abs(first_code - fine) >= MIN_GAIN_SPAN:
-            whole_gain = (again - held) / (first_code - fine)
-            if whole_gain <= 0:
-                raise spice.SimulationError(f"the whole deck's fine gain {whole_gain:.3g} Hz per LSB is not positive")
-            per_code = (moved - error) / (first_code - fine)
-        held, error, fine = again, moved, first_code
-    offset = (TARGET_HZ - held) / whole_gain
-    corrected = min(max(int(round(fine + offset)), 0), dco.FINE_MAX)
-    print(f"whole deck: {whole_gain / 1e6:.4f} MHz per LSB, {offset:+.2f} LSB from the target at fine {fine}", flush=True)
+    aimed = periods(error + per_code * (first_code - fine) - START_ERROR) % cycle
+    state, aimed = advanced(start, ring, ring_waves, aimed)
+    again, placed = hold(first_code, "place", state)
+    # A step of a few codes gives the gain no better than the oscillator bench does
+    if abs(first_code - fine) >= MIN_GAIN_SPAN:
+        whole_gain = (again - held) / (first_code - fine)
+        if whole_gain <= 0:
+            raise spice.SimulationError(f"the whole deck's fine gain {whole_gain:.3g} Hz per LSB is not positive")
+    offset = (TARGET_HZ - again) / whole_gain
+    corrected = min(max(int(round(first_code + offset)), 0), dco.FINE_MAX)
+    print(f"whole deck: {whole_gain / 1e6:.4f} MHz per LSB, {offset:+.2f} LSB from the target at fine {first_code}",
+          flush=True)
 
-    # Place the divider: the corrected code moves it by per_code a code at the closing edge, and the
-    # ring's nodes taken some periods further move it earlier by as many periods
-    moved = per_code * (corrected - fine)
-    cycles = (error + moved - START_ERROR) % PERIOD * TARGET_HZ
+    # Place the divider from the second pass: the corrected code moves it by per_code a code at the
+    # closing edge, and the ring's nodes taken some periods further move it earlier by as many periods
+    moved = per_code * (corrected - first_code)
+    cycles = (aimed + periods(placed + moved - START_ERROR)) % cycle
     state, cycles = advanced(start, ring, ring_waves, cycles)
-    print(f"fine corrected to {corrected}; divider expected {1e12 * moved:+.1f} ps from the code, ring nodes "
-          f"taken {cycles:.3f} periods further", flush=True)
+    print(f"fine corrected to {corrected}; divider {1e12 * placed:+.1f} ps at {aimed:.3f} periods further, expected "
+          f"{1e12 * moved:+.1f} ps from the code, ring nodes taken {cycles:.3f} periods further", flush=True)
 
     # Close the loop in the tracking gear, with the reference's phase stepped once
     count = CLOSE + CLOSED_CYCLES
@@ -389,7 +394,7 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     whole_cpu, whole_cycles = np.sum(whole, axis=0)
     return dict(passed=passed, errors=errors, early=early, codes=codes, remaining=remaining, counts=counts, signs=signs,
                 code_errors=code_errors, turns=turns, power=power, spur=spur, corrected=corrected, band=band,
-                frequency=held + whole_gain * (corrected - fine), cpu_per_cycle=whole_cpu / whole_cycles)
+                frequency=again + whole_gain * (corrected - first_code), cpu_per_cycle=whole_cpu / whole_cycles)
 
 
 def model_step(at, fit, band, fine, frequency, start_error, mode):

@@ -139,14 +139,14 @@ Settling run (fitted model)
    The Verilog-A oscillator takes the band frequencies met in the search, the fine gain and the time constant, and the Verilog-A divider the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. Its mean code over the held cycles is the transistor run's start.
 
 Transistor run (schematic)
-   The whole deck starts from the oscillator's settled state, with the divider, detector and interface taken from a short run of the whole deck. Two passes in hold, with the mode, fine code and band written at the second to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge: one at the settling run's code and one at the code corrected by the fine gain. The two give the whole deck's own fine gain and how far the divider moves a code, because the whole deck does not follow the oscillator bench there. The run proper loads the corrected code through FINE, which also loads the integral, and takes the ring's nodes (ring, banks, converters, output buffer, divider, detector) as many periods later as place the divider 5 ps late at the closing edge, without moving the reference that sc_bias is clocked by. It then runs ten closed cycles in the tracking gear with the reference stepped 12 ps later at the third. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step moves the divider period the right way within two periods, and the decisions reverse at least once. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles.
+   The whole deck starts from the oscillator's settled state, with the divider, detector and interface taken from a short run of the whole deck. Two passes in hold, with the mode, fine code and band written at the second to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the settling run's code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by; it gives the whole deck's own fine gain and the place as it comes with the pre-roll's band write met at the ring's new point in its cycle. The run proper loads the code corrected once more through FINE, which also loads the integral, and takes the ring's nodes as many periods further again as the second pass's place calls for. It then runs ten closed cycles in the tracking gear with the reference stepped 12 ps later at the third. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step moves the divider period the right way within two periods, and the decisions reverse at least once. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles.
 
 Step agreement (fitted model)
    The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The loop bench was run outside signoff in reduced swing at tt, at ss, 125 C and at ff, -40 C, three runs side by side, on the code of this commit. In fallback the figures are from the run at tt on the bench of commit 850a363, before the fallback line's start was mended; that run is not repeated here.
+The loop bench was run outside signoff in reduced swing at tt and at ff, -40 C on the code of this commit, and at ss, 125 C on the commit before, which placed the divider from a second pass without the advanced ring state; the runs had other runs beside them. In fallback the figures are from the run at tt on the bench of commit 850a363, before the fallback line's start was mended; that run is not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -171,32 +171,40 @@ The loop bench was run outside signoff in reduced swing at tt, at ss, 125 C and 
      - 4.0015 GHz (4.2 LSB fast)
      - 3.9993 GHz (2.7 LSB slow)
      - 4.0019 GHz (5.8 LSB fast)
+   * - Second pass: code, divider at the closing edge, ring periods taken for the run
+     - 534, -13.8 ps, 7.335
+     - not run
+     - 624, +35.0 ps, 12.471
    * - Transistor run: start error, offset left
-     - -13.8 ps, -2.62 LSB
+     - +6.3 ps, -0.51 LSB
      - +7.8 ps, -0.65 LSB
-     - +35.0 ps, -0.55 LSB
+     - +4.0 ps, +0.03 LSB
    * - Count errors, wrong signs, wrong code steps, reversals
-     - 0, 0 of 10, 0 of 2, 0
+     - 0, 3 of 10, 0 of 4, 2
      - 0, 3 of 9, 1 of 3, 1
-     - 0, 0 of 10, 0 of 1, 0
+     - 0, 0 of 7, 0 of 2, 2
+   * - locked
+     - 0
+     - 0
+     - 1
    * - Recovery after the 12 ps step, transistors and model, and step_error_pct
-     - +1.98 and +1.37 ps a cycle, 44.3 %
+     - -0.53 and +0.72 ps a cycle, 173.4 %
      - -2.27 and -1.10 ps a cycle, 105.7 %
-     - +0.64 and -0.84 ps a cycle, 175.6 %
+     - +2.66 and +0.95 ps a cycle, 179.8 %
    * - Power of the IP's supply over the closed cycles
      - 3.83 mW
      - 3.81 mW
-     - 3.70 mW
+     - 3.69 mW
    * - Reference spur at clkout over the closed cycles
-     - -48.5 dBc
+     - -55.1 dBc
      - -65.8 dBc
-     - -35.6 dBc
+     - -35.8 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 42.6 s, 2202 s
+     - 45.0 s, 2308 s
      - 39.1 s, 2512 s
-     - 44.3 s, 2915 s
+     - 46.9 s, 2983 s
 
-No corner passes the transistor run yet, so ``locked`` is 0 everywhere. The settling runs lock at every point run. With the fallback line's start mended (``doc/failures.rst``), the whole deck in hold now runs within 6 LSB of the oscillator bench at the settling code at all three corners, where it ran 44 LSB fast at tt and 144 LSB fast at ff before, and the phase no longer runs away at ff. The transistor runs show the right count and correct in the right direction, and their failures come from two sources. The divider lands 19 ps early at tt and 30 ps late at ff where 5 ps late is aimed: the ring state taken some periods later also changes where in its cycle the ring meets the band write of the pre-roll, and the band change then costs a different phase. In a scratch pair of runs at tt (the hold at fine 534 and the closed run's start, with the logic's output delay cut to 0.01 ps so that no start glitch remains), the two runs' divider edges stood 7.411 periods of the band-16 ring apart, as placed, until the band write, and the closed run's divider came 15 ps earlier than placed after it. With the start outside the 10 ps bound, the step at the third cycle does not carry the phase through zero, so the decisions never reverse. At ss, 125 C the detector's own offset of about -7 ps makes decisions at errors of -3 to -7 ps come out late, against the 3 ps threshold of the sign check. The recovery slopes after the step are now small at tt and ff, so step_error_pct, their ratio, swings widely (44 % at tt, 176 % at ff). In fallback the logic's reset leaves the whole deck 2.8 % fast when the loop closes (run of commit 850a363). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
+At ff, -40 C both runs pass and the bench prints ``locked = 1``; tt and ss do not pass yet. The settling runs lock at every point run. With the fallback line's start mended (``doc/failures.rst``), the whole deck in hold runs within 6 LSB of the oscillator bench at the settling code at all three corners, where it ran 44 LSB fast at tt and 144 LSB fast at ff before, and the phase no longer runs away at ff. The ring state taken some periods later meets the pre-roll's band write at another point of its cycle, and the band change then costs a different phase: on the commit before, the divider landed 19 ps early at tt and 30 ps late at ff where 5 ps late was aimed. The second pass in hold now runs from the advanced ring state and reads the place with the band write in it, and the run proper moves the advance by what is left; the runs then started 6.3 ps late at tt and 4.0 ps late at ff. What keeps tt from passing is the detector's own offset of about -5 ps: three decisions at errors of -4.0 to -4.9 ps came out late, against the 3 ps threshold of the sign check. At ss, 125 C, run on the commit before, the offset is about -7 ps. The recovery slopes after the step are small at tt and ff, so step_error_pct, their ratio, swings (173 % at tt, 180 % at ff). In fallback the logic's reset leaves the whole deck 2.8 % fast when the loop closes (run of commit 850a363). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
 
 The 300-cycle run of the whole deck from mid-scale in gear 0 (``make loop-long``) is not built yet.
 

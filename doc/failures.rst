@@ -187,7 +187,7 @@ A ring state taken later moves the divider by ring periods, not by time
    Symptom: the ring's nodes were taken 1791 ps later to move the divider 1791 ps earlier, and the loop closed with the divider 517 ps late in place of 5 ps. Cause: the states run at the reset codes (band 16, about 3.3 GHz), while the divider edge that counts comes after the band write, at 4.0 GHz, so 1791 ps of the first run is 5.9 periods and moves the divider by 1.47 ns. Fix: the advance is counted in periods of clk_q in the states' run and turned into time at the target frequency. Run: scratch transistor run of the loop bench at tt, band 8, fine 355.
 
 The fine correction moves the divider further than the oscillator's gain says
-   Symptom: with the ring placed by periods, the loop closed with the divider 23.4 ps late where 5 ps was aimed, and 3.1 LSB of offset remained. Cause: the correction of 34 LSB is written four cycles before the loop closes, and the whole deck's response to it there is not the oscillator bench's settled gain (0.346 MHz a code at band 8): the divider moved 36 ps where 17.6 ps was predicted. Fix: a second pass in hold at the corrected code gives the whole deck's own gain and its divider move a code, and the run proper is placed and corrected by those. Run: the same, second transistor run.
+   Symptom: with the ring placed by periods, the loop closed with the divider 23.4 ps late where 5 ps was aimed, and 3.1 LSB of offset remained. Cause: the correction of 34 LSB is written four cycles before the loop closes, and the whole deck's response to it there is not the oscillator bench's settled gain (0.346 MHz a code at band 8): the divider moved 36 ps where 17.6 ps was predicted. Fix: a second pass in hold at the corrected code gives the whole deck's own gain and its divider move a code, and the run proper is placed and corrected by those. Run: the same, second transistor run. The second pass now runs at the ring's advanced state (below), so the divider's move a code is taken from the bench's gain again.
 
 A reference phase step moves the oscillator through sc_bias
    Symptom: after the reference stepped 20 ps later at the third closed cycle, the divider's period grew a little more every cycle for seven cycles, to about 0.085 % (10 LSB) at the tenth, while every decision was late and the code stood at the loaded code plus KP. Cause: sc_bias is clocked by the reference, so a later edge leaves one longer period of charge on its integrating node, and the bias carries that into the tail current for tens of nanoseconds. It acts as a second path from the reference's phase to the oscillator's frequency, which the fitted model does not have. Fix: the step is 12 ps, the least that still gives a recovery of 5 ps over four cycles; the path itself is open, and step_agreement shows it. Run: the same, second transistor run. Those runs carried the fallback line's start glitch (above), whose drift began before the step and was of the same size. After its fix the loop bench at tt and ff, -40 C showed no such growth after the step, so the reference's path through sc_bias is not confirmed as the cause of this symptom.
@@ -196,7 +196,7 @@ The reference spur misses at ff, -40 C in the closed cycles
    Symptom: the signoff run of commit 850a363 read -32.87 dBc at ff, -40 C against -35 dBc (-52.2 dBc at tt, -62.9 dBc at ss, 125 C), where the first loop's bench had read -35.15 dBc there out of lock. Cause: the spur is fitted to clkout's edges over the ten closed cycles, and at ff the divider ran from +24 to +168 ps in six cycles; the edge times then carry a frequency ramp that a straight-line trend does not remove, and part of it falls on the 250 MHz tone. That run was first put down to the 12 ps reference step, but its frequency had been falling 5 MHz a cycle since the band write, before the step: it was the fallback line's start glitch (above). Fix: the fallback line's kit buffer. The loop bench at ff, -40 C outside signoff on the commit of that fix read -35.58 dBc, with the divider steady near +20 ps after the step, 0.58 dB inside the limit. Run: the signoff run of commit 850a363 and the loop bench at ff, -40 C outside signoff on the commit of the fix.
 
 The divider lands off its aim when the ring state is taken later
-   Symptom: the transistor runs started 13.8 ps early at tt, 2.8 ps later than aimed at ss, 125 C and 30 ps late at ff, -40 C, where 5 ps late was aimed from the passes in hold. Cause: the ring's nodes are taken some periods later from a run at the reset codes (band 16), and the band write of the pre-roll then meets the ring at another point of its cycle, where the band change costs another phase. In a scratch pair at tt with the logic's output delay cut to 0.01 ps, so that no start glitch remained, the hold at fine 534 and the closed run's start kept their divider edges 7.411 band-16 periods apart, as placed, until the band write, and the closed run's divider came 15 ps earlier than placed after it. Fix: none yet. A second pass in hold taken at the advanced state would measure the placement with the band write in it, at the cost of the pass it replaces. Run: loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the commit of the fallback line's fix, and the scratch pair of runs from its decks at tt.
+   Symptom: the transistor runs started 13.8 ps early at tt, 2.8 ps later than aimed at ss, 125 C and 30 ps late at ff, -40 C, where 5 ps late was aimed from the passes in hold. Cause: the ring's nodes are taken some periods later from a run at the reset codes (band 16), and the band write of the pre-roll then meets the ring at another point of its cycle, where the band change costs another phase. In a scratch pair at tt with the logic's output delay cut to 0.01 ps, so that no start glitch remained, the hold at fine 534 and the closed run's start kept their divider edges 7.411 band-16 periods apart, as placed, until the band write, and the closed run's divider came 15 ps earlier than placed after it. Fix: the second pass in hold runs at the corrected code from the ring's nodes taken where the first pass places the divider, so that it reads the place with the band write in it (-13.8 ps at tt, +35.0 ps at ff, as the closed runs had), and the run proper moves the advance by what is left (7.411 to 7.335 periods at tt, 12.353 to 12.471 at ff). The transistor runs then started +6.3 ps late at tt and +4.0 ps at ff. The second pass no longer gives the divider's move a code, which now holds the change of advance as well; the last correction uses the bench's gain over the time from the write to the closing edge, and it was 0 LSB at tt and at ff. Run: loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the commit of the fallback line's fix, the scratch pair of runs from its decks at tt, and the loop bench at tt and ff, -40 C outside signoff on the commit of the fix.
 
 The logic's reset drives reduced swing into a fallback start
    Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switches C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias takes some 150 ns to recover, against the four cycles of pre-roll. Fix: none yet. Doubling the tail in fallback in the DAC's mirror, with sc_bias the same in both modes, would remove both this and the bias wait after fallback. lock_tt_fb stays open. Run: scratch transistor run of the loop bench at tt in fallback, band 10, fine 497.

@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures below come from runs of the benches outside signoff on the code of this commit, with other runs beside them (loop bench in reduced swing at tt, ss, 125 C and ff, -40 C; dco bench at tt, 125 C), from the signoff run of commit 850a363 (dco bench at the other points, loop bench in fallback at tt), and from `make jitter`. `.ci/run` on a clean clone of commit 850a363 took 3829 s on 8 cores and ended SIGNOFF FAIL on one row, the spur at ff, -40 C, which the fallback line's start glitch caused (`doc/failures.rst`); every other row that failed stands in `signoff/pending`. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures below come from runs of the benches outside signoff on the code of this commit, with other runs beside them (loop bench in reduced swing at tt and ff, -40 C; dco bench at tt, 125 C), from the loop bench at ss, 125 C on the commit before, from the signoff run of commit 850a363 (dco bench at the other points, loop bench in fallback at tt), and from `make jitter`. `.ci/run` on a clean clone of commit 850a363 took 3829 s on 8 cores and ended SIGNOFF FAIL on one row, the spur at ff, -40 C, which the fallback line's start glitch caused (`doc/failures.rst`); every other row that failed stands in `signoff/pending`. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -31,9 +31,9 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Range, fallback | 3.25 to 4.75 GHz | 1.55 to 3.95 GHz at ss, 125 C; 2.87 to 7.15 GHz at ff, 125 C; 2.19 to 5.57 GHz at tt, 125 C | schematic, dco bench | not met at ss, 125 C |
 | Band overlap, reduced swing | at least 20 % | 40.4 % at ss, 125 C; 56 to 67 % at tt and ff; 60.0 % at tt, 125 C, where the probe run now starts from its initial conditions after a stall at its first time point | schematic, dco bench | met |
 | Band overlap, fallback | at least 20 % | 10.3 % at ss, 125 C; 48 to 65 % at tt and ff | schematic, dco bench | not met at ss, 125 C |
-| Lock on transistors at tt, both modes, and at every corner | 1 | 0 at tt, ss, 125 C and ff, -40 C in reduced swing and at tt in fallback: the settling runs lock at all four, and the ten transistor cycles show the right count and corrections of the right direction, but the start lands 19 ps early at tt and 30 ps late at ff, where the pre-roll's band write meets the ring at another point of its cycle, so the decisions never reverse; at ss the detector's own offset of about -7 ps gives three late decisions; in fallback the reset disturbs the bias (`doc/datasheet.rst`) | fitted model and schematic, loop bench | not met |
-| Model against transistors, phase step | at most 20 % | 44.3 % at tt, 105.7 % at ss, 125 C, 175.6 % at ff, -40 C: small recovery slopes where the start misses its aim | model and schematic, loop bench | not met |
-| Reference spur, tracking gear | at most -35 dBc | -35.58 dBc at ff, -40 C, -48.5 dBc at tt and -65.8 dBc at ss, 125 C over the ten closed cycles, which hold the reference step | schematic, loop bench | met |
+| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at ff, -40 C; 0 at tt and ss, 125 C in reduced swing and at tt in fallback: the settling runs lock at all four, and the ten transistor cycles start within 7 ps of their aim with the right count and corrections of the right direction, but the detector's own offset of about -5 ps at tt and -7 ps at ss gives three late decisions at each; in fallback the reset disturbs the bias (`doc/datasheet.rst`) | fitted model and schematic, loop bench | not met |
+| Model against transistors, phase step | at most 20 % | 173.4 % at tt, 179.8 % at ff, -40 C (105.7 % at ss, 125 C on the commit before): the ratio of two small recovery slopes | model and schematic, loop bench | not met |
+| Reference spur, tracking gear | at most -35 dBc | -35.81 dBc at ff, -40 C, -55.1 dBc at tt and -65.8 dBc at ss, 125 C (commit before) over the ten closed cycles, which hold the reference step | schematic, loop bench | met |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.83 mW over the ten closed cycles at tt (6.01 mW in fallback, commit 850a363) | schematic, loop bench | met |
 | Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 45.4 ps and 29.1 ps, estimated from device noise (`make jitter`) | estimate, schematic noise | not met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 27 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
