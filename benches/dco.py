@@ -39,10 +39,13 @@ PROBE_JUMP_S = 3e-9
 # The measuring run sizes each hold for a frequency GUARD below the one expected from the probes,
 # and holds JUMP_S after each full-scale fine jump before the next hold: at ss, 125 C in fallback
 # the ring comes within 0.1 % of its new frequency about 7 ns after a jump, at tt within 4 ns.
-# MARGIN bands more than the probes call for are measured on each side of the range.
+# MARGIN bands more than the probes call for are measured on each side of the range. With one band
+# more, the last band measured reached 3.2507 GHz in fallback at tt and 3.2599 GHz at ss, 125 C in runs
+# of a swing ladder that was tried and not kept, so that the bench could not show that the next band
+# stays out of the range.
 GUARD = 0.9
 JUMP_S = 7e-9
-MARGIN = 1
+MARGIN = 2
 
 
 def settle(at, presets):

@@ -41,6 +41,11 @@ GEAR_CYCLES = 32
 HOLD = 64
 WINDOW = 10e-12
 SETTLE_MARGIN = 32
+# A discrete model of gear 0 (two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error)
+# came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in
+# time above, at residuals of 0 to 250 LSB of either sign. The fitted run at tt in fallback, 77 LSB from
+# the target, left gear 0 at the pull-in time with its code 71 LSB below the target and lost the phase.
+RINGDOWN_CYCLES = 2 * GEAR_CYCLES
 # A cycle of the fitted run: at most this many minutes of a slow machine
 SETTLE_MINUTES_A_CYCLE = 0.05
 
@@ -164,9 +169,9 @@ def settling_run(at, fit, mode):
     and gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking."""
     residual = abs(TARGET_HZ - fit.fmid) / fit.fine_lsb
     # Gear 0 pulls the integral in at about KI * KP / residual LSB a cycle while the phase slips (KI = 2,
-    # KP = 32), so it is held for 1.5 times the residual squared over 2 KI KP cycles, and at least two
-    # stages
-    acquisition = int(max(2 * GEAR_CYCLES, 1.5 * residual ** 2 / (2 * 2 * 32)))
+    # KP = 32), which takes 1.5 times the residual squared over 2 KI KP cycles, and the integral then
+    # rings down about its end value for RINGDOWN_CYCLES more
+    acquisition = int(max(2 * GEAR_CYCLES, 1.5 * residual ** 2 / (2 * 2 * 32))) + RINGDOWN_CYCLES
     tracking = SETTLE_CLOSE + acquisition + 2 * GEAR_CYCLES
     count = tracking + HOLD + SETTLE_MARGIN
     writes = [(2, CTRL, control(mode, 0, 0)), (3, BAND, fit.band0), (SETTLE_CLOSE, CTRL, control(mode, 1, 0)),

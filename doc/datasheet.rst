@@ -99,25 +99,25 @@ The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --co
      - Reduced swing (200 mV)
      - Fallback (400 mV)
    * - Lowest frequency (band 31, fine 0)
-     - 2.152 GHz
-     - 2.287 GHz
+     - 2.119 GHz
+     - 2.290 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 5.569 GHz
-     - 5.746 GHz
+     - 5.514 GHz
+     - 5.789 GHz
    * - Bands measured at both fine ends
      - 1 to 17
      - 3 to 19
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 56.1 % of a band
-     - 48.2 % of a band
+     - 57.0 % of a band
+     - 52.9 % of a band
    * - Fine gain, at the band centred nearest 4.0 GHz
-     - 0.344 MHz per LSB (band 8)
-     - 0.270 MHz per LSB (band 10)
+     - 0.356 MHz per LSB (band 8)
+     - 0.297 MHz per LSB (band 10)
    * - Drift of band 8, fine 0, over the run
-     - +0.15 %
-     - +0.10 %
+     - +0.17 %
+     - +0.08 %
 
-The run took 598 s of CPU on one core (``cpu_s``), with other simulations running on the machine. The earlier bench, which swept every band and settled the ring with the whole deck running, took about 29 minutes of one core a point and gave 2.153 and 2.287 GHz at the bottom, 5.583 and 5.765 GHz at the top and 55.8 and 50.0 % of overlap.
+The run took 906 s of CPU on one core (``cpu_s``), with other simulations running on the machine, with the bench measuring one band more than the probes call for on each side of the range. The bench now measures two: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C, so the bench could not show that the next band stays out of the range. The earlier design, whose sc_bias doubled its current in fallback (before the fine DAC's mirror took the doubling over, ``doc/failures.rst``), read 2.152 to 5.569 GHz with 56.1 % of overlap in reduced swing and 2.287 to 5.746 GHz with 48.2 % in fallback. At ss, 125 C the run with the tenfold ladder and the smaller comparator filters, whose levels are the same ratios, read 1.711 to 4.369 GHz with 40.81 % of overlap in reduced swing and 1.595 to 4.035 GHz with 1.88 % in fallback, where the signoff run of commit b586846 had read 3.952 GHz at the top and 10.29 % of overlap: the fallback bands moved 2.5 % up, while the fine range in fallback fell from 4.1 to 3.7 % of the frequency. The likely reading, which no separate run has checked: with sc_bias doubling its current in fallback, the fine DAC's elements doubled too while the reference branch into the nbias diode was short of headroom, which widened the fine range in fallback; with the doubling in the mirror, the range in fallback is that of reduced swing, which the tail's low drain voltage in fallback then narrows. The earlier bench, which swept every band and settled the ring with the whole deck running, took about 29 minutes of one core a point and gave 2.153 and 2.287 GHz at the bottom, 5.583 and 5.765 GHz at the top and 55.8 and 50.0 % of overlap.
 
 Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
 
@@ -146,7 +146,7 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The loop bench was run outside signoff in reduced swing at tt and at ff, -40 C on the code of this commit, and at ss, 125 C on the commit before, which placed the divider from a second pass without the advanced ring state; the runs had other runs beside them. In fallback the figures are from the run at tt on the bench of commit 850a363, before the fallback line's start was mended; that run is not repeated here.
+The loop bench was run outside signoff in reduced swing at tt, ss, 125 C and ff, -40 C on the code of this commit, three runs side by side with other runs on the machine. The fallback run at tt on this code was started and stopped for the steps below; its figures come from runs with the swing ladder and comparator filters that were tried and not kept (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -156,55 +156,55 @@ The loop bench was run outside signoff in reduced swing at tt and at ff, -40 C o
      - ss, 125 C, reduced swing
      - ff, -40 C, reduced swing
    * - Band, frequency at fine 512, fine gain, time constant
-     - 8, 3.9908 GHz, 0.356 MHz, 1.9 ns
-     - 2, 3.9483 GHz, 0.250 MHz, 4.8 ns
-     - 14, 3.9605 GHz, 0.336 MHz, 0.9 ns
+     - 8, 4.0011 GHz, 0.359 MHz, 1.9 ns
+     - 2, 3.9584 GHz, 0.251 MHz, 4.8 ns
+     - 14, 3.9638 GHz, 0.340 MHz, 0.9 ns
    * - Divider duty and delay at N = 16
-     - 50.1 %, 140 ps
-     - 50.2 %, 146 ps
+     - 50.1 %, 141 ps
+     - 50.2 %, 147 ps
      - 50.1 %, 137 ps
    * - Settling run: locked, cycles to tracking, mean code held
-     - yes, 128, 538
-     - yes, 567, 719
-     - yes, 226, 630
+     - yes, 192, 509
+     - yes, 451, 678
+     - yes, 260, 618
    * - Whole deck in hold at the settling code
-     - 4.0015 GHz (4.2 LSB fast)
-     - 3.9993 GHz (2.7 LSB slow)
-     - 4.0019 GHz (5.8 LSB fast)
+     - 4.0015 GHz (4.1 LSB fast)
+     - 4.0003 GHz (1.0 LSB fast)
+     - 4.0017 GHz (5.1 LSB fast)
    * - Second pass: code, divider at the closing edge, ring periods taken for the run
-     - 534, -13.8 ps, 7.335
-     - not run
-     - 624, +35.0 ps, 12.471
+     - 505, +8.0 ps, 7.714
+     - 677, +10.2 ps, 2.109
+     - 613, +65.6 ps, 12.321
    * - Transistor run: start error, offset left
-     - +6.3 ps, -0.51 LSB
-     - +7.8 ps, -0.65 LSB
-     - +4.0 ps, +0.03 LSB
+     - +4.5 ps, -0.89 LSB
+     - +5.3 ps, +0.81 LSB
+     - +7.9 ps, -1.08 LSB
    * - Count errors, wrong signs, wrong code steps, reversals
-     - 0, 3 of 10, 0 of 4, 2
-     - 0, 3 of 9, 1 of 3, 1
-     - 0, 0 of 7, 0 of 2, 2
+     - 0, 0 of 8, 0 of 5, 2
+     - 0, 0 of 10, 1 of 5, 1
+     - 0, 0 of 9, 0 of 2, 2
    * - locked
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
    * - Recovery after the 12 ps step, transistors and model, and step_error_pct
-     - -0.53 and +0.72 ps a cycle, 173.4 %
-     - -2.27 and -1.10 ps a cycle, 105.7 %
-     - +2.66 and +0.95 ps a cycle, 179.8 %
+     - +0.62 and +0.70 ps a cycle, 11.95 %
+     - the fitted run did not recover within the ten cycles
+     - +2.42 and +0.95 ps a cycle, 153.4 %
    * - Power of the IP's supply over the closed cycles
      - 3.83 mW
-     - 3.81 mW
+     - 3.80 mW
      - 3.69 mW
    * - Reference spur at clkout over the closed cycles
-     - -55.1 dBc
-     - -65.8 dBc
+     - -54.1 dBc
+     - -61.7 dBc
      - -35.8 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 45.0 s, 2308 s
-     - 39.1 s, 2512 s
-     - 46.9 s, 2983 s
+     - 55.9 s, 3035 s
+     - 52.0 s, 2740 s
+     - 59.0 s, 3254 s
 
-At ff, -40 C both runs pass and the bench prints ``locked = 1``; tt and ss do not pass yet. The settling runs lock at every point run. With the fallback line's start mended (``doc/failures.rst``), the whole deck in hold runs within 6 LSB of the oscillator bench at the settling code at all three corners, where it ran 44 LSB fast at tt and 144 LSB fast at ff before, and the phase no longer runs away at ff. The ring state taken some periods later meets the pre-roll's band write at another point of its cycle, and the band change then costs a different phase: on the commit before, the divider landed 19 ps early at tt and 30 ps late at ff where 5 ps late was aimed. The second pass in hold now runs from the advanced ring state and reads the place with the band write in it, and the run proper moves the advance by what is left; the runs then started 6.3 ps late at tt and 4.0 ps late at ff. What keeps tt from passing is the detector's own offset of about -5 ps: three decisions at errors of -4.0 to -4.9 ps came out late, against the 3 ps threshold of the sign check. At ss, 125 C, run on the commit before, the offset is about -7 ps. The recovery slopes after the step are small at tt and ff, so step_error_pct, their ratio, swings (173 % at tt, 180 % at ff). In fallback the logic's reset leaves the whole deck 2.8 % fast when the loop closes (run of commit 850a363). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
+At tt in reduced swing both runs pass and the bench prints ``locked = 1``: the settling run locks, and the ten transistor cycles start 4.5 ps late with 0.89 LSB of offset left, every divider period spans 16 periods of clk_q, every decision judged has the sign of the error, every code step moves the period the right way, and the decisions reverse twice. The detector's offset, which gave three late decisions at tt and at ss before, is now within the sign check's 3 ps at every corner (one stacked inverter on div into the sampler's reference side, ``doc/failures.rst``): no decision of the wrong sign at any corner. At ss, 125 C one of five code steps was judged the wrong way: the oscillator answers a fine step there with a 4.75 ns time constant, so the first whole period after a step still carries the answer to the step before it. At ff, -40 C every check is met but the offset left, 1.08 LSB against 1; the offset-left measure swings by about 1 LSB between runs whose hold passes agree within 0.1 LSB (``doc/failures.rst``). The settling runs now give gear 0 64 cycles more than its pull-in time, after the fitted run at tt in fallback left gear 0 71 LSB short and lost the phase. At tt the recovery slopes of the transistors and the model agree within 11.95 %, inside the 20 % of step_agreement; at ff they do not, and at ss the fitted run did not recover within the cycles. In fallback the whole deck is still fast when the loop closes: with the fine DAC's mirror now doubling the tail, pref no longer moves at the reset, but the replica's swing target and loop take tens of nanoseconds to recover from the two reference edges in reduced swing after reset, and the fallback transistor run failed (``doc/failures.rst``). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
 
 The 300-cycle run of the whole deck from mid-scale in gear 0 (``make loop-long``) is not built yet.
 

@@ -136,7 +136,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The fallback bit and a range code change the reference current after the bias wait, so trim decides on a replica that is still moving and can set cal_fail where fallback would have worked. A range code of 1.25 in fallback asks the loads for 2.5 times the nominal tail at 400 mV, and lock then takes up to 8.55 us.
      - serious
      - The bias wait follows reset, fallback and every range change, and trim runs again after a range change. The loads are sized for the largest tail at 400 mV, or the code is limited in fallback. Lock is budgeted at 6.69 us.
-     - Not built yet: the sequencer, trim, the range code, the logic bench's trim cases and the model bench rows ``lock_time_rs`` and ``lock_time_fb``.
+     - Not built yet: the sequencer, trim, the range code, the logic bench's trim cases and the model bench rows ``lock_time_rs`` and ``lock_time_fb``. Fallback no longer changes the reference current: sc_bias is the same in both modes and the fine DAC's mirror input halves in fallback, so the wait after fallback is that of nbias and the replica loop, not of sc_bias's 10 pF node.
    * - 26
      - A single filter pole slow enough to reject the 250 MHz ripple by 40 dB (64 ns at tt, 108 ns at ss) takes about 1.1 us to settle, longer than the bias wait.
      - serious

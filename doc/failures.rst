@@ -88,6 +88,9 @@ The detector output cannot be retimed by ref
 The detector offset is 8.3 ps
    Symptom: the decision flipped 8.3 ps from zero skew at the sources. Cause: the StrongARM samples about 4 ps after ref, and ref_buf is about 5 ps slower than the divider's driver. Fix: two inverters on div inside bbpd, which also keep the offset steady with doubled wire load. A single inverter was tried first and deadlocked the StrongARM. Run: scratch bbpd skew search at tt.
 
+The detector's offset at its own inputs is -5 ps at tt and -8.5 ps at ss
+   Symptom: in the loop bench's transistor runs, three of ten decisions at tt, at errors of -4.0 to -4.9 ps, and three at ss, 125 C came out late. A skew search at the detector's inputs (the divider bench's deck: ref_buf, the transistor divider at 4.0 GHz and N = 16, and bbpd, with each reference edge placed a set skew from its divider edge) put the error at which the decision turns from early to late between -6 and -4 ps at tt and between -9 and -8 ps at ss, 125 C. Cause: the fix of the entry above was measured between the sources, while the sign check judges the error at bbpd's own inputs, where the two inverters on div are about 5 ps slower than the sampler's lag after ref. Attempts at tt unless named: the second inverter at 4 fins (-7 ps); both inverters larger, 2 and 4 fins (-2.5 ps, and -4.6 ps at ss) or 3 and 6 fins (-2.5 ps); no inverter (+5.2 ps); one inverter with the sampler's inputs swapped, so that it takes divb against vref (+2.5 ps, +5.5 ps at ss, +1.5 ps at ff; 1 to 4 fins, an 8-fin input pair or a 16-fin tail moved it by 0.4 ps at most); one rvt inverter (+1.8 ps, +4 to +6 ps at ss), with 0.5 fF more on its output (-5 ps at tt and at ss); a stacked lvt inverter (0.0 ps, +2.9 ps at ss, -0.6 ps at ff); a stacked rvt inverter without wire load on the stack's inner nodes (-1.6, +1.0 and -1.2 ps). With the sides swapped, every sweep of a single inverter decided cleanly, where the earlier single inverter deadlocked the StrongARM. Fix: one stacked rvt inverter into the sampler's reference side, with vref on the other. With cwire on the stack's inner nodes it reads 0.0 ps at tt, +2.1 ps at ss, 125 C and -0.1 ps at ff, -40 C, each the middle of the two skews 0.5 ps apart that bracket it, all inside the sign check's 3 ps. The offset moves about 1.4 ps per 0.1 fF on divb, so the doubled wire loads move it too. Run: scratch skew searches at the three corners, one deck per variant.
+
 Divider
 -------
 
@@ -190,7 +193,7 @@ The fine correction moves the divider further than the oscillator's gain says
    Symptom: with the ring placed by periods, the loop closed with the divider 23.4 ps late where 5 ps was aimed, and 3.1 LSB of offset remained. Cause: the correction of 34 LSB is written four cycles before the loop closes, and the whole deck's response to it there is not the oscillator bench's settled gain (0.346 MHz a code at band 8): the divider moved 36 ps where 17.6 ps was predicted. Fix: a second pass in hold at the corrected code gives the whole deck's own gain and its divider move a code, and the run proper is placed and corrected by those. Run: the same, second transistor run. The second pass now runs at the ring's advanced state (below), so the divider's move a code is taken from the bench's gain again.
 
 A reference phase step moves the oscillator through sc_bias
-   Symptom: after the reference stepped 20 ps later at the third closed cycle, the divider's period grew a little more every cycle for seven cycles, to about 0.085 % (10 LSB) at the tenth, while every decision was late and the code stood at the loaded code plus KP. Cause: sc_bias is clocked by the reference, so a later edge leaves one longer period of charge on its integrating node, and the bias carries that into the tail current for tens of nanoseconds. It acts as a second path from the reference's phase to the oscillator's frequency, which the fitted model does not have. Fix: the step is 12 ps, the least that still gives a recovery of 5 ps over four cycles; the path itself is open, and step_agreement shows it. Run: the same, second transistor run. Those runs carried the fallback line's start glitch (above), whose drift began before the step and was of the same size. After its fix the loop bench at tt and ff, -40 C showed no such growth after the step, so the reference's path through sc_bias is not confirmed as the cause of this symptom.
+   Symptom: after the reference stepped 20 ps later at the third closed cycle, the divider's period grew a little more every cycle for seven cycles, to about 0.085 % (10 LSB) at the tenth, while every decision was late and the code stood at the loaded code plus KP. Cause: sc_bias is clocked by the reference, so a later edge leaves one longer period of charge on its integrating node, and the bias carries that into the tail current for tens of nanoseconds. It acts as a second path from the reference's phase to the oscillator's frequency, which the fitted model does not have. Fix: the step is 12 ps, the least that still gives a recovery of 5 ps over four cycles; the path itself is open, and step_agreement shows it. Run: the same, second transistor run. Those runs carried the fallback line's start glitch (above), whose drift began before the step and was of the same size. After its fix the loop bench at tt and ff, -40 C showed no such growth after the step, so the reference's path through sc_bias is not confirmed as the cause of this symptom. A scratch pair of hold runs of the whole deck at tt (band 8, fine 505, from the loop bench's second pass, 62 ns), one with the reference 12 ps later from its ninth edge, then measured the path: sc_bias's integrating node rose 21 uV at the step, pref rose 16 uV and nbias fell 17 uV more than in the run without the step over the next 24 ns, and the divider period grew by up to 0.5 ps (0.013 %, about 1.4 LSB) by the seventh period after the step, still growing, with the divider 1.8 ps behind the run without the step. A later reference thus slows the oscillator, in the direction of the recovery, by less than the tracking gear's proportional step of 4 LSB.
 
 The reference spur misses at ff, -40 C in the closed cycles
    Symptom: the signoff run of commit 850a363 read -32.87 dBc at ff, -40 C against -35 dBc (-52.2 dBc at tt, -62.9 dBc at ss, 125 C), where the first loop's bench had read -35.15 dBc there out of lock. Cause: the spur is fitted to clkout's edges over the ten closed cycles, and at ff the divider ran from +24 to +168 ps in six cycles; the edge times then carry a frequency ramp that a straight-line trend does not remove, and part of it falls on the 250 MHz tone. That run was first put down to the 12 ps reference step, but its frequency had been falling 5 MHz a cycle since the band write, before the step: it was the fallback line's start glitch (above). Fix: the fallback line's kit buffer. The loop bench at ff, -40 C outside signoff on the commit of that fix read -35.58 dBc, with the divider steady near +20 ps after the step, 0.58 dB inside the limit. Run: the signoff run of commit 850a363 and the loop bench at ff, -40 C outside signoff on the commit of the fix.
@@ -199,7 +202,10 @@ The divider lands off its aim when the ring state is taken later
    Symptom: the transistor runs started 13.8 ps early at tt, 2.8 ps later than aimed at ss, 125 C and 30 ps late at ff, -40 C, where 5 ps late was aimed from the passes in hold. Cause: the ring's nodes are taken some periods later from a run at the reset codes (band 16), and the band write of the pre-roll then meets the ring at another point of its cycle, where the band change costs another phase. In a scratch pair at tt with the logic's output delay cut to 0.01 ps, so that no start glitch remained, the hold at fine 534 and the closed run's start kept their divider edges 7.411 band-16 periods apart, as placed, until the band write, and the closed run's divider came 15 ps earlier than placed after it. Fix: the second pass in hold runs at the corrected code from the ring's nodes taken where the first pass places the divider, so that it reads the place with the band write in it (-13.8 ps at tt, +35.0 ps at ff, as the closed runs had), and the run proper moves the advance by what is left (7.411 to 7.335 periods at tt, 12.353 to 12.471 at ff). The transistor runs then started +6.3 ps late at tt and +4.0 ps at ff. The second pass no longer gives the divider's move a code, which now holds the change of advance as well; the last correction uses the bench's gain over the time from the write to the closing edge, and it was 0 LSB at tt and at ff. Run: loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the commit of the fallback line's fix, the scratch pair of runs from its decks at tt, and the loop bench at tt and ff, -40 C outside signoff on the commit of the fix.
 
 The logic's reset drives reduced swing into a fallback start
-   Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switches C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias takes some 150 ns to recover, against the four cycles of pre-roll. Fix: none yet. Doubling the tail in fallback in the DAC's mirror, with sc_bias the same in both modes, would remove both this and the bias wait after fallback. lock_tt_fb stays open. Run: scratch transistor run of the loop bench at tt in fallback, band 10, fine 497.
+   Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switched C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias took some 150 ns to recover, against the four cycles of pre-roll. Fix, first step: sc_bias is the same in both modes (its second capacitor and switch are gone) and the fine DAC's mirror input halves in fallback (6 of its 12 fins go through a switch that is on in reduced swing only), which doubles every tail as before with pref unmoved; in a rerun of the hold deck with the bias lines saved, pref stayed within 0.1 mV through the reset. The whole deck then still ran 7.6 % fast at the closing edge (4.30 GHz at fine 424 against 4.00 GHz): the replica's swing ladder (933 kohm in fallback) and the swing comparator's 100 fF input filter make a 23 ns pole, so swref rose 76 mV in the two edges of reduced swing and was still 47 mV high 13 ns after the mode write. Two more steps were tried and are not kept: the ladder at a tenth of its resistance left the whole deck 1.5 % fast (4.0605 GHz at fine 431), and the comparator filters at 200 kohm and 10 fF as well left it 0.39 % fast (4.0158 GHz at fine 431), with swref settled 10 ns after the write but the replica's output and pbias still moving 20 ns after it; in that run's closed cycles the oscillator fell about 10 MHz, the divider ran 72 ps late by the tenth cycle, and the run failed. The same deck in reduced swing at tt read 1.86 LSB of offset left where the design without those steps read 0.89 LSB, from hold passes that agreed within 0.1 LSB, so the offset-left measure swings by about 1 LSB between runs. lock_tt_fb stays open: the replica loop's own settling after the mode write is the next thing to measure. Run: loop bench at tt in fallback outside signoff on the working tree at each step (band 10), the loop bench at tt in reduced swing with the last two steps, and scratch reruns of the hold decks with the bias lines saved.
+
+The settling run left gear 0 before its integral had rung down
+   Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).
 
 Jitter
 ------

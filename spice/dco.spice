@@ -6,9 +6,9 @@
 + t0 t1 t2 t3 fallback clk_i clk_q cmp vdd vss
 
 * bias and swing control
-Xbias ref en fallback pref vdd vss sc_bias
+Xbias ref en pref vdd vss sc_bias
 Xdac un0 un1 un2 un3 un4 un5 un6 un7 un8 un9 un10 un11 un12 un13 un14
-+ ln0 ln1 ln2 ln3 ln4 ln5 pref en nbias vdd vss fine_dac
++ ln0 ln1 ln2 ln3 ln4 ln5 pref en fallback nbias vdd vss fine_dac
 Xreplica nbias t0 t1 t2 t3 fallback pbias rep swref vdd vss replica_bias
 Xswing ref swref_cmp rep_cmp cmp vdd vss swing_cmp
 

@@ -38,8 +38,8 @@ Atocircuit [ lb0 lb1 lb2 lb3 lb4 lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu
 + ll5_a lt0_a lt1_a lt2_a lt3_a len_a lnd0_a lnd1_a lnd2_a lnd3_a lnd4_a ] mahtix_to_circuit
 * d_cosim drives every output low from time zero until its first output, a delay later, and the kit
 * inverters turn that into high lines (dco_en = 1). The fallback line alone goes through a kit
-* buffer with its logic level, so that it starts low: high for those 18 ps, it switched sc_bias's
-* second capacitor onto its integrating node, and the bias took tens of cycles to come back.
+* buffer with its logic level, so that it starts low and the bias does not see fallback for those
+* 18 ps (doc/failures.rst, "The fallback line went high for the logic's first 18 ps").
 .model mahtix_to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)
 Atofallback [ lfb ] [ lfb_a ] mahtix_to_circuit
 Xinvlb0 vss vdd lb0_a b0 INVx1_ASAP7_75t_R

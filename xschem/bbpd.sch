@@ -10,25 +10,25 @@ C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=div}
 C {devices/opin.sym} -200 80 0 0 {name=p3 lab=early}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
-T {divider buffer} 0 -80 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=1 reason="minimum, light load on the divider"}
+T {divider buffer, one stacked inverter: the sampler takes divb against vref} 0 -80 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt nfin=1 reason="stacked rvt: its delay meets the sampler lag within 1.6 ps at every corner"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=divb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=div}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=stackn}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {asap7/pfet.sym} 200 0 0 0 {name=N2 model=pmos_lvt nfin=1 reason="minimum, light load on the divider"}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=divb}
+C {asap7/nfet.sym} 200 0 0 0 {name=N3 model=nmos_rvt nfin=1 reason="second of the stack, as N1"}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=stackn}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=div}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
-C {asap7/nfet.sym} 400 0 0 0 {name=N3 model=nmos_lvt nfin=2 reason="two fins set the delay that cancels the aperture"}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=divd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=divb}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_lvt nfin=2 reason="two fins set the delay that cancels the aperture"}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=divd}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=divb}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
+C {asap7/pfet.sym} 400 0 0 0 {name=N2 model=pmos_rvt nfin=1 reason="stacked rvt: its delay meets the sampler lag within 1.6 ps at every corner"}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=divb}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=div}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=stackp}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vdd}
+C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_rvt nfin=1 reason="second of the stack, as N2"}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=stackp}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=div}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vdd}
 T {sampler} 0 120 0 0 0.3 0.3 {}
@@ -37,14 +37,14 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=ref}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=vss}
-C {asap7/nfet.sym} 200 200 0 0 {name=N6 model=nmos_slvt nfin=4 reason="4 fins shorten integration, equal to vref side"}
+C {asap7/nfet.sym} 200 200 0 0 {name=N6 model=nmos_slvt nfin=4 reason="4 fins shorten integration; vref here, so xdiv wins when div is high"}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l21 lab=xdiv}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l22 lab=divd}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l22 lab=vref}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 lab=vss}
-C {asap7/nfet.sym} 400 200 0 0 {name=N7 model=nmos_slvt nfin=4 reason="equal to the div side for zero offset"}
+C {asap7/nfet.sym} 400 200 0 0 {name=N7 model=nmos_slvt nfin=4 reason="equal to N6 for zero offset; the inverted divider"}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l25 lab=xref}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=vref}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=divb}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l28 lab=vss}
 C {asap7/nfet.sym} 600 200 0 0 {name=N8 model=nmos_slvt nfin=2 reason="two fins regenerate in a few ps"}
@@ -175,6 +175,9 @@ C {devices/lab_pin.sym} 1200 790 0 1 {name=l126 lab=vss}
 C {asap7/res.sym} 1400 760 0 0 {name=Rdelay value="\{650k*rscale\}" reason="puts the early change about 1 ns after ref"}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l127 lab=decision}
 C {devices/lab_pin.sym} 1400 790 0 1 {name=l128 lab=delayed}
+C {asap7/cap.sym} 1600 960 0 0 {name=C17 value="\{cwire\}" reason="local wire load"}
+C {devices/lab_pin.sym} 1600 930 0 1 {name=l157 lab=stackp}
+C {devices/lab_pin.sym} 1600 990 0 1 {name=l158 lab=vss}
 T {wire load} 0 880 0 0 0.3 0.3 {}
 C {asap7/cap.sym} 0 960 0 0 {name=C3 value="\{cwire\}" reason="local wire load"}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l129 lab=decision}
@@ -189,7 +192,7 @@ C {asap7/cap.sym} 600 960 0 0 {name=C6 value="\{cwire\}" reason="local wire load
 C {devices/lab_pin.sym} 600 930 0 1 {name=l135 lab=divb}
 C {devices/lab_pin.sym} 600 990 0 1 {name=l136 lab=vss}
 C {asap7/cap.sym} 800 960 0 0 {name=C7 value="\{cwire\}" reason="local wire load"}
-C {devices/lab_pin.sym} 800 930 0 1 {name=l137 lab=divd}
+C {devices/lab_pin.sym} 800 930 0 1 {name=l137 lab=stackn}
 C {devices/lab_pin.sym} 800 990 0 1 {name=l138 lab=vss}
 C {asap7/cap.sym} 1000 960 0 0 {name=C8 value="\{cwire\}" reason="local wire load"}
 C {devices/lab_pin.sym} 1000 930 0 1 {name=l139 lab=hold}

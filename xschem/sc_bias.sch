@@ -7,7 +7,6 @@ E {}
 T {Switched-capacitor bias} -200 -160 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=en}
-C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=fallback}
 C {devices/opin.sym} -200 120 0 0 {name=p4 lab=pref}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vss}
@@ -53,17 +52,9 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l29 lab=top}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l30 lab=reset}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l32 lab=vss}
-C {asap7/nfet.sym} 400 200 0 0 {name=N9 model=nmos_slvt nfin=16 reason="grounds C2 in fallback at full gate drive"}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l33 lab=extra}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l34 lab=fallback}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l36 lab=vss}
 C {asap7/cap.sym} 600 200 0 0 {name=C1 value="\{221f*cscale\}" reason="20 uA at 0.35 V and 250 MHz with switch parasitics"}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l37 lab=top}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l38 lab=vss}
-C {asap7/cap.sym} 800 200 0 0 {name=C2 value="\{235f*cscale\}" reason="6 % over C1 covers amplifier gain and switch parasitics"}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l39 lab=top}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l40 lab=extra}
 T {reference ladder} 0 320 0 0 0.3 0.3 {}
 C {asap7/res.sym} 0 400 0 0 {name=R1 value="\{350k*rscale\}" reason="vref at half vdd, 1 uA"}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l41 lab=vdd}
@@ -176,9 +167,6 @@ C {devices/lab_pin.sym} 400 1590 0 1 {name=l118 lab=vss}
 C {asap7/cap.sym} 600 1560 0 0 {name=C10 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 600 1530 0 1 {name=l119 lab=top}
 C {devices/lab_pin.sym} 600 1590 0 1 {name=l120 lab=vss}
-C {asap7/cap.sym} 800 1560 0 0 {name=C11 value="\{cwire\}" reason="wire load"}
-C {devices/lab_pin.sym} 800 1530 0 1 {name=l121 lab=extra}
-C {devices/lab_pin.sym} 800 1590 0 1 {name=l122 lab=vss}
 C {asap7/cap.sym} 1000 1560 0 0 {name=C12 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 1000 1530 0 1 {name=l123 lab=vref}
 C {devices/lab_pin.sym} 1000 1590 0 1 {name=l124 lab=vss}
