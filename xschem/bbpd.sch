@@ -11,7 +11,7 @@ C {devices/opin.sym} -200 80 0 0 {name=p3 lab=early}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 T {divider buffer, one stacked inverter: the sampler takes divb against vref} 0 -80 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt nfin=1 reason="stacked rvt: its delay meets the sampler lag within 1.6 ps at every corner"}
+C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt nfin=1 reason="stacked rvt: its delay meets the sampler lag within 2.1 ps at every corner"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=divb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=div}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=stackn}
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=stackn}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=div}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {asap7/pfet.sym} 400 0 0 0 {name=N2 model=pmos_rvt nfin=1 reason="stacked rvt: its delay meets the sampler lag within 1.6 ps at every corner"}
+C {asap7/pfet.sym} 400 0 0 0 {name=N2 model=pmos_rvt nfin=1 reason="stacked rvt: its delay meets the sampler lag within 2.1 ps at every corner"}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=divb}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=div}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=stackp}

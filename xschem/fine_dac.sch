@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l245 lab=half}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l246 lab=nbias}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l248 lab=vss}
-C {asap7/nfet.sym} 200 -300 0 0 {name=N51 model=nmos_slvt nfin=16 reason="slvt at full drive, a few mV of drop at 60 uA keeps the halves matched"}
+C {asap7/nfet.sym} 200 -300 0 0 {name=N51 model=nmos_slvt nfin=16 reason="slvt at full drive, so that its drop leaves the two halves near equal"}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l249 lab=nbias}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l250 lab=rs_on}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l251 lab=half}
