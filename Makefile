@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop dco jitter clean
+.PHONY: all netlist model test loop loop-long dco jitter clean
 
 all: netlist cosim model
 
@@ -21,6 +21,12 @@ loop: all
 	@mkdir -p doc/plots
 	$(PYTHON) benches/loop.py --corner tt --fallback 0 --plot doc/plots/loop_tt_rs.png
 	$(PYTHON) benches/loop.py --corner tt --fallback 1 --plot doc/plots/loop_tt_fb.png
+
+# Run the whole transistor deck once from mid-scale in gear 0 for up to 300 cycles, outside CI (about four
+# hours of one core)
+loop-long: all
+	@mkdir -p doc/plots
+	$(PYTHON) benches/loop.py --corner tt --fallback 0 --long 300 --plot doc/plots/loop_long_tt_rs.png
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi

@@ -14,7 +14,9 @@ from mahtix.stimulus import BAND, CTRL, FINE, PERIOD, control  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
-COSIM = ROOT / "build" / "cosim" / "mahtix_cosim.so"
+# The logic library, and in fallback the one whose wrapper holds the fallback line high through the
+# logic's reset, since every run of the whole deck starts the logic from reset at time zero
+COSIM = {0: ROOT / "build" / "cosim" / "mahtix_cosim.so", 1: ROOT / "build" / "cosim_fallback" / "mahtix_cosim.so"}
 
 TARGET_HZ = 4.0e9
 DIVIDE = 16
@@ -48,6 +50,8 @@ SETTLE_MARGIN = 32
 RINGDOWN_CYCLES = 2 * GEAR_CYCLES
 # A cycle of the fitted run: at most this many minutes of a slow machine
 SETTLE_MINUTES_A_CYCLE = 0.05
+# The long run of the whole deck, outside CI: the settling run's start and gears, at most this many cycles
+LONG_CYCLES = 300
 
 # Transistor run: mode, fine code and band written at edges 2 to 4 after the reset, the loop closed
 # at CLOSE; a first pass in hold measures the divider over the periods from CLOSE on, and the run
@@ -164,20 +168,27 @@ def placed_phase(at, fit, name, close, error, fine0=512):
     return -before * ((error - first) % (DIVIDE / before)), edges[close]
 
 
-def settling_run(at, fit, mode):
-    """The fitted loop from the preset band with the fine code at mid-scale, the divider SETTLE_ERROR late
-    and gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking."""
-    residual = abs(TARGET_HZ - fit.fmid) / fit.fine_lsb
+def gear_schedule(residual, mode, close):
+    """Gear writes from gear 0 at the closing edge through gears 1 and 2 into tracking, the cycles of
+    gear 0, and the edge at which tracking starts, for a start `residual` LSB from the target."""
     # Gear 0 pulls the integral in at about KI * KP / residual LSB a cycle while the phase slips (KI = 2,
     # KP = 32), which takes 1.5 times the residual squared over 2 KI KP cycles, and the integral then
     # rings down about its end value for RINGDOWN_CYCLES more
     acquisition = int(max(2 * GEAR_CYCLES, 1.5 * residual ** 2 / (2 * 2 * 32))) + RINGDOWN_CYCLES
-    tracking = SETTLE_CLOSE + acquisition + 2 * GEAR_CYCLES
-    count = tracking + HOLD + SETTLE_MARGIN
-    writes = [(2, CTRL, control(mode, 0, 0)), (3, BAND, fit.band0), (SETTLE_CLOSE, CTRL, control(mode, 1, 0)),
-              (SETTLE_CLOSE + acquisition, CTRL, control(mode, 1, 1)),
-              (SETTLE_CLOSE + acquisition + GEAR_CYCLES, CTRL, control(mode, 1, 2)),
+    tracking = close + acquisition + 2 * GEAR_CYCLES
+    writes = [(close, CTRL, control(mode, 1, 0)), (close + acquisition, CTRL, control(mode, 1, 1)),
+              (close + acquisition + GEAR_CYCLES, CTRL, control(mode, 1, 2)),
               (tracking, CTRL, control(mode, 1, GEAR_TRACKING))]
+    return writes, acquisition, tracking
+
+
+def settling_run(at, fit, mode):
+    """The fitted loop from the preset band with the fine code at mid-scale, the divider SETTLE_ERROR late
+    and gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking."""
+    residual = abs(TARGET_HZ - fit.fmid) / fit.fine_lsb
+    gears, acquisition, tracking = gear_schedule(residual, mode, SETTLE_CLOSE)
+    count = tracking + HOLD + SETTLE_MARGIN
+    writes = [(2, CTRL, control(mode, 0, 0)), (3, BAND, fit.band0)] + gears
     name = f"settle_{dco.tag(at)}"
     phase0, start = placed_phase(at, fit, name, SETTLE_CLOSE, SETTLE_ERROR)
     edges = edge_times(count + 1)
@@ -203,10 +214,11 @@ def settling_run(at, fit, mode):
 # Transistor runs
 
 def deck(at, edges, writes, presets, stop):
-    if not COSIM.exists():
-        raise spice.SimulationError(f"no logic library at {COSIM}: run make cosim first")
+    library = COSIM[int(at.params["fallback"])]
+    if not library.exists():
+        raise spice.SimulationError(f"no logic library at {library}: run make cosim first")
     preset = " ".join(f"v({node})={value:.9g}" for node, value in presets.items())
-    return "\n".join([DECK.read_text(), f'.model mahtix_logic d_cosim simulation="{COSIM}" delay=10p',
+    return "\n".join([DECK.read_text(), f'.model mahtix_logic d_cosim simulation="{library}" delay=10p',
                       stimulus.reference_source(edges, at.vdd, stop), stimulus.port_sources(writes, edges, at.vdd),
                       f".ic {preset}"])
 
@@ -298,6 +310,25 @@ def code_steps(waves, vdd, merge=100e-12):
     return np.array(times), np.array(sizes)
 
 
+def hold_pass(at, mode, band, code, label, state, gain, spent, whole):
+    """The whole deck in hold at one code from a state: the divider's frequency over the periods from
+    the closing edge and its place against the reference at that edge."""
+    edges = edge_times(CLOSE + HOLD_PERIODS + 1)
+    stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
+    result = run_whole(f"{label}_{dco.tag(at)}", at, edges, preset_writes(mode, band, code), state, stop,
+                       ["v(xmahtix.ref)", "v(xmahtix.div)"])
+    cpu_note(f"whole deck in hold at fine {code}", result.cpu_seconds, spent)
+    whole.append((result.cpu_seconds, CLOSE + HOLD_PERIODS + 0.25))
+    reference, div = detector_edges(result, at.vdd)
+    frequency = period_frequency(div, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
+    ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
+    error = div[np.argmin(abs(div - ref_edge))] - ref_edge
+    print(f"whole deck in hold at fine {code}: {frequency / 1e9:.6f} GHz from the closing edge, "
+          f"{(TARGET_HZ - frequency) / gain:+.2f} LSB from the target at the bench's gain; divider "
+          f"{1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
+    return frequency, error
+
+
 def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     tag = dco.tag(at)
     start, ring, ring_waves = ring_states(at, base, spent)
@@ -310,19 +341,7 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     # divider's place and the frequency, the second the whole deck's own gain and the place with the
     # pre-roll's band write met at the ring's new point in its cycle, which moves the divider by itself
     def hold(code, label, state):
-        edges = edge_times(CLOSE + HOLD_PERIODS + 1)
-        stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
-        result = run_whole(f"{label}_{tag}", at, edges, preset_writes(mode, band, code), state, stop, save)
-        cpu_note(f"whole deck in hold at fine {code}", result.cpu_seconds, spent)
-        whole.append((result.cpu_seconds, CLOSE + HOLD_PERIODS + 0.25))
-        reference, div = detector_edges(result, at.vdd)
-        frequency = period_frequency(div, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
-        ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
-        error = div[np.argmin(abs(div - ref_edge))] - ref_edge
-        print(f"whole deck in hold at fine {code}: {frequency / 1e9:.6f} GHz from the closing edge, "
-              f"{(TARGET_HZ - frequency) / gain:+.2f} LSB from the target at the bench's gain; divider "
-              f"{1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
-        return frequency, error
+        return hold_pass(at, mode, band, code, label, state, gain, spent, whole)
 
     # Ring periods that move the divider by a time at the target, and a reference period of them
     periods = lambda time: time * TARGET_HZ
@@ -402,6 +421,44 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
                 frequency=again + whole_gain * (corrected - first_code), cpu_per_cycle=whole_cpu / whole_cycles)
 
 
+def long_run(at, base, band, gain, mode, spent, cycles=LONG_CYCLES):
+    """The whole deck from the band with the fine code at mid-scale, the divider SETTLE_ERROR late and
+    gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking
+    within `cycles`. The divider is placed as in the transistor run, by two passes in hold at mid-scale."""
+    start, ring, ring_waves = ring_states(at, base, spent)
+    hold_state, _ = advanced(start, ring, ring_waves, 0.0)
+    whole = []
+    periods = lambda time: time * TARGET_HZ
+    cycle = periods(PERIOD)
+    held, error = hold_pass(at, mode, band, RESET_FINE, "long_hold", hold_state, gain, spent, whole)
+    state, aimed = advanced(start, ring, ring_waves, periods(error - SETTLE_ERROR) % cycle)
+    _, placed = hold_pass(at, mode, band, RESET_FINE, "long_place", state, gain, spent, whole)
+    state, _ = advanced(start, ring, ring_waves, (aimed + periods(placed - SETTLE_ERROR)) % cycle)
+
+    # Run the staged gears from the closing edge
+    gears, acquisition, tracking = gear_schedule(abs(TARGET_HZ - held) / gain, mode, CLOSE)
+    count = min(tracking + HOLD + SETTLE_MARGIN, cycles)
+    print(f"long run: {(TARGET_HZ - held) / gain:+.0f} LSB from the target at mid-scale, gear 0 for {acquisition} "
+          f"cycles, tracking from cycle {tracking - CLOSE}, {count} cycles in all", flush=True)
+    edges = edge_times(count + 1)
+    stop = edges[count - 1] + PERIOD / 2
+    save = ["v(xmahtix.ref)", "v(xmahtix.div)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
+    writes = [write for write in preset_writes(mode, band, RESET_FINE) + gears if write[0] < count]
+    result = run_whole(f"long_{dco.tag(at)}", at, edges, writes, state, stop, save)
+    cpu_note("whole deck, long run", result.cpu_seconds, spent)
+    reference, div = detector_edges(result, at.vdd)
+    reference = reference[reference > edges[CLOSE] - PERIOD / 2]
+    errors, slips = measure.edge_pairs(reference, div, PERIOD)
+    codes = fine_codes(result.waves, reference + DECISION_DELAY, at.vdd)
+    # A run cut short before tracking is judged on its last two cycles, which cannot hold lock
+    check = measure.lock_check(reference[min(tracking - CLOSE, reference.size - 2):], div, PERIOD, hold=HOLD,
+                               window=WINDOW)
+    print(f"long run: start error {1e12 * errors[0]:+.1f} ps, {slips} slips; locked {int(check.locked)}, held "
+          f"{check.held_cycles} cycles from tracking cycle {check.settle_cycle}, mean error "
+          f"{1e12 * check.mean_error:+.2f} ps, peak {1e12 * check.peak_error:+.2f} ps", flush=True)
+    return check, errors, codes, tracking - CLOSE
+
+
 def model_step(at, fit, band, fine, frequency, start_error, mode):
     """The fitted loop from the transistor run's corrected start with the same step; its recovery slope."""
     # Run the model at the whole deck's frequency at that code
@@ -419,19 +476,38 @@ def model_step(at, fit, band, fine, frequency, start_error, mode):
     return errors, result.cpu_seconds
 
 
+def settling_panels(phase_axis, code_axis, run, title):
+    """Phase error and fine code against cycles of a run from gear 0, tracking marked."""
+    _, errors, codes, tracking = run
+    phase_axis.plot(1e12 * errors, ".-", markersize=2, linewidth=0.6)
+    phase_axis.axvline(tracking, color="grey", linewidth=0.8)
+    phase_axis.set_ylabel("divider - reference (ps)")
+    phase_axis.set_title(title, fontsize=9)
+    code_axis.step(range(len(codes)), codes, where="post")
+    code_axis.set_ylabel("fine code")
+    code_axis.set_xlabel("reference cycle after the loop closes")
+    for axis in (phase_axis, code_axis):
+        axis.grid(True, alpha=0.3)
+
+
+def plot_long(path, at, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
+    settling_panels(axes[0], axes[1], run, "whole transistor deck from mid-scale in gear 0")
+    figure.suptitle(f"Long run at {at.name}, fallback {int(at.params['fallback'])} (schematic)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    print(f"wrote {path}", flush=True)
+
+
 def plot(path, at, settle, transistor, model_errors):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(2, 2, figsize=(9.6, 5.4))
-    check, errors, codes, tracking = settle
-    axes[0][0].plot(1e12 * errors, ".-", markersize=2, linewidth=0.6)
-    axes[0][0].axvline(tracking, color="grey", linewidth=0.8)
-    axes[0][0].set_ylabel("divider - reference (ps)")
-    axes[0][0].set_title("settling run (fitted oscillator and divider)", fontsize=9)
-    axes[1][0].step(range(len(codes)), codes, where="post")
-    axes[1][0].set_ylabel("fine code")
-    axes[1][0].set_xlabel("reference cycle after the loop closes")
+    settling_panels(axes[0][0], axes[1][0], settle, "settling run (fitted oscillator and divider)")
     cycles = np.arange(len(transistor["errors"]))
     axes[0][1].plot(cycles, 1e12 * transistor["errors"], "o-", markersize=3, label="transistors")
     axes[0][1].plot(cycles, 1e12 * model_errors, "s--", markersize=3, label="fitted model")
@@ -442,7 +518,7 @@ def plot(path, at, settle, transistor, model_errors):
     twin.plot(cycles, transistor["early"].astype(int), "x", color="tab:red", label="early")
     twin.set_yticks([0, 1])
     axes[1][1].set_xlabel("closed reference cycle")
-    for axis in (axes[0][0], axes[1][0], axes[0][1], axes[1][1]):
+    for axis in (axes[0][1], axes[1][1]):
         axis.grid(True, alpha=0.3)
     figure.suptitle(f"Loop at {at.name}, fallback {int(at.params['fallback'])} (schematic and fitted model)")
     figure.tight_layout()
@@ -455,6 +531,8 @@ def main():
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
     parser.add_argument("--fallback", type=int, default=None)
     parser.add_argument("--plot", default=None, help="write both runs to this PNG")
+    parser.add_argument("--long", type=int, default=None, metavar="CYCLES",
+                        help="run only the whole deck from mid-scale in gear 0, for at most CYCLES cycles")
     args = parser.parse_args()
     at = spice.corner(args.corner)
     if args.fallback is not None:
@@ -463,6 +541,16 @@ def main():
     print(f"loop bench at {at}", flush=True)
     before = os.times()
     spent = []
+
+    if args.long is not None:
+        band, _, gain, _, base = oscillator(at)
+        run = long_run(at, base, band, gain, mode, spent, args.long)
+        if args.plot:
+            plot_long(args.plot, at, run)
+        check, _, _, tracking = run
+        print(f"long_locked = {int(check.locked)}")
+        print(f"long_settle_cycles = {check.settle_cycle + tracking if check.locked else -1}")
+        return
 
     fit, base = fitted(at, spent)
 

@@ -144,9 +144,9 @@ Transistor run (schematic)
 Step agreement (fitted model)
    The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
 
-Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
+Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, and the logic resets to reduced swing. In fallback the whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_fallback``), which holds the fallback line high from time zero until the logic's own fallback output first rises at the mode write, as for a logic that left reset long before in fallback. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The loop bench was run outside signoff in reduced swing at tt, ss, 125 C and ff, -40 C on the code of this commit, three runs side by side with other runs on the machine. The fallback run at tt on this code was started and stopped for the steps below; its figures come from runs with the swing ladder and comparator filters that were tried and not kept (``doc/failures.rst``).
+The loop bench was run outside signoff in reduced swing at tt, ss, 125 C and ff, -40 C on the circuits and reduced-swing code of this commit (commit 5fca6a3, whose netlists and reduced-swing runs are the same), three runs side by side with other runs on the machine, and in fallback at tt on the code of this commit with up to seven other runs beside it.
 
 .. list-table::
    :header-rows: 1
@@ -155,58 +155,71 @@ The loop bench was run outside signoff in reduced swing at tt, ss, 125 C and ff,
      - tt, reduced swing
      - ss, 125 C, reduced swing
      - ff, -40 C, reduced swing
+     - tt, fallback
    * - Band, frequency at fine 512, fine gain, time constant
      - 8, 4.0011 GHz, 0.359 MHz, 1.9 ns
      - 2, 3.9584 GHz, 0.251 MHz, 4.8 ns
      - 14, 3.9638 GHz, 0.340 MHz, 0.9 ns
+     - 10, 4.0235 GHz, 0.305 MHz, 1.4 ns
    * - Divider duty and delay at N = 16
      - 50.1 %, 141 ps
      - 50.2 %, 147 ps
      - 50.1 %, 137 ps
+     - 50.1 %, 141 ps
    * - Settling run: locked, cycles to tracking, mean code held
      - yes, 192, 509
      - yes, 451, 678
      - yes, 260, 618
+     - yes, 197, 435
    * - Whole deck in hold at the settling code
      - 4.0015 GHz (4.1 LSB fast)
      - 4.0003 GHz (1.0 LSB fast)
      - 4.0017 GHz (5.1 LSB fast)
+     - 4.0041 GHz (13.6 LSB fast)
    * - Second pass: code, divider at the closing edge, ring periods taken for the run
      - 505, +8.0 ps, 7.714
      - 677, +10.2 ps, 2.109
      - 613, +65.6 ps, 12.321
+     - 421, +18.9 ps, 3.752
    * - Transistor run: start error, offset left
      - +4.5 ps, -0.89 LSB
      - +5.3 ps, +0.81 LSB
      - +7.9 ps, -1.08 LSB
+     - +5.2 ps, -1.29 LSB
    * - Count errors, wrong signs, wrong code steps, reversals
      - 0, 0 of 8, 0 of 5, 2
      - 0, 0 of 10, 1 of 5, 1
      - 0, 0 of 9, 0 of 2, 2
+     - 0, 0 of 8, 1 of 5, 2
    * - locked
      - 1
+     - 0
      - 0
      - 0
    * - Recovery after the 12 ps step, transistors and model, and step_error_pct
      - +0.62 and +0.70 ps a cycle, 11.95 %
      - the fitted run did not recover within the ten cycles
      - +2.42 and +0.95 ps a cycle, 153.4 %
+     - +1.61 and +0.71 ps a cycle, 126.1 %
    * - Power of the IP's supply over the closed cycles
      - 3.83 mW
      - 3.80 mW
      - 3.69 mW
+     - 6.49 mW
    * - Reference spur at clkout over the closed cycles
      - -54.1 dBc
      - -61.7 dBc
      - -35.8 dBc
+     - -60.4 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
      - 55.9 s, 3035 s
      - 52.0 s, 2740 s
      - 59.0 s, 3254 s
+     - 57.2 s, 3350 s
 
-At tt in reduced swing both runs pass and the bench prints ``locked = 1``: the settling run locks, and the ten transistor cycles start 4.5 ps late with 0.89 LSB of offset left, every divider period spans 16 periods of clk_q, every decision judged has the sign of the error, every code step moves the period the right way, and the decisions reverse twice. The detector's offset, which gave three late decisions at tt and at ss before, is now within the sign check's 3 ps at every corner (one stacked inverter on div into the sampler's reference side, ``doc/failures.rst``): no decision of the wrong sign at any corner. At ss, 125 C one of five code steps was judged the wrong way: the oscillator answers a fine step there with a 4.75 ns time constant, so the first whole period after a step still carries the answer to the step before it. At ff, -40 C every check is met but the offset left, 1.08 LSB against 1; the offset-left measure swings by about 1 LSB between runs whose hold passes agree within 0.1 LSB (``doc/failures.rst``). The settling runs now give gear 0 64 cycles more than its pull-in time, after the fitted run at tt in fallback left gear 0 71 LSB short and lost the phase. At tt the recovery slopes of the transistors and the model agree within 11.95 %, inside the 20 % of step_agreement; at ff they do not, and at ss the fitted run did not recover within the cycles. In fallback the whole deck is still fast when the loop closes: with the fine DAC's mirror now doubling the tail, pref no longer moves at the reset, but the replica's swing target and loop take tens of nanoseconds to recover from the two reference edges in reduced swing after reset, and the fallback transistor run failed (``doc/failures.rst``). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
+At tt in reduced swing both runs pass and the bench prints ``locked = 1``: the settling run locks, and the ten transistor cycles start 4.5 ps late with 0.89 LSB of offset left, every divider period spans 16 periods of clk_q, every decision judged has the sign of the error, every code step moves the period the right way, and the decisions reverse twice. The detector's offset, which gave three late decisions at tt and at ss before, is now within the sign check's 3 ps at every corner (one stacked inverter on div into the sampler's reference side, ``doc/failures.rst``): no decision of the wrong sign at any corner. At ss, 125 C one of five code steps was judged the wrong way: the oscillator answers a fine step there with a 4.75 ns time constant, so the first whole period after a step still carries the answer to the step before it. At ff, -40 C every check is met but the offset left, 1.08 LSB against 1; the offset-left measure swings by about 1 LSB between runs whose hold passes agree within 0.1 LSB (``doc/failures.rst``). The settling runs now give gear 0 64 cycles more than its pull-in time, after the fitted run at tt in fallback left gear 0 71 LSB short and lost the phase. At tt the recovery slopes of the transistors and the model agree within 11.95 %, inside the 20 % of step_agreement; at ff they do not, and at ss the fitted run did not recover within the cycles. In fallback the whole deck now runs the logic with the fallback line held through its reset, and the second pass in hold came within 0.6 LSB of the target, where the whole deck had run 7.6 % fast before. The transistor run then started 5.2 ps late with no decision of the wrong sign and two reversals, but read 1.29 LSB of offset left and judged one of five code steps the wrong way: the whole deck is still moving by about 1 MHz a cycle after the pre-roll's writes, as it is at ss, 125 C (``doc/failures.rst``, "The whole deck is still moving when the loop closes"). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
 
-The 300-cycle run of the whole deck from mid-scale in gear 0 (``make loop-long``) is not built yet.
+``make loop-long`` runs the whole transistor deck once at tt in reduced swing from the band nearest 4.0 GHz with the fine code at mid-scale, the divider placed 60 ps late by two passes in hold and gear 0, stepped through the gears as in the settling run, for up to 300 cycles, and judges lock as the settling run does (``python3 benches/loop.py --long 300``). It has been run for 12 cycles only, to check the script: the divider started 59.6 ps late with the oscillator 7 LSB above the target at mid-scale, and gear 0 was pulling in. The 300-cycle run, about four hours of one core, has not been run yet.
 
 Behavioural loop
 ----------------

@@ -145,6 +145,9 @@ A larger time step stalls at the reference everywhere
 The CI did not finish in its two hours
    Symptom: the CI run of the commit with 300 closed-loop cycles was stopped at 7200 s during signoff's benches. Cause: on the machine that ran it, of the same kind as the one the benches were sized on, a nanosecond of the oscillator deck took 4.7 s of CPU and a reference cycle of the whole deck about 34 s with other runs beside it, about six times the rates recorded when the benches were sized; the benches are now sized for that machine. Each dco point ran 128 separate frequency runs with their own start-up, and each loop run about 500 cycles of the whole deck. Fix: each fine end's band sweep is one run; the dco bench leaves out the static code inverters and the loads that the loop deck carries; five carry steps run at tt and 25 C only; the loop bench runs the whole deck twice (12 cycles in hold to measure, then the same with the code corrected and the reference placed) and closes the loop for 12 cycles under signoff. Listing the loop bench first in the configuration did not make signoff start it first. Run: the CI output of that commit, then timed runs of both benches at tt.
 
+The loop bench runs over twice its CPU budget
+   Symptom: the loop bench took 2834 to 3254 s of CPU a corner outside signoff (tt, ss, 125 C and ff, -40 C in reduced swing), against 20 minutes, and in the CI run of commit 5fca6a3 the runs at tt and at ff, -40 C passed their 75-minute time-out. Every ngspice run there took about 1.7 times the CPU of the same run outside CI, with eight runs at once on the machine. Cause: the whole deck costs 40 to 60 s a reference cycle, and the bench runs it for about 30 cycles (two passes in hold of 7.25 cycles and the closed run of 15.75), beside 540 s of oscillator measurements and a settling run of 300 to 550 model cycles. A 2 ns profile of the whole deck spent 32.1 of its 36.0 s in device evaluation, at 2.9 Newton iterations a time point and the 1.5 ps maximum step at every point. Of the deck's 2281 nodes, 1971 are inside the kit's extracted netlists of the 41 interface cells. Tried and not kept: the kit's schematic netlists (CDL) for those cells, with the supplies first as the extracted cells and every instance have them. Over the first 12 ns of the closed run's deck at tt they cut the CPU from 196.8 to 154.0 s, with the divider's edges moved by 0.14 ps or less, but the first pass in hold of the loop bench then stalled at tt in both modes and at ss, 125 C and ff, -40 C in reduced swing ("timestep too small") at the start of a falling edge of the reference, at 18.985 ns with the 1.5 ps step and at 14.985 ns with 1 ps, with or without a wire load on the bridges' outputs. The extracted cells put their input resistance between those gates and the reference's buffer and the bridges, and with them the same passes run clean. A 2.5 ps maximum step ran 12 ns of the deck clean in 79.6 s but slowed the ring by 0.054 ps a period (171 ppm, about 1.9 LSB), and a 3 ps step stalled at 4.24 ns, so the step stays at 1.5 ps. The bench stays over its budget: the passes in hold and the closed run are what the proof needs, and the oscillator measurements and the settling run are the specification's. Its time-out in signoff's configuration is 110 minutes. Run: the CI run of commit 5fca6a3, the loop bench outside signoff with each netlist, and scratch reruns of the closed run's deck at tt over 12 and 16 ns and of the hold deck at tt over 30 ns with each netlist, step and load.
+
 Band 31 fills no measuring window at ss, 125 C
    Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, two periods more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
 
@@ -202,7 +205,10 @@ The divider lands off its aim when the ring state is taken later
    Symptom: the transistor runs started 13.8 ps early at tt, 2.8 ps later than aimed at ss, 125 C and 30 ps late at ff, -40 C, where 5 ps late was aimed from the passes in hold. Cause: the ring's nodes are taken some periods later from a run at the reset codes (band 16), and the band write of the pre-roll then meets the ring at another point of its cycle, where the band change costs another phase. In a scratch pair at tt with the logic's output delay cut to 0.01 ps, so that no start glitch remained, the hold at fine 534 and the closed run's start kept their divider edges 7.411 band-16 periods apart, as placed, until the band write, and the closed run's divider came 15 ps earlier than placed after it. Fix: the second pass in hold runs at the corrected code from the ring's nodes taken where the first pass places the divider, so that it reads the place with the band write in it (-13.8 ps at tt, +35.0 ps at ff, as the closed runs had), and the run proper moves the advance by what is left (7.411 to 7.335 periods at tt, 12.353 to 12.471 at ff). The transistor runs then started +6.3 ps late at tt and +4.0 ps at ff. The second pass no longer gives the divider's move a code, which now holds the change of advance as well; the last correction uses the bench's gain over the time from the write to the closing edge, and it was 0 LSB at tt and at ff. Run: loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the commit of the fallback line's fix, the scratch pair of runs from its decks at tt, and the loop bench at tt and ff, -40 C outside signoff on the commit of the fix.
 
 The logic's reset drives reduced swing into a fallback start
-   Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switched C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias took some 150 ns to recover, against the four cycles of pre-roll. Fix, first step: sc_bias is the same in both modes (its second capacitor and switch are gone) and the fine DAC's mirror input halves in fallback (6 of its 12 fins go through a switch that is on in reduced swing only), which doubles every tail as before with pref unmoved; in a rerun of the hold deck with the bias lines saved, pref stayed within 0.1 mV through the reset. The whole deck then still ran 7.6 % fast at the closing edge (4.30 GHz at fine 424 against 4.00 GHz): the replica's swing ladder (933 kohm in fallback) and the swing comparator's 100 fF input filter make a 23 ns pole, so swref rose 76 mV in the two edges of reduced swing and was still 47 mV high 13 ns after the mode write. Two more steps were tried and are not kept: the ladder at a tenth of its resistance left the whole deck 1.5 % fast (4.0605 GHz at fine 431), and the comparator filters at 200 kohm and 10 fF as well left it 0.39 % fast (4.0158 GHz at fine 431), with swref settled 10 ns after the write but the replica's output and pbias still moving 20 ns after it; in that run's closed cycles the oscillator fell about 10 MHz, the divider ran 72 ps late by the tenth cycle, and the run failed. The same deck in reduced swing at tt read 1.86 LSB of offset left where the design without those steps read 0.89 LSB, from hold passes that agreed within 0.1 LSB, so the offset-left measure swings by about 1 LSB between runs. lock_tt_fb stays open: the replica loop's own settling after the mode write is the next thing to measure. Run: loop bench at tt in fallback outside signoff on the working tree at each step (band 10), the loop bench at tt in reduced swing with the last two steps, and scratch reruns of the hold decks with the bias lines saved.
+   Symptom: in fallback at tt the whole deck in hold ran at 4.1125 GHz at fine 497 from the closing edge, 2.8 % (408 LSB) above the oscillator bench's 4.000 GHz at the same code. Cause: the logic resets fallback to 0 and the mode write lands at the second edge after reset, so for two reference edges sc_bias switched C1 alone, about 165 fC short on its 10 pF integrating node (16 mV), and the bias took some 150 ns to recover, against the four cycles of pre-roll. Fix, first step: sc_bias is the same in both modes (its second capacitor and switch are gone) and the fine DAC's mirror input halves in fallback (6 of its 12 fins go through a switch that is on in reduced swing only), which doubles every tail as before with pref unmoved; in a rerun of the hold deck with the bias lines saved, pref stayed within 0.1 mV through the reset. The whole deck then still ran 7.6 % fast at the closing edge (4.30 GHz at fine 424 against 4.00 GHz): the replica's swing ladder (933 kohm in fallback) and the swing comparator's 100 fF input filter make a 23 ns pole, so swref rose 76 mV in the two edges of reduced swing and was still 47 mV high 13 ns after the mode write. Two more steps were tried and are not kept: the ladder at a tenth of its resistance left the whole deck 1.5 % fast (4.0605 GHz at fine 431), and the comparator filters at 200 kohm and 10 fF as well left it 0.39 % fast (4.0158 GHz at fine 431), with swref settled 10 ns after the write but the replica's output and pbias still moving 20 ns after it; in that run's closed cycles the oscillator fell about 10 MHz, the divider ran 72 ps late by the tenth cycle, and the run failed. The same deck in reduced swing at tt read 1.86 LSB of offset left where the design without those steps read 0.89 LSB, from hold passes that agreed within 0.1 LSB, so the offset-left measure swings by about 1 LSB between runs. Fix, last step: the whole deck in fallback runs the logic through a second build of its co-simulation wrapper, whose fallback line is held high from time zero until the logic's own fallback output first rises at the mode write, as for a logic that left reset long before in fallback. The logic itself is the same, and the product's start from reset in reduced swing is unchanged; the start in lock that the transistor run stands for is a state that the product reaches only after calibration, which the co-simulation cannot carry over from one run to the next. Run: loop bench at tt in fallback outside signoff on the working tree at each step (band 10), the loop bench at tt in reduced swing with the last two steps, and scratch reruns of the hold decks with the bias lines saved.
+
+The whole deck is still moving when the loop closes
+   Symptom: with the fallback line held through the logic's reset (below), the transistor run in fallback at tt started 5.2 ps late with no decision of the wrong sign and two reversals, but read 1.29 LSB of offset left and judged one of five code steps the wrong way. Cause: after the pre-roll's writes (the fine code 90 LSB down at the third edge, the band from 16 to 10 at the fourth) the whole deck in hold at a constant code still moved by 0.8 to 1.5 MHz a cycle over the first cycles after the closing edge, and by about 1.4 MHz a cycle at ss, 125 C. The offset-left measure and the code-step check read that drift with the loop's own steps, which are 4 LSB (about 1.2 MHz). The step judged wrong was -1 LSB, and the first period that starts after it also starts 40 ps before the next step (+8 LSB), which it mostly reflects. Three changes were tried and are not kept. The swing comparator kept in the bias's settling deck: in scratch runs of the oscillator deck at ss, 125 C the comparator's first decisions had pulled swref about 0.7 mV low, which the swing ladder's 29 ns pole carried into every settled state (the frequency of a state held at its own code rose 1.17 MHz over 50 ns), and with the comparator in that deck a held state stayed within 0.13 MHz over 64 ns, a fine step of 165 codes came within 0.1 MHz of its end 20 ns after it, and the dco bench at tt read 2.1185 to 5.5215 GHz with 57.39 % of overlap in reduced swing and 2.2909 to 5.7919 GHz with 53.33 % in fallback, with band 8 moving -0.002 and +0.04 % over the run. But the loop bench at tt in reduced swing then read 1.78 LSB of offset left and a step error of 27.7 %, and no longer locked, while fallback read 4.02 LSB, so the offset left depends on the start state by more than its limit. Judging a code step on the period it lands in, when it lands within that period's first quarter, judged 0 of 6 wrong in the fallback run above but 1 of 6 in the fallback run with the comparator, where the oscillator answered a +7 LSB step only in the period after. Taking off each step the others' responses with the bench's one time constant judged 1 of 5 wrong at ss, 125 C as before: the response to the 166 LSB preset write is mostly fast, and a single exponential overstated its tail several times over. The next step is a start without the preset's step: the circuit seeing the preset band and fine code from time zero, as it sees the fallback line. Run: the loop bench outside signoff at tt in both modes, at ss, 125 C and at ff, -40 C on the working tree with and without the comparator in the settling deck, scratch runs of the oscillator deck at ss, 125 C over 66 ns from states settled each way, the dco bench at tt with the comparator in the settling deck, and the closed runs judged again from their waveforms.
 
 The settling run left gear 0 before its integral had rung down
    Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).

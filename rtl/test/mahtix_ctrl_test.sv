@@ -13,7 +13,7 @@ module mahtix_ctrl_test;
 
     always #2 ref_clk = ~ref_clk;
 
-    int errors = 0;
+    `include "mahtix_test_check.svh"
 
     // Reference filter in integral units
     int model_integral;
@@ -22,13 +22,6 @@ module mahtix_ctrl_test;
     int gain_p;
     int gain_i;
     bit model_running = 1'b0;
-
-    task automatic check(string what, int got, int want);
-        if (got !== want) begin
-            $display("  FAIL %s: got %0d, want %0d", what, got, want);
-            errors++;
-        end
-    endtask
 
     task automatic clamp(inout int value, input int high);
         if (value < 0) value = 0;
