@@ -14,9 +14,10 @@ from mahtix.stimulus import BAND, CTRL, FINE, PERIOD, control  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
-# The logic library, and in fallback the one whose wrapper holds the fallback line high through the
-# logic's reset, since every run of the whole deck starts the logic from reset at time zero
-COSIM = {0: ROOT / "build" / "cosim" / "mahtix_cosim.so", 1: ROOT / "build" / "cosim_fallback" / "mahtix_cosim.so"}
+# Every run of the whole deck starts the logic from reset at time zero, so it runs the logic in the
+# wrapper that drives the preset band, fine code and mode from time zero until the logic's own writes
+# reach them. No code then changes in the pre-roll.
+COSIM = ROOT / "build" / "cosim_preset" / "mahtix_cosim.so"
 
 TARGET_HZ = 4.0e9
 DIVIDE = 16
@@ -53,8 +54,8 @@ SETTLE_MINUTES_A_CYCLE = 0.05
 # The long run of the whole deck, outside CI: the settling run's start and gears, at most this many cycles
 LONG_CYCLES = 300
 
-# Transistor run: mode, fine code and band written at edges 2 to 4 after the reset, the loop closed
-# at CLOSE; a first pass in hold measures the divider over the periods from CLOSE on, and the run
+# Transistor run: the codes on the lines from time zero, the same mode, fine code and band written to
+# the logic at edges 2 to 4 after the reset, the loop closed at CLOSE; a first pass in hold measures the divider over the periods from CLOSE on, and the run
 # proper closes the loop for CLOSED_CYCLES with the reference stepped PHASE_STEP later at edge
 # CLOSE + STEP_CYCLE
 CLOSE = 5
@@ -67,6 +68,15 @@ START_ERROR = 5e-12
 START_BOUND = 10e-12
 SIGN_THRESHOLD = 3e-12
 OFFSET_BOUND_LSB = 1.0
+# A pass judges at least this many decisions and code steps. A code step follows the decision taken
+# LATENCY reference edges before it, and the fitted response to the code steps starts from the divider
+# periods of the FIT_LEAD cycles before the loop closes.
+MIN_DECISIONS = 4
+MIN_CODE_STEPS = 3
+LATENCY = 2
+FIT_LEAD = 2
+# The recovery after the step must be at least this share of the fitted model's
+MIN_RECOVERY_SHARE = 0.5
 # The detector's decision passes an RC delay of about 1 ns and is read by the logic at the next edge
 DECISION_DELAY = 3e-9
 START_S = 0.8e-9
@@ -86,6 +96,12 @@ RING_NODES = ("xmahtix.xdco.ring", "xmahtix.xdco.xcell", "xmahtix.xdco.xbank", "
               "xmahtix.xdco.spare", "xmahtix.clk_i", "xmahtix.clk_q", "xmahtix.xoutbuf.", "clkout", "xload.",
               "xmahtix.xdivider.", "xmahtix.div", "xmahtix.xbbpd.", "xmahtix.early", "xmahtix.xbufdiv.",
               "xmahtix.xbufearly.")
+
+
+def cpu_since(before):
+    """CPU seconds of the child processes since the os.times() reading `before`."""
+    after = os.times()
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 def cpu_note(label, seconds, spent):
@@ -132,9 +148,7 @@ def oscillator(at):
 def fitted(at, spent):
     before = os.times()
     band, measured, gain, tau, base = oscillator(at)
-    after = os.times()
-    cpu_note("oscillator", after.children_user - before.children_user + after.children_system - before.children_system,
-             spent)
+    cpu_note("oscillator", cpu_since(before), spent)
     cut, cpu = divider.run("loop", at, DIVIDE, TARGET_HZ)
     spent.append(cpu)
     fit = model.Fit(fmid=measured[band], band0=band, band_step=model.band_step(measured), fine_lsb=gain, tau=tau,
@@ -213,29 +227,30 @@ def settling_run(at, fit, mode):
 
 # Transistor runs
 
-def deck(at, edges, writes, presets, stop):
-    library = COSIM[int(at.params["fallback"])]
+def deck(at, edges, writes, presets, stop, codes):
+    library = COSIM
     if not library.exists():
         raise spice.SimulationError(f"no logic library at {library}: run make cosim first")
+    port = stimulus.port_sources(writes, edges, at.vdd, stimulus.preset_word(int(at.params["fallback"]), *codes))
     preset = " ".join(f"v({node})={value:.9g}" for node, value in presets.items())
     return "\n".join([DECK.read_text(), f'.model mahtix_logic d_cosim simulation="{library}" delay=10p',
-                      stimulus.reference_source(edges, at.vdd, stop), stimulus.port_sources(writes, edges, at.vdd),
+                      stimulus.reference_source(edges, at.vdd, stop), port,
                       f".ic {preset}"])
 
 
-def run_whole(name, at, edges, writes, presets, stop, save, uic=False):
-    result = spice.Simulation("loop", name, at).run(deck(at, edges, writes, presets, stop), save=save, stop=stop,
+def run_whole(name, at, edges, writes, presets, stop, save, codes, uic=False):
+    """The whole deck with the band and fine code of `codes` on the lines from time zero."""
+    result = spice.Simulation("loop", name, at).run(deck(at, edges, writes, presets, stop, codes), save=save, stop=stop,
                                                     step=STEP, minutes=MINUTES_A_CYCLE * stop / PERIOD + 10, uic=uic)
     return result
 
 
-def detector_edges(result, vdd):
-    waves = result.waves
+def detector_edges(waves, vdd):
     return (measure.crossings(waves["time"], waves["v(xmahtix.ref)"], vdd / 2),
             measure.crossings(waves["time"], waves["v(xmahtix.div)"], vdd / 2))
 
 
-def ring_states(at, base, spent):
+def ring_states(at, base, spent, codes):
     """Every node of the loop deck at a consistent start, and the ring's nodes over a divider period
     after it. A short run from initial conditions gives the divider, detector and interface their state,
     the oscillator keeping its settled one; the TSPC nodes of the divider float at DC, so the operating
@@ -244,7 +259,7 @@ def ring_states(at, base, spent):
             if node.startswith(("xdco.", "xrefbuf.")) or node in DCO_NETS}
     edges = edge_times(2)
     tag = dco.tag(at)
-    first = run_whole(f"start_{tag}", at, edges, [], held | {"vdd": at.vdd}, START_S, "all", uic=True)
+    first = run_whole(f"start_{tag}", at, edges, [], held | {"vdd": at.vdd}, START_S, "all", codes, uic=True)
     cpu_note("start of the whole deck", first.cpu_seconds, spent)
     state = {node: value for node, value in dco.snapshot(first.waves).items()
              if node not in SOURCES and not node.startswith("c_")}
@@ -252,7 +267,7 @@ def ring_states(at, base, spent):
     if not any(node.startswith("xmahtix.xdivider.") for node in ring):
         raise spice.SimulationError("the start run saved no divider node")
     second = run_whole(f"ring_{tag}", at, edges, [], state | {"vdd": at.vdd}, RING_STATES_S,
-                       [f"v({node})" for node in ring], uic=True)
+                       [f"v({node})" for node in ring], codes, uic=True)
     cpu_note("ring states over a divider period", second.cpu_seconds, spent)
     return state | held, ring, second.waves
 
@@ -260,30 +275,15 @@ def ring_states(at, base, spent):
 def advanced(start, ring, waves, cycles):
     """The start state with the ring's nodes taken where the ring has run `cycles` periods further, by
     the edges of clk_q; returns the state and the periods of the nearest time point."""
-    time = waves["time"]
-    edges = measure.crossings(time, waves["v(xmahtix.clk_q)"], 0.5 * max(waves["v(xmahtix.clk_q)"]))
-    if edges.size < 2:
-        raise measure.MeasureError("the ring states hold fewer than two edges of clk_q")
-    count = np.arange(edges.size, dtype=float)
-    period = edges[1] - edges[0]
-    phase = np.where(time < edges[0], (time - edges[0]) / period, np.interp(time, edges, count))
-    if cycles > phase[-1] - phase[0]:
-        raise spice.SimulationError(f"the ring states span {phase[-1] - phase[0]:.2f} periods, not {cycles:.2f}")
-    index = int(np.argmin(abs(phase - phase[0] - cycles)))
+    clock = waves["v(xmahtix.clk_q)"]
+    edges = measure.crossings(waves["time"], clock, 0.5 * max(clock))
+    index, periods = loop_measure.ring_advance(waves["time"], edges, cycles)
     state = dict(start) | {node: float(waves[f"v({node})"][index]) for node in ring}
-    return state, float(phase[index] - phase[0])
+    return state, periods
 
 
 def preset_writes(mode, band, fine):
     return [(2, CTRL, control(mode, 0, GEAR_TRACKING)), (3, FINE, fine), (4, BAND, band)]
-
-
-def period_frequency(divider_edges, start, end):
-    """Oscillator frequency from the divider periods between two times."""
-    inside = divider_edges[(divider_edges >= start) & (divider_edges <= end)]
-    if inside.size < 2:
-        raise measure.MeasureError(f"fewer than two divider edges between {start:.4g} and {end:.4g} s")
-    return DIVIDE * (inside.size - 1) / (inside[-1] - inside[0])
 
 
 def fine_codes(waves, times, vdd):
@@ -291,23 +291,9 @@ def fine_codes(waves, times, vdd):
     return model.line_codes(waves, times, vdd, [f"v(xmahtix.{line})" for line in FINE_LINES], active_high=False)
 
 
-def code_steps(waves, vdd, merge=100e-12):
-    """Times and sizes of the changes of the fine code at the DAC. The lines of one change do not switch
-    together, so changes within `merge` of the first are one step."""
-    time = waves["time"]
-    codes = fine_codes(waves, time, vdd)
-    changes = np.flatnonzero(np.diff(codes) != 0) + 1
-    times, sizes, k = [], [], 0
-    while k < changes.size:
-        first = changes[k]
-        while k + 1 < changes.size and time[changes[k + 1]] - time[first] < merge:
-            k += 1
-        size = codes[changes[k]] - codes[first - 1]
-        if size:
-            times.append(time[first])
-            sizes.append(size)
-        k += 1
-    return np.array(times), np.array(sizes)
+def code_steps(waves, vdd):
+    """Times and sizes of the changes of the fine code at the DAC."""
+    return loop_measure.code_steps(waves["time"], fine_codes(waves, waves["time"], vdd))
 
 
 def hold_pass(at, mode, band, code, label, state, gain, spent, whole):
@@ -316,11 +302,11 @@ def hold_pass(at, mode, band, code, label, state, gain, spent, whole):
     edges = edge_times(CLOSE + HOLD_PERIODS + 1)
     stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
     result = run_whole(f"{label}_{dco.tag(at)}", at, edges, preset_writes(mode, band, code), state, stop,
-                       ["v(xmahtix.ref)", "v(xmahtix.div)"])
+                       ["v(xmahtix.ref)", "v(xmahtix.div)"], (band, code))
     cpu_note(f"whole deck in hold at fine {code}", result.cpu_seconds, spent)
     whole.append((result.cpu_seconds, CLOSE + HOLD_PERIODS + 0.25))
-    reference, div = detector_edges(result, at.vdd)
-    frequency = period_frequency(div, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
+    reference, div = detector_edges(result.waves, at.vdd)
+    frequency = loop_measure.divider_frequency(div, DIVIDE, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
     ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
     error = div[np.argmin(abs(div - ref_edge))] - ref_edge
     print(f"whole deck in hold at fine {code}: {frequency / 1e9:.6f} GHz from the closing edge, "
@@ -331,15 +317,21 @@ def hold_pass(at, mode, band, code, label, state, gain, spent, whole):
 
 def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     tag = dco.tag(at)
-    start, ring, ring_waves = ring_states(at, base, spent)
+
+    # Settle the oscillator again at the run's codes, since a band change moves the bias for tens of
+    # nanoseconds and the whole deck has only its pre-roll before the loop closes
+    before = os.times()
+    base = dco.settle("loop", at, band, fine, presets=base)
+    cpu_note(f"oscillator settled at band {band}, fine {fine}", cpu_since(before), spent)
+    start, ring, ring_waves = ring_states(at, base, spent, (band, fine))
     hold_state, _ = advanced(start, ring, ring_waves, 0.0)
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
     whole = []
 
     # Measure the whole deck in hold at the settling run's code, then again at the code corrected by the
     # fine gain with the ring's nodes taken where they place the divider. The first pass gives the
-    # divider's place and the frequency, the second the whole deck's own gain and the place with the
-    # pre-roll's band write met at the ring's new point in its cycle, which moves the divider by itself
+    # divider's place and the frequency, the second the whole deck's own gain and the place as it comes
+    # from the ring's new point in its cycle
     def hold(code, label, state):
         return hold_pass(at, mode, band, code, label, state, gain, spent, whole)
 
@@ -347,7 +339,7 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     periods = lambda time: time * TARGET_HZ
     cycle = periods(PERIOD)
     held, error = hold(fine, "hold", hold_state)
-    whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - edge_times(4)[3] - tau)
+    whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - tau)
     first_code = min(max(int(round(fine + (TARGET_HZ - held) / gain)), 0), dco.FINE_MAX)
     aimed = periods(error + per_code * (first_code - fine) - START_ERROR) % cycle
     state, aimed = advanced(start, ring, ring_waves, aimed)
@@ -376,56 +368,76 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     stop = edges[count] + DECISION_DELAY
     writes = preset_writes(mode, band, corrected) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
     save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-    second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save)
+    second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save, (band, corrected))
     cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
     whole.append((second.cpu_seconds, count + DECISION_DELAY / PERIOD))
-    waves = second.waves
-    reference, div = detector_edges(second, at.vdd)
+    whole_cpu, whole_cycles = np.sum(whole, axis=0)
+    return judge_cycles(second.waves, edges, at, corrected, whole_gain, tau) | dict(
+        corrected=corrected, band=band, frequency=again + whole_gain * (corrected - first_code),
+        cpu_per_cycle=whole_cpu / whole_cycles)
+
+
+def judge_cycles(waves, edges, at, corrected, whole_gain, tau):
+    """Every check of the closed transistor cycles but the recovery, which needs the fitted run, with
+    power and spur over the cycles."""
+    reference, div = detector_edges(waves, at.vdd)
     reference = reference[reference > edges[CLOSE] - PERIOD / 2][:CLOSED_CYCLES]
     errors, slips = measure.edge_pairs(reference, div, PERIOD)
 
-    # Judge the cycles
     # What remains of the offset: the divider's frequency over the cycles before the step, less what
     # the code's moves from the loaded code explain at the whole deck's gain
     before = (reference[0] - tau, reference[STEP_CYCLE] - tau)
     codes_before = fine_codes(waves, np.linspace(*before, 64 * STEP_CYCLE), at.vdd)
-    remaining = ((period_frequency(div, reference[0], reference[STEP_CYCLE]) - TARGET_HZ) / whole_gain
+    remaining = ((loop_measure.divider_frequency(div, DIVIDE, reference[0], reference[STEP_CYCLE]) - TARGET_HZ) / whole_gain
                  - (codes_before.mean() - corrected))
-    early = np.interp(reference + DECISION_DELAY, waves["time"], waves["v(xmahtix.early)"]) > at.vdd / 2
+
+    # Count, sign and reversal checks
+    early = (np.interp(reference + DECISION_DELAY, waves["time"], waves["v(xmahtix.early)"]) > at.vdd / 2).astype(float)
     clock = measure.crossings(waves["time"], waves["v(xmahtix.clk_q)"], at.vdd / 2)
     closed_div = div[(div > reference[0] - PERIOD / 2) & (div < reference[-1] + PERIOD / 2)]
     counts, _ = loop_measure.count_errors(closed_div, clock, DIVIDE)
-    signs, judged = loop_measure.sign_errors(errors, early.astype(float), SIGN_THRESHOLD)
+    signs, judged = loop_measure.sign_errors(errors, early, SIGN_THRESHOLD)
+    turns = loop_measure.reversals(early)
+
+    # Code steps: in the sign of their decision, and moving the divider against the fitted response
     step_times, step_sizes = code_steps(waves, at.vdd)
-    keep = step_times > reference[0]
-    code_errors, code_judged = loop_measure.code_step_errors(step_times[keep], step_sizes[keep], div)
-    turns = loop_measure.reversals(early.astype(float))
+    keep = (step_times > reference[0]) & (step_times < reference[-1] + PERIOD / 2)
+    step_times, step_sizes = step_times[keep], step_sizes[keep]
+    follow, followed, code_errors, code_judged = 0, 0, None, None
+    if step_times.size:
+        follow, followed = loop_measure.code_follow_errors(reference, early, step_times, step_sizes, LATENCY)
+        fitted_div = div[(div > edges[CLOSE - FIT_LEAD] - PERIOD / 2) & (div < reference[-1] + PERIOD / 2)]
+        code_errors, code_judged, _ = loop_measure.fitted_code_step_errors(step_times, step_sizes, fitted_div, DIVIDE,
+                                                                          whole_gain, tau)
     codes = fine_codes(waves, reference + DECISION_DELAY, at.vdd)
     for cycle, (value, decision, code) in enumerate(zip(errors, early, codes)):
         print(f"cycle {cycle:2d}: divider {1e12 * value:+7.2f} ps, {'early' if decision else 'late '}, fine {code}",
               flush=True)
     passed = (abs(errors[0]) <= START_BOUND and abs(remaining) <= OFFSET_BOUND_LSB and slips == 0 and counts == 0
-              and signs == 0 and code_errors == 0 and turns >= 1)
-    print(f"transistor run: start {1e12 * errors[0]:+.2f} ps, {remaining:+.2f} LSB left, {counts} count errors, "
-          f"{signs} of {judged} decisions of the wrong sign, {code_errors} of {code_judged} code steps the wrong "
-          f"way, {turns} reversals: {'pass' if passed else 'fail'}", flush=True)
+              and signs == 0 and judged >= MIN_DECISIONS and follow == 0 and followed >= MIN_CODE_STEPS
+              and code_errors in (0, None) and turns >= 1)
+    fit_note = (f"{code_errors} of {code_judged} code steps the wrong way against the fitted response"
+                if code_errors is not None else "no fitted response to judge the code steps by (not part of the pass)")
+    print(f"transistor cycles: start {1e12 * errors[0]:+.2f} ps, {remaining:+.2f} LSB left, {counts} count errors, "
+          f"{signs} of {judged} decisions of the wrong sign, {follow} of {followed} code steps against their "
+          f"decision, {fit_note}, {turns} reversals: {'pass' if passed else 'fail'} before the recovery check",
+          flush=True)
 
     # Power and spur over the closed cycles
     window = (reference[0], reference[-1])
     power = measure.average_power(waves["time"], -waves["i(vdd)"], at.vdd, *window)
     edges_out = measure.crossings(waves["time"], waves["v(clkout)"], at.vdd / 2)
     spur = measure.reference_spur(edges_out[(edges_out >= window[0]) & (edges_out <= window[1])], 1 / PERIOD)
-    whole_cpu, whole_cycles = np.sum(whole, axis=0)
     return dict(passed=passed, errors=errors, early=early, codes=codes, remaining=remaining, counts=counts, signs=signs,
-                code_errors=code_errors, turns=turns, power=power, spur=spur, corrected=corrected, band=band,
-                frequency=again + whole_gain * (corrected - first_code), cpu_per_cycle=whole_cpu / whole_cycles)
+                judged=judged, follow=follow, followed=followed, code_errors=code_errors, code_judged=code_judged,
+                turns=turns, power=power, spur=spur)
 
 
 def long_run(at, base, band, gain, mode, spent, cycles=LONG_CYCLES):
     """The whole deck from the band with the fine code at mid-scale, the divider SETTLE_ERROR late and
     gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking
     within `cycles`. The divider is placed as in the transistor run, by two passes in hold at mid-scale."""
-    start, ring, ring_waves = ring_states(at, base, spent)
+    start, ring, ring_waves = ring_states(at, base, spent, (band, RESET_FINE))
     hold_state, _ = advanced(start, ring, ring_waves, 0.0)
     whole = []
     periods = lambda time: time * TARGET_HZ
@@ -444,9 +456,9 @@ def long_run(at, base, band, gain, mode, spent, cycles=LONG_CYCLES):
     stop = edges[count - 1] + PERIOD / 2
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
     writes = [write for write in preset_writes(mode, band, RESET_FINE) + gears if write[0] < count]
-    result = run_whole(f"long_{dco.tag(at)}", at, edges, writes, state, stop, save)
+    result = run_whole(f"long_{dco.tag(at)}", at, edges, writes, state, stop, save, (band, RESET_FINE))
     cpu_note("whole deck, long run", result.cpu_seconds, spent)
-    reference, div = detector_edges(result, at.vdd)
+    reference, div = detector_edges(result.waves, at.vdd)
     reference = reference[reference > edges[CLOSE] - PERIOD / 2]
     errors, slips = measure.edge_pairs(reference, div, PERIOD)
     codes = fine_codes(result.waves, reference + DECISION_DELAY, at.vdd)
@@ -555,7 +567,7 @@ def main():
     fit, base = fitted(at, spent)
 
     # A settling run that cannot finish leaves locked at 0, and the transistor run then starts from the
-    # fit's code, so that power and spur are still measured
+    # fit's code, so that its cycles are still judged and reported
     try:
         check, errors, codes, fine, tracking, cpu = settling_run(at, fit, mode)
         cpu_note("settling run", cpu, spent)
@@ -566,42 +578,60 @@ def main():
         fine = min(max(int(round(512 + (TARGET_HZ - fit.fmid) / fit.fine_lsb)), 0), dco.FINE_MAX)
     transistor = transistor_run(at, base, fit.band0, fine, fit.fine_lsb, fit.tau, mode, spent)
 
-    # Compare the recovery from the step with the fitted model's, where the model runs
-    step_error, model_errors = None, None
+    # Compare the recovery from the step with the fitted model's over the same cycles, from the step to
+    # the first turned decision. The reference steps later, so a loop that recovers has a rising phase.
+    slope, slope_model, step_error, model_errors = None, None, None, None
     try:
         model_errors, cpu = model_step(at, fit, fit.band0, transistor["corrected"], transistor["frequency"],
                                        transistor["errors"][0], mode)
         cpu_note("fitted step run", cpu, spent)
-        slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE)
-        slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE)
-        if abs(slope_model) < 1e-13:
+        end = loop_measure.recovery_end(transistor["early"], STEP_CYCLE)
+        slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE, end)
+        slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE, end)
+        print(f"recovery over cycles {STEP_CYCLE} to {max(end, STEP_CYCLE + 2)}: transistors {1e12 * slope:+.3f} ps, "
+              f"fitted model {1e12 * slope_model:+.3f} ps a cycle", flush=True)
+        if slope_model <= 1e-13:
             raise measure.MeasureError("the fitted run did not recover from the step")
-        step_error = 100 * abs(slope - slope_model) / abs(slope_model)
+        step_error = 100 * abs(slope - slope_model) / slope_model
     except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"fitted step run failed, so step_error_pct is not printed: {error}", flush=True)
-    after = os.times()
+        print(f"fitted step run failed, so step_error_pct is not printed and the recovery is not judged: {error}",
+              flush=True)
+    recovered = slope_model is not None and slope_model > 1e-13 and slope >= MIN_RECOVERY_SHARE * slope_model > 0
+    total_cpu = cpu_since(before)
     if args.plot and check is not None and model_errors is not None:
         plot(args.plot, at, (check, errors, codes, tracking), transistor, model_errors)
 
-    locked = settled and transistor["passed"]
+    passed = transistor["passed"] and recovered
+    locked = settled and passed
     print(f"settle_locked = {int(settled)}")
     print(f"settle_cycles = {check.settle_cycle + tracking if settled else -1}")
     print(f"settle_fine = {fine}")
+    print(f"transistor_passed = {int(passed)}")
     print(f"transistor_offset_lsb = {transistor['remaining']:.3f}")
     print(f"transistor_start_error_ps = {1e12 * transistor['errors'][0]:.2f}")
     print(f"transistor_count_errors = {transistor['counts']}")
     print(f"transistor_sign_errors = {transistor['signs']}")
-    print(f"transistor_code_errors = {transistor['code_errors']}")
+    print(f"transistor_decisions_judged = {transistor['judged']}")
+    print(f"transistor_follow_errors = {transistor['follow']}")
+    print(f"transistor_steps_judged = {transistor['followed']}")
+    if transistor["code_errors"] is not None:
+        print(f"transistor_code_errors = {transistor['code_errors']}")
     print(f"transistor_reversals = {transistor['turns']}")
+    print(f"transistor_recovered = {int(recovered)}")
     if step_error is not None:
         print(f"transistor_recovery_ps = {1e12 * slope:.3f}")
         print(f"model_recovery_ps = {1e12 * slope_model:.3f}")
         print(f"step_error_pct = {step_error:.2f}")
     print(f"locked = {int(locked)}")
-    print(f"power_mw = {1e3 * transistor['power']:.4f}")
-    print(f"spur_dbc = {transistor['spur']:.2f}")
+    # Power and spur are defined in lock, so only a transistor run that passed gives them
+    if passed:
+        print(f"power_mw = {1e3 * transistor['power']:.4f}")
+        print(f"spur_dbc = {transistor['spur']:.2f}")
+    else:
+        print(f"transistor run failed, so power ({1e3 * transistor['power']:.4f} mW) and spur "
+              f"({transistor['spur']:.2f} dBc) are not printed as figures", flush=True)
     print(f"cpu_s_per_cycle = {transistor['cpu_per_cycle']:.3f}")
-    print(f"cpu_s = {(after.children_user - before.children_user) + (after.children_system - before.children_system):.0f}")
+    print(f"cpu_s = {total_cpu:.0f}")
 
 
 if __name__ == "__main__":

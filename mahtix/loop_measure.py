@@ -61,6 +61,56 @@ def step_time_constant(edges, step_time):
     return float(after_time[k - 1] + fraction * (after_time[k] - after_time[k - 1]) - step_time)
 
 
+def divider_frequency(divider_edges, ratio, start, end):
+    """Frequency of the clock that drives the divider, from the divider's edges between two times."""
+    divider_edges = _times("divider_edges", divider_edges)
+    ratio = _count("ratio", ratio, 1)
+    inside = divider_edges[(divider_edges >= start) & (divider_edges <= end)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two divider edges between {start:.4g} and {end:.4g} s")
+    return ratio * (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def code_steps(time, codes, merge=100e-12):
+    """Times and sizes of the changes of a code sampled at each time. The lines of one change do not
+    switch together, so changes within `merge` of the first are one step, sized from the code before
+    the first to the code after the last."""
+    time = _times("time", time)
+    codes = _vector("codes", codes)
+    _same_length(time=time, codes=codes)
+    changes = np.flatnonzero(np.diff(codes) != 0) + 1
+    times, sizes, k = [], [], 0
+    while k < changes.size:
+        first = changes[k]
+        while k + 1 < changes.size and time[changes[k + 1]] - time[first] < merge:
+            k += 1
+        size = codes[changes[k]] - codes[first - 1]
+        if size:
+            times.append(time[first])
+            sizes.append(size)
+        k += 1
+    return np.array(times), np.array(sizes)
+
+
+def ring_advance(time, edges, cycles):
+    """The time point where a ring has run `cycles` periods past the first time point, counting
+    periods by its rising edges (and by its first period before the first edge), and the periods it
+    has run there."""
+    time = _times("time", time)
+    edges = _times("edges", edges)
+    cycles = _scalar("cycles", cycles)
+    if edges.size < 2:
+        raise MeasureError("a ring advance needs at least two rising edges")
+    if cycles < 0:
+        raise MeasureError(f"a ring advance cannot be negative, got {cycles}")
+    period = edges[1] - edges[0]
+    phase = np.where(time < edges[0], (time - edges[0]) / period, np.interp(time, edges, np.arange(edges.size)))
+    if cycles > phase[-1] - phase[0]:
+        raise MeasureError(f"the record spans {phase[-1] - phase[0]:.2f} periods, not {cycles:.2f}")
+    index = int(np.argmin(abs(phase - phase[0] - cycles)))
+    return index, float(phase[index] - phase[0])
+
+
 def count_errors(divider_edges, clock_edges, ratio):
     """Divider periods that do not span exactly `ratio` periods of the clock that drives the divider."""
     divider_edges = _times("divider_edges", divider_edges)
@@ -87,33 +137,6 @@ def sign_errors(errors, early, threshold):
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
 
 
-def code_step_errors(step_times, step_sizes, divider_edges, within=2):
-    """Code steps after which no divider period within `within` periods moved the right way. A step
-    up raises the frequency, so the first whole periods after it must be shorter than the last whole
-    period before it; a later step ends the periods that count for an earlier one."""
-    step_times = _times("step_times", step_times)
-    step_sizes = _vector("step_sizes", step_sizes)
-    _same_length(step_times=step_times, step_sizes=step_sizes)
-    divider_edges = _times("divider_edges", divider_edges)
-    within = _count("within", within, 1)
-    if np.any(step_sizes == 0):
-        raise MeasureError("a code step of zero is not a step")
-    periods = np.diff(divider_edges)
-    wrong, judged = 0, 0
-    for index, (time, size) in enumerate(zip(step_times, step_sizes)):
-        before = np.flatnonzero(divider_edges[1:] <= time)
-        after = np.flatnonzero(divider_edges[:-1] >= time)[:within]
-        if before.size == 0 or after.size == 0:
-            continue
-        following = step_times[index + 1] if index + 1 < step_times.size else np.inf
-        after = [k for j, k in enumerate(after) if j == 0 or divider_edges[k] < following]
-        judged += 1
-        moved = periods[after] - periods[before[-1]]
-        if not np.any(np.sign(moved) == -np.sign(size)):
-            wrong += 1
-    return wrong, judged
-
-
 def reversals(early):
     """Changes of decision from one judged cycle to the next."""
     early = _vector("early", early)
@@ -122,14 +145,114 @@ def reversals(early):
     return int(np.count_nonzero(np.diff(early) != 0))
 
 
-def recovery_slope(errors, step_index):
+def code_follow_errors(reference_edges, early, step_times, step_sizes, latency=2):
+    """Code steps whose sign is not that of the decision that produced them: the decision at the
+    reference edge `latency` edges before the last edge ahead of the step. An early decision (the
+    divider came first, so the oscillator is fast) must step the code down. A step whose decision lies
+    outside the record is not judged."""
+    reference_edges = _times("reference_edges", reference_edges)
+    early = _vector("early", early)
+    _same_length(reference_edges=reference_edges, early=early)
+    step_times = _times("step_times", step_times)
+    step_sizes = _vector("step_sizes", step_sizes)
+    _same_length(step_times=step_times, step_sizes=step_sizes)
+    latency = _count("latency", latency, 1)
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
+    if np.any(step_sizes == 0):
+        raise MeasureError("a code step of zero is not a step")
+    wrong, judged = 0, 0
+    for time, size in zip(step_times, step_sizes):
+        source = int(np.searchsorted(reference_edges, time, side="right")) - 1 - latency
+        if source < 0 or source >= early.size:
+            continue
+        judged += 1
+        if np.sign(size) != (-1 if early[source] else 1):
+            wrong += 1
+    return wrong, judged
+
+
+def step_response_shares(period_starts, period_ends, step_time, tau):
+    """Mean over each period of a first-order step response 1 - exp(-(t - step_time) / tau) that
+    is zero before step_time."""
+    starts = np.maximum(np.asarray(period_starts, dtype=float), step_time)
+    ends = np.asarray(period_ends, dtype=float)
+    span = np.maximum(ends - starts, 0.0)
+    if tau == 0:
+        inside = span
+    else:
+        inside = span - tau * np.exp(-(starts - step_time) / tau) * (1 - np.exp(-span / tau))
+    return inside / (ends - np.asarray(period_starts, dtype=float))
+
+
+def fitted_code_step_errors(step_times, step_sizes, divider_edges, ratio, gain, tau, within=2):
+    """Code steps that did not move the divider's frequency their way against the deck's response to
+    every other step. Each step moves the frequency by gain a code with a first-order response of
+    time constant tau (both measured on the deck), from the base frequency of the whole periods
+    before the first step. A step is right when one of the `within` whole periods after it (up to the
+    next step) lies on its side of that response without it. Returns the wrong and judged counts and
+    the base frequency, or None for all three where fewer than two whole periods come before the
+    first step."""
+    step_times = _times("step_times", step_times)
+    step_sizes = _vector("step_sizes", step_sizes)
+    _same_length(step_times=step_times, step_sizes=step_sizes)
+    divider_edges = _times("divider_edges", divider_edges)
+    ratio = _count("ratio", ratio, 1)
+    gain = _scalar("gain", gain, positive=True)
+    tau = _scalar("tau", tau)
+    within = _count("within", within, 1)
+    if tau < 0:
+        raise MeasureError(f"tau must not be negative, got {tau}")
+    if np.any(step_sizes == 0):
+        raise MeasureError("a code step of zero is not a step")
+    starts, ends = divider_edges[:-1], divider_edges[1:]
+    frequencies = ratio / (ends - starts)
+    settled = ends <= step_times[0]
+    if np.count_nonzero(settled) < 2:
+        return None, None, None
+    base = float(np.mean(frequencies[settled]))
+    moves = np.array([gain * size * step_response_shares(starts, ends, time, tau)
+                      for time, size in zip(step_times, step_sizes)])
+    wrong, judged = 0, 0
+    for index, (time, size) in enumerate(zip(step_times, step_sizes)):
+        after = np.flatnonzero(starts >= time)[:within]
+        if after.size == 0 or not np.any(ends <= time):
+            continue
+        following = step_times[index + 1] if index + 1 < step_times.size else np.inf
+        after = [k for j, k in enumerate(after) if j == 0 or starts[k] < following]
+        others = base + moves.sum(axis=0) - moves[index]
+        judged += 1
+        if not np.any(np.sign(frequencies[after] - others[after]) == np.sign(size)):
+            wrong += 1
+    return wrong, judged, base
+
+
+def recovery_end(early, step_index):
+    """The cycle that ends the recovery from a step: the first cycle after step_index whose decision
+    differs from the decision at it, or the last cycle where none does."""
+    early = _vector("early", early)
+    step_index = _count("step_index", step_index, 0)
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early must hold only 0 and 1")
+    if step_index >= early.size:
+        raise MeasureError(f"the step at cycle {step_index} lies outside {early.size} cycles")
+    turned = np.flatnonzero(early[step_index + 1:] != early[step_index])
+    return int(step_index + 1 + turned[0]) if turned.size else int(early.size - 1)
+
+
+def recovery_slope(errors, step_index, end=None):
     """Phase change a cycle after a step of the reference, less the change a cycle before it, from
-    straight-line fits over the cycles before the step and from the step on."""
+    straight-line fits over the cycles before the step and from the step to `end` (inclusive, the
+    last cycle where None), over at least 3 cycles."""
     errors = _vector("errors", errors)
     step_index = _count("step_index", step_index, 2)
-    if errors.size - step_index < 3:
+    last = errors.size - 1 if end is None else _count("end", end, 0)
+    if last >= errors.size:
+        raise MeasureError(f"the recovery's end at cycle {last} lies outside {errors.size} cycles")
+    last = max(last, step_index + 2)
+    if last >= errors.size:
         raise MeasureError(f"a recovery needs 3 cycles from the step, found {errors.size - step_index}")
     cycles = np.arange(errors.size)
     before = np.polyfit(cycles[:step_index], errors[:step_index], 1)[0]
-    after = np.polyfit(cycles[step_index:], errors[step_index:], 1)[0]
+    after = np.polyfit(cycles[step_index:last + 1], errors[step_index:last + 1], 1)[0]
     return float(after - before)

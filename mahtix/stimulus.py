@@ -4,6 +4,8 @@ PERIOD = 4e-9
 REF_EDGE = 30e-12
 PORT_EDGE = 20e-12
 RESET_RELEASE = 0.5e-9
+# The preset word leaves the port this long after rst_n rises, well before the first write
+PRESET_END = RESET_RELEASE + 0.2e-9
 
 # Register map of the logic
 CTRL, BAND, FINE, TRIM, NDIV = 0, 1, 2, 3, 4
@@ -28,15 +30,30 @@ def reference_source(edges, vdd, stop):
     return f"Vref refsrc 0 PWL({pairs})"
 
 
-def port_sources(writes, edges, vdd):
+def preset_word(fallback, band, fine, trim=8):
+    """Address and data that the preset wrapper of the logic reads in reset: trim on reg_addr and
+    {fallback, band, fine} on reg_wdata."""
+    if not (0 <= band < 32 and 0 <= fine < 1024 and 0 <= trim < 16 and fallback in (0, 1)):
+        raise ValueError(f"preset out of range: fallback {fallback}, band {band}, fine {fine}, trim {trim}")
+    return trim, fallback << 15 | band << 10 | fine
+
+
+def port_sources(writes, edges, vdd, preset=None):
     """PWL sources for reset and the register port: rst_n starts low, so that the logic's first
     evaluation resets it, and rises before the first edge. Each write (edge index, address, data) is
-    set up half a period before its edge and held half a period after."""
+    set up half a period before its edge and held half a period after. A preset (address, data) from
+    preset_word stands on the port while rst_n is low, with reg_sel low."""
     names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
     windows = sorted((edges[index] - PERIOD / 2, address, data) for index, address, data in writes)
+    if windows and preset is not None and windows[0][0] <= PRESET_END:
+        raise ValueError(f"a write at {windows[0][0]:.3g} s overlaps the preset, which stands until {PRESET_END:.3g} s")
     changes = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)]}
     for name in names:
         levels = []
+        if preset is not None and name.startswith("reg_addr"):
+            levels = [(0.0, preset[0] >> int(name[8:]) & 1), (PRESET_END, 0)]
+        elif preset is not None and name.startswith("reg_wdata"):
+            levels = [(0.0, preset[1] >> int(name[9:]) & 1), (PRESET_END, 0)]
         for start, address, data in windows:
             if name in ("reg_sel", "reg_write"):
                 bit = 1
@@ -50,7 +67,7 @@ def port_sources(writes, edges, vdd):
         merged = {}
         for time, bit in levels:
             merged[round(time, 15)] = bit
-        changes[name] = [(0.0, 0)] + sorted(merged.items())
+        changes[name] = ([] if 0.0 in merged else [(0.0, 0)]) + sorted(merged.items())
     lines = []
     for name, steps in changes.items():
         points, last = [(0.0, steps[0][1] * vdd)], steps[0][1]

@@ -29,9 +29,9 @@ $(BUILD)/logic/test/Vmahtix_ctrl_test: rtl/test/mahtix_ctrl_test.sv rtl/test/mah
 		-o Vmahtix_ctrl_test rtl/test/mahtix_ctrl_test.sv $(LOGIC_RTL) >$(@D)/build.log 2>&1 \
 		|| { tail -40 $(@D)/build.log; exit 1; }
 
-# Build the d_cosim libraries: the logic as it is, and the same logic in a wrapper that holds the
-# fallback line high until its first fallback write, for decks that start in lock in fallback
-cosim: $(COSIM_DIR)/mahtix_cosim.so $(COSIM_DIR)_fallback/mahtix_cosim.so
+# Build the d_cosim libraries: the logic as it is, and the same logic in a wrapper that drives the
+# preset codes from time zero until the logic's own outputs reach them, for decks that start in lock
+cosim: $(COSIM_DIR)/mahtix_cosim.so $(COSIM_DIR)_preset/mahtix_cosim.so
 
 # vlnggen's shim tests output bits with an int shift, which reads bits 31 and up of the
 # 55-bit output wrongly, so a copy with 64-bit shifts is compiled in its place. vlnggen
@@ -52,5 +52,5 @@ endef
 $(COSIM_DIR)/mahtix_cosim.so: $(COSIM_RTL)
 	$(call vlnggen,$(COSIM_DIR),)
 
-$(COSIM_DIR)_fallback/mahtix_cosim.so: $(COSIM_RTL)
-	$(call vlnggen,$(COSIM_DIR)_fallback,-GFALLBACK_START=1)
+$(COSIM_DIR)_preset/mahtix_cosim.so: $(COSIM_RTL)
+	$(call vlnggen,$(COSIM_DIR)_preset,-GPRESET_START=1)

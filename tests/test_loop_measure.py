@@ -6,13 +6,19 @@ import numpy as np
 import pytest
 
 from mahtix.loop_measure import (
-    code_step_errors,
+    code_follow_errors,
+    code_steps,
     count_errors,
+    divider_frequency,
     duty_cycle,
     edge_delays,
+    fitted_code_step_errors,
+    recovery_end,
     recovery_slope,
     reversals,
+    ring_advance,
     sign_errors,
+    step_response_shares,
     step_time_constant,
 )
 from mahtix.measure import MeasureError
@@ -216,60 +222,145 @@ def test_sign_errors_reject_garbled_input(errors, early, threshold):
 
 # Code steps
 
-def divider_from_periods(periods):
-    return np.concatenate([[0.0], np.cumsum(periods)]) * NS
+F0 = 4.0e9
+RATIO = 16
+
+
+def divider_from_frequency(step_times, step_sizes, gain, tau, cycles=12, swapped=()):
+    """Divider edges of an oscillator at F0 that answers each code step with a first-order response
+    of time constant tau, against the step's sign for the steps listed in swapped."""
+    time = np.linspace(0.0, cycles * T_REF, 400001)
+    frequency = np.full(time.size, F0)
+    for index, (when, size) in enumerate(zip(step_times, step_sizes)):
+        sign = -1 if index in swapped else 1
+        frequency += sign * gain * size * np.where(time > when, 1 - np.exp(-np.clip(time - when, 0, None) / tau), 0)
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    return np.interp(np.arange(RATIO, phase[-1], RATIO), phase, time)
+
+
+STEPS_AT = np.array([3.3, 4.3, 5.3, 6.3, 7.3, 8.3]) * T_REF
+
+
+@pytest.mark.parametrize("sizes", [[4, 1, -9, 9, -9, -1], [9, 9, -9, 9, -9, -1]], ids=["small", "large"])
+def test_fitted_code_steps_pass_a_slow_oscillator(sizes):
+    # Steps + + - + - -, answered with the 4.75 ns time constant of ss
+    sizes = np.array(sizes)
+    divider = divider_from_frequency(STEPS_AT, sizes, 0.25e6, 4.75 * NS)
+    wrong, judged, base = fitted_code_step_errors(STEPS_AT, sizes, divider, RATIO, 0.25e6, 4.75 * NS)
+    assert (wrong, judged) == (0, 6)
+    assert base == pytest.approx(F0, rel=1e-6)
+
+
+def test_fitted_code_steps_are_needed_at_ss():
+    # After + + -, the minus step's first period is still shorter than the one before it
+    sizes = np.array([9, 9, -9, 9, -9, -1])
+    divider = divider_from_frequency(STEPS_AT, sizes, 0.25e6, 4.75 * NS)
+    periods = np.diff(divider)
+    after = np.flatnonzero(divider[:-1] >= STEPS_AT[2])[0]
+    before = np.flatnonzero(divider[1:] <= STEPS_AT[2])[-1]
+    assert periods[after] < periods[before]
+
+
+@pytest.mark.parametrize("swapped", [0, 2, 3, 5])
+def test_fitted_code_steps_catch_a_step_answered_the_wrong_way(swapped):
+    sizes = np.array([4, 1, -9, 9, -9, -1])
+    divider = divider_from_frequency(STEPS_AT, sizes, 0.25e6, 4.75 * NS, swapped=(swapped,))
+    wrong, judged, _ = fitted_code_step_errors(STEPS_AT, sizes, divider, RATIO, 0.25e6, 4.75 * NS)
+    assert judged == 6 and wrong >= 1
+
+
+def test_fitted_code_steps_cannot_fit_too_few_periods():
+    divider = periodic(6, T_REF)
+    assert fitted_code_step_errors([5.5 * NS], [1], divider, RATIO, 0.25e6, 2 * NS) == (None, None, None)
+
+
+def test_step_response_shares_of_a_step_inside_a_period():
+    shares = step_response_shares([0.0, 4 * NS, 8 * NS], [4 * NS, 8 * NS, 12 * NS], 2 * NS, 0.0)
+    assert shares == pytest.approx([0.5, 1.0, 1.0])
+    slow = step_response_shares([0.0, 40 * NS], [4 * NS, 44 * NS], 0.0, 4 * NS)
+    assert slow[0] == pytest.approx(1 - (1 - np.exp(-1)), rel=1e-6)
+    assert slow[1] == pytest.approx(1.0, abs=1e-4)
 
 
 @pytest.mark.parametrize(
-    "size, after, wrong",
-    [(1, 3.9, 0), (1, 4.1, 1), (-1, 4.1, 0), (-1, 3.9, 1)],
-    ids=["up shorter", "up longer", "down longer", "down shorter"],
-)
-def test_code_step_errors_judge_the_direction(size, after, wrong):
-    divider = divider_from_periods([4.0, 4.0, 4.0, after, after])
-    assert code_step_errors([10 * NS], [size], divider, within=1) == (wrong, 1)
-
-
-@pytest.mark.parametrize(
-    "after, within, wrong",
-    [([4.1, 3.9], 2, 0), ([4.1, 3.9], 1, 1), ([3.9, 4.1], 1, 0), ([3.9, 4.1], 2, 0)],
-    ids=["right second", "right second out of reach", "right first", "right first of two"],
-)
-def test_code_step_errors_look_within_the_window(after, within, wrong):
-    divider = divider_from_periods([4.0, 4.0, 4.0] + after + [4.0])
-    assert code_step_errors([10 * NS], [1], divider, within=within) == (wrong, 1)
-
-
-def test_code_step_errors_stop_the_window_at_the_next_step():
-    divider = divider_from_periods([4.0, 4.0, 4.0, 4.1, 3.9, 3.9, 3.9])
-    assert code_step_errors([10 * NS, 14 * NS], [1, 1], divider) == (1, 2)
-
-
-def test_code_step_errors_skip_a_step_outside_the_record():
-    divider = divider_from_periods([4.0, 4.0, 3.9])
-    assert code_step_errors([-1 * NS, 6 * NS, 20 * NS], [1, 1, 1], divider) == (0, 1)
-
-
-@pytest.mark.parametrize(
-    "times, sizes, divider, within",
+    "times, sizes, divider, tau",
     [
-        (None, [1], periodic(5, T_REF), 2),
-        ([10 * NS], None, periodic(5, T_REF), 2),
-        ([10 * NS], [1], None, 2),
-        ([], [], periodic(5, T_REF), 2),
-        ([10 * NS], [math.nan], periodic(5, T_REF), 2),
-        ([10 * NS, 14 * NS], [1], periodic(5, T_REF), 2),
-        ([14 * NS, 10 * NS], [1, 1], periodic(5, T_REF), 2),
-        ([10 * NS], [1], periodic(5, T_REF)[::-1], 2),
-        ([10 * NS], [0], periodic(5, T_REF), 2),
-        ([10 * NS], [1], periodic(5, T_REF), 0),
+        (None, [1], periodic(5, T_REF), 1 * NS),
+        ([10 * NS], None, periodic(5, T_REF), 1 * NS),
+        ([10 * NS], [1], None, 1 * NS),
+        ([10 * NS], [math.nan], periodic(5, T_REF), 1 * NS),
+        ([10 * NS, 14 * NS], [1], periodic(5, T_REF), 1 * NS),
+        ([14 * NS, 10 * NS], [1, 1], periodic(5, T_REF), 1 * NS),
+        ([10 * NS], [0], periodic(5, T_REF), 1 * NS),
+        ([10 * NS], [1], periodic(5, T_REF), -1 * NS),
+        ([10 * NS], [1], periodic(5, T_REF), None),
     ],
-    ids=["no times", "no sizes", "no divider", "empty", "nan", "lengths", "unsorted steps",
-         "unsorted divider", "zero step", "zero window"],
+    ids=["no times", "no sizes", "no divider", "nan size", "lengths differ", "times unordered", "zero step",
+         "negative tau", "no tau"],
 )
-def test_code_step_errors_reject_garbled_input(times, sizes, divider, within):
+def test_fitted_code_steps_reject_garbled_input(times, sizes, divider, tau):
     with pytest.raises(MeasureError):
-        code_step_errors(times, sizes, divider, within)
+        fitted_code_step_errors(times, sizes, divider, RATIO, 0.25e6, tau)
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.25e6, None])
+def test_fitted_code_steps_reject_a_gain_that_is_not_positive(gain):
+    with pytest.raises(MeasureError):
+        fitted_code_step_errors([10 * NS], [1], periodic(5, T_REF), RATIO, gain, 1 * NS)
+
+
+# Code steps against the decisions
+
+def follow_record(polarity=1):
+    """Reference edges, decisions and the steps a loop of two edges' latency makes from them."""
+    reference = periodic(10, T_REF)
+    early = np.array([1, 1, 0, 1, 0, 0, 1, 1, 0, 0])
+    times = reference[2:] + 0.5 * NS
+    sizes = polarity * np.where(early[:-2] == 1, -1, 1) * np.array([4, 1, 9, 9, 1, 9, 1, 9])
+    return reference, early, times, sizes
+
+
+def test_code_steps_follow_their_decisions():
+    assert code_follow_errors(*follow_record()) == (0, 8)
+
+
+def test_code_steps_of_a_swapped_polarity_fail():
+    assert code_follow_errors(*follow_record(-1)) == (8, 8)
+
+
+def test_code_steps_with_the_wrong_latency_fail():
+    reference, early, times, sizes = follow_record()
+    wrong, judged = code_follow_errors(reference, early, times, sizes, latency=1)
+    assert judged == 8 and wrong >= 3
+
+
+def test_code_steps_before_their_decision_are_not_judged():
+    reference, early, times, sizes = follow_record()
+    times = np.concatenate([[reference[0] + 0.5 * NS], times])
+    sizes = np.concatenate([[-5], sizes])
+    assert code_follow_errors(reference, early, times, sizes) == (0, 8)
+
+
+@pytest.mark.parametrize(
+    "change",
+    ["no early", "early of 2", "lengths differ", "zero step", "no latency"],
+)
+def test_code_follow_errors_reject_garbled_input(change):
+    reference, early, times, sizes = follow_record()
+    latency = 2
+    if change == "no early":
+        early = None
+    elif change == "early of 2":
+        early = np.where(early == 1, 2, 0)
+    elif change == "lengths differ":
+        early = early[:-1]
+    elif change == "zero step":
+        sizes = sizes.copy()
+        sizes[3] = 0
+    else:
+        latency = None
+    with pytest.raises(MeasureError):
+        code_follow_errors(reference, early, times, sizes, latency)
 
 
 # Reversals
@@ -318,3 +409,120 @@ def test_recovery_slope_of_a_reference_step(jump):
 def test_recovery_slope_rejects_garbled_input(errors, step_index):
     with pytest.raises(MeasureError):
         recovery_slope(errors, step_index)
+
+
+def test_recovery_slope_over_the_recovery_alone():
+    # Win back 1.1 ps a cycle until cycle 20, then a limit cycle of +-1 ps that would flatten a fit
+    cycle = np.arange(30)
+    errors = np.where(cycle < 10, 0.0, np.where(cycle <= 20, -11 * PS + 1.1 * PS * (cycle - 10),
+                                                np.where(cycle % 2 == 0, 1 * PS, -1 * PS)))
+    assert recovery_slope(errors, 10, 20) == pytest.approx(1.1 * PS, rel=1e-6)
+    assert recovery_slope(errors, 10) < 0.8 * PS
+
+
+def test_recovery_slope_spans_three_cycles_at_least():
+    errors = np.array([0.0, 0.0, 0.0, -10.0, -8.0, -6.0, -4.0]) * PS
+    assert recovery_slope(errors, 3, 3) == pytest.approx(2 * PS)
+
+
+def test_recovery_slope_rejects_an_end_outside_the_record():
+    with pytest.raises(MeasureError):
+        recovery_slope(np.zeros(8), 3, 8)
+
+
+# Recovery end
+
+def test_recovery_ends_at_the_first_turned_decision():
+    assert recovery_end([0, 0, 0, 1, 1, 1, 0, 1], 3) == 6
+    assert recovery_end([1, 1, 1, 0, 0, 1, 1], 3) == 5
+
+
+def test_recovery_without_a_turn_ends_at_the_record():
+    assert recovery_end([0, 0, 0, 1, 1, 1], 3) == 5
+
+
+@pytest.mark.parametrize("early, step_index", [(None, 2), ([0, 1, 2], 1), ([0, 1, 1], 3), ([0, 1], None)],
+                         ids=["missing", "not a decision", "step outside", "no index"])
+def test_recovery_end_rejects_garbled_input(early, step_index):
+    with pytest.raises(MeasureError):
+        recovery_end(early, step_index)
+
+
+# Divider frequency
+
+def test_divider_frequency_counts_the_edges_inside():
+    edges = periodic(10, T_REF)
+    assert divider_frequency(edges, 16, 0.5 * NS, 20.5 * NS) == pytest.approx(4.0e9)
+    assert divider_frequency(edges, 13, 0.5 * NS, 20.5 * NS) == pytest.approx(3.25e9)
+
+
+def test_divider_frequency_of_a_slower_half():
+    edges = np.concatenate([periodic(4, T_REF), 13 * NS + 4.4 * NS * np.arange(1, 5)])
+    assert divider_frequency(edges, 16, 12.5 * NS, 30 * NS) == pytest.approx(16 / (4.4 * NS))
+    assert divider_frequency(edges, 16, 0, 10 * NS) == pytest.approx(4.0e9)
+
+
+@pytest.mark.parametrize("edges, ratio, start, end", [(None, 16, 0, 1), (periodic(5, T_REF), 16, 2 * NS, 4 * NS),
+                                                      ([2 * NS, 1 * NS], 16, 0, 1), (periodic(5, T_REF), 0, 0, 1)],
+                         ids=["missing", "one edge inside", "unordered", "no ratio"])
+def test_divider_frequency_rejects_garbled_input(edges, ratio, start, end):
+    with pytest.raises(MeasureError):
+        divider_frequency(edges, ratio, start, end)
+
+
+# Code steps read from the lines
+
+def test_code_steps_merge_the_lines_of_one_change():
+    time = np.arange(12) * 40 * PS
+    codes = np.array([512, 512, 576, 516, 516, 516, 516, 512, 512, 512, 520, 520])
+    times, sizes = code_steps(time, codes)
+    assert times == pytest.approx([80 * PS, 280 * PS, 400 * PS])
+    assert list(sizes) == [4, -4, 8]
+
+
+def test_code_steps_keep_separate_changes_apart():
+    time = np.arange(6) * 200 * PS
+    times, sizes = code_steps(time, [10, 11, 11, 9, 9, 9])
+    assert list(sizes) == [1, -2] and times == pytest.approx([200 * PS, 600 * PS])
+
+
+def test_code_steps_of_a_glitch_that_returns_are_none():
+    time = np.arange(5) * 20 * PS
+    times, sizes = code_steps(time, [512, 448, 512, 512, 512])
+    assert times.size == 0 and sizes.size == 0
+
+
+@pytest.mark.parametrize("time, codes", [(None, [1, 2]), ([0.0, 1.0], None), ([0.0, 1.0, 2.0], [1, 2]),
+                                         ([1.0, 0.0], [1, 2]), ([0.0, 1.0], [1, math.nan])],
+                         ids=["no time", "no codes", "lengths differ", "time backwards", "nan code"])
+def test_code_steps_reject_garbled_input(time, codes):
+    with pytest.raises(MeasureError):
+        code_steps(time, codes)
+
+
+# Ring advance
+
+def test_ring_advance_counts_periods_from_the_start():
+    time = np.linspace(0, 2 * NS, 2001)
+    edges = 0.1 * NS + 0.25 * NS * np.arange(8)
+    index, periods = ring_advance(time, edges, 2.5)
+    # The first time point sits 0.4 of a period before the first edge
+    assert time[index] == pytest.approx(0.625 * NS, abs=2e-12)
+    assert periods == pytest.approx(2.5, abs=0.01)
+
+
+def test_ring_advance_of_a_slowing_ring():
+    time = np.linspace(0, 3 * NS, 3001)
+    edges = np.array([0.2, 0.45, 0.75, 1.1, 1.5, 1.95, 2.45]) * NS
+    index, _ = ring_advance(time, edges, 4.0)
+    # Four periods from the first time point, which sits 0.8 of a period before the first edge
+    assert time[index] == pytest.approx(1.1 * NS + 0.2 * 0.4 * NS, abs=2e-12)
+
+
+@pytest.mark.parametrize("edges, cycles", [(np.array([0.5]) * NS, 1.0), (np.array([0.5, 0.75]) * NS, 9.0),
+                                           (np.array([0.5, 0.75]) * NS, -1.0), (None, 1.0),
+                                           (np.array([0.75, 0.5]) * NS, 1.0)],
+                         ids=["one edge", "beyond the record", "negative", "missing", "unordered"])
+def test_ring_advance_rejects_garbled_input(edges, cycles):
+    with pytest.raises(MeasureError):
+        ring_advance(np.linspace(0, 1 * NS, 101), edges, cycles)
