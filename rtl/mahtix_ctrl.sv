@@ -1,10 +1,11 @@
 // MAHTIX control logic
 
 module mahtix_ctrl #(
-    parameter int BIAS_CYCLES    = 128,
-    parameter int TRIM_SETTLE    = 10,
-    parameter int SEARCH_SETTLE  = 8,
-    parameter int ACQUIRE_LIMIT  = 1536
+    parameter int BIAS_CYCLES      = 128,
+    parameter int MODE_WAIT_CYCLES = 128,
+    parameter int TRIM_SETTLE      = 10,
+    parameter int SEARCH_SETTLE    = 8,
+    parameter int ACQUIRE_LIMIT    = 1536
 ) (
     input  logic        ref_clk,
     input  logic        div_clk,
@@ -52,6 +53,8 @@ module mahtix_ctrl #(
     localparam logic signed [9:0] DECISION_LIMIT = 10'sd96;
     localparam logic signed [6:0] BALANCED_SUM = 7'sd8;
     localparam logic [3:0] RUN_LIMIT = 4'd6;
+    localparam logic [4:0] NDIV_MIN = 5'd13;
+    localparam logic [4:0] NDIV_MAX = 5'd19;
 
     typedef enum logic [3:0] {
         STATE_BIAS     = 4'd0,
@@ -104,10 +107,13 @@ module mahtix_ctrl #(
     logic       fine_write;
     logic       ndiv_write;
 
+    // Take an NDIV write only for N = 13 to 19, so that a write outside the range neither moves the
+    // divider nor restarts band search
     assign write_strobe = reg_sel & reg_write;
     assign ctrl_write   = write_strobe && (reg_addr == ADDR_CTRL);
     assign fine_write   = write_strobe && (reg_addr == ADDR_FINE);
-    assign ndiv_write   = write_strobe && (reg_addr == ADDR_NDIV);
+    assign ndiv_write   = write_strobe && (reg_addr == ADDR_NDIV)
+                          && (reg_wdata[4:0] >= NDIV_MIN) && (reg_wdata[4:0] <= NDIV_MAX);
 
     // Registers reset at once on rst_n and stay reset until the synchronised release
     always_ff @(posedge ref_clk or posedge reset) begin
@@ -127,7 +133,7 @@ module mahtix_ctrl #(
                 ADDR_BAND: registers.band <= reg_wdata[4:0];
                 ADDR_FINE: registers.fine <= reg_wdata[9:0];
                 ADDR_TRIM: registers.trim <= reg_wdata[3:0];
-                ADDR_NDIV: registers.ndiv <= reg_wdata[4:0];
+                ADDR_NDIV: if (ndiv_write) registers.ndiv <= reg_wdata[4:0];
                 default: ;
             endcase
         end
@@ -443,6 +449,8 @@ module mahtix_ctrl #(
     logic        loop_running;
     logic        rail_high;
     logic        rail_low;
+    logic        band_end;
+    logic        trim_railed;
 
     assign window_cycles = (search_step < 3'd3) ? 8'd64 : 8'd128;
     assign search_bit    = 5'b10000 >> search_step;
@@ -455,6 +463,11 @@ module mahtix_ctrl #(
     assign rail_low      = integral_code <= 10'(gain_p);
     assign band_step     = (state == STATE_ACQUIRE) && (rail_count >= 6'(RAIL_CYCLES - 1))
                            && (rail_high || rail_low);
+    assign band_end      = (rail_high && seq_band == 5'd0) || (rail_low && seq_band == 5'd31);
+
+    // Fail a trim that ends at code 0: every reading was 1 on the way down, so the replica is
+    // pinned above its target and no code sets the swing
+    assign trim_railed   = (seq_trim == 4'd0);
 
     always_ff @(posedge ref_clk or posedge reset) begin
         if (reset) begin
@@ -495,7 +508,7 @@ module mahtix_ctrl #(
             case (state)
                 // Wait for the bias, then start the trim from the top code
                 STATE_BIAS: begin
-                    if (wait_count == 10'(BIAS_CYCLES - 1)) begin
+                    if (wait_count == 10'((seq_fallback ? MODE_WAIT_CYCLES : BIAS_CYCLES) - 1)) begin
                         state      <= STATE_TRIM;
                         wait_count <= 10'd0;
                         trim_code  <= 4'd15;
@@ -511,7 +524,7 @@ module mahtix_ctrl #(
                     if (wait_count == 10'(TRIM_SETTLE - 1)) begin
                         wait_count <= 10'd0;
                         if (trim_step == 3'd4) begin
-                            if (cmp_sync[1]) begin
+                            if (cmp_sync[1] && !trim_railed) begin
                                 state       <= STATE_SEARCH;
                                 seq_band    <= 5'b10000;
                                 search_step <= 3'd0;
@@ -567,10 +580,12 @@ module mahtix_ctrl #(
                         wait_count   <= 10'd0;
                         window_count <= 9'd0;
                     end else if (band_step) begin
+                        // Fail when the band has run out, in place of searching again for ever
                         rail_count  <= 6'd0;
                         quiet_count <= 7'd0;
-                        if (rail_high && seq_band != 5'd0)      seq_band <= seq_band - 5'd1;
-                        else if (rail_low && seq_band != 5'd31) seq_band <= seq_band + 5'd1;
+                        if (band_end)       state    <= STATE_CAL_FAIL;
+                        else if (rail_high) seq_band <= seq_band - 5'd1;
+                        else                seq_band <= seq_band + 5'd1;
                     end else begin
                         rail_count  <= (rail_high || rail_low) ? rail_count + 6'd1 : 6'd0;
                         if (slipped || long_run)       quiet_count <= 7'd0;

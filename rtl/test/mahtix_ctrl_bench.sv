@@ -32,12 +32,40 @@ module mahtix_ctrl_bench;
     // Cycles from reset to lock allowed by the 8 us budget
     localparam int LOCK_BUDGET = 2000;
 
+    // Cycles from the start of acquisition to lock: 2.0 us of acquisition, three gear stages of 32
+    // cycles and 64 cycles of qualification
+    localparam int ACQUIRE_BUDGET = 660;
+
+    // Residual that the fine code can take up, in band steps: 512 LSB of 0.28 MHz against 3 %
+    localparam real FINE_REACH = 1.19;
+
+    localparam int QUALIFY_CYCLES = 64;
+
+    // Cycles of equal decisions within which the decision sum must drop lock
+    localparam int LATE_LOSS_LIMIT = 128;
+
+    // Waits of the second logic, which tells the two bias waits apart
+    localparam int SECOND_BIAS_CYCLES = 96;
+    localparam int SECOND_MODE_WAIT = 200;
+
     `include "mahtix_ctrl_signals.svh"
 
     logic div_clk;
     logic rst_n = 1'b0;
 
     mahtix_ctrl dut (.*);
+
+    // Second logic with unequal waits and a comparator that never reads 1, so that both trims fail
+    logic [3:0] second_trim;
+    logic       second_fallback;
+    logic       second_cal_fail;
+
+    mahtix_ctrl #(.BIAS_CYCLES(SECOND_BIAS_CYCLES), .MODE_WAIT_CYCLES(SECOND_MODE_WAIT)) second (
+        .ref_clk, .rst_n, .div_clk(1'b0), .early(1'b0), .cmp(1'b0), .reg_sel(1'b0), .reg_write(1'b0),
+        .reg_addr(4'd0), .reg_wdata(16'd0), .reg_rdata(), .lock(), .cal_fail(second_cal_fail), .band(),
+        .fine(), .fine_unary(), .fine_binary(), .trim(second_trim), .fallback(second_fallback), .ndiv(),
+        .dco_en()
+    );
 
     // Reference, rising at REF_PERIOD / 2 + k REF_PERIOD
     initial forever #(REF_PERIOD / 2) ref_clk = ~ref_clk;
@@ -143,12 +171,20 @@ module mahtix_ctrl_bench;
     real reduced_limit_mv = 1000.0;
     real fallback_limit_mv = 1000.0;
 
+    // Swing over the target at every code of a pinned replica, negative while the replica follows
+    // its code
+    real pinned_mv = -1.0;
+    real pinned_fallback_mv = -1.0;
+
     function automatic logic replica_reached();
         real target_mv;
         real swing_mv;
         real limit_mv;
+        real pinned_over_mv;
         target_mv = fallback ? 400.0 : 200.0;
         swing_mv = target_mv + (real'(trim) - 8.0) * (fallback ? 20.0 : 10.0) - replica_offset_mv;
+        pinned_over_mv = fallback ? pinned_fallback_mv : pinned_mv;
+        if (pinned_over_mv >= 0.0) swing_mv = target_mv + pinned_over_mv;
         limit_mv = fallback ? fallback_limit_mv : reduced_limit_mv;
         if (swing_mv > limit_mv) swing_mv = limit_mv;
         return swing_mv >= target_mv;
@@ -175,7 +211,11 @@ module mahtix_ctrl_bench;
     int slips = 0;
     int lock_losses = 0;
     int band_changes = 0;
+    int band_up = 0;
+    int band_down = 0;
     int searches = 0;
+    int track_cycles = 0;
+    int qualify_cycles = -1;
     logic lock_last = 1'b0;
     logic [4:0] band_last = 5'd16;
     int state_last = BIAS;
@@ -188,8 +228,15 @@ module mahtix_ctrl_bench;
         cycles++;
         if (dut.slip != 0) slips++;
         if (lock_last && !lock) lock_losses++;
-        if (band != band_last && int'(dut.state) != SEARCH) band_changes++;
+        // Count band steps outside band search, whose last edge sets the band it found
+        if (int'(dut.state) != SEARCH && state_last != SEARCH) begin
+            if (band != band_last) band_changes++;
+            if (band > band_last) band_up++;
+            if (band < band_last) band_down++;
+        end
         if (int'(dut.state) == SEARCH && state_last != SEARCH) searches++;
+        if (lock && !lock_last) qualify_cycles = track_cycles;
+        track_cycles = (int'(dut.state) == TRACK) ? track_cycles + 1 : 0;
         if (trace) $display("%0t state %0d band %0d fine %0d edges %0d slip %0d early %0b phase %.1f lock %0b rise %.1f hz %.4e p %.3f",
                             $realtime, int'(dut.state), band, fine, dut.div_edges, dut.slip, early,
                             phase_error_ps, lock, last_rise, hz, phase);
@@ -202,7 +249,10 @@ module mahtix_ctrl_bench;
         slips = 0;
         lock_losses = 0;
         band_changes = 0;
+        band_up = 0;
+        band_down = 0;
         searches = 0;
+        qualify_cycles = -1;
     endtask
 
     // Case bookkeeping
@@ -262,6 +312,8 @@ module mahtix_ctrl_bench;
         replica_offset_mv = 0.0;
         reduced_limit_mv = 1000.0;
         fallback_limit_mv = 1000.0;
+        pinned_mv = -1.0;
+        pinned_fallback_mv = -1.0;
         div_forced = 1'b0;
         restart_model = 1'b1;
         repeat (2) @(negedge ref_clk);
@@ -310,14 +362,20 @@ module mahtix_ctrl_bench;
         reduced_limit_mv = limit_mv;
         fallback_limit_mv = fallback_mv;
         if (wanted == MANUAL) write_reg(4'd0, 16'h0036);
-        if (wanted == BIAS && fallback_mv < 1000.0) begin
+
+        // Reach the bias wait after fallback through a trim that fails at 200 mV
+        if (wanted == BIAS && limit_mv < 1000.0) begin
             wait_state(TRIM, 400, reached);
-            while (reached && !fallback) @(posedge ref_clk);
+            for (int k = 0; k < 400 && reached && !fallback; k++) begin
+                @(posedge ref_clk);
+                #2;
+            end
             reached = fallback && int'(dut.state) == BIAS;
+            check(reached, "bias wait after fallback never reached");
         end else begin
             wait_state(wanted, 4000, reached);
+            check(reached, $sformatf("state %0d never reached", wanted));
         end
-        check(reached, $sformatf("state %0d never reached", wanted));
         repeat (3) @(posedge ref_clk);
         reduced_limit_mv = 1000.0;
         fallback_limit_mv = 1000.0;
@@ -351,30 +409,44 @@ module mahtix_ctrl_bench;
         clear_counts();
         wait_lock(LOCK_BUDGET, waited);
         check(waited > 0, "no lock");
-        $display("  lock %0d cycles after reset", cycles - released);
+        $display("  lock %0d cycles after reset, after %0d cycles of qualification", cycles - released, qualify_cycles);
         check(cycles - released <= LOCK_BUDGET, "lock from reset over 8 us");
+        check(qualify_cycles == QUALIFY_CYCLES, "lock not qualified over 64 cycles");
         repeat (64) @(posedge ref_clk);
         $display("  fine %0d, error %.2e, phase %.2f ps, lock %0b", fine, frequency_error(n), phase_error_ps, lock);
         check(lock && frequency_error(n) < 1.0e-3 && frequency_error(n) > -1.0e-3, "not locked at the target");
         check(band_changes == 0, $sformatf("%0d band steps", band_changes));
     endtask
 
-    // Start acquisition at a chosen residual and lock with no band step
+    // Start acquisition at a chosen residual, positive when the oscillator is fast. Within the fine
+    // range the loop must lock inside the acquisition budget with no band step, and beyond it after
+    // one band step the right way (up when fast, since a higher band is slower).
     task automatic residual_case(input real residual);
         bit reached;
         int waited;
         real nominal;
+        bit beyond;
         begin_case($sformatf("residual %.2f band step", residual));
         reset_all();
         wait_state(ACQUIRE, 1200, reached);
         check(reached, "band search did not finish");
         nominal = band_hz(int'(band), 512, 1.0);
         offset = 16.0 * REF_HZ * $pow(1.0 + BAND_STEP, residual) / nominal;
+        beyond = abs(residual) > FINE_REACH;
         clear_counts();
         wait_lock(LOCK_BUDGET, waited);
-        $display("  band %0d, lock after %0d cycles of acquisition, fine %0d", band, waited, fine);
+        $display("  band %0d, lock after %0d cycles of acquisition, fine %0d, %0d band steps up, %0d down",
+                 band, waited, fine, band_up, band_down);
         check(waited > 0, "no lock");
-        check(band_changes == 0 && searches == 0, $sformatf("%0d band steps, %0d searches", band_changes, searches));
+        check(searches == 0, $sformatf("%0d searches", searches));
+        if (!beyond) begin
+            check(band_changes == 0, $sformatf("%0d band steps", band_changes));
+            check(waited <= ACQUIRE_BUDGET, "lock after more than 660 cycles of acquisition");
+        end else if (residual > 0.0) begin
+            check(band_up == 1 && band_down == 0, "the band did not step once up");
+        end else begin
+            check(band_down == 1 && band_up == 0, "the band did not step once down");
+        end
         end_case();
     endtask
 
@@ -435,6 +507,7 @@ module mahtix_ctrl_bench;
             jitter_ps = RANDOM_WALK_PS;
             clear_counts();
             wait_lock(400, waited);
+            check(qualify_cycles == QUALIFY_CYCLES, $sformatf("run %0d qualified lock over %0d cycles", run, qualify_cycles));
             repeat (1000) @(posedge ref_clk);
             $display("  run %0d: limit cycle %.2f ps, phase %.2f ps at the shift, lock after %0d cycles, %0d losses, %0d slips",
                      run, peak, shift_error, waited, lock_losses, slips);
@@ -464,8 +537,8 @@ module mahtix_ctrl_bench;
         end_case();
     endtask
 
-    // Oscillator jumps while locked
-    task automatic jump_case(input real jump, input bit search_allowed);
+    // Oscillator jumps while locked, relocking with steps_up band steps up and none down
+    task automatic jump_case(input real jump, input int steps_up);
         int waited;
         bit reached;
         begin_case($sformatf("frequency jump of %.1f %%", 100.0 * jump));
@@ -478,35 +551,191 @@ module mahtix_ctrl_bench;
         check(reached && lock_losses == 1, "lock not lost");
         wait_lock(2 * LOCK_BUDGET, waited);
         repeat (64) @(posedge ref_clk);
-        $display("  relock after %0d cycles, %0d band steps, %0d searches, error %.2e", waited, band_changes,
-                 searches, frequency_error(16));
+        $display("  relock after %0d cycles, %0d band steps up, %0d down, %0d searches, error %.2e", waited, band_up,
+                 band_down, searches, frequency_error(16));
         check(waited > 0 && lock, "no relock");
-        check(search_allowed || searches == 0, "band search restarted");
+        check(searches == 0, "band search restarted");
+        check(band_up == steps_up && band_down == 0, $sformatf("band steps not %0d up", steps_up));
         check(frequency_error(16) < 1.0e-3 && frequency_error(16) > -1.0e-3, "not at 4.0 GHz");
         end_case();
     endtask
 
-    // Oscillator out of reach until acquisition times out, then back
-    task automatic timeout_case();
+    // Oscillator out of reach while locked: the band steps down to band 0 and the loop fails there
+    task automatic half_frequency_case();
         int waited;
-        int lost;
-        int searched;
         bit reached;
-        begin_case("acquisition time-out restarts band search");
+        begin_case("oscillator at half its frequency while locked");
         reset_all();
         wait_lock(LOCK_BUDGET, waited);
         check(waited > 0, "no first lock");
         clear_counts();
         offset = 0.5;
-        wait_state(ACQUIRE, 200, reached);
-        lost = cycles;
-        wait_state(SEARCH, 3000, reached);
-        searched = cycles - lost;
-        $display("  band search %0d cycles after lock was lost, %0d band steps", searched, band_changes);
-        check(reached && searched >= 1536, "band search not restarted by the time-out");
+        wait_state(CAL_FAIL, 3000, reached);
+        $display("  cal_fail %0b at band %0d after %0d band steps down, %0d up, %0d searches", cal_fail, band,
+                 band_down, band_up, searches);
+        check(reached && cal_fail && !lock && band == 5'd0, "cal_fail not set at band 0");
+        check(band_down == 16 && band_up == 0 && searches == 0, "band not stepped down to band 0 alone");
+        offset = 1.0;
+        repeat (500) @(posedge ref_clk);
+        #2 check(int'(dut.state) == CAL_FAIL && cal_fail && !lock, "sequencer left the failure");
+        end_case();
+    endtask
+
+    // Oscillator wandering by 2 % every 64 cycles while locked, until acquisition times out, then back
+    task automatic timeout_case();
+        int waited;
+        int lost;
+        int searched;
+        begin_case("acquisition time-out restarts band search");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+        lost = -1;
+        searched = -1;
+        for (int k = 0; k < 3000 && searched < 0; k++) begin
+            offset = ((k / 64) % 2 == 0) ? 1.02 : 0.98;
+            @(posedge ref_clk);
+            #2 if (lost < 0 && int'(dut.state) == ACQUIRE) lost = k;
+            if (int'(dut.state) == SEARCH) searched = k;
+        end
+        $display("  band search %0d cycles after lock was lost, %0d band steps, %0d losses", searched - lost,
+                 band_changes, lock_losses);
+        check(lost >= 0 && searched - lost >= 1536, "band search not restarted by the time-out");
+        check(lock_losses == 1 && !cal_fail, "lock regained or cal_fail set while wandering");
         offset = 1.0;
         wait_lock(2 * LOCK_BUDGET, waited);
         check(waited > 0, "no relock");
+        end_case();
+    endtask
+
+    // Band search against an oscillator that cannot reach the target at an end band
+    task automatic band_end_case(input int n, input real scale, input int end_band);
+        bit reached;
+        begin_case($sformatf("band search rails at band %0d", end_band));
+        reset_all(n, scale);
+        wait_state(CAL_FAIL, 4000, reached);
+        $display("  cal_fail %0b at band %0d, fine %0d, %0d searches, %0d band steps", cal_fail, band, fine,
+                 searches, band_changes);
+        check(reached && cal_fail && !lock && int'(band) == end_band, $sformatf("cal_fail not set at band %0d", end_band));
+        check(searches == 1 && band_changes == 0, "searched again or stepped the band");
+        repeat (500) @(posedge ref_clk);
+        #2 check(int'(dut.state) == CAL_FAIL && cal_fail && !lock, "sequencer left the failure");
+        end_case();
+    endtask
+
+    // Divider held 10 ps late while locked, so that only the decision sum can drop lock
+    task automatic late_hold_case();
+        int waited;
+        int lost;
+        int late;
+        real start;
+        begin_case("divider held 10 ps late while locked");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        repeat (256) @(posedge ref_clk);
+
+        // Take the divider over a quarter cycle after its locked edge, while it is high
+        @(posedge ref_clk);
+        start = $realtime;
+        #(REF_PERIOD / 4);
+        check(lock && div_model, "not locked with the divider high before the hold");
+        div_force_level = 1'b1;
+        div_forced = 1'b1;
+        clear_counts();
+        lost = -1;
+        late = 0;
+        for (int k = 0; k < 2 * LATE_LOSS_LIMIT && lost < 0; k++) begin
+            #(start + k * REF_PERIOD + REF_PERIOD / 2 - $realtime) div_force_level = 1'b0;
+            #(REF_PERIOD / 2 + 10.0) div_force_level = 1'b1;
+            #5;
+            late += int'(!early);
+            if (!lock) lost = k + 1;
+        end
+        $display("  lock lost %0d cycles into the hold, %0d late decisions, %0d slips", lost, late, slips);
+        check(lost > 0 && lost <= LATE_LOSS_LIMIT, "lock not lost within 128 cycles");
+        check(late == lost && slips == 0, "decisions not all late, or slips counted");
+        check(int'(dut.state) == ACQUIRE, "loss of lock did not restart acquisition");
+        div_forced = 1'b0;
+        end_case();
+    endtask
+
+    // NDIV writes outside N = 13 to 19 while locked, then one inside
+    task automatic ndiv_range_case();
+        int waited;
+        int data;
+        int refused[5] = '{12, 20, 24, 0, 31};
+        begin_case("NDIV writes outside 13 to 19");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+        foreach (refused[k]) begin
+            write_reg(4'd4, 16'(refused[k]));
+            read_reg(4'd4, data);
+            check(data == 16 && ndiv == 5'd16, $sformatf("write of %0d read back %0d", refused[k], data));
+            check(int'(dut.state) == LOCKED && lock, $sformatf("write of %0d left lock", refused[k]));
+        end
+        check(searches == 0 && lock_losses == 0, "band search restarted");
+        write_reg(4'd4, 16'd13);
+        read_reg(4'd4, data);
+        check(data == 13 && ndiv == 5'd13, "write of 13 refused");
+        check(int'(dut.state) == SEARCH, "write of 13 did not restart band search");
+        end_case();
+    endtask
+
+    // Trim against a replica pinned above its target, in reduced swing and optionally in fallback
+    task automatic pinned_case(input bit both);
+        bit reached;
+        int waited;
+        begin_case(both ? "trim pinned in both modes" : "trim pinned at 200 mV");
+        reset_all();
+        pinned_mv = 20.0;
+        if (both) pinned_fallback_mv = 56.0;
+        for (int k = 0; k < 400 && !fallback && int'(dut.state) != SEARCH; k++) begin
+            @(posedge ref_clk);
+            #2;
+        end
+        $display("  trim %0d, fallback %0b, state %0d after the first trim", trim, fallback, int'(dut.state));
+        check(fallback && int'(dut.state) == BIAS, "pinned trim passed at 200 mV");
+        if (both) begin
+            wait_state(CAL_FAIL, 1000, reached);
+            check(reached && cal_fail && fallback && !lock, "cal_fail not set");
+        end else begin
+            wait_state(SEARCH, 1000, reached);
+            $display("  trim %0d at 400 mV", trim);
+            check(reached && trim == 4'd8, "trim not 8 at 400 mV");
+            wait_lock(LOCK_BUDGET, waited);
+            check(waited > 0 && fallback, "no lock in fallback");
+        end
+        end_case();
+    endtask
+
+    // Waits of a logic whose bias and mode waits differ, timed from reset and from fallback
+    task automatic mode_wait_case();
+        int first_trim;
+        int second_trim_step;
+        begin_case("mode wait of its own length");
+        reset_all();
+        first_trim = -1;
+        for (int k = 0; k < 400 && first_trim < 0; k++) begin
+            @(posedge ref_clk);
+            #2 if (second_trim != 4'd8) first_trim = k + 1;
+        end
+        for (int k = 0; k < 400 && !second_fallback; k++) begin
+            @(posedge ref_clk);
+            #2;
+        end
+        second_trim_step = -1;
+        for (int k = 0; k < 400 && second_trim_step < 0; k++) begin
+            @(posedge ref_clk);
+            #2 if (second_trim != 4'd8) second_trim_step = k + 1;
+        end
+        $display("  first trim step %0d cycles after reset, second %0d cycles after fallback", first_trim,
+                 second_trim_step);
+        check(first_trim == SECOND_BIAS_CYCLES, "bias wait after reset not BIAS_CYCLES");
+        check(second_fallback && second_trim_step == SECOND_MODE_WAIT, "wait after fallback not MODE_WAIT_CYCLES");
         end_case();
     endtask
 
@@ -580,6 +809,18 @@ module mahtix_ctrl_bench;
         check(band == 5'd16 && fine == 10'd512 && band_changes == 0, "codes moved after the failure");
         end_case();
 
+        // Trim against a pinned replica, and a trim that ends at the top code
+        pinned_case(1'b0);
+        pinned_case(1'b1);
+        begin_case("trim at the top code");
+        reset_all();
+        replica_offset_mv = 70.0;
+        wait_state(SEARCH, 400, reached);
+        $display("  trim %0d, fallback %0b", trim, fallback);
+        check(reached && trim == 4'd15 && !fallback, "trim not 15 at 200 mV");
+        end_case();
+        mode_wait_case();
+
         // Band search and lock at the ends and the middle of N
         for (int n = 13; n <= 19; n += 3) begin
             lock_from_reset($sformatf("band search and lock at N = %0d", n), n, 1.0, waited);
@@ -587,17 +828,32 @@ module mahtix_ctrl_bench;
             end_case();
         end
 
-        // Residuals at the start of acquisition
+        // Targets at the end bands, in reach and out of it
+        lock_from_reset("band search and lock at band 31", 13, 1.27, waited);
+        check(band == 5'd31, "lock not at band 31");
+        end_case();
+        lock_from_reset("band search and lock at band 0", 19, 0.742, waited);
+        check(band == 5'd0, "lock not at band 0");
+        end_case();
+        band_end_case(13, 1.4, 31);
+        band_end_case(19, 0.6, 0);
+
+        // Residuals at the start of acquisition, within the fine range and beyond it
         residual_case(0.0);
         residual_case(0.3);
         residual_case(0.5);
         residual_case(0.65);
+        residual_case(1.5);
+        residual_case(-1.5);
 
         skew_case();
         gear_shift_case();
+        late_hold_case();
         ndiv_case();
-        jump_case(0.02, 1'b0);
-        jump_case(0.10, 1'b1);
+        ndiv_range_case();
+        jump_case(0.02, 0);
+        jump_case(0.10, 3);
+        half_frequency_case();
         timeout_case();
 
         $display("failures = %0d", failures);

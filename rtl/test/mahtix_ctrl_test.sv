@@ -98,6 +98,7 @@ module mahtix_ctrl_test;
 
     initial begin
         int data;
+        int refused[5] = '{12, 20, 24, 0, 31};
 
         // Release reset
         $display("reset values");
@@ -142,6 +143,16 @@ module mahtix_ctrl_test;
         check("ndiv output", int'(ndiv), 19);
         check("fallback output", int'(fallback), 1);
         check_split("fine 709");
+
+        // Keep NDIV on a write outside N = 13 to 19
+        $display("NDIV range");
+        foreach (refused[k]) begin
+            write_reg(4'd4, 16'(refused[k]));
+            expect_reg($sformatf("NDIV after a write of %0d", refused[k]), 4'd4, 19);
+        end
+        write_reg(4'd4, 16'd13);
+        expect_reg("NDIV after a write of 13", 4'd4, 13);
+        check("ndiv output after a write of 13", int'(ndiv), 13);
 
         // Hold while run is low
         $display("hold with run low");
