@@ -34,7 +34,7 @@ Ports
 Registers
 ---------
 
-After reset the logic brings the loop up by itself: it waits 128 reference cycles for the bias, trims the replica swing, searches the band for the written NDIV, acquires with the filter and asserts ``lock``. If the trim fails at 200 mV it sets fallback, waits for the bias again and trims at 400 mV. A second failure sets cal_fail (STATUS bit 1) and stops, and lock stays low. You can follow the sequence in STATUS bits 5:2 and read the codes in use from ACTIVE. A write to NDIV restarts band search, and a loss of lock restarts acquisition, then band search if acquisition has not locked within 1536 reference cycles.
+After reset the logic brings the loop up by itself: it waits 128 reference cycles for the bias, trims the replica swing, searches the band for the written NDIV, acquires with the filter and asserts ``lock``. The trim fails at 200 mV when no code brings the replica to its target, or when every code down to 0 reads above it, which means that the replica is pinned rather than trimmed. The logic then sets fallback, waits 128 cycles for the bias in the new mode and trims at 400 mV. This second wait has its own length in the logic, to be set from the replica's settling at ss, 125 C once that is measured. A second failure sets cal_fail (STATUS bit 1) and stops, and lock stays low. cal_fail is also set when acquisition would step the band past band 0 or band 31, because the target then lies outside the oscillator's reach. You can follow the sequence in STATUS bits 5:2 and read the codes in use from ACTIVE. A write to NDIV restarts band search, and a loss of lock restarts acquisition, then band search if acquisition has not locked within 1536 reference cycles.
 
 To set the codes yourself, write CTRL with manual = 1. The sequencer stops at once and the registers drive the loop. run = 0 then holds band and fine at BAND and FINE, and run = 1 runs the filter in CTRL's gear from the fine code last written.
 
@@ -70,7 +70,7 @@ To set the codes yourself, write CTRL with manual = 1. The sequencer stops at on
      - NDIV
      - 4:0
      - 16
-     - Division ratio N = 2P + S, with S = NDIV[0] and P = NDIV[4:1] from 6 to 9. A write restarts band search once the sequencer has reached it.
+     - Division ratio N = 2P + S, with S = NDIV[0] and P = NDIV[4:1]. Only N = 13 to 19 is taken. A write of any other value leaves NDIV unchanged and restarts nothing. A write that is taken restarts band search once the sequencer has reached it.
    * - 8
      - STATUS
      - 0 lock, 1 cal_fail, 5:2 state

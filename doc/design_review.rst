@@ -121,7 +121,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - A bias wait of 64 reference cycles (256 ns) in the sequencer is too short for sc_bias, which slews for about 100 ns from power-up and then settles with time constants of 27 ns at tt to 46 ns at ss, reaching 10 uV only after 350 ns at tt.
      - moderate
      - The wait is set from the settling measured at ss, 125 C, starting from 128 cycles, inside the 8 us lock budget.
-     - Not built yet: the sequencer, and the model bench's ``lock_time`` rows, which start from reset.
+     - Built in the logic: a wait of 128 cycles after reset (``BIAS_CYCLES``), which the logic bench's reset and trim cases check. Not built yet: the settling run at ss, 125 C that sets it, and the model bench's ``lock_time`` rows, which start from reset.
    * - 23
      - A transistor run started from a code fitted on the oscillator alone carries the whole deck's offset (16 LSB in the first loop), where the tracking gear holds 4. The phase drifts about 3.3 ps a cycle away from lock and the decisions never reverse, yet a check of the code steps passes the loop while it slews away. A 20 % comparison of the phase after a 20 ps step is about one decision wide.
      - serious
@@ -136,7 +136,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The fallback bit and a range code change the reference current after the bias wait, so trim decides on a replica that is still moving and can set cal_fail where fallback would have worked. A range code of 1.25 in fallback asks the loads for 2.5 times the nominal tail at 400 mV, and lock then takes up to 8.55 us.
      - serious
      - The bias wait follows reset, fallback and every range change, and trim runs again after a range change. The loads are sized for the largest tail at 400 mV, or the code is limited in fallback. Lock is budgeted at 6.69 us.
-     - Not built yet: the sequencer, trim, the range code, the logic bench's trim cases and the model bench rows ``lock_time_rs`` and ``lock_time_fb``. Fallback no longer changes the reference current: sc_bias is the same in both modes and the fine DAC's mirror input halves in fallback, so the wait after fallback is that of nbias and the replica loop, not of sc_bias's 10 pF node.
+     - Built in the logic: the wait after reset and a wait of its own after fallback (``MODE_WAIT_CYCLES``, 128 cycles until the replica's settling at ss, 125 C is measured), with the logic bench's trim cases and its case "mode wait of its own length". Not built yet: the range code and its wait, and the model bench rows ``lock_time_rs`` and ``lock_time_fb``. Fallback no longer changes the reference current: sc_bias is the same in both modes and the fine DAC's mirror input halves in fallback, so the wait after fallback is that of nbias and the replica loop, not of sc_bias's 10 pF node.
    * - 26
      - A single filter pole slow enough to reject the 250 MHz ripple by 40 dB (64 ns at tt, 108 ns at ss) takes about 1.1 us to settle, longer than the bias wait.
      - serious

@@ -36,7 +36,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Reference spur, tracking gear | at most -35 dBc | -35.81 dBc at ff, -40 C, -54.1 dBc at tt (-60.4 dBc in fallback) and -61.7 dBc at ss, 125 C over the ten closed cycles, which hold the reference step | schematic, loop bench | met |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.83 mW over the ten closed cycles at tt (6.49 mW in fallback) | schematic, loop bench | met |
 | Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 45.4 ps and 29.1 ps, estimated from device noise (`make jitter`) | estimate, schematic noise | not met |
-| Logic bench, reset test | 0 failures, 0 unknowns | 0 of 27 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
+| Logic bench, reset test | 0 failures, 0 unknowns | 0 of 40 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
 | Quadrature, detector offset, lock time, flow | see the specification | | | not built yet |
 
 ## Commands

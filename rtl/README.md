@@ -22,14 +22,17 @@ The control logic (`mahtix_ctrl`) runs on the 250 MHz reference. From reset its 
 | ndiv[4:0] | output | Division ratio |
 | dco_en | output | Oscillator enable |
 | lock | output | High while the loop is locked |
-| cal_fail | output | High when the swing trim has failed in both modes |
+| cal_fail | output | High when the swing trim has failed in both modes, or when the band has run out at band 0 or 31 |
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| BIAS_CYCLES | 128 | Bias wait after reset and after fallback is set, in reference cycles (at most 1024) |
+| BIAS_CYCLES | 128 | Bias wait after reset, in reference cycles (at most 1024) |
+| MODE_WAIT_CYCLES | 128 | Bias wait after fallback is set, in reference cycles (at most 1024) |
 | TRIM_SETTLE | 10 | Reference cycles a trim code is held before the comparator is read |
 | SEARCH_SETTLE | 8 | Reference cycles a trial band is held before its count starts |
 | ACQUIRE_LIMIT | 1536 | Reference cycles from the start of acquisition after which band search starts again |
+
+The wait after fallback is set is a parameter of its own because it covers the replica loop and nbias moving to the 400 mV point, not sc_bias settling from power-up. Its default of 128 cycles stands until the replica's settling at ss, 125 C is measured, and it is then set from that figure.
 
 ## Registers
 
@@ -46,7 +49,7 @@ A register is written at the rising edge of ref_clk when reg_sel and reg_write a
 | 9 | CODE, read only | 9:0, the fine code in use | 512 |
 | 10 | ACTIVE, read only | 4:0 band, 8:5 trim, 9 fallback, 11:10 gear, each as the loop uses it | 0xd10 |
 
-With manual = 0 the sequencer owns band, fine, gear, trim and fallback, and the BAND, FINE, TRIM registers and CTRL's run, gear and fallback have no effect. dco_en and NDIV always drive their outputs. A write to NDIV while the sequencer is in band search or any later state restarts band search.
+With manual = 0 the sequencer owns band, fine, gear, trim and fallback, and the BAND, FINE, TRIM registers and CTRL's run, gear and fallback have no effect. dco_en and NDIV always drive their outputs. NDIV takes a write only for N = 13 to 19. Any other value leaves the register unchanged and restarts nothing, in either mode. A write of 13 to 19 while the sequencer is in band search or any later state restarts band search.
 
 A write of CTRL with manual = 1 stops the sequencer at once (state 9), and from the next edge the registers drive the loop. With run = 0 the fine code holds at the FINE register and the integral follows it. With run = 1 the filter runs in CTRL's gear, and a write to FINE loads the integral, so the filter continues from the written code. Slips do not reach the integral in manual mode. A write of CTRL that clears manual restarts the sequencer from its bias wait with fallback cleared.
 
@@ -54,10 +57,10 @@ A write of CTRL with manual = 1 stops the sequencer at once (state 9), and from 
 
 | State | Code | Codes driven | Leaves when |
 |---|---|---|---|
-| Bias wait | 0 | band 16, fine 512, trim 8 | BIAS_CYCLES have passed, to the trim |
-| Trim | 1 | fine 512, trim under search | the search ends: to band search if the comparator reads 1 at the final code, else to a bias wait with fallback set, or to calibration failure if fallback was already set |
+| Bias wait | 0 | band 16, fine 512, trim 8 | BIAS_CYCLES have passed after reset, or MODE_WAIT_CYCLES after fallback is set, to the trim |
+| Trim | 1 | fine 512, trim under search | the search ends: to band search if the comparator reads 1 at a final code above 0, else to a bias wait with fallback set, or to calibration failure if fallback was already set |
 | Band search | 2 | fine 512, band under search | five steps are done, to acquisition |
-| Acquisition | 3 | gear 0 | 32 slip-free cycles with no run of more than 6 equal decisions and a decision sum within 8, to gear 1 |
+| Acquisition | 3 | gear 0 | 32 slip-free cycles with no run of more than 6 equal decisions and a decision sum within 8, to gear 1. A band step past band 0 or 31, to calibration failure |
 | Gear 1 | 4 | gear 1 | 32 cycles, to gear 2 |
 | Gear 2 | 5 | gear 2 | 32 cycles, to lock qualification |
 | Lock qualification | 6 | gear 3 | 64 slip-free cycles, to lock |
@@ -67,11 +70,11 @@ A write of CTRL with manual = 1 stops the sequencer at once (state 9), and from 
 
 A slip in gear 1, gear 2 or lock qualification returns the loop to acquisition. ACQUIRE_LIMIT counts from the start of acquisition (after band search or a loss of lock) through the gear stages, and band search starts again when it runs out.
 
-The trim starts at code 15 and clears bits 3 to 0 in turn, keeping each cleared bit when the comparator still reads 1. It then holds the final code once more, and a 0 from the comparator there means that no code reaches the target. The result is the lowest code at which the replica reaches its target. The second trim after fallback is the same search at 400 mV.
+The trim starts at code 15 and clears bits 3 to 0 in turn, keeping each cleared bit when the comparator still reads 1. It then holds the final code once more, and a 0 from the comparator there means that no code reaches the target. The result is the lowest code at which the replica reaches its target. A search that ends at code 0 fails too, because the comparator has then read 1 at every code and the replica is pinned above its target rather than trimmed. The other rail needs no rule of its own: a search ends at code 15 only after four readings of 0, so a comparator that never changes fails there at the final check. The second trim after fallback is the same search at 400 mV.
 
 Band search is binary, from band 16, with the fine code at mid-scale. Each step holds its trial band for SEARCH_SETTLE cycles and then counts divider edges over 64 reference cycles (first three steps) or 128 (last two). Because the divider divides by the written NDIV, the target count equals the window. A step keeps its band bit when the count reaches the window less 1/64 of it, which is about half a band step below the target, so the residual is centred on zero.
 
-Acquisition runs the filter on the decision on both paths and adds 64 LSB to the integral for each slip (reference edges less divider edges). The band steps by one, and the integral returns to mid-scale, only after the integral has stayed within KP of a rail for 32 cycles: down from the top rail (oscillator slow), up from the bottom rail. The slips are counted by a 4-bit Gray counter on div_clk, sampled on the falling edge of ref_clk and retimed on the rising edge. At lock the divider edge sits on the rising edge, so the sampled count changes half a period away from it and reads a slip only when one has happened.
+Acquisition runs the filter on the decision on both paths and adds 64 LSB to the integral for each slip (reference edges less divider edges). The band steps by one, and the integral returns to mid-scale, only after the integral has stayed within KP of a rail for 32 cycles: down from the top rail (oscillator slow), up from the bottom rail. When that step would pass band 0 or band 31, the target lies beyond the oscillator's reach, and the sequencer goes to calibration failure in place of searching again for ever. The slips are counted by a 4-bit Gray counter on div_clk, sampled on the falling edge of ref_clk and retimed on the rising edge. At lock the divider edge sits on the rising edge, so the sampled count changes half a period away from it and reads a slip only when one has happened.
 
 Lock detection also runs in manual mode while run = 1 and CTRL selects gear 3, by the same rules (64 slip-free cycles to assert, a slip or the decision sum to drop).
 
@@ -92,22 +95,32 @@ Run `make logic` for the closed-loop bench and the reset test, as signoff runs t
 
 `benches/logic.py` builds `test/mahtix_ctrl_bench.sv` with Verilator (`--binary --timing`) and runs it, then compiles `test/mahtix_ctrl_reset.sv` with Icarus (`iverilog -g2012`) and runs it. It prints `failures = N`, the count of failed cases, and `reset_unknowns = N`, and exits non-zero when a tool fails or a figure is missing. Add `+trace` to the bench binary for a line a reference cycle.
 
-The bench closes the loops around behavioural models. The oscillator runs at 4.0 GHz at band 16 and fine 512, with a 3 % band step and 0.28 MHz a fine LSB, and takes new codes 20 ps after each reference edge. The divider divides by the logic's ndiv with a 50 % duty, the detector samples the divider at the reference edge, and the replica's comparator reads 1 when the swing for the trim code (10 mV a code, 20 mV in fallback, around the target at code 8, less an offset) reaches 200 mV or 400 mV and the load can carry it. Each case prints pass or FAIL, and a failed check prints a miss line.
+The bench closes the loops around behavioural models. The oscillator runs at 4.0 GHz at band 16 and fine 512, with a 3 % band step and 0.28 MHz a fine LSB, and takes new codes 20 ps after each reference edge. The divider divides by the logic's ndiv with a 50 % duty, the detector samples the divider at the reference edge, and the replica's comparator reads 1 when the swing for the trim code (10 mV a code, 20 mV in fallback, around the target at code 8, less an offset) reaches 200 mV or 400 mV and the load can carry it. A pinned replica holds a fixed swing over its target at every code. Each case prints pass or FAIL, and a failed check prints a miss line.
 
 | Case | What must hold |
 |---|---|
-| Reset in each of the 11 states (the fallback bias wait and manual among them) | Codes, flags and state at their reset values before a clock edge, a full bias wait, then the sequence again |
+| Reset in each of the 11 states (manual among them, and the bias wait after fallback, reached through a trim that fails at 200 mV) | The state reached, with fallback set in the wait after fallback. Codes, flags and state at their reset values before a clock edge, a full bias wait, then the sequence again |
 | Trim succeeds (25 mV offset) | Trim 11 at 200 mV, first trim step no earlier than 128 cycles after reset, then lock |
-| Trim fails once (load short of 200 mV) | Fallback set, trim 8 at 400 mV, a full bias wait before the second trim, then lock |
+| Trim fails once (load short of 200 mV) | Fallback set, trim 8 at 400 mV, a full wait before the second trim, then lock |
 | Trim fails twice | cal_fail set, lock low, state and codes unchanged for 2000 cycles |
-| Band search and lock at N = 13, 16, 19 | Residual within 0.65 band step, lock within 2000 cycles (8 us) of reset, frequency within 0.1 %, no band step |
-| Residual of 0, 0.3, 0.5 and 0.65 band step at the start of acquisition | Lock with no band step and no new search |
+| Trim pinned at 200 mV (replica 20 mV over its target at every code) | The search ends at code 0 and fails, fallback set before any band search, trim 8 at 400 mV, then lock |
+| Trim pinned in both modes (20 mV, and 56 mV in fallback) | cal_fail set with fallback, lock low |
+| Trim at the top code (70 mV offset) | Trim 15 at 200 mV, no fallback |
+| Mode wait of its own length, on a second logic with BIAS_CYCLES = 96, MODE_WAIT_CYCLES = 200 and a comparator that never reads 1 | First trim step exactly 96 cycles after reset, and the next exactly 200 cycles after fallback is set |
+| Band search and lock at N = 13, 16, 19 | Residual within 0.65 band step, lock within 2000 cycles (8 us) of reset, exactly 64 cycles of lock qualification, frequency within 0.1 %, no band step |
+| Band search and lock at band 31 (N = 13) and at band 0 (N = 19), the oscillator scaled to put the target inside those bands | As for N = 13, 16, 19, and the band found is the end band |
+| Band search rails at band 31 (N = 13, oscillator 40 % fast) and at band 0 (N = 19, 40 % slow) | cal_fail at the end band after one search and no band step, lock low, the failure held for 500 cycles |
+| Residual of 0, 0.3, 0.5 and 0.65 band step at the start of acquisition | Lock within 660 cycles of the start of acquisition (2.0 us of acquisition, the three gear stages and qualification), with no band step and no new search |
+| Residual of 1.5 and -1.5 band step, beyond the fine range | Lock after exactly one band step, up when the oscillator is fast and down when it is slow, with no new search |
 | Divider 10 ps early, then 10 ps late, 500 cycles each | No slip counted, decisions follow the skew |
-| Gear shift into tracking, 8 runs, the phase kicked to the peak of the gear-2 limit cycle (alternate signs) just before the shift, 1.1 ps rms random walk a cycle after it | Lock with no slip and no loss over 1000 cycles |
+| Gear shift into tracking, 8 runs, the phase kicked to the peak of the gear-2 limit cycle (alternate signs) just before the shift, 1.1 ps rms random walk a cycle after it | Exactly 64 cycles of qualification, then lock with no slip and no loss over 1000 cycles |
+| Divider held 10 ps late from 256 cycles into lock | Lock dropped by the decision sum within 128 cycles, every decision late, no slip, back to acquisition |
 | NDIV written from 16 to 18 while locked | Band search restarts, lock at 4.5 GHz |
-| Frequency jump of 2 % while locked | Lock lost, acquisition relocks with no new search |
-| Frequency jump of 10 % while locked | Lock lost, relock |
-| Oscillator at half its frequency while locked | Band search restarts after ACQUIRE_LIMIT cycles of acquisition, relock when the oscillator returns |
+| NDIV written with 12, 20, 24, 0 and 31 while locked, then 13 | NDIV stays 16 and the loop stays locked with no new search, then 13 is taken and band search restarts |
+| Frequency jump of 2 % while locked | Lock lost, relock with no band step and no new search |
+| Frequency jump of 10 % while locked | Lock lost, relock after exactly three band steps up and none down, with no new search |
+| Oscillator at half its frequency while locked | Sixteen band steps down to band 0 and none up, then cal_fail with no new search, held for 500 cycles after the oscillator returns |
+| Oscillator 2 % fast and 2 % slow in turn, 64 cycles each, while locked | No lock and no cal_fail until band search restarts, at least ACQUIRE_LIMIT cycles after lock was lost, then relock when the oscillator returns |
 
 The reset test asserts rst_n from the power-up state and counts the output bits that are X or Z before the first clock edge, four cycles after reset is released, and in the read data of all 16 addresses.
 
