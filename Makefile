@@ -28,6 +28,12 @@ loop-long: all
 	@mkdir -p doc/plots
 	$(PYTHON) benches/loop.py --corner tt --fallback 0 --long 300 --plot doc/plots/loop_long_tt_rs.png
 
+# Estimate the random jitter at ss in both modes from device noise, and plot its phase noise by source
+JITTER_WORKERS ?= 2
+jitter: all
+	@mkdir -p doc/plots
+	$(PYTHON) benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png
+
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi
 

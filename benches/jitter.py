@@ -11,12 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mahtix import dco, jitter, measure, spice  # noqa: E402
+from mahtix import dco, jitter, loop_measure, measure, spice  # noqa: E402
 
 BENCH = "jitter"
 MODES = {0: "rs", 1: "fb"}
-# Band 2 at fine 611 runs near 4.0 GHz at ss, 125 C in reduced swing (loop bench's code search there)
+# Band 2 at fine 611 runs near 4.0 GHz at ss, 125 C in reduced swing (loop bench's code search there).
+# The ring's frequency is printed against TARGET_HZ, because a resized core moves it.
 BAND, FINE = 2, 611
+TARGET_HZ = 4.0e9
 RING = [f"xdco.ring{stage}{side}" for stage in range(1, 5) for side in "pn"]
 BIAS = ["xdco.nbias", "xdco.pbias", "xdco.pref"]
 
@@ -35,11 +37,12 @@ KICK_WIDTH = 3e-12
 KICKED = "xdco.ring2p"
 # The fine step's code edges stalled Newton at 1.5 ps at ss in both modes, so the ring runs at 1 ps
 RING_STEP_S = 1e-12
-# The fine gain is measured FINE_STEP codes up and back after the kicks, each code held FINE_HOLD_S and
-# measured over its last FINE_WINDOW_S, and the step compared with the mean of the holds either side,
-# which cancels a frequency still drifting
+# The fine gain is measured FINE_STEP codes up and back after the kicks, each code held FINE_HOLD_S
+# after a lead of FINE_WINDOW_S. At ss, 125 C the ring answers with a time constant of about 4.75 ns,
+# so the settled step is fitted with its time constant and a linear drift. The gain read over the last
+# FINE_WINDOW_S of each hold against the holds either side is printed beside it.
 FINE_STEP = 128
-FINE_HOLD_S = 6e-9
+FINE_HOLD_S = 10e-9
 FINE_WINDOW_S = 3e-9
 
 # .noise and .ac of the ring frozen at the instant that stage 2 crosses, 10 points a decade
@@ -48,6 +51,9 @@ NOISE_START, NOISE_STOP = 1e3, 1e10
 WHITE_BAND = (1e9, 1e10)
 # Loop record: 2^17 reference cycles, 524 us, resolves the 100 kHz end of the band
 CYCLES = 2 ** 17
+# Proportional gains of the tracking gear tried, in codes; the logic's own is KP = 4
+GAINS = (2, 4, 8)
+DESIGN_GAIN = 4
 SEEDS = (11, 12)
 # The reference and the divider have no noise estimate yet. Their share is the plan's 1.0 ps, added
 # root-sum-square and printed as an allotment.
@@ -125,19 +131,30 @@ def ring_figures(result, kicks, step_at):
     signs = np.where(used % 2 == 0, 1.0, -1.0)
     sensitivity = delays / (signs * KICK_CHARGE)
 
-    gain = None
+    gain = tau = held = None
     if step_at is not None:
-        windows = [(step_at - FINE_WINDOW_S, step_at), (step_at + FINE_HOLD_S - FINE_WINDOW_S, step_at + FINE_HOLD_S),
-                   (step_at + 2 * FINE_HOLD_S - FINE_WINDOW_S, step_at + 2 * FINE_HOLD_S)]
-        found = []
-        for low, high in windows:
-            edges = window(reference, low, high)
-            found.append((edges.size - 1) / (edges[-1] - edges[0]))
-        gain = (found[1] - (found[0] + found[2]) / 2) / FINE_STEP
-        if gain <= 0:
-            raise spice.SimulationError(f"the fine step of {FINE_STEP} codes moved the ring {gain * FINE_STEP / 1e6:+.2f} MHz")
+        gain, tau, held = fine_step(reference, step_at)
     return {"f0": f0, "slope": slope, "swing": swing, "state": state, "phases": phases, "sensitivity": sensitivity,
-            "kicks": int(used.size), "fine_gain": gain}
+            "kicks": int(used.size), "fine_gain": gain, "fine_tau": tau, "held_gain": held}
+
+
+def fine_step(reference, step_at):
+    """Settled fine gain in Hz a code and its time constant, fitted over the step up and back, and the
+    gain read over the end of each hold."""
+    steps = np.array([step_at, step_at + FINE_HOLD_S])
+    edges = window(reference, step_at - FINE_WINDOW_S, step_at + 2 * FINE_HOLD_S)
+    step, tau = loop_measure.settled_step(edges, steps, [1.0, -1.0])
+    gain = step / FINE_STEP
+    if gain <= 0:
+        raise spice.SimulationError(f"the fine step of {FINE_STEP} codes moved the ring {step / 1e6:+.2f} MHz")
+
+    # Read each hold's end as the bench did before the fit
+    found = []
+    for end in (step_at, *(steps + FINE_HOLD_S)):
+        inside = window(edges, end - FINE_WINDOW_S, end)
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    held = (found[1] - (found[0] + found[2]) / 2) / FINE_STEP
+    return gain, tau, held
 
 
 def window_values(time, values, low, high):
@@ -194,7 +211,7 @@ def noise_run(at, state, f0):
     return frequency, spectra, found, cpu
 
 
-def estimate(ring, frequency, spectra, op, fine_gain):
+def estimate(ring, frequency, spectra, op, fine_gain, fine_tau):
     """Phase noise of the free-running ring by source, the loop's shaping, and the jitter figures."""
     f0 = ring["f0"]
     capacitance = op["cdm_f0"]
@@ -224,32 +241,47 @@ def estimate(ring, frequency, spectra, op, fine_gain):
                "flicker and bias, ISF": jitter.isf_phase_noise(frequency, f0, h0, spectra["sum"])}
     total = sum(sources.values())
 
-    # Loop in the tracking gear, seeded, with the detector gain of its own input jitter
-    loop = jitter.Loop(f0, fine_gain)
+    # Loop in the tracking gear at each KP, seeded, with the fine path's pole
     noise = {name: jitter.timing_noise(frequency, level, f0, CYCLES, seed=SEEDS[0]) for name, level in sources.items()}
-    error, seen = jitter.run_loop(loop, sum(noise.values()), seed=SEEDS[1])
-    grid, psd = jitter.timing_psd(error)
-    timed = jitter.psd_rms(grid, psd)
+    free_grid, free_psd = jitter.timing_psd(sum(noise.values()))
+    gains = {kp: loop_figures(jitter.Loop(f0, fine_gain, kp=kp, fine_tau=fine_tau), noise, free_psd, frequency, total)
+             for kp in GAINS}
+    design = gains[DESIGN_GAIN]
+    loop = design["loop"]
     alone = {name: jitter.psd_rms(*jitter.timing_psd(jitter.run_loop(loop, values, seed=SEEDS[1])[0]))
              for name, values in noise.items()}
     quiet, _ = jitter.run_loop(loop, np.zeros(CYCLES), seed=SEEDS[1])
     limit_cycle = jitter.psd_rms(*jitter.timing_psd(quiet))
-
-    # Linearised loop beside it
-    gain = np.sqrt(2 / np.pi) / float(np.std(seen))
-    transfer = jitter.linear_error_transfer(frequency, loop, gain)
-    linear = jitter.rms_jitter(frequency, total * transfer, f0)
+    grid, psd, timed, gain, transfer, linear = (design[key] for key in
+                                                ("grid", "psd", "timed", "detector_gain", "transfer", "linear"))
     return {"f0": f0, "capacitance": capacitance, "frozen_slope": frozen_slope, "slope": slope, "barrier": barrier,
             "sigma": sigma, "white_diff": white_diff, "white_sum": white_sum, "first": first, "last": last,
             "mean": mean, "cycle": cycle, "h0": h0, "frequency": frequency, "sources": sources,
             "spectra": spectra, "transfer": transfer, "loop_grid": grid, "loop_psd": psd, "timed": timed,
             "alone": alone, "linear": linear, "limit_cycle": limit_cycle, "detector_gain": gain,
-            "fine_gain": fine_gain, "free_running": jitter.rms_jitter(frequency, total, f0),
+            "fine_gain": fine_gain, "fine_tau": fine_tau, "free_running": jitter.rms_jitter(frequency, total, f0),
+            "gains": gains, "bandwidth": design["bandwidth"], "rj_ps": design["rj_ps"]}
+
+
+def loop_figures(loop, noise, free_psd, frequency, total):
+    """The loop at one KP: time-domain jitter and PSD, the bandwidth read from the in-loop curve, and the
+    loop linearised with the detector gain of its own input jitter."""
+    error, seen = jitter.run_loop(loop, sum(noise.values()), seed=SEEDS[1])
+    grid, psd = jitter.timing_psd(error)
+    timed = jitter.psd_rms(grid, psd)
+    gain = np.sqrt(2 / np.pi) / float(np.std(seen))
+    transfer = jitter.linear_error_transfer(frequency, loop, gain)
+    below = frequency < jitter.REFERENCE / 2
+    return {"loop": loop, "grid": grid, "psd": psd, "timed": timed, "detector_gain": gain, "transfer": transfer,
+            "linear": jitter.rms_jitter(frequency, total * transfer, loop.f0),
+            "bandwidth": jitter.loop_bandwidth(grid, psd, free_psd),
+            "linear_bandwidth": jitter.loop_bandwidth(frequency[below], transfer[below], np.ones(below.sum())),
             "rj_ps": float(np.hypot(1e12 * timed, REFERENCE_DIVIDER_PS))}
 
 
-def mode_budget(at, fine_gain=None):
-    """Every run and the estimate in one mode."""
+def mode_budget(at, fine=None):
+    """Every run and the estimate in one mode. fine, if given, is the fine gain in Hz a code and its time
+    constant in s, which spare the ring its fine step."""
     tag = MODES[int(at.params["fallback"])]
     before = os.times()
     print(f"{tag}: settling the bias without the ring at band {BAND}, fine {FINE}", flush=True)
@@ -257,17 +289,25 @@ def mode_budget(at, fine_gain=None):
     after = os.times()
     cpu = {"bias": after.children_user - before.children_user + after.children_system - before.children_system}
     print(f"{tag}: ring transient with {KICKS} charge kicks of {1e15 * KICK_CHARGE:g} fC on {KICKED}"
-          + ("" if fine_gain else f" and a fine step of {FINE_STEP} codes"), flush=True)
-    result, kicks, step_at = ring_run(at, presets, measure_gain=fine_gain is None)
+          + ("" if fine else f" and a fine step of {FINE_STEP} codes"), flush=True)
+    result, kicks, step_at = ring_run(at, presets, measure_gain=fine is None)
     cpu["ring"] = result.cpu_seconds
     ring = ring_figures(result, kicks, step_at)
-    fine_gain = fine_gain or ring["fine_gain"]
-    print(f"{tag}: {ring['f0'] / 1e9:.4f} GHz, stage 2 ramp {ring['slope'] / 1e9:.2f} mV/ps at its crossing, "
-          f"differential swing {1e3 * ring['swing']:.1f} mV, fine gain {fine_gain / 1e6:.4f} MHz a code, "
-          f"{ring['kicks']} kicks with clean periods", flush=True)
+    fine_gain, fine_tau = fine or (ring["fine_gain"], ring["fine_tau"])
+    print(f"{tag}: {ring['f0'] / 1e9:.4f} GHz ({100 * (ring['f0'] / TARGET_HZ - 1):+.1f} % from "
+          f"{TARGET_HZ / 1e9:.1f} GHz), stage 2 ramp {ring['slope'] / 1e9:.2f} mV/ps at its crossing, "
+          f"differential swing {1e3 * ring['swing']:.1f} mV, {ring['kicks']} kicks with clean periods", flush=True)
+    if fine:
+        print(f"{tag}: fine gain {fine_gain / 1e6:.4f} MHz a code and time constant {1e9 * fine_tau:.2f} ns, given",
+              flush=True)
+    else:
+        print(f"{tag}: fine gain settled {fine_gain / 1e6:.4f} MHz a code with a time constant of "
+              f"{1e9 * fine_tau:.2f} ns (fitted); the last {1e9 * FINE_WINDOW_S:g} ns of each "
+              f"{1e9 * FINE_HOLD_S:g} ns hold read {ring['held_gain'] / 1e6:.4f} MHz a code", flush=True)
     print(f"{tag}: .noise of the ring frozen at stage 2's crossing", flush=True)
     frequency, spectra, op, cpu["noise"] = noise_run(at, ring["state"], ring["f0"])
-    figures = estimate(ring, frequency, spectra, op, fine_gain)
+    figures = estimate(ring, frequency, spectra, op, fine_gain, fine_tau)
+    figures["held_gain"] = ring["held_gain"]
     figures["cpu"] = cpu
     figures["op"] = op
     figures["tag"] = tag
@@ -291,21 +331,28 @@ def report(figures):
         f"{1e15 * figures['last']:.1f} fs; cycle jitter {1e15 * figures['cycle']:.1f} fs",
         f"ISF DC term {figures['h0'] * 1e-3:.4g} ps/fC",
         f"free-running ring, 100 kHz to 100 MHz (estimate): {1e12 * figures['free_running']:.2f} ps",
-        f"loop: detector gain {figures['detector_gain'] * 1e-12:.3f} /ps, fine gain {figures['fine_gain'] / 1e6:.4f} MHz a code",
+        f"loop: detector gain {figures['detector_gain'] * 1e-12:.3f} /ps, fine gain {figures['fine_gain'] / 1e6:.4f} MHz "
+        f"a code, fine path's pole {1e9 * figures['fine_tau']:.2f} ns",
     ]
     for line in lines:
         print(f"{tag}: {line}", flush=True)
     frequency, spectra = figures["frequency"], figures["spectra"]
     spot = np.argmin(np.abs(frequency - 1e6))
-    print(f"{tag}: noise at 1 MHz: sum of the eight node currents {np.sqrt(spectra['sum'][spot]) * 1e12:.0f} pA/rtHz, "
-          f"nbias {np.sqrt(spectra['nbias'][spot]) * 1e9:.1f} nV/rtHz, pbias {np.sqrt(spectra['pbias'][spot]) * 1e9:.1f} nV/rtHz",
-          flush=True)
+    print(f"{tag}: noise at {frequency[spot] / 1e6:.3g} MHz: sum of the eight node currents "
+          f"{np.sqrt(spectra['sum'][spot]) * 1e12:.0f} pA/rtHz, nbias {np.sqrt(spectra['nbias'][spot]) * 1e9:.1f} nV/rtHz, "
+          f"pbias {np.sqrt(spectra['pbias'][spot]) * 1e9:.1f} nV/rtHz", flush=True)
+    for kp, found in figures["gains"].items():
+        step = found["loop"].step() * found["loop"].kp
+        print(f"{tag}: KP {kp}: step {1e12 * step:.2f} ps a reference cycle, loop with all of the DCO's noise "
+              f"(estimate) {1e12 * found['timed']:.3f} ps, linearised {1e12 * found['linear']:.3f} ps, bandwidth "
+              f"{found['bandwidth'] / 1e6:.3f} MHz from the in-loop curve, {found['linear_bandwidth'] / 1e6:.3f} MHz "
+              f"linearised", flush=True)
     for name, value in figures["alone"].items():
         print(f"{tag}: loop with the DCO's {name} alone (estimate): {1e12 * value:.3f} ps", flush=True)
     print(f"{tag}: loop without noise, its limit cycle (deterministic, not random jitter): "
           f"{1e12 * figures['limit_cycle']:.3f} ps", flush=True)
-    print(f"{tag}: loop with all of the DCO's noise (estimate): {1e12 * figures['timed']:.3f} ps, linearised "
-          f"{1e12 * figures['linear']:.3f} ps", flush=True)
+    print(f"{tag}: KP {DESIGN_GAIN}, loop with all of the DCO's noise (estimate): {1e12 * figures['timed']:.3f} ps, "
+          f"linearised {1e12 * figures['linear']:.3f} ps", flush=True)
     print(f"{tag}: reference and divider: {REFERENCE_DIVIDER_PS:.1f} ps, the plan's allotment, not estimated", flush=True)
     dco_ps = 1e12 * figures["timed"]
     verdict = "within" if dco_ps <= DCO_BUDGET_PS else "over"
@@ -316,16 +363,22 @@ def report(figures):
     print(f"rj_{tag}_ps = {figures['rj_ps']:.3f}")
     print(f"rj_{tag}_dco_ps = {dco_ps:.3f}")
     print(f"rj_{tag}_limit_cycle_ps = {1e12 * figures['limit_cycle']:.3f}")
+    for kp, found in figures["gains"].items():
+        print(f"rj_{tag}_kp{kp}_ps = {found['rj_ps']:.3f}")
+    print(f"loop_bandwidth_{tag}_mhz = {figures['bandwidth'] / 1e6:.4f}")
+    print(f"pbias_noise_{tag}_nv_1mhz = {np.sqrt(spectra['pbias'][spot]) * 1e9:.2f}")
+    print(f"fine_gain_{tag}_mhz = {figures['fine_gain'] / 1e6:.4f}")
+    print(f"fine_tau_{tag}_ns = {1e9 * figures['fine_tau']:.3f}")
 
 
-def budget(at, fine_gains=None, workers=2):
+def budget(at, fine=None, workers=2):
     """Random jitter at the corner in both modes, estimated from device noise: {mode: figures}. The
-    fine gains in Hz a code, if given by mode, spare the ring its fine step."""
-    fine_gains = fine_gains or {}
+    fine gain in Hz a code and its time constant in s, if given by mode, spare the ring its fine step."""
+    fine = fine or {}
     points = [at.replace(fallback=mode) for mode in MODES]
     # Each mode runs in its own process, so that the CPU time of its ngspice runs is its own
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(mode_budget, points, [fine_gains.get(mode) for mode in MODES]))
+        done = list(pool.map(mode_budget, points, [fine.get(mode) for mode in MODES]))
     return {figures["tag"]: figures for figures in done}
 
 
@@ -348,6 +401,8 @@ def plot(path, found):
         axis.set_xlim(1e4, 1e10)
         axis.set_ylim(-180, -40)
         axis.axvspan(*jitter.BAND, color="0.9")
+        axis.axvline(figures["bandwidth"], color="0.4", ls="--", lw=0.8,
+                     label=f"loop bandwidth, KP {DESIGN_GAIN}, {figures['bandwidth'] / 1e6:.2f} MHz")
         axis.set_title(f"{tag}, {figures['at'].name}: estimate from device noise", fontsize=9)
         axis.set_xlabel("offset (Hz)")
         axis.grid(True, alpha=0.3)
@@ -362,10 +417,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
     parser.add_argument("--plot", default=None, help="write the phase noise by source to this PNG")
+    parser.add_argument("--workers", type=int, default=2, help="modes run side by side")
     args = parser.parse_args()
     at = spice.corner(args.corner)
     print(f"jitter budget at {at}, schematic, estimated from device noise", flush=True)
-    found = budget(at)
+    found = budget(at, workers=args.workers)
     for figures in found.values():
         report(figures)
     if args.plot:

@@ -302,10 +302,24 @@ class Loop:
     reference: float = REFERENCE
     # The oscillator's own lock code falls between two codes, so the loop dithers as in silicon
     code: float = 512.3
+    # Time constant in seconds of the oscillator's answer to a fine step
+    fine_tau: float = 0.0
 
     def step(self):
         """Timing change of the divider edge a reference cycle for one code, in seconds."""
         return self.fine_gain / (self.reference * self.f0)
+
+    def fine_path(self):
+        """The fine path's first-order pole as a filter from the code held over a reference cycle to the
+        frequency averaged over that cycle, (numerator, denominator) in z^-1, unity at DC. The code is
+        held for the cycle, so the pole is taken exactly with its hold."""
+        if not math.isfinite(self.fine_tau) or self.fine_tau < 0:
+            raise JitterError(f"the fine path's time constant must be finite and not negative, got {self.fine_tau!r}")
+        if self.fine_tau == 0:
+            return np.array([1.0, 0.0]), np.array([1.0, 0.0])
+        kept = math.exp(-1 / (self.reference * self.fine_tau))
+        averaged = self.reference * self.fine_tau * (1 - kept)
+        return np.array([1 - averaged, averaged - kept]), np.array([1.0, -kept])
 
 
 def timing_noise(frequency, phase_noise, f0, cycles, reference=REFERENCE, seed=1):
@@ -339,8 +353,11 @@ def run_loop(loop, dco, detector_noise=0.0, seed=2):
     error = np.zeros(dco.size)
     seen = np.zeros(dco.size)
     step = loop.step()
+    (now, before), (_, pole) = loop.fine_path()
+    pole = -pole
     drift = 0.0
     code = integral // fraction
+    offset = averaged = 0.0
     for k in range(dco.size):
         error[k] = drift + dco[k]
         seen[k] = error[k] + jitter[k]
@@ -350,7 +367,9 @@ def run_loop(loop, dco, detector_noise=0.0, seed=2):
         if k >= loop.latency:
             code = min(max(integral // fraction - decision * loop.kp, 0), 1023)
             integral = min(max(integral - int(decision * loop.ki * fraction), 0), 1023 * fraction)
-        drift += step * (loop.code - code)
+        averaged = now * (loop.code - code) + before * offset + pole * averaged
+        offset = loop.code - code
+        drift += step * averaged
     return error, seen
 
 
@@ -359,7 +378,9 @@ def linear_error_transfer(frequency, loop, detector_gain):
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / loop.reference)
     delay = z ** -1
     filtered = loop.kp + loop.ki * delay / (1 - delay)
-    open_loop = detector_gain * loop.step() * delay ** (1 + loop.latency) * filtered / (1 - delay)
+    numerator, denominator = loop.fine_path()
+    pole = (numerator[0] + numerator[1] * delay) / (denominator[0] + denominator[1] * delay)
+    open_loop = detector_gain * loop.step() * delay ** (1 + loop.latency) * filtered * pole / (1 - delay)
     return np.abs(1 / (1 + open_loop)) ** 2
 
 
@@ -375,3 +396,42 @@ def psd_rms(frequency, psd, band=BAND):
     if inside.sum() < 4:
         raise JitterError("the PSD has too few bins in the band")
     return math.sqrt(float(np.sum(psd[inside])) * (frequency[1] - frequency[0]))
+
+
+def loop_bandwidth(frequency, in_loop, free_running, per_decade=10):
+    """Lowest offset at which the in-loop PSD rises to half the free-running one, the -3 dB corner of
+    the loop's error transfer. Both PSDs are summed in bands of 1/per_decade decade first, so that the
+    scatter of a periodogram does not move the corner."""
+    frequency = np.asarray(frequency, dtype=float)
+    in_loop = np.asarray(in_loop, dtype=float)
+    free_running = np.asarray(free_running, dtype=float)
+    if not (frequency.shape == in_loop.shape == free_running.shape) or frequency.ndim != 1 or frequency.size < 8:
+        raise JitterError("the bandwidth needs at least eight frequencies with one value of each PSD")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(in_loop)) and np.all(np.isfinite(free_running))):
+        raise JitterError("frequencies and PSDs must be finite")
+    if np.any(np.diff(frequency) <= 0) or np.any(in_loop < 0) or np.any(free_running < 0):
+        raise JitterError("frequencies must rise and PSDs must not be negative")
+
+    # Sum both PSDs in log-spaced bands
+    keep = frequency > 0
+    frequency, in_loop, free_running = frequency[keep], in_loop[keep], free_running[keep]
+    count = max(int(np.ceil(per_decade * np.log10(frequency[-1] / frequency[0]))), 1)
+    band = np.minimum((per_decade * np.log10(frequency / frequency[0])).astype(int), count - 1)
+    centres, ratios = [], []
+    for index in np.unique(band):
+        inside = band == index
+        if free_running[inside].sum() > 0:
+            centres.append(np.exp(np.mean(np.log(frequency[inside]))))
+            ratios.append(in_loop[inside].sum() / free_running[inside].sum())
+    centres, ratios = np.array(centres), np.array(ratios)
+    if centres.size < 2 or ratios[0] >= 0.5:
+        raise JitterError("the loop does not suppress the lowest offsets to half, so it has no corner")
+    above = np.flatnonzero(ratios >= 0.5)
+    if above.size == 0:
+        raise JitterError("the in-loop PSD never rises to half the free-running one")
+
+    # Interpolate log ratio against log frequency across the first rise through one half
+    k = above[0]
+    low, high = np.log(ratios[k - 1]) if ratios[k - 1] > 0 else -700.0, np.log(ratios[k])
+    share = (np.log(0.5) - low) / (high - low)
+    return float(np.exp(np.log(centres[k - 1]) + share * np.log(centres[k] / centres[k - 1])))

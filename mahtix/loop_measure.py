@@ -1,6 +1,7 @@
 """Measurements of the divider and of the loop's transistor cycles"""
 
 import numpy as np
+from scipy import optimize
 
 from .measure import MeasureError, _count, _same_length, _scalar, _times, _vector
 
@@ -59,6 +60,54 @@ def step_time_constant(edges, step_time):
     # Interpolate between the periods either side of the crossing
     fraction = (1 - np.exp(-1) - covered[k - 1]) / (covered[k] - covered[k - 1])
     return float(after_time[k - 1] + fraction * (after_time[k] - after_time[k - 1]) - step_time)
+
+
+def settled_step(edges, step_times, signs, hold_limit=None):
+    """Settled size in Hz and time constant of a frequency step applied at step_times with signs (+1 up,
+    -1 down), from the oscillator's rising edges. The frequency of each whole period is fitted with a
+    base, a linear drift and a first-order response to every step, so that a hold shorter than the
+    settling still gives the settled step. step_time_constant seeds the time constant, which is then
+    searched on a log grid and refined."""
+    edges = _times("edges", edges)
+    step_times = _times("step_times", step_times)
+    signs = _vector("signs", signs)
+    _same_length(step_times=step_times, signs=signs)
+    if not np.all(np.abs(signs) == 1):
+        raise MeasureError("signs must be +1 or -1")
+    if step_times[0] <= edges[1] or step_times[-1] >= edges[-9]:
+        raise MeasureError("the steps must fall inside the edges, with periods before the first and after the last")
+    longest = hold_limit or float(np.max(np.diff(np.append(step_times, edges[-1]))))
+
+    # Whole periods that hold no step, each placed at its middle
+    starts, ends = edges[:-1], edges[1:]
+    straddle = np.any((starts[:, None] < step_times) & (ends[:, None] > step_times), axis=1)
+    middles = ((starts + ends) / 2)[~straddle]
+    frequencies = (1 / (ends - starts))[~straddle]
+
+    def fit(tau):
+        since = np.maximum(middles[:, None] - step_times, 0.0)
+        response = np.sum(signs * (1 - np.exp(-since / tau)), axis=1)
+        basis = np.column_stack([np.ones_like(middles), middles - middles[0], response])
+        found, *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
+        return float(np.sum((basis @ found - frequencies) ** 2)), found[2]
+
+    # Seed from the first step, then search around it
+    following = step_times[1] if step_times.size > 1 else edges[-1]
+    seed = step_time_constant(edges[edges < following], step_times[0])
+    period = float(np.median(np.diff(edges)))
+    low, high = period / 100, 4 * longest
+    grid = np.unique(np.append(np.geomspace(low, high, 121), min(max(seed, low), high)))
+    best = int(np.argmin([fit(tau)[0] for tau in grid]))
+    bracket = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    found = optimize.minimize_scalar(lambda value: fit(np.exp(value))[0], bounds=np.log(bracket), method="bounded",
+                                     options={"xatol": 1e-4})
+    tau = float(np.exp(found.x))
+    if tau > high / 1.1:
+        raise MeasureError(f"the step's time constant runs to the fit's bound of {high:.3g} s: the holds are too short")
+    step = fit(tau)[1]
+    if abs(step) < 1e-6 * float(np.mean(frequencies)):
+        raise MeasureError("the frequency did not step")
+    return float(step), tau
 
 
 def count_errors(divider_edges, clock_edges, ratio):
