@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from scipy import integrate, special, stats
+from scipy import integrate, signal, special, stats
 
 from mahtix import jitter
 from mahtix.jitter import JitterError
@@ -284,6 +284,99 @@ def test_linear_transfer_suppresses_low_offsets_and_passes_high_ones():
     assert transfer[1] > 0.3
 
 
+@pytest.mark.parametrize("tau", [4.75e-9, 1e-9])
+def test_fine_path_averages_a_first_order_step_over_each_cycle(tau):
+    loop = jitter.Loop(F0, 0.251e6, fine_tau=tau)
+    numerator, denominator = loop.fine_path()
+    averaged = signal.lfilter(numerator, denominator, np.ones(12))
+    # Mean over cycle k of 1 - exp(-t / tau) for a code stepped at the start of cycle 0
+    period = 1 / loop.reference
+    start = period * np.arange(12)
+    expected = 1 - tau / period * (np.exp(-start / tau) - np.exp(-(start + period) / tau))
+
+    np.testing.assert_allclose(averaged, expected, rtol=1e-9)
+    assert np.sum(numerator) / np.sum(denominator) == pytest.approx(1.0)
+
+
+def test_fine_path_without_a_pole_passes_the_code_at_once():
+    numerator, denominator = jitter.Loop(F0, 0.251e6).fine_path()
+
+    np.testing.assert_allclose(signal.lfilter(numerator, denominator, [0.0, 1.0, 1.0]), [0.0, 1.0, 1.0])
+
+
+@pytest.mark.parametrize("tau", [-1e-9, math.nan])
+def test_fine_path_rejects_a_garbled_time_constant(tau):
+    with pytest.raises(JitterError):
+        jitter.Loop(F0, 0.251e6, fine_tau=tau).fine_path()
+
+
+def test_fine_pole_delays_the_loop_in_both_models():
+    fast = jitter.Loop(F0, 0.251e6)
+    slow = jitter.Loop(F0, 0.251e6, fine_tau=4.75e-9)
+    frequency = np.array([1e6, 2e7])
+    # The pole lags the open loop, so the error transfer peaks higher
+    assert np.all(jitter.linear_error_transfer(frequency, slow, 1 / PS) > jitter.linear_error_transfer(frequency, fast, 1 / PS))
+
+    # The time-domain loop still tracks an offset, but its first code steps act later
+    drift = -2e-4 * np.arange(4096) / fast.reference
+    errors = [jitter.run_loop(loop, drift)[0] for loop in (fast, slow)]
+    assert np.max(np.abs(errors[1][-1024:])) < 20 * PS
+    assert np.max(np.abs(errors[1][:64] - errors[0][:64])) > 0.1 * PS
+
+
+def test_time_domain_loop_with_the_fine_pole_agrees_with_the_linearised_loop():
+    loop = jitter.Loop(F0, 0.28e6, fine_tau=4.75e-9)
+    frequency, level, noise = white_fm(0.05 * PS)
+    error, seen = jitter.run_loop(loop, noise)
+    timed = jitter.psd_rms(*jitter.timing_psd(error))
+    gain = math.sqrt(2 / math.pi) / np.std(seen)
+    linear = jitter.rms_jitter(frequency, level * jitter.linear_error_transfer(frequency, loop, gain), F0)
+    limit_cycle = jitter.psd_rms(*jitter.timing_psd(jitter.run_loop(loop, np.zeros(noise.size))[0]))
+    print(f"with the pole: time domain {timed / PS:.3f} ps, linearised {linear / PS:.3f} ps, limit cycle {limit_cycle / PS:.3f} ps")
+
+    assert linear < timed < 3 * linear + limit_cycle
+
+
+# Loop bandwidth
+
+@pytest.mark.parametrize("corner", [0.4e6, 3e6])
+def test_loop_bandwidth_of_a_first_order_high_pass(corner):
+    frequency = np.linspace(0, 125e6, 16385)
+    free = np.full(frequency.size, 2.0)
+    in_loop = free * frequency ** 2 / (frequency ** 2 + corner ** 2)
+
+    assert jitter.loop_bandwidth(frequency, in_loop, free) == pytest.approx(corner, rel=0.05)
+
+
+def test_loop_bandwidth_reads_the_time_domain_loop_near_the_linearised_one():
+    loop = jitter.Loop(F0, 0.28e6)
+    frequency, level, noise = white_fm(0.5 * PS, cycles=2 ** 16)
+    error, seen = jitter.run_loop(loop, noise)
+    grid, psd = jitter.timing_psd(error)
+    _, free = jitter.timing_psd(noise)
+    below = frequency < loop.reference / 2
+    transfer = jitter.linear_error_transfer(frequency[below], loop, math.sqrt(2 / math.pi) / np.std(seen))
+    timed = jitter.loop_bandwidth(grid, psd, free)
+    linear = jitter.loop_bandwidth(frequency[below], transfer, np.ones(below.sum()))
+    print(f"bandwidth: time domain {timed / 1e6:.3f} MHz, linearised {linear / 1e6:.3f} MHz")
+
+    assert timed == pytest.approx(linear, rel=0.5)
+
+
+@pytest.mark.parametrize("case", ["no suppression", "never half", "short", "nan", "negative", "falling", "shape"])
+def test_loop_bandwidth_rejects_garbled_input(case):
+    frequency = np.geomspace(1e4, 1e8, 200)
+    free = np.ones(frequency.size)
+    in_loop = frequency ** 2 / (frequency ** 2 + 1e12)
+    arguments = {"no suppression": (frequency, free, free), "never half": (frequency, 0.1 * free, free),
+                 "short": (frequency[:5], in_loop[:5], free[:5]),
+                 "nan": (frequency, np.where(frequency > 1e6, np.nan, in_loop), free),
+                 "negative": (frequency, in_loop - 0.5, free), "falling": (frequency[::-1], in_loop[::-1], free),
+                 "shape": (frequency, in_loop[:-1], free)}[case]
+    with pytest.raises(JitterError):
+        jitter.loop_bandwidth(*arguments)
+
+
 def test_isf_dc_rejects_phases_that_do_not_cover_the_period():
     with pytest.raises(JitterError):
         jitter.isf_dc(np.full(12, 0.25), np.ones(12))
@@ -314,12 +407,15 @@ def jitter_bench():
     return module
 
 
-def synthetic_ring(bench, frequency, fine_shift, delay_per_kick, running=True):
+def synthetic_ring(bench, frequency, fine_shift, delay_per_kick, running=True, tau=0.0):
     # Eight nodes of a 4-stage differential ring as sines, stage k lagging by k eighths of a period
     kicks, step_at, stop = bench.ring_schedule()
     time = np.arange(0, stop, 0.5 * PS)
     rate = np.full(time.size, frequency)
-    rate[(time >= step_at) & (time < step_at + bench.FINE_HOLD_S)] *= 1 + fine_shift
+    for when, sign in ((step_at, 1), (step_at + bench.FINE_HOLD_S, -1)):
+        after = time - when
+        answer = 1 - np.exp(-np.maximum(after, 0) / tau) if tau else (after >= 0).astype(float)
+        rate += sign * frequency * fine_shift * answer
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
     for index, kick in enumerate(kicks):
         sign = 1 if index % 2 == 0 else -1
@@ -346,6 +442,26 @@ def test_ring_figures_known_answer():
     assert ring["kicks"] >= 20
     # A kick of either sign delays by 0.2 ps for its own charge, so every sensitivity is positive
     np.testing.assert_allclose(ring["sensitivity"], 0.2 * PS / bench.KICK_CHARGE, rtol=0.02)
+
+
+def test_ring_figures_read_the_settled_gain_of_a_4_75_ns_response():
+    bench = jitter_bench()
+    # 0.251 MHz a code at 3.998 GHz, answered with the ring's time constant at ss, 125 C
+    result, kicks, step_at = synthetic_ring(bench, 3.998e9, 128 * 0.251e6 / 3.998e9, 0.2 * PS, tau=4.75e-9)
+    ring = bench.ring_figures(result, kicks, step_at)
+    print(f"settled {ring['fine_gain'] / 1e6:.4f} MHz a code, time constant {1e9 * ring['fine_tau']:.3f} ns, "
+          f"hold ends {ring['held_gain'] / 1e6:.4f} MHz a code")
+
+    assert ring["fine_gain"] == pytest.approx(0.251e6, rel=0.02)
+    assert ring["fine_tau"] == pytest.approx(4.75e-9, rel=0.05)
+    assert ring["held_gain"] < 0.9 * ring["fine_gain"]
+
+
+def test_ring_figures_fail_on_a_fine_step_the_wrong_way():
+    bench = jitter_bench()
+    result, kicks, step_at = synthetic_ring(bench, 4e9, -0.01, 0.2 * PS, tau=1e-9)
+    with pytest.raises(SimulationError):
+        bench.ring_figures(result, kicks, step_at)
 
 
 def test_ring_figures_fail_on_a_ring_that_does_not_run():

@@ -12,6 +12,7 @@ from mahtix.loop_measure import (
     edge_delays,
     recovery_slope,
     reversals,
+    settled_step,
     sign_errors,
     step_time_constant,
 )
@@ -142,6 +143,71 @@ def test_step_time_constant_of_a_fast_step_is_under_two_periods():
 def test_step_time_constant_rejects_garbled_input(edges, step_time):
     with pytest.raises(MeasureError):
         step_time_constant(edges, step_time)
+
+
+# Settled step
+
+def pulsed_edges(base, size, tau, up=3 * NS, hold=10 * NS, drift=0.0):
+    # A step of size at up and back at up + hold, each answered with the time constant tau
+    stop = up + 2 * hold
+    time = np.arange(0.0, stop, 0.1 * PS)
+    rate = base * (1 + drift * time / stop)
+    for when, sign in ((up, 1), (up + hold, -1)):
+        after = np.maximum(time - when, 0.0)
+        rate = rate + sign * size * (1 - np.exp(-after / tau))
+    phase = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
+    return np.interp(np.arange(1, math.floor(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("hold", [6 * NS, 10 * NS])
+def test_settled_step_of_a_4_75_ns_response(hold):
+    # 128 codes of 0.251 MHz at ss, held shorter than the settling, with the frequency drifting
+    edges = pulsed_edges(3.998e9, 128 * 0.251e6, 4.75 * NS, hold=hold, drift=2e-5)
+    step, tau = settled_step(edges, [3 * NS, 3 * NS + hold], [1, -1])
+    print(f"hold {hold / NS:g} ns: settled {step / 128 / 1e6:.4f} MHz a code, time constant {tau / NS:.3f} ns")
+
+    assert step / 128 == pytest.approx(0.251e6, rel=0.02)
+    assert tau == pytest.approx(4.75 * NS, rel=0.05)
+
+
+def test_settled_step_keeps_the_sign_of_a_step_down():
+    edges = pulsed_edges(4.0e9, -20e6, 2 * NS)
+    step, tau = settled_step(edges, [3 * NS, 13 * NS], [1, -1])
+    flipped, _ = settled_step(edges, [3 * NS, 13 * NS], [-1, 1])
+
+    assert step == pytest.approx(-20e6, rel=0.02)
+    assert flipped == pytest.approx(20e6, rel=0.02)
+    assert tau == pytest.approx(2 * NS, rel=0.05)
+
+
+def test_settled_step_of_an_instant_step():
+    edges = pulsed_edges(4.0e9, 30e6, 1 * PS)
+    step, tau = settled_step(edges, [3 * NS, 13 * NS], [1, -1])
+
+    assert step == pytest.approx(30e6, rel=0.01)
+    assert tau < 2 * T_CLOCK
+
+
+@pytest.mark.parametrize(
+    "edges, step_times, signs",
+    [
+        (None, [3 * NS, 13 * NS], [1, -1]),
+        (np.append(periodic(80), math.nan), [3 * NS, 13 * NS], [1, -1]),
+        (periodic(100)[::-1], [3 * NS, 13 * NS], [1, -1]),
+        (periodic(100), [3 * NS, 13 * NS], [1, -1]),
+        (periodic(100), [3 * NS], [1, -1]),
+        (periodic(100), [3 * NS, 13 * NS], [1, 0]),
+        (periodic(100), [13 * NS, 3 * NS], [1, -1]),
+        (periodic(100), [0.5 * NS, 13 * NS], [1, -1]),
+        (periodic(100), [3 * NS, 40 * NS], [1, -1]),
+        (pulsed_edges(4e9, 30e6, 100 * NS, hold=4 * NS), [3 * NS, 7 * NS], [1, -1]),
+    ],
+    ids=["no edges", "nan edge", "unsorted", "no step", "one sign short", "zero sign", "steps backwards",
+         "step before the edges", "step after the edges", "holds far shorter than the settling"],
+)
+def test_settled_step_rejects_garbled_input(edges, step_times, signs):
+    with pytest.raises(MeasureError):
+        settled_step(edges, step_times, signs)
 
 
 # Divider count
