@@ -38,9 +38,9 @@ KICKED = "xdco.ring2p"
 # The fine step's code edges stalled Newton at 1.5 ps at ss in both modes, so the ring runs at 1 ps
 RING_STEP_S = 1e-12
 # The fine gain is measured FINE_STEP codes up and back after the kicks, each code held FINE_HOLD_S
-# after a lead of FINE_WINDOW_S. At ss, 125 C the ring answers with a time constant of about 4.75 ns,
-# so the settled step is fitted with its time constant and a linear drift. The gain read over the last
-# FINE_WINDOW_S of each hold against the holds either side is printed beside it.
+# after a lead of FINE_WINDOW_S. At ss, 125 C the ring answers after a dead time of about 1.4 ns with a
+# time constant of about 3.3 ns, so the settled step is fitted with both and a linear drift. The gain
+# read over the last FINE_WINDOW_S of each hold against the holds either side is printed beside it.
 FINE_STEP = 128
 FINE_HOLD_S = 10e-9
 FINE_WINDOW_S = 3e-9
@@ -131,19 +131,19 @@ def ring_figures(result, kicks, step_at):
     signs = np.where(used % 2 == 0, 1.0, -1.0)
     sensitivity = delays / (signs * KICK_CHARGE)
 
-    gain = tau = held = None
+    gain = tau = delay = held = None
     if step_at is not None:
-        gain, tau, held = fine_step(reference, step_at)
+        gain, tau, delay, held = fine_step(reference, step_at)
     return {"f0": f0, "slope": slope, "swing": swing, "state": state, "phases": phases, "sensitivity": sensitivity,
-            "kicks": int(used.size), "fine_gain": gain, "fine_tau": tau, "held_gain": held}
+            "kicks": int(used.size), "fine_gain": gain, "fine_tau": tau, "fine_delay": delay, "held_gain": held}
 
 
 def fine_step(reference, step_at):
-    """Settled fine gain in Hz a code and its time constant, fitted over the step up and back, and the
-    gain read over the end of each hold."""
+    """Settled fine gain in Hz a code, its time constant and dead time, fitted over the step up and back,
+    and the gain read over the end of each hold."""
     steps = np.array([step_at, step_at + FINE_HOLD_S])
     edges = window(reference, step_at - FINE_WINDOW_S, step_at + 2 * FINE_HOLD_S)
-    step, tau = loop_measure.settled_step(edges, steps, [1.0, -1.0])
+    step, tau, delay = loop_measure.settled_step(edges, steps, [1.0, -1.0])
     gain = step / FINE_STEP
     if gain <= 0:
         raise spice.SimulationError(f"the fine step of {FINE_STEP} codes moved the ring {step / 1e6:+.2f} MHz")
@@ -154,7 +154,7 @@ def fine_step(reference, step_at):
         inside = window(edges, end - FINE_WINDOW_S, end)
         found.append((inside.size - 1) / (inside[-1] - inside[0]))
     held = (found[1] - (found[0] + found[2]) / 2) / FINE_STEP
-    return gain, tau, held
+    return gain, tau, delay, held
 
 
 def window_values(time, values, low, high):
@@ -293,7 +293,8 @@ def mode_budget(at, fine=None):
     result, kicks, step_at = ring_run(at, presets, measure_gain=fine is None)
     cpu["ring"] = result.cpu_seconds
     ring = ring_figures(result, kicks, step_at)
-    fine_gain, fine_tau = fine or (ring["fine_gain"], ring["fine_tau"])
+    # The loop model's pole takes the dead time into its time constant, which keeps the path's mean delay
+    fine_gain, fine_tau = fine or (ring["fine_gain"], ring["fine_tau"] + ring["fine_delay"])
     print(f"{tag}: {ring['f0'] / 1e9:.4f} GHz ({100 * (ring['f0'] / TARGET_HZ - 1):+.1f} % from "
           f"{TARGET_HZ / 1e9:.1f} GHz), stage 2 ramp {ring['slope'] / 1e9:.2f} mV/ps at its crossing, "
           f"differential swing {1e3 * ring['swing']:.1f} mV, {ring['kicks']} kicks with clean periods", flush=True)
@@ -301,13 +302,14 @@ def mode_budget(at, fine=None):
         print(f"{tag}: fine gain {fine_gain / 1e6:.4f} MHz a code and time constant {1e9 * fine_tau:.2f} ns, given",
               flush=True)
     else:
-        print(f"{tag}: fine gain settled {fine_gain / 1e6:.4f} MHz a code with a time constant of "
-              f"{1e9 * fine_tau:.2f} ns (fitted); the last {1e9 * FINE_WINDOW_S:g} ns of each "
+        print(f"{tag}: fine gain settled {fine_gain / 1e6:.4f} MHz a code after a dead time of "
+              f"{1e9 * ring['fine_delay']:.2f} ns with a time constant of {1e9 * ring['fine_tau']:.2f} ns (fitted); the last {1e9 * FINE_WINDOW_S:g} ns of each "
               f"{1e9 * FINE_HOLD_S:g} ns hold read {ring['held_gain'] / 1e6:.4f} MHz a code", flush=True)
     print(f"{tag}: .noise of the ring frozen at stage 2's crossing", flush=True)
     frequency, spectra, op, cpu["noise"] = noise_run(at, ring["state"], ring["f0"])
     figures = estimate(ring, frequency, spectra, op, fine_gain, fine_tau)
     figures["held_gain"] = ring["held_gain"]
+    figures["fine_delay"] = ring["fine_delay"]
     figures["cpu"] = cpu
     figures["op"] = op
     figures["tag"] = tag
@@ -368,7 +370,7 @@ def report(figures):
     print(f"loop_bandwidth_{tag}_mhz = {figures['bandwidth'] / 1e6:.4f}")
     print(f"pbias_noise_{tag}_nv_1mhz = {np.sqrt(spectra['pbias'][spot]) * 1e9:.2f}")
     print(f"fine_gain_{tag}_mhz = {figures['fine_gain'] / 1e6:.4f}")
-    print(f"fine_tau_{tag}_ns = {1e9 * figures['fine_tau']:.3f}")
+    print(f"fine_pole_{tag}_ns = {1e9 * figures['fine_tau']:.3f}")
 
 
 def budget(at, fine=None, workers=2):

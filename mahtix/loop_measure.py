@@ -63,11 +63,11 @@ def step_time_constant(edges, step_time):
 
 
 def settled_step(edges, step_times, signs, hold_limit=None):
-    """Settled size in Hz and time constant of a frequency step applied at step_times with signs (+1 up,
-    -1 down), from the oscillator's rising edges. The frequency of each whole period is fitted with a
-    base, a linear drift and a first-order response to every step, so that a hold shorter than the
-    settling still gives the settled step. step_time_constant seeds the time constant, which is then
-    searched on a log grid and refined."""
+    """Settled size in Hz, time constant and dead time of a frequency step applied at step_times with
+    signs (+1 up, -1 down), from the oscillator's rising edges. The frequency of each whole period is
+    fitted with a base, a linear drift and a first-order response to every step after a dead time, so
+    that a hold shorter than the settling still gives the settled step. step_time_constant seeds the
+    time constant, which is then searched on a log grid at each dead time and refined."""
     edges = _times("edges", edges)
     step_times = _times("step_times", step_times)
     signs = _vector("signs", signs)
@@ -84,30 +84,34 @@ def settled_step(edges, step_times, signs, hold_limit=None):
     middles = ((starts + ends) / 2)[~straddle]
     frequencies = (1 / (ends - starts))[~straddle]
 
-    def fit(tau):
-        since = np.maximum(middles[:, None] - step_times, 0.0)
+    def fit(tau, delay):
+        since = np.maximum(middles[:, None] - step_times - delay, 0.0)
         response = np.sum(signs * (1 - np.exp(-since / tau)), axis=1)
         basis = np.column_stack([np.ones_like(middles), middles - middles[0], response])
         found, *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
         return float(np.sum((basis @ found - frequencies) ** 2)), found[2]
 
-    # Seed from the first step, then search around it
+    # Seed from the first step, search a grid of dead times and time constants, then refine both
     following = step_times[1] if step_times.size > 1 else edges[-1]
     seed = step_time_constant(edges[edges < following], step_times[0])
     period = float(np.median(np.diff(edges)))
     low, high = period / 100, 4 * longest
-    grid = np.unique(np.append(np.geomspace(low, high, 121), min(max(seed, low), high)))
-    best = int(np.argmin([fit(tau)[0] for tau in grid]))
-    bracket = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    found = optimize.minimize_scalar(lambda value: fit(np.exp(value))[0], bounds=np.log(bracket), method="bounded",
-                                     options={"xatol": 1e-4})
-    tau = float(np.exp(found.x))
+    taus = np.unique(np.append(np.geomspace(low, high, 61), min(max(seed, low), high)))
+    delays = np.arange(0.0, longest / 3, period / 2)
+    errors = np.array([[fit(tau, delay)[0] for tau in taus] for delay in delays])
+    row, column = np.unravel_index(np.argmin(errors), errors.shape)
+    found = optimize.minimize(lambda point: fit(np.exp(point[0]), max(point[1], 0.0) * period)[0],
+                              [np.log(taus[column]), delays[row] / period], method="Nelder-Mead",
+                              options={"xatol": 1e-4, "fatol": 0.0, "maxiter": 400})
+    tau, delay = float(np.exp(found.x[0])), max(float(found.x[1]), 0.0) * period
     if tau > high / 1.1:
         raise MeasureError(f"the step's time constant runs to the fit's bound of {high:.3g} s: the holds are too short")
-    step = fit(tau)[1]
+    if delay >= longest / 3:
+        raise MeasureError(f"the step's dead time of {delay:.3g} s fills a third of the hold")
+    step = fit(tau, delay)[1]
     if abs(step) < 1e-6 * float(np.mean(frequencies)):
         raise MeasureError("the frequency did not step")
-    return float(step), tau
+    return float(step), tau, delay
 
 
 def count_errors(divider_edges, clock_edges, ratio):

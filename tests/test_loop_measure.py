@@ -163,17 +163,18 @@ def pulsed_edges(base, size, tau, up=3 * NS, hold=10 * NS, drift=0.0):
 def test_settled_step_of_a_4_75_ns_response(hold):
     # 128 codes of 0.251 MHz at ss, held shorter than the settling, with the frequency drifting
     edges = pulsed_edges(3.998e9, 128 * 0.251e6, 4.75 * NS, hold=hold, drift=2e-5)
-    step, tau = settled_step(edges, [3 * NS, 3 * NS + hold], [1, -1])
+    step, tau, delay = settled_step(edges, [3 * NS, 3 * NS + hold], [1, -1])
     print(f"hold {hold / NS:g} ns: settled {step / 128 / 1e6:.4f} MHz a code, time constant {tau / NS:.3f} ns")
 
     assert step / 128 == pytest.approx(0.251e6, rel=0.02)
     assert tau == pytest.approx(4.75 * NS, rel=0.05)
+    assert delay < 0.1 * NS
 
 
 def test_settled_step_keeps_the_sign_of_a_step_down():
     edges = pulsed_edges(4.0e9, -20e6, 2 * NS)
-    step, tau = settled_step(edges, [3 * NS, 13 * NS], [1, -1])
-    flipped, _ = settled_step(edges, [3 * NS, 13 * NS], [-1, 1])
+    step, tau, _ = settled_step(edges, [3 * NS, 13 * NS], [1, -1])
+    flipped, *_ = settled_step(edges, [3 * NS, 13 * NS], [-1, 1])
 
     assert step == pytest.approx(-20e6, rel=0.02)
     assert flipped == pytest.approx(20e6, rel=0.02)
@@ -182,10 +183,10 @@ def test_settled_step_keeps_the_sign_of_a_step_down():
 
 def test_settled_step_of_an_instant_step():
     edges = pulsed_edges(4.0e9, 30e6, 1 * PS)
-    step, tau = settled_step(edges, [3 * NS, 13 * NS], [1, -1])
+    step, tau, delay = settled_step(edges, [3 * NS, 13 * NS], [1, -1])
 
     assert step == pytest.approx(30e6, rel=0.01)
-    assert tau < 2 * T_CLOCK
+    assert tau + delay < 2 * T_CLOCK
 
 
 @pytest.mark.parametrize(
