@@ -147,13 +147,13 @@ def test_step_time_constant_rejects_garbled_input(edges, step_time):
 
 # Settled step
 
-def pulsed_edges(base, size, tau, up=3 * NS, hold=10 * NS, drift=0.0):
-    # A step of size at up and back at up + hold, each answered with the time constant tau
+def pulsed_edges(base, size, tau, up=3 * NS, hold=10 * NS, drift=0.0, delay=0.0):
+    # A step of size at up and back at up + hold, each answered after delay with the time constant tau
     stop = up + 2 * hold
     time = np.arange(0.0, stop, 0.1 * PS)
     rate = base * (1 + drift * time / stop)
     for when, sign in ((up, 1), (up + hold, -1)):
-        after = np.maximum(time - when, 0.0)
+        after = np.maximum(time - when - delay, 0.0)
         rate = rate + sign * size * (1 - np.exp(-after / tau))
     phase = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
     return np.interp(np.arange(1, math.floor(phase[-1])), phase, time)
@@ -169,6 +169,16 @@ def test_settled_step_of_a_4_75_ns_response(hold):
     assert step / 128 == pytest.approx(0.251e6, rel=0.02)
     assert tau == pytest.approx(4.75 * NS, rel=0.05)
     assert delay < 0.1 * NS
+
+
+def test_settled_step_of_a_late_response_reads_its_dead_time():
+    # The ring at ss, 125 C: 1.4 ns late, then 3.3 ns
+    edges = pulsed_edges(3.98e9, 128 * 0.266e6, 3.3 * NS, drift=-1e-5, delay=1.4 * NS)
+    step, tau, delay = settled_step(edges, [3 * NS, 13 * NS], [1, -1])
+
+    assert step / 128 == pytest.approx(0.266e6, rel=0.02)
+    assert tau == pytest.approx(3.3 * NS, rel=0.05)
+    assert delay == pytest.approx(1.4 * NS, abs=0.1 * NS)
 
 
 def test_settled_step_keeps_the_sign_of_a_step_down():
