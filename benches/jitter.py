@@ -39,8 +39,9 @@ KICKED = "xdco.ring2p"
 RING_STEP_S = 1e-12
 # The fine gain is measured FINE_STEP codes up and back after the kicks, each code held FINE_HOLD_S
 # after a lead of FINE_WINDOW_S. At ss, 125 C the ring answers after a dead time of about 1.4 ns with a
-# time constant of about 3.3 ns, so the settled step is fitted with both and a linear drift. The gain
-# read over the last FINE_WINDOW_S of each hold against the holds either side is printed beside it.
+# time constant of about 3.3 ns, so the settled step is fitted with both and a linear drift, and both
+# enter the loop model. The gain read over the last FINE_WINDOW_S of each hold against the holds either
+# side is printed beside it.
 FINE_STEP = 128
 FINE_HOLD_S = 10e-9
 FINE_WINDOW_S = 3e-9
@@ -211,7 +212,7 @@ def noise_run(at, state, f0):
     return frequency, spectra, found, cpu
 
 
-def estimate(ring, frequency, spectra, op, fine_gain, fine_tau):
+def estimate(ring, frequency, spectra, op, fine_gain, fine_tau, fine_delay):
     """Phase noise of the free-running ring by source, the loop's shaping, and the jitter figures."""
     f0 = ring["f0"]
     capacitance = op["cdm_f0"]
@@ -244,7 +245,8 @@ def estimate(ring, frequency, spectra, op, fine_gain, fine_tau):
     # Loop in the tracking gear at each KP, seeded, with the fine path's pole
     noise = {name: jitter.timing_noise(frequency, level, f0, CYCLES, seed=SEEDS[0]) for name, level in sources.items()}
     free_grid, free_psd = jitter.timing_psd(sum(noise.values()))
-    gains = {kp: loop_figures(jitter.Loop(f0, fine_gain, kp=kp, fine_tau=fine_tau), noise, free_psd, frequency, total)
+    gains = {kp: loop_figures(jitter.Loop(f0, fine_gain, kp=kp, fine_tau=fine_tau, fine_delay=fine_delay), noise, free_psd,
+                              frequency, total)
              for kp in GAINS}
     design = gains[DESIGN_GAIN]
     loop = design["loop"]
@@ -259,7 +261,7 @@ def estimate(ring, frequency, spectra, op, fine_gain, fine_tau):
             "mean": mean, "cycle": cycle, "h0": h0, "frequency": frequency, "sources": sources,
             "spectra": spectra, "transfer": transfer, "loop_grid": grid, "loop_psd": psd, "timed": timed,
             "alone": alone, "linear": linear, "limit_cycle": limit_cycle, "detector_gain": gain,
-            "fine_gain": fine_gain, "fine_tau": fine_tau, "free_running": jitter.rms_jitter(frequency, total, f0),
+            "fine_gain": fine_gain, "fine_tau": fine_tau, "fine_delay": fine_delay, "free_running": jitter.rms_jitter(frequency, total, f0),
             "gains": gains, "bandwidth": design["bandwidth"], "rj_ps": design["rj_ps"]}
 
 
@@ -280,8 +282,8 @@ def loop_figures(loop, noise, free_psd, frequency, total):
 
 
 def mode_budget(at, fine=None):
-    """Every run and the estimate in one mode. fine, if given, is the fine gain in Hz a code and its time
-    constant in s, which spare the ring its fine step."""
+    """Every run and the estimate in one mode. fine, if given, is the fine gain in Hz a code, its time
+    constant and its dead time in s, which spare the ring its fine step."""
     tag = MODES[int(at.params["fallback"])]
     before = os.times()
     print(f"{tag}: settling the bias without the ring at band {BAND}, fine {FINE}", flush=True)
@@ -293,23 +295,21 @@ def mode_budget(at, fine=None):
     result, kicks, step_at = ring_run(at, presets, measure_gain=fine is None)
     cpu["ring"] = result.cpu_seconds
     ring = ring_figures(result, kicks, step_at)
-    # The loop model's pole takes the dead time into its time constant, which keeps the path's mean delay
-    fine_gain, fine_tau = fine or (ring["fine_gain"], ring["fine_tau"] + ring["fine_delay"])
+    fine_gain, fine_tau, fine_delay = fine or (ring["fine_gain"], ring["fine_tau"], ring["fine_delay"])
     print(f"{tag}: {ring['f0'] / 1e9:.4f} GHz ({100 * (ring['f0'] / TARGET_HZ - 1):+.1f} % from "
           f"{TARGET_HZ / 1e9:.1f} GHz), stage 2 ramp {ring['slope'] / 1e9:.2f} mV/ps at its crossing, "
           f"differential swing {1e3 * ring['swing']:.1f} mV, {ring['kicks']} kicks with clean periods", flush=True)
     if fine:
-        print(f"{tag}: fine gain {fine_gain / 1e6:.4f} MHz a code and time constant {1e9 * fine_tau:.2f} ns, given",
-              flush=True)
+        print(f"{tag}: fine gain {fine_gain / 1e6:.4f} MHz a code, dead time {1e9 * fine_delay:.2f} ns and time "
+              f"constant {1e9 * fine_tau:.2f} ns, given", flush=True)
     else:
         print(f"{tag}: fine gain settled {fine_gain / 1e6:.4f} MHz a code after a dead time of "
-              f"{1e9 * ring['fine_delay']:.2f} ns with a time constant of {1e9 * ring['fine_tau']:.2f} ns (fitted); the last {1e9 * FINE_WINDOW_S:g} ns of each "
+              f"{1e9 * fine_delay:.2f} ns with a time constant of {1e9 * fine_tau:.2f} ns (fitted); the last {1e9 * FINE_WINDOW_S:g} ns of each "
               f"{1e9 * FINE_HOLD_S:g} ns hold read {ring['held_gain'] / 1e6:.4f} MHz a code", flush=True)
     print(f"{tag}: .noise of the ring frozen at stage 2's crossing", flush=True)
     frequency, spectra, op, cpu["noise"] = noise_run(at, ring["state"], ring["f0"])
-    figures = estimate(ring, frequency, spectra, op, fine_gain, fine_tau)
+    figures = estimate(ring, frequency, spectra, op, fine_gain, fine_tau, fine_delay)
     figures["held_gain"] = ring["held_gain"]
-    figures["fine_delay"] = ring["fine_delay"]
     figures["cpu"] = cpu
     figures["op"] = op
     figures["tag"] = tag
@@ -334,7 +334,7 @@ def report(figures):
         f"ISF DC term {figures['h0'] * 1e-3:.4g} ps/fC",
         f"free-running ring, 100 kHz to 100 MHz (estimate): {1e12 * figures['free_running']:.2f} ps",
         f"loop: detector gain {figures['detector_gain'] * 1e-12:.3f} /ps, fine gain {figures['fine_gain'] / 1e6:.4f} MHz "
-        f"a code, fine path's pole {1e9 * figures['fine_tau']:.2f} ns",
+        f"a code, fine path's dead time {1e9 * figures['fine_delay']:.2f} ns and pole {1e9 * figures['fine_tau']:.2f} ns",
     ]
     for line in lines:
         print(f"{tag}: {line}", flush=True)
@@ -370,12 +370,14 @@ def report(figures):
     print(f"loop_bandwidth_{tag}_mhz = {figures['bandwidth'] / 1e6:.4f}")
     print(f"pbias_noise_{tag}_nv_1mhz = {np.sqrt(spectra['pbias'][spot]) * 1e9:.2f}")
     print(f"fine_gain_{tag}_mhz = {figures['fine_gain'] / 1e6:.4f}")
-    print(f"fine_pole_{tag}_ns = {1e9 * figures['fine_tau']:.3f}")
+    print(f"fine_tau_{tag}_ns = {1e9 * figures['fine_tau']:.3f}")
+    print(f"fine_delay_{tag}_ns = {1e9 * figures['fine_delay']:.3f}")
 
 
 def budget(at, fine=None, workers=2):
     """Random jitter at the corner in both modes, estimated from device noise: {mode: figures}. The
-    fine gain in Hz a code and its time constant in s, if given by mode, spare the ring its fine step."""
+    fine gain in Hz a code, its time constant and dead time in s, if given by mode, spare the ring its fine
+    step."""
     fine = fine or {}
     points = [at.replace(fallback=mode) for mode in MODES]
     # Each mode runs in its own process, so that the CPU time of its ngspice runs is its own

@@ -302,24 +302,55 @@ class Loop:
     reference: float = REFERENCE
     # The oscillator's own lock code falls between two codes, so the loop dithers as in silicon
     code: float = 512.3
-    # Time constant in seconds of the oscillator's answer to a fine step
+    # The oscillator's answer to a fine step: a dead time, then a first-order pole, in seconds
     fine_tau: float = 0.0
+    fine_delay: float = 0.0
 
     def step(self):
         """Timing change of the divider edge a reference cycle for one code, in seconds."""
         return self.fine_gain / (self.reference * self.f0)
 
-    def fine_path(self):
-        """The fine path's first-order pole as a filter from the code held over a reference cycle to the
-        frequency averaged over that cycle, (numerator, denominator) in z^-1, unity at DC. The code is
-        held for the cycle, so the pole is taken exactly with its hold."""
-        if not math.isfinite(self.fine_tau) or self.fine_tau < 0:
-            raise JitterError(f"the fine path's time constant must be finite and not negative, got {self.fine_tau!r}")
-        if self.fine_tau == 0:
-            return np.array([1.0, 0.0]), np.array([1.0, 0.0])
-        kept = math.exp(-1 / (self.reference * self.fine_tau))
-        averaged = self.reference * self.fine_tau * (1 - kept)
-        return np.array([1 - averaged, averaged - kept]), np.array([1.0, -kept])
+
+class FinePath:
+    """The fine path from the code offset held over each reference cycle to the frequency offset averaged
+    over that cycle, in codes: a dead time, then a first-order pole, each taken exactly with the hold.
+    The state is the pole's output at the cycle's start and the offset held one cycle before, both
+    starting at `start`."""
+
+    def __init__(self, loop, start=0.0):
+        tau, delay = float(loop.fine_tau), float(loop.fine_delay)
+        if not (math.isfinite(tau) and math.isfinite(delay)) or tau < 0 or delay < 0:
+            raise JitterError(f"the fine path's time constant and dead time must be finite and not negative, "
+                              f"got {tau!r} and {delay!r}")
+        period = 1 / loop.reference
+        self.cycles = int(delay // period)
+        part = delay - self.cycles * period
+        first = math.exp(-part / tau) if tau else 0.0
+        second = math.exp(-(period - part) / tau) if tau else 0.0
+        rise_first, rise_second = tau * (1 - first), tau * (1 - second)
+        self.pole = first * second
+        self.carry = second * (1 - first)
+        self.feed = 1 - second
+        self.from_state = (rise_first + first * rise_second) / period
+        self.from_before = (part - rise_first + (1 - first) * rise_second) / period
+        self.direct = (period - part - rise_second) / period
+        self.queue = [float(start)] * self.cycles
+        self.state = self.before = float(start)
+
+    def advance(self, offset):
+        """Average frequency offset over the cycle in which `offset` is newly held."""
+        self.queue.append(float(offset))
+        held = self.queue.pop(0)
+        averaged = self.from_state * self.state + self.from_before * self.before + self.direct * held
+        self.state = self.pole * self.state + self.carry * self.before + self.feed * held
+        self.before = held
+        return averaged
+
+    def transfer(self, z):
+        """The path's response at z = exp(j 2 pi f / reference)."""
+        z = np.asarray(z, dtype=complex)
+        state = (self.feed * z + self.carry) / (z * (z - self.pole))
+        return z ** -self.cycles * (self.from_state * state + self.from_before / z + self.direct)
 
 
 def timing_noise(frequency, phase_noise, f0, cycles, reference=REFERENCE, seed=1):
@@ -353,11 +384,9 @@ def run_loop(loop, dco, detector_noise=0.0, seed=2):
     error = np.zeros(dco.size)
     seen = np.zeros(dco.size)
     step = loop.step()
-    (now, before), (_, pole) = loop.fine_path()
-    pole = -pole
     drift = 0.0
     code = integral // fraction
-    offset = averaged = 0.0
+    path = FinePath(loop, loop.code - code)
     for k in range(dco.size):
         error[k] = drift + dco[k]
         seen[k] = error[k] + jitter[k]
@@ -367,9 +396,7 @@ def run_loop(loop, dco, detector_noise=0.0, seed=2):
         if k >= loop.latency:
             code = min(max(integral // fraction - decision * loop.kp, 0), 1023)
             integral = min(max(integral - int(decision * loop.ki * fraction), 0), 1023 * fraction)
-        averaged = now * (loop.code - code) + before * offset + pole * averaged
-        offset = loop.code - code
-        drift += step * averaged
+        drift += step * path.advance(loop.code - code)
     return error, seen
 
 
@@ -378,8 +405,7 @@ def linear_error_transfer(frequency, loop, detector_gain):
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / loop.reference)
     delay = z ** -1
     filtered = loop.kp + loop.ki * delay / (1 - delay)
-    numerator, denominator = loop.fine_path()
-    pole = (numerator[0] + numerator[1] * delay) / (denominator[0] + denominator[1] * delay)
+    pole = FinePath(loop).transfer(z)
     open_loop = detector_gain * loop.step() * delay ** (1 + loop.latency) * filtered * pole / (1 - delay)
     return np.abs(1 / (1 + open_loop)) ** 2
 

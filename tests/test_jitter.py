@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from scipy import integrate, signal, special, stats
+from scipy import integrate, special, stats
 
 from mahtix import jitter
 from mahtix.jitter import JitterError
@@ -284,35 +284,50 @@ def test_linear_transfer_suppresses_low_offsets_and_passes_high_ones():
     assert transfer[1] > 0.3
 
 
-@pytest.mark.parametrize("tau", [4.75e-9, 1e-9])
-def test_fine_path_averages_a_first_order_step_over_each_cycle(tau):
-    loop = jitter.Loop(F0, 0.251e6, fine_tau=tau)
-    numerator, denominator = loop.fine_path()
-    averaged = signal.lfilter(numerator, denominator, np.ones(12))
-    # Mean over cycle k of 1 - exp(-t / tau) for a code stepped at the start of cycle 0
+@pytest.mark.parametrize("tau, delay", [(4.75e-9, 0.0), (3.3e-9, 1.4e-9), (1e-9, 5.2e-9), (0.0, 1.4e-9)])
+def test_fine_path_averages_a_late_first_order_step_over_each_cycle(tau, delay):
+    loop = jitter.Loop(F0, 0.251e6, fine_tau=tau, fine_delay=delay)
+    path = jitter.FinePath(loop)
+    averaged = np.array([path.advance(1.0) for _ in range(12)])
+    # Mean over cycle k of 1 - exp(-(t - delay) / tau) after the delay, the code stepped at the start of cycle 0
     period = 1 / loop.reference
-    start = period * np.arange(12)
-    expected = 1 - tau / period * (np.exp(-start / tau) - np.exp(-(start + period) / tau))
+    time = np.linspace(0, 12 * period, 120001)
+    after = np.maximum(time - delay, 0.0)
+    answer = 1 - np.exp(-after / tau) if tau else (after > 0).astype(float)
+    expected = [integrate.trapezoid(answer[k * 10000:(k + 1) * 10000 + 1], time[k * 10000:(k + 1) * 10000 + 1]) / period
+                for k in range(12)]
 
-    np.testing.assert_allclose(averaged, expected, rtol=1e-9)
-    assert np.sum(numerator) / np.sum(denominator) == pytest.approx(1.0)
+    np.testing.assert_allclose(averaged, expected, atol=1e-4)
+
+
+@pytest.mark.parametrize("tau, delay", [(4.75e-9, 0.0), (3.3e-9, 1.4e-9), (1e-9, 5.2e-9)])
+def test_fine_path_transfer_is_the_transform_of_its_cycles(tau, delay):
+    loop = jitter.Loop(F0, 0.251e6, fine_tau=tau, fine_delay=delay)
+    path = jitter.FinePath(loop)
+    impulse = np.array([path.advance(1.0 if k == 0 else 0.0) for k in range(400)])
+    frequency = np.array([0.0, 1e6, 3e7, 1e8])
+    z = np.exp(2j * np.pi * frequency / loop.reference)
+    expected = [np.sum(impulse * value ** -np.arange(400)) for value in z]
+
+    np.testing.assert_allclose(jitter.FinePath(loop).transfer(z), expected, rtol=1e-9)
+    assert abs(expected[0]) == pytest.approx(1.0)
 
 
 def test_fine_path_without_a_pole_passes_the_code_at_once():
-    numerator, denominator = jitter.Loop(F0, 0.251e6).fine_path()
+    path = jitter.FinePath(jitter.Loop(F0, 0.251e6))
 
-    np.testing.assert_allclose(signal.lfilter(numerator, denominator, [0.0, 1.0, 1.0]), [0.0, 1.0, 1.0])
+    assert [path.advance(value) for value in (0.0, 1.0, 1.0)] == [0.0, 1.0, 1.0]
 
 
-@pytest.mark.parametrize("tau", [-1e-9, math.nan])
-def test_fine_path_rejects_a_garbled_time_constant(tau):
+@pytest.mark.parametrize("tau, delay", [(-1e-9, 0.0), (math.nan, 0.0), (1e-9, -1e-9), (1e-9, math.inf)])
+def test_fine_path_rejects_a_garbled_time_constant_or_dead_time(tau, delay):
     with pytest.raises(JitterError):
-        jitter.Loop(F0, 0.251e6, fine_tau=tau).fine_path()
+        jitter.FinePath(jitter.Loop(F0, 0.251e6, fine_tau=tau, fine_delay=delay))
 
 
 def test_fine_pole_delays_the_loop_in_both_models():
     fast = jitter.Loop(F0, 0.251e6)
-    slow = jitter.Loop(F0, 0.251e6, fine_tau=4.75e-9)
+    slow = jitter.Loop(F0, 0.251e6, fine_tau=3.3e-9, fine_delay=1.4e-9)
     frequency = np.array([1e6, 2e7])
     # The pole lags the open loop, so the error transfer peaks higher
     assert np.all(jitter.linear_error_transfer(frequency, slow, 1 / PS) > jitter.linear_error_transfer(frequency, fast, 1 / PS))
@@ -325,7 +340,7 @@ def test_fine_pole_delays_the_loop_in_both_models():
 
 
 def test_time_domain_loop_with_the_fine_pole_agrees_with_the_linearised_loop():
-    loop = jitter.Loop(F0, 0.28e6, fine_tau=4.75e-9)
+    loop = jitter.Loop(F0, 0.28e6, fine_tau=3.3e-9, fine_delay=1.4e-9)
     frequency, level, noise = white_fm(0.05 * PS)
     error, seen = jitter.run_loop(loop, noise)
     timed = jitter.psd_rms(*jitter.timing_psd(error))
