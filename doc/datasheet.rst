@@ -250,15 +250,17 @@ In lock the code alternates between 508 and 516 around an integral of 512, with 
 Jitter budget
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter below is an estimate from device noise and simulated sensitivities, on the schematic. ``make jitter`` runs ``python3 benches/jitter.py --corner ss --plot doc/plots/jitter_ss.png``, and the model bench can call the same estimate through ``budget(at)``. In each mode the bench takes these steps at band 2, fine 611 (4.0 GHz in reduced swing at ss, 125 C):
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter below is an estimate from device noise and simulated sensitivities, on the schematic. ``make jitter`` runs ``python3 benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png`` (two modes side by side unless you set ``JITTER_WORKERS=1``), and the model bench can call the same estimate through ``budget(at)``. In each mode the bench takes these steps at band 2, fine 611, which runs near 4.0 GHz in reduced swing at ss, 125 C. The band and code are constants of the bench, not searched, and the bench prints how far the ring runs from 4.0 GHz so that you can see when a resized core has moved them.
 
 1. The bias settles without the ring, as in the dco bench.
-2. One ring transient from that state gives the frequency, the differential slope of stage 2 where it crosses and the voltage of every ring node at that instant, then the delay caused by 24 charge kicks of 1.5 fC of alternating sign on ring2p at scattered phases (the impulse sensitivity function), then the fine gain from a step of 128 codes up and back.
-3. A .noise and .ac of the oscillator frozen at that instant (every ring node held by a source, sc_bias left out and pref held at its mean, the sparse solver) give the short-circuit noise current of stage 2's outputs, the sum of the noise currents of all eight ring nodes and the differential capacitance of stage 2.
+2. One ring transient from that state gives the frequency, the differential slope of stage 2 where it crosses and the voltage of every ring node at that instant, then the delay caused by 24 charge kicks of 1.5 fC of alternating sign on ring2p at scattered phases (the impulse sensitivity function), then a fine step of 128 codes up and back, each held 10 ns.
+3. A .noise and .ac of the oscillator frozen at that instant (every ring node held by a source, sc_bias left out and pref held at its mean, the sparse solver) give the short-circuit noise current of stage 2's outputs, the sum of the noise currents of all eight ring nodes, the noise on nbias and pbias and the differential capacitance of stage 2.
 
-The white noise of stage 2 sets a drifting Brownian ramp, whose last-passage time across the crossing is integrated numerically (the distribution is derived for a path that drifts away from the barrier once past it). Its spread is the single-stage jitter, the cycle jitter is that spread times the square root of eight, and L(f) = f0³ σc² / f². The slow noise of all eight nodes, flicker and the bias lines, enters through the DC term of the impulse sensitivity function. Both are turned into timing noise at the reference rate and run through a seeded time-domain model of the tracking gear (KP = 4 codes, KI = 1/16 code, two reference cycles of latency, the measured fine gain), whose output is integrated from 100 kHz to 100 MHz. The loop linearised with the detector gain of its own input jitter is printed beside it. The first-passage form, the last-passage form and its Monte Carlo check are in ``tests/test_jitter.py``. The worked examples of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time" (Section V.B) give 1.1 and 2.6 ps of first-passage cycle jitter, which the tests reproduce, and 2 and 4 ps of last-passage cycle jitter, which a drifting ramp does not: at their noise levels the two forms agree within 0.01 %. The paper's equation 23 as printed, whose inner term drifts towards the barrier, puts the crossing at 1.5 stage delays with 0.71 times the first-passage spread at low noise.
+The fine gain is the settled one. The frequency of every whole period around the step up and back is fitted with a base, a linear drift and a first-order response to each step after a dead time (``settled_step`` in ``mahtix/loop_measure.py``, seeded by the loop bench's ``step_time_constant``). The bench prints the gain read over the last 3 ns of each hold beside it.
 
-The figures of ``make jitter`` on the code of this commit, all estimates from device noise on the schematic:
+The white noise of stage 2 sets a drifting Brownian ramp, whose last-passage time across the crossing is integrated numerically (the distribution is derived for a path that drifts away from the barrier once past it). Its spread is the single-stage jitter, the cycle jitter is that spread times the square root of eight, and L(f) = f0³ σc² / f². The slow noise of all eight nodes, flicker and the bias lines, enters through the DC term of the impulse sensitivity function. Both are turned into timing noise at the reference rate and run through a seeded time-domain model of the tracking gear (KI = 1/16 code, two reference cycles of latency, the settled fine gain), whose output is integrated from 100 kHz to 100 MHz. The model's fine path holds each code for a reference cycle and answers it with the fitted dead time and first-order pole, both taken exactly over the cycle. The loop runs at KP = 2, 4 and 8 codes, and the specification's rows take KP = 4, the logic's own. The loop's bandwidth is read from the in-loop curve as the lowest offset at which the in-loop timing noise, summed in tenth-of-a-decade bands, rises to half the free-running noise. The loop linearised with the detector gain of its own input jitter is printed beside it. The first-passage form, the last-passage form and its Monte Carlo check are in ``tests/test_jitter.py``. The worked examples of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time" (Section V.B) give 1.1 and 2.6 ps of first-passage cycle jitter, which the tests reproduce, and 2 and 4 ps of last-passage cycle jitter, which a drifting ramp does not: at their noise levels the two forms agree within 0.01 %. The paper's equation 23 as printed, whose inner term drifts towards the barrier, puts the crossing at 1.5 stage delays with 0.71 times the first-passage spread at low noise.
+
+The figures below come from one run of ``make jitter JITTER_WORKERS=1`` at ss on commit 2269300, whose circuits are those of this commit, with the two modes one after the other and other runs on the machine. All are estimates from device noise on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -267,51 +269,66 @@ The figures of ``make jitter`` on the code of this commit, all estimates from de
      - Reduced swing (200 mV)
      - Fallback (400 mV)
    * - Frequency at band 2, fine 611
-     - 3.998 GHz
-     - 3.661 GHz
+     - 3.984 GHz
+     - 3.714 GHz
    * - Stage 2 slope at its crossing, differential
-     - 4.35 mV/ps
-     - 9.30 mV/ps
+     - 4.43 mV/ps
+     - 9.91 mV/ps
    * - Differential capacitance of stage 2
      - 155.1 fF
-     - 155.7 fF
+     - 155.8 fF
    * - White differential noise current of stage 2
      - 24.0 pA/rtHz
-     - 23.8 pA/rtHz
+     - 23.9 pA/rtHz
    * - Single-stage jitter, first passage and last passage
-     - 140.7 and 140.7 fs
-     - 67.9 and 67.9 fs
+     - 138.4 and 138.4 fs
+     - 63.5 and 63.5 fs
    * - Cycle jitter of the free-running ring
-     - 0.398 ps
-     - 0.192 ps
-   * - Noise on pbias and on nbias at 1 MHz
-     - 147 and 10.2 nV/rtHz
-     - 114 and 9.1 nV/rtHz
+     - 0.391 ps
+     - 0.180 ps
+   * - Noise on pbias and on nbias at 1 MHz (``pbias_noise_rs_nv_1mhz``, ``pbias_noise_fb_nv_1mhz``)
+     - 142.6 and 10.3 nV/rtHz
+     - 120.7 and 13.4 nV/rtHz
    * - DC term of the impulse sensitivity function
-     - -0.049 ps/fC
+     - -0.051 ps/fC
      - -0.037 ps/fC
-   * - Fine gain
-     - 0.116 MHz a code
-     - 0.123 MHz a code
-   * - Loop with the ring's white noise alone
-     - 4.84 ps
-     - 1.69 ps
-   * - Loop with the slow noise through the ISF alone
-     - 22.2 ps
-     - 20.4 ps
-   * - Loop without noise (its limit cycle)
-     - 0.67 ps
-     - 0.78 ps
-   * - Loop with all of the ring's noise, time domain (linearised)
-     - 45.4 ps (39.1 ps)
-     - 29.0 ps (32.9 ps)
-   * - Reference and divider
-     - 1.0 ps
-     - 1.0 ps
-   * - Random jitter, 100 kHz to 100 MHz (``rj_rs_ps``, ``rj_fb_ps``)
-     - 45.4 ps
-     - 29.1 ps
+   * - Fine gain settled, fitted (``fine_gain_rs_mhz``, ``fine_gain_fb_mhz``)
+     - 0.2666 MHz a code
+     - 0.1247 MHz a code
+   * - Fine step's dead time and time constant, fitted
+     - 1.44 and 3.34 ns
+     - 0.00 and 2.28 ns
+   * - Fine gain read over the last 3 ns of each 10 ns hold
+     - 0.2077 MHz a code
+     - 0.1236 MHz a code
+   * - Free-running ring, 100 kHz to 100 MHz
+     - 48.0 ps
+     - 51.8 ps
+   * - Loop at KP = 4 with the ring's white noise alone
+     - 4.31 ps
+     - 1.77 ps
+   * - Loop at KP = 4 with the slow noise through the ISF alone
+     - 11.9 ps
+     - 25.4 ps
+   * - Loop at KP = 4 without noise (its limit cycle, not random jitter)
+     - 2.28 ps
+     - 0.96 ps
+   * - Random jitter at KP = 2, step of 0.54 and 0.27 ps a reference cycle (``rj_rs_kp2_ps``, ``rj_fb_kp2_ps``)
+     - 44.1 ps (linearised 37.4 ps)
+     - 82.1 ps (linearised 70.5 ps)
+   * - Random jitter at KP = 4, step of 1.07 and 0.54 ps a reference cycle (``rj_rs_ps``, ``rj_fb_ps``)
+     - 22.2 ps (linearised 20.4 ps)
+     - 34.3 ps (linearised 37.5 ps)
+   * - Random jitter at KP = 8, step of 2.14 and 1.07 ps a reference cycle (``rj_rs_kp8_ps``, ``rj_fb_kp8_ps``)
+     - 14.1 ps (linearised 12.7 ps)
+     - 17.2 ps (linearised 21.8 ps)
+   * - Loop bandwidth from the in-loop curve at KP = 2, 4 and 8 (KP = 4 is ``loop_bandwidth_rs_mhz``, ``loop_bandwidth_fb_mhz``)
+     - 0.355, 0.957 and 3.000 MHz
+     - 0.173, 0.342 and 1.355 MHz
+   * - Loop bandwidth of the linearised loop at KP = 2, 4 and 8
+     - 0.382, 0.629 and 1.796 MHz
+     - 0.207, 0.286 and 0.571 MHz
 
-The DC term of the impulse sensitivity function was checked by a scratch ring transient at ss from the same settled bias, with 5 uA injected into each of the eight ring nodes for 6 ns: the frequency rose by 0.206 % in reduced swing and 0.138 % in fallback, where the DC term predicts 0.197 % and 0.146 %.
+Every random jitter figure holds the reference and the divider at the plan's 1.0 ps, added root-sum-square, because they have no noise estimate yet. The DCO's share at KP = 4 is 22.2 ps in reduced swing and 34.2 ps in fallback, far over its 2.5 ps budget, and both rows of the specification (5.0 and 4.0 ps) are missed at every KP tried. The slow noise through the DC term of the impulse sensitivity function is the largest source (11.9 ps alone in reduced swing and 25.4 ps in fallback, against 4.3 and 1.8 ps for the ring's white noise). On the circuits of the first budget, a scratch rerun of the reduced-swing noise deck with the replica's resistor ladders noiseless cut pbias's noise at 1 MHz from 147 to 41 nV/rtHz, so those ladders are the first suspect for the noise on pbias, which drives all eight loads together. On the same circuits a scratch ring transient with 5 uA injected into each of the eight ring nodes for 6 ns raised the frequency by 0.206 % in reduced swing and 0.138 % in fallback, where the DC term predicted 0.197 % and 0.146 %. The loop's bandwidth at KP = 4 is 0.96 MHz in reduced swing and 0.34 MHz in fallback, so the loop suppresses little of that noise inside the 100 kHz to 100 MHz band. At ss the estimate falls as KP rises from 2 to 8 in both modes, so a larger proportional step is the better one for today's noise. The logic's KP stays at 4 until the noise on pbias is reduced and the sweep is run again, because the optimum moves with that noise. The fallback point runs at 3.71 GHz, 7 % below 4.0 GHz, since band 2, fine 611 is the reduced-swing point.
 
-The DCO's share is 45.4 ps in reduced swing and 29.0 ps in fallback, far over its 2.5 ps budget, and both rows of the specification (5.0 and 4.0 ps) are missed. The noise on pbias, which drives all eight loads together, is the largest source, and most of it is the thermal noise of the replica's resistor ladders (a scratch rerun of the reduced-swing noise deck with those resistors noiseless cut pbias's noise at 1 MHz from 147 to 41 nV/rtHz), and at ss the tracking gear's step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's random walk of about 1.6 ps, so the loop cannot follow the oscillator (``doc/failures.rst``). The ring and its bias are to be resized from this estimate. Note the limits of the estimate: sc_bias's own noise is left out, the reference and the divider carry the plan's 1.0 ps allotment because they have no noise estimate yet, the fine DAC's step errors are not modelled, and the noise of the frozen instant at stage 2's crossing stands for the whole cycle. ``doc/plots/jitter_ss.png`` shows the phase noise by source. The ngspice runs of one mode took 422 s of one core in reduced swing and 346 s in fallback (bias settling 232 and 167 s, the ring transient 185 and 176 s at a 1 ps step, the noise analyses 5 and 3 s), past the 4 minutes aimed at, and ``make jitter`` took 7.2 minutes with the two modes side by side and other runs on the machine.
+Note the limits of the estimate: sc_bias's own noise is left out, the fine DAC's step errors are not modelled, the noise of the frozen instant at stage 2's crossing stands for the whole cycle, and the fine path's response is fitted at one band and code. ``doc/plots/jitter_ss.png`` shows the phase noise by source, the in-loop curves at KP = 4 and the bandwidth. The ngspice runs took 257 s of one core in reduced swing and 239 s in fallback (bias settling 131 and 109 s, the ring transient 125 and 128 s at a 1 ps step, the noise analyses 2 s each), and the whole ``make jitter`` took 503 s (501 s of user and 2 s of system CPU) with the modes one after the other.

@@ -216,5 +216,8 @@ The settling run left gear 0 before its integral had rung down
 Jitter
 ------
 
+The jitter bench read less than half of the fine gain at ss
+   Symptom: the jitter bench held each fine code 6 ns and read the last 3 ns, and on commit dc36c16 it gave 0.107 MHz a code in reduced swing and 0.098 MHz in fallback at ss, 125 C, where the loop bench reads 0.251 MHz a code over 16 ns holds. The loop model then took the tracking gear's step as 0.46 ps a reference cycle, not about 1.0 ps, and the estimate came to 49.0 ps in reduced swing. Cause: at ss the ring answers a fine step in reduced swing after a dead time of 1.44 ns with a time constant of 3.34 ns, so a 6 ns hold ends well before the frequency settles. Even a 10 ns hold read 0.2077 MHz a code at its end. Fix: the bench holds each code 10 ns and fits the settled step with its dead time, time constant and a linear drift (``settled_step``), and the loop model's fine path carries that dead time and pole. Run: ``make jitter JITTER_WORKERS=1`` at ss on commit 2269300 (estimate from device noise, schematic), which read 0.2666 MHz a code in reduced swing and 0.1247 MHz in fallback, where the step settles in a few nanoseconds with no dead time.
+
 The oscillator's random jitter is many times its budget at ss
-   Symptom: at ss, 125 C, band 2, fine 611, the locked loop's random jitter from 100 kHz to 100 MHz is estimated at 45.4 ps in reduced swing and 29.0 ps in fallback, against 5.0 and 4.0 ps, and the DCO's part alone at 45.4 and 29.0 ps against its 2.5 ps. Cause: two effects add. First, the noise on pbias (147 nV/rtHz at 1 MHz in reduced swing, flat to about 30 MHz) drives all eight loads together, and the ring turns that common current into frequency through the DC term of its impulse sensitivity function; alone it gives 22.2 ps in the loop. Most of that noise is the thermal noise of the replica's resistor ladders, 160 to 400 kohm each: with them made noiseless in a scratch rerun of the reduced-swing noise deck, pbias carried 41 nV/rtHz at 1 MHz and the eight nodes' summed current 0.46 nA/rtHz in place of 1.69 nA/rtHz. Second, at ss the fine gain is 0.116 MHz a code, so the tracking gear's proportional step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's own white random walk of about 1.6 ps a reference cycle (0.40 ps of cycle jitter over 16 periods), and the bang-bang loop cannot follow the oscillator (its detector sees 66 ps rms). The white noise of the delay cells alone gives 4.8 ps through the loop, and the last-passage correction is below 0.01 % at the ring's noise ratio of 0.0045. Fix: none yet. The replica's ladder noise on pbias and the fine gain at ss are to be set from this estimate when the ring and its bias are resized. Run: ``make jitter`` at ss on the schematic (estimate from device noise).
+   Symptom: at ss, 125 C, band 2, fine 611, the locked loop's random jitter from 100 kHz to 100 MHz is estimated at 45.4 ps in reduced swing and 29.0 ps in fallback, against 5.0 and 4.0 ps, and the DCO's part alone at 45.4 and 29.0 ps against its 2.5 ps. Cause: two effects add. First, the noise on pbias (147 nV/rtHz at 1 MHz in reduced swing, flat to about 30 MHz) drives all eight loads together, and the ring turns that common current into frequency through the DC term of its impulse sensitivity function; alone it gives 22.2 ps in the loop. Most of that noise is the thermal noise of the replica's resistor ladders, 160 to 400 kohm each: with them made noiseless in a scratch rerun of the reduced-swing noise deck, pbias carried 41 nV/rtHz at 1 MHz and the eight nodes' summed current 0.46 nA/rtHz in place of 1.69 nA/rtHz. Second, at ss the fine gain is 0.116 MHz a code, so the tracking gear's proportional step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's own white random walk of about 1.6 ps a reference cycle (0.40 ps of cycle jitter over 16 periods), and the bang-bang loop cannot follow the oscillator (its detector sees 66 ps rms). The white noise of the delay cells alone gives 4.8 ps through the loop, and the last-passage correction is below 0.01 % at the ring's noise ratio of 0.0045. Fix: none yet. The replica's ladder noise on pbias and the fine gain at ss are to be set from this estimate when the ring and its bias are resized. Run: ``make jitter`` at ss on the schematic (estimate from device noise). The fine gain of 0.116 MHz a code was in part the bench's misreading (the entry above). With the settled gain, the fine path's delay in the loop model and the circuits of commit 2269300, the estimate at KP = 4 is 22.2 ps in reduced swing and 34.3 ps in fallback, with the slow noise through the ISF still the largest source and pbias carrying 142.6 nV/rtHz at 1 MHz.

@@ -35,7 +35,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Model against transistors, phase step | at most 20 % | 11.95 % at tt; 153.4 % at ff, -40 C; 126.1 % at tt in fallback; no figure at ss, 125 C, where the fitted run did not recover within the ten cycles | model and schematic, loop bench | not met at ff and ss |
 | Reference spur, tracking gear | at most -35 dBc | -35.81 dBc at ff, -40 C, -54.1 dBc at tt (-60.4 dBc in fallback) and -61.7 dBc at ss, 125 C over the ten closed cycles, which hold the reference step | schematic, loop bench | met |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.83 mW over the ten closed cycles at tt (6.49 mW in fallback) | schematic, loop bench | met |
-| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 45.4 ps and 29.1 ps, estimated from device noise (`make jitter`) | estimate, schematic noise | not met |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 22.2 ps and 34.3 ps at KP = 4 (14.1 and 17.2 ps at KP = 8), estimated from device noise (`make jitter` on commit 2269300) | estimate, schematic noise | not met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 27 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
 | Quadrature, detector offset, lock time, flow | see the specification | | | not built yet |
 
