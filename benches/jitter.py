@@ -149,7 +149,7 @@ def fine_step(reference, step_at):
     if gain <= 0:
         raise spice.SimulationError(f"the fine step of {FINE_STEP} codes moved the ring {step / 1e6:+.2f} MHz")
 
-    # Read each hold's end as the bench did before the fit
+    # Gain over the end of each hold, for comparison
     found = []
     for end in (step_at, *(steps + FINE_HOLD_S)):
         inside = window(edges, end - FINE_WINDOW_S, end)

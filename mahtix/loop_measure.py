@@ -62,7 +62,7 @@ def step_time_constant(edges, step_time):
     return float(after_time[k - 1] + fraction * (after_time[k] - after_time[k - 1]) - step_time)
 
 
-def settled_step(edges, step_times, signs, hold_limit=None):
+def settled_step(edges, step_times, signs):
     """Settled size in Hz, time constant and dead time of a frequency step applied at step_times with
     signs (+1 up, -1 down), from the oscillator's rising edges. The frequency of each whole period is
     fitted with a base, a linear drift and a first-order response to every step after a dead time, so
@@ -76,7 +76,7 @@ def settled_step(edges, step_times, signs, hold_limit=None):
         raise MeasureError("signs must be +1 or -1")
     if step_times[0] <= edges[1] or step_times[-1] >= edges[-9]:
         raise MeasureError("the steps must fall inside the edges, with periods before the first and after the last")
-    longest = hold_limit or float(np.max(np.diff(np.append(step_times, edges[-1]))))
+    longest = float(np.max(np.diff(np.append(step_times, edges[-1]))))
 
     # Whole periods that hold no step, each placed at its middle
     starts, ends = edges[:-1], edges[1:]
