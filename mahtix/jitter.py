@@ -302,10 +302,55 @@ class Loop:
     reference: float = REFERENCE
     # The oscillator's own lock code falls between two codes, so the loop dithers as in silicon
     code: float = 512.3
+    # The oscillator's answer to a fine step: a dead time, then a first-order pole, in seconds
+    fine_tau: float = 0.0
+    fine_delay: float = 0.0
 
     def step(self):
         """Timing change of the divider edge a reference cycle for one code, in seconds."""
         return self.fine_gain / (self.reference * self.f0)
+
+
+class FinePath:
+    """The fine path from the code offset held over each reference cycle to the frequency offset averaged
+    over that cycle, in codes: a dead time, then a first-order pole, each taken exactly with the hold.
+    The state is the pole's output at the cycle's start and the offset held one cycle before, both
+    starting at `start`."""
+
+    def __init__(self, loop, start=0.0):
+        tau, delay = float(loop.fine_tau), float(loop.fine_delay)
+        if not (math.isfinite(tau) and math.isfinite(delay)) or tau < 0 or delay < 0:
+            raise JitterError(f"the fine path's time constant and dead time must be finite and not negative, "
+                              f"got {tau!r} and {delay!r}")
+        period = 1 / loop.reference
+        self.cycles = int(delay // period)
+        part = delay - self.cycles * period
+        first = math.exp(-part / tau) if tau else 0.0
+        second = math.exp(-(period - part) / tau) if tau else 0.0
+        rise_first, rise_second = tau * (1 - first), tau * (1 - second)
+        self.pole = first * second
+        self.carry = second * (1 - first)
+        self.feed = 1 - second
+        self.from_state = (rise_first + first * rise_second) / period
+        self.from_before = (part - rise_first + (1 - first) * rise_second) / period
+        self.direct = (period - part - rise_second) / period
+        self.queue = [float(start)] * self.cycles
+        self.state = self.before = float(start)
+
+    def advance(self, offset):
+        """Average frequency offset over the cycle in which `offset` is newly held."""
+        self.queue.append(float(offset))
+        held = self.queue.pop(0)
+        averaged = self.from_state * self.state + self.from_before * self.before + self.direct * held
+        self.state = self.pole * self.state + self.carry * self.before + self.feed * held
+        self.before = held
+        return averaged
+
+    def transfer(self, z):
+        """The path's response at z = exp(j 2 pi f / reference)."""
+        z = np.asarray(z, dtype=complex)
+        state = (self.feed * z + self.carry) / (z * (z - self.pole))
+        return z ** -self.cycles * (self.from_state * state + self.from_before / z + self.direct)
 
 
 def timing_noise(frequency, phase_noise, f0, cycles, reference=REFERENCE, seed=1):
@@ -341,6 +386,7 @@ def run_loop(loop, dco, detector_noise=0.0, seed=2):
     step = loop.step()
     drift = 0.0
     code = integral // fraction
+    path = FinePath(loop, loop.code - code)
     for k in range(dco.size):
         error[k] = drift + dco[k]
         seen[k] = error[k] + jitter[k]
@@ -350,7 +396,7 @@ def run_loop(loop, dco, detector_noise=0.0, seed=2):
         if k >= loop.latency:
             code = min(max(integral // fraction - decision * loop.kp, 0), 1023)
             integral = min(max(integral - int(decision * loop.ki * fraction), 0), 1023 * fraction)
-        drift += step * (loop.code - code)
+        drift += step * path.advance(loop.code - code)
     return error, seen
 
 
@@ -359,7 +405,8 @@ def linear_error_transfer(frequency, loop, detector_gain):
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / loop.reference)
     delay = z ** -1
     filtered = loop.kp + loop.ki * delay / (1 - delay)
-    open_loop = detector_gain * loop.step() * delay ** (1 + loop.latency) * filtered / (1 - delay)
+    pole = FinePath(loop).transfer(z)
+    open_loop = detector_gain * loop.step() * delay ** (1 + loop.latency) * filtered * pole / (1 - delay)
     return np.abs(1 / (1 + open_loop)) ** 2
 
 
@@ -375,3 +422,42 @@ def psd_rms(frequency, psd, band=BAND):
     if inside.sum() < 4:
         raise JitterError("the PSD has too few bins in the band")
     return math.sqrt(float(np.sum(psd[inside])) * (frequency[1] - frequency[0]))
+
+
+def loop_bandwidth(frequency, in_loop, free_running, per_decade=10):
+    """Lowest offset at which the in-loop PSD rises to half the free-running one, the -3 dB corner of
+    the loop's error transfer. Both PSDs are summed in bands of 1/per_decade decade first, so that the
+    scatter of a periodogram does not move the corner."""
+    frequency = np.asarray(frequency, dtype=float)
+    in_loop = np.asarray(in_loop, dtype=float)
+    free_running = np.asarray(free_running, dtype=float)
+    if not (frequency.shape == in_loop.shape == free_running.shape) or frequency.ndim != 1 or frequency.size < 8:
+        raise JitterError("the bandwidth needs at least eight frequencies with one value of each PSD")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(in_loop)) and np.all(np.isfinite(free_running))):
+        raise JitterError("frequencies and PSDs must be finite")
+    if np.any(np.diff(frequency) <= 0) or np.any(in_loop < 0) or np.any(free_running < 0):
+        raise JitterError("frequencies must rise and PSDs must not be negative")
+
+    # Sum both PSDs in log-spaced bands
+    keep = frequency > 0
+    frequency, in_loop, free_running = frequency[keep], in_loop[keep], free_running[keep]
+    count = max(int(np.ceil(per_decade * np.log10(frequency[-1] / frequency[0]))), 1)
+    band = np.minimum((per_decade * np.log10(frequency / frequency[0])).astype(int), count - 1)
+    centres, ratios = [], []
+    for index in np.unique(band):
+        inside = band == index
+        if free_running[inside].sum() > 0:
+            centres.append(np.exp(np.mean(np.log(frequency[inside]))))
+            ratios.append(in_loop[inside].sum() / free_running[inside].sum())
+    centres, ratios = np.array(centres), np.array(ratios)
+    if centres.size < 2 or ratios[0] >= 0.5:
+        raise JitterError("the loop does not suppress the lowest offsets to half, so it has no corner")
+    above = np.flatnonzero(ratios >= 0.5)
+    if above.size == 0:
+        raise JitterError("the in-loop PSD never rises to half the free-running one")
+
+    # Interpolate log ratio against log frequency across the first rise through one half
+    k = above[0]
+    low, high = np.log(ratios[k - 1]) if ratios[k - 1] > 0 else -700.0, np.log(ratios[k])
+    share = (np.log(0.5) - low) / (high - low)
+    return float(np.exp(np.log(centres[k - 1]) + share * np.log(centres[k] / centres[k - 1])))
