@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: a fitted settling run and ten transistor cycles started in lock"""
+"""Loop bench: a fitted settling run and closed transistor cycles started in lock"""
 import argparse
 import os
 import sys
@@ -55,15 +55,20 @@ SETTLE_MINUTES_A_CYCLE = 0.05
 LONG_CYCLES = 300
 
 # Transistor run: the codes on the lines from time zero, the same mode, fine code and band written to
-# the logic at edges 2 to 4 after the reset, the loop closed at CLOSE; a first pass in hold measures the divider over the periods from CLOSE on, and the run
-# proper closes the loop for CLOSED_CYCLES with the reference stepped PHASE_STEP later at edge
-# CLOSE + STEP_CYCLE
+# the logic at edges 2 to 4 after the reset, the loop closed at CLOSE. A first pass in hold measures
+# the divider over the periods from CLOSE on, and the run proper closes the loop for CLOSED_CYCLES
+# with the reference stepped PHASE_STEP later at edge CLOSE + STEP_CYCLE.
 CLOSE = 5
 HOLD_PERIODS = 2
 MIN_GAIN_SPAN = 4
-CLOSED_CYCLES = 10
+# Ten closed cycles hold only two code steps of a correct loop: the one from the start and the one
+# after the step, whose recovery then takes the rest (every transistor run of the preset start, at
+# 12 ps). A cycle model of the tracking gear with the measured gains, time constants and two or three
+# cycles of latency reaches the recovery's turn, and so a third code step, at every corner within 18
+# cycles with a 6 ps step, which still recovers 5 ps or more over four cycles or more.
+CLOSED_CYCLES = 18
 STEP_CYCLE = 3
-PHASE_STEP = 12e-12
+PHASE_STEP = 6e-12
 START_ERROR = 5e-12
 START_BOUND = 10e-12
 SIGN_THRESHOLD = 3e-12
@@ -73,6 +78,10 @@ OFFSET_BOUND_LSB = 1.0
 # periods of the FIT_LEAD cycles before the loop closes.
 MIN_DECISIONS = 4
 MIN_CODE_STEPS = 3
+# The whole deck departs from its fitted response to the code steps by up to 0.6 MHz (2 LSB) over the
+# closed cycles at tt in fallback, so steps of fewer than KP codes (the integral's) are left out of
+# that check, while every step is judged against its decision
+LEAST_FITTED_STEP = 4
 LATENCY = 2
 FIT_LEAD = 2
 # The recovery after the step must be at least this share of the fitted model's
@@ -380,8 +389,10 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
 def judge_cycles(waves, edges, at, corrected, whole_gain, tau):
     """Every check of the closed transistor cycles but the recovery, which needs the fitted run, with
     power and spur over the cycles."""
+    # The decisions of the LATENCY edges before the close make the first code steps
     reference, div = detector_edges(waves, at.vdd)
-    reference = reference[reference > edges[CLOSE] - PERIOD / 2][:CLOSED_CYCLES]
+    decided = reference[reference > edges[CLOSE - LATENCY] - PERIOD / 2][:CLOSED_CYCLES + LATENCY]
+    reference = decided[LATENCY:]
     errors, slips = measure.edge_pairs(reference, div, PERIOD)
 
     # What remains of the offset: the divider's frequency over the cycles before the step, less what
@@ -392,7 +403,8 @@ def judge_cycles(waves, edges, at, corrected, whole_gain, tau):
                  - (codes_before.mean() - corrected))
 
     # Count, sign and reversal checks
-    early = (np.interp(reference + DECISION_DELAY, waves["time"], waves["v(xmahtix.early)"]) > at.vdd / 2).astype(float)
+    decisions = (np.interp(decided + DECISION_DELAY, waves["time"], waves["v(xmahtix.early)"]) > at.vdd / 2).astype(float)
+    early = decisions[LATENCY:]
     clock = measure.crossings(waves["time"], waves["v(xmahtix.clk_q)"], at.vdd / 2)
     closed_div = div[(div > reference[0] - PERIOD / 2) & (div < reference[-1] + PERIOD / 2)]
     counts, _ = loop_measure.count_errors(closed_div, clock, DIVIDE)
@@ -405,10 +417,10 @@ def judge_cycles(waves, edges, at, corrected, whole_gain, tau):
     step_times, step_sizes = step_times[keep], step_sizes[keep]
     follow, followed, code_errors, code_judged = 0, 0, None, None
     if step_times.size:
-        follow, followed = loop_measure.code_follow_errors(reference, early, step_times, step_sizes, LATENCY)
+        follow, followed = loop_measure.code_follow_errors(decided, decisions, step_times, step_sizes, LATENCY)
         fitted_div = div[(div > edges[CLOSE - FIT_LEAD] - PERIOD / 2) & (div < reference[-1] + PERIOD / 2)]
         code_errors, code_judged, _ = loop_measure.fitted_code_step_errors(step_times, step_sizes, fitted_div, DIVIDE,
-                                                                          whole_gain, tau)
+                                                                          whole_gain, tau, least=LEAST_FITTED_STEP)
     codes = fine_codes(waves, reference + DECISION_DELAY, at.vdd)
     for cycle, (value, decision, code) in enumerate(zip(errors, early, codes)):
         print(f"cycle {cycle:2d}: divider {1e12 * value:+7.2f} ps, {'early' if decision else 'late '}, fine {code}",
@@ -579,13 +591,14 @@ def main():
     transistor = transistor_run(at, base, fit.band0, fine, fit.fine_lsb, fit.tau, mode, spent)
 
     # Compare the recovery from the step with the fitted model's over the same cycles, from the step to
-    # the first turned decision. The reference steps later, so a loop that recovers has a rising phase.
+    # the first decision against the step's. The reference steps later, so a loop that recovers has a
+    # rising phase.
     slope, slope_model, step_error, model_errors = None, None, None, None
     try:
         model_errors, cpu = model_step(at, fit, fit.band0, transistor["corrected"], transistor["frequency"],
                                        transistor["errors"][0], mode)
         cpu_note("fitted step run", cpu, spent)
-        end = loop_measure.recovery_end(transistor["early"], STEP_CYCLE)
+        end = loop_measure.recovery_end(transistor["early"], STEP_CYCLE, int(PHASE_STEP > 0))
         slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE, end)
         slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE, end)
         print(f"recovery over cycles {STEP_CYCLE} to {max(end, STEP_CYCLE + 2)}: transistors {1e12 * slope:+.3f} ps, "

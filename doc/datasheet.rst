@@ -139,12 +139,12 @@ Settling run (fitted model)
    The Verilog-A oscillator takes the band frequencies met in the search, the fine gain and the time constant, and the Verilog-A divider the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. Its mean code over the held cycles is the transistor run's start.
 
 Transistor run (schematic)
-   The whole deck starts from the oscillator's settled state, with the divider, detector and interface taken from a short run of the whole deck. Two passes in hold, with the mode, fine code and band written at the second to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the settling run's code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by; it gives the whole deck's own fine gain and the place as it comes with the pre-roll's band write met at the ring's new point in its cycle. The run proper loads the code corrected once more through FINE, which also loads the integral, and takes the ring's nodes as many periods further again as the second pass's place calls for. It then runs ten closed cycles in the tracking gear with the reference stepped 12 ps later at the third. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step moves the divider period the right way within two periods, and the decisions reverse at least once. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles.
+   The oscillator settles again at the settling run's band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Two passes in hold, with the mode, fine code and band also written to the logic at the second to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the settling run's code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by; it gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The run proper loads the code corrected once more through FINE, which also loads the integral, and takes the ring's nodes as many periods further again as the second pass's place calls for. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when the run passes.
 
 Step agreement (fitted model)
    The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
 
-Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, and the logic resets to reduced swing. In fallback the whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_fallback``), which holds the fallback line high from time zero until the logic's own fallback output first rises at the mode write, as for a logic that left reset long before in fallback. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
+Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
 The loop bench was run outside signoff in reduced swing at tt, ss, 125 C and ff, -40 C on the circuits and reduced-swing code of this commit (commit 5fca6a3, whose netlists and reduced-swing runs are the same), three runs side by side with other runs on the machine, and in fallback at tt on the code of this commit with up to seven other runs beside it.
 

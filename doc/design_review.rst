@@ -1,7 +1,7 @@
 MAHTIX design review
 ====================
 
-The plan was first reviewed before any circuit was drawn, from the specification and the plan alone. Each finding was worked as a concrete failing case and fixed in the plan (cases 1 to 10), and a second reading of the plan added cases 11 to 13. Cases 14 to 22 come from the first transistor loop, from its measured runs of the schematic and from arithmetic on its sizes. Cases 23 to 27 come from a reading of the revised plan, worked by arithmetic, and case 28 from a check of the jitter model's reference paper. The last column names the test or run that covers each fix, or says plainly that it is not built yet. Cases 16 and 17 are open, with no fix chosen. Every row of the specification that a case leaves unmet stands in ``signoff/pending`` with its reason.
+The plan was first reviewed before any circuit was drawn, from the specification and the plan alone. Each finding was worked as a concrete failing case and fixed in the plan (cases 1 to 10), and a second reading of the plan added cases 11 to 13. Cases 14 to 22 come from the first transistor loop, from its measured runs of the schematic and from arithmetic on its sizes. Cases 23 to 27 come from a reading of the revised plan, worked by arithmetic, case 28 from a check of the jitter model's reference paper, and cases 29 to 46 from a reading of the loop proof's schematics, benches and logs and of the revised plan. The last column names the test or run that covers each fix, or says plainly that it is not built yet. Cases 16 and 17 are open, with no fix chosen. Every row of the specification that a case leaves unmet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,96 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - serious
      - The inner term is derived afresh for a path that starts above the barrier and drifts away from it, and the three pytest checks of the budget decide. The worked examples are kept as comparison cases that are expected to disagree, not tuned to match. The ring's jitter then follows from its noise current and power rather than from the last-passage correction.
      - Not built yet: the jitter budget and its pytest checks (first passage against the inverse Gaussian, last passage against a seeded Monte Carlo within 5 %, convergence at low noise), and the model rows ``rj_rs`` and ``rj_fb``. The Monte Carlo that gave the figures of this case (200,000 paths, 20,000 steps a cell period) is not part of the project.
+   * - 29
+     - pbias carries 147 nV/rtHz at 1 MHz at ss, flat to about 30 MHz, and its slow noise alone gives 22 ps through the loop. The swing reference node (about 129 kohm with 50 fF) and the sense ladder (about 200 kohm) reach the amplifier's input, and the 1:2 sense divider doubles them.
+     - serious
+     - Both ladders at about a hundred times today's current, with no slow filter, and a wider amplifier input pair.
+     - Not built yet. ``make jitter`` prints ``pbias_noise_rs_nv_1mhz`` (142.6 nV/rtHz at ss on commit 2269300).
+   * - 30
+     - The jitter bench read the fine gain at 0.46 of its settled value (0.116 where the loop bench reads 0.251 MHz a code at ss), because it held each code 6 ns against a 4.75 ns response, and ``make jitter`` had lost its recipe.
+     - serious
+     - Fit the step with its dead time and time constant, and put the fine path's pole and delay into the loop model.
+     - Built. ``mahtix.loop_measure.settled_step`` with a pytest case of a 4.75 ns response read within 2 %, and ``make jitter`` (0.267 MHz a code at ss in reduced swing).
+   * - 31
+     - With the gain read correctly, KP = 4 gives about 1.0 ps a reference cycle at ss, near the optimum for the ring's walk, but today's pbias noise still leaves about 6.4 ps at any KP.
+     - moderate
+     - Keep KP = 4 unless the rerun shows another optimum, and check the tracking gains at tt and ff.
+     - Partly built. ``make jitter`` prints the estimate at KP 2, 4 and 8 at ss (22.2, 14.1 ps at KP 4 and 8 in reduced swing); tt and ff are not run.
+   * - 32
+     - The fallback tail reaches 1.56 times the reduced-swing current, so at ss, 125 C the fallback overlap is 1.6 % and the top bands miss 4.99 GHz by 14 to 24 %, and pbias sits at 0.136 V.
+     - serious
+     - A switched tail segment in every cell, wider loads so pbias stays above about 0.25 V at ss, and less fixed capacitance on the ring nodes.
+     - Not built yet. The dco bench rows ``range_*`` and ``overlap_*`` at ss stay pending.
+   * - 33
+     - A band change moves the bias for tens of nanoseconds, and after the pre-roll's writes the whole deck drifted about 1 MHz a cycle, which the transistor run's checks read.
+     - serious
+     - The plate pull-downs and the filter of case 29, and a start with the codes on the lines from time zero.
+     - Partly built. The whole deck starts with the preset codes on the lines from time zero through the co-simulation wrapper's preset build, settled at those codes, and the offset left fell to 0.1 to 0.4 LSB (``doc/failures.rst``). The pull-downs and the probe are not built yet.
+   * - 34
+     - The transistor run's checks could not tell a loop that corrects the wrong way: a cycle model with the logic's polarity swapped passed them all.
+     - serious
+     - Each code step must have the sign of the decision two edges before it, the phase must recover after the step by at least half the fitted model's slope, and at least four decisions and three code steps must be judged.
+     - Built in the loop bench, with pytest cases of a swapped polarity and a wrong latency that fail. The closed cycles are 18 with a 6 ps step, since ten cycles held only two code steps of a correct loop (``doc/failures.rst``).
+   * - 35
+     - power_mw and spur_dbc were printed from transistor runs that failed.
+     - serious
+     - Print them only from a transistor run that passed, and keep a corner without them in the pending list.
+     - Built in the loop bench.
+   * - 36
+     - Figures were quoted from runs that no longer matched the circuits, and the committed lock plot was the first loop's failed run.
+     - moderate
+     - Quote each figure from the last whole signoff run or a named run on the same commit, and commit the current plots.
+     - Partly built: the README and datasheet name each figure's run. The old lock plots are still committed beside the new ones.
+   * - 37
+     - The pending list lacked the area report, the doubled-wire report and the crossing runs, and the loop bench's measurement helpers had no tests.
+     - moderate
+     - A line with no colon for each report not built, and the helpers moved into the package with tests.
+     - Built: ``report_area``, ``report_wire_loads`` and ``runs_crossings`` in ``signoff/pending``, and the divider frequency, code steps, ring advance, band step and line codes tested in ``tests/``.
+   * - 38
+     - The logic bench case of a reset in the bias wait after fallback tested the fallback limit, so it reset in the first wait.
+     - moderate
+     - Test the reduced-swing limit and check that the case reaches the wait with fallback set.
+     - Built in the logic bench.
+   * - 39
+     - Four single-line changes to the logic passed all 27 cases of the logic bench.
+     - serious
+     - Bound acquisition at a residual of 0.65 band step, check the band's direction after a jump, add residuals beyond the fine range, check the 64 qualifying cycles, and hold the divider late while locked.
+     - Built in the logic bench (40 cases). Each of the four changes, and the rail steps removed or reversed, was applied to a scratch copy and failed at least one case.
+   * - 40
+     - NDIV accepted any 5-bit value, so a write of P = 12 made the loop lock near 6 GHz.
+     - serious
+     - Accept a write only for N = 13 to 19 and keep the old value otherwise.
+     - Built, with a register case in the logic bench and in the logic's unit test.
+   * - 41
+     - The in-loop phase noise followed the free-running curve above about 500 kHz, so the loop suppressed little inside the band.
+     - serious
+     - Cases 29 and 30 first, and the loop bandwidth printed beside the estimate.
+     - Partly built. ``make jitter`` prints the bandwidth from the in-loop curve (0.96 MHz in reduced swing at ss at KP 4). Case 29 is not built.
+   * - 42
+     - A slow filter on the swing reference would need 1.1 to 1.75 us after a mode change, past the trim's decisions and the lock budget.
+     - serious
+     - No slow filter, the comparator and the amplifier on one reference network, and the wait after a mode change as its own constant.
+     - Partly built. The logic has ``MODE_WAIT_CYCLES`` apart from ``BIAS_CYCLES`` (128 until the replica's settling at ss, 125 C is measured). The reference network is not changed yet.
+   * - 43
+     - Both modes share the bank and the reference current, so lifting reduced swing at ss lifts fallback too and loses 3.25 GHz at ff, and a band search that rails searched again for ever.
+     - serious
+     - Size fallback's tail segment from the measured ratio of the modes, and set cal_fail when a search rails at band 0 or 31.
+     - Partly built. The logic sets cal_fail when acquisition would step past band 0 or 31, with logic bench cases. The tail segment is not built yet.
+   * - 44
+     - The code-step check failed a correct loop at ss, where a step's first period still carries the 4.75 ns response to the steps before it.
+     - serious
+     - Judge each code step against the deck's response to every other step, report where that cannot be fitted, and carry polarity by the checks of case 34.
+     - Built: ``mahtix.loop_measure.fitted_code_step_errors``, with pytest cases of a correct loop with a 4.75 ns response that passes and of steps answered the wrong way that fail.
+   * - 45
+     - Loads widened for fallback at ss would overpower reduced swing at ff and push the amplifier's output device to its saturation edge.
+     - serious
+     - A load segment switched with the tail segment, or a second amplifier stage.
+     - Not built yet.
+   * - 46
+     - The trim passed a replica railed at large swing: every code read above target, the search ended at code 0, and fallback was never tried.
+     - serious
+     - A search that ends at a rail code with the comparator never changing fails, and the transistor run takes the trim code that the search picks at that corner.
+     - Partly built. The logic fails a trim that ends at code 0, with logic bench cases. The transistor run still presets trim code 8.
 
 CPU time of the transistor loop
 -------------------------------

@@ -210,6 +210,12 @@ The logic's reset drives reduced swing into a fallback start
 The whole deck is still moving when the loop closes
    Symptom: with the fallback line held through the logic's reset (below), the transistor run in fallback at tt started 5.2 ps late with no decision of the wrong sign and two reversals, but read 1.29 LSB of offset left and judged one of five code steps the wrong way. Cause: after the pre-roll's writes (the fine code 90 LSB down at the third edge, the band from 16 to 10 at the fourth) the whole deck in hold at a constant code still moved by 0.8 to 1.5 MHz a cycle over the first cycles after the closing edge, and by about 1.4 MHz a cycle at ss, 125 C. The offset-left measure and the code-step check read that drift with the loop's own steps, which are 4 LSB (about 1.2 MHz). The step judged wrong was -1 LSB, and the first period that starts after it also starts 40 ps before the next step (+8 LSB), which it mostly reflects. Three changes were tried and are not kept. The swing comparator kept in the bias's settling deck: in scratch runs of the oscillator deck at ss, 125 C the comparator's first decisions had pulled swref about 0.7 mV low, which the swing ladder's 29 ns pole carried into every settled state (the frequency of a state held at its own code rose 1.17 MHz over 50 ns), and with the comparator in that deck a held state stayed within 0.13 MHz over 64 ns, a fine step of 165 codes came within 0.1 MHz of its end 20 ns after it, and the dco bench at tt read 2.1185 to 5.5215 GHz with 57.39 % of overlap in reduced swing and 2.2909 to 5.7919 GHz with 53.33 % in fallback, with band 8 moving -0.002 and +0.04 % over the run. But the loop bench at tt in reduced swing then read 1.78 LSB of offset left and a step error of 27.7 %, and no longer locked, while fallback read 4.02 LSB, so the offset left depends on the start state by more than its limit. Judging a code step on the period it lands in, when it lands within that period's first quarter, judged 0 of 6 wrong in the fallback run above but 1 of 6 in the fallback run with the comparator, where the oscillator answered a +7 LSB step only in the period after. Taking off each step the others' responses with the bench's one time constant judged 1 of 5 wrong at ss, 125 C as before: the response to the 166 LSB preset write is mostly fast, and a single exponential overstated its tail several times over. The next step is a start without the preset's step: the circuit seeing the preset band and fine code from time zero, as it sees the fallback line. Run: the loop bench outside signoff at tt in both modes, at ss, 125 C and at ff, -40 C on the working tree with and without the comparator in the settling deck, scratch runs of the oscillator deck at ss, 125 C over 66 ns from states settled each way, the dco bench at tt with the comparator in the settling deck, and the closed runs judged again from their waveforms.
 
+The preset writes step the bias in the pre-roll
+   Symptom: the whole deck moved by about 1 MHz a cycle after the pre-roll's writes (the entry above), so the offset left and the code-step check read drift. Cause: the bias was settled at the reset codes (band 16, fine 512), and the band and fine writes at the third and fourth edges stepped it a cycle before the loop closed. Fix: the co-simulation wrapper's preset build reads the band, fine code and mode from the register port's data (and the trim code from its address) while rst_n is low and drives them to the circuit from time zero, until the logic's own outputs reach them at the writes, and the oscillator is settled again at the run's codes before the whole deck starts (63 to 133 s of CPU). The offset left then read -0.09 LSB at tt, +0.36 LSB at ss, 125 C and -0.22 LSB in fallback at tt, every decision had the sign of the error, and both passes in hold agreed with the oscillator bench within 3 to 10 LSB. Run: loop bench outside signoff at tt in both modes and at ss, 125 C on the working tree before the closed cycles were lengthened.
+
+Ten closed cycles cannot show three code steps
+   Symptom: with the checks of the transistor run that must tell a loop correcting the wrong way (each code step in the sign of the decision two edges before it, at least three code steps and four decisions judged, and a recovery of at least half the fitted model's), the runs of the preset start failed at tt in both modes and at ss, 125 C with one code step judged, and the fitted run at ss did not recover. Cause: in the tracking gear the code steps only when the decision turns, and with two edges of latency the first turn after a 12 ps step came at the fifth closed cycle and the phase then took the rest of the ten cycles to come back (tt: from -11.8 ps at the fifth to -5.6 ps at the tenth, at 1.5 ps a cycle; ss: from -12.0 ps to -10.9 ps). Fix: the decisions of the two edges before the close, which make the first code step, are part of the record, and the run closes the loop for 18 cycles with a 6 ps step, which a cycle model of the tracking gear with the measured gains, time constants and two or three cycles of latency finds to give a third code step and a recovery of at least 5 ps at every corner. Run: the same runs, and the cycle model.
+
 The settling run left gear 0 before its integral had rung down
    Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).
 

@@ -236,12 +236,13 @@ def step_response_shares(period_starts, period_ends, step_time, tau):
     return inside / (ends - np.asarray(period_starts, dtype=float))
 
 
-def fitted_code_step_errors(step_times, step_sizes, divider_edges, ratio, gain, tau, within=2):
+def fitted_code_step_errors(step_times, step_sizes, divider_edges, ratio, gain, tau, within=2, least=1):
     """Code steps that did not move the divider's frequency their way against the deck's response to
     every other step. Each step moves the frequency by gain a code with a first-order response of
     time constant tau (both measured on the deck), from the base frequency of the whole periods
     before the first step. A step is right when one of the `within` whole periods after it (up to the
-    next step) lies on its side of that response without it. Returns the wrong and judged counts and
+    next step) lies on its side of that response without it. Steps of fewer than `least` codes enter
+    the response but are not judged. Returns the wrong and judged counts and
     the base frequency, or None for all three where fewer than two whole periods come before the
     first step."""
     step_times = _times("step_times", step_times)
@@ -252,6 +253,7 @@ def fitted_code_step_errors(step_times, step_sizes, divider_edges, ratio, gain, 
     gain = _scalar("gain", gain, positive=True)
     tau = _scalar("tau", tau)
     within = _count("within", within, 1)
+    least = _count("least", least, 1)
     if tau < 0:
         raise MeasureError(f"tau must not be negative, got {tau}")
     if np.any(step_sizes == 0):
@@ -267,7 +269,7 @@ def fitted_code_step_errors(step_times, step_sizes, divider_edges, ratio, gain, 
     wrong, judged = 0, 0
     for index, (time, size) in enumerate(zip(step_times, step_sizes)):
         after = np.flatnonzero(starts >= time)[:within]
-        if after.size == 0 or not np.any(ends <= time):
+        if after.size == 0 or not np.any(ends <= time) or abs(size) < least:
             continue
         following = step_times[index + 1] if index + 1 < step_times.size else np.inf
         after = [k for j, k in enumerate(after) if j == 0 or starts[k] < following]
@@ -278,16 +280,19 @@ def fitted_code_step_errors(step_times, step_sizes, divider_edges, ratio, gain, 
     return wrong, judged, base
 
 
-def recovery_end(early, step_index):
+def recovery_end(early, step_index, side=1):
     """The cycle that ends the recovery from a step: the first cycle after step_index whose decision
-    differs from the decision at it, or the last cycle where none does."""
+    is not `side`, the decision that the step calls for (1, early, for a reference stepped later),
+    or the last cycle where none is."""
     early = _vector("early", early)
     step_index = _count("step_index", step_index, 0)
     if not np.all((early == 0) | (early == 1)):
         raise MeasureError("early must hold only 0 and 1")
+    if side not in (0, 1):
+        raise MeasureError(f"side must be 0 or 1, got {side!r}")
     if step_index >= early.size:
         raise MeasureError(f"the step at cycle {step_index} lies outside {early.size} cycles")
-    turned = np.flatnonzero(early[step_index + 1:] != early[step_index])
+    turned = np.flatnonzero(early[step_index + 1:] != side)
     return int(step_index + 1 + turned[0]) if turned.size else int(early.size - 1)
 
 

@@ -346,6 +346,16 @@ def test_fitted_code_steps_catch_a_step_answered_the_wrong_way(swapped):
     assert judged == 6 and wrong >= 1
 
 
+def test_fitted_code_steps_leave_small_steps_unjudged():
+    # A one-code step answered the wrong way is caught when judged and left alone below `least`
+    sizes = np.array([4, 1, -9, 9, -9, -1])
+    divider = divider_from_frequency(STEPS_AT, sizes, 0.25e6, 1 * NS, swapped=(1,))
+    wrong, judged, _ = fitted_code_step_errors(STEPS_AT, sizes, divider, RATIO, 0.25e6, 1 * NS)
+    assert (wrong, judged) == (1, 6)
+    wrong, judged, _ = fitted_code_step_errors(STEPS_AT, sizes, divider, RATIO, 0.25e6, 1 * NS, least=4)
+    assert (wrong, judged) == (0, 4)
+
+
 def test_fitted_code_steps_cannot_fit_too_few_periods():
     divider = periodic(6, T_REF)
     assert fitted_code_step_errors([5.5 * NS], [1], divider, RATIO, 0.25e6, 2 * NS) == (None, None, None)
@@ -509,20 +519,26 @@ def test_recovery_slope_rejects_an_end_outside_the_record():
 
 # Recovery end
 
-def test_recovery_ends_at_the_first_turned_decision():
+def test_recovery_ends_at_the_first_decision_against_the_step():
     assert recovery_end([0, 0, 0, 1, 1, 1, 0, 1], 3) == 6
-    assert recovery_end([1, 1, 1, 0, 0, 1, 1], 3) == 5
+    assert recovery_end([1, 1, 1, 0, 0, 1, 1], 3, side=0) == 5
+
+
+def test_recovery_end_skips_an_undecided_step_cycle():
+    # The step lands near zero error and the step cycle's own decision is still late
+    assert recovery_end([0, 0, 0, 0, 1, 1, 1, 0, 0], 3) == 7
 
 
 def test_recovery_without_a_turn_ends_at_the_record():
     assert recovery_end([0, 0, 0, 1, 1, 1], 3) == 5
 
 
-@pytest.mark.parametrize("early, step_index", [(None, 2), ([0, 1, 2], 1), ([0, 1, 1], 3), ([0, 1], None)],
-                         ids=["missing", "not a decision", "step outside", "no index"])
-def test_recovery_end_rejects_garbled_input(early, step_index):
+@pytest.mark.parametrize("early, step_index, side", [(None, 2, 1), ([0, 1, 2], 1, 1), ([0, 1, 1], 3, 1),
+                                                     ([0, 1], None, 1), ([0, 1, 1], 1, 2)],
+                         ids=["missing", "not a decision", "step outside", "no index", "no side"])
+def test_recovery_end_rejects_garbled_input(early, step_index, side):
     with pytest.raises(MeasureError):
-        recovery_end(early, step_index)
+        recovery_end(early, step_index, side)
 
 
 # Divider frequency
