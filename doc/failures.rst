@@ -216,6 +216,12 @@ The preset writes step the bias in the pre-roll
 Ten closed cycles cannot show three code steps
    Symptom: with the checks of the transistor run that must tell a loop correcting the wrong way (each code step in the sign of the decision two edges before it, at least three code steps and four decisions judged, and a recovery of at least half the fitted model's), the runs of the preset start failed at tt in both modes and at ss, 125 C with one code step judged, and the fitted run at ss did not recover. Cause: in the tracking gear the code steps only when the decision turns, and with two edges of latency the first turn after a 12 ps step came at the fifth closed cycle and the phase then took the rest of the ten cycles to come back (tt: from -11.8 ps at the fifth to -5.6 ps at the tenth, at 1.5 ps a cycle; ss: from -12.0 ps to -10.9 ps). Fix: the decisions of the two edges before the close, which make the first code step, are part of the record, and the run closes the loop for 18 cycles with a 6 ps step, which a cycle model of the tracking gear with the measured gains, time constants and two or three cycles of latency finds to give a third code step and a recovery of at least 5 ps at every corner. Run: the same runs, and the cycle model.
 
+One-code steps are below the fitted response's resolution
+   Symptom: with 18 closed cycles the transistor run at tt in fallback judged one of five code steps the wrong way against the whole deck's fitted response, a +1 LSB integral step that read -0.19 MHz where its own response was +0.31 MHz. Cause: the whole deck departs from the response fitted to its code steps (its gain with the oscillator's time constant) by up to 0.6 MHz (2 LSB) over the closed cycles, partly from the reference's path through sc_bias after the step. Fix: steps of fewer than KP = 4 codes stay in the fitted response but are judged only against the decision that made them. Run: the loop bench at tt in fallback outside signoff, judged again from its waveforms.
+
+The step cycle's own decision does not end the recovery
+   Symptom: at ff, -40 C the transistor run started 7.3 ps late and fell about 0.5 ps a cycle, so the 6 ps step landed the error at -0.13 ps, where the step cycle's decision was still late. The recovery, taken to the first decision that differed from the step cycle's, then ended one cycle after the step and read a falling phase. Fix: the recovery ends at the first decision after the step against the decision that the step calls for (early, for a reference stepped later), at ff the eighth closed cycle. Run: the loop bench at ff, -40 C outside signoff, judged again from its waveforms.
+
 The settling run left gear 0 before its integral had rung down
    Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).
 
