@@ -29,7 +29,7 @@ loop-long: all
 	$(PYTHON) benches/loop.py --corner tt --fallback 0 --long 300 --plot doc/plots/loop_long_tt_rs.png
 
 # Compile the Verilog-A oscillator of the behavioural loop
-model: $(BUILD)/model/dco.osdi
+model: $(BUILD)/model/dco.osdi $(BUILD)/model/vco.osdi
 
 # Sweep the oscillator at typical
 dco: all

@@ -106,14 +106,37 @@ def line_sources(schedule, vdd, edge=20e-12):
     return "\n".join(lines)
 
 
+def trim_sources(trims, vdd, edge=20e-12):
+    """Sources for the trim lines t0-t3, active high: one code, or a list of (time, code)."""
+    if isinstance(trims, int):
+        trims = [(0.0, trims)]
+    for _, code in trims:
+        if not 0 <= code < 16:
+            raise ValueError(f"trim {code} out of range")
+    lines = []
+    for k in range(4):
+        points, last = [], None
+        for time, code in trims:
+            value = vdd * (code >> k & 1)
+            if last is None:
+                points.append((0.0, value))
+            elif value != last:
+                points += [(time, last), (time + edge, value)]
+            last = value
+        if len(points) == 1:
+            lines.append(f"Vt{k} t{k} 0 {points[0][1]:g}")
+        else:
+            lines.append(f"Vt{k} t{k} 0 PWL({' '.join(f'{time:.9g} {value:.6g}' for time, value in points)})")
+    return lines
+
+
 def body(at, schedule, trim=8, presets=None):
-    """The bench deck with the codes of schedule, a list of (time, band, fine), or one (band, fine)."""
+    """The bench deck with the codes of schedule, a list of (time, band, fine), or one (band, fine),
+    and the trim code, or a list of (time, trim)."""
     if isinstance(schedule, tuple):
         schedule = [(0.0, *schedule)]
-    if not 0 <= trim < 16:
-        raise ValueError(f"trim {trim} out of range")
     lines = [BENCH.read_text(), line_sources(schedule, at.vdd)]
-    lines += [f"Vt{k} t{k} 0 {at.vdd * (trim >> k & 1):g}" for k in range(4)]
+    lines += trim_sources(trim, at.vdd)
     lines += [f"Vfb fb 0 {at.vdd * int(at.params['fallback']):g}", f"Ven en 0 {at.vdd:g}"]
     if presets:
         lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in presets.items()))
@@ -124,14 +147,15 @@ def tag(at):
     return f"{at.name}_fb{int(at.params['fallback'])}_t{at.temp:g}_w{1e18 * at.params.get('cwire', 0):g}"
 
 
-def bias_body(at, band, fine, presets):
-    """The bench deck without the ring: the dco level with its cells, banks and converters left out,
-    without the loads on the converters, and with the reference buffer's output driven by an ideal
-    pulse with its 10 ps edges. The 50 ohm input stalls Newton at any step above 1.5 ps, and this
-    deck only brings the bias near its end state for the whole one."""
+def bias_body(at, band, fine, presets, trim=8, keep=()):
+    """The bench deck without the ring: the dco level with its cells, banks and converters left out
+    (but for the parts named in keep), without the loads on the converters, and with the reference
+    buffer's output driven by an ideal pulse with its 10 ps edges. The 50 ohm input stalls Newton at
+    any step above 1.5 ps, and this deck only brings the bias near its end state for the whole one."""
     level = (BENCH.parent.parent / "spice" / "dco.spice").read_text()
-    kept = [line for line in level.split("\n") if not line.startswith(RING_PARTS)]
-    deck = body(at, (band, fine), presets=presets).split("\n")
+    dropped = tuple(part for part in RING_PARTS if part not in keep)
+    kept = [line for line in level.split("\n") if not line.startswith(dropped)]
+    deck = body(at, (band, fine), trim, presets=presets).split("\n")
     reference = ["Vrefideal ref 0 PULSE(0 {vdd} 1n 10p 10p {2n - 10p} 4n)"]
     return "\n".join([line for line in deck if not line.startswith(BENCH_LOADS)] + reference + kept)
 

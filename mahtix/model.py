@@ -84,3 +84,120 @@ def line_codes(waves, times, vdd, lines, active_high=True):
 def fine_codes(waves, times, vdd):
     """The fine code that the model reads at each time, from its active-high lines."""
     return line_codes(waves, times, vdd, [f"v({line})" for line in FINE_LINES])
+
+
+# Sequencer runs from reset
+
+SEQUENCE_DECK = ROOT / "benches" / "model.sp"
+VCO_OSDI = ROOT / "build" / "model" / "vco.osdi"
+# Every line of the logic counts as high above half the supply, with a threshold 2 % of it wide
+SHARPNESS = 0.02
+
+
+def _high(node, vdd, inverted=False):
+    sign = "-" if inverted else "+"
+    return f"(0.5 * (1 {sign} tanh((v({node}) - {vdd / 2:g}) / {SHARPNESS * vdd:g})))"
+
+
+def _table(code, values):
+    if len(values) < 2:
+        raise measure.MeasureError(f"a table needs at least two entries, got {len(values)}")
+    return f"pwl({code}, {', '.join(f'{index}, {value:.9g}' for index, value in enumerate(values))})"
+
+
+def frequency_source(bands, lsbs, vdd):
+    """Bfreq: the oscillator frequency in GHz from the logic's band, fine and fallback lines, by mode
+    (0 reduced swing, 1 fallback) a table of the frequency at mid-scale fine for each band, and the
+    fine step as a share of the frequency."""
+    for mode in (0, 1):
+        if len(bands[mode]) != 32 or any(not value > 0 for value in bands[mode]):
+            raise measure.MeasureError(f"mode {mode} needs 32 positive band frequencies")
+    band = " + ".join(f"{1 << k} * {_high(f'bandn{k}', vdd, True)}" for k in range(5))
+    fine = " + ".join([f"64 * {_high(f'fu{k}', vdd)}" for k in range(15)] +
+                      [f"{1 << k} * {_high(f'fb{k}', vdd)}" for k in range(6)])
+    rows = [f".func fallback_on() {{{_high('fallback', vdd)}}}",
+            f".func band_code() {{{band}}}", f".func fine_code() {{{fine}}}"]
+    scaled = [_table("band_code()", [value / 1e9 for value in bands[mode]]) for mode in (0, 1)]
+    rows.append(f"Bfreq freq 0 V = ((1 - fallback_on()) * {scaled[0]} * (1 + {lsbs[0]:.6g} * (fine_code() - 512))"
+                f" + fallback_on() * {scaled[1]} * (1 + {lsbs[1]:.6g} * (fine_code() - 512)))")
+    return "\n".join(rows)
+
+
+def comparator_source(tables, vdd):
+    """Bcmp: the swing comparator's answer from the logic's trim and fallback lines, by mode a table
+    of 16 answers (1 reached), against the trim code."""
+    for mode in (0, 1):
+        if len(tables[mode]) != 16 or any(value not in (0, 1) for value in tables[mode]):
+            raise measure.MeasureError(f"mode {mode} needs 16 comparator answers of 0 or 1")
+    trim = " + ".join(f"{1 << k} * {_high(f'trimn{k}', vdd, True)}" for k in range(4))
+    rows = [f".func trim_code() {{{trim}}}"]
+    parts = [_table("trim_code()", tables[mode]) for mode in (0, 1)]
+    rows.append(f"Bcmp cmp 0 V = {vdd:g} * ((1 - fallback_on()) * {parts[0]} + fallback_on() * {parts[1]})")
+    return "\n".join(rows)
+
+
+def vco_card(fmid, tau, ndiv, duty, delay, vdd):
+    return (f".model mahtix_fitted mahtix_vco vdd={vdd:g} fmid={fmid:.9g} tau={tau:.6g} ndiv={ndiv} duty={duty:.6g} "
+            f"delay={delay:.6g} edge_time={EDGE_S:g}")
+
+
+def logic_levels(time, value, times, vdd):
+    """The logic level (0 or 1) of a line at each of times; a level between a fifth and four fifths
+    of the supply is no logic level and fails."""
+    time = measure._times("time", time)
+    value = measure._vector("value", value)
+    measure._same_length(time=time, value=value)
+    times = measure._vector("times", times)
+    vdd = measure._scalar("vdd", vdd, positive=True)
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise measure.MeasureError("a read time lies outside the record")
+    levels = np.interp(times, time, value)
+    middle = np.flatnonzero((levels > 0.2 * vdd) & (levels < 0.8 * vdd))
+    if middle.size:
+        raise measure.MeasureError(f"the line reads {levels[middle[0]]:.3g} V at {times[middle[0]]:.6g} s, "
+                                   f"no logic level")
+    return (levels > vdd / 2).astype(int)
+
+
+def lock_time(time, lock_n, release, vdd):
+    """Time from release to the first assertion of the active-low lock line after it, or None when
+    lock is never asserted."""
+    release = measure._scalar("release", release)
+    time = measure._times("time", time)
+    lock_n = measure._vector("lock_n", lock_n)
+    measure._same_length(time=time, lock_n=lock_n)
+    level = measure._scalar("vdd", vdd, positive=True) / 2
+    if lock_n.min() >= level:
+        return None
+    falls = measure.crossings(time, lock_n, level, "fall")
+    falls = falls[falls > release]
+    return float(falls[0] - release) if falls.size else None
+
+
+def worst_lock(times, bound):
+    """The worst lock time of several runs, each a time or None (no lock); a run that did not lock
+    counts as the bound, and so does a time beyond it."""
+    bound = measure._scalar("bound", bound, positive=True)
+    if not times:
+        raise measure.MeasureError("no lock times")
+    found = []
+    for value in times:
+        if value is None:
+            found.append(bound)
+        else:
+            found.append(min(measure._scalar("lock time", value), bound))
+    return max(found)
+
+
+def power_at(frequencies, powers, target):
+    """Power at the target frequency, on the straight line through two measured points."""
+    frequencies = measure._vector("frequencies", frequencies)
+    powers = measure._vector("powers", powers)
+    measure._same_length(frequencies=frequencies, powers=powers)
+    target = measure._scalar("target", target, positive=True)
+    if frequencies.size != 2 or abs(frequencies[1] - frequencies[0]) < 1e-6 * target:
+        raise measure.MeasureError("power at a frequency needs two points at different frequencies")
+    if np.any(powers <= 0) or np.any(frequencies <= 0):
+        raise measure.MeasureError("frequencies and powers must be positive")
+    slope = (powers[1] - powers[0]) / (frequencies[1] - frequencies[0])
+    return float(powers[0] + slope * (target - frequencies[0]))

@@ -4,7 +4,7 @@ MODEL_DIR := $(BUILD)/model
 
 .PHONY: model-loop model-registers model-phase
 
-$(MODEL_DIR)/dco.osdi: model/dco.va
+$(MODEL_DIR)/%.osdi: model/%.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 

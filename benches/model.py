@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Model bench: lock from reset in both modes, and the power of the two modes"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mahtix import dco, divider, loop_measure, measure, model, spice, stimulus  # noqa: E402
+from mahtix.dco import Step  # noqa: E402
+from mahtix.stimulus import NDIV, PERIOD  # noqa: E402
+
+MODES = {0: "rs", 1: "fb"}
+RATIOS = (13, 16, 19)
+TARGET_HZ = 4.0e9
+RESET_BAND, RESET_FINE, RESET_TRIM = 16, 512, 8
+
+# The bias settles without the ring as in the dco bench, fallback from the settled reduced-swing bias
+BIAS_CHUNK_S = 64e-9
+BIAS_STEP_S = 10e-12
+
+# Comparator: each trim code is held TRIM_CYCLES, from code 15 down, and its last three answers are read
+# just before the reference edges that end its hold. The logic holds a code 10 cycles (TRIM_SETTLE),
+# but a step of one code settles well inside 6. The deck with the comparator stalled at the first
+# reference edge at a 10, 6.7 and 4.4 ps maximum step at tt (trouble at pref), so it starts at 3 ps.
+TRIM_CYCLES = 6
+TRIM_CHANGE_S = 2e-9
+TRIM_STEP_S = 3e-12
+
+# Bands: every band at mid-scale fine in one run from the settled bias, the ring joining at the reset
+# codes. Each hold is sized for a floor that starts at FLOOR_HZ at band 31 and rises FLOOR_STEP a band,
+# under every band measured so far (band 31 at ss, 125 C in fallback 1.595 GHz, about 3 % a band).
+JOIN_S = 1e-9
+FLOOR_HZ = 1.25e9
+FLOOR_STEP = 1.025
+BAND_PERIODS = 2
+
+# Fine gain, time constant and supply current: one step of FINE_SPAN codes either side of mid-scale at
+# the band nearest the target, each held FINE_HOLD, the first FINE_LEAD longer because the ring restarts
+FINE_SPAN = 128
+FINE_HOLD = 16e-9
+FINE_WINDOW = 4e-9
+FINE_LEAD = 2e-9
+
+# Runs from reset: NDIV written at the first edge, then the sequencer alone until lock, at most BOUND_S.
+# The behavioural deck runs at a 100 ps maximum step: the detector samples the divider at the
+# reference's own time points, and the divider's edges need no finer step to be counted.
+NDIV_EDGE = 1
+BOUND_S = 12e-6
+STEP_S = 100e-12
+MINUTES = 15
+
+
+# Block measurements at the corner
+
+def settle(at, presets):
+    first = dco.BIAS_SETTLE_S if presets is None else BIAS_CHUNK_S
+    return dco.settle_bias("model", at, RESET_BAND, RESET_FINE, presets, first=first, chunk=BIAS_CHUNK_S,
+                           step=BIAS_STEP_S)
+
+
+def comparator(at, bias):
+    """The swing comparator's answer at each trim code, from the deck without the ring."""
+    hold = TRIM_CYCLES * PERIOD
+    codes = list(range(15, -1, -1))
+    trims = [(0.0 if index == 0 else TRIM_CHANGE_S + index * hold, code) for index, code in enumerate(codes)]
+    stop = TRIM_CHANGE_S + len(codes) * hold
+    text = dco.bias_body(at, RESET_BAND, RESET_FINE, bias, trim=trims, keep=("Xswing",))
+    result = spice.Simulation("model", f"cmp_{dco.tag(at)}", at, ()).run(
+        text, save=["v(cmp)"], stop=stop, step=TRIM_STEP_S, floor=dco.BIAS_STEP_FLOOR_S)
+    # Reference edges rise at 1 ns + 4 ns k; the last three decisions of each hold are read
+    ends = [TRIM_CHANGE_S + (index + 1) * hold for index in range(len(codes))]
+    reads = [end - PERIOD / 2 - 0.5e-9 - k * PERIOD for end in ends for k in (2, 1, 0)]
+    levels = model.logic_levels(result.waves["time"], result.waves["v(cmp)"], reads, at.vdd).reshape(-1, 3)
+    table = [0] * 16
+    for code, answers in zip(codes, levels):
+        table[code] = int(answers[-1])
+        if len(set(answers)) > 1:
+            print(f"comparator at trim {code}: the last three answers {''.join(map(str, answers))} differ, "
+                  f"the last is kept", flush=True)
+    print(f"comparator, fallback {int(at.params['fallback'])}: answers for trim 0 to 15 "
+          f"{''.join(map(str, table))} ({result.cpu_seconds:.0f} s of CPU)", flush=True)
+    return table
+
+
+def bands(at, bias):
+    """Every band's frequency at mid-scale fine, and every node at the end of the run."""
+    floor = [FLOOR_HZ * FLOOR_STEP ** (dco.BANDS - 1 - band) for band in range(dco.BANDS)]
+    steps = [Step(RESET_BAND, RESET_FINE, JOIN_S, measured=False)]
+    steps += [Step(band, RESET_FINE, dco.hold_time(floor[band], 2 + dco.LEAD_PERIODS + BAND_PERIODS))
+              for band in range(dco.BANDS)]
+    # End on a whole reference period, so that the next run's reference edges follow on
+    total = sum(step.hold for step in steps)
+    steps[-1].hold += math.ceil(total / dco.REFERENCE_S - 1e-6) * dco.REFERENCE_S - total
+    before = spice.Simulation.cpu_seconds
+    found, state = dco.hold_run("model", "bands", at, steps, dco.kicked(bias, at), keep=True, periods=BAND_PERIODS,
+                                floor=dco.STEP_FLOOR_S)
+    cpu = spice.Simulation.cpu_seconds - before
+    measured = dict(enumerate(found[1:]))
+    if any(not measured[band] > measured[band + 1] for band in range(dco.BANDS - 1)):
+        raise measure.MeasureError("the band frequencies do not fall with the band code: "
+                                   + ", ".join(f"{value / 1e9:.4f}" for value in measured.values()))
+    print(f"bands, fallback {int(at.params['fallback'])}: " + ", ".join(
+        f"{band} {value / 1e9:.4f}" for band, value in measured.items()) + f" GHz at mid-scale fine ({cpu:.0f} s of CPU)",
+        flush=True)
+    return measured, state
+
+
+def fine_step(at, state, band):
+    """Fine gain and its time constant at one band, the frequency there at mid-scale fine, and the
+    oscillator deck's power at each hold's end with its frequency."""
+    codes = (RESET_FINE - FINE_SPAN, RESET_FINE + FINE_SPAN)
+    schedule = [(0.0, band, codes[0]), (FINE_LEAD + FINE_HOLD, band, codes[1])]
+    stop = FINE_LEAD + 2 * FINE_HOLD
+    result = spice.Simulation("model", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
+        dco.body(at, schedule, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.STEP_S,
+        floor=dco.STEP_FLOOR_S)
+    time, clock = result.waves["time"], result.waves["v(clk_i)"]
+    windows = [(end - FINE_WINDOW, end) for end in (schedule[1][0], stop)]
+    ends = [dco.window_frequency(time, clock, start, end, at.vdd) for start, end in windows]
+    # Power of the oscillator deck (benches/dco.sp): sc_bias, fine DAC, replica, comparator, ring and
+    # converters, the reference buffer and the output buffer with its load, all on the one supply
+    powers = [measure.average_power(time, -result.waves["i(vdd)"], at.vdd, start, end) for start, end in windows]
+    gain = (ends[1] - ends[0]) / (codes[1] - codes[0])
+    if gain <= 0:
+        raise measure.MeasureError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
+    edges = measure.crossings(time, clock, at.vdd / 2)
+    tau = loop_measure.step_time_constant(edges[edges > FINE_LEAD], schedule[1][0])
+    middle = (ends[0] + ends[1]) / 2
+    print(f"fine step, fallback {int(at.params['fallback'])}, band {band}: {ends[0] / 1e9:.5f} and "
+          f"{ends[1] / 1e9:.5f} GHz at fine {codes[0]} and {codes[1]}, {gain / 1e6:.4f} MHz per LSB, time constant "
+          f"{1e9 * tau:.2f} ns, power {1e3 * powers[0]:.4f} and {1e3 * powers[1]:.4f} mW "
+          f"({result.cpu_seconds:.0f} s of CPU)", flush=True)
+    return gain, tau, middle, ends, powers
+
+
+def oscillator(at, mode, presets):
+    """Bias, comparator table, bands and fine step of one mode."""
+    at = at.replace(fallback=mode)
+    print(f"{MODES[mode]}: settling the bias at {at}", flush=True)
+    before = spice.Simulation.cpu_seconds
+    bias = settle(at, presets)
+    print(f"{MODES[mode]}: bias settled ({spice.Simulation.cpu_seconds - before:.0f} s of CPU)", flush=True)
+    table = comparator(at, bias)
+    measured, state = bands(at, bias)
+    band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
+    gain, tau, middle, ends, powers = fine_step(at, state, band)
+    power = model.power_at(ends, powers, TARGET_HZ)
+    figures = dict(table=table, bands=[measured[key] for key in range(dco.BANDS)], band=band, lsb=gain / middle,
+                   tau=tau, middle=middle, power=power)
+    return bias, figures
+
+
+# Runs from reset
+
+def sequence(at, name, fits, tables, ratio, cut, tau):
+    """The fitted loop from reset with the sequencer, NDIV written through the register port; the lock
+    time from the release of reset, or None, and the cal_fail line at the end."""
+    for path in (model.COSIM, model.VCO_OSDI):
+        if not path.exists():
+            raise spice.SimulationError(f"{path} is missing: run make all first")
+    edges = 1e-9 + PERIOD * np.arange(int(BOUND_S / PERIOD) + 2)
+    stop = BOUND_S + stimulus.RESET_RELEASE
+    body = "\n".join([model.SEQUENCE_DECK.read_text(), model.vco_card(TARGET_HZ, tau, ratio, cut.duty, cut.delay, at.vdd),
+                      f'.model mahtix_logic d_cosim simulation="{model.COSIM}" delay=10p',
+                      model.frequency_source([fit["bands"] for fit in fits], [fit["lsb"] for fit in fits], at.vdd),
+                      model.comparator_source(tables, at.vdd),
+                      stimulus.port_sources([(NDIV_EDGE, NDIV, ratio)], edges, at.vdd)])
+    save = ["v(lockn)", "v(calfailn)", "v(fallback)"]
+    # The phase node has no operating point, so the run starts from initial conditions
+    result = spice.Simulation("model", name, at, ()).run(body, save=save, stop=stop, step=STEP_S, uic=True,
+                                                            minutes=MINUTES)
+    waves = result.waves
+    locked = model.lock_time(waves["time"], waves["v(lockn)"], stimulus.RESET_RELEASE, at.vdd)
+    failed = bool(waves["v(calfailn)"][-1] < at.vdd / 2)
+    fallback = bool(waves["v(fallback)"][-1] > at.vdd / 2)
+    held = locked is not None and bool(waves["v(lockn)"][-1] < at.vdd / 2)
+    return locked, held, failed, fallback, result.cpu_seconds
+
+
+def lock_runs(at, fits, cuts, mode):
+    """Lock time from reset at each ratio in one mode. In fallback the comparator never answers 1 at
+    200 mV, so that the first trim fails."""
+    tables = [fits[0]["table"], fits[1]["table"]]
+    if mode:
+        tables[0] = [0] * 16
+    found = {}
+    for ratio in RATIOS:
+        locked, held, failed, fallback, cpu = sequence(at.replace(fallback=0), f"lock_{MODES[mode]}_{dco.tag(at)}_n{ratio}",
+                                                       fits, tables, ratio, cuts[ratio], fits[mode]["tau"])
+        if locked is None:
+            print(f"{MODES[mode]} N = {ratio}: no lock within {1e6 * BOUND_S:g} us of reset, cal_fail {int(failed)}, "
+                  f"fallback {int(fallback)}: counted as {1e6 * BOUND_S:g} us, which fails ({cpu:.0f} s of CPU)",
+                  flush=True)
+        else:
+            print(f"{MODES[mode]} N = {ratio}: lock {1e6 * locked:.3f} us after reset, "
+                  f"{'held' if held else 'lost again'} to {1e6 * BOUND_S:g} us, fallback {int(fallback)} "
+                  f"({cpu:.0f} s of CPU)", flush=True)
+        # A lock in the other mode is no lock of this row
+        if fallback != bool(mode):
+            print(f"{MODES[mode]} N = {ratio}: the run ended with fallback {int(fallback)}, which fails", flush=True)
+        found[ratio] = locked if locked is not None and held and fallback == bool(mode) else None
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
+    args = parser.parse_args()
+    at = spice.corner(args.corner)
+    print(f"model bench at {at}", flush=True)
+
+    # Measure the blocks
+    fits, bias = [], None
+    for mode in MODES:
+        bias, figures = oscillator(at, mode, bias)
+        fits.append(figures)
+    cuts = {ratio: divider.run("model", at, ratio, TARGET_HZ)[0] for ratio in RATIOS}
+
+    # Run the fitted loop from reset
+    times = {mode: lock_runs(at, fits, cuts, mode) for mode in MODES}
+    for mode, name in MODES.items():
+        for ratio, value in times[mode].items():
+            print(f"lock_{name}_n{ratio}_us = {1e6 * (BOUND_S if value is None else value):.3f}")
+        print(f"lock_{name}_us = {1e6 * model.worst_lock(list(times[mode].values()), BOUND_S):.3f}")
+
+    # Power of the two modes at the target
+    for mode, name in MODES.items():
+        print(f"power_{name}_mw = {1e3 * fits[mode]['power']:.4f}")
+    print(f"power_ratio_pct = {100 * fits[0]['power'] / fits[1]['power']:.2f}")
+    print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}", file=sys.stderr)
+        sys.exit(1)

@@ -30,7 +30,9 @@ The phase node holds only the excess phase over a ramp at fmid, in DCO cycles, s
 
 Note that the divider edge is not placed on a time point. The reference pulse puts time points at both ends of its 1 ps edge, and the detector compares the divider against them, so the decision is resolved to 1 ps whatever the step. The phase error is therefore computed from the phase node at each reference edge, not from the divider waveform.
 
-Compile the model with `openvaf model/dco.va -o build/model/dco.osdi`. The decks load it with `pre_osdi` and run from the repository root.
+`vco.va` (module `mahtix_vco`) is the same oscillator and divider driven by frequency instead of codes: its input `freq` gives the frequency at 1 V a GHz, and the model bench (`benches/model.sp`) sets that input from behavioural sources that hold the measured frequency of every band in both modes, the fine gain of each mode and the fallback line. Its parameters are those of `mahtix_dco` without the codes (fmid sets only the ramp that the phase node is taken against).
+
+Compile the models with `make model`, which runs `openvaf model/dco.va -o build/model/dco.osdi` and the same for `vco.va`. The decks load it with `pre_osdi` and run from the repository root.
 
 ## Runs
 
