@@ -167,7 +167,9 @@ def lock_time(time, lock_n, release, vdd):
     lock_n = measure._vector("lock_n", lock_n)
     measure._same_length(time=time, lock_n=lock_n)
     level = measure._scalar("vdd", vdd, positive=True) / 2
-    if lock_n.min() >= level:
+    # The line starts low until the logic's first event, so a run without lock has no falling edge
+    below = lock_n < level
+    if not np.any(below[1:] & ~below[:-1]):
         return None
     falls = measure.crossings(time, lock_n, level, "fall")
     falls = falls[falls > release]

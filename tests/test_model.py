@@ -37,6 +37,11 @@ def test_lock_time_known_answer():
 def test_lock_time_never_and_garbled():
     time = np.linspace(0, 10e-6, 101)
     assert model.lock_time(time, np.full(101, VDD), 0.5e-9, VDD) is None
+    # Low before the logic's first event, then never asserted
+    assert model.lock_time(time, np.where(time < 1e-6, 0.0, VDD), 0.5e-9, VDD) is None
+    # Low before the first event, asserted at 6 us
+    lock_n = np.where((time < 1e-6) | (time >= 6e-6), 0.0, VDD)
+    assert model.lock_time(time, lock_n, 0.5e-9, VDD) == pytest.approx(6e-6 - 0.5e-9, abs=0.11e-6)
     with pytest.raises(MeasureError):
         model.lock_time(time[::-1], np.full(101, VDD), 0.5e-9, VDD)
     with pytest.raises(MeasureError):
