@@ -247,6 +247,48 @@ Behavioural loop
 
 In lock the code alternates between 508 and 516 around an integral of 512, with a period of 10 reference cycles. The slow settling from 20 LSB off in the tracking gear follows from KI = 1/16 LSB a cycle.
 
+Lock from reset
+---------------
+
+The model bench (``python3 benches/model.py``) runs the logic from reset as it is used, with its sequencer doing the trim, the band search and the acquisition, around an oscillator, a divider and a comparator fitted to the transistors at the corner. It measures the blocks first:
+
+* In each mode the bias settles at the reset codes in the deck without the ring, as in the dco bench. Fallback settles from the reduced-swing bias.
+* The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows.
+* The ring joins from the settled bias and steps through all 32 bands at fine 512 in one run, each band's frequency taken over two periods after one whole period at the new code.
+* At the band nearest 4.0 GHz the fine code steps from 384 to 640, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz.
+* The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz.
+
+The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the second reference edge, and the run goes on to 12 us from the release of reset. A run passes when lock is asserted and still held at 12 us, in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+
+The bench was run by ``signoff sim signoff/mahtix.toml model --corner tt`` on the code of this commit. These figures come from the model fitted to the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (0.7 V, 25 C)
+     - Reduced swing
+     - Fallback
+   * - Comparator answers, trim 0 to 15
+     - 0000000001111111 (trim 8 answered 0, 1, 0)
+     - 0000011111111111 (trim 5 answered 1, 0, 1)
+   * - Band 0, band 31 at fine 512
+     - 5.2921, 2.2250 GHz
+     - 5.5972, 2.3846 GHz
+   * - Band nearest 4.0 GHz, and its frequency at fine 512 from the fine step
+     - 8, 4.0013 GHz
+     - 10, 4.0247 GHz
+   * - Fine gain and time constant
+     - 0.3589 MHz, 1.92 ns
+     - 0.3028 MHz, 1.41 ns
+   * - Power of the oscillator deck at 4.0 GHz
+     - 3.7893 mW
+     - 6.4529 mW
+   * - Lock from reset at N = 13, 16, 19
+     - 4.245, 4.073, 4.121 us
+     - 5.661, 4.633, 5.121 us
+
+The divider's duty was 46.3, 50.1 and 52.7 % at N = 13, 16 and 19, with a delay of 140.6 ps. ``power_ratio_pct`` is 58.72 %. The run took 1091 s of CPU on one core with other runs on the machine, against the 6 minutes planned: the band run takes 148 to 160 s a mode, the comparator run 119 to 132 s, the fine step 55 s, the bias 30 to 44 s, the divider 57 s in all and each run from reset 47 to 50 s. The comparator deck stalled at its first reference edge at maximum steps of 10, 6.7 and 4.4 ps (trouble at pref), so it runs at 3 ps. Note that the comparator's answer at the code where the replica just reaches its target changes from cycle to cycle, because there the replica loop holds its inputs within millivolts of each other.
+
 Jitter budget
 -------------
 
