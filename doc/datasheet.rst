@@ -287,7 +287,7 @@ The bench was run by ``signoff sim signoff/mahtix.toml model --corner tt`` on th
      - 4.245, 4.073, 4.121 us
      - 5.661, 4.633, 5.121 us
 
-The divider's duty was 46.3, 50.1 and 52.7 % at N = 13, 16 and 19, with a delay of 140.6 ps. ``power_ratio_pct`` is 58.72 %. The run took 1091 s of CPU on one core with other runs on the machine, against the 6 minutes planned: the band run takes 148 to 160 s a mode, the comparator run 119 to 132 s, the fine step 55 s, the bias 30 to 44 s, the divider 57 s in all and each run from reset 47 to 50 s. The comparator deck stalled at its first reference edge at maximum steps of 10, 6.7 and 4.4 ps (trouble at pref), so it runs at 3 ps. Note that the comparator's answer at the code where the replica just reaches its target changes from cycle to cycle, because there the replica loop holds its inputs within millivolts of each other.
+The divider's duty was 46.3, 50.1 and 52.7 % at N = 13, 16 and 19, with a delay of 140.6 ps. ``power_ratio_pct`` is 58.72 %. The run took 1091 s of CPU on one core with other runs on the machine, against the 6 minutes planned: the band run takes 148 to 160 s a mode, the comparator run 119 to 132 s, the fine step 55 s, the bias 30 to 44 s, the divider 57 s in all and each run from reset 47 to 50 s. The comparator deck stalled at its first reference edge at maximum steps of 10, 6.7 and 4.4 ps (trouble at pref), so it runs at 3 ps. At ss, 125 C (same command, 1279 s of CPU) no run from reset locked within 12 us in reduced swing, and in fallback only N = 16 locked (6.693 us), so both rows read 12 us there and miss (``doc/failures.rst``). ``power_ratio_pct`` read 68.32 % there. ff was not run. Note that the comparator's answer at the code where the replica just reaches its target changes from cycle to cycle, because there the replica loop holds its inputs within millivolts of each other.
 
 Jitter budget
 -------------
