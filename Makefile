@@ -35,7 +35,7 @@ jitter: all
 	$(PYTHON) benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png
 
 # Compile the Verilog-A oscillator of the behavioural loop
-model: $(BUILD)/model/dco.osdi
+model: $(BUILD)/model/dco.osdi $(BUILD)/model/vco.osdi
 
 # Sweep the oscillator at typical
 dco: all
