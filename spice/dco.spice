@@ -8,8 +8,8 @@
 * bias and swing control
 Xbias ref en pref vdd vss sc_bias
 Xdac un0 un1 un2 un3 un4 un5 un6 un7 un8 un9 un10 un11 un12 un13 un14
-+ ln0 ln1 ln2 ln3 ln4 ln5 pref en fallback nbias vdd vss fine_dac
-Xreplica nbias t0 t1 t2 t3 fallback pbias rep swref vdd vss replica_bias
++ ln0 ln1 ln2 ln3 ln4 ln5 pref en fallback nbias nbias_fb vdd vss fine_dac
+Xreplica nbias t0 t1 t2 t3 fallback pbias rep swref vdd vss nbias_fb pbias_fb replica_bias
 Xswing ref swref_cmp rep_cmp cmp vdd vss swing_cmp
 
 * comparator inputs, filtered so that its kickback stays off the replica loop
@@ -19,10 +19,10 @@ Rswref_cmp swref swref_cmp {20k*rscale}
 Cswref_cmp swref_cmp vss {100f*cscale}
 
 * ring, inverted between stages 4 and 1
-Xcell1 ring4n ring4p ring1p ring1n nbias pbias vdd vss dco_cell
-Xcell2 ring1p ring1n ring2p ring2n nbias pbias vdd vss dco_cell
-Xcell3 ring2p ring2n ring3p ring3n nbias pbias vdd vss dco_cell
-Xcell4 ring3p ring3n ring4p ring4n nbias pbias vdd vss dco_cell
+Xcell1 ring4n ring4p ring1p ring1n nbias pbias nbias_fb pbias_fb vdd vss dco_cell
+Xcell2 ring1p ring1n ring2p ring2n nbias pbias nbias_fb pbias_fb vdd vss dco_cell
+Xcell3 ring2p ring2n ring3p ring3n nbias pbias nbias_fb pbias_fb vdd vss dco_cell
+Xcell4 ring3p ring3n ring4p ring4n nbias pbias nbias_fb pbias_fb vdd vss dco_cell
 
 * capacitor banks
 Xbank1 ring1p ring1n b0 b1 b2 b3 b4 vss cap_bank
@@ -52,6 +52,8 @@ Cwring4p ring4p vss {cwire}
 Cwring4n ring4n vss {cwire}
 Cwnbias nbias vss {cwire}
 Cwpbias pbias vss {cwire}
+Cwnbias_fb nbias_fb vss {cwire}
+Cwpbias_fb pbias_fb vss {cwire}
 Cwpref pref vss {cwire}
 Cwrep rep vss {cwire}
 Cwswref swref vss {cwire}

@@ -13,10 +13,10 @@ C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=b2}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=b3}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=b4}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=vss}
-C {asap7/cap.sym} 0 0 0 0 {name=C1 value="\{100f*cscale\}" reason="puts band 0 at 5.3 GHz"}
+C {asap7/cap.sym} 0 0 0 0 {name=C1 value="\{85f*cscale\}" reason="85 fF lifts band 0 at ss, 125 C to 4.73 GHz"}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=vss}
-C {asap7/cap.sym} 200 0 0 0 {name=C2 value="\{100f*cscale\}" reason="matches C1"}
+C {asap7/cap.sym} 200 0 0 0 {name=C2 value="\{85f*cscale\}" reason="matches C1"}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l3 lab=n}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l4 lab=vss}
 C {asap7/cap.sym} 400 0 0 0 {name=C3 value="\{6f*cscale\}" reason="bit 0, one unit of 6 fF"}
@@ -74,34 +74,34 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l41 lab=plate_p4}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l42 lab=b4}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l43 lab=plate_n4}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l44 lab=vss}
-C {asap7/res.sym} 200 320 0 0 {name=R1 value="\{100k*rscale\}" reason="DC level for the plate, far above 1/wC"}
+C {asap7/res.sym} 200 320 0 0 {name=R1 value="\{15k*rscale\}" reason="DC level for the plate, 1.4 ns at bit 4 so a band change settles fast"}
 C {devices/lab_pin.sym} 200 290 0 1 {name=l45 lab=plate_p0}
 C {devices/lab_pin.sym} 200 350 0 1 {name=l46 lab=vss}
-C {asap7/res.sym} 400 320 0 0 {name=R2 value="\{100k*rscale\}" reason="matches R1"}
+C {asap7/res.sym} 400 320 0 0 {name=R2 value="\{15k*rscale\}" reason="matches R1"}
 C {devices/lab_pin.sym} 400 290 0 1 {name=l47 lab=plate_n0}
 C {devices/lab_pin.sym} 400 350 0 1 {name=l48 lab=vss}
-C {asap7/res.sym} 600 320 0 0 {name=R3 value="\{100k*rscale\}" reason="DC level for the plate, far above 1/wC"}
+C {asap7/res.sym} 600 320 0 0 {name=R3 value="\{15k*rscale\}" reason="DC level for the plate, 1.4 ns at bit 4 so a band change settles fast"}
 C {devices/lab_pin.sym} 600 290 0 1 {name=l49 lab=plate_p1}
 C {devices/lab_pin.sym} 600 350 0 1 {name=l50 lab=vss}
-C {asap7/res.sym} 800 320 0 0 {name=R4 value="\{100k*rscale\}" reason="matches R3"}
+C {asap7/res.sym} 800 320 0 0 {name=R4 value="\{15k*rscale\}" reason="matches R3"}
 C {devices/lab_pin.sym} 800 290 0 1 {name=l51 lab=plate_n1}
 C {devices/lab_pin.sym} 800 350 0 1 {name=l52 lab=vss}
-C {asap7/res.sym} 1000 320 0 0 {name=R5 value="\{100k*rscale\}" reason="DC level for the plate, far above 1/wC"}
+C {asap7/res.sym} 1000 320 0 0 {name=R5 value="\{15k*rscale\}" reason="DC level for the plate, 1.4 ns at bit 4 so a band change settles fast"}
 C {devices/lab_pin.sym} 1000 290 0 1 {name=l53 lab=plate_p2}
 C {devices/lab_pin.sym} 1000 350 0 1 {name=l54 lab=vss}
-C {asap7/res.sym} 1200 320 0 0 {name=R6 value="\{100k*rscale\}" reason="matches R5"}
+C {asap7/res.sym} 1200 320 0 0 {name=R6 value="\{15k*rscale\}" reason="matches R5"}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l55 lab=plate_n2}
 C {devices/lab_pin.sym} 1200 350 0 1 {name=l56 lab=vss}
-C {asap7/res.sym} 1400 320 0 0 {name=R7 value="\{100k*rscale\}" reason="DC level for the plate, far above 1/wC"}
+C {asap7/res.sym} 1400 320 0 0 {name=R7 value="\{15k*rscale\}" reason="DC level for the plate, 1.4 ns at bit 4 so a band change settles fast"}
 C {devices/lab_pin.sym} 1400 290 0 1 {name=l57 lab=plate_p3}
 C {devices/lab_pin.sym} 1400 350 0 1 {name=l58 lab=vss}
-C {asap7/res.sym} 0 480 0 0 {name=R8 value="\{100k*rscale\}" reason="matches R7"}
+C {asap7/res.sym} 0 480 0 0 {name=R8 value="\{15k*rscale\}" reason="matches R7"}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l59 lab=plate_n3}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l60 lab=vss}
-C {asap7/res.sym} 200 480 0 0 {name=R9 value="\{100k*rscale\}" reason="DC level for the plate, far above 1/wC"}
+C {asap7/res.sym} 200 480 0 0 {name=R9 value="\{15k*rscale\}" reason="DC level for the plate, 1.4 ns at bit 4 so a band change settles fast"}
 C {devices/lab_pin.sym} 200 450 0 1 {name=l61 lab=plate_p4}
 C {devices/lab_pin.sym} 200 510 0 1 {name=l62 lab=vss}
-C {asap7/res.sym} 400 480 0 0 {name=R10 value="\{100k*rscale\}" reason="matches R9"}
+C {asap7/res.sym} 400 480 0 0 {name=R10 value="\{15k*rscale\}" reason="matches R9"}
 C {devices/lab_pin.sym} 400 450 0 1 {name=l63 lab=plate_n4}
 C {devices/lab_pin.sym} 400 510 0 1 {name=l64 lab=vss}
 T {wire load} 0 600 0 0 0.3 0.3 {}

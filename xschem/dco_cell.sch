@@ -11,6 +11,8 @@ C {devices/opin.sym} -200 80 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} -200 120 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=nbias}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=pbias}
+C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=nbias_fb}
+C {devices/ipin.sym} -200 360 0 0 {name=p10 lab=pbias_fb}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=vss}
 C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt nfin=256 reason="weak inversion, gm/I near 23 per volt"}
@@ -23,7 +25,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {asap7/pfet.sym} 400 0 0 0 {name=N3 model=pmos_slvt nfin=96 reason="fallback current at ss with pbias above 0.15 V"}
+C {asap7/pfet.sym} 400 0 0 0 {name=N3 model=pmos_slvt nfin=96 reason="reduced swing, 128 fins collapsed the swing at ff, 125 C"}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=vdd}
@@ -48,6 +50,22 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=outn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l28 lab=vss}
+T {fallback segments} 0 -300 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 0 -200 0 0 {name=N8 model=nmos_lvt nfin=96 reason="fallback tail 1.75 times reduced swing's"}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l31 lab=tail}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l32 lab=nbias_fb}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l34 lab=vss}
+C {asap7/pfet.sym} 200 -200 0 0 {name=N9 model=pmos_slvt nfin=48 reason="lifts fallback pbias at ss, 125 C from 0.16 to 0.19 V"}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l35 lab=outn}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l36 lab=pbias_fb}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l38 lab=vdd}
+C {asap7/pfet.sym} 400 -200 0 0 {name=N10 model=pmos_slvt nfin=48 reason="matches N9"}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l39 lab=outp}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l40 lab=pbias_fb}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l42 lab=vdd}
 T {wire load} 0 120 0 0 0.3 0.3 {}
 C {asap7/cap.sym} 0 200 0 0 {name=C1 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l29 lab=tail}

@@ -30,6 +30,7 @@ C {devices/ipin.sym} -200 840 0 0 {name=p22 lab=pref}
 C {devices/ipin.sym} -200 880 0 0 {name=p23 lab=en}
 C {devices/ipin.sym} -200 900 0 0 {name=p27 lab=fallback}
 C {devices/opin.sym} -200 920 0 0 {name=p24 lab=nbias}
+C {devices/opin.sym} -200 940 0 0 {name=p28 lab=nbias_fb}
 C {devices/iopin.sym} -200 960 0 0 {name=p25 lab=vdd}
 C {devices/iopin.sym} -200 1000 0 0 {name=p26 lab=vss}
 C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=24 reason="6 Iref, 120 uA into the nbias diode"}
@@ -37,7 +38,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pref}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {asap7/nfet.sym} 200 0 0 0 {name=N2 model=nmos_lvt nfin=6 reason="mirror input, 1/21.3 of a cell tail: alone in fallback, so every tail doubles"}
+C {asap7/nfet.sym} 200 0 0 0 {name=N2 model=nmos_lvt nfin=12 reason="mirror input, 1/10.7 of a cell tail in both modes"}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=nbias}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=nbias}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
@@ -280,16 +281,16 @@ C {devices/lab_pin.sym} 20 960 0 1 {name=l196 lab=vss}
 C {asap7/cap.sym} 200 960 0 0 {name=C1 value="\{500f*cscale\}" reason="holds nbias against ring kickback"}
 C {devices/lab_pin.sym} 200 930 0 1 {name=l197 lab=nbias}
 C {devices/lab_pin.sym} 200 990 0 1 {name=l198 lab=vss}
-T {mode: the mirror input halves in fallback} 0 -400 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 -300 0 0 {name=N50 model=nmos_lvt nfin=6 reason="the mirror input's other half, in reduced swing only"}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l245 lab=half}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l246 lab=nbias}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l247 lab=vss}
+T {mode: the tail segments' gate line} 0 -400 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 0 -300 0 0 {name=N50 model=nmos_lvt nfin=8 reason="passes nbias to the segments' gates, about 0.1 ns with their load"}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l245 lab=nbias_fb}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l246 lab=fallback}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l247 lab=nbias}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l248 lab=vss}
-C {asap7/nfet.sym} 200 -300 0 0 {name=N51 model=nmos_slvt nfin=16 reason="slvt at full drive, so that its drop leaves the two halves near equal"}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l249 lab=nbias}
+C {asap7/nfet.sym} 200 -300 0 0 {name=N51 model=nmos_lvt nfin=2 reason="holds the segments off in reduced swing"}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l249 lab=nbias_fb}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l250 lab=rs_on}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l251 lab=half}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l252 lab=vss}
 C {asap7/pfet.sym} 400 -300 0 0 {name=N52 model=pmos_lvt nfin=1 reason="inverter, minimum, static in use"}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l253 lab=rs_on}
@@ -301,9 +302,6 @@ C {devices/lab_pin.sym} 620 -330 0 1 {name=l257 lab=rs_on}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l258 lab=fallback}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l259 lab=vss}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l260 lab=vss}
-C {asap7/cap.sym} 800 -300 0 0 {name=C25 value="\{cwire\}" reason="wire load"}
-C {devices/lab_pin.sym} 800 -330 0 1 {name=l261 lab=half}
-C {devices/lab_pin.sym} 800 -270 0 1 {name=l262 lab=vss}
 C {asap7/cap.sym} 1000 -300 0 0 {name=C26 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l263 lab=rs_on}
 C {devices/lab_pin.sym} 1000 -270 0 1 {name=l264 lab=vss}

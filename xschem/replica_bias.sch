@@ -16,6 +16,8 @@ C {devices/opin.sym} -200 280 0 0 {name=p8 lab=rep}
 C {devices/opin.sym} -200 320 0 0 {name=p9 lab=swref}
 C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -200 400 0 0 {name=p11 lab=vss}
+C {devices/ipin.sym} -200 440 0 0 {name=p12 lab=nbias_fb}
+C {devices/opin.sym} -200 480 0 0 {name=p13 lab=pbias_fb}
 T {quarter-size replica cell} 0 -80 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt nfin=24 reason="quarter of a cell load"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=rep}
@@ -32,6 +34,45 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=replica_tail}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
+T {fallback segments and their gate line} 0 -600 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 0 -500 0 0 {name=N18 model=nmos_lvt nfin=24 reason="quarter of a cell's tail segment"}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l121 lab=replica_tail}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l122 lab=nbias_fb}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 20 -500 0 1 {name=l124 lab=vss}
+C {asap7/pfet.sym} 200 -500 0 0 {name=N19 model=pmos_slvt nfin=12 reason="quarter of a cell's load segment"}
+C {devices/lab_pin.sym} 220 -530 0 1 {name=l125 lab=rep}
+C {devices/lab_pin.sym} 180 -500 0 0 {name=l126 lab=pbias_fb}
+C {devices/lab_pin.sym} 220 -470 0 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 220 -500 0 1 {name=l128 lab=vdd}
+C {asap7/nfet.sym} 400 -500 0 0 {name=N20 model=nmos_slvt nfin=8 reason="passes pbias to the segments, about 0.1 ns with their load"}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l129 lab=pbias_fb}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l130 lab=fallback}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=l131 lab=pbias}
+C {devices/lab_pin.sym} 420 -500 0 1 {name=l132 lab=vss}
+C {asap7/pfet.sym} 600 -500 0 0 {name=N21 model=pmos_slvt nfin=8 reason="matches N20 where pbias is high"}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l133 lab=pbias_fb}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l134 lab=rs_on}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l135 lab=pbias}
+C {devices/lab_pin.sym} 620 -500 0 1 {name=l136 lab=vdd}
+C {asap7/pfet.sym} 800 -500 0 0 {name=N22 model=pmos_lvt nfin=2 reason="holds the load segments off in reduced swing"}
+C {devices/lab_pin.sym} 820 -530 0 1 {name=l137 lab=pbias_fb}
+C {devices/lab_pin.sym} 780 -500 0 0 {name=l138 lab=fallback}
+C {devices/lab_pin.sym} 820 -470 0 1 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 820 -500 0 1 {name=l140 lab=vdd}
+C {asap7/pfet.sym} 1000 -500 0 0 {name=N23 model=pmos_lvt nfin=1 reason="inverter, minimum, static in use"}
+C {devices/lab_pin.sym} 1020 -530 0 1 {name=l141 lab=rs_on}
+C {devices/lab_pin.sym} 980 -500 0 0 {name=l142 lab=fallback}
+C {devices/lab_pin.sym} 1020 -470 0 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 1020 -500 0 1 {name=l144 lab=vdd}
+C {asap7/nfet.sym} 1200 -500 0 0 {name=N24 model=nmos_lvt nfin=1 reason="inverter, minimum, static in use"}
+C {devices/lab_pin.sym} 1220 -530 0 1 {name=l145 lab=rs_on}
+C {devices/lab_pin.sym} 1180 -500 0 0 {name=l146 lab=fallback}
+C {devices/lab_pin.sym} 1220 -470 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1220 -500 0 1 {name=l148 lab=vss}
+C {asap7/cap.sym} 1600 -500 0 0 {name=C18 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 1600 -530 0 1 {name=l151 lab=rs_on}
+C {devices/lab_pin.sym} 1600 -470 0 1 {name=l152 lab=vss}
 T {swing reference ladder} 0 120 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 0 200 0 0 {name=N4 model=pmos_lvt nfin=4 reason="2 mV drop in series with the ladder"}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=ladder_top}
