@@ -16,7 +16,13 @@ The ring swing falls short of the replica
    Symptom: ring nodes reach 75 to 80 % of the replica swing. Cause: the stages do not settle fully within a half period at 4 GHz. Fix: none yet. The replica still sets the swing's scale, and the trim range covers the amplifier offset of about 10 mV. Run: scratch transient at tt in both modes.
 
 The tail does not double in fallback
-   Symptom: the tail reaches about 1.56 times its reduced-swing current. Cause: the tail sits at 0.24 V while the nbias diode sits at 0.48 V, so the mirror ratio moves with the mode. Fix: none yet. The frequency is about the same in both modes, which is what the loop needs. Run: scratch headroom deck at ss, -40 C, 0.665 V in fallback.
+   Symptom: the tail reaches about 1.56 times its reduced-swing current. Cause: the tail sits at 0.24 V while the nbias diode sits at 0.48 V, so the mirror ratio moves with the mode. Fix: a tail segment in every cell and in the replica, whose gate the fallback line switches from vss to nbias, so that the tail grows at the same gate voltage, and a load segment switched in with it. The mirror input keeps its 12 fins in both modes. Run: scratch headroom deck at ss, -40 C, 0.665 V in fallback.
+
+Wider loads collapse the swing at ff
+   Symptom: with 128-fin loads in the cells and 32 fins in the replica, pbias at ss, 125 C rose from 0.159 V, where the replica amplifier sits at the bottom of its range, to 0.231 V with sense within 3 mV of target, but at ff, 125 C the amplifier sat at the top of its range (pbias 0.409 V, sense 20 mV above target) with 171 mV of swing against 212 mV, and the I clock never crossed half the supply at band 31. Cause: at a given pbias the load current spreads more from ss to ff than the amplifier's output range (about 0.16 to 0.41 V) spans, so one load width cannot keep pbias inside that range at both corners. Fix: none yet. The reduced-swing loads stay at 96 fins, and pbias at ss, 125 C stays near 0.16 V. An amplifier whose output reaches higher at ff, or a second stage, is the remaining fix. Run: scratch settling of the bias without the ring at ss, 125 C and ff, 125 C in reduced swing and a hold run of the oscillator deck at band 31.
+
+The load segment cannot hold fallback pbias inside the amplifier's range
+   Symptom: in an operating-point deck of the replica alone with nbias held at its settled value and a tail segment of twice the tail, a load segment of 8, 12, 16, 24 and 32 replica fins gave pbias 0.163, 0.189, 0.212, 0.248 and 0.275 V at ss, 125 C, while at ff, 125 C 8, 12, 16 and 24 fins gave 0.351, 0.368, 0.382 and 0.404 V with sense 27 to 55 mV above target, at the top of the amplifier's range. Cause: the spread of the entry above, at the fallback current. Fix: none yet. The segment is 48 fins in a cell (12 in the replica), which keeps the top at ff from moving further and lifts pbias at ss, 125 C from 0.156 to 0.19 V. Run: scratch operating-point deck of the replica at ss, 125 C and ff, 125 C in fallback.
 
 Bias and replica
 ----------------

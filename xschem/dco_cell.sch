@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=outn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l28 lab=vss}
 T {fallback segments} 0 -300 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 -200 0 0 {name=N8 model=nmos_lvt nfin=96 reason="fallback tail 1.75 times reduced swing's"}
+C {asap7/nfet.sym} 0 -200 0 0 {name=N8 model=nmos_lvt nfin=72 reason="fallback ran 11 % fast at 96 fins, ss and ff"}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l32 lab=nbias_fb}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l33 lab=vss}

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {fallback segments and their gate line} 0 -600 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 0 -500 0 0 {name=N18 model=nmos_lvt nfin=24 reason="quarter of a cell's tail segment"}
+C {asap7/nfet.sym} 0 -500 0 0 {name=N18 model=nmos_lvt nfin=18 reason="quarter of a cell's tail segment"}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l121 lab=replica_tail}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l122 lab=nbias_fb}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l123 lab=vss}
