@@ -24,6 +24,9 @@ Wider loads collapse the swing at ff
 The load segment cannot hold fallback pbias inside the amplifier's range
    Symptom: in an operating-point deck of the replica alone with nbias held at its settled value and a tail segment of twice the tail, a load segment of 8, 12, 16, 24 and 32 replica fins gave pbias 0.163, 0.189, 0.212, 0.248 and 0.275 V at ss, 125 C, while at ff, 125 C 8, 12, 16 and 24 fins gave 0.351, 0.368, 0.382 and 0.404 V with sense 27 to 55 mV above target, at the top of the amplifier's range. Cause: the spread of the entry above, at the fallback current. Fix: none yet. The segment is 48 fins in a cell (12 in the replica), which keeps the top at ff from moving further and lifts pbias at ss, 125 C from 0.156 to 0.19 V. Run: scratch operating-point deck of the replica at ss, 125 C and ff, 125 C in fallback.
 
+Fallback runs 13 % fast at ff, 125 C
+   Symptom: with the 72-fin tail segment, fallback ran 4.1 % above reduced swing at band 31 at ss, 125 C, 4.0 % at tt and 1.8 % at ff, -40 C, but 13.5 % above at ff, 125 C (3.0032 against 2.6464 GHz), which lifts fallback's lowest frequency there to 3.0050 GHz. Cause: at ff, 125 C in fallback the replica amplifier sits at the top of its range (pbias 0.399 V, sense 52 mV above target in the replica's operating-point deck), so the loads are too strong and the swing is about 313 mV in place of 430 mV. Fix: none yet. It needs the amplifier range of the entries above. Run: dco bench at ss, 125 C, tt, ff, -40 C and ff, 125 C on the schematic, and the scratch operating-point deck of the replica at ff, 125 C.
+
 Bias and replica
 ----------------
 
