@@ -33,6 +33,9 @@ Bias and replica
 The swing comparator's kickback moves the replica
    Symptom: the same code ran 0.3 % faster when a run started from initial conditions than when it started from an operating point, and rep sat 3 mV higher. Cause: the StrongARM's kickback onto rep and swref depends on its last decision, and with inputs equal to within millivolts that decision depends on the run's history, so the replica settled to a different point. Fix: 20 kohm and 100 fF between rep and swref and the comparator's inputs, so that the kickback lands on the capacitors. Run: the dco deck at band 8, fine 364, tt, started both ways.
 
+Stiffer replica ladders lose the ring's clock at ff, 125 C
+   Symptom: with the sense ladder at a fiftieth of its resistance (about 28 uA from rep) and the replica's tail cut from 32 to 30 fins to make up for that current, the dco bench at ss, 125 C read 1.8469 to 5.1883 GHz with 26.33 % of overlap in reduced swing and 1.8481 to 5.2881 GHz with 43.97 % in fallback, but at ff, 125 C the ring gave no clock at band 24 in the probe run, and at ff, -40 C band 31 ran at 3.0611 GHz in reduced swing against 2.6558 GHz before, with 6.45 % of fine span against 9.52 %. Cause: the ladder's current is drawn from rep, so the replica's loads carry more than its tail and the loop sets the ring's loads too strong. That current grows at ff, where the resistors are 20 % low, so a fixed cut of the tail makes up for it at one corner only. Fix: none kept. The sense ladder at a tenth of its resistance (about 6 uA, 2 % of the replica current) with the tail at 32 fins, the swing ladder at a hundredth and a 32-fin rvt input pair read 1.8380 to 5.2030 GHz with 33.82 % of overlap in reduced swing and 1.8671 to 5.3503 GHz with 47.69 % in fallback at ss, 125 C, and in the replica's operating-point deck pbias carried 50 nV/rtHz at 1 MHz in reduced swing and 20 nV/rtHz in fallback at ss, 125 C against 150 and 62 nV/rtHz with today's ladders. But at ff, 125 C the ring again gave no clock in the probe run, at band 0, and with the 8-fin lvt pair kept it gave none at band 8, although the replica's operating point there (pbias 0.366 V, 195 mV of swing) was within 1 mV of the ladders of today. Which of the two ladders takes the ring's clock at ff, 125 C is not found yet, so the ladders and the pair stay as they were. Run: dco bench on the schematic at ss, 125 C, ff, 125 C and ff, -40 C (reduced swing only, stopped after its probe) on the working tree, and the scratch operating-point and .noise deck of the replica.
+
 The fine code acts slowly and first in the wrong direction
    Symptom: a fine-code step of 128 LSB moved the frequency 30 % of its final step the wrong way within 4 ns, then reached its final value with a time constant near 12 ns, and the loop deck's pre-roll took about 30 reference cycles to settle after the reset codes. Cause: at a fixed pbias a change of tail current changes the swing but hardly the delay, so the frequency follows only as the replica loop moves pbias, and that loop was slow, with 2 pF on pbias and 20 uA in its amplifier. Fix: 250 fF on pbias and 60 uA in the amplifier, after which a 63 LSB step settles in about 2 ns with no wrong-way kick. The reference now ripples the frequency by about 3.5 MHz peak at 250 MHz. Run: dco deck at band 9 and 13, tt, with the fine code stepped at 20 or 40 ns.
 
