@@ -16,13 +16,25 @@ The ring swing falls short of the replica
    Symptom: ring nodes reach 75 to 80 % of the replica swing. Cause: the stages do not settle fully within a half period at 4 GHz. Fix: none yet. The replica still sets the swing's scale, and the trim range covers the amplifier offset of about 10 mV. Run: scratch transient at tt in both modes.
 
 The tail does not double in fallback
-   Symptom: the tail reaches about 1.56 times its reduced-swing current. Cause: the tail sits at 0.24 V while the nbias diode sits at 0.48 V, so the mirror ratio moves with the mode. Fix: none yet. The frequency is about the same in both modes, which is what the loop needs. Run: scratch headroom deck at ss, -40 C, 0.665 V in fallback.
+   Symptom: the tail reaches about 1.56 times its reduced-swing current. Cause: the tail sits at 0.24 V while the nbias diode sits at 0.48 V, so the mirror ratio moves with the mode. Fix: a tail segment in every cell and in the replica, whose gate the fallback line switches from vss to nbias, so that the tail grows at the same gate voltage, and a load segment switched in with it. The mirror input keeps its 12 fins in both modes. Run: scratch headroom deck at ss, -40 C, 0.665 V in fallback.
+
+Wider loads collapse the swing at ff
+   Symptom: with 128-fin loads in the cells and 32 fins in the replica, pbias at ss, 125 C rose from 0.159 V, where the replica amplifier sits at the bottom of its range, to 0.231 V with sense within 3 mV of target, but at ff, 125 C the amplifier sat at the top of its range (pbias 0.409 V, sense 20 mV above target) with 171 mV of swing against 212 mV, and the I clock never crossed half the supply at band 31. Cause: at a given pbias the load current spreads more from ss to ff than the amplifier's output range (about 0.16 to 0.41 V) spans, so one load width cannot keep pbias inside that range at both corners. Fix: none yet. The reduced-swing loads stay at 96 fins, and pbias at ss, 125 C stays near 0.16 V. An amplifier whose output reaches higher at ff, or a second stage, is the remaining fix. Run: scratch settling of the bias without the ring at ss, 125 C and ff, 125 C in reduced swing and a hold run of the oscillator deck at band 31.
+
+The load segment cannot hold fallback pbias inside the amplifier's range
+   Symptom: in an operating-point deck of the replica alone with nbias held at its settled value and a tail segment of twice the tail, a load segment of 8, 12, 16, 24 and 32 replica fins gave pbias 0.163, 0.189, 0.212, 0.248 and 0.275 V at ss, 125 C, while at ff, 125 C 8, 12, 16 and 24 fins gave 0.351, 0.368, 0.382 and 0.404 V with sense 27 to 55 mV above target, at the top of the amplifier's range. Cause: the spread of the entry above, at the fallback current. Fix: none yet. The segment is 48 fins in a cell (12 in the replica), which keeps the top at ff from moving further and lifts pbias at ss, 125 C from 0.156 to 0.19 V. Run: scratch operating-point deck of the replica at ss, 125 C and ff, 125 C in fallback.
+
+Fallback runs 13 % fast at ff, 125 C
+   Symptom: with the 72-fin tail segment, fallback ran 4.1 % above reduced swing at band 31 at ss, 125 C, 4.0 % at tt and 1.8 % at ff, -40 C, but 13.5 % above at ff, 125 C (3.0032 against 2.6464 GHz), which lifts fallback's lowest frequency there to 3.0050 GHz. Cause: at ff, 125 C in fallback the replica amplifier sits at the top of its range (pbias 0.399 V, sense 52 mV above target in the replica's operating-point deck), so the loads are too strong and the swing is about 313 mV in place of 430 mV. Fix: none yet. It needs the amplifier range of the entries above. Run: dco bench at ss, 125 C, tt, ff, -40 C and ff, 125 C on the schematic, and the scratch operating-point deck of the replica at ff, 125 C.
 
 Bias and replica
 ----------------
 
 The swing comparator's kickback moves the replica
    Symptom: the same code ran 0.3 % faster when a run started from initial conditions than when it started from an operating point, and rep sat 3 mV higher. Cause: the StrongARM's kickback onto rep and swref depends on its last decision, and with inputs equal to within millivolts that decision depends on the run's history, so the replica settled to a different point. Fix: 20 kohm and 100 fF between rep and swref and the comparator's inputs, so that the kickback lands on the capacitors. Run: the dco deck at band 8, fine 364, tt, started both ways.
+
+Stiffer replica ladders lose the ring's clock at ff, 125 C
+   Symptom: with the sense ladder at a fiftieth of its resistance (about 28 uA from rep) and the replica's tail cut from 32 to 30 fins to make up for that current, the dco bench at ss, 125 C read 1.8469 to 5.1883 GHz with 26.33 % of overlap in reduced swing and 1.8481 to 5.2881 GHz with 43.97 % in fallback, but at ff, 125 C the ring gave no clock at band 24 in the probe run, and at ff, -40 C band 31 ran at 3.0611 GHz in reduced swing against 2.6558 GHz before, with 6.45 % of fine span against 9.52 %. Cause: the ladder's current is drawn from rep, so the replica's loads carry more than its tail and the loop sets the ring's loads too strong. That current grows at ff, where the resistors are 20 % low, so a fixed cut of the tail makes up for it at one corner only. Fix: none kept. The sense ladder at a tenth of its resistance (about 6 uA, 2 % of the replica current) with the tail at 32 fins, the swing ladder at a hundredth and a 32-fin rvt input pair read 1.8380 to 5.2030 GHz with 33.82 % of overlap in reduced swing and 1.8671 to 5.3503 GHz with 47.69 % in fallback at ss, 125 C, and in the replica's operating-point deck pbias carried 50 nV/rtHz at 1 MHz in reduced swing and 20 nV/rtHz in fallback at ss, 125 C against 150 and 62 nV/rtHz with today's ladders. But at ff, 125 C the ring again gave no clock in the probe run, at band 0, and with the 8-fin lvt pair kept it gave none at band 8, although the replica's operating point there (pbias 0.366 V, 195 mV of swing) was within 1 mV of the ladders of today. Which of the two ladders takes the ring's clock at ff, 125 C is not found yet, so the ladders and the pair stay as they were. Run: dco bench on the schematic at ss, 125 C, ff, 125 C and ff, -40 C (reduced swing only, stopped after its probe) on the working tree, and the scratch operating-point and .noise deck of the replica.
 
 The fine code acts slowly and first in the wrong direction
    Symptom: a fine-code step of 128 LSB moved the frequency 30 % of its final step the wrong way within 4 ns, then reached its final value with a time constant near 12 ns, and the loop deck's pre-roll took about 30 reference cycles to settle after the reset codes. Cause: at a fixed pbias a change of tail current changes the swing but hardly the delay, so the frequency follows only as the replica loop moves pbias, and that loop was slow, with 2 pF on pbias and 20 uA in its amplifier. Fix: 250 fF on pbias and 60 uA in the amplifier, after which a 63 LSB step settles in about 2 ns with no wrong-way kick. The reference now ripples the frequency by about 3.5 MHz peak at 250 MHz. Run: dco deck at band 9 and 13, tt, with the fine code stepped at 20 or 40 ns.
