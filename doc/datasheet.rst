@@ -99,25 +99,27 @@ The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --co
      - Reduced swing (200 mV)
      - Fallback (400 mV)
    * - Lowest frequency (band 31, fine 0)
-     - 2.119 GHz
-     - 2.290 GHz
+     - 2.219 GHz
+     - 2.306 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 5.514 GHz
-     - 5.789 GHz
+     - 6.372 GHz
+     - 6.524 GHz
    * - Bands measured at both fine ends
-     - 1 to 17
-     - 3 to 19
+     - 3 to 21
+     - 5 to 22
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 57.0 % of a band
-     - 52.9 % of a band
+     - 53.8 % of a band
+     - 53.6 % of a band
    * - Fine gain, at the band centred nearest 4.0 GHz
-     - 0.356 MHz per LSB (band 8)
-     - 0.297 MHz per LSB (band 10)
+     - 0.354 MHz per LSB
+     - 0.337 MHz per LSB
    * - Drift of band 8, fine 0, over the run
-     - +0.17 %
-     - +0.08 %
+     - +0.23 %
+     - +0.04 %
 
 The run took 906 s of CPU on one core (``cpu_s``), with other simulations running on the machine, with the bench measuring one band more than the probes call for on each side of the range. The bench now measures two: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C, so the bench could not show that the next band stays out of the range. The earlier design, whose sc_bias doubled its current in fallback (before the fine DAC's mirror took the doubling over, ``doc/failures.rst``), read 2.152 to 5.569 GHz with 56.1 % of overlap in reduced swing and 2.287 to 5.746 GHz with 48.2 % in fallback. At ss, 125 C the run with the tenfold ladder and the smaller comparator filters, whose levels are the same ratios, read 1.711 to 4.369 GHz with 40.81 % of overlap in reduced swing and 1.595 to 4.035 GHz with 1.88 % in fallback, where the signoff run of commit b586846 had read 3.952 GHz at the top and 10.29 % of overlap: the fallback bands moved 2.5 % up, while the fine range in fallback fell from 4.1 to 3.7 % of the frequency. The likely reading, which no separate run has checked: with sc_bias doubling its current in fallback, the fine DAC's elements doubled too while the reference branch into the nbias diode was short of headroom, which widened the fine range in fallback; with the doubling in the mirror, the range in fallback is that of reduced swing, which the tail's low drain voltage in fallback then narrows. The earlier bench, which swept every band and settled the ring with the whole deck running, took about 29 minutes of one core a point and gave 2.153 and 2.287 GHz at the bottom, 5.583 and 5.765 GHz at the top and 55.8 and 50.0 % of overlap.
+
+On the circuits of this commit, with the fallback tail and load segments and the smaller fixed plates, the dco bench outside signoff covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.026 GHz, 29.7 % of overlap, fallback 5.251 GHz and 40.6 %) and the bottom of fallback at ff, 125 C (3.005 GHz, where fallback runs 13.5 % above reduced swing at band 31, fine 0). Each point took 508 to 584 s of one core. The paragraphs below record the earlier core.
 
 Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
 
@@ -146,7 +148,7 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The loop bench was run outside signoff in reduced swing at tt, ss, 125 C and ff, -40 C on the circuits and reduced-swing code of this commit (commit 5fca6a3, whose netlists and reduced-swing runs are the same), three runs side by side with other runs on the machine, and in fallback at tt on the code of this commit with up to seven other runs beside it.
+The loop bench was run outside signoff at tt in both modes, at ss, 125 C and at ff, -40 C on the circuits and bench code of this commit, four runs side by side with up to six other runs on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -157,67 +159,57 @@ The loop bench was run outside signoff in reduced swing at tt, ss, 125 C and ff,
      - ff, -40 C, reduced swing
      - tt, fallback
    * - Band, frequency at fine 512, fine gain, time constant
-     - 8, 4.0011 GHz, 0.359 MHz, 1.9 ns
-     - 2, 3.9584 GHz, 0.251 MHz, 4.8 ns
-     - 14, 3.9638 GHz, 0.340 MHz, 0.9 ns
-     - 10, 4.0235 GHz, 0.305 MHz, 1.4 ns
-   * - Divider duty and delay at N = 16
-     - 50.1 %, 141 ps
-     - 50.2 %, 147 ps
-     - 50.1 %, 137 ps
-     - 50.1 %, 141 ps
-   * - Settling run: locked, cycles to tracking, mean code held
-     - yes, 192, 509
-     - yes, 451, 678
-     - yes, 260, 618
-     - yes, 197, 435
+     - 11, 4.0038 GHz, 0.359 MHz, 1.9 ns
+     - 5, 4.0001 GHz, 0.265 MHz, 4.9 ns
+     - 17, 3.9949 GHz, 0.335 MHz, 0.95 ns
+     - 12, 4.0341 GHz, 0.342 MHz, 1.1 ns
+   * - Settling run: locked, mean code held
+     - yes, 501
+     - yes, 512
+     - yes, 527
+     - yes, 412
    * - Whole deck in hold at the settling code
-     - 4.0015 GHz (4.1 LSB fast)
-     - 4.0003 GHz (1.0 LSB fast)
-     - 4.0017 GHz (5.1 LSB fast)
-     - 4.0041 GHz (13.6 LSB fast)
-   * - Second pass: code, divider at the closing edge, ring periods taken for the run
-     - 505, +8.0 ps, 7.714
-     - 677, +10.2 ps, 2.109
-     - 613, +65.6 ps, 12.321
-     - 421, +18.9 ps, 3.752
-   * - Transistor run: start error, offset left
-     - +4.5 ps, -0.89 LSB
-     - +5.3 ps, +0.81 LSB
-     - +7.9 ps, -1.08 LSB
-     - +5.2 ps, -1.29 LSB
-   * - Count errors, wrong signs, wrong code steps, reversals
-     - 0, 0 of 8, 0 of 5, 2
-     - 0, 0 of 10, 1 of 5, 1
-     - 0, 0 of 9, 0 of 2, 2
-     - 0, 0 of 8, 1 of 5, 2
+     - 2.4 LSB fast
+     - 9.1 LSB fast
+     - 4.6 LSB fast
+     - 8.5 LSB fast
+   * - Transistor run: code, start error, offset left
+     - 499, +5.27 ps, +0.50 LSB
+     - 503, +5.57 ps, +0.22 LSB
+     - 522, +4.43 ps, -0.45 LSB
+     - 403, +5.44 ps, -0.39 LSB
+   * - Decisions of the wrong sign, code steps against their decision, against the fitted response, reversals
+     - 0 of 15, 0 of 5, 0 of 3, 2
+     - 0 of 8, 0 of 3, 0 of 2, 2
+     - 0 of 15, 0 of 4, 0 of 3, 2
+     - 0 of 14, 0 of 4, 0 of 3, 2
+   * - Recovery after the 6 ps step, transistors and model, and step_error_pct
+     - +1.295 and +1.103 ps a cycle, 17.35 %
+     - +0.452 and +0.939 ps a cycle, 51.8 %
+     - +1.640 and +0.670 ps a cycle, 144.7 %
+     - +1.191 and +0.624 ps a cycle, 91.0 %
    * - locked
      - 1
      - 0
-     - 0
-     - 0
-   * - Recovery after the 12 ps step, transistors and model, and step_error_pct
-     - +0.62 and +0.70 ps a cycle, 11.95 %
-     - the fitted run did not recover within the ten cycles
-     - +2.42 and +0.95 ps a cycle, 153.4 %
-     - +1.61 and +0.71 ps a cycle, 126.1 %
+     - 1
+     - 1
    * - Power of the IP's supply over the closed cycles
-     - 3.83 mW
-     - 3.80 mW
-     - 3.69 mW
-     - 6.49 mW
+     - 3.81 mW
+     - not printed (3.70 mW)
+     - 3.65 mW
+     - 5.63 mW
    * - Reference spur at clkout over the closed cycles
-     - -54.1 dBc
-     - -61.7 dBc
+     - -47.1 dBc
+     - not printed (-67.9 dBc)
      - -35.8 dBc
-     - -60.4 dBc
+     - -49.8 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 55.9 s, 3035 s
-     - 52.0 s, 2740 s
-     - 59.0 s, 3254 s
-     - 57.2 s, 3350 s
+     - 34.9 s, 2525 s
+     - 31.5 s, 2068 s
+     - 36.7 s, 2672 s
+     - 35.5 s, 2551 s
 
-At tt in reduced swing both runs pass and the bench prints ``locked = 1``: the settling run locks, and the ten transistor cycles start 4.5 ps late with 0.89 LSB of offset left, every divider period spans 16 periods of clk_q, every decision judged has the sign of the error, every code step moves the period the right way, and the decisions reverse twice. The detector's offset, which gave three late decisions at tt and at ss before, is now within the sign check's 3 ps at every corner (one stacked inverter on div into the sampler's reference side, ``doc/failures.rst``): no decision of the wrong sign at any corner. At ss, 125 C one of five code steps was judged the wrong way: the oscillator answers a fine step there with a 4.75 ns time constant, so the first whole period after a step still carries the answer to the step before it. At ff, -40 C every check is met but the offset left, 1.08 LSB against 1; the offset-left measure swings by about 1 LSB between runs whose hold passes agree within 0.1 LSB (``doc/failures.rst``). The settling runs now give gear 0 64 cycles more than its pull-in time, after the fitted run at tt in fallback left gear 0 71 LSB short and lost the phase. At tt the recovery slopes of the transistors and the model agree within 11.95 %, inside the 20 % of step_agreement; at ff they do not, and at ss the fitted run did not recover within the cycles. In fallback the whole deck now runs the logic with the fallback line held through its reset, and the second pass in hold came within 0.6 LSB of the target, where the whole deck had run 7.6 % fast before. The transistor run then started 5.2 ps late with no decision of the wrong sign and two reversals, but read 1.29 LSB of offset left and judged one of five code steps the wrong way: the whole deck is still moving by about 1 MHz a cycle after the pre-roll's writes, as it is at ss, 125 C (``doc/failures.rst``, "The whole deck is still moving when the loop closes"). ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``, the plots of both runs of each mode; the plots kept from the first loop's 300-cycle attempts are ``doc/plots/lock_tt_rs.png`` and ``doc/plots/lock_tt_fb.png``.
+The loop locks at tt in both modes and at ff, -40 C. With the codes on the lines from time zero, the offset left is within 0.5 LSB at every point and no decision or code step has the wrong sign. At ss, 125 C the transistors recover from the step at less than half the fitted model's rate, so that point does not pass. The fitted model takes the fine step as one time constant and leaves out the reference's path through sc_bias. At ff the recovery is more than twice the model's, which the pass allows but step_agreement does not. Power and spur are printed as figures only where the transistor run passes.
 
 ``make loop-long`` runs the whole transistor deck once at tt in reduced swing from the band nearest 4.0 GHz with the fine code at mid-scale, the divider placed 60 ps late by two passes in hold and gear 0, stepped through the gears as in the settling run, for up to 300 cycles, and judges lock as the settling run does (``python3 benches/loop.py --long 300``). It has been run for 12 cycles only, to check the script: the divider started 59.6 ps late with the oscillator 7 LSB above the target at mid-scale, and gear 0 was pulling in. The 300-cycle run, about four hours of one core, has not been run yet.
 

@@ -23,25 +23,26 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures below come from runs of the benches outside signoff on the circuits of this commit, with other runs beside them (loop bench in both modes at tt, in reduced swing at ss, 125 C and ff, -40 C; dco bench at tt and tt, 125 C), from dco bench runs at ss, 125 C with a swing ladder and comparator filters that were tried and not kept (`doc/datasheet.rst`), from the signoff runs of commits 850a363 and b586846 (dco bench at the other points, loop bench in fallback at tt), and from `make jitter`. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Unless a row says otherwise, the figures come from runs of the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C) and of the loop bench at tt in both modes, ss, 125 C and ff, -40 C, outside signoff on the circuits and bench code of this commit, with other runs beside them. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
-| Range, reduced swing | 3.25 to 4.75 GHz | 1.71 to 4.369 GHz at ss, 125 C (a run with the swing ladder and comparator filters tried and not kept, same levels); 2.57 to 6.57 GHz at ff, 125 C; 2.12 to 5.51 GHz at tt | schematic, dco bench | not met at ss, 125 C |
-| Range, fallback | 3.25 to 4.75 GHz | 1.59 to 4.035 GHz at ss, 125 C (the same run); 2.87 to 7.15 GHz at ff, 125 C; 2.29 to 5.79 GHz at tt | schematic, dco bench | not met at ss, 125 C |
-| Band overlap, reduced swing | at least 20 % | 40.4 % at ss, 125 C; 56 to 67 % at tt and ff; 60.0 % at tt, 125 C, where the probe run now starts from its initial conditions after a stall at its first time point | schematic, dco bench | met |
-| Band overlap, fallback | at least 20 % | 1.88 % at ss, 125 C (the same run; 10.3 % before the fallback doubling moved from sc_bias into the fine DAC's mirror); 52.9 % at tt | schematic, dco bench | not met at ss, 125 C |
-| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in reduced swing: the settling run locks and the ten transistor cycles pass every check, with no decision of the wrong sign now that the detector's offset is within 3 ps at every corner; 0 at ss, 125 C (one code step judged the wrong way while the whole deck still drifts after the pre-roll's writes), at ff, -40 C (1.08 LSB of offset left against 1) and at tt in fallback (1.29 LSB of offset left and one code step judged the wrong way, for the same drift, now that the fallback line is held through the logic's reset, `doc/failures.rst`) | fitted model and schematic, loop bench | met at tt in reduced swing |
-| Model against transistors, phase step | at most 20 % | 11.95 % at tt; 153.4 % at ff, -40 C; 126.1 % at tt in fallback; no figure at ss, 125 C, where the fitted run did not recover within the ten cycles | model and schematic, loop bench | not met at ff and ss |
-| Reference spur, tracking gear | at most -35 dBc | -35.81 dBc at ff, -40 C, -54.1 dBc at tt (-60.4 dBc in fallback) and -61.7 dBc at ss, 125 C over the ten closed cycles, which hold the reference step | schematic, loop bench | met |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.83 mW over the ten closed cycles at tt (6.49 mW in fallback) | schematic, loop bench | met |
-| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 22.2 ps and 34.3 ps at KP = 4 (14.1 and 17.2 ps at KP = 8), estimated from device noise (`make jitter` on commit 2269300) | estimate, schematic noise | not met |
+| Range, reduced swing | 3.25 to 4.75 GHz | 1.783 to 5.026 GHz at ss, 125 C; 2.589 to 7.251 GHz at ff, 25 C | schematic, dco bench | met |
+| Range, fallback | 3.25 to 4.75 GHz | 1.842 to 5.251 GHz at ss, 125 C; 3.005 to 8.159 GHz at ff, 125 C | schematic, dco bench | met |
+| Band overlap, reduced swing | at least 20 % | 29.7 % at ss, 125 C | schematic, dco bench | met |
+| Band overlap, fallback | at least 20 % | 40.6 % at ss, 125 C | schematic, dco bench | met |
+| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes and at ff, -40 C: the settling run locks, and the 18 transistor cycles start within 5.5 ps with at most 0.5 LSB of offset left, every count, decision and code step right, and a recovery from the 6 ps step of at least half the fitted model's; 0 at ss, 125 C, which recovers at 0.452 ps a cycle against the model's 0.939 | fitted model and schematic, loop bench | met at tt in both modes, not at ss |
+| Model against transistors, phase step | at most 20 % | 17.35 % at tt; 51.8 % at ss, 125 C; 144.7 % at ff, -40 C | model and schematic, loop bench | not met at ss and ff |
+| Reference spur, tracking gear | at most -35 dBc | -35.84 dBc at ff, -40 C; -47.1 dBc at tt (-49.8 dBc in fallback) | schematic, loop bench | met |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.81 mW over the closed cycles at tt (5.63 mW in fallback, 68 %) | schematic, loop bench | met |
+| Lock from reset, with trim and band search | at most 8 us | 4.245 us in reduced swing and 5.661 us in fallback at tt; no lock within 12 us at ss, 125 C (model bench on the oscillator core before its fallback segments) | model | not met at ss |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 22.2 ps and 34.3 ps at KP = 4 (14.1 and 17.2 ps at KP = 8), estimated from device noise (`make jitter` on commit 2269300, the oscillator core before its fallback segments) | estimate, schematic noise | not met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 40 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
-| Quadrature, detector offset, lock time, flow | see the specification | | | not built yet |
+| Quadrature, detector offset, flow | see the specification | | | not built yet |
 
 ## Commands
 
-Build everything and prove lock at typical in both modes, with the settling run and the transistor cycles of each mode plotted to `doc/plots/` (about 50 minutes of one core a mode, most of it the whole transistor deck at about 45 to 60 s a reference cycle):
+Build everything and prove lock at typical in both modes, with the settling run and the transistor cycles of each mode plotted to `doc/plots/` (about 45 minutes of one core a mode, most of it the whole transistor deck at about 25 s a reference cycle):
 
     make loop
 
