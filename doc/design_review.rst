@@ -171,7 +171,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The fallback tail reaches 1.56 times the reduced-swing current, so at ss, 125 C the fallback overlap is 1.6 % and the top bands miss 4.99 GHz by 14 to 24 %, and pbias sits at 0.136 V.
      - serious
      - A switched tail segment in every cell, wider loads so pbias stays above about 0.25 V at ss, and less fixed capacitance on the ring nodes.
-     - Not built yet. The dco bench rows ``range_*`` and ``overlap_*`` at ss stay pending.
+     - Built in part: a 72-fin tail segment and two 48-fin load segments in every cell (quarter-size in the replica), switched by the fallback line, the fine DAC's mirror no longer halved, and fixed plates of 85 fF. The dco bench outside signoff covered 3.25 to 4.75 GHz at all nine points in both modes (5.026 GHz at the top at ss, 125 C, 29.7 % of overlap). pbias still sits at 0.159 V at ss, 125 C in reduced swing.
    * - 33
      - A band change moves the bias for tens of nanoseconds, and after the pre-roll's writes the whole deck drifted about 1 MHz a cycle, which the transistor run's checks read.
      - serious
@@ -226,7 +226,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - Both modes share the bank and the reference current, so lifting reduced swing at ss lifts fallback too and loses 3.25 GHz at ff, and a band search that rails searched again for ever.
      - serious
      - Size fallback's tail segment from the measured ratio of the modes, and set cal_fail when a search rails at band 0 or 31.
-     - Partly built. The logic sets cal_fail when acquisition would step past band 0 or 31, with logic bench cases. The tail segment is not built yet.
+     - Partly built. The logic sets cal_fail when acquisition would step past band 0 or 31, with logic bench cases. The tail segment holds fallback within 4.1 % of reduced swing at band 31, fine 0 at ss, 125 C and tt, but 13.5 % above it at ff, 125 C, where fallback's bottom is 3.005 GHz.
    * - 44
      - The code-step check failed a correct loop at ss, where a step's first period still carries the 4.75 ns response to the steps before it.
      - serious
@@ -236,7 +236,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - Loads widened for fallback at ss would overpower reduced swing at ff and push the amplifier's output device to its saturation edge.
      - serious
      - A load segment switched with the tail segment, or a second amplifier stage.
-     - Not built yet.
+     - Partly built: the load segment switches with the tail segment. pbias still reaches 0.367 V in reduced swing and 0.399 V in fallback at ff, 125 C, at the top of the amplifier's range, and 128-fin loads stopped the ring there, so the second stage remains to be built.
    * - 46
      - The trim passed a replica railed at large swing: every code read above target, the search ended at code 0, and fallback was never tried.
      - serious

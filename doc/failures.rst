@@ -234,6 +234,9 @@ One-code steps are below the fitted response's resolution
 The step cycle's own decision does not end the recovery
    Symptom: at ff, -40 C the transistor run started 7.3 ps late and fell about 0.5 ps a cycle, so the 6 ps step landed the error at -0.13 ps, where the step cycle's decision was still late. The recovery, taken to the first decision that differed from the step cycle's, then ended one cycle after the step and read a falling phase. Fix: the recovery ends at the first decision after the step against the decision that the step calls for (early, for a reference stepped later), at ff the eighth closed cycle. Run: the loop bench at ff, -40 C outside signoff, judged again from its waveforms.
 
+The transistors recover at half the fitted model's rate at ss
+   Symptom: on the core with fallback segments the transistor run at ss, 125 C met every check but the recovery: 0.452 ps a cycle after the 6 ps step against the fitted model's 0.939, under the half that the pass needs. The core before it read 0.412 against 0.705 there and passed. Cause: not found. The fitted model takes the fine step as one time constant (4.88 ns at ss), while the jitter bench's fit of the earlier core found a dead time of 1.4 ns and a 3.3 ns pole there, and the model leaves out the reference's path through sc_bias. Fix: none yet. Run: the loop bench at ss, 125 C outside signoff on the commit that took the core, and on commit 9c936f0.
+
 The settling run left gear 0 before its integral had rung down
    Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).
 
