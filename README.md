@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Unless a row says otherwise, the figures come from runs of the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C) and of the loop bench at tt in both modes, ss, 125 C and ff, -40 C, outside signoff on the circuits and bench code of this commit, with other runs beside them. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Unless a row says otherwise, the figures come from the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C) and the loop bench at tt in both modes, ss, 125 C and ff, -40 C, run outside signoff on the circuits and bench code of this commit and again, to the same digits, in a clean-clone `signoff run` of it. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Band overlap, fallback | at least 20 % | 40.6 % at ss, 125 C | schematic, dco bench | met |
 | Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes and at ff, -40 C: the settling run locks, and the 18 transistor cycles start within 5.5 ps with at most 0.5 LSB of offset left, every count, decision and code step right, and a recovery from the 6 ps step of at least half the fitted model's; 0 at ss, 125 C, which recovers at 0.452 ps a cycle against the model's 0.939 | fitted model and schematic, loop bench | met at tt in both modes, not at ss |
 | Model against transistors, phase step | at most 20 % | 17.35 % at tt; 51.8 % at ss, 125 C; 144.7 % at ff, -40 C | model and schematic, loop bench | not met at ss and ff |
-| Reference spur, tracking gear | at most -35 dBc | -35.84 dBc at ff, -40 C; -47.1 dBc at tt (-49.8 dBc in fallback) | schematic, loop bench | met |
+| Reference spur, tracking gear | at most -35 dBc | -35.84 dBc at ff, -40 C; -47.1 dBc at tt (-49.8 dBc in fallback); no figure at ss, 125 C, where the transistor run does not pass | schematic, loop bench | met at tt and ff |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.81 mW over the closed cycles at tt (5.63 mW in fallback); the oscillator deck alone draws 67.4 % of its fallback power in reduced swing (model bench) | schematic, loop bench | met |
 | Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.073 us at tt, 4.197 us at ff, -40 C, no lock within 12 us at ss, 125 C; fallback after a failed trim: 7.721 us at ss, 125 C, N = 19 (model bench in a clean-clone signoff run) | model | met in fallback, not in reduced swing at ss |
 | Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 22.2 ps and 34.3 ps at KP = 4 (14.1 and 17.2 ps at KP = 8), estimated from device noise (`make jitter` on commit 2269300, the oscillator core before its fallback segments) | estimate, schematic noise | not met |
