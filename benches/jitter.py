@@ -63,12 +63,13 @@ DCO_BUDGET_PS = 2.5
 PRINTED = re.compile(r"^(\S+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 
 
-def ring_body(at, presets, kicks, fine_step_at=None):
-    """The oscillator deck from the settled bias, with charge kicks on ring2p and, if asked, the fine
-    code stepped up and back."""
-    schedule = [(0.0, BAND, FINE)]
+def ring_body(at, presets, kicks, fine_step_at=None, code=(BAND, FINE)):
+    """The oscillator deck from the settled bias at code (band, fine), with charge kicks on ring2p and,
+    if asked, the fine code stepped up and back."""
+    band, fine = code
+    schedule = [(0.0, band, fine)]
     if fine_step_at is not None:
-        schedule += [(fine_step_at, BAND, FINE + FINE_STEP), (fine_step_at + FINE_HOLD_S, BAND, FINE)]
+        schedule += [(fine_step_at, band, fine + FINE_STEP), (fine_step_at + FINE_HOLD_S, band, fine)]
     # Gaussian pulses in one behavioural source: a PWL corner at every kick stalls Newton
     peak = KICK_CHARGE / (KICK_WIDTH * np.sqrt(np.pi))
     terms = [f"{'+' if index % 2 == 0 else '-'}exp(-((time-{time:.6e})/{KICK_WIDTH:g})^2)" for index, time in enumerate(kicks)]
@@ -86,13 +87,13 @@ def ring_schedule(measure_gain=True):
     return kicks, step_at, stop
 
 
-def ring_run(at, presets, measure_gain=True):
+def ring_run(at, presets, measure_gain=True, code=(BAND, FINE)):
     """One transient of the ring: start-up, the kicks, and the fine step. Returns the waves, the kick
     times and the fine step's time, or None."""
     kicks, step_at, stop = ring_schedule(measure_gain)
-    name = f"ring_{dco.tag(at)}_b{BAND}_f{FINE}"
+    name = f"ring_{dco.tag(at)}_b{code[0]}_f{code[1]}"
     simulation = spice.Simulation(BENCH, name, at, dco.LEVELS)
-    result = simulation.run(ring_body(at, presets, kicks, step_at), save=[f"v({node})" for node in RING + BIAS],
+    result = simulation.run(ring_body(at, presets, kicks, step_at, code), save=[f"v({node})" for node in RING + BIAS],
                             stop=stop, step=RING_STEP_S, floor=dco.STEP_FLOOR_S)
     return result, kicks, step_at
 
@@ -162,7 +163,7 @@ def window_values(time, values, low, high):
     return values[(time >= low) & (time <= high)]
 
 
-def noise_body(at, state):
+def noise_body(at, state, code=(BAND, FINE)):
     """The oscillator deck without sc_bias, the ring frozen at stage 2's crossing by sources on its eight
     nodes and pref held at its mean. The held nodes' currents are summed by noiseless sources."""
     level = (dco.BENCH.parent.parent / "spice" / "dco.spice").read_text().split("\n")
@@ -170,14 +171,14 @@ def noise_body(at, state):
     holds = [f"Vh{node.split('.')[-1]} {node} 0 DC {state[node]:.9g}" + (" AC 1" if node == KICKED else "")
              for node in RING + ["xdco.pref"]]
     names = [f"i(Vh{node.split('.')[-1]})" for node in RING]
-    return "\n".join([dco.body(at, (BAND, FINE)), *kept, *holds,
+    return "\n".join([dco.body(at, code), *kept, *holds,
                       "Bdiff sense_diff 0 V=i(Vhring2p)-i(Vhring2n)",
                       f"Bsum sense_sum 0 V={'+'.join(names)}", ".options sparse"])
 
 
-def noise_run(at, state, f0):
+def noise_run(at, state, f0, code=(BAND, FINE)):
     """Short-circuit noise currents of the frozen ring and the differential capacitance of stage 2."""
-    simulation = spice.Simulation(BENCH, f"noise_{dco.tag(at)}_b{BAND}_f{FINE}", at, ())
+    simulation = spice.Simulation(BENCH, f"noise_{dco.tag(at)}_b{code[0]}_f{code[1]}", at, ())
     folder = simulation.folder
     files = {name: folder / f"{name}.txt" for name in ("diff", "sum", "nbias", "pbias")}
     for path in files.values():
@@ -197,7 +198,7 @@ def noise_run(at, state, f0):
     for index, line in enumerate(("nbias", "pbias")):
         control += [f"noise v(xdco.{line}) Vhring2p dec 10 {NOISE_START:g} {NOISE_STOP:g}", f"setplot noise{5 + 2 * index}",
                     f"wrdata {files[line]} onoise_spectrum"]
-    log, cpu = simulation.analyse(noise_body(at, state), control)
+    log, cpu = simulation.analyse(noise_body(at, state, code), control)
     if "Using SPARSE" not in log:
         raise spice.SimulationError(f"{simulation.name}: the noise analysis did not run on the sparse solver")
     found = {name.lower(): float(value) for name, value in PRINTED.findall(log)}
@@ -281,18 +282,20 @@ def loop_figures(loop, noise, free_psd, frequency, total):
             "rj_ps": float(np.hypot(1e12 * timed, REFERENCE_DIVIDER_PS))}
 
 
-def mode_budget(at, fine=None):
+def mode_budget(at, fine=None, code=None):
     """Every run and the estimate in one mode. fine, if given, is the fine gain in Hz a code, its time
-    constant and its dead time in s, which spare the ring its fine step."""
+    constant and its dead time in s, which spare the ring its fine step. code, if given, is the band
+    and fine code that the ring runs at in place of BAND and FINE."""
     tag = MODES[int(at.params["fallback"])]
+    code = code or (BAND, FINE)
     before = os.times()
-    print(f"{tag}: settling the bias without the ring at band {BAND}, fine {FINE}", flush=True)
-    presets = dco.kicked(dco.settle_bias(BENCH, at, BAND, FINE), at)
+    print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}", flush=True)
+    presets = dco.kicked(dco.settle_bias(BENCH, at, *code), at)
     after = os.times()
     cpu = {"bias": after.children_user - before.children_user + after.children_system - before.children_system}
     print(f"{tag}: ring transient with {KICKS} charge kicks of {1e15 * KICK_CHARGE:g} fC on {KICKED}"
           + ("" if fine else f" and a fine step of {FINE_STEP} codes"), flush=True)
-    result, kicks, step_at = ring_run(at, presets, measure_gain=fine is None)
+    result, kicks, step_at = ring_run(at, presets, measure_gain=fine is None, code=code)
     cpu["ring"] = result.cpu_seconds
     ring = ring_figures(result, kicks, step_at)
     fine_gain, fine_tau, fine_delay = fine or (ring["fine_gain"], ring["fine_tau"], ring["fine_delay"])
@@ -307,7 +310,7 @@ def mode_budget(at, fine=None):
               f"{1e9 * fine_delay:.2f} ns with a time constant of {1e9 * fine_tau:.2f} ns (fitted); the last {1e9 * FINE_WINDOW_S:g} ns of each "
               f"{1e9 * FINE_HOLD_S:g} ns hold read {ring['held_gain'] / 1e6:.4f} MHz a code", flush=True)
     print(f"{tag}: .noise of the ring frozen at stage 2's crossing", flush=True)
-    frequency, spectra, op, cpu["noise"] = noise_run(at, ring["state"], ring["f0"])
+    frequency, spectra, op, cpu["noise"] = noise_run(at, ring["state"], ring["f0"], code)
     figures = estimate(ring, frequency, spectra, op, fine_gain, fine_tau, fine_delay)
     figures["held_gain"] = ring["held_gain"]
     figures["cpu"] = cpu

@@ -3,13 +3,15 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mahtix import dco, divider, loop_measure, measure, model, spice, stimulus  # noqa: E402
+from benches import jitter as budget  # noqa: E402
+from mahtix import dco, divider, jitter, loop_measure, measure, model, spice, stimulus  # noqa: E402
 from mahtix.dco import Step  # noqa: E402
 from mahtix.stimulus import NDIV, PERIOD  # noqa: E402
 
@@ -39,7 +41,8 @@ FLOOR_STEP = 1.025
 BAND_PERIODS = 2
 
 # Fine gain, time constant and supply current: one step of FINE_SPAN codes either side of mid-scale at
-# the band nearest the target, each held FINE_HOLD, the first FINE_LEAD longer because the ring restarts
+# the band nearest the target and back, each held FINE_HOLD, the first FINE_LEAD longer because the ring
+# restarts. The step back parts the settled step from the bias's drift in the fit for the jitter budget.
 FINE_SPAN = 128
 FINE_HOLD = 16e-9
 FINE_WINDOW = 4e-9
@@ -52,6 +55,18 @@ NDIV_EDGE = 1
 BOUND_S = 12e-6
 STEP_S = 100e-12
 MINUTES = 15
+
+# The port reads STATUS between writes, so that the sequencer's state is on the read-back lines
+STATUS = 8
+SEARCH, ACQUIRE, LOCKED = 2, 3, 7
+# Runs of equal decisions are read over the end of each acquisition, after the pull-in
+RUN_TAIL = 256
+
+# Relock: NDIV written from RELOCK_FROM to RELOCK_TO once the loop has had the time to lock that the
+# specification allows from reset, and lock again within that time, since band search starts over
+RELOCK_FROM, RELOCK_TO = 16, 13
+RELOCK_WRITE_S = 8e-6
+RELOCK_BOUND_S = 8e-6
 
 
 # Block measurements at the corner
@@ -113,13 +128,14 @@ def fine_step(at, state, band):
     """Fine gain and its time constant at one band, the frequency there at mid-scale fine, and the
     oscillator deck's power at each hold's end with its frequency."""
     codes = (RESET_FINE - FINE_SPAN, RESET_FINE + FINE_SPAN)
-    schedule = [(0.0, band, codes[0]), (FINE_LEAD + FINE_HOLD, band, codes[1])]
-    stop = FINE_LEAD + 2 * FINE_HOLD
+    steps = [FINE_LEAD + FINE_HOLD, FINE_LEAD + 2 * FINE_HOLD]
+    schedule = [(0.0, band, codes[0]), (steps[0], band, codes[1]), (steps[1], band, codes[0])]
+    stop = FINE_LEAD + 3 * FINE_HOLD
     result = spice.Simulation("model", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
         dco.body(at, schedule, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.STEP_S,
         floor=dco.STEP_FLOOR_S)
     time, clock = result.waves["time"], result.waves["v(clk_i)"]
-    windows = [(end - FINE_WINDOW, end) for end in (schedule[1][0], stop)]
+    windows = [(end - FINE_WINDOW, end) for end in steps]
     ends = [dco.window_frequency(time, clock, start, end, at.vdd) for start, end in windows]
     # Power of the oscillator deck (benches/dco.sp): sc_bias, fine DAC, replica, comparator, ring and
     # converters, the reference buffer and the output buffer with its load, all on the one supply
@@ -128,13 +144,17 @@ def fine_step(at, state, band):
     if gain <= 0:
         raise measure.MeasureError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
     edges = measure.crossings(time, clock, at.vdd / 2)
-    tau = loop_measure.step_time_constant(edges[edges > FINE_LEAD], schedule[1][0])
+    tau = loop_measure.step_time_constant(edges[(edges > FINE_LEAD) & (edges < steps[1])], steps[0])
+    # Settled step with a dead time and a time constant over the step up and back, for the jitter budget
+    step, fitted_tau, dead = loop_measure.settled_step(edges[edges > FINE_LEAD], steps, [1.0, -1.0])
+    fitted = (step / (codes[1] - codes[0]), fitted_tau, dead)
     middle = (ends[0] + ends[1]) / 2
     print(f"fine step, fallback {int(at.params['fallback'])}, band {band}: {ends[0] / 1e9:.5f} and "
           f"{ends[1] / 1e9:.5f} GHz at fine {codes[0]} and {codes[1]}, {gain / 1e6:.4f} MHz per LSB, time constant "
-          f"{1e9 * tau:.2f} ns, power {1e3 * powers[0]:.4f} and {1e3 * powers[1]:.4f} mW "
-          f"({result.cpu_seconds:.0f} s of CPU)", flush=True)
-    return gain, tau, middle, ends, powers
+          f"{1e9 * tau:.2f} ns, power {1e3 * powers[0]:.4f} and {1e3 * powers[1]:.4f} mW; fitted "
+          f"{fitted[0] / 1e6:.4f} MHz per LSB settled after a dead time of {1e9 * dead:.2f} ns with a time "
+          f"constant of {1e9 * fitted_tau:.2f} ns ({result.cpu_seconds:.0f} s of CPU)", flush=True)
+    return gain, tau, middle, ends, powers, fitted
 
 
 def oscillator(at, mode, presets):
@@ -147,50 +167,97 @@ def oscillator(at, mode, presets):
     table = comparator(at, bias)
     measured, state = bands(at, bias)
     band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
-    gain, tau, middle, ends, powers = fine_step(at, state, band)
+    gain, tau, middle, ends, powers, fitted = fine_step(at, state, band)
     power = model.power_at(ends, powers, TARGET_HZ)
     figures = dict(table=table, bands=[measured[key] for key in range(dco.BANDS)], band=band, lsb=gain / middle,
-                   tau=tau, middle=middle, power=power)
+                   tau=tau, middle=middle, power=power, fitted=fitted)
     return bias, figures
 
 
 # Runs from reset
 
-def sequence(at, name, fits, tables, ratio, cut, tau):
-    """The fitted loop from reset with the sequencer, NDIV written through the register port; the lock
-    time from the release of reset, or None, and the cal_fail line at the end."""
+def sequence(at, name, fits, tables, cuts, ratio, tau, writes, stop):
+    """The fitted loop from reset with the sequencer, each write (edge, address, data) through the
+    register port, which reads STATUS between the writes; the waves and the CPU time."""
     for path in (model.COSIM, model.VCO_OSDI):
         if not path.exists():
             raise spice.SimulationError(f"{path} is missing: run make all first")
-    edges = 1e-9 + PERIOD * np.arange(int(BOUND_S / PERIOD) + 2)
-    stop = BOUND_S + stimulus.RESET_RELEASE
-    body = "\n".join([model.SEQUENCE_DECK.read_text(), model.vco_card(TARGET_HZ, tau, ratio, cut.duty, cut.delay, at.vdd),
+    edges = 1e-9 + PERIOD * np.arange(int(stop / PERIOD) + 2)
+    duties = {key: cut.duty for key, cut in cuts.items()}
+    # The divider's ramp runs at the reference, so that its excess phase stays small at every ratio
+    body = "\n".join([model.SEQUENCE_DECK.read_text(),
+                      model.vco_card(ratio / PERIOD, tau, ratio, cuts[ratio].delay, at.vdd),
                       f'.model mahtix_logic d_cosim simulation="{model.COSIM}" delay=10p',
                       model.frequency_source([fit["bands"] for fit in fits], [fit["lsb"] for fit in fits], at.vdd),
-                      model.comparator_source(tables, at.vdd),
-                      stimulus.port_sources([(NDIV_EDGE, NDIV, ratio)], edges, at.vdd)])
-    save = ["v(lockn)", "v(calfailn)", "v(fallback)"]
+                      model.divider_source(duties, at.vdd), model.comparator_source(tables, at.vdd),
+                      model.trace_sources(at.vdd),
+                      stimulus.port_sources(writes, edges, at.vdd, listen=STATUS)])
+    save = ["v(lockn)", "v(calfailn)", "v(fallback)", *model.TRACE]
     # The phase node has no operating point, so the run starts from initial conditions
     result = spice.Simulation("model", name, at, ()).run(body, save=save, stop=stop, step=STEP_S, uic=True,
                                                             minutes=MINUTES)
-    waves = result.waves
-    locked = model.lock_time(waves["time"], waves["v(lockn)"], stimulus.RESET_RELEASE, at.vdd)
+    return result.waves, result.cpu_seconds
+
+
+def trace(waves, writes, stop):
+    """The sequencer's state, band and fine code a quarter period after each reference edge, leaving
+    out the cycles where a write holds the port off STATUS."""
+    edges = 1e-9 + PERIOD * np.arange(int((stop - 1e-9) / PERIOD))
+    reads = edges + PERIOD / 4
+    writing = np.zeros(reads.size, dtype=bool)
+    for index, _, _ in writes:
+        writing |= np.abs(reads - (1e-9 + PERIOD * index)) < PERIOD
+    reads = reads[~writing & (reads > stimulus.PRESET_END + PERIOD)]
+    states, bands, fines = model.sequence_trace(waves, reads)
+    return reads, states, bands, fines
+
+
+def story(reads, states, bands, fines):
+    """One line of the sequencer's course: each state entered, its time, the bands it passed, and the
+    longest run of equal decisions in acquisition."""
+    parts = []
+    steps = model.sequence_steps(reads, states, bands)
+    for index, (time, state, band) in enumerate(steps):
+        if parts and parts[-1][0] == state:
+            parts[-1][2].append(band)
+        else:
+            parts.append((state, time, [band]))
+    text = ", ".join(f"{model.STATES[state]} {1e6 * time:.3f} us"
+                     + (f" (band {' '.join(map(str, bands_))})" if state >= 2 else "")
+                     for state, time, bands_ in parts)
+    longest = model.acquisition_run(states, fines, ACQUIRE, RUN_TAIL)
+    return text + ("" if longest is None else f"; longest run of equal decisions over the last {RUN_TAIL} cycles "
+                                              f"of an acquisition {longest}")
+
+
+def locked_in_mode(waves, at, mode, since):
+    """Lock time after since, or None, whether lock is still held at the end, cal_fail and fallback at
+    the end."""
+    locked = model.lock_time(waves["time"], waves["v(lockn)"], since, at.vdd)
     failed = bool(waves["v(calfailn)"][-1] < at.vdd / 2)
     fallback = bool(waves["v(fallback)"][-1] > at.vdd / 2)
     held = locked is not None and bool(waves["v(lockn)"][-1] < at.vdd / 2)
-    return locked, held, failed, fallback, result.cpu_seconds
+    return locked, held, failed, fallback
 
 
-def lock_runs(at, fits, cuts, mode):
-    """Lock time from reset at each ratio in one mode. In fallback the comparator never answers 1 at
+def mode_tables(fits, mode):
+    """Comparator tables by mode for a run of one row. In fallback the comparator never answers 1 at
     200 mV, so that the first trim fails."""
     tables = [fits[0]["table"], fits[1]["table"]]
     if mode:
         tables[0] = [0] * 16
+    return tables
+
+
+def lock_runs(at, fits, cuts, mode):
+    """Lock time from reset at each ratio in one mode."""
     found = {}
+    stop = BOUND_S + stimulus.RESET_RELEASE
     for ratio in RATIOS:
-        locked, held, failed, fallback, cpu = sequence(at.replace(fallback=0), f"lock_{MODES[mode]}_{dco.tag(at)}_n{ratio}",
-                                                       fits, tables, ratio, cuts[ratio], fits[mode]["tau"])
+        writes = [(NDIV_EDGE, NDIV, ratio)]
+        waves, cpu = sequence(at.replace(fallback=0), f"lock_{MODES[mode]}_{dco.tag(at)}_n{ratio}", fits,
+                              mode_tables(fits, mode), cuts, ratio, fits[mode]["tau"], writes, stop)
+        locked, held, failed, fallback = locked_in_mode(waves, at, mode, stimulus.RESET_RELEASE)
         if locked is None:
             print(f"{MODES[mode]} N = {ratio}: no lock within {1e6 * BOUND_S:g} us of reset, cal_fail {int(failed)}, "
                   f"fallback {int(fallback)}: counted as {1e6 * BOUND_S:g} us, which fails ({cpu:.0f} s of CPU)",
@@ -199,6 +266,7 @@ def lock_runs(at, fits, cuts, mode):
             print(f"{MODES[mode]} N = {ratio}: lock {1e6 * locked:.3f} us after reset, "
                   f"{'held' if held else 'lost again'} to {1e6 * BOUND_S:g} us, fallback {int(fallback)} "
                   f"({cpu:.0f} s of CPU)", flush=True)
+        print(f"{MODES[mode]} N = {ratio}: sequencer {story(*trace(waves, writes, stop))}", flush=True)
         # A lock in the other mode is no lock of this row
         if fallback != bool(mode):
             print(f"{MODES[mode]} N = {ratio}: the run ended with fallback {int(fallback)}, which fails", flush=True)
@@ -206,9 +274,45 @@ def lock_runs(at, fits, cuts, mode):
     return found
 
 
+def relock_run(at, fits, cuts, mode):
+    """Lock at RELOCK_FROM from reset, NDIV written to RELOCK_TO at RELOCK_WRITE_S: the time from that
+    write to lock again, or None when the loop was not locked at the write, did not restart band
+    search, or did not lock again within RELOCK_BOUND_S."""
+    tag = MODES[mode]
+    edge = int(round((RELOCK_WRITE_S + stimulus.RESET_RELEASE - 1e-9) / PERIOD))
+    written = 1e-9 + PERIOD * edge
+    stop = written + RELOCK_BOUND_S + PERIOD
+    writes = [(NDIV_EDGE, NDIV, RELOCK_FROM), (edge, NDIV, RELOCK_TO)]
+    waves, cpu = sequence(at.replace(fallback=0), f"relock_{tag}_{dco.tag(at)}_n{RELOCK_FROM}_n{RELOCK_TO}", fits,
+                          mode_tables(fits, mode), cuts, RELOCK_FROM, fits[mode]["tau"], writes, stop)
+    reads, states, bands, fines = trace(waves, writes, stop)
+    print(f"{tag} relock: sequencer {story(reads, states, bands, fines)}", flush=True)
+    first = model.lock_time(waves["time"], waves["v(lockn)"], stimulus.RESET_RELEASE, at.vdd)
+    before = states[reads < written]
+    after = states[reads > written]
+    if first is None or first + stimulus.RESET_RELEASE >= written or before[-1] != LOCKED:
+        print(f"{tag} relock: the loop was not locked at N = {RELOCK_FROM} when NDIV was written at "
+              f"{1e6 * written:.3f} us, which fails ({cpu:.0f} s of CPU)", flush=True)
+        return None
+    if after[0] != SEARCH:
+        print(f"{tag} relock: the write of N = {RELOCK_TO} left the sequencer in {model.STATES[after[0]]}, not in "
+              f"band search, which fails ({cpu:.0f} s of CPU)", flush=True)
+        return None
+    again, held, _, fallback = locked_in_mode(waves, at, mode, written)
+    if again is None or again > RELOCK_BOUND_S or fallback != bool(mode):
+        print(f"{tag} relock: no lock at N = {RELOCK_TO} within {1e6 * RELOCK_BOUND_S:g} us of the write, fallback "
+              f"{int(fallback)}, which fails ({cpu:.0f} s of CPU)", flush=True)
+        return None
+    print(f"{tag} relock: locked at N = {RELOCK_FROM} {1e6 * first:.3f} us after reset, NDIV written to "
+          f"{RELOCK_TO} at {1e6 * written:.3f} us, locked again {1e6 * again:.3f} us after the write, "
+          f"{'held' if held else 'lost again'} to its end ({cpu:.0f} s of CPU)", flush=True)
+    return again if held else None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
+    parser.add_argument("--workers", type=int, default=1, help="processes for the jitter budget, which runs beside the lock runs")
     args = parser.parse_args()
     at = spice.corner(args.corner)
     print(f"model bench at {at}", flush=True)
@@ -218,26 +322,53 @@ def main():
     for mode in MODES:
         bias, figures = oscillator(at, mode, bias)
         fits.append(figures)
-    cuts = {ratio: divider.run("model", at, ratio, TARGET_HZ)[0] for ratio in RATIOS}
 
-    # Run the fitted loop from reset
-    times = {mode: lock_runs(at, fits, cuts, mode) for mode in MODES}
+    # Start the jitter budget at each mode's band nearest the target, with the fine step measured here
+    fine = {mode: fits[mode]["fitted"] for mode in MODES}
+    codes = {mode: (fits[mode]["band"], RESET_FINE) for mode in MODES}
+    print("jitter budget started beside the lock runs, estimated from device noise", flush=True)
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+        pending = [pool.submit(budget.mode_budget, at.replace(fallback=mode), fine[mode], codes[mode]) for mode in MODES]
+
+        cuts = {ratio: divider.run("model", at, ratio, TARGET_HZ)[0] for ratio in RATIOS}
+
+        # Run the fitted loop from reset, then relock after an NDIV write
+        times = {mode: lock_runs(at, fits, cuts, mode) for mode in MODES}
+        relocks = {mode: relock_run(at, fits, cuts, mode) for mode in MODES}
+        found = [job.result() for job in pending]
+
+    for figures in found:
+        budget.report(figures)
     for mode, name in MODES.items():
         for ratio, value in times[mode].items():
             print(f"lock_{name}_n{ratio}_us = {1e6 * (BOUND_S if value is None else value):.3f}")
         print(f"lock_{name}_us = {1e6 * model.worst_lock(list(times[mode].values()), BOUND_S):.3f}")
+    for mode, name in MODES.items():
+        value = relocks[mode]
+        print(f"relock_{name}_n{RELOCK_FROM}_n{RELOCK_TO}_us = {1e6 * (RELOCK_BOUND_S if value is None else value):.3f}")
+
+    # Divider duty over the ratios
+    low, high = divider.duty_range(cuts.values())
+    print(f"divider_duty_min_pct = {100 * low:.2f}")
+    print(f"divider_duty_max_pct = {100 * high:.2f}")
 
     # Power of the two modes at the target
     for mode, name in MODES.items():
         print(f"power_{name}_mw = {1e3 * fits[mode]['power']:.4f}")
     print(f"power_ratio_pct = {100 * fits[0]['power'] / fits[1]['power']:.2f}")
-    print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}")
+    jitter_cpu = sum(sum(figures["cpu"].values()) for figures in found)
+    print(f"cpu_s = {spice.Simulation.cpu_seconds + jitter_cpu:.0f}")
+
+    missed = [MODES[mode] for mode in MODES if relocks[mode] is None]
+    if missed:
+        raise measure.MeasureError(f"no relock within {1e6 * RELOCK_BOUND_S:g} us of the NDIV write in "
+                                   + " and ".join(missed))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+    except (spice.SimulationError, measure.MeasureError, jitter.JitterError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}", file=sys.stderr)
         sys.exit(1)

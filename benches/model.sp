@@ -28,13 +28,16 @@ Alogic [ reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10
 + lnd0 len lfb lt3 lt2 lt1 lt0 ll5 ll4 ll3 ll2 ll1 ll0 lu14 lu13 lu12 lu11 lu10 lu9 lu8 lu7 lu6 lu5 lu4 lu3
 + lu2 lu1 lu0 lb4 lb3 lb2 lb1 lb0 ] mahtix_logic
 
-* logic outputs as levels: band, trim, lock and cal_fail complemented, fine and fallback lines active high
+* logic outputs as levels: band, trim, lock, cal_fail and NDIV complemented, fine and fallback lines
+* active high; the read-back data carries the sequencer's state while the port reads STATUS
 Acodes [ lb0 lb1 lb2 lb3 lb4 lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu11 lu12 lu13 lu14
-+ ll0 ll1 ll2 ll3 ll4 ll5 lt0 lt1 lt2 lt3 lfb llock lcal ] [ bandn0 bandn1 bandn2 bandn3 bandn4
++ ll0 ll1 ll2 ll3 ll4 ll5 lt0 lt1 lt2 lt3 lfb llock lcal lnd0 lnd1 lnd2 lnd3 lnd4
++ reg_rdata_n2 reg_rdata_n3 reg_rdata_n4 reg_rdata_n5 ] [ bandn0 bandn1 bandn2 bandn3 bandn4
 + fu0 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fb0 fb1 fb2 fb3 fb4 fb5
-+ trimn0 trimn1 trimn2 trimn3 fallback lockn calfailn ] to_levels
++ trimn0 trimn1 trimn2 trimn3 fallback lockn calfailn ndivn0 ndivn1 ndivn2 ndivn3 ndivn4
++ staten0 staten1 staten2 staten3 ] to_levels
 .model to_levels dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)
 
 * oscillator and divider, fitted; the script writes the model card mahtix_fitted, the band tables
-* in Bfreq and the comparator tables in Bcmp
-Nosc freq div phase mahtix_fitted
+* in Bfreq, the divider's ratio and duty in Bratio and Bduty and the comparator tables in Bcmp
+Nosc freq ratio duty div phase mahtix_fitted

@@ -55,3 +55,13 @@ def run(bench, at, ratio, clock_hz):
     print(f"divider at N = {ratio}, {clock_hz / 1e9:.3f} GHz: duty {100 * duty:.1f} %, delay {1e12 * delay:.1f} ps "
           f"({result.cpu_seconds:.0f} s of CPU)", flush=True)
     return Divider(ratio, duty, delay), result.cpu_seconds
+
+
+def duty_range(cuts):
+    """The lowest and highest duty of several measured dividers."""
+    duties = [measure._scalar(f"duty at N = {getattr(cut, 'ratio', '?')}", getattr(cut, "duty", None)) for cut in cuts]
+    if not duties:
+        raise measure.MeasureError("no divider duty was measured")
+    if any(not 0 < duty < 1 for duty in duties):
+        raise measure.MeasureError("a divider duty lies outside 0 to 1")
+    return min(duties), max(duties)

@@ -136,9 +136,74 @@ def comparator_source(tables, vdd):
     return "\n".join(rows)
 
 
-def vco_card(fmid, tau, ndiv, duty, delay, vdd):
-    return (f".model mahtix_fitted mahtix_vco vdd={vdd:g} fmid={fmid:.9g} tau={tau:.6g} ndiv={ndiv} duty={duty:.6g} "
+def vco_card(fmid, tau, ndiv, delay, vdd):
+    return (f".model mahtix_fitted mahtix_vco vdd={vdd:g} fmid={fmid:.9g} tau={tau:.6g} ndiv={ndiv} "
             f"delay={delay:.6g} edge_time={EDGE_S:g}")
+
+
+def divider_source(duties, vdd):
+    """Bratio and Bduty: the divider's ratio from the logic's NDIV lines, and its duty at that ratio
+    from {ratio: measured duty}, straight between the measured ratios and held beyond them."""
+    if len(duties) < 2:
+        raise measure.MeasureError(f"the divider's duty needs at least two ratios, got {len(duties)}")
+    ratios = sorted(duties)
+    if any(not 0 < duties[ratio] < 1 for ratio in ratios):
+        raise measure.MeasureError("every duty must lie between 0 and 1")
+    ratio = " + ".join(f"{1 << k} * {_high(f'ndivn{k}', vdd, True)}" for k in range(5))
+    table = ", ".join(f"{ratio_}, {duties[ratio_]:.6g}" for ratio_ in ratios)
+    return "\n".join([f"Bratio ratio 0 V = {ratio}", f"Bduty duty 0 V = pwl(v(ratio), {table})"])
+
+
+# Sequencer states as the STATUS register reads them
+STATES = ("bias", "trim", "search", "acquire", "gear 1", "gear 2", "track", "locked", "cal_fail", "manual")
+TRACE = ("v(state)", "v(band)", "v(fine)")
+
+
+def trace_sources(vdd):
+    """Bstate, Bband and Bfine: the sequencer's state from the STATUS read-back lines, and the band and
+    fine codes that the oscillator reads, each as a voltage of one volt a code."""
+    state = " + ".join(f"{1 << k} * {_high(f'staten{k}', vdd, True)}" for k in range(4))
+    return "\n".join([f"Bstate state 0 V = {state}", "Bband band 0 V = band_code()", "Bfine fine 0 V = fine_code()"])
+
+
+def sequence_trace(waves, times):
+    """The sequencer's state, band and fine code at each time, from the nodes of trace_sources; a
+    node that is not within a tenth of a code fails."""
+    index = np.minimum(np.searchsorted(waves["time"], np.asarray(times)), len(waves["time"]) - 1)
+    found = []
+    for name in TRACE:
+        if name not in waves:
+            raise measure.MeasureError(f"the trace has no {name}")
+        values = waves[name][index]
+        codes = np.rint(values)
+        if np.any(np.abs(values - codes) > 0.1):
+            bad = np.flatnonzero(np.abs(values - codes) > 0.1)[0]
+            raise measure.MeasureError(f"{name} reads {values[bad]:.3f} at {times[bad]:.6g} s, no code")
+        found.append(codes.astype(int))
+    if np.any((found[0] < 0) | (found[0] >= len(STATES))):
+        raise measure.MeasureError("the STATUS lines read a code that is no state")
+    return tuple(found)
+
+
+def sequence_steps(times, states, bands):
+    """Times where the state or the band changes: a list of (time, state, band), the first sample
+    included."""
+    times = measure._vector("times", times)
+    states = measure._vector("states", states).astype(int)
+    bands = measure._vector("bands", bands).astype(int)
+    measure._same_length(times=times, states=states, bands=bands)
+    changes = np.flatnonzero((np.diff(states) != 0) | (np.diff(bands) != 0)) + 1
+    return [(float(times[k]), int(states[k]), int(bands[k])) for k in np.append(0, changes)]
+
+
+def longest_run(decisions):
+    """The longest run of equal decisions (0 or 1) in a record."""
+    decisions = measure._vector("decisions", decisions)
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise measure.MeasureError("decisions must hold only 0 and 1")
+    breaks = np.flatnonzero(np.diff(decisions) != 0)
+    edges = np.concatenate([[-1], breaks, [decisions.size - 1]])
+    return int(np.max(np.diff(edges)))
 
 
 def logic_levels(time, value, times, vdd):
@@ -203,3 +268,25 @@ def power_at(frequencies, powers, target):
         raise measure.MeasureError("frequencies and powers must be positive")
     slope = (powers[1] - powers[0]) / (frequencies[1] - frequencies[0])
     return float(powers[0] + slope * (target - frequencies[0]))
+
+
+def acquisition_run(states, fines, acquire, tail):
+    """The longest run of equal decisions over the last `tail` cycles of each stretch in state
+    `acquire`, each decision read from the sign of a change of the fine code from one cycle to the
+    next; None without one."""
+    states = measure._vector("states", states).astype(int)
+    fines = measure._vector("fines", fines)
+    measure._same_length(states=states, fines=fines)
+    tail = measure._count("tail", tail, 2)
+    inside = states == acquire
+    longest = None
+    for start in np.flatnonzero(inside & ~np.append(False, inside[:-1])):
+        end = start
+        while end + 1 < states.size and inside[end + 1]:
+            end += 1
+        steps = np.diff(fines[max(start, end + 1 - tail):end + 1])
+        steps = steps[steps != 0]
+        if steps.size:
+            run = longest_run((steps < 0).astype(int))
+            longest = run if longest is None else max(longest, run)
+    return longest

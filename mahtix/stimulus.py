@@ -38,22 +38,32 @@ def preset_word(fallback, band, fine, trim=8):
     return trim, fallback << 15 | band << 10 | fine
 
 
-def port_sources(writes, edges, vdd, preset=None):
+def port_sources(writes, edges, vdd, preset=None, listen=None):
     """PWL sources for reset and the register port: rst_n starts low, so that the logic's first
     evaluation resets it, and rises before the first edge. Each write (edge index, address, data) is
     set up half a period before its edge and held half a period after. A preset (address, data) from
-    preset_word stands on the port while rst_n is low, with reg_sel low."""
+    preset_word stands on the port while rst_n is low, with reg_sel low. With listen, an address,
+    the port reads that address from PRESET_END on, except during the writes."""
     names = ["reg_sel", "reg_write"] + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(16)]
     windows = sorted((edges[index] - PERIOD / 2, address, data) for index, address, data in writes)
     if windows and preset is not None and windows[0][0] <= PRESET_END:
         raise ValueError(f"a write at {windows[0][0]:.3g} s overlaps the preset, which stands until {PRESET_END:.3g} s")
+    if listen is not None and not 0 <= listen < 16:
+        raise ValueError(f"address {listen} is outside the register map")
     changes = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)]}
     for name in names:
         levels = []
+        rest = 0
+        if listen is not None and name == "reg_sel":
+            rest = 1
+        elif listen is not None and name.startswith("reg_addr"):
+            rest = listen >> int(name[8:]) & 1
         if preset is not None and name.startswith("reg_addr"):
-            levels = [(0.0, preset[0] >> int(name[8:]) & 1), (PRESET_END, 0)]
+            levels = [(0.0, preset[0] >> int(name[8:]) & 1), (PRESET_END, rest)]
         elif preset is not None and name.startswith("reg_wdata"):
             levels = [(0.0, preset[1] >> int(name[9:]) & 1), (PRESET_END, 0)]
+        elif rest:
+            levels = [(PRESET_END, 1)]
         for start, address, data in windows:
             if name in ("reg_sel", "reg_write"):
                 bit = 1
@@ -62,7 +72,7 @@ def port_sources(writes, edges, vdd, preset=None):
             else:
                 bit = data >> int(name[9:]) & 1
             levels.append((start, bit))
-            levels.append((start + PERIOD, 0))
+            levels.append((start + PERIOD, rest))
         # A write that starts where the last one ends replaces its closing level
         merged = {}
         for time, bit in levels:

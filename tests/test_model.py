@@ -88,3 +88,76 @@ def test_tables_in_sources():
     assert "pwl(trim_code(), 0, 0, 1, 0" in text and "15, 1)" in text
     with pytest.raises(MeasureError):
         model.comparator_source([table, [2] * 16], VDD)
+
+
+def test_divider_source_reads_the_ratio_and_tables_the_duty():
+    text = model.divider_source({19: 0.53, 13: 0.46, 16: 0.50}, VDD)
+    ratio, duty = text.split("\n")
+    assert ratio.startswith("Bratio ratio 0 V = ") and "ndivn4" in ratio and "16 *" in ratio
+    # Ratios in rising order whatever the order given
+    assert duty == "Bduty duty 0 V = pwl(v(ratio), 13, 0.46, 16, 0.5, 19, 0.53)"
+
+
+def test_divider_source_garbled_fails():
+    with pytest.raises(MeasureError):
+        model.divider_source({16: 0.5}, VDD)
+    with pytest.raises(MeasureError):
+        model.divider_source({13: 0.5, 16: 1.2}, VDD)
+
+
+def trace_waves(states, bands, fines, noise=0.0):
+    time = 4e-9 * np.arange(len(states))
+    return {"time": time, "v(state)": np.asarray(states, float) + noise, "v(band)": np.asarray(bands, float),
+            "v(fine)": np.asarray(fines, float)}
+
+
+def test_sequence_trace_known_answer():
+    waves = trace_waves([2, 2, 3, 7], [16, 8, 5, 5], [512, 512, 600, 598])
+    states, bands, fines = model.sequence_trace(waves, [0.0, 5e-9, 12e-9])
+    assert list(states) == [2, 3, 7] and list(bands) == [16, 5, 5] and list(fines) == [512, 600, 598]
+
+
+def test_sequence_trace_garbled_fails():
+    with pytest.raises(MeasureError):
+        model.sequence_trace(trace_waves([2, 3], [5, 5], [512, 512], noise=0.4), [0.0])
+    with pytest.raises(MeasureError):
+        model.sequence_trace(trace_waves([12, 3], [5, 5], [512, 512]), [0.0])
+    waves = trace_waves([2, 3], [5, 5], [512, 512])
+    del waves["v(band)"]
+    with pytest.raises(MeasureError):
+        model.sequence_trace(waves, [0.0])
+
+
+def test_sequence_steps_known_answer():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert model.sequence_steps(times, [2, 2, 2, 3, 3], [16, 16, 8, 8, 8]) == [(0.0, 2, 16), (2.0, 2, 8), (3.0, 3, 8)]
+    with pytest.raises(MeasureError):
+        model.sequence_steps(times, [2, 2], [16, 16])
+
+
+def test_longest_run_known_answer_and_both_orders():
+    assert model.longest_run([0, 0, 1, 1, 1, 0]) == 3
+    assert model.longest_run([1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 8
+    assert model.longest_run([0] * 8 + [1] * 3) == 8
+    assert model.longest_run([1]) == 1
+    with pytest.raises(MeasureError):
+        model.longest_run([0, 2, 1])
+
+
+def test_acquisition_run_reads_the_limit_cycle_after_the_pull_in():
+    # Pull-in of 40 cycles up, then a limit cycle of 8 steps down and 8 up
+    cycle = [-2] * 7 + [62] + [2] * 7 + [-62]
+    steps = [2] * 40 + cycle * 20
+    fines = np.concatenate([[512], 512 + np.cumsum(steps)])
+    states = np.full(fines.size, 3)
+    states[:5] = 2
+    assert model.acquisition_run(states, fines, 3, 256) == 8
+    # Over the whole stretch the pull-in from the entry into acquisition is the longest run
+    assert model.acquisition_run(states, fines, 3, fines.size) == 35
+    # A run of 6 in the limit cycle reads 6
+    short = [-2] * 5 + [62] + [2] * 5 + [-62]
+    fines = np.concatenate([[512], 512 + np.cumsum(short * 30)])
+    assert model.acquisition_run(np.full(fines.size, 3), fines, 3, 256) == 6
+    assert model.acquisition_run(np.full(fines.size, 2), fines, 3, 256) is None
+    with pytest.raises(MeasureError):
+        model.acquisition_run([3, 3], [512], 3, 256)

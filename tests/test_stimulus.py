@@ -61,3 +61,32 @@ def test_write_inside_the_preset_fails():
     edges = [1e-9 + 4e-9 * k for k in range(6)]
     with pytest.raises(ValueError):
         stimulus.port_sources([(0, stimulus.BAND, 21)], edges, 0.7, stimulus.preset_word(0, 16, 512))
+
+
+def address_at(text, time):
+    return sum(level_at(text, f"reg_addr{k}", time) << k for k in range(4))
+
+
+def test_port_listens_between_writes():
+    edges = [1e-9 + 4e-9 * k for k in range(12)]
+    text = stimulus.port_sources([(1, stimulus.NDIV, 16), (6, stimulus.NDIV, 13)], edges, 0.7, listen=8)
+    # Off the port in reset, then reading STATUS except at the two writes
+    assert level_at(text, "reg_sel", 0.2e-9) == 0
+    for time in (edges[0] + 0.5e-9, edges[3], edges[9]):
+        assert level_at(text, "reg_sel", time) == 1 and level_at(text, "reg_write", time) == 0
+        assert address_at(text, time) == 8
+    for index, data in ((1, 16), (6, 13)):
+        assert level_at(text, "reg_write", edges[index]) == 1 and address_at(text, edges[index]) == stimulus.NDIV
+        assert sum(level_at(text, f"reg_wdata{k}", edges[index]) << k for k in range(16)) == data
+
+
+def test_port_listens_after_a_preset():
+    edges = [1e-9 + 4e-9 * k for k in range(6)]
+    text = stimulus.port_sources([(3, stimulus.BAND, 21)], edges, 0.7, stimulus.preset_word(0, 16, 512, 5), listen=9)
+    assert address_at(text, 0.2e-9) == 5 and level_at(text, "reg_sel", 0.2e-9) == 0
+    assert address_at(text, edges[1]) == 9 and level_at(text, "reg_sel", edges[1]) == 1
+
+
+def test_port_listen_outside_the_map_fails():
+    with pytest.raises(ValueError):
+        stimulus.port_sources([], [1e-9], 0.7, listen=16)
