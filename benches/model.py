@@ -58,9 +58,9 @@ MINUTES = 15
 
 # The port reads STATUS between writes, so that the sequencer's state is on the read-back lines
 STATUS = 8
-SEARCH, ACQUIRE, LOCKED = 2, 3, 7
+ACQUIRE = 3
 # Runs of equal decisions are read over the end of each acquisition, after the pull-in
-RUN_TAIL = 256
+RUN_TAIL = 64
 
 # Relock: NDIV written from RELOCK_FROM to RELOCK_TO once the loop has had the time to lock that the
 # specification allows from reset, and lock again within that time, since band search starts over
@@ -148,6 +148,8 @@ def fine_step(at, state, band):
     # Settled step with a dead time and a time constant over the step up and back, for the jitter budget
     step, fitted_tau, dead = loop_measure.settled_step(edges[edges > FINE_LEAD], steps, [1.0, -1.0])
     fitted = (step / (codes[1] - codes[0]), fitted_tau, dead)
+    if fitted[0] <= 0:
+        raise measure.MeasureError(f"the fitted fine gain {fitted[0]:.3g} Hz per LSB at band {band} is not positive")
     middle = (ends[0] + ends[1]) / 2
     print(f"fine step, fallback {int(at.params['fallback'])}, band {band}: {ends[0] / 1e9:.5f} and "
           f"{ends[1] / 1e9:.5f} GHz at fine {codes[0]} and {codes[1]}, {gain / 1e6:.4f} MHz per LSB, time constant "
@@ -276,8 +278,7 @@ def lock_runs(at, fits, cuts, mode):
 
 def relock_run(at, fits, cuts, mode):
     """Lock at RELOCK_FROM from reset, NDIV written to RELOCK_TO at RELOCK_WRITE_S: the time from that
-    write to lock again, or None when the loop was not locked at the write, did not restart band
-    search, or did not lock again within RELOCK_BOUND_S."""
+    write to lock again, or None (model.relock_time)."""
     tag = MODES[mode]
     edge = int(round((RELOCK_WRITE_S + stimulus.RESET_RELEASE - 1e-9) / PERIOD))
     written = 1e-9 + PERIOD * edge
@@ -287,26 +288,17 @@ def relock_run(at, fits, cuts, mode):
                           mode_tables(fits, mode), cuts, RELOCK_FROM, fits[mode]["tau"], writes, stop)
     reads, states, bands, fines = trace(waves, writes, stop)
     print(f"{tag} relock: sequencer {story(reads, states, bands, fines)}", flush=True)
-    first = model.lock_time(waves["time"], waves["v(lockn)"], stimulus.RESET_RELEASE, at.vdd)
-    before = states[reads < written]
-    after = states[reads > written]
-    if first is None or first + stimulus.RESET_RELEASE >= written or before[-1] != LOCKED:
-        print(f"{tag} relock: the loop was not locked at N = {RELOCK_FROM} when NDIV was written at "
-              f"{1e6 * written:.3f} us, which fails ({cpu:.0f} s of CPU)", flush=True)
-        return None
-    if after[0] != SEARCH:
-        print(f"{tag} relock: the write of N = {RELOCK_TO} left the sequencer in {model.STATES[after[0]]}, not in "
-              f"band search, which fails ({cpu:.0f} s of CPU)", flush=True)
-        return None
-    again, held, _, fallback = locked_in_mode(waves, at, mode, written)
-    if again is None or again > RELOCK_BOUND_S or fallback != bool(mode):
-        print(f"{tag} relock: no lock at N = {RELOCK_TO} within {1e6 * RELOCK_BOUND_S:g} us of the write, fallback "
-              f"{int(fallback)}, which fails ({cpu:.0f} s of CPU)", flush=True)
-        return None
-    print(f"{tag} relock: locked at N = {RELOCK_FROM} {1e6 * first:.3f} us after reset, NDIV written to "
-          f"{RELOCK_TO} at {1e6 * written:.3f} us, locked again {1e6 * again:.3f} us after the write, "
-          f"{'held' if held else 'lost again'} to its end ({cpu:.0f} s of CPU)", flush=True)
-    return again if held else None
+    again, reason = model.relock_time(waves["time"], waves["v(lockn)"], at.vdd, reads, states, written, RELOCK_BOUND_S)
+    fallback = bool(waves["v(fallback)"][-1] > at.vdd / 2)
+    if again is not None and fallback != bool(mode):
+        again, reason = None, f"the run ended with fallback {int(fallback)}"
+    if again is None:
+        print(f"{tag} relock: NDIV written from {RELOCK_FROM} to {RELOCK_TO} at {1e6 * written:.3f} us: {reason}, "
+              f"which fails ({cpu:.0f} s of CPU)", flush=True)
+    else:
+        print(f"{tag} relock: NDIV written from {RELOCK_FROM} to {RELOCK_TO} at {1e6 * written:.3f} us, locked again "
+              f"{1e6 * again:.3f} us after the write and held to {1e6 * stop:.3f} us ({cpu:.0f} s of CPU)", flush=True)
+    return again
 
 
 def main():

@@ -247,10 +247,14 @@ The model bench (``python3 benches/model.py``) runs the logic from reset as it i
 * In each mode the bias settles at the reset codes in the deck without the ring, as in the dco bench. Fallback settles from the reduced-swing bias.
 * The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows.
 * The ring joins from the settled bias and steps through all 32 bands at fine 512 in one run, each band's frequency taken over two periods after one whole period at the new code.
-* At the band nearest 4.0 GHz the fine code steps from 384 to 640, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz.
+* At the band nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. The settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the jitter budget.
 * The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz.
 
-The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the second reference edge, and the run goes on to 12 us from the release of reset. A run passes when lock is asserted and still held at 12 us, in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the second reference edge, and the run goes on to 12 us from the release of reset. A run passes when lock is asserted and still held at 12 us, in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+
+Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 through the register port 8 us after reset. The write must find the sequencer locked and send it to band search, and the loop must lock again within 8 us of the write, the time that the specification allows from reset, and hold lock to the run's end (``relock_rs_n16_n13_us``, ``relock_fb_n16_n13_us``). The bench fails when either mode does not relock. The bench also prints the lowest and highest divider duty over N = 13, 16 and 19 (``divider_duty_min_pct``, ``divider_duty_max_pct``).
+
+With the oscillator figures measured, the jitter budget (``benches/jitter.py``) runs in each mode beside the lock runs, at the band nearest 4.0 GHz and fine 512, with the settled fine gain, dead time and time constant fitted here in place of its own fine step. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report. Use ``--workers 2`` to run both modes of the budget side by side.
 
 The table below comes from ``signoff sim signoff/mahtix.toml model --corner tt`` on the oscillator core before its fallback segments, and the paragraph after it from the model bench in a clean-clone ``signoff run`` of this commit. These figures come from the model fitted to the schematic.
 

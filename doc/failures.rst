@@ -241,7 +241,7 @@ The settling run left gear 0 before its integral had rung down
    Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).
 
 The fitted loop does not lock from reset at ss
-   Symptom: at ss, 125 C the model bench's runs from reset did not assert lock within 12 us at N = 13, 16 or 19 in reduced swing, nor at N = 13 and 19 in fallback (N = 16 locked there at 6.693 us), with the trim passing in each mode and cal_fail low, where at tt every run locked within 4.1 to 5.7 us and held lock to 12 us. Cause: not found yet. The fitted oscillator at ss answers a fine step with a 4.77 ns time constant in reduced swing (1.92 ns at tt) and has 0.2478 MHz a code, and band 0 at mid-scale reads 4.258 GHz in reduced swing and 3.983 GHz in fallback, about 4.39 and 4.06 GHz at full scale by the fine gain, so N = 19 cannot lock in either mode there, but N = 13 and 16 lie inside the bands. The sequencer's state over the run was not recorded, so whether acquisition times out into new band searches is open. Fix: none yet. Run: ``signoff sim signoff/mahtix.toml model --corner ss`` on the code that first records this note, 1279 s of CPU.
+   Symptom: at ss, 125 C no run from reset in reduced swing asserted lock within 12 us at N = 13, 16 or 19, with the trim passing and cal_fail low, while fallback locked at all three ratios (7.721 us at worst) and tt and ff locked in both modes. Cause: the acquisition gear never hands over to gear 1. With the port reading STATUS over the run, band search found band 5 at N = 16 and band 11 at N = 13 by 2.67 us, and acquisition then settled into a limit cycle of 16 reference cycles, eight decisions one way and eight the other (the fine code at N = 16 ran 480 to 494 and 542 to 556). The sequencer leaves acquisition only after 32 cycles without a run of more than seven equal decisions, so it timed out after 1536 cycles at 8.82 us and searched the bands again, with the same end. The length of that cycle is set by the delay round the loop, two reference cycles of logic latency and the oscillator's answer to a fine step, which at ss in reduced swing has a time constant of 4.90 ns (a dead time of 1.54 ns and a pole of 3.79 ns when fitted), against 2.72 ns in fallback, where the runs stay short enough. Rerun with the time constant of the fitted oscillator alone changed, the same decks locked at all three ratios at 3.0 ns (5.165 us at worst), at N = 13 and 19 but not 16 at 3.5 ns, at N = 13 and 16 but not 19 at 4.0 ns, and at none at 4.5 ns. Fix: none in the logic or the bench. The oscillator's fine step in reduced swing at ss must settle with a time constant of 3.0 ns or less, which needs a faster replica loop. Run: the model bench's lock decks from a clean-clone signoff run at ss (commit 0832f13), rerun with the port reading STATUS and with the time constant changed.
 
 Jitter
 ------

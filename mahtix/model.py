@@ -290,3 +290,29 @@ def acquisition_run(states, fines, acquire, tail):
             run = longest_run((steps < 0).astype(int))
             longest = run if longest is None else max(longest, run)
     return longest
+
+
+def relock_time(time, lock_n, vdd, reads, states, written, bound):
+    """Time from an NDIV write at `written` to the next assertion of lock, and None or the reason
+    there is none: the loop must be locked at the write (lock asserted before it and the state read
+    last before it LOCKED), the first read after it must find band search, and lock must come again
+    within bound of the write and still be held at the record's end."""
+    written = measure._scalar("written", written, positive=True)
+    bound = measure._scalar("bound", bound, positive=True)
+    reads = measure._times("reads", reads)
+    states = measure._vector("states", states).astype(int)
+    measure._same_length(reads=reads, states=states)
+    before, after = states[reads < written], states[reads > written]
+    if not before.size or not after.size:
+        raise measure.MeasureError("the reads do not span the write")
+    first = lock_time(time, lock_n, 0.0, vdd)
+    if first is None or first >= written or STATES[before[-1]] != "locked":
+        return None, f"the loop was not locked when NDIV was written, state {STATES[before[-1]]}"
+    if STATES[after[0]] != "search":
+        return None, f"the write left the sequencer in {STATES[after[0]]}, not in band search"
+    again = lock_time(time, lock_n, written, vdd)
+    if again is None or again > bound:
+        return None, f"no lock within {1e6 * bound:g} us of the write"
+    if not lock_n[-1] < vdd / 2:
+        return None, "lock came again but was lost before the record's end"
+    return again, None

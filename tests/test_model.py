@@ -161,3 +161,45 @@ def test_acquisition_run_reads_the_limit_cycle_after_the_pull_in():
     assert model.acquisition_run(np.full(fines.size, 2), fines, 3, 256) is None
     with pytest.raises(MeasureError):
         model.acquisition_run([3, 3], [512], 3, 256)
+
+
+def relock_case(lock_at, lost_at, again_at, states_before=7, state_after=2, end_locked=True):
+    time = np.linspace(0, 20e-6, 20001)
+    locked = (time >= lock_at) & (time < lost_at)
+    if again_at is not None:
+        locked |= time >= again_at
+    if not end_locked:
+        locked &= time < 19e-6
+    lock_n = np.where(locked, 0.0, VDD)
+    reads = np.array([7e-6, 7.9e-6, 8.1e-6, 9e-6])
+    states = np.array([states_before, states_before, state_after, 2])
+    return time, lock_n, reads, states
+
+
+def test_relock_time_known_answer():
+    time, lock_n, reads, states = relock_case(5e-6, 8.004e-6, 11e-6)
+    again, reason = model.relock_time(time, lock_n, VDD, reads, states, 8e-6, 8e-6)
+    assert reason is None and again == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_relock_time_misses():
+    # Not locked at the write, no band search after it, too late, and lost again
+    for case, written in ((relock_case(9e-6, 30e-6, None), 8e-6), (relock_case(5e-6, 8.004e-6, 11e-6, 3), 8e-6)):
+        assert model.relock_time(case[0], case[1], VDD, case[2], case[3], written, 8e-6)[0] is None
+    case = relock_case(5e-6, 8.004e-6, 11e-6, state_after=3)
+    assert "band search" in model.relock_time(*case[:2], VDD, *case[2:], 8e-6, 8e-6)[1]
+    case = relock_case(5e-6, 8.004e-6, 17e-6)
+    assert model.relock_time(*case[:2], VDD, *case[2:], 8e-6, 10e-6)[0] == pytest.approx(9e-6, abs=2e-9)
+    assert "no lock" in model.relock_time(*case[:2], VDD, *case[2:], 8e-6, 8e-6)[1]
+    case = relock_case(5e-6, 8.004e-6, 11e-6, end_locked=False)
+    assert "lost" in model.relock_time(*case[:2], VDD, *case[2:], 8e-6, 8e-6)[1]
+
+
+def test_relock_time_garbled_fails():
+    time, lock_n, reads, states = relock_case(5e-6, 8.004e-6, 11e-6)
+    with pytest.raises(MeasureError):
+        model.relock_time(time, lock_n, VDD, reads, states[:2], 8e-6, 8e-6)
+    with pytest.raises(MeasureError):
+        model.relock_time(time, lock_n, VDD, reads, states, 10e-6, 8e-6)
+    with pytest.raises(MeasureError):
+        model.relock_time(time, lock_n, VDD, reads, states, None, 8e-6)

@@ -30,7 +30,7 @@ The phase node holds only the excess phase over a ramp at fmid, in DCO cycles, s
 
 Note that the divider edge is not placed on a time point. The reference pulse puts time points at both ends of its 1 ps edge, and the detector compares the divider against them, so the decision is resolved to 1 ps whatever the step. The phase error is therefore computed from the phase node at each reference edge, not from the divider waveform.
 
-`vco.va` (module `mahtix_vco`) is the same oscillator and divider driven by frequency instead of codes: its input `freq` gives the frequency at 1 V a GHz, and the model bench (`benches/model.sp`) sets that input from behavioural sources that hold the measured frequency of every band in both modes, the fine gain of each mode and the fallback line. Its parameters are those of `mahtix_dco` without the codes (fmid sets only the ramp that the phase node is taken against).
+`vco.va` (module `mahtix_vco`) is the same oscillator and divider driven by frequency instead of codes: its input `freq` gives the frequency at 1 V a GHz, and the model bench (`benches/model.sp`) sets that input from behavioural sources that hold the measured frequency of every band in both modes, the fine gain of each mode and the fallback line. Its inputs `ratio` and `duty` give the divider's ratio and duty in volts, which the bench takes from the logic's NDIV lines and from the duty measured at N = 13, 16 and 19. The divider counts its own cycles as the excess over a ramp at fmid / ndiv, so that a ratio written while the loop runs takes effect without a jump of the divider's phase. Its parameters are those of `mahtix_dco` without the codes and the duty, with ndiv the ratio at the start. The bench sets fmid to ndiv times the reference, so that both phase nodes stay within a few cycles at lock.
 
 Compile the models with `make model`, which runs `openvaf model/dco.va -o build/model/dco.osdi` and the same for `vco.va`. The decks load it with `pre_osdi` and run from the repository root.
 
