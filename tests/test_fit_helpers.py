@@ -49,4 +49,3 @@ def test_line_codes_read_each_code(active_high):
 def test_line_codes_read_at_the_next_time_point():
     waves, names = lines_for([100, 900], True)
     assert list(model.line_codes(waves, [0.5, 5.0], VDD, names)) == [900, 900]
-
