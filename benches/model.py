@@ -48,10 +48,11 @@ FINE_HOLD = 16e-9
 FINE_WINDOW = 4e-9
 FINE_LEAD = 2e-9
 
-# Runs from reset: NDIV written at the first edge, then the sequencer alone until lock, at most BOUND_S.
+# Runs from reset: NDIV written at the third edge, the first that the registers take after the release
+# of reset, then the sequencer alone until lock, at most BOUND_S.
 # The behavioural deck runs at a 100 ps maximum step: the detector samples the divider at the
 # reference's own time points, and the divider's edges need no finer step to be counted.
-NDIV_EDGE = 1
+NDIV_EDGE = 2
 BOUND_S = 12e-6
 STEP_S = 100e-12
 MINUTES = 15

@@ -250,7 +250,7 @@ The model bench (``python3 benches/model.py``) runs the logic from reset as it i
 * At the band nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. The settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the jitter budget.
 * The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz.
 
-The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the second reference edge, and the run goes on to 12 us from the release of reset. A run passes when lock is asserted and still held at 12 us, in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. A run passes when lock is asserted and still held at 12 us, in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
 
 Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 through the register port 8 us after reset. The write must find the sequencer locked and send it to band search, and the loop must lock again within 8 us of the write, the time that the specification allows from reset, and hold lock to the run's end (``relock_rs_n16_n13_us``, ``relock_fb_n16_n13_us``). The bench fails when either mode does not relock. The bench also prints the lowest and highest divider duty over N = 13, 16 and 19 (``divider_duty_min_pct``, ``divider_duty_max_pct``).
 

@@ -272,8 +272,8 @@ def power_at(frequencies, powers, target):
 
 def acquisition_run(states, fines, acquire, tail):
     """The longest run of equal decisions over the last `tail` cycles of each stretch in state
-    `acquire`, each decision read from the sign of a change of the fine code from one cycle to the
-    next; None without one."""
+    `acquire` that ends inside the record, each decision read from the sign of a change of the fine
+    code from one cycle to the next; None without one."""
     states = measure._vector("states", states).astype(int)
     fines = measure._vector("fines", fines)
     measure._same_length(states=states, fines=fines)
@@ -284,6 +284,8 @@ def acquisition_run(states, fines, acquire, tail):
         end = start
         while end + 1 < states.size and inside[end + 1]:
             end += 1
+        if end == states.size - 1:
+            continue
         steps = np.diff(fines[max(start, end + 1 - tail):end + 1])
         steps = steps[steps != 0]
         if steps.size:

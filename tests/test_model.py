@@ -148,16 +148,20 @@ def test_acquisition_run_reads_the_limit_cycle_after_the_pull_in():
     # Pull-in of 40 cycles up, then a limit cycle of 8 steps down and 8 up
     cycle = [-2] * 7 + [62] + [2] * 7 + [-62]
     steps = [2] * 40 + cycle * 20
-    fines = np.concatenate([[512], 512 + np.cumsum(steps)])
+    fines = np.concatenate([[512], 512 + np.cumsum(steps), [512]])
     states = np.full(fines.size, 3)
     states[:5] = 2
+    states[-1] = 2
     assert model.acquisition_run(states, fines, 3, 256) == 8
+    # A stretch still running at the record's end is not judged
+    assert model.acquisition_run(states[:-1], fines[:-1], 3, 256) is None
     # Over the whole stretch the pull-in from the entry into acquisition is the longest run
     assert model.acquisition_run(states, fines, 3, fines.size) == 35
     # A run of 6 in the limit cycle reads 6
     short = [-2] * 5 + [62] + [2] * 5 + [-62]
     fines = np.concatenate([[512], 512 + np.cumsum(short * 30)])
-    assert model.acquisition_run(np.full(fines.size, 3), fines, 3, 256) == 6
+    states = np.append(np.full(fines.size - 1, 3), 4)
+    assert model.acquisition_run(states, fines, 3, 256) == 6
     assert model.acquisition_run(np.full(fines.size, 2), fines, 3, 256) is None
     with pytest.raises(MeasureError):
         model.acquisition_run([3, 3], [512], 3, 256)
