@@ -354,8 +354,10 @@ def main():
 
     missed = [MODES[mode] for mode in MODES if relocks[mode] is None]
     if missed:
-        raise measure.MeasureError(f"no relock within {1e6 * RELOCK_BOUND_S:g} us of the NDIV write in "
-                                   + " and ".join(missed))
+        # Every figure is printed, so the failure ends the bench without a second cpu_s
+        print(f"model bench failed: no relock within {1e6 * RELOCK_BOUND_S:g} us of the NDIV write in "
+              + " and ".join(missed), file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -241,7 +241,10 @@ The settling run left gear 0 before its integral had rung down
    Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).
 
 The fitted loop does not lock from reset at ss
-   Symptom: at ss, 125 C no run from reset in reduced swing asserted lock within 12 us at N = 13, 16 or 19, with the trim passing and cal_fail low, while fallback locked at all three ratios (7.721 us at worst) and tt and ff locked in both modes. Cause: the acquisition gear never hands over to gear 1. With the port reading STATUS over the run, band search found band 5 at N = 16 and band 11 at N = 13 by 2.67 us, and acquisition then settled into a limit cycle of 16 reference cycles, eight decisions one way and eight the other (the fine code at N = 16 ran 480 to 494 and 542 to 556). The sequencer leaves acquisition only after 32 cycles without a run of more than seven equal decisions, so it timed out after 1536 cycles at 8.82 us and searched the bands again, with the same end. The length of that cycle is set by the delay round the loop, two reference cycles of logic latency and the oscillator's answer to a fine step, which at ss in reduced swing has a time constant of 4.90 ns (a dead time of 1.54 ns and a pole of 3.79 ns when fitted), against 2.72 ns in fallback, where the runs stay short enough. Rerun with the time constant of the fitted oscillator alone changed, the same decks locked at all three ratios at 3.0 ns (5.165 us at worst), at N = 13 and 19 but not 16 at 3.5 ns, at N = 13 and 16 but not 19 at 4.0 ns, and at none at 4.5 ns. Fix: none in the logic or the bench. The oscillator's fine step in reduced swing at ss must settle with a time constant of 3.0 ns or less, which needs a faster replica loop. Run: the model bench's lock decks from a clean-clone signoff run at ss (commit 0832f13), rerun with the port reading STATUS and with the time constant changed.
+   Symptom: at ss, 125 C no run from reset in reduced swing asserted lock within 12 us at N = 13, 16 or 19, with the trim passing and cal_fail low, while fallback locked at all three ratios (7.721 us at worst) and tt and ff locked in both modes. Cause: the acquisition gear never hands over to gear 1. With the port reading STATUS over the run, band search found band 5 at N = 16 and band 11 at N = 13 by 2.67 us, and acquisition then settled into a limit cycle of 16 reference cycles, eight decisions one way and eight the other (the fine code at N = 16 ran 480 to 494 and 542 to 556). The sequencer leaves acquisition only after 32 cycles without a run of more than seven equal decisions, so it timed out after 1536 cycles at 8.82 us and searched the bands again, with the same end. The length of that cycle is set by the delay round the loop, two reference cycles of logic latency and the oscillator's answer to a fine step, which at ss in reduced swing has a time constant of 4.90 ns (a dead time of 1.78 ns and a pole of 3.28 ns when fitted over a step up and back), against 2.72 ns in fallback (1.07 and 1.32 ns), where the runs stay short enough. The model bench on commit 4723e2b traced the same course at all three ratios, with runs of 8 and 9 equal decisions at the end of each acquisition. Rerun with the time constant of the fitted oscillator alone changed, the same decks locked at all three ratios at 3.0 ns (5.165 us at worst), at N = 13 and 19 but not 16 at 3.5 ns, at N = 13 and 16 but not 19 at 4.0 ns, and at none at 4.5 ns. Fix: none in the logic or the bench. The oscillator's fine step in reduced swing at ss must settle with a time constant of 3.0 ns or less, which needs a faster replica loop. Run: the model bench's lock decks from a clean-clone signoff run at ss (commit 0832f13), rerun with the port reading STATUS and with the time constant changed.
+
+The model bench's first NDIV write was dropped
+   Symptom: once the model's divider followed the logic's NDIV lines, the runs from reset at N = 13 and 19 searched the same bands as at N = 16 (band 5 at ss, 125 C in reduced swing). Cause: the bench wrote NDIV at the second reference edge, where the register block still loads its reset values, because the synchronised release of reset comes at that edge. NDIV therefore stayed at its reset value of 16. The model before divided by a fixed parameter, so the lost write did not show. Fix: the bench writes NDIV at the third edge. Run: the model bench at ss, 125 C on commit c9ad94c, stopped after its lock runs in reduced swing.
 
 Jitter
 ------

@@ -35,8 +35,8 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Model against transistors, phase step | at most 20 % | 17.35 % at tt; 51.8 % at ss, 125 C; 144.7 % at ff, -40 C | model and schematic, loop bench | not met at ss and ff |
 | Reference spur, tracking gear | at most -35 dBc | -35.84 dBc at ff, -40 C; -47.1 dBc at tt (-49.8 dBc in fallback); no figure at ss, 125 C, where the transistor run does not pass | schematic, loop bench | met at tt and ff |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.81 mW over the closed cycles at tt (5.63 mW in fallback); the oscillator deck alone draws 67.4 % of its fallback power in reduced swing (model bench) | schematic, loop bench | met |
-| Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.073 us at tt, 4.197 us at ff, -40 C, no lock within 12 us at ss, 125 C; fallback after a failed trim: 7.721 us at ss, 125 C, N = 19 (model bench in a clean-clone signoff run) | model | met in fallback, not in reduced swing at ss |
-| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 22.2 ps and 34.3 ps at KP = 4 (14.1 and 17.2 ps at KP = 8), estimated from device noise (`make jitter` on commit 2269300, the oscillator core before its fallback segments) | estimate, schematic noise | not met |
+| Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.073 us at tt, 4.197 us at ff, -40 C, no lock within 12 us at ss, 125 C, where acquisition cannot leave gear 0 with the oscillator's 4.90 ns fine step; fallback after a failed trim: 5.561 us at ss, 125 C, N = 19 (model bench) | model | met in fallback, not in reduced swing at ss |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 26.7 ps and 23.2 ps at KP = 4 (16.6 and 14.0 ps at KP = 8), estimated from device noise with the fine step that the model bench fits (model bench at ss) | estimate, schematic noise | not met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 40 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
 | Quadrature, detector offset, flow | see the specification | | | not built yet |
 
