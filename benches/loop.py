@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mahtix import dco, divider, loop_measure, measure, model, spice, stimulus  # noqa: E402
-from mahtix.stimulus import BAND, CTRL, FINE, PERIOD, control  # noqa: E402
+from mahtix import dco, divider, loop_measure, measure, model, spice, stimulus, trim  # noqa: E402
+from mahtix.stimulus import BAND, CTRL, FINE, PERIOD, TRIM, control  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
@@ -35,6 +35,10 @@ FINE_HOLD = 16e-9
 FINE_WINDOW = 4e-9
 # The ring restarts from the operating point, so the first code is held FINE_LEAD longer
 FINE_LEAD = 2e-9
+# The fitted model follows the fine code after a dead time with a pole, both fitted over the step from
+# SHAPE_LEAD before it. The restart's drift lasts about 8 ns at ss, 125 C and would enter the fit's
+# drift term.
+SHAPE_LEAD = 8e-9
 
 # Settling run: gear 0 from the closing edge with the fine code at mid-scale and the divider
 # SETTLE_ERROR late, each acquisition gear GEAR_CYCLES, then tracking until HOLD cycles have held lock
@@ -120,14 +124,27 @@ def cpu_note(label, seconds, spent):
 
 # Oscillator and divider at the corner
 
-def oscillator(at):
-    """The band nearest the target at mid-scale fine, the band frequencies met on the way, the fine gain
-    and time constant there, and the oscillator's state settled at the logic's reset codes."""
-    base = dco.settle("loop", at, RESET_BAND, RESET_FINE)
+def trimmed(at):
+    """The trim code that the sequencer's search picks from the comparator's answers at the corner,
+    whether that trim passes, and the settled bias at the reset codes. The bias settles at the reset
+    trim code, as in the sequencer's wait before its search."""
+    bias = dco.settle_bias("loop", at, RESET_BAND, RESET_FINE)
+    table = trim.comparator_table("loop", at, bias, RESET_BAND, RESET_FINE)
+    code, passed = trim.search(table)
+    print(f"trim search: code {code}, {'passed' if passed else 'failed (no code sets the swing)'}", flush=True)
+    return code, passed, bias
+
+
+def oscillator(at, code, bias):
+    """The band nearest the target at mid-scale fine, the band frequencies met on the way, the fine step
+    there, and the oscillator's state settled at the logic's reset codes, all at trim code `code`. The
+    fine step gives the gain from the end of each hold and the time to 63 % of the step, and the pole
+    and dead time fitted over the step for the fitted model."""
+    base = dco.settle("loop", at, RESET_BAND, RESET_FINE, presets=dco.kicked(bias, at), trim=code)
     low, high, measured = 0, dco.BANDS - 1, {}
     while low <= high:
         band = (low + high) // 2
-        measured[band] = dco.frequency("loop", at, band, RESET_FINE, base)
+        measured[band] = dco.frequency("loop", at, band, RESET_FINE, base, trim=code)
         print(f"band {band}: {measured[band] / 1e9:.4f} GHz at fine {RESET_FINE}", flush=True)
         if measured[band] > TARGET_HZ:
             low = band + 1
@@ -140,7 +157,7 @@ def oscillator(at):
     schedule = [(0.0, band, codes[0]), (FINE_LEAD + FINE_HOLD, band, codes[1])]
     stop = FINE_LEAD + 2 * FINE_HOLD
     result = spice.Simulation("loop", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
-        dco.body(at, schedule, presets=base), save=["v(clk_i)"], stop=stop, step=STEP)
+        dco.body(at, schedule, code, presets=base), save=["v(clk_i)"], stop=stop, step=STEP)
     time, clock = result.waves["time"], result.waves["v(clk_i)"]
     ends = [dco.window_frequency(time, clock, end - FINE_WINDOW, end, at.vdd) for end in (schedule[1][0], stop)]
     gain = (ends[1] - ends[0]) / (codes[1] - codes[0])
@@ -149,23 +166,26 @@ def oscillator(at):
     edges = measure.crossings(time, clock, at.vdd / 2)
     tau = loop_measure.step_time_constant(edges[edges > FINE_LEAD], schedule[1][0])
     measured[band] = (ends[0] + ends[1]) / 2
+    _, pole, dead = loop_measure.settled_step(edges[edges > schedule[1][0] - SHAPE_LEAD], [schedule[1][0]], [1])
     print(f"band {band}: fine gain {gain / 1e6:.4f} MHz per LSB, time constant {1e9 * tau:.2f} ns, "
-          f"{measured[band] / 1e9:.5f} GHz at fine {RESET_FINE}", flush=True)
-    return band, measured, gain, tau, base
+          f"{measured[band] / 1e9:.5f} GHz at fine {RESET_FINE}; pole {1e9 * pole:.2f} ns after {1e9 * dead:.2f} ns "
+          f"of dead time", flush=True)
+    return band, measured, gain, tau, base, (pole, dead)
 
 
 def fitted(at, spent):
     before = os.times()
-    band, measured, gain, tau, base = oscillator(at)
+    code, passed, bias = trimmed(at)
+    band, measured, gain, tau, base, (pole, dead) = oscillator(at, code, bias)
     cpu_note("oscillator", cpu_since(before), spent)
     cut, cpu = divider.run("loop", at, DIVIDE, TARGET_HZ)
     spent.append(cpu)
-    fit = model.Fit(fmid=measured[band], band0=band, band_step=model.band_step(measured), fine_lsb=gain, tau=tau,
-                    duty=cut.duty, delay=cut.delay)
+    fit = model.Fit(fmid=measured[band], band0=band, band_step=model.band_step(measured), fine_lsb=gain, tau=pole,
+                    duty=cut.duty, delay=cut.delay, dead=dead)
     print(f"fit: {fit.fmid / 1e9:.5f} GHz at band {band}, band step {100 * fit.band_step:.2f} %, "
-          f"{gain / 1e6:.4f} MHz per LSB, tau {1e9 * tau:.2f} ns, divider duty {100 * cut.duty:.1f} %, "
-          f"delay {1e12 * cut.delay:.1f} ps", flush=True)
-    return fit, base
+          f"{gain / 1e6:.4f} MHz per LSB, pole {1e9 * pole:.2f} ns after {1e9 * dead:.2f} ns, divider duty "
+          f"{100 * cut.duty:.1f} %, delay {1e12 * cut.delay:.1f} ps", flush=True)
+    return fit, base, (gain, tau), (code, passed)
 
 
 # Fitted runs
@@ -291,8 +311,8 @@ def advanced(start, ring, waves, cycles):
     return state, periods
 
 
-def preset_writes(mode, band, fine):
-    return [(2, CTRL, control(mode, 0, GEAR_TRACKING)), (3, FINE, fine), (4, BAND, band)]
+def preset_writes(mode, band, fine, trim_code):
+    return [(1, TRIM, trim_code), (2, CTRL, control(mode, 0, GEAR_TRACKING)), (3, FINE, fine), (4, BAND, band)]
 
 
 def fine_codes(waves, times, vdd):
@@ -305,15 +325,16 @@ def code_steps(waves, vdd):
     return loop_measure.code_steps(waves["time"], fine_codes(waves, waves["time"], vdd))
 
 
-def hold_pass(at, mode, band, code, label, state, gain, spent, whole):
-    """The whole deck in hold at one code from a state: the divider's frequency over the periods from
-    the closing edge and its place against the reference at that edge."""
-    edges = edge_times(CLOSE + HOLD_PERIODS + 1)
-    stop = edges[CLOSE + HOLD_PERIODS] + PERIOD / 4
-    result = run_whole(f"{label}_{dco.tag(at)}", at, edges, preset_writes(mode, band, code), state, stop,
-                       ["v(xmahtix.ref)", "v(xmahtix.div)"], (band, code))
+def hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods=HOLD_PERIODS):
+    """The whole deck in hold at one code from a state for `periods` periods from the closing edge: the
+    divider's frequency over the first HOLD_PERIODS of them, its place against the reference at that
+    edge, and the drift of the frequency over them all (None over HOLD_PERIODS alone)."""
+    edges = edge_times(CLOSE + periods + 1)
+    stop = edges[CLOSE + periods] + PERIOD / 4
+    result = run_whole(f"{label}_{dco.tag(at)}", at, edges, preset_writes(mode, band, code, trim_code), state, stop,
+                       ["v(xmahtix.ref)", "v(xmahtix.div)"], (band, code, trim_code))
     cpu_note(f"whole deck in hold at fine {code}", result.cpu_seconds, spent)
-    whole.append((result.cpu_seconds, CLOSE + HOLD_PERIODS + 0.25))
+    whole.append((result.cpu_seconds, CLOSE + periods + 0.25))
     reference, div = detector_edges(result.waves, at.vdd)
     frequency = loop_measure.divider_frequency(div, DIVIDE, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
     ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
@@ -321,18 +342,24 @@ def hold_pass(at, mode, band, code, label, state, gain, spent, whole):
     print(f"whole deck in hold at fine {code}: {frequency / 1e9:.6f} GHz from the closing edge, "
           f"{(TARGET_HZ - frequency) / gain:+.2f} LSB from the target at the bench's gain; divider "
           f"{1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
-    return frequency, error
+    drift = None
+    if periods > HOLD_PERIODS:
+        drift = loop_measure.frequency_drift(div, DIVIDE, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2, stop)
+        print(f"whole deck in hold at fine {code}: drift " + " ".join(
+            f"{value * frequency / 1e6 / gain:+.2f}" for value in drift[1]) + " LSB over the periods from the closing edge",
+            flush=True)
+    return frequency, error, drift
 
 
-def transistor_run(at, base, band, fine, gain, tau, mode, spent):
+def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     tag = dco.tag(at)
 
     # Settle the oscillator again at the run's codes, since a band change moves the bias for tens of
     # nanoseconds and the whole deck has only its pre-roll before the loop closes
     before = os.times()
-    base = dco.settle("loop", at, band, fine, presets=base)
+    base = dco.settle("loop", at, band, fine, presets=base, trim=trim_code)
     cpu_note(f"oscillator settled at band {band}, fine {fine}", cpu_since(before), spent)
-    start, ring, ring_waves = ring_states(at, base, spent, (band, fine))
+    start, ring, ring_waves = ring_states(at, base, spent, (band, fine, trim_code))
     hold_state, _ = advanced(start, ring, ring_waves, 0.0)
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
     whole = []
@@ -340,19 +367,20 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     # Measure the whole deck in hold at the settling run's code, then again at the code corrected by the
     # fine gain with the ring's nodes taken where they place the divider. The first pass gives the
     # divider's place and the frequency, the second the whole deck's own gain and the place as it comes
-    # from the ring's new point in its cycle
-    def hold(code, label, state):
-        return hold_pass(at, mode, band, code, label, state, gain, spent, whole)
+    # from the ring's new point in its cycle. The second runs on over the closed cycles, so that it also
+    # gives the drift of the whole deck's frequency at a fixed code from this start, for the fitted run.
+    def hold(code, label, state, periods=HOLD_PERIODS):
+        return hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods)
 
     # Ring periods that move the divider by a time at the target, and a reference period of them
     periods = lambda time: time * TARGET_HZ
     cycle = periods(PERIOD)
-    held, error = hold(fine, "hold", hold_state)
+    held, error, _ = hold(fine, "hold", hold_state)
     whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - tau)
     first_code = min(max(int(round(fine + (TARGET_HZ - held) / gain)), 0), dco.FINE_MAX)
     aimed = periods(error + per_code * (first_code - fine) - START_ERROR) % cycle
     state, aimed = advanced(start, ring, ring_waves, aimed)
-    again, placed = hold(first_code, "place", state)
+    again, placed, drift = hold(first_code, "place", state, CLOSED_CYCLES + 1)
     # A step of a few codes gives the gain no better than the oscillator bench does
     if abs(first_code - fine) >= MIN_GAIN_SPAN:
         whole_gain = (again - held) / (first_code - fine)
@@ -375,14 +403,14 @@ def transistor_run(at, base, band, fine, gain, tau, mode, spent):
     count = CLOSE + CLOSED_CYCLES
     edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
     stop = edges[count] + DECISION_DELAY
-    writes = preset_writes(mode, band, corrected) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
+    writes = preset_writes(mode, band, corrected, trim_code) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
     save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-    second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save, (band, corrected))
+    second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save, (band, corrected, trim_code))
     cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
     whole.append((second.cpu_seconds, count + DECISION_DELAY / PERIOD))
     whole_cpu, whole_cycles = np.sum(whole, axis=0)
     return judge_cycles(second.waves, edges, at, corrected, whole_gain, tau) | dict(
-        corrected=corrected, band=band, frequency=again + whole_gain * (corrected - first_code),
+        corrected=corrected, band=band, frequency=again + whole_gain * (corrected - first_code), drift=drift,
         cpu_per_cycle=whole_cpu / whole_cycles)
 
 
@@ -445,18 +473,18 @@ def judge_cycles(waves, edges, at, corrected, whole_gain, tau):
                 turns=turns, power=power, spur=spur)
 
 
-def long_run(at, base, band, gain, mode, spent, cycles=LONG_CYCLES):
+def long_run(at, base, band, trim_code, gain, mode, spent, cycles=LONG_CYCLES):
     """The whole deck from the band with the fine code at mid-scale, the divider SETTLE_ERROR late and
     gear 0, stepped through the gears into tracking; passes when lock holds HOLD cycles in tracking
     within `cycles`. The divider is placed as in the transistor run, by two passes in hold at mid-scale."""
-    start, ring, ring_waves = ring_states(at, base, spent, (band, RESET_FINE))
+    start, ring, ring_waves = ring_states(at, base, spent, (band, RESET_FINE, trim_code))
     hold_state, _ = advanced(start, ring, ring_waves, 0.0)
     whole = []
     periods = lambda time: time * TARGET_HZ
     cycle = periods(PERIOD)
-    held, error = hold_pass(at, mode, band, RESET_FINE, "long_hold", hold_state, gain, spent, whole)
+    held, error, _ = hold_pass(at, mode, band, RESET_FINE, trim_code, "long_hold", hold_state, gain, spent, whole)
     state, aimed = advanced(start, ring, ring_waves, periods(error - SETTLE_ERROR) % cycle)
-    _, placed = hold_pass(at, mode, band, RESET_FINE, "long_place", state, gain, spent, whole)
+    _, placed, _ = hold_pass(at, mode, band, RESET_FINE, trim_code, "long_place", state, gain, spent, whole)
     state, _ = advanced(start, ring, ring_waves, (aimed + periods(placed - SETTLE_ERROR)) % cycle)
 
     # Run the staged gears from the closing edge
@@ -467,8 +495,8 @@ def long_run(at, base, band, gain, mode, spent, cycles=LONG_CYCLES):
     edges = edge_times(count + 1)
     stop = edges[count - 1] + PERIOD / 2
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-    writes = [write for write in preset_writes(mode, band, RESET_FINE) + gears if write[0] < count]
-    result = run_whole(f"long_{dco.tag(at)}", at, edges, writes, state, stop, save, (band, RESET_FINE))
+    writes = [write for write in preset_writes(mode, band, RESET_FINE, trim_code) + gears if write[0] < count]
+    result = run_whole(f"long_{dco.tag(at)}", at, edges, writes, state, stop, save, (band, RESET_FINE, trim_code))
     cpu_note("whole deck, long run", result.cpu_seconds, spent)
     reference, div = detector_edges(result.waves, at.vdd)
     reference = reference[reference > edges[CLOSE] - PERIOD / 2]
@@ -483,18 +511,22 @@ def long_run(at, base, band, gain, mode, spent, cycles=LONG_CYCLES):
     return check, errors, codes, tracking - CLOSE
 
 
-def model_step(at, fit, band, fine, frequency, start_error, mode):
-    """The fitted loop from the transistor run's corrected start with the same step; its recovery slope."""
+def model_step(at, fit, band, fine, trim_code, frequency, drift, start_error, mode):
+    """The fitted loop from the transistor run's corrected start with the same step and the whole deck's
+    drift at a fixed code from that start (periods' middles and ppm); its phase errors."""
     # Run the model at the whole deck's frequency at that code
     shifted = model.Fit(**(vars(fit) | {"fmid": frequency / fit.frequency(band, fine) * fit.fmid}))
-    writes = preset_writes(mode, band, fine) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
+    writes = preset_writes(mode, band, fine, trim_code) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
     name = f"step_{dco.tag(at)}"
     phase0, start = placed_phase(at, shifted, name, CLOSE, start_error, fine)
     count = CLOSE + CLOSED_CYCLES
     edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
     stop = edges[count] + DECISION_DELAY
+    # Hold the drift at zero up to the closing edge, where the model's placement ends
+    times, ppm = drift
+    drift = (np.concatenate(([0.0, start], times[times > start])), np.concatenate(([0.0, 0.0], ppm[times > start])))
     result, reference, div = model.run("loop", name, at, shifted, DIVIDE, edges, writes, stop, phase0, start,
-                                       ["v(ref)", "v(div)"], fine0=fine)
+                                       ["v(ref)", "v(div)"], fine0=fine, drift=drift)
     reference = reference[reference > edges[CLOSE] - PERIOD / 2][:CLOSED_CYCLES]
     errors, _ = measure.edge_pairs(reference, div, PERIOD)
     return errors, result.cpu_seconds
@@ -567,8 +599,9 @@ def main():
     spent = []
 
     if args.long is not None:
-        band, _, gain, _, base = oscillator(at)
-        run = long_run(at, base, band, gain, mode, spent, args.long)
+        trim_code, _, bias = trimmed(at)
+        band, _, gain, _, base, _ = oscillator(at, trim_code, bias)
+        run = long_run(at, base, band, trim_code, gain, mode, spent, args.long)
         if args.plot:
             plot_long(args.plot, at, run)
         check, _, _, tracking = run
@@ -576,7 +609,7 @@ def main():
         print(f"long_settle_cycles = {check.settle_cycle + tracking if check.locked else -1}")
         return
 
-    fit, base = fitted(at, spent)
+    fit, base, (gain, tau), (trim_code, trim_passed) = fitted(at, spent)
 
     # A settling run that cannot finish leaves locked at 0, and the transistor run then starts from the
     # fit's code, so that its cycles are still judged and reported
@@ -588,15 +621,15 @@ def main():
         print(f"settling run failed: {error}", flush=True)
         check, settled = None, False
         fine = min(max(int(round(512 + (TARGET_HZ - fit.fmid) / fit.fine_lsb)), 0), dco.FINE_MAX)
-    transistor = transistor_run(at, base, fit.band0, fine, fit.fine_lsb, fit.tau, mode, spent)
+    transistor = transistor_run(at, base, fit.band0, fine, trim_code, gain, tau, mode, spent)
 
     # Compare the recovery from the step with the fitted model's over the same cycles, from the step to
     # the first decision against the step's. The reference steps later, so a loop that recovers has a
     # rising phase.
     slope, slope_model, step_error, model_errors = None, None, None, None
     try:
-        model_errors, cpu = model_step(at, fit, fit.band0, transistor["corrected"], transistor["frequency"],
-                                       transistor["errors"][0], mode)
+        model_errors, cpu = model_step(at, fit, fit.band0, transistor["corrected"], trim_code, transistor["frequency"],
+                                       transistor["drift"], transistor["errors"][0], mode)
         cpu_note("fitted step run", cpu, spent)
         end = loop_measure.recovery_end(transistor["early"], STEP_CYCLE, int(PHASE_STEP > 0))
         slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE, end)
@@ -615,7 +648,10 @@ def main():
         plot(args.plot, at, (check, errors, codes, tracking), transistor, model_errors)
 
     passed = transistor["passed"] and recovered
-    locked = settled and passed
+    # A trim that fails leaves no swing set in this mode, so nothing locks in it
+    locked = settled and passed and trim_passed
+    print(f"trim_code = {trim_code}")
+    print(f"trim_passed = {int(trim_passed)}")
     print(f"settle_locked = {int(settled)}")
     print(f"settle_cycles = {check.settle_cycle + tracking if settled else -1}")
     print(f"settle_fine = {fine}")

@@ -16,10 +16,11 @@ Aport [c_rst_n c_reg_sel c_reg_write c_reg_addr0 c_reg_addr1 c_reg_addr2 c_reg_a
 + reg_wdata8 reg_wdata9 reg_wdata10 reg_wdata11 reg_wdata12 reg_wdata13 reg_wdata14 reg_wdata15] port_bridge
 .model port_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-* oscillator and divider, fitted; the script writes the model card mahtix_fitted
+* oscillator and divider, fitted; the script writes the model card mahtix_fitted and the source Vdrift
+* of the frequency's drift at a fixed code, in ppm
 Nosc bandn0 bandn1 bandn2 bandn3 bandn4
 + fu0 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14
-+ fb0 fb1 fb2 fb3 fb4 fb5 divm phase mahtix_fitted
++ fb0 fb1 fb2 fb3 fb4 fb5 divm phase drift mahtix_fitted
 
 * divider output stage, then the detector as in the IP
 Xdivout 0 vdd divm div BUFx2_ASAP7_75t_R

@@ -189,14 +189,15 @@ def settle_run(bench, name, at, text, stop, step, levels, uic):
     return snapshot(result.waves), drift * REFERENCE_S / SETTLE_WINDOW_S
 
 
-def settle_bias(bench, at, band, fine, presets=None, first=BIAS_SETTLE_S, chunk=BIAS_RESETTLE_S, step=BIAS_STEP_S):
+def settle_bias(bench, at, band, fine, presets=None, first=BIAS_SETTLE_S, chunk=BIAS_RESETTLE_S, step=BIAS_STEP_S,
+                trim=8):
     """Settle the bias in the deck without the ring, from power-up or from presets, over a first run
     of `first` and then runs of `chunk`, each at a maximum step of `step`, and return every node
     voltage at the end."""
     state = {INTEGRATOR: at.vdd / 2} if presets is None else presets
     for index in range(SETTLE_CHUNKS):
         state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_bias{index}", at,
-                                  bias_body(at, band, fine, state), first if index == 0 else chunk,
+                                  bias_body(at, band, fine, state, trim), first if index == 0 else chunk,
                                   step, (), index == 0 and presets is None)
         print(f"settling the bias without the ring at band {band} fine {fine}: run {index}, drift "
               f"{1e6 * drift:.2f} uV a period", flush=True)
@@ -210,16 +211,16 @@ def kicked(state, at):
     return state | {KICK[0]: at.vdd, KICK[1]: at.vdd - 0.2}
 
 
-def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None):
+def settle(bench, at, band=16, fine=FINE_MAX // 2 + 1, presets=None, trim=8):
     """Run the oscillator until its bias has settled, from power-up or from earlier presets, and
     return every node voltage at the end, to start later runs from. From power-up the bias settles
     first without the ring, and the ring is kicked apart when it joins."""
     if presets is None:
-        presets = kicked(settle_bias(bench, at, band, fine), at)
+        presets = kicked(settle_bias(bench, at, band, fine, trim=trim), at)
     state = presets
     for chunk in range(SETTLE_CHUNKS):
         state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_{chunk}", at,
-                                  body(at, (band, fine), presets=state), RESETTLE_S, STEP_S, LEVELS, False)
+                                  body(at, (band, fine), trim, presets=state), RESETTLE_S, STEP_S, LEVELS, False)
         print(f"settling band {band} fine {fine}: run {chunk}, frequency drift {1e6 * drift:.2f} ppm a period",
               flush=True)
         if drift < SETTLED_F:

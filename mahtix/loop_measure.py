@@ -72,6 +72,19 @@ def divider_frequency(divider_edges, ratio, start, end):
     return ratio * (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def frequency_drift(divider_edges, ratio, start, window_end, end):
+    """Drift in ppm of the clock that drives the divider over each whole divider period between start
+    and end, against its mean frequency from start to window_end; returns the periods' middles and
+    the drifts."""
+    divider_edges = _times("divider_edges", divider_edges)
+    base = divider_frequency(divider_edges, ratio, start, window_end)
+    inside = divider_edges[(divider_edges >= start) & (divider_edges <= end)]
+    if inside.size < 3:
+        raise MeasureError(f"a drift needs at least three divider edges between {start:.4g} and {end:.4g} s")
+    frequencies = ratio / np.diff(inside)
+    return (inside[1:] + inside[:-1]) / 2, 1e6 * (frequencies / base - 1)
+
+
 def code_steps(time, codes, merge=100e-12):
     """Times and sizes of the changes of a code sampled at each time. The lines of one change do not
     switch together, so changes within `merge` of the first are one step, sized from the code before

@@ -28,6 +28,7 @@ class Fit:
     tau: float
     duty: float
     delay: float
+    dead: float = 0.0
 
     def frequency(self, band, fine):
         return self.fmid * (1 + self.band_step) ** (self.band0 - band) * (1 + self.fine_lsb / self.fmid * (fine - 512))
@@ -50,19 +51,33 @@ def band_step(measured):
 
 def card(fit, ndiv, phase0, start, vdd, fine0=512):
     return (f".model mahtix_fitted mahtix_dco vdd={vdd:g} fmid={fit.fmid:.9g} band0={fit.band0} "
-            f"band_step={fit.band_step:.6g} fine_lsb={fit.fine_lsb:.6g} tau={fit.tau:.6g} ndiv={ndiv} "
+            f"band_step={fit.band_step:.6g} fine_lsb={fit.fine_lsb:.6g} tau={fit.tau:.6g} dead={fit.dead:.6g} ndiv={ndiv} "
             f"duty={fit.duty:.6g} delay={fit.delay:.6g} phase0={phase0:.9g} start={start:.9g} fine0={fine0} "
             f"edge_time={EDGE_S:g}")
 
 
-def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, minutes=30, fine0=512):
-    """One run of the fitted loop; returns the result and the rising edges at the detector's inputs."""
+def drift_source(drift):
+    """Vdrift: the oscillator's drift at a fixed code as a PWL of (times, drifts in ppm), or none."""
+    if drift is None:
+        return "Vdrift drift 0 0"
+    times, values = (measure._vector(name, value) for name, value in zip(("drift times", "drifts"), drift))
+    measure._same_length(times=times, drifts=values)
+    if times.size < 2 or np.any(np.diff(times) <= 0) or times[0] < 0:
+        raise measure.MeasureError("a drift needs two or more rising times from zero on")
+    pairs = " ".join(f"{time:.12g} {value:.6g}" for time, value in zip(times, values))
+    return f"Vdrift drift 0 PWL({pairs})"
+
+
+def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, minutes=30, fine0=512, drift=None):
+    """One run of the fitted loop, with the oscillator's drift at a fixed code where given; returns the
+    result and the rising edges at the detector's inputs."""
     for path in (COSIM, OSDI):
         if not path.exists():
             raise spice.SimulationError(f"{path} is missing: run make all first")
     body = "\n".join([DECK.read_text(), card(fit, ndiv, phase0, start, at.vdd, fine0),
                       f'.model mahtix_logic d_cosim simulation="{COSIM}" delay=10p',
-                      stimulus.reference_source(edges, at.vdd, stop), stimulus.port_sources(writes, edges, at.vdd)])
+                      stimulus.reference_source(edges, at.vdd, stop), stimulus.port_sources(writes, edges, at.vdd),
+                      drift_source(drift)])
     # The phase node has no operating point, so the run starts from initial conditions
     result = spice.Simulation(bench, name, at, levels=()).run(body, save=save, stop=stop, step=STEP_S, uic=True,
                                                                  floor=STEP_FLOOR_S, minutes=minutes)

@@ -3,16 +3,17 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
+module mahtix_dco(bandn, fine_unary, fine_binary, div, phase, drift);
     inout [0:4] bandn;
     inout [0:14] fine_unary;
     inout [0:5] fine_binary;
-    inout div, phase;
+    inout div, phase, drift;
     electrical [0:4] bandn;
     electrical [0:14] fine_unary;
     electrical [0:5] fine_binary;
-    electrical div, phase;
+    electrical div, phase, drift;
     electrical offset;
+    electrical [0:3] lag;
 
     parameter real vdd = 0.7 from (0:inf);
     parameter real fmid = 4.0e9 from (0:inf);
@@ -20,6 +21,7 @@ module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
     parameter real band_step = 0.03 from [0:1);
     parameter real fine_lsb = 0.35e6 from [0:inf);
     parameter real tau = 0 from [0:inf);
+    parameter real dead = 0 from [0:inf);
     parameter integer ndiv = 16 from [1:inf);
     parameter real duty = 0.5 from (0:1);
     parameter real delay = 0 from [0:inf);
@@ -54,12 +56,17 @@ module mahtix_dco(bandn, fine_unary, fine_binary, div, phase);
         if ($abstime < start)
             target = fine_lsb / fmid * (fine0 - 512);
 
-        // Follow the codes with the oscillator's own time constant
-        I(offset) <+ tau * ddt(V(offset)) + V(offset) - target;
+        // Delay the codes by the dead time, then follow them with the time constant. The dead
+        // time is a chain of four equal poles, because absdelay crashes the simulator's OSDI.
+        I(lag[0]) <+ 0.25 * dead * ddt(V(lag[0])) + V(lag[0]) - target;
+        for (k = 1; k < 4; k = k + 1)
+            I(lag[k]) <+ 0.25 * dead * ddt(V(lag[k])) + V(lag[k]) - V(lag[k - 1]);
+        I(offset) <+ tau * ddt(V(offset)) + V(offset) - V(lag[3]);
 
         // Integrate only the excess phase over a ramp at fmid, in cycles, so the node stays
-        // small and the solver's relative tolerance does not erode it over thousands of cycles
-        I(phase) <+ scale * ddt(V(phase)) - scale * fmid * V(offset);
+        // small and the solver's relative tolerance does not erode it over thousands of cycles.
+        // The drift input adds a measured drift of the frequency at a fixed code, in ppm.
+        I(phase) <+ scale * ddt(V(phase)) - scale * fmid * (V(offset) + 1e-6 * V(drift));
 
         // Divide by ndiv: high for the first duty share of every ndiv cycles, delay after the
         // oscillator's edge. The edge lands between time points, so the detector resolves it only

@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 N1 vdd vdd vdd vdd 0
 + vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0
 + 0 0 vdd vdd 0 vdd
-+ div phase dco
++ div phase 0 dco
 .model dco mahtix_dco vdd={vdd}
 
 .control

@@ -42,7 +42,7 @@ acodes [q_band0 q_band1 q_band2 q_band3 q_band4
 * DCO and divider, released at 2 ns with its divider edges on the reference edges
 N1 bandn0 bandn1 bandn2 bandn3 bandn4
 + fu0 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14
-+ fb0 fb1 fb2 fb3 fb4 fb5 div phase dco
++ fb0 fb1 fb2 fb3 fb4 fb5 div phase 0 dco
 .model dco mahtix_dco vdd={vdd} fmid=4e9 ndiv=16 phase0=12 start=2n
 
 .control

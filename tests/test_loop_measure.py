@@ -13,6 +13,7 @@ from mahtix.loop_measure import (
     duty_cycle,
     edge_delays,
     fitted_code_step_errors,
+    frequency_drift,
     recovery_end,
     recovery_slope,
     reversals,
@@ -561,6 +562,39 @@ def test_divider_frequency_of_a_slower_half():
 def test_divider_frequency_rejects_garbled_input(edges, ratio, start, end):
     with pytest.raises(MeasureError):
         divider_frequency(edges, ratio, start, end)
+
+
+# Drift of the divider's clock at a fixed code
+
+def drifting_edges(drift_ppm_a_period, count=12):
+    """Divider edges whose clock runs at 4 GHz for two periods, then drifts by a share a period."""
+    periods = [T_REF] * 2 + [T_REF / (1 + 1e-6 * drift_ppm_a_period * k) for k in range(1, count - 2)]
+    return 1 * NS + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+@pytest.mark.parametrize("rate", [250.0, -250.0])
+def test_frequency_drift_known_answer_and_sign(rate):
+    edges = drifting_edges(rate)
+    middles, drifts = frequency_drift(edges, 16, edges[0], edges[2] + T_REF / 2, edges[-1])
+    assert middles == pytest.approx((edges[1:] + edges[:-1]) / 2)
+    assert drifts[:2] == pytest.approx([0.0, 0.0], abs=1e-6)
+    assert drifts[2:] == pytest.approx(rate * np.arange(1, edges.size - 2), rel=1e-6)
+
+
+def test_frequency_drift_is_against_the_window_mean():
+    # A clock 100 ppm fast in the window reads -100 ppm where it later runs at 4 GHz
+    edges = 1 * NS + np.concatenate(([0.0], np.cumsum([T_REF / 1.0001] * 2 + [T_REF] * 4)))
+    _, drifts = frequency_drift(edges, 16, edges[0], edges[2] + T_REF / 2, edges[-1])
+    assert drifts[2:] == pytest.approx(-100, rel=1e-3)
+
+
+@pytest.mark.parametrize("edges, start, window_end, end", [
+    (None, 0, 10 * NS, 20 * NS), (periodic(2, T_REF), 0, 10 * NS, 20 * NS),
+    (periodic(8, T_REF), 0, 3 * NS, 30 * NS), ([2 * NS, 1 * NS, 3 * NS], 0, 10 * NS, 20 * NS)],
+    ids=["missing", "two edges", "one edge in the window", "unordered"])
+def test_frequency_drift_rejects_garbled_input(edges, start, window_end, end):
+    with pytest.raises(MeasureError):
+        frequency_drift(edges, 16, start, window_end, end)
 
 
 # Code steps read from the lines
