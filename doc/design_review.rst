@@ -241,7 +241,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The trim passed a replica railed at large swing: every code read above target, the search ended at code 0, and fallback was never tried.
      - serious
      - A search that ends at a rail code with the comparator never changing fails, and the transistor run takes the trim code that the search picks at that corner.
-     - Partly built. The logic fails a trim that ends at code 0, with logic bench cases. The transistor run still presets trim code 8.
+     - Built. The logic fails a trim that ends at code 0, with logic bench cases. The loop bench measures the comparator's answers at its corner (``mahtix.trim``), runs the sequencer's search on them, and measures the oscillator and runs the whole deck at the code it picks. The model bench still has its own copy of the comparator run.
 
 CPU time of the transistor loop
 -------------------------------

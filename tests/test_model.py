@@ -88,3 +88,17 @@ def test_tables_in_sources():
     assert "pwl(trim_code(), 0, 0, 1, 0" in text and "15, 1)" in text
     with pytest.raises(MeasureError):
         model.comparator_source([table, [2] * 16], VDD)
+
+
+def test_drift_source_writes_the_points():
+    text = model.drift_source(([0.0, 21e-9, 23e-9], [0.0, 0.0, -270.0]))
+    assert text == "Vdrift drift 0 PWL(0 0 2.1e-08 0 2.3e-08 -270)"
+    assert model.drift_source(None) == "Vdrift drift 0 0"
+
+
+@pytest.mark.parametrize("drift", [([0.0], [1.0]), ([0.0, 1e-9], [1.0]), ([1e-9, 0.0], [1.0, 2.0]),
+                                   ([-1e-9, 1e-9], [1.0, 2.0]), ([0.0, 1e-9], [1.0, float("nan")])],
+                         ids=["one point", "lengths differ", "unordered", "before zero", "not a number"])
+def test_drift_source_rejects_garbled_input(drift):
+    with pytest.raises(MeasureError):
+        model.drift_source(drift)
