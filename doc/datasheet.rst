@@ -209,7 +209,7 @@ The loop bench was run outside signoff at tt in both modes, at ss, 125 C and at 
      - 36.7 s, 2672 s
      - 35.5 s, 2551 s
 
-The loop locks at tt in both modes and at ff, -40 C. With the codes on the lines from time zero, the offset left is within 0.5 LSB at every point and no decision or code step has the wrong sign. At ss, 125 C the transistors recover from the step at less than half the fitted model's rate, so that point does not pass. The fitted model takes the fine step as one time constant and leaves out the reference's path through sc_bias. At ff the recovery is more than twice the model's, which the pass allows but step_agreement does not. Power and spur are printed as figures only where the transistor run passes.
+The table is from the runs at trim code 8. With the trim code that the search picks (commit c4d903b), the loop locks at tt in reduced swing (0.554 against 0.727 ps a cycle, 23.75 %, 3.79 mW, -47.70 dBc), while at ss, 125 C and ff, -40 C the transistor runs leave -2.64 and -1.70 LSB of offset and fail. The whole deck's frequency drifts at a fixed code over the closed cycles from its start (+2.3 LSB at ss, -2.9 LSB at ff), and the fitted run now carries that drift. Power and spur are printed as figures only where the transistor run passes.
 
 ``make loop-long`` runs the whole transistor deck once at tt in reduced swing from the band nearest 4.0 GHz with the fine code at mid-scale, the divider placed 60 ps late by two passes in hold and gear 0, stepped through the gears as in the settling run, for up to 300 cycles, and judges lock as the settling run does (``python3 benches/loop.py --long 300``). It has been run for 12 cycles only, to check the script: the divider started 59.6 ps late with the oscillator 7 LSB above the target at mid-scale, and gear 0 was pulling in. The 300-cycle run, about four hours of one core, has not been run yet.
 

@@ -235,10 +235,13 @@ The step cycle's own decision does not end the recovery
    Symptom: at ff, -40 C the transistor run started 7.3 ps late and fell about 0.5 ps a cycle, so the 6 ps step landed the error at -0.13 ps, where the step cycle's decision was still late. The recovery, taken to the first decision that differed from the step cycle's, then ended one cycle after the step and read a falling phase. Fix: the recovery ends at the first decision after the step against the decision that the step calls for (early, for a reference stepped later), at ff the eighth closed cycle. Run: the loop bench at ff, -40 C outside signoff, judged again from its waveforms.
 
 The transistors recover at half the fitted model's rate at ss
-   Symptom: on the core with fallback segments the transistor run at ss, 125 C met every check but the recovery: 0.452 ps a cycle after the 6 ps step against the fitted model's 0.939, under the half that the pass needs. The same bench read 1.640 against 0.670 at ff, -40 C, 1.191 against 0.624 in fallback at tt and 1.295 against 1.103 at tt (step_error_pct 51.8, 144.7, 91.0 and 17.4). Cause: the whole deck's frequency drifts at a fixed code over the closed cycles, which the fitted model, held at the frequency of the two periods after the close, did not have. With the closed cycles' deck rerun with the loop held open at the run's code, the divider's clock moved by -270 ppm at ff, -40 C (-3.4 LSB, settled after about 50 ns) and by +135 ppm at ss, 125 C (+2.1 LSB and still rising at 93 ns), which makes the recovery faster at ff and slower at ss by about the differences above. The oscillator is settled in the oscillator's deck at the settling run's code, and the whole deck starts from that state at another code and with its own loads. The fine step's shape was a smaller part: settled_step finds a dead time of 0.93 ns and almost no pole at ff, 1.2 ns and a 0.7 ns pole at tt and about 1.8 ns and a 3.0 ns pole at ss, where the bench had taken one time constant of 0.95, 1.91 and 4.88 ns, and that change moved the fitted run's recovery at ff by less than 0.001 ps a cycle. Fix: the placement pass in hold runs on over the closed cycles, its drift against the two periods after the close drives a drift input of the fitted oscillator, and the fitted oscillator follows the fine code after the fitted dead time (four equal poles, since absdelay crashes the simulator's OSDI) and pole. Rerun from the saved decks with the drift of the open-loop runs, the fitted run read 0.475 against the transistors' 0.454 ps a cycle at ss (4.6 %) and 1.399 against 1.637 at ff (17.1 %). A transistor run that starts settled in the whole deck would remove the drift itself. Run: the clean-clone signoff run of commit 0832f13 (loop bench at ss, 125 C, ff, -40 C and tt in both modes), judged again from its waveforms, and scratch reruns of its closed-cycle decks at ss and ff with the run bit of the closing write cleared.
+   Symptom: on the core with fallback segments the transistor run at ss, 125 C met every check but the recovery: 0.452 ps a cycle after the 6 ps step against the fitted model's 0.939, under the half that the pass needs. The same bench read 1.640 against 0.670 at ff, -40 C, 1.191 against 0.624 in fallback at tt and 1.295 against 1.103 at tt (step_error_pct 51.8, 144.7, 91.0 and 17.4). Cause: the whole deck's frequency drifts at a fixed code over the closed cycles, which the fitted model, held at the frequency of the two periods after the close, did not have. With the closed cycles' deck rerun with the loop held open at the run's code, the divider's clock moved by -270 ppm at ff, -40 C (-3.4 LSB, settled after about 50 ns) and by +135 ppm at ss, 125 C (+2.1 LSB and still rising at 93 ns), which makes the recovery faster at ff and slower at ss by about the differences above. The oscillator is settled in the oscillator's deck at the settling run's code, and the whole deck starts from that state at another code and with its own loads. The fine step's shape was a smaller part: settled_step finds a dead time of 0.93 ns and almost no pole at ff, 1.2 ns and a 0.7 ns pole at tt and about 1.8 ns and a 3.0 ns pole at ss, where the bench had taken one time constant of 0.95, 1.91 and 4.88 ns, and that change moved the fitted run's recovery at ff by less than 0.001 ps a cycle. Fix: the placement pass in hold runs on over the closed cycles, its drift against the two periods after the close drives a drift input of the fitted oscillator, and the fitted oscillator follows the fine code after the fitted dead time (four equal poles, since absdelay crashes the simulator's OSDI) and pole. Rerun from the saved decks with the drift of the open-loop runs, the fitted run read 0.475 against the transistors' 0.454 ps a cycle at ss (4.6 %) and 1.399 against 1.637 at ff (17.1 %). A transistor run that starts settled in the whole deck would remove the drift itself. On commit c4d903b, with the searched trim code, the bench at tt read locked 1 with 0.554 against 0.727 ps a cycle (23.75 %), while at ff, -40 C (drift -2.9 LSB) and ss, 125 C (+2.3 LSB) the offset check failed at -1.70 and -2.64 LSB, so the drift now fails the transistor run itself there. At ff the step landed at -0.07 ps and the recovery, taken over cycles 3 to 7 across a code step, read -0.265 against 0.731 ps a cycle. Run: the clean-clone signoff run of commit 0832f13 (loop bench at ss, 125 C, ff, -40 C and tt in both modes), judged again from its waveforms, and scratch reruns of its closed-cycle decks at ss and ff with the run bit of the closing write cleared.
 
 The transistor run sat at the reset trim code
    Symptom: every transistor run started at trim code 8, while the model bench's comparator answers pick code 3 at ss, 125 C and code 9 at tt and at ff, -40 C in reduced swing (code 9 in fallback at tt). Cause: the preset word carried the logic's reset trim code. Fix: the loop bench measures the comparator's answers at its corner (``mahtix.trim``, the model bench's comparator run), runs the sequencer's search on them, settles the oscillator and measures it at that code, and presets and writes it for the whole deck. A trim that fails leaves the bench unlocked. Run: the model bench in the clean-clone signoff run of commit 0832f13.
+
+The fine code loses two thirds of its gain at ss at the searched trim code
+   Symptom: at ss, 125 C the trim search picks code 3 in reduced swing, and there the oscillator runs band 8 at 4.010 GHz at mid-scale (band 15 at 3.140 GHz, against 2.596 GHz at code 8), but the fine step from 384 to 640 reads 0.0909 MHz a code at the end of its holds, against 0.26 MHz at code 8. The step first jumps +25.6 MHz within a nanosecond, then swings to -17.0 MHz, and reaches +23.5 MHz with a pole of about 4 ns, so the 63 % time reads 0.37 ns while the fit gives a 4.34 ns pole after 3.10 ns of dead time. Cause: not found. The shape is that of the entry "The fine code acts slowly and first in the wrong direction", where the replica loop moved pbias slowly, and the bias at code 3 was not recorded. Fix: none yet. Run: the loop bench at ss, 125 C outside signoff on the commit that takes the searched trim code.
 
 The settling run left gear 0 before its integral had rung down
    Symptom: the fitted settling run at tt in fallback started 77 LSB above the target at mid-scale, held gear 0 for 69 cycles, the pull-in time of the bench's schedule, and left it with the code at 364 where about 435 was needed and the divider 35 ps late; gears 1 and 2 then pulled the integral at half a code a cycle or less, the divider ran 600 ps late by the end, and the run read locked 0. The settling run at tt in fallback had locked on the commit before, 54 LSB below the target. Cause: the schedule gave gear 0 the pull-in time alone, while the integral then swings about its end value before the phase settles. A discrete model of gear 0 (KP 32, KI 2, two cycles of latency, 0.12 to 0.38 MHz a code, 60 ps of start error) came within 8 LSB and 50 ps of lock, and stayed there for 32 cycles, up to 26 cycles after the pull-in time, at residuals of 0 to 250 LSB of either sign. Fix: gear 0 runs 64 cycles more than the pull-in time. Run: loop bench at tt in fallback outside signoff on the working tree before the fix (fit 4.0235 GHz at band 10, 0.305 MHz a code).

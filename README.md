@@ -31,9 +31,9 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Range, fallback | 3.25 to 4.75 GHz | 1.842 to 5.251 GHz at ss, 125 C; 3.005 to 8.159 GHz at ff, 125 C | schematic, dco bench | met |
 | Band overlap, reduced swing | at least 20 % | 29.7 % at ss, 125 C | schematic, dco bench | met |
 | Band overlap, fallback | at least 20 % | 40.6 % at ss, 125 C | schematic, dco bench | met |
-| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes and at ff, -40 C: the settling run locks, and the 18 transistor cycles start within 5.5 ps with at most 0.5 LSB of offset left, every count, decision and code step right, and a recovery from the 6 ps step of at least half the fitted model's; 0 at ss, 125 C, which recovers at 0.452 ps a cycle against the model's 0.939 | fitted model and schematic, loop bench | met at tt in both modes, not at ss |
-| Model against transistors, phase step | at most 20 % | 17.35 % at tt; 51.8 % at ss, 125 C; 144.7 % at ff, -40 C | model and schematic, loop bench | not met at ss and ff |
-| Reference spur, tracking gear | at most -35 dBc | -35.84 dBc at ff, -40 C; -47.1 dBc at tt (-49.8 dBc in fallback); no figure at ss, 125 C, where the transistor run does not pass | schematic, loop bench | met at tt and ff |
+| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in reduced swing (trim code 9 from the search, 0.554 ps a cycle of recovery against the fitted model's 0.727, 3.79 mW, commit c4d903b); 0 at ss, 125 C (trim code 3) and at ff, -40 C (trim code 9), whose transistor runs leave -2.64 and -1.70 LSB of offset because the whole deck drifts at a fixed code from its start; tt in fallback last passed before the trim search (commit 0832f13) | fitted model and schematic, loop bench | met at tt in reduced swing, not at ss and ff |
+| Model against transistors, phase step | at most 20 % | 23.75 % at tt; 39.46 % at ss, 125 C; 136.3 % at ff, -40 C (commit c4d903b, the whole deck's drift in the fitted model) | model and schematic, loop bench | not met |
+| Reference spur, tracking gear | at most -35 dBc | -47.70 dBc at tt (commit c4d903b); no figure at ss, 125 C or ff, -40 C, where the transistor run does not pass | schematic, loop bench | met at tt |
 | Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.81 mW over the closed cycles at tt (5.63 mW in fallback); the oscillator deck alone draws 67.4 % of its fallback power in reduced swing (model bench) | schematic, loop bench | met |
 | Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.073 us at tt, 4.197 us at ff, -40 C, no lock within 12 us at ss, 125 C; fallback after a failed trim: 7.721 us at ss, 125 C, N = 19 (model bench in a clean-clone signoff run) | model | met in fallback, not in reduced swing at ss |
 | Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 22.2 ps and 34.3 ps at KP = 4 (14.1 and 17.2 ps at KP = 8), estimated from device noise (`make jitter` on commit 2269300, the oscillator core before its fallback segments) | estimate, schematic noise | not met |
