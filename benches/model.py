@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import jitter as budget  # noqa: E402
-from mahtix import dco, divider, jitter, loop_measure, measure, model, spice, stimulus  # noqa: E402
+from mahtix import dco, divider, jitter, loop_measure, measure, model, spice, stimulus, trim  # noqa: E402
 from mahtix.dco import Step  # noqa: E402
 from mahtix.stimulus import NDIV, PERIOD  # noqa: E402
 
@@ -23,14 +23,6 @@ RESET_BAND, RESET_FINE, RESET_TRIM = 16, 512, 8
 # The bias settles without the ring as in the dco bench, fallback from the settled reduced-swing bias
 BIAS_CHUNK_S = 64e-9
 BIAS_STEP_S = 10e-12
-
-# Comparator: each trim code is held TRIM_CYCLES, from code 15 down, and its last three answers are read
-# just before the reference edges that end its hold. The logic holds a code 10 cycles (TRIM_SETTLE),
-# but a step of one code settles well inside 6. The deck with the comparator stalled at the first
-# reference edge at a 10, 6.7 and 4.4 ps maximum step at tt (trouble at pref), so it starts at 3 ps.
-TRIM_CYCLES = 6
-TRIM_CHANGE_S = 2e-9
-TRIM_STEP_S = 3e-12
 
 # Bands: every band at mid-scale fine in one run from the settled bias, the ring joining at the reset
 # codes. Each hold is sized for a floor that starts at FLOOR_HZ at band 31 and rises FLOOR_STEP a band,
@@ -76,30 +68,6 @@ def settle(at, presets):
     first = dco.BIAS_SETTLE_S if presets is None else BIAS_CHUNK_S
     return dco.settle_bias("model", at, RESET_BAND, RESET_FINE, presets, first=first, chunk=BIAS_CHUNK_S,
                            step=BIAS_STEP_S)
-
-
-def comparator(at, bias):
-    """The swing comparator's answer at each trim code, from the deck without the ring."""
-    hold = TRIM_CYCLES * PERIOD
-    codes = list(range(15, -1, -1))
-    trims = [(0.0 if index == 0 else TRIM_CHANGE_S + index * hold, code) for index, code in enumerate(codes)]
-    stop = TRIM_CHANGE_S + len(codes) * hold
-    text = dco.bias_body(at, RESET_BAND, RESET_FINE, bias, trim=trims, keep=("Xswing",))
-    result = spice.Simulation("model", f"cmp_{dco.tag(at)}", at, ()).run(
-        text, save=["v(cmp)"], stop=stop, step=TRIM_STEP_S, floor=dco.BIAS_STEP_FLOOR_S)
-    # Reference edges rise at 1 ns + 4 ns k; the last three decisions of each hold are read
-    ends = [TRIM_CHANGE_S + (index + 1) * hold for index in range(len(codes))]
-    reads = [end - PERIOD / 2 - 0.5e-9 - k * PERIOD for end in ends for k in (2, 1, 0)]
-    levels = model.logic_levels(result.waves["time"], result.waves["v(cmp)"], reads, at.vdd).reshape(-1, 3)
-    table = [0] * 16
-    for code, answers in zip(codes, levels):
-        table[code] = int(answers[-1])
-        if len(set(answers)) > 1:
-            print(f"comparator at trim {code}: the last three answers {''.join(map(str, answers))} differ, "
-                  f"the last is kept", flush=True)
-    print(f"comparator, fallback {int(at.params['fallback'])}: answers for trim 0 to 15 "
-          f"{''.join(map(str, table))} ({result.cpu_seconds:.0f} s of CPU)", flush=True)
-    return table
 
 
 def bands(at, bias):
@@ -167,7 +135,7 @@ def oscillator(at, mode, presets):
     before = spice.Simulation.cpu_seconds
     bias = settle(at, presets)
     print(f"{MODES[mode]}: bias settled ({spice.Simulation.cpu_seconds - before:.0f} s of CPU)", flush=True)
-    table = comparator(at, bias)
+    table = trim.comparator_table("model", at, bias, RESET_BAND, RESET_FINE)
     measured, state = bands(at, bias)
     band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
     gain, tau, middle, ends, powers, fitted = fine_step(at, state, band)
