@@ -129,6 +129,42 @@ The steps at the unary carries are not measured by this bench. They are to be me
 
 At tt, 125 C the probe run stalled at its first time point at every step down to 0.67 ps in the signoff run of commit 850a363 (trouble at the swing comparator's tail, which the deck without the ring leaves out of the settled state). A run that stalls so at its floor now starts once more from its initial conditions. The dco bench at tt, 125 C (0.7 V) outside signoff on the code of this commit then read 2.102 to 5.480 GHz with 60.01 % of overlap in reduced swing and 2.194 to 5.566 GHz with 45.42 % in fallback, 0.384 and 0.262 MHz a fine code, in 684 s of CPU, on the schematic.
 
+Detector offset
+---------------
+
+The static phase offset of the detector with its two paths is measured by ``python3 benches/pd_mismatch.py`` on the schematic. Every transistor of ref_buf, bbpd, the prescaler and the swallow counter takes a threshold offset drawn with numpy from seeds 1 to 30 (sigma 10 mV over the square root of its fins). The kit buffers that stand for the logic's inputs and the converter's output stage stay nominal. For each seed the divider, clocked at 4.0 GHz at N = 16 and loaded by the detector and the logic's buffer, gives its delay from the clock and its loaded output edge. That edge is replayed into copies of ref_buf and bbpd, each loaded as in the IP, whose reference edges sit at a grid of skews, and the grid is narrowed to 0.1 ps around the change of decision. The latch is read after the reference falls, which is the decision the logic takes. The offset is the clock edge's place against the reference where the decision changes, less the place at which an ideal detector on the nominal paths would put it, so it holds the detector's own offset and the paths' delay mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of 30 seeds
+     - Mean
+     - Sigma
+     - Nominal devices
+   * - tt
+     - 1.91 ps
+     - -0.59 ps
+     - 0.61 ps
+     - -0.67 ps
+   * - ss
+     - 6.69 ps
+     - 2.05 ps
+     - 1.61 ps
+     - 1.86 ps
+   * - ff
+     - 1.91 ps
+     - -0.83 ps
+     - 0.34 ps
+     - -0.83 ps
+   * - tt, wire loads doubled
+     - 3.27 ps
+     - -2.08 ps
+     - 0.48 ps
+     - -2.03 ps
+
+The limit is 8 ps. The tt rows come from ``signoff sim signoff/mahtix.toml pd_mismatch --corner tt`` and the ss and ff rows from the bench run outside signoff, all on the same code. A run takes 700 to 850 s of one core with the machine loaded. At ss, 125 C the spread is widest, with seed 19 at +6.69 ps.
+
 Closed loop
 -----------
 

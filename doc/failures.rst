@@ -103,6 +103,9 @@ The detector offset is 8.3 ps
 The detector's offset at its own inputs is -5 ps at tt and -8.5 ps at ss
    Symptom: in the loop bench's transistor runs, three of ten decisions at tt, at errors of -4.0 to -4.9 ps, and three at ss, 125 C came out late. A skew search at the detector's inputs (the divider bench's deck: ref_buf, the transistor divider at 4.0 GHz and N = 16, and bbpd, with each reference edge placed a set skew from its divider edge) put the error at which the decision turns from early to late between -6 and -4 ps at tt and between -9 and -8 ps at ss, 125 C. Cause: the fix of the entry above was measured between the sources, while the sign check judges the error at bbpd's own inputs, where the two inverters on div are about 5 ps slower than the sampler's lag after ref. Attempts at tt unless named: the second inverter at 4 fins (-7 ps); both inverters larger, 2 and 4 fins (-2.5 ps, and -4.6 ps at ss) or 3 and 6 fins (-2.5 ps); no inverter (+5.2 ps); one inverter with the sampler's inputs swapped, so that it takes divb against vref (+2.5 ps, +5.5 ps at ss, +1.5 ps at ff; 1 to 4 fins, an 8-fin input pair or a 16-fin tail moved it by 0.4 ps at most); one rvt inverter (+1.8 ps, +4 to +6 ps at ss), with 0.5 fF more on its output (-5 ps at tt and at ss); a stacked lvt inverter (0.0 ps, +2.9 ps at ss, -0.6 ps at ff); a stacked rvt inverter without wire load on the stack's inner nodes (-1.6, +1.0 and -1.2 ps). With the sides swapped, every sweep of a single inverter decided cleanly, where the earlier single inverter deadlocked the StrongARM. Fix: one stacked rvt inverter into the sampler's reference side, with vref on the other. With cwire on the stack's inner nodes it reads 0.0 ps at tt, +2.1 ps at ss, 125 C and -0.1 ps at ff, -40 C, each the middle of the two skews 0.5 ps apart that bracket it, all inside the sign check's 3 ps. The offset moves about 1.4 ps per 0.1 fF on divb, so the doubled wire loads move it too. Run: scratch skew searches at the three corners, one deck per variant.
 
+The sampler's decision turns late in the reference's high phase
+   Symptom: in the pd_mismatch bench at tt on nominal devices, the skew at which the detector's decision changes depended on when it was read: the sampler's outputs 0.15 ns after the reference edge put the detector's own offset at -1.59 ps, its latch 1.0 ns after the edge at -0.98 ps and 1.8 ns after at -0.74 ps, and copies up to about 1 ps past the change first took the divider as late and then as early. Cause: once the divider has risen, the inverted divider holds the losing side's input device off, so that side's output is held low only by its charge and leaks up until the cross-coupled pair turns over, while the reference is still high and the latch still follows the sampler. Fix: none in the circuit, since the nominal offset stays within 2 ps at every corner and the worst of 30 seeds within the 8 ps row (6.69 ps at ss). The bench reads the latch after the reference falls and the sampler precharges, which is the decision the logic takes. Run: pd_mismatch bench at tt outside signoff, nominal paths, at each read time.
+
 Divider
 -------
 

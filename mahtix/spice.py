@@ -119,15 +119,23 @@ def subcircuit_names(text):
     return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def netlists(folder, body="", levels=None):
-    """Include lines for the leaf netlists, the hand-written levels (all, or those named) and the kit
-    cells that they lack."""
+def leaf_paths():
+    """The leaf netlists: signoff's, else those that make netlist wrote."""
     if "SIGNOFF_NETLIST" in os.environ:
         leaves = [Path(os.environ["SIGNOFF_NETLIST"])]
     else:
         leaves = sorted(path for path in (ROOT / "build" / "netlist").glob("*.spice") if path != KITCELLS)
     if not leaves or not all(path.exists() for path in leaves):
         raise SimulationError("no leaf netlists: run make netlist first")
+    return leaves
+
+
+def netlists(folder, body="", levels=None, leaves=None):
+    """Include lines for the leaf netlists (those given, else leaf_paths), the hand-written levels (all,
+    or those named) and the kit cells that they lack."""
+    leaves = leaf_paths() if leaves is None else [Path(path) for path in leaves]
+    if not leaves or not all(path.exists() for path in leaves):
+        raise SimulationError(f"a leaf netlist is missing: {', '.join(str(path) for path in leaves)}")
     levels = sorted((ROOT / "spice").glob("*.spice")) if levels is None else [ROOT / "spice" / f"{name}.spice" for name in levels]
     if not all(path.exists() for path in levels):
         raise SimulationError(f"a hand-written level is missing: {', '.join(str(path) for path in levels)}")
@@ -191,9 +199,10 @@ class Simulation:
     # CPU seconds of every ngspice run of this process, failed attempts too
     cpu_seconds = 0.0
 
-    def __init__(self, bench, name, at=None, levels=None):
+    def __init__(self, bench, name, at=None, levels=None, leaves=None):
         self.at = at or corner()
         self.levels = levels
+        self.leaves = leaves
         self.folder = run_folder(bench, name)
         self.name = name
 
@@ -272,7 +281,7 @@ class Simulation:
         return self.execute(body, [".control", *control, f"echo {DONE}", ".endc"], minutes)
 
     def execute(self, body, control, minutes):
-        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body, self.levels), body,
+        deck = [f"* {self.name} at {self.at}", header(self.at), netlists(self.folder, body, self.levels, self.leaves), body,
                 OPTIONS, *control, ".end", ""]
         path = self.folder / "deck.sp"
         path.write_text("\n".join(deck))

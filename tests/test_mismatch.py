@@ -1,0 +1,156 @@
+"""Threshold mismatch draws and the detector's skew search"""
+import math
+
+import numpy as np
+import pytest
+
+from mahtix import mismatch, skew
+
+NETLIST = """* two cells
+.subckt pair a b vdd vss
+N1 a b tail vss nmos_slvt l=20n nfin=4 $ four fins
+N2 b a tail vss nmos_slvt l=20n nfin=4
+N3 tail vdd vss vss nmos_lvt l=20n nfin=1 $ tail
+C1 a vss {cwire} $ wire
+.ends
+.subckt load a vdd
+N1 a a vdd vdd pmos_rvt l=20n nfin=16
+.ends
+"""
+
+
+def big_cell(fins, count):
+    lines = [".subckt many a vss"] + [f"N{index} a a vss vss nmos_lvt l=20n nfin={fins}" for index in range(count)]
+    return "\n".join(lines + [".ends"])
+
+
+# Draws
+
+def test_draw_repeats_for_a_seed_and_differs_between_seeds():
+    first = mismatch.draw(NETLIST, ("pair", "load"), 1)
+    assert first == mismatch.draw(NETLIST, ("pair", "load"), 1)
+    assert first != mismatch.draw(NETLIST, ("pair", "load"), 2)
+    assert set(first) == {("pair", "N1"), ("pair", "N2"), ("pair", "N3"), ("load", "N1")}
+
+
+@pytest.mark.parametrize("fins", [1, 4])
+def test_sigma_falls_with_the_root_of_the_fins(fins):
+    values = np.array(list(mismatch.draw(big_cell(fins, 4000), ("many",), 7).values()))
+    assert np.std(values) == pytest.approx(10e-3 / math.sqrt(fins), rel=0.05)
+    assert abs(np.mean(values)) < 0.5e-3
+
+
+def test_apply_puts_each_offset_on_its_own_line_before_the_comment():
+    values = {("pair", "N1"): 1e-3, ("pair", "N2"): -2e-3, ("pair", "N3"): 3e-3}
+    text = mismatch.apply(NETLIST, values)
+    lines = text.split("\n")
+    assert "N1 a b tail vss nmos_slvt l=20n nfin=4 delvtrand=1.000000e-03 $ four fins" in lines
+    assert "N2 b a tail vss nmos_slvt l=20n nfin=4 delvtrand=-2.000000e-03" in lines
+    assert "N1 a a vdd vdd pmos_rvt l=20n nfin=16" in lines
+    assert "C1 a vss {cwire} $ wire" in lines
+
+
+def test_missing_cell_or_partial_draw_fails():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(NETLIST, ("nokit_cell",), 1)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.apply(NETLIST, {("pair", "N1"): 1e-3})
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(NETLIST, (), 1)
+
+
+def test_garbled_transistor_lines_fail():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(NETLIST.replace("nfin=16", "w=1u"), ("load",), 1)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(NETLIST.replace("nfin=16", "nfin=16 delvtrand=0.01"), ("load",), 1)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(NETLIST.replace("N1 a a vdd vdd pmos_rvt", "N1 a a vdd pmos_rvt"), ("load",), 1)
+
+
+# Skew search
+
+def detector(threshold, undecided=0.0):
+    """Early (1) where the skew is below the threshold, undecided within `undecided` of it."""
+    calls = []
+
+    def run(skews):
+        calls.append(np.array(skews))
+        return [None if abs(value - threshold) < undecided else int(value < threshold) for value in skews]
+    return run, calls
+
+
+GRID = skew.Grid(count=5, fine_count=6, resolution=0.1e-12, widest_zone=0.5e-12)
+
+
+@pytest.mark.parametrize("threshold", [-3.37e-12, 0.41e-12, 6.93e-12])
+def test_search_finds_the_threshold_to_its_resolution(threshold):
+    run, calls = detector(threshold)
+    found, width = skew.search(run, 0.0, 0.5e-12, GRID)
+    assert abs(found - threshold) <= 0.05e-12 + 1e-18
+    assert width <= 0.1e-12 + 1e-18
+    assert len(calls) <= 6
+
+
+def test_search_narrows_past_undecided_copies():
+    run, _ = detector(1.23e-12, undecided=0.03e-12)
+    assert skew.search(run, 1.0e-12, 0.5e-12, GRID)[0] == pytest.approx(1.23e-12, abs=0.05e-12)
+
+
+def racing(threshold, zone):
+    """A detector that, within `zone` of its threshold, decides the other way at each call."""
+    calls = []
+
+    def run(skews):
+        calls.append(1)
+        return [(len(calls) % 2 if abs(value - threshold) < zone else int(value < threshold)) for value in skews]
+    return run
+
+
+def test_search_ends_in_a_race_zone_and_fails_when_it_is_wide():
+    run, _ = detector(0.0)
+    flipped = lambda skews: [1 - value for value in run(skews)]  # noqa: E731
+    with pytest.raises(skew.SearchError):
+        skew.search(flipped, 0.3e-12, 0.5e-12, GRID)
+    found, width = skew.search(racing(2.1e-12, 0.2e-12), 2.0e-12, 0.5e-12, GRID)
+    assert abs(found - 2.1e-12) <= 0.25e-12
+    assert 0.1e-12 < width <= 0.5e-12
+    with pytest.raises(skew.SearchError):
+        skew.search(racing(2.1e-12, 2e-12), 2.0e-12, 2e-12, GRID)
+
+
+def test_flip_reads_both_orders_and_rejects_a_swapped_detector():
+    skews = [0.0, 1.0, 2.0, 3.0]
+    assert skew.flip(skews, [1, 1, 0, 0]) == (1.0, 2.0)
+    assert skew.flip(skews, [1, 0, 0, 0]) == (0.0, 1.0)
+    assert skew.flip(skews, [1, None, None, 0]) == (0.0, 3.0)
+    assert skew.flip(skews, [1, 1, 1, 1]) is None
+    assert skew.flip(skews, [None, 0, 0, 0]) is None
+    with pytest.raises(skew.SearchError):
+        skew.flip(skews, [0, 0, 1, 1])
+    with pytest.raises(skew.SearchError):
+        skew.flip(skews, [1, 0, 1, 0])
+
+
+def test_garbled_grids_fail():
+    with pytest.raises(skew.SearchError):
+        skew.flip([0.0, 2.0, 1.0], [1, 0, 0])
+    with pytest.raises(skew.SearchError):
+        skew.flip([0.0, 1.0], [1])
+    with pytest.raises(skew.SearchError):
+        skew.flip([0.0, 1.0], [1, 2])
+    run, _ = detector(500e-12)
+    with pytest.raises(skew.SearchError):
+        skew.search(run, 0.0, 0.5e-12, GRID)
+    with pytest.raises(skew.SearchError):
+        skew.search(run, 0.0, 0.0, GRID)
+
+
+def test_offset_takes_the_nominal_paths_out():
+    nominal = (140e-12, 10e-12)
+    # An ideal detector on nominal paths changes its decision at the reference delay
+    assert skew.offset(10e-12, 140e-12, nominal) == pytest.approx(0.0)
+    # A divider 2 ps slower locks the clock 2 ps early
+    assert skew.offset(10e-12, 142e-12, nominal) == pytest.approx(-2e-12)
+    # A detector that wants the divider 1.5 ps late, and a reference 1.5 ps slow, lock it 1.5 ps late
+    assert skew.offset(11.5e-12, 140e-12, nominal) == pytest.approx(1.5e-12)
