@@ -74,68 +74,83 @@ C {asap7/cap.sym} 1600 -500 0 0 {name=C18 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 1600 -530 0 1 {name=l151 lab=rs_on}
 C {devices/lab_pin.sym} 1600 -470 0 1 {name=l152 lab=vss}
 T {swing reference ladder} 0 120 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 0 200 0 0 {name=N4 model=pmos_lvt nfin=4 reason="2 mV drop in series with the ladder"}
+C {asap7/pfet.sym} 0 200 0 0 {name=N4 model=pmos_lvt nfin=160 reason="2 mV drop at the ladder's 50 uA"}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=ladder_top}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=fallback}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
-C {asap7/res.sym} 200 200 0 0 {name=R1 value="\{373.3k*rscale\}" reason="adds 200 mV in fallback"}
+C {asap7/res.sym} 200 200 0 0 {name=R1 value="\{9.333k*rscale\}" reason="adds 200 mV in fallback"}
 C {devices/lab_pin.sym} 200 170 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 200 230 0 1 {name=l18 lab=ladder_top}
-C {asap7/res.sym} 400 200 0 0 {name=R2 value="\{160k*rscale\}" reason="200 mV below vdd"}
+C {asap7/res.sym} 400 200 0 0 {name=R2 value="\{4k*rscale\}" reason="200 mV below vdd, 50 uA for low noise"}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l19 lab=ladder_top}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l20 lab=swref}
-C {asap7/res.sym} 600 200 0 0 {name=R3 value="\{200k*rscale\}" reason="halves swref"}
+C {asap7/res.sym} 600 200 0 0 {name=R3 value="\{5k*rscale\}" reason="halves swref"}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l21 lab=swref}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l22 lab=target}
-C {asap7/res.sym} 800 200 0 0 {name=R4 value="\{200k*rscale\}" reason="halves swref"}
+C {asap7/res.sym} 800 200 0 0 {name=R4 value="\{5k*rscale\}" reason="halves swref"}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l23 lab=target}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l24 lab=vss}
-C {asap7/cap.sym} 1000 200 0 0 {name=C1 value="\{50f*cscale\}" reason="absorbs comparator kickback, 5 ns"}
+C {asap7/cap.sym} 1000 200 0 0 {name=C1 value="\{50f*cscale\}" reason="absorbs comparator kickback, 0.2 ns"}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l25 lab=swref}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l26 lab=vss}
 C {asap7/cap.sym} 1200 200 0 0 {name=C2 value="\{50f*cscale\}" reason="absorbs amplifier input kick"}
 C {devices/lab_pin.sym} 1200 170 0 1 {name=l27 lab=target}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l28 lab=vss}
 T {trimmed sense divider} 0 320 0 0 0.3 0.3 {}
-C {asap7/res.sym} 0 400 0 0 {name=R5 value="\{265.6k*rscale\}" reason="upper half at code 8"}
+C {asap7/res.sym} 0 400 0 0 {name=R5 value="\{6.64k*rscale\}" reason="upper half at code 8"}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l29 lab=rep}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l30 lab=trim3}
-C {asap7/res.sym} 200 400 0 0 {name=R6 value="\{153.6k*rscale\}" reason="8 trim steps"}
+C {asap7/res.sym} 200 400 0 0 {name=R6 value="\{3.84k*rscale\}" reason="8 trim steps"}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l31 lab=trim3}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l32 lab=trim2}
-C {asap7/nfet.sym} 400 400 0 0 {name=N5 model=nmos_slvt nfin=8 reason="on resistance under 10 % of its resistor"}
+C {asap7/nfet.sym} 400 400 0 0 {name=N5 model=nmos_slvt nfin=320 reason="on resistance under 10 % of its resistor"}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l33 lab=trim3}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l34 lab=t3}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l35 lab=trim2}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l36 lab=vss}
-C {asap7/res.sym} 600 400 0 0 {name=R7 value="\{76.8k*rscale\}" reason="4 trim steps"}
+C {asap7/res.sym} 600 400 0 0 {name=R7 value="\{1.92k*rscale\}" reason="4 trim steps"}
 C {devices/lab_pin.sym} 600 370 0 1 {name=l37 lab=trim2}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l38 lab=trim1}
-C {asap7/nfet.sym} 800 400 0 0 {name=N6 model=nmos_slvt nfin=8 reason="on resistance under 10 % of its resistor"}
+C {asap7/nfet.sym} 800 400 0 0 {name=N6 model=nmos_slvt nfin=320 reason="on resistance under 10 % of its resistor"}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l39 lab=trim2}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l40 lab=t2}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l41 lab=trim1}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l42 lab=vss}
-C {asap7/res.sym} 1000 400 0 0 {name=R8 value="\{38.4k*rscale\}" reason="2 trim steps"}
+C {asap7/res.sym} 1000 400 0 0 {name=R8 value="\{0.96k*rscale\}" reason="2 trim steps"}
 C {devices/lab_pin.sym} 1000 370 0 1 {name=l43 lab=trim1}
 C {devices/lab_pin.sym} 1000 430 0 1 {name=l44 lab=trim0}
-C {asap7/nfet.sym} 1200 400 0 0 {name=N7 model=nmos_slvt nfin=4 reason="on resistance under 10 % of its resistor"}
+C {asap7/nfet.sym} 1200 400 0 0 {name=N7 model=nmos_slvt nfin=160 reason="on resistance under 10 % of its resistor"}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=trim1}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=t1}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l47 lab=trim0}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 lab=vss}
-C {asap7/res.sym} 1400 400 0 0 {name=R9 value="\{19.2k*rscale\}" reason="one trim step, about 11 mV"}
+C {asap7/res.sym} 1400 400 0 0 {name=R9 value="\{0.48k*rscale\}" reason="one trim step, about 11 mV"}
 C {devices/lab_pin.sym} 1400 370 0 1 {name=l49 lab=trim0}
 C {devices/lab_pin.sym} 1400 430 0 1 {name=l50 lab=sense}
-C {asap7/nfet.sym} 0 560 0 0 {name=N8 model=nmos_slvt nfin=4 reason="on resistance under 10 % of its resistor"}
+C {asap7/nfet.sym} 0 560 0 0 {name=N8 model=nmos_slvt nfin=160 reason="on resistance under 10 % of its resistor"}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l51 lab=trim0}
 C {devices/lab_pin.sym} -20 560 0 0 {name=l52 lab=t0}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l53 lab=sense}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l54 lab=vss}
-C {asap7/res.sym} 200 560 0 0 {name=R10 value="\{400k*rscale\}" reason="0.6 uA, 0.2 % of the replica current"}
+C {asap7/res.sym} 200 560 0 0 {name=R10 value="\{10k*rscale\}" reason="25 uA for low noise, returned by R11 and R12"}
 C {devices/lab_pin.sym} 200 530 0 1 {name=l55 lab=sense}
 C {devices/lab_pin.sym} 200 590 0 1 {name=l56 lab=vss}
+T {sense current return} 2000 320 0 0 0.3 0.3 {}
+C {asap7/res.sym} 2000 400 0 0 {name=R11 value="\{26.67k*rscale\}" reason="returns the divider's current in fallback, 4/3 of the divider"}
+C {devices/lab_pin.sym} 2000 370 0 1 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 2000 430 0 1 {name=l154 lab=rep}
+C {asap7/pfet.sym} 2200 400 0 0 {name=N25 model=pmos_lvt nfin=64 reason="on resistance about 1.5 % of R12"}
+C {devices/lab_pin.sym} 2220 370 0 1 {name=l155 lab=return_rs}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=l156 lab=fallback}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 2220 400 0 1 {name=l158 lab=vdd}
+C {asap7/res.sym} 2400 400 0 0 {name=R12 value="\{11.43k*rscale\}" reason="with R11 returns it in reduced swing, 0.4 of the divider"}
+C {devices/lab_pin.sym} 2400 370 0 1 {name=l159 lab=return_rs}
+C {devices/lab_pin.sym} 2400 430 0 1 {name=l160 lab=rep}
+C {asap7/cap.sym} 2600 400 0 0 {name=C19 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 2600 370 0 1 {name=l161 lab=return_rs}
+C {devices/lab_pin.sym} 2600 430 0 1 {name=l162 lab=vss}
 T {error amplifier} 0 680 0 0 0.3 0.3 {}
 C {asap7/nfet.sym} 0 760 0 0 {name=N9 model=nmos_lvt nfin=6 reason="60 uA copied from nbias, for a fast replica loop"}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l57 lab=amp_bias}
@@ -152,12 +167,12 @@ C {devices/lab_pin.sym} 420 730 0 1 {name=l65 lab=amp_tail}
 C {devices/lab_pin.sym} 380 760 0 0 {name=l66 lab=amp_bias}
 C {devices/lab_pin.sym} 420 790 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 420 760 0 1 {name=l68 lab=vdd}
-C {asap7/pfet.sym} 600 760 0 0 {name=N12 model=pmos_lvt nfin=8 reason="lvt lifts amp_tail, keeps N13 saturated at pbias 0.35 V"}
+C {asap7/pfet.sym} 600 760 0 0 {name=N12 model=pmos_rvt nfin=32 reason="wide for low noise, rvt holds amp_tail near the 8-fin lvt pair"}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l69 lab=amp_mirror}
 C {devices/lab_pin.sym} 580 760 0 0 {name=l70 lab=sense}
 C {devices/lab_pin.sym} 620 790 0 1 {name=l71 lab=amp_tail}
 C {devices/lab_pin.sym} 620 760 0 1 {name=l72 lab=vdd}
-C {asap7/pfet.sym} 800 760 0 0 {name=N13 model=pmos_lvt nfin=8 reason="matches N12"}
+C {asap7/pfet.sym} 800 760 0 0 {name=N13 model=pmos_rvt nfin=32 reason="matches N12"}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l73 lab=pbias}
 C {devices/lab_pin.sym} 780 760 0 0 {name=l74 lab=target}
 C {devices/lab_pin.sym} 820 790 0 1 {name=l75 lab=amp_tail}
