@@ -156,7 +156,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - pbias carries 147 nV/rtHz at 1 MHz at ss, flat to about 30 MHz, and its slow noise alone gives 22 ps through the loop. The swing reference node (about 129 kohm with 50 fF) and the sense ladder (about 200 kohm) reach the amplifier's input, and the 1:2 sense divider doubles them.
      - serious
      - Both ladders at about a hundred times today's current, with no slow filter, and a wider amplifier input pair.
-     - Not built yet. ``make jitter`` prints ``pbias_noise_rs_nv_1mhz`` (142.6 nV/rtHz at ss on commit 2269300).
+     - Built, at a fortieth of the ladders' resistance (50 and 25 uA at tt, about 52 uW), with the sense current returned into rep and a 32-fin rvt input pair. The jitter bench at ss on commit 8f64090 prints ``pbias_noise_rs_nv_1mhz`` 44.1 and ``pbias_noise_fb_nv_1mhz`` 24.1 nV/rtHz (142.6 and 120.7 on commit 2269300), and random jitter estimates of 7.71 and 4.90 ps at KP = 4, still over both rows.
    * - 30
      - The jitter bench read the fine gain at 0.46 of its settled value (0.116 where the loop bench reads 0.251 MHz a code at ss), because it held each code 6 ns against a 4.75 ns response, and ``make jitter`` had lost its recipe.
      - serious
