@@ -197,9 +197,18 @@ C {devices/lab_pin.sym} 1820 730 0 1 {name=l113 lab=mirror_right}
 C {devices/lab_pin.sym} 1780 760 0 0 {name=l114 lab=amp_mirror}
 C {devices/lab_pin.sym} 1820 790 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1820 760 0 1 {name=l116 lab=vss}
-C {asap7/cap.sym} 1400 760 0 0 {name=C3 value="\{250f*cscale\}" reason="dominant pole, about 3 ns, to vdd so the loads ride supply steps"}
+C {asap7/cap.sym} 1400 760 0 0 {name=C3 value="\{150f*cscale\}" reason="dominant pole, 2.3 ns at ss, to vdd so the loads ride supply steps"}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l85 lab=pbias}
-C {devices/lab_pin.sym} 1400 790 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 1400 790 0 1 {name=l86 lab=pbias_zero}
+C {asap7/res.sym} 2000 760 0 0 {name=R13 value="\{1k*rscale\}" reason="zero near 1 GHz, overshoot at ff, -40 C from 19 to 14 %"}
+C {devices/lab_pin.sym} 2000 730 0 1 {name=l163 lab=pbias_zero}
+C {devices/lab_pin.sym} 2000 790 0 1 {name=l164 lab=vdd}
+C {asap7/cap.sym} 2200 760 0 0 {name=C20 value="\{50f*cscale\}" reason="holds pbias against ring ripple above the zero"}
+C {devices/lab_pin.sym} 2200 730 0 1 {name=l165 lab=pbias}
+C {devices/lab_pin.sym} 2200 790 0 1 {name=l166 lab=vdd}
+C {asap7/cap.sym} 2400 760 0 0 {name=C21 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 2400 730 0 1 {name=l167 lab=pbias_zero}
+C {devices/lab_pin.sym} 2400 790 0 1 {name=l168 lab=vss}
 T {wire load} 0 880 0 0 0.3 0.3 {}
 C {asap7/cap.sym} 0 960 0 0 {name=C4 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l87 lab=replica_tail}
