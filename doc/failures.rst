@@ -40,7 +40,7 @@ The sense ladder's current thins the ring's swing at ff, 125 C
    Symptom: in the failing probe run of the entry above (swing ladder at a hundredth, sense ladder at a tenth, 8-fin lvt pair) the ring was neither latched nor stuck in common mode, and the bias did not ring. It oscillated at every probe band with its common mode at 0.66 V and pbias flat within 1 mV, but its differential swing at band 0 fell from about 100 to 90 mV, and the peak of clk_i over the last nanosecond of each probe hold (bands 31, 24, 16, 8 and 0) read 0.72, 0.64, 0.41, 0.25 and 0.16 V against 0.73, 0.72, 0.66, 0.55 and 0.38 V with the ladders of today, so the converters stopped switching at band 8. Cause: the sense ladder draws about 6 uA from rep, 2 % of the replica's current, so the loop sets pbias 5 mV lower for the same rep (0.362 against 0.367 V), the ring's loads run stronger than the replica's, and the ring's swing shrinks. With the ladders of today the converters at ff, 125 C already reach only 0.38 V at band 0, 13 mV over half the supply, so a few millivolts of pbias take the clock. The swing ladder at a fortieth on its own moved pbias at ff, 125 C by 0.3 uV and cut pbias noise at ss, 125 C from 150 to 118 nV/rtHz in reduced swing and from 62 to 47 nV/rtHz in fallback. The sense ladder at a tenth drawing from rep gave 52 nV/rtHz and moved pbias at ff, 125 C by -4.9 mV, as in the failing trial. Fix: return the sense current into rep (next entry). Run: the failing probe deck rerun with the ring nodes, clk_i and the bias lines written, the same deck on today's netlists, and the scratch operating-point and .noise deck of the replica with nbias held at its settled value (0.4067 V at ss, 125 C and 0.3287 V at ff, 125 C).
 
 A resistive return of the sense current follows the amplifier's error
-   Symptom: with the sense divider's current returned into rep from vdd through resistors of the same kind, pbias at ff, 125 C in the replica's operating-point deck moved by -0.3 mV with the divider at a tenth of its resistance, but by -2.7 mV at a fortieth. Cause: the return is exact where rep equals swref at trim code 8, because swref is a fixed share of the supply in each mode (0.4 of the divider's resistance from vdd in reduced swing, 4/3 in fallback), and it tracks the resistors over process and temperature. The amplifier's own error moves rep off swref (+25 mV at ff, 125 C and -22 mV at ss, 125 C with the 8-fin lvt pair), and the return and the divider then differ by that error over the two resistances in parallel. Fix: a 32-fin rvt input pair, which cuts the error to +17 and -16 mV, so that pbias at ff, 125 C sits 2.4 mV above today's with the divider at a fortieth (4.1 mV above it at a tenth). The residual is then 2.4 uA at ss, 125 C, where the return gives 21.4 uA for 19.0 uA, and it grows as the trim code moves from 8. Run: scratch operating-point deck of the replica at ss, 125 C and ff, 125 C, and the dco bench at ff, 125 C with the divider at a tenth and the 32-fin pair (2.5838 to 7.3116 GHz, 64.93 % overlap in reduced swing, 2.9426 to 8.0028 GHz, 59.94 % in fallback), not kept.
+   Symptom: with the sense divider's current returned into rep from vdd through resistors of the same kind, pbias at ff, 125 C in the replica's operating-point deck moved by -0.3 mV with the divider at a tenth of its resistance, but by -2.7 mV at a fortieth. Cause: the return is exact where rep equals swref at trim code 8, because swref is a fixed share of the supply in each mode (0.4 of the divider's resistance from vdd in reduced swing, 4/3 in fallback), and it tracks the resistors over process and temperature. The amplifier's own error moves rep off swref (+25 mV at ff, 125 C and -22 mV at ss, 125 C with the 8-fin lvt pair), and the return and the divider then differ by that error over the two resistances in parallel. Fix: a 32-fin rvt input pair, which cuts the error to +17 and -16 mV, so that pbias at ff, 125 C sits 2.4 mV above today's with the divider at a fortieth (4.1 mV above it at a tenth). The residual is then 2.4 uA at ss, 125 C, where the return gives 21.4 uA for 19.0 uA, and it grows as the trim code moves from 8. At codes 0 and 15 pbias sits 12 to 15 mV below and 7 mV above its value with the ladders of today at ss, 125 C and ff, 125 C, which widens the trim's reach on the ring's loads. Run: scratch operating-point deck of the replica at ss, 125 C and ff, 125 C, and the dco bench at ff, 125 C with the divider at a tenth and the 32-fin pair (2.5838 to 7.3116 GHz, 64.93 % overlap in reduced swing, 2.9426 to 8.0028 GHz, 59.94 % in fallback), not kept.
 
 Resistor ladders set the noise on pbias
    Symptom: at ss, 125 C pbias carried 143 nV/rtHz at 1 MHz in reduced swing, with the ladders giving most of it, and the random jitter estimate read 22.2 ps in reduced swing and 34.3 ps in fallback at KP = 4. Cause: the swing ladder (160 to 400 kohm) and the trimmed sense divider (about 800 kohm) reach the amplifier's input with their thermal noise, and the 1:2 divider doubles it at rep. Fix: both ladders at a fortieth of their resistance (50 uA in the swing ladder, 25 uA in the sense divider at tt, about 52 uW together), the divider's current returned into rep by R11 and R12 with a switch in reduced swing, the trim switches 40 times wider, and a 32-fin rvt input pair. C1 now charges in 0.2 ns. In the replica's .noise deck at ss, 125 C pbias fell from 150 to 42.5 nV/rtHz in reduced swing and from 62 to 17.4 nV/rtHz in fallback. The jitter bench at ss then read 44.1 and 24.1 nV/rtHz, random jitter estimates of 7.71 and 4.90 ps at KP = 4, and fine-step time constants of 2.64 and 1.05 ns with dead times of 1.13 and 0.64 ns. Both estimates remain over their rows of 5.0 and 4.0 ps. The loop bench at tt in reduced swing locked (locked = 1, 3.871 mW, spur -54.2 dBc, recovery 1.396 ps a cycle against the fitted model's 1.181 ps). Run: jitter bench and dco bench at ss, 125 C, ff, 125 C and ff, -40 C on the schematic (table below), the loop bench at tt in reduced swing on the schematic of commit 8f64090, and the scratch operating-point and .noise deck of the replica.
