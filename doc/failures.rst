@@ -57,7 +57,7 @@ The fine step settles slowly at ss, 125 C
    Symptom: the jitter bench at ss fitted the fine step with a time constant of 4.75 to 4.9 ns in reduced swing and 2.7 ns in fallback, which slows the loop's recovery there. Cause: the replica loop's bandwidth at ss, 125 C, set by the amplifier's transconductance against the 250 fF on pbias. Fix: the 32-fin rvt input pair of the entry above. The ladders at a fortieth do not speed the loop at ss but remove the pole at the sense node, which damps it at ff, -40 C. In the replica deck with nbias stepped by 2 mV and 768 fins of load gate on pbias, the time to 63 % at ss, 125 C in reduced swing read 3.25 ns before, 3.57 ns with the ladders alone and 2.51 ns with the pair, and the overshoot at ff, -40 C read 25 %, 2.5 % and 9.9 %. The jitter bench at ss now fits 2.64 ns after a dead time of 1.13 ns in reduced swing and 1.05 ns after 0.64 ns in fallback. At ff, -40 C the jitter bench's ring run at band 2, fine 611 (6.67 GHz), averaged over four periods, overshoots its 128-code step by 19 % in reduced swing and 31 % in fallback in one peak, after which it stays within 6 % of the step. Before, it overshot by 58 % and 65 % after a dip the wrong way and then swung by 25 to 35 % of the step. The first-order fit collapses to a time constant near zero there in both versions. Run: jitter bench at ss, the jitter bench's ring run at ff, -40 C in both modes on the schematic, and the scratch step deck of the replica.
 
 The replica loop still overshoots at ff, -40 C
-   Symptom: with the ladders and the pair of the entries above, the fine step at ff, -40 C overshot by 19 % in reduced swing and 31 % in fallback, while the time constant at ss, 125 C stayed at 2.64 ns. Cause: a second pole in the replica loop, which the 250 fF on pbias alone does not keep clear of the crossover where the loop is fastest. Fix: 150 fF in series with 1 kohm from pbias to vdd, which puts a zero near 1 GHz, and 50 fF directly on pbias to hold it against the ring's ripple above the zero. In the replica's step deck 200 fF alone sped ss, 125 C from 2.51 to 2.08 ns but raised the overshoot at ff, -40 C from 9.9 to 13.6 % in reduced swing and from 45 to 51 % in fallback, 250 fF with 1 kohm removed the overshoot in reduced swing but left ss at 2.48 ns, and the kept network read 2.07 ns, 5.2 % and 33 %. The jitter bench at ss then fitted 2.28 ns after a dead time of 0.90 ns in reduced swing and 1.04 ns after 0.43 ns in fallback, with the same pbias noise and random jitter estimates of 7.59 and 4.75 ps, and the ring run at ff, -40 C overshot by 13.5 and 20.2 %. The dco bench read 1.7944 to 5.1095 GHz (36.26 %) and 1.8517 to 5.3111 GHz (45.89 %) at ss, 125 C, 2.6138 to 7.3522 GHz (63.14 %) and 2.9897 to 8.0708 GHz (56.58 %) at ff, 125 C, and 2.6735 to 7.4941 GHz (52.45 %) and 2.6893 to 7.4647 GHz (58.86 %) at ff, -40 C, in reduced swing and fallback. Run: jitter bench at ss, the jitter bench's ring run at ff, -40 C in both modes, and the dco bench at the three points on the schematic, and the scratch step deck of the replica.
+   Symptom: with the ladders and the pair of the entries above, the fine step at ff, -40 C overshot by 19 % in reduced swing and 31 % in fallback, while the time constant at ss, 125 C stayed at 2.64 ns. Cause: a second pole in the replica loop, which the 250 fF on pbias alone does not keep clear of the crossover where the loop is fastest. Fix: 150 fF in series with 1 kohm from pbias to vdd, which puts a zero near 1 GHz, and 50 fF directly on pbias to hold it against the ring's ripple above the zero. In the replica's step deck 200 fF alone sped ss, 125 C from 2.51 to 2.08 ns but raised the overshoot at ff, -40 C from 9.9 to 13.6 % in reduced swing and from 45 to 51 % in fallback, 250 fF with 1 kohm removed the overshoot in reduced swing but left ss at 2.48 ns, and the kept network read 2.07 ns, 5.2 % and 33 %. The jitter bench at ss then fitted 2.28 ns after a dead time of 0.90 ns in reduced swing and 1.04 ns after 0.43 ns in fallback, with the same pbias noise and random jitter estimates of 7.59 and 4.75 ps, and the ring run at ff, -40 C overshot by 13.5 and 20.2 %. The dco bench read 1.7944 to 5.1095 GHz (36.26 %) and 1.8517 to 5.3111 GHz (45.89 %) at ss, 125 C, 2.6138 to 7.3522 GHz (63.14 %) and 2.9897 to 8.0708 GHz (56.58 %) at ff, 125 C, and 2.6735 to 7.4941 GHz (52.45 %) and 2.6893 to 7.4647 GHz (58.86 %) at ff, -40 C, in reduced swing and fallback. The loop bench at tt in reduced swing locked (locked = 1, 3.871 mW, spur -53.0 dBc, recovery 1.268 ps a cycle against the fitted model's 1.060 ps). Run: jitter bench at ss, the jitter bench's ring run at ff, -40 C in both modes, the dco bench at the three points and the loop bench at tt in reduced swing on the schematic, and the scratch step deck of the replica.
 
 The fine code acts slowly and first in the wrong direction
    Symptom: a fine-code step of 128 LSB moved the frequency 30 % of its final step the wrong way within 4 ns, then reached its final value with a time constant near 12 ns, and the loop deck's pre-roll took about 30 reference cycles to settle after the reset codes. Cause: at a fixed pbias a change of tail current changes the swing but hardly the delay, so the frequency follows only as the replica loop moves pbias, and that loop was slow, with 2 pF on pbias and 20 uA in its amplifier. Fix: 250 fF on pbias and 60 uA in the amplifier, after which a 63 LSB step settles in about 2 ns with no wrong-way kick. The reference now ripples the frequency by about 3.5 MHz peak at 250 MHz. Run: dco deck at band 9 and 13, tt, with the fine code stepped at 20 or 40 ns.
