@@ -15,9 +15,9 @@ from mahtix import dco, jitter, loop_measure, measure, spice  # noqa: E402
 
 BENCH = "jitter"
 MODES = {0: "rs", 1: "fb"}
-# Band 2 at fine 611 runs near 4.0 GHz at ss, 125 C in reduced swing (loop bench's code search there).
-# The ring's frequency is printed against TARGET_HZ, because a resized core moves it.
-BAND, FINE = 2, 611
+# Band 5 at fine 512 runs at 4.054 GHz at ss, 125 C in reduced swing (model bench in the signoff run
+# of commit 99a3aaf). The ring's frequency is printed against TARGET_HZ, because a resized core moves it.
+BAND, FINE = 5, 512
 TARGET_HZ = 4.0e9
 RING = [f"xdco.ring{stage}{side}" for stage in range(1, 5) for side in "pn"]
 BIAS = ["xdco.nbias", "xdco.pbias", "xdco.pref"]

@@ -90,7 +90,7 @@ To set the codes yourself, write CTRL with manual = 1. The sequencer stops at on
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --corner tt`` on the schematic, on the code of this commit. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit 99a3aaf. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -99,27 +99,27 @@ The oscillator was measured at tt (0.7 V, 25 C) by ``python3 benches/dco.py --co
      - Reduced swing (200 mV)
      - Fallback (400 mV)
    * - Lowest frequency (band 31, fine 0)
-     - 2.219 GHz
-     - 2.306 GHz
+     - 2.213 GHz
+     - 2.296 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 6.372 GHz
-     - 6.524 GHz
+     - 6.362 GHz
+     - 6.508 GHz
    * - Bands measured at both fine ends
      - 3 to 21
-     - 5 to 22
+     - 4 to 22
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 53.8 % of a band
-     - 53.6 % of a band
+     - 52.7 % of a band
+     - 53.3 % of a band
    * - Fine gain, at the band centred nearest 4.0 GHz
-     - 0.354 MHz per LSB
-     - 0.337 MHz per LSB
+     - 0.362 MHz per LSB
+     - 0.346 MHz per LSB
    * - Drift of band 8, fine 0, over the run
-     - +0.23 %
-     - +0.04 %
+     - -0.08 %
+     - -0.01 %
 
-The run took 906 s of CPU on one core (``cpu_s``), with other simulations running on the machine, with the bench measuring one band more than the probes call for on each side of the range. The bench now measures two: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C, so the bench could not show that the next band stays out of the range. The earlier design, whose sc_bias doubled its current in fallback (before the fine DAC's mirror took the doubling over, ``doc/failures.rst``), read 2.152 to 5.569 GHz with 56.1 % of overlap in reduced swing and 2.287 to 5.746 GHz with 48.2 % in fallback. At ss, 125 C the run with the tenfold ladder and the smaller comparator filters, whose levels are the same ratios, read 1.711 to 4.369 GHz with 40.81 % of overlap in reduced swing and 1.595 to 4.035 GHz with 1.88 % in fallback, where the signoff run of commit b586846 had read 3.952 GHz at the top and 10.29 % of overlap: the fallback bands moved 2.5 % up, while the fine range in fallback fell from 4.1 to 3.7 % of the frequency. The likely reading, which no separate run has checked: with sc_bias doubling its current in fallback, the fine DAC's elements doubled too while the reference branch into the nbias diode was short of headroom, which widened the fine range in fallback; with the doubling in the mirror, the range in fallback is that of reduced swing, which the tail's low drain voltage in fallback then narrows. The earlier bench, which swept every band and settled the ring with the whole deck running, took about 29 minutes of one core a point and gave 2.153 and 2.287 GHz at the bottom, 5.583 and 5.765 GHz at the top and 55.8 and 50.0 % of overlap.
+The run took 411 s of CPU on one core (``cpu_s``) with up to eight runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
-On the circuits of this commit, with the fallback tail and load segments and the smaller fixed plates, the dco bench outside signoff covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.026 GHz, 29.7 % of overlap, fallback 5.251 GHz and 40.6 %) and the bottom of fallback at ff, 125 C (3.005 GHz, where fallback runs 13.5 % above reduced swing at band 31, fine 0). Each point took 508 to 584 s of one core. The paragraphs below record the earlier core.
+In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 384 to 542 s of one core.
 
 Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
 
@@ -184,7 +184,7 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The loop bench was run outside signoff at tt in both modes, at ss, 125 C and at ff, -40 C on the circuits and bench code of this commit, four runs side by side with up to six other runs on the machine.
+The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 99a3aaf (``.ci/run``), with up to eight runs on the machine. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -194,58 +194,68 @@ The loop bench was run outside signoff at tt in both modes, at ss, 125 C and at 
      - ss, 125 C, reduced swing
      - ff, -40 C, reduced swing
      - tt, fallback
-   * - Band, frequency at fine 512, fine gain, time constant
-     - 11, 4.0038 GHz, 0.359 MHz, 1.9 ns
-     - 5, 4.0001 GHz, 0.265 MHz, 4.9 ns
-     - 17, 3.9949 GHz, 0.335 MHz, 0.95 ns
-     - 12, 4.0341 GHz, 0.342 MHz, 1.1 ns
-   * - Settling run: locked, mean code held
-     - yes, 501
-     - yes, 512
-     - yes, 527
-     - yes, 412
+   * - Trim code from the search
+     - 9
+     - 5
+     - 9
+     - 9
+   * - Band, frequency at fine 512, fine gain, dead time and pole
+     - 10, 3.9829 GHz, 0.365 MHz, 0.80 and 0.49 ns
+     - 8, 3.9673 GHz, 0.161 MHz, 2.19 and 1.83 ns
+     - 15, 4.0043 GHz, 0.338 MHz, 0.71 and 0.01 ns
+     - 12, 3.9811 GHz, 0.344 MHz, 0.48 and 0.23 ns
+   * - Settling run: locked, cycles to tracking, mean code held
+     - yes, 192, 558.7
+     - yes, 610, 714.8
+     - yes, 192, 499.5
+     - yes, 192, 566.9
    * - Whole deck in hold at the settling code
-     - 2.4 LSB fast
-     - 9.1 LSB fast
-     - 4.6 LSB fast
-     - 8.5 LSB fast
+     - 2.9 LSB fast
+     - 4.3 LSB slow
+     - 3.2 LSB fast
+     - 2.7 LSB fast
+   * - Whole deck's drift at a fixed code over the closed cycles
+     - -0.64 LSB
+     - +0.57 LSB
+     - -2.56 LSB
+     - -0.68 LSB
    * - Transistor run: code, start error, offset left
-     - 499, +5.27 ps, +0.50 LSB
-     - 503, +5.57 ps, +0.22 LSB
-     - 522, +4.43 ps, -0.45 LSB
-     - 403, +5.44 ps, -0.39 LSB
+     - 556, +5.18 ps, -0.94 LSB
+     - 719, +5.15 ps, -0.86 LSB
+     - 496, +8.46 ps, +0.06 LSB
+     - 564, +4.22 ps, -0.50 LSB
    * - Decisions of the wrong sign, code steps against their decision, against the fitted response, reversals
-     - 0 of 15, 0 of 5, 0 of 3, 2
-     - 0 of 8, 0 of 3, 0 of 2, 2
-     - 0 of 15, 0 of 4, 0 of 3, 2
-     - 0 of 14, 0 of 4, 0 of 3, 2
+     - 0 of 14, 0 of 5, 0 of 3, 2
+     - 0 of 5, 0 of 3, 0 of 2, 2
+     - 0 of 11, 0 of 3, 0 of 3, 2
+     - 0 of 13, 0 of 5, 0 of 3, 2
    * - Recovery after the 6 ps step, transistors and model, and step_error_pct
-     - +1.295 and +1.103 ps a cycle, 17.35 %
-     - +0.452 and +0.939 ps a cycle, 51.8 %
-     - +1.640 and +0.670 ps a cycle, 144.7 %
-     - +1.191 and +0.624 ps a cycle, 91.0 %
+     - +0.677 and +0.798 ps a cycle, 15.18 %
+     - +0.456 and +0.462 ps a cycle, 1.37 %
+     - +0.507 and +0.016 ps a cycle, not printed
+     - +1.047 and +0.957 ps a cycle, 9.43 %
    * - locked
+     - 1
      - 1
      - 0
      - 1
-     - 1
    * - Power of the IP's supply over the closed cycles
-     - 3.81 mW
-     - not printed (3.70 mW)
-     - 3.65 mW
-     - 5.63 mW
+     - 3.88 mW
+     - 3.84 mW
+     - not printed (3.71 mW)
+     - 5.76 mW
    * - Reference spur at clkout over the closed cycles
-     - -47.1 dBc
-     - not printed (-67.9 dBc)
-     - -35.8 dBc
-     - -49.8 dBc
+     - -51.1 dBc
+     - -60.0 dBc
+     - not printed (-45.7 dBc)
+     - -52.9 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 34.9 s, 2525 s
-     - 31.5 s, 2068 s
-     - 36.7 s, 2672 s
-     - 35.5 s, 2551 s
+     - 26.0 s, 2389 s
+     - 24.3 s, 2549 s
+     - 25.6 s, 2564 s
+     - 25.0 s, 2386 s
 
-The table is from the runs at trim code 8. With the trim code that the search picks (commit c4d903b), the loop locks at tt in reduced swing (0.554 against 0.727 ps a cycle, 23.75 %, 3.79 mW, -47.70 dBc), while at ss, 125 C and ff, -40 C the transistor runs leave -2.64 and -1.70 LSB of offset and fail. The whole deck's frequency drifts at a fixed code over the closed cycles from its start (+2.3 LSB at ss, -2.9 LSB at ff), and the fitted run now carries that drift. Power and spur are printed as figures only where the transistor run passes.
+The loop locks at tt in both modes and at ss, 125 C, where the transistors and the fitted model now recover from the step at the same rate. At ff, -40 C the whole deck started 8.46 ps late (within the 10 ps that the run allows), so the 6 ps step moved the divider from +7.2 to 0.0 ps and left neither run an error to recover from over cycles 3 to 7, and the fitted run's recovery of 0.016 ps a cycle fails the check. The transistor run met every other check there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
 
 ``make loop-long`` runs the whole transistor deck once at tt in reduced swing from the band nearest 4.0 GHz with the fine code at mid-scale, the divider placed 60 ps late by two passes in hold and gear 0, stepped through the gears as in the settling run, for up to 300 cycles, and judges lock as the settling run does (``python3 benches/loop.py --long 300``). It has been run for 12 cycles only, to check the script: the divider started 59.6 ps late with the oscillator 7 LSB above the target at mid-scale, and gear 0 was pulling in. The 300-cycle run, about four hours of one core, has not been run yet.
 
@@ -292,41 +302,58 @@ Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 
 
 With the oscillator figures measured, the jitter budget (``benches/jitter.py``) runs in each mode beside the lock runs, at the band nearest 4.0 GHz and fine 512, with the settled fine gain, dead time and time constant fitted here in place of its own fine step. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report. Use ``--workers 2`` to run both modes of the budget side by side.
 
-The table below comes from ``signoff sim signoff/mahtix.toml model --corner tt`` on the oscillator core before its fallback segments, and the paragraph after it from the model bench in a clean-clone ``signoff run`` of this commit. These figures come from the model fitted to the schematic.
+The table below comes from the model bench in the clean-clone ``signoff run`` of commit 99a3aaf (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt (0.7 V, 25 C)
-     - Reduced swing
-     - Fallback
-   * - Comparator answers, trim 0 to 15
-     - 0000000001111111 (trim 8 answered 0, 1, 0)
-     - 0000011111111111 (trim 5 answered 1, 0, 1)
-   * - Band 0, band 31 at fine 512
-     - 5.2921, 2.2250 GHz
-     - 5.5972, 2.3846 GHz
-   * - Band nearest 4.0 GHz, and its frequency at fine 512 from the fine step
-     - 8, 4.0013 GHz
-     - 10, 4.0247 GHz
-   * - Fine gain and time constant
-     - 0.3589 MHz, 1.92 ns
-     - 0.3028 MHz, 1.41 ns
-   * - Power of the oscillator deck at 4.0 GHz
-     - 3.7893 mW
-     - 6.4529 mW
-   * - Lock from reset at N = 13, 16, 19
-     - 4.245, 4.073, 4.121 us
-     - 5.661, 4.633, 5.121 us
+   * - Figure
+     - tt (0.7 V, 25 C)
+     - ss (0.665 V, 125 C)
+     - ff (0.735 V, -40 C)
+   * - Comparator answers, trim 0 to 15, reduced swing and fallback
+     - 0000000001111111, 0000000001111111
+     - 0000011111111111, 0000000111111111
+     - 0000000001111111, 0000000000111111
+   * - Band nearest 4.0 GHz, reduced swing and fallback
+     - 11, 12
+     - 5, 6
+     - 17, 17
+   * - Fine gain settled, reduced swing and fallback
+     - 0.3589, 0.3470 MHz
+     - 0.2772, 0.3207 MHz
+     - 0.3394, 0.3784 MHz
+   * - Divider duty at N = 13, 16, 19, and delay
+     - 46.3, 50.1, 52.7 %, 140.6 ps
+     - 46.4, 50.2, 52.8 %, 146.5 ps
+     - 46.3, 50.1, 52.7 %, 137.0 ps
+   * - Lock from reset, reduced swing, N = 13, 16, 19
+     - 3.629, 3.853, 3.769 us
+     - 4.645, 5.041 us, none within 12 us
+     - 4.533, 4.269, 3.513 us
+   * - Lock from reset after a failed trim, fallback, N = 13, 16, 19
+     - 4.293, 4.977, 5.661 us
+     - 5.085, 5.625, 4.949 us
+     - 4.805, 4.621, 5.349 us
+   * - Relock after NDIV 16 to 13, reduced swing and fallback
+     - 3.136, 3.040 us
+     - 3.888, 3.404 us
+     - 3.652, 2.704 us
+   * - Power of the oscillator deck at 4.0 GHz, reduced swing and fallback, ratio
+     - 3.832, 5.653 mW, 67.8 %
+     - 3.635, 5.368 mW, 67.7 %
+     - 3.673, 5.365 mW, 68.5 %
+   * - Random jitter at KP = 4, reduced swing and fallback (estimate)
+     - 7.13, 4.36 ps
+     - 8.55, 5.11 ps
+     - 5.82, 5.82 ps
 
-The divider's duty was 46.3, 50.1 and 52.7 % at N = 13, 16 and 19, with a delay of 140.6 ps. ``power_ratio_pct`` is 58.72 %. The run took 1091 s of CPU on one core with other runs on the machine, against the 6 minutes planned: the band run takes 148 to 160 s a mode, the comparator run 119 to 132 s, the fine step 55 s, the bias 30 to 44 s, the divider 57 s in all and each run from reset 47 to 50 s. The comparator deck stalled at its first reference edge at maximum steps of 10, 6.7 and 4.4 ps (trouble at pref), so it runs at 3 ps. Note that the comparator's answer at the code where the replica just reaches its target changes from cycle to cycle, because there the replica loop holds its inputs within millivolts of each other.
-
-On the core of this commit, in the clean-clone signoff run, lock from reset took at worst 4.073 us in reduced swing and 5.777 us in fallback at tt, 4.197 and 5.577 us at ff, -40 C, and at ss, 125 C 7.721 us in fallback (N = 19), while no run in reduced swing locked within 12 us there, so ``lock_rs_us`` reads 12 us at ss and misses (``doc/failures.rst``). ``power_ratio_pct`` read 67.36 % at tt.
+At ss, 125 C in reduced swing the run at N = 19 does not lock: band search picks band 1, and acquisition settles into a limit cycle with runs of eight equal decisions, one more than the seven that let the sequencer leave gear 0, so it times out at 8.81 us, searches again and ends the same way (``doc/failures.rst``). With the faster replica loop (a dead time of 1.12 ns and a pole of 2.09 ns at ss, against 1.78 and 3.28 ns before) the runs at N = 13 and 16 lock. The bench took about 2000 s of CPU at each corner with the jitter budget, against the 6 minutes planned.
 
 Jitter budget
 -------------
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter below is an estimate from device noise and simulated sensitivities, on the schematic. ``make jitter`` runs ``python3 benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png`` (two modes side by side unless you set ``JITTER_WORKERS=1``), and the model bench can call the same estimate through ``budget(at)``. In each mode the bench takes these steps at band 2, fine 611, which runs near 4.0 GHz in reduced swing at ss, 125 C. The band and code are constants of the bench, not searched, and the bench prints how far the ring runs from 4.0 GHz so that you can see when a resized core has moved them.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter below is an estimate from device noise and simulated sensitivities, on the schematic. ``make jitter`` runs ``python3 benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png`` (two modes side by side unless you set ``JITTER_WORKERS=1``), and the model bench can call the same estimate through ``budget(at)``. In each mode the bench takes these steps at band 5, fine 512, which runs at 4.05 GHz in reduced swing at ss, 125 C. The band and code are constants of the bench, not searched, and the bench prints how far the ring runs from 4.0 GHz so that you can see when a resized core has moved them.
 
 1. The bias settles without the ring, as in the dco bench.
 2. One ring transient from that state gives the frequency, the differential slope of stage 2 where it crosses and the voltage of every ring node at that instant, then the delay caused by 24 charge kicks of 1.5 fC of alternating sign on ring2p at scattered phases (the impulse sensitivity function), then a fine step of 128 codes up and back, each held 10 ns.
@@ -336,7 +363,7 @@ The fine gain is the settled one. The frequency of every whole period around the
 
 The white noise of stage 2 sets a drifting Brownian ramp, whose last-passage time across the crossing is integrated numerically (the distribution is derived for a path that drifts away from the barrier once past it). Its spread is the single-stage jitter, the cycle jitter is that spread times the square root of eight, and L(f) = f0³ σc² / f². The slow noise of all eight nodes, flicker and the bias lines, enters through the DC term of the impulse sensitivity function. Both are turned into timing noise at the reference rate and run through a seeded time-domain model of the tracking gear (KI = 1/16 code, two reference cycles of latency, the settled fine gain), whose output is integrated from 100 kHz to 100 MHz. The model's fine path holds each code for a reference cycle and answers it with the fitted dead time and first-order pole, both taken exactly over the cycle. The loop runs at KP = 2, 4 and 8 codes, and the specification's rows take KP = 4, the logic's own. The loop's bandwidth is read from the in-loop curve as the lowest offset at which the in-loop timing noise, summed in tenth-of-a-decade bands, rises to half the free-running noise. The loop linearised with the detector gain of its own input jitter is printed beside it. The first-passage form, the last-passage form and its Monte Carlo check are in ``tests/test_jitter.py``. The worked examples of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time" (Section V.B) give 1.1 and 2.6 ps of first-passage cycle jitter, which the tests reproduce, and 2 and 4 ps of last-passage cycle jitter, which a drifting ramp does not: at their noise levels the two forms agree within 0.01 %. The paper's equation 23 as printed, whose inner term drifts towards the barrier, puts the crossing at 1.5 stage delays with 0.71 times the first-passage spread at low noise.
 
-The figures below come from one run of ``make jitter JITTER_WORKERS=1`` at ss on commit 2269300, whose circuits are those of this commit, with the two modes one after the other and other runs on the machine. All are estimates from device noise on the schematic.
+The figures below come from one run of ``make jitter JITTER_WORKERS=2`` at ss on commit 99a3aaf with the bench's point moved to band 5, fine 512 (this commit), with the two modes side by side. All are estimates from device noise on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -344,67 +371,67 @@ The figures below come from one run of ``make jitter JITTER_WORKERS=1`` at ss on
    * - Figure at ss, 125 C, 0.665 V
      - Reduced swing (200 mV)
      - Fallback (400 mV)
-   * - Frequency at band 2, fine 611
-     - 3.984 GHz
-     - 3.714 GHz
+   * - Frequency at band 5, fine 512
+     - 4.051 GHz
+     - 4.219 GHz
    * - Stage 2 slope at its crossing, differential
-     - 4.43 mV/ps
-     - 9.91 mV/ps
+     - 3.87 mV/ps
+     - 8.28 mV/ps
    * - Differential capacitance of stage 2
-     - 155.1 fF
-     - 155.8 fF
+     - 157.7 fF
+     - 157.3 fF
    * - White differential noise current of stage 2
-     - 24.0 pA/rtHz
-     - 23.9 pA/rtHz
+     - 24.3 pA/rtHz
+     - 30.2 pA/rtHz
    * - Single-stage jitter, first passage and last passage
-     - 138.4 and 138.4 fs
-     - 63.5 and 63.5 fs
+     - 156.6 and 156.6 fs
+     - 89.2 and 89.2 fs
    * - Cycle jitter of the free-running ring
-     - 0.391 ps
-     - 0.180 ps
+     - 0.443 ps
+     - 0.252 ps
    * - Noise on pbias and on nbias at 1 MHz (``pbias_noise_rs_nv_1mhz``, ``pbias_noise_fb_nv_1mhz``)
-     - 142.6 and 10.3 nV/rtHz
-     - 120.7 and 13.4 nV/rtHz
+     - 44.8 and 10.3 nV/rtHz
+     - 24.0 and 10.3 nV/rtHz
    * - DC term of the impulse sensitivity function
-     - -0.051 ps/fC
-     - -0.037 ps/fC
+     - -0.058 ps/fC
+     - -0.044 ps/fC
    * - Fine gain settled, fitted (``fine_gain_rs_mhz``, ``fine_gain_fb_mhz``)
-     - 0.2666 MHz a code
-     - 0.1247 MHz a code
+     - 0.2864 MHz a code
+     - 0.3294 MHz a code
    * - Fine step's dead time and time constant, fitted
-     - 1.44 and 3.34 ns
-     - 0.00 and 2.28 ns
+     - 0.90 and 2.27 ns
+     - 0.39 and 1.01 ns
    * - Fine gain read over the last 3 ns of each 10 ns hold
-     - 0.2077 MHz a code
-     - 0.1236 MHz a code
+     - 0.2700 MHz a code
+     - 0.3318 MHz a code
    * - Free-running ring, 100 kHz to 100 MHz
-     - 48.0 ps
-     - 51.8 ps
+     - 27.6 ps
+     - 21.2 ps
    * - Loop at KP = 4 with the ring's white noise alone
-     - 4.31 ps
-     - 1.77 ps
+     - 4.63 ps
+     - 3.00 ps
    * - Loop at KP = 4 with the slow noise through the ISF alone
-     - 11.9 ps
-     - 25.4 ps
+     - 3.26 ps
+     - 2.83 ps
    * - Loop at KP = 4 without noise (its limit cycle, not random jitter)
-     - 2.28 ps
-     - 0.96 ps
-   * - Random jitter at KP = 2, step of 0.54 and 0.27 ps a reference cycle (``rj_rs_kp2_ps``, ``rj_fb_kp2_ps``)
-     - 44.1 ps (linearised 37.4 ps)
-     - 82.1 ps (linearised 70.5 ps)
-   * - Random jitter at KP = 4, step of 1.07 and 0.54 ps a reference cycle (``rj_rs_ps``, ``rj_fb_ps``)
-     - 22.2 ps (linearised 20.4 ps)
-     - 34.3 ps (linearised 37.5 ps)
-   * - Random jitter at KP = 8, step of 2.14 and 1.07 ps a reference cycle (``rj_rs_kp8_ps``, ``rj_fb_kp8_ps``)
-     - 14.1 ps (linearised 12.7 ps)
-     - 17.2 ps (linearised 21.8 ps)
+     - 2.38 ps
+     - 2.29 ps
+   * - Random jitter at KP = 2, step of 0.57 and 0.62 ps a reference cycle (``rj_rs_kp2_ps``, ``rj_fb_kp2_ps``)
+     - 14.1 ps (linearised 15.8 ps)
+     - 6.50 ps (linearised 9.33 ps)
+   * - Random jitter at KP = 4, step of 1.13 and 1.25 ps a reference cycle (``rj_rs_ps``, ``rj_fb_ps``)
+     - 8.41 ps (linearised 9.19 ps)
+     - 4.89 ps (linearised 5.44 ps)
+   * - Random jitter at KP = 8, step of 2.26 and 2.50 ps a reference cycle (``rj_rs_kp8_ps``, ``rj_fb_kp8_ps``)
+     - 7.63 ps (linearised 6.12 ps)
+     - 5.78 ps (linearised 3.66 ps)
    * - Loop bandwidth from the in-loop curve at KP = 2, 4 and 8 (KP = 4 is ``loop_bandwidth_rs_mhz``, ``loop_bandwidth_fb_mhz``)
-     - 0.355, 0.957 and 3.000 MHz
-     - 0.173, 0.342 and 1.355 MHz
+     - 0.843, 2.554 and 4.933 MHz
+     - 1.750, 4.540 and 6.459 MHz
    * - Loop bandwidth of the linearised loop at KP = 2, 4 and 8
-     - 0.382, 0.629 and 1.796 MHz
-     - 0.207, 0.286 and 0.571 MHz
+     - 0.500, 0.876 and 2.361 MHz
+     - 0.586, 1.109 and 2.966 MHz
 
-Every random jitter figure holds the reference and the divider at the plan's 1.0 ps, added root-sum-square, because they have no noise estimate yet. The DCO's share at KP = 4 is 22.2 ps in reduced swing and 34.2 ps in fallback, far over its 2.5 ps budget, and both rows of the specification (5.0 and 4.0 ps) are missed at every KP tried. The slow noise through the DC term of the impulse sensitivity function is the largest source (11.9 ps alone in reduced swing and 25.4 ps in fallback, against 4.3 and 1.8 ps for the ring's white noise). On the circuits of the first budget, a scratch rerun of the reduced-swing noise deck with the replica's resistor ladders noiseless cut pbias's noise at 1 MHz from 147 to 41 nV/rtHz, so those ladders are the first suspect for the noise on pbias, which drives all eight loads together. On the same circuits a scratch ring transient with 5 uA injected into each of the eight ring nodes for 6 ns raised the frequency by 0.206 % in reduced swing and 0.138 % in fallback, where the DC term predicted 0.197 % and 0.146 %. The loop's bandwidth at KP = 4 is 0.96 MHz in reduced swing and 0.34 MHz in fallback, so the loop suppresses little of that noise inside the 100 kHz to 100 MHz band. At ss the estimate falls as KP rises from 2 to 8 in both modes, so a larger proportional step is the better one for today's noise. The logic's KP stays at 4 until the noise on pbias is reduced and the sweep is run again, because the optimum moves with that noise. The fallback point runs at 3.71 GHz, 7 % below 4.0 GHz, since band 2, fine 611 is the reduced-swing point.
+Every random jitter figure holds the reference and the divider at the plan's 1.0 ps, added root-sum-square, because they have no noise estimate yet. Both rows of the specification (5.0 and 4.0 ps) are still missed at KP = 4, by 3.4 ps in reduced swing and 0.9 ps in fallback. The model bench in the same signoff run read 8.55 and 5.11 ps at its own band and fine step. With the replica's ladders at a fortieth of their resistance and the wider amplifier pair, the noise on pbias at 1 MHz fell from 142.6 to 44.8 nV/rtHz in reduced swing, and the slow noise through the DC term of the impulse sensitivity function fell from 11.9 to 3.3 ps, below the ring's white noise (4.6 ps). The faster replica loop took the fine step's time constant at ss from 3.34 to 2.27 ns and lifted the loop's bandwidth at KP = 4 from 0.96 to 2.6 MHz. In reduced swing the estimate still falls from KP = 4 to KP = 8 (8.41 to 7.63 ps), while in fallback KP = 4 is the best of the three (4.89 ps), so the logic's KP stays at 4. The white noise of the cells and the limit cycle are now of the size of the slow noise, so the ring's power is the lever that remains. The fallback point runs at 4.22 GHz, 5.5 % above 4.0 GHz, since band 5, fine 512 is the reduced-swing point.
 
-Note the limits of the estimate: sc_bias's own noise is left out, the fine DAC's step errors are not modelled, the noise of the frozen instant at stage 2's crossing stands for the whole cycle, and the fine path's response is fitted at one band and code. ``doc/plots/jitter_ss.png`` shows the phase noise by source, the in-loop curves at KP = 4 and the bandwidth. The ngspice runs took 257 s of one core in reduced swing and 239 s in fallback (bias settling 131 and 109 s, the ring transient 125 and 128 s at a 1 ps step, the noise analyses 2 s each), and the whole ``make jitter`` took 503 s (501 s of user and 2 s of system CPU) with the modes one after the other.
+Note the limits of the estimate: sc_bias's own noise is left out, the fine DAC's step errors are not modelled, the noise of the frozen instant at stage 2's crossing stands for the whole cycle, and the fine path's response is fitted at one band and code. ``doc/plots/jitter_ss.png`` shows the phase noise by source, the in-loop curves at KP = 4 and the bandwidth. The ngspice runs took 273 s of one core in reduced swing and 234 s in fallback (bias settling 142 and 104 s, the ring transient 127 and 128 s at a 1 ps step, the noise analyses 4 and 2 s).

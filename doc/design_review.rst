@@ -156,7 +156,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - pbias carries 147 nV/rtHz at 1 MHz at ss, flat to about 30 MHz, and its slow noise alone gives 22 ps through the loop. The swing reference node (about 129 kohm with 50 fF) and the sense ladder (about 200 kohm) reach the amplifier's input, and the 1:2 sense divider doubles them.
      - serious
      - Both ladders at about a hundred times today's current, with no slow filter, and a wider amplifier input pair.
-     - Built, at a fortieth of the ladders' resistance (50 and 25 uA at tt, about 52 uW), with the sense current returned into rep and a 32-fin rvt input pair. The jitter bench at ss on commit 8f64090 prints ``pbias_noise_rs_nv_1mhz`` 44.1 and ``pbias_noise_fb_nv_1mhz`` 24.1 nV/rtHz (142.6 and 120.7 on commit 2269300), and random jitter estimates of 7.71 and 4.90 ps at KP = 4, still over both rows.
+     - Built, at a fortieth of the ladders' resistance (50 and 25 uA at tt, about 52 uW), with the sense current returned into rep and a 32-fin rvt input pair. With the zero on pbias of commit 811fbc4 the jitter bench at ss prints ``pbias_noise_rs_nv_1mhz`` 44.1 and ``pbias_noise_fb_nv_1mhz`` 24.1 nV/rtHz (142.6 and 120.7 on commit 2269300), and random jitter estimates of 7.59 and 4.75 ps at KP = 4, still over both rows.
    * - 30
      - The jitter bench read the fine gain at 0.46 of its settled value (0.116 where the loop bench reads 0.251 MHz a code at ss), because it held each code 6 ns against a 4.75 ns response, and ``make jitter`` had lost its recipe.
      - serious
@@ -166,7 +166,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - With the gain read correctly, KP = 4 gives about 1.0 ps a reference cycle at ss, near the optimum for the ring's walk, but today's pbias noise still leaves about 6.4 ps at any KP.
      - moderate
      - Keep KP = 4 unless the rerun shows another optimum, and check the tracking gains at tt and ff.
-     - Partly built. ``make jitter`` prints the estimate at KP 2, 4 and 8 at ss (22.2, 14.1 ps at KP 4 and 8 in reduced swing); tt and ff are not run.
+     - Partly built. The jitter bench prints the estimate at KP 2, 4 and 8 at ss (7.59 and 6.97 ps at KP 4 and 8 in reduced swing, 4.75 and 5.53 ps in fallback, commit 811fbc4), so KP stays at 4; tt and ff are not run.
    * - 32
      - The fallback tail reaches 1.56 times the reduced-swing current, so at ss, 125 C the fallback overlap is 1.6 % and the top bands miss 4.99 GHz by 14 to 24 %, and pbias sits at 0.136 V.
      - serious
@@ -216,7 +216,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The in-loop phase noise followed the free-running curve above about 500 kHz, so the loop suppressed little inside the band.
      - serious
      - Cases 29 and 30 first, and the loop bandwidth printed beside the estimate.
-     - Partly built. ``make jitter`` prints the bandwidth from the in-loop curve (0.96 MHz in reduced swing at ss at KP 4). Case 29 is not built.
+     - Built. The jitter bench prints the bandwidth from the in-loop curve beside the estimate, 2.62 MHz in reduced swing and 4.46 MHz in fallback at ss at KP 4 on commit 811fbc4 (0.96 and 0.34 MHz before case 29).
    * - 42
      - A slow filter on the swing reference would need 1.1 to 1.75 us after a mode change, past the trim's decisions and the lock budget.
      - serious
@@ -241,7 +241,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The trim passed a replica railed at large swing: every code read above target, the search ended at code 0, and fallback was never tried.
      - serious
      - A search that ends at a rail code with the comparator never changing fails, and the transistor run takes the trim code that the search picks at that corner.
-     - Built. The logic fails a trim that ends at code 0, with logic bench cases. The loop bench measures the comparator's answers at its corner (``mahtix.trim``), runs the sequencer's search on them, and measures the oscillator and runs the whole deck at the code it picks. The model bench still has its own copy of the comparator run.
+     - Built. The logic fails a trim that ends at code 0, with logic bench cases. The loop bench measures the comparator's answers at its corner (``mahtix.trim``), runs the sequencer's search on them, and measures the oscillator and runs the whole deck at the code it picks. The model bench takes the same comparator run from ``mahtix.trim``.
 
 CPU time of the transistor loop
 -------------------------------

@@ -278,6 +278,9 @@ The fitted loop does not lock from reset at ss
 The model bench's first NDIV write was dropped
    Symptom: once the model's divider followed the logic's NDIV lines, the runs from reset at N = 13 and 19 searched the same bands as at N = 16 (band 5 at ss, 125 C in reduced swing). Cause: the bench wrote NDIV at the second reference edge, where the register block still loads its reset values, because the synchronised release of reset comes at that edge. NDIV therefore stayed at its reset value of 16. The model before divided by a fixed parameter, so the lost write did not show. Fix: the bench writes NDIV at the third edge. Run: the model bench at ss, 125 C on commit c9ad94c, stopped after its lock runs in reduced swing.
 
+The step left no error to recover from at ff, -40 C
+   Symptom: in the clean-clone signoff run of commit 99a3aaf the transistor run at ff, -40 C met every check before the recovery (0 of 11 decisions and 0 of 3 code steps of the wrong sign, 0.06 LSB of offset left, two reversals), but the fitted model's run recovered 0.016 ps a cycle over cycles 3 to 7 and the bench printed locked = 0. Cause: the whole deck started 8.46 ps late, 3.5 ps past the 5 ps that the placement aims at, and the 6 ps step at the fourth cycle moved the divider from +7.2 to 0.0 ps. With no error left after the step, the recovery slope measures nothing in either run. At tt and ss the deck started 4.2 to 5.2 ps late and the runs recovered at 0.46 to 1.05 ps a cycle. Fix: none yet. The step must leave an error of at least a few picoseconds whatever the start within the 10 ps allowed, for example by a placement that lands within 1 ps of its aim or a step sized from the measured start. Run: loop bench at ff, -40 C in the clean-clone signoff run of commit 99a3aaf.
+
 Jitter
 ------
 

@@ -23,22 +23,25 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Unless a row says otherwise, the figures come from the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C) and the loop bench at tt in both modes, ss, 125 C and ff, -40 C, run outside signoff on the circuits and bench code of this commit and again, to the same digits, in a clean-clone `signoff run` of it. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Every figure comes from the clean-clone `signoff run` of commit 99a3aaf in `.ci/run`, which took 4764 s (79 minutes) on 8 cores with an empty HOME and ended SIGNOFF OPEN: the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, and the pd_mismatch bench at the three corners. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
-| Range, reduced swing | 3.25 to 4.75 GHz | 1.783 to 5.026 GHz at ss, 125 C; 2.589 to 7.251 GHz at ff, 25 C | schematic, dco bench | met |
-| Range, fallback | 3.25 to 4.75 GHz | 1.842 to 5.251 GHz at ss, 125 C; 3.005 to 8.159 GHz at ff, 125 C | schematic, dco bench | met |
-| Band overlap, reduced swing | at least 20 % | 29.7 % at ss, 125 C | schematic, dco bench | met |
-| Band overlap, fallback | at least 20 % | 40.6 % at ss, 125 C | schematic, dco bench | met |
-| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in reduced swing (trim code 9 from the search, 0.554 ps a cycle of recovery against the fitted model's 0.727, 3.79 mW, commit c4d903b); 0 at ss, 125 C (trim code 3) and at ff, -40 C (trim code 9), whose transistor runs leave -2.64 and -1.70 LSB of offset because the whole deck drifts at a fixed code from its start; tt in fallback last passed before the trim search (commit 0832f13) | fitted model and schematic, loop bench | met at tt in reduced swing, not at ss and ff |
-| Model against transistors, phase step | at most 20 % | 23.75 % at tt; 39.46 % at ss, 125 C; 136.3 % at ff, -40 C (commit c4d903b, the whole deck's drift in the fitted model) | model and schematic, loop bench | not met |
-| Reference spur, tracking gear | at most -35 dBc | -47.70 dBc at tt (commit c4d903b); no figure at ss, 125 C or ff, -40 C, where the transistor run does not pass | schematic, loop bench | met at tt |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.81 mW over the closed cycles at tt (5.63 mW in fallback); the oscillator deck alone draws 67.4 % of its fallback power in reduced swing (model bench) | schematic, loop bench | met |
-| Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.073 us at tt, 4.197 us at ff, -40 C, no lock within 12 us at ss, 125 C, where acquisition cannot leave gear 0 with the oscillator's 4.90 ns fine step; fallback after a failed trim: 5.561 us at ss, 125 C, N = 19 (model bench) | model | met in fallback, not in reduced swing at ss |
-| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 26.7 ps and 23.2 ps at KP = 4 (16.6 and 14.0 ps at KP = 8), estimated from device noise with the fine step that the model bench fits (model bench at ss) | estimate, schematic noise | not met |
+| Range, reduced swing | 3.25 to 4.75 GHz | 1.794 to 5.110 GHz at ss, 125 C; 2.673 GHz at the bottom at ff, -40 C | schematic, dco bench | met |
+| Range, fallback | 3.25 to 4.75 GHz | 1.852 to 5.311 GHz at ss, 125 C; 2.990 GHz at the bottom at ff, 125 C | schematic, dco bench | met |
+| Band overlap, reduced swing | at least 20 % | 36.3 % at ss, 125 C | schematic, dco bench | met |
+| Band overlap, fallback | at least 20 % | 44.3 % at ss, -40 C | schematic, dco bench | met |
+| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes and at ss, 125 C; 0 at ff, -40 C, where the 6 ps step moved the divider from +7.2 to 0.0 ps and the fitted run had no error to recover from | fitted model and schematic, loop bench | met at tt and ss, not at ff |
+| Model against transistors, phase step | at most 20 % | 15.2 % at tt, 1.4 % at ss, 125 C; no figure at ff, -40 C | model and schematic, loop bench | met at tt and ss |
+| Reference spur, tracking gear | at most -35 dBc | -51.1 dBc at tt, -60.0 dBc at ss, 125 C; no figure at ff, -40 C, where the transistor run does not pass | schematic, loop bench | met at tt and ss |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.88 mW over the closed cycles at tt (5.76 mW in fallback); the oscillator deck alone draws 67.8 % of its fallback power in reduced swing (model bench) | schematic, loop bench | met |
+| Lock from reset, with trim and band search | at most 8 us | reduced swing: 3.853 us at tt, 4.533 us at ff, -40 C, 5.041 us at ss, 125 C at N = 13 and 16, but no lock within 12 us at N = 19 there; fallback after a failed trim: 5.661 us at tt, N = 19 | model | met in fallback, not in reduced swing at ss |
+| Relock after an NDIV write from 16 to 13 | within 8 us | 3.888 us at worst (reduced swing, ss, 125 C) | model | met in both modes at every corner |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 8.55 ps and 5.11 ps at KP = 4, estimated from device noise at the band nearest 4.0 GHz | estimate, schematic noise | not met |
+| Detector static phase offset, 30 seeds | at most 8 ps | 6.69 ps at ss, 125 C (1.91 ps at tt and ff; 3.27 ps at tt with the wire loads doubled) | schematic, pd_mismatch bench | met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 40 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
-| Quadrature, detector offset, flow | see the specification | | | not built yet |
+| Lock with the wire loads doubled, tt (stretch) | 1 | 1, spur -52.6 dBc; range, overlap and detector offset also met with doubled loads (3.90 ps at ss) | schematic, loop, dco and pd_mismatch benches | met |
+| Quadrature, flow | see the specification | | | not built yet |
 
 ## Commands
 
