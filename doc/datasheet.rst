@@ -257,6 +257,8 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
 
 The loop locks at tt in both modes and at ss, 125 C, where the transistors and the fitted model now recover from the step at the same rate. At ff, -40 C the whole deck started 8.46 ps late (within the 10 ps that the run allows), so the 6 ps step moved the divider from +7.2 to 0.0 ps and left neither run an error to recover from over cycles 3 to 7, and the fitted run's recovery of 0.016 ps a cycle fails the check. The transistor run met every other check there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
 
+``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``: the settling run's phase error and fine code against cycles, and the transistor cycles' phase error beside the fitted model's, with the decisions and the code. The committed plots come from the two runs of ``benches/loop.py`` that ``make loop`` makes, run on commit d7afee0, whose figures repeat those of the signoff run above to the last digit.
+
 ``make loop-long`` runs the whole transistor deck once at tt in reduced swing from the band nearest 4.0 GHz with the fine code at mid-scale, the divider placed 60 ps late by two passes in hold and gear 0, stepped through the gears as in the settling run, for up to 300 cycles, and judges lock as the settling run does (``python3 benches/loop.py --long 300``). It has been run for 12 cycles only, to check the script: the divider started 59.6 ps late with the oscillator 7 LSB above the target at mid-scale, and gear 0 was pulling in. The 300-cycle run, about four hours of one core, has not been run yet.
 
 Behavioural loop
