@@ -23,7 +23,6 @@ STEP_S = 1.5e-12
 # edges (tt), but the counter's state after power-up, and so the time of that edge, moves with the
 # seed. Its run ends a whole count after the clock starts, and its loaded edge is replayed into the
 # detectors from REPLAY_BEFORE to REPLAY_AFTER around its crossing.
-CLOCK_START_S = 200e-12
 REPLAY_BEFORE = 60e-12
 REPLAY_AFTER = 200e-12
 RISE_S = 30e-12
@@ -60,17 +59,12 @@ def leaves(folder, seed):
 
 # Divider path
 
-def divider_edge(at, name, seed):
+def divider_edge(at, name, files):
     """The divider's clock-to-output delay and its loaded output edge around the crossing."""
-    simulation = spice.Simulation("pd_mismatch", f"{name}_divider", at, ("divider",))
-    simulation.leaves = leaves(simulation.folder, seed)
-    period = 1 / CLOCK_HZ
-    stop = CLOCK_START_S + (RATIO + 1) * period + REPLAY_AFTER
-    lines = [divider.BENCH.read_text(), divider.ratio_sources(RATIO, at.vdd),
-             f"Vclk clksrc 0 PULSE(0 {at.vdd:g} {CLOCK_START_S:g} {divider.CLOCK_EDGE:g} {divider.CLOCK_EDGE:g} "
-             f"{period / 2 - divider.CLOCK_EDGE:.6g} {period:.6g})",
-             f"Vref refsrc 0 PULSE(0 {at.vdd:g} 1n 30p 30p {divider.REFERENCE_S / 2 - 30e-12:.6g} {divider.REFERENCE_S:g})"]
-    result = simulation.run("\n".join(lines), save=["v(clk)", "v(div)"], stop=stop, step=STEP_S, uic=True)
+    simulation = spice.Simulation("pd_mismatch", f"{name}_divider", at, ("divider",), leaves=files)
+    stop = divider.CLOCK_START_S + (RATIO + 1) / CLOCK_HZ + REPLAY_AFTER
+    result = simulation.run(divider.body(at, RATIO, CLOCK_HZ), save=["v(clk)", "v(div)"], stop=stop, step=STEP_S,
+                            uic=True)
     waves = result.waves
     rises = measure.crossings(waves["time"], waves["v(div)"], at.vdd / 2, "rise")
     clock = measure.crossings(waves["time"], waves["v(clk)"], at.vdd / 2, "rise")
@@ -89,8 +83,8 @@ def divider_edge(at, name, seed):
 
 def copies_body(at, skews, edge_times, edge_values):
     """The supply ramped from zero as in the divider bench, one divider edge at DIVIDER_EDGE_S replayed
-    from the divider run, and one copy of ref_buf and the
-    detector a skew, loaded as in the IP, with its reference edge skew earlier."""
+    from the divider run, and a copy of ref_buf and the detector for each skew, loaded as in the IP, with
+    its reference edge that skew earlier."""
     points = [(0.0, edge_values[0])] + list(zip(DIVIDER_EDGE_S + edge_times, edge_values))
     replay = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
     lines = ["Vdd vdd 0 PWL(0 0 100p {vdd})", f"Vdiv div 0 PWL({replay})"]
@@ -116,9 +110,8 @@ def decisions(at, name, files, skews, edge):
     reference's fall (1 where it took the divider as early, None where it had not decided), and the
     reference path's delay."""
     edge_times, edge_values = edge
-    simulation = spice.Simulation("pd_mismatch", name, at, ())
-    simulation.leaves = files
-    save = ["v(div)", "v(refsrc0)", "v(ref0)"] + [f"v(xbbpd{index}.decision)" for index in range(len(skews))]
+    simulation = spice.Simulation("pd_mismatch", name, at, (), leaves=files)
+    save = ["v(refsrc0)", "v(ref0)"] + [f"v(xbbpd{index}.decision)" for index in range(len(skews))]
     stop = DIVIDER_EDGE_S + max(0.0, -min(skews)) + READ_AFTER_S
     result = simulation.run(copies_body(at, skews, edge_times, edge_values), save=save, stop=stop, step=COPY_STEP_S,
                             uic=True, floor=COPY_FLOOR_S)
@@ -139,9 +132,9 @@ def decisions(at, name, files, skews, edge):
 def measure_seed(at, seed):
     """Divider delay, reference delay and the skew at which the detector's decision changes."""
     name = f"{tag(at)}_{'nominal' if seed is None else f'seed{seed}'}"
-    delay, edge_times, edge_values, cpu = divider_edge(at, name, seed)
-    folder = spice.run_folder("pd_mismatch", f"{name}_detector")
-    files = leaves(folder, seed)
+    # One draw a seed serves the divider run and every detector deck
+    files = leaves(spice.run_folder("pd_mismatch", f"{name}_netlist"), seed)
+    delay, edge_times, edge_values, cpu = divider_edge(at, name, files)
     spent = {"cpu": cpu, "grids": 0, "reference": None}
 
     def run(skews):

@@ -8,6 +8,7 @@ from .dco import tag
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "divider.sp"
 REFERENCE_S = 4e-9
 CLOCK_EDGE = 20e-12
+CLOCK_START_S = 200e-12
 STEP_S = 1.5e-12
 LEVELS = ("divider",)
 # Periods of the divider left to start-up, then measured
@@ -30,17 +31,23 @@ def ratio_sources(ratio, vdd):
     return "\n".join(f"Vn{k} n{k} 0 {vdd * (code >> k & 1):g}" for k in range(5))
 
 
+def body(at, ratio, clock_hz):
+    """The divider bench deck with its ratio, its clock from CLOCK_START_S and the reference."""
+    period = 1 / clock_hz
+    return "\n".join([BENCH.read_text(), ratio_sources(ratio, at.vdd),
+                      f"Vclk clksrc 0 PULSE(0 {at.vdd:g} {CLOCK_START_S:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+                      f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})",
+                      f"Vref refsrc 0 PULSE(0 {at.vdd:g} 1n 30p 30p {REFERENCE_S / 2 - 30e-12:.6g} {REFERENCE_S:g})"])
+
+
 def run(bench, at, ratio, clock_hz):
     """Duty cycle and clock-to-output delay of the transistor divider at one ratio, clocked at clock_hz.
     The delay runs from the clock's rising edge at the prescaler's input to the divider's rising edge."""
     period = 1 / clock_hz
     stop = (START_PERIODS + MEASURED_PERIODS + 0.5) * ratio * period
-    lines = [BENCH.read_text(), ratio_sources(ratio, at.vdd),
-             f"Vclk clksrc 0 PULSE(0 {at.vdd:g} 200p {CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})",
-             f"Vref refsrc 0 PULSE(0 {at.vdd:g} 1n 30p 30p {REFERENCE_S / 2 - 30e-12:.6g} {REFERENCE_S:g})"]
     name = f"divider_{tag(at)}_n{ratio}"
-    result = spice.Simulation(bench, name, at, LEVELS).run("\n".join(lines), save=["v(clk)", "v(div)"], stop=stop,
-                                                           step=STEP_S, uic=True)
+    result = spice.Simulation(bench, name, at, LEVELS).run(body(at, ratio, clock_hz), save=["v(clk)", "v(div)"],
+                                                           stop=stop, step=STEP_S, uic=True)
     waves = result.waves
     level = at.vdd / 2
     rises = measure.crossings(waves["time"], waves["v(div)"], level, "rise")
