@@ -367,8 +367,7 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     # Measure the whole deck in hold at the settling run's code, then again at the code corrected by the
     # fine gain with the ring's nodes taken where they place the divider. The first pass gives the
     # divider's place and the frequency, the second the whole deck's own gain and the place as it comes
-    # from the ring's new point in its cycle. The second runs on over the closed cycles, so that it also
-    # gives the drift of the whole deck's frequency at a fixed code from this start, for the fitted run.
+    # from the ring's new point in its cycle.
     def hold(code, label, state, periods=HOLD_PERIODS):
         return hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods)
 
@@ -380,7 +379,7 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     first_code = min(max(int(round(fine + (TARGET_HZ - held) / gain)), 0), dco.FINE_MAX)
     aimed = periods(error + per_code * (first_code - fine) - START_ERROR) % cycle
     state, aimed = advanced(start, ring, ring_waves, aimed)
-    again, placed, drift = hold(first_code, "place", state, CLOSED_CYCLES + 1)
+    again, placed, _ = hold(first_code, "place", state)
     # A step of a few codes gives the gain no better than the oscillator bench does
     if abs(first_code - fine) >= MIN_GAIN_SPAN:
         whole_gain = (again - held) / (first_code - fine)
@@ -399,6 +398,16 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     print(f"fine corrected to {corrected}; divider {1e12 * placed:+.1f} ps at {aimed:.3f} periods further, expected "
           f"{1e12 * moved:+.1f} ps from the code, ring nodes taken {cycles:.3f} periods further", flush=True)
 
+    # Run the third pass at the corrected code from that state over the closed cycles. A move of the
+    # ring's nodes lands within about 4 % of its size (103 ps off its aim left the start 3.5 ps late at
+    # ff, -40 C), so the divider's place at the closing edge here sets a last small move, and the drift
+    # of the frequency at this code from this start drives the fitted run.
+    final, landed, drift = hold(corrected, "drift", state, CLOSED_CYCLES + 1)
+    nudged = (cycles + periods(landed - START_ERROR)) % cycle
+    state, nudged = advanced(start, ring, ring_waves, nudged)
+    print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes taken "
+          f"{nudged:.3f} periods further", flush=True)
+
     # Close the loop in the tracking gear, with the reference's phase stepped once
     count = CLOSE + CLOSED_CYCLES
     edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
@@ -410,7 +419,7 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     whole.append((second.cpu_seconds, count + DECISION_DELAY / PERIOD))
     whole_cpu, whole_cycles = np.sum(whole, axis=0)
     return judge_cycles(second.waves, edges, at, corrected, whole_gain, tau) | dict(
-        corrected=corrected, band=band, frequency=again + whole_gain * (corrected - first_code), drift=drift,
+        corrected=corrected, band=band, frequency=final, drift=drift,
         cpu_per_cycle=whole_cpu / whole_cycles)
 
 

@@ -52,7 +52,7 @@ module mahtix_ctrl #(
     localparam int HISTORY        = 256;
     localparam logic signed [9:0] DECISION_LIMIT = 10'sd96;
     localparam logic signed [6:0] BALANCED_SUM = 7'sd8;
-    localparam logic [3:0] RUN_LIMIT = 4'd6;
+    localparam logic [3:0] RUN_LIMIT = 4'd9;
     localparam logic [4:0] NDIV_MIN = 5'd13;
     localparam logic [4:0] NDIV_MAX = 5'd19;
 
@@ -376,7 +376,9 @@ module mahtix_ctrl #(
         end
     end
 
-    // Measure the run of equal decisions, which stays short only while the phase dithers
+    // Measure the run of equal decisions, which stays short only while the phase dithers. Gear 0's own
+    // limit cycle runs 8 to 9 equal decisions at ss, 125 C in reduced swing, where the oscillator takes
+    // 3.35 ns to answer a fine step, so a run of more than 10 marks a slew.
     logic [3:0] run_length;
     logic       long_run;
 

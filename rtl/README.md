@@ -60,7 +60,7 @@ A write of CTRL with manual = 1 stops the sequencer at once (state 9), and from 
 | Bias wait | 0 | band 16, fine 512, trim 8 | BIAS_CYCLES have passed after reset, or MODE_WAIT_CYCLES after fallback is set, to the trim |
 | Trim | 1 | fine 512, trim under search | the search ends: to band search if the comparator reads 1 at a final code above 0, else to a bias wait with fallback set, or to calibration failure if fallback was already set |
 | Band search | 2 | fine 512, band under search | five steps are done, to acquisition |
-| Acquisition | 3 | gear 0 | 32 slip-free cycles with no run of more than 6 equal decisions and a decision sum within 8, to gear 1. A band step past band 0 or 31, to calibration failure |
+| Acquisition | 3 | gear 0 | 32 slip-free cycles with no run of more than 10 equal decisions and a decision sum within 8, to gear 1. A band step past band 0 or 31, to calibration failure |
 | Gear 1 | 4 | gear 1 | 32 cycles, to gear 2 |
 | Gear 2 | 5 | gear 2 | 32 cycles, to lock qualification |
 | Lock qualification | 6 | gear 3 | 64 slip-free cycles, to lock |
