@@ -278,6 +278,9 @@ The fitted loop does not lock from reset at ss
 The model bench's first NDIV write was dropped
    Symptom: once the model's divider followed the logic's NDIV lines, the runs from reset at N = 13 and 19 searched the same bands as at N = 16 (band 5 at ss, 125 C in reduced swing). Cause: the bench wrote NDIV at the second reference edge, where the register block still loads its reset values, because the synchronised release of reset comes at that edge. NDIV therefore stayed at its reset value of 16. The model before divided by a fixed parameter, so the lost write did not show. Fix: the bench writes NDIV at the third edge. Run: the model bench at ss, 125 C on commit c9ad94c, stopped after its lock runs in reduced swing.
 
+Gear 0's run limit lay inside its own limit cycle at ss
+   Symptom: with the faster replica loop the model bench's runs from reset at ss, 125 C in reduced swing locked at N = 13 and 16 (4.645 and 5.041 us), but at N = 19 band search picked band 1 and acquisition settled into a limit cycle with runs of 8 equal decisions, timed out at 8.81 us, searched again and ended the same way. Cause: the oscillator there still answers a fine step with a 63 % time of 3.35 ns, so the two cycles of logic latency and nearly one of the oscillator give gear 0 a limit cycle with runs of 8 to 9 equal decisions at every ratio, and the run limit of 7 lay inside it. Whether a run of 8 fell in the 32 cycles before a hand-over changed with the ratio. A run longer than the limit cycle is a slew, which the decision sum over 32 cycles also catches. Fix: gear 0 hands over with runs of up to 10 equal decisions. Rerun with the new logic, every run from reset locked in both modes at tt, ss and ff, at 4.913 us at worst in reduced swing (ss, N = 16) and 5.661 us in fallback (tt, N = 19), and the NDIV write relocked within 3.708 us. Run: the lock and relock decks of the model bench from the clean-clone signoff run of commit 99a3aaf, rerun with the logic's co-simulation library rebuilt, and the logic bench (40 cases, 0 failed) and reset test on the new logic.
+
 The step left no error to recover from at ff, -40 C
    Symptom: in the clean-clone signoff run of commit 99a3aaf the transistor run at ff, -40 C met every check before the recovery (0 of 11 decisions and 0 of 3 code steps of the wrong sign, 0.06 LSB of offset left, two reversals), but the fitted model's run recovered 0.016 ps a cycle over cycles 3 to 7 and the bench printed locked = 0. Cause: the whole deck started 8.46 ps late, 3.5 ps past the 5 ps that the placement aims at, and the 6 ps step at the fourth cycle moved the divider from +7.2 to 0.0 ps. With no error left after the step, the recovery slope measures nothing in either run. At tt and ss the deck started 4.2 to 5.2 ps late and the runs recovered at 0.46 to 1.05 ps a cycle. Fix: none yet. The step must leave an error of at least a few picoseconds whatever the start within the 10 ps allowed, for example by a placement that lands within 1 ps of its aim or a step sized from the measured start. Run: loop bench at ff, -40 C in the clean-clone signoff run of commit 99a3aaf.
 
