@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop loop-long dco jitter clean
+.PHONY: all netlist model test loop loop-long dco jitter wire-loads clean
 
 all: netlist cosim model
 
@@ -33,6 +33,10 @@ JITTER_WORKERS ?= 2
 jitter: all
 	@mkdir -p doc/plots
 	$(PYTHON) benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png
+
+# Write the table of doc/wire_loads.rst from the values of the last whole signoff run, named by RUN
+wire-loads:
+	$(PYTHON) -m mahtix.wire_loads $(BUILD)/signoff/mahtix/spec/values.csv --run "$(RUN)"
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi $(BUILD)/model/vco.osdi

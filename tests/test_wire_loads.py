@@ -1,0 +1,129 @@
+import pytest
+
+from mahtix import wire_loads
+
+LIMITS = """
+[[spec]]
+name = "range_high"
+figure = "dco.fmax_ghz"
+min = 4.75
+at = {temp = [-40, 25, 125]}
+
+[[spec]]
+name = "offset"
+figure = "pd.offset_ps"
+max = 8
+
+[[spec]]
+name = "lock_tt"
+figure = "loop.locked"
+min = 1
+at = {fallback = 0}
+corners = ["tt"]
+
+[[spec]]
+name = "lock_corners"
+figure = "loop.locked"
+min = 1
+at = {fallback = 0}
+
+[[spec]]
+name = "wire2x_range_high"
+figure = "dco.fmax_ghz"
+min = 4.75
+at = {cwire = 3.0e-16}
+stretch = true
+
+[[spec]]
+name = "wire2x_offset"
+figure = "pd.offset_ps"
+max = 8
+at = {cwire = 3.0e-16}
+stretch = true
+
+[[spec]]
+name = "wire2x_lock"
+figure = "loop.locked"
+min = 1
+at = {cwire = 3.0e-16, fallback = 0}
+corners = ["tt"]
+stretch = true
+"""
+
+VALUES = """row,where,value,unit,netlist
+range_high,ss temp=-40,5.5,GHz,schematic
+range_high,ss temp=25,5.0,GHz,schematic
+range_high,ss temp=125,4.9,GHz,schematic
+offset,ss,2.0,ps,schematic
+offset,tt,3.0,ps,schematic
+lock_tt,tt fallback=0,1.0,,schematic
+lock_corners,tt fallback=0,1.0,,schematic
+lock_corners,ss fallback=0,0.0,,schematic
+wire2x_range_high,ss cwire=3e-16,4.9,GHz,schematic
+wire2x_offset,ss cwire=3e-16,3.0,ps,schematic
+wire2x_offset,tt cwire=3e-16,2.5,ps,schematic
+wire2x_lock,tt cwire=3e-16 fallback=0,0.0,,schematic
+"""
+
+
+def files(tmp_path, values=VALUES, limits=LIMITS):
+    (tmp_path / "values.csv").write_text(values)
+    (tmp_path / "limits.toml").write_text(limits)
+    return tmp_path / "values.csv", tmp_path / "limits.toml"
+
+
+def found(tmp_path, **texts):
+    values_path, limits_path = files(tmp_path, **texts)
+    values, units = wire_loads.read_values(values_path)
+    return {(pair.row, pair.where): pair for pair in wire_loads.pairs(values, units, limits_path)}
+
+
+def test_margin_moves_have_the_sign_of_the_bound(tmp_path):
+    pairs = found(tmp_path)
+    # A lower bound loses margin as the figure falls, an upper one as it rises
+    high = pairs[("wire2x_range_high", "ss")]
+    assert high.nominal_row == "range_high" and high.nominal == 5.0
+    assert high.margin(high.nominal) == pytest.approx(0.25)
+    assert high.move == pytest.approx(-0.1)
+    offset = pairs[("wire2x_offset", "ss")]
+    assert offset.margin(offset.nominal) == pytest.approx(6.0)
+    assert offset.move == pytest.approx(-1.0)
+    # A figure that improves with the doubled load gains margin
+    assert pairs[("wire2x_offset", "tt")].move == pytest.approx(0.5)
+
+
+def test_the_row_at_the_same_corners_is_the_nominal_one(tmp_path):
+    lock = found(tmp_path)[("wire2x_lock", "tt fallback=0")]
+    assert lock.nominal_row == "lock_tt"
+    assert lock.move == pytest.approx(-1.0)
+
+
+def test_page_lists_every_pair(tmp_path):
+    pairs = list(found(tmp_path).values())
+    page = wire_loads.render(pairs, "the signoff run of commit abc")
+    assert page.count("   * - ") == len(pairs) + 1
+    assert "commit abc" in page and "at most 8 ps" in page
+
+
+def test_missing_nominal_figure_fails(tmp_path):
+    values = "\n".join(line for line in VALUES.splitlines() if not line.startswith("offset,ss"))
+    with pytest.raises(wire_loads.WireLoadError):
+        found(tmp_path, values=values)
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(wire_loads.WireLoadError):
+        found(tmp_path, values=VALUES.replace("4.9,GHz", "n/a,GHz"))
+
+
+def test_missing_columns_or_file_fail(tmp_path):
+    with pytest.raises(wire_loads.WireLoadError):
+        found(tmp_path, values="row,value\nrange_high,5\n")
+    with pytest.raises(wire_loads.WireLoadError):
+        wire_loads.read_values(tmp_path / "none.csv")
+
+
+def test_limits_without_doubled_rows_fail(tmp_path):
+    limits = LIMITS.split('[[spec]]\nname = "wire2x_range_high"')[0]
+    with pytest.raises(wire_loads.WireLoadError):
+        found(tmp_path, limits=limits)
