@@ -21,8 +21,10 @@ STEP_S = 1.5e-12
 
 # The divider's first edge after power-up has its delay from the clock within 0.01 ps of the later
 # edges (tt), but the counter's state after power-up, and so the time of that edge, moves with the
-# seed. Its run ends a whole count after the clock starts, and its loaded edge is replayed into the
-# detectors from REPLAY_BEFORE to REPLAY_AFTER around its crossing.
+# seed. Its run ends STOP_PERIODS[0] clock periods after the clock starts, where most seeds have their
+# first edge, and is run again to each later stop while that edge has not come, the last a whole count.
+# Its loaded edge is replayed into the detectors from REPLAY_BEFORE to REPLAY_AFTER around its crossing.
+STOP_PERIODS = (3, 9, RATIO + 1)
 REPLAY_BEFORE = 60e-12
 REPLAY_AFTER = 200e-12
 RISE_S = 30e-12
@@ -33,17 +35,20 @@ RISE_S = 30e-12
 DIVIDER_EDGE_S = 0.3e-9
 REFERENCE_EDGE = 30e-12
 REFERENCE_HIGH_S = 2e-9
-READ_AFTER_S = 2.3e-9
+# The latch is read 135 ps after the reference has fallen. In every copy of the signoff run of 99a3aaf
+# (tt, ss, ff) it stood there within 0.2 % of the supply of its level 150 ps later.
+READ_AFTER_S = 2.15e-9
 # The detector decks take up to COPY_STEP_S between time points, and the edges' breakpoints and the
 # truncation error set the steps around them. At 10 ps Newton stalled at the tail of a copy; at tt the
 # nominal offset at 3 ps came within 0.02 ps of the one at 0.75 ps.
 COPY_STEP_S = 3e-12
 COPY_FLOOR_S = 1e-12
-FIRST_STEP_S = 0.5e-12
-NOMINAL_STEP_S = 2e-12
-# The change is found to 0.1 ps, or to the zone in which the latch's race decides, up to 0.5 ps wide
-GRID = skew.Grid(count=5, fine_count=6, resolution=0.1e-12, widest_zone=0.5e-12)
-NOMINAL_GRID = skew.Grid(count=17, fine_count=6, resolution=0.1e-12, widest_zone=0.5e-12)
+# The change is found to 0.1 ps, or to the zone in which the latch's race decides, up to 0.5 ps wide.
+# A copy cost about 0.9 s of CPU a deck and a deck 0.2 s more (tt, one to five copies), so the grids are small:
+# two skews 0.3 ps apart, then two more a deck on the side of the change, and fine grids of thirds.
+FIRST_STEP_S = 0.3e-12
+GRID = skew.Grid(count=2, fine_count=4, resolution=0.1e-12, widest_zone=0.5e-12, extension=2, held=3, widen=3.0,
+                 widenings=8)
 
 
 def leaves(folder, seed):
@@ -62,21 +67,21 @@ def leaves(folder, seed):
 def divider_edge(at, name, files):
     """The divider's clock-to-output delay and its loaded output edge around the crossing."""
     simulation = spice.Simulation("pd_mismatch", f"{name}_divider", at, ("divider",), leaves=files)
-    stop = divider.CLOCK_START_S + (RATIO + 1) / CLOCK_HZ + REPLAY_AFTER
-    result = simulation.run(divider.body(at, RATIO, CLOCK_HZ), save=["v(clk)", "v(div)"], stop=stop, step=STEP_S,
-                            uic=True)
-    waves = result.waves
-    rises = measure.crossings(waves["time"], waves["v(div)"], at.vdd / 2, "rise")
-    clock = measure.crossings(waves["time"], waves["v(clk)"], at.vdd / 2, "rise")
-    # The output can follow the supply up before the first clock edge, and the counter can leave a
-    # runt while it starts, so the edge taken is the first that stays high over the replay
-    rises = [rise for rise in rises[(rises > clock[0]) & (rises < stop - REPLAY_AFTER)]
-             if waves["v(div)"][(waves["time"] > rise + RISE_S) & (waves["time"] < rise + REPLAY_AFTER)].min() > 0.9 * at.vdd]
-    if not rises:
+    cpu = 0.0
+    for periods in STOP_PERIODS:
+        # A shorter run takes the same time points as the first part of a longer one
+        stop = divider.CLOCK_START_S + periods / CLOCK_HZ + REPLAY_AFTER
+        result = simulation.run(divider.body(at, RATIO, CLOCK_HZ), save=["v(clk)", "v(div)"], stop=stop, step=STEP_S,
+                                uic=True)
+        cpu += result.cpu_seconds
+        waves = result.waves
+        rise, clock = divider.settled_rise(waves["time"], waves["v(div)"], waves["v(clk)"], at.vdd, RISE_S, REPLAY_AFTER)
+        if rise is not None:
+            break
+    else:
         raise spice.SimulationError(f"{name}: the divider did not rise and stay high within {RATIO + 1} clock periods")
-    clock = clock[clock < rises[0]]
-    window = (waves["time"] > rises[0] - REPLAY_BEFORE) & (waves["time"] < rises[0] + REPLAY_AFTER)
-    return rises[0] - clock[-1], waves["time"][window] - rises[0], waves["v(div)"][window], result.cpu_seconds
+    window = (waves["time"] > rise - REPLAY_BEFORE) & (waves["time"] < rise + REPLAY_AFTER)
+    return rise - clock, waves["time"][window] - rise, waves["v(div)"][window], cpu
 
 
 # Detector copies
@@ -155,9 +160,10 @@ def main():
     at = spice.corner(args.corner)
     print(f"pd_mismatch bench at {at}, N = {RATIO}, {CLOCK_HZ / 1e9:g} GHz clock", flush=True)
 
-    # Nominal paths
+    # Nominal paths, searched about the reference delay of a first copy at zero skew
     delay, spent, run = measure_seed(at, None)
-    flip_skew, width = skew.search(run, 0.0, NOMINAL_STEP_S, NOMINAL_GRID)
+    run([0.0])
+    flip_skew, width = skew.search(run, spent["reference"], FIRST_STEP_S, GRID)
     reference = spent["reference"]
     nominal = (delay, reference)
     own = skew.offset(flip_skew, delay, nominal)

@@ -163,7 +163,7 @@ The static phase offset of the detector with its two paths is measured by ``pyth
      - 0.48 ps
      - -2.03 ps
 
-The limit is 8 ps. The tt rows come from ``signoff sim signoff/mahtix.toml pd_mismatch --corner tt`` and the ss and ff rows from the bench run outside signoff, all on the same code. A run takes 700 to 850 s of one core with the machine loaded. At ss, 125 C the spread is widest, with seed 19 at +6.69 ps.
+The limit is 8 ps. The tt rows come from ``signoff sim signoff/mahtix.toml pd_mismatch --corner tt`` and the ss and ff rows from the bench run outside signoff, all on the same code. A run took 700 to 850 s of one core with the machine loaded. With smaller skew grids and a shorter divider run it takes 330 to 560 s, and every seed's offset at tt, ss and ff lies within 0.1 ps of the signoff run of 99a3aaf. With the wire loads doubled at tt, seeds 4 and 23 decide in a race zone and move by 0.28 and 0.18 ps. At ss, 125 C the spread is widest, with seed 19 at +6.69 ps.
 
 Closed loop
 -----------

@@ -2,6 +2,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import loop_measure, measure, spice
 from .dco import tag
 
@@ -62,6 +64,28 @@ def run(bench, at, ratio, clock_hz):
     print(f"divider at N = {ratio}, {clock_hz / 1e9:.3f} GHz: duty {100 * duty:.1f} %, delay {1e12 * delay:.1f} ps "
           f"({result.cpu_seconds:.0f} s of CPU)", flush=True)
     return Divider(ratio, duty, delay), result.cpu_seconds
+
+
+def settled_rise(time, output, clock, vdd, rise_time, held):
+    """The divider's first rise after the first clock edge that stays above 90 % of vdd from rise_time
+    to held after its crossing, and the clock edge before it, or (None, None) where no rise of the run
+    does. The output can follow the supply up before the first clock edge, and the counter can leave a
+    runt while it starts."""
+    time, output, clock = (np.asarray(values, dtype=float) for values in (time, output, clock))
+    if time.ndim != 1 or time.shape != output.shape or time.shape != clock.shape or len(time) < 2:
+        raise measure.MeasureError("a divider edge needs time, output and clock of one length")
+    clocks = measure.crossings(time, clock, vdd / 2, "rise")
+    if not len(clocks):
+        raise measure.MeasureError("the divider's clock never rose")
+    above = output >= vdd / 2
+    if not np.any(~above[:-1] & above[1:]):
+        return None, None
+    for rise in measure.crossings(time, output, vdd / 2, "rise"):
+        if rise <= clocks[0] or rise + held >= time[-1]:
+            continue
+        if output[(time > rise + rise_time) & (time < rise + held)].min() > 0.9 * vdd:
+            return float(rise), float(clocks[clocks < rise][-1])
+    return None, None
 
 
 def duty_range(cuts):

@@ -4,6 +4,10 @@ from dataclasses import dataclass
 import numpy as np
 
 
+# Fine grids a search runs at most
+FINE_ROUNDS = 12
+
+
 class SearchError(RuntimeError):
     """A skew search that found no single change of decision."""
 
@@ -14,8 +18,10 @@ class Grid:
     fine_count: int
     resolution: float
     widest_zone: float
-    widen: float = 4.0
-    widenings: int = 3
+    extension: int = 2
+    held: int = 3
+    widen: float = 3.0
+    widenings: int = 8
 
 
 def flip(skews, found):
@@ -41,30 +47,79 @@ def flip(skews, found):
 
 def search(run, centre, step, grid):
     """The skew at which the decision changes and the width of the bracket it was found in. run(skews)
-    returns one decision a skew. The first grid of grid.count skews around centre widens until it holds
-    the change, and each bracket is then split into grid.fine_count skews until it is grid.resolution
-    wide. Near the change a detector can decide by a race that the time step moves, so a bracket that
-    a finer grid cannot narrow ends the search; it fails if wider than grid.widest_zone."""
-    if step <= 0 or grid.count < 2 or grid.fine_count < 3 or grid.resolution <= 0:
-        raise SearchError("a search needs a positive step and resolution, two or more skews and three or more fine ones")
-    skews = centre + step * (np.arange(grid.count) - (grid.count - 1) / 2)
-    for _ in range(grid.widenings + 1):
-        bracket = flip(skews, run(skews))
+    returns one decision a skew. The first grid of grid.count skews around centre is extended, a deck
+    of grid.extension skews at a time, on the side where the change must lie: the first grid.held decks
+    at step, and each later one at grid.widen times the spacing of the one before. Each bracket is then
+    split into grid.fine_count skews, its ends among them, until it is grid.resolution wide. Near the
+    change a detector can decide by a race that the time step moves, so a bracket that a finer grid
+    cannot narrow ends the search; it fails if wider than grid.widest_zone."""
+    if (step <= 0 or grid.count < 2 or grid.fine_count < 3 or grid.resolution <= 0 or grid.extension < 1
+            or grid.widen < 1 or grid.held < 0):
+        raise SearchError("a search needs a positive step and resolution, two or more skews, three or more fine ones "
+                          "and one or more skews an extension")
+    skews = list(centre + step * (np.arange(grid.count) - (grid.count - 1) / 2))
+    found = list(run(np.array(skews)))
+    decided = dict(zip(skews, found))
+    spacing = step
+    for deck in range(1, grid.widenings + 2):
+        bracket = flip(skews, found)
         if bracket is not None:
             break
-        skews = centre + grid.widen * (skews - centre)
-    else:
-        raise SearchError(f"no change of decision within {1e12 * (skews[-1] - centre):.1f} ps of the centre")
-    while bracket[1] - bracket[0] > grid.resolution * (1 + 1e-9):
-        skews = np.linspace(bracket[0], bracket[1], grid.fine_count)
+        if deck > grid.widenings:
+            raise SearchError(f"no change of decision between {1e12 * (skews[0] - centre):.1f} and "
+                              f"{1e12 * (skews[-1] - centre):.1f} ps of the centre")
+        if deck > grid.held:
+            spacing *= grid.widen
+
+        # Extend below where no copy took the divider as early, above where none took it as late
+        steps = spacing * np.arange(1, grid.extension + 1)
+        added = []
+        if 1 not in found:
+            added += list(skews[0] - steps[::-1])
+        if 0 not in found:
+            added += list(skews[-1] + steps)
+        decided.update(zip(sorted(added), run(np.sort(added))))
+        skews = sorted(decided)
+        found = [decided[value] for value in skews]
+    # Every decision so far places the change, and a skew decided both ways counts as undecided. A fine
+    # grid that turns one of the bracket's ends moves the bracket beside it, once; a second move is a race.
+    history = {value: {decision} for value, decision in decided.items()}
+    moves = 0
+    skews = np.linspace(bracket[0], bracket[1], grid.fine_count)
+    for _ in range(FINE_ROUNDS):
+        if bracket[1] - bracket[0] <= grid.resolution * (1 + 1e-9):
+            break
+        found = run(skews)
+        for value, decision in zip(skews, found):
+            history.setdefault(value, set()).add(decision)
+        ordered = sorted(history)
         try:
-            narrowed = flip(skews, run(skews))
+            moved = flip(ordered, [next(iter(history[value])) if len(history[value]) == 1 else None
+                                   for value in ordered])
         except SearchError:
             # Decisions that change more than once inside the bracket are the race itself
             break
-        if narrowed is None or narrowed[1] - narrowed[0] >= bracket[1] - bracket[0]:
+        if moved is None:
             break
-        bracket = narrowed
+        if moved[0] < bracket[0] or moved[1] > bracket[1]:
+            moves += 1
+            bracket = moved
+            if moves > 1:
+                break
+            skews = np.linspace(bracket[0], bracket[1], grid.fine_count)
+            continue
+        if moved[1] - moved[0] < bracket[1] - bracket[0]:
+            bracket = moved
+            skews = np.linspace(bracket[0], bracket[1], grid.fine_count)
+            continue
+        undecided = [value for value, decision in zip(skews, found) if decision is None]
+        if not undecided or bracket[1] - bracket[0] <= grid.widest_zone * (1 + 1e-9):
+            break
+
+        # Narrow in from both ends where the copies between them were all undecided
+        inner = grid.fine_count // 2
+        skews = np.concatenate([np.linspace(bracket[0], undecided[0], inner + 1)[:-1],
+                                np.linspace(undecided[-1], bracket[1], grid.fine_count - inner + 1)[1:]])
     width = bracket[1] - bracket[0]
     if width > grid.widest_zone * (1 + 1e-9):
         raise SearchError(f"no skew between {1e12 * bracket[0]:.3f} and {1e12 * bracket[1]:.3f} ps decided alike twice")

@@ -80,16 +80,55 @@ def detector(threshold, undecided=0.0):
     return run, calls
 
 
-GRID = skew.Grid(count=5, fine_count=6, resolution=0.1e-12, widest_zone=0.5e-12)
+GRID = skew.Grid(count=2, fine_count=4, resolution=0.1e-12, widest_zone=0.5e-12, extension=2, held=3, widen=3.0,
+                 widenings=8)
 
 
-@pytest.mark.parametrize("threshold", [-3.37e-12, 0.41e-12, 6.93e-12])
-def test_search_finds_the_threshold_to_its_resolution(threshold):
+@pytest.mark.parametrize("threshold, decks", [(-3.37e-12, 7), (0.41e-12, 3), (6.93e-12, 9)])
+def test_search_finds_the_threshold_to_its_resolution(threshold, decks):
     run, calls = detector(threshold)
-    found, width = skew.search(run, 0.0, 0.5e-12, GRID)
+    found, width = skew.search(run, 0.0, 0.3e-12, GRID)
     assert abs(found - threshold) <= 0.05e-12 + 1e-18
     assert width <= 0.1e-12 + 1e-18
-    assert len(calls) <= 6
+    assert len(calls) == decks
+
+
+@pytest.mark.parametrize("threshold", [-1.23e-12, 1.23e-12])
+def test_search_extends_towards_the_change_only(threshold):
+    run, calls = detector(threshold)
+    skew.search(run, 0.0, 0.3e-12, GRID)
+    first, extensions = calls[0], calls[1:3]
+    assert len(calls) == 4
+    for skews in extensions:
+        assert len(skews) == 2
+        assert np.all(skews > first.max()) if threshold > 0 else np.all(skews < first.min())
+    edges = np.sort(np.concatenate([first, *extensions]))
+    assert np.diff(edges) == pytest.approx([0.3e-12] * 5)
+
+
+def test_extension_widens_after_the_held_decks():
+    run, calls = detector(30e-12)
+    found, _ = skew.search(run, 0.0, 0.3e-12, GRID)
+    assert found == pytest.approx(30e-12, abs=0.05e-12)
+    spacings = [np.diff(skews)[0] for skews in calls[1:7]]
+    assert spacings == pytest.approx([0.3e-12, 0.3e-12, 0.3e-12, 0.9e-12, 2.7e-12, 8.1e-12], rel=1e-6)
+    assert calls[4][0] - calls[3][-1] == pytest.approx(0.9e-12)
+
+
+def test_undecided_first_grid_extends_both_ways_and_narrows_in_from_the_ends():
+    run, calls = detector(0.0, undecided=0.16e-12)
+    found, width = skew.search(run, 0.0, 0.3e-12, GRID)
+    assert np.allclose(calls[1], [-0.75e-12, -0.45e-12, 0.45e-12, 0.75e-12])
+    # The thirds of the first bracket are both undecided, so the next grid halves its outer parts
+    assert np.allclose(calls[3], [-0.45e-12, -0.3e-12, 0.3e-12, 0.45e-12])
+    assert abs(found) <= 0.05e-12
+    assert 0.32e-12 <= width <= 0.5e-12 + 1e-18
+
+
+def test_undecided_zone_wider_than_the_widest_fails():
+    run, _ = detector(0.0, undecided=0.3e-12)
+    with pytest.raises(skew.SearchError):
+        skew.search(run, 0.0, 0.3e-12, GRID)
 
 
 def test_search_narrows_past_undecided_copies():
@@ -117,6 +156,16 @@ def test_search_ends_in_a_race_zone_and_fails_when_it_is_wide():
     assert 0.1e-12 < width <= 0.5e-12
     with pytest.raises(skew.SearchError):
         skew.search(racing(2.1e-12, 2e-12), 2.0e-12, 2e-12, GRID)
+
+
+def test_a_turned_end_moves_the_bracket_once():
+    """The copy at 1.05 ps takes the divider as early in a deck of two copies and as late in a deck of four."""
+    def run(skews):
+        return [int(value < (1.1e-12 if len(skews) == 2 and abs(value - 1.05e-12) < 1e-15 else 0.9e-12))
+                for value in skews]
+    found, width = skew.search(run, 0.0, 0.3e-12, GRID)
+    assert abs(found - 0.9e-12) <= 0.05e-12
+    assert width <= 0.1e-12 + 1e-18
 
 
 def test_flip_reads_both_orders_and_rejects_a_swapped_detector():
