@@ -282,7 +282,7 @@ Gear 0's run limit lay inside its own limit cycle at ss
    Symptom: with the faster replica loop the model bench's runs from reset at ss, 125 C in reduced swing locked at N = 13 and 16 (4.645 and 5.041 us), but at N = 19 band search picked band 1 and acquisition settled into a limit cycle with runs of 8 equal decisions, timed out at 8.81 us, searched again and ended the same way. Cause: the oscillator there still answers a fine step with a 63 % time of 3.35 ns, so the two cycles of logic latency and nearly one of the oscillator give gear 0 a limit cycle with runs of 8 to 9 equal decisions at every ratio, and the run limit of 7 lay inside it. Whether a run of 8 fell in the 32 cycles before a hand-over changed with the ratio. A run longer than the limit cycle is a slew, which the decision sum over 32 cycles also catches. Fix: gear 0 hands over with runs of up to 10 equal decisions. Rerun with the new logic, every run from reset locked in both modes at tt, ss and ff, at 4.913 us at worst in reduced swing (ss, N = 16) and 5.661 us in fallback (tt, N = 19), and the NDIV write relocked within 3.708 us. Run: the lock and relock decks of the model bench from the clean-clone signoff run of commit 99a3aaf, rerun with the logic's co-simulation library rebuilt, and the logic bench (40 cases, 0 failed) and reset test on the new logic.
 
 The step left no error to recover from at ff, -40 C
-   Symptom: in the clean-clone signoff run of commit 99a3aaf the transistor run at ff, -40 C met every check before the recovery (0 of 11 decisions and 0 of 3 code steps of the wrong sign, 0.06 LSB of offset left, two reversals), but the fitted model's run recovered 0.016 ps a cycle over cycles 3 to 7 and the bench printed locked = 0. Cause: the whole deck started 8.46 ps late, 3.5 ps past the 5 ps that the placement aims at, and the 6 ps step at the fourth cycle moved the divider from +7.2 to 0.0 ps. With no error left after the step, the recovery slope measures nothing in either run. At tt and ss the deck started 4.2 to 5.2 ps late and the runs recovered at 0.46 to 1.05 ps a cycle. Fix: a third pass in hold at the corrected code, from the ring's nodes placed by the second pass, reads where the divider lands, and the run proper takes the ring's nodes the few picoseconds further that are left. The third pass also runs on over the closed cycles for the drift, so the drift now comes from the run's own code and start. A move of the ring's nodes lands within about 4 % of its size (103 ps left 3.5 ps), and the last move is quantised by the time step of the ring's run, about 0.4 ps. The run at ff then started 5.58 ps late, the step left the divider 2.93 ps early, and the run passed with locked = 1 and a spur of -45.50 dBc. Run: loop bench at tt in both modes, ss, 125 C, ff, -40 C and tt with the wire loads doubled, outside signoff on commit dae7516.
+   Symptom: in the clean-clone signoff run of commit 99a3aaf the transistor run at ff, -40 C met every check before the recovery (0 of 11 decisions and 0 of 3 code steps of the wrong sign, 0.06 LSB of offset left, two reversals), but the fitted model's run recovered 0.016 ps a cycle over cycles 3 to 7 and the bench printed locked = 0. Cause: the whole deck started 8.46 ps late, 3.5 ps past the 5 ps that the placement aims at, and the 6 ps step at the fourth cycle moved the divider from +7.2 to 0.0 ps. With no error left after the step, the recovery slope measures nothing in either run. At tt and ss the deck started 4.2 to 5.2 ps late and the runs recovered at 0.46 to 1.05 ps a cycle. Fix: a third pass in hold at the corrected code, from the ring's nodes placed by the second pass, reads where the divider lands, and the run proper takes the ring's nodes the few picoseconds further that are left. The third pass also runs on over the closed cycles for the drift, so the drift now comes from the run's own code and start. A move of the ring's nodes lands within about 4 % of its size (103 ps left 3.5 ps), and the last move takes the nearest time point of the ring's run, up to 0.75 ps off (half its 1.5 ps maximum step). The run at ff then started 5.58 ps late, the step left the divider 2.93 ps early, and the run passed with locked = 1 and a spur of -45.50 dBc. Run: loop bench at tt in both modes, ss, 125 C, ff, -40 C and tt with the wire loads doubled, outside signoff on commit dae7516.
 
 The fitted model recovers from the step at ff more slowly than the transistors
    Symptom: with the start placed (above), the transistor run at ff, -40 C recovered at 1.331 ps a cycle over cycles 3 to 7 and the fitted model's run at 0.763 (step_error_pct 74.40), while tt read 16.47 % and ss 0.14 %. Cause: the phase of both runs agrees to 0.1 ps up to the first code step after the phase step (500 to 492 at the fifth cycle). That step then changed the transistors' phase slope by 3.55 and 3.13 ps a cycle over the next two cycles, against the 2.70 ps a cycle that the settled fine gain (0.3378 MHz a code) gives and the model's 2.29 and 2.88, so the transistors' decisions turned a cycle earlier. The step back from 492 to 500 changed the slope by about 2.7 ps a cycle, as the gain says. The down step's first answer is thus larger than the settled step, which the fitted dead time (0.71 ns) and pole (0.01 ns) cannot carry. Whether it comes from the binary lines (52 to 44 switches the 16 and 8 elements in opposite ways) or from the replica loop was not found. Fix: none yet. Run: loop bench at ff, -40 C outside signoff on commit dae7516, with the fitted run's phase read again from its waveforms.
