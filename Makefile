@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop loop-long dco jitter wire-loads clean
+.PHONY: all netlist model test loop loop-long dco jitter wire-loads flow clean
 
 all: netlist cosim model
 
@@ -33,6 +33,10 @@ JITTER_WORKERS ?= 2
 jitter: all
 	@mkdir -p doc/plots
 	$(PYTHON) benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png
+
+# Place and route the logic with the kit's OpenROAD flow, and time it at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
 
 # Write the table of doc/wire_loads.rst from the values of the last whole signoff run, named by RUN
 wire-loads:
