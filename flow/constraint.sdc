@@ -35,6 +35,10 @@ set_output_delay -clock ref_clk -max 2000 $code_outputs
 set_output_delay -clock ref_clk -min 0 $code_outputs
 
 # Asynchronous inputs
+# cmp and rst_n take ref_clk at zero delay only so that every input has a clock. Their bounds below
+# replace the checks that clock would give.
+set_input_delay -clock ref_clk 0 [get_ports {cmp rst_n}]
+
 # cmp is read only by the two-register synchroniser cmp_sync, so it gets no hold check and a bound
 # of one period in place of a setup check.
 set_max_delay -ignore_clock_latency -from [get_ports cmp] $period

@@ -49,13 +49,17 @@ Build everything and prove lock at typical in both modes, with the settling run 
 
     make loop
 
+Place and route the logic with the kit's OpenROAD flow and time it at the slow and fast corners (about 11 minutes of one core, `doc/flow.rst`):
+
+    make flow
+
 Run the tests (measurement code, runner, jitter model, logic bench and reset test):
 
     make test
 
 ## Tools
 
-The build needs ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Verilator with ngspice's vlnggen script, Icarus Verilog, Python 3.11 with numpy, scipy and matplotlib, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
+The build needs ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Verilator with ngspice's vlnggen script, Icarus Verilog, the OpenROAD flow scripts with Yosys and OpenROAD in `$FLOW_HOME`, Python 3.11 with numpy, scipy and matplotlib, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
 
 Sign-off is done by `signoff`, a tool the project needs and does not contain. CI runs `signoff run signoff/mahtix.toml` on every landing. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Every row that is not met yet is listed with its reason in `signoff/pending`, which CI prints.
 
