@@ -93,3 +93,12 @@ def test_route_report_and_log_must_agree():
         flow_reports.route_violations(case("route_drc.rpt"), "[INFO DRT-0198] Complete detail routing.\n")
     with pytest.raises(ReportError):
         flow_reports.route_violations("garbled\n", case("route.log").replace("= 2.", "= 0."))
+
+
+def test_empty_reports_fail():
+    with pytest.raises(ReportError):
+        flow_reports.slacks("")
+    with pytest.raises(ReportError):
+        flow_reports.power_mw("")
+    with pytest.raises(ReportError):
+        flow_reports.route_violations("", "")
