@@ -66,12 +66,12 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - A swallow counter that outputs a one-prescaler-cycle pulse (2 of 16 DCO periods) reads high 12.5 % of the time while the loop is out of lock, so decisions lean late and the loop slips for ever.
      - serious
      - The divider output has a duty cycle of 40 to 60 % at every N.
-     - Built in the divider. The duty at N = 13, 16 and 19 is given in the datasheet. A row on it at every corner and the measured duty in the behavioural divider are not built yet.
+     - Built. The model bench measures the duty at N = 13, 16 and 19 at every corner, its behavioural divider takes the measured duty, and the rows ``divider_duty_low`` and ``divider_duty_high`` of the project's configuration hold it to 40 to 60 %.
    * - 12
      - N can be written only through the register port, and no path leads back to band search after a write to N or a loss of lock, so the loop never relocks at a new N.
      - serious
      - A write to N restarts band search, and loss of lock restarts acquisition, then band search if that times out.
-     - Built in the logic. The logic bench relocks after a write of NDIV while locked, reacquires after a frequency jump, and restarts band search when acquisition times out. The model bench's run with N written through the register port is not built yet.
+     - Built in the logic. The logic bench relocks after a write of NDIV while locked, reacquires after a frequency jump, and restarts band search when acquisition times out. The model bench writes NDIV from 16 to 13 through the register port once locked and must lock again within 8 us in both modes. A loss of lock in the model bench is not built yet.
    * - 13
      - The fine DAC carry error is checked with matched devices, but a 4-fin unary element has a sigma of about 4.8 LSB, so some chips have a 13 LSB gap at a carry.
      - moderate
@@ -191,7 +191,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - Figures were quoted from runs that no longer matched the circuits, and the committed lock plot was the first loop's failed run.
      - moderate
      - Quote each figure from the last whole signoff run or a named run on the same commit, and commit the current plots.
-     - Partly built: the README and datasheet name each figure's run. The old lock plots are still committed beside the new ones.
+     - Built: the README and datasheet name each figure's run, and the committed loop plots come from ``make loop`` on the current circuits.
    * - 37
      - The pending list lacked the area report, the doubled-wire report and the crossing runs, and the loop bench's measurement helpers had no tests.
      - moderate

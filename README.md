@@ -49,10 +49,6 @@ Build everything and prove lock at typical in both modes, with the settling run 
 
     make loop
 
-Place and route the logic with the kit's OpenROAD flow and time it at the slow and fast corners (about 11 minutes of one core, `doc/flow.rst`):
-
-    make flow
-
 Run the tests (measurement code, runner, jitter model, logic bench and reset test):
 
     make test
@@ -74,5 +70,6 @@ Sign-off is done by `signoff`, a tool the project needs and does not contain. CI
 | `benches/` | ngspice bench decks and the scripts that run them |
 | `mahtix/` | Python runner and measurement code |
 | `tools/` | Converter of the kit's standard cells for ngspice |
+| `flow/` | OpenROAD flow configuration and constraints of the logic (`doc/flow.rst`) |
 | `doc/` | Datasheet, design review, failure log and plots |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
