@@ -90,7 +90,7 @@ To set the codes yourself, write CTRL with manual = 1. The sequencer stops at on
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit 99a3aaf. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit 29767b7. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benc
      - -0.08 %
      - -0.01 %
 
-The run took 411 s of CPU on one core (``cpu_s``) with up to eight runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
+The run took 502 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
 In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 384 to 542 s of one core.
 
@@ -143,27 +143,27 @@ The static phase offset of the detector with its two paths is measured by ``pyth
      - Sigma
      - Nominal devices
    * - tt
-     - 1.91 ps
+     - 1.89 ps
      - -0.59 ps
-     - 0.61 ps
-     - -0.67 ps
+     - 0.62 ps
+     - -0.69 ps
    * - ss
-     - 6.69 ps
-     - 2.05 ps
-     - 1.61 ps
-     - 1.86 ps
-   * - ff
+     - 6.71 ps
+     - 2.06 ps
+     - 1.62 ps
      - 1.91 ps
+   * - ff
+     - 1.89 ps
      - -0.83 ps
      - 0.34 ps
-     - -0.83 ps
+     - -0.79 ps
    * - tt, wire loads doubled
-     - 3.27 ps
-     - -2.08 ps
-     - 0.48 ps
-     - -2.03 ps
+     - 3.30 ps
+     - -2.06 ps
+     - 0.47 ps
+     - -2.00 ps
 
-The limit is 8 ps. The tt rows come from ``signoff sim signoff/mahtix.toml pd_mismatch --corner tt`` and the ss and ff rows from the bench run outside signoff, all on the same code. A run took 700 to 850 s of one core with the machine loaded. With smaller skew grids and a shorter divider run it takes 330 to 560 s, and every seed's offset at tt, ss and ff lies within 0.1 ps of the signoff run of 99a3aaf. With the wire loads doubled at tt, seeds 4 and 23 decide in a race zone and move by 0.28 and 0.18 ps. At ss, 125 C the spread is widest, with seed 19 at +6.69 ps.
+The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``). A run took 310 to 620 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
 
 Closed loop
 -----------
@@ -184,7 +184,7 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 99a3aaf (``.ci/run``), with up to eight runs on the machine. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
+The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``), with up to nine runs on the machine. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -215,47 +215,47 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
      - 3.2 LSB fast
      - 2.7 LSB fast
    * - Whole deck's drift at a fixed code over the closed cycles
-     - -0.64 LSB
-     - +0.57 LSB
-     - -2.56 LSB
-     - -0.68 LSB
+     - -0.69 LSB
+     - +0.63 LSB
+     - -2.69 LSB
+     - -0.71 LSB
    * - Transistor run: code, start error, offset left
      - 556, +5.18 ps, -0.94 LSB
-     - 719, +5.15 ps, -0.86 LSB
-     - 496, +8.46 ps, +0.06 LSB
-     - 564, +4.22 ps, -0.50 LSB
+     - 720, +5.15 ps, -0.86 LSB
+     - 496, +5.58 ps, +0.07 LSB
+     - 564, +5.71 ps, -0.52 LSB
    * - Decisions of the wrong sign, code steps against their decision, against the fitted response, reversals
      - 0 of 14, 0 of 5, 0 of 3, 2
      - 0 of 5, 0 of 3, 0 of 2, 2
-     - 0 of 11, 0 of 3, 0 of 3, 2
-     - 0 of 13, 0 of 5, 0 of 3, 2
+     - 0 of 12, 0 of 3, 0 of 3, 2
+     - 0 of 14, 0 of 5, 0 of 3, 2
    * - Recovery after the 6 ps step, transistors and model, and step_error_pct
-     - +0.677 and +0.798 ps a cycle, 15.18 %
-     - +0.456 and +0.462 ps a cycle, 1.37 %
-     - +0.507 and +0.016 ps a cycle, not printed
-     - +1.047 and +0.957 ps a cycle, 9.43 %
+     - +0.677 and +0.810 ps a cycle, 16.47 %
+     - +0.456 and +0.455 ps a cycle, 0.14 %
+     - +1.331 and +0.763 ps a cycle, 74.40 %
+     - +1.061 and +0.945 ps a cycle, 12.33 %
    * - locked
      - 1
      - 1
-     - 0
+     - 1
      - 1
    * - Power of the IP's supply over the closed cycles
      - 3.88 mW
      - 3.84 mW
-     - not printed (3.71 mW)
+     - 3.71 mW
      - 5.76 mW
    * - Reference spur at clkout over the closed cycles
      - -51.1 dBc
      - -60.0 dBc
-     - not printed (-45.7 dBc)
+     - -45.5 dBc
      - -52.9 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 26.0 s, 2389 s
-     - 24.3 s, 2549 s
-     - 25.6 s, 2564 s
-     - 25.0 s, 2386 s
+     - 36.0 s, 3325 s
+     - 33.3 s, 3525 s
+     - 34.7 s, 3546 s
+     - 35.7 s, 3357 s
 
-The loop locks at tt in both modes and at ss, 125 C, where the transistors and the fitted model now recover from the step at the same rate. At ff, -40 C the whole deck started 8.46 ps late (within the 10 ps that the run allows), so the 6 ps step moved the divider from +7.2 to 0.0 ps and left neither run an error to recover from over cycles 3 to 7, and the fitted run's recovery of 0.016 ps a cycle fails the check. The transistor run met every other check there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
+The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The third pass in hold puts every start within 0.8 ps of the 5 ps aimed at, so the 6 ps step leaves the divider 1.6 to 2.9 ps early. At ss the transistors and the fitted model recover at the same rate. At ff the transistors recover 74 % faster than the model, because the first code step after the phase step (500 to 492) changes their phase slope by 3.55 ps a cycle where the settled fine gain gives 2.70 (``doc/failures.rst``), so step_agreement misses there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
 
 ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``: the settling run's phase error and fine code against cycles, and the transistor cycles' phase error beside the fitted model's, with the decisions and the code. The committed plots come from the two runs of ``benches/loop.py`` that ``make loop`` makes, run on commit d7afee0, whose figures repeat those of the signoff run above to the last digit.
 
@@ -304,7 +304,7 @@ Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 
 
 With the oscillator figures measured, the jitter budget (``benches/jitter.py``) runs in each mode beside the lock runs, at the band nearest 4.0 GHz and fine 512, with the settled fine gain, dead time and time constant fitted here in place of its own fine step. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report. Use ``--workers 2`` to run both modes of the budget side by side.
 
-The table below comes from the model bench in the clean-clone ``signoff run`` of commit 99a3aaf (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
+The table below comes from the model bench in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -330,17 +330,17 @@ The table below comes from the model bench in the clean-clone ``signoff run`` of
      - 46.4, 50.2, 52.8 %, 146.5 ps
      - 46.3, 50.1, 52.7 %, 137.0 ps
    * - Lock from reset, reduced swing, N = 13, 16, 19
-     - 3.629, 3.853, 3.769 us
-     - 4.645, 5.041 us, none within 12 us
-     - 4.533, 4.269, 3.513 us
+     - 3.573, 3.853, 3.713 us
+     - 4.417, 4.913, 4.057 us
+     - 4.501, 4.269, 3.513 us
    * - Lock from reset after a failed trim, fallback, N = 13, 16, 19
-     - 4.293, 4.977, 5.661 us
-     - 5.085, 5.625, 4.949 us
+     - 4.201, 4.977, 5.661 us
+     - 5.053, 5.569, 4.949 us
      - 4.805, 4.621, 5.349 us
    * - Relock after NDIV 16 to 13, reduced swing and fallback
-     - 3.136, 3.040 us
-     - 3.888, 3.404 us
-     - 3.652, 2.704 us
+     - 3.104, 3.040 us
+     - 3.708, 3.432 us
+     - 3.652, 2.652 us
    * - Power of the oscillator deck at 4.0 GHz, reduced swing and fallback, ratio
      - 3.832, 5.653 mW, 67.8 %
      - 3.635, 5.368 mW, 67.7 %
@@ -350,7 +350,7 @@ The table below comes from the model bench in the clean-clone ``signoff run`` of
      - 8.55, 5.11 ps
      - 5.82, 5.82 ps
 
-At ss, 125 C in reduced swing the run at N = 19 does not lock: band search picks band 1, and acquisition settles into a limit cycle with runs of eight equal decisions, one more than the seven that let the sequencer leave gear 0, so it times out at 8.81 us, searches again and ends the same way (``doc/failures.rst``). With the faster replica loop (a dead time of 1.12 ns and a pole of 2.09 ns at ss, against 1.78 and 3.28 ns before) the runs at N = 13 and 16 lock. The bench took about 2000 s of CPU at each corner with the jitter budget, against the 6 minutes planned.
+Every run from reset locks in both modes at every corner. Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step, and at ss, 125 C in reduced swing these runs reach 8 to 9 decisions. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8 (``doc/failures.rst``). The bench took about 2350 s of CPU at each corner with the jitter budget, against the 6 minutes planned.
 
 Jitter budget
 -------------

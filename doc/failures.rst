@@ -287,6 +287,9 @@ The step left no error to recover from at ff, -40 C
 The fitted model recovers from the step at ff more slowly than the transistors
    Symptom: with the start placed (above), the transistor run at ff, -40 C recovered at 1.331 ps a cycle over cycles 3 to 7 and the fitted model's run at 0.763 (step_error_pct 74.40), while tt read 16.47 % and ss 0.14 %. Cause: the phase of both runs agrees to 0.1 ps up to the first code step after the phase step (500 to 492 at the fifth cycle). That step then changed the transistors' phase slope by 3.55 and 3.13 ps a cycle over the next two cycles, against the 2.70 ps a cycle that the settled fine gain (0.3378 MHz a code) gives and the model's 2.29 and 2.88, so the transistors' decisions turned a cycle earlier. The step back from 492 to 500 changed the slope by about 2.7 ps a cycle, as the gain says. The down step's first answer is thus larger than the settled step, which the fitted dead time (0.71 ns) and pole (0.01 ns) cannot carry. Whether it comes from the binary lines (52 to 44 switches the 16 and 8 elements in opposite ways) or from the replica loop was not found. Fix: none yet. Run: loop bench at ff, -40 C outside signoff on commit dae7516, with the fitted run's phase read again from its waveforms.
 
+The clean-clone CI run takes 104 minutes
+   Symptom: ``.ci/run`` on a clean clone of commit 29767b7 took 6246 s against 60 minutes, where the run of 99a3aaf had taken 4764 s. Cause: the loop bench's run with the wire loads doubled is the last bench that signoff starts, about 53 minutes in, and it then runs alone for its 3000 s or so. Its third pass in hold adds 7.25 reference cycles of the whole deck, about 250 s, to every loop run, the flow bench adds 11 minutes of one core, and up to three scratch simulations ran beside CI for about 40 minutes. The pd_mismatch bench's cut saved 250 s a run. Fix: none yet. The loop bench's drift pass and closed run can run side by side once a short third pass has placed the divider, and its trim can follow the sequencer's search in place of all 16 codes. Run: the clean-clone CI run of commit 29767b7.
+
 Jitter
 ------
 

@@ -8,8 +8,6 @@ from pathlib import Path
 
 NOMINAL_WIRE = "cwire=1.5e-16"
 DOUBLED_WIRE = "cwire=3e-16"
-# The dco rows sweep temperature, and their doubled-wire runs take the corner's own 25 C
-NOMINAL_TEMP = "temp=25"
 
 
 class WireLoadError(RuntimeError):
@@ -78,10 +76,20 @@ def doubled_rows(limits):
     return found
 
 
-def nominal_where(where, values, row):
-    """The place of the nominal row's figure that matches a doubled-wire place."""
+def corner_temperatures(limits):
+    """Each corner's own temperature, as a values table writes it (temp=125)."""
+    corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    return {corner["name"]: f"temp={float(corner['temp']):g}" for corner in corners}
+
+
+def nominal_where(where, values, row, temperatures):
+    """The place of the nominal row's figure that matches a doubled-wire place. The dco rows sweep
+    temperature, and their doubled-wire runs take the corner's own."""
     parts = [part for part in where.split() if part != DOUBLED_WIRE]
-    for candidate in (parts, parts[:1] + [NOMINAL_TEMP] + parts[1:]):
+    candidates = [parts]
+    if parts and parts[0] in temperatures:
+        candidates.append(parts[:1] + [temperatures[parts[0]]] + parts[1:])
+    for candidate in candidates:
         key = " ".join(candidate)
         if (row, key) in values:
             return key
@@ -91,12 +99,13 @@ def nominal_where(where, values, row):
 def pairs(values, units, limits):
     """Each doubled-wire figure beside the same row's figure at the nominal load."""
     found = []
+    temperatures = corner_temperatures(limits)
     for row, nominal_row, bound, limit in doubled_rows(limits):
         places = sorted(where for name, where in values if name == row)
         if not places:
             raise WireLoadError(f"the values table has no figure of {row}")
         for where in places:
-            nominal = values[(nominal_row, nominal_where(where, values, nominal_row))]
+            nominal = values[(nominal_row, nominal_where(where, values, nominal_row, temperatures))]
             place = " ".join(part for part in where.split() if part != DOUBLED_WIRE)
             found.append(Pair(row, nominal_row, place, units.get(row, ""), bound,
                               limit, nominal, values[(row, where)]))

@@ -3,6 +3,18 @@ import pytest
 from mahtix import wire_loads
 
 LIMITS = """
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 0.665
+temp = 125
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.7
+temp = 25
+
 [[spec]]
 name = "range_high"
 figure = "dco.fmax_ghz"
@@ -59,7 +71,7 @@ offset,tt,3.0,ps,schematic
 lock_tt,tt fallback=0,1.0,,schematic
 lock_corners,tt fallback=0,1.0,,schematic
 lock_corners,ss fallback=0,0.0,,schematic
-wire2x_range_high,ss cwire=3e-16,4.9,GHz,schematic
+wire2x_range_high,ss cwire=3e-16,4.85,GHz,schematic
 wire2x_offset,ss cwire=3e-16,3.0,ps,schematic
 wire2x_offset,tt cwire=3e-16,2.5,ps,schematic
 wire2x_lock,tt cwire=3e-16 fallback=0,0.0,,schematic
@@ -82,9 +94,10 @@ def test_margin_moves_have_the_sign_of_the_bound(tmp_path):
     pairs = found(tmp_path)
     # A lower bound loses margin as the figure falls, an upper one as it rises
     high = pairs[("wire2x_range_high", "ss")]
-    assert high.nominal_row == "range_high" and high.nominal == 5.0
-    assert high.margin(high.nominal) == pytest.approx(0.25)
-    assert high.move == pytest.approx(-0.1)
+    # The doubled-wire run takes the corner's own 125 C, not 25 C
+    assert high.nominal_row == "range_high" and high.nominal == 4.9
+    assert high.margin(high.nominal) == pytest.approx(0.15)
+    assert high.move == pytest.approx(-0.05)
     offset = pairs[("wire2x_offset", "ss")]
     assert offset.margin(offset.nominal) == pytest.approx(6.0)
     assert offset.move == pytest.approx(-1.0)
@@ -113,7 +126,7 @@ def test_missing_nominal_figure_fails(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(wire_loads.WireLoadError):
-        found(tmp_path, values=VALUES.replace("4.9,GHz", "n/a,GHz"))
+        found(tmp_path, values=VALUES.replace("4.85,GHz", "n/a,GHz"))
 
 
 def test_missing_columns_or_file_fail(tmp_path):

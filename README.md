@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Every figure comes from the clean-clone `signoff run` of commit 99a3aaf in `.ci/run`, which took 4764 s (79 minutes) on 8 cores with an empty HOME and ended SIGNOFF OPEN: the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, and the pd_mismatch bench at the three corners. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Every figure comes from the clean-clone `signoff run` of commit 29767b7 in `.ci/run`, which took 6246 s (104 minutes) on 8 cores with an empty HOME, with up to three more simulations on the machine for part of it, and ended SIGNOFF OPEN: the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch bench at the three corners, the flow bench, and the doubled wire loads (`doc/wire_loads.rst`). Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -31,17 +31,19 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Range, fallback | 3.25 to 4.75 GHz | 1.852 to 5.311 GHz at ss, 125 C; 2.990 GHz at the bottom at ff, 125 C | schematic, dco bench | met |
 | Band overlap, reduced swing | at least 20 % | 36.3 % at ss, 125 C | schematic, dco bench | met |
 | Band overlap, fallback | at least 20 % | 44.3 % at ss, -40 C | schematic, dco bench | met |
-| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes and at ss, 125 C; 0 at ff, -40 C, where the 6 ps step moved the divider from +7.2 to 0.0 ps and the fitted run had no error to recover from | fitted model and schematic, loop bench | met at tt and ss, not at ff |
-| Model against transistors, phase step | at most 20 % | 15.2 % at tt, 1.4 % at ss, 125 C; no figure at ff, -40 C | model and schematic, loop bench | met at tt and ss |
-| Reference spur, tracking gear | at most -35 dBc | -51.1 dBc at tt, -60.0 dBc at ss, 125 C; no figure at ff, -40 C, where the transistor run does not pass | schematic, loop bench | met at tt and ss |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.88 mW over the closed cycles at tt (5.76 mW in fallback); the oscillator deck alone draws 67.8 % of its fallback power in reduced swing (model bench) | schematic, loop bench | met |
-| Lock from reset, with trim and band search | at most 8 us | reduced swing: 3.853 us at tt, 4.533 us at ff, -40 C, 5.041 us at ss, 125 C at N = 13 and 16, but no lock within 12 us at N = 19 there; fallback after a failed trim: 5.661 us at tt, N = 19 | model | met in fallback, not in reduced swing at ss |
-| Relock after an NDIV write from 16 to 13 | within 8 us | 3.888 us at worst (reduced swing, ss, 125 C) | model | met in both modes at every corner |
+| Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes, at ss, 125 C and at ff, -40 C | fitted model and schematic, loop bench | met |
+| Model against transistors, phase step | at most 20 % | 16.5 % at tt, 0.1 % at ss, 125 C; 74.4 % at ff, -40 C, where the transistors answer the first code step after the phase step faster than the fitted oscillator | model and schematic, loop bench | met at tt and ss, not at ff |
+| Reference spur, tracking gear | at most -35 dBc | -45.5 dBc at ff, -40 C (-51.1 dBc at tt, -60.0 dBc at ss, 125 C) | schematic, loop bench | met |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.88 mW over the closed cycles at tt (5.76 mW in fallback), 4.33 mW with the routed logic's 0.45 mW; the oscillator deck alone draws 67.8 % of its fallback power in reduced swing (model bench) | schematic, loop and flow benches | met |
+| Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.913 us at ss, 125 C, N = 16 (3.853 us at tt, 4.501 us at ff, -40 C); fallback after a failed trim: 5.661 us at tt, N = 19 | model | met |
+| Relock after an NDIV write from 16 to 13 | within 8 us | 3.708 us at worst (reduced swing, ss, 125 C) | model | met in both modes at every corner |
+| Divider duty at N = 13, 16 and 19 | 40 to 60 % | 46.3 to 52.8 % | schematic, model bench | met at every corner |
 | Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 8.55 ps and 5.11 ps at KP = 4, estimated from device noise at the band nearest 4.0 GHz | estimate, schematic noise | not met |
-| Detector static phase offset, 30 seeds | at most 8 ps | 6.69 ps at ss, 125 C (1.91 ps at tt and ff; 3.27 ps at tt with the wire loads doubled) | schematic, pd_mismatch bench | met |
+| Detector static phase offset, 30 seeds | at most 8 ps | 6.71 ps at ss, 125 C (1.89 ps at tt and ff; 3.91 ps at ss with the wire loads doubled) | schematic, pd_mismatch bench | met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 40 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
-| Lock with the wire loads doubled, tt (stretch) | 1 | 1, spur -52.6 dBc; range, overlap and detector offset also met with doubled loads (3.90 ps at ss) | schematic, loop, dco and pd_mismatch benches | met |
-| Quadrature, flow | see the specification | | | not built yet |
+| Logic flow, slow and fast corners, 5 % derate | slack at least 0, no routing violation | setup 0.836 and 0.926 ns, hold 0.042 and 0.008 ns, 0 violations; 0.45 mW at tt, vectorless | routed logic, flow bench | met |
+| Lock with the wire loads doubled, tt (stretch) | 1 | 1, spur -52.6 dBc; range, overlap and detector offset also met with doubled loads (3.91 ps at ss), `doc/wire_loads.rst` | schematic, loop, dco and pd_mismatch benches | met |
+| Quadrature | at most 3 ps | | | not built yet |
 
 ## Commands
 
