@@ -285,7 +285,7 @@ The step left no error to recover from at ff, -40 C
    Symptom: in the clean-clone signoff run of commit 99a3aaf the transistor run at ff, -40 C met every check before the recovery (0 of 11 decisions and 0 of 3 code steps of the wrong sign, 0.06 LSB of offset left, two reversals), but the fitted model's run recovered 0.016 ps a cycle over cycles 3 to 7 and the bench printed locked = 0. Cause: the whole deck started 8.46 ps late, 3.5 ps past the 5 ps that the placement aims at, and the 6 ps step at the fourth cycle moved the divider from +7.2 to 0.0 ps. With no error left after the step, the recovery slope measures nothing in either run. At tt and ss the deck started 4.2 to 5.2 ps late and the runs recovered at 0.46 to 1.05 ps a cycle. Fix: a third pass in hold at the corrected code, from the ring's nodes placed by the second pass, reads where the divider lands, and the run proper takes the ring's nodes the few picoseconds further that are left. The third pass also runs on over the closed cycles for the drift, so the drift now comes from the run's own code and start. A move of the ring's nodes lands within about 4 % of its size (103 ps left 3.5 ps), and the last move takes the nearest time point of the ring's run, up to 0.75 ps off (half its 1.5 ps maximum step). The run at ff then started 5.58 ps late, the step left the divider 2.93 ps early, and the run passed with locked = 1 and a spur of -45.50 dBc. Run: loop bench at tt in both modes, ss, 125 C, ff, -40 C and tt with the wire loads doubled, outside signoff on commit dae7516.
 
 The fitted model recovers from the step at ff more slowly than the transistors
-   Symptom: with the start placed (above), the transistor run at ff, -40 C recovered at 1.331 ps a cycle over cycles 3 to 7 and the fitted model's run at 0.763 (step_error_pct 74.40), while tt read 16.47 % and ss 0.14 %. Cause: the phase of both runs agrees to 0.1 ps up to the first code step after the phase step (500 to 492 at the fifth cycle). That step then changed the transistors' phase slope by 3.55 and 3.13 ps a cycle over the next two cycles, against the 2.70 ps a cycle that the settled fine gain (0.3378 MHz a code) gives and the model's 2.29 and 2.88, so the transistors' decisions turned a cycle earlier. The step back from 492 to 500 changed the slope by about 2.7 ps a cycle, as the gain says. The down step's first answer is thus larger than the settled step, which the fitted dead time (0.71 ns) and pole (0.01 ns) cannot carry. Whether it comes from the binary lines (52 to 44 switches the 16 and 8 elements in opposite ways) or from the replica loop was not found. Fix: none yet. Run: loop bench at ff, -40 C outside signoff on commit dae7516, with the fitted run's phase read again from its waveforms.
+   Symptom: with the start placed (above), the transistor run at ff, -40 C recovered at 1.331 ps a cycle over cycles 3 to 7 and the fitted model's run at 0.763 (step_error_pct 74.40), while tt read 16.47 % and ss 0.14 %. Cause: the phase of both runs agrees to 0.1 ps up to the first code step after the phase step (500 to 492 at the fifth cycle). That step then changed the transistors' phase slope by 3.55 and 3.13 ps a cycle over the next two cycles, against the 2.70 ps a cycle that the settled fine gain (0.3378 MHz a code) gives and the model's 2.29 and 2.88, so the transistors' decisions turned a cycle earlier. The step back from 492 to 500 changed the slope by about 2.7 ps a cycle, as the gain says. The down step's first answer is thus larger than the settled step, which the fitted dead time (0.71 ns) and pole (0.01 ns) cannot carry. The oscillator deck alone shows the same first answer. Stepped at band 15, trim 9 from 500 to 492, 500 and 492 again and from 500 to 508 and back, each code held 12 ns, it moved its phase in the first 4 ns after each step by -3.18 and -3.27 ps (500 to 492), +1.98 ps (492 to 500), +2.53 ps (500 to 508) and -2.93 ps (508 to 500), against 2.22 ps for the settled step after the fitted dead time, and the step from 500 to 492 dipped by about 8 MHz for half a nanosecond. The first answer thus depends on which binary lines of the fine DAC switch, which points at the DAC's switching onto its mirror node rather than at the whole deck's loads. Fix: none yet. Charge-balanced switches in the fine DAC, or a first answer by code step in the fitted oscillator measured at the corner, are the candidates. Run: loop bench at ff, -40 C outside signoff on commit dae7516, with the fitted run's phase read again from its waveforms, and scratch runs of the oscillator deck at ff, -40 C with those code steps (schematic).
 
 The clean-clone CI run takes 104 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 29767b7 took 6246 s against 60 minutes, where the run of 99a3aaf had taken 4764 s. Cause: the loop bench's run with the wire loads doubled is the last bench that signoff starts, about 53 minutes in, and it then runs alone for its 3000 s or so. Its third pass in hold adds 7.25 reference cycles of the whole deck, about 250 s, to every loop run, the flow bench adds 11 minutes of one core, and up to three scratch simulations ran beside CI for about 40 minutes. The pd_mismatch bench's cut saved 250 s a run. Fix: none yet. The loop bench's drift pass and closed run can run side by side once a short third pass has placed the divider, and its trim can follow the sequencer's search in place of all 16 codes. Run: the clean-clone CI run of commit 29767b7.
