@@ -87,6 +87,8 @@ To set the codes yourself, write CTRL with manual = 1. The sequencer stops at on
      - 0xd10
      - Read only: the band, trim, mode and gear that the loop uses.
 
+The logic is placed and routed by the kit's OpenROAD flow (``doc/flow.rst``). In the clean-clone ``signoff run`` of commit 29767b7 the routed logic met its clocks at the slow and the fast corner with a 5 % derate, with a worst setup slack of 0.836 ns (slow) and 0.926 ns (fast), a worst hold slack of 0.042 ns (slow) and 0.008 ns (fast), and no routing violation. Its power at tt with 250 MHz clocks is 0.45 mW, a vectorless estimate.
+
 Oscillator at typical
 ---------------------
 
@@ -119,7 +121,7 @@ The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benc
 
 The run took 502 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
-In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 384 to 542 s of one core.
+In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 463 to 659 s of one core.
 
 Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
 
