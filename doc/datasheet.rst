@@ -259,7 +259,7 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
 
 The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The third pass in hold puts every start within 0.8 ps of the 5 ps aimed at, so the 6 ps step leaves the divider 1.6 to 2.9 ps early. At ss the transistors and the fitted model recover at the same rate. At ff the transistors recover 74 % faster than the model, because the first code step after the phase step (500 to 492) changes their phase slope by 3.55 ps a cycle where the settled fine gain gives 2.70 (``doc/failures.rst``), so step_agreement misses there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
 
-``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``: the settling run's phase error and fine code against cycles, and the transistor cycles' phase error beside the fitted model's, with the decisions and the code. The committed plots come from the two runs of ``benches/loop.py`` that ``make loop`` makes, run on commit d7afee0, whose figures repeat those of the signoff run above to the last digit.
+``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``: the settling run's phase error and fine code against cycles, and the transistor cycles' phase error beside the fitted model's, with the decisions and the code. The committed plots come from the two runs of ``benches/loop.py`` that ``make loop`` makes, run on commit dae7516, whose loop bench and logic are those of 29767b7 and whose figures repeat those of the signoff run above to the last digit.
 
 ``make loop-long`` runs the whole transistor deck once at tt in reduced swing from the band nearest 4.0 GHz with the fine code at mid-scale, the divider placed 60 ps late by two passes in hold and gear 0, stepped through the gears as in the settling run, for up to 300 cycles, and judges lock as the settling run does (``python3 benches/loop.py --long 300``). It has been run for 12 cycles only, to check the script: the divider started 59.6 ps late with the oscillator 7 LSB above the target at mid-scale, and gear 0 was pulling in. The 300-cycle run, about four hours of one core, has not been run yet.
 
