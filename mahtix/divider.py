@@ -77,10 +77,11 @@ def settled_rise(time, output, clock, vdd, rise_time, held):
     clocks = measure.crossings(time, clock, vdd / 2, "rise")
     if not len(clocks):
         raise measure.MeasureError("the divider's clock never rose")
-    above = output >= vdd / 2
-    if not np.any(~above[:-1] & above[1:]):
+    try:
+        rises = measure.crossings(time, output, vdd / 2, "rise")
+    except measure.MeasureError:
         return None, None
-    for rise in measure.crossings(time, output, vdd / 2, "rise"):
+    for rise in rises:
         if rise <= clocks[0] or rise + held >= time[-1]:
             continue
         if output[(time > rise + rise_time) & (time < rise + held)].min() > 0.9 * vdd:

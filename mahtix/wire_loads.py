@@ -6,7 +6,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-NOMINAL_WIRE = "cwire=1.5e-16"
 DOUBLED_WIRE = "cwire=3e-16"
 
 
@@ -53,10 +52,10 @@ def read_values(path):
     return values, units
 
 
-def doubled_rows(limits):
+def doubled_rows(table):
     """The rows run with the wire loads doubled, each with the row of the same figure at the nominal
     load, its bound and its limit."""
-    rows = tomllib.loads(Path(limits).read_text())["spec"]
+    rows = table["spec"]
     found = []
     for row in rows:
         if row.get("at", {}).get("cwire") != 3.0e-16:
@@ -72,20 +71,18 @@ def doubled_rows(limits):
         bound = "min" if "min" in row else "max"
         found.append((row["name"], nominal[0]["name"], bound, float(row[bound])))
     if not found:
-        raise WireLoadError(f"{limits} holds no row with the wire loads doubled")
+        raise WireLoadError("the limits hold no row with the wire loads doubled")
     return found
 
 
-def corner_temperatures(limits):
+def corner_temperatures(table):
     """Each corner's own temperature, as a values table writes it (temp=125)."""
-    corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
-    return {corner["name"]: f"temp={float(corner['temp']):g}" for corner in corners}
+    return {corner["name"]: f"temp={float(corner['temp']):g}" for corner in table.get("corner", [])}
 
 
-def nominal_where(where, values, row, temperatures):
-    """The place of the nominal row's figure that matches a doubled-wire place. The dco rows sweep
-    temperature, and their doubled-wire runs take the corner's own."""
-    parts = [part for part in where.split() if part != DOUBLED_WIRE]
+def nominal_where(parts, values, row, temperatures):
+    """The place of the nominal row's figure that matches a doubled-wire place without its wire load.
+    The dco rows sweep temperature, and their doubled-wire runs take the corner's own."""
     candidates = [parts]
     if parts and parts[0] in temperatures:
         candidates.append(parts[:1] + [temperatures[parts[0]]] + parts[1:])
@@ -93,22 +90,23 @@ def nominal_where(where, values, row, temperatures):
         key = " ".join(candidate)
         if (row, key) in values:
             return key
-    raise WireLoadError(f"no figure of {row} at the nominal load matches {where}")
+    raise WireLoadError(f"no figure of {row} at the nominal load matches {' '.join(parts)}")
 
 
 def pairs(values, units, limits):
     """Each doubled-wire figure beside the same row's figure at the nominal load."""
+    table = tomllib.loads(Path(limits).read_text())
+    temperatures = corner_temperatures(table)
     found = []
-    temperatures = corner_temperatures(limits)
-    for row, nominal_row, bound, limit in doubled_rows(limits):
+    for row, nominal_row, bound, limit in doubled_rows(table):
         places = sorted(where for name, where in values if name == row)
         if not places:
             raise WireLoadError(f"the values table has no figure of {row}")
         for where in places:
-            nominal = values[(nominal_row, nominal_where(where, values, nominal_row, temperatures))]
-            place = " ".join(part for part in where.split() if part != DOUBLED_WIRE)
-            found.append(Pair(row, nominal_row, place, units.get(row, ""), bound,
-                              limit, nominal, values[(row, where)]))
+            parts = [part for part in where.split() if part != DOUBLED_WIRE]
+            nominal = values[(nominal_row, nominal_where(parts, values, nominal_row, temperatures))]
+            found.append(Pair(row, nominal_row, " ".join(parts), units.get(row, ""), bound, limit, nominal,
+                              values[(row, where)]))
     return found
 
 
