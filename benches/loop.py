@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Loop bench: a fitted settling run and closed transistor cycles started in lock"""
 import argparse
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -111,12 +111,6 @@ RING_NODES = ("xmahtix.xdco.ring", "xmahtix.xdco.xcell", "xmahtix.xdco.xbank", "
               "xmahtix.xbufearly.")
 
 
-def cpu_since(before):
-    """CPU seconds of the child processes since the os.times() reading `before`."""
-    after = os.times()
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
-
-
 def cpu_note(label, seconds, spent):
     spent.append(seconds)
     print(f"{label}: {seconds:.0f} s of CPU, {sum(spent):.0f} s so far", flush=True)
@@ -127,7 +121,9 @@ def cpu_note(label, seconds, spent):
 def trimmed(at):
     """The trim code that the sequencer's search picks from the comparator's answers at the corner,
     whether that trim passes, and the settled bias at the reset codes. The bias settles at the reset
-    trim code, as in the sequencer's wait before its search."""
+    trim code, as in the sequencer's wait before its search. Every code is measured, because the
+    comparator toggles at the code nearest its threshold and a run of the searched codes alone read
+    that code differently at ss, 125 C."""
     bias = dco.settle_bias("loop", at, RESET_BAND, RESET_FINE)
     table = trim.comparator_table("loop", at, bias, RESET_BAND, RESET_FINE)
     code, passed = trim.search(table)
@@ -174,12 +170,15 @@ def oscillator(at, code, bias):
 
 
 def fitted(at, spent):
-    before = os.times()
-    code, passed, bias = trimmed(at)
-    band, measured, gain, tau, base, (pole, dead) = oscillator(at, code, bias)
-    cpu_note("oscillator", cpu_since(before), spent)
-    cut, cpu = divider.run("loop", at, DIVIDE, TARGET_HZ)
-    spent.append(cpu)
+    # Run the divider beside the oscillator's measurements
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        cutting = pool.submit(divider.run, "loop", at, DIVIDE, TARGET_HZ)
+        before = spice.Simulation.thread_cpu()
+        code, passed, bias = trimmed(at)
+        band, measured, gain, tau, base, (pole, dead) = oscillator(at, code, bias)
+        cpu_note("oscillator", spice.Simulation.thread_cpu() - before, spent)
+        cut, cpu = cutting.result()
+    cpu_note("divider", cpu, spent)
     fit = model.Fit(fmid=measured[band], band0=band, band_step=model.band_step(measured), fine_lsb=gain, tau=pole,
                     duty=cut.duty, delay=cut.delay, dead=dead)
     print(f"fit: {fit.fmid / 1e9:.5f} GHz at band {band}, band step {100 * fit.band_step:.2f} %, "
@@ -333,19 +332,19 @@ def hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole,
     stop = edges[CLOSE + periods] + PERIOD / 4
     result = run_whole(f"{label}_{dco.tag(at)}", at, edges, preset_writes(mode, band, code, trim_code), state, stop,
                        ["v(xmahtix.ref)", "v(xmahtix.div)"], (band, code, trim_code))
-    cpu_note(f"whole deck in hold at fine {code}", result.cpu_seconds, spent)
+    cpu_note(f"whole deck in hold at fine {code} ({label} pass)", result.cpu_seconds, spent)
     whole.append((result.cpu_seconds, CLOSE + periods + 0.25))
     reference, div = detector_edges(result.waves, at.vdd)
     frequency = loop_measure.divider_frequency(div, DIVIDE, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
     ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
     error = div[np.argmin(abs(div - ref_edge))] - ref_edge
-    print(f"whole deck in hold at fine {code}: {frequency / 1e9:.6f} GHz from the closing edge, "
+    print(f"whole deck in hold at fine {code} ({label} pass): {frequency / 1e9:.6f} GHz from the closing edge, "
           f"{(TARGET_HZ - frequency) / gain:+.2f} LSB from the target at the bench's gain; divider "
           f"{1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
     drift = None
     if periods > HOLD_PERIODS:
         drift = loop_measure.frequency_drift(div, DIVIDE, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2, stop)
-        print(f"whole deck in hold at fine {code}: drift " + " ".join(
+        print(f"whole deck in hold at fine {code} ({label} pass): drift " + " ".join(
             f"{value * frequency / 1e6 / gain:+.2f}" for value in drift[1]) + " LSB over the periods from the closing edge",
             flush=True)
     return frequency, error, drift
@@ -356,9 +355,9 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
 
     # Settle the oscillator again at the run's codes, since a band change moves the bias for tens of
     # nanoseconds and the whole deck has only its pre-roll before the loop closes
-    before = os.times()
+    before = spice.Simulation.thread_cpu()
     base = dco.settle("loop", at, band, fine, presets=base, trim=trim_code)
-    cpu_note(f"oscillator settled at band {band}, fine {fine}", cpu_since(before), spent)
+    cpu_note(f"oscillator settled at band {band}, fine {fine}", spice.Simulation.thread_cpu() - before, spent)
     start, ring, ring_waves = ring_states(at, base, spent, (band, fine, trim_code))
     hold_state, _ = advanced(start, ring, ring_waves, 0.0)
     save = ["v(xmahtix.ref)", "v(xmahtix.div)"]
@@ -398,24 +397,30 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     print(f"fine corrected to {corrected}; divider {1e12 * placed:+.1f} ps at {aimed:.3f} periods further, expected "
           f"{1e12 * moved:+.1f} ps from the code, ring nodes taken {cycles:.3f} periods further", flush=True)
 
-    # Run the third pass at the corrected code from that state over the closed cycles. A move of the
-    # ring's nodes lands within about 4 % of its size (103 ps off its aim left the start 3.5 ps late at
-    # ff, -40 C), so the divider's place at the closing edge here sets a last small move, and the drift
-    # of the frequency at this code from this start drives the fitted run.
-    final, landed, drift = hold(corrected, "drift", state, CLOSED_CYCLES + 1)
-    nudged = (cycles + periods(landed - START_ERROR)) % cycle
-    state, nudged = advanced(start, ring, ring_waves, nudged)
-    print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes taken "
-          f"{nudged:.3f} periods further", flush=True)
+    # Run a third pass at the corrected code from that state. A move of the ring's nodes lands within
+    # about 4 % of its size (103 ps off its aim left the start 3.5 ps late at ff, -40 C), so the divider's
+    # place at the closing edge here sets a last small move. The same pass run on over the closed
+    # cycles gives the drift of the frequency at this code from this start, which drives the fitted run;
+    # it runs beside the short pass and the closed run.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        drifting = pool.submit(hold, corrected, "drift", state, CLOSED_CYCLES + 1)
+        _, landed, _ = hold(corrected, "land", state)
+        nudged = (cycles + periods(landed - START_ERROR)) % cycle
+        closing, nudged = advanced(start, ring, ring_waves, nudged)
+        print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes "
+              f"taken {nudged:.3f} periods further", flush=True)
 
-    # Close the loop in the tracking gear, with the reference's phase stepped once
-    count = CLOSE + CLOSED_CYCLES
-    edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
-    stop = edges[count] + DECISION_DELAY
-    writes = preset_writes(mode, band, corrected, trim_code) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
-    save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-    second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save, (band, corrected, trim_code))
-    cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
+        # Close the loop in the tracking gear, with the reference's phase stepped once
+        count = CLOSE + CLOSED_CYCLES
+        edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
+        stop = edges[count] + DECISION_DELAY
+        writes = preset_writes(mode, band, corrected, trim_code) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
+        save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
+        second = run_whole(f"loop_{tag}", at, edges, writes, closing, stop, save, (band, corrected, trim_code))
+        cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
+        final, drift_landed, drift = drifting.result()
+    print(f"drift pass: divider {1e12 * drift_landed:+.2f} ps at the closing edge, short pass {1e12 * landed:+.2f} ps",
+          flush=True)
     whole.append((second.cpu_seconds, count + DECISION_DELAY / PERIOD))
     whole_cpu, whole_cycles = np.sum(whole, axis=0)
     return judge_cycles(second.waves, edges, at, corrected, whole_gain, tau) | dict(
@@ -604,7 +609,6 @@ def main():
         at = at.replace(fallback=args.fallback)
     mode = int(at.params["fallback"])
     print(f"loop bench at {at}", flush=True)
-    before = os.times()
     spent = []
 
     if args.long is not None:
@@ -619,18 +623,25 @@ def main():
         return
 
     fit, base, (gain, tau), (trim_code, trim_passed) = fitted(at, spent)
+    failures = []
 
-    # A settling run that cannot finish leaves locked at 0, and the transistor run then starts from the
-    # fit's code, so that its cycles are still judged and reported
-    try:
-        check, errors, codes, fine, tracking, cpu = settling_run(at, fit, mode)
-        cpu_note("settling run", cpu, spent)
-        settled = check.locked
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"settling run failed: {error}", flush=True)
-        check, settled = None, False
-        fine = min(max(int(round(512 + (TARGET_HZ - fit.fmid) / fit.fine_lsb)), 0), dco.FINE_MAX)
-    transistor = transistor_run(at, base, fit.band0, fine, trim_code, gain, tau, mode, spent)
+    # The transistor run starts from the fitted code, which is where the fitted settling run locks, so
+    # that the two run side by side. A settling run that cannot finish leaves locked at 0.
+    start_code = min(max(int(round(RESET_FINE + (TARGET_HZ - fit.fmid) / fit.fine_lsb)), 0), dco.FINE_MAX)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settling_run, at, fit, mode)
+        transistor = transistor_run(at, base, fit.band0, start_code, trim_code, gain, tau, mode, spent)
+        try:
+            check, errors, codes, fine, tracking, cpu = settling.result()
+            cpu_note("settling run", cpu, spent)
+            settled = check.locked
+        except (spice.SimulationError, measure.MeasureError) as error:
+            print(f"settling run failed: {error}", flush=True)
+            failures.append("settling run")
+            check, settled, fine = None, False, None
+    if fine is not None:
+        print(f"settling run's mean code {fine}, transistor run started at the fitted code {start_code}"
+              + ("" if fine == start_code else f", {fine - start_code:+d} LSB apart"), flush=True)
 
     # Compare the recovery from the step with the fitted model's over the same cycles, from the step to
     # the first decision against the step's. The reference steps later, so a loop that recovers has a
@@ -645,14 +656,16 @@ def main():
         slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE, end)
         print(f"recovery over cycles {STEP_CYCLE} to {max(end, STEP_CYCLE + 2)}: transistors {1e12 * slope:+.3f} ps, "
               f"fitted model {1e12 * slope_model:+.3f} ps a cycle", flush=True)
-        if slope_model <= 1e-13:
-            raise measure.MeasureError("the fitted run did not recover from the step")
-        step_error = 100 * abs(slope - slope_model) / slope_model
+        if slope_model > 1e-13:
+            step_error = 100 * abs(slope - slope_model) / slope_model
+        else:
+            print("the fitted run did not recover from the step, so step_error_pct is not printed", flush=True)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"fitted step run failed, so step_error_pct is not printed and the recovery is not judged: {error}",
               flush=True)
+        failures.append("fitted step run")
     recovered = slope_model is not None and slope_model > 1e-13 and slope >= MIN_RECOVERY_SHARE * slope_model > 0
-    total_cpu = cpu_since(before)
+    total_cpu = spice.Simulation.cpu_seconds
     if args.plot and check is not None and model_errors is not None:
         plot(args.plot, at, (check, errors, codes, tracking), transistor, model_errors)
 
@@ -663,7 +676,9 @@ def main():
     print(f"trim_passed = {int(trim_passed)}")
     print(f"settle_locked = {int(settled)}")
     print(f"settle_cycles = {check.settle_cycle + tracking if settled else -1}")
-    print(f"settle_fine = {fine}")
+    if fine is not None:
+        print(f"settle_fine = {fine}")
+    print(f"transistor_start_fine = {start_code}")
     print(f"transistor_passed = {int(passed)}")
     print(f"transistor_offset_lsb = {transistor['remaining']:.3f}")
     print(f"transistor_start_error_ps = {1e12 * transistor['errors'][0]:.2f}")
@@ -681,15 +696,18 @@ def main():
         print(f"model_recovery_ps = {1e12 * slope_model:.3f}")
         print(f"step_error_pct = {step_error:.2f}")
     print(f"locked = {int(locked)}")
-    # Power and spur are defined in lock, so only a transistor run that passed gives them
-    if passed:
+    # Power and spur are defined in lock, so only a locked loop gives them
+    if locked:
         print(f"power_mw = {1e3 * transistor['power']:.4f}")
         print(f"spur_dbc = {transistor['spur']:.2f}")
     else:
-        print(f"transistor run failed, so power ({1e3 * transistor['power']:.4f} mW) and spur "
+        print(f"the loop is not locked, so power ({1e3 * transistor['power']:.4f} mW) and spur "
               f"({transistor['spur']:.2f} dBc) are not printed as figures", flush=True)
     print(f"cpu_s_per_cycle = {transistor['cpu_per_cycle']:.3f}")
     print(f"cpu_s = {total_cpu:.0f}")
+    if failures:
+        print(f"loop bench failed: the {' and the '.join(failures)} did not run to the end", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

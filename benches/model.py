@@ -3,7 +3,7 @@
 import argparse
 import math
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +18,7 @@ from mahtix.stimulus import NDIV, PERIOD  # noqa: E402
 MODES = {0: "rs", 1: "fb"}
 RATIOS = (13, 16, 19)
 TARGET_HZ = 4.0e9
-RESET_BAND, RESET_FINE, RESET_TRIM = 16, 512, 8
+RESET_BAND, RESET_FINE = 16, 512
 
 # The bias settles without the ring as in the dco bench, fallback from the settled reduced-swing bias
 BIAS_CHUNK_S = 64e-9
@@ -61,6 +61,11 @@ RELOCK_FROM, RELOCK_TO = 16, 13
 RELOCK_WRITE_S = 8e-6
 RELOCK_BOUND_S = 8e-6
 
+# Runs from reset side by side, one ngspice thread each
+RUNS_AT_ONCE = 4
+# The specification sets random jitter at the slow corner, so the budget runs there alone
+JITTER_CORNERS = ("ss",)
+
 
 # Block measurements at the corner
 
@@ -79,10 +84,10 @@ def bands(at, bias):
     # End on a whole reference period, so that the next run's reference edges follow on
     total = sum(step.hold for step in steps)
     steps[-1].hold += math.ceil(total / dco.REFERENCE_S - 1e-6) * dco.REFERENCE_S - total
-    before = spice.Simulation.cpu_seconds
+    before = spice.Simulation.thread_cpu()
     found, state = dco.hold_run("model", "bands", at, steps, dco.kicked(bias, at), keep=True, periods=BAND_PERIODS,
                                 floor=dco.STEP_FLOOR_S)
-    cpu = spice.Simulation.cpu_seconds - before
+    cpu = spice.Simulation.thread_cpu() - before
     measured = dict(enumerate(found[1:]))
     if any(not measured[band] > measured[band + 1] for band in range(dco.BANDS - 1)):
         raise measure.MeasureError("the band frequencies do not fall with the band code: "
@@ -128,21 +133,26 @@ def fine_step(at, state, band):
     return gain, tau, middle, ends, powers, fitted
 
 
-def oscillator(at, mode, presets):
-    """Bias, comparator table, bands and fine step of one mode."""
+def settled(at, mode, presets):
+    """The bias of one mode settled without the ring, from presets or from power-up."""
     at = at.replace(fallback=mode)
     print(f"{MODES[mode]}: settling the bias at {at}", flush=True)
-    before = spice.Simulation.cpu_seconds
+    before = spice.Simulation.thread_cpu()
     bias = settle(at, presets)
-    print(f"{MODES[mode]}: bias settled ({spice.Simulation.cpu_seconds - before:.0f} s of CPU)", flush=True)
+    print(f"{MODES[mode]}: bias settled ({spice.Simulation.thread_cpu() - before:.0f} s of CPU)", flush=True)
+    return bias
+
+
+def oscillator(at, mode, bias):
+    """Comparator table, bands and fine step of one mode from its settled bias."""
+    at = at.replace(fallback=mode)
     table = trim.comparator_table("model", at, bias, RESET_BAND, RESET_FINE)
     measured, state = bands(at, bias)
     band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
     gain, tau, middle, ends, powers, fitted = fine_step(at, state, band)
     power = model.power_at(ends, powers, TARGET_HZ)
-    figures = dict(table=table, bands=[measured[key] for key in range(dco.BANDS)], band=band, lsb=gain / middle,
-                   tau=tau, middle=middle, power=power, fitted=fitted)
-    return bias, figures
+    return dict(table=table, bands=[measured[key] for key in range(dco.BANDS)], band=band, lsb=gain / middle,
+                tau=tau, middle=middle, power=power, fitted=fitted)
 
 
 # Runs from reset
@@ -201,14 +211,14 @@ def story(reads, states, bands, fines):
                                               f"of an acquisition {longest}")
 
 
-def locked_in_mode(waves, at, mode, since):
-    """Lock time after since, or None, whether lock is still held at the end, cal_fail and fallback at
-    the end."""
+def locked_in_mode(waves, at, since):
+    """The last lock after since that holds to the end (model.lock_time) or None, the times lock was
+    lost, and cal_fail and fallback at the end."""
     locked = model.lock_time(waves["time"], waves["v(lockn)"], since, at.vdd)
+    _, losses = model.lock_events(waves["time"], waves["v(lockn)"], since, at.vdd)
     failed = bool(waves["v(calfailn)"][-1] < at.vdd / 2)
     fallback = bool(waves["v(fallback)"][-1] > at.vdd / 2)
-    held = locked is not None and bool(waves["v(lockn)"][-1] < at.vdd / 2)
-    return locked, held, failed, fallback
+    return locked, losses, failed, fallback
 
 
 def mode_tables(fits, mode):
@@ -220,29 +230,27 @@ def mode_tables(fits, mode):
     return tables
 
 
-def lock_runs(at, fits, cuts, mode):
-    """Lock time from reset at each ratio in one mode."""
-    found = {}
+def lock_run(at, fits, cuts, mode, ratio):
+    """Lock time from reset at one ratio in one mode, or None; every loss of lock is printed."""
+    writes = [(NDIV_EDGE, NDIV, ratio)]
     stop = BOUND_S + stimulus.RESET_RELEASE
-    for ratio in RATIOS:
-        writes = [(NDIV_EDGE, NDIV, ratio)]
-        waves, cpu = sequence(at.replace(fallback=0), f"lock_{MODES[mode]}_{dco.tag(at)}_n{ratio}", fits,
-                              mode_tables(fits, mode), cuts, ratio, fits[mode]["tau"], writes, stop)
-        locked, held, failed, fallback = locked_in_mode(waves, at, mode, stimulus.RESET_RELEASE)
-        if locked is None:
-            print(f"{MODES[mode]} N = {ratio}: no lock within {1e6 * BOUND_S:g} us of reset, cal_fail {int(failed)}, "
-                  f"fallback {int(fallback)}: counted as {1e6 * BOUND_S:g} us, which fails ({cpu:.0f} s of CPU)",
-                  flush=True)
-        else:
-            print(f"{MODES[mode]} N = {ratio}: lock {1e6 * locked:.3f} us after reset, "
-                  f"{'held' if held else 'lost again'} to {1e6 * BOUND_S:g} us, fallback {int(fallback)} "
-                  f"({cpu:.0f} s of CPU)", flush=True)
-        print(f"{MODES[mode]} N = {ratio}: sequencer {story(*trace(waves, writes, stop))}", flush=True)
-        # A lock in the other mode is no lock of this row
-        if fallback != bool(mode):
-            print(f"{MODES[mode]} N = {ratio}: the run ended with fallback {int(fallback)}, which fails", flush=True)
-        found[ratio] = locked if locked is not None and held and fallback == bool(mode) else None
-    return found
+    waves, cpu = sequence(at.replace(fallback=0), f"lock_{MODES[mode]}_{dco.tag(at)}_n{ratio}", fits,
+                          mode_tables(fits, mode), cuts, ratio, fits[mode]["tau"], writes, stop)
+    locked, losses, failed, fallback = locked_in_mode(waves, at, stimulus.RESET_RELEASE)
+    tag = f"{MODES[mode]} N = {ratio}"
+    lost = "" if not losses.size else ", lost at " + ", ".join(f"{1e6 * time:.3f}" for time in losses) + " us"
+    if locked is None:
+        print(f"{tag}: no lock held to {1e6 * BOUND_S:g} us of reset{lost}, cal_fail {int(failed)}, fallback "
+              f"{int(fallback)}: counted as {1e6 * BOUND_S:g} us, which fails ({cpu:.0f} s of CPU)", flush=True)
+    else:
+        print(f"{tag}: lock {1e6 * locked:.3f} us after reset and held to {1e6 * BOUND_S:g} us{lost}, fallback "
+              f"{int(fallback)} ({cpu:.0f} s of CPU)", flush=True)
+    print(f"{tag}: sequencer {story(*trace(waves, writes, stop))}", flush=True)
+    # A lock in the other mode is no lock of this row
+    if fallback != bool(mode):
+        print(f"{tag}: the run ended with fallback {int(fallback)}, which fails", flush=True)
+        return None
+    return locked
 
 
 def relock_run(at, fits, cuts, mode):
@@ -259,6 +267,9 @@ def relock_run(at, fits, cuts, mode):
     print(f"{tag} relock: sequencer {story(reads, states, bands, fines)}", flush=True)
     again, reason = model.relock_time(waves["time"], waves["v(lockn)"], at.vdd, reads, states, written, RELOCK_BOUND_S)
     fallback = bool(waves["v(fallback)"][-1] > at.vdd / 2)
+    _, losses = model.lock_events(waves["time"], waves["v(lockn)"], written, at.vdd)
+    if losses.size:
+        print(f"{tag} relock: lock lost at " + ", ".join(f"{1e6 * time:.3f}" for time in losses) + " us", flush=True)
     if again is not None and fallback != bool(mode):
         again, reason = None, f"the run ended with fallback {int(fallback)}"
     if again is None:
@@ -274,28 +285,44 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
     parser.add_argument("--workers", type=int, default=1, help="processes for the jitter budget, which runs beside the lock runs")
+    parser.add_argument("--runs", type=int, default=RUNS_AT_ONCE, help="lock runs side by side")
+    parser.add_argument("--jitter", action=argparse.BooleanOptionalAction, default=None,
+                        help="run the jitter budget (by default at the corners of JITTER_CORNERS alone)")
     args = parser.parse_args()
     at = spice.corner(args.corner)
+    jitter_here = at.name in JITTER_CORNERS if args.jitter is None else args.jitter
     print(f"model bench at {at}", flush=True)
 
-    # Measure the blocks
-    fits, bias = [], None
-    for mode in MODES:
-        bias, figures = oscillator(at, mode, bias)
-        fits.append(figures)
+    # Measure the blocks: fallback settles from the reduced-swing bias, and each mode's table, bands and
+    # fine step then run beside the other's, with the dividers beside them
+    with ThreadPoolExecutor(max_workers=3) as threads:
+        cutting = {ratio: threads.submit(divider.run, "model", at, ratio, TARGET_HZ) for ratio in RATIOS}
+        biases = [settled(at, 0, None)]
+        measuring = threads.submit(oscillator, at, 0, biases[0])
+        biases.append(settled(at, 1, biases[0]))
+        fits = [None, oscillator(at, 1, biases[1])]
+        fits[0] = measuring.result()
+        cuts = {ratio: job.result()[0] for ratio, job in cutting.items()}
 
     # Start the jitter budget at each mode's band nearest the target, with the fine step measured here
     fine = {mode: fits[mode]["fitted"] for mode in MODES}
     codes = {mode: (fits[mode]["band"], RESET_FINE) for mode in MODES}
-    print("jitter budget started beside the lock runs, estimated from device noise", flush=True)
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        pending = [pool.submit(budget.mode_budget, at.replace(fallback=mode), fine[mode], codes[mode]) for mode in MODES]
+        pending = []
+        if jitter_here:
+            print("jitter budget started beside the lock runs, estimated from device noise", flush=True)
+            pending = [pool.submit(budget.mode_budget, at.replace(fallback=mode), fine[mode], codes[mode])
+                       for mode in MODES]
+        else:
+            print(f"jitter budget not run at {at.name}: it is judged at {', '.join(JITTER_CORNERS)} alone", flush=True)
 
-        cuts = {ratio: divider.run("model", at, ratio, TARGET_HZ)[0] for ratio in RATIOS}
-
-        # Run the fitted loop from reset, then relock after an NDIV write
-        times = {mode: lock_runs(at, fits, cuts, mode) for mode in MODES}
-        relocks = {mode: relock_run(at, fits, cuts, mode) for mode in MODES}
+        # Run the fitted loop from reset at each ratio, and relock after an NDIV write, a few runs at once
+        with ThreadPoolExecutor(max_workers=args.runs) as threads:
+            locking = {(mode, ratio): threads.submit(lock_run, at, fits, cuts, mode, ratio)
+                       for mode in MODES for ratio in RATIOS}
+            relocking = {mode: threads.submit(relock_run, at, fits, cuts, mode) for mode in MODES}
+            times = {mode: {ratio: locking[mode, ratio].result() for ratio in RATIOS} for mode in MODES}
+            relocks = {mode: job.result() for mode, job in relocking.items()}
         found = [job.result() for job in pending]
 
     for figures in found:
@@ -304,9 +331,10 @@ def main():
         for ratio, value in times[mode].items():
             print(f"lock_{name}_n{ratio}_us = {1e6 * (BOUND_S if value is None else value):.3f}")
         print(f"lock_{name}_us = {1e6 * model.worst_lock(list(times[mode].values()), BOUND_S):.3f}")
+    # A missed relock prints no figure, so that its row fails
     for mode, name in MODES.items():
-        value = relocks[mode]
-        print(f"relock_{name}_n{RELOCK_FROM}_n{RELOCK_TO}_us = {1e6 * (RELOCK_BOUND_S if value is None else value):.3f}")
+        if relocks[mode] is not None:
+            print(f"relock_{name}_n{RELOCK_FROM}_n{RELOCK_TO}_us = {1e6 * relocks[mode]:.3f}")
 
     # Divider duty over the ratios
     low, high = divider.duty_range(cuts.values())
@@ -320,11 +348,10 @@ def main():
     jitter_cpu = sum(sum(figures["cpu"].values()) for figures in found)
     print(f"cpu_s = {spice.Simulation.cpu_seconds + jitter_cpu:.0f}")
 
-    # A missed relock is a listed miss of its case, not a failed run
     missed = [MODES[mode] for mode in MODES if relocks[mode] is None]
     if missed:
         print(f"relock missed: no relock within {1e6 * RELOCK_BOUND_S:g} us of the NDIV write in "
-              + " and ".join(missed) + ", printed at the bound", flush=True)
+              + " and ".join(missed) + ", so no relock figure is printed there", flush=True)
 
 
 if __name__ == "__main__":

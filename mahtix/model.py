@@ -239,21 +239,34 @@ def logic_levels(time, value, times, vdd):
     return (levels > vdd / 2).astype(int)
 
 
-def lock_time(time, lock_n, release, vdd):
-    """Time from release to the first assertion of the active-low lock line after it, or None when
-    lock is never asserted."""
+def lock_events(time, lock_n, release, vdd):
+    """Times after release at which the active-low lock line is asserted and at which it is lost, as
+    two arrays."""
     release = measure._scalar("release", release)
     time = measure._times("time", time)
     lock_n = measure._vector("lock_n", lock_n)
     measure._same_length(time=time, lock_n=lock_n)
     level = measure._scalar("vdd", vdd, positive=True) / 2
-    # The line starts low until the logic's first event, so a run without lock has no falling edge
+    # The line starts low until the logic's first event, so only a rise after a fall is a loss
     below = lock_n < level
     if not np.any(below[1:] & ~below[:-1]):
-        return None
+        return np.array([]), np.array([])
     falls = measure.crossings(time, lock_n, level, "fall")
-    falls = falls[falls > release]
-    return float(falls[0] - release) if falls.size else None
+    rises = np.array([])
+    if np.any(~below[1:] & below[:-1]):
+        rises = measure.crossings(time, lock_n, level, "rise")
+        rises = rises[rises > falls[0]]
+    return falls[falls > release], rises[rises > release]
+
+
+def lock_time(time, lock_n, release, vdd):
+    """Time from release to the last assertion of the active-low lock line that holds to the end of the
+    record, or None when lock is not held at the end or was never asserted after release. A lock that
+    is lost and comes again counts from its last assertion."""
+    assertions, _ = lock_events(time, lock_n, release, vdd)
+    if not assertions.size or not lock_n[-1] < vdd / 2:
+        return None
+    return float(assertions[-1] - release)
 
 
 def worst_lock(times, bound):
@@ -310,10 +323,10 @@ def acquisition_run(states, fines, acquire, tail):
 
 
 def relock_time(time, lock_n, vdd, reads, states, written, bound):
-    """Time from an NDIV write at `written` to the next assertion of lock, and None or the reason
-    there is none: the loop must be locked at the write (lock asserted before it and the state read
-    last before it LOCKED), the first read after it must find band search, and lock must come again
-    within bound of the write and still be held at the record's end."""
+    """Time from an NDIV write at `written` to the last assertion of lock, which must hold to the
+    record's end, and None or the reason there is none: the loop must be locked at the write (lock
+    asserted and not lost before it, and the state read last before it LOCKED), the first read after
+    it must find band search, and lock must come again within bound of the write."""
     written = measure._scalar("written", written, positive=True)
     bound = measure._scalar("bound", bound, positive=True)
     reads = measure._times("reads", reads)
@@ -322,14 +335,15 @@ def relock_time(time, lock_n, vdd, reads, states, written, bound):
     before, after = states[reads < written], states[reads > written]
     if not before.size or not after.size:
         raise measure.MeasureError("the reads do not span the write")
-    first = lock_time(time, lock_n, 0.0, vdd)
-    if first is None or first >= written or STATES[before[-1]] != "locked":
+    assertions, losses = lock_events(time, lock_n, 0.0, vdd)
+    held = assertions[assertions < written]
+    if not held.size or np.any((losses > held[-1]) & (losses < written)) or STATES[before[-1]] != "locked":
         return None, f"the loop was not locked when NDIV was written, state {STATES[before[-1]]}"
     if STATES[after[0]] != "search":
         return None, f"the write left the sequencer in {STATES[after[0]]}, not in band search"
     again = lock_time(time, lock_n, written, vdd)
+    if again is None and np.any(assertions > written):
+        return None, "lock came again but was lost before the record's end"
     if again is None or again > bound:
         return None, f"no lock within {1e6 * bound:g} us of the write"
-    if not lock_n[-1] < vdd / 2:
-        return None, "lock came again but was lost before the record's end"
     return again, None

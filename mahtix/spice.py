@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -196,8 +197,21 @@ class Result:
 class Simulation:
     """One ngspice run in its own folder."""
 
-    # CPU seconds of every ngspice run of this process, failed attempts too
+    # CPU seconds of every ngspice run of this process, failed attempts too, and of this thread's runs
     cpu_seconds = 0.0
+    _count = threading.Lock()
+    _thread = threading.local()
+
+    @classmethod
+    def thread_cpu(cls):
+        """CPU seconds of the ngspice runs that this thread has made."""
+        return getattr(cls._thread, "seconds", 0.0)
+
+    @classmethod
+    def _add(cls, cpu):
+        with cls._count:
+            cls.cpu_seconds += cpu
+        cls._thread.seconds = cls.thread_cpu() + cpu
 
     def __init__(self, bench, name, at=None, levels=None, leaves=None):
         self.at = at or corner()
@@ -285,18 +299,28 @@ class Simulation:
                 OPTIONS, *control, ".end", ""]
         path = self.folder / "deck.sp"
         path.write_text("\n".join(deck))
-        before = os.times()
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(self.folder)})
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{self.name}: ngspice ran out of its {minutes} minutes") from None
-        after = os.times()
-        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        Simulation.cpu_seconds += cpu
-        log = done.stdout + done.stderr
+        # The run's own resource usage gives its CPU, so that runs in other threads are not counted
+        outputs = [self.folder / "ngspice.out", self.folder / "ngspice.err"]
+        with open(outputs[0], "w") as stdout, open(outputs[1], "w") as stderr:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=stdout, stderr=stderr,
+                                       stdin=subprocess.DEVNULL, env=os.environ | {"SPICE_USERINIT_DIR": str(self.folder)})
+            expired = threading.Event()
+            timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        Simulation._add(cpu)
+        if expired.is_set():
+            raise SimulationError(f"{self.name}: ngspice ran out of its {minutes} minutes")
+        log = outputs[0].read_text(errors="replace") + outputs[1].read_text(errors="replace")
+        for output in outputs:
+            output.unlink()
         (self.folder / "deck.log").write_text(log)
-        check(log, self.name, done.returncode)
+        check(log, self.name, process.returncode)
         if cpu <= 0:
             raise SimulationError(f"{self.name}: no CPU time was counted for ngspice")
         return log, cpu

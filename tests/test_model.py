@@ -221,3 +221,48 @@ def test_drift_source_writes_the_points():
 def test_drift_source_rejects_garbled_input(drift):
     with pytest.raises(MeasureError):
         model.drift_source(drift)
+
+
+def lock_record(spans, end=12e-6):
+    """An active-low lock line over `end`, low before the logic's first event at 0.1 us and asserted
+    over each (start, stop) span."""
+    time = np.linspace(0, end, 12001)
+    locked = time < 0.1e-6
+    for start, stop in spans:
+        locked |= (time >= start) & (time < stop)
+    return time, np.where(locked, 0.0, VDD)
+
+
+def test_lock_time_takes_the_last_assertion_that_holds():
+    # Locked at 4 us, lost at 6 us, locked again at 10 us: 10 us, not 4
+    time, lock_n = lock_record([(4e-6, 6e-6), (10e-6, 1.0)])
+    assert model.lock_time(time, lock_n, 0.5e-9, VDD) == pytest.approx(10e-6 - 0.5e-9, abs=1.1e-9)
+    assertions, losses = model.lock_events(time, lock_n, 0.5e-9, VDD)
+    assert assertions == pytest.approx([4e-6, 10e-6], abs=1.1e-9)
+    assert losses == pytest.approx([6e-6], abs=1.1e-9)
+    # The same in the other order: the first lock holds and a short one came before it
+    time, lock_n = lock_record([(2e-6, 2.5e-6), (3e-6, 1.0)])
+    assert model.lock_time(time, lock_n, 0.5e-9, VDD) == pytest.approx(3e-6 - 0.5e-9, abs=1.1e-9)
+    # Locked, then lost for good
+    time, lock_n = lock_record([(4e-6, 6e-6)])
+    assert model.lock_time(time, lock_n, 0.5e-9, VDD) is None
+    assert model.lock_events(time, lock_n, 0.5e-9, VDD)[1] == pytest.approx([6e-6], abs=1.1e-9)
+
+
+def test_lock_events_garbled_fail():
+    time, lock_n = lock_record([(4e-6, 1.0)])
+    with pytest.raises(MeasureError):
+        model.lock_events(time, lock_n[:-1], 0.5e-9, VDD)
+    with pytest.raises(MeasureError):
+        model.lock_events(time, lock_n, None, VDD)
+
+
+def test_relock_time_counts_from_the_last_assertion_after_the_write():
+    # Relocked at 11 us, lost at 12 us and locked again at 13 us: 5 us after the write
+    time, lock_n, reads, states = relock_case(5e-6, 8.004e-6, 11e-6)
+    lock_n = np.where((time >= 12e-6) & (time < 13e-6), VDD, lock_n)
+    again, reason = model.relock_time(time, lock_n, VDD, reads, states, 8e-6, 8e-6)
+    assert reason is None and again == pytest.approx(5e-6, abs=2e-9)
+    # Lost before the write: not locked when written
+    time, lock_n, reads, states = relock_case(5e-6, 7.5e-6, 11e-6)
+    assert "not locked" in model.relock_time(time, lock_n, VDD, reads, states, 8e-6, 8e-6)[1]

@@ -1,4 +1,7 @@
 """Checks of the ngspice runner"""
+import os
+import threading
+
 import numpy as np
 import pytest
 
@@ -162,3 +165,62 @@ def test_a_run_from_initial_conditions_is_not_retried_from_them(monkeypatch, tmp
     with pytest.raises(spice.SimulationError):
         simulation.run("", stop=1e-9, step=1.5e-12, uic=True)
     assert tried == [(1.5e-12, True), (1.0e-12, True)]
+
+
+# ngspice stand-ins for the runner: each burns CPU or sleeps, then prints the completion line
+
+def fake_ngspice(monkeypatch, tmp_path, script):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + script + f"\necho '{spice.DONE}'\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    monkeypatch.setattr(spice, "header", lambda at: "")
+    monkeypatch.setattr(spice, "netlists", lambda *args, **kwargs: "")
+
+
+BURN = "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done"
+
+
+def test_a_run_counts_its_own_cpu_in_its_thread(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, BURN)
+    before, mine = spice.Simulation.cpu_seconds, spice.Simulation.thread_cpu()
+    log, cpu = spice.Simulation("test", "burn", spice.corner("tt")).analyse("", [])
+    assert cpu > 0.02
+    assert spice.Simulation.cpu_seconds - before == pytest.approx(cpu)
+    assert spice.Simulation.thread_cpu() - mine == pytest.approx(cpu)
+
+
+def test_runs_in_other_threads_are_not_counted_in_this_one(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, BURN)
+    found = {}
+
+    def burn(name, runs):
+        start = spice.Simulation.thread_cpu()
+        total = sum(spice.Simulation("test", f"{name}{index}", spice.corner("tt")).analyse("", [])[1]
+                    for index in range(runs))
+        found[name] = (total, spice.Simulation.thread_cpu() - start)
+
+    before = spice.Simulation.cpu_seconds
+    workers = [threading.Thread(target=burn, args=("one", 1)), threading.Thread(target=burn, args=("three", 3))]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    for total, counted in found.values():
+        assert counted == pytest.approx(total)
+    assert found["three"][0] > 2 * found["one"][0]
+    assert spice.Simulation.cpu_seconds - before == pytest.approx(found["one"][0] + found["three"][0])
+
+
+def test_a_run_past_its_minutes_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, "sleep 5")
+    with pytest.raises(spice.SimulationError, match="ran out"):
+        spice.Simulation("test", "slow", spice.corner("tt")).analyse("", [], minutes=0.005)
+
+
+def test_a_run_that_exits_non_zero_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, f"echo '{spice.DONE}'; exit 3")
+    with pytest.raises(spice.SimulationError, match="exited with 3"):
+        spice.Simulation("test", "bad", spice.corner("tt")).analyse("", [])
