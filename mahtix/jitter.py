@@ -373,11 +373,17 @@ def timing_noise(frequency, phase_noise, f0, cycles, reference=REFERENCE, seed=1
 
 def run_loop(loop, dco, detector_noise=0.0, seed=2):
     """The tracking gear cycle by cycle: the divider edge's timing error against a clean reference,
-    with the oscillator's own timing noise `dco` added and white jitter at the detector's input. The
-    fine code follows the decisions as the logic does, with the integral's fractional bits."""
+    with the oscillator's own timing noise `dco` added and jitter at the detector's input, either a
+    record of one value a cycle or the spread of a white one drawn here. The fine code follows the
+    decisions as the logic does, with the integral's fractional bits."""
     dco = np.asarray(dco, dtype=float)
-    generator = np.random.default_rng(seed)
-    jitter = detector_noise * generator.standard_normal(dco.size)
+    if np.ndim(detector_noise) == 0:
+        generator = np.random.default_rng(seed)
+        jitter = float(detector_noise) * generator.standard_normal(dco.size)
+    else:
+        jitter = np.asarray(detector_noise, dtype=float)
+        if jitter.shape != dco.shape or not np.all(np.isfinite(jitter)):
+            raise JitterError("the detector's noise record must be finite and as long as the oscillator's")
     fraction = 16
     integral = int(round(loop.code * fraction))
     decisions = np.zeros(dco.size + loop.latency)
@@ -398,6 +404,24 @@ def run_loop(loop, dco, detector_noise=0.0, seed=2):
             integral = min(max(integral - int(decision * loop.ki * fraction), 0), 1023 * fraction)
         drift += step * path.advance(loop.code - code)
     return error, seen
+
+
+def independent_records(frequency, sources, f0, cycles, seeds, reference=REFERENCE):
+    """One timing record a source, each from its own phase noise L(f) and its own fixed seed, so that
+    the sources add in power. A seed used twice fails, because those sources would add in amplitude."""
+    if set(sources) != set(seeds):
+        raise JitterError(f"sources {sorted(sources)} and seeds {sorted(seeds)} do not match")
+    drawn = [int(seeds[name]) for name in sources]
+    if len(set(drawn)) != len(drawn):
+        raise JitterError(f"two sources share a seed: {dict(seeds)}")
+    return {name: timing_noise(frequency, level, f0, cycles, reference, seed=seeds[name]) for name, level in sources.items()}
+
+
+def white_record(spread, cycles, seed):
+    """White timing noise of the given spread, one value a reference cycle, from its own seed."""
+    if not math.isfinite(float(spread)) or spread < 0:
+        raise JitterError(f"a timing spread must be finite and not negative, got {spread!r}")
+    return float(spread) * np.random.default_rng(seed).standard_normal(int(cycles))
 
 
 def linear_error_transfer(frequency, loop, detector_gain):
@@ -461,3 +485,100 @@ def loop_bandwidth(frequency, in_loop, free_running, per_decade=10):
     low, high = np.log(ratios[k - 1]) if ratios[k - 1] > 0 else -700.0, np.log(ratios[k])
     share = (np.log(0.5) - low) / (high - low)
     return float(np.exp(np.log(centres[k - 1]) + share * np.log(centres[k] / centres[k - 1])))
+
+
+# Bias lines and switching points
+
+def frequency_phase_noise(frequency, frequency_psd):
+    """L(f) of a one-sided frequency noise S_f in Hz^2/Hz: S_f / (2 f^2)."""
+    frequency = np.asarray(frequency, dtype=float)
+    frequency_psd = np.asarray(frequency_psd, dtype=float)
+    if frequency.shape != frequency_psd.shape or np.any(frequency <= 0) or np.any(frequency_psd < 0):
+        raise JitterError("frequency noise needs positive frequencies and one value, not negative, at each")
+    return frequency_psd / (2 * frequency ** 2)
+
+
+def spot(frequency, psd, at):
+    """A PSD read at one frequency, interpolated on log axes."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.shape != psd.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise JitterError("a spectrum needs rising frequencies and one value at each")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise JitterError(f"{at:.3g} Hz lies outside the spectrum's {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(np.maximum(psd, 1e-300)))))
+
+
+def window_frequency(crossings, start, end, least=3):
+    """Mean frequency from the rising crossings inside [start, end]."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise JitterError("crossings must be finite and rising")
+    inside = crossings[(crossings >= start) & (crossings <= end)]
+    if inside.size < least:
+        raise JitterError(f"{inside.size} crossings between {start:.4g} and {end:.4g} s, fewer than {least}")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def line_sensitivities(crossings, steps, window):
+    """The oscillator's frequency change per volt on each line, from a run in which each line is held
+    in turn at two offsets: steps is a list of (line, offset in V, start, end), and the frequency is read
+    over the last `window` seconds of each. Returns {line: Hz/V} from the difference of its two holds."""
+    found = {}
+    for line, offset, start, end in steps:
+        if end - window < start:
+            raise JitterError(f"the hold of {line} from {start:.4g} to {end:.4g} s is shorter than its window")
+        found.setdefault(line, []).append((float(offset), window_frequency(crossings, end - window, end)))
+    sensitivities = {}
+    for line, points in found.items():
+        if len(points) != 2 or points[0][0] == points[1][0]:
+            raise JitterError(f"{line} needs exactly two holds at different offsets, got {points}")
+        (low, f_low), (high, f_high) = sorted(points)
+        sensitivities[line] = (f_high - f_low) / (high - low)
+    if not sensitivities:
+        raise JitterError("no line was stepped")
+    return sensitivities
+
+
+def fit_resistance(resistances, levels, target):
+    """The resistance at which a node reaches target, interpolated on log resistance between the two
+    swept values that bracket it. The sweep must move the node one way only."""
+    resistances = np.asarray(resistances, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if resistances.shape != levels.shape or resistances.size < 2 or not np.all(np.isfinite(levels)):
+        raise JitterError("the sweep needs at least two resistances, each with one finite level")
+    if np.any(resistances <= 0) or np.any(np.diff(resistances) <= 0):
+        raise JitterError("the swept resistances must be positive and rising")
+    steps = np.diff(levels)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise JitterError("the node does not move one way over the sweep")
+    if not min(levels[0], levels[-1]) <= target <= max(levels[0], levels[-1]):
+        raise JitterError(f"the target {target:.6g} V lies outside the sweep's {levels.min():.6g} to {levels.max():.6g} V")
+    order = np.argsort(levels)
+    return float(np.exp(np.interp(target, levels[order], np.log(resistances[order]))))
+
+
+def decision_timing(frequency, voltage_psd, slew, window=None):
+    """Timing noise of a decision: the rms of a node's noise voltage over the slew of the signal that
+    crosses there. Without a window the noise is integrated over the whole spectrum. With one, only the
+    noise that builds up within `window` seconds counts, each frequency weighted by 4 sin^2(pi f T) and
+    by its mean of 2 above 1 / 2T, where the spectrum's grid cannot follow it."""
+    frequency = np.asarray(frequency, dtype=float)
+    voltage_psd = np.asarray(voltage_psd, dtype=float)
+    if frequency.shape != voltage_psd.shape or frequency.size < 8 or np.any(np.diff(frequency) <= 0):
+        raise JitterError("the noise needs at least eight rising frequencies and one value at each")
+    if not np.all(np.isfinite(voltage_psd)) or np.any(voltage_psd < 0):
+        raise JitterError("a noise PSD must be finite and not negative")
+    slew = abs(float(slew))
+    if not math.isfinite(slew) or slew == 0:
+        raise JitterError(f"the slew at the decision must be finite and not zero, got {slew!r}")
+    weight = np.ones_like(frequency)
+    if window is not None:
+        window = _positive("window", window)
+        weight = np.where(frequency * window < 0.5, 4 * np.sin(np.pi * frequency * window) ** 2, 2.0)
+    weighted = voltage_psd * weight
+    total = integrate.trapezoid(weighted, frequency)
+    # The spectrum must have rolled off at its top, so that the rest adds little
+    if total <= 0 or weighted[-1] * frequency[-1] > 0.05 * total:
+        raise JitterError("the noise has not rolled off by the top of its spectrum")
+    return math.sqrt(total) / slew
