@@ -289,7 +289,7 @@ def lines_body(at, presets, state, stepped, code=(BAND, FINE)):
             if name == line:
                 points += [(begin, level), (begin + edge, level + offset), (end, level + offset), (end + edge, level)]
         pairs = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
-        sources.append(f"Vl{line} {LINES[line]} 0 PWL({pairs})")
+        sources.append(f"Vhold_{line} {LINES[line]} 0 PWL({pairs})")
     return "\n".join([dco.body(at, code, presets=presets), *sources]), steps, start + edge
 
 
@@ -319,7 +319,7 @@ def pref_run(at, presets, state, code=(BAND, FINE)):
     for _, offset, begin, end in steps:
         points += [(begin, points[-1][1]), (begin + edge, level + offset)]
     pairs = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
-    text = "\n".join([dco.body(at, code, presets=presets), f"Vlpref {LINES['pref']} 0 PWL({pairs})"])
+    text = "\n".join([dco.body(at, code, presets=presets), f"Vhold_pref {LINES['pref']} 0 PWL({pairs})"])
     simulation = spice.Simulation(BENCH, f"pref_{dco.tag(at)}_b{code[0]}_f{code[1]}", at, dco.LEVELS)
     result = simulation.run(text, save=["v(xdco.ring1p)", "v(xdco.ring1n)"], stop=steps[-1][3], step=RING_STEP_S,
                             floor=dco.STEP_FLOOR_S)

@@ -441,7 +441,7 @@ def synthetic_ring(bench, frequency, fine_shift, delay_per_kick, running=True, t
         swing = amplitude * np.sin(phase - (stage - 1) * np.pi / 4)
         waves[f"v(xdco.ring{stage}p)"] = 0.57 + swing
         waves[f"v(xdco.ring{stage}n)"] = 0.57 - swing
-    for node in ("nbias", "pbias", "pref"):
+    for node in ("nbias", "pbias", "pref", "nbias_fb", "pbias_fb"):
         waves[f"v(xdco.{node})"] = np.full(time.size, 0.3)
     return SimpleNamespace(waves=waves), kicks, step_at
 
@@ -484,3 +484,202 @@ def test_ring_figures_fail_on_a_ring_that_does_not_run():
     result, kicks, step_at = synthetic_ring(bench, 4e9, 0.01, 0.0, running=False)
     with pytest.raises((SimulationError, MeasureError, JitterError)):
         bench.ring_figures(result, kicks, step_at)
+
+
+# Independent sources
+
+def test_two_independent_sources_add_in_power():
+    # Flat phase noise gives white timing noise, whose spread a record holds well; the same seed would
+    # give 7/5 of the root sum of squares
+    frequency = np.geomspace(1e3, 2e8, 400)
+    levels = {"first": np.full(frequency.size, 9e-14), "second": np.full(frequency.size, 16e-14)}
+    records = jitter.independent_records(frequency, levels, F0, 2 ** 16, {"first": 31, "second": 32})
+    spreads = {name: float(np.std(values)) for name, values in records.items()}
+    combined = float(np.std(records["first"] + records["second"]))
+    expected = math.hypot(spreads["first"], spreads["second"])
+    print(f"spreads {spreads}, combined {combined:.4g} s against the root sum of squares {expected:.4g} s")
+
+    assert spreads["second"] / spreads["first"] == pytest.approx(4 / 3, rel=0.05)
+    assert combined == pytest.approx(expected, rel=0.03)
+    assert combined < 0.8 * (spreads["first"] + spreads["second"])
+
+
+def test_sources_that_share_a_seed_fail():
+    frequency = np.geomspace(1e3, 2e8, 400)
+    level = jitter.white_phase_noise(frequency, F0, 0.03 * PS)
+    with pytest.raises(JitterError):
+        jitter.independent_records(frequency, {"first": level, "second": level}, F0, 2 ** 12, {"first": 5, "second": 5})
+    with pytest.raises(JitterError):
+        jitter.independent_records(frequency, {"first": level}, F0, 2 ** 12, {"second": 5})
+
+
+def test_white_record_has_its_spread_and_refuses_a_negative_one():
+    record = jitter.white_record(0.1 * PS, 2 ** 16, 3)
+
+    assert float(np.std(record)) == pytest.approx(0.1 * PS, rel=0.02)
+    with pytest.raises(JitterError):
+        jitter.white_record(-0.1 * PS, 1024, 3)
+
+
+def test_loop_refuses_a_detector_record_of_the_wrong_length():
+    loop = jitter.Loop(F0, 0.28e6)
+    with pytest.raises(JitterError):
+        jitter.run_loop(loop, np.zeros(2048), np.zeros(1024))
+
+
+# Bias lines
+
+def test_frequency_noise_of_572_hz_gives_minus_68_dbc_at_1_mhz():
+    level = jitter.frequency_phase_noise(np.array([1e6, 2e6]), np.array([572.0 ** 2, 572.0 ** 2]))
+
+    assert 10 * np.log10(level[0]) == pytest.approx(-67.86, abs=0.02)
+    assert level[1] == pytest.approx(level[0] / 4, rel=1e-9)
+    with pytest.raises(JitterError):
+        jitter.frequency_phase_noise(np.array([0.0, 1e6]), np.array([1.0, 1.0]))
+    with pytest.raises(JitterError):
+        jitter.frequency_phase_noise(np.array([1e5, 1e6]), np.array([1.0]))
+
+
+def test_spot_reads_a_power_law_between_its_points():
+    frequency = np.geomspace(1e3, 1e9, 7)
+
+    assert jitter.spot(frequency, 1e-12 / frequency, 3e5) == pytest.approx(1e-12 / 3e5, rel=1e-9)
+    with pytest.raises(JitterError):
+        jitter.spot(frequency, 1e-12 / frequency, 1e10)
+    with pytest.raises(JitterError):
+        jitter.spot(frequency[::-1], 1e-12 / frequency, 1e5)
+
+
+def held_crossings(base, holds, stop, step=1e-13):
+    # Rising crossings of a ring whose frequency is base plus each hold's change, holds as (start, end, df)
+    time = np.arange(0, stop, step)
+    rate = np.full(time.size, base)
+    for start, end, change in holds:
+        rate[(time >= start) & (time < end)] += change
+    phase = np.concatenate(([0.0], np.cumsum(rate[1:] * step)))
+    return np.interp(np.arange(1, int(phase[-1]) + 1), phase, time)
+
+
+@pytest.mark.parametrize("first", [+1, -1])
+def test_line_sensitivities_known_answer_in_either_order(first):
+    # nbias at -1.4 GHz/V and pbias at -3 GHz/V, stepped by 3 mV, the positive step first or second
+    steps, holds, start = [], [], 2e-9
+    for line, gain in (("nbias", -1.4e9), ("pbias", -3.0e9)):
+        for offset in (first * 3e-3, -first * 3e-3):
+            steps.append((line, offset, start, start + 1.5e-9))
+            holds.append((start, start + 1.5e-9, gain * offset))
+            start += 1.5e-9
+    found = jitter.line_sensitivities(held_crossings(4e9, holds, start), steps, 1e-9)
+
+    assert found["nbias"] == pytest.approx(-1.4e9, rel=0.03)
+    assert found["pbias"] == pytest.approx(-3.0e9, rel=0.03)
+
+
+def test_line_sensitivities_refuse_a_missing_hold_or_a_short_one():
+    crossings = held_crossings(4e9, [], 6e-9)
+    with pytest.raises(JitterError):
+        jitter.line_sensitivities(crossings, [("nbias", 3e-3, 2e-9, 3.5e-9)], 1e-9)
+    with pytest.raises(JitterError):
+        jitter.line_sensitivities(crossings, [("nbias", 3e-3, 2e-9, 2.5e-9), ("nbias", -3e-3, 2.5e-9, 3e-9)], 1e-9)
+    with pytest.raises(JitterError):
+        jitter.line_sensitivities(crossings, [], 1e-9)
+
+
+def test_window_frequency_known_answer_and_too_few_crossings():
+    crossings = np.arange(20) * 250e-12
+
+    assert jitter.window_frequency(crossings, 0.0, 2e-9) == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(JitterError):
+        jitter.window_frequency(crossings, 0.0, 0.3e-9)
+    with pytest.raises(JitterError):
+        jitter.window_frequency(crossings[::-1], 0.0, 2e-9)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_fit_resistance_finds_the_level_whether_it_rises_or_falls(sign):
+    # pref moving as 0.3 V + 20 mV a decade of resistance about 15 kohm, either way
+    resistances = np.geomspace(2e3, 500e3, 25)
+    levels = 0.3 + sign * 0.02 * np.log10(resistances / 15e3)
+
+    assert jitter.fit_resistance(resistances, levels, 0.3) == pytest.approx(15e3, rel=1e-6)
+    assert jitter.fit_resistance(resistances, levels, 0.3 + sign * 0.02) == pytest.approx(150e3, rel=1e-6)
+
+
+def test_fit_resistance_refuses_a_target_outside_the_sweep_or_a_node_that_turns():
+    resistances = np.geomspace(2e3, 500e3, 5)
+    with pytest.raises(JitterError):
+        jitter.fit_resistance(resistances, np.linspace(0.2, 0.3, 5), 0.35)
+    with pytest.raises(JitterError):
+        jitter.fit_resistance(resistances, np.array([0.2, 0.25, 0.3, 0.25, 0.2]), 0.22)
+    with pytest.raises(JitterError):
+        jitter.fit_resistance(resistances[::-1], np.linspace(0.2, 0.3, 5), 0.25)
+
+
+# Switching points
+
+def one_pole(level, pole):
+    frequency = np.geomspace(1e3, 1e14, 2201)
+    return frequency, level / (1 + (frequency / pole) ** 2)
+
+
+@pytest.mark.parametrize("slew", [+40e9, -40e9])
+def test_decision_timing_of_a_one_pole_spectrum(slew):
+    # 1e-16 V^2/Hz to a 10 GHz pole holds pi / 2 * 1e-6 V^2, 1.25 mV, so 31.3 fs at 40 mV/ps
+    frequency, psd = one_pole(1e-16, 1e10)
+    expected = math.sqrt(np.pi / 2 * 1e-6) / 40e9
+
+    assert jitter.decision_timing(frequency, psd, slew) == pytest.approx(expected, rel=0.01)
+
+
+def test_decision_timing_over_an_edge_counts_the_noise_built_up_within_it():
+    # Over a window far shorter than the pole's time constant the node builds up the current's noise,
+    # S_v(f) (2 pi f T)^2 below the pole, about 2 pi^2 f_p T of the whole
+    frequency, psd = one_pole(1e-16, 1e9)
+    whole = jitter.decision_timing(frequency, psd, 40e9)
+    edge = jitter.decision_timing(frequency, psd, 40e9, window=10e-12)
+    expected = whole * math.sqrt(4 * np.pi * 1e9 * 10e-12)
+    print(f"whole spectrum {whole / FS:.2f} fs, built up over 10 ps {edge / FS:.2f} fs, expected {expected / FS:.2f} fs")
+
+    assert edge == pytest.approx(expected, rel=0.1)
+
+
+def test_decision_timing_refuses_zero_slew_garbled_or_unfinished_noise():
+    frequency, psd = one_pole(1e-16, 1e10)
+    with pytest.raises(JitterError):
+        jitter.decision_timing(frequency, psd, 0.0)
+    with pytest.raises(JitterError):
+        jitter.decision_timing(frequency, np.where(frequency > 1e6, np.nan, psd), 40e9)
+    with pytest.raises(JitterError):
+        jitter.decision_timing(frequency[frequency < 1e10], psd[frequency < 1e10], 40e9)
+
+
+# Bench decks
+
+def test_chain_deck_holds_the_reference_high_and_stands_a_resistor_for_the_switched_capacitor():
+    bench = jitter_bench()
+    at = SimpleNamespace(vdd=0.7, params={"fallback": 0}, name="tt", temp=27)
+    state = {node: 0.5 for node in bench.RING} | {node: 0.3 for node in bench.LINES.values()}
+    gains = {"nbias": -1.4e9, "pbias": -3e9, "nbias_fb": 0.0, "pbias_fb": 0.0}
+    deck = bench.chain_body(at, state, 15e3, gains).split("\n")
+
+    assert "Vref refsrc 0 DC 0.7" in deck
+    assert "Rsc xdco.xbias.x 0 15000" in deck
+    assert not any(line.startswith("Vhpref") for line in deck)
+    assert any(line.startswith("Bfreq fnoise 0 V=(-1.4e+09)*v(xdco.nbias)+(-3e+09)*v(xdco.pbias)")
+               for line in deck)
+    assert "Vhpref xdco.pref 0 DC 0.31" in bench.chain_body(at, state, 15e3, gains, pref=0.31).split("\n")
+
+
+def test_lines_deck_steps_each_line_up_and_down_in_turn_and_holds_the_rest():
+    bench = jitter_bench()
+    at = SimpleNamespace(vdd=0.7, params={"fallback": 1}, name="tt", temp=27)
+    state = {node: 0.3 for node in bench.LINES.values()}
+    text, steps, stop = bench.lines_body(at, {}, state, ("nbias", "pbias"))
+    sources = {line.split()[0]: line for line in text.split("\n") if line.startswith("Vhold_")}
+
+    assert [(line, offset) for line, offset, _, _ in steps] == [("nbias", 3e-3), ("nbias", -3e-3), ("pbias", 3e-3),
+                                                                  ("pbias", -3e-3)]
+    assert steps[0][2] == bench.LEAD_S and stop == pytest.approx(bench.LEAD_S + 4 * bench.LINE_HOLD_S + 20e-12)
+    assert sorted(sources) == ["Vhold_nbias", "Vhold_nbias_fb", "Vhold_pbias", "Vhold_pbias_fb"]
+    assert "0.303" in sources["Vhold_nbias"] and "0.297" in sources["Vhold_pbias"]
+    assert sources["Vhold_nbias_fb"].endswith("PWL(0 0.3)")
