@@ -676,7 +676,7 @@ def report(figures):
     frequency, chain_spectra = figures["frequency"], figures["chain_spectra"]
     f0 = figures["f0"]
     print(f"{tag}: bias lines at {figures['at'].name}, {figures['at'].temp:g} C (estimate from device noise; each "
-          f"line alone, its correlation with the others left out)", flush=True)
+          f"line alone through the loop with its limit cycle, its correlation with the others left out)", flush=True)
     print(f"{tag}:   {'line':<10} {'nV/rtHz 100k':>13} {'nV/rtHz 1M':>11} {'MHz/V':>9} {'%/mV':>8} {'loop ps':>8}",
           flush=True)
     for line in LINES:
@@ -693,7 +693,8 @@ def report(figures):
           f"partial sensitivities and the DC answer", flush=True)
 
     # Sources: phase noise and share alone
-    print(f"{tag}: sources, each alone through the loop at KP {DESIGN_GAIN} (estimate from device noise)", flush=True)
+    print(f"{tag}: sources, each alone through the loop at KP {DESIGN_GAIN} with its limit cycle of "
+          f"{1e12 * figures['limit_cycle']:.2f} ps (estimate from device noise)", flush=True)
     print(f"{tag}:   {'source':<22} {'dBc/Hz 100k':>12} {'dBc/Hz 1M':>10} {'loop ps':>8}", flush=True)
     for name, value in figures["alone"].items():
         if name in figures["sources"]:
@@ -747,7 +748,7 @@ def plot(path, found):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(1, len(found), figsize=(9, 3.6), sharey=True)
+    figure, axes = plt.subplots(1, len(found), figsize=(10, 4.8), sharey=True)
     for axis, (tag, figures) in zip(np.atleast_1d(axes), found.items()):
         frequency = figures["frequency"]
         for name, level in figures["sources"].items():
@@ -766,7 +767,7 @@ def plot(path, found):
         axis.semilogx(grid, 10 * np.log10(psd * (2 * np.pi * figures["f0"]) ** 2 / 2), lw=0.6,
                       label="in the loop, time domain")
         axis.set_xlim(1e4, 1e10)
-        axis.set_ylim(-180, -40)
+        axis.set_ylim(-180, -20)
         axis.axvspan(*jitter.BAND, color="0.9")
         axis.axvline(figures["bandwidth"], color="0.4", ls="--", lw=0.8,
                      label=f"loop bandwidth, KP {DESIGN_GAIN}, {figures['bandwidth'] / 1e6:.2f} MHz")
@@ -774,7 +775,7 @@ def plot(path, found):
         axis.set_xlabel("offset (Hz)")
         axis.grid(True, alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("L(f) (dBc/Hz)")
-    np.atleast_1d(axes)[0].legend(fontsize=7)
+    np.atleast_1d(axes)[0].legend(fontsize=6, loc="lower left")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     print(f"wrote {path}", flush=True)
