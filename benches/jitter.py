@@ -381,7 +381,7 @@ def chain_run(at, state, sensitivities, resistance, code=(BAND, FINE)):
     op = printed(log, [f"v({node})" for node in [*LINES.values(), SC_NODE]], simulation.name, simulation.folder)
     frequency, spectra = read_spectra(files, NOISE_STOP, simulation.name)
 
-    # pref held: the fine DAC's and the replica's own share, and the lines' answer to pref
+    # Hold pref for the fine DAC's and the replica's own share and for the lines' answer to pref
     pref = op[f"v({LINES['pref']})"]
     held = spice.Simulation(BENCH, f"chain_held_{tag}", at, dco.LEVELS)
     held_files = noise_files(held.folder, ("frequency",))
@@ -466,7 +466,7 @@ def decision_noise(at, f0):
                                                                 "v(detector_cross)", "v(xbbpd.divb,xbbpd.vref)",
                                                                 DETECTOR_SPAN)
     # The crossing node sits near its trip point only for its own edge, vdd over the slew, so the noise
-    # that builds up within that time counts; the whole spectrum is printed as an upper bound
+    # that builds up within that time counts, and the whole spectrum is printed as an upper bound
     div_edge, input_edge = at.vdd / abs(div_slew), at.vdd / abs(input_slew)
     return {"divider": jitter.decision_timing(frequency, divider_psd, div_slew, div_edge),
             "detector": jitter.decision_timing(frequency, detector_psd, input_slew, input_edge),
@@ -506,7 +506,7 @@ def estimate(ring, frequency, spectra, op, fine_gain, fine_tau, fine_delay, chai
     cycle = jitter.cycle_jitter(last)
     h0 = jitter.isf_dc(ring["phases"], ring["sensitivity"])
 
-    # Bias chain split by its root sources: pref held leaves the fine DAC's and the replica's own
+    # Split the bias chain by root source, since pref held leaves the fine DAC's and the replica's own
     chain_spectra = chain["spectra"]
     total_chain = chain_spectra["frequency"]
     own = np.minimum(chain_spectra["frequency, pref held"], total_chain)
@@ -516,13 +516,13 @@ def estimate(ring, frequency, spectra, op, fine_gain, fine_tau, fine_delay, chai
                "fine DAC and replica": jitter.frequency_phase_noise(frequency, own)}
     total = sum(sources.values())
 
-    # Each line alone through its sensitivity, its correlation with the others left out
+    # Take each line alone through its sensitivity, without its correlation with the others
     sensitivities = dict(chain["sensitivities"])
     sensitivities["pref"] = sum(sensitivities[line] * chain["answer"][line] for line in RING_LINES)
     lines = {line: jitter.frequency_phase_noise(frequency, sensitivities[line] ** 2 * chain_spectra[line])
              for line in LINES}
 
-    # One record a source, each from its own seed; the detector and divider add white timing noise at
+    # Draw one record a source from its own seed, and the detector's and divider's white timing noise at
     # the detector's input
     noise = jitter.independent_records(frequency, sources, f0, CYCLES, {name: SOURCE_SEEDS[name] for name in sources})
     at_input = {name: jitter.white_record(decisions[name], CYCLES, SOURCE_SEEDS[name]) for name in ("detector", "divider")}
@@ -672,7 +672,7 @@ def report(figures):
     for line in lines:
         print(f"{tag}: {line}", flush=True)
 
-    # Lines: noise, sensitivity and share alone
+    # Print each line's noise, sensitivity and share
     frequency, chain_spectra = figures["frequency"], figures["chain_spectra"]
     f0 = figures["f0"]
     print(f"{tag}: bias lines at {figures['at'].name}, {figures['at'].temp:g} C (estimate from device noise; each "
@@ -692,7 +692,7 @@ def report(figures):
           f"({1e-1 * direct / f0:+.4f} %/mV), against {figures['sensitivities']['pref'] / 1e6:.2f} MHz/V from the "
           f"partial sensitivities and the DC answer", flush=True)
 
-    # Sources: phase noise and share alone
+    # Print each source's phase noise and share
     print(f"{tag}: sources, each alone through the loop at KP {DESIGN_GAIN} with its limit cycle of "
           f"{1e12 * figures['limit_cycle']:.2f} ps (estimate from device noise)", flush=True)
     print(f"{tag}:   {'source':<22} {'dBc/Hz 100k':>12} {'dBc/Hz 1M':>10} {'loop ps':>8}", flush=True)
@@ -753,7 +753,7 @@ def plot(path, found):
         frequency = figures["frequency"]
         for name, level in figures["sources"].items():
             axis.semilogx(frequency, 10 * np.log10(level), label=f"free running, {name}")
-        # White timing noise at the detector's input, as the phase noise it would be on the divider edge
+        # Draw the detector's and divider's white timing noise as the phase noise it would be on the divider edge
         below = frequency < jitter.REFERENCE / 2
         for name in ("detector", "divider"):
             level = (2 * np.pi * figures["f0"]) ** 2 * figures["decisions"][name] ** 2 / jitter.REFERENCE
