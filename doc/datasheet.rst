@@ -360,14 +360,18 @@ Jitter budget
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter below is an estimate from device noise and simulated sensitivities, on the schematic. ``make jitter`` runs ``python3 benches/jitter.py --corner ss --workers $(JITTER_WORKERS) --plot doc/plots/jitter_ss.png`` (two modes side by side unless you set ``JITTER_WORKERS=1``), and the model bench can call the same estimate through ``budget(at)``. In each mode the bench takes these steps at band 5, fine 512, which runs at 4.05 GHz in reduced swing at ss, 125 C. The band and code are constants of the bench, not searched, and the bench prints how far the ring runs from 4.0 GHz so that you can see when a resized core has moved them.
 
 1. The bias settles without the ring, as in the dco bench.
-2. One ring transient from that state gives the frequency, the differential slope of stage 2 where it crosses and the voltage of every ring node at that instant, then the delay caused by 24 charge kicks of 1.5 fC of alternating sign on ring2p at scattered phases (the impulse sensitivity function), then a fine step of 128 codes up and back, each held 10 ns.
-3. A .noise and .ac of the oscillator frozen at that instant (every ring node held by a source, sc_bias left out and pref held at its mean, the sparse solver) give the short-circuit noise current of stage 2's outputs, the sum of the noise currents of all eight ring nodes, the noise on nbias and pbias and the differential capacitance of stage 2.
+2. One ring transient from that state gives the frequency, the differential slope of stage 2 where it crosses and the voltage of every ring node and bias line at that instant, then the delay caused by 24 charge kicks of 1.5 fC of alternating sign on ring2p at scattered phases (the impulse sensitivity function), then a fine step of 128 codes up and back, each held 10 ns.
+3. A second ring transient holds every line that the cells see (nbias, pbias, nbias_fb, pbias_fb) by a source at its mean and moves each line by +3 mV and -3 mV in turn, 1.5 ns each, read over the last 1 ns. The difference of the two holds is the line's partial sensitivity, the other lines held. In reduced swing the fallback lines sit at the rails behind their switches, so they are held but not stepped.
+4. A third ring transient holds pref and moves it by +3 mV and -3 mV for 10 ns each, read over the last 2 ns, with every other line answering as the circuit does. It checks the partial sensitivities and the lines' DC answer to pref below.
+5. A .noise and .ac of the oscillator frozen at stage 2's crossing (every ring node held by a source, sc_bias left out and every bias line held noiseless at its mean, the sparse solver) give the short-circuit noise current of stage 2's outputs, the sum of the noise currents of all eight ring nodes and the differential capacitance of stage 2. This run counts the ring's own devices and nothing else.
+6. The bias chain runs with sc_bias in it. Its switched capacitor C1 stands as a resistor from its integrating node x to ground, with the reference held high so that the charge switch N7 is off and the reset switch N8 holds C1's top at ground. Operating points over 2 to 500 kohm give the resistance at which pref equals its mean in the ring transient. A .noise of that deck, the ring frozen and the lines free, gives the noise of every line and of a behavioural output that sums each line's voltage times its partial sensitivity. Lines driven by one source therefore add with their correlation, and each device is counted once. The same deck with pref held gives the fine DAC's and the replica's own share, and the difference is sc_bias's. Two operating points with pref moved by 3 mV either way give the lines' DC answer to pref.
+7. The divider runs at N = 16, clocked at the ring's frequency and loaded by the detector, and gives the slew of div and of the detector's inverted input against its reference at their crossings. A .noise of div with the divider's output inverter held at its trip point, and one of the detector's inverted input against its reference with div held where the two meet and the reference high, give the noise at each decision. The noise that builds up over the node's own edge (the supply over the slew) divided by the slew is the timing noise of that decision, white from one reference cycle to the next.
 
 The fine gain is the settled one. The frequency of every whole period around the step up and back is fitted with a base, a linear drift and a first-order response to each step after a dead time (``settled_step`` in ``mahtix/loop_measure.py``, seeded by the loop bench's ``step_time_constant``). The bench prints the gain read over the last 3 ns of each hold beside it.
 
-The white noise of stage 2 sets a drifting Brownian ramp, whose last-passage time across the crossing is integrated numerically (the distribution is derived for a path that drifts away from the barrier once past it). Its spread is the single-stage jitter, the cycle jitter is that spread times the square root of eight, and L(f) = f0³ σc² / f². The slow noise of all eight nodes, flicker and the bias lines, enters through the DC term of the impulse sensitivity function. Both are turned into timing noise at the reference rate and run through a seeded time-domain model of the tracking gear (KI = 1/16 code, two reference cycles of latency, the settled fine gain), whose output is integrated from 100 kHz to 100 MHz. The model's fine path holds each code for a reference cycle and answers it with the fitted dead time and first-order pole, both taken exactly over the cycle. The loop runs at KP = 2, 4 and 8 codes, and the specification's rows take KP = 4, the logic's own. The loop's bandwidth is read from the in-loop curve as the lowest offset at which the in-loop timing noise, summed in tenth-of-a-decade bands, rises to half the free-running noise. The loop linearised with the detector gain of its own input jitter is printed beside it. The first-passage form, the last-passage form and its Monte Carlo check are in ``tests/test_jitter.py``. The worked examples of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time" (Section V.B) give 1.1 and 2.6 ps of first-passage cycle jitter, which the tests reproduce, and 2 and 4 ps of last-passage cycle jitter, which a drifting ramp does not: at their noise levels the two forms agree within 0.01 %. The paper's equation 23 as printed, whose inner term drifts towards the barrier, puts the crossing at 1.5 stage delays with 0.71 times the first-passage spread at low noise.
+The white noise of stage 2 sets a drifting Brownian ramp, whose last-passage time across the crossing is integrated numerically (the distribution is derived for a path that drifts away from the barrier once past it). Its spread is the single-stage jitter, the cycle jitter is that spread times the square root of eight, and L(f) = f0³ σc² / f². The slow noise of all eight nodes, the ring's flicker with its lines held, enters through the DC term of the impulse sensitivity function. The bias chain's frequency noise S_f gives L(f) = S_f / 2f². Each source is turned into timing noise at the reference rate with its own fixed seed, so that independent sources add in power, and the detector's and divider's timing noise is added at the detector's input. All run through a seeded time-domain model of the tracking gear (KI = 1/16 code, two reference cycles of latency, the settled fine gain), whose output is integrated from 100 kHz to 100 MHz. The model's fine path holds each code for a reference cycle and answers it with the fitted dead time and first-order pole, both taken exactly over the cycle. The loop runs at KP = 2, 4 and 8 codes, and the specification's rows take KP = 4, the logic's own. The loop's bandwidth is read from the in-loop curve as the lowest offset at which the in-loop timing noise, summed in tenth-of-a-decade bands, rises to half the free-running noise. The loop linearised with the detector gain of its own input jitter is printed beside it. The first-passage form, the last-passage form and its Monte Carlo check are in ``tests/test_jitter.py``. The worked examples of "A Novel Model on Phase Noise of Ring Oscillator Based on Last Passage Time" (Section V.B) give 1.1 and 2.6 ps of first-passage cycle jitter, which the tests reproduce, and 2 and 4 ps of last-passage cycle jitter, which a drifting ramp does not: at their noise levels the two forms agree within 0.01 %. The paper's equation 23 as printed, whose inner term drifts towards the barrier, puts the crossing at 1.5 stage delays with 0.71 times the first-passage spread at low noise.
 
-The figures below come from one run of ``make jitter JITTER_WORKERS=2`` at ss on commit 99a3aaf with the bench's point moved to band 5, fine 512 (this commit), with the two modes side by side. All are estimates from device noise on the schematic.
+The figures below come from one run of ``make jitter JITTER_WORKERS=2`` at ss on commit eab6925, with the two modes side by side. All are estimates from device noise on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -375,67 +379,138 @@ The figures below come from one run of ``make jitter JITTER_WORKERS=2`` at ss on
    * - Figure at ss, 125 C, 0.665 V
      - Reduced swing (200 mV)
      - Fallback (400 mV)
-   * - Frequency at band 5, fine 512
-     - 4.051 GHz
-     - 4.219 GHz
+   * - Frequency at band 5, fine 512, free and with every ring line held
+     - 4.0513 and 4.0511 GHz
+     - 4.2191 and 4.2202 GHz
    * - Stage 2 slope at its crossing, differential
      - 3.87 mV/ps
      - 8.28 mV/ps
    * - Differential capacitance of stage 2
      - 157.7 fF
-     - 157.3 fF
-   * - White differential noise current of stage 2
-     - 24.3 pA/rtHz
-     - 30.2 pA/rtHz
+     - 158.3 fF
+   * - White differential noise current of stage 2, lines held
+     - 24.1 pA/rtHz
+     - 26.1 pA/rtHz
    * - Single-stage jitter, first passage and last passage
-     - 156.6 and 156.6 fs
-     - 89.2 and 89.2 fs
+     - 155.5 and 155.5 fs
+     - 76.6 and 76.6 fs
    * - Cycle jitter of the free-running ring
-     - 0.443 ps
-     - 0.252 ps
-   * - Noise on pbias and on nbias at 1 MHz (``pbias_noise_rs_nv_1mhz``, ``pbias_noise_fb_nv_1mhz``)
-     - 44.8 and 10.3 nV/rtHz
-     - 24.0 and 10.3 nV/rtHz
+     - 0.440 ps
+     - 0.217 ps
    * - DC term of the impulse sensitivity function
      - -0.058 ps/fC
      - -0.044 ps/fC
+   * - Resistor standing for sc_bias's C1, fitted to pref = 0.2863 V
+     - 14.91 kohm
+     - 14.91 kohm
    * - Fine gain settled, fitted (``fine_gain_rs_mhz``, ``fine_gain_fb_mhz``)
      - 0.2864 MHz a code
      - 0.3294 MHz a code
    * - Fine step's dead time and time constant, fitted
      - 0.90 and 2.27 ns
      - 0.39 and 1.01 ns
-   * - Fine gain read over the last 3 ns of each 10 ns hold
-     - 0.2700 MHz a code
-     - 0.3318 MHz a code
    * - Free-running ring, 100 kHz to 100 MHz
-     - 27.6 ps
-     - 21.2 ps
-   * - Loop at KP = 4 with the ring's white noise alone
-     - 4.63 ps
-     - 3.00 ps
-   * - Loop at KP = 4 with the slow noise through the ISF alone
-     - 3.26 ps
-     - 2.83 ps
+     - 157.4 ps
+     - 161.4 ps
    * - Loop at KP = 4 without noise (its limit cycle, not random jitter)
      - 2.38 ps
      - 2.29 ps
-   * - Random jitter at KP = 2, step of 0.57 and 0.62 ps a reference cycle (``rj_rs_kp2_ps``, ``rj_fb_kp2_ps``)
-     - 14.1 ps (linearised 15.8 ps)
-     - 6.50 ps (linearised 9.33 ps)
-   * - Random jitter at KP = 4, step of 1.13 and 1.25 ps a reference cycle (``rj_rs_ps``, ``rj_fb_ps``)
-     - 8.41 ps (linearised 9.19 ps)
-     - 4.89 ps (linearised 5.44 ps)
-   * - Random jitter at KP = 8, step of 2.26 and 2.50 ps a reference cycle (``rj_rs_kp8_ps``, ``rj_fb_kp8_ps``)
-     - 7.63 ps (linearised 6.12 ps)
-     - 5.78 ps (linearised 3.66 ps)
-   * - Loop bandwidth from the in-loop curve at KP = 2, 4 and 8 (KP = 4 is ``loop_bandwidth_rs_mhz``, ``loop_bandwidth_fb_mhz``)
-     - 0.843, 2.554 and 4.933 MHz
-     - 1.750, 4.540 and 6.459 MHz
-   * - Loop bandwidth of the linearised loop at KP = 2, 4 and 8
-     - 0.500, 0.876 and 2.361 MHz
-     - 0.586, 1.109 and 2.966 MHz
+   * - Random jitter at KP = 2, 4 and 8 (``rj_rs_kp2_ps``, ``rj_rs_ps``, ``rj_rs_kp8_ps`` and the fallback's)
+     - 493.3, 157.6 and 55.2 ps
+     - 290.2, 107.4 and 50.1 ps
+   * - Loop bandwidth from the in-loop curve at KP = 2, 4 and 8
+     - 0.057, 0.088 and 0.901 MHz
+     - 0.069, 0.309 and 1.053 MHz
 
-Every random jitter figure holds the reference and the divider at the plan's 1.0 ps, added root-sum-square, because they have no noise estimate yet. Both rows of the specification (5.0 and 4.0 ps) are still missed at KP = 4, by 3.4 ps in reduced swing and 0.9 ps in fallback. The model bench in the same signoff run read 8.55 and 5.11 ps at its own band and fine step. With the replica's ladders at a fortieth of their resistance and the wider amplifier pair, the noise on pbias at 1 MHz fell from 142.6 to 44.8 nV/rtHz in reduced swing, and the slow noise through the DC term of the impulse sensitivity function fell from 11.9 to 3.3 ps, below the ring's white noise (4.6 ps). The faster replica loop took the fine step's time constant at ss from 3.34 to 2.27 ns and lifted the loop's bandwidth at KP = 4 from 0.96 to 2.6 MHz. In reduced swing the estimate still falls from KP = 4 to KP = 8 (8.41 to 7.63 ps), while in fallback KP = 4 is the best of the three (4.89 ps), so the logic's KP stays at 4. The white noise of the cells and the limit cycle are now of the size of the slow noise, so the ring's power is the lever that remains. The fallback point runs at 4.22 GHz, 5.5 % above 4.0 GHz, since band 5, fine 512 is the reduced-swing point.
+The oscillator's sensitivity to each line and the noise on it are given below. Each line's share is that line's noise alone through its sensitivity and the loop at KP = 4, with the loop's limit cycle and without its correlation with the other lines. pref reaches the ring only through nbias and pbias, so its sensitivity is composed from their partial sensitivities and their DC answer to pref. The transient that moves pref with the lines answering reads -12.61 GHz/V in reduced swing and -15.12 GHz/V in fallback, within 6 % of the composed value.
 
-Note the limits of the estimate: sc_bias's own noise is left out, the fine DAC's step errors are not modelled, the noise of the frozen instant at stage 2's crossing stands for the whole cycle, and the fine path's response is fitted at one band and code. ``doc/plots/jitter_ss.png`` shows the phase noise by source, the in-loop curves at KP = 4 and the bandwidth. The ngspice runs took 273 s of one core in reduced swing and 234 s in fallback (bias settling 142 and 104 s, the ring transient 127 and 128 s at a 1 ps step, the noise analyses 4 and 2 s).
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Noise at 100 kHz and 1 MHz, reduced swing
+     - Sensitivity, reduced swing
+     - Share, reduced swing
+     - Noise at 100 kHz and 1 MHz, fallback
+     - Sensitivity, fallback
+     - Share, fallback
+   * - nbias
+     - 74.3 and 64.1 nV/rtHz
+     - -0.137 %/mV
+     - 9.5 ps
+     - 74.3 and 64.1 nV/rtHz
+     - -0.069 %/mV
+     - 2.8 ps
+   * - pbias
+     - 149.4 and 123.7 nV/rtHz
+     - -0.295 %/mV
+     - 155.4 ps
+     - 105.3 and 88.2 nV/rtHz
+     - -0.275 %/mV
+     - 66.0 ps
+   * - pref
+     - 84.4 and 77.0 nV/rtHz
+     - -0.329 %/mV
+     - 76.7 ps
+     - 84.4 and 77.0 nV/rtHz
+     - -0.366 %/mV
+     - 84.7 ps
+   * - nbias_fb
+     - held off
+     - not stepped
+     - none
+     - 75.1 and 65.1 nV/rtHz
+     - -0.036 %/mV
+     - 2.3 ps
+   * - pbias_fb
+     - held off
+     - not stepped
+     - none
+     - 105.4 and 88.2 nV/rtHz
+     - -0.136 %/mV
+     - 15.7 ps
+
+The estimate adds the sources below, each from its own seed. The bias chain is split by the devices that make its noise: sc_bias (everything that reaches the lines through pref) and the fine DAC and the replica with pref held. Each share is the source alone through the loop at KP = 4, with the loop's limit cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - L(f) at 100 kHz and 1 MHz, reduced swing
+     - Share, reduced swing
+     - L(f) at 100 kHz and 1 MHz, fallback
+     - Share, fallback
+   * - The ring's white noise (last passage)
+     - -58.9 and -78.9 dBc/Hz
+     - 4.59 ps
+     - -64.5 and -84.5 dBc/Hz
+     - 2.78 ps
+   * - The ring's flicker through the ISF, lines held
+     - -70.7 and -98.8 dBc/Hz
+     - 2.24 ps
+     - -70.8 and -99.1 dBc/Hz
+     - 2.21 ps
+   * - sc_bias
+     - -42.0 and -62.8 dBc/Hz
+     - 79.3 ps
+     - -40.7 and -61.5 dBc/Hz
+     - 88.2 ps
+   * - Fine DAC and replica
+     - -44.2 and -68.8 dBc/Hz
+     - 49.2 ps
+     - -45.2 and -71.3 dBc/Hz
+     - 24.3 ps
+   * - Detector, 0.119 ps at its input
+     - white
+     - 2.32 ps
+     - white
+     - 2.27 ps
+   * - Divider, 0.102 ps at the detector's input
+     - white
+     - 2.33 ps
+     - white
+     - 2.28 ps
+
+Both rows of the specification (5.0 and 4.0 ps) are missed at KP = 4 by about 30 times, and the bias chain sets the estimate. The earlier estimate of 8.41 and 4.89 ps held pref with an ideal source and saw nbias and pbias only through the eight ring nodes' currents. sc_bias puts 77 nV/rtHz on pref at 1 MHz, and the oscillator moves -0.31 % per mV of pref, so the bias chain alone gives about -63 dBc/Hz at 1 MHz. The tracking gear's step of 1.13 ps a reference cycle cannot follow that walk, so the loop's bandwidth falls to 0.09 MHz in reduced swing and the in-loop curve follows the free-running one over most of the band. The detector (0.119 ps) and the divider (0.102 ps) are far below the ring and the bias chain, and alone they leave little beyond the limit cycle.
+
+Note the limits of the estimate. C1 stands as its mean resistor, whose noise is the resistor's, not the sampled kT/C of the switch. The detector's noise is that of its inverted input against its reference, without the input pair and the latch, and the divider's is that of its output inverter alone. The noise of the frozen instant at stage 2's crossing stands for the whole cycle, the fine DAC's step errors are not modelled, and the fine path's response is fitted at one band and code. ``doc/plots/jitter_ss.png`` shows the phase noise by source, the in-loop curves at KP = 4 and the bandwidth. The ngspice runs took 425 s of one core in reduced swing and 410 s in fallback (bias settling 146 and 110 s, the ring transient 138 and 141 s, the lines' steps 31 and 47 s, the pref step 67 and 68 s, the fit and noise analyses of the bias chain 14 and 17 s, the ring's noise 2 s, the detector and divider 27 and 26 s).
