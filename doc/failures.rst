@@ -290,6 +290,9 @@ The fitted model recovers from the step at ff more slowly than the transistors
 The clean-clone CI run takes 104 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 29767b7 took 6246 s against 60 minutes, where the run of 99a3aaf had taken 4764 s. Cause: the loop bench's run with the wire loads doubled is the last bench that signoff starts, about 53 minutes in, and it then runs alone for its 3000 s or so. Its third pass in hold adds 7.25 reference cycles of the whole deck, about 250 s, to every loop run, the flow bench adds 11 minutes of one core, and up to three scratch simulations ran beside CI for about 40 minutes. The pd_mismatch bench's cut saved 250 s a run. Fix: none yet. The loop bench's drift pass and closed run can run side by side once a short third pass has placed the divider, and its trim can follow the sequencer's search in place of all 16 codes. Run: the clean-clone CI run of commit 29767b7.
 
+The searched trim codes alone read a toggling code differently at ss
+   Symptom: a scratch check ran the sequencer's trim search with one comparator run for each code it tries, in place of the 16-code table, at the loop bench's five points. It picked the table's code (9) at tt in both modes, at ff, -40 C and at tt with the wire loads doubled, but code 6 where the table gives 5 at ss, 125 C. Cause: at ss the replica's swing sits on the comparator's threshold at code 5, which the table read as 1, 0, 1 over its last three cycles and the single run as 0, 1, 0, so the last answer differs. At tt code 8 toggles the same way and both read 0. Fix: the loop bench keeps the full table, so that the trim code and every figure at ss stay as they were. The search itself is one function (``mahtix.trim.walk``) for the table and the logic's order. Run: scratch comparator runs at the five points (schematic) on commit ffe5c41.
+
 Jitter
 ------
 
@@ -298,3 +301,13 @@ The jitter bench read less than half of the fine gain at ss
 
 The oscillator's random jitter is many times its budget at ss
    Symptom: at ss, 125 C, band 2, fine 611, the locked loop's random jitter from 100 kHz to 100 MHz is estimated at 45.4 ps in reduced swing and 29.0 ps in fallback, against 5.0 and 4.0 ps, and the DCO's part alone at 45.4 and 29.0 ps against its 2.5 ps. Cause: two effects add. First, the noise on pbias (147 nV/rtHz at 1 MHz in reduced swing, flat to about 30 MHz) drives all eight loads together, and the ring turns that common current into frequency through the DC term of its impulse sensitivity function; alone it gives 22.2 ps in the loop. Most of that noise is the thermal noise of the replica's resistor ladders, 160 to 400 kohm each: with them made noiseless in a scratch rerun of the reduced-swing noise deck, pbias carried 41 nV/rtHz at 1 MHz and the eight nodes' summed current 0.46 nA/rtHz in place of 1.69 nA/rtHz. Second, at ss the fine gain is 0.116 MHz a code, so the tracking gear's proportional step of 4 codes moves the divider 0.46 ps a reference cycle, less than the ring's own white random walk of about 1.6 ps a reference cycle (0.40 ps of cycle jitter over 16 periods), and the bang-bang loop cannot follow the oscillator (its detector sees 66 ps rms). The white noise of the delay cells alone gives 4.8 ps through the loop, and the last-passage correction is below 0.01 % at the ring's noise ratio of 0.0045. Fix: none yet. The replica's ladder noise on pbias and the fine gain at ss are to be set from this estimate when the ring and its bias are resized. Run: ``make jitter`` at ss on the schematic (estimate from device noise). The fine gain of 0.116 MHz a code was in part the bench's misreading (the entry above). With the settled gain, the fine path's delay in the loop model and the circuits of commit 2269300, the estimate at KP = 4 is 22.2 ps in reduced swing and 34.3 ps in fallback, with the slow noise through the ISF still the largest source and pbias carrying 142.6 nV/rtHz at 1 MHz.
+
+The bias chain sets the random jitter at ss
+   Symptom: with every block's device noise in the estimate, the random jitter at ss, 125 C is 157.6 ps in reduced swing and 107.4 ps in fallback at KP = 4, against 5.0 and 4.0 ps and the 8.55 and 5.11 ps printed before, and the loop's bandwidth read from the in-loop curve falls to 0.09 MHz in reduced swing. Cause: sc_bias puts 77 nV/rtHz on pref at 1 MHz, and the oscillator moves -0.31 % per mV of pref as the fine DAC and the replica answer it, about -63 dBc/Hz at 1 MHz (79.3 ps alone in the loop). With pref held, the fine DAC's and the replica's own noise on pbias and nbias still gives 49.2 ps. The walk of the phase is then faster than the tracking gear's 1.13 ps a reference cycle, so the bang-bang loop slews and its jitter grows faster than the sources' root sum of squares. The earlier estimate held pref with an ideal source and saw nbias and pbias only through the ring's node currents, where a tail change that the replica answers nets to almost zero, and it drew every record with one seed. Fix: none yet. The bias chain must be made about 30 dB quieter (no resistor in series with pref outside the amplifier's loop, a low-resistance vref ladder, a slow filter with a bypass during the bias wait, and the replica's own noise on pbias). Run: ``make jitter`` at ss on commit eab6925 (estimate from device noise, schematic).
+
+The divider's noise analysis found no operating point
+   Symptom: ``.noise`` of the TSPC divider at its switching point stopped without an operating point. Cause: its dynamic nodes reach an operating point only by source stepping, which the noise analysis does not repeat. Fix: the bench finds the point with ``op`` first and starts the noise analysis from it through ``.nodeset``. Run: scratch divider noise deck at ss, 125 C (schematic).
+
+The detector's input sweep stalls past its trip point
+   Symptom: with the reference high, the DC sweep of the detector's divider input stalled at 0.377 V, 0.57 of the supply, with the time step too small at ``xbbpd.divb``. Fix: the sweep runs from 0.4 to 0.55 of the supply around the trip point (0.338 V at ss), checked at ss alone. Run: scratch detector noise deck at ss, 125 C (schematic).
+
