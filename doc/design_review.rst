@@ -1,7 +1,7 @@
 MAHTIX design review
 ====================
 
-The plan was first reviewed before any circuit was drawn, from the specification and the plan alone. Each finding was worked as a concrete failing case and fixed in the plan (cases 1 to 10), and a second reading of the plan added cases 11 to 13. Cases 14 to 22 come from the first transistor loop, from its measured runs of the schematic and from arithmetic on its sizes. Cases 23 to 27 come from a reading of the revised plan, worked by arithmetic, case 28 from a check of the jitter model's reference paper, and cases 29 to 46 from a reading of the loop proof's schematics, benches and logs and of the revised plan. The last column names the test or run that covers each fix, or says plainly that it is not built yet. Cases 16 and 17 are open, with no fix chosen. Every row of the specification that a case leaves unmet stands in ``signoff/pending`` with its reason.
+The plan was first reviewed before any circuit was drawn, from the specification and the plan alone. Each finding was worked as a concrete failing case and fixed in the plan (cases 1 to 10), and a second reading of the plan added cases 11 to 13. Cases 14 to 22 come from the first transistor loop, from its measured runs of the schematic and from arithmetic on its sizes. Cases 23 to 27 come from a reading of the revised plan, worked by arithmetic, case 28 from a check of the jitter model's reference paper, and cases 29 to 46 from a reading of the loop proof's schematics, benches and logs and of the revised plan, and cases 47 to 58 from a reading of the runs that met the loop at every corner. The last column names the test or run that covers each fix, or says plainly that it is not built yet. Cases 16 and 17 are open, with no fix chosen. Every row of the specification that a case leaves unmet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,66 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - serious
      - A search that ends at a rail code with the comparator never changing fails, and the transistor run takes the trim code that the search picks at that corner.
      - Built. The logic fails a trim that ends at code 0, with logic bench cases. The loop bench measures the comparator's answers at its corner (``mahtix.trim``), runs the sequencer's search on them, and measures the oscillator and runs the whole deck at the code it picks. The model bench takes the same comparator run from ``mahtix.trim``.
+   * - 47
+     - The jitter bench held pref with an ideal source, so sc_bias's noise (77 nV/rtHz at 1 MHz at ss) never reached the estimate, which read 8.55 ps where the bias chain alone gives tens of picoseconds.
+     - serious
+     - Every block's device noise in the estimate, with a table of sources, then a quiet bias chain.
+     - Estimate built: the jitter bench puts sc_bias's switched capacitor in the noise deck as its fitted resistor and applies every bias line through the oscillator's measured sensitivity to it (157.6 ps in reduced swing, 107.4 ps in fallback at ss, ``make jitter`` on commit eab6925). The quiet bias chain is not built yet.
+   * - 48
+     - Every noise record was drawn with one seed, so the sources added in amplitude.
+     - serious
+     - One fixed seed a source, and a pytest case of two independent sources.
+     - Built: ``mahtix.jitter.independent_records``, with a pytest case whose spread is the root sum of squares within 3 %.
+   * - 49
+     - nbias and the fallback lines reached the estimate only through the ring's node currents, and the detector and divider had a 1.0 ps allotment.
+     - serious
+     - Measured sensitivities to every line, and the detector's and divider's noise from ``.noise``.
+     - Built in the jitter bench: two transients at the corner move each line by 3 mV, and the detector and divider are analysed at their switching points (0.12 and 0.10 ps at the detector's input at ss). The detector's input pair and latch, the divider's earlier stages and the reference buffer are not in it yet.
+   * - 50
+     - The fine DAC's elements recharge from nbias when a line turns on, so a code step's first answer is larger than its settled one (step_agreement 74.4 % at ff).
+     - serious
+     - Current-steering elements with make-before-break drive, and a DAC step bench.
+     - Not built yet.
+   * - 51
+     - One fin per LSB in the DAC's binary sinks gives a unary carry 3 to 5 LSB of sigma under mismatch.
+     - serious
+     - About 8 fins per LSB at the same current density.
+     - Not built yet (``case_carry_under_mismatch`` pending).
+   * - 52
+     - The replica's one-stage amplifier rails at ff, 125 C in fallback and leaves clk_i 13 mV clear of half the supply in reduced swing.
+     - serious
+     - A second amplifier stage, pbias 0.1 to 0.5 V with 30 dB of gain.
+     - Not built yet.
+   * - 53
+     - Lock time was taken at the first assertion of lock, and the relock figure was judged by no row.
+     - serious
+     - The last assertion that holds to the end, every loss printed, and relock rows.
+     - Built: ``mahtix.model.lock_time`` and ``lock_events`` with pytest cases in both orders, and the project's rows ``relock_rs`` and ``relock_fb`` at 8 us. A missed relock prints no figure, so its row fails.
+   * - 54
+     - Power and spur printed from a run that passed though the loop was not locked, and two simulation failures ended the loop bench with exit code 0.
+     - moderate
+     - Power and spur only in lock, and a non-zero exit after printing what was measured.
+     - Built in the loop bench.
+   * - 55
+     - CI took 86.5 to 104 minutes of its 120.
+     - serious
+     - Independent stages of the loop and model benches side by side, and the jitter budget at ss alone.
+     - Built: the loop bench runs the divider beside the oscillator, the settling run beside the transistor chain (which starts from the fitted code, equal to the settling run's mean code at tt), and a short third pass beside the drift pass; the model bench runs its modes, dividers and lock runs side by side and the jitter budget at ss alone. Every figure at tt in reduced swing repeated to the last digit (loop bench 57 against 42 minutes, model bench 36 against 13 minutes, on a loaded machine). The loop bench keeps the full trim table, because a search of the tried codes alone picked another code at ss. ngspice's own threads were not tried.
+   * - 56
+     - The logic latched cal_fail when dco_en was cleared, kept lock a cycle after an NDIV write, took NDIV writes with upper bits set, could stall in qualification, and decoded cal_fail from the state.
+     - serious
+     - Hold the bias wait while dco_en is low, clear lock on writes, refuse such writes, bound qualification, register cal_fail.
+     - See the logic bench.
+   * - 57
+     - Single-line changes to each gear's gain, the early-side loss of lock, NDIV writes by state, STATUS and the integral at a band step passed every case.
+     - serious
+     - Cases for each class.
+     - See the logic bench.
+   * - 58
+     - Documents quoted runs of other commits and disagreed with the runs.
+     - moderate
+     - Quote the last whole signoff run by its commit.
+     - The README, datasheet and pending list quote the clean-clone signoff run named there.
 
 CPU time of the transistor loop
 -------------------------------
