@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the closed-loop Verilator bench and the Icarus reset test of mahtix_ctrl"""
+"""Logic bench: the closed-loop Verilator bench, the registered outputs in a Yosys netlist and the
+Icarus reset test of mahtix_ctrl"""
 import argparse
 import os
 import re
@@ -8,10 +9,17 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mahtix import logic_netlist  # noqa: E402
+
 RTL = ROOT / "rtl" / "mahtix_ctrl.sv"
 BENCH = ROOT / "rtl" / "test" / "mahtix_ctrl_bench.sv"
 RESET_TEST = ROOT / "rtl" / "test" / "mahtix_ctrl_reset.sv"
 INCLUDE = ROOT / "rtl" / "test"
+
+# Outputs that must come straight from flip-flops, so that no decode of the state can glitch them
+REGISTERED = ("lock", "cal_fail")
 
 
 class BenchError(Exception):
@@ -52,8 +60,28 @@ def closed_loop(work):
     failures = figure(output, "failures", "the logic bench")
     if failures != failed or passed + failed == 0:
         raise BenchError(f"the logic bench printed failures = {failures} after {failed} failed and {passed} passed cases")
-    print(f"{passed + failed} cases, {failed} failed", flush=True)
-    return failures
+    return passed, failed
+
+
+def registered_outputs(work):
+    """Synthesize the logic with Yosys and check that each output of REGISTERED comes from a flop."""
+    build = work / "netlist"
+    build.mkdir(parents=True, exist_ok=True)
+    netlist = build / "mahtix_ctrl.json"
+    netlist.unlink(missing_ok=True)
+    script = f"read_slang {RTL}; synth -top mahtix_ctrl -flatten; write_json {netlist}"
+    run(["yosys", "-q", "-p", script], build / "yosys.log", work)
+    text = netlist.read_text()
+    name = "case lock and cal_fail from flip-flops"
+    print(name, flush=True)
+    misses = 0
+    for port in REGISTERED:
+        if not logic_netlist.from_flops(text, "mahtix_ctrl", port):
+            drivers = sorted({str(driver) for driver in logic_netlist.output_drivers(text, "mahtix_ctrl", port)})
+            print(f"  miss: {port} driven by {', '.join(drivers)}", flush=True)
+            misses += 1
+    print(f"{name}: {'FAIL' if misses else 'pass'}", flush=True)
+    return (0, 1) if misses else (1, 0)
 
 
 def reset_test(work):
@@ -76,7 +104,11 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    failures = closed_loop(work)
+    passed, failed = closed_loop(work)
+    flops_passed, flops_failed = registered_outputs(work)
+    passed, failed = passed + flops_passed, failed + flops_failed
+    print(f"{passed + failed} cases, {failed} failed", flush=True)
+    failures = failed
     unknowns = reset_test(work)
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
@@ -87,6 +119,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, FileNotFoundError) as error:
+    except (BenchError, FileNotFoundError, logic_netlist.NetlistError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

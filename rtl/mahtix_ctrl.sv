@@ -107,12 +107,12 @@ module mahtix_ctrl #(
     logic       fine_write;
     logic       ndiv_write;
 
-    // Take an NDIV write only for N = 13 to 19, so that a write outside the range neither moves the
-    // divider nor restarts band search
+    // Take an NDIV write only for N = 13 to 19 with bits 15 to 5 clear, so that any other write
+    // neither moves the divider nor restarts band search
     assign write_strobe = reg_sel & reg_write;
     assign ctrl_write   = write_strobe && (reg_addr == ADDR_CTRL);
     assign fine_write   = write_strobe && (reg_addr == ADDR_FINE);
-    assign ndiv_write   = write_strobe && (reg_addr == ADDR_NDIV)
+    assign ndiv_write   = write_strobe && (reg_addr == ADDR_NDIV) && (reg_wdata[15:5] == 11'd0)
                           && (reg_wdata[4:0] >= NDIV_MIN) && (reg_wdata[4:0] <= NDIV_MAX);
 
     // Registers reset at once on rst_n and stay reset until the synchronised release
@@ -141,6 +141,7 @@ module mahtix_ctrl #(
 
     // Sequencer state and the codes it owns
     state_t     state;
+    logic       failed;
     logic [4:0] seq_band;
     logic [3:0] seq_trim;
     logic       seq_fallback;
@@ -424,9 +425,12 @@ module mahtix_ctrl #(
     assign lose_lock = slipped || (tracking_last && decisions_wide);
     assign qualified = tracking && tracking_last && !lose_lock && quiet_count >= 7'(QUALIFY_CYCLES - 1);
 
+    // Clear lock at once on a write of CTRL or NDIV, which may move the loop
     always_ff @(posedge ref_clk or posedge reset) begin
         if (reset)                     locked <= 1'b0;
         else if (!reset_n)             locked <= 1'b0;
+        else if (ctrl_write)           locked <= 1'b0;
+        else if (ndiv_write)           locked <= 1'b0;
         else if (!tracking)            locked <= 1'b0;
         else if (lose_lock)            locked <= 1'b0;
         else if (qualified)            locked <= 1'b1;
@@ -453,6 +457,8 @@ module mahtix_ctrl #(
     logic        rail_low;
     logic        band_end;
     logic        trim_railed;
+    logic        dco_off;
+    logic        acquire_out;
 
     assign window_cycles = (search_step < 3'd3) ? 8'd64 : 8'd128;
     assign search_bit    = 5'b10000 >> search_step;
@@ -471,9 +477,17 @@ module mahtix_ctrl #(
     // pinned above its target and no code sets the swing
     assign trim_railed   = (seq_trim == 4'd0);
 
+    // Hold the sequencer in its bias wait while the oscillator is disabled, from the edge of the write
+    // that clears dco_en to the edge of the write that sets it, so that a full wait follows
+    assign dco_off = !registers.dco_en || (ctrl_write && !reg_wdata[4]);
+
+    // Bound acquisition, the gear stages and lock qualification together
+    assign acquire_out = acquire_count >= 11'(ACQUIRE_LIMIT - 1);
+
     always_ff @(posedge ref_clk or posedge reset) begin
         if (reset) begin
             state         <= STATE_BIAS;
+            failed        <= 1'b0;
             seq_band      <= 5'd16;
             seq_trim      <= 4'd8;
             seq_fallback  <= 1'b0;
@@ -488,24 +502,33 @@ module mahtix_ctrl #(
         end else if (!reset_n) begin
             // Hold only the bias wait, because nothing else moves before it ends
             state      <= STATE_BIAS;
+            failed     <= 1'b0;
             wait_count <= 10'd0;
         end else if (ctrl_write && reg_wdata[5]) begin
             state       <= STATE_MANUAL;
+            failed      <= 1'b0;
             quiet_count <= 7'd0;
-        end else if (ctrl_write && manual) begin
-            // Restart the whole sequence when manual is cleared
+        end else if ((ctrl_write && manual) || (!manual && dco_off && state != STATE_CAL_FAIL)) begin
+            // Restart the whole sequence when manual is cleared, and hold its start while the
+            // oscillator is disabled
             state        <= STATE_BIAS;
             seq_band     <= 5'd16;
             seq_trim     <= 4'd8;
             seq_fallback <= 1'b0;
             wait_count   <= 10'd0;
             quiet_count  <= 7'd0;
-        end else if (ndiv_write && loop_running) begin
+        end else if ((ndiv_write && loop_running) || (acquire_out && state >= STATE_ACQUIRE && state <= STATE_TRACK)) begin
+            // Search again for a new ratio, or when the loop has not locked within ACQUIRE_LIMIT
             state        <= STATE_SEARCH;
             seq_band     <= 5'b10000;
             search_step  <= 3'd0;
             wait_count   <= 10'd0;
             window_count <= 9'd0;
+        end else if (ctrl_write && (state == STATE_TRACK || state == STATE_LOCKED)) begin
+            // Qualify lock again from the write of CTRL, which has cleared it
+            state       <= STATE_TRACK;
+            quiet_count <= 7'd0;
+            if (state == STATE_LOCKED) acquire_count <= 11'd0;
         end else begin
             case (state)
                 // Wait for the bias, then start the trim from the top code
@@ -536,7 +559,8 @@ module mahtix_ctrl #(
                                 seq_fallback <= 1'b1;
                                 seq_trim     <= 4'd8;
                             end else begin
-                                state <= STATE_CAL_FAIL;
+                                state  <= STATE_CAL_FAIL;
+                                failed <= 1'b1;
                             end
                         end else begin
                             trim_code <= trim_kept;
@@ -575,19 +599,19 @@ module mahtix_ctrl #(
                 // Acquire frequency in gear 0, stepping the band from a rail
                 STATE_ACQUIRE: begin
                     acquire_count <= acquire_count + 11'd1;
-                    if (acquire_count >= 11'(ACQUIRE_LIMIT - 1)) begin
-                        state        <= STATE_SEARCH;
-                        seq_band     <= 5'b10000;
-                        search_step  <= 3'd0;
-                        wait_count   <= 10'd0;
-                        window_count <= 9'd0;
-                    end else if (band_step) begin
+                    if (band_step) begin
                         // Fail when the band has run out, in place of searching again for ever
                         rail_count  <= 6'd0;
                         quiet_count <= 7'd0;
-                        if (band_end)       state    <= STATE_CAL_FAIL;
-                        else if (rail_high) seq_band <= seq_band - 5'd1;
-                        else                seq_band <= seq_band + 5'd1;
+                        if (band_end) begin
+                            state  <= STATE_CAL_FAIL;
+                            failed <= 1'b1;
+                        end else if (rail_high) begin
+                            seq_band <= seq_band - 5'd1;
+                        end
+                        else begin
+                            seq_band <= seq_band + 5'd1;
+                        end
                     end else begin
                         rail_count  <= (rail_high || rail_low) ? rail_count + 6'd1 : 6'd0;
                         if (slipped || long_run)       quiet_count <= 7'd0;
@@ -616,10 +640,10 @@ module mahtix_ctrl #(
                     end
                 end
 
-                // Qualify lock in the tracking gear
+                // Qualify lock in the tracking gear, back to acquisition on a slip or a wide decision sum
                 STATE_TRACK: begin
                     acquire_count <= acquire_count + 11'd1;
-                    if (slipped) begin
+                    if (lose_lock) begin
                         state       <= STATE_ACQUIRE;
                         quiet_count <= 7'd0;
                         rail_count  <= 6'd0;
@@ -642,7 +666,7 @@ module mahtix_ctrl #(
 
                 // Count slip-free cycles for the lock flag in manual tracking
                 STATE_MANUAL: begin
-                    if (!tracking || slipped) quiet_count <= 7'd0;
+                    if (!tracking || slipped || ndiv_write) quiet_count <= 7'd0;
                     else if (quiet_count != 7'h7f) quiet_count <= quiet_count + 7'd1;
                 end
 
@@ -664,6 +688,6 @@ module mahtix_ctrl #(
     assign fallback = manual ? registers.fallback : seq_fallback;
     assign ndiv     = registers.ndiv;
     assign dco_en   = registers.dco_en;
-    assign cal_fail = (state == STATE_CAL_FAIL);
+    assign cal_fail = failed;
 
 endmodule

@@ -44,6 +44,15 @@ module mahtix_ctrl_bench;
     // Cycles of equal decisions within which the decision sum must drop lock
     localparam int LATE_LOSS_LIMIT = 128;
 
+    // Edges of a whole band search: three steps of 8 + 64 cycles and two of 8 + 128
+    localparam int SEARCH_CYCLES = 488;
+
+    localparam int BIAS_CYCLES = 128;
+    localparam int ACQUIRE_LIMIT = 1536;
+
+    // Reset value of CTRL: gear 3, dco_en, sequencer in charge
+    localparam logic [15:0] CTRL_RESET = 16'h0016;
+
     // Waits of the second logic, which tells the two bias waits apart
     localparam int SECOND_BIAS_CYCLES = 96;
     localparam int SECOND_MODE_WAIT = 200;
@@ -87,8 +96,9 @@ module mahtix_ctrl_bench;
                * (1.0 + FINE_LSB_HZ / CENTRE_HZ * (fine_code - 512));
     endfunction
 
+    // Stop the oscillator while dco_en is low
     function automatic real dco_hz();
-        return band_hz(int'(band), int'(fine), offset);
+        return dco_en ? band_hz(int'(band), int'(fine), offset) : 0.0;
     endfunction
 
     // Draw a unit normal with a fixed-seed xorshift and Box-Muller
@@ -131,9 +141,9 @@ module mahtix_ctrl_bench;
             update = REF_PERIOD * ($floor((now - REF_PERIOD / 2 - CODE_DELAY) / REF_PERIOD) + 1.0)
                      + REF_PERIOD / 2 + CODE_DELAY;
             target = (phase < divide / 2.0) ? divide / 2.0 : real'(divide);
-            to_edge = (target - phase) / hz * 1.0e12;
+            to_edge = (hz > 0.0) ? (target - phase) / hz * 1.0e12 : REF_PERIOD;
             if (to_edge < 0.0) to_edge = 0.0;
-            if (now + to_edge < update) begin
+            if (hz > 0.0 && now + to_edge < update) begin
                 #(to_edge);
                 phase_time = $realtime;
                 if (target == real'(divide)) begin
@@ -202,8 +212,38 @@ module mahtix_ctrl_bench;
 
     always @(posedge ref_clk) begin
         automatic real now = $realtime;
-        automatic real ahead = (divide - (phase + hz * (now - phase_time) * 1.0e-12)) / hz * 1.0e12;
+        automatic real ahead = (hz > 0.0) ? (divide - (phase + hz * (now - phase_time) * 1.0e-12)) / hz * 1.0e12
+                                          : 0.0;
         phase_error_ps = (now - last_rise < ahead) ? last_rise - now : ahead;
+    end
+
+    // Divider driven by the bench in place of the model: one rising edge a reference cycle, 10 ps
+    // before the reference edge (early) or after it (late), in alternating runs of pattern_run
+    // decisions, late first. A new run length takes effect at the next change of side, and 0 hands
+    // the divider back to the model.
+    int pattern_run = 0;
+
+    initial forever begin
+        real start;
+        int  left;
+        bit  side_early;
+        wait (pattern_run > 0);
+        @(posedge ref_clk);
+        start = $realtime;
+        div_force_level = 1'b1;
+        div_forced = 1'b1;
+        left = pattern_run;
+        side_early = 1'b0;
+        for (int k = 0; pattern_run > 0; k++) begin
+            #(start + k * REF_PERIOD + REF_PERIOD / 2 - $realtime) div_force_level = 1'b0;
+            #(REF_PERIOD / 2 + (side_early ? -10.0 : 10.0)) div_force_level = 1'b1;
+            left--;
+            if (left <= 0) begin
+                side_early = !side_early;
+                left = pattern_run;
+            end
+        end
+        div_forced = 1'b0;
     end
 
     // Count events over a case
@@ -294,6 +334,28 @@ module mahtix_ctrl_bench;
         reg_write = 1'b0;
     endtask
 
+    // Write at the next edge, and report the state just before it and the state and lock just after
+    // it. written_at keeps the count of that edge.
+    int written_at = 0;
+
+    task automatic write_watch(input logic [3:0] addr, input logic [15:0] data, output int state_before,
+                               output int state_after, output bit lock_after);
+        @(negedge ref_clk);
+        state_before = int'(dut.state);
+        reg_sel = 1'b1;
+        reg_write = 1'b1;
+        reg_addr = addr;
+        reg_wdata = data;
+        @(posedge ref_clk);
+        #2;
+        state_after = int'(dut.state);
+        lock_after = lock;
+        written_at = cycles;
+        @(negedge ref_clk);
+        reg_sel = 1'b0;
+        reg_write = 1'b0;
+    endtask
+
     task automatic read_reg(input logic [3:0] addr, output int data);
         @(negedge ref_clk);
         reg_sel = 1'b1;
@@ -314,6 +376,7 @@ module mahtix_ctrl_bench;
         fallback_limit_mv = 1000.0;
         pinned_mv = -1.0;
         pinned_fallback_mv = -1.0;
+        pattern_run = 0;
         div_forced = 1'b0;
         restart_model = 1'b1;
         repeat (2) @(negedge ref_clk);
@@ -624,38 +687,52 @@ module mahtix_ctrl_bench;
         end_case();
     endtask
 
-    // Divider held 10 ps late while locked, so that only the decision sum can drop lock
-    task automatic late_hold_case();
-        int waited;
-        int lost;
-        int late;
-        real start;
-        begin_case("divider held 10 ps late while locked");
-        reset_all();
-        wait_lock(LOCK_BUDGET, waited);
-        check(waited > 0, "no first lock");
-        repeat (256) @(posedge ref_clk);
+    // Take the divider over a quarter cycle after its locked edge, while it is high, and hold its
+    // rising edge skew ps after each reference edge from the next one on. hold_start keeps the
+    // reference edge that the hold counts from.
+    real hold_start = 0.0;
 
-        // Take the divider over a quarter cycle after its locked edge, while it is high
+    task automatic take_divider();
         @(posedge ref_clk);
-        start = $realtime;
+        hold_start = $realtime;
         #(REF_PERIOD / 4);
         check(lock && div_model, "not locked with the divider high before the hold");
         div_force_level = 1'b1;
         div_forced = 1'b1;
+    endtask
+
+    // Hold cycle k of the divider, and return 5 ps after the detector has answered the reference
+    // edge that samples it
+    task automatic hold_cycle(input int k, input real skew);
+        #(hold_start + k * REF_PERIOD + REF_PERIOD / 2 - $realtime) div_force_level = 1'b0;
+        #(REF_PERIOD / 2 + skew) div_force_level = 1'b1;
+        #(SAMPLE_DELAY + 5.0 - skew);
+    endtask
+
+    // Divider held 10 ps early or late while locked, so that only the decision sum can drop lock
+    task automatic hold_case(input real skew);
+        int waited;
+        int lost;
+        int held;
+        string side;
+        side = (skew < 0.0) ? "early" : "late";
+        begin_case($sformatf("divider held 10 ps %s while locked", side));
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        repeat (256) @(posedge ref_clk);
+        take_divider();
         clear_counts();
         lost = -1;
-        late = 0;
+        held = 0;
         for (int k = 0; k < 2 * LATE_LOSS_LIMIT && lost < 0; k++) begin
-            #(start + k * REF_PERIOD + REF_PERIOD / 2 - $realtime) div_force_level = 1'b0;
-            #(REF_PERIOD / 2 + 10.0) div_force_level = 1'b1;
-            #5;
-            late += int'(!early);
+            hold_cycle(k, skew);
+            held += int'(early == (skew < 0.0));
             if (!lock) lost = k + 1;
         end
-        $display("  lock lost %0d cycles into the hold, %0d late decisions, %0d slips", lost, late, slips);
+        $display("  lock lost %0d cycles into the hold, %0d %s decisions, %0d slips", lost, held, side, slips);
         check(lost > 0 && lost <= LATE_LOSS_LIMIT, "lock not lost within 128 cycles");
-        check(late == lost && slips == 0, "decisions not all late, or slips counted");
+        check(held == lost && slips == 0, $sformatf("decisions not all %s, or slips counted", side));
         check(int'(dut.state) == ACQUIRE, "loss of lock did not restart acquisition");
         div_forced = 1'b0;
         end_case();
@@ -736,6 +813,445 @@ module mahtix_ctrl_bench;
                  second_trim_step);
         check(first_trim == SECOND_BIAS_CYCLES, "bias wait after reset not BIAS_CYCLES");
         check(second_fallback && second_trim_step == SECOND_MODE_WAIT, "wait after fallback not MODE_WAIT_CYCLES");
+        end_case();
+    endtask
+
+    function automatic int gear_of(input int state);
+        case (state)
+            ACQUIRE: return 0;
+            GEAR1:   return 1;
+            GEAR2:   return 2;
+            default: return 3;
+        endcase
+    endfunction
+
+    // Gains of each gear read from the code steps under the sequencer, with the decisions set by the
+    // bench: alternating runs of 8 through the acquisition stages, and of 32 in tracking, so that its
+    // integral moves the code. Every code must follow the gain table from mid-scale, and a fit of
+    // each gear's steps gives its KP and KI.
+    task automatic gain_case();
+        int gain_p[4] = '{32, 16, 8, 4};
+        int gain_i[4] = '{32, 8, 2, 1};
+        int steps[4] = '{0, 0, 0, 0};
+        int off[4] = '{0, 0, 0, 0};
+        real turn_turn[4] = '{0.0, 0.0, 0.0, 0.0};
+        real turn_last[4] = '{0.0, 0.0, 0.0, 0.0};
+        real last_last[4] = '{0.0, 0.0, 0.0, 0.0};
+        real turn_step[4] = '{0.0, 0.0, 0.0, 0.0};
+        real last_step[4] = '{0.0, 0.0, 0.0, 0.0};
+        int integral;
+        int expected;
+        int decision;
+        int previous;
+        int gear;
+        int gear_last;
+        int step;
+        int last_fine;
+        int locked_cycles;
+        bit left;
+        bit reached;
+        begin_case("gains of each gear from the code steps");
+        reset_all();
+        pattern_run = 8;
+        wait_state(ACQUIRE, 1200, reached);
+        check(reached && fine == 10'd512, "acquisition did not start at fine 512");
+        clear_counts();
+        integral = 512 * 16;
+        decision = dut.early_q ? -1 : 1;
+        previous = decision;
+        gear = 0;
+        gear_last = -1;
+        last_fine = 512;
+        locked_cycles = 0;
+        left = 1'b0;
+        for (int k = 0; k < 1000 && locked_cycles < 256 && !left; k++) begin
+            @(posedge ref_clk);
+            #2;
+
+            // Step the table's filter by the decision and gear that the logic registered an edge ago
+            expected = (integral >>> 4) + gain_p[gear] * decision;
+            if (expected < 0) expected = 0;
+            if (expected > 1023) expected = 1023;
+            integral += gain_i[gear] * decision;
+            if (integral < 0) integral = 0;
+            if (integral > 1023 * 16) integral = 1023 * 16;
+            steps[gear]++;
+            if (int'(fine) != expected) off[gear]++;
+
+            // Sum for a least-squares fit of step = KP (d - d_last) + KI d_last within one gear
+            step = int'(fine) - last_fine;
+            if (gear_last == gear) begin
+                turn_turn[gear] += (decision - previous) * (decision - previous);
+                turn_last[gear] += (decision - previous) * previous;
+                last_last[gear] += previous * previous;
+                turn_step[gear] += (decision - previous) * step;
+                last_step[gear] += previous * step;
+            end
+            last_fine = int'(fine);
+            previous = decision;
+            gear_last = gear;
+            decision = dut.early_q ? -1 : 1;
+            gear = gear_of(int'(dut.state));
+            left = int'(dut.state) < ACQUIRE || int'(dut.state) > LOCKED;
+            if (gear == 3) pattern_run = 32;
+            if (lock) locked_cycles++;
+        end
+        for (int g = 0; g < 4; g++) begin
+            real determinant = turn_turn[g] * last_last[g] - turn_last[g] * turn_last[g];
+            real kp_read = 0.0;
+            real ki_read = 0.0;
+            if (determinant > 0.0) begin
+                kp_read = (last_last[g] * turn_step[g] - turn_last[g] * last_step[g]) / determinant;
+                ki_read = (turn_turn[g] * last_step[g] - turn_last[g] * turn_step[g]) / determinant;
+            end
+            $display("  gear %0d: KP %.2f LSB, KI %.4f LSB fitted to %0d code steps (table %0d, %.4f), %0d codes off the table",
+                     g, kp_read, ki_read, steps[g], gain_p[g], gain_i[g] / 16.0, off[g]);
+            check(steps[g] >= 32 && off[g] == 0, $sformatf("gear %0d codes off its gains", g));
+            check(abs(kp_read - gain_p[g]) <= 0.1 * gain_p[g] && abs(ki_read - gain_i[g] / 16.0) <= 0.2 * gain_i[g] / 16.0,
+                  $sformatf("gear %0d gains fitted off the table", g));
+        end
+        check(!left && lock && locked_cycles == 256 && slips == 0, "left the filter's states, no lock, or slips");
+        pattern_run = 0;
+        end_case();
+    endtask
+
+    // NDIV written with 18 in each state: taken in every state, and band search restarted from band
+    // search on, with lock cleared. The bias wait and the trim run on, calibration failure and manual
+    // mode stay.
+    task automatic ndiv_state_case();
+        int states[10] = '{BIAS, TRIM, SEARCH, ACQUIRE, GEAR1, GEAR2, TRACK, LOCKED, CAL_FAIL, MANUAL};
+        int released;
+        int to_search;
+        int state_before;
+        int state_after;
+        int data;
+        int waited;
+        bit lock_after;
+        bit reached;
+        begin_case("NDIV write in each state");
+
+        // Count the edges from reset to band search without a write
+        reset_all();
+        released = cycles;
+        wait_state(SEARCH, 400, reached);
+        to_search = cycles - released;
+
+        foreach (states[k]) begin
+            string name;
+            name = $sformatf("write in state %0d", states[k]);
+            reset_all();
+            released = cycles;
+
+            // Reach the state
+            if (states[k] == CAL_FAIL) begin
+                reduced_limit_mv = 100.0;
+                fallback_limit_mv = 100.0;
+            end
+            if (states[k] == MANUAL) write_reg(4'd0, 16'h0036);
+            if (states[k] == BIAS) begin
+                repeat (50) @(posedge ref_clk);
+            end else if (states[k] == SEARCH) begin
+                wait_state(SEARCH, 400, reached);
+                repeat (100) @(posedge ref_clk);
+            end else if (states[k] != MANUAL) begin
+                wait_state(states[k], 4000, reached);
+            end
+
+            write_watch(4'd4, 16'd18, state_before, state_after, lock_after);
+            read_reg(4'd4, data);
+            check(state_before == states[k], $sformatf("%s landed in state %0d", name, state_before));
+            check(data == 18 && ndiv == 5'd18, $sformatf("%s not taken", name));
+            if (states[k] == BIAS || states[k] == TRIM) begin
+                check(state_after == states[k], $sformatf("%s moved the sequencer", name));
+                wait_state(SEARCH, 400, reached);
+                check(reached && cycles - released == to_search, $sformatf("%s moved the start of band search", name));
+            end else if (states[k] == CAL_FAIL || states[k] == MANUAL) begin
+                check(state_after == states[k] && !lock_after, $sformatf("%s left its state", name));
+                repeat (500) @(posedge ref_clk);
+                #2 check(int'(dut.state) == states[k] && cal_fail == (states[k] == CAL_FAIL) && !lock
+                         && band == 5'd16 && fine == 10'd512, $sformatf("%s left its state or moved the codes", name));
+            end else begin
+                check(state_after == SEARCH && band == 5'd16 && !lock_after,
+                      $sformatf("%s did not restart band search from band 16 with lock low", name));
+                wait_state(ACQUIRE, 1000, reached);
+                $display("  %s: acquisition %0d edges after it", name, cycles - written_at);
+                check(reached && cycles - written_at == SEARCH_CYCLES, $sformatf("%s: band search not whole", name));
+            end
+            if (states[k] != CAL_FAIL && states[k] != MANUAL) begin
+                wait_lock(LOCK_BUDGET, waited);
+                repeat (64) @(posedge ref_clk);
+                $display("  %s: lock at band %0d, error %.2e", name, band, frequency_error(18));
+                check(waited > 0 && lock && abs(frequency_error(18)) < 1.0e-3, $sformatf("%s: no lock at 4.5 GHz", name));
+            end
+        end
+        end_case();
+    endtask
+
+    // NDIV writes of 13 to 19 in the low bits with bits 15 to 5 set, while locked
+    task automatic ndiv_upper_case();
+        int waited;
+        int data;
+        int refused[4] = '{'h0032, 'h8012, 'hffed, 'h0431};
+        begin_case("NDIV writes with bits 15 to 5 set");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+        foreach (refused[k]) begin
+            write_reg(4'd4, 16'(refused[k]));
+            read_reg(4'd4, data);
+            check(data == 16 && ndiv == 5'd16, $sformatf("write of 0x%04h read back %0d", refused[k], data));
+            check(int'(dut.state) == LOCKED && lock, $sformatf("write of 0x%04h left lock", refused[k]));
+        end
+        check(searches == 0 && lock_losses == 0, "band search restarted");
+        end_case();
+    endtask
+
+    // Read every address and compare it with the registers written and the outputs
+    task automatic read_every(input string when, input int status);
+        int data;
+        int want;
+        for (int address = 0; address < 16; address++) begin
+            @(negedge ref_clk);
+            reg_sel = 1'b1;
+            reg_addr = 4'(address);
+            #1 data = int'(reg_rdata);
+            case (address)
+                0:       want = 'h1d;
+                1:       want = 21;
+                2:       want = 677;
+                3:       want = 11;
+                4:       want = 17;
+                8:       want = status;
+                9:       want = int'(fine);
+                10:      want = (3 << 10) | (int'(fallback) << 9) | (int'(trim) << 5) | int'(band);
+                default: want = 0;
+            endcase
+            reg_sel = 1'b0;
+            check(data == want, $sformatf("%s: address %0d read 0x%04h, not 0x%04h", when, address, data, want));
+        end
+        #1 check(reg_rdata == 16'd0, "read data not 0 without reg_sel");
+    endtask
+
+    // Every register read back under the sequencer, with lock set and then with cal_fail set. CTRL
+    // holds run, gear 2 and fallback, which the sequencer does not use.
+    task automatic readback_case();
+        int waited;
+        bit reached;
+        begin_case("every register read back with lock and with cal_fail");
+        for (int failing = 0; failing < 2; failing++) begin
+            reset_all(17);
+            if (failing) begin
+                reduced_limit_mv = 100.0;
+                fallback_limit_mv = 100.0;
+            end
+            write_reg(4'd0, 16'h001d);
+            write_reg(4'd1, 16'd21);
+            write_reg(4'd2, 16'd677);
+            write_reg(4'd3, 16'd11);
+            if (failing) begin
+                wait_state(CAL_FAIL, 1000, reached);
+                check(reached && cal_fail && !lock, "cal_fail not set");
+                read_every("with cal_fail", (CAL_FAIL << 2) | 2);
+            end else begin
+                wait_lock(LOCK_BUDGET, waited);
+                check(waited > 0 && !cal_fail, "no lock");
+                read_every("with lock", (LOCKED << 2) | 1);
+            end
+        end
+        end_case();
+    endtask
+
+    // Lock cleared at the edge of every write of CTRL or NDIV, and qualified again over 64 cycles
+    // where the loop runs on
+    task automatic write_clears_lock_case();
+        int waited;
+        int state_before;
+        int state_after;
+        bit lock_after;
+        begin_case("lock cleared by writes of CTRL and NDIV");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+
+        // CTRL rewritten with its own value under the sequencer
+        write_watch(4'd0, CTRL_RESET, state_before, state_after, lock_after);
+        check(state_before == LOCKED && state_after == TRACK && !lock_after, "CTRL write under the sequencer left lock set");
+        wait_lock(200, waited);
+        $display("  lock %0d cycles after the CTRL write under the sequencer", cycles - written_at);
+        check(waited > 0 && cycles - written_at == QUALIFY_CYCLES, "lock not qualified again over 64 cycles");
+
+        // Manual mode entered from lock, tracking on
+        write_watch(4'd0, 16'h0037, state_before, state_after, lock_after);
+        check(state_after == MANUAL && !lock_after, "the write into manual mode left lock set");
+        wait_lock(200, waited);
+        $display("  lock %0d cycles after the write into manual mode", cycles - written_at);
+        check(waited > 0 && cycles - written_at == QUALIFY_CYCLES, "lock not qualified again in manual mode");
+
+        // NDIV rewritten with its own value in manual tracking
+        write_watch(4'd4, 16'd16, state_before, state_after, lock_after);
+        check(state_after == MANUAL && !lock_after, "NDIV write in manual mode left lock set");
+        wait_lock(200, waited);
+        check(waited > 0 && cycles - written_at == QUALIFY_CYCLES, "lock not qualified again after the NDIV write");
+        check(slips == 0 && searches == 0, "slips or a band search");
+
+        // NDIV written under the sequencer
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock under the sequencer");
+        write_watch(4'd4, 16'd18, state_before, state_after, lock_after);
+        check(state_before == LOCKED && state_after == SEARCH && !lock_after, "NDIV write under the sequencer left lock set");
+        end_case();
+    endtask
+
+    // Oscillator disabled while locked: the sequencer holds its bias wait, and after dco_en is set
+    // again it waits the whole bias wait and locks
+    task automatic dco_off_case();
+        int waited;
+        int state_before;
+        int state_after;
+        int held;
+        int first_trim;
+        bit lock_after;
+        begin_case("oscillator disabled while locked");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        clear_counts();
+        write_watch(4'd0, 16'h0006, state_before, state_after, lock_after);
+        check(state_before == LOCKED && state_after == BIAS && !lock_after, "the write did not drop lock to the bias wait");
+        held = 0;
+        for (int k = 0; k < 1000; k++) begin
+            @(posedge ref_clk);
+            #2 held += int'(int'(dut.state) == BIAS && !lock && !cal_fail && band == 5'd16 && fine == 10'd512
+                            && trim == 4'd8 && !fallback);
+        end
+        $display("  %0d of 1000 cycles in the bias wait with dco_en low, %0d band steps, cal_fail %0b", held,
+                 band_changes, cal_fail);
+        check(held == 1000 && band_changes == 0, "sequencer ran with the oscillator disabled");
+        write_watch(4'd0, CTRL_RESET, state_before, state_after, lock_after);
+        first_trim = -1;
+        for (int k = 0; k < 400 && first_trim < 0; k++) begin
+            @(posedge ref_clk);
+            #2 if (trim != 4'd8) first_trim = cycles - written_at;
+        end
+        wait_lock(LOCK_BUDGET, waited);
+        $display("  first trim step %0d cycles after dco_en was set, lock %0d cycles later", first_trim, waited);
+        check(first_trim == BIAS_CYCLES, "no whole bias wait after dco_en was set");
+        check(waited > 0 && !cal_fail, "no lock after dco_en was set");
+        end_case();
+    endtask
+
+    // Acquisition held by runs of 12 equal decisions, then let through the gear stages so that its
+    // limit runs out in lock qualification: band search starts again there, and lock stays low
+    task automatic qualify_timeout_case();
+        bit reached;
+        int entered;
+        int qualify_at;
+        int searched_at;
+        bit locked_seen;
+        begin_case("acquisition limit runs out in lock qualification");
+        reset_all();
+        pattern_run = 12;
+        wait_state(ACQUIRE, 1200, reached);
+        check(reached, "band search did not finish");
+        entered = cycles;
+        clear_counts();
+        qualify_at = -1;
+        searched_at = -1;
+        locked_seen = 1'b0;
+        for (int k = 0; k < ACQUIRE_LIMIT + 200 && searched_at < 0; k++) begin
+            @(posedge ref_clk);
+            #2;
+            if (cycles - entered == ACQUIRE_LIMIT - 130) pattern_run = 8;
+            if (qualify_at < 0 && int'(dut.state) == TRACK) qualify_at = cycles - entered;
+            if (searched_at < 0 && int'(dut.state) == SEARCH) searched_at = cycles - entered;
+            if (lock) locked_seen = 1'b1;
+        end
+        $display("  qualification from cycle %0d of acquisition, band search from cycle %0d, lock %0b, %0d slips",
+                 qualify_at, searched_at, locked_seen, slips);
+        check(qualify_at > ACQUIRE_LIMIT - QUALIFY_CYCLES && qualify_at < ACQUIRE_LIMIT,
+              "qualification did not start within 64 cycles of the limit");
+        check(searched_at == ACQUIRE_LIMIT && !locked_seen, "lock qualified past the acquisition limit");
+        check(slips == 0 && band_changes == 0, "slips or band steps");
+        pattern_run = 0;
+        end_case();
+    endtask
+
+    // Lock qualified again after a CTRL write while the divider is held 10 ps late: the decision sum
+    // grows wide within the 64 cycles, and qualification goes back to acquisition
+    task automatic qualify_wide_case();
+        int waited;
+        int state_before;
+        int state_after;
+        int left_at;
+        bit lock_after;
+        bit locked_seen;
+        begin_case("decision sum wide in lock qualification");
+        reset_all();
+        wait_lock(LOCK_BUDGET, waited);
+        check(waited > 0, "no first lock");
+        repeat (256) @(posedge ref_clk);
+        take_divider();
+        clear_counts();
+        for (int k = 0; k < 60; k++) hold_cycle(k, 10.0);
+        check(lock, "lock lost before the write");
+
+        // Write CTRL in the cycle after hold cycle 59, between its edges
+        fork
+            write_watch(4'd0, CTRL_RESET, state_before, state_after, lock_after);
+        join_none
+        left_at = -1;
+        locked_seen = 1'b0;
+        for (int k = 60; k < 60 + QUALIFY_CYCLES + 8 && left_at < 0; k++) begin
+            hold_cycle(k, 10.0);
+            if (k > 60 && lock) locked_seen = 1'b1;
+            if (k > 60 && int'(dut.state) != TRACK) left_at = k - 60;
+        end
+        $display("  qualification left %0d cycles after the write, for state %0d, lock %0b, decision sum %0d, %0d slips",
+                 left_at, int'(dut.state), locked_seen, int'(dut.decision_sum), slips);
+        check(state_after == TRACK && !lock_after, "the write did not start qualification with lock low");
+        check(left_at > 0 && left_at < QUALIFY_CYCLES && int'(dut.state) == ACQUIRE && !locked_seen,
+              "qualification not left for acquisition on the decision sum");
+        check(slips == 0, "slips counted");
+        div_forced = 1'b0;
+        end_case();
+    endtask
+
+    // The integral back at mid-scale at a band step, in both directions: fine 512 at the step, and
+    // the next codes one gear-0 proportional step from it
+    task automatic band_step_mid_case();
+        real residuals[2] = '{1.5, -1.5};
+        begin_case("integral back to mid-scale at a band step");
+        foreach (residuals[k]) begin
+            bit reached;
+            bit stepped;
+            int at_step;
+            int first;
+            int second;
+            logic [4:0] last_band;
+            reset_all();
+            wait_state(ACQUIRE, 1200, reached);
+            check(reached, "band search did not finish");
+            offset = 16.0 * REF_HZ * $pow(1.0 + BAND_STEP, residuals[k]) / band_hz(int'(band), 512, 1.0);
+            stepped = 1'b0;
+            for (int n = 0; n < 3000 && !stepped; n++) begin
+                last_band = band;
+                @(posedge ref_clk);
+                #2 stepped = (band != last_band);
+            end
+            at_step = int'(fine);
+            @(posedge ref_clk);
+            #2 first = int'(fine);
+            @(posedge ref_clk);
+            #2 second = int'(fine);
+            $display("  residual %.2f: band %0d to %0d, fine %0d, %0d, %0d from the step", residuals[k], last_band,
+                     band, at_step, first, second);
+            check(stepped, $sformatf("no band step at residual %.2f", residuals[k]));
+            check(at_step == 512 && (first == 480 || first == 544) && abs(second - 512) >= 30 && abs(second - 512) <= 34,
+                  $sformatf("integral not back at mid-scale at residual %.2f", residuals[k]));
+        end
         end_case();
     endtask
 
@@ -848,9 +1364,19 @@ module mahtix_ctrl_bench;
 
         skew_case();
         gear_shift_case();
-        late_hold_case();
+        gain_case();
+        hold_case(10.0);
+        hold_case(-10.0);
         ndiv_case();
         ndiv_range_case();
+        ndiv_upper_case();
+        ndiv_state_case();
+        readback_case();
+        write_clears_lock_case();
+        dco_off_case();
+        qualify_timeout_case();
+        qualify_wide_case();
+        band_step_mid_case();
         jump_case(0.02, 0);
         jump_case(0.10, 3);
         half_frequency_case();
