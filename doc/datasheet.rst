@@ -34,7 +34,7 @@ Ports
 Registers
 ---------
 
-After reset the logic brings the loop up by itself: it waits 128 reference cycles for the bias, trims the replica swing, searches the band for the written NDIV, acquires with the filter and asserts ``lock``. The trim fails at 200 mV when no code brings the replica to its target, or when every code down to 0 reads above it, which means that the replica is pinned rather than trimmed. The logic then sets fallback, waits 128 cycles for the bias in the new mode and trims at 400 mV. This second wait has its own length in the logic, to be set from the replica's settling at ss, 125 C once that is measured. A second failure sets cal_fail (STATUS bit 1) and stops, and lock stays low. cal_fail is also set when acquisition would step the band past band 0 or band 31, because the target then lies outside the oscillator's reach. You can follow the sequence in STATUS bits 5:2 and read the codes in use from ACTIVE. A write to NDIV restarts band search, and a loss of lock restarts acquisition, then band search if acquisition has not locked within 1536 reference cycles.
+After reset the logic brings the loop up by itself: it waits 128 reference cycles for the bias, trims the replica swing, searches the band for the written NDIV, acquires with the filter and asserts ``lock``. The trim fails at 200 mV when no code brings the replica to its target, or when every code down to 0 reads above it, which means that the replica is pinned rather than trimmed. The logic then sets fallback, waits 128 cycles for the bias in the new mode and trims at 400 mV. This second wait has its own length in the logic, to be set from the replica's settling at ss, 125 C once that is measured. A second failure sets cal_fail (STATUS bit 1) and stops, and lock stays low. cal_fail is also set when acquisition would step the band past band 0 or band 31, because the target then lies outside the oscillator's reach. You can follow the sequence in STATUS bits 5:2 and read the codes in use from ACTIVE. A write to NDIV restarts band search, and a loss of lock restarts acquisition, then band search if the loop has not locked within 1536 reference cycles of the start of acquisition. Every write of CTRL, and every NDIV write that is taken, clears lock at once. A CTRL write while locked sends the sequencer back to lock qualification, so lock comes again after 64 cycles. While dco_en is low the sequencer waits at the start of its bias wait, and once you set dco_en again it runs the whole sequence from a full bias wait.
 
 To set the codes yourself, write CTRL with manual = 1. The sequencer stops at once and the registers drive the loop. run = 0 then holds band and fine at BAND and FINE, and run = 1 runs the filter in CTRL's gear from the fine code last written.
 
@@ -50,7 +50,7 @@ To set the codes yourself, write CTRL with manual = 1. The sequencer stops at on
      - CTRL
      - 0 run, 2:1 gear, 3 fallback, 4 dco_en, 5 manual
      - run 0, gear 3, fallback 0, dco_en 1, manual 0
-     - manual = 0 lets the sequencer own band, fine, gear, trim and fallback. manual = 1 stops it and hands the loop to the registers, where run = 1 runs the PI filter and run = 0 holds band and fine at their registers. Gears 0 to 2 are the acquisition stages (KP 32, 16, 8 LSB and KI 2, 1/2, 1/8 LSB), gear 3 is tracking (KP 4 LSB, KI 1/16 LSB). A write that clears manual restarts the sequence from the bias wait. dco_en drives the oscillator enable in both modes.
+     - manual = 0 lets the sequencer own band, fine, gear, trim and fallback. manual = 1 stops it and hands the loop to the registers, where run = 1 runs the PI filter and run = 0 holds band and fine at their registers. Gears 0 to 2 are the acquisition stages (KP 32, 16, 8 LSB and KI 2, 1/2, 1/8 LSB), gear 3 is tracking (KP 4 LSB, KI 1/16 LSB). A write that clears manual restarts the sequence from the bias wait. dco_en drives the oscillator enable in both modes, and while it is low the sequencer holds its bias wait.
    * - 1
      - BAND
      - 4:0
@@ -70,7 +70,7 @@ To set the codes yourself, write CTRL with manual = 1. The sequencer stops at on
      - NDIV
      - 4:0
      - 16
-     - Division ratio N = 2P + S, with S = NDIV[0] and P = NDIV[4:1]. Only N = 13 to 19 is taken. A write of any other value leaves NDIV unchanged and restarts nothing. A write that is taken restarts band search once the sequencer has reached it.
+     - Division ratio N = 2P + S, with S = NDIV[0] and P = NDIV[4:1]. Only N = 13 to 19 with bits 15 to 5 clear is taken. Any other write leaves NDIV unchanged and restarts nothing. A write that is taken restarts band search once the sequencer has reached it.
    * - 8
      - STATUS
      - 0 lock, 1 cal_fail, 5:2 state

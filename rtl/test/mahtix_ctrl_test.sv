@@ -98,7 +98,7 @@ module mahtix_ctrl_test;
 
     initial begin
         int data;
-        int refused[5] = '{12, 20, 24, 0, 31};
+        int refused[9] = '{12, 20, 24, 0, 31, 'h0032, 'h8012, 'hffed, 'h0431};
 
         // Release reset
         $display("reset values");
@@ -144,11 +144,11 @@ module mahtix_ctrl_test;
         check("fallback output", int'(fallback), 1);
         check_split("fine 709");
 
-        // Keep NDIV on a write outside N = 13 to 19
+        // Keep NDIV on a write outside N = 13 to 19 or with bits 15 to 5 set
         $display("NDIV range");
         foreach (refused[k]) begin
             write_reg(4'd4, 16'(refused[k]));
-            expect_reg($sformatf("NDIV after a write of %0d", refused[k]), 4'd4, 19);
+            expect_reg($sformatf("NDIV after a write of 0x%04h", refused[k]), 4'd4, 19);
         end
         write_reg(4'd4, 16'd13);
         expect_reg("NDIV after a write of 13", 4'd4, 13);

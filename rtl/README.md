@@ -21,8 +21,8 @@ The control logic (`mahtix_ctrl`) runs on the 250 MHz reference. From reset its 
 | fallback | output | 400 mV mode |
 | ndiv[4:0] | output | Division ratio |
 | dco_en | output | Oscillator enable |
-| lock | output | High while the loop is locked |
-| cal_fail | output | High when the swing trim has failed in both modes, or when the band has run out at band 0 or 31 |
+| lock | output | High while the loop is locked, from a flip-flop |
+| cal_fail | output | High when the swing trim has failed in both modes, or when the band has run out at band 0 or 31, from a flip-flop |
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -30,7 +30,7 @@ The control logic (`mahtix_ctrl`) runs on the 250 MHz reference. From reset its 
 | MODE_WAIT_CYCLES | 128 | Bias wait after fallback is set, in reference cycles (at most 1024) |
 | TRIM_SETTLE | 10 | Reference cycles a trim code is held before the comparator is read |
 | SEARCH_SETTLE | 8 | Reference cycles a trial band is held before its count starts |
-| ACQUIRE_LIMIT | 1536 | Reference cycles from the start of acquisition after which band search starts again |
+| ACQUIRE_LIMIT | 1536 | Reference cycles from the start of acquisition to lock, after which band search starts again |
 
 The wait after fallback is set is a parameter of its own because it covers the replica loop and nbias moving to the 400 mV point, not sc_bias settling from power-up. Its default of 128 cycles stands until the replica's settling at ss, 125 C is measured, and it is then set from that figure.
 
@@ -44,12 +44,16 @@ A register is written at the rising edge of ref_clk when reg_sel and reg_write a
 | 1 | BAND | 4:0 | 16 |
 | 2 | FINE | 9:0 | 512 |
 | 3 | TRIM | 3:0 | 8 |
-| 4 | NDIV | 4:0 | 16 |
+| 4 | NDIV | 4:0, a write is ignored unless it is 13 to 19 with bits 15 to 5 clear | 16 |
 | 8 | STATUS, read only | 0 lock, 1 cal_fail, 5:2 sequencer state | 0 |
 | 9 | CODE, read only | 9:0, the fine code in use | 512 |
 | 10 | ACTIVE, read only | 4:0 band, 8:5 trim, 9 fallback, 11:10 gear, each as the loop uses it | 0xd10 |
 
-With manual = 0 the sequencer owns band, fine, gear, trim and fallback, and the BAND, FINE, TRIM registers and CTRL's run, gear and fallback have no effect. dco_en and NDIV always drive their outputs. NDIV takes a write only for N = 13 to 19. Any other value leaves the register unchanged and restarts nothing, in either mode. A write of 13 to 19 while the sequencer is in band search or any later state restarts band search.
+With manual = 0 the sequencer owns band, fine, gear, trim and fallback, and the BAND, FINE, TRIM registers and CTRL's run, gear and fallback have no effect. dco_en and NDIV always drive their outputs. NDIV takes a write only of 13 to 19 with bits 15 to 5 clear. Any other write, 48 (18 with bit 5 set) for example, leaves the register unchanged and restarts nothing, in either mode. A write of 13 to 19 while the sequencer is in band search or any later state restarts band search.
+
+Every write of CTRL, and every NDIV write that is taken, clears lock at its own edge. Under the sequencer a CTRL write in lock qualification or in lock starts the 64 qualifying cycles again, and in manual mode lock is qualified again over 64 cycles where the loop tracks.
+
+While dco_en is low the sequencer holds its bias wait with band 16, fine 512, trim 8 and fallback cleared, because the divider stops with the oscillator and every cycle would read as a slip. The write that sets dco_en again starts a whole bias wait of BIAS_CYCLES, and the sequence then runs from the trim. Calibration failure and manual mode are not left when dco_en is cleared.
 
 A write of CTRL with manual = 1 stops the sequencer at once (state 9), and from the next edge the registers drive the loop. With run = 0 the fine code holds at the FINE register and the integral follows it. With run = 1 the filter runs in CTRL's gear, and a write to FINE loads the integral, so the filter continues from the written code. Slips do not reach the integral in manual mode. A write of CTRL that clears manual restarts the sequencer from its bias wait with fallback cleared.
 
@@ -57,18 +61,18 @@ A write of CTRL with manual = 1 stops the sequencer at once (state 9), and from 
 
 | State | Code | Codes driven | Leaves when |
 |---|---|---|---|
-| Bias wait | 0 | band 16, fine 512, trim 8 | BIAS_CYCLES have passed after reset, or MODE_WAIT_CYCLES after fallback is set, to the trim |
+| Bias wait | 0 | band 16, fine 512, trim 8 | BIAS_CYCLES have passed after reset or after dco_en is set, or MODE_WAIT_CYCLES after fallback is set, to the trim. Held while dco_en is low |
 | Trim | 1 | fine 512, trim under search | the search ends: to band search if the comparator reads 1 at a final code above 0, else to a bias wait with fallback set, or to calibration failure if fallback was already set |
 | Band search | 2 | fine 512, band under search | five steps are done, to acquisition |
 | Acquisition | 3 | gear 0 | 32 slip-free cycles with no run of more than 10 equal decisions and a decision sum within 8, to gear 1. A band step past band 0 or 31, to calibration failure |
 | Gear 1 | 4 | gear 1 | 32 cycles, to gear 2 |
 | Gear 2 | 5 | gear 2 | 32 cycles, to lock qualification |
-| Lock qualification | 6 | gear 3 | 64 slip-free cycles, to lock |
-| Lock | 7 | gear 3, lock asserted | a slip, or a sum of the last 256 decisions beyond ±96, back to acquisition |
+| Lock qualification | 6 | gear 3 | 64 slip-free cycles, to lock. A slip, or a sum of the last 256 decisions beyond ±96, back to acquisition |
+| Lock | 7 | gear 3, lock asserted | a slip, or a sum of the last 256 decisions beyond ±96, back to acquisition. A write of CTRL, back to lock qualification |
 | Calibration failure | 8 | cal_fail asserted, lock low | reset only |
 | Manual | 9 | registers | a write of CTRL that clears manual |
 
-A slip in gear 1, gear 2 or lock qualification returns the loop to acquisition. ACQUIRE_LIMIT counts from the start of acquisition (after band search or a loss of lock) through the gear stages, and band search starts again when it runs out.
+A slip in gear 1, gear 2 or lock qualification returns the loop to acquisition. ACQUIRE_LIMIT counts from the start of acquisition (after band search, a loss of lock or a CTRL write in lock) through the gear stages and lock qualification, and band search starts again when it runs out, in whichever of those states the loop is.
 
 The trim starts at code 15 and clears bits 3 to 0 in turn, keeping each cleared bit when the comparator still reads 1. It then holds the final code once more, and a 0 from the comparator there means that no code reaches the target. The result is the lowest code at which the replica reaches its target. A search that ends at code 0 fails too, because the comparator has then read 1 at every code and the replica is pinned above its target rather than trimmed. The other rail needs no rule of its own: a search ends at code 15 only after four readings of 0, so a comparator that never changes fails there at the final check. The second trim after fallback is the same search at 400 mV.
 
@@ -91,11 +95,11 @@ The decision `early` is registered at each rising edge, and d is -1 when it is 1
 
 ## Tests
 
-Run `make logic` for the closed-loop bench and the reset test, as signoff runs them, or `make test`, which also fails on a failed case or an unknown output. `make logic-test` runs `test/mahtix_ctrl_test.sv` in Verilator, which checks the registers and the filter in manual mode against a reference filter at every edge.
+Run `make logic` for the closed-loop bench, the check of the registered outputs and the reset test, as signoff runs them, or `make test`, which also fails on a failed case or an unknown output. `make logic-test` runs `test/mahtix_ctrl_test.sv` in Verilator, which checks the registers and the filter in manual mode against a reference filter at every edge.
 
-`benches/logic.py` builds `test/mahtix_ctrl_bench.sv` with Verilator (`--binary --timing`) and runs it, then compiles `test/mahtix_ctrl_reset.sv` with Icarus (`iverilog -g2012`) and runs it. It prints `failures = N`, the count of failed cases, and `reset_unknowns = N`, and exits non-zero when a tool fails or a figure is missing. Add `+trace` to the bench binary for a line a reference cycle.
+`benches/logic.py` builds `test/mahtix_ctrl_bench.sv` with Verilator (`--binary --timing`) and runs it. It then synthesizes the logic with Yosys (`synth -flatten`) and checks that lock and cal_fail come straight from flip-flops, as one more case, because a decode of the state can glitch when several state bits change at once. Last it compiles `test/mahtix_ctrl_reset.sv` with Icarus (`iverilog -g2012`) and runs it. It prints `failures = N`, the count of failed cases, and `reset_unknowns = N`, and exits non-zero when a tool fails or a figure is missing. Add `+trace` to the bench binary for a line a reference cycle.
 
-The bench closes the loops around behavioural models. The oscillator runs at 4.0 GHz at band 16 and fine 512, with a 3 % band step and 0.28 MHz a fine LSB, and takes new codes 20 ps after each reference edge. The divider divides by the logic's ndiv with a 50 % duty, the detector samples the divider at the reference edge, and the replica's comparator reads 1 when the swing for the trim code (10 mV a code, 20 mV in fallback, around the target at code 8, less an offset) reaches 200 mV or 400 mV and the load can carry it. A pinned replica holds a fixed swing over its target at every code. Each case prints pass or FAIL, and a failed check prints a miss line.
+The bench closes the loops around behavioural models. The oscillator runs at 4.0 GHz at band 16 and fine 512, with a 3 % band step and 0.28 MHz a fine LSB, takes new codes 20 ps after each reference edge, and stops while dco_en is low. The divider divides by the logic's ndiv with a 50 % duty, the detector samples the divider at the reference edge, and the replica's comparator reads 1 when the swing for the trim code (10 mV a code, 20 mV in fallback, around the target at code 8, less an offset) reaches 200 mV or 400 mV and the load can carry it. A pinned replica holds a fixed swing over its target at every code. Some cases drive the divider from the bench instead, with one rising edge a reference cycle 10 ps before or after the reference edge, so that they set every decision and no slip occurs. Each case prints pass or FAIL, and a failed check prints a miss line.
 
 | Case | What must hold |
 |---|---|
@@ -112,15 +116,26 @@ The bench closes the loops around behavioural models. The oscillator runs at 4.0
 | Band search rails at band 31 (N = 13, oscillator 40 % fast) and at band 0 (N = 19, 40 % slow) | cal_fail at the end band after one search and no band step, lock low, the failure held for 500 cycles |
 | Residual of 0, 0.3, 0.5 and 0.65 band step at the start of acquisition | Lock within 660 cycles of the start of acquisition (2.0 us of acquisition, the three gear stages and qualification), with no band step and no new search |
 | Residual of 1.5 and -1.5 band step, beyond the fine range | Lock after exactly one band step, up when the oscillator is fast and down when it is slow, with no new search |
+| Residual of 1.5 and -1.5 band step, at the band step | Fine 512 at the step's edge, then 512 ± 32, then within 30 to 34 of 512 |
 | Divider 10 ps early, then 10 ps late, 500 cycles each | No slip counted, decisions follow the skew |
 | Gear shift into tracking, 8 runs, the phase kicked to the peak of the gear-2 limit cycle (alternate signs) just before the shift, 1.1 ps rms random walk a cycle after it | Exactly 64 cycles of qualification, then lock with no slip and no loss over 1000 cycles |
-| Divider held 10 ps late from 256 cycles into lock | Lock dropped by the decision sum within 128 cycles, every decision late, no slip, back to acquisition |
+| Gains of each gear, the divider driven in runs of 8 decisions through acquisition and the gear stages and of 32 in tracking, from the start of acquisition to 256 cycles of lock | Every code equal to the gain table's filter from mid-scale, and KP within 10 % and KI within 20 % of the table in a least-squares fit of each gear's code steps |
+| Divider held 10 ps late, and 10 ps early, from 256 cycles into lock | Lock dropped by the decision sum within 128 cycles, every decision on the held side, no slip, back to acquisition |
 | NDIV written from 16 to 18 while locked | Band search restarts, lock at 4.5 GHz |
 | NDIV written with 12, 20, 24, 0 and 31 while locked, then 13 | NDIV stays 16 and the loop stays locked with no new search, then 13 is taken and band search restarts |
+| NDIV written with 0x0032, 0x8012, 0xffed and 0x0431 while locked (13 to 19 in bits 4 to 0) | NDIV stays 16 and the loop stays locked with no new search |
+| NDIV written with 18 in each of the 10 states | Taken in every state. In the bias wait and the trim the sequence runs on unchanged. From band search to lock, band search restarts at band 16 with lock low, takes exactly 488 cycles, and the loop locks at 4.5 GHz. Calibration failure and manual mode stay for 500 cycles with their codes |
+| Every address read with lock set, and again with cal_fail set, after writes of CTRL (0x15, then 0x1b), BAND 21, FINE 677, TRIM 11 and NDIV 17 | Each register as written, STATUS 0x1d with lock and 0x22 with cal_fail, CODE and ACTIVE as the outputs, 0 at unmapped addresses and without reg_sel |
+| CTRL rewritten under the sequencer while locked, then written into manual tracking, then NDIV rewritten in manual tracking, and NDIV written under the sequencer while locked | Lock low at the edge of each write, and asserted again exactly 64 cycles later where the loop runs on |
+| dco_en cleared while locked for 1000 cycles, then set | The bias wait held with its codes, no band step and no cal_fail, the first trim step exactly 128 cycles after dco_en is set, then lock |
+| Acquisition held by runs of 12 equal decisions, then runs of 8 from 130 cycles before ACQUIRE_LIMIT | Qualification starts within 64 cycles of the limit, band search restarts exactly ACQUIRE_LIMIT cycles after acquisition began, and lock stays low |
+| CTRL rewritten after 60 cycles of the divider held 10 ps late in lock | Qualification starts with lock low and goes back to acquisition on the decision sum within 64 cycles, with no slip and no lock |
 | Frequency jump of 2 % while locked | Lock lost, relock with no band step and no new search |
 | Frequency jump of 10 % while locked | Lock lost, relock after exactly three band steps up and none down, with no new search |
 | Oscillator at half its frequency while locked | Sixteen band steps down to band 0 and none up, then cal_fail with no new search, held for 500 cycles after the oscillator returns |
 | Oscillator 2 % fast and 2 % slow in turn, 64 cycles each, while locked | No lock and no cal_fail until band search restarts, at least ACQUIRE_LIMIT cycles after lock was lost, then relock when the oscillator returns |
+
+The check of the registered outputs reads the Yosys netlist (`mahtix/logic_netlist.py`) and fails when a bit of lock or cal_fail is driven by anything but a flip-flop's output.
 
 The reset test asserts rst_n from the power-up state and counts the output bits that are X or Z before the first clock edge, four cycles after reset is released, and in the read data of all 16 addresses.
 
