@@ -482,7 +482,7 @@ module mahtix_ctrl #(
     assign dco_off = !registers.dco_en || (ctrl_write && !reg_wdata[4]);
 
     // Bound acquisition, the gear stages and lock qualification together
-    assign acquire_out = acquire_count >= 11'(ACQUIRE_LIMIT - 1);
+    assign acquire_out = (state >= STATE_ACQUIRE) && (state <= STATE_TRACK) && (acquire_count >= 11'(ACQUIRE_LIMIT - 1));
 
     always_ff @(posedge ref_clk or posedge reset) begin
         if (reset) begin
@@ -517,7 +517,7 @@ module mahtix_ctrl #(
             seq_fallback <= 1'b0;
             wait_count   <= 10'd0;
             quiet_count  <= 7'd0;
-        end else if ((ndiv_write && loop_running) || (acquire_out && state >= STATE_ACQUIRE && state <= STATE_TRACK)) begin
+        end else if ((ndiv_write && loop_running) || acquire_out) begin
             // Search again for a new ratio, or when the loop has not locked within ACQUIRE_LIMIT
             state        <= STATE_SEARCH;
             seq_band     <= 5'b10000;
@@ -608,8 +608,7 @@ module mahtix_ctrl #(
                             failed <= 1'b1;
                         end else if (rail_high) begin
                             seq_band <= seq_band - 5'd1;
-                        end
-                        else begin
+                        end else begin
                             seq_band <= seq_band + 5'd1;
                         end
                     end else begin
@@ -688,6 +687,9 @@ module mahtix_ctrl #(
     assign fallback = manual ? registers.fallback : seq_fallback;
     assign ndiv     = registers.ndiv;
     assign dco_en   = registers.dco_en;
+
+    // Take cal_fail from its own flop, which follows the failure state, because a decode of the state
+    // can glitch when several of its bits change at once (into or out of manual mode)
     assign cal_fail = failed;
 
 endmodule

@@ -1008,7 +1008,7 @@ module mahtix_ctrl_bench;
     endtask
 
     // Read every address and compare it with the registers written and the outputs
-    task automatic read_every(input string when, input int status);
+    task automatic read_every(input string when, input int control, input int status);
         int data;
         int want;
         for (int address = 0; address < 16; address++) begin
@@ -1017,7 +1017,7 @@ module mahtix_ctrl_bench;
             reg_addr = 4'(address);
             #1 data = int'(reg_rdata);
             case (address)
-                0:       want = 'h1d;
+                0:       want = control;
                 1:       want = 21;
                 2:       want = 677;
                 3:       want = 11;
@@ -1034,7 +1034,8 @@ module mahtix_ctrl_bench;
     endtask
 
     // Every register read back under the sequencer, with lock set and then with cal_fail set. CTRL
-    // holds run, gear 2 and fallback, which the sequencer does not use.
+    // holds run, gear and fallback, which the sequencer does not use, at values that differ between
+    // the two and from dco_en.
     task automatic readback_case();
         int waited;
         bit reached;
@@ -1045,18 +1046,18 @@ module mahtix_ctrl_bench;
                 reduced_limit_mv = 100.0;
                 fallback_limit_mv = 100.0;
             end
-            write_reg(4'd0, 16'h001d);
+            write_reg(4'd0, failing ? 16'h001b : 16'h0015);
             write_reg(4'd1, 16'd21);
             write_reg(4'd2, 16'd677);
             write_reg(4'd3, 16'd11);
             if (failing) begin
                 wait_state(CAL_FAIL, 1000, reached);
                 check(reached && cal_fail && !lock, "cal_fail not set");
-                read_every("with cal_fail", (CAL_FAIL << 2) | 2);
+                read_every("with cal_fail", 'h1b, (CAL_FAIL << 2) | 2);
             end else begin
                 wait_lock(LOCK_BUDGET, waited);
                 check(waited > 0 && !cal_fail, "no lock");
-                read_every("with lock", (LOCKED << 2) | 1);
+                read_every("with lock", 'h15, (LOCKED << 2) | 1);
             end
         end
         end_case();
@@ -1361,6 +1362,7 @@ module mahtix_ctrl_bench;
         residual_case(0.65);
         residual_case(1.5);
         residual_case(-1.5);
+        band_step_mid_case();
 
         skew_case();
         gear_shift_case();
@@ -1376,7 +1378,6 @@ module mahtix_ctrl_bench;
         dco_off_case();
         qualify_timeout_case();
         qualify_wide_case();
-        band_step_mid_case();
         jump_case(0.02, 0);
         jump_case(0.10, 3);
         half_frequency_case();

@@ -49,7 +49,7 @@ A register is written at the rising edge of ref_clk when reg_sel and reg_write a
 | 9 | CODE, read only | 9:0, the fine code in use | 512 |
 | 10 | ACTIVE, read only | 4:0 band, 8:5 trim, 9 fallback, 11:10 gear, each as the loop uses it | 0xd10 |
 
-With manual = 0 the sequencer owns band, fine, gear, trim and fallback, and the BAND, FINE, TRIM registers and CTRL's run, gear and fallback have no effect. dco_en and NDIV always drive their outputs. NDIV takes a write only of 13 to 19 with bits 15 to 5 clear. Any other write, 48 (18 with bit 5 set) for example, leaves the register unchanged and restarts nothing, in either mode. A write of 13 to 19 while the sequencer is in band search or any later state restarts band search.
+With manual = 0 the sequencer owns band, fine, gear, trim and fallback, and the BAND, FINE, TRIM registers and CTRL's run, gear and fallback have no effect. dco_en and NDIV always drive their outputs. NDIV takes a write only of 13 to 19 with bits 15 to 5 clear. Any other write, 50 (18 with bit 5 set) for example, leaves the register unchanged and restarts nothing, in either mode. A write of 13 to 19 while the sequencer is in band search or any later state restarts band search.
 
 Every write of CTRL, and every NDIV write that is taken, clears lock at its own edge. Under the sequencer a CTRL write in lock qualification or in lock starts the 64 qualifying cycles again, and in manual mode lock is qualified again over 64 cycles where the loop tracks.
 
