@@ -162,6 +162,9 @@ d_cosim drives nothing until its first input event
 Acquisition handed a slewing phase to the gear stages
    Symptom: with band and fine code exactly on target, lock was asserted 160 cycles after acquisition began with the divider 808 ps early and the oscillator 0.66 % slow, and then lost. Cause: acquisition ended after 32 cycles without a slip, but a phase that slews less than a reference period in 32 cycles slips no edge, so the gear stages took over while the integral was still far off. Fix: acquisition ends only after 32 slip-free cycles in which no run of equal decisions exceeds 6 and the decisions sum to within 8, which means the phase dithers about the edge. Run: the logic bench's case of band search and lock at N = 16 (benches/logic.py) on the logic of commit 8115b0f.
 
+Clearing dco_en while locked latched cal_fail
+   Symptom: in a logic bench case that clears dco_en while the loop is locked, the band stepped down 16 times to band 0 and cal_fail was set. Cause: with the oscillator stopped the divider stops, every cycle reads as a slip, and each slip adds 64 LSB to the integral until it rails and the band steps. Fix: the sequencer holds the start of its bias wait while dco_en is low, and a whole bias wait follows the write that sets it again. Run: logic bench case "oscillator disabled while locked" on the logic of commit 176a674 (failed) and of this change (passed).
+
 Simulation
 ----------
 
