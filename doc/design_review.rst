@@ -291,12 +291,12 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The logic latched cal_fail when dco_en was cleared, kept lock a cycle after an NDIV write, took NDIV writes with upper bits set, could stall in qualification, and decoded cal_fail from the state.
      - serious
      - Hold the bias wait while dco_en is low, clear lock on writes, refuse such writes, bound qualification, register cal_fail.
-     - See the logic bench.
+     - Built in ``rtl/mahtix_ctrl.sv``, each with a logic bench case that fails on the old logic. cal_fail's register is checked on a generic Yosys netlist of the logic, since a glitch cannot show in a zero-delay simulation. The exit from qualification on a wide decision sum cannot be reached on the old logic, whose qualification ends before the sum can pass its bound, so its case was checked against a scratch variant that left qualification only on a slip.
    * - 57
      - Single-line changes to each gear's gain, the early-side loss of lock, NDIV writes by state, STATUS and the integral at a band step passed every case.
      - serious
      - Cases for each class.
-     - See the logic bench.
+     - Built: cases read the gain of each gear from the code steps, hold the divider 10 ps early while locked, write NDIV in each state, read back every register with lock and with cal_fail set, and check the integral at a band step (51 cases). Each class's single-line change, made in a scratch copy, passed the 40 cases before and failed a new one.
    * - 58
      - Documents quoted runs of other commits and disagreed with the runs.
      - moderate
