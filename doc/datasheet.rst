@@ -173,13 +173,13 @@ Closed loop
 A closed loop of the whole transistor deck costs about 45 s of CPU a reference cycle, so settling and then holding lock for 64 cycles would take over an hour a corner. The loop bench (``python3 benches/loop.py``) therefore proves lock at each corner by two runs, as the specification allows, and prints ``locked = 1`` only when both pass. Every figure it prints names the run that made it.
 
 Block measurements
-   The bias settles at the logic's reset codes (band 16, fine 512, trim 8) without the ring. The swing comparator's answer at each trim code, held six reference cycles from code 15 down, gives the trim code that the sequencer's search picks: from code 15 each bit, highest first, is cleared where the code without it still reaches the target, and the trim fails when the final code does not reach it or is code 0. A failed trim leaves ``locked`` at 0. Every later run uses that trim code. The oscillator settles with the ring, and a binary search over the bands at fine 512 picks the band nearest 4.0 GHz. One step of the fine code from 384 to 640 at that band gives the fine gain from the end of each 16 ns hold, the time to 63 % of the step, and the step's dead time and pole, fitted from 8 ns before the step with a linear drift. The transistor divider, clocked at 4.0 GHz through a kit buffer and loaded by the detector, gives its duty cycle and its delay from the clock's edge at N = 16.
+   The bias settles at the logic's reset codes (band 16, fine 512, trim 8) without the ring. The swing comparator's answer at each trim code, held six reference cycles from code 15 down, gives the trim code that the sequencer's search picks: from code 15 each bit, highest first, is cleared where the code without it still reaches the target, and the trim fails when the final code does not reach it or is code 0. A failed trim leaves ``locked`` at 0. Every later run uses that trim code. The oscillator settles with the ring, and a binary search over the bands at fine 512 picks the band nearest 4.0 GHz. One step of the fine code from 384 to 640 at that band gives the fine gain from the end of each 16 ns hold, the time to 63 % of the step, and the step's dead time and pole, fitted from 8 ns before the step with a linear drift. The transistor divider, clocked at 4.0 GHz through a kit buffer and loaded by the detector, gives its duty cycle and its delay from the clock's edge at N = 16, in a run beside the oscillator's.
 
 Settling run (fitted model)
-   The Verilog-A oscillator takes the band frequencies met in the search and the fine gain, and follows the fine code after the fitted dead time (a chain of four equal poles) and pole. The Verilog-A divider takes the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. Its mean code over the held cycles is the transistor run's start.
+   The Verilog-A oscillator takes the band frequencies met in the search and the fine gain, and follows the fine code after the fitted dead time (a chain of four equal poles) and pole. The Verilog-A divider takes the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. It runs beside the transistor run, which starts from the fitted code (the fine code at which the fitted oscillator runs at 4.0 GHz), and the bench prints that code beside the settling run's mean code over its held cycles. The two were equal at tt in reduced swing (559).
 
 Transistor run (schematic)
-   The oscillator settles again at the settling run's band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Three passes in hold, with the trim code, mode, fine code and band also written to the logic at the first to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the settling run's code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The third runs at the code corrected once more, with the ring's nodes taken as many periods further again as the second pass's place calls for. A move of the ring's nodes lands within about 4 % of its size, so the third pass's place sets a last move of a few picoseconds. It runs on in hold over the 18 cycles of the run proper, so that it also gives the drift of the divider's frequency at that code from that start against its two periods after the close. The run proper loads the third pass's code through FINE, which also loads the integral, and starts from the ring's nodes after the last move. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when the run passes.
+   The oscillator settles again at the fitted band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Three passes in hold, with the trim code, mode, fine code and band also written to the logic at the first to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the fitted code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The third runs at the code corrected once more, with the ring's nodes taken as many periods further again as the second pass's place calls for. A move of the ring's nodes lands within about 4 % of its size, so the third pass's place sets a last move of a few picoseconds. A copy of the third pass, started beside it, runs on in hold over the 18 cycles of the run proper, so that it also gives the drift of the divider's frequency at that code from that start against its two periods after the close, while the run proper starts as soon as the short pass ends. The run proper loads the third pass's code through FINE, which also loads the integral, and starts from the ring's nodes after the last move. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when ``locked`` is 1. A settling or fitted step run that fails in the simulator ends the bench with a non-zero exit after it has printed what was measured.
 
 Step agreement (fitted model)
    The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step, and with the drift of the third pass in hold added to its oscillator's frequency from the closing edge on. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
@@ -294,17 +294,17 @@ Lock from reset
 
 The model bench (``python3 benches/model.py``) runs the logic from reset as it is used, with its sequencer doing the trim, the band search and the acquisition, around an oscillator, a divider and a comparator fitted to the transistors at the corner. It measures the blocks first:
 
-* In each mode the bias settles at the reset codes in the deck without the ring, as in the dco bench. Fallback settles from the reduced-swing bias.
+* In each mode the bias settles at the reset codes in the deck without the ring, as in the dco bench. Fallback settles from the reduced-swing bias, and the measurements below then run for both modes side by side.
 * The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows.
 * The ring joins from the settled bias and steps through all 32 bands at fine 512 in one run, each band's frequency taken over two periods after one whole period at the new code.
 * At the band nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. The settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the jitter budget.
-* The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz.
+* The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz, beside the oscillator's runs.
 
-The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. A run passes when lock is asserted and still held at 12 us, in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. The lock time is taken at the last assertion of lock that holds to 12 us from the release of reset, and every loss of lock is printed, so a loop that locks, loses lock and locks again counts from its second lock. A run passes in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. The lock runs go four at a time. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
 
-Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 through the register port 8 us after reset. The write must find the sequencer locked and send it to band search, and the loop must lock again within 8 us of the write, the time that the specification allows from reset, and hold lock to the run's end (``relock_rs_n16_n13_us``, ``relock_fb_n16_n13_us``). The bench fails when either mode does not relock. The bench also prints the lowest and highest divider duty over N = 13, 16 and 19 (``divider_duty_min_pct``, ``divider_duty_max_pct``).
+Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 through the register port 8 us after reset. The write must find the sequencer locked and send it to band search, and the loop must lock again within 8 us of the write, the time that the specification allows from reset, and hold lock to the run's end (``relock_rs_n16_n13_us``, ``relock_fb_n16_n13_us``, judged by the project's rows ``relock_rs`` and ``relock_fb`` at 8 us). A mode that does not relock prints no figure, so its row fails. The bench also prints the lowest and highest divider duty over N = 13, 16 and 19 (``divider_duty_min_pct``, ``divider_duty_max_pct``).
 
-With the oscillator figures measured, the jitter budget (``benches/jitter.py``) runs in each mode beside the lock runs, at the band nearest 4.0 GHz and fine 512, with the settled fine gain, dead time and time constant fitted here in place of its own fine step. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report. Use ``--workers 2`` to run both modes of the budget side by side.
+With the oscillator figures measured, the jitter budget (``benches/jitter.py``) runs in each mode beside the lock runs at ss, the corner of the jitter rows, and not at tt or ff, at the band nearest 4.0 GHz and fine 512, with the settled fine gain, dead time and time constant fitted here in place of its own fine step. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report. Use ``--workers 2`` to run both modes of the budget side by side.
 
 The table below comes from the model bench in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
