@@ -738,12 +738,11 @@ module mahtix_ctrl_bench;
         end_case();
     endtask
 
-    // NDIV writes outside N = 13 to 19 while locked, then one inside
-    task automatic ndiv_range_case();
+    // NDIV writes that must be refused while locked, each read back with lock held, then 13 if asked
+    task automatic ndiv_refused_case(input string name, input int refused[], input bit then_thirteen);
         int waited;
         int data;
-        int refused[5] = '{12, 20, 24, 0, 31};
-        begin_case("NDIV writes outside 13 to 19");
+        begin_case(name);
         reset_all();
         wait_lock(LOCK_BUDGET, waited);
         check(waited > 0, "no first lock");
@@ -751,14 +750,16 @@ module mahtix_ctrl_bench;
         foreach (refused[k]) begin
             write_reg(4'd4, 16'(refused[k]));
             read_reg(4'd4, data);
-            check(data == 16 && ndiv == 5'd16, $sformatf("write of %0d read back %0d", refused[k], data));
-            check(int'(dut.state) == LOCKED && lock, $sformatf("write of %0d left lock", refused[k]));
+            check(data == 16 && ndiv == 5'd16, $sformatf("write of 0x%04h read back %0d", refused[k], data));
+            check(int'(dut.state) == LOCKED && lock, $sformatf("write of 0x%04h left lock", refused[k]));
         end
         check(searches == 0 && lock_losses == 0, "band search restarted");
-        write_reg(4'd4, 16'd13);
-        read_reg(4'd4, data);
-        check(data == 13 && ndiv == 5'd13, "write of 13 refused");
-        check(int'(dut.state) == SEARCH, "write of 13 did not restart band search");
+        if (then_thirteen) begin
+            write_reg(4'd4, 16'd13);
+            read_reg(4'd4, data);
+            check(data == 13 && ndiv == 5'd13, "write of 13 refused");
+            check(int'(dut.state) == SEARCH, "write of 13 did not restart band search");
+        end
         end_case();
     endtask
 
@@ -984,26 +985,6 @@ module mahtix_ctrl_bench;
                 check(waited > 0 && lock && abs(frequency_error(18)) < 1.0e-3, $sformatf("%s: no lock at 4.5 GHz", name));
             end
         end
-        end_case();
-    endtask
-
-    // NDIV writes of 13 to 19 in the low bits with bits 15 to 5 set, while locked
-    task automatic ndiv_upper_case();
-        int waited;
-        int data;
-        int refused[4] = '{'h0032, 'h8012, 'hffed, 'h0431};
-        begin_case("NDIV writes with bits 15 to 5 set");
-        reset_all();
-        wait_lock(LOCK_BUDGET, waited);
-        check(waited > 0, "no first lock");
-        clear_counts();
-        foreach (refused[k]) begin
-            write_reg(4'd4, 16'(refused[k]));
-            read_reg(4'd4, data);
-            check(data == 16 && ndiv == 5'd16, $sformatf("write of 0x%04h read back %0d", refused[k], data));
-            check(int'(dut.state) == LOCKED && lock, $sformatf("write of 0x%04h left lock", refused[k]));
-        end
-        check(searches == 0 && lock_losses == 0, "band search restarted");
         end_case();
     endtask
 
@@ -1370,8 +1351,8 @@ module mahtix_ctrl_bench;
         hold_case(10.0);
         hold_case(-10.0);
         ndiv_case();
-        ndiv_range_case();
-        ndiv_upper_case();
+        ndiv_refused_case("NDIV writes outside 13 to 19", '{12, 20, 24, 0, 31}, 1);
+        ndiv_refused_case("NDIV writes with bits 15 to 5 set", '{'h0032, 'h8012, 'hffed, 'h0431}, 0);
         ndiv_state_case();
         readback_case();
         write_clears_lock_case();
