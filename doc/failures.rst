@@ -99,6 +99,33 @@ The ring does not start at ff, 125 C
 
    Run: scratch settling runs of the bias without the ring (dco.settle's first phase, 400 ns) at each corner, then scratch operating points of the oscillator with pref held at its settled value, with the ring broken before cell 1 for an AC loop gain, and scratch 6 to 12 ns transients of the dco deck from the settled bias at band 16, fine 512, then the dco bench at ff, 125 C on the fix, which settled and swept every band in both modes: 2.567 to 6.599 GHz with 67.8 % overlap in reduced swing and 2.864 to 7.166 GHz with 65.1 % in fallback, in 1400 s of CPU. All figures come from the schematic.
 
+The single-stage replica amplifier runs out of range at the hot corners
+   Symptom: in the replica's operating-point deck at trim code 8, with nbias held at its settled value (0.4067 V at ss, 125 C and 0.3287 V at ff, 125 C), the amplifier's error referred to rep read -16.3 mV at ss, 125 C and +16.3 mV at ff, 125 C in reduced swing, and +81.9 mV at ff, 125 C in fallback, where pbias sat at 0.400 V at the top of its range. Cause: the output of a single stage sits on its input pair and tail, so it cannot swing pbias from 0.14 V at ss, 125 C to 0.42 V at ff, 125 C and keep its gain at both ends. Tried, and not taken into the design yet: a second stage. The first stage kept its 32-fin rvt pair, now stacked (N26, N27), and its NMOS mirror, and its output ``first`` drives a stacked 40-fin slvt common-source stage (N28, N29) loaded by a stacked PMOS source of about 90 uA (N30, N31). 250 fF in series with 3 kohm (C22, R14) from pbias to ``first`` set the dominant pole. The inputs swap sides to keep the loop's sign. The width of the common-source stage sets how the systematic error splits between the corners: 32 fins gave -4.7 mV at ss, 125 C and +0.6 mV at ff, 125 C, 40 fins -2.6 and +2.4 mV in the worse mode. From sense to pbias the gain is at least 30.2 dB from 0.1 to 0.5 V at ss, 125 C (51.3 dB at 0.3 V), 35.0 dB at ff, 125 C and 48.0 dB at ff, -40 C.
+
+   ===================  ======================  ======================
+   Error at rep (mV)    Reduced swing, codes    Fallback, codes
+                        0, 8, 15                0, 8, 15
+   ===================  ======================  ======================
+   ss, 125 C, 0.665 V   -48.8, -2.6, -1.5       -0.5, -0.2, 0.0
+   ff, 125 C, 0.735 V   +0.4, +0.8, +0.8        +2.8, +2.4, +2.1
+   ===================  ======================  ======================
+
+   At ss, 125 C, code 0 in reduced swing pbias reaches 0.046 V and rep stays 49 mV under its target, because the replica's loads are then fully on. No amplifier reaches that point, and the single stage read -62 mV there. In the replica's step deck (nbias stepped by 2 mV, 768 fins of load gate on pbias and 384 on pbias_fb) the loop is stable at both corners, but slower at ss, 125 C in reduced swing: overshoot at ff, -40 C 0 % in reduced swing and 36.6 % in fallback (5.2 and 33 % before), time to 63 % at ss, 125 C 5.79 ns in reduced swing and 1.16 ns in fallback (2.07 ns in reduced swing before). The noise on pbias at 1 MHz at ss, 125 C in the replica's .noise deck rose from 42.5 to 67.0 nV/rtHz in reduced swing and from 17.4 to 19.2 nV/rtHz in fallback. The unstacked pair gave 61.2 nV/rtHz and 4.50 ns, but +3.7 mV at ff, 125 C in fallback and 47.6 % of overshoot at ff, -40 C. Both costs reach the jitter estimate at ss, which was not rerun, and the loop was not run with it, so the sheet stays as it was until the bias chain is quiet. The dco bench on the schematic read the figures below.
+
+   ===================  ================================  ================================
+   Point                Reduced swing (GHz, overlap)      Fallback (GHz, overlap)
+   ===================  ================================  ================================
+   ss, 125 C            2.0149 to 5.3868, 48.36 %         1.8775 to 5.4319, 53.82 %
+   ff, 125 C            2.4549 to 7.0877, 69.73 %         2.6830 to 7.5294, 67.40 %
+   ff, -40 C            2.5820 to 7.3090, 56.16 %         2.6456 to 7.3453, 60.33 %
+   tt, 25 C             2.1999 to 6.3786, 56.62 %         2.2848 to 6.4982, 54.97 %
+   ===================  ================================  ================================
+
+   Run: the scratch operating-point, step and .noise decks of the replica, and ``signoff sim signoff/mahtix.toml dco`` at ss, 125 C, ff, 125 C, ff, -40 C and tt on the schematic of a trial sheet of replica_bias, not committed.
+
+sc_bias's quiet filter does not settle within the bias wait
+   Symptom: a trial sc_bias met the noise aim in ``.noise`` at ss, 125 C (pref 28.1 nV/rtHz at 100 kHz and 3.5 nV/rtHz at 1 MHz, against 84.1 and 77.0 nV/rtHz today, with C1 as its 15.08 kohm resistor and the reference held high), but pref was still 45 to 64 mV from its final value 512 ns after enable. The trial drove pref from the amplifier with no resistor in series, put 30 pF (scaled by cscale) from pref to vdd, cut the vref ladder to 20 kohm a resistor, stacked an 8-fin input pair, fed the amplifier a small tail from pref and a fast tail for the bias wait switched off by a 400 kohm, 1 pF delay on en, and shorted a 1 kohm zero resistor after that delay. It kept C1, N7, N8, top, x and the ports, and nbias within 0.9 %, but x sat 11.4 mV from vref against 4.8 mV today. A 64-fin fast tail undershot by 31 mV, was still 15 mV off at 512 ns and raised the noise at 100 kHz to 36.4 nV/rtHz. Cause: about 14 pC must move onto the 30 pF within the wait, which needs 50 to 100 uA, and the fast loop cannot be faster than a few hundred kHz because of x's pole near 0.88 MHz (C1 times fref over 2 pi C4). At 100 kHz most of the noise is N16's own flicker (33 to 53 %), which only a lower loop corner removes, and the amplifier's offset grows from 7 to 16 mV as its current falls. Fix: none yet. A precharge of the capacitor while en is low, or a hold charged on the opposite reference phase, are next. Run: scratch .noise and settling decks of a trial sheet at ss, 125 C (schematic), not committed.
+
 Fine DAC and capacitor bank
 ---------------------------
 
