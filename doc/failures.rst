@@ -124,7 +124,7 @@ The single-stage replica amplifier runs out of range at the hot corners
    Run: the scratch operating-point, step and .noise decks of the replica, and ``signoff sim signoff/mahtix.toml dco`` at ss, 125 C, ff, 125 C, ff, -40 C and tt on the schematic of a trial sheet of replica_bias, not committed.
 
 sc_bias's quiet filter does not settle within the bias wait
-   Symptom: a trial sc_bias met the noise aim in ``.noise`` at ss, 125 C (pref 28.1 nV/rtHz at 100 kHz and 3.5 nV/rtHz at 1 MHz, against 84.1 and 77.0 nV/rtHz today, with C1 as its 15.08 kohm resistor and the reference held high), but pref was still 45 to 64 mV from its final value 512 ns after enable. The trial drove pref from the amplifier with no resistor in series, put 30 pF (scaled by cscale) from pref to vdd, cut the vref ladder to 20 kohm a resistor, stacked an 8-fin input pair, fed the amplifier a small tail from pref and a fast tail for the bias wait switched off by a 400 kohm, 1 pF delay on en, and shorted a 1 kohm zero resistor after that delay. It kept C1, N7, N8, top, x and the ports, and nbias within 0.9 %, but x sat 11.4 mV from vref against 4.8 mV today. A 64-fin fast tail undershot by 31 mV, was still 15 mV off at 512 ns and raised the noise at 100 kHz to 36.4 nV/rtHz. Cause: about 14 pC must move onto the 30 pF within the wait, which needs 50 to 100 uA, and the fast loop cannot be faster than a few hundred kHz because of x's pole near 0.88 MHz (C1 times fref over 2 pi C4). At 100 kHz most of the noise is N16's own flicker (33 to 53 %), which only a lower loop corner removes, and the amplifier's offset grows from 7 to 16 mV as its current falls. Fix: none yet. A precharge of the capacitor while en is low, or a hold charged on the opposite reference phase, are next. Run: scratch .noise and settling decks of a trial sheet at ss, 125 C (schematic), not committed.
+   Symptom: a trial sc_bias met the noise aim in ``.noise`` at ss, 125 C (pref 28.1 nV/rtHz at 100 kHz and 3.5 nV/rtHz at 1 MHz, against 84.1 and 77.0 nV/rtHz today, with C1 as its 15.08 kohm resistor and the reference held high), but pref was still 45 to 64 mV from its final value 512 ns after enable. The trial drove pref from the amplifier with no resistor in series, put 30 pF (scaled by cscale) from pref to vdd, cut the vref ladder to 20 kohm a resistor, stacked an 8-fin input pair, fed the amplifier a small tail from pref and a fast tail for the bias wait switched off by a 400 kohm, 1 pF delay on en, and shorted a 1 kohm zero resistor after that delay. It kept C1, N7, N8, top, x and the ports, and nbias within 0.9 %, but x sat 11.4 mV from vref against 4.8 mV today. A 64-fin fast tail undershot by 31 mV, was still 15 mV off at 512 ns and raised the noise at 100 kHz to 36.4 nV/rtHz. Cause: about 14 pC must move onto the capacitor (36 pF at ss, where cscale is 1.2) within the wait, which needs 50 to 100 uA, and the fast loop cannot be faster than a few hundred kHz because of x's pole near 0.88 MHz (C1 times fref over 2 pi C4). At 100 kHz most of the noise is N16's own flicker (33 to 53 %), which only a lower loop corner removes, and the amplifier's offset grows from 7 to 16 mV as its current falls. Fix: none yet. A precharge of the capacitor while en is low, or a hold charged on the opposite reference phase, are next. Run: scratch .noise and settling decks of a trial sheet at ss, 125 C (schematic), not committed.
 
 Fine DAC and capacitor bank
 ---------------------------
