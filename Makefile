@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop loop-long dco jitter wire-loads flow clean
+.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads flow clean
 
 all: netlist cosim model
 
@@ -48,6 +48,26 @@ model: $(BUILD)/model/dco.osdi $(BUILD)/model/vco.osdi
 # Sweep the oscillator at typical
 dco: all
 	$(PYTHON) benches/dco.py --corner tt
+
+# Run the dco bench once at each crossing of the specification's ranges, outside CI, two points at a
+# time at the lowest priority. A point that fails fails the target once the others have run.
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_JOBS ?= 2
+CROSSING_ss_cold := --corner ss --temp -40 --vdd 0.665
+CROSSING_ff_hot_low := --corner ff --temp 125 --vdd 0.665
+CROSSING_ss_fast_passives := --corner ss --rscale 0.8 --cscale 0.8
+CROSSING_ff_slow_passives := --corner ff --rscale 1.2 --cscale 1.2
+
+crossings: all
+	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSINGS:%=crossing-%)
+
+crossing-%:
+	@test -n "$(CROSSING_$*)" || { echo "no crossing named $*"; exit 1; }
+	@mkdir -p $(BUILD)/crossings
+	@echo "crossing $*: dco bench $(CROSSING_$*), log in $(BUILD)/crossings/$*.log"
+	@nice -n 19 $(PYTHON) benches/dco.py $(CROSSING_$*) --runs dco_$* >$(BUILD)/crossings/$*.log 2>&1 \
+		&& grep '_ghz\|_pct\|cpu_s' $(BUILD)/crossings/$*.log | sed 's/^/crossing $*: /' \
+		|| { tail -5 $(BUILD)/crossings/$*.log | sed 's/^/crossing $*: /'; exit 1; }
 
 # Netlist every leaf schematic as a subcircuit
 netlist: $(NETLISTS) $(BUILD)/netlist/kitcells.spice

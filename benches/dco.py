@@ -48,13 +48,13 @@ JUMP_S = 7e-9
 MARGIN = 2
 
 
-def settle(at, presets):
+def settle(folder, at, presets):
     """The bias of one mode settled without the ring at fine 0, from power-up or from presets."""
     first = dco.BIAS_SETTLE_S if presets is None else BIAS_CHUNK_S
-    return dco.settle_bias("dco", at, BOTTOM, 0, presets, first=first, chunk=BIAS_CHUNK_S, step=BIAS_STEP_S)
+    return dco.settle_bias(folder, at, BOTTOM, 0, presets, first=first, chunk=BIAS_CHUNK_S, step=BIAS_STEP_S)
 
 
-def probe(at, tag, bias):
+def probe(folder, at, tag, bias):
     """Start the ring from the settled bias and measure the probe bands at fine 0 and band 31 at
     full scale. Returns the probes at fine 0, the ratio of full scale to fine 0 at band 31, and the
     state at the end."""
@@ -68,7 +68,7 @@ def probe(at, tag, bias):
     # The ring's first run from the deck without it has stalled at ff at 1.5 and 1 ps, as in dco.settle
     print(f"{tag}: starting the ring at band {BOTTOM} and probing bands {', '.join(map(str, PROBES))}", flush=True)
     try:
-        found, state = dco.hold_run("dco", f"{tag}_probe", at, steps, dco.kicked(bias, at), keep=True,
+        found, state = dco.hold_run(folder, f"{tag}_probe", at, steps, dco.kicked(bias, at), keep=True,
                                     periods=PROBE_PERIODS, floor=dco.STEP_FLOOR_S)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{tag}: the ring gave no clock of {FLOOR_HZ / 1e9:g} GHz or more in the probe "
@@ -102,14 +102,14 @@ def schedule(expected, ratio, first, last):
     return steps, codes
 
 
-def sweep(at, mode, presets):
+def sweep(folder, at, mode, presets):
     """Settle one mode's bias, probe the bands and measure the span in one run. Returns the bias
     state and the figures of the mode."""
     at = at.replace(fallback=mode)
     tag = MODES[mode]
     print(f"{tag}: settling the bias at {at}", flush=True)
-    bias = settle(at, presets)
-    probes, ratio, state = probe(at, tag, bias)
+    bias = settle(folder, at, presets)
+    probes, ratio, state = probe(folder, at, tag, bias)
 
     # The span's bands come from the probes: every band whose fine-0 frequency, interpolated in
     # period, lies below HIGH and whose full scale, at band 31's ratio, reaches LOW, and MARGIN
@@ -120,7 +120,7 @@ def sweep(at, mode, presets):
     steps, codes = schedule(expected, ratio, first, last)
     print(f"{tag}: measuring bands {first} to {last} at both fine ends in one run of "
           f"{1e9 * sum(step.hold for step in steps):.1f} ns", flush=True)
-    found = [value for value in dco.hold_run("dco", f"{tag}_span", at, steps, state)[0] if value is not None]
+    found = [value for value in dco.hold_run(folder, f"{tag}_span", at, steps, state)[0] if value is not None]
     measured = dict(zip(codes, found))
 
     # Drift from the probe, before both full-scale jumps, to the end of the run
@@ -152,17 +152,33 @@ def report(tag, figures):
     print(f"{tag}_fine_lsb_mhz = {gain / 1e6:.4f}")
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
-    parser.add_argument("--temp", type=float, default=None)
-    args = parser.parse_args()
-    overrides = {} if args.temp is None else {"temp": args.temp}
-    at = spice.corner(args.corner, **overrides)
+    parser.add_argument("--temp", type=float, default=None, help="temperature in C instead of the corner's")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V instead of the corner's")
+    parser.add_argument("--rscale", type=float, default=None, help="resistor scale instead of the corner's")
+    parser.add_argument("--cscale", type=float, default=None, help="capacitor scale instead of the corner's")
+    parser.add_argument("--runs", default="dco", help="folder of the ngspice runs under build/run")
+    return parser.parse_args(argv)
+
+
+def overrides(args):
+    """The corner settings given on the command line, and none that were left out."""
+    given = {key: getattr(args, key) for key in ("temp", "vdd", "rscale", "cscale")}
+    for key, value in given.items():
+        if value is not None and not (math.isfinite(value) and value > (-273.15 if key == "temp" else 0)):
+            raise ValueError(f"--{key} {value:g} is out of range")
+    return {key: value for key, value in given.items() if value is not None}
+
+
+def main():
+    args = arguments()
+    at = spice.corner(args.corner, **overrides(args))
     print(f"dco bench at {at}", flush=True)
     results, bias = {}, None
     for mode in MODES:
-        bias, results[mode] = sweep(at, mode, bias)
+        bias, results[mode] = sweep(args.runs, at, mode, bias)
     for mode, figures in results.items():
         report(MODES[mode], figures)
     print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}")
