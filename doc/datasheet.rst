@@ -123,6 +123,8 @@ The run took 502 s of CPU on one core (``cpu_s``) with up to nine runs on the ma
 
 In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 463 to 659 s of one core.
 
+At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes, outside signoff on commit 1aae45a (``make crossings``, ``doc/crossings.rst``).
+
 Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
 
 The whole deck is no longer settled with the ring running before the measurement. In scratch transients from the settled bias, the ring at band 8 started within a nanosecond; at tt it was within 0.35 % of its later frequency after 1 ns and within the reference ripple of about 0.05 % after 5 ns, while at ss, 125 C in fallback it moved a further 0.07 % over the 10 ns after that. The probe run gives the ring about 14 ns at fine 0 before it measures band 8, and the drift of band 8 from the probe to the end of the run bounds what remains together with the effect of the band changes and the jumps.
