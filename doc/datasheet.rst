@@ -87,12 +87,12 @@ To set the codes yourself, write CTRL with manual = 1. The sequencer stops at on
      - 0xd10
      - Read only: the band, trim, mode and gear that the loop uses.
 
-The logic is placed and routed by the kit's OpenROAD flow (``doc/flow.rst``). In the clean-clone ``signoff run`` of commit 29767b7 the routed logic met its clocks at the slow and the fast corner with a 5 % derate, with a worst setup slack of 0.836 ns (slow) and 0.926 ns (fast), a worst hold slack of 0.042 ns (slow) and 0.008 ns (fast), and no routing violation. Its power at tt with 250 MHz clocks is 0.45 mW, a vectorless estimate.
+The logic is placed and routed by the kit's OpenROAD flow (``doc/flow.rst``). In the clean-clone ``signoff run`` of commit e62564a the routed logic met its clocks at the slow and the fast corner with a 5 % derate, with a worst setup slack of 0.837 ns (slow) and 0.927 ns (fast), a worst hold slack of 0.040 ns (slow) and 0.008 ns (fast), and no routing violation. Its power at tt with 250 MHz clocks is 0.43 mW, a vectorless estimate.
 
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit 29767b7. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit e62564a. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +119,9 @@ The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benc
      - -0.08 %
      - -0.01 %
 
-The run took 502 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
+The run took 505 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
-In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 463 to 659 s of one core.
+In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 445 to 672 s of one core.
 
 At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes, outside signoff on commit 1aae45a (``make crossings``, ``doc/crossings.rst``).
 
@@ -167,7 +167,7 @@ The static phase offset of the detector with its two paths is measured by ``pyth
      - 0.47 ps
      - -2.00 ps
 
-The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``). A run took 310 to 620 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
+The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). A run took 307 to 552 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
 
 Closed loop
 -----------
@@ -188,7 +188,7 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``), with up to nine runs on the machine. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
+The figures below come from the loop bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``), with up to nine runs on the machine. Every figure but the CPU repeats that of commit 29767b7. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
      - yes, 610, 714.8
      - yes, 192, 499.5
      - yes, 192, 566.9
-   * - Whole deck in hold at the settling code
+   * - Whole deck in hold at the fitted code (equal to the settling run's)
      - 2.9 LSB fast
      - 4.3 LSB slow
      - 3.2 LSB fast
@@ -254,10 +254,10 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
      - -45.5 dBc
      - -52.9 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 36.0 s, 3325 s
-     - 33.3 s, 3525 s
-     - 34.7 s, 3546 s
-     - 35.7 s, 3357 s
+     - 33.1 s, 3390 s
+     - 32.1 s, 3645 s
+     - 33.7 s, 3681 s
+     - 33.7 s, 3484 s
 
 The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The third pass in hold puts every start within 0.8 ps of the 5 ps aimed at, so the 6 ps step leaves the divider 1.6 to 2.9 ps early. At ss the transistors and the fitted model recover at the same rate. At ff the transistors recover 74 % faster than the model, because the first code step after the phase step (500 to 492) changes their phase slope by 3.55 ps a cycle where the settled fine gain gives 2.70 (``doc/failures.rst``), so step_agreement misses there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
 
@@ -308,7 +308,7 @@ Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 
 
 With the oscillator figures measured, the jitter budget (``benches/jitter.py``) runs in each mode beside the lock runs at ss, the corner of the jitter rows, and not at tt or ff, at the band nearest 4.0 GHz and fine 512, with the settled fine gain, dead time and time constant fitted here in place of its own fine step. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report. Use ``--workers 2`` to run both modes of the budget side by side.
 
-The table below comes from the model bench in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
+The table below comes from the model bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -349,12 +349,12 @@ The table below comes from the model bench in the clean-clone ``signoff run`` of
      - 3.832, 5.653 mW, 67.8 %
      - 3.635, 5.368 mW, 67.7 %
      - 3.673, 5.365 mW, 68.5 %
-   * - Random jitter at KP = 4, reduced swing and fallback (estimate)
-     - 7.13, 4.36 ps
-     - 8.55, 5.11 ps
-     - 5.82, 5.82 ps
+   * - Random jitter at KP = 4, reduced swing and fallback (estimate from every block's device noise)
+     - not run
+     - 153.9, 108.8 ps
+     - not run
 
-Every run from reset locks in both modes at every corner. Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step, and at ss, 125 C in reduced swing these runs reach 8 to 9 decisions. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8 (``doc/failures.rst``). The bench took about 2350 s of CPU at each corner with the jitter budget, against the 6 minutes planned.
+Every run from reset locks in both modes at every corner. Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step, and at ss, 125 C in reduced swing these runs reach 8 to 9 decisions. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8 (``doc/failures.rst``). The bench took 1728 s of CPU at tt, 1891 s at ff and 2595 s at ss with the jitter budget, against the 6 minutes planned, With its runs side by side it took 13 minutes of wall time at tt and 19 at ss outside signoff, with other benches on the machine (commit ffe5c41 at tt, and at ss on the logic of this change).
 
 Jitter budget
 -------------

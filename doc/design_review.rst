@@ -286,7 +286,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - CI took 86.5 to 104 minutes of its 120.
      - serious
      - Independent stages of the loop and model benches side by side, and the jitter budget at ss alone.
-     - Built: the loop bench runs the divider beside the oscillator, the settling run beside the transistor chain (which starts from the fitted code, equal to the settling run's mean code at tt), and a short third pass beside the drift pass; the model bench runs its modes, dividers and lock runs side by side and the jitter budget at ss alone. Every figure at tt in reduced swing repeated to the last digit (loop bench 57 against 42 minutes, model bench 36 against 13 minutes, on a loaded machine). The loop bench keeps the full trim table, because a search of the tried codes alone picked another code at ss. ngspice's own threads were not tried.
+     - Built: the loop bench runs the divider beside the oscillator, the settling run beside the transistor chain (which starts from the fitted code, equal to the settling run's mean code at tt), and a short third pass beside the drift pass; the model bench runs its modes, dividers and lock runs side by side and the jitter budget at ss alone. Every figure at tt in reduced swing repeated to the last digit (loop bench 57 against 42 minutes, model bench 36 against 13 minutes, on a loaded machine), and every figure of the clean-clone signoff run of commit e62564a repeated that of 29767b7 but the jitter, the flow's and the CPU. That run took 5056 s, over the 60 minutes aimed at, because signoff starts the loop runs after the dco, detector and model runs (``doc/failures.rst``). The loop bench keeps the full trim table, because a search of the tried codes alone picked another code at ss. ngspice's own threads were not tried.
    * - 56
      - The logic latched cal_fail when dco_en was cleared, kept lock a cycle after an NDIV write, took NDIV writes with upper bits set, could stall in qualification, and decoded cal_fail from the state.
      - serious
@@ -301,7 +301,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - Documents quoted runs of other commits and disagreed with the runs.
      - moderate
      - Quote the last whole signoff run by its commit.
-     - The README, datasheet and pending list quote the clean-clone signoff run named there.
+     - The README, datasheet, review table and pending list quote the clean-clone signoff run of commit e62564a, or name the other run that a figure comes from.
 
 CPU time of the transistor loop
 -------------------------------

@@ -1,4 +1,4 @@
-.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone signoff run of commit 29767b7; do not edit by hand.
+.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone signoff run of commit e62564a; do not edit by hand.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Every figure comes from the clean-clone `signoff run` of commit 29767b7 in `.ci/run`, which took 6246 s (104 minutes) on 8 cores with an empty HOME, with up to three more simulations on the machine for part of it, and ended SIGNOFF OPEN: the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch bench at the three corners, the flow bench, and the doubled wire loads (`doc/wire_loads.rst`). Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. Every figure comes from the clean-clone `signoff run` of commit e62564a in `.ci/run`, which took 5056 s (84 minutes) on 8 cores with an empty HOME and ended SIGNOFF OPEN with 25 of 29 rows met: the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch bench at the three corners, the flow bench, and the doubled wire loads (`doc/wire_loads.rst`). Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -34,20 +34,22 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes, at ss, 125 C and at ff, -40 C | fitted model and schematic, loop bench | met |
 | Model against transistors, phase step | at most 20 % | 16.5 % at tt, 0.1 % at ss, 125 C; 74.4 % at ff, -40 C, where the transistors answer the first code step after the phase step faster than the fitted oscillator | model and schematic, loop bench | met at tt and ss, not at ff |
 | Reference spur, tracking gear | at most -35 dBc | -45.5 dBc at ff, -40 C (-51.1 dBc at tt, -60.0 dBc at ss, 125 C) | schematic, loop bench | met |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.88 mW over the closed cycles at tt (5.76 mW in fallback), 4.33 mW with the routed logic's 0.45 mW; the oscillator deck alone draws 67.8 % of its fallback power in reduced swing (model bench) | schematic, loop and flow benches | met |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.88 mW over the closed cycles at tt (5.76 mW in fallback), 4.30 mW with the routed logic's 0.43 mW; the oscillator deck alone draws 67.8 % of its fallback power in reduced swing (model bench) | schematic, loop and flow benches | met |
 | Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.913 us at ss, 125 C, N = 16 (3.853 us at tt, 4.501 us at ff, -40 C); fallback after a failed trim: 5.661 us at tt, N = 19 | model | met |
-| Relock after an NDIV write from 16 to 13 | within 8 us | 3.708 us at worst (reduced swing, ss, 125 C) | model | met in both modes at every corner |
+| Relock after an NDIV write from 16 to 13 (project rows) | within 8 us | 3.708 us at worst (reduced swing, ss, 125 C), timed to the last assertion of lock that holds | model | met in both modes at every corner |
 | Divider duty at N = 13, 16 and 19 | 40 to 60 % | 46.3 to 52.8 % | schematic, model bench | met at every corner |
-| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 8.55 ps and 5.11 ps at KP = 4, estimated from device noise at the band nearest 4.0 GHz | estimate, schematic noise | not met |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 153.9 ps and 108.8 ps at KP = 4, estimated from every block's device noise: sc_bias's noise on pref and the fine DAC's and replica's on pbias set it, the ring alone gives under 5 ps | estimate, schematic noise | not met |
 | Detector static phase offset, 30 seeds | at most 8 ps | 6.71 ps at ss, 125 C (1.89 ps at tt and ff; 3.91 ps at ss with the wire loads doubled) | schematic, pd_mismatch bench | met |
-| Logic bench, reset test | 0 failures, 0 unknowns | 0 of 40 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
-| Logic flow, slow and fast corners, 5 % derate | slack at least 0, no routing violation | setup 0.836 and 0.926 ns, hold 0.042 and 0.008 ns, 0 violations; 0.45 mW at tt, vectorless | routed logic, flow bench | met |
+| Logic bench, reset test | 0 failures, 0 unknowns | 0 of 51 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
+| Logic flow, slow and fast corners, 5 % derate | slack at least 0, no routing violation | setup 0.837 and 0.927 ns, hold 0.040 and 0.008 ns, 0 violations; 0.43 mW at tt, vectorless | routed logic, flow bench | met |
 | Lock with the wire loads doubled, tt (stretch) | 1 | 1, spur -52.6 dBc; range, overlap and detector offset also met with doubled loads (3.91 ps at ss), `doc/wire_loads.rst` | schematic, loop, dco and pd_mismatch benches | met |
 | Quadrature | at most 3 ps | | | not built yet |
 
+Outside CI, `make crossings` ran the dco bench at slow and cold, fast and hot at 0.665 V, and each process against the other's passives, and every range and overlap row was met there too (`doc/crossings.rst`, schematic).
+
 ## Commands
 
-Build everything and prove lock at typical in both modes, with the settling run and the transistor cycles of each mode plotted to `doc/plots/` (about 45 minutes of one core a mode, most of it the whole transistor deck at about 25 s a reference cycle):
+Build everything and prove lock at typical in both modes, with the settling run and the transistor cycles of each mode plotted to `doc/plots/` (about 45 to 60 minutes of CPU a mode, most of it the whole transistor deck at 25 to 35 s a reference cycle, and about 30 to 45 minutes of wall time, since each mode's independent runs go two at a time):
 
     make loop
 
