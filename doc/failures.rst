@@ -321,7 +321,7 @@ The clean-clone CI run takes 104 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 29767b7 took 6246 s against 60 minutes, where the run of 99a3aaf had taken 4764 s. Cause: the loop bench's run with the wire loads doubled is the last bench that signoff starts, about 53 minutes in, and it then runs alone for its 3000 s or so. Its third pass in hold adds 7.25 reference cycles of the whole deck, about 250 s, to every loop run, the flow bench adds 11 minutes of one core, and up to three scratch simulations ran beside CI for about 40 minutes. The pd_mismatch bench's cut saved 250 s a run. Fix: none yet. The loop bench's drift pass and closed run can run side by side once a short third pass has placed the divider, and its trim can follow the sequencer's search in place of all 16 codes. Run: the clean-clone CI run of commit 29767b7.
 
 The searched trim codes alone read a toggling code differently at ss
-   Symptom: a scratch check ran the sequencer's trim search with one comparator run for each code it tries, in place of the 16-code table, at the loop bench's five points. It picked the table's code (9) at tt in both modes, at ff, -40 C and at tt with the wire loads doubled, but code 6 where the table gives 5 at ss, 125 C. Cause: at ss the replica's swing sits on the comparator's threshold at code 5, which the table read as 1, 0, 1 over its last three cycles and the single run as 0, 1, 0, so the last answer differs. At tt code 8 toggles the same way and both read 0. Fix: the loop bench keeps the full table, so that the trim code and every figure at ss stay as they were. The search itself is one function (``mahtix.trim.walk``) for the table and the logic's order. Run: scratch comparator runs at the five points (schematic) on commit ffe5c41.
+   Symptom: a scratch check ran the sequencer's trim search with one comparator run for each code it tries, in place of the 16-code table, at the loop bench's five points. It picked the table's code (9) at tt in both modes, at ff, -40 C and at tt with the wire loads doubled, but code 6 where the table gives 5 at ss, 125 C. Cause: at ss the replica's swing sits on the comparator's threshold at code 5, which the table read as 1, 0, 1 over its last three cycles and the single run as 0, 1, 0, so the last answer differs. At tt code 8 toggles the same way and both read 0. Fix: the loop bench keeps the full table, so that the trim code and every figure at ss stay as they were. Run: scratch comparator runs at the five points (schematic) on commit ffe5c41.
 
 The clean-clone CI run still takes 84 minutes
    Symptom: with the loop and model benches' independent runs side by side, ``.ci/run`` on a clean clone of commit e62564a took 5056 s, against 6246 s for commit 29767b7 and the 60 minutes aimed at, with no other simulation on the machine. Cause: the signoff run starts the benches in the order of the specification's rows, so the nine dco runs, the detector and the model bench go first, the four loop runs start about 20 minutes in and the loop run with the doubled wire loads about 50 minutes in. That run then took about 35 minutes, the last 15 of them alone on the machine with six of the eight cores idle. A loop run takes 3390 to 3681 s of CPU, and the runs at the four points took about 55 minutes of wall time with the machine full. Fix: none yet. The loop bench's CPU is the lever: its five runs are over half of the run's CPU. Run: the clean-clone CI run of commit e62564a.

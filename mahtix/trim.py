@@ -38,30 +38,14 @@ def comparator_table(bench, at, bias, band, fine):
     return table
 
 
-def walk(ask):
-    """The sequencer's search with the comparator's answer at a code given by ask(code): the code it
-    picks, whether the trim passes, and the codes asked. From code 15 each bit, highest first, is
-    cleared where the code without it still reads 1 (reached); the trim passes when the final code
-    reads 1 and is not code 0."""
-    answers = {}
-
-    def read(code):
-        if code not in answers:
-            answers[code] = ask(code)
-            if answers[code] not in (0, 1):
-                raise measure.MeasureError(f"the comparator's answer at trim {code} is {answers[code]!r}, not 0 or 1")
-        return answers[code]
-
-    code = CODES - 1
-    for bit in (8, 4, 2, 1):
-        if read(code & ~bit):
-            code &= ~bit
-    return code, bool(read(code)) and code != 0, sorted(answers)
-
-
 def search(table):
-    """The code that the sequencer's trim picks from the comparator's answers at every code, and
-    whether the trim passes (walk)."""
+    """The code that the sequencer's trim picks from the comparator's answers, and whether the trim
+    passes. From code 15 each bit, highest first, is cleared where the code without it still reads 1
+    (reached); the trim passes when the final code reads 1 and is not code 0."""
     if len(table) != CODES or any(answer not in (0, 1) for answer in table):
         raise measure.MeasureError(f"a trim search needs {CODES} answers of 0 or 1, got {table!r}")
-    return walk(table.__getitem__)[:2]
+    code = CODES - 1
+    for bit in (8, 4, 2, 1):
+        if table[code & ~bit]:
+            code &= ~bit
+    return code, bool(table[code]) and code != 0

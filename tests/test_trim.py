@@ -42,23 +42,3 @@ def test_search_follows_the_bits_not_the_lowest_answer():
 def test_search_rejects_garbled_tables(table):
     with pytest.raises(MeasureError):
         trim.search(table)
-
-
-@pytest.mark.parametrize("threshold", range(0, 17))
-def test_walk_asks_five_codes_at_most_and_agrees_with_the_table(threshold):
-    table = table_from(threshold)
-    code, passed, asked = trim.walk(table.__getitem__)
-    assert (code, passed) == trim.search(table)
-    assert len(asked) <= 5
-
-
-def test_walk_asks_the_codes_the_sequencer_tries():
-    # Threshold 9: 7 reads 0, then 11, 9 and 8 are tried, and 9 is kept
-    assert trim.walk(table_from(9).__getitem__) == (9, True, [7, 8, 9, 11])
-    # Nothing reaches: 15 itself is read at the end
-    assert trim.walk(table_from(16).__getitem__) == (15, False, [7, 11, 13, 14, 15])
-
-
-def test_walk_rejects_an_answer_that_is_not_a_level():
-    with pytest.raises(MeasureError):
-        trim.walk(lambda code: 0.5)
