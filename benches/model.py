@@ -211,6 +211,10 @@ def story(reads, states, bands, fines):
                                               f"of an acquisition {longest}")
 
 
+def microseconds(times):
+    return ", ".join(f"{1e6 * time:.3f}" for time in times) + " us"
+
+
 def locked_in_mode(waves, at, since):
     """The last lock after since that holds to the end (model.lock_time) or None, the times lock was
     lost, and cal_fail and fallback at the end."""
@@ -238,7 +242,7 @@ def lock_run(at, fits, cuts, mode, ratio):
                           mode_tables(fits, mode), cuts, ratio, fits[mode]["tau"], writes, stop)
     locked, losses, failed, fallback = locked_in_mode(waves, at, stimulus.RESET_RELEASE)
     tag = f"{MODES[mode]} N = {ratio}"
-    lost = "" if not losses.size else ", lost at " + ", ".join(f"{1e6 * time:.3f}" for time in losses) + " us"
+    lost = f", lost at {microseconds(losses)}" if losses.size else ""
     if locked is None:
         print(f"{tag}: no lock held to {1e6 * BOUND_S:g} us of reset{lost}, cal_fail {int(failed)}, fallback "
               f"{int(fallback)}: counted as {1e6 * BOUND_S:g} us, which fails ({cpu:.0f} s of CPU)", flush=True)
@@ -269,7 +273,7 @@ def relock_run(at, fits, cuts, mode):
     fallback = bool(waves["v(fallback)"][-1] > at.vdd / 2)
     _, losses = model.lock_events(waves["time"], waves["v(lockn)"], written, at.vdd)
     if losses.size:
-        print(f"{tag} relock: lock lost at " + ", ".join(f"{1e6 * time:.3f}" for time in losses) + " us", flush=True)
+        print(f"{tag} relock: lock lost at {microseconds(losses)}", flush=True)
     if again is not None and fallback != bool(mode):
         again, reason = None, f"the run ended with fallback {int(fallback)}"
     if again is None:
