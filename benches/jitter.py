@@ -191,8 +191,7 @@ def fine_step(reference, step_at):
     # Gain over the end of each hold, for comparison
     found = []
     for end in (step_at, *(steps + FINE_HOLD_S)):
-        inside = window(edges, end - FINE_WINDOW_S, end)
-        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+        found.append(jitter.window_frequency(edges, end - FINE_WINDOW_S, end))
     held = (found[1] - (found[0] + found[2]) / 2) / FINE_STEP
     return gain, tau, delay, held
 
