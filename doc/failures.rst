@@ -324,7 +324,7 @@ The searched trim codes alone read a toggling code differently at ss
    Symptom: a scratch check ran the sequencer's trim search with one comparator run for each code it tries, in place of the 16-code table, at the loop bench's five points. It picked the table's code (9) at tt in both modes, at ff, -40 C and at tt with the wire loads doubled, but code 6 where the table gives 5 at ss, 125 C. Cause: at ss the replica's swing sits on the comparator's threshold at code 5, which the table read as 1, 0, 1 over its last three cycles and the single run as 0, 1, 0, so the last answer differs. At tt code 8 toggles the same way and both read 0. Fix: the loop bench keeps the full table, so that the trim code and every figure at ss stay as they were. Run: scratch comparator runs at the five points (schematic) on commit ffe5c41.
 
 The clean-clone CI run still takes 84 minutes
-   Symptom: with the loop and model benches' independent runs side by side, ``.ci/run`` on a clean clone of commit e62564a took 5056 s, against 6246 s for commit 29767b7 and the 60 minutes aimed at, with no other simulation on the machine. Cause: the signoff run starts the benches in the order of the specification's rows, so the nine dco runs, the detector and the model bench go first, the four loop runs start about 20 minutes in and the loop run with the doubled wire loads about 50 minutes in. That run then took about 35 minutes, the last 15 of them alone on the machine with six of the eight cores idle. A loop run takes 3390 to 3681 s of CPU, and the runs at the four points took about 55 minutes of wall time with the machine full. Fix: none yet. The loop bench's CPU is the lever: its five runs are over half of the run's CPU. Run: the clean-clone CI run of commit e62564a.
+   Symptom: with the loop and model benches' independent runs side by side, ``.ci/run`` on a clean clone of commit e62564a took 5056 s, against 6246 s for commit 29767b7 and the 60 minutes aimed at, with no other simulation on the machine. Cause: the signoff run starts the benches in the order of the specification's rows, so the nine dco runs, the detector and the model bench go first, the four loop runs start about 20 minutes in and the loop run with the doubled wire loads about 50 minutes in. That run then took about 35 minutes, the last 15 of them alone on the machine with six of the eight cores idle. A loop run takes 3390 to 3681 s of CPU, and the runs at the four points took about 55 minutes of wall time with the machine full. Fix: none yet. The loop bench's CPU is the lever: its five runs are over half of the run's CPU. Run: the clean-clone CI run of commit e62564a. The benches of that run took about 540 minutes of one core in all (loop 287, model 104, dco 102, pd_mismatch 39, flow 11), so eight cores need 68 minutes even with no gap between runs, and the benches' CPU must fall by about a third before the order of the runs matters. Measured since and not taken: ngspice's own threads gave waves identical to the last digit on the first 6 ns of the loop deck's first pass in hold at tt at 1 and 4 threads, but only 1.56 times the speed for 2.4 times the CPU, so they would slow the run while every core is busy; KLU in place of Sparse took 46.9 s of CPU against 42.8 s on the same deck. Delaying the reference to place the divider would save two of the three passes in hold, but a late first reference edge disturbs sc_bias for tens of cycles ("The loop deck's first reference edge came 3 ns late"), so the ring's nodes still place it. Run: scratch reruns of that CI run's hold deck at tt with each setting, and the cpu_s lines of its benches.
 
 Jitter
 ------
