@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads flow clean
+.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads area flow clean
 
 all: netlist cosim model
 
@@ -41,6 +41,10 @@ flow:
 # Write the table of doc/wire_loads.rst from the values of the last whole signoff run, named by RUN
 wire-loads:
 	$(PYTHON) -m mahtix.wire_loads $(BUILD)/signoff/mahtix/spec/values.csv --run "$(RUN)"
+
+# Write doc/area.rst from the netlists and the flow bench of the last whole signoff run, named by RUN
+area: netlist
+	$(PYTHON) -m mahtix.area --flow-log $(BUILD)/signoff/mahtix/spec/flow/tt/command.log --commit "$(RUN)"
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi $(BUILD)/model/vco.osdi

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mahtix.flow_reports import ReportError, power_mw, route_violations, slacks  # noqa: E402
+from mahtix.flow_reports import ReportError, design_area, power_mw, route_violations, slacks  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 TIMING = ROOT / "flow" / "timing.tcl"
@@ -63,6 +63,7 @@ def main():
     figures = slacks(timing)
     figures["route_violations"] = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
     figures["power_mw"] = power_mw(timing)
+    figures["area_um2"], figures["utilization_pct"] = design_area(read(logs / "6_report.log"))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

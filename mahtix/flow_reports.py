@@ -97,3 +97,14 @@ def route_violations(report, log):
     if counted == 0 and report.strip():
         raise ReportError("the DRC report lists no violation but is not empty")
     return counted
+
+
+def design_area(report):
+    """Standard-cell area in um2 and utilisation in percent from the last 'Design area' line of a report."""
+    found = re.findall(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization\.$", report, re.MULTILINE)
+    if not found:
+        raise ReportError("the report gives no design area")
+    area, share = (float(value) for value in found[-1])
+    if not (area > 0 and 0 < share <= 100):
+        raise ReportError(f"a design area of {area} um2 at {share} % cannot be right")
+    return area, share

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from mahtix import flow_reports
-from mahtix.flow_reports import ReportError
+from mahtix.flow_reports import design_area, ReportError
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -102,3 +102,15 @@ def test_empty_reports_fail():
         flow_reports.power_mw("")
     with pytest.raises(ReportError):
         flow_reports.route_violations("", "")
+
+
+def test_design_area_takes_the_last_line():
+    report = "Design area 356 um^2 44% utilization.\nother\nDesign area 384 um^2 47% utilization.\n"
+    assert design_area(report) == (384.0, 47.0)
+
+
+@pytest.mark.parametrize("report", ["", "Design area um^2 47% utilization.\n", "Design area 384 um^2 147% utilization.\n",
+                                    "Design area 0 um^2 47% utilization.\n"])
+def test_garbled_design_area_fails(report):
+    with pytest.raises(ReportError):
+        design_area(report)
