@@ -84,3 +84,21 @@ def apply(text, values):
         pieces += [text[last:match.start()], "\n".join(lines)]
         last = match.end()
     return "".join(pieces + [text[last:]])
+
+
+def copies(text, cell, count):
+    """The netlist with `count` copies of one subcircuit appended, named cell_1 to cell_count, so that
+    each instance of a block can take its own draw."""
+    blocks = _blocks(text)
+    if cell.lower() not in blocks:
+        raise MismatchError(f"no subcircuit {cell} in the netlist")
+    if count < 1:
+        raise MismatchError(f"{count} copies of {cell} asked for")
+    body = blocks[cell.lower()].group(0)
+    added = []
+    for number in range(1, count + 1):
+        name = f"{cell}_{number}"
+        if name.lower() in blocks:
+            raise MismatchError(f"subcircuit {name} is already defined")
+        added.append(re.sub(r"(?i)^(\s*\.subckt\s+)\S+", lambda match: match.group(1) + name, body, count=1))
+    return text.rstrip("\n") + "\n" + "\n".join(added) + "\n"
