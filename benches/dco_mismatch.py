@@ -35,8 +35,9 @@ MAX_PROBES = 8
 START_BAND = 10
 
 # The bias settles without the ring at each code in runs of BIAS_CHUNK_S after the first, at
-# BIAS_STEP_S, as in the dco bench. Two drift windows fill a chunk.
-BIAS_CHUNK_S = 2 * dco.SETTLE_WINDOW_S
+# BIAS_STEP_S, as in the dco bench. A chunk of 32 ns, two drift windows, took a second chunk after
+# every change of code at tt, where one of 64 ns was enough.
+BIAS_CHUNK_S = 64e-9
 BIAS_STEP_S = 10e-12
 # The nominal ring runs one reference period from its kick at the chosen code, and its end state
 # starts every seed, so that the reference edges follow on
@@ -44,9 +45,12 @@ NOMINAL_S = dco.REFERENCE_S
 
 # Every seed starts from the nominal oscillator's settled nodes and is measured within SEED_S, before
 # the bias chain (time constants of 27 to 46 ns) moves. The chain's mismatch moves the frequency and
-# not the I to Q spacing, which is set by the ring and the converters. A seed's spacing is averaged
-# over the periods after SKIP_S; a run of LONG_S checks that it is steady.
-SEED_S = 3e-9
+# hardly the I to Q spacing, which is set by the ring and the converters. A seed's spacing is
+# averaged over the periods after SKIP_S. At tt the average from 1 to 3 ns came within 0.2 ps of the
+# one from 8 to 12 ns on seed 1 (27 ps of error) and within 0.05 ps on seed 2, because the seed's
+# bias moves the ring's swing and slope by a few percent over those nanoseconds. A run of LONG_S
+# checks this on chosen seeds outside signoff.
+SEED_S = 2.5e-9
 SKIP_S = 1e-9
 LONG_S = 12e-9
 LONG_SKIP_S = 8e-9
