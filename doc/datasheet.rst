@@ -129,7 +129,7 @@ Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it
 
 The whole deck is no longer settled with the ring running before the measurement. In scratch transients from the settled bias, the ring at band 8 started within a nanosecond; at tt it was within 0.35 % of its later frequency after 1 ns and within the reference ripple of about 0.05 % after 5 ns, while at ss, 125 C in fallback it moved a further 0.07 % over the 10 ns after that. The probe run gives the ring about 14 ns at fine 0 before it measures band 8, and the drift of band 8 from the probe to the end of the run bounds what remains together with the effect of the band changes and the jumps.
 
-The steps at the unary carries are not measured by this bench. They are to be measured from settled codes by the dco_mismatch bench, which is not built yet.
+The steps at the unary carries are not measured by this bench. The dco_mismatch bench measures them from settled currents under mismatch (below).
 
 At tt, 125 C the probe run stalled at its first time point at every step down to 0.67 ps in the signoff run of commit 850a363 (trouble at the swing comparator's tail, which the deck without the ring leaves out of the settled state). A run that stalls so at its floor now starts once more from its initial conditions. The dco bench at tt, 125 C (0.7 V) outside signoff on the code of this commit then read 2.102 to 5.480 GHz with 60.01 % of overlap in reduced swing and 2.194 to 5.566 GHz with 45.42 % in fallback, 0.384 and 0.262 MHz a fine code, in 684 s of CPU, on the schematic.
 
@@ -168,6 +168,63 @@ The static phase offset of the detector with its two paths is measured by ``pyth
      - -2.00 ps
 
 The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). A run took 307 to 552 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
+
+Quadrature and carries under mismatch
+-------------------------------------
+
+The dco_mismatch bench (``python3 benches/dco_mismatch.py``) measures the I to Q spacing and the fine DAC's carries on the schematic under the threshold mismatch of the specification. Every transistor of sc_bias, the fine DAC, the replica, the swing comparator, ref_buf, the output buffer, and each stage's delay cell, bank and converter takes a ``delvtrand`` drawn with numpy from seeds 1 to 30 (sigma 10 mV over the square root of its fins). Each stage has its own copy of its blocks, so that the four converters do not share one draw.
+
+In each mode the bench first finds the code nearest 4.0 GHz on the nominal circuit at the corner, with the trim code at 8 as in the dco bench. The bias settles without the ring, bands are probed at fine 512 until two neighbours bracket 4.0 GHz, and the fine gain towards the target gives the fine code. The nominal ring then runs for one reference period from its own settled bias at that code. Every seed starts the whole oscillator deck from that nominal state and is measured over 1 to 2.5 ns, before the bias chain moves (its time constants are 27 to 46 ns). The bias chain's mismatch moves the frequency but not the spacing: at tt, seed 4 with only the bias chain drawn ran at 4.028 GHz where the nominal ring ran at 4.003 GHz, with the spacing within 0.02 ps of nominal. The spacing error is the mean delay from each clk_i edge to the next clk_q edge less a quarter of the mean period, for rising and for falling edges alike, and a seed's error is the larger of the two in size.
+
+The carries come from operating points of the fine DAC with its lines at each code and pref held at its settled level in reduced swing. The error of carry k is the step of the nbias diode's current from code 64k - 1 to 64k, against the seed's own mean LSB over full scale, less one LSB.
+
+The figures below come from ``signoff sim signoff/mahtix.toml dco_mismatch`` at each corner on commit de3c3b8 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, 125 C
+     - ff, -40 C
+   * - Code nearest 4.0 GHz, reduced swing
+     - band 11, fine 541
+     - band 5, fine 340
+     - band 17, fine 531
+   * - Code nearest 4.0 GHz, fallback
+     - band 12, fine 465
+     - band 6, fine 335
+     - band 17, fine 419
+   * - Spacing error of the nominal circuit, reduced swing / fallback
+     - 4.15 / 3.29 ps
+     - 7.24 / 5.73 ps
+     - 1.98 / 1.57 ps
+   * - Mean and sigma over the seeds, reduced swing
+     - 12.79 and 12.31 ps
+     - 17.14 and 8.65 ps
+     - 6.29 and 22.98 ps
+   * - Mean and sigma over the seeds, fallback
+     - 7.30 and 3.59 ps
+     - 9.17 and 2.60 ps
+     - 4.93 and 7.56 ps
+   * - ``quad_error_ps``, worst of both modes and 30 seeds (limit 3 ps)
+     - 49.34 ps (seed 4)
+     - 47.43 ps (seed 4)
+     - 68.71 ps (seed 4)
+   * - ``carry_error_lsb``, worst of 15 carries and 30 seeds (limit 2 LSB)
+     - 13.02 LSB
+     - 9.66 LSB
+     - 17.11 LSB
+   * - ``cpu_s``, one core
+     - 586 s
+     - 667 s
+     - 642 s
+
+Both rows are missed. The converters set the spacing. At tt, seed 4 gave -25.5 ps on rising and +49.3 ps on falling edges in reduced swing. With only the first inverter of the I and Q converters drawn (N6 and N7, one fin each) it gave -16.5 and +33.4 ps, with only their 1-fin mirror loads (N4, N5) -3.2 and +12.4 ps, and with only their 2-fin input pairs +3.9 and +5.3 ps, against +3.5 and +4.1 ps for the nominal circuit. The inverter's threshold offset acts through the slow single-ended output of the converter's first stage, so it moves each converter's duty and shows as errors of opposite sign on rising and falling edges. The input pair, which the plan's estimate took as the cause, adds about 1 ps. The nominal error comes from the unequal loads of the two converters, the output buffer's 6 fins on clk_i against the 0.75 fF that stands for the prescaler's 17 fins on clk_q. At tt in reduced swing, with clk_q loaded by a second output buffer as clk_i is, the nominal error fell from +3.52 and +4.15 ps to -0.03 and +0.02 ps (scratch run from the bench's nominal state).
+
+The carry error has a sigma of 3 to 5 LSB over all carries and seeds. Each carry adds a 64-fin unary element and takes away the 63 fins of the binary sinks, each fin at about 10 nA in weak inversion, so both parts contribute about equally.
+
+The bench took 586 s of one core at tt, 667 s at ss and 642 s at ff, over its 10-minute budget at ss and ff. Of that, 178 to 220 s finds the nominal codes and each seed takes 11 to 20 s (two oscillator runs and one DAC deck). A seed's spacing is not wholly steady over 2.5 ns, because its own bias moves the ring's swing and slope. At tt, with 2 ns windows, seed 1 (27 ps of error) moved by up to 0.20 ps from its average over 8 to 12 ns, and seed 2 by up to 0.05 ps (``--steady``).
 
 Closed loop
 -----------

@@ -56,7 +56,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - A binary 10-bit DAC with a 1-fin LSB has a mid-scale step error of 3.2 LSB sigma.
      - moderate
      - Top 4 bits as 15 equal elements.
-     - Not built yet: the carry steps are to be measured from settled codes by dco_mismatch. The dco bench no longer measures them, because its holds after a jump of one carry read the DAC and the bias still moving.
+     - Built: the dco_mismatch bench measures every unary carry from settled currents over seeds 1 to 30 and prints the worst (``carry_error_lsb``). The row ``carry`` is missed (13.02 LSB at tt, 9.66 at ss, 17.11 at ff). The dco bench no longer measures the carries, because its holds after a jump of one carry read the DAC and the bias still moving.
    * - 10
      - The linear jitter estimate gave 2.9 ps where a cycle model gave 3.5 ps.
      - moderate
@@ -76,7 +76,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - The fine DAC carry error is checked with matched devices, but a 4-fin unary element has a sigma of about 4.8 LSB, so some chips have a 13 LSB gap at a carry.
      - moderate
      - Measure the carry steps over the fixed mismatch seeds and hold them to 2 LSB, sizing the elements to meet it.
-     - Not built yet: dco_mismatch with carry steps.
+     - Built in part: the dco_mismatch bench and its ``carry`` row (missed, 17.11 LSB at ff). The elements keep their first sizes.
    * - 14
      - The whole transistor deck runs too slowly (see the CPU time below) to settle and then hold lock for 64 cycles in one run. That takes over an hour at each corner and cannot fit in CI. Three runs of 300 cycles on earlier code did not lock.
      - serious
@@ -101,12 +101,12 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - Each converter's input pair has 2 fins a side and 1-fin loads, about 14 mV sigma of input-referred offset. At the ring's slope of 4 to 6 mV/ps (200 mV, 4 GHz) that is 2.3 to 3.5 ps a converter and 3.3 to 5 ps sigma on the I to Q spacing, about twice that at the worst of 30 seeds, against 3 ps.
      - serious
      - The converters' input pairs and loads are sized for the quadrature row. Their gates add little to the ring's own load of 256 fins.
-     - Not built yet: the dco_mismatch bench and its ``quadrature`` row. The converters keep their first sizes.
+     - Built: the dco_mismatch bench and its ``quadrature`` row, missed at 47.43 to 68.71 ps. The input pair adds about 1 ps; the converters' 1-fin first inverter and mirror loads set the error (``doc/datasheet.rst``). The converters keep their first sizes.
    * - 19
      - The fine DAC's elements run at about 10 nA a fin (Iref/4 through the 480-fin scale diode), deep in weak inversion, where sigma(I)/I is about 30 % for one fin. The carry error then has a sigma of about 3.4 LSB and reaches nearly 10 LSB at the worst of 15 carries over 30 seeds, against 2 LSB, and the proportional step in lock widens with it.
      - moderate
      - The elements run at a current density where they match (stacked or degenerated devices, then scaled down), and the jitter run takes the worst measured carry.
-     - Not built yet: the carry row of dco_mismatch and the jitter run. The dco bench measures the carries with matched devices only.
+     - Built in part: the carry row of dco_mismatch, missed at 9.66 to 17.11 LSB. The jitter run does not use the measured carry yet.
    * - 20
      - The reference spur was -35.15 dBc at ff, -40 C, 0.15 dB inside the limit, over 12 cycles out of lock. The replica loop had been sped up to 250 fF and 60 uA, and the reference ripples the ring by about 3.5 MHz peak.
      - moderate
@@ -266,7 +266,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - One fin per LSB in the DAC's binary sinks gives a unary carry 3 to 5 LSB of sigma under mismatch.
      - serious
      - About 8 fins per LSB at the same current density.
-     - Not built yet (``case_carry_under_mismatch`` pending).
+     - Not built yet. The dco_mismatch bench measures the case (``carry`` row missed, ``case_carry_under_mismatch`` pending).
    * - 52
      - The replica's one-stage amplifier rails at ff, 125 C in fallback and leaves clk_i 13 mV clear of half the supply in reduced swing.
      - serious

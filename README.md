@@ -43,7 +43,8 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 51 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
 | Logic flow, slow and fast corners, 5 % derate | slack at least 0, no routing violation | setup 0.837 and 0.927 ns, hold 0.040 and 0.008 ns, 0 violations; 0.43 mW at tt, vectorless | routed logic, flow bench | met |
 | Lock with the wire loads doubled, tt (stretch) | 1 | 1, spur -52.6 dBc; range, overlap and detector offset also met with doubled loads (3.91 ps at ss), `doc/wire_loads.rst` | schematic, loop, dco and pd_mismatch benches | met |
-| Quadrature | at most 3 ps | | | not built yet |
+| Quadrature, 30 seeds | at most 3 ps | 68.71 ps at ff, -40 C (49.34 ps at tt, 47.43 ps at ss, 125 C; 4.15 ps at tt on the nominal circuit), set by the converters' 1-fin first inverters and mirror loads; `signoff sim` of the dco_mismatch bench on commit de3c3b8 | schematic, dco_mismatch bench | not met |
+| Fine DAC carry, 30 seeds (project row) | at most 2 LSB | 17.11 LSB at ff, -40 C (13.02 LSB at tt, 9.66 LSB at ss, 125 C), from the one-fin-per-LSB binary sinks and weakly inverted elements; `signoff sim` of the dco_mismatch bench on commit de3c3b8 | schematic, dco_mismatch bench | not met |
 
 Outside CI, `make crossings` ran the dco bench at slow and cold, fast and hot at 0.665 V, and each process against the other's passives, and every range and overlap row was met there too (`doc/crossings.rst`, schematic).
 
