@@ -44,12 +44,12 @@ BIAS_STEP_S = 10e-12
 NOMINAL_S = dco.REFERENCE_S
 
 # Every seed starts from the nominal oscillator's settled nodes and is measured within SEED_S, before
-# the bias chain (time constants of 27 to 46 ns) moves. The chain's mismatch moves the frequency and
-# hardly the I to Q spacing, which is set by the ring and the converters. A seed's spacing is
-# averaged over the periods after SKIP_S. At tt the average from 1 to 3 ns came within 0.2 ps of the
-# one from 8 to 12 ns on seed 1 (27 ps of error) and within 0.05 ps on seed 2, because the seed's
-# bias moves the ring's swing and slope by a few percent over those nanoseconds. A run of LONG_S
-# checks this on chosen seeds outside signoff.
+# the bias chain (time constants of 27 to 46 ns) moves far. The chain's mismatch moves the frequency,
+# and the I to Q spacing only through it: the converters' duty error is a share of the period. A
+# seed's spacing is averaged over the periods after SKIP_S. Against the average from 8 to 12 ns at
+# tt, seed 2 came within 0.03 ps, seed 1 within 0.31 ps, and seed 4 read 2.9 ps low (49.3 against
+# 52.3 ps) while its frequency fell from 4.03 to 3.88 GHz and went on falling. A run of LONG_S
+# checks this on chosen seeds outside signoff (--steady).
 SEED_S = 2.5e-9
 SKIP_S = 1e-9
 LONG_S = 12e-9
