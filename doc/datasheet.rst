@@ -224,7 +224,7 @@ Both rows are missed. The converters set the spacing. At tt, seed 4 gave -25.5 p
 
 The carry error has a sigma of 3 to 5 LSB over all carries and seeds. Each carry adds a 64-fin unary element and takes away the 63 fins of the binary sinks, each fin at about 10 nA in weak inversion, so both parts contribute about equally.
 
-The bench took 586 s of one core at tt, 667 s at ss and 642 s at ff, over its 10-minute budget at ss and ff. Of that, 178 to 220 s finds the nominal codes and each seed takes 11 to 20 s (two oscillator runs and one DAC deck). A seed's spacing is not steady within 2.5 ns, because the seed's own bias chain goes on moving its frequency, and the converters' duty error is a share of the period. Run again for 12 ns at tt (``--steady 1,2,4`` outside signoff on commit 4b12d0b), seed 2 read within 0.03 ps over 8 to 12 ns of its figure, seed 1 within 0.31 ps, and seed 4 2.9 ps higher (52.26 against 49.34 ps on falling edges in reduced swing), while its frequency fell from 4.03 to 3.88 GHz and was still falling. The figures above are therefore taken a few nanoseconds into each seed, within about 1 % of 4.0 GHz, and can read a few percent low against a seed whose bias has settled. Holding each seed at 4.0 GHz, as the loop would, needs its own settled bias and fine code in each mode, which the CPU budget does not allow.
+The bench took 586 s of one core at tt, 667 s at ss and 642 s at ff, over its 10-minute budget at ss and ff. Of that, 178 to 220 s finds the nominal codes and each seed takes 11 to 20 s (two oscillator runs and one DAC deck). A seed's spacing is not steady within 2.5 ns, because the seed's own bias chain goes on moving its frequency, and the converters' duty error is a share of the period. Run again for 12 ns at tt (``--steady 1,2,4`` outside signoff on commit 4b12d0b), seed 2 read within 0.03 ps over 8 to 12 ns of its figure, seed 1 within 0.31 ps, and seed 4 2.9 ps higher (52.26 against 49.34 ps on falling edges in reduced swing), while its frequency fell from 4.03 to 3.88 GHz and was still falling. The figures above are therefore taken a few nanoseconds into each seed, at the seed's own frequency then (3.74 to 4.22 GHz at tt, 3.93 to 4.11 GHz at ss, 3.50 to 4.38 GHz at ff), and can be a few percent off the figure of a seed whose bias has settled. Holding each seed at 4.0 GHz, as the loop would, needs its own settled bias and fine code in each mode, which the CPU budget does not allow.
 
 Closed loop
 -----------
