@@ -129,6 +129,9 @@ sc_bias's quiet filter does not settle within the bias wait
 Fine DAC and capacitor bank
 ---------------------------
 
+A unary carry is off by 10 to 17 LSB under mismatch
+   Symptom: the dco_mismatch bench read a worst carry error of 13.02 LSB at tt, 9.66 LSB at ss and 17.11 LSB at ff over 15 carries and 30 seeds, against 2 LSB, with a sigma of 3.1 to 5.3 LSB and -0.03 to -0.14 LSB with no mismatch. Cause: each carry adds a 64-fin unary element and removes 63 binary sinks of one fin per LSB, all at about 10 nA a fin in weak inversion, and both halves contribute about equally. Fix: none yet; about 8 fins per LSB. Run: signoff sim of the dco_mismatch bench at tt, ss and ff on commit de3c3b8 (operating points of the fine DAC with pref held at its settled level).
+
 Floating capacitor plates stop the operating point
    Symptom: no DC solution at band 16. Cause: the bottom plates of switched-off bits float. Fix: 100 kohm (scaled by rscale) from each plate to vss. Run: scratch operating point of the dco level.
 
@@ -137,6 +140,12 @@ A unary carry steps short by 0.9 LSB
 
 Detector, converters and buffers
 --------------------------------
+
+The I/Q spacing misses by more than ten times under mismatch
+   Symptom: the dco_mismatch bench read a worst spacing error of 49.34 ps at tt, 47.43 ps at ss and 68.71 ps at ff over 30 seeds against 3 ps, always seed 4 in reduced swing on falling edges; on seed 4 at tt the rising edges erred by -25.5 ps and the falling ones by +49.3 ps. Cause: with only some devices drawn on seed 4 at tt, the converters' first inverters (N6 and N7, one fin each) gave -16.5 and +33.4 ps, their mirror loads (N4 and N5, one fin) -3.2 and +12.4 ps, their two-fin input pair +3.9 and +5.3 ps and the ring cells +4.1 and +5.2 ps, against +3.5 and +4.1 ps with no draw. An inverter's threshold offset acts through the slow single-ended output of the converter's first stage and moves its duty, so rising and falling edges err in opposite directions; the input pair, which the plan's arithmetic blamed, adds about 1 ps. Fix: none yet; many more fins on N4 to N7, a differential second stage or a duty correction. Run: signoff sim of the dco_mismatch bench at tt, ss and ff on commit de3c3b8, and scratch runs of seeds 1 and 4 at tt with partial draws.
+
+The I/Q spacing misses with no mismatch
+   Symptom: +3.52 ps on rising and +4.15 ps on falling edges at tt and 7.24 ps at ss in reduced swing on the nominal circuit. Cause: clk_i drives the output buffer (6 fins), while clk_q drives 0.75 fF in place of the prescaler's 17 fins, so the converters carry unequal loads. With a second output buffer like clk_i's on clk_q the error fell to -0.03 and +0.02 ps. Fix: none yet; equal loads on both converters. Run: the same bench at tt and a scratch run with the matched load.
 
 PMOS devices read as transmission lines
    Symptom: "Unable to find definition of model" for every PMOS. Cause: ngspice reads an instance named P as a transmission line. Fix: every MOS device, PMOS too, is named N. Run: first scratch netlist of bbpd.
