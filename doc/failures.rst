@@ -126,6 +126,9 @@ The single-stage replica amplifier runs out of range at the hot corners
 sc_bias's quiet filter does not settle within the bias wait
    Symptom: a trial sc_bias met the noise aim in ``.noise`` at ss, 125 C (pref 28.1 nV/rtHz at 100 kHz and 3.5 nV/rtHz at 1 MHz, against 84.1 and 77.0 nV/rtHz today, with C1 as its 15.08 kohm resistor and the reference held high), but pref was still 45 to 64 mV from its final value 512 ns after enable. The trial drove pref from the amplifier with no resistor in series, put 30 pF (scaled by cscale) from pref to vdd, cut the vref ladder to 20 kohm a resistor, stacked an 8-fin input pair, fed the amplifier a small tail from pref and a fast tail for the bias wait switched off by a 400 kohm, 1 pF delay on en, and shorted a 1 kohm zero resistor after that delay. It kept C1, N7, N8, top, x and the ports, and nbias within 0.9 %, but x sat 11.4 mV from vref against 4.8 mV today. A 64-fin fast tail undershot by 31 mV, was still 15 mV off at 512 ns and raised the noise at 100 kHz to 36.4 nV/rtHz. Cause: about 14 pC must move onto the capacitor (36 pF at ss, where cscale is 1.2) within the wait, which needs 50 to 100 uA, and the fast loop cannot be faster than a few hundred kHz because of x's pole near 0.88 MHz (C1 times fref over 2 pi C4). At 100 kHz most of the noise is N16's own flicker (33 to 53 %), which only a lower loop corner removes, and the amplifier's offset grows from 7 to 16 mV as its current falls. Fix: none yet. A precharge of the capacitor while en is low, or a hold charged on the opposite reference phase, are next. Run: scratch .noise and settling decks of a trial sheet at ss, 125 C (schematic), not committed.
 
+A quiet sc_bias with a fast start hands over too late and drifts when hot
+   Symptom: a trial sc_bias cut pref's noise at ss, 125 C to 26.87 nV/rtHz at 100 kHz and 3.72 nV/rtHz at 1 MHz (84.07 and 76.96 before), and the random-jitter estimate at ss to 85.75 ps in reduced swing and 42.89 ps in fallback at KP = 4 (157.6 and 107.4 before), with sc_bias's share down to 2.35 ps and the fine DAC and replica then setting it (48.5 and 25.4 ps). The dco bench met every row at ss, 125 C, but stopped at ff, -40 C with "rs: the bias moved -3.043 % during the run", and at tt, 125 C the bias was still drifting 6.9 uV a period after 11 settling runs. The bias settle at ss took 118 s of CPU in place of 68 s. Cause: the trial drove pref from a slow amplifier (stacked 2-fin pair, 0.2 uA tail) into a 30 pF hold with no series resistor, with a 64-fin fast amplifier, a 1.5 kohm zero resistor and a timer on en for the bias wait. At ff, -40 C the fast state was still on at the end of the first 400 ns settling run, so the handover fell inside the ring's runs; at tt, 125 C the two amplifiers' offsets differ (x 2.6 mV above vref in the fast state, 7 mV or more in the slow one, from leakage into the weak slow amplifier), so pref moved about 1.1 mV a microsecond after the handover. Fix: none yet; the two amplifiers' offsets must match or the leakage into pref fall further, the fast state must end within 400 ns at every corner, and the settle must cost no more CPU. The sheet stays as it was. Run: scratch .noise and settling decks of the trial sheet, ``make jitter`` and ``signoff sim signoff/mahtix.toml dco`` at ss, 125 C and ff, -40 C on its commit fc6f590 (schematic, estimate from device noise).
+
 Fine DAC and capacitor bank
 ---------------------------
 
