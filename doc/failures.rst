@@ -141,6 +141,9 @@ Floating capacitor plates stop the operating point
 A unary carry steps short by 0.9 LSB
    Symptom: a step error of -0.9 LSB at the carries. Cause: the drop across the 1-fin switch of each unary element. Fix: 4-fin unary switches, which leave -0.07 LSB at the carry from 447 to 448. Run: scratch fine-code transients at band 8, 1 ps step, 40 periods.
 
+A fine step recharges the DAC's elements
+   Symptom: the dac bench read 39.37 LSB ns at tt, 31.52 at ss, 125 C and 43.26 at ff, -40 C against 0.5 LSB ns, worst at the carries 447 to 448 and 511 to 512. Cause: an element's node sits near 0 V while its line is off and is recharged from nbias when it turns on. Fix: none in the design yet. A trial current-steering DAC steered each sink between nbias and a dump node held at nbias by a copy of the mirror, through two matched lvt switches driven make-before-break by three local inverters, at 8 fins an LSB with an 8 times larger mirror feed and without C1. It read 0.392 LSB ns at tt and 0.574 at ss, 125 C, where the lag of the nbias pole and about 25 to 30 ps of driver delay remain on the 8 LSB steps; at ff, -40 C the bench's operating point failed ("timestep too small" after gmin and source stepping). With equal 2-fin switches the carries stepped about -0.43 LSB, because the unary switch's larger drop costs its sink current through DIBL, so the switches are sized for 1.6 uA a fin; a stacked pull-down in the driver kept the nbias switch on too long (-0.33 LSB ns at ss), and driving the switch straight from the line gave +0.5 to +1.27 LSB ns. The dco bench met every range and overlap row with the trial DAC at tt, ss, 125 C and ff, -40 C (0.358, 0.280 and 0.324 MHz a code in reduced swing), but the loop bench was not run with it. Run: the dac bench at tt, ss and ff on commit 2de38a9 and on the trial's commit 79b4d39, and ``signoff sim signoff/mahtix.toml dco`` on the trial (schematic).
+
 Detector, converters and buffers
 --------------------------------
 
