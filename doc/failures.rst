@@ -129,6 +129,9 @@ sc_bias's quiet filter does not settle within the bias wait
 A quiet sc_bias with a fast start hands over too late and drifts when hot
    Symptom: a trial sc_bias cut pref's noise at ss, 125 C to 26.87 nV/rtHz at 100 kHz and 3.72 nV/rtHz at 1 MHz (84.07 and 76.96 before), and the random-jitter estimate at ss to 85.75 ps in reduced swing and 42.89 ps in fallback at KP = 4 (157.6 and 107.4 before), with sc_bias's share down to 2.35 ps and the fine DAC and replica then setting it (48.5 and 25.4 ps). The dco bench met every row at ss, 125 C, but stopped at ff, -40 C with "rs: the bias moved -3.043 % during the run", and at tt, 125 C the bias was still drifting 6.9 uV a period after 11 settling runs. The bias settle at ss took 118 s of CPU in place of 68 s. Cause: the trial drove pref from a slow amplifier (stacked 2-fin pair, 0.2 uA tail) into a 30 pF hold with no series resistor, with a 64-fin fast amplifier, a 1.5 kohm zero resistor and a timer on en for the bias wait. At ff, -40 C the fast state was still on at the end of the first 400 ns settling run, so the handover fell inside the ring's runs; at tt, 125 C the two amplifiers' offsets differ (x 2.6 mV above vref in the fast state, 7 mV or more in the slow one, from leakage into the weak slow amplifier), so pref moved about 1.1 mV a microsecond after the handover. Fix: none yet; the two amplifiers' offsets must match or the leakage into pref fall further, the fast state must end within 400 ns at every corner, and the settle must cost no more CPU. The sheet stays as it was. Run: scratch .noise and settling decks of the trial sheet, ``make jitter`` and ``signoff sim signoff/mahtix.toml dco`` at ss, 125 C and ff, -40 C on its commit fc6f590 (schematic, estimate from device noise).
 
+A quieter replica leaves the loop 1.06 LSB off at ss, 125 C
+   Symptom: a trial replica_bias with a half cell in place of a quarter, an amplifier four times as wide at four times the current, the swing ladder at a quarter and the sense divider at half its resistance cut the fine DAC's and replica's share of the random-jitter estimate at ss, 125 C from 49.2 to 20.1 ps in reduced swing and from 24.3 to 11.8 ps in fallback (whole estimate 102.1 and 101.2 ps at KP = 4, sc_bias then setting it), made the fine step faster (1.82 ns to 63 % at ss in place of 2.05 ns), and met every range and overlap row at tt, ss, 125 C and ff, -40 C. With pref held, pbias fell only from 44.9 to 30.8 nV/rtHz at 1 MHz in reduced swing, because the fine DAC's mirror puts 18.6 nV/rtHz on it through the fine path (about 1.8 V/V). In the loop bench the closed transistor cycles at ss, 125 C left -1.06 LSB of offset against the 1.0 LSB bound, so that run did not pass (locked 0), and step_agreement rose to 24.43 % at tt (16.47 before); tt in both modes and ff, -40 C locked (step_agreement 7.46 % in fallback and 52.83 % at ff, spur -43.82 dBc at ff). Cause: the offset left at ss comes from the placement of the closed run, whose passes in hold put the whole deck +0.11 LSB from the target; the trial moved the whole deck's drift over the closed cycles, which was not looked into. Fix: none yet; the sheet stays as it was. Run: scratch .noise decks of the bias chain with pref held, ``make jitter`` and ``signoff sim signoff/mahtix.toml dco`` at tt, ss, 125 C and ff, -40 C, and the loop bench at tt in both modes, ss, 125 C and ff, -40 C outside signoff, all on the trial's commit 03619da (schematic).
+
 Fine DAC and capacitor bank
 ---------------------------
 
