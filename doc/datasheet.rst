@@ -226,6 +226,60 @@ The carry error has a sigma of 3 to 5 LSB over all carries and seeds. Each carry
 
 The bench took 586 s of one core at tt, 667 s at ss and 642 s at ff, over its 10-minute budget at ss and ff. Of that, 178 to 220 s finds the nominal codes and each seed takes 11 to 20 s (two oscillator runs and one DAC deck). A seed's spacing is not steady within 2.5 ns, because the seed's own bias chain goes on moving its frequency, and the converters' duty error is a share of the period. Run again for 12 ns at tt (``--steady 1,2,4`` outside signoff on commit 4b12d0b), seed 2 read within 0.03 ps over 8 to 12 ns of its figure, seed 1 within 0.31 ps, and seed 4 2.9 ps higher (52.26 against 49.34 ps on falling edges in reduced swing), while its frequency fell from 4.03 to 3.88 GHz and was still falling. The figures above are therefore taken a few nanoseconds into each seed, at the seed's own frequency then (3.74 to 4.22 GHz at tt, 3.93 to 4.11 GHz at ss, 3.50 to 4.38 GHz at ff), and can be a few percent off the figure of a seed whose bias has settled. Holding each seed at 4.0 GHz, as the loop would, needs its own settled bias and fine code in each mode, which the CPU budget does not allow.
 
+Fine DAC step
+-------------
+
+The dac bench (``python3 benches/dac.py``) measures what the fine DAC delivers when its code steps. Its deck holds the fine DAC with its real loads on nbias: the four ring cells, each with its pair tied at its balance point, and the replica, whose tail current is read with the cells'. The lines come from the logic's levels through the same kit inverters as in the IP, and pref is held at the level that sc_bias settles to at the corner. The code steps 500, 492, 500, 508, 500, then 511 to 512 and back and 447 to 448 and back, each held 3 ns. For every step the bench integrates the summed tail current's error against the settled current of the new code over the hold, in LSB times ns, and ``step_error_lsb_ns`` is the worst of every step in either direction. The project's row ``dac_step`` holds it to 0.5 LSB ns.
+
+The figures below come from the dac bench in the clean-clone ``signoff run`` of commit 697601a (``.ci/run``), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_error_lsb_ns (limit 0.5)
+     - Worst step
+     - CPU of ngspice
+   * - tt
+     - 39.37
+     - 447 to 448, -39.37 LSB ns (511 to 512 -37.73, 500 to 492 -7.63)
+     - 122.5 s
+   * - ss, 125 C
+     - 31.52
+     - 447 to 448
+     - 131.7 s
+   * - ff, -40 C
+     - 43.26
+     - 447 to 448
+     - 96.6 s
+
+Every element's node sits near 0 V while its line is off and is recharged from nbias when the line turns on, so each turn-on draws charge that the settled current does not have, and the carries, which turn the most elements on, are the worst. A current-steering trial that holds each element's node at nbias read 0.392 LSB ns at tt and 0.574 at ss, 125 C, but it is not in the design yet (``doc/failures.rst``).
+
+Deliberate faults
+-----------------
+
+Two deliberate slips are planted by ``signoff run`` in a copy of the project, and each must turn a row that passes into one that fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Row that must fail
+   * - ``tests/faults/ndiv_min_off_by_one.patch``
+     - The NDIV range check takes N above 13 in place of N from 13, so a write of 13 is refused
+     - ``logic_bench``: four cases fail (lock at N = 13, lock at band 31, band 31 rails, NDIV writes outside 13 to 19)
+   * - ``tests/faults/detector_tail_one_fin.patch``
+     - The detector's tail has one fin in place of eight
+     - ``pd_offset``: outside signoff the nominal offset moved from -0.59 to +4.80 ps at tt (6.30 ps worst over the seeds, still met) and to +14.0 ps at ss, 125 C
+
+A first circuit slip tried for the detector, four fins in place of one in the stacked inverter of the divider's input, moved the offset at tt by 0.1 ps only and is not planted. The slip that must move a row of the model and the one in a layout are not built yet.
+
+Area
+----
+
+``make area`` writes ``doc/area.rst`` from the schematic netlists: every transistor's fins at the 27 nm fin pitch by two 54 nm gate pitches, every capacitor as a finger capacitor at an assumed 4 fF/um2 (the kit has no capacitor device), and the kit cells at their LEF size. The analog blocks and the interface cells come to 3552 um2, of which sc_bias's 10 pF filter capacitor takes about 2500 um2 and the capacitor banks 542 um2; the routed logic's area is added from the flow bench of the last whole signoff run.
+
 Closed loop
 -----------
 
@@ -573,3 +627,5 @@ The estimate adds the sources below, each from its own seed. The bias chain is s
 Both rows of the specification (5.0 and 4.0 ps) are missed at KP = 4 by about 30 times, and the bias chain sets the estimate. The earlier estimate of 8.41 and 4.89 ps held pref with an ideal source and saw nbias and pbias only through the eight ring nodes' currents. sc_bias puts 77 nV/rtHz on pref at 1 MHz, and the oscillator moves -0.31 % per mV of pref, so the bias chain alone gives about -63 dBc/Hz at 1 MHz. The tracking gear's step of 1.13 ps a reference cycle cannot follow that walk, so the loop's bandwidth falls to 0.09 MHz in reduced swing and the in-loop curve follows the free-running one over most of the band. The detector (0.119 ps) and the divider (0.102 ps) are far below the ring and the bias chain, and alone they leave little beyond the limit cycle.
 
 Note the limits of the estimate. C1 stands as its mean resistor, whose noise is the resistor's, not the sampled kT/C of the switch. The detector's noise is that of its inverted input against its reference, without the input pair and the latch, and the divider's is that of its output inverter alone. The noise of the frozen instant at stage 2's crossing stands for the whole cycle, the fine DAC's step errors are not modelled, and the fine path's response is fitted at one band and code. ``doc/plots/jitter_ss.png`` shows the phase noise by source, the in-loop curves at KP = 4 and the bandwidth. The ngspice runs took 425 s of one core in reduced swing and 410 s in fallback (bias settling 146 and 110 s, the ring transient 138 and 141 s, the lines' steps 31 and 47 s, the pref step 67 and 68 s, the fit and noise analyses of the bias chain 14 and 17 s, the ring's noise 2 s, the detector and divider 27 and 26 s).
+
+Two changes of the bias chain were tried against this estimate and neither is in the design (``doc/failures.rst``). A quiet sc_bias that drives pref from a slow amplifier into a 30 pF hold, with a fast amplifier for the bias wait, put 3.72 nV/rtHz on pref at 1 MHz and brought the estimate to 85.75 ps in reduced swing and 42.89 ps in fallback (``make jitter`` on its commit fc6f590), but its handover came after the bias was judged settled at ff, -40 C and its pref drifted at tt, 125 C. A quieter replica (a half cell, an amplifier four times as wide, ladders at a quarter and half their resistance) brought the fine DAC's and replica's share to 20.1 and 11.8 ps (estimate 102.1 and 101.2 ps, commit 03619da), but the closed transistor cycles at ss, 125 C then left 1.06 LSB of offset against the 1.0 LSB bound. With pref held, the fine DAC's mirror then puts 18.6 nV/rtHz on pbias at 1 MHz, so the DAC's mirror is the next source to quieten after sc_bias.
