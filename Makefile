@@ -44,7 +44,7 @@ wire-loads:
 
 # Write doc/area.rst from the netlists and the flow bench of the last whole signoff run, named by RUN
 area: netlist
-	$(PYTHON) -m mahtix.area --flow-log $(BUILD)/signoff/mahtix/spec/flow/tt/command.log --commit "$(RUN)"
+	$(PYTHON) -m mahtix.area --flow-log $(BUILD)/signoff/mahtix/spec/flow/tt/command.log --run "$(RUN)"
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi $(BUILD)/model/vco.osdi

@@ -200,7 +200,7 @@ def rows(found, kit, pitch):
     return table, tally(TOP, found, kit, pitch, memo)
 
 
-def report(table, total, logic, pitch, commit):
+def report(table, total, logic, pitch, run):
     lines = ["Area", "====", "",
              "The area below is an estimate from the schematic netlists, since nothing analog is drawn. Each "
              f"transistor takes its fins at the {1e3 * FIN_PITCH_UM:.0f} nm fin pitch by two gate pitches of "
@@ -230,8 +230,8 @@ def report(table, total, logic, pitch, commit):
     lines += ["", f"Capacitance counted: {1e12 * total.capacitance:.2f} pF. Resistance listed without area: "
               f"{total.resistance / 1e6:.3f} Mohm in all."]
     if logic is not None:
-        lines += ["", f"The routed logic's total is its core at {logic[1]:g} % utilisation, from the flow bench of the "
-                  f"signoff run of commit {commit}."]
+        lines += ["", f"The routed logic's total is its core at {logic[1]:g} % utilisation, from the flow bench in "
+                  f"{run}."]
     return "\n".join(lines) + "\n"
 
 
@@ -239,7 +239,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"))
     parser.add_argument("--flow-log", default=None, help="the flow bench's output in a signoff run, for the logic's area")
-    parser.add_argument("--commit", default="unknown", help="the commit of that signoff run")
+    parser.add_argument("--run", default="an unnamed run", help="the run that the flow bench's output comes from")
     parser.add_argument("--out", default=str(ROOT / "doc" / "area.rst"))
     args = parser.parse_args()
     leaves = sorted(path for path in Path(args.netlists).glob("*.spice") if path.name != "kitcells.spice")
@@ -252,7 +252,7 @@ def main():
     pitch = gate_pitch(lef)
     table, total = rows(found, kit_areas(lef), pitch)
     logic = logic_area(Path(args.flow_log).read_text()) if args.flow_log else None
-    Path(args.out).write_text(report(table, total, logic, pitch, args.commit))
+    Path(args.out).write_text(report(table, total, logic, pitch, args.run))
     print(f"area: {total.total_um2:.1f} um2 of analog and interface cells"
           + (f", {logic[0] / (logic[1] / 100):.1f} um2 of routed logic" if logic else "") + f", written to {args.out}")
 
