@@ -235,7 +235,7 @@ The loop bench runs over twice its CPU budget
    Symptom: the loop bench took 2834 to 3254 s of CPU a corner outside signoff (tt, ss, 125 C and ff, -40 C in reduced swing), against 20 minutes, and in the CI run of commit 5fca6a3 the runs at tt and at ff, -40 C passed their 75-minute time-out. Every ngspice run there took about 1.7 times the CPU of the same run outside CI, with eight runs at once on the machine. Cause: the whole deck costs 40 to 60 s a reference cycle, and the bench runs it for about 30 cycles (two passes in hold of 7.25 cycles and the closed run of 15.75), beside 540 s of oscillator measurements and a settling run of 300 to 550 model cycles. A 2 ns profile of the whole deck spent 32.1 of its 36.0 s in device evaluation, at 2.9 Newton iterations a time point and the 1.5 ps maximum step at every point. Of the deck's 2281 nodes, 1971 are inside the kit's extracted netlists of the 41 interface cells. Tried and not kept: the kit's schematic netlists (CDL) for those cells, with the supplies first as the extracted cells and every instance have them. Over the first 12 ns of the closed run's deck at tt they cut the CPU from 196.8 to 154.0 s, with the divider's edges moved by 0.14 ps or less, but the first pass in hold of the loop bench then stalled at tt in both modes and at ss, 125 C and ff, -40 C in reduced swing ("timestep too small") at the start of a falling edge of the reference, at 18.985 ns with the 1.5 ps step and at 14.985 ns with 1 ps, with or without a wire load on the bridges' outputs. The extracted cells put their input resistance between those gates and the reference's buffer and the bridges, and with them the same passes run clean. A 2.5 ps maximum step ran 12 ns of the deck clean in 79.6 s but slowed the ring by 0.054 ps a period (171 ppm, about 1.9 LSB), and a 3 ps step stalled at 4.24 ns, so the step stays at 1.5 ps. The bench stays over its budget: the passes in hold and the closed run are what the proof needs, and the oscillator measurements and the settling run are the specification's. Its time-out in signoff's configuration is 110 minutes. Run: the CI run of commit 5fca6a3, the loop bench outside signoff with each netlist, and scratch reruns of the closed run's deck at tt over 12 and 16 ns and of the hold deck at tt over 30 ns with each netlist, step and load.
 
 The flow bench ran out of its 20 minutes
-   Symptom: ``.ci/run`` on a clean clone of commit 697601a ended with the spec and goals checks in error: the flow bench "had not finished after 20 minutes", so the five flow rows, logic_power and the power_total_mw goal had no figure. Every other bench finished, and every other row printed the figure of the run of commit e62564a or was on the pending list. Cause: the flow had taken 1121 s in the run of e62564a, within 80 s of its time-out, and the dco_mismatch and dac benches added about 40 minutes of CPU beside it in this run. Fix: the flow's time-out is 45 minutes. Run: the clean-clone CI run of commit 697601a; the whole CI was not run again on the fix.
+   Symptom: ``.ci/run`` on a clean clone of commit 697601a ended with the spec and goals checks in error: the flow bench "had not finished after 20 minutes", so the five flow rows, logic_power and the power_total_mw goal had no figure. Every other bench finished, and every other row printed the figure of the run of commit e62564a or was on the pending list. Cause: the flow had taken 1121 s in the run of e62564a, within 80 s of its time-out, and the dco_mismatch and dac benches added about 40 minutes of CPU beside it in this run. That run took 6235 s, of which the two planted faults, which run after every bench, took 756 s at the end; both were caught. Fix: the flow's time-out is 45 minutes. Run: the clean-clone CI run of commit 697601a; the whole CI was not run again on the fix.
 
 Band 31 fills no measuring window at ss, 125 C
    Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, two periods more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
