@@ -278,7 +278,7 @@ A first circuit slip tried for the detector, four fins in place of one in the st
 Area
 ----
 
-``make area`` writes ``doc/area.rst`` from the schematic netlists: every transistor's fins at the 27 nm fin pitch by two 54 nm gate pitches, every capacitor as a finger capacitor at an assumed 4 fF/um2 (the kit has no capacitor device), and the kit cells at their LEF size. The analog blocks and the interface cells come to 3552 um2, of which sc_bias's 10 pF filter capacitor takes about 2500 um2 and the capacitor banks 542 um2; the routed logic's area is added from the flow bench of the last whole signoff run.
+``make area`` writes ``doc/area.rst`` from the schematic netlists: every transistor's fins at the 27 nm fin pitch by two 54 nm gate pitches, every capacitor as a finger capacitor at an assumed 4 fF/um2 (the kit has no capacitor device), and the kit cells at their LEF size. The analog blocks and the interface cells come to 3552 um2, of which sc_bias's 10 pF filter capacitor takes about 2500 um2 and the capacitor banks 542 um2; the routed logic takes 384 um2 of cells in a core of 817 um2 at 47 % utilisation (flow bench in a ``signoff sim`` run on commit 7877f02, 666 s alone on the machine, with the slacks and power of the whole run of e62564a), for 4369 um2 in all.
 
 Closed loop
 -----------
