@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 
+from . import stimulus
 from .measure import MeasureError, _times, _vector
 
 UNARY, BINARY = 15, 6
@@ -24,20 +25,11 @@ def input_sources(schedule, vdd, edge):
     level and moving with edges of `edge`."""
     if not schedule:
         raise ValueError("no codes to drive")
-    points = {}
-    last = None
-    for time, fine in schedule:
-        levels = code_levels(fine, vdd)
-        for node, value in levels.items():
-            if last is None:
-                points[node] = [(0.0, value)]
-            elif value != last[node]:
-                points[node] += [(time, last[node]), (time + edge, value)]
-        last = levels
+    levels = [(time, code_levels(fine, vdd)) for time, fine in schedule]
     lines = []
-    for node, pairs in points.items():
-        text = " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs)
-        lines.append(f"V{node} {node} 0 PWL({text})")
+    for node in levels[0][1]:
+        points = stimulus.stepped([(time, values[node]) for time, values in levels], edge)
+        lines.append(f"V{node} {node} 0 PWL({stimulus.pwl(points)})")
     return "\n".join(lines)
 
 

@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, spice
+from . import measure, spice, stimulus
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "dco.sp"
 BANDS = 32
@@ -93,16 +93,9 @@ def line_sources(schedule, vdd, edge=20e-12):
               ("ln", BINARY, lambda band, fine, k: not fine >> k & 1))
     for name, count, level in groups:
         for k in range(count):
-            points, last = [], None
-            for time, band, fine in schedule:
-                value = vdd if level(band, fine, k) else 0.0
-                if last is None:
-                    points.append((0.0, value))
-                elif value != last:
-                    points += [(time, last), (time + edge, value)]
-                last = value
-            pairs = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-            lines.append(f"V{name}{k} {name}{k} 0 PWL({pairs})")
+            points = stimulus.stepped([(time, vdd if level(band, fine, k) else 0.0) for time, band, fine in schedule],
+                                      edge)
+            lines.append(f"V{name}{k} {name}{k} 0 PWL({stimulus.pwl(points)})")
     return "\n".join(lines)
 
 
@@ -115,18 +108,11 @@ def trim_sources(trims, vdd, edge=20e-12):
             raise ValueError(f"trim {code} out of range")
     lines = []
     for k in range(4):
-        points, last = [], None
-        for time, code in trims:
-            value = vdd * (code >> k & 1)
-            if last is None:
-                points.append((0.0, value))
-            elif value != last:
-                points += [(time, last), (time + edge, value)]
-            last = value
+        points = stimulus.stepped([(time, vdd * (code >> k & 1)) for time, code in trims], edge)
         if len(points) == 1:
             lines.append(f"Vt{k} t{k} 0 {points[0][1]:g}")
         else:
-            lines.append(f"Vt{k} t{k} 0 PWL({' '.join(f'{time:.9g} {value:.6g}' for time, value in points)})")
+            lines.append(f"Vt{k} t{k} 0 PWL({stimulus.pwl(points)})")
     return lines
 
 

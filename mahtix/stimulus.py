@@ -18,6 +18,23 @@ def control(fallback, run, gear):
     return MANUAL | DCO_EN | fallback << 3 | gear << 1 | run
 
 
+def stepped(steps, edge):
+    """PWL points of a line that holds each value of (time, value) from its time, moving to it over
+    `edge`, from time zero at the first value."""
+    points, last = [], None
+    for time, value in steps:
+        if last is None:
+            points.append((0.0, value))
+        elif value != last:
+            points += [(time, last), (time + edge, value)]
+        last = value
+    return points
+
+
+def pwl(points):
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
 def reference_source(edges, vdd, stop):
     """Vref as a PWL with REF_EDGE edges and 50 % duty, rising at each of edges."""
     points = [(0.0, 0.0)]
