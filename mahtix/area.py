@@ -114,6 +114,11 @@ def gate_pitch(lef_text):
     return float(match.group(1))
 
 
+def instance_of(words):
+    """The subcircuit that an X line instantiates: its last word that is not a parameter."""
+    return [word for word in words[1:] if "=" not in word][-1].lower()
+
+
 def tally(name, found, kit, pitch, memo=None):
     """The tally of one subcircuit with everything below it."""
     memo = {} if memo is None else memo
@@ -151,8 +156,7 @@ def tally(name, found, kit, pitch, memo=None):
                 raise AreaError(f"{name}: resistor {words[0]} has a wire load for a value")
             result.resistance += ohms
         elif kind == "X":
-            child = [word for word in words[1:] if "=" not in word][-1]
-            result.add(tally(child, found, kit, pitch, memo))
+            result.add(tally(instance_of(words), found, kit, pitch, memo))
     memo[name] = result
     return result
 
@@ -162,7 +166,7 @@ def children(name, found):
     counts = {}
     for words in found[name.lower()].lines:
         if words[0][0].upper() == "X":
-            child = [word for word in words[1:] if "=" not in word][-1].lower()
+            child = instance_of(words)
             counts[child] = counts.get(child, 0) + 1
     return list(counts.items())
 
@@ -180,16 +184,22 @@ def logic_area(text):
 
 
 def rows(found, kit, pitch):
-    """Rows of the area table: the top's blocks, with the oscillator's parts below it."""
+    """Rows of the area table, (name, instances, tally of them all): the top's blocks, with the
+    oscillator's parts below it, then the interface cells together."""
     memo = {}
+
+    def row(name, child, count):
+        scaled = Tally()
+        scaled.add(tally(child, found, kit, pitch, memo), count)
+        return name, count, scaled
+
     table = []
     for child, count in children(TOP, found):
         if child in kit:
             continue
-        table.append((child, count, tally(child, found, kit, pitch, memo)))
+        table.append(row(child, child, count))
         if child == "dco":
-            table += [(f"  {part}", number, tally(part, found, kit, pitch, memo))
-                      for part, number in children("dco", found) if part not in kit]
+            table += [row(f"  {part}", part, number) for part, number in children("dco", found) if part not in kit]
     interface = Tally()
     cells = 0
     for child, count in children(TOP, found):
@@ -214,18 +224,17 @@ def report(table, total, logic, pitch, run):
              "   Block                  Count Devices Fins       Devices    Capacitors Total",
              "                                                   (um2)      (um2)      (um2)",
              "   ====================== ===== ======= ========== ========== ========== =========="]
-    for name, count, item in table:
-        scale = 1 if name == "interface cells" else count
-        lines.append(f"   {name:<22} {count:>5} {item.transistors * scale + item.kit_cells * scale:>7} "
-                     f"{item.fins * scale:>10} {(item.device_um2 + item.kit_um2) * scale:>10.2f} "
-                     f"{item.capacitor_um2 * scale:>10.2f} {item.total_um2 * scale:>10.2f}")
-    lines.append(f"   {'analog and interface':<22} {'':>5} {total.transistors + total.kit_cells:>7} {total.fins:>10} "
-                 f"{total.device_um2 + total.kit_um2:>10.2f} {total.capacitor_um2:>10.2f} {total.total_um2:>10.2f}")
+    def line(name, count, item):
+        return (f"   {name:<22} {count:>5} {item.transistors + item.kit_cells:>7} {item.fins:>10} "
+                f"{item.device_um2 + item.kit_um2:>10.2f} {item.capacitor_um2:>10.2f} {item.total_um2:>10.2f}")
+
+    lines += [line(name, count, item) for name, count, item in table]
+    lines.append(line("analog and interface", "", total))
     if logic is not None:
         area, share = logic
-        lines.append(f"   {'routed logic':<22} {1:>5} {'':>7} {'':>10} {area:>10.2f} {'':>10} {area / (share / 100):>10.2f}")
-        lines.append(f"   {'whole IP':<22} {'':>5} {'':>7} {'':>10} {'':>10} {'':>10} "
-                     f"{total.total_um2 + area / (share / 100):>10.2f}")
+        core = area / (share / 100)
+        lines.append(f"   {'routed logic':<22} {1:>5} {'':>7} {'':>10} {area:>10.2f} {'':>10} {core:>10.2f}")
+        lines.append(f"   {'whole IP':<22} {'':>5} {'':>7} {'':>10} {'':>10} {'':>10} {total.total_um2 + core:>10.2f}")
     lines.append("   ====================== ===== ======= ========== ========== ========== ==========")
     lines += ["", f"Capacitance counted: {1e12 * total.capacitance:.2f} pF. Resistance listed without area: "
               f"{total.resistance / 1e6:.3f} Mohm in all."]
