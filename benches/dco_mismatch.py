@@ -185,25 +185,18 @@ def spacing(at, name, files, code, state, stop=SEED_S, skip=SKIP_S):
 
 # Carries under a seed
 
-def line_levels(fine, vdd):
-    """Unary and binary line levels at a code, active low at the DAC as in the oscillator bench."""
-    levels = {f"un{k}": 0.0 if fine // 64 > k else vdd for k in range(dco.UNARY)}
-    levels |= {f"ln{k}": 0.0 if fine >> k & 1 else vdd for k in range(dco.BINARY)}
-    return levels
-
-
 def carry_currents(at, name, files, pref):
     """The nbias diode's current at every carry code, from operating points of the fine DAC with its
     lines at the code and pref held at its settled level. nbias and nbias_fb drive only gates, which
     draw no current at DC, so the diode's current is what the tails mirror."""
     lines = [f"Vdd vdd 0 {at.vdd:g}", f"Vpref pref 0 {pref:.9g}", f"Ven en 0 {at.vdd:g}", "Vfb fb 0 0",
-             f"Xdac {' '.join(line_levels(0, at.vdd))} pref en fb nbias nbias_fb vdd 0 fine_dac",
+             f"Xdac {' '.join(dco.fine_levels(0, at.vdd))} pref en fb nbias nbias_fb vdd 0 fine_dac",
              "Cwnbias nbias 0 {cwire}", "Cwnbias_fb nbias_fb 0 {cwire}"]
-    lines += [f"V{line} {line} 0 {level:g}" for line, level in line_levels(0, at.vdd).items()]
+    lines += [f"V{line} {line} 0 {level:g}" for line, level in dco.fine_levels(0, at.vdd).items()]
     control = []
     codes = quadrature.carry_codes()
     for code in codes:
-        control += [f"alter V{line} {level:g}" for line, level in line_levels(code, at.vdd).items()]
+        control += [f"alter V{line} {level:g}" for line, level in dco.fine_levels(code, at.vdd).items()]
         control += ["op", f"let diode{code} = @n.xdac.n2[ids]", f"print diode{code}"]
     log, _ = spice.Simulation(BENCH, name, at, (), leaves=files).analyse("\n".join(lines), control)
     found = {name.lower(): float(value) for name, value in spice.MEASURE.findall(log)}

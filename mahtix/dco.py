@@ -80,22 +80,26 @@ class Step:
     measured: bool = True
 
 
+def fine_levels(fine, vdd):
+    """Levels of the unary lines (the thermometer code of fine[9:6]) and the binary lines (fine[5:0]),
+    both active low at the DAC, as the logic's kit inverters give them."""
+    levels = {f"un{k}": 0.0 if fine // 64 > k else vdd for k in range(UNARY)}
+    return levels | {f"ln{k}": 0.0 if fine >> k & 1 else vdd for k in range(BINARY)}
+
+
 def line_sources(schedule, vdd, edge=20e-12):
     """PWL sources for the band and fine lines from a list of (time, band, fine), at the levels that
-    the logic's kit inverters give: band lines active high at the bank, the unary lines carrying the
-    thermometer code of fine[9:6] and the binary lines fine[5:0], both active low at the DAC."""
+    the logic's kit inverters give: band lines active high at the bank, and the fine lines of
+    fine_levels."""
     for _, band, fine in schedule:
         if not 0 <= fine <= FINE_MAX or not 0 <= band < BANDS:
             raise ValueError(f"code out of range: band {band}, fine {fine}")
+    levels = [(time, {f"b{k}": vdd if band >> k & 1 else 0.0 for k in range(5)} | fine_levels(fine, vdd))
+              for time, band, fine in schedule]
     lines = []
-    groups = (("b", 5, lambda band, fine, k: band >> k & 1),
-              ("un", UNARY, lambda band, fine, k: not fine // 64 > k),
-              ("ln", BINARY, lambda band, fine, k: not fine >> k & 1))
-    for name, count, level in groups:
-        for k in range(count):
-            points = stimulus.stepped([(time, vdd if level(band, fine, k) else 0.0) for time, band, fine in schedule],
-                                      edge)
-            lines.append(f"V{name}{k} {name}{k} 0 PWL({stimulus.pwl(points)})")
+    for node in levels[0][1]:
+        points = stimulus.stepped([(time, values[node]) for time, values in levels], edge)
+        lines.append(f"V{node} {node} 0 PWL({stimulus.pwl(points)})")
     return "\n".join(lines)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mahtix import mismatch, quadrature
+from mahtix import dco, mismatch, quadrature
 from mahtix.measure import MeasureError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -154,7 +154,7 @@ def test_carry_errors_without_a_code_or_with_a_garbled_current_fail():
 
 
 def test_line_levels_follow_the_code_active_low():
-    levels = dco_mismatch.line_levels(64 * 3 + 5, VDD)
+    levels = dco.fine_levels(64 * 3 + 5, VDD)
     assert [levels[f"un{k}"] for k in range(5)] == [0.0, 0.0, 0.0, VDD, VDD]
     assert [levels[f"ln{k}"] for k in range(4)] == [0.0, VDD, 0.0, VDD]
 
