@@ -258,7 +258,7 @@ Every element's node sits near 0 V while its line is off and is recharged from n
 Deliberate faults
 -----------------
 
-Two deliberate slips are planted by ``signoff run`` in a copy of the project, and each must turn a row that passes into one that fails.
+Three deliberate slips are planted by ``signoff run`` in a copy of the project, and each must turn a row that passes into one that fails.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +272,11 @@ Two deliberate slips are planted by ``signoff run`` in a copy of the project, an
    * - ``tests/faults/detector_tail_one_fin.patch``
      - The detector's tail has one fin in place of eight
      - ``pd_offset``: outside signoff the nominal offset moved from -0.59 to +4.80 ps at tt (6.30 ps worst over the seeds, still met) and to +14.0 ps at ss, 125 C
+   * - ``tests/faults/clock_period_dropped_zero.patch``
+     - The reference period in the logic's constraints has lost a zero, 400 ps for 4000
+     - ``flow_setup_slow``: the flow bench alone on the patched copy read a setup slack of -2.370 ns at the slow corner and -2.205 ns at the fast one, and hold slacks of -0.114 and -0.070 ns (the routed logic, commit 3b924ec with the patch)
 
-A first circuit slip tried for the detector, four fins in place of one in the stacked inverter of the divider's input, moved the offset at tt by 0.1 ps only and is not planted. The slip that must move a row of the model and the one in a layout are not built yet.
+A first circuit slip tried for the detector, four fins in place of one in the stacked inverter of the divider's input, moved the offset at tt by 0.1 ps only and is not planted. The slip that must move a row of the model is not built yet.
 
 Area
 ----
