@@ -30,7 +30,7 @@ REPLAY_AFTER = 200e-12
 RISE_S = 30e-12
 
 # Skew search: copies of ref_buf and the detector with the seed's offsets, each with its reference
-# edge at its own skew from the one divider edge. A seed's first grid is centred where the nominal
+# edge at its own skew from the one divider edge. A seed's walk starts where the nominal
 # offset and its divider delay put the change of decision.
 DIVIDER_EDGE_S = 0.3e-9
 REFERENCE_EDGE = 30e-12
@@ -44,11 +44,14 @@ READ_AFTER_S = 2.15e-9
 COPY_STEP_S = 3e-12
 COPY_FLOOR_S = 1e-12
 # The change is found to 0.1 ps, or to the zone in which the latch's race decides, up to 0.5 ps wide.
-# A copy cost about 0.9 s of CPU a deck and a deck 0.2 s more (tt, one to five copies), so the grids are small:
-# two skews 0.3 ps apart, then two more a deck on the side of the change, and fine grids of thirds.
+# A copy costs about 0.9 s of CPU and a deck under 0.05 s more (tt), so the nominal search runs small
+# grids (two skews 0.3 ps apart, two more a deck on the side of the change, then fine grids of thirds)
+# and each seed walks one copy a deck over the same 0.1 ps points, about 4.6 copies a seed against
+# about 8 for the grids.
 FIRST_STEP_S = 0.3e-12
 GRID = skew.Grid(count=2, fine_count=4, resolution=0.1e-12, widest_zone=0.5e-12, extension=2, held=3, widen=3.0,
                  widenings=8)
+WALK = skew.Walk(resolution=0.1e-12, widest_zone=0.5e-12, stride=3, growth=1.5, decks=16)
 
 
 def leaves(folder, seed):
@@ -175,7 +178,7 @@ def main():
     offsets, widths = [], [width]
     for seed in list(SEEDS)[:args.seeds]:
         delay, spent, run = measure_seed(at, seed)
-        flip_skew, width = skew.search(run, nominal[1] + own + (delay - nominal[0]), FIRST_STEP_S, GRID)
+        flip_skew, width = skew.walk(run, nominal[1] + own + (delay - nominal[0]), WALK)
         value = skew.offset(flip_skew, delay, nominal)
         offsets.append(value)
         widths.append(width)

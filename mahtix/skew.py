@@ -24,6 +24,15 @@ class Grid:
     widenings: int = 8
 
 
+@dataclass
+class Walk:
+    resolution: float
+    widest_zone: float
+    stride: int = 3
+    growth: float = 1.5
+    decks: int = 16
+
+
 def flip(skews, found):
     """The nearest skews either side of the change of decision, the last taken as early (1) and the
     first taken as late (0), with only undecided copies (None) between them, or None when no copy
@@ -124,6 +133,59 @@ def search(run, centre, step, grid):
     if width > grid.widest_zone * (1 + 1e-9):
         raise SearchError(f"no skew between {1e12 * bracket[0]:.3f} and {1e12 * bracket[1]:.3f} ps decided alike twice")
     return 0.5 * (bracket[0] + bracket[1]), width
+
+
+def walk(run, centre, steps):
+    """The skew at which the decision changes and the width of its bracket, found one copy a deck on
+    the points centre + (k + 1/2) * steps.resolution, the points that search's grids take about the same
+    centre. The first copy sits just below the centre. The walk then strides away from it on the side
+    where the change must lie, steps.stride points at first and steps.growth times further each deck,
+    and halves the bracket until its ends are neighbours. Undecided copies (None) are stepped around; a
+    bracket with only undecided points inside it ends the walk and fails if wider than steps.widest_zone."""
+    if steps.resolution <= 0 or steps.stride < 1 or steps.growth < 1 or steps.decks < 1:
+        raise SearchError("a walk needs a positive resolution, a stride of one or more points and one or more decks")
+    decided = {}
+
+    def probe(points):
+        found = list(run(np.array([centre + (point + 0.5) * steps.resolution for point in points])))
+        if len(found) != len(points) or any(value not in (0, 1, None) for value in found):
+            raise SearchError(f"a walk needs one decision of 0, 1 or None a copy, got {found}")
+        decided.update(zip(points, found))
+        early = [point for point, value in decided.items() if value == 1]
+        late = [point for point, value in decided.items() if value == 0]
+        if early and late and max(early) > min(late):
+            raise SearchError("the detector took the divider as late where it came first")
+        return early, late
+
+    early, late = probe([-1])
+    stride = steps.stride
+    for deck in range(steps.decks + 1):
+        if early and late:
+            low, high = max(early), min(late)
+            inside = [point for point in range(low + 1, high) if point not in decided]
+            if not inside:
+                break
+        if deck == steps.decks:
+            raise SearchError(f"no bracket of neighbouring points after {steps.decks + 1} decks")
+
+        # Halve the bracket, else stride up while every copy took the divider as early and down while
+        # every one took it as late
+        if early and late:
+            middle = (low + high) / 2
+            early, late = probe([min(inside, key=lambda point: (abs(point - middle), point))])
+        elif early:
+            early, late = probe([max(decided) + stride])
+        elif late:
+            early, late = probe([min(decided) - stride])
+        else:
+            early, late = probe([min(decided) - 1, max(decided) + 1])
+        if not (early and late):
+            stride = max(stride + 1, round(stride * steps.growth))
+    width = (high - low) * steps.resolution
+    if width > steps.widest_zone * (1 + 1e-9):
+        raise SearchError(f"no skew between {1e12 * (centre + (low + 0.5) * steps.resolution):.3f} and "
+                          f"{1e12 * (centre + (high + 0.5) * steps.resolution):.3f} ps decided")
+    return centre + ((low + high) / 2 + 0.5) * steps.resolution, width
 
 
 def offset(flip_skew, divider_delay, nominal):

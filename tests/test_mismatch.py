@@ -195,6 +195,70 @@ def test_garbled_grids_fail():
         skew.search(run, 0.0, 0.0, GRID)
 
 
+# Walk of one copy a deck
+
+WALK = skew.Walk(resolution=0.1e-12, widest_zone=0.5e-12, stride=3, growth=1.5, decks=16)
+
+
+@pytest.mark.parametrize("threshold, copies", [(0.03e-12, 3), (1.23e-12, 7), (-1.23e-12, 7), (-6.87e-12, 13)])
+def test_walk_finds_the_threshold_one_copy_a_deck(threshold, copies):
+    run, calls = detector(threshold)
+    found, width = skew.walk(run, 0.0, WALK)
+    print(f"threshold {1e12 * threshold:+.2f} ps: found {1e12 * found:+.3f} ps in {len(calls)} decks")
+    assert abs(found - threshold) <= 0.05e-12 + 1e-18
+    assert width == pytest.approx(0.1e-12)
+    assert all(len(skews) == 1 for skews in calls)
+    assert len(calls) == copies
+
+
+@pytest.mark.parametrize("threshold", [-2.34e-12, 0.0, 2.34e-12])
+def test_walk_takes_the_points_of_the_grids_and_ends_where_they_do(threshold):
+    centre = 140.7e-12
+    run, calls = detector(centre + threshold)
+    walked = skew.walk(run, centre, WALK)
+    points = (np.concatenate(calls) - centre) / 0.1e-12 - 0.5
+    assert np.allclose(points, np.round(points), atol=1e-6)
+    gridded = skew.search(detector(centre + threshold)[0], centre, 0.3e-12, GRID)
+    assert walked == pytest.approx(gridded, abs=1e-18)
+
+
+def test_walk_strides_away_from_the_start_only_on_the_side_of_the_change():
+    run, calls = detector(3.0e-12)
+    skew.walk(run, 0.0, WALK)
+    skews = [float(values[0]) for values in calls]
+    assert skews[:4] == pytest.approx([-0.05e-12, 0.25e-12, 0.65e-12, 1.25e-12])
+    run, calls = detector(-3.0e-12)
+    skew.walk(run, 0.0, WALK)
+    skews = [float(values[0]) for values in calls]
+    assert skews[:4] == pytest.approx([-0.05e-12, -0.35e-12, -0.75e-12, -1.35e-12])
+
+
+def test_walk_steps_around_undecided_copies_and_fails_on_a_wide_zone():
+    run, calls = detector(0.0, undecided=0.06e-12)
+    found, width = skew.walk(run, 0.0, WALK)
+    assert abs(found) <= 0.05e-12 + 1e-18
+    assert width == pytest.approx(0.2e-12)
+    run, _ = detector(0.0, undecided=0.3e-12)
+    with pytest.raises(skew.SearchError):
+        skew.walk(run, 0.0, WALK)
+
+
+def test_walk_rejects_a_swapped_detector_and_garbled_decisions():
+    run, _ = detector(0.0)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [1 - value for value in run(skews)], 0.3e-12, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [1, 0], 0.0, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [2], 0.0, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [], 0.0, WALK)
+    far, _ = detector(500e-12)
+    with pytest.raises(skew.SearchError):
+        skew.walk(far, 0.0, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(run, 0.0, skew.Walk(resolution=0.0, widest_zone=0.5e-12))
+
 def test_offset_takes_the_nominal_paths_out():
     nominal = (140e-12, 10e-12)
     # An ideal detector on nominal paths changes its decision at the reference delay
