@@ -51,7 +51,14 @@ COPY_FLOOR_S = 1e-12
 FIRST_STEP_S = 0.3e-12
 GRID = skew.Grid(count=2, fine_count=4, resolution=0.1e-12, widest_zone=0.5e-12, extension=2, held=3, widen=3.0,
                  widenings=8)
-WALK = skew.Walk(resolution=0.1e-12, widest_zone=0.5e-12, stride=3, growth=1.5, decks=16)
+WALK = skew.Walk(resolution=0.1e-12, widest_zone=0.5e-12, stride=3, growth=1.5, decks=16, aimed=3)
+# The sampler's outputs (sdiv - sref) GUIDE_AFTER_S after the reference edge rise by about 100 mV a
+# picosecond of skew, long before the latch decides, and where the decision changes they stood within
+# 15 mV of each other on the nominal paths and seeds 3 and 5 (tt). The walk aims its copies from that
+# reading; only the decisions place the bracket.
+GUIDE_AFTER_S = 50e-12
+# Copies further than this from the change are left out of the guide's level and slope
+AIM_SPAN_S = 1.5e-12
 
 
 def leaves(folder, seed):
@@ -115,16 +122,17 @@ def copies_body(at, skews, edge_times, edge_values):
 
 def decisions(at, name, files, skews, edge):
     """Each copy's decision, read from its latch READ_AFTER_S after its reference edge, after the
-    reference's fall (1 where it took the divider as early, None where it had not decided), and the
-    reference path's delay."""
+    reference's fall (1 where it took the divider as early, None where it had not decided), its
+    sampler's outputs apart GUIDE_AFTER_S after that edge, and the reference path's delay."""
     edge_times, edge_values = edge
     simulation = spice.Simulation("pd_mismatch", name, at, (), leaves=files)
-    save = ["v(refsrc0)", "v(ref0)"] + [f"v(xbbpd{index}.decision)" for index in range(len(skews))]
+    save = ["v(refsrc0)", "v(ref0)"] + [f"v(xbbpd{index}.{node})" for index in range(len(skews))
+                                        for node in ("decision", "sdiv", "sref")]
     stop = DIVIDER_EDGE_S + max(0.0, -min(skews)) + READ_AFTER_S
     result = simulation.run(copies_body(at, skews, edge_times, edge_values), save=save, stop=stop, step=COPY_STEP_S,
                             uic=True, floor=COPY_FLOOR_S)
     waves = result.waves
-    found = []
+    found, guides = [], []
     for index, shift in enumerate(skews):
         read = DIVIDER_EDGE_S - shift + READ_AFTER_S
         level = float(np.interp(read, waves["time"], waves[f"v(xbbpd{index}.decision)"]))
@@ -132,22 +140,28 @@ def decisions(at, name, files, skews, edge):
         # later in the reference's high phase, after the divider's rise has turned off the losing
         # side's input device. The latch is read after the reference falls, as the logic takes it.
         found.append(None if abs(level - at.vdd / 2) < 0.3 * at.vdd else int(level > at.vdd / 2))
+        guide = DIVIDER_EDGE_S - shift + GUIDE_AFTER_S
+        guides.append(float(np.interp(guide, waves["time"], waves[f"v(xbbpd{index}.sdiv)"])
+                            - np.interp(guide, waves["time"], waves[f"v(xbbpd{index}.sref)"])))
     source = measure.crossings(waves["time"], waves["v(refsrc0)"], at.vdd / 2, "rise")
     buffered = measure.crossings(waves["time"], waves["v(ref0)"], at.vdd / 2, "rise")
-    return found, buffered[0] - source[0], result.cpu_seconds
+    return found, guides, buffered[0] - source[0], result.cpu_seconds
 
 
-def measure_seed(at, seed):
+def measure_seed(at, seed, aim):
     """Divider delay, reference delay and the skew at which the detector's decision changes."""
     name = f"{tag(at)}_{'nominal' if seed is None else f'seed{seed}'}"
     # One draw a seed serves the divider run and every detector deck
     files = leaves(spice.run_folder("pd_mismatch", f"{name}_netlist"), seed)
     delay, edge_times, edge_values, cpu = divider_edge(at, name, files)
     spent = {"cpu": cpu, "grids": 0, "reference": None}
+    aim.start()
 
     def run(skews):
         spent["grids"] += 1
-        found, reference, seconds = decisions(at, f"{name}_grid{spent['grids']}", files, skews, (edge_times, edge_values))
+        found, guides, reference, seconds = decisions(at, f"{name}_grid{spent['grids']}", files, skews,
+                                                      (edge_times, edge_values))
+        aim.add(skews, guides)
         spent["cpu"] += seconds
         spent["reference"] = reference
         return found
@@ -164,9 +178,11 @@ def main():
     print(f"pd_mismatch bench at {at}, N = {RATIO}, {CLOCK_HZ / 1e9:g} GHz clock", flush=True)
 
     # Nominal paths, searched about the reference delay of a first copy at zero skew
-    delay, spent, run = measure_seed(at, None)
+    aim = skew.Aim(AIM_SPAN_S)
+    delay, spent, run = measure_seed(at, None, aim)
     run([0.0])
     flip_skew, width = skew.search(run, spent["reference"], FIRST_STEP_S, GRID)
+    aim.learn(flip_skew)
     reference = spent["reference"]
     nominal = (delay, reference)
     own = skew.offset(flip_skew, delay, nominal)
@@ -177,8 +193,9 @@ def main():
     # Seeds
     offsets, widths = [], [width]
     for seed in list(SEEDS)[:args.seeds]:
-        delay, spent, run = measure_seed(at, seed)
-        flip_skew, width = skew.walk(run, nominal[1] + own + (delay - nominal[0]), WALK)
+        delay, spent, run = measure_seed(at, seed, aim)
+        flip_skew, width = skew.walk(run, nominal[1] + own + (delay - nominal[0]), WALK, aim)
+        aim.learn(flip_skew)
         value = skew.offset(flip_skew, delay, nominal)
         offsets.append(value)
         widths.append(width)

@@ -31,6 +31,7 @@ class Walk:
     stride: int = 3
     growth: float = 1.5
     decks: int = 16
+    aimed: int = 3
 
 
 def flip(skews, found):
@@ -135,14 +136,17 @@ def search(run, centre, step, grid):
     return 0.5 * (bracket[0] + bracket[1]), width
 
 
-def walk(run, centre, steps):
+def walk(run, centre, steps, aim=None):
     """The skew at which the decision changes and the width of its bracket, found one copy a deck on
     the points centre + (k + 1/2) * steps.resolution, the points that search's grids take about the same
-    centre. The first copy sits just below the centre. The walk then strides away from it on the side
-    where the change must lie, steps.stride points at first and steps.growth times further each deck,
-    and halves the bracket until its ends are neighbours. Undecided copies (None) are stepped around; a
-    bracket with only undecided points inside it ends the walk and fails if wider than steps.widest_zone."""
-    if steps.resolution <= 0 or steps.stride < 1 or steps.growth < 1 or steps.decks < 1:
+    centre. The first copy sits just below the centre. Where aim() gives a skew, up to steps.aimed copies
+    go to the undecided point nearest it inside the bracket. Otherwise the walk strides away from the
+    copies on the side where the change must lie, steps.stride points at first and steps.growth times
+    further each deck, and halves the bracket until its ends are neighbours. Undecided copies (None)
+    are stepped around; a bracket with only undecided points inside it ends the walk and fails if wider
+    than steps.widest_zone."""
+    if (steps.resolution <= 0 or steps.stride < 1 or steps.growth < 1 or steps.decks < 1
+            or steps.aimed < 0):
         raise SearchError("a walk needs a positive resolution, a stride of one or more points and one or more decks")
     decided = {}
 
@@ -157,19 +161,37 @@ def walk(run, centre, steps):
             raise SearchError("the detector took the divider as late where it came first")
         return early, late
 
+    def aimed_point(low, high):
+        target = aim() if aim is not None else None
+        if target is None or not np.isfinite(target):
+            return None
+        place = min(max((target - centre) / steps.resolution - 0.5, low + 1), high - 1)
+        open_points = [point for point in range(int(np.floor(place)) - 1, int(np.ceil(place)) + 2)
+                       if low < point < high and point not in decided]
+        if not open_points:
+            return None
+        return min(open_points, key=lambda point: (abs(point - place), point))
+
     early, late = probe([-1])
     stride = steps.stride
+    aims = 0
     for deck in range(steps.decks + 1):
+        low = max(early) if early else -np.inf
+        high = min(late) if late else np.inf
         if early and late:
-            low, high = max(early), min(late)
             inside = [point for point in range(low + 1, high) if point not in decided]
             if not inside:
                 break
         if deck == steps.decks:
             raise SearchError(f"no bracket of neighbouring points after {steps.decks + 1} decks")
 
-        # Halve the bracket, else stride up while every copy took the divider as early and down while
-        # every one took it as late
+        # Aim, else halve the bracket, else stride up while every copy took the divider as early and
+        # down while every one took it as late
+        point = aimed_point(low, high) if aims < steps.aimed else None
+        if point is not None:
+            aims += 1
+            early, late = probe([point])
+            continue
         if early and late:
             middle = (low + high) / 2
             early, late = probe([min(inside, key=lambda point: (abs(point - middle), point))])
@@ -186,6 +208,60 @@ def walk(run, centre, steps):
         raise SearchError(f"no skew between {1e12 * (centre + (low + 0.5) * steps.resolution):.3f} and "
                           f"{1e12 * (centre + (high + 0.5) * steps.resolution):.3f} ps decided")
     return centre + ((low + high) / 2 + 0.5) * steps.resolution, width
+
+
+class Aim:
+    """A skew for a walk's next copy from an analogue reading of each copy that rises with the skew
+    and passes about the same level on every seed where the decision changes. The level and the slope
+    come from the searches already finished, the slope from the walk's own copies once it has two
+    within span of each other. Readings further than span from the change are left out of both."""
+
+    def __init__(self, span):
+        if span <= 0:
+            raise SearchError("an aim needs a positive span")
+        self.span = span
+        self.levels, self.slopes, self.readings = [], [], {}
+
+    def start(self):
+        self.readings = {}
+
+    def add(self, skews, readings):
+        if len(skews) != len(readings):
+            raise SearchError("an aim needs one reading a copy")
+        for value, reading in zip(skews, readings):
+            if not np.isfinite(reading):
+                raise SearchError(f"an unreadable reading {reading} at {1e12 * value:.3f} ps")
+            self.readings[float(value)] = float(reading)
+
+    def _near(self, about):
+        skews = np.array(sorted(value for value in self.readings if abs(value - about) <= self.span))
+        return skews, np.array([self.readings[value] for value in skews])
+
+    def _own_slope(self, about):
+        skews, readings = self._near(about)
+        if len(skews) >= 2:
+            slope = np.polyfit(skews, readings, 1)[0]
+            if slope > 0:
+                return float(slope)
+        return None
+
+    def __call__(self):
+        if not self.levels or not self.slopes or not self.readings:
+            return None
+        level = float(np.mean(self.levels))
+        nearest = min(self.readings, key=lambda value: abs(self.readings[value] - level))
+        slope = self._own_slope(nearest) or float(np.mean(self.slopes))
+        return nearest + (level - self.readings[nearest]) / slope
+
+    def learn(self, flip_skew):
+        """Take the level at the change and the slope from a finished search's copies."""
+        skews, readings = self._near(flip_skew)
+        if len(skews) < 2 or not skews[0] <= flip_skew <= skews[-1]:
+            return
+        slope = self._own_slope(flip_skew)
+        if slope is not None:
+            self.slopes.append(slope)
+        self.levels.append(float(np.interp(flip_skew, skews, readings)))
 
 
 def offset(flip_skew, divider_delay, nominal):

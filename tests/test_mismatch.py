@@ -259,6 +259,89 @@ def test_walk_rejects_a_swapped_detector_and_garbled_decisions():
     with pytest.raises(skew.SearchError):
         skew.walk(run, 0.0, skew.Walk(resolution=0.0, widest_zone=0.5e-12))
 
+# Aim from the sampler's reading
+
+def sampler(threshold, level=0.38, slope=100e9):
+    """Readings that rise by `slope` volts a second of skew and pass `level` at the threshold."""
+    return lambda skews: [level + slope * (value - threshold) for value in skews]
+
+
+def learnt(threshold=0.7e-12, skews=(0.35e-12, 0.65e-12, 0.75e-12, 1.05e-12)):
+    aim = skew.Aim(1.5e-12)
+    aim.add(skews, sampler(threshold)(skews))
+    aim.learn(threshold)
+    return aim
+
+
+def test_aim_learns_level_and_slope_and_points_at_the_change():
+    aim = learnt()
+    assert aim.levels == pytest.approx([0.38])
+    assert aim.slopes == pytest.approx([100e9])
+    aim.start()
+    assert aim() is None
+    # One copy 2 ps below a change at -1.4 ps: the learnt slope carries it
+    aim.add([-3.4e-12], sampler(-1.4e-12)([-3.4e-12]))
+    assert aim() == pytest.approx(-1.4e-12, abs=1e-15)
+    # A second copy gives the walk's own slope, here half the learnt one
+    aim.start()
+    readings = sampler(2.0e-12, slope=50e9)
+    aim.add([1.0e-12, 1.5e-12], readings([1.0e-12, 1.5e-12]))
+    assert aim() == pytest.approx(2.0e-12, abs=1e-15)
+
+
+def test_aim_leaves_out_readings_beyond_its_span():
+    aim = learnt()
+    aim.start()
+    aim.add([-0.3e-12, 0.2e-12, 9.0e-12], sampler(0.1e-12)([-0.3e-12, 0.2e-12]) + [-0.7])
+    assert aim() == pytest.approx(0.1e-12, abs=1e-15)
+
+
+def test_aim_rejects_garbled_readings():
+    aim = skew.Aim(1.5e-12)
+    with pytest.raises(skew.SearchError):
+        aim.add([0.0, 1e-12], [0.3])
+    with pytest.raises(skew.SearchError):
+        aim.add([0.0], [float("nan")])
+    with pytest.raises(skew.SearchError):
+        skew.Aim(0.0)
+    aim.add([0.0], [0.3])
+    aim.learn(5e-12)
+    assert aim() is None
+
+
+@pytest.mark.parametrize("threshold", [-1.23e-12, 1.23e-12, 4.56e-12])
+def test_an_aimed_walk_takes_three_copies_and_ends_where_the_plain_one_does(threshold):
+    aim = learnt()
+    aim.start()
+    run, calls = detector(threshold)
+    readings = sampler(threshold)
+
+    def aimed(skews):
+        aim.add(skews, readings(skews))
+        return run(skews)
+    found = skew.walk(aimed, 0.0, WALK, aim)
+    print(f"threshold {1e12 * threshold:+.2f} ps: {len(calls)} decks")
+    assert found == pytest.approx(skew.walk(detector(threshold)[0], 0.0, WALK), abs=1e-18)
+    assert len(calls) == 3
+
+
+@pytest.mark.parametrize("error", [-2.0e-12, 0.3e-12, 2.0e-12])
+def test_a_misaimed_walk_still_ends_at_the_change(error):
+    aim = learnt()
+    aim.start()
+    run, calls = detector(1.23e-12)
+    readings = sampler(1.23e-12 + error)
+
+    def aimed(skews):
+        aim.add(skews, readings(skews))
+        return run(skews)
+    found, width = skew.walk(aimed, 0.0, WALK, aim)
+    assert abs(found - 1.23e-12) <= 0.05e-12 + 1e-18
+    assert width == pytest.approx(0.1e-12)
+    assert len(calls) <= 12
+    found, _ = skew.walk(detector(1.23e-12)[0], 0.0, WALK, lambda: float("nan"))
+    assert abs(found - 1.23e-12) <= 0.05e-12 + 1e-18
+
 def test_offset_takes_the_nominal_paths_out():
     nominal = (140e-12, 10e-12)
     # An ideal detector on nominal paths changes its decision at the reference delay
