@@ -21,10 +21,12 @@ STEP_S = 1.5e-12
 
 # The divider's first edge after power-up has its delay from the clock within 0.01 ps of the later
 # edges (tt), but the counter's state after power-up, and so the time of that edge, moves with the
-# seed. Its run ends STOP_PERIODS[0] clock periods after the clock starts, where most seeds have their
-# first edge, and is run again to each later stop while that edge has not come, the last a whole count.
+# seed. Its run ends at one of STOP_PERIODS clock periods after the clock starts and is run again to
+# each later stop while that edge has not come, the last a whole count. The first stop tried is the
+# one that would have cost the earlier runs of the corner the least: at tt most seeds had their edge
+# after the third clock edge, and with the wire loads doubled after the first.
 # Its loaded edge is replayed into the detectors from REPLAY_BEFORE to REPLAY_AFTER around its crossing.
-STOP_PERIODS = (3, 9, RATIO + 1)
+STOP_PERIODS = (1, 3, 9, RATIO + 1)
 REPLAY_BEFORE = 60e-12
 REPLAY_AFTER = 200e-12
 RISE_S = 30e-12
@@ -74,19 +76,22 @@ def leaves(folder, seed):
 
 # Divider path
 
-def divider_edge(at, name, files):
-    """The divider's clock-to-output delay and its loaded output edge around the crossing."""
+def divider_edge(at, name, files, needed):
+    """The divider's clock-to-output delay and its loaded output edge around the crossing. needed holds
+    the index of the shortest stop that held the edge of each earlier run, and takes this one's."""
     simulation = spice.Simulation("pd_mismatch", f"{name}_divider", at, ("divider",), leaves=files)
+    stops = [divider.CLOCK_START_S + periods / CLOCK_HZ + REPLAY_AFTER for periods in STOP_PERIODS]
     cpu = 0.0
-    for periods in STOP_PERIODS:
+    for index in range(divider.first_stop(stops, needed), len(stops)):
         # A shorter run takes the same time points as the first part of a longer one
-        stop = divider.CLOCK_START_S + periods / CLOCK_HZ + REPLAY_AFTER
-        result = simulation.run(divider.body(at, RATIO, CLOCK_HZ), save=["v(clk)", "v(div)"], stop=stop, step=STEP_S,
-                                uic=True)
+        result = simulation.run(divider.body(at, RATIO, CLOCK_HZ), save=["v(clk)", "v(div)"], stop=stops[index],
+                                step=STEP_S, uic=True)
         cpu += result.cpu_seconds
         waves = result.waves
         rise, clock = divider.settled_rise(waves["time"], waves["v(div)"], waves["v(clk)"], at.vdd, RISE_S, REPLAY_AFTER)
         if rise is not None:
+            # Keep the shortest stop that would have held this edge, not the one first tried
+            needed.append(min([index] + [shorter for shorter, stop in enumerate(stops) if stop > rise + REPLAY_AFTER]))
             break
     else:
         raise spice.SimulationError(f"{name}: the divider did not rise and stay high within {RATIO + 1} clock periods")
@@ -148,12 +153,12 @@ def decisions(at, name, files, skews, edge):
     return found, guides, buffered[0] - source[0], result.cpu_seconds
 
 
-def measure_seed(at, seed, aim):
+def measure_seed(at, seed, aim, needed):
     """Divider delay, reference delay and the skew at which the detector's decision changes."""
     name = f"{tag(at)}_{'nominal' if seed is None else f'seed{seed}'}"
     # One draw a seed serves the divider run and every detector deck
     files = leaves(spice.run_folder("pd_mismatch", f"{name}_netlist"), seed)
-    delay, edge_times, edge_values, cpu = divider_edge(at, name, files)
+    delay, edge_times, edge_values, cpu = divider_edge(at, name, files, needed)
     spent = {"cpu": cpu, "grids": 0, "reference": None}
     aim.start()
 
@@ -178,8 +183,8 @@ def main():
     print(f"pd_mismatch bench at {at}, N = {RATIO}, {CLOCK_HZ / 1e9:g} GHz clock", flush=True)
 
     # Nominal paths, searched about the reference delay of a first copy at zero skew
-    aim = skew.Aim(AIM_SPAN_S)
-    delay, spent, run = measure_seed(at, None, aim)
+    aim, needed = skew.Aim(AIM_SPAN_S), []
+    delay, spent, run = measure_seed(at, None, aim, needed)
     run([0.0])
     flip_skew, width = skew.search(run, spent["reference"], FIRST_STEP_S, GRID)
     aim.learn(flip_skew)
@@ -193,7 +198,7 @@ def main():
     # Seeds
     offsets, widths = [], [width]
     for seed in list(SEEDS)[:args.seeds]:
-        delay, spent, run = measure_seed(at, seed, aim)
+        delay, spent, run = measure_seed(at, seed, aim, needed)
         flip_skew, width = skew.walk(run, nominal[1] + own + (delay - nominal[0]), WALK, aim)
         aim.learn(flip_skew)
         value = skew.offset(flip_skew, delay, nominal)

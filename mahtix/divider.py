@@ -89,6 +89,21 @@ def settled_rise(time, output, clock, vdd, rise_time, held):
     return None, None
 
 
+def first_stop(stops, needed):
+    """Index of the stop that a divider run should try first: the one that, run again to each later
+    stop while the edge has not come, would have cost the runs so far the least simulated time.
+    needed holds the index of the shortest stop that held the edge of each earlier run."""
+    stops = [float(stop) for stop in stops]
+    if not stops or any(later <= earlier for earlier, later in zip(stops, stops[1:])) or stops[0] <= 0:
+        raise ValueError("a divider run needs rising positive stops")
+    if any(not 0 <= index < len(stops) for index in needed):
+        raise ValueError(f"stop indices {list(needed)} outside the {len(stops)} stops")
+    if not needed:
+        return 0
+    costs = [sum(sum(stops[start:max(start, index) + 1]) for index in needed) for start in range(len(stops))]
+    return int(np.argmin(costs))
+
+
 def duty_range(cuts):
     """The lowest and highest duty of several measured dividers."""
     duties = [measure._scalar(f"duty at N = {getattr(cut, 'ratio', '?')}", getattr(cut, "duty", None)) for cut in cuts]

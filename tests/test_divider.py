@@ -57,3 +57,22 @@ def test_settled_rise_garbled_fails():
         divider.settled_rise(time, output[:-1], clock, 0.7, 30e-12, 200e-12)
     with pytest.raises(MeasureError):
         divider.settled_rise(time, output, np.zeros_like(time), 0.7, 30e-12, 200e-12)
+
+
+def test_first_stop_follows_the_cheapest_history_both_ways():
+    stops = (0.65e-9, 1.15e-9, 2.65e-9, 4.65e-9)
+    assert divider.first_stop(stops, []) == 0
+    # Mostly early edges start short, mostly later ones skip the short run
+    assert divider.first_stop(stops, [0] * 26 + [1] + [2] * 4) == 0
+    assert divider.first_stop(stops, [1] * 20 + [0] * 8 + [2] * 3) == 1
+    assert divider.first_stop(stops, [2] * 5 + [0]) == 2
+    assert divider.first_stop(stops, [3]) == 3
+
+
+def test_first_stop_garbled_fails():
+    with pytest.raises(ValueError):
+        divider.first_stop((1e-9, 0.5e-9), [0])
+    with pytest.raises(ValueError):
+        divider.first_stop((), [])
+    with pytest.raises(ValueError):
+        divider.first_stop((1e-9, 2e-9), [2])
