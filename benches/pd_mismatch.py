@@ -46,10 +46,10 @@ READ_AFTER_S = 2.15e-9
 COPY_STEP_S = 3e-12
 COPY_FLOOR_S = 1e-12
 # The change is found to 0.1 ps, or to the zone in which the latch's race decides, up to 0.5 ps wide.
-# A copy costs about 0.9 s of CPU and a deck under 0.05 s more (tt), so the nominal search runs small
-# grids (two skews 0.3 ps apart, two more a deck on the side of the change, then fine grids of thirds)
-# and each seed walks one copy a deck over the same 0.1 ps points, about 4.6 copies a seed against
-# about 8 for the grids.
+# A copy costs about 0.8 s of CPU and a deck's start 0.03 s (tt). The nominal search keeps its small
+# grids (two skews 0.3 ps apart, two more a deck on the side of the change, then fine grids of thirds).
+# Each seed walks one copy a deck over the same 0.1 ps points, because a copy's decision can move with
+# the other copies in its deck, and a lone copy decides alike whatever order the walk takes.
 FIRST_STEP_S = 0.3e-12
 GRID = skew.Grid(count=2, fine_count=4, resolution=0.1e-12, widest_zone=0.5e-12, extension=2, held=3, widen=3.0,
                  widenings=8)

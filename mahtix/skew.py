@@ -139,10 +139,12 @@ def search(run, centre, step, grid):
 def walk(run, centre, steps, aim=None):
     """The skew at which the decision changes and the width of its bracket, found one copy a deck on
     the points centre + (k + 1/2) * steps.resolution, the points that search's grids take about the same
-    centre. The first copy sits just below the centre. Where aim() gives a skew, up to steps.aimed copies
-    go to the undecided point nearest it inside the bracket. Otherwise the walk strides away from the
-    copies on the side where the change must lie, steps.stride points at first and steps.growth times
-    further each deck, and halves the bracket until its ends are neighbours. Undecided copies (None)
+    centre. The first copy sits just below the centre. aim() gives a skew and its spread (or None).
+    The next copy goes to the undecided point nearest that skew inside the bracket, and so do up to
+    steps.aimed copies in all while the spread is within steps.stride points. Otherwise the walk strides
+    away from the copies on the side where the change must lie, steps.stride points (or the aim's wider
+    spread) at first and steps.growth times further each deck, and halves the bracket until its ends
+    are neighbours. Undecided copies (None)
     are stepped around; a bracket with only undecided points inside it ends the walk and fails if wider
     than steps.widest_zone."""
     if (steps.resolution <= 0 or steps.stride < 1 or steps.growth < 1 or steps.decks < 1
@@ -161,8 +163,7 @@ def walk(run, centre, steps, aim=None):
             raise SearchError("the detector took the divider as late where it came first")
         return early, late
 
-    def aimed_point(low, high):
-        target = aim() if aim is not None else None
+    def aimed_point(low, high, target):
         if target is None or not np.isfinite(target):
             return None
         place = min(max((target - centre) / steps.resolution - 0.5, low + 1), high - 1)
@@ -175,6 +176,7 @@ def walk(run, centre, steps, aim=None):
     early, late = probe([-1])
     stride = steps.stride
     aims = 0
+    spread = None
     for deck in range(steps.decks + 1):
         low = max(early) if early else -np.inf
         high = min(late) if late else np.inf
@@ -185,13 +187,22 @@ def walk(run, centre, steps, aim=None):
         if deck == steps.decks:
             raise SearchError(f"no bracket of neighbouring points after {steps.decks + 1} decks")
 
-        # Aim, else halve the bracket, else stride up while every copy took the divider as early and
-        # down while every one took it as late
-        point = aimed_point(low, high) if aims < steps.aimed else None
+        # Aim once, and again unless the aim's spread is wider than a stride, when it sets the stride
+        target = None
+        if aim is not None and aims < steps.aimed:
+            target, spread = aim() or (None, None)
+            if aims and spread is not None and spread > steps.stride * steps.resolution:
+                target = None
+        point = aimed_point(low, high, target)
         if point is not None:
             aims += 1
             early, late = probe([point])
+            if spread is not None and spread > steps.stride * steps.resolution:
+                stride = max(1, round(spread / steps.resolution))
             continue
+
+        # Halve the bracket, else stride up while every copy took the divider as early and down while
+        # every one took it as late
         if early and late:
             middle = (low + high) / 2
             early, late = probe([min(inside, key=lambda point: (abs(point - middle), point))])
@@ -246,12 +257,15 @@ class Aim:
         return None
 
     def __call__(self):
+        """The skew at which the reading should pass the level, and the spread of the levels over the
+        finished searches in skew (None before two), or None before the first search."""
         if not self.levels or not self.slopes or not self.readings:
             return None
         level = float(np.mean(self.levels))
         nearest = min(self.readings, key=lambda value: abs(self.readings[value] - level))
         slope = self._own_slope(nearest) or float(np.mean(self.slopes))
-        return nearest + (level - self.readings[nearest]) / slope
+        spread = float(np.std(self.levels, ddof=1) / np.mean(self.slopes)) if len(self.levels) > 1 else None
+        return nearest + (level - self.readings[nearest]) / slope, spread
 
     def learn(self, flip_skew):
         """Take the level at the change and the slope from a finished search's copies."""

@@ -281,19 +281,19 @@ def test_aim_learns_level_and_slope_and_points_at_the_change():
     assert aim() is None
     # One copy 2 ps below a change at -1.4 ps: the learnt slope carries it
     aim.add([-3.4e-12], sampler(-1.4e-12)([-3.4e-12]))
-    assert aim() == pytest.approx(-1.4e-12, abs=1e-15)
+    assert aim()[0] == pytest.approx(-1.4e-12, abs=1e-15)
     # A second copy gives the walk's own slope, here half the learnt one
     aim.start()
     readings = sampler(2.0e-12, slope=50e9)
     aim.add([1.0e-12, 1.5e-12], readings([1.0e-12, 1.5e-12]))
-    assert aim() == pytest.approx(2.0e-12, abs=1e-15)
+    assert aim()[0] == pytest.approx(2.0e-12, abs=1e-15)
 
 
 def test_aim_leaves_out_readings_beyond_its_span():
     aim = learnt()
     aim.start()
     aim.add([-0.3e-12, 0.2e-12, 9.0e-12], sampler(0.1e-12)([-0.3e-12, 0.2e-12]) + [-0.7])
-    assert aim() == pytest.approx(0.1e-12, abs=1e-15)
+    assert aim()[0] == pytest.approx(0.1e-12, abs=1e-15)
 
 
 def test_aim_rejects_garbled_readings():
@@ -325,6 +325,37 @@ def test_an_aimed_walk_takes_three_copies_and_ends_where_the_plain_one_does(thre
     assert len(calls) == 3
 
 
+def test_aim_spread_is_the_levels_spread_in_skew():
+    aim = learnt()
+    assert aim()[1] is None
+    skews = (0.35e-12, 0.65e-12, 0.75e-12, 1.05e-12)
+    aim.start()
+    aim.add(skews, sampler(0.7e-12, level=0.40)(skews))
+    aim.learn(0.7e-12)
+    # Levels 0.38 and 0.40 V at 100 mV a picosecond: a sample deviation of 0.141 ps
+    assert aim()[1] == pytest.approx(0.02 / 2 ** 0.5 / 100e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("threshold", [2.93e-12, 6.07e-12])
+def test_a_widely_spread_aim_takes_one_copy_then_strides_by_its_spread(threshold):
+    aim = learnt()
+    aim.levels = [0.33, 0.43]
+    aim.start()
+    run, calls = detector(threshold)
+    readings = sampler(2.93e-12, level=0.38)
+
+    def aimed(skews):
+        aim.add(skews, readings(skews))
+        return run(skews)
+    found, _ = skew.walk(aimed, 0.0, WALK, aim)
+    skews = [float(values[0]) for values in calls]
+    assert abs(found - threshold) <= 0.05e-12 + 1e-18
+    # Aimed at 2.93 ps, then halving where that copy closed the bracket, else 7 points up: the levels'
+    # spread of 0.71 ps
+    assert skews[1] == pytest.approx(2.95e-12)
+    assert skews[2] == pytest.approx(1.45e-12 if threshold < 2.95e-12 else 2.95e-12 + 0.7e-12)
+
+
 @pytest.mark.parametrize("error", [-2.0e-12, 0.3e-12, 2.0e-12])
 def test_a_misaimed_walk_still_ends_at_the_change(error):
     aim = learnt()
@@ -339,7 +370,7 @@ def test_a_misaimed_walk_still_ends_at_the_change(error):
     assert abs(found - 1.23e-12) <= 0.05e-12 + 1e-18
     assert width == pytest.approx(0.1e-12)
     assert len(calls) <= 12
-    found, _ = skew.walk(detector(1.23e-12)[0], 0.0, WALK, lambda: float("nan"))
+    found, _ = skew.walk(detector(1.23e-12)[0], 0.0, WALK, lambda: (float("nan"), None))
     assert abs(found - 1.23e-12) <= 0.05e-12 + 1e-18
 
 def test_offset_takes_the_nominal_paths_out():
