@@ -136,7 +136,7 @@ At tt, 125 C the probe run stalled at its first time point at every step down to
 Detector offset
 ---------------
 
-The static phase offset of the detector with its two paths is measured by ``python3 benches/pd_mismatch.py`` on the schematic. Every transistor of ref_buf, bbpd, the prescaler and the swallow counter takes a threshold offset drawn with numpy from seeds 1 to 30 (sigma 10 mV over the square root of its fins). The kit buffers that stand for the logic's inputs and the converter's output stage stay nominal. For each seed the divider, clocked at 4.0 GHz at N = 16 and loaded by the detector and the logic's buffer, gives its delay from the clock and its loaded output edge. That edge is replayed into copies of ref_buf and bbpd, each loaded as in the IP, whose reference edges sit at a grid of skews, and the grid is narrowed to 0.1 ps around the change of decision. The latch is read after the reference falls, which is the decision the logic takes. The offset is the clock edge's place against the reference where the decision changes, less the place at which an ideal detector on the nominal paths would put it, so it holds the detector's own offset and the paths' delay mismatch.
+The static phase offset of the detector with its two paths is measured by ``python3 benches/pd_mismatch.py`` on the schematic. Every transistor of ref_buf, bbpd, the prescaler and the swallow counter takes a threshold offset drawn with numpy from seeds 1 to 30 (sigma 10 mV over the square root of its fins). The kit buffers that stand for the logic's inputs and the converter's output stage stay nominal. For each seed the divider, clocked at 4.0 GHz at N = 16 and loaded by the detector and the logic's buffer, gives its delay from the clock and its loaded output edge. That edge is replayed into copies of ref_buf and bbpd, each loaded as in the IP, whose reference edges sit at set skews. On the nominal paths a grid of skews is narrowed to 0.1 ps around the change of decision. Each seed then runs one copy a deck on the same 0.1 ps points until two neighbouring points decide both ways. A copy's sampler outputs 50 ps after its reference edge rise with the skew and stand at about the same level wherever the decision changes, so they place the seed's next copies, while only the decisions set the bracket. The latch is read after the reference falls, which is the decision the logic takes. The offset is the clock edge's place against the reference where the decision changes, less the place at which an ideal detector on the nominal paths would put it, so it holds the detector's own offset and the paths' delay mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The static phase offset of the detector with its two paths is measured by ``pyth
      - 0.47 ps
      - -2.00 ps
 
-The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). A run took 307 to 552 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
+The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). A run took 307 to 552 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. With each seed walked one copy a deck and the divider run started at the stop that served the corner's earlier runs best, ``signoff sim`` runs on a loaded machine (commit 6c6f2ed at tt and ff, b7b2a4a at ss) repeated the worst seed and the nominal offset of every row of the table, with the mean and sigma within 0.01 ps. Each seed's offset stayed within one 0.1 ps point of a run with the grids on the same machine (1 of 30 seeds moved at tt, 1 at ss, 2 at ff and 6 at tt with the wire loads doubled). A run then took 174 to 183 s of one core at tt (282 s with the grids), 358 s at ss (491 s) and 128 s at ff (295 s). At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
 
 Quadrature and carries under mismatch
 -------------------------------------
