@@ -167,7 +167,7 @@ The static phase offset of the detector with its two paths is measured by ``pyth
      - 0.47 ps
      - -2.00 ps
 
-The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). A run took 307 to 552 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. With each seed walked one copy a deck and the divider run started at the stop that served the corner's earlier runs best, ``signoff sim`` runs on a loaded machine (commit 6c6f2ed at tt and ff, b7b2a4a at ss) repeated the worst seed and the nominal offset of every row of the table, with the mean and sigma within 0.01 ps. Each seed's offset stayed within one 0.1 ps point of a run with the grids on the same machine (1 of 30 seeds moved at tt, 1 at ss, 2 at ff and 6 at tt with the wire loads doubled). A run then took 174 to 183 s of one core at tt (282 s with the grids), 358 s at ss (491 s) and 128 s at ff (295 s). At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
+The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). A run took 307 to 552 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. With each seed walked one copy a deck and the divider run started at the stop that served the corner's earlier runs best, ``signoff sim`` runs on a loaded machine (commit 6c6f2ed at tt and ff, b7b2a4a at ss) repeated the worst seed and the nominal offset of every row of the table, with the mean and sigma within 0.01 ps. Each seed's offset stayed within one 0.1 ps point of a run with the grids on the same machine (1 of 30 seeds moved at tt, 1 at ss, 2 at ff and 6 at tt with the wire loads doubled). A run then took 174 to 206 s of one core at tt (282 s with the grids, and 214 s against 372 s with both run side by side), 358 s at ss (491 s) and 128 s at ff (295 s). At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
 
 Quadrature and carries under mismatch
 -------------------------------------
