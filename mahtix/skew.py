@@ -24,6 +24,16 @@ class Grid:
     widenings: int = 8
 
 
+@dataclass
+class Walk:
+    resolution: float
+    widest_zone: float
+    stride: int = 3
+    growth: float = 1.5
+    decks: int = 16
+    aimed: int = 3
+
+
 def flip(skews, found):
     """The nearest skews either side of the change of decision, the last taken as early (1) and the
     first taken as late (0), with only undecided copies (None) between them, or None when no copy
@@ -124,6 +134,148 @@ def search(run, centre, step, grid):
     if width > grid.widest_zone * (1 + 1e-9):
         raise SearchError(f"no skew between {1e12 * bracket[0]:.3f} and {1e12 * bracket[1]:.3f} ps decided alike twice")
     return 0.5 * (bracket[0] + bracket[1]), width
+
+
+def walk(run, centre, steps, aim=None):
+    """The skew at which the decision changes and the width of its bracket, found one copy a deck on
+    the points centre + (k + 1/2) * steps.resolution, the points that search's grids take about the same
+    centre. The first copy sits just below the centre. aim() gives a skew and its spread (or None).
+    The next copy goes to the undecided point nearest that skew inside the bracket, and so do up to
+    steps.aimed copies in all while the spread is within steps.stride points. Otherwise the walk strides
+    away from the copies on the side where the change must lie, steps.stride points (or the aim's wider
+    spread) at first and steps.growth times further each deck, and halves the bracket until its ends
+    are neighbours. Undecided copies (None)
+    are stepped around; a bracket with only undecided points inside it ends the walk and fails if wider
+    than steps.widest_zone."""
+    if (steps.resolution <= 0 or steps.stride < 1 or steps.growth < 1 or steps.decks < 1
+            or steps.aimed < 0):
+        raise SearchError("a walk needs a positive resolution, a stride of one or more points and one or more decks")
+    decided = {}
+
+    def probe(points):
+        found = list(run(np.array([centre + (point + 0.5) * steps.resolution for point in points])))
+        if len(found) != len(points) or any(value not in (0, 1, None) for value in found):
+            raise SearchError(f"a walk needs one decision of 0, 1 or None a copy, got {found}")
+        decided.update(zip(points, found))
+        early = [point for point, value in decided.items() if value == 1]
+        late = [point for point, value in decided.items() if value == 0]
+        if early and late and max(early) > min(late):
+            raise SearchError("the detector took the divider as late where it came first")
+        return early, late
+
+    def aimed_point(low, high, target):
+        if target is None or not np.isfinite(target):
+            return None
+        place = min(max((target - centre) / steps.resolution - 0.5, low + 1), high - 1)
+        open_points = [point for point in range(int(np.floor(place)) - 1, int(np.ceil(place)) + 2)
+                       if low < point < high and point not in decided]
+        if not open_points:
+            return None
+        return min(open_points, key=lambda point: (abs(point - place), point))
+
+    early, late = probe([-1])
+    stride = steps.stride
+    aims = 0
+    spread = None
+    for deck in range(steps.decks + 1):
+        low = max(early) if early else -np.inf
+        high = min(late) if late else np.inf
+        if early and late:
+            inside = [point for point in range(low + 1, high) if point not in decided]
+            if not inside:
+                break
+        if deck == steps.decks:
+            raise SearchError(f"no bracket of neighbouring points after {steps.decks + 1} decks")
+
+        # Aim once, and again unless the aim's spread is wider than a stride, when it sets the stride
+        target = None
+        if aim is not None and aims < steps.aimed:
+            target, spread = aim() or (None, None)
+            if aims and spread is not None and spread > steps.stride * steps.resolution:
+                target = None
+        point = aimed_point(low, high, target)
+        if point is not None:
+            aims += 1
+            early, late = probe([point])
+            if spread is not None and spread > steps.stride * steps.resolution:
+                stride = max(1, round(spread / steps.resolution))
+            continue
+
+        # Halve the bracket, else stride up while every copy took the divider as early and down while
+        # every one took it as late
+        if early and late:
+            middle = (low + high) / 2
+            early, late = probe([min(inside, key=lambda point: (abs(point - middle), point))])
+        elif early:
+            early, late = probe([max(decided) + stride])
+        elif late:
+            early, late = probe([min(decided) - stride])
+        else:
+            early, late = probe([min(decided) - 1, max(decided) + 1])
+        if not (early and late):
+            stride = max(stride + 1, round(stride * steps.growth))
+    width = (high - low) * steps.resolution
+    if width > steps.widest_zone * (1 + 1e-9):
+        raise SearchError(f"no skew between {1e12 * (centre + (low + 0.5) * steps.resolution):.3f} and "
+                          f"{1e12 * (centre + (high + 0.5) * steps.resolution):.3f} ps decided")
+    return centre + ((low + high) / 2 + 0.5) * steps.resolution, width
+
+
+class Aim:
+    """A skew for a walk's next copy from an analogue reading of each copy that rises with the skew
+    and passes about the same level on every seed where the decision changes. The level and the slope
+    come from the searches already finished, the slope from the walk's own copies once it has two
+    within span of each other. Readings further than span from the change are left out of both."""
+
+    def __init__(self, span):
+        if span <= 0:
+            raise SearchError("an aim needs a positive span")
+        self.span = span
+        self.levels, self.slopes, self.readings = [], [], {}
+
+    def start(self):
+        self.readings = {}
+
+    def add(self, skews, readings):
+        if len(skews) != len(readings):
+            raise SearchError("an aim needs one reading a copy")
+        for value, reading in zip(skews, readings):
+            if not np.isfinite(reading):
+                raise SearchError(f"an unreadable reading {reading} at {1e12 * value:.3f} ps")
+            self.readings[float(value)] = float(reading)
+
+    def _near(self, about):
+        skews = np.array(sorted(value for value in self.readings if abs(value - about) <= self.span))
+        return skews, np.array([self.readings[value] for value in skews])
+
+    def _own_slope(self, about):
+        skews, readings = self._near(about)
+        if len(skews) >= 2:
+            slope = np.polyfit(skews, readings, 1)[0]
+            if slope > 0:
+                return float(slope)
+        return None
+
+    def __call__(self):
+        """The skew at which the reading should pass the level, and the spread of the levels over the
+        finished searches in skew (None before two), or None before the first search."""
+        if not self.levels or not self.slopes or not self.readings:
+            return None
+        level = float(np.mean(self.levels))
+        nearest = min(self.readings, key=lambda value: abs(self.readings[value] - level))
+        slope = self._own_slope(nearest) or float(np.mean(self.slopes))
+        spread = float(np.std(self.levels, ddof=1) / np.mean(self.slopes)) if len(self.levels) > 1 else None
+        return nearest + (level - self.readings[nearest]) / slope, spread
+
+    def learn(self, flip_skew):
+        """Take the level at the change and the slope from a finished search's copies."""
+        skews, readings = self._near(flip_skew)
+        if len(skews) < 2 or not skews[0] <= flip_skew <= skews[-1]:
+            return
+        slope = self._own_slope(flip_skew)
+        if slope is not None:
+            self.slopes.append(slope)
+        self.levels.append(float(np.interp(flip_skew, skews, readings)))
 
 
 def offset(flip_skew, divider_delay, nominal):

@@ -195,6 +195,184 @@ def test_garbled_grids_fail():
         skew.search(run, 0.0, 0.0, GRID)
 
 
+# Walk of one copy a deck
+
+WALK = skew.Walk(resolution=0.1e-12, widest_zone=0.5e-12, stride=3, growth=1.5, decks=16)
+
+
+@pytest.mark.parametrize("threshold, copies", [(0.03e-12, 3), (1.23e-12, 7), (-1.23e-12, 7), (-6.87e-12, 13)])
+def test_walk_finds_the_threshold_one_copy_a_deck(threshold, copies):
+    run, calls = detector(threshold)
+    found, width = skew.walk(run, 0.0, WALK)
+    print(f"threshold {1e12 * threshold:+.2f} ps: found {1e12 * found:+.3f} ps in {len(calls)} decks")
+    assert abs(found - threshold) <= 0.05e-12 + 1e-18
+    assert width == pytest.approx(0.1e-12)
+    assert all(len(skews) == 1 for skews in calls)
+    assert len(calls) == copies
+
+
+@pytest.mark.parametrize("threshold", [-2.34e-12, 0.0, 2.34e-12])
+def test_walk_takes_the_points_of_the_grids_and_ends_where_they_do(threshold):
+    centre = 140.7e-12
+    run, calls = detector(centre + threshold)
+    walked = skew.walk(run, centre, WALK)
+    points = (np.concatenate(calls) - centre) / 0.1e-12 - 0.5
+    assert np.allclose(points, np.round(points), atol=1e-6)
+    gridded = skew.search(detector(centre + threshold)[0], centre, 0.3e-12, GRID)
+    assert walked == pytest.approx(gridded, abs=1e-18)
+
+
+def test_walk_strides_away_from_the_start_only_on_the_side_of_the_change():
+    run, calls = detector(3.0e-12)
+    skew.walk(run, 0.0, WALK)
+    skews = [float(values[0]) for values in calls]
+    assert skews[:4] == pytest.approx([-0.05e-12, 0.25e-12, 0.65e-12, 1.25e-12])
+    run, calls = detector(-3.0e-12)
+    skew.walk(run, 0.0, WALK)
+    skews = [float(values[0]) for values in calls]
+    assert skews[:4] == pytest.approx([-0.05e-12, -0.35e-12, -0.75e-12, -1.35e-12])
+
+
+def test_walk_steps_around_undecided_copies_and_fails_on_a_wide_zone():
+    run, calls = detector(0.0, undecided=0.06e-12)
+    found, width = skew.walk(run, 0.0, WALK)
+    assert abs(found) <= 0.05e-12 + 1e-18
+    assert width == pytest.approx(0.2e-12)
+    run, _ = detector(0.0, undecided=0.3e-12)
+    with pytest.raises(skew.SearchError):
+        skew.walk(run, 0.0, WALK)
+
+
+def test_walk_rejects_a_swapped_detector_and_garbled_decisions():
+    run, _ = detector(0.0)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [1 - value for value in run(skews)], 0.3e-12, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [1, 0], 0.0, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [2], 0.0, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(lambda skews: [], 0.0, WALK)
+    far, _ = detector(500e-12)
+    with pytest.raises(skew.SearchError):
+        skew.walk(far, 0.0, WALK)
+    with pytest.raises(skew.SearchError):
+        skew.walk(run, 0.0, skew.Walk(resolution=0.0, widest_zone=0.5e-12))
+
+# Aim from the sampler's reading
+
+def sampler(threshold, level=0.38, slope=100e9):
+    """Readings that rise by `slope` volts a second of skew and pass `level` at the threshold."""
+    return lambda skews: [level + slope * (value - threshold) for value in skews]
+
+
+def learnt(threshold=0.7e-12, skews=(0.35e-12, 0.65e-12, 0.75e-12, 1.05e-12)):
+    aim = skew.Aim(1.5e-12)
+    aim.add(skews, sampler(threshold)(skews))
+    aim.learn(threshold)
+    return aim
+
+
+def test_aim_learns_level_and_slope_and_points_at_the_change():
+    aim = learnt()
+    assert aim.levels == pytest.approx([0.38])
+    assert aim.slopes == pytest.approx([100e9])
+    aim.start()
+    assert aim() is None
+    # One copy 2 ps below a change at -1.4 ps: the learnt slope carries it
+    aim.add([-3.4e-12], sampler(-1.4e-12)([-3.4e-12]))
+    assert aim()[0] == pytest.approx(-1.4e-12, abs=1e-15)
+    # A second copy gives the walk's own slope, here half the learnt one
+    aim.start()
+    readings = sampler(2.0e-12, slope=50e9)
+    aim.add([1.0e-12, 1.5e-12], readings([1.0e-12, 1.5e-12]))
+    assert aim()[0] == pytest.approx(2.0e-12, abs=1e-15)
+
+
+def test_aim_leaves_out_readings_beyond_its_span():
+    aim = learnt()
+    aim.start()
+    aim.add([-0.3e-12, 0.2e-12, 9.0e-12], sampler(0.1e-12)([-0.3e-12, 0.2e-12]) + [-0.7])
+    assert aim()[0] == pytest.approx(0.1e-12, abs=1e-15)
+
+
+def test_aim_rejects_garbled_readings():
+    aim = skew.Aim(1.5e-12)
+    with pytest.raises(skew.SearchError):
+        aim.add([0.0, 1e-12], [0.3])
+    with pytest.raises(skew.SearchError):
+        aim.add([0.0], [float("nan")])
+    with pytest.raises(skew.SearchError):
+        skew.Aim(0.0)
+    aim.add([0.0], [0.3])
+    aim.learn(5e-12)
+    assert aim() is None
+
+
+@pytest.mark.parametrize("threshold", [-1.23e-12, 1.23e-12, 4.56e-12])
+def test_an_aimed_walk_takes_three_copies_and_ends_where_the_plain_one_does(threshold):
+    aim = learnt()
+    aim.start()
+    run, calls = detector(threshold)
+    readings = sampler(threshold)
+
+    def aimed(skews):
+        aim.add(skews, readings(skews))
+        return run(skews)
+    found = skew.walk(aimed, 0.0, WALK, aim)
+    print(f"threshold {1e12 * threshold:+.2f} ps: {len(calls)} decks")
+    assert found == pytest.approx(skew.walk(detector(threshold)[0], 0.0, WALK), abs=1e-18)
+    assert len(calls) == 3
+
+
+def test_aim_spread_is_the_levels_spread_in_skew():
+    aim = learnt()
+    assert aim()[1] is None
+    skews = (0.35e-12, 0.65e-12, 0.75e-12, 1.05e-12)
+    aim.start()
+    aim.add(skews, sampler(0.7e-12, level=0.40)(skews))
+    aim.learn(0.7e-12)
+    # Levels 0.38 and 0.40 V at 100 mV a picosecond: a sample deviation of 0.141 ps
+    assert aim()[1] == pytest.approx(0.02 / 2 ** 0.5 / 100e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("threshold", [2.93e-12, 6.07e-12])
+def test_a_widely_spread_aim_takes_one_copy_then_strides_by_its_spread(threshold):
+    aim = learnt()
+    aim.levels = [0.33, 0.43]
+    aim.start()
+    run, calls = detector(threshold)
+    readings = sampler(2.93e-12, level=0.38)
+
+    def aimed(skews):
+        aim.add(skews, readings(skews))
+        return run(skews)
+    found, _ = skew.walk(aimed, 0.0, WALK, aim)
+    skews = [float(values[0]) for values in calls]
+    assert abs(found - threshold) <= 0.05e-12 + 1e-18
+    # Aimed at 2.93 ps, then halving where that copy closed the bracket, else 7 points up: the levels'
+    # spread of 0.71 ps
+    assert skews[1] == pytest.approx(2.95e-12)
+    assert skews[2] == pytest.approx(1.45e-12 if threshold < 2.95e-12 else 2.95e-12 + 0.7e-12)
+
+
+@pytest.mark.parametrize("error", [-2.0e-12, 0.3e-12, 2.0e-12])
+def test_a_misaimed_walk_still_ends_at_the_change(error):
+    aim = learnt()
+    aim.start()
+    run, calls = detector(1.23e-12)
+    readings = sampler(1.23e-12 + error)
+
+    def aimed(skews):
+        aim.add(skews, readings(skews))
+        return run(skews)
+    found, width = skew.walk(aimed, 0.0, WALK, aim)
+    assert abs(found - 1.23e-12) <= 0.05e-12 + 1e-18
+    assert width == pytest.approx(0.1e-12)
+    assert len(calls) <= 12
+    found, _ = skew.walk(detector(1.23e-12)[0], 0.0, WALK, lambda: (float("nan"), None))
+    assert abs(found - 1.23e-12) <= 0.05e-12 + 1e-18
+
 def test_offset_takes_the_nominal_paths_out():
     nominal = (140e-12, 10e-12)
     # An ideal detector on nominal paths changes its decision at the reference delay
