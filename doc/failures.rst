@@ -238,7 +238,7 @@ The flow bench ran out of its 20 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 697601a ended with the spec and goals checks in error: the flow bench "had not finished after 20 minutes", so the five flow rows, logic_power and the power_total_mw goal had no figure. Every other bench finished, and every other row printed the figure of the run of commit e62564a or was on the pending list. Cause: the flow had taken 1121 s in the run of e62564a, within 80 s of its time-out, and the dco_mismatch and dac benches added about 40 minutes of CPU beside it in this run. That run took 6235 s, of which the two planted faults, which run after every bench, took 756 s at the end; both were caught. Fix: the flow's time-out is 45 minutes. Run: the clean-clone CI run of commit 697601a; the whole CI was not run again on the fix.
 
 A 2.5 ps step takes the loop's offset past its bound
-   Symptom: with the oscillator and loop decks at a 2.5 ps maximum step in place of 1.5 ps, the transistor run left -1.059 LSB of offset at tt and -1.240 LSB at ss, 125 C in reduced swing against the bound of 1 LSB (-0.935 and -0.857 at 1.5 ps), so neither point locked, and step_agreement read 23.27 % at tt and 28.32 % at tt in fallback (16.47 and 12.33 at 1.5 ps). At ff, -40 C every run of the whole deck stalled ("timestep too small") and ran again at 1.67 ps. The loop bench took 2836 s of CPU at tt against 3362 s, the dco bench 300 to 408 s against 430 to 634 s and the model bench 1630 s at tt against 2030 s, all with up to 19 runs on the eight cores. Cause: the step sets nearly every time point of these decks, but the ring's slowing grows as its square (0.016 % at 1.5 ps, 0.045 % at 2.5 ps and 0.068 % at 3 ps in the whole deck at tt over 12 ns, against a run at 0.75 ps), and the offsets, which already sat at -0.86 to -0.94 LSB at 1.5 ps, moved by 0.12 and 0.38 LSB; which part of the deck moved them was not traced. The stalls that 1.5 ps avoids come back in the oscillator and whole decks at ff, -40 C and in the band runs at every corner. The retries cost their failed attempt and run at another step than the passes before them. Fix: none; the step stays at 1.5 ps. Run: scratch reruns of the loop bench's land deck at tt over 12 ns at 0.75, 1.5, 2, 2.5 and 3 ps, then a clean-clone ``.ci/run`` of the trial commit ad057cf, stopped after the loop bench's four main points had finished.
+   Symptom: with the oscillator and loop decks at a 2.5 ps maximum step in place of 1.5 ps, the transistor run left -1.059 LSB of offset at tt and -1.240 LSB at ss, 125 C in reduced swing against the bound of 1 LSB (-0.935 and -0.857 at 1.5 ps), so neither point locked, and step_agreement read 23.27 % at tt and 28.32 % at tt in fallback (16.47 and 12.33 at 1.5 ps). At ff, -40 C every run of the whole deck stalled ("timestep too small") and ran again at 1.67 ps. The loop bench took 2836 s of CPU at tt against 3362 s, the dco bench 300 to 408 s against 430 to 634 s and the model bench 1630 s at tt against 2030 s, all with up to 19 runs on the eight cores. Cause: the step sets nearly every time point of these decks, but the ring's slowing grows as its square (0.015 % at 1.5 ps, 0.044 % at 2.5 ps and 0.064 % at 3 ps in the whole deck at tt over 12 ns, against the period extrapolated to a zero step from runs at 0.75 to 3 ps), and the offsets, which already sat at -0.86 to -0.94 LSB at 1.5 ps, moved by 0.12 and 0.38 LSB; which part of the deck moved them was not traced. The stalls that 1.5 ps avoids come back in the oscillator and whole decks at ff, -40 C and in the band runs at every corner. The retries cost their failed attempt and run at another step than the passes before them. Fix: none; the step stays at 1.5 ps. Run: scratch reruns of the loop bench's land deck at tt over 12 ns at 0.75, 1.5, 2, 2.5 and 3 ps, then a clean-clone ``.ci/run`` of the trial commit ad057cf, stopped after the loop bench's four main points had finished.
 
 Band 31 fills no measuring window at ss, 125 C
    Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, two periods more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
