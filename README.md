@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `signoff run` of commit 697601a in `.ci/run` (8 cores, empty HOME): the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the doubled wire loads (`doc/wire_loads.rst`). Every figure of the benches that the run of commit e62564a also ran repeated that run's to the last digit. That run did not pass: the flow bench ran past its 20-minute time-out with the new benches beside it, so the flow rows and the power goal had no figure (`doc/failures.rst`). The time-out is now 45 minutes, and the whole CI has not been run on that change; the flow's figures below are from the run of e62564a (5056 s, SIGNOFF OPEN), and the flow bench alone under `signoff sim` on commit 7877f02 repeated them in 666 s. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `signoff run` of commit 697601a in `.ci/run` (8 cores, empty HOME): the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the doubled wire loads (`doc/wire_loads.rst`). Every figure of the benches that the run of commit e62564a also ran repeated that run's to the last digit. That run did not pass: the flow bench ran past its 20-minute time-out with the new benches beside it, so the flow rows and the power goal had no figure (`doc/failures.rst`). The time-out is now 45 minutes, and the landing CI of commit 3b924ec, with that change, passed in 6186 s; the flow's figures below are from the run of e62564a (5056 s, SIGNOFF OPEN), and the flow bench alone under `signoff sim` on commit 7877f02 repeated them in 666 s. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Fine DAC step, charge after a code step (project row) | at most 0.5 LSB ns | 43.26 LSB ns at ff, -40 C (39.37 at tt, 31.52 at ss, 125 C), worst at the carry 447 to 448, where elements are recharged from nbias as they turn on | schematic, dac bench | not met |
 | Fine DAC carry, 30 seeds (project row) | at most 2 LSB | 17.11 LSB at ff, -40 C (13.02 LSB at tt, 9.66 LSB at ss, 125 C), from the one-fin-per-LSB binary sinks and weakly inverted elements | schematic, dco_mismatch bench | not met |
 
-Two deliberate slips are planted by `signoff run` in a copy of the project: an off-by-one NDIV range check, which the logic bench must catch, and a one-fin detector tail, which the pd_mismatch bench must catch (`doc/datasheet.rst`). The area of every block, estimated from the netlists, is in `doc/area.rst`.
+Three deliberate slips are planted by `signoff run` in a copy of the project: an off-by-one NDIV range check, which the logic bench must catch, a one-fin detector tail, which the pd_mismatch bench must catch, and a reference period of 400 ps for 4000 in the logic's constraints, which the flow's slack must catch (`doc/datasheet.rst`). The area of every block, estimated from the netlists, is in `doc/area.rst`.
 
 Outside CI, `make crossings` ran the dco bench at slow and cold, fast and hot at 0.665 V, and each process against the other's passives, and every range and overlap row was met there too (`doc/crossings.rst`, schematic).
 
