@@ -148,7 +148,7 @@ A fine step recharges the DAC's elements
    Symptom: the dac bench read 39.37 LSB ns at tt, 31.52 at ss, 125 C and 43.26 at ff, -40 C against 0.5 LSB ns, worst at the carries 447 to 448 and 511 to 512. Cause: an element's node sits near 0 V while its line is off and is recharged from nbias when it turns on. Fix: none in the design yet. A trial current-steering DAC steered each sink between nbias and a dump node held at nbias by a copy of the mirror, through two matched lvt switches driven make-before-break by three local inverters, at 8 fins an LSB with an 8 times larger mirror feed and without C1. It read 0.392 LSB ns at tt and 0.574 at ss, 125 C, where the lag of the nbias pole and about 25 to 30 ps of driver delay remain on the 8 LSB steps; at ff, -40 C the bench's operating point failed ("timestep too small" after gmin and source stepping). With equal 2-fin switches the carries stepped about -0.43 LSB, because the unary switch's larger drop costs its sink current through DIBL, so the switches are sized for 1.6 uA a fin; a stacked pull-down in the driver kept the nbias switch on too long (-0.33 LSB ns at ss), and driving the switch straight from the line gave +0.5 to +1.27 LSB ns. The dco bench met every range and overlap row with the trial DAC at tt, ss, 125 C and ff, -40 C (0.358, 0.280 and 0.324 MHz a code in reduced swing), but the loop bench was not run with it. Run: the dac bench at tt, ss and ff on commit 2de38a9 and on the trial's commit 79b4d39, and ``signoff sim signoff/mahtix.toml dco`` on the trial (schematic).
 
 The current-steering DAC trial lags every step by about 50 ps
-   Symptom: a second trial of the current-steering DAC, with its operating point mended at ff, -40 C (below), read 3.26 LSB ns at tt, 4.16 at ss, 125 C and 2.76 at ff, -40 C on the dac bench, set every time by the move from 511 to 447 (64 LSB), which the first trial's version of the bench did not judge. Its 8 LSB steps read 0.32 to 0.39, 0.44 to 0.57 and 0.24 to 0.33 LSB ns, the move from 500 to 511 0.57, 0.74 and 0.46, and the carries 0.01 to 0.39 LSB ns. Cause: each step's current arrives late by a time that hardly depends on its size, 40 to 52 ps at tt, 54 to 72 ps at ss, 125 C and 30 to 43 ps at ff, -40 C, so a step's error grows with its size. At ss the step from 500 to 508 splits into about 24 ps before the tail current moves (the line's edge, the kit inverter, two driver stages and the switch), 13 ps of nbias's pole and 17 ps of the replica's answer through pbias. Doubling every driver device, a 16-fin mirror in place of 128 and lvt pull-downs in the nbias switch's driver each moved the lag by 1 ps or less. The trial's carries under mismatch fell from 13.02 to 3.95 LSB at tt (sigma 1.48 LSB, -0.19 LSB with no mismatch, 26 of 30 seeds still over 2 LSB), and the dco bench met every range and overlap row with it at tt, ss, 125 C and ff, -40 C (0.358, 0.280 and 0.324 MHz a code in reduced swing) with the oscillator decks at 2.5 ps. Its loop bench at 1.5 ps needed five settling runs of the ring at ff, -40 C where today's DAC needs one. Fix: none in the design yet; the trial was not run through the loop at every corner. Run: the dac bench at tt, ss and ff (signoff sim), the dco bench and dco_mismatch at tt on the trial's commit 9805961, and scratch transients of the bench's deck at tt and ss.
+   Symptom: a second trial of the current-steering DAC, with its operating point mended at ff, -40 C (below), read 3.26 LSB ns at tt, 4.16 at ss, 125 C and 2.76 at ff, -40 C on the dac bench, set every time by the move from 511 to 447 (64 LSB), which the first trial's version of the bench did not judge. Its 8 LSB steps read 0.32 to 0.39, 0.44 to 0.57 and 0.24 to 0.33 LSB ns, the move from 500 to 511 0.57, 0.74 and 0.46, and the carries 0.01 to 0.39 LSB ns. Cause: each step's current arrives late by a time that hardly depends on its size, 40 to 52 ps at tt, 54 to 72 ps at ss, 125 C and 30 to 43 ps at ff, -40 C, so a step's error grows with its size. At ss the step from 500 to 508 splits into about 24 ps before the tail current moves (the line's edge, the kit inverter, two driver stages and the switch), 13 ps of nbias's pole and 17 ps of the replica's answer through pbias. Doubling every driver device, a 16-fin mirror in place of 128 and lvt pull-downs in the nbias switch's driver each moved the lag by 1 ps or less. The trial's carries under mismatch fell from 13.02 to 3.95 LSB at tt (sigma 1.48 LSB, -0.19 LSB with no mismatch, 26 of 30 seeds still over 2 LSB), and the dco bench met every range and overlap row with it at tt, ss, 125 C and ff, -40 C (0.358, 0.280 and 0.324 MHz a code in reduced swing) with the oscillator decks at 2.5 ps. With the decks at 1.5 ps the loop bench locked with it at tt (offset 0.008 LSB, step_agreement 14.65 %, spur -55.26 dBc) and at ss, 125 C (offset -0.481 LSB, 0.13 %, -60.24 dBc) in reduced swing, but its 8 times larger mirror feed raised the power over the closed cycles from 3.88 to 5.11 mW at tt, and the whole deck took 42.0 s of CPU a reference cycle at tt against 30.1 s, 4829 s for the bench against 3362 s. At ff, -40 C the ring needed five settling runs where today's DAC needs one (19802 ppm a period of frequency drift in the first), and that run was stopped before its closed cycles. Fix: none in the design yet; the trial was not run through the loop at ff, in fallback or with the wire loads doubled, nor through the model bench, whose power ratio (67.79 % against 70 %) the larger feed moves. Run: the dac bench at tt, ss and ff (signoff sim), the dco bench and dco_mismatch at tt on the trial's commit 9805961, and scratch transients of the bench's deck at tt and ss.
 
 The current-steering DAC's operating point fails at ff, -40 C
    Symptom: the dac bench's first operating point at ff, -40 C ended in "timestep too small" after gmin and source stepping, with every node voltage NaN. Cause: the dump switch's slow pull-down is a stack of two rvt devices with both gates on the line, so while the element is on both are off and the node between them floats, held only by leakage that is negligible at -40 C. Fix, in the trial: the lower device's gate on vdd, so the middle node always has a path to vss; the operating point then converged in under a second. Run: scratch operating points of the bench's deck at ff, -40 C, then the dac bench at ff on the trial's commit 9805961.
