@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `signoff run` of commit 697601a in `.ci/run` (8 cores, empty HOME): the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the doubled wire loads (`doc/wire_loads.rst`). The clean-clone `.ci/run` of commit 7e74b04 repeated every one of them, ended SIGNOFF OPEN with the three planted faults caught, and took 5338 s, of which 768 s were the faults; the flow's figures below are from that run. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `signoff run` of commit 697601a in `.ci/run` (8 cores, empty HOME): the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the doubled wire loads (`doc/wire_loads.rst`). The clean-clone `.ci/run` of commit 7e74b04 repeated every one of them (only the means and spreads of the detector offset over the seeds moved, in the third decimal, with that bench's new search), ended SIGNOFF OPEN with the three planted faults caught, and took 5338 s, of which 768 s were the faults; the flow's figures below are from that run. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
