@@ -144,9 +144,8 @@ def walk(run, centre, steps, aim=None):
     steps.aimed copies in all while the spread is within steps.stride points. Otherwise the walk strides
     away from the copies on the side where the change must lie, steps.stride points (or the aim's wider
     spread) at first and steps.growth times further each deck, and halves the bracket until its ends
-    are neighbours. Undecided copies (None)
-    are stepped around; a bracket with only undecided points inside it ends the walk and fails if wider
-    than steps.widest_zone."""
+    are neighbours. Undecided copies (None) are stepped around; a bracket with only undecided points
+    inside it ends the walk and fails if wider than steps.widest_zone."""
     if (steps.resolution <= 0 or steps.stride < 1 or steps.growth < 1 or steps.decks < 1
             or steps.aimed < 0):
         raise SearchError("a walk needs a positive resolution, a stride of one or more points and one or more decks")
@@ -188,16 +187,17 @@ def walk(run, centre, steps, aim=None):
             raise SearchError(f"no bracket of neighbouring points after {steps.decks + 1} decks")
 
         # Aim once, and again unless the aim's spread is wider than a stride, when it sets the stride
-        target = None
+        target, wide = None, False
         if aim is not None and aims < steps.aimed:
             target, spread = aim() or (None, None)
-            if aims and spread is not None and spread > steps.stride * steps.resolution:
+            wide = spread is not None and spread > steps.stride * steps.resolution
+            if aims and wide:
                 target = None
         point = aimed_point(low, high, target)
         if point is not None:
             aims += 1
             early, late = probe([point])
-            if spread is not None and spread > steps.stride * steps.resolution:
+            if wide:
                 stride = max(1, round(spread / steps.resolution))
             continue
 
