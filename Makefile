@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads area flow clean
+.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads area ci-time flow clean
 
 all: netlist cosim model
 
@@ -45,6 +45,10 @@ wire-loads:
 # Write doc/area.rst from the netlists and the flow bench of the last whole signoff run, named by RUN
 area: netlist
 	$(PYTHON) -m mahtix.area --flow-log $(BUILD)/signoff/mahtix/spec/flow/tt/command.log --run "$(RUN)"
+
+# Print each run's start, end, wall time and CPU from the last whole signoff run
+ci-time:
+	$(PYTHON) tools/ci_time.py $(BUILD)/signoff/mahtix
 
 # Compile the Verilog-A oscillator of the behavioural loop
 model: $(BUILD)/model/dco.osdi $(BUILD)/model/vco.osdi

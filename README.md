@@ -61,11 +61,17 @@ Run the tests (measurement code, runner, jitter model, logic bench and reset tes
 
     make test
 
+Print the start, end, wall time and CPU of every run of the last whole sign-off, fault reruns included, with the span and each bench's summed CPU (CI prints the same table at its end):
+
+    make ci-time
+
+Times are in minutes from the first start. A run starts at the oldest file in its folder and ends at the last write of its `command.log`, and its CPU is the `cpu_s` figure the bench printed. A run that printed no `cpu_s` reads "not printed".
+
 ## Tools
 
 The build needs ngspice 45 with OSDI and XSPICE, xschem, OpenVAF, Verilator with ngspice's vlnggen script, Icarus Verilog, the OpenROAD flow scripts with Yosys and OpenROAD in `$FLOW_HOME`, Python 3.11 with numpy, scipy and matplotlib, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
 
-Sign-off is done by `signoff`, a tool the project needs and does not contain. CI runs `signoff run signoff/mahtix.toml` on every landing. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Every row that is not met yet is listed with its reason in `signoff/pending`, which CI prints.
+Sign-off is done by `signoff`, a tool the project needs and does not contain. CI runs `signoff run signoff/mahtix.toml` on every landing. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Every row that is not met yet is listed with its reason in `signoff/pending`, which CI prints. CI then prints the table of run times and its own wall time and CPU, the user and system time of every process it started.
 
 ## Layout of the repository
 
@@ -77,7 +83,7 @@ Sign-off is done by `signoff`, a tool the project needs and does not contain. CI
 | `model/` | Verilog-A oscillator and the behavioural loop |
 | `benches/` | ngspice bench decks and the scripts that run them |
 | `mahtix/` | Python runner and measurement code |
-| `tools/` | Converter of the kit's standard cells for ngspice |
+| `tools/` | Converter of the kit's standard cells for ngspice, and the table of a sign-off's run times |
 | `flow/` | OpenROAD flow configuration and constraints of the logic (`doc/flow.rst`) |
 | `doc/` | Datasheet, design review, failure log and plots |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
