@@ -112,8 +112,8 @@ def main(argv=None):
     for (start, _, code), error in zip(holds, errors):
         print(f"step {previous} to {code} at {1e9 * start:.0f} ns: {error:+.3f} LSB ns", flush=True)
         previous = code
-    print(f"ngspice CPU {spice.Simulation.cpu_seconds:.1f} s", flush=True)
     print(f"step_error_lsb_ns = {dac.worst(errors):.4f}")
+    print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}")
 
 
 if __name__ == "__main__":
@@ -121,4 +121,5 @@ if __name__ == "__main__":
         main()
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"dac bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}", file=sys.stderr)
         sys.exit(1)

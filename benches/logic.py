@@ -4,6 +4,7 @@ Icarus reset test of mahtix_ctrl"""
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -97,6 +98,12 @@ def reset_test(work):
     return figure(output, "reset_unknowns", "the reset test")
 
 
+def child_cpu():
+    """User and system CPU seconds of the tools run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--require-pass", action="store_true", help="exit non-zero when a case fails or an output is unknown")
@@ -112,6 +119,7 @@ def main():
     unknowns = reset_test(work)
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {child_cpu():.0f}")
     if args.require_pass and (failures or unknowns):
         sys.exit(1)
 
@@ -121,4 +129,5 @@ if __name__ == "__main__":
         main()
     except (BenchError, FileNotFoundError, logic_netlist.NetlistError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {child_cpu():.0f}", file=sys.stderr)
         sys.exit(1)
