@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads area ci-time flow clean
+.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads wire2x area ci-time flow clean
 
 all: netlist cosim model
 
@@ -41,6 +41,18 @@ flow:
 # Write the table of doc/wire_loads.rst from the values of the last whole signoff run, named by RUN
 wire-loads:
 	$(PYTHON) -m mahtix.wire_loads $(BUILD)/signoff/mahtix/spec/values.csv --run "$(RUN)"
+
+# Run the loop bench at tt in reduced swing with the wire loads doubled, outside CI (about an hour of
+# CPU), and write its lock and spur to doc/wire_loads_loop_table.rst, failures too, beside the nominal
+# figures of the last whole signoff run where one is there. RUN names the commit.
+WIRE2X_VALUES := $(wildcard $(BUILD)/signoff/mahtix/spec/values.csv)
+wire2x: all
+	@test -n "$(RUN)" || { echo "name the run: make wire2x RUN=\"the loop bench on commit ...\""; exit 1; }
+	@mkdir -p $(BUILD)/wire2x
+	$(PYTHON) benches/loop.py --corner tt --fallback 0 --cwire 3e-16 >$(BUILD)/wire2x/loop.log 2>&1; \
+		status=$$?; cat $(BUILD)/wire2x/loop.log; \
+		$(PYTHON) -m mahtix.wire_loads $(WIRE2X_VALUES) --loop-log $(BUILD)/wire2x/loop.log --run "$(RUN)" \
+		&& exit $$status
 
 # Write doc/area.rst from the netlists and the flow bench of the last whole signoff run, named by RUN
 area: netlist

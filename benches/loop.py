@@ -397,30 +397,23 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     print(f"fine corrected to {corrected}; divider {1e12 * placed:+.1f} ps at {aimed:.3f} periods further, expected "
           f"{1e12 * moved:+.1f} ps from the code, ring nodes taken {cycles:.3f} periods further", flush=True)
 
-    # Run a third pass at the corrected code from that state. A move of the ring's nodes lands within
-    # about 4 % of its size (103 ps off its aim left the start 3.5 ps late at ff, -40 C), so the divider's
-    # place at the closing edge here sets a last small move. The same pass run on over the closed
-    # cycles gives the drift of the frequency at this code from this start, which drives the fitted run;
-    # it runs beside the short pass and the closed run.
+    # Close the loop from that state in the tracking gear, with the reference's phase stepped once. A
+    # move of the ring's nodes lands within about 4 % of its size (103 ps off its aim left the start
+    # 3.5 ps late at ff, -40 C), and this move is the few picoseconds that the second pass left, so the
+    # start lands within a fraction of a picosecond of the aim. The same state held at the corrected code
+    # over the closed cycles gives the drift of the frequency at this code from this start, which drives
+    # the fitted run; it runs beside the closed run.
     with ThreadPoolExecutor(max_workers=1) as pool:
         drifting = pool.submit(hold, corrected, "drift", state, CLOSED_CYCLES + 1)
-        _, landed, _ = hold(corrected, "land", state)
-        nudged = (cycles + periods(landed - START_ERROR)) % cycle
-        closing, nudged = advanced(start, ring, ring_waves, nudged)
-        print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes "
-              f"taken {nudged:.3f} periods further", flush=True)
-
-        # Close the loop in the tracking gear, with the reference's phase stepped once
         count = CLOSE + CLOSED_CYCLES
         edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
         stop = edges[count] + DECISION_DELAY
         writes = preset_writes(mode, band, corrected, trim_code) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
         save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-        second = run_whole(f"loop_{tag}", at, edges, writes, closing, stop, save, (band, corrected, trim_code))
+        second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save, (band, corrected, trim_code))
         cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
-        final, drift_landed, drift = drifting.result()
-    print(f"drift pass: divider {1e12 * drift_landed:+.2f} ps at the closing edge, short pass {1e12 * landed:+.2f} ps",
-          flush=True)
+        final, drift_start, drift = drifting.result()
+    print(f"drift pass: divider {1e12 * drift_start:+.2f} ps from the reference at the closing edge", flush=True)
     whole.append((second.cpu_seconds, count + DECISION_DELAY / PERIOD))
     whole_cpu, whole_cycles = np.sum(whole, axis=0)
     return judge_cycles(second.waves, edges, at, corrected, whole_gain, tau) | dict(
@@ -600,6 +593,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
     parser.add_argument("--fallback", type=int, default=None)
+    parser.add_argument("--cwire", type=float, default=None, help="wire load on every local net, in F")
     parser.add_argument("--plot", default=None, help="write both runs to this PNG")
     parser.add_argument("--long", type=int, default=None, metavar="CYCLES",
                         help="run only the whole deck from mid-scale in gear 0, for at most CYCLES cycles")
@@ -607,6 +601,8 @@ def main():
     at = spice.corner(args.corner)
     if args.fallback is not None:
         at = at.replace(fallback=args.fallback)
+    if args.cwire is not None:
+        at = at.replace(cwire=args.cwire)
     mode = int(at.params["fallback"])
     print(f"loop bench at {at}", flush=True)
     spent = []

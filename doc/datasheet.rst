@@ -295,7 +295,7 @@ Settling run (fitted model)
    The Verilog-A oscillator takes the band frequencies met in the search and the fine gain, and follows the fine code after the fitted dead time (a chain of four equal poles) and pole. The Verilog-A divider takes the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. It runs beside the transistor run, which starts from the fitted code (the fine code at which the fitted oscillator runs at 4.0 GHz), and the bench prints that code beside the settling run's mean code over its held cycles. The two were equal at tt in reduced swing (559).
 
 Transistor run (schematic)
-   The oscillator settles again at the fitted band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Three passes in hold, with the trim code, mode, fine code and band also written to the logic at the first to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the fitted code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The third runs at the code corrected once more, with the ring's nodes taken as many periods further again as the second pass's place calls for. A move of the ring's nodes lands within about 4 % of its size, so the third pass's place sets a last move of a few picoseconds. A copy of the third pass, started beside it, runs on in hold over the 18 cycles of the run proper, so that it also gives the drift of the divider's frequency at that code from that start against its two periods after the close, while the run proper starts as soon as the short pass ends. The run proper loads the third pass's code through FINE, which also loads the integral, and starts from the ring's nodes after the last move. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when ``locked`` is 1. A settling or fitted step run that fails in the simulator ends the bench with a non-zero exit after it has printed what was measured.
+   The oscillator settles again at the fitted band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Two passes in hold, with the trim code, mode, fine code and band also written to the logic at the first to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the fitted code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The run proper loads the code corrected once more through FINE, which also loads the integral, and starts with the ring's nodes taken as many periods further again as the second pass's place calls for. That last move is the few picoseconds that the second pass left, and a move of the ring's nodes lands within about 4 % of its size, so the start lands within a fraction of a picosecond of the aim. A copy of the run proper's start in hold, started beside it, runs over its 18 cycles and gives the drift of the divider's frequency at that code from that start against its two periods after the close. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when ``locked`` is 1. A settling or fitted step run that fails in the simulator ends the bench with a non-zero exit after it has printed what was measured.
 
 Step agreement (fitted model)
    The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step, and with the drift of the third pass in hold added to its oscillator's frequency from the closing edge on. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.

@@ -1,12 +1,18 @@
 """Margins with the wire loads doubled"""
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 DOUBLED_WIRE = "cwire=3e-16"
+# Figures of the loop bench's doubled-wire run (make wire2x), each with the row that holds it at the
+# nominal load and that row's place in a values table
+LOOP_ROWS = (("locked", "lock_tt_rs"), ("spur_dbc", "spur"))
+LOOP_WHERE = "tt fallback=0"
+LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class WireLoadError(RuntimeError):
@@ -126,13 +132,92 @@ def render(found, run):
     return "\n".join(lines) + "\n"
 
 
+def loop_log(path):
+    """The lock and spur that the loop bench printed in a log, as {figure: value}. A loop that did not
+    lock prints no spur, which is then None."""
+    path = Path(path)
+    if not path.exists():
+        raise WireLoadError(f"no loop bench log at {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = LINE.match(line.strip())
+        if not match or match[1] not in dict(LOOP_ROWS):
+            continue
+        if match[1] in found:
+            raise WireLoadError(f"{path} prints {match[1]} twice")
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise WireLoadError(f"{path}: {match[1]} has no number: {match[2]!r}")
+    if "locked" not in found:
+        raise WireLoadError(f"{path} has no locked figure, so the loop bench did not run to its end")
+    if found["locked"] not in (0, 1):
+        raise WireLoadError(f"{path}: locked is {found['locked']:g}, neither 0 nor 1")
+    if found["locked"] == 1 and "spur_dbc" not in found:
+        raise WireLoadError(f"{path}: the loop locked and printed no spur")
+    return {figure: found.get(figure) for figure, _ in LOOP_ROWS}
+
+
+def loop_pairs(figures, limits, values=None):
+    """The doubled-wire loop figures as Pairs beside the nominal rows' figures at tt where a values
+    table gives them (else None), and their limits."""
+    table = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    found = []
+    for figure, row_name in LOOP_ROWS:
+        if row_name not in table:
+            raise WireLoadError(f"the limits hold no row {row_name}")
+        row = table[row_name]
+        bound = "min" if "min" in row else "max"
+        nominal = None
+        if values is not None:
+            if (row_name, LOOP_WHERE) not in values[0]:
+                raise WireLoadError(f"the values table has no figure of {row_name} at {LOOP_WHERE}")
+            nominal = values[0][(row_name, LOOP_WHERE)]
+        found.append(Pair(row_name, row_name, LOOP_WHERE, row.get("unit", ""), bound, float(row[bound]), nominal,
+                          figures[figure]))
+    return found
+
+
+def render_loop(found, run):
+    """The doubled-wire loop run's figures as a reStructuredText table."""
+    def shown(value, missing):
+        return missing if value is None else f"{value:g}"
+
+    lines = [f".. Written by python3 -m mahtix.wire_loads --loop-log from the loop bench log of {run}; do not edit by hand.",
+             "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Corner", "     - Limit", "     - 0.15 fF", "     - 0.30 fF", "     - Margin, 0.30 fF"]
+    for pair in found:
+        unit = f" {pair.unit}" if pair.unit else ""
+        sign = "at least" if pair.bound == "min" else "at most"
+        margin = "not locked" if pair.doubled is None else f"{pair.margin(pair.doubled):.4g}"
+        cells = [pair.nominal_row, pair.where, f"{sign} {pair.limit:g}{unit}", shown(pair.nominal, "not given"),
+                 shown(pair.doubled, "not printed, not locked"), margin]
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="values.csv of a whole signoff run")
+    parser.add_argument("values", nargs="?", help="values.csv of a whole signoff run")
     parser.add_argument("--limits", default="signoff/mahtix.limits.toml")
-    parser.add_argument("--run", required=True, help="the run that made the values, as the page names it")
-    parser.add_argument("--output", default="doc/wire_loads_table.rst")
+    parser.add_argument("--run", required=True, help="the run that made the values or the loop log, as the page names it")
+    parser.add_argument("--output", default=None, help="the table to write (doc/wire_loads_table.rst, or "
+                        "doc/wire_loads_loop_table.rst with --loop-log)")
+    parser.add_argument("--loop-log", default=None, help="log of the loop bench with the wire loads doubled")
     args = parser.parse_args()
+    if args.loop_log is not None:
+        found = loop_pairs(loop_log(args.loop_log), args.limits, read_values(args.values) if args.values else None)
+        output = args.output or "doc/wire_loads_loop_table.rst"
+        Path(output).write_text(render_loop(found, args.run))
+        for pair in found:
+            print(f"{pair.nominal_row} at {pair.where} with the wire loads doubled: "
+                  f"{'not printed' if pair.doubled is None else f'{pair.doubled:g}'} {pair.unit}", flush=True)
+        print(f"wrote {output}")
+        return
+    if args.values is None:
+        raise WireLoadError("give the values.csv of a whole signoff run, or a loop log with --loop-log")
+    args.output = args.output or "doc/wire_loads_table.rst"
     values, units = read_values(args.values)
     found = pairs(values, units, args.limits)
     Path(args.output).write_text(render(found, args.run))

@@ -140,3 +140,65 @@ def test_limits_without_doubled_rows_fail(tmp_path):
     limits = LIMITS.split('[[spec]]\nname = "wire2x_range_high"')[0]
     with pytest.raises(wire_loads.WireLoadError):
         found(tmp_path, limits=limits)
+
+
+LOOP_LIMITS = """
+[[spec]]
+name = "lock_tt_rs"
+figure = "loop.locked"
+min = 1
+at = {fallback = 0}
+corners = ["tt"]
+
+[[spec]]
+name = "spur"
+figure = "loop.spur_dbc"
+max = -35
+unit = "dBc"
+at = {fallback = 0}
+"""
+
+LOOP_VALUES = """row,where,value,unit,netlist
+lock_tt_rs,tt fallback=0,1.0,,schematic
+spur,tt fallback=0,-51.05,dBc,schematic
+spur,ss fallback=0,-60.0,dBc,schematic
+"""
+
+
+def loop_files(tmp_path, log):
+    (tmp_path / "loop.log").write_text(log)
+    (tmp_path / "limits.toml").write_text(LOOP_LIMITS)
+    (tmp_path / "values.csv").write_text(LOOP_VALUES)
+    return tmp_path / "loop.log", tmp_path / "limits.toml", tmp_path / "values.csv"
+
+
+def test_loop_log_gives_lock_and_spur_against_the_nominal_run(tmp_path):
+    log, limits, values = loop_files(tmp_path, "cycle  0: divider\nlocked = 1\npower_mw = 3.9\nspur_dbc = -52.55\n")
+    found = wire_loads.loop_pairs(wire_loads.loop_log(log), limits, wire_loads.read_values(values))
+    lock, spur = found
+    assert (lock.row, lock.doubled, lock.nominal, lock.margin(lock.doubled)) == ("lock_tt_rs", 1.0, 1.0, 0.0)
+    assert (spur.row, spur.doubled, spur.nominal) == ("spur", -52.55, -51.05)
+    assert spur.margin(spur.doubled) == pytest.approx(17.55)
+    assert spur.move == pytest.approx(1.5)
+
+
+def test_a_loop_that_did_not_lock_is_recorded_without_spur(tmp_path):
+    log, limits, _ = loop_files(tmp_path, "locked = 0\nthe loop is not locked, so power and spur are not printed\n")
+    found = wire_loads.loop_pairs(wire_loads.loop_log(log), limits)
+    assert [pair.doubled for pair in found] == [0.0, None]
+    page = wire_loads.render_loop(found, "a run")
+    assert "not printed, not locked" in page and "not given" in page
+    assert "- -1" in page
+
+
+@pytest.mark.parametrize("log", ["spur_dbc = -50\n", "locked = 1\n", "locked = yes\n", "locked = 1\nlocked = 1\nspur_dbc = -50\n",
+                                 "locked = 2\n"])
+def test_a_loop_log_without_its_figures_fails(tmp_path, log):
+    path, _, _ = loop_files(tmp_path, log)
+    with pytest.raises(wire_loads.WireLoadError):
+        wire_loads.loop_log(path)
+
+
+def test_a_missing_loop_log_fails(tmp_path):
+    with pytest.raises(wire_loads.WireLoadError):
+        wire_loads.loop_log(tmp_path / "none.log")
