@@ -21,8 +21,19 @@ Figures
      - Violations left by detailed routing, from its DRC report, which must agree with the routing log's last count
    * - power_mw
      - Total power at the typical corner (TT, 0.70 V) with 250 MHz clocks, in mW
+   * - cpu_s
+     - CPU time of every process the bench started, the flow's tools and the timing session, in s
 
 The power is vectorless. It takes the timer's default activity on the inputs and propagates it, so it is an estimate and not the power of a simulated workload.
+
+Run time
+--------
+
+The flow's tools run on four threads. The routed database is the same, byte for byte, at one thread and at four, so the thread count changes only the run time. Idle OpenMP threads sleep (``OMP_WAIT_POLICY=PASSIVE``) and leave their cores to the other runs on a loaded machine. The bench stops at the flow's final report, which writes the routed database and its parasitics, and leaves out the GDS merge, which no figure needs.
+
+Setup repair works on the worst 5 % of the failing endpoints (``TNS_END_PERCENT``) and skips the last-gasp sizing pass (``SKIP_LAST_GASP``). The block meets the 20 ps setup margin at every repair stage, so neither setting changes its layout. A design far from closure, such as the copy with the 400 ps reference period, would otherwise spend minutes at each stage on paths that cannot be fixed.
+
+With six to twelve other runs on the machine, the bench takes 6 to 7 minutes of wall time and about 13 minutes of CPU, and detailed routing takes half of the wall time. The copy with the 400 ps period takes 6.5 to 7.5 minutes.
 
 Constraints
 -----------

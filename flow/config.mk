@@ -24,3 +24,10 @@ export PLACE_DENSITY = 0.60
 # Repair margins, in ps
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN = 10
+
+# Repair effort
+# Setup repair works on the worst 5 % of the failing endpoints and skips the last-gasp sizing pass.
+# Both act only on endpoints short of the setup margin, and this block has none at any repair stage.
+# A design far from closure otherwise spends minutes of repair at every stage on paths it cannot fix.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
