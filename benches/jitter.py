@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Jitter budget: random jitter of the locked loop in both modes, estimated from device noise"""
 import argparse
-import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -574,30 +573,72 @@ def loop_figures(loop, noise, at_input, free_psd, frequency, total):
             "rj_ps": 1e12 * timed}
 
 
-def children_cpu(before):
-    after = os.times()
-    return after.children_user - before.children_user + after.children_system - before.children_system
-
-
-def mode_budget(at, fine=None, code=None):
-    """Every run and the estimate in one mode. fine, if given, is the fine gain in Hz a code, its time
-    constant and its dead time in s, which spare the ring its fine step. code, if given, is the band
-    and fine code that the ring runs at in place of BAND and FINE."""
+def mode_runs(at, code=None, bias=None, measure_gain=True):
+    """Every ngspice run of one mode at code, the band and fine code that the ring runs at (BAND and
+    FINE by default), with the ring's own fine step where measure_gain is set. bias, if given, is a bias
+    settled without the ring at this corner and mode, from which the bias settles in place of power-up."""
     tag = MODES[int(at.params["fallback"])]
     code = code or (BAND, FINE)
-    before = os.times()
-    print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}", flush=True)
-    presets = dco.kicked(dco.settle_bias(BENCH, at, *code), at)
-    cpu = {"bias": children_cpu(before)}
+    before = spice.Simulation.thread_cpu()
+    if bias is None:
+        print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}", flush=True)
+        settled = dco.settle_bias(BENCH, at, *code)
+    else:
+        print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}, from the bias given",
+              flush=True)
+        settled = dco.settle_bias(BENCH, at, *code, presets=bias, first=dco.BIAS_RESETTLE_S)
+    presets = dco.kicked(settled, at)
+    cpu = {"bias": spice.Simulation.thread_cpu() - before}
     print(f"{tag}: ring transient with {KICKS} charge kicks of {1e15 * KICK_CHARGE:g} fC on {KICKED}"
-          + ("" if fine else f" and a fine step of {FINE_STEP} codes"), flush=True)
-    result, kicks, step_at = ring_run(at, presets, measure_gain=fine is None, code=code)
+          + (f" and a fine step of {FINE_STEP} codes" if measure_gain else ""), flush=True)
+    result, kicks, step_at = ring_run(at, presets, measure_gain=measure_gain, code=code)
     cpu["ring"] = result.cpu_seconds
     ring = ring_figures(result, kicks, step_at)
-    fine_gain, fine_tau, fine_delay = fine or (ring["fine_gain"], ring["fine_tau"], ring["fine_delay"])
     print(f"{tag}: {ring['f0'] / 1e9:.4f} GHz ({100 * (ring['f0'] / TARGET_HZ - 1):+.1f} % from "
           f"{TARGET_HZ / 1e9:.1f} GHz), stage 2 ramp {ring['slope'] / 1e9:.2f} mV/ps at its crossing, "
           f"differential swing {1e3 * ring['swing']:.1f} mV, {ring['kicks']} kicks with clean periods", flush=True)
+
+    # Run the pref step, the longest run after the ring, beside the others, which follow one another
+    print(f"{tag}: ring with pref stepped by {1e3 * PREF_STEP_V:g} mV either way, the other lines answering, "
+          f"beside the runs below", flush=True)
+    with ThreadPoolExecutor(max_workers=1) as threads:
+        stepping = threads.submit(pref_run, at, presets, ring["state"], code)
+        print(f"{tag}: ring with its lines held, each stepped by {1e3 * LINE_STEP_V:g} mV either way in turn",
+              flush=True)
+        sensitivities, held_f0, cpu["lines"] = lines_run(at, presets, ring["state"], code)
+        print(f"{tag}: with its lines held the ring runs at {held_f0 / 1e9:.4f} GHz ("
+              f"{100 * (held_f0 / ring['f0'] - 1):+.2f} % from free)", flush=True)
+
+        print(f"{tag}: .noise of the ring frozen at stage 2's crossing, its lines held", flush=True)
+        frequency, spectra, op, cpu["ring noise"] = noise_run(at, ring["state"], ring["f0"], code)
+
+        print(f"{tag}: fitting sc_bias's switched capacitor as a resistor to pref's mean of "
+              f"{ring['state'][LINES['pref']]:.4f} V", flush=True)
+        resistance, cpu["sc_bias fit"] = chain_fit(at, ring["state"], sensitivities, code)
+        print(f"{tag}: .noise of the bias chain with sc_bias's capacitor as {resistance / 1e3:.2f} kohm", flush=True)
+        chain_frequency, chain_spectra, chain_op, answer, cpu["chain noise"] = chain_run(
+            at, ring["state"], sensitivities, resistance, code)
+        pref = chain_op[f"v({LINES['pref']})"]
+        print(f"{tag}: pref at the bias chain's operating point {pref:.4f} V", flush=True)
+        if not np.allclose(chain_frequency, frequency, rtol=1e-6):
+            raise spice.SimulationError("the ring's and the bias chain's noise runs have different frequencies")
+
+        print(f"{tag}: .noise of the detector and the divider at their switching points", flush=True)
+        decisions, cpu["detector and divider"] = decision_noise(at, ring["f0"])
+        pref_sensitivity, cpu["pref"] = stepping.result()
+    return {"tag": tag, "at": at, "ring": ring, "frequency": frequency, "spectra": spectra, "op": op,
+            "sensitivities": sensitivities, "held_f0": held_f0, "pref_sensitivity": pref_sensitivity,
+            "resistance": resistance, "chain_spectra": chain_spectra, "chain_op": chain_op, "answer": answer,
+            "decisions": decisions, "cpu": cpu}
+
+
+def mode_estimate(runs, fine=None):
+    """The estimate of one mode from its runs (mode_runs). fine, if given, is the fine gain in Hz a code,
+    its time constant and its dead time in s, in place of the ring's own fine step."""
+    tag, ring = runs["tag"], runs["ring"]
+    if fine is None and ring["fine_gain"] is None:
+        raise spice.SimulationError(f"{tag}: the ring ran no fine step and no fine gain was given")
+    fine_gain, fine_tau, fine_delay = fine or (ring["fine_gain"], ring["fine_tau"], ring["fine_delay"])
     if fine:
         print(f"{tag}: fine gain {fine_gain / 1e6:.4f} MHz a code, dead time {1e9 * fine_delay:.2f} ns and time "
               f"constant {1e9 * fine_tau:.2f} ns, given", flush=True)
@@ -605,38 +646,21 @@ def mode_budget(at, fine=None, code=None):
         print(f"{tag}: fine gain settled {fine_gain / 1e6:.4f} MHz a code after a dead time of "
               f"{1e9 * fine_delay:.2f} ns with a time constant of {1e9 * fine_tau:.2f} ns (fitted); the last {1e9 * FINE_WINDOW_S:g} ns of each "
               f"{1e9 * FINE_HOLD_S:g} ns hold read {ring['held_gain'] / 1e6:.4f} MHz a code", flush=True)
-
-    print(f"{tag}: ring with its lines held, each stepped by {1e3 * LINE_STEP_V:g} mV either way in turn", flush=True)
-    sensitivities, held_f0, cpu["lines"] = lines_run(at, presets, ring["state"], code)
-    print(f"{tag}: with its lines held the ring runs at {held_f0 / 1e9:.4f} GHz ("
-          f"{100 * (held_f0 / ring['f0'] - 1):+.2f} % from free)", flush=True)
-
-    print(f"{tag}: ring with pref stepped by {1e3 * PREF_STEP_V:g} mV either way, the other lines answering", flush=True)
-    pref_sensitivity, cpu["pref"] = pref_run(at, presets, ring["state"], code)
-
-    print(f"{tag}: .noise of the ring frozen at stage 2's crossing, its lines held", flush=True)
-    frequency, spectra, op, cpu["ring noise"] = noise_run(at, ring["state"], ring["f0"], code)
-
-    print(f"{tag}: fitting sc_bias's switched capacitor as a resistor to pref's mean of "
-          f"{ring['state'][LINES['pref']]:.4f} V", flush=True)
-    resistance, cpu["sc_bias fit"] = chain_fit(at, ring["state"], sensitivities, code)
-    print(f"{tag}: .noise of the bias chain with sc_bias's capacitor as {resistance / 1e3:.2f} kohm", flush=True)
-    chain_frequency, chain_spectra, chain_op, answer, cpu["chain noise"] = chain_run(at, ring["state"], sensitivities,
-                                                                                     resistance, code)
-    pref = chain_op[f"v({LINES['pref']})"]
-    print(f"{tag}: pref at the bias chain's operating point {pref:.4f} V", flush=True)
-    if not np.allclose(chain_frequency, frequency, rtol=1e-6):
-        raise spice.SimulationError("the ring's and the bias chain's noise runs have different frequencies")
-
-    print(f"{tag}: .noise of the detector and the divider at their switching points", flush=True)
-    decisions, cpu["detector and divider"] = decision_noise(at, ring["f0"])
-
-    chain = {"spectra": chain_spectra, "sensitivities": sensitivities, "answer": answer}
-    figures = estimate(ring, frequency, spectra, op, fine_gain, fine_tau, fine_delay, chain, decisions)
-    figures |= {"held_gain": ring["held_gain"], "cpu": cpu, "op": op, "chain_op": chain_op, "tag": tag, "at": at,
-                "resistance": resistance, "held_f0": held_f0, "answer": answer, "state": ring["state"],
-                "pref_sensitivity": pref_sensitivity}
+    chain = {"spectra": runs["chain_spectra"], "sensitivities": runs["sensitivities"], "answer": runs["answer"]}
+    figures = estimate(ring, runs["frequency"], runs["spectra"], runs["op"], fine_gain, fine_tau, fine_delay, chain,
+                       runs["decisions"])
+    figures |= {"held_gain": ring["held_gain"], "cpu": runs["cpu"], "op": runs["op"], "chain_op": runs["chain_op"],
+                "tag": tag, "at": runs["at"], "resistance": runs["resistance"], "held_f0": runs["held_f0"],
+                "answer": runs["answer"], "state": ring["state"], "pref_sensitivity": runs["pref_sensitivity"]}
     return figures
+
+
+def mode_budget(at, fine=None, code=None, bias=None):
+    """Every run and the estimate in one mode. fine, if given, is the fine gain in Hz a code, its time
+    constant and its dead time in s, which spare the ring its fine step. code, if given, is the band
+    and fine code that the ring runs at in place of BAND and FINE, and bias a settled bias to start
+    from (mode_runs)."""
+    return mode_estimate(mode_runs(at, code, bias, measure_gain=fine is None), fine)
 
 
 def report(figures):
@@ -737,7 +761,7 @@ def budget(at, fine=None, workers=2):
     step."""
     fine = fine or {}
     points = [at.replace(fallback=mode) for mode in MODES]
-    # Each mode runs in its own process, so that the CPU time of its ngspice runs is its own
+    # Each mode runs in its own process, so that the two estimates' loop records are drawn side by side
     with ProcessPoolExecutor(max_workers=workers) as pool:
         done = list(pool.map(mode_budget, points, [fine.get(mode) for mode in MODES]))
     return {figures["tag"]: figures for figures in done}

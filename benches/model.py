@@ -3,7 +3,7 @@
 import argparse
 import math
 import sys
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +34,8 @@ BAND_PERIODS = 2
 
 # Fine gain, time constant and supply current: one step of FINE_SPAN codes either side of mid-scale at
 # the band nearest the target and back, each held FINE_HOLD, the first FINE_LEAD longer because the ring
-# restarts. The step back parts the settled step from the bias's drift in the fit for the jitter budget.
+# restarts. The step back parts the settled step from the bias's drift in the fit for the jitter budget,
+# so the hold after it is run only where the budget runs.
 FINE_SPAN = 128
 FINE_HOLD = 16e-9
 FINE_WINDOW = 4e-9
@@ -61,8 +62,8 @@ RELOCK_FROM, RELOCK_TO = 16, 13
 RELOCK_WRITE_S = 8e-6
 RELOCK_BOUND_S = 8e-6
 
-# Runs from reset side by side, one ngspice thread each
-RUNS_AT_ONCE = 4
+# Every run from reset at once, one ngspice thread each, so that the lock runs take as long as a relock
+RUNS_AT_ONCE = 8
 # The specification sets random jitter at the slow corner, so the budget runs there alone
 JITTER_CORNERS = ("ss",)
 
@@ -98,18 +99,27 @@ def bands(at, bias):
     return measured, state
 
 
-def fine_step(at, state, band):
-    """Fine gain and its time constant at one band, the frequency there at mid-scale fine, and the
-    oscillator deck's power at each hold's end with its frequency."""
+def fine_schedule(band, fitted):
+    """The fine step's two codes, its schedule of (time, band, fine), the times of the step up and the
+    step back, the windows read at the end of each hold, and the run's end. Without fitted the run ends
+    at the step back, since only the fit over both steps for the jitter budget reads past it."""
     codes = (RESET_FINE - FINE_SPAN, RESET_FINE + FINE_SPAN)
     steps = [FINE_LEAD + FINE_HOLD, FINE_LEAD + 2 * FINE_HOLD]
     schedule = [(0.0, band, codes[0]), (steps[0], band, codes[1]), (steps[1], band, codes[0])]
-    stop = FINE_LEAD + 3 * FINE_HOLD
+    windows = [(end - FINE_WINDOW, end) for end in steps]
+    stop = FINE_LEAD + 3 * FINE_HOLD if fitted else steps[1]
+    return codes, schedule, steps, windows, stop
+
+
+def fine_step(at, state, band, fitted=True):
+    """Fine gain and its time constant at one band, the frequency there at mid-scale fine, and the
+    oscillator deck's power at each hold's end with its frequency. With fitted, the step back is run
+    too and the settled step fitted over both steps for the jitter budget, else None."""
+    codes, schedule, steps, windows, stop = fine_schedule(band, fitted)
     result = spice.Simulation("model", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
         dco.body(at, schedule, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.STEP_S,
         floor=dco.STEP_FLOOR_S)
     time, clock = result.waves["time"], result.waves["v(clk_i)"]
-    windows = [(end - FINE_WINDOW, end) for end in steps]
     ends = [dco.window_frequency(time, clock, start, end, at.vdd) for start, end in windows]
     # Power of the oscillator deck (benches/dco.sp): sc_bias, fine DAC, replica, comparator, ring and
     # converters, the reference buffer and the output buffer with its load, all on the one supply
@@ -119,17 +129,20 @@ def fine_step(at, state, band):
         raise measure.MeasureError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
     edges = measure.crossings(time, clock, at.vdd / 2)
     tau = loop_measure.step_time_constant(edges[(edges > FINE_LEAD) & (edges < steps[1])], steps[0])
+    middle = (ends[0] + ends[1]) / 2
+    text = (f"fine step, fallback {int(at.params['fallback'])}, band {band}: {ends[0] / 1e9:.5f} and "
+            f"{ends[1] / 1e9:.5f} GHz at fine {codes[0]} and {codes[1]}, {gain / 1e6:.4f} MHz per LSB, time constant "
+            f"{1e9 * tau:.2f} ns, power {1e3 * powers[0]:.4f} and {1e3 * powers[1]:.4f} mW")
+    if not fitted:
+        print(f"{text}, not run back ({result.cpu_seconds:.0f} s of CPU)", flush=True)
+        return gain, tau, middle, ends, powers, None
     # Settled step with a dead time and a time constant over the step up and back, for the jitter budget
     step, fitted_tau, dead = loop_measure.settled_step(edges[edges > FINE_LEAD], steps, [1.0, -1.0])
     fitted = (step / (codes[1] - codes[0]), fitted_tau, dead)
     if fitted[0] <= 0:
         raise measure.MeasureError(f"the fitted fine gain {fitted[0]:.3g} Hz per LSB at band {band} is not positive")
-    middle = (ends[0] + ends[1]) / 2
-    print(f"fine step, fallback {int(at.params['fallback'])}, band {band}: {ends[0] / 1e9:.5f} and "
-          f"{ends[1] / 1e9:.5f} GHz at fine {codes[0]} and {codes[1]}, {gain / 1e6:.4f} MHz per LSB, time constant "
-          f"{1e9 * tau:.2f} ns, power {1e3 * powers[0]:.4f} and {1e3 * powers[1]:.4f} mW; fitted "
-          f"{fitted[0] / 1e6:.4f} MHz per LSB settled after a dead time of {1e9 * dead:.2f} ns with a time "
-          f"constant of {1e9 * fitted_tau:.2f} ns ({result.cpu_seconds:.0f} s of CPU)", flush=True)
+    print(f"{text}; fitted {fitted[0] / 1e6:.4f} MHz per LSB settled after a dead time of {1e9 * dead:.2f} ns with "
+          f"a time constant of {1e9 * fitted_tau:.2f} ns ({result.cpu_seconds:.0f} s of CPU)", flush=True)
     return gain, tau, middle, ends, powers, fitted
 
 
@@ -143,16 +156,26 @@ def settled(at, mode, presets):
     return bias
 
 
-def oscillator(at, mode, bias):
-    """Comparator table, bands and fine step of one mode from its settled bias."""
+def oscillator(at, mode, bias, noise=None):
+    """Comparator table, bands and fine step of one mode from its settled bias. Given a pool in noise,
+    the jitter budget's runs start there from the same bias once the band nearest the target is known,
+    and the fine step is run back and fitted for the budget."""
     at = at.replace(fallback=mode)
-    table = trim.comparator_table("model", at, bias, RESET_BAND, RESET_FINE)
-    measured, state = bands(at, bias)
-    band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
-    gain, tau, middle, ends, powers, fitted = fine_step(at, state, band)
+    # Run the comparator beside the bands, since both start from the settled bias alone
+    with ThreadPoolExecutor(max_workers=1) as threads:
+        comparing = threads.submit(trim.comparator_table, "model", at, bias, RESET_BAND, RESET_FINE)
+        measured, state = bands(at, bias)
+        band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
+        runs = None
+        if noise is not None:
+            print(f"{MODES[mode]}: jitter budget started at band {band}, fine {RESET_FINE}, estimated from device "
+                  f"noise", flush=True)
+            runs = noise.submit(budget.mode_runs, at, (band, RESET_FINE), bias, measure_gain=False)
+        gain, tau, middle, ends, powers, fitted = fine_step(at, state, band, fitted=noise is not None)
+        table = comparing.result()
     power = model.power_at(ends, powers, TARGET_HZ)
     return dict(table=table, bands=[measured[key] for key in range(dco.BANDS)], band=band, lsb=gain / middle,
-                tau=tau, middle=middle, power=power, fitted=fitted)
+                tau=tau, middle=middle, power=power, fitted=fitted, runs=runs)
 
 
 # Runs from reset
@@ -288,7 +311,6 @@ def relock_run(at, fits, cuts, mode):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner of the limits file when signoff does not set one")
-    parser.add_argument("--workers", type=int, default=1, help="processes for the jitter budget, which runs beside the lock runs")
     parser.add_argument("--runs", type=int, default=RUNS_AT_ONCE, help="lock runs side by side")
     parser.add_argument("--jitter", action=argparse.BooleanOptionalAction, default=None,
                         help="run the jitter budget (by default at the corners of JITTER_CORNERS alone)")
@@ -298,36 +320,32 @@ def main():
     print(f"model bench at {at}", flush=True)
 
     # Measure the blocks: fallback settles from the reduced-swing bias, and each mode's table, bands and
-    # fine step then run beside the other's, with the dividers beside them
-    with ThreadPoolExecutor(max_workers=3) as threads:
-        cutting = {ratio: threads.submit(divider.run, "model", at, ratio, TARGET_HZ) for ratio in RATIOS}
-        biases = [settled(at, 0, None)]
-        measuring = threads.submit(oscillator, at, 0, biases[0])
-        biases.append(settled(at, 1, biases[0]))
-        fits = [None, oscillator(at, 1, biases[1])]
-        fits[0] = measuring.result()
-        cuts = {ratio: job.result()[0] for ratio, job in cutting.items()}
-
-    # Start the jitter budget at each mode's band nearest the target, with the fine step measured here
-    fine = {mode: fits[mode]["fitted"] for mode in MODES}
-    codes = {mode: (fits[mode]["band"], RESET_FINE) for mode in MODES}
-    with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        pending = []
-        if jitter_here:
-            print("jitter budget started beside the lock runs, estimated from device noise", flush=True)
-            pending = [pool.submit(budget.mode_budget, at.replace(fallback=mode), fine[mode], codes[mode])
-                       for mode in MODES]
-        else:
+    # fine step then run beside the other's, with the dividers beside them. The jitter budget's runs
+    # start in their own pool, which is left running under the lock runs.
+    with ThreadPoolExecutor(max_workers=len(MODES)) as noise:
+        with ThreadPoolExecutor(max_workers=len(RATIOS) + 1) as threads:
+            cutting = {ratio: threads.submit(divider.run, "model", at, ratio, TARGET_HZ) for ratio in RATIOS}
+            pool = noise if jitter_here else None
+            biases = [settled(at, 0, None)]
+            measuring = threads.submit(oscillator, at, 0, biases[0], pool)
+            biases.append(settled(at, 1, biases[0]))
+            fits = [None, oscillator(at, 1, biases[1], pool)]
+            fits[0] = measuring.result()
+            cuts = {ratio: job.result()[0] for ratio, job in cutting.items()}
+        if not jitter_here:
             print(f"jitter budget not run at {at.name}: it is judged at {', '.join(JITTER_CORNERS)} alone", flush=True)
 
-        # Run the fitted loop from reset at each ratio, and relock after an NDIV write, a few runs at once
+        # Run the fitted loop from reset at each ratio, and relock after an NDIV write, the relocks first
+        # because they run longest
         with ThreadPoolExecutor(max_workers=args.runs) as threads:
+            relocking = {mode: threads.submit(relock_run, at, fits, cuts, mode) for mode in MODES}
             locking = {(mode, ratio): threads.submit(lock_run, at, fits, cuts, mode, ratio)
                        for mode in MODES for ratio in RATIOS}
-            relocking = {mode: threads.submit(relock_run, at, fits, cuts, mode) for mode in MODES}
+            # Estimate the jitter with the fine step fitted here while the lock runs go on
+            found = [budget.mode_estimate(fits[mode]["runs"].result(), fits[mode]["fitted"])
+                     for mode in MODES if jitter_here]
             times = {mode: {ratio: locking[mode, ratio].result() for ratio in RATIOS} for mode in MODES}
             relocks = {mode: job.result() for mode, job in relocking.items()}
-        found = [job.result() for job in pending]
 
     for figures in found:
         budget.report(figures)
@@ -349,8 +367,8 @@ def main():
     for mode, name in MODES.items():
         print(f"power_{name}_mw = {1e3 * fits[mode]['power']:.4f}")
     print(f"power_ratio_pct = {100 * fits[0]['power'] / fits[1]['power']:.2f}")
-    jitter_cpu = sum(sum(figures["cpu"].values()) for figures in found)
-    print(f"cpu_s = {spice.Simulation.cpu_seconds + jitter_cpu:.0f}")
+    # Count every ngspice run, since the budget's runs, the modes and the lock runs all go in this process's threads
+    print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}")
 
     missed = [MODES[mode] for mode in MODES if relocks[mode] is None]
     if missed:

@@ -411,16 +411,16 @@ Lock from reset
 The model bench (``python3 benches/model.py``) runs the logic from reset as it is used, with its sequencer doing the trim, the band search and the acquisition, around an oscillator, a divider and a comparator fitted to the transistors at the corner. It measures the blocks first:
 
 * In each mode the bias settles at the reset codes in the deck without the ring, as in the dco bench. Fallback settles from the reduced-swing bias, and the measurements below then run for both modes side by side.
-* The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows.
+* The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows. This run goes beside the band run below, since both start from the settled bias.
 * The ring joins from the settled bias and steps through all 32 bands at fine 512 in one run, each band's frequency taken over two periods after one whole period at the new code.
-* At the band nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. The settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the jitter budget.
+* At the band nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. Where the jitter budget runs (ss), the settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the budget. At tt and ff nothing reads the hold after the step back, so the run ends at the step back.
 * The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz, beside the oscillator's runs.
 
-The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. The lock time is taken at the last assertion of lock that holds to 12 us from the release of reset, and every loss of lock is printed, so a loop that locks, loses lock and locks again counts from its second lock. A run passes in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. The lock runs go four at a time. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. The lock time is taken at the last assertion of lock that holds to 12 us from the release of reset, and every loss of lock is printed, so a loop that locks, loses lock and locks again counts from its second lock. A run passes in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. The six lock runs and the two relock runs below go at once, so that they take as long as a relock run. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
 
 Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 through the register port 8 us after reset. The write must find the sequencer locked and send it to band search, and the loop must lock again within 8 us of the write, the time that the specification allows from reset, and hold lock to the run's end (``relock_rs_n16_n13_us``, ``relock_fb_n16_n13_us``, judged by the project's rows ``relock_rs`` and ``relock_fb`` at 8 us). A mode that does not relock prints no figure, so its row fails. The bench also prints the lowest and highest divider duty over N = 13, 16 and 19 (``divider_duty_min_pct``, ``divider_duty_max_pct``).
 
-With the oscillator figures measured, the jitter budget (``benches/jitter.py``) runs in each mode beside the lock runs at ss, the corner of the jitter rows, and not at tt or ff, at the band nearest 4.0 GHz and fine 512, with the settled fine gain, dead time and time constant fitted here in place of its own fine step. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report. Use ``--workers 2`` to run both modes of the budget side by side.
+The jitter budget (``benches/jitter.py``) runs at ss, the corner of the jitter rows, and not at tt or ff. In each mode it starts as soon as the bands are measured, at the band nearest 4.0 GHz and fine 512, and runs beside the fine step and then the lock runs. Its bias settles from the bias that this bench settled in that mode, in one run of 200 ns where the budget on its own settles for 400 ns from power-up and then in runs of 200 ns. Its estimate takes the settled fine gain, dead time and time constant fitted here in place of its own fine step. Both modes run side by side, and in each the pref step runs beside the other runs after the ring transient. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report.
 
 The table below comes from the model bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
@@ -478,7 +478,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 1. The bias settles without the ring, as in the dco bench.
 2. One ring transient from that state gives the frequency, the differential slope of stage 2 where it crosses and the voltage of every ring node and bias line at that instant, then the delay caused by 24 charge kicks of 1.5 fC of alternating sign on ring2p at scattered phases (the impulse sensitivity function), then a fine step of 128 codes up and back, each held 10 ns.
 3. A second ring transient holds every line that the cells see (nbias, pbias, nbias_fb, pbias_fb) by a source at its mean and moves each line by +3 mV and -3 mV in turn, 1.5 ns each, read over the last 1 ns. The difference of the two holds is the line's partial sensitivity, the other lines held. In reduced swing the fallback lines sit at the rails behind their switches, so they are held but not stepped.
-4. A third ring transient holds pref and moves it by +3 mV and -3 mV for 10 ns each, read over the last 2 ns, with every other line answering as the circuit does. It checks the partial sensitivities and the lines' DC answer to pref below.
+4. A third ring transient holds pref and moves it by +3 mV and -3 mV for 10 ns each, read over the last 2 ns, with every other line answering as the circuit does. It checks the partial sensitivities and the lines' DC answer to pref below. This run goes beside steps 3 and 5 to 7, which follow one another.
 5. A .noise and .ac of the oscillator frozen at stage 2's crossing (every ring node held by a source, sc_bias left out and every bias line held noiseless at its mean, the sparse solver) give the short-circuit noise current of stage 2's outputs, the sum of the noise currents of all eight ring nodes and the differential capacitance of stage 2. This run counts the ring's own devices and nothing else.
 6. The bias chain runs with sc_bias in it. Its switched capacitor C1 stands as a resistor from its integrating node x to ground, with the reference held high so that the charge switch N7 is off and the reset switch N8 holds C1's top at ground. Operating points over 2 to 500 kohm give the resistance at which pref equals its mean in the ring transient. A .noise of that deck, the ring frozen and the lines free, gives the noise of every line and of a behavioural output that sums each line's voltage times its partial sensitivity. Lines driven by one source therefore add with their correlation, and each device is counted once. The same deck with pref held gives the fine DAC's and the replica's own share, and the difference is sc_bias's. Two operating points with pref moved by 3 mV either way give the lines' DC answer to pref.
 7. The divider runs at N = 16, clocked at the ring's frequency and loaded by the detector, and gives the slew of div and of the detector's inverted input against its reference at their crossings. A .noise of div with the divider's output inverter held at its trip point, and one of the detector's inverted input against its reference with div held where the two meet and the reference high, give the noise at each decision. The noise that builds up over the node's own edge (the supply over the slew) divided by the slew is the timing noise of that decision, white from one reference cycle to the next.

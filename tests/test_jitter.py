@@ -479,6 +479,15 @@ def test_ring_figures_fail_on_a_fine_step_the_wrong_way():
         bench.ring_figures(result, kicks, step_at)
 
 
+def test_mode_estimate_without_any_fine_gain_fails():
+    bench = jitter_bench()
+    result, kicks, _ = synthetic_ring(bench, 4e9, 0.0, 0.2 * PS)
+    ring = bench.ring_figures(result, kicks, None)
+    assert ring["fine_gain"] is None
+    with pytest.raises(SimulationError, match="no fine gain"):
+        bench.mode_estimate({"tag": "rs", "ring": ring})
+
+
 def test_ring_figures_fail_on_a_ring_that_does_not_run():
     bench = jitter_bench()
     result, kicks, step_at = synthetic_ring(bench, 4e9, 0.01, 0.0, running=False)

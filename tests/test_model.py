@@ -1,4 +1,7 @@
 """Tests of the model bench's measurements"""
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -266,3 +269,30 @@ def test_relock_time_counts_from_the_last_assertion_after_the_write():
     # Lost before the write: not locked when written
     time, lock_n, reads, states = relock_case(5e-6, 7.5e-6, 11e-6)
     assert "not locked" in model.relock_time(time, lock_n, VDD, reads, states, 8e-6, 8e-6)[1]
+
+
+# Fine step of the model bench
+
+def model_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("fitted", [False, True])
+def test_fine_schedule_reads_every_window_before_the_run_ends(fitted):
+    bench = model_bench()
+    codes, schedule, steps, windows, stop = bench.fine_schedule(11, fitted)
+
+    assert codes == (384, 640)
+    assert [time for time, _, _ in schedule] == pytest.approx([0.0, 18e-9, 34e-9])
+    assert [(band, fine) for _, band, fine in schedule] == [(11, 384), (11, 640), (11, 384)]
+    assert steps == pytest.approx([18e-9, 34e-9])
+    assert windows == [pytest.approx((14e-9, 18e-9)), pytest.approx((30e-9, 34e-9))]
+    # The run without the fit ends at the step back, where the second window ends; the fit needs the hold after it
+    assert stop == pytest.approx(50e-9 if fitted else 34e-9)
+    assert all(end <= stop for _, end in windows)
+    assert stop >= steps[-1] + (bench.FINE_HOLD if fitted else 0.0)
+
