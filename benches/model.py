@@ -62,8 +62,10 @@ RELOCK_FROM, RELOCK_TO = 16, 13
 RELOCK_WRITE_S = 8e-6
 RELOCK_BOUND_S = 8e-6
 
-# Every run from reset at once, one ngspice thread each, so that the lock runs take as long as a relock
-RUNS_AT_ONCE = 8
+# Runs from reset four at a time, one ngspice thread each. With all eight at once the three model runs
+# of a signoff run put the machine's load near 34 while the loop runs, the longest, measured their
+# oscillators, which then took 26 minutes in place of about 10.
+RUNS_AT_ONCE = 4
 # The specification sets random jitter at the slow corner, so the budget runs there alone
 JITTER_CORNERS = ("ss",)
 

@@ -416,7 +416,7 @@ The model bench (``python3 benches/model.py``) runs the logic from reset as it i
 * At the band nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. Where the jitter budget runs (ss), the settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the budget. At tt and ff nothing reads the hold after the step back, so the run ends at the step back.
 * The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz, beside the oscillator's runs.
 
-The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. The lock time is taken at the last assertion of lock that holds to 12 us from the release of reset, and every loss of lock is printed, so a loop that locks, loses lock and locks again counts from its second lock. A run passes in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. The six lock runs and the two relock runs below go at once, so that they take as long as a relock run. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. The lock time is taken at the last assertion of lock that holds to 12 us from the release of reset, and every loss of lock is printed, so a loop that locks, loses lock and locks again counts from its second lock. A run passes in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. The six lock runs and the two relock runs below go four at a time, the relock runs first. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
 
 Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 through the register port 8 us after reset. The write must find the sequencer locked and send it to band search, and the loop must lock again within 8 us of the write, the time that the specification allows from reset, and hold lock to the run's end (``relock_rs_n16_n13_us``, ``relock_fb_n16_n13_us``, judged by the project's rows ``relock_rs`` and ``relock_fb`` at 8 us). A mode that does not relock prints no figure, so its row fails. The bench also prints the lowest and highest divider duty over N = 13, 16 and 19 (``divider_duty_min_pct``, ``divider_duty_max_pct``).
 
@@ -632,3 +632,12 @@ Both rows of the specification (5.0 and 4.0 ps) are missed at KP = 4 by about 30
 Note the limits of the estimate. C1 stands as its mean resistor, whose noise is the resistor's, not the sampled kT/C of the switch. The detector's noise is that of its inverted input against its reference, without the input pair and the latch, and the divider's is that of its output inverter alone. The noise of the frozen instant at stage 2's crossing stands for the whole cycle, the fine DAC's step errors are not modelled, and the fine path's response is fitted at one band and code. ``doc/plots/jitter_ss.png`` shows the phase noise by source, the in-loop curves at KP = 4 and the bandwidth. The ngspice runs took 425 s of one core in reduced swing and 410 s in fallback (bias settling 146 and 110 s, the ring transient 138 and 141 s, the lines' steps 31 and 47 s, the pref step 67 and 68 s, the fit and noise analyses of the bias chain 14 and 17 s, the ring's noise 2 s, the detector and divider 27 and 26 s).
 
 Two changes of the bias chain were tried against this estimate and neither is in the design (``doc/failures.rst``). A quiet sc_bias that drives pref from a slow amplifier into a 30 pF hold, with a fast amplifier for the bias wait, put 3.72 nV/rtHz on pref at 1 MHz and brought the estimate to 85.75 ps in reduced swing and 42.89 ps in fallback (``make jitter`` on its commit fc6f590), but its handover came after the bias was judged settled at ff, -40 C and its pref drifted at tt, 125 C. A quieter replica (a half cell, an amplifier four times as wide, ladders at a quarter and half their resistance) brought the fine DAC's and replica's share to 20.1 and 11.8 ps (estimate 102.1 and 101.2 ps, commit 03619da), but the closed transistor cycles at ss, 125 C then left 1.06 LSB of offset against the 1.0 LSB bound. With pref held, the fine DAC's mirror then puts 18.6 nV/rtHz on pbias at 1 MHz, so the DAC's mirror is the next source to quieten after sc_bias.
+
+Verification
+------------
+
+CI (``.ci/run``) installs the packages it uses, builds everything from source, runs ``make test``, and then ``signoff run signoff/mahtix.toml``, which runs every bench at every point its rows name and then plants the deliberate faults in copies of the project. It prints ``signoff/pending``, the table of run times below, its own wall time and the CPU of every child process. signoff starts its runs in the order of the limits file's rows, one a core, so the twelve dco points start first and the loop runs start when the first of the later runs end. Passing ``-j`` with more runs than cores would start every loop run at once, but a processor-sharing model of the runs gave no shorter span and put the dco_mismatch runs within two minutes of their time-out, so CI keeps one run a core.
+
+``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
+
+CITIME

@@ -1,7 +1,7 @@
 MAHTIX design review
 ====================
 
-The plan was first reviewed before any circuit was drawn, from the specification and the plan alone. Each finding was worked as a concrete failing case and fixed in the plan (cases 1 to 10), and a second reading of the plan added cases 11 to 13. Cases 14 to 22 come from the first transistor loop, from its measured runs of the schematic and from arithmetic on its sizes. Cases 23 to 27 come from a reading of the revised plan, worked by arithmetic, case 28 from a check of the jitter model's reference paper, and cases 29 to 46 from a reading of the loop proof's schematics, benches and logs and of the revised plan, and cases 47 to 58 from a reading of the runs that met the loop at every corner. The last column names the test or run that covers each fix, or says plainly that it is not built yet. Cases 16 and 17 are open, with no fix chosen. Every row of the specification that a case leaves unmet stands in ``signoff/pending`` with its reason.
+The plan was first reviewed before any circuit was drawn, from the specification and the plan alone. Each finding was worked as a concrete failing case and fixed in the plan (cases 1 to 10), and a second reading of the plan added cases 11 to 13. Cases 14 to 22 come from the first transistor loop, from its measured runs of the schematic and from arithmetic on its sizes. Cases 23 to 27 come from a reading of the revised plan, worked by arithmetic, case 28 from a check of the jitter model's reference paper, and cases 29 to 46 from a reading of the loop proof's schematics, benches and logs and of the revised plan, cases 47 to 58 from a reading of the runs that met the loop at every corner, and cases 59 to 73 from a reading of the jitter estimate, the converters, the fine DAC and CI's time. The last column names the test or run that covers each fix, or says plainly that it is not built yet. Cases 16 and 17 are open, with no fix chosen. Every row of the specification that a case leaves unmet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,81 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - moderate
      - Quote the last whole signoff run by its commit.
      - The README, datasheet, review table and pending list quote the clean-clone signoff run of commit e62564a, or name the other run that a figure comes from.
+   * - 59
+     - Every noise record of the jitter estimate starts off lock, so the estimate counts the loop slewing in as random jitter, and its detector gain comes out 7 times too low.
+     - serious
+     - Analyse a second pass of each loop over its periodic record, with the detector gain from that pass, and print the mean and spread of at least four seed sets.
+     - Not built yet.
+   * - 60
+     - With today's bias chain the lock detector's decision sum would pass its limit in 38 % of cycles, which the estimate does not model.
+     - serious
+     - The estimate's loop runs the lock detector's own statistic, and project rows hold its share over the limit at zero at ss in both modes.
+     - Not built yet.
+   * - 61
+     - No bias line is filtered where the jitter is made, because nbias and pbias carry the fine code.
+     - serious
+     - A split delay cell: a main section on filtered nbias and pbias, and a fine section fed by the DAC through diodes.
+     - Not built yet.
+   * - 62
+     - A slow filter cannot meet the bias wait, trim and mode change.
+     - serious
+     - Each filter on a diode-driven node with a bypass switch that the sequencer closes until acquisition starts.
+     - Not built yet.
+   * - 63
+     - The ring's own white noise alone leaves 8 % of margin on rj_rs.
+     - serious
+     - The ring's power set for -82 dBc/Hz at 1 MHz at ss, with the bias chain at least 10 dB under it.
+     - Not built yet.
+   * - 64
+     - The tracking gear's gains are constants, and KP = 4 is not the best gain in fallback.
+     - moderate
+     - KP and KI as register fields, reset to the values the estimate finds best at ss in each mode.
+     - Not built yet.
+   * - 65
+     - The quadrature row sees two of the four edges that a quarter-rate serializer uses, and clk_i and clk_q carry unequal loads.
+     - serious
+     - All four spacings at clkout and a new clkout_q, the duty counted, and equal converter loads.
+     - Not built yet.
+   * - 66
+     - The converters turn threshold offsets into time at about 0.64 ps/mV.
+     - serious
+     - A preamplified converter with a duty-holding output.
+     - Not built yet.
+   * - 67
+     - The binary sinks work in weak inversion, and the carry row judges only the unary carries.
+     - serious
+     - Judge every major transition, with the DAC's segmentation chosen under the deck's CPU limit.
+     - Not built yet.
+   * - 68
+     - The DAC step row counts a lag common to every step in proportion to the step.
+     - moderate
+     - Project rows beside it for the code-dependent residual after one fitted lag, and for that lag.
+     - Not built yet.
+   * - 69
+     - CI took 89.7 minutes and 496 CPU-minutes, and the coming circuits add devices to every oscillator deck.
+     - serious
+     - The doubled-wire loop run leaves CI for a make target, every loop run under 25 minutes and 30 CPU-minutes, the model bench under 15 minutes a corner, the flow under 8 minutes, and CI's wall time and CPU printed.
+     - RESULT69
+   * - 70
+     - The fallback segments are switched through their gates, so their off switches would leak onto a filtered line.
+     - serious
+     - Every segment's gate on the ring-side line, switched in its current path by foot and head switches.
+     - Not built yet.
+   * - 71
+     - Gate current on a filtered line sets its drift after every handover, whatever its resistor.
+     - serious
+     - Keep the load gates off the filter capacitor or size each capacitor from the gate current measured hot, and give the behavioural oscillator a slow term for each line.
+     - Not built yet.
+   * - 72
+     - The fine section does not follow the fallback tail, which shrinks the fallback overlap and LSB.
+     - serious
+     - Raise the DAC's full scale by the tail segment's ratio in fallback.
+     - Not built yet.
+   * - 73
+     - CI cannot reach 300 CPU-minutes as planned, and the DAC, the co-simulation's output vector and a model-row fault each add to it.
+     - serious
+     - The doubled-wire loop run leaves CI, the DAC's segmentation is chosen under a CPU limit, the co-simulation stays within 64 bits, the model-row fault is aimed at the cheapest row, and CI is held to 60 minutes on 8 cores with its CPU printed.
+     - Built in part: the doubled-wire loop run is ``make wire2x``, recorded in ``doc/wire_loads.rst``, and CI prints its wall time and CPU (row 69). The DAC, the co-simulation and the model-row fault are not built yet.
 
 CPU time of the transistor loop
 -------------------------------

@@ -42,7 +42,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Detector static phase offset, 30 seeds | at most 8 ps | 6.71 ps at ss, 125 C (1.89 ps at tt and ff; 3.91 ps at ss with the wire loads doubled) | schematic, pd_mismatch bench | met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 51 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
 | Logic flow, slow and fast corners, 5 % derate | slack at least 0, no routing violation | setup 0.837 and 0.927 ns, hold 0.040 and 0.008 ns, 0 violations; 0.43 mW at tt, vectorless | routed logic, flow bench | met |
-| Lock with the wire loads doubled, tt (stretch) | 1 | 1, spur -52.6 dBc; range, overlap and detector offset also met with doubled loads (3.91 ps at ss), `doc/wire_loads.rst` | schematic, loop, dco and pd_mismatch benches | met |
+| Lock with the wire loads doubled, tt (outside CI, `make wire2x`) | 1 | 1, spur -52.55 dBc (loop bench on commit 9d25f49); range, overlap and detector offset also met with doubled loads in CI (3.91 ps at ss), `doc/wire_loads.rst` | schematic, loop, dco and pd_mismatch benches | met |
 | Quadrature, 30 seeds | at most 3 ps | 68.71 ps at ff, -40 C (49.34 ps at tt, 47.43 ps at ss, 125 C; 4.15 ps at tt on the nominal circuit), set by the converters' 1-fin first inverters and mirror loads | schematic, dco_mismatch bench | not met |
 | Fine DAC step, charge after a code step (project row) | at most 0.5 LSB ns | 43.26 LSB ns at ff, -40 C (39.37 at tt, 31.52 at ss, 125 C), worst at the carry 447 to 448, where elements are recharged from nbias as they turn on | schematic, dac bench | not met |
 | Fine DAC carry, 30 seeds (project row) | at most 2 LSB | 17.11 LSB at ff, -40 C (13.02 LSB at tt, 9.66 LSB at ss, 125 C), from the one-fin-per-LSB binary sinks and weakly inverted elements | schematic, dco_mismatch bench | not met |
@@ -60,12 +60,6 @@ Build everything and prove lock at typical in both modes, with the settling run 
 Run the tests (measurement code, runner, jitter model, logic bench and reset test):
 
     make test
-
-Print the start, end, wall time and CPU of every run of the last whole sign-off, fault reruns included, with the span and each bench's summed CPU (CI prints the same table at its end):
-
-    make ci-time
-
-Times are in minutes from the first start. A run starts at the oldest file in its folder and ends at the last write of its `command.log`, and its CPU is the `cpu_s` figure the bench printed. A run that printed no `cpu_s` reads "not printed".
 
 ## Tools
 
