@@ -75,6 +75,7 @@ STEP_CYCLE = 3
 PHASE_STEP = 6e-12
 START_ERROR = 5e-12
 START_BOUND = 10e-12
+LAND_MOVE = 50e-12
 SIGN_THRESHOLD = 3e-12
 OFFSET_BOUND_LSB = 1.0
 # A pass judges at least this many decisions and code steps. A code step follows the decision taken
@@ -397,20 +398,33 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     print(f"fine corrected to {corrected}; divider {1e12 * placed:+.1f} ps at {aimed:.3f} periods further, expected "
           f"{1e12 * moved:+.1f} ps from the code, ring nodes taken {cycles:.3f} periods further", flush=True)
 
-    # Close the loop from that state in the tracking gear, with the reference's phase stepped once. A
-    # move of the ring's nodes lands within about 4 % of its size (103 ps off its aim left the start
-    # 3.5 ps late at ff, -40 C), and this move is the few picoseconds that the second pass left, so the
-    # start lands within a fraction of a picosecond of the aim. The same state held at the corrected code
-    # over the closed cycles gives the drift of the frequency at this code from this start, which drives
-    # the fitted run; it runs beside the closed run.
+    # A move of the ring's nodes lands within about 4 % of its size. A last move of up to LAND_MOVE lands
+    # within about 2 ps of the aim, and the run proper starts from it. A longer one (103 ps at ff, -40 C,
+    # which left the start 8.5 ps late with no third pass, so that the fitted run read no recovery) is
+    # measured by a third pass in hold at the corrected code, whose place sets a last small move. The
+    # state placed by the second pass, held at the corrected code over the closed cycles, gives the drift
+    # of the frequency at this code from this start, which drives the fitted run; it runs beside the third
+    # pass and the closed run.
+    closing = state
     with ThreadPoolExecutor(max_workers=1) as pool:
         drifting = pool.submit(hold, corrected, "drift", state, CLOSED_CYCLES + 1)
+        if abs(cycles - aimed) / TARGET_HZ > LAND_MOVE:
+            _, landed, _ = hold(corrected, "land", state)
+            nudged = (cycles + periods(landed - START_ERROR)) % cycle
+            closing, nudged = advanced(start, ring, ring_waves, nudged)
+            print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes "
+                  f"taken {nudged:.3f} periods further", flush=True)
+        else:
+            print(f"last move {1e12 * abs(cycles - aimed) / TARGET_HZ:.1f} ps, within {1e12 * LAND_MOVE:.0f} ps, so "
+                  f"no third pass", flush=True)
+
+        # Close the loop in the tracking gear, with the reference's phase stepped once
         count = CLOSE + CLOSED_CYCLES
         edges = edge_times(count + 2, PHASE_STEP, CLOSE + STEP_CYCLE)
         stop = edges[count] + DECISION_DELAY
         writes = preset_writes(mode, band, corrected, trim_code) + [(CLOSE, CTRL, control(mode, 1, GEAR_TRACKING))]
         save += ["v(xmahtix.early)", "v(xmahtix.clk_q)", "v(clkout)", "i(vdd)"] + [f"v(xmahtix.{line})" for line in FINE_LINES]
-        second = run_whole(f"loop_{tag}", at, edges, writes, state, stop, save, (band, corrected, trim_code))
+        second = run_whole(f"loop_{tag}", at, edges, writes, closing, stop, save, (band, corrected, trim_code))
         cpu_note("whole deck, closed loop", second.cpu_seconds, spent)
         final, drift_start, drift = drifting.result()
     print(f"drift pass: divider {1e12 * drift_start:+.2f} ps from the reference at the closing edge", flush=True)
