@@ -295,7 +295,7 @@ Settling run (fitted model)
    The Verilog-A oscillator takes the band frequencies met in the search and the fine gain, and follows the fine code after the fitted dead time (a chain of four equal poles) and pole. The Verilog-A divider takes the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. It runs beside the transistor run, which starts from the fitted code (the fine code at which the fitted oscillator runs at 4.0 GHz), and the bench prints that code beside the settling run's mean code over its held cycles. The two were equal at tt in reduced swing (559).
 
 Transistor run (schematic)
-   The oscillator settles again at the fitted band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Two passes in hold, with the trim code, mode, fine code and band also written to the logic at the first to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the fitted code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The run proper loads the code corrected once more through FINE, which also loads the integral, and starts with the ring's nodes taken as many periods further again as the second pass's place calls for. That last move is the few picoseconds that the second pass left, and a move of the ring's nodes lands within about 4 % of its size, so the start lands within a fraction of a picosecond of the aim. A copy of the run proper's start in hold, started beside it, runs over its 18 cycles and gives the drift of the divider's frequency at that code from that start against its two periods after the close. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when ``locked`` is 1. A settling or fitted step run that fails in the simulator ends the bench with a non-zero exit after it has printed what was measured.
+   The oscillator settles again at the fitted band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Two or three passes in hold, with the trim code, mode, fine code and band also written to the logic at the first to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the fitted code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The run proper loads the code corrected once more through FINE, which also loads the integral, and starts with the ring's nodes taken as many periods further again as the second pass's place calls for. A move of the ring's nodes lands within about 4 % of its size. Where that last move exceeds 50 ps (103 ps at ff, -40 C), a third pass in hold at the corrected code from the moved state measures the place once more and sets a last move of a few picoseconds. A copy of the second pass's state in hold at the corrected code, started beside the third pass and the run proper, runs over the 18 closed cycles and gives the drift of the divider's frequency at that code from that start against its two periods after the close. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when ``locked`` is 1. A settling or fitted step run that fails in the simulator ends the bench with a non-zero exit after it has printed what was measured.
 
 Step agreement (fitted model)
    The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step, and with the drift of the third pass in hold added to its oscillator's frequency from the closing edge on. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
@@ -636,8 +636,67 @@ Two changes of the bias chain were tried against this estimate and neither is in
 Verification
 ------------
 
-CI (``.ci/run``) installs the packages it uses, builds everything from source, runs ``make test``, and then ``signoff run signoff/mahtix.toml``, which runs every bench at every point its rows name and then plants the deliberate faults in copies of the project. It prints ``signoff/pending``, the table of run times below, its own wall time and the CPU of every child process. signoff starts its runs in the order of the limits file's rows, one a core, so the twelve dco points start first and the loop runs start when the first of the later runs end. Passing ``-j`` with more runs than cores would start every loop run at once, but a processor-sharing model of the runs gave no shorter span and put the dco_mismatch runs within two minutes of their time-out, so CI keeps one run a core.
+CI (``.ci/run``) installs the packages it uses, builds everything from source, runs ``make test``, and then ``signoff run signoff/mahtix.toml``, which runs every bench at every point its rows name and then plants the deliberate faults in copies of the project. It prints ``signoff/pending``, the table of run times below, its own wall time and the CPU of every child process. signoff starts its runs in the order of the limits file's rows, one a core, so the twelve dco points start first and the loop runs start when the first of the later runs end. Passing ``-j`` with more runs than cores would start every loop run at once. A processor-sharing model of the runs, with each loop run taken as 1.4 busy processes throughout, gave no shorter span and put the dco_mismatch runs within two minutes of their time-out, so CI keeps one run a core. The run below shows that model too kind to the loop runs, which are mostly one process and leave cores idle at the end, so an earlier start for them is still open.
 
 ``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
 
-CITIME
+The clean-clone ``.ci/run`` of commit 0a0f87f (empty HOME, 8 cores, nothing else running) took 5119 s, of which the sign-off took 83.9 minutes, and 27945 s of CPU. It printed this table:
+
+::
+
+   run times of 38 runs under build/signoff/mahtix
+   run                                      start      end     wall          cpu
+                                              min      min      min          min
+   dco/ff_temp_25                             0.0      8.2      8.2          8.1
+   dco/ss_temp_-40                            0.0      8.1      8.1          8.1
+   dco/ss_temp_125                            0.0      7.5      7.5          7.5
+   dco/ss_temp_25                             0.0      8.0      8.0          7.9
+   dco/ff_temp_-40                            0.0     10.2     10.2         10.2
+   dco/tt_temp_-40                            0.0      7.8      7.8          7.8
+   dco/tt_temp_125                            0.0      7.7      7.7          7.6
+   dco/tt_temp_25                             0.0      7.8      7.8          7.8
+   dco/ff_temp_125                            7.5     23.8     16.3          7.8
+   dco_mismatch/tt                            7.7     19.3     11.7          8.7
+   dco_mismatch/ss                            7.8     21.5     13.8          9.1
+   dco_mismatch/ff                            7.8     22.4     14.5          9.5
+   pd_mismatch/tt                             8.0     11.6      3.7          2.9
+   pd_mismatch/ss                             8.1     18.9     10.8          5.1
+   pd_mismatch/ff                             8.2     10.6      2.5          2.2
+   model/tt                                  10.2     34.2     23.9         27.9
+   model/ss                                  10.6     39.9     29.3         39.5
+   model/ff                                  11.6     38.2     26.6         31.1
+   loop/tt_fallback_0                        18.9     76.8     57.9         43.5
+   loop/tt_fallback_1                        19.3     75.0     55.6         43.8
+   loop/ss_fallback_0                        21.5     76.4     54.8         46.5
+   loop/ff_fallback_0                        22.4     77.3     55.0         47.0
+   logic/tt                                  23.8     24.4      0.6          0.6
+   flow/tt                                   24.4     41.6     17.2         10.3
+   dco/tt_cwire_3e-16                        34.2     51.3     17.1          7.0
+   dco/ss_cwire_3e-16                        38.2     51.8     13.6          6.4
+   dco/ff_cwire_3e-16                        39.9     54.4     14.5          7.2
+   pd_mismatch/tt_cwire_3e-16                41.6     46.8      5.2          2.5
+   pd_mismatch/ss_cwire_3e-16                46.8     59.7     12.9          6.2
+   pd_mismatch/ff_cwire_3e-16                51.3     58.0      6.7          2.4
+   dac/tt                                    51.8     55.1      3.4          1.6
+   dac/ss                                    54.4     58.7      4.3          2.0
+   dac/ff                                    55.2     58.2      3.1          1.6
+   clock_period_dropped_zero: flow/tt        77.4     82.0      4.7         10.6
+   ndiv_min_off_by_one: logic/tt             77.4     77.6      0.3          0.5
+   detector_tail_one_fin: pd_mismatch/tt     77.4     80.7      3.3          3.3
+   detector_tail_one_fin: pd_mismatch/ss     77.4     83.4      6.0          6.0
+   detector_tail_one_fin: pd_mismatch/ff     80.7     83.9      3.3          3.2
+
+   span 83.9 min from the first start to the last end (detector_tail_one_fin: pd_mismatch/ff)
+   CPU 461.0 min summed over 38 of 38 runs, 0 runs with cpu_s not printed
+   average load 5.49 cores over the span
+   CPU by bench:
+     dac               5.2 min over 3 runs, longest wall 4.3 min
+     dco              93.3 min over 12 runs, longest wall 17.1 min
+     dco_mismatch     27.3 min over 3 runs, longest wall 14.5 min
+     flow             20.8 min over 2 runs, longest wall 17.2 min
+     logic             1.1 min over 2 runs, longest wall 0.6 min
+     loop            180.8 min over 4 runs, longest wall 57.9 min
+     model            98.7 min over 3 runs, longest wall 29.3 min
+     pd_mismatch      33.9 min over 9 runs, longest wall 12.9 min
+
+The loop runs set the span. They start when the dco, dco_mismatch, pd_mismatch and model runs that come before them in the limits file free their places, 19 to 22 minutes in, and then take 55 to 58 minutes for 44 to 47 minutes of CPU, most of it one ngspice run at a time. The machine averaged 5.5 busy cores, and over the last 17 minutes of the spec only the four loop runs were left. The three faults then took 6.5 minutes, the constraint slip's flow 4.7 of them. That run's loop bench had no third pass in hold at all, and its run at ff, -40 C failed (``doc/failures.rst``), so the sign-off ended SIGNOFF FAIL. Its model bench ran its eight runs from reset at once, which put the machine's load near 34 while the loop runs measured their oscillators; it now runs them four at a time. Neither change has been through a whole CI run yet.

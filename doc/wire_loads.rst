@@ -1,7 +1,7 @@
 Wire loads doubled
 ==================
 
-No analog block of MAHTIX is drawn on ASAP7, so the layout step is a rerun of the oscillator, the detector and the loop with the wire load on every local net doubled, from 0.15 to 0.30 fF (``cwire``). The ``wire2x_*`` rows of the specification run the dco bench and the pd_mismatch bench at tt, ss and ff with the doubled load, each at the corner's own supply and temperature (tt at 25 C, ss at 125 C, ff at -40 C). The loop bench with the doubled load is a longer run outside CI, ``make wire2x``, whose figures are in the second table below. The table gives each of those rows beside the same row at the nominal load at the same point, with the margin to the limit at each load and the margin's move in the row's unit. A negative move is margin lost. Every figure is from the schematic, in the clean-clone ``signoff run`` of commit 29767b7 (``.ci/run``).
+No analog block of MAHTIX is drawn on ASAP7, so the layout step is a rerun of the oscillator, the detector and the loop with the wire load on every local net doubled, from 0.15 to 0.30 fF (``cwire``). The ``wire2x_*`` rows of the specification run the dco bench and the pd_mismatch bench at tt, ss and ff with the doubled load, each at the corner's own supply and temperature (tt at 25 C, ss at 125 C, ff at -40 C). The loop bench with the doubled load is a longer run outside CI, ``make wire2x``, whose figures are in the second table below. The table gives each of those rows beside the same row at the nominal load at the same point, with the margin to the limit at each load and the margin's move in the row's unit. A negative move is margin lost. Every figure of the first table is from the schematic, in the clean-clone ``signoff run`` of commit 0a0f87f (``.ci/run``).
 
 .. include:: wire_loads_table.rst
 

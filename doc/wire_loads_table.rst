@@ -1,4 +1,4 @@
-.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone signoff run of commit e62564a; do not edit by hand.
+.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone signoff run of commit 0a0f87f; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -107,19 +107,3 @@
      - 6.114
      - 4.703
      - -1.411
-   * - lock_tt_rs
-     - tt fallback=0
-     - at least 1
-     - 1
-     - 1
-     - 0
-     - 0
-     - +0
-   * - spur
-     - tt fallback=0
-     - at most -35 dBc
-     - -51.05
-     - -52.55
-     - 16.05
-     - 17.55
-     - +1.5

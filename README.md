@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `signoff run` of commit 697601a in `.ci/run` (8 cores, empty HOME): the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the doubled wire loads (`doc/wire_loads.rst`). The clean-clone `.ci/run` of commit 7e74b04 repeated every one of them (only the means and spreads of the detector offset over the seeds moved, in the third decimal, with that bench's new search), ended SIGNOFF OPEN with the three planted faults caught, and took 5338 s, of which 768 s were the faults; the flow's figures below are from that run. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `signoff run` of commit 0a0f87f in `.ci/run` (8 cores, empty HOME): the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the dco and pd_mismatch benches with doubled wire loads (`doc/wire_loads.rst`). Every figure repeated that of commit 41ca4f4, except the random jitter in its fourth digit (the jitter budget's bias now settles from the model bench's own) and the loop in fallback at tt (start 4.22 ps, offset -0.496 LSB, step_agreement 9.88 %). That run's loop bench ran no third pass in hold, and at ff, -40 C its run started 8.46 ps late and did not lock, so it ended SIGNOFF FAIL; the third pass now runs where the last move of the ring's nodes exceeds 50 ps, which at ff gives back the run of commit 41ca4f4, and the ff figures below are that run's. The run took 5119 s and 466 CPU-minutes, and the three planted faults were caught in 397 s (`doc/datasheet.rst`, Verification). Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures are from the schematic (transistors, pre-layout) or from the behavio
 | Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.913 us at ss, 125 C, N = 16 (3.853 us at tt, 4.501 us at ff, -40 C); fallback after a failed trim: 5.661 us at tt, N = 19 | model | met |
 | Relock after an NDIV write from 16 to 13 (project rows) | within 8 us | 3.708 us at worst (reduced swing, ss, 125 C), timed to the last assertion of lock that holds | model | met in both modes at every corner |
 | Divider duty at N = 13, 16 and 19 | 40 to 60 % | 46.3 to 52.8 % | schematic, model bench | met at every corner |
-| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 153.9 ps and 108.8 ps at KP = 4, estimated from every block's device noise: sc_bias's noise on pref and the fine DAC's and replica's on pbias set it, the ring alone gives under 5 ps | estimate, schematic noise | not met |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 154.0 ps and 109.1 ps at KP = 4, estimated from every block's device noise: sc_bias's noise on pref and the fine DAC's and replica's on pbias set it, the ring alone gives under 5 ps | estimate, schematic noise | not met |
 | Detector static phase offset, 30 seeds | at most 8 ps | 6.71 ps at ss, 125 C (1.89 ps at tt and ff; 3.91 ps at ss with the wire loads doubled) | schematic, pd_mismatch bench | met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 51 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
 | Logic flow, slow and fast corners, 5 % derate | slack at least 0, no routing violation | setup 0.837 and 0.927 ns, hold 0.040 and 0.008 ns, 0 violations; 0.43 mW at tt, vectorless | routed logic, flow bench | met |
