@@ -302,7 +302,7 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The figures below come from the loop bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``), with up to nine runs on the machine. Every figure but the CPU repeats that of commit 29767b7. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
+The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 0a0f87f (``.ci/run``) at tt in both modes and at ss, 125 C, where no third pass in hold ran, and from that of commit e62564a at ff, -40 C, where the third pass runs again as it did then (that run's figures repeated in commit 41ca4f4). At tt in reduced swing and at ss every figure but the CPU repeats that of commit 41ca4f4. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -341,17 +341,17 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
      - 556, +5.18 ps, -0.94 LSB
      - 720, +5.15 ps, -0.86 LSB
      - 496, +5.58 ps, +0.07 LSB
-     - 564, +5.71 ps, -0.52 LSB
+     - 564, +4.22 ps, -0.50 LSB
    * - Decisions of the wrong sign, code steps against their decision, against the fitted response, reversals
      - 0 of 14, 0 of 5, 0 of 3, 2
      - 0 of 5, 0 of 3, 0 of 2, 2
      - 0 of 12, 0 of 3, 0 of 3, 2
-     - 0 of 14, 0 of 5, 0 of 3, 2
+     - 0 of 13, 0 of 5, 0 of 3, 2
    * - Recovery after the 6 ps step, transistors and model, and step_error_pct
      - +0.677 and +0.810 ps a cycle, 16.47 %
      - +0.456 and +0.455 ps a cycle, 0.14 %
      - +1.331 and +0.763 ps a cycle, 74.40 %
-     - +1.061 and +0.945 ps a cycle, 12.33 %
+     - +1.047 and +0.953 ps a cycle, 9.88 %
    * - locked
      - 1
      - 1
@@ -368,12 +368,12 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
      - -45.5 dBc
      - -52.9 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 33.1 s, 3390 s
-     - 32.1 s, 3645 s
+     - 25.9 s, 2608 s
+     - 24.9 s, 2788 s
      - 33.7 s, 3681 s
-     - 33.7 s, 3484 s
+     - 25.9 s, 2629 s
 
-The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The third pass in hold puts every start within 0.8 ps of the 5 ps aimed at, so the 6 ps step leaves the divider 1.6 to 2.9 ps early. At ss the transistors and the fitted model recover at the same rate. At ff the transistors recover 74 % faster than the model, because the first code step after the phase step (500 to 492) changes their phase slope by 3.55 ps a cycle where the settled fine gain gives 2.70 (``doc/failures.rst``), so step_agreement misses there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
+The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The second pass's last move, or the third pass at ff, puts every start within 0.8 ps of the 5 ps aimed at, so the 6 ps step leaves the divider 1.6 to 2.9 ps early. At ss the transistors and the fitted model recover at the same rate. At ff the transistors recover 74 % faster than the model, because the first code step after the phase step (500 to 492) changes their phase slope by 3.55 ps a cycle where the settled fine gain gives 2.70 (``doc/failures.rst``), so step_agreement misses there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
 
 ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``: the settling run's phase error and fine code against cycles, and the transistor cycles' phase error beside the fitted model's, with the decisions and the code. The committed plots come from the two runs of ``benches/loop.py`` that ``make loop`` makes, run on commit dae7516, whose loop bench and logic are those of 29767b7 and whose figures repeat those of the signoff run above to the last digit.
 
