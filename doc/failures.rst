@@ -250,7 +250,7 @@ A shorter pre-roll leaves the loop more than an LSB off at tt and ss
    Symptom: two trials cut the loop bench's whole-deck passes for CI time, each with the band and trim code held on their lines by the preset wrapper (the logic in manual mode never steps them) and with the ring's states taken from the first pass in hold in place of a run of their own. With the mode written at the second edge after reset, the fine code at the third and the loop closed at the fourth, the closed run at tt never moved its fine code from 557, so ``locked`` read 0. With the writes one edge later and the loop closed at the fifth (a four-cycle pre-roll in place of five), the closed runs behaved as before, but ``transistor_offset_lsb`` read -1.149 at tt and -1.018 at ss, 125 C in reduced swing against the 1 LSB bound (-0.935 and -0.857 with the five-cycle pre-roll), so neither point locked. ff, -40 C locked (+0.244 LSB, step_error_pct 52.52 against 74.40). The bench took 3242 to 3500 s of CPU a corner with 11 runs on the eight cores, against 3512 s for the unchanged bench at tt beside 8 runs. Cause: the logic's registers stay in reset until its two-flop synchroniser releases them, so the first write they take is at the third edge, as the model bench's NDIV write already assumes. With one cycle less of pre-roll the whole deck's frequency at the closing edge has settled less, its drift over the first closed cycles grew (+0.50 LSB at the fourth period at tt against +0.31), and the offset measure, which already sat within 0.15 LSB of its bound, moved 0.16 to 0.21 LSB. Fix: none of the pre-roll cut is kept. The pre-roll keeps its four writes and five cycles, and the ring's states keep their own run. The third pass in hold, which moved the start by less than a time point at tt (ring nodes taken 9.006 periods further before and after it), runs only where the second pass leaves a long last move (next entry). Run: the loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the working tree of each trial, beside the unchanged bench at tt.
 
 Without its third pass in hold the loop at ff, -40 C starts too late to recover
-   Symptom: in the clean-clone CI of commit 0a0f87f, whose loop bench started the run proper from the state placed by the second pass in hold with no third pass, the transistor run at ff, -40 C started 8.46 ps late in place of 5.58 ps, so the 6 ps step left the divider late, the fitted run recovered +0.016 ps a cycle against the transistors' +0.507, and ``locked`` read 0 (lock_corners failed, and spur and step_agreement had no figure there). tt in both modes and ss, 125 C locked, with every figure at tt and ss the same as commit 41ca4f4's and tt in fallback starting at 4.22 ps in place of 5.71. Cause: the second pass at ff placed the divider at +108.0 ps, so the last move of the ring's nodes was 103 ps, and such a move lands within about 4 % of its size, 3.46 ps here. At tt, ss and tt in fallback the last move was 12 to 26 ps. Fix: the third pass in hold runs only where the last move exceeds 50 ps, and the run proper then starts from its place as before. Run: the clean-clone CI of commit 0a0f87f, and the loop bench at ff, -40 C outside signoff on the fix.
+   Symptom: in the clean-clone CI of commit 0a0f87f, whose loop bench started the run proper from the state placed by the second pass in hold with no third pass, the transistor run at ff, -40 C started 8.46 ps late in place of 5.58 ps, so the 6 ps step left the divider late, the fitted run recovered +0.016 ps a cycle against the transistors' +0.507, and ``locked`` read 0 (lock_corners failed, and spur and step_agreement had no figure there). tt in both modes and ss, 125 C locked, with every figure at tt and ss the same as commit 41ca4f4's and tt in fallback starting at 4.22 ps in place of 5.71. Cause: the second pass at ff placed the divider at +108.0 ps, so the last move of the ring's nodes was 103 ps, and such a move lands within about 4 % of its size, 3.46 ps here. At tt, ss and tt in fallback the last move was 12 to 26 ps. Fix: the third pass in hold runs only where the last move exceeds 50 ps, and the run proper then starts from its place as before. The loop bench at ff, -40 C on the fix (commit cbee024) then ran the third pass, started at +5.58 ps and locked, with every figure as in commit 41ca4f4 (offset +0.073 LSB, step_error_pct 74.40 %, spur -45.50 dBc) and 2749 s of CPU alone on the machine. Run: the clean-clone CI of commit 0a0f87f, and the loop bench at ff, -40 C outside signoff on commit cbee024.
 
 Band 31 fills no measuring window at ss, 125 C
    Symptom: the dco bench stopped in fallback at ss, 125 C with "frequency needs at least 2 rising crossings". Cause: every band was held 1.4 ns and measured over the last 1.2 ns of its hold, which spans two periods only above about 1.7 GHz, and band 31 at fine 0 runs at 1.57 GHz there. Fix: every hold is sized in periods of the frequency expected at its code, two periods more than the window at 90 % of that frequency, and every frequency is taken over the last three periods of its hold. The probe run, which comes before anything is measured, sizes its holds for 1.25 GHz. Run: the dco bench at ss, 125 C of commit f4529bf, then the dco bench at ss, 125 C with windows in periods, which read band 31 at 1.566 GHz in fallback.
