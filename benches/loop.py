@@ -408,14 +408,15 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     closing = state
     with ThreadPoolExecutor(max_workers=1) as pool:
         drifting = pool.submit(hold, corrected, "drift", state, CLOSED_CYCLES + 1)
-        if abs(cycles - aimed) / TARGET_HZ > LAND_MOVE:
+        last_move = abs(cycles - aimed) / TARGET_HZ
+        if last_move > LAND_MOVE:
             _, landed, _ = hold(corrected, "land", state)
             nudged = (cycles + periods(landed - START_ERROR)) % cycle
             closing, nudged = advanced(start, ring, ring_waves, nudged)
             print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes "
                   f"taken {nudged:.3f} periods further", flush=True)
         else:
-            print(f"last move {1e12 * abs(cycles - aimed) / TARGET_HZ:.1f} ps, within {1e12 * LAND_MOVE:.0f} ps, so "
+            print(f"last move {1e12 * last_move:.1f} ps, within {1e12 * LAND_MOVE:.0f} ps, so "
                   f"no third pass", flush=True)
 
         # Close the loop in the tracking gear, with the reference's phase stepped once

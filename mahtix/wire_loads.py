@@ -116,20 +116,28 @@ def pairs(values, units, limits):
     return found
 
 
-def render(found, run):
-    """The margins as a reStructuredText table, for doc/wire_loads.rst to include."""
-    lines = [f".. Written by python3 -m mahtix.wire_loads from the values.csv of {run}; do not edit by hand.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Corner", "     - Limit", "     - 0.15 fF", "     - 0.30 fF", "     - Margin, 0.15 fF",
-             "     - Margin, 0.30 fF", "     - Move"]
-    for pair in found:
-        unit = f" {pair.unit}" if pair.unit else ""
-        sign = "at least" if pair.bound == "min" else "at most"
-        cells = [pair.nominal_row, pair.where, f"{sign} {pair.limit:g}{unit}", f"{pair.nominal:g}", f"{pair.doubled:g}",
-                 f"{pair.margin(pair.nominal):.4g}", f"{pair.margin(pair.doubled):.4g}", f"{pair.move:+.4g}"]
+def list_table(comment, headers, rows):
+    """A reStructuredText list-table under a comment line, one list of cells a row."""
+    lines = [f".. {comment}", "", ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [headers, *rows]:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(lines) + "\n"
+
+
+def limit_text(pair):
+    unit = f" {pair.unit}" if pair.unit else ""
+    return f"{'at least' if pair.bound == 'min' else 'at most'} {pair.limit:g}{unit}"
+
+
+def render(found, run):
+    """The margins as a reStructuredText table, for doc/wire_loads.rst to include."""
+    headers = ["Row", "Corner", "Limit", "0.15 fF", "0.30 fF", "Margin, 0.15 fF", "Margin, 0.30 fF", "Move"]
+    rows = [[pair.nominal_row, pair.where, limit_text(pair), f"{pair.nominal:g}", f"{pair.doubled:g}",
+             f"{pair.margin(pair.nominal):.4g}", f"{pair.margin(pair.doubled):.4g}", f"{pair.move:+.4g}"]
+            for pair in found]
+    return list_table(f"Written by python3 -m mahtix.wire_loads from the values.csv of {run}; do not edit by hand.",
+                      headers, rows)
 
 
 def loop_log(path):
@@ -183,18 +191,13 @@ def render_loop(found, run):
     def shown(value, missing):
         return missing if value is None else f"{value:g}"
 
-    lines = [f".. Written by python3 -m mahtix.wire_loads --loop-log from the loop bench log of {run}; do not edit by hand.",
-             "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Corner", "     - Limit", "     - 0.15 fF", "     - 0.30 fF", "     - Margin, 0.30 fF"]
-    for pair in found:
-        unit = f" {pair.unit}" if pair.unit else ""
-        sign = "at least" if pair.bound == "min" else "at most"
-        margin = "not locked" if pair.doubled is None else f"{pair.margin(pair.doubled):.4g}"
-        cells = [pair.nominal_row, pair.where, f"{sign} {pair.limit:g}{unit}", shown(pair.nominal, "not given"),
-                 shown(pair.doubled, "not printed, not locked"), margin]
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(lines) + "\n"
+    headers = ["Row", "Corner", "Limit", "0.15 fF", "0.30 fF", "Margin, 0.30 fF"]
+    rows = [[pair.nominal_row, pair.where, limit_text(pair), shown(pair.nominal, "not given"),
+             shown(pair.doubled, "not printed, not locked"),
+             "not locked" if pair.doubled is None else f"{pair.margin(pair.doubled):.4g}"]
+            for pair in found]
+    return list_table(f"Written by python3 -m mahtix.wire_loads --loop-log from the loop bench log of {run}; do not "
+                      "edit by hand.", headers, rows)
 
 
 def main():
