@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mahtix import dco, measure, spice  # noqa: E402
+from mahtix import dco, measure, spice, trim  # noqa: E402
 from mahtix.dco import Step  # noqa: E402
 
 MODES = {0: "rs", 1: "fb"}
@@ -18,9 +18,10 @@ TOP, BOTTOM = 0, dco.BANDS - 1
 DRIFT_BAND = 8
 
 # The bias settles without the ring in runs of BIAS_CHUNK_S after the first, so that a bias close to
-# its end is not run 200 ns further. Fallback starts from the settled reduced-swing bias and took
-# 384 ns at tt and 512 ns at ss, 125 C to settle, against 600 ns from power-up in a scratch run at
-# ss, 125 C.
+# its end is not run 200 ns further. Fallback's bias at the reset codes starts from reduced swing's,
+# and each mode's bias for the sweep from its own bias at the reset codes. From the reduced-swing bias,
+# fallback took 384 ns at tt and 512 ns at ss, 125 C to settle at band 31, fine 0, against 600 ns from
+# power-up in a scratch run at ss, 125 C.
 BIAS_CHUNK_S = 64e-9
 # At a 10 ps maximum step the deck without the ring ends 400 ns from power-up at tt within 7 uV of
 # the 5 ps run on every bias line, about 0.005 % of the ring's frequency, for 57 % of the CPU time
@@ -48,16 +49,19 @@ JUMP_S = 7e-9
 MARGIN = 2
 
 
-def settle(folder, at, presets):
-    """The bias of one mode settled without the ring at fine 0, from power-up or from presets."""
+def settle(folder, at, presets, code):
+    """The bias of one mode settled without the ring at code (band, fine, trim), from power-up or from
+    presets."""
     first = dco.BIAS_SETTLE_S if presets is None else BIAS_CHUNK_S
-    return dco.settle_bias(folder, at, BOTTOM, 0, presets, first=first, chunk=BIAS_CHUNK_S, step=BIAS_STEP_S)
+    band, fine, trim_code = code
+    return dco.settle_bias(folder, at, band, fine, presets, first=first, chunk=BIAS_CHUNK_S, step=BIAS_STEP_S,
+                           trim=trim_code)
 
 
-def probe(folder, at, tag, bias):
+def probe(folder, at, tag, bias, trim_code):
     """Start the ring from the settled bias and measure the probe bands at fine 0 and band 31 at
-    full scale. Returns the probes at fine 0, the ratio of full scale to fine 0 at band 31, and the
-    state at the end."""
+    full scale, all at one trim code. Returns the probes at fine 0, the ratio of full scale to fine 0
+    at band 31, and the state at the end."""
     floor = dco.hold_time(FLOOR_HZ, 1 + dco.LEAD_PERIODS + PROBE_PERIODS)
     steps = [Step(BOTTOM, 0, JOIN_S, measured=False)] + [Step(band, 0, floor) for band in PROBES]
     # Hold full scale to the end of a whole reference period, so that the next run's reference
@@ -69,7 +73,7 @@ def probe(folder, at, tag, bias):
     print(f"{tag}: starting the ring at band {BOTTOM} and probing bands {', '.join(map(str, PROBES))}", flush=True)
     try:
         found, state = dco.hold_run(folder, f"{tag}_probe", at, steps, dco.kicked(bias, at), keep=True,
-                                    periods=PROBE_PERIODS, floor=dco.STEP_FLOOR_S)
+                                    periods=PROBE_PERIODS, floor=dco.STEP_FLOOR_S, trim=trim_code)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{tag}: the ring gave no clock of {FLOOR_HZ / 1e9:g} GHz or more in the probe "
                                    f"run: {error}") from None
@@ -103,13 +107,23 @@ def schedule(expected, ratio, first, last):
 
 
 def sweep(folder, at, mode, presets):
-    """Settle one mode's bias, probe the bands and measure the span in one run. Returns the bias
-    state and the figures of the mode."""
+    """Search one mode's trim code, settle its bias there, probe the bands and measure the span in one
+    run. Returns the bias at the reset codes that the search started from, and the figures of the mode."""
     at = at.replace(fallback=mode)
     tag = MODES[mode]
-    print(f"{tag}: settling the bias at {at}", flush=True)
-    bias = settle(folder, at, presets)
-    probes, ratio, state = probe(folder, at, tag, bias)
+
+    # Search the trim from the bias at the logic's reset codes
+    print(f"{tag}: settling the bias at band {trim.RESET_BAND}, fine {trim.RESET_FINE}, trim 8 at {at}", flush=True)
+    reset = settle(folder, at, presets, (trim.RESET_BAND, trim.RESET_FINE, 8))
+    trim_code, passed, _, _ = trim.searched(folder, at, bias=reset)
+    if not passed:
+        raise measure.MeasureError(f"{tag}: the trim search failed at code {trim_code}, so no swing is set in this "
+                                   f"mode")
+
+    # Sweep at the searched code
+    print(f"{tag}: settling the bias at band {BOTTOM}, fine 0, trim {trim_code}", flush=True)
+    bias = settle(folder, at, reset, (BOTTOM, 0, trim_code))
+    probes, ratio, state = probe(folder, at, tag, bias, trim_code)
 
     # The span's bands come from the probes: every band whose fine-0 frequency, interpolated in
     # period, lies below HIGH and whose full scale, at band 31's ratio, reaches LOW, and MARGIN
@@ -120,7 +134,8 @@ def sweep(folder, at, mode, presets):
     steps, codes = schedule(expected, ratio, first, last)
     print(f"{tag}: measuring bands {first} to {last} at both fine ends in one run of "
           f"{1e9 * sum(step.hold for step in steps):.1f} ns", flush=True)
-    found = [value for value in dco.hold_run(folder, f"{tag}_span", at, steps, state)[0] if value is not None]
+    found = [value for value in dco.hold_run(folder, f"{tag}_span", at, steps, state, trim=trim_code)[0]
+             if value is not None]
     measured = dict(zip(codes, found))
 
     # Drift from the probe, before both full-scale jumps, to the end of the run
@@ -134,8 +149,8 @@ def sweep(folder, at, mode, presets):
         print(f"{tag} band {band:2d}: {low / 1e9:.4f} .. {high / 1e9:.4f} GHz, span {(high - low) / 1e6:.1f} MHz",
               flush=True)
     measure.check_margins(ranges, first, dco.BANDS, LOW, HIGH)
-    return bias, {"lowest": measured[(BOTTOM, 0)], "highest": measured[(TOP, dco.FINE_MAX)], "first": first,
-                  "ranges": ranges}
+    return reset, {"lowest": measured[(BOTTOM, 0)], "highest": measured[(TOP, dco.FINE_MAX)], "first": first,
+                   "ranges": ranges, "trim": trim_code}
 
 
 def report(tag, figures):
@@ -150,6 +165,7 @@ def report(tag, figures):
     print(f"{tag}_fmax_ghz = {figures['highest'] / 1e9:.4f}")
     print(f"{tag}_overlap_pct = {overlap:.2f}")
     print(f"{tag}_fine_lsb_mhz = {gain / 1e6:.4f}")
+    print(f"{tag}_trim_code = {figures['trim']}")
 
 
 def arguments(argv=None):

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SEEDS = range(1, 31)
 MODES = {0: "rs", 1: "fb"}
 TARGET_HZ = 4.0e9
-# The dco bench's trim code, the middle of the search's range
+# The logic's reset trim code, the middle of the search's range
 TRIM = 8
 MID = dco.FINE_MAX // 2 + 1
 

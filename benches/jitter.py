@@ -99,9 +99,9 @@ SPOTS = (100e3, 1e6)
 PRINTED = re.compile(r"^(\S+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 
 
-def ring_body(at, presets, kicks, fine_step_at=None, code=(BAND, FINE)):
-    """The oscillator deck from the settled bias at code (band, fine), with charge kicks on ring2p and,
-    if asked, the fine code stepped up and back."""
+def ring_body(at, presets, kicks, fine_step_at=None, code=(BAND, FINE), trim=8):
+    """The oscillator deck from the settled bias at code (band, fine) and a trim code, with charge kicks
+    on ring2p and, if asked, the fine code stepped up and back."""
     band, fine = code
     schedule = [(0.0, band, fine)]
     if fine_step_at is not None:
@@ -109,7 +109,8 @@ def ring_body(at, presets, kicks, fine_step_at=None, code=(BAND, FINE)):
     # Gaussian pulses in one behavioural source: a PWL corner at every kick stalls Newton
     peak = KICK_CHARGE / (KICK_WIDTH * np.sqrt(np.pi))
     terms = [f"{'+' if index % 2 == 0 else '-'}exp(-((time-{time:.6e})/{KICK_WIDTH:g})^2)" for index, time in enumerate(kicks)]
-    return "\n".join([dco.body(at, schedule, presets=presets), f"Bkick 0 {KICKED} I={peak:.6e}*(0{''.join(terms)})"])
+    return "\n".join([dco.body(at, schedule, trim, presets=presets),
+                      f"Bkick 0 {KICKED} I={peak:.6e}*(0{''.join(terms)})"])
 
 
 def ring_schedule(measure_gain=True):
@@ -123,14 +124,15 @@ def ring_schedule(measure_gain=True):
     return kicks, step_at, stop
 
 
-def ring_run(at, presets, measure_gain=True, code=(BAND, FINE)):
+def ring_run(at, presets, measure_gain=True, code=(BAND, FINE), trim=8):
     """One transient of the ring: start-up, the kicks, and the fine step. Returns the waves, the kick
     times and the fine step's time, or None."""
     kicks, step_at, stop = ring_schedule(measure_gain)
     name = f"ring_{dco.tag(at)}_b{code[0]}_f{code[1]}"
     simulation = spice.Simulation(BENCH, name, at, dco.LEVELS)
-    result = simulation.run(ring_body(at, presets, kicks, step_at, code), save=[f"v({node})" for node in RING + BIAS],
-                            stop=stop, step=RING_STEP_S, floor=dco.STEP_FLOOR_S)
+    result = simulation.run(ring_body(at, presets, kicks, step_at, code, trim),
+                            save=[f"v({node})" for node in RING + BIAS], stop=stop, step=RING_STEP_S,
+                            floor=dco.STEP_FLOOR_S)
     return result, kicks, step_at
 
 
@@ -199,7 +201,7 @@ def window_values(time, values, low, high):
     return values[(time >= low) & (time <= high)]
 
 
-def noise_body(at, state, code=(BAND, FINE)):
+def noise_body(at, state, code=(BAND, FINE), trim=8):
     """The oscillator deck without sc_bias, the ring frozen at stage 2's crossing by sources on its eight
     nodes, and every bias line held noiseless at its mean, so that this deck counts the ring's own
     devices alone. The held nodes' currents are summed by noiseless sources."""
@@ -208,7 +210,7 @@ def noise_body(at, state, code=(BAND, FINE)):
     holds = [f"Vh{node.split('.')[-1]} {node} 0 DC {state[node]:.9g}" + (" AC 1" if node == KICKED else "")
              for node in RING + list(LINES.values())]
     names = [f"i(Vh{node.split('.')[-1]})" for node in RING]
-    return "\n".join([dco.body(at, code), *kept, *holds,
+    return "\n".join([dco.body(at, code, trim), *kept, *holds,
                       "Bdiff sense_diff 0 V=i(Vhring2p)-i(Vhring2n)",
                       f"Bsum sense_sum 0 V={'+'.join(names)}", ".options sparse"])
 
@@ -248,7 +250,7 @@ def printed(log, names, name, folder):
     return found
 
 
-def noise_run(at, state, f0, code=(BAND, FINE)):
+def noise_run(at, state, f0, code=(BAND, FINE), trim=8):
     """Short-circuit noise currents of the frozen ring with its lines held, and the differential
     capacitance of stage 2."""
     simulation = spice.Simulation(BENCH, f"noise_{dco.tag(at)}_b{code[0]}_f{code[1]}", at, ())
@@ -259,7 +261,7 @@ def noise_run(at, state, f0, code=(BAND, FINE)):
                "let cdm = imag(i(Vhring2n) - i(Vhring2p)) / (2 * pi * frequency)",
                f"meas ac cdm_f0 find cdm at={f0:.6g}",
                *noise_control({"diff": "v(sense_diff)", "sum": "v(sense_sum)"}, files)]
-    log, cpu = simulation.analyse(noise_body(at, state, code), control)
+    log, cpu = simulation.analyse(noise_body(at, state, code, trim), control)
     if "Using SPARSE" not in log:
         raise spice.SimulationError(f"{simulation.name}: the noise analysis did not run on the sparse solver")
     found = printed(log, ("i(vhring2p)", "i(vhring2n)", "cdm_f0"), simulation.name, simulation.folder)
@@ -269,7 +271,7 @@ def noise_run(at, state, f0, code=(BAND, FINE)):
 
 # Oscillator's sensitivity to its lines
 
-def lines_body(at, presets, state, stepped, code=(BAND, FINE)):
+def lines_body(at, presets, state, stepped, code=(BAND, FINE), trim=8):
     """The oscillator deck with every ring line held by a source at its mean, and each stepped line moved
     up and down by LINE_STEP_V in turn after LEAD_S. Returns the deck, its steps for
     jitter.line_sensitivities, and its end."""
@@ -288,14 +290,14 @@ def lines_body(at, presets, state, stepped, code=(BAND, FINE)):
                 points += [(begin, level), (begin + edge, level + offset), (end, level + offset), (end + edge, level)]
         pairs = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
         sources.append(f"Vhold_{line} {LINES[line]} 0 PWL({pairs})")
-    return "\n".join([dco.body(at, code, presets=presets), *sources]), steps, start + edge
+    return "\n".join([dco.body(at, code, trim, presets=presets), *sources]), steps, start + edge
 
 
-def lines_run(at, presets, state, code=(BAND, FINE)):
+def lines_run(at, presets, state, code=(BAND, FINE), trim=8):
     """The sensitivity run: the frequency with every ring line held, and each stepped line's partial
     sensitivity in Hz/V, the other lines held."""
     stepped = STEPPED[int(at.params["fallback"])]
-    text, steps, stop = lines_body(at, presets, state, stepped, code)
+    text, steps, stop = lines_body(at, presets, state, stepped, code, trim)
     simulation = spice.Simulation(BENCH, f"lines_{dco.tag(at)}_b{code[0]}_f{code[1]}", at, dco.LEVELS)
     result = simulation.run(text, save=["v(xdco.ring1p)", "v(xdco.ring1n)"], stop=stop, step=RING_STEP_S,
                             floor=dco.STEP_FLOOR_S)
@@ -306,7 +308,7 @@ def lines_run(at, presets, state, code=(BAND, FINE)):
     return {line: found.get(line, 0.0) for line in RING_LINES}, held, result.cpu_seconds
 
 
-def pref_run(at, presets, state, code=(BAND, FINE)):
+def pref_run(at, presets, state, code=(BAND, FINE), trim=8):
     """The oscillator's frequency change per volt on pref, with pref held by a source that steps it up
     and down by PREF_STEP_V after LEAD_S and every other line answering as the circuit does."""
     edge = 20e-12
@@ -317,7 +319,7 @@ def pref_run(at, presets, state, code=(BAND, FINE)):
     for _, offset, begin, end in steps:
         points += [(begin, points[-1][1]), (begin + edge, level + offset)]
     pairs = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
-    text = "\n".join([dco.body(at, code, presets=presets), f"Vhold_pref {LINES['pref']} 0 PWL({pairs})"])
+    text = "\n".join([dco.body(at, code, trim, presets=presets), f"Vhold_pref {LINES['pref']} 0 PWL({pairs})"])
     simulation = spice.Simulation(BENCH, f"pref_{dco.tag(at)}_b{code[0]}_f{code[1]}", at, dco.LEVELS)
     result = simulation.run(text, save=["v(xdco.ring1p)", "v(xdco.ring1n)"], stop=steps[-1][3], step=RING_STEP_S,
                             floor=dco.STEP_FLOOR_S)
@@ -328,13 +330,13 @@ def pref_run(at, presets, state, code=(BAND, FINE)):
 
 # Noise of the bias chain with sc_bias
 
-def chain_body(at, state, resistance, sensitivities, code=(BAND, FINE), pref=None):
+def chain_body(at, state, resistance, sensitivities, code=(BAND, FINE), pref=None, trim=8):
     """The oscillator deck with sc_bias, its switched capacitor replaced by `resistance` from its
     integrating node and the reference held high, the ring frozen at stage 2's crossing and the lines
     free. fnoise carries the ring's frequency change in Hz from the lines' partial sensitivities, so
     that lines driven by one source add with their correlation. pref, if given, holds pref there."""
     deck = [line if not line.startswith("Vref ") else f"Vref refsrc 0 DC {at.vdd:g}"
-            for line in dco.body(at, code).split("\n")]
+            for line in dco.body(at, code, trim).split("\n")]
     holds = [f"Vh{node.split('.')[-1]} {node} 0 DC {state[node]:.9g}" + (" AC 1" if node == KICKED else "")
              for node in RING]
     if pref is not None:
@@ -344,7 +346,7 @@ def chain_body(at, state, resistance, sensitivities, code=(BAND, FINE), pref=Non
                       ".options sparse"])
 
 
-def chain_fit(at, state, sensitivities, code=(BAND, FINE)):
+def chain_fit(at, state, sensitivities, code=(BAND, FINE), trim=8):
     """The resistance that stands for sc_bias's switched capacitor: pref at the operating point against
     a sweep of it, matched to pref's mean in the ring transient."""
     simulation = spice.Simulation(BENCH, f"chain_fit_{dco.tag(at)}_b{code[0]}_f{code[1]}", at, dco.LEVELS)
@@ -352,7 +354,7 @@ def chain_fit(at, state, sensitivities, code=(BAND, FINE)):
     for index, resistance in enumerate(SC_SWEEP):
         control += [f"alter rsc = {resistance:.6g}", "op", f"let pref{index} = v({LINES['pref']})",
                     f"let top{index} = v({SC_TOP})", f"print pref{index} top{index}"]
-    log, cpu = simulation.analyse(chain_body(at, state, SC_SWEEP[0], sensitivities, code), control)
+    log, cpu = simulation.analyse(chain_body(at, state, SC_SWEEP[0], sensitivities, code, trim=trim), control)
     names = [f"{kind}{index}" for index in range(SC_SWEEP.size) for kind in ("pref", "top")]
     found = printed(log, names, simulation.name, simulation.folder)
     levels = np.array([found[f"pref{index}"] for index in range(SC_SWEEP.size)])
@@ -364,7 +366,7 @@ def chain_fit(at, state, sensitivities, code=(BAND, FINE)):
     return jitter.fit_resistance(SC_SWEEP, levels, state[LINES["pref"]]), cpu
 
 
-def chain_run(at, state, sensitivities, resistance, code=(BAND, FINE)):
+def chain_run(at, state, sensitivities, resistance, code=(BAND, FINE), trim=8):
     """Noise of every line and of the ring's frequency from the bias chain, with sc_bias and with pref
     held, and the lines' DC answer to pref."""
     tag = f"{dco.tag(at)}_b{code[0]}_f{code[1]}"
@@ -373,7 +375,7 @@ def chain_run(at, state, sensitivities, resistance, code=(BAND, FINE)):
     files = noise_files(simulation.folder, outputs)
     control = ["op", "print " + " ".join(f"v({node})" for node in [*LINES.values(), SC_NODE]),
                *noise_control(outputs, files)]
-    log, cpu = simulation.analyse(chain_body(at, state, resistance, sensitivities, code), control)
+    log, cpu = simulation.analyse(chain_body(at, state, resistance, sensitivities, code, trim=trim), control)
     if "Using SPARSE" not in log:
         raise spice.SimulationError(f"{simulation.name}: the noise analysis did not run on the sparse solver")
     op = printed(log, [f"v({node})" for node in [*LINES.values(), SC_NODE]], simulation.name, simulation.folder)
@@ -388,7 +390,7 @@ def chain_run(at, state, sensitivities, resistance, code=(BAND, FINE)):
         control += [f"alter vhpref = {pref + offset:.9g}", "op"]
         control += [f"let {line}{index} = v({LINES[line]})" for line in RING_LINES]
         control.append("print " + " ".join(f"{line}{index}" for line in RING_LINES))
-    log, held_cpu = held.analyse(chain_body(at, state, resistance, sensitivities, code, pref=pref), control)
+    log, held_cpu = held.analyse(chain_body(at, state, resistance, sensitivities, code, pref, trim), control)
     moved = printed(log, [f"{line}{index}" for line in RING_LINES for index in range(2)], held.name, held.folder)
     answer = {line: (moved[f"{line}0"] - moved[f"{line}1"]) / (2 * PREF_STEP_V) for line in RING_LINES}
     _, held_spectra = read_spectra(held_files, NOISE_STOP, held.name)
@@ -573,25 +575,26 @@ def loop_figures(loop, noise, at_input, free_psd, frequency, total):
             "rj_ps": 1e12 * timed}
 
 
-def mode_runs(at, code=None, bias=None, measure_gain=True):
+def mode_runs(at, code=None, bias=None, measure_gain=True, trim=8):
     """Every ngspice run of one mode at code, the band and fine code that the ring runs at (BAND and
-    FINE by default), with the ring's own fine step where measure_gain is set. bias, if given, is a bias
-    settled without the ring at this corner and mode, from which the bias settles in place of power-up."""
+    FINE by default), and at a trim code, with the ring's own fine step where measure_gain is set. bias,
+    if given, is a bias settled without the ring at this corner, mode and trim code, from which the bias
+    settles in place of power-up."""
     tag = MODES[int(at.params["fallback"])]
     code = code or (BAND, FINE)
     before = spice.Simulation.thread_cpu()
     if bias is None:
-        print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}", flush=True)
-        settled = dco.settle_bias(BENCH, at, *code)
+        print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}, trim {trim}", flush=True)
+        settled = dco.settle_bias(BENCH, at, *code, trim=trim)
     else:
-        print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}, from the bias given",
-              flush=True)
-        settled = dco.settle_bias(BENCH, at, *code, presets=bias, first=dco.BIAS_RESETTLE_S)
+        print(f"{tag}: settling the bias without the ring at band {code[0]}, fine {code[1]}, trim {trim}, from the "
+              f"bias given", flush=True)
+        settled = dco.settle_bias(BENCH, at, *code, presets=bias, first=dco.BIAS_RESETTLE_S, trim=trim)
     presets = dco.kicked(settled, at)
     cpu = {"bias": spice.Simulation.thread_cpu() - before}
     print(f"{tag}: ring transient with {KICKS} charge kicks of {1e15 * KICK_CHARGE:g} fC on {KICKED}"
           + (f" and a fine step of {FINE_STEP} codes" if measure_gain else ""), flush=True)
-    result, kicks, step_at = ring_run(at, presets, measure_gain=measure_gain, code=code)
+    result, kicks, step_at = ring_run(at, presets, measure_gain=measure_gain, code=code, trim=trim)
     cpu["ring"] = result.cpu_seconds
     ring = ring_figures(result, kicks, step_at)
     print(f"{tag}: {ring['f0'] / 1e9:.4f} GHz ({100 * (ring['f0'] / TARGET_HZ - 1):+.1f} % from "
@@ -602,22 +605,22 @@ def mode_runs(at, code=None, bias=None, measure_gain=True):
     print(f"{tag}: ring with pref stepped by {1e3 * PREF_STEP_V:g} mV either way, the other lines answering, "
           f"beside the runs below", flush=True)
     with ThreadPoolExecutor(max_workers=1) as threads:
-        stepping = threads.submit(pref_run, at, presets, ring["state"], code)
+        stepping = threads.submit(pref_run, at, presets, ring["state"], code, trim)
         print(f"{tag}: ring with its lines held, each stepped by {1e3 * LINE_STEP_V:g} mV either way in turn",
               flush=True)
-        sensitivities, held_f0, cpu["lines"] = lines_run(at, presets, ring["state"], code)
+        sensitivities, held_f0, cpu["lines"] = lines_run(at, presets, ring["state"], code, trim)
         print(f"{tag}: with its lines held the ring runs at {held_f0 / 1e9:.4f} GHz ("
               f"{100 * (held_f0 / ring['f0'] - 1):+.2f} % from free)", flush=True)
 
         print(f"{tag}: .noise of the ring frozen at stage 2's crossing, its lines held", flush=True)
-        frequency, spectra, op, cpu["ring noise"] = noise_run(at, ring["state"], ring["f0"], code)
+        frequency, spectra, op, cpu["ring noise"] = noise_run(at, ring["state"], ring["f0"], code, trim)
 
         print(f"{tag}: fitting sc_bias's switched capacitor as a resistor to pref's mean of "
               f"{ring['state'][LINES['pref']]:.4f} V", flush=True)
-        resistance, cpu["sc_bias fit"] = chain_fit(at, ring["state"], sensitivities, code)
+        resistance, cpu["sc_bias fit"] = chain_fit(at, ring["state"], sensitivities, code, trim)
         print(f"{tag}: .noise of the bias chain with sc_bias's capacitor as {resistance / 1e3:.2f} kohm", flush=True)
         chain_frequency, chain_spectra, chain_op, answer, cpu["chain noise"] = chain_run(
-            at, ring["state"], sensitivities, resistance, code)
+            at, ring["state"], sensitivities, resistance, code, trim)
         pref = chain_op[f"v({LINES['pref']})"]
         print(f"{tag}: pref at the bias chain's operating point {pref:.4f} V", flush=True)
         if not np.allclose(chain_frequency, frequency, rtol=1e-6):

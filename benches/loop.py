@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mahtix import dco, divider, loop_measure, measure, model, spice, stimulus, trim  # noqa: E402
 from mahtix.stimulus import BAND, CTRL, FINE, PERIOD, TRIM, control  # noqa: E402
+from mahtix.trim import RESET_BAND, RESET_FINE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
@@ -26,7 +27,6 @@ GEAR_TRACKING = 3
 # deck starts from, so that sc_bias misses no edge
 FIRST_EDGE = 1e-9
 STEP = dco.STEP_S
-RESET_BAND, RESET_FINE = 16, 512
 
 # Oscillator fit: the fine gain and its time constant from one step of FINE_SPAN codes either side of
 # the reset code, each held FINE_HOLD
@@ -119,19 +119,6 @@ def cpu_note(label, seconds, spent):
 
 # Oscillator and divider at the corner
 
-def trimmed(at):
-    """The trim code that the sequencer's search picks from the comparator's answers at the corner,
-    whether that trim passes, and the settled bias at the reset codes. The bias settles at the reset
-    trim code, as in the sequencer's wait before its search. Every code is measured, because the
-    comparator toggles at the code nearest its threshold and a run of the searched codes alone read
-    that code differently at ss, 125 C."""
-    bias = dco.settle_bias("loop", at, RESET_BAND, RESET_FINE)
-    table = trim.comparator_table("loop", at, bias, RESET_BAND, RESET_FINE)
-    code, passed = trim.search(table)
-    print(f"trim search: code {code}, {'passed' if passed else 'failed (no code sets the swing)'}", flush=True)
-    return code, passed, bias
-
-
 def oscillator(at, code, bias):
     """The band nearest the target at mid-scale fine, the band frequencies met on the way, the fine step
     there, and the oscillator's state settled at the logic's reset codes, all at trim code `code`. The
@@ -175,7 +162,7 @@ def fitted(at, spent):
     with ThreadPoolExecutor(max_workers=1) as pool:
         cutting = pool.submit(divider.run, "loop", at, DIVIDE, TARGET_HZ)
         before = spice.Simulation.thread_cpu()
-        code, passed, bias = trimmed(at)
+        code, passed, bias, _ = trim.searched("loop", at)
         band, measured, gain, tau, base, (pole, dead) = oscillator(at, code, bias)
         cpu_note("oscillator", spice.Simulation.thread_cpu() - before, spent)
         cut, cpu = cutting.result()
@@ -623,7 +610,7 @@ def main():
     spent = []
 
     if args.long is not None:
-        trim_code, _, bias = trimmed(at)
+        trim_code, _, bias, _ = trim.searched("loop", at)
         band, _, gain, _, base, _ = oscillator(at, trim_code, bias)
         run = long_run(at, base, band, trim_code, gain, mode, spent, args.long)
         if args.plot:

@@ -14,13 +14,14 @@ from benches import jitter as budget  # noqa: E402
 from mahtix import dco, divider, jitter, loop_measure, measure, model, spice, stimulus, trim  # noqa: E402
 from mahtix.dco import Step  # noqa: E402
 from mahtix.stimulus import NDIV, PERIOD  # noqa: E402
+from mahtix.trim import RESET_BAND, RESET_FINE  # noqa: E402
 
 MODES = {0: "rs", 1: "fb"}
 RATIOS = (13, 16, 19)
 TARGET_HZ = 4.0e9
-RESET_BAND, RESET_FINE = 16, 512
 
-# The bias settles without the ring as in the dco bench, fallback from the settled reduced-swing bias
+# The bias settles without the ring as in the dco bench, fallback from the settled reduced-swing bias,
+# and each mode again at its searched trim code from its own bias at trim 8
 BIAS_CHUNK_S = 64e-9
 BIAS_STEP_S = 10e-12
 
@@ -72,14 +73,14 @@ JITTER_CORNERS = ("ss",)
 
 # Block measurements at the corner
 
-def settle(at, presets):
+def settle(at, presets, trim_code=8):
     first = dco.BIAS_SETTLE_S if presets is None else BIAS_CHUNK_S
     return dco.settle_bias("model", at, RESET_BAND, RESET_FINE, presets, first=first, chunk=BIAS_CHUNK_S,
-                           step=BIAS_STEP_S)
+                           step=BIAS_STEP_S, trim=trim_code)
 
 
-def bands(at, bias):
-    """Every band's frequency at mid-scale fine, and every node at the end of the run."""
+def bands(at, bias, trim_code):
+    """Every band's frequency at mid-scale fine at one trim code, and every node at the end of the run."""
     floor = [FLOOR_HZ * FLOOR_STEP ** (dco.BANDS - 1 - band) for band in range(dco.BANDS)]
     steps = [Step(RESET_BAND, RESET_FINE, JOIN_S, measured=False)]
     steps += [Step(band, RESET_FINE, dco.hold_time(floor[band], 2 + dco.LEAD_PERIODS + BAND_PERIODS))
@@ -89,7 +90,7 @@ def bands(at, bias):
     steps[-1].hold += math.ceil(total / dco.REFERENCE_S - 1e-6) * dco.REFERENCE_S - total
     before = spice.Simulation.thread_cpu()
     found, state = dco.hold_run("model", "bands", at, steps, dco.kicked(bias, at), keep=True, periods=BAND_PERIODS,
-                                floor=dco.STEP_FLOOR_S)
+                                floor=dco.STEP_FLOOR_S, trim=trim_code)
     cpu = spice.Simulation.thread_cpu() - before
     measured = dict(enumerate(found[1:]))
     if any(not measured[band] > measured[band + 1] for band in range(dco.BANDS - 1)):
@@ -113,13 +114,13 @@ def fine_schedule(band, fitted):
     return codes, schedule, steps, windows, stop
 
 
-def fine_step(at, state, band, fitted=True):
-    """Fine gain and its time constant at one band, the frequency there at mid-scale fine, and the
-    oscillator deck's power at each hold's end with its frequency. With fitted, the step back is run
-    too and the settled step fitted over both steps for the jitter budget, else None."""
+def fine_step(at, state, band, trim_code, fitted=True):
+    """Fine gain and its time constant at one band and trim code, the frequency there at mid-scale fine,
+    and the oscillator deck's power at each hold's end with its frequency. With fitted, the step back is
+    run too and the settled step fitted over both steps for the jitter budget, else None."""
     codes, schedule, steps, windows, stop = fine_schedule(band, fitted)
     result = spice.Simulation("model", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
-        dco.body(at, schedule, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.STEP_S,
+        dco.body(at, schedule, trim_code, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.STEP_S,
         floor=dco.STEP_FLOOR_S)
     time, clock = result.waves["time"], result.waves["v(clk_i)"]
     ends = [dco.window_frequency(time, clock, start, end, at.vdd) for start, end in windows]
@@ -158,26 +159,29 @@ def settled(at, mode, presets):
     return bias
 
 
-def oscillator(at, mode, bias, noise=None):
-    """Comparator table, bands and fine step of one mode from its settled bias. Given a pool in noise,
-    the jitter budget's runs start there from the same bias once the band nearest the target is known,
-    and the fine step is run back and fitted for the budget."""
+def oscillator(at, mode, reset, noise=None):
+    """Trim search, bands and fine step of one mode. The comparator's table is taken from the bias
+    settled at trim 8, and the bands and fine step run at the searched code from the bias settled again
+    there. Given a pool in noise, the jitter budget's runs start in it from that same bias and code once
+    the band nearest the target is known, and the fine step is run back and fitted for the budget."""
     at = at.replace(fallback=mode)
-    # Run the comparator beside the bands, since both start from the settled bias alone
-    with ThreadPoolExecutor(max_workers=1) as threads:
-        comparing = threads.submit(trim.comparator_table, "model", at, bias, RESET_BAND, RESET_FINE)
-        measured, state = bands(at, bias)
-        band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
-        runs = None
-        if noise is not None:
-            print(f"{MODES[mode]}: jitter budget started at band {band}, fine {RESET_FINE}, estimated from device "
-                  f"noise", flush=True)
-            runs = noise.submit(budget.mode_runs, at, (band, RESET_FINE), bias, measure_gain=False)
-        gain, tau, middle, ends, powers, fitted = fine_step(at, state, band, fitted=noise is not None)
-        table = comparing.result()
+    tag = MODES[mode]
+    trim_code, _, _, table = trim.searched("model", at, bias=reset)
+
+    # Settle at the searched code, then measure the bands and the fine step there
+    print(f"{tag}: settling the bias at trim {trim_code}", flush=True)
+    bias = settle(at, reset, trim_code)
+    measured, state = bands(at, bias, trim_code)
+    band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
+    runs = None
+    if noise is not None:
+        print(f"{tag}: jitter budget started at band {band}, fine {RESET_FINE}, trim {trim_code}, estimated from "
+              f"device noise", flush=True)
+        runs = noise.submit(budget.mode_runs, at, (band, RESET_FINE), bias, measure_gain=False, trim=trim_code)
+    gain, tau, middle, ends, powers, fitted = fine_step(at, state, band, trim_code, fitted=noise is not None)
     power = model.power_at(ends, powers, TARGET_HZ)
-    return dict(table=table, bands=[measured[key] for key in range(dco.BANDS)], band=band, lsb=gain / middle,
-                tau=tau, middle=middle, power=power, fitted=fitted, runs=runs)
+    return dict(table=table, trim=trim_code, bands=[measured[key] for key in range(dco.BANDS)], band=band,
+                lsb=gain / middle, tau=tau, middle=middle, power=power, fitted=fitted, runs=runs)
 
 
 # Runs from reset
@@ -321,8 +325,8 @@ def main():
     jitter_here = at.name in JITTER_CORNERS if args.jitter is None else args.jitter
     print(f"model bench at {at}", flush=True)
 
-    # Measure the blocks: fallback settles from the reduced-swing bias, and each mode's table, bands and
-    # fine step then run beside the other's, with the dividers beside them. The jitter budget's runs
+    # Measure the blocks: fallback settles from the reduced-swing bias, and each mode's trim search, bands
+    # and fine step then run beside the other's, with the dividers beside them. The jitter budget's runs
     # start in their own pool, which is left running under the lock runs.
     with ThreadPoolExecutor(max_workers=len(MODES)) as noise:
         with ThreadPoolExecutor(max_workers=len(RATIOS) + 1) as threads:
@@ -351,6 +355,8 @@ def main():
 
     for figures in found:
         budget.report(figures)
+    for mode, name in MODES.items():
+        print(f"trim_{name}_code = {fits[mode]['trim']}")
     for mode, name in MODES.items():
         for ratio, value in times[mode].items():
             print(f"lock_{name}_n{ratio}_us = {1e6 * (BOUND_S if value is None else value):.3f}")

@@ -186,7 +186,7 @@ def settle_bias(bench, at, band, fine, presets=None, first=BIAS_SETTLE_S, chunk=
     voltage at the end."""
     state = {INTEGRATOR: at.vdd / 2} if presets is None else presets
     for index in range(SETTLE_CHUNKS):
-        state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_bias{index}", at,
+        state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_trim{trim}_bias{index}", at,
                                   bias_body(at, band, fine, state, trim), first if index == 0 else chunk,
                                   step, (), index == 0 and presets is None)
         print(f"settling the bias without the ring at band {band} fine {fine}: run {index}, drift "
@@ -253,17 +253,17 @@ def hold_time(lowest, periods=1 + LEAD_PERIODS + WINDOW_PERIODS):
     return periods / lowest
 
 
-def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS, floor=None):
-    """Hold each step's code in turn in one run from presets, and return the frequency over the last
-    `periods` periods of each measured hold, in the order of the steps (None where not measured),
-    and with keep every node voltage at the end (else None). A run whose step collapses is run
-    again at a smaller step, down to `floor`."""
+def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS, floor=None, trim=8):
+    """Hold each step's code in turn in one run from presets at one trim code, and return the frequency
+    over the last `periods` periods of each measured hold, in the order of the steps (None where not
+    measured), and with keep every node voltage at the end (else None). A run whose step collapses is
+    run again at a smaller step, down to `floor`."""
     schedule, start = [], 0.0
     for step in steps:
         schedule.append((start, step.band, step.fine))
         start += step.hold
     simulation = spice.Simulation(bench, f"{name}_{tag(at)}", at, LEVELS)
-    text = body(at, schedule, presets=presets)
+    text = body(at, schedule, trim, presets=presets)
     if keep:
         # Every vector is kept over the whole run and written for its end alone, and the clock is
         # written before that resampling
@@ -297,11 +297,11 @@ def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS
     return found, state
 
 
-def sweep(bench, name, at, steps, presets):
+def sweep(bench, name, at, steps, presets, trim=8):
     """Hold each step's code in turn in one run from a settled state, and return the frequency over
     the last WINDOW_PERIODS periods of each measured hold, in the order of the steps (None where
     not measured)."""
     # The ring restarts from the operating point at the start of the run, so the first code is held
     # LEAD_S before its own hold
     steps = [Step(steps[0].band, steps[0].fine, LEAD_S, measured=False)] + list(steps)
-    return hold_run(bench, name, at, steps, presets)[0][1:]
+    return hold_run(bench, name, at, steps, presets, trim=trim)[0][1:]

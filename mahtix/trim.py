@@ -3,6 +3,8 @@ from . import dco, measure, model, spice
 from .stimulus import PERIOD
 
 CODES = 16
+# The logic's reset codes, at which the sequencer waits before its search
+RESET_BAND, RESET_FINE = 16, 512
 # Each trim code is held TRIM_CYCLES, from code 15 down, and its last three answers are read just
 # before the reference edges that end its hold. The logic holds a code 10 cycles (TRIM_SETTLE), but a
 # step of one code settles well inside 6. The deck with the comparator stalled at the first reference
@@ -49,3 +51,19 @@ def search(table):
         if table[code & ~bit]:
             code &= ~bit
     return code, bool(table[code]) and code != 0
+
+
+def searched(bench, at, band=RESET_BAND, fine=RESET_FINE, bias=None):
+    """The code that the sequencer's search picks from the comparator's answers at the corner, whether
+    that trim passes, the bias that the table started from, and the table. The bias is settled at band
+    and fine at trim 8, the logic's reset code, as in the sequencer's wait before its search. Without a
+    bias given it settles from power-up. Every code is measured, because the comparator toggles at the
+    code nearest its threshold and a run of the searched codes alone read that code differently at ss,
+    125 C."""
+    if bias is None:
+        bias = dco.settle_bias(bench, at, band, fine)
+    table = comparator_table(bench, at, bias, band, fine)
+    code, passed = search(table)
+    print(f"{'fb' if at.params['fallback'] else 'rs'}: trim search picked code {code} from answers "
+          f"{''.join(map(str, table))}, {'passed' if passed else 'failed (no code sets the swing)'}", flush=True)
+    return code, passed, bias, table

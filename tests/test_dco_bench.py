@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from mahtix import spice
+from mahtix import dco, spice
+from mahtix.measure import MeasureError
 
 
 def dco_bench():
@@ -60,3 +61,48 @@ def test_garbled_setting_fails():
     bench = dco_bench()
     with pytest.raises(SystemExit):
         bench.arguments(["--vdd", "0.665V"])
+
+
+def test_settle_passes_band_fine_and_trim_in_order(monkeypatch):
+    bench = dco_bench()
+    calls = []
+    monkeypatch.setattr(bench.dco, "settle_bias",
+                        lambda folder, at, band, fine, presets, **options: calls.append((band, fine, presets, options)))
+    bench.settle("dco", None, None, (16, 512, 8))
+    bench.settle("dco", None, {"xdco.nbias": 0.3}, (31, 0, 5))
+
+    steps = {"chunk": bench.BIAS_CHUNK_S, "step": bench.BIAS_STEP_S}
+    assert calls == [(16, 512, None, {"first": dco.BIAS_SETTLE_S, **steps, "trim": 8}),
+                     (31, 0, {"xdco.nbias": 0.3}, {"first": bench.BIAS_CHUNK_S, **steps, "trim": 5})]
+    with pytest.raises(ValueError):
+        bench.settle("dco", None, None, (31, 0))
+
+
+def searched_sweep(monkeypatch, code, passed):
+    """The dco bench's sweep of one mode with the settling runs and the trim search stubbed, stopped at
+    the probe run. Returns the codes that the bias settled at and the trim code of the probe."""
+    bench = dco_bench()
+    settled, probed = [], []
+    monkeypatch.setattr(bench, "settle", lambda folder, at, presets, codes: settled.append((presets, codes)) or {})
+    monkeypatch.setattr(bench.trim, "searched", lambda folder, at, bias: (code, passed, bias, []))
+
+    def probe(folder, at, tag, bias, trim_code):
+        probed.append(trim_code)
+        raise MeasureError("probe not run")
+
+    monkeypatch.setattr(bench, "probe", probe)
+    with pytest.raises(MeasureError) as error:
+        bench.sweep("dco", spice.corner("tt"), 0, None)
+    return settled, probed, str(error.value)
+
+
+def test_sweep_runs_at_the_searched_code_from_the_reset_bias(monkeypatch):
+    settled, probed, _ = searched_sweep(monkeypatch, 5, True)
+    assert settled == [(None, (16, 512, 8)), ({}, (31, 0, 5))]
+    assert probed == [5]
+
+
+def test_a_failed_trim_search_fails_the_mode(monkeypatch):
+    settled, probed, message = searched_sweep(monkeypatch, 15, False)
+    assert "rs: the trim search failed at code 15" in message
+    assert settled == [(None, (16, 512, 8))] and probed == []

@@ -692,3 +692,32 @@ def test_lines_deck_steps_each_line_up_and_down_in_turn_and_holds_the_rest():
     assert sorted(sources) == ["Vhold_nbias", "Vhold_nbias_fb", "Vhold_pbias", "Vhold_pbias_fb"]
     assert "0.303" in sources["Vhold_nbias"] and "0.297" in sources["Vhold_pbias"]
     assert sources["Vhold_nbias_fb"].endswith("PWL(0 0.3)")
+
+
+def trim_levels(text):
+    """The levels of the trim lines t0 to t3 in a deck that holds one trim code."""
+    lines = {line.split()[1]: line for line in text.split("\n") if line.startswith("Vt")}
+    return [float(lines[f"t{k}"].split()[3]) for k in range(4)]
+
+
+DECKS = {
+    "ring": lambda bench, at, state, **trim: bench.ring_body(at, {}, [5e-9], **trim),
+    "noise": lambda bench, at, state, **trim: bench.noise_body(at, state, **trim),
+    "lines": lambda bench, at, state, **trim: bench.lines_body(at, {}, state, ("nbias",), **trim)[0],
+    "chain": lambda bench, at, state, **trim: bench.chain_body(at, state, 15e3, dict.fromkeys(bench.RING_LINES, 1e9),
+                                                               **trim),
+}
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_decks_hold_the_trim_code_given_and_trim_8_by_default(deck):
+    bench = jitter_bench()
+    at = SimpleNamespace(vdd=0.7, params={"fallback": 0}, name="ss", temp=125)
+    state = {node: 0.5 for node in bench.RING} | {node: 0.3 for node in bench.LINES.values()}
+    build = DECKS[deck]
+
+    # Code 5 is 0101 and 8 is 1000, t0 first
+    assert trim_levels(build(bench, at, state, trim=5)) == [0.7, 0.0, 0.7, 0.0]
+    assert trim_levels(build(bench, at, state)) == [0.0, 0.0, 0.0, 0.7]
+    with pytest.raises(ValueError):
+        build(bench, at, state, trim=16)

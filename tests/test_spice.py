@@ -109,6 +109,32 @@ def test_code_out_of_range_fails(codes):
         dco.body(spice.corner("tt"), codes)
 
 
+def trim_levels(text):
+    """The levels of the trim lines t0 to t3 in a deck that holds one trim code."""
+    lines = {line.split()[1]: line for line in text.split("\n") if line.startswith("Vt")}
+    return [float(lines[f"t{k}"].split()[3]) for k in range(4)]
+
+
+def test_hold_run_runs_its_deck_at_the_trim_code_given(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def run(self, body, **options):
+        decks.append(body)
+        return spice.Result("", {}, {"time": np.array([0.0, 1e-9]), "v(clk_i)": np.zeros(2)}, 0.0)
+
+    monkeypatch.setattr(spice.Simulation, "run", run)
+    steps = [dco.Step(31, 0, 1e-9, measured=False)]
+    at = spice.corner("tt")
+    dco.hold_run("test", "hold", at, steps, None, trim=5)
+    dco.hold_run("test", "hold", at, steps, None)
+
+    # Code 5 is 0101 and the default 8 is 1000, t0 first
+    assert [trim_levels(deck) for deck in decks] == [[at.vdd, 0.0, at.vdd, 0.0], [0.0, 0.0, 0.0, at.vdd]]
+    with pytest.raises(ValueError):
+        dco.hold_run("test", "hold", at, steps, None, trim=16)
+
+
 def stalling(monkeypatch, tmp_path, message="doAnalyses: TRAN:  Timestep too small"):
     """A simulation whose every attempt fails with message, recording the steps it tried."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -1,4 +1,6 @@
 """Tests of the trim search"""
+from types import SimpleNamespace
+
 import pytest
 
 from mahtix import trim
@@ -42,3 +44,51 @@ def test_search_follows_the_bits_not_the_lowest_answer():
 def test_search_rejects_garbled_tables(table):
     with pytest.raises(MeasureError):
         trim.search(table)
+
+
+# Search shared by the benches
+
+REDUCED_SWING = SimpleNamespace(params={"fallback": 0})
+
+
+def recorded_search(monkeypatch, table):
+    calls = []
+
+    def settle_bias(bench, at, band, fine, trim=8):
+        calls.append(("settle", bench, band, fine, trim))
+        return {"xdco.nbias": 0.3}
+
+    def comparator_table(bench, at, bias, band, fine):
+        calls.append(("table", bench, band, fine, bias))
+        return table
+
+    monkeypatch.setattr(trim.dco, "settle_bias", settle_bias)
+    monkeypatch.setattr(trim, "comparator_table", comparator_table)
+    return calls
+
+
+def test_searched_settles_at_the_reset_codes_at_trim_8_and_takes_the_table_there(monkeypatch):
+    calls = recorded_search(monkeypatch, table_from(5))
+    code, passed, bias, table = trim.searched("loop", REDUCED_SWING)
+
+    assert (code, passed, table) == (5, True, table_from(5))
+    assert calls == [("settle", "loop", 16, 512, 8), ("table", "loop", 16, 512, bias)]
+
+
+def test_searched_takes_the_table_from_the_bias_given(monkeypatch):
+    calls = recorded_search(monkeypatch, table_from(11))
+    given = {"xdco.nbias": 0.31}
+
+    assert trim.searched("dco", REDUCED_SWING, bias=given)[:3] == (11, True, given)
+    assert calls == [("table", "dco", 16, 512, given)]
+
+
+def test_searched_returns_a_failed_trim(monkeypatch):
+    recorded_search(monkeypatch, [1] * 16)
+    assert trim.searched("dco", REDUCED_SWING, bias={})[:2] == (0, False)
+
+
+def test_searched_refuses_a_garbled_table(monkeypatch):
+    recorded_search(monkeypatch, [0] * 15 + [2])
+    with pytest.raises(MeasureError):
+        trim.searched("dco", REDUCED_SWING, bias={})
