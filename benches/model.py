@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import jitter as budget  # noqa: E402
+from benches.dco import JUMP_S  # noqa: E402
 from mahtix import dco, divider, jitter, loop_measure, measure, model, spice, stimulus, trim  # noqa: E402
 from mahtix.dco import Step  # noqa: E402
 from mahtix.stimulus import NDIV, PERIOD  # noqa: E402
@@ -25,9 +26,12 @@ TARGET_HZ = 4.0e9
 BIAS_CHUNK_S = 64e-9
 BIAS_STEP_S = 10e-12
 
-# Bands: every band at mid-scale fine in one run from the settled bias, the ring joining at the reset
-# codes. Each hold is sized for a floor that starts at FLOOR_HZ at band 31 and rises FLOOR_STEP a band,
-# under every band measured so far (band 31 at ss, 125 C in fallback 1.595 GHz, about 3 % a band).
+# Bands: every band at both fine ends in one run from the settled bias, the ring joining at the reset
+# codes. Full scale is measured from band 0 to band 31 and fine 0 from band 31 back to band 0, so that
+# the run makes one full-scale jump, and each change of the fine code is held the dco bench's JUMP_S
+# before the next measured hold. Each hold is sized for a floor that starts at FLOOR_HZ at band 31 and
+# rises FLOOR_STEP a band, under every band measured so far at fine 0 (band 31 at ss, 125 C in
+# fallback 1.57 GHz, about 3 % a band).
 JOIN_S = 1e-9
 FLOOR_HZ = 1.25e9
 FLOOR_STEP = 1.025
@@ -79,27 +83,52 @@ def settle(at, presets, trim_code=8):
                            step=BIAS_STEP_S, trim=trim_code)
 
 
-def bands(at, bias, trim_code):
-    """Every band's frequency at mid-scale fine at one trim code, and every node at the end of the run."""
+def band_schedule():
+    """The holds of the band run and the (band, fine) code of each measured hold, in order."""
     floor = [FLOOR_HZ * FLOOR_STEP ** (dco.BANDS - 1 - band) for band in range(dco.BANDS)]
+    codes = [(band, dco.FINE_MAX) for band in range(dco.BANDS)]
+    codes += [(band, 0) for band in reversed(range(dco.BANDS))]
     steps = [Step(RESET_BAND, RESET_FINE, JOIN_S, measured=False)]
-    steps += [Step(band, RESET_FINE, dco.hold_time(floor[band], 2 + dco.LEAD_PERIODS + BAND_PERIODS))
-              for band in range(dco.BANDS)]
+    for (band, fine), previous in zip(codes, [RESET_FINE] + [fine for _, fine in codes]):
+        if fine != previous:
+            steps.append(Step(band, fine, JUMP_S, measured=False))
+        steps.append(Step(band, fine, dco.hold_time(floor[band], 2 + dco.LEAD_PERIODS + BAND_PERIODS)))
+
     # End on a whole reference period, so that the next run's reference edges follow on
     total = sum(step.hold for step in steps)
     steps[-1].hold += math.ceil(total / dco.REFERENCE_S - 1e-6) * dco.REFERENCE_S - total
+    return steps, codes
+
+
+def bands(at, bias, trim_code):
+    """Every band's frequencies at fine 0 and at full scale, as (fine 0, full scale) by band, at one
+    trim code, and every node at the end of the run."""
+    steps, codes = band_schedule()
     before = spice.Simulation.thread_cpu()
     found, state = dco.hold_run("model", "bands", at, steps, dco.kicked(bias, at), keep=True, periods=BAND_PERIODS,
                                 floor=dco.STEP_FLOOR_S, trim=trim_code)
     cpu = spice.Simulation.thread_cpu() - before
-    measured = dict(enumerate(found[1:]))
-    if any(not measured[band] > measured[band + 1] for band in range(dco.BANDS - 1)):
-        raise measure.MeasureError("the band frequencies do not fall with the band code: "
-                                   + ", ".join(f"{value / 1e9:.4f}" for value in measured.values()))
-    print(f"bands, fallback {int(at.params['fallback'])}: " + ", ".join(
-        f"{band} {value / 1e9:.4f}" for band, value in measured.items()) + f" GHz at mid-scale fine ({cpu:.0f} s of CPU)",
-        flush=True)
-    return measured, state
+    measured = dict(zip(codes, [value for value in found if value is not None]))
+    ranges = [(measured[(band, 0)], measured[(band, dco.FINE_MAX)]) for band in range(dco.BANDS)]
+
+    # Both ends must fall with the band code
+    tag = f"bands, fallback {int(at.params['fallback'])}"
+    for end, fine in enumerate((0, dco.FINE_MAX)):
+        values = [pair[end] for pair in ranges]
+        if any(not values[band] > values[band + 1] for band in range(dco.BANDS - 1)):
+            raise measure.MeasureError(f"{tag}: the frequencies at fine {fine} do not fall with the band code: "
+                                       + ", ".join(f"{value / 1e9:.4f}" for value in values))
+    for band, (low, high) in enumerate(ranges):
+        print(f"{tag}, band {band:2d}: {low / 1e9:.4f} GHz at fine 0, {high / 1e9:.4f} GHz at fine {dco.FINE_MAX}",
+              flush=True)
+    print(f"{tag}: both fine ends measured in one run of {1e9 * sum(step.hold for step in steps):.1f} ns "
+          f"({cpu:.0f} s of CPU)", flush=True)
+    return ranges, state
+
+
+def nearest_band(ranges):
+    """The band whose frequencies at fine 0 and at full scale centre nearest the target."""
+    return min(range(len(ranges)), key=lambda band: abs(sum(ranges[band]) / 2 - TARGET_HZ))
 
 
 def fine_schedule(band, fitted):
@@ -115,9 +144,9 @@ def fine_schedule(band, fitted):
 
 
 def fine_step(at, state, band, trim_code, fitted=True):
-    """Fine gain and its time constant at one band and trim code, the frequency there at mid-scale fine,
-    and the oscillator deck's power at each hold's end with its frequency. With fitted, the step back is
-    run too and the settled step fitted over both steps for the jitter budget, else None."""
+    """Fine step at one band and trim code, its gain printed: the time constant, the frequency and the
+    oscillator deck's power at each hold's end, and the settled step for the jitter budget. With fitted,
+    the step back is run too and the settled step fitted over both steps, else it is None."""
     codes, schedule, steps, windows, stop = fine_schedule(band, fitted)
     result = spice.Simulation("model", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
         dco.body(at, schedule, trim_code, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.STEP_S,
@@ -132,13 +161,12 @@ def fine_step(at, state, band, trim_code, fitted=True):
         raise measure.MeasureError(f"fine gain {gain:.3g} Hz per LSB at band {band} is not positive")
     edges = measure.crossings(time, clock, at.vdd / 2)
     tau = loop_measure.step_time_constant(edges[(edges > FINE_LEAD) & (edges < steps[1])], steps[0])
-    middle = (ends[0] + ends[1]) / 2
     text = (f"fine step, fallback {int(at.params['fallback'])}, band {band}: {ends[0] / 1e9:.5f} and "
             f"{ends[1] / 1e9:.5f} GHz at fine {codes[0]} and {codes[1]}, {gain / 1e6:.4f} MHz per LSB, time constant "
             f"{1e9 * tau:.2f} ns, power {1e3 * powers[0]:.4f} and {1e3 * powers[1]:.4f} mW")
     if not fitted:
         print(f"{text}, not run back ({result.cpu_seconds:.0f} s of CPU)", flush=True)
-        return gain, tau, middle, ends, powers, None
+        return tau, ends, powers, None
     # Settled step with a dead time and a time constant over the step up and back, for the jitter budget
     step, fitted_tau, dead = loop_measure.settled_step(edges[edges > FINE_LEAD], steps, [1.0, -1.0])
     fitted = (step / (codes[1] - codes[0]), fitted_tau, dead)
@@ -146,7 +174,7 @@ def fine_step(at, state, band, trim_code, fitted=True):
         raise measure.MeasureError(f"the fitted fine gain {fitted[0]:.3g} Hz per LSB at band {band} is not positive")
     print(f"{text}; fitted {fitted[0] / 1e6:.4f} MHz per LSB settled after a dead time of {1e9 * dead:.2f} ns with "
           f"a time constant of {1e9 * fitted_tau:.2f} ns ({result.cpu_seconds:.0f} s of CPU)", flush=True)
-    return gain, tau, middle, ends, powers, fitted
+    return tau, ends, powers, fitted
 
 
 def settled(at, mode, presets):
@@ -171,17 +199,17 @@ def oscillator(at, mode, reset, noise=None):
     # Settle at the searched code, then measure the bands and the fine step there
     print(f"{tag}: settling the bias at trim {trim_code}", flush=True)
     bias = settle(at, reset, trim_code)
-    measured, state = bands(at, bias, trim_code)
-    band = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
+    ranges, state = bands(at, bias, trim_code)
+    band = nearest_band(ranges)
     runs = None
     if noise is not None:
         print(f"{tag}: jitter budget started at band {band}, fine {RESET_FINE}, trim {trim_code}, estimated from "
               f"device noise", flush=True)
         runs = noise.submit(budget.mode_runs, at, (band, RESET_FINE), bias, measure_gain=False, trim=trim_code)
-    gain, tau, middle, ends, powers, fitted = fine_step(at, state, band, trim_code, fitted=noise is not None)
+    tau, ends, powers, fitted = fine_step(at, state, band, trim_code, fitted=noise is not None)
     power = model.power_at(ends, powers, TARGET_HZ)
-    return dict(table=table, trim=trim_code, bands=[measured[key] for key in range(dco.BANDS)], band=band,
-                lsb=gain / middle, tau=tau, middle=middle, power=power, fitted=fitted, runs=runs)
+    return dict(table=table, trim=trim_code, bands=ranges, band=band, tau=tau, power=power, fitted=fitted,
+                runs=runs)
 
 
 # Runs from reset
@@ -198,7 +226,7 @@ def sequence(at, name, fits, tables, cuts, ratio, tau, writes, stop):
     body = "\n".join([model.SEQUENCE_DECK.read_text(),
                       model.vco_card(ratio / PERIOD, tau, ratio, cuts[ratio].delay, at.vdd),
                       f'.model mahtix_logic d_cosim simulation="{model.COSIM}" delay=10p',
-                      model.frequency_source([fit["bands"] for fit in fits], [fit["lsb"] for fit in fits], at.vdd),
+                      model.frequency_source([fit["bands"] for fit in fits], at.vdd),
                       model.divider_source(duties, at.vdd), model.comparator_source(tables, at.vdd),
                       model.trace_sources(at.vdd),
                       stimulus.port_sources(writes, edges, at.vdd, listen=STATUS)])

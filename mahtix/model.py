@@ -120,21 +120,26 @@ def _table(code, values):
     return f"pwl({code}, {', '.join(f'{index}, {value:.9g}' for index, value in enumerate(values))})"
 
 
-def frequency_source(bands, lsbs, vdd):
-    """Bfreq: the oscillator frequency in GHz from the logic's band, fine and fallback lines, by mode
-    (0 reduced swing, 1 fallback) a table of the frequency at mid-scale fine for each band, and the
-    fine step as a share of the frequency."""
+def frequency_source(ranges, vdd):
+    """Bband, Bfine and Bfreq: the band and fine codes on the logic's lines, each as a voltage of one
+    volt a code, and the oscillator frequency in GHz. Each mode (0 reduced swing, 1 fallback) gives
+    every band's frequencies at fine 0 and at full scale, and the frequency runs straight between them:
+    f = f0[band] + (f1023[band] - f0[band]) * fine / 1023."""
     for mode in (0, 1):
-        if len(bands[mode]) != 32 or any(not value > 0 for value in bands[mode]):
-            raise measure.MeasureError(f"mode {mode} needs 32 positive band frequencies")
+        if len(ranges[mode]) != 32 or any(len(pair) != 2 or not 0 < pair[0] < pair[1] for pair in ranges[mode]):
+            raise measure.MeasureError(f"mode {mode} needs 32 bands, each with a positive frequency at fine 0 and a "
+                                       "higher one at full scale")
     band = " + ".join(f"{1 << k} * {_high(f'bandn{k}', vdd, True)}" for k in range(5))
     fine = " + ".join([f"64 * {_high(f'fu{k}', vdd)}" for k in range(15)] +
                       [f"{1 << k} * {_high(f'fb{k}', vdd)}" for k in range(6)])
-    rows = [f".func fallback_on() {{{_high('fallback', vdd)}}}",
-            f".func band_code() {{{band}}}", f".func fine_code() {{{fine}}}"]
-    scaled = [_table("band_code()", [value / 1e9 for value in bands[mode]]) for mode in (0, 1)]
-    rows.append(f"Bfreq freq 0 V = ((1 - fallback_on()) * {scaled[0]} * (1 + {lsbs[0]:.6g} * (fine_code() - 512))"
-                f" + fallback_on() * {scaled[1]} * (1 + {lsbs[1]:.6g} * (fine_code() - 512)))")
+    # The codes are nodes of their own because Bfreq reads each of them several times. With the code
+    # expressions written into Bfreq, a 3 us run from reset at ss took five times the CPU.
+    rows = [f".func fallback_on() {{{_high('fallback', vdd)}}}", f"Bband band 0 V = {band}", f"Bfine fine 0 V = {fine}"]
+    modes = []
+    for mode in (0, 1):
+        low, high = (_table("v(band)", [pair[end] / 1e9 for pair in ranges[mode]]) for end in (0, 1))
+        modes.append(f"({low} + ({high} - {low}) * v(fine) / 1023)")
+    rows.append(f"Bfreq freq 0 V = (1 - fallback_on()) * {modes[0]} + fallback_on() * {modes[1]}")
     return "\n".join(rows)
 
 
@@ -175,15 +180,15 @@ TRACE = ("v(state)", "v(band)", "v(fine)")
 
 
 def trace_sources(vdd):
-    """Bstate, Bband and Bfine: the sequencer's state from the STATUS read-back lines, and the band and
-    fine codes that the oscillator reads, each as a voltage of one volt a code."""
+    """Bstate: the sequencer's state from the STATUS read-back lines, as a voltage of one volt a code.
+    The band and fine codes are traced on the nodes of frequency_source."""
     state = " + ".join(f"{1 << k} * {_high(f'staten{k}', vdd, True)}" for k in range(4))
-    return "\n".join([f"Bstate state 0 V = {state}", "Bband band 0 V = band_code()", "Bfine fine 0 V = fine_code()"])
+    return f"Bstate state 0 V = {state}"
 
 
 def sequence_trace(waves, times):
-    """The sequencer's state, band and fine code at each time, from the nodes of trace_sources; a
-    node that is not within a tenth of a code fails."""
+    """The sequencer's state, band and fine code at each time, from the nodes of trace_sources and
+    frequency_source; a node that is not within a tenth of a code fails."""
     index = np.minimum(np.searchsorted(waves["time"], np.asarray(times)), len(waves["time"]) - 1)
     found = []
     for name in TRACE:

@@ -1,5 +1,7 @@
 """Tests of the model bench's measurements"""
 import importlib.util
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -78,14 +80,84 @@ def test_power_at_garbled_fails():
         model.power_at([3.9e9, 4.1e9], [3e-3, -4e-3], 4e9)
 
 
-def test_tables_in_sources():
-    bands = [[4e9 * 1.03 ** (16 - band) for band in range(32)]] * 2
-    text = model.frequency_source(bands, [9e-5, 9e-5], VDD)
-    assert "pwl(band_code(), 0, " in text and text.count("pwl(") == 2
-    # Band 0 is the fastest
-    assert f"0, {bands[0][0] / 1e9:.9g}" in text
+def source_nodes(text, levels):
+    """Every node of the B-sources in text, evaluated in order with each line at its level."""
+    functions, nodes = {}, dict(levels)
+
+    def pwl(x, *points):
+        return float(np.interp(x, points[0::2], points[1::2]))
+
+    for row in text.split("\n"):
+        if row.startswith(".func"):
+            name, body = re.fullmatch(r"\.func (\w+)\(\) \{(.*)\}", row).groups()
+            functions[name] = body
+            continue
+        node, expression = re.fullmatch(r"B\w+ (\w+) 0 V = (.*)", row).groups()
+        for name, body in functions.items():
+            expression = expression.replace(f"{name}()", f"({body})")
+        expression = re.sub(r"v\((\w+)\)", r'nodes["\1"]', expression)
+        nodes[node] = eval(expression, {"tanh": math.tanh, "pwl": pwl, "nodes": nodes})
+    return nodes
+
+
+def code_levels(band, fine, fallback):
+    """The logic's band, fine and fallback lines at one code, as the model deck's bridges drive them."""
+    levels = {f"bandn{k}": 0.0 if band >> k & 1 else VDD for k in range(5)}
+    levels |= {f"fu{k}": VDD if fine // 64 > k else 0.0 for k in range(15)}
+    levels |= {f"fb{k}": VDD if fine >> k & 1 else 0.0 for k in range(6)}
+    return levels | {"fallback": VDD * fallback}
+
+
+def band_ranges(scale):
+    return [(scale * 5.0e9 * 0.97 ** band, scale * 5.2e9 * 0.97 ** band) for band in range(32)]
+
+
+# Bands 14 and 15 at ss, 125 C in reduced swing at trim 5 (dco bench), spans of 138.7 and 99.4 MHz
+RANGES = [band_ranges(1.0), band_ranges(0.95)]
+RANGES[0][14], RANGES[0][15] = (3.1314e9, 3.2701e9), (3.0640e9, 3.1634e9)
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("band", [14, 15])
+def test_frequency_source_runs_straight_between_the_band_ends(mode, band):
+    text = model.frequency_source(RANGES, VDD)
+    low, high = RANGES[mode][band]
+    for fine in (0, 512, 1023):
+        nodes = source_nodes(text, code_levels(band, fine, mode))
+        assert (nodes["band"], nodes["fine"]) == (band, fine)
+        assert nodes["freq"] == pytest.approx((low + (high - low) * fine / 1023) / 1e9, rel=1e-8)
+
+
+def test_frequency_source_known_answer():
+    text = model.frequency_source(RANGES, VDD)
+    found = [source_nodes(text, code_levels(band, fine, 0))["freq"] for band in (14, 15) for fine in (0, 512, 1023)]
+    assert found == pytest.approx([3.1314, 3.20080, 3.2701, 3.0640, 3.11374, 3.1634], abs=5e-5)
+    # Fallback reads its own table
+    assert source_nodes(text, code_levels(14, 0, 1))["freq"] == pytest.approx(0.95 * 5.0 * 0.97 ** 14, rel=1e-8)
+
+
+def garbled(mode, band, pair):
+    ranges = [list(RANGES[0]), list(RANGES[1])]
+    ranges[mode][band] = pair
+    return ranges
+
+
+@pytest.mark.parametrize("ranges", [
+    [RANGES[0][:31], RANGES[1]], [RANGES[0], RANGES[1] + [(1e9, 1.1e9)]], garbled(0, 3, (0.0, 4.5e9)),
+    garbled(1, 31, (-2.0e9, 2.1e9)), garbled(0, 14, (3.2701e9, 3.1314e9)), garbled(1, 8, (3.9e9, 3.9e9)),
+    garbled(0, 5, (4.3e9,)), garbled(1, 5, (4.3e9, 4.4e9, 4.5e9)), garbled(0, 9, (float("nan"), 3.9e9))],
+    ids=["31 bands", "33 bands", "zero", "negative", "ends swapped", "ends equal", "one end", "three ends",
+         "not a number"])
+def test_frequency_source_rejects_garbled_input(ranges):
     with pytest.raises(MeasureError):
-        model.frequency_source([bands[0][:31], bands[1]], [9e-5, 9e-5], VDD)
+        model.frequency_source(ranges, VDD)
+
+
+def test_tables_in_sources():
+    text = model.frequency_source(RANGES, VDD)
+    assert text.count("pwl(v(band), 0, ") == 6
+    # Band 0 is the fastest, at fine 0 first
+    assert f"pwl(v(band), 0, {RANGES[0][0][0] / 1e9:.9g}, 1, " in text
     table = [0] * 6 + [1] * 10
     text = model.comparator_source([table, table], VDD)
     assert "pwl(trim_code(), 0, 0, 1, 0" in text and "15, 1)" in text
@@ -271,7 +343,7 @@ def test_relock_time_counts_from_the_last_assertion_after_the_write():
     assert "not locked" in model.relock_time(time, lock_n, VDD, reads, states, 8e-6, 8e-6)[1]
 
 
-# Fine step of the model bench
+# Band and fine step runs of the model bench
 
 def model_bench():
     path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
@@ -296,3 +368,28 @@ def test_fine_schedule_reads_every_window_before_the_run_ends(fitted):
     assert all(end <= stop for _, end in windows)
     assert stop >= steps[-1] + (bench.FINE_HOLD if fitted else 0.0)
 
+
+def test_band_schedule_measures_both_ends_with_one_full_scale_jump():
+    bench = model_bench()
+    steps, codes = bench.band_schedule()
+
+    assert codes == [(band, 1023) for band in range(32)] + [(band, 0) for band in range(31, -1, -1)]
+    assert (steps[0].band, steps[0].fine, steps[0].measured) == (16, 512, False)
+    assert [(step.band, step.fine) for step in steps if step.measured] == codes
+    # Every change of the fine code is held JUMP_S unmeasured, and only one is full scale
+    changes = [(before.fine, after) for before, after in zip(steps, steps[1:]) if after.fine != before.fine]
+    assert [(fine, step.band, step.fine) for fine, step in changes] == [(512, 0, 1023), (1023, 31, 0)]
+    assert all(not step.measured and step.hold == bench.JUMP_S for _, step in changes)
+    # Band 31 at fine 0 holds its lead and window at the floor
+    slowest = next(step for step in steps if step.measured and (step.band, step.fine) == (31, 0))
+    assert slowest.hold >= (2 + 1 + bench.BAND_PERIODS) / bench.FLOOR_HZ * (1 - 1e-12)
+    total = sum(step.hold for step in steps)
+    assert total / 4e-9 == pytest.approx(round(total / 4e-9), abs=1e-6)
+
+
+def test_nearest_band_takes_the_middle_of_the_two_ends():
+    bench = model_bench()
+    # By fine 0 alone band 2 is nearest 4 GHz, by full scale alone band 0, by the middle band 1
+    ranges = [(3.70e9, 4.02e9), (3.90e9, 4.10e9), (3.99e9, 4.15e9)]
+    assert bench.nearest_band(ranges) == 1
+    assert bench.nearest_band(ranges[::-1]) == 1
