@@ -377,6 +377,11 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - serious
      - The doubled-wire loop run leaves CI, the DAC's segmentation is chosen under a CPU limit, the co-simulation stays within 64 bits, the model-row fault is aimed at the cheapest row, and CI is held to 60 minutes on 8 cores with its CPU printed.
      - Built in part: the doubled-wire loop run is ``make wire2x``, recorded in ``doc/wire_loads.rst``, and CI prints its wall time and CPU (row 69). The DAC, the co-simulation and the model-row fault are not built yet.
+   * - 74
+     - At the searched trim code at ss, 125 C, pbias sits at the amplifier's floor, so the fine span shrinks to the band step.
+     - serious
+     - Benches at the searched code, a per-band model, a wider-range amplifier.
+     - Built in part: not the amplifier.
 
 CPU time of the transistor loop
 -------------------------------

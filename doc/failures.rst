@@ -132,6 +132,12 @@ A quiet sc_bias with a fast start hands over too late and drifts when hot
 A quieter replica leaves the loop 1.06 LSB off at ss, 125 C
    Symptom: a trial replica_bias with a half cell in place of a quarter, an amplifier four times as wide at four times the current, the swing ladder at a quarter and the sense divider at half its resistance cut the fine DAC's and replica's share of the random-jitter estimate at ss, 125 C from 49.2 to 20.1 ps in reduced swing and from 24.3 to 11.8 ps in fallback (whole estimate 102.1 and 101.2 ps at KP = 4, sc_bias then setting it), made the fine step faster (1.82 ns to 63 % at ss in place of 2.05 ns), and met every range and overlap row at tt, ss, 125 C and ff, -40 C. With pref held, pbias fell only from 44.9 to 30.8 nV/rtHz at 1 MHz in reduced swing, because the fine DAC's mirror puts 18.6 nV/rtHz on it through the fine path (about 1.8 V/V). In the loop bench the closed transistor cycles at ss, 125 C left -1.06 LSB of offset against the 1.0 LSB bound, so that run did not pass (locked 0), and step_agreement rose to 24.43 % at tt (16.47 before); tt in both modes and ff, -40 C locked (step_agreement 7.46 % in fallback and 52.83 % at ff, spur -43.82 dBc at ff). Cause: the offset left at ss comes from the placement of the closed run, whose passes in hold put the whole deck +0.11 LSB from the target; the trial moved the whole deck's drift over the closed cycles, which was not looked into. Fix: none yet; the sheet stays as it was. Run: scratch .noise decks of the bias chain with pref held, ``make jitter`` and ``signoff sim signoff/mahtix.toml dco`` at tt, ss, 125 C and ff, -40 C, and the loop bench at tt in both modes, ss, 125 C and ff, -40 C outside signoff, all on the trial's commit 03619da (schematic).
 
+The bands of reduced swing at ss, 125 C do not overlap at the searched trim code
+   Symptom: with the dco bench at the code that the sequencer's trim search picks (5 at ss, 125 C in reduced swing, from the comparator's answers 0000011111111111), reduced swing read 1.999 to 5.443 GHz with a 3 MHz gap between bands 2 and 3 (overlap -1.61 % against 20 %), and the model bench, with each band straight between its measured fine ends, did not lock from reset at N = 13 within 12 us nor relock after the NDIV write from 16 to 13. Band search picked band 14 (3.131 to 3.270 GHz), which needs fine 879 for 3.25 GHz, and acquisition hunted between bands 14 and 13 until the 1536-cycle limit sent it back to band search. At trim 8, the code at which the benches had run, the same oscillator read 36.3 % of overlap. Cause: at the swing that the trim sets, pbias sits at 0.12 V at fine 0 and 0.10 V at fine 1023, at the bottom of the single-stage amplifier's range, so the replica's error grows with the fine code (sense 12.9 to 20.5 mV below target in the replica's operating-point deck) and the DAC's extra current raises the swing instead of shortening the delay. Band 5's fine span is 4.3 %, about the band step. Fix: none in the design yet (next entry). The benches now run at the searched code and the model uses each band's two ends, so ``overlap_rs``, ``lock_time_rs`` and ``relock_rs`` are listed in ``signoff/pending``. Run: the dco bench and the model bench at ss on the schematic, commits 4026453 and 0ce2021, outside signoff.
+
+A second amplifier stage holds the swing but stops the ring at the loop deck's start
+   Symptom: a trial replica_bias with a second stage (two stacked 32-fin NMOS and a 120 uA PMOS source on pbias, 250 fF and 2.5 kohm of Miller compensation, the source's gate filtered over 20 ns) and 128-fin loads in the cells held the replica's swing within 1.6 mV from fine 0 to fine 1023 at all nine points in both modes, with sense within 2.7 mV of target and pbias between 0.195 and 0.441 V, and the search picked code 8 or 9 everywhere. The dco bench met every range and overlap row at tt, ss, 125 C, ff, -40 C and ff, 125 C (reduced swing 1.949 to 5.631 GHz and 61.1 % of overlap at ss, 125 C, 0.457 MHz a code), and the fine step at ss, 125 C settled with a 2.38 ns pole after 1.61 ns. But the loop bench at ss, 125 C failed, because the ring's record over a divider period spanned 3.01 periods, and at tt the divider landed 311 ps from its aim. Cause: every run of the whole deck starts from initial conditions, and the devices' internal nodes, which take no initial condition, start at zero. At that first step rep fell to 0.06 V and the fallback line rose to 0.56 V for about 30 ps, which kicked pbias from 0.212 to 0.41 V. The second stage then pulled pbias down to 0.178 V within 0.25 ns and back over about 5 ns, and with the loads that strong the ring decayed to its balanced point and restarted 4.5 ns later. The single-stage amplifier answers the same start without stopping the ring. Fix: none kept. The trial is attempt 1 against ``overlap_rs``. An output stage whose current is bounded, such as a current-mirror amplifier with a rail-to-rail output, keeps the range without the fast pull-down. Run: the replica's operating-point and step decks at all nine points, the dco bench at the four points, the loop bench at tt in both modes, ss and ff (stopped once ss had failed and tt had missed its aim), and its start and ring decks at ss rerun with the bias lines saved, all on the trial's commit e1381e4 on the schematic.
+
 Fine DAC and capacitor bank
 ---------------------------
 
