@@ -92,7 +92,7 @@ The logic is placed and routed by the kit's OpenROAD flow (``doc/flow.rst``). In
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit e62564a. In each mode the bias first settles in the deck without the ring until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit e62564a. In each mode the bias first settles in the deck without the ring at the logic's reset codes (band 16, fine 512, trim 8) until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The swing comparator's answers over trim codes 15 to 0, taken as in the loop bench, give the code that the sequencer's search picks, and every later run of the mode is made at that code. A failed search fails the bench. The bias settles again at that code at band 31, fine 0, and the ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ Quadrature and carries under mismatch
 
 The dco_mismatch bench (``python3 benches/dco_mismatch.py``) measures the I to Q spacing and the fine DAC's carries on the schematic under the threshold mismatch of the specification. Every transistor of sc_bias, the fine DAC, the replica, the swing comparator, ref_buf, the output buffer, and each stage's delay cell, bank and converter takes a ``delvtrand`` drawn with numpy from seeds 1 to 30 (sigma 10 mV over the square root of its fins). Each stage has its own copy of its blocks, so that the four converters do not share one draw.
 
-In each mode the bench first finds the code nearest 4.0 GHz on the nominal circuit at the corner, with the trim code at 8 as in the dco bench. The bias settles without the ring, bands are probed at fine 512 until two neighbours bracket 4.0 GHz, and the fine gain towards the target gives the fine code. The nominal ring then runs for one reference period from its own settled bias at that code. Every seed starts the whole oscillator deck from that nominal state and is measured over 1 to 2.5 ns, before the bias chain moves (its time constants are 27 to 46 ns). The bias chain's mismatch moves the frequency but not the spacing: at tt, seed 4 with only the bias chain drawn ran at 4.028 GHz where the nominal ring ran at 4.003 GHz, with the spacing within 0.02 ps of nominal. The spacing error is the mean delay from each clk_i edge to the next clk_q edge less a quarter of the mean period, for rising and for falling edges alike, and a seed's error is the larger of the two in size.
+In each mode the bench first finds the code nearest 4.0 GHz on the nominal circuit at the corner, with the trim code at 8, the logic's reset code. The bias settles without the ring, bands are probed at fine 512 until two neighbours bracket 4.0 GHz, and the fine gain towards the target gives the fine code. The nominal ring then runs for one reference period from its own settled bias at that code. Every seed starts the whole oscillator deck from that nominal state and is measured over 1 to 2.5 ns, before the bias chain moves (its time constants are 27 to 46 ns). The bias chain's mismatch moves the frequency but not the spacing: at tt, seed 4 with only the bias chain drawn ran at 4.028 GHz where the nominal ring ran at 4.003 GHz, with the spacing within 0.02 ps of nominal. The spacing error is the mean delay from each clk_i edge to the next clk_q edge less a quarter of the mean period, for rising and for falling edges alike, and a seed's error is the larger of the two in size.
 
 The carries come from operating points of the fine DAC with its lines at each code and pref held at its settled level in reduced swing. The error of carry k is the step of the nbias diode's current from code 64k - 1 to 64k, against the seed's own mean LSB over full scale, less one LSB.
 
@@ -411,16 +411,16 @@ Lock from reset
 The model bench (``python3 benches/model.py``) runs the logic from reset as it is used, with its sequencer doing the trim, the band search and the acquisition, around an oscillator, a divider and a comparator fitted to the transistors at the corner. It measures the blocks first:
 
 * In each mode the bias settles at the reset codes in the deck without the ring, as in the dco bench. Fallback settles from the reduced-swing bias, and the measurements below then run for both modes side by side.
-* The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows. This run goes beside the band run below, since both start from the settled bias.
-* The ring joins from the settled bias and steps through all 32 bands at fine 512 in one run, each band's frequency taken over two periods after one whole period at the new code.
-* At the band nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. Where the jitter budget runs (ss), the settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the budget. At tt and ff nothing reads the hold after the step back, so the run ends at the step back.
+* The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows, and the sequencer's search over that table gives the trim code of every later run in the mode. The bias then settles at that code.
+* The ring joins from the settled bias at the reset codes and steps through all 32 bands at fine 1023, jumps once to fine 0 at band 31 and steps back through all 32 bands, in one run. Each fine jump is held 7 ns before the next measurement, and each band's frequency is taken over two periods after one whole period at the new code.
+* At the band whose two ends have their middle nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. Where the jitter budget runs (ss), the settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the budget. At tt and ff nothing reads the hold after the step back, so the run ends at the step back.
 * The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz, beside the oscillator's runs.
 
-The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold both band tables, the fine gain of each mode and the logic's fallback line, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. The lock time is taken at the last assertion of lock that holds to 12 us from the release of reset, and every loss of lock is printed, so a loop that locks, loses lock and locks again counts from its second lock. A run passes in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. The six lock runs and the two relock runs below go four at a time, the relock runs first. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
+The loop deck (``benches/model.sp``) drives the Verilog-A oscillator ``mahtix_vco`` from behavioural sources that hold each mode's 32 bands at fine 0 and fine 1023 and the logic's fallback line, with the frequency straight in the fine code between each band's two ends, and a second source answers the logic's trim code from the comparator tables. The divider's ratio follows the logic's NDIV lines, and its duty is interpolated from the measured duties. Between writes the register port reads STATUS, and the bench prints the sequencer's course over each run: every state entered, the bands it passed, and the longest run of equal decisions over the last 64 cycles of each acquisition. The reference samples the divider in a behavioural flip-flop. NDIV is written through the register port at the third reference edge, the first that the registers take after the release of reset, and the run goes on to 12 us from the release of reset. The lock time is taken at the last assertion of lock that holds to 12 us from the release of reset, and every loss of lock is printed, so a loop that locks, loses lock and locks again counts from its second lock. A run passes in the mode of its row. A run that does not lock counts as 12 us, which fails both rows. The six lock runs and the two relock runs below go four at a time, the relock runs first. For ``lock_fb_us`` the comparator never answers 1 at 200 mV, so that the first trim fails, and it follows the fallback table once the logic sets fallback.
 
 Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 through the register port 8 us after reset. The write must find the sequencer locked and send it to band search, and the loop must lock again within 8 us of the write, the time that the specification allows from reset, and hold lock to the run's end (``relock_rs_n16_n13_us``, ``relock_fb_n16_n13_us``, judged by the project's rows ``relock_rs`` and ``relock_fb`` at 8 us). A mode that does not relock prints no figure, so its row fails. The bench also prints the lowest and highest divider duty over N = 13, 16 and 19 (``divider_duty_min_pct``, ``divider_duty_max_pct``).
 
-The jitter budget (``benches/jitter.py``) runs at ss, the corner of the jitter rows, and not at tt or ff. In each mode it starts as soon as the bands are measured, at the band nearest 4.0 GHz and fine 512, and runs beside the fine step and then the lock runs. Its bias settles from the bias that this bench settled in that mode, in one run of 200 ns where the budget on its own settles for 400 ns from power-up and then in runs of 200 ns. Its estimate takes the settled fine gain, dead time and time constant fitted here in place of its own fine step. Both modes run side by side, and in each the pref step runs beside the other runs after the ring transient. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report.
+The jitter budget (``benches/jitter.py``) runs at ss, the corner of the jitter rows, and not at tt or ff. In each mode it starts as soon as the bands are measured, at the band nearest 4.0 GHz, fine 512 and the searched trim code, and runs beside the fine step and then the lock runs. Its bias settles from the bias that this bench settled in that mode, in one run of 200 ns where the budget on its own settles for 400 ns from power-up and then in runs of 200 ns. Its estimate takes the settled fine gain, dead time and time constant fitted here in place of its own fine step. Both modes run side by side, and in each the pref step runs beside the other runs after the ring transient. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report.
 
 The table below comes from the model bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
