@@ -108,7 +108,8 @@ def schedule(expected, ratio, first, last):
 
 def sweep(folder, at, mode, presets):
     """Search one mode's trim code, settle its bias there, probe the bands and measure the span in one
-    run. Returns the bias at the reset codes that the search started from, and the figures of the mode."""
+    run. Returns the bias at the reset codes that the search started from, and the figures of the mode,
+    or None where the search fails."""
     at = at.replace(fallback=mode)
     tag = MODES[mode]
 
@@ -116,9 +117,12 @@ def sweep(folder, at, mode, presets):
     print(f"{tag}: settling the bias at band {trim.RESET_BAND}, fine {trim.RESET_FINE}, trim 8 at {at}", flush=True)
     reset = settle(folder, at, presets, (trim.RESET_BAND, trim.RESET_FINE, 8))
     trim_code, passed, _, _ = trim.searched(folder, at, bias=reset)
+    # A failed search leaves the logic in cal_fail with no swing set, so the mode prints no figure and its
+    # rows fail
     if not passed:
-        raise measure.MeasureError(f"{tag}: the trim search failed at code {trim_code}, so no swing is set in this "
-                                   f"mode")
+        print(f"{tag}: the trim search failed at code {trim_code}, so no swing is set in this mode and none of its "
+              f"figures is printed", flush=True)
+        return reset, None
 
     # Sweep at the searched code
     print(f"{tag}: settling the bias at band {BOTTOM}, fine 0, trim {trim_code}", flush=True)
@@ -196,7 +200,9 @@ def main():
     for mode in MODES:
         bias, results[mode] = sweep(args.runs, at, mode, bias)
     for mode, figures in results.items():
-        report(MODES[mode], figures)
+        print(f"{MODES[mode]}_trim_passed = {int(figures is not None)}")
+        if figures is not None:
+            report(MODES[mode], figures)
     print(f"cpu_s = {spice.Simulation.cpu_seconds:.0f}")
 
 

@@ -92,7 +92,7 @@ The logic is placed and routed by the kit's OpenROAD flow (``doc/flow.rst``). In
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit e62564a. In each mode the bias first settles in the deck without the ring at the logic's reset codes (band 16, fine 512, trim 8) until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The swing comparator's answers over trim codes 15 to 0, taken as in the loop bench, give the code that the sequencer's search picks, and every later run of the mode is made at that code. A failed search fails the bench. The bias settles again at that code at band 31, fine 0, and the ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit edba9c1. In each mode the bias first settles in the deck without the ring at the logic's reset codes (band 16, fine 512, trim 8) until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The swing comparator's answers over trim codes 15 to 0, taken as in the loop bench, give the code that the sequencer's search picks, and every later run of the mode is made at that code. A failed search fails the bench. The bias settles again at that code at band 31, fine 0, and the ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -100,28 +100,31 @@ The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benc
    * - Figure
      - Reduced swing (200 mV)
      - Fallback (400 mV)
+   * - Trim code picked by the search
+     - 9
+     - 9
    * - Lowest frequency (band 31, fine 0)
-     - 2.213 GHz
-     - 2.296 GHz
+     - 2.125 GHz
+     - 2.275 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 6.362 GHz
-     - 6.508 GHz
+     - 6.145 GHz
+     - 6.448 GHz
    * - Bands measured at both fine ends
-     - 3 to 21
+     - 2 to 20
      - 4 to 22
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 52.7 % of a band
-     - 53.3 % of a band
+     - 52.9 % of a band
+     - 53.2 % of a band
    * - Fine gain, at the band centred nearest 4.0 GHz
-     - 0.362 MHz per LSB
-     - 0.346 MHz per LSB
+     - 0.364 MHz per LSB
+     - 0.342 MHz per LSB
    * - Drift of band 8, fine 0, over the run
-     - -0.08 %
-     - -0.01 %
+     - -0.06 %
+     - +0.01 %
 
-The run took 505 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
+The run took 1031 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
-In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes. The tightest figures were the top of reduced swing at ss, 125 C (5.110 GHz, 36.3 % of overlap, fallback 5.311 GHz and 45.9 %) and the bottom of fallback at ff, 125 C (2.990 GHz). Each point took 445 to 672 s of one core.
+In the same signoff run the dco bench covered 3.25 to 4.75 GHz at eight of the nine points in both modes. At ss, 125 C the search picks trim 5 in reduced swing, and there the fine span of a band is about the band step, so the overlap reads -1.61 % (1.999 to 5.443 GHz, a 3 MHz gap between bands 2 and 3 at 4.83 GHz), against 46.4 % at ss, 25 C, the next lowest. At ff, 125 C no trim code reaches the fallback target, so the search fails in fallback there and that point printed no figure (``doc/failures.rst``). The least fallback overlap elsewhere was 44.3 % at ss, -40 C, and the highest fallback bottom 2.644 GHz at ff, 25 C. Each point took 1012 to 1387 s of one core, of which the comparator's two tables took 380 to 590 s.
 
 At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes, outside signoff on commit 1aae45a (``make crossings``, ``doc/crossings.rst``).
 

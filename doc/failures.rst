@@ -135,8 +135,14 @@ A quieter replica leaves the loop 1.06 LSB off at ss, 125 C
 The bands of reduced swing at ss, 125 C do not overlap at the searched trim code
    Symptom: with the dco bench at the code that the sequencer's trim search picks (5 at ss, 125 C in reduced swing, from the comparator's answers 0000011111111111), reduced swing read 1.999 to 5.443 GHz with a 3 MHz gap between bands 2 and 3 (overlap -1.61 % against 20 %), and the model bench, with each band straight between its measured fine ends, did not lock from reset at N = 13 within 12 us nor relock after the NDIV write from 16 to 13. Band search picked band 14 (3.131 to 3.270 GHz), which needs fine 879 for 3.25 GHz, and acquisition hunted between bands 14 and 13 until the 1536-cycle limit sent it back to band search. At trim 8, the code at which the benches had run, the same oscillator read 36.3 % of overlap. Cause: at the swing that the trim sets, pbias sits at 0.12 V at fine 0 and 0.10 V at fine 1023, at the bottom of the single-stage amplifier's range, so the replica's error grows with the fine code (sense 12.9 to 20.5 mV below target in the replica's operating-point deck) and the DAC's extra current raises the swing instead of shortening the delay. Band 5's fine span is 4.3 %, about the band step. Fix: none in the design yet (next entry). The benches now run at the searched code and the model uses each band's two ends, so ``overlap_rs``, ``lock_time_rs`` and ``relock_rs`` are listed in ``signoff/pending``. Run: the dco bench and the model bench at ss on the schematic, commits 4026453 and 0ce2021, outside signoff.
 
+No trim code sets the fallback swing at ff, 125 C
+   Symptom: in the clean-clone signoff run of commit edba9c1 the dco bench at ff, 125 C read the swing comparator's answers 0000000000000000 in fallback, so the search failed at code 15 and the bench stopped without printing the figures of either mode. Cause: in fallback at ff, 125 C the replica amplifier sits at the top of its range. At trim 15 pbias stops at 0.400 V with sense 39.6 mV above target, and the replica's swing reaches 401.6 mV against the comparator's 416.3 mV (the replica's operating-point deck with nbias at 0.3367 V). The logic would set cal_fail there after a failed reduced-swing trim. At trim 8, where the bench had run, no search was made. Fix: none in the circuit yet. The dco bench now prints no figure for a mode whose search fails and goes on with the other, so ``range_fb_low``, ``range_fb_high`` and ``overlap_fb`` are listed in ``signoff/pending``. Attempt 2 in the entries below trims there at code 10. Run: the dco bench at ff, 125 C in that signoff run and on the commit that follows it, and the replica's operating-point deck, schematic.
+
 A second amplifier stage holds the swing but stops the ring at the loop deck's start
    Symptom: a trial replica_bias with a second stage (two stacked 32-fin NMOS and a 120 uA PMOS source on pbias, 250 fF and 2.5 kohm of Miller compensation, the source's gate filtered over 20 ns) and 128-fin loads in the cells held the replica's swing within 1.6 mV from fine 0 to fine 1023 at all nine points in both modes, with sense within 2.7 mV of target and pbias between 0.195 and 0.441 V, and the search picked code 8 or 9 everywhere. The dco bench met every range and overlap row at tt, ss, 125 C, ff, -40 C and ff, 125 C (reduced swing 1.949 to 5.631 GHz and 61.1 % of overlap at ss, 125 C, 0.457 MHz a code), and the fine step at ss, 125 C settled with a 2.38 ns pole after 1.61 ns. But the loop bench at ss, 125 C failed, because the ring's record over a divider period spanned 3.01 periods, and at tt the divider landed 311 ps from its aim. Cause: every run of the whole deck starts from initial conditions, and the devices' internal nodes, which take no initial condition, start at zero. At that first step rep fell to 0.06 V and the fallback line rose to 0.56 V for about 30 ps, which kicked pbias from 0.212 to 0.41 V. The second stage then pulled pbias down to 0.178 V within 0.25 ns and back over about 5 ns, and with the loads that strong the ring decayed to its balanced point and restarted 4.5 ns later. The single-stage amplifier answers the same start without stopping the ring. Fix: none kept. The trial is attempt 1 against ``overlap_rs``. An output stage whose current is bounded, such as a current-mirror amplifier with a rail-to-rail output, keeps the range without the fast pull-down. Run: the replica's operating-point and step decks at all nine points, the dco bench at the four points, the loop bench at tt in both modes, ss and ff (stopped once ss had failed and tt had missed its aim), and its start and ring decks at ss rerun with the bias lines saved, all on the trial's commit e1381e4 on the schematic.
+
+A current-mirror replica amplifier holds the swing and keeps the ring at the loop deck's start
+   Symptom: a trial replica_bias with the single-stage amplifier turned into a current-mirror amplifier and 128-fin loads in the cells met every row that it was run against, but it has not been through every bench. N13's drain goes to a stacked NMOS diode (N29, N30, 8 fins each, as N14 and N16), a stacked copy (N31, N32) feeds a stacked pmos_lvt diode (N33, N34, 4 fins each), and its stacked copy (N35, N36) sources the output while N15 and N17 sink it, so pbias reaches within about 0.15 V of vdd and the output current stays within the tail's. C3, R13 and C20 stay as the dominant pole, and N1 grows to 32 fins. In the replica's operating-point deck sense stayed within 2.7 mV of target in reduced swing at ss, 125 C and ff, 125 C, with the swing moving 2.7 mV from fine 0 to fine 1023 at ss, 125 C, and the step deck read 1.99 ns to 63 % at ss, 125 C and 12 % of overshoot at ff, -40 C (2.04 ns and 5.6 % for the single stage at trim 8). The dco bench read 1.9555 to 5.6297 GHz with 58.11 % of overlap in reduced swing (trim 8) and 1.9122 to 5.5094 GHz with 53.21 % in fallback (trim 9) at ss, 125 C, and 2.4668 to 7.1003 GHz with 68.90 % and 2.6939 to 7.5567 GHz with 67.87 % at ff, 125 C. The ring kept running through the whole deck's start, and the loop bench locked at ss, 125 C (offset 0.159 LSB, step_agreement 9.39 %, spur -56.95 dBc, 3.768 mW) and at tt in reduced swing (0.195 LSB, 8.14 %, -52.14 dBc, 3.887 mW). Cause of the earlier trial's failure: its second stage, not the wider range. Fix: not yet in the design, because the loop bench at ff, -40 C and in fallback at tt, the model bench, the dco bench at the other points and the mismatch and dac benches were not run on it before the sign-off of this design had to start. It is attempt 2 against ``overlap_rs``. Run: the replica's decks, the dco bench at ss, 125 C and ff, 125 C and the loop bench at tt and ss in reduced swing on the schematic, outside signoff, on the trial's commit 41f83ff.
 
 Fine DAC and capacitor bank
 ---------------------------

@@ -102,7 +102,27 @@ def test_sweep_runs_at_the_searched_code_from_the_reset_bias(monkeypatch):
     assert probed == [5]
 
 
-def test_a_failed_trim_search_fails_the_mode(monkeypatch):
-    settled, probed, message = searched_sweep(monkeypatch, 15, False)
-    assert "rs: the trim search failed at code 15" in message
-    assert settled == [(None, (16, 512, 8))] and probed == []
+def test_a_failed_trim_search_leaves_the_mode_without_figures(monkeypatch, capsys):
+    bench = dco_bench()
+    settled = []
+    monkeypatch.setattr(bench, "settle", lambda folder, at, presets, codes: settled.append(codes) or {"reset": 1})
+    monkeypatch.setattr(bench.trim, "searched", lambda folder, at, bias: (15, False, bias, []))
+    monkeypatch.setattr(bench, "probe", lambda *args: pytest.fail("a failed search must not probe the bands"))
+    reset, figures = bench.sweep("dco", spice.corner("tt"), 1, None)
+    assert figures is None and reset == {"reset": 1}
+    assert settled == [(16, 512, 8)]
+    assert "fb: the trim search failed at code 15" in capsys.readouterr().out
+
+
+def test_main_prints_only_the_modes_whose_search_passed(monkeypatch, capsys):
+    bench = dco_bench()
+    figures = {"ranges": [(4.9e9, 5.3e9), (4.5e9, 4.95e9), (3.9e9, 4.6e9), (3.2e9, 4.0e9), (2.9e9, 3.3e9)],
+               "first": 0, "lowest": 2.9e9, "highest": 5.3e9, "trim": 9}
+    results = iter([({}, figures), ({}, None)])
+    monkeypatch.setattr(bench, "sweep", lambda folder, at, mode, presets: next(results))
+    monkeypatch.setattr(bench.sys, "argv", ["dco.py", "--corner", "tt"])
+    bench.main()
+    printed = capsys.readouterr().out
+    assert "rs_trim_passed = 1" in printed and "fb_trim_passed = 0" in printed
+    assert "rs_fmin_ghz = 2.9000" in printed and "rs_trim_code = 9" in printed
+    assert "fb_fmin_ghz" not in printed and "fb_overlap_pct" not in printed
