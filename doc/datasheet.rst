@@ -425,7 +425,7 @@ Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 
 
 The jitter budget (``benches/jitter.py``) runs at ss, the corner of the jitter rows, and not at tt or ff. In each mode it starts as soon as the bands are measured, at the band nearest 4.0 GHz, fine 512 and the searched trim code, and runs beside the fine step and then the lock runs. Its bias settles from the bias that this bench settled in that mode, in one run of 200 ns where the budget on its own settles for 400 ns from power-up and then in runs of 200 ns. Its estimate takes the settled fine gain, dead time and time constant fitted here in place of its own fine step. Both modes run side by side, and in each the pref step runs beside the other runs after the ring transient. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report.
 
-The table below comes from the model bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
+The table below comes from the model bench in the clean-clone ``signoff run`` of commit edba9c1 (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -438,40 +438,44 @@ The table below comes from the model bench in the clean-clone ``signoff run`` of
      - 0000000001111111, 0000000001111111
      - 0000011111111111, 0000000111111111
      - 0000000001111111, 0000000000111111
+   * - Searched trim code, reduced swing and fallback
+     - 9, 9
+     - 5, 7
+     - 9, 10
    * - Band nearest 4.0 GHz, reduced swing and fallback
-     - 11, 12
-     - 5, 6
-     - 17, 17
-   * - Fine gain settled, reduced swing and fallback
-     - 0.3589, 0.3470 MHz
-     - 0.2772, 0.3207 MHz
-     - 0.3394, 0.3784 MHz
+     - 10, 12
+     - 8, 7
+     - 15, 16
+   * - Fine gain over the step, reduced swing and fallback
+     - 0.3639, 0.3431 MHz
+     - 0.1615, 0.3187 MHz
+     - 0.3370, 0.3777 MHz
    * - Divider duty at N = 13, 16, 19, and delay
      - 46.3, 50.1, 52.7 %, 140.6 ps
      - 46.4, 50.2, 52.8 %, 146.5 ps
      - 46.3, 50.1, 52.7 %, 137.0 ps
    * - Lock from reset, reduced swing, N = 13, 16, 19
-     - 3.573, 3.853, 3.713 us
-     - 4.417, 4.913, 4.057 us
-     - 4.501, 4.269, 3.513 us
+     - 4.385, 3.545, 4.509 us
+     - no lock within 12 us, 6.205, 4.713 us
+     - 3.761, 4.337, 4.117 us
    * - Lock from reset after a failed trim, fallback, N = 13, 16, 19
-     - 4.201, 4.977, 5.661 us
-     - 5.053, 5.569, 4.949 us
-     - 4.805, 4.621, 5.349 us
+     - 4.489, 4.801, 5.037 us
+     - 5.537, 5.033, 5.209 us
+     - 4.221, 5.473, 5.157 us
    * - Relock after NDIV 16 to 13, reduced swing and fallback
-     - 3.104, 3.040 us
-     - 3.708, 3.432 us
-     - 3.652, 2.652 us
+     - 3.608, 2.980 us
+     - no relock within 8 us, 3.944 us
+     - 4.356, 2.716 us
    * - Power of the oscillator deck at 4.0 GHz, reduced swing and fallback, ratio
-     - 3.832, 5.653 mW, 67.8 %
-     - 3.635, 5.368 mW, 67.7 %
-     - 3.673, 5.365 mW, 68.5 %
+     - 3.840, 5.719 mW, 67.1 %
+     - 3.805, 5.578 mW, 68.2 %
+     - 3.661, 5.344 mW, 68.5 %
    * - Random jitter at KP = 4, reduced swing and fallback (estimate from every block's device noise)
      - not run
-     - 153.9, 108.8 ps
+     - 105.0, 109.8 ps
      - not run
 
-Every run from reset locks in both modes at every corner. Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step, and at ss, 125 C in reduced swing these runs reach 8 to 9 decisions. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8 (``doc/failures.rst``). The bench took 1728 s of CPU at tt, 1891 s at ff and 2595 s at ss with the jitter budget, against the 6 minutes planned, With its runs side by side it took 13 minutes of wall time at tt and 19 at ss outside signoff, with other benches on the machine (commit ffe5c41 at tt, and at ss on the logic of this change).
+Every run from reset locks in both modes at tt and ff, -40 C, and in fallback at ss, 125 C. In reduced swing at ss, 125 C the searched trim code 5 leaves the slow bands with fine spans of about the band step, so at N = 13 band search picks band 14, which needs fine 879 of 1023 for 3.25 GHz, and acquisition hunts between bands 14 and 13 until its 1536-cycle limit sends it back to band search, which picks band 14 again. The relock to N = 13 fails the same way (``doc/failures.rst``). Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8. The bench took 2075 s of CPU at tt, 2641 s at ff and 3069 s at ss with the jitter budget, against the 6 minutes planned, and 28, 39 and 36 minutes of wall time in that signoff run.
 
 Jitter budget
 -------------
