@@ -647,6 +647,8 @@ CI (``.ci/run``) installs the packages it uses, builds everything from source, r
 
 ``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
 
+The clean-clone ``.ci/run`` of commit edba9c1 (empty HOME, 8 cores, with up to four other benches beside it at the lowest priority for its first 35 minutes) took 98 minutes for the sign-off's spec runs (5890 s) and ended with the spec in error. The dco bench at ff, 125 C stopped at the failed fallback trim search without printing reduced swing's figures, which the bench now prints. Of the other rows, 17 of 31 passed and the unmet ones printed their pending reasons. The dco points took 1012 to 1387 s of one core each against 445 to 672 s before the trim search, the model runs 28 to 39 minutes of wall time, and the loop runs started 23 minutes in. The run before it is kept below for its table.
+
 The clean-clone ``.ci/run`` of commit 0a0f87f (empty HOME, 8 cores, nothing else running) took 5119 s, of which the sign-off took 83.9 minutes, and 27945 s of CPU. It printed this table:
 
 ::
