@@ -99,10 +99,7 @@ def schedule(expected, ratio, first, last):
     codes += [(BOTTOM, 0)] + [(band, 0) for band in reversed(span) if band not in (BOTTOM, DRIFT_BAND)]
     codes.append((DRIFT_BAND, 0))
     steps = [Step(TOP, dco.FINE_MAX, dco.LEAD_S, measured=False)]
-    for (band, fine), previous in zip(codes, [dco.FINE_MAX] + [fine for _, fine in codes]):
-        if fine != previous:
-            steps.append(Step(band, fine, JUMP_S, measured=False))
-        steps.append(Step(band, fine, hold(band, fine)))
+    steps += dco.coded_steps(codes, dco.FINE_MAX, hold, JUMP_S)
     return steps, codes
 
 

@@ -89,10 +89,8 @@ def band_schedule():
     codes = [(band, dco.FINE_MAX) for band in range(dco.BANDS)]
     codes += [(band, 0) for band in reversed(range(dco.BANDS))]
     steps = [Step(RESET_BAND, RESET_FINE, JOIN_S, measured=False)]
-    for (band, fine), previous in zip(codes, [RESET_FINE] + [fine for _, fine in codes]):
-        if fine != previous:
-            steps.append(Step(band, fine, JUMP_S, measured=False))
-        steps.append(Step(band, fine, dco.hold_time(floor[band], 2 + dco.LEAD_PERIODS + BAND_PERIODS)))
+    steps += dco.coded_steps(codes, RESET_FINE,
+                             lambda band, fine: dco.hold_time(floor[band], 2 + dco.LEAD_PERIODS + BAND_PERIODS), JUMP_S)
 
     # End on a whole reference period, so that the next run's reference edges follow on
     total = sum(step.hold for step in steps)

@@ -253,6 +253,17 @@ def hold_time(lowest, periods=1 + LEAD_PERIODS + WINDOW_PERIODS):
     return periods / lowest
 
 
+def coded_steps(codes, fine, hold, jump):
+    """Steps that hold each (band, fine) code of codes in turn for hold(band, fine), each change of the
+    fine code from the one before (the first from fine) led by an unmeasured hold of jump."""
+    steps = []
+    for (band, code), previous in zip(codes, [fine] + [code for _, code in codes]):
+        if code != previous:
+            steps.append(Step(band, code, jump, measured=False))
+        steps.append(Step(band, code, hold(band, code)))
+    return steps
+
+
 def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS, floor=None, trim=8):
     """Hold each step's code in turn in one run from presets at one trim code, and return the frequency
     over the last `periods` periods of each measured hold, in the order of the steps (None where not
