@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {asap7/pfet.sym} 400 0 0 0 {name=N3 model=pmos_slvt nfin=96 reason="reduced swing, 128 fins collapsed the swing at ff, 125 C"}
+C {asap7/pfet.sym} 400 0 0 0 {name=N3 model=pmos_slvt nfin=128 reason="reduced swing; keeps pbias over 0.19 V at ss, 125 C, where 96 fins left the replica amplifier at its floor"}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vdd}
-C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_slvt nfin=96 reason="matches N3"}
+C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_slvt nfin=128 reason="matches N3"}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=vdd}

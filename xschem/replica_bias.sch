@@ -19,7 +19,7 @@ C {devices/iopin.sym} -200 400 0 0 {name=p11 lab=vss}
 C {devices/ipin.sym} -200 440 0 0 {name=p12 lab=nbias_fb}
 C {devices/opin.sym} -200 480 0 0 {name=p13 lab=pbias_fb}
 T {quarter-size replica cell} 0 -80 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt nfin=24 reason="quarter of a cell load"}
+C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt nfin=32 reason="quarter of a cell load"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=rep}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
@@ -172,8 +172,8 @@ C {devices/lab_pin.sym} 620 730 0 1 {name=l69 lab=amp_mirror}
 C {devices/lab_pin.sym} 580 760 0 0 {name=l70 lab=sense}
 C {devices/lab_pin.sym} 620 790 0 1 {name=l71 lab=amp_tail}
 C {devices/lab_pin.sym} 620 760 0 1 {name=l72 lab=vdd}
-C {asap7/pfet.sym} 800 760 0 0 {name=N13 model=pmos_rvt nfin=32 reason="matches N12"}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l73 lab=pbias}
+C {asap7/pfet.sym} 800 760 0 0 {name=N13 model=pmos_rvt nfin=32 reason="matches N12, its current turns through the source mirror"}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l73 lab=amp_right}
 C {devices/lab_pin.sym} 780 760 0 0 {name=l74 lab=target}
 C {devices/lab_pin.sym} 820 790 0 1 {name=l75 lab=amp_tail}
 C {devices/lab_pin.sym} 820 760 0 1 {name=l76 lab=vdd}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1020 730 0 1 {name=l77 lab=amp_mirror}
 C {devices/lab_pin.sym} 980 760 0 0 {name=l78 lab=amp_mirror}
 C {devices/lab_pin.sym} 1020 790 0 1 {name=l79 lab=mirror_left}
 C {devices/lab_pin.sym} 1020 760 0 1 {name=l80 lab=vss}
-C {asap7/nfet.sym} 1200 760 0 0 {name=N15 model=nmos_slvt nfin=8 reason="matches N14"}
+C {asap7/nfet.sym} 1200 760 0 0 {name=N15 model=nmos_slvt nfin=8 reason="matches N14, sinks N12's current from pbias"}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l81 lab=pbias}
 C {devices/lab_pin.sym} 1180 760 0 0 {name=l82 lab=amp_mirror}
 C {devices/lab_pin.sym} 1220 790 0 1 {name=l83 lab=mirror_right}
@@ -209,6 +209,47 @@ C {devices/lab_pin.sym} 2200 790 0 1 {name=l166 lab=vdd}
 C {asap7/cap.sym} 2400 760 0 0 {name=C21 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 2400 730 0 1 {name=l167 lab=pbias_zero}
 C {devices/lab_pin.sym} 2400 790 0 1 {name=l168 lab=vss}
+T {source mirror: N13's current sourced into pbias, so pbias reaches about 0.15 V from either rail} 2600 680 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 2600 760 0 0 {name=N29 model=nmos_slvt nfin=8 reason="diode for N13's current, as N14"}
+C {devices/lab_pin.sym} 2620 730 0 1 {name=l169 lab=amp_right}
+C {devices/lab_pin.sym} 2580 760 0 0 {name=l170 lab=amp_right}
+C {devices/lab_pin.sym} 2620 790 0 1 {name=l171 lab=right_mid}
+C {devices/lab_pin.sym} 2620 760 0 1 {name=l172 lab=vss}
+C {asap7/nfet.sym} 2800 760 0 0 {name=N30 model=nmos_slvt nfin=8 reason="stacked under N29, as N16"}
+C {devices/lab_pin.sym} 2820 730 0 1 {name=l173 lab=right_mid}
+C {devices/lab_pin.sym} 2780 760 0 0 {name=l174 lab=amp_right}
+C {devices/lab_pin.sym} 2820 790 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 2820 760 0 1 {name=l176 lab=vss}
+C {asap7/nfet.sym} 3000 760 0 0 {name=N31 model=nmos_slvt nfin=8 reason="copies N29 into the PMOS diode"}
+C {devices/lab_pin.sym} 3020 730 0 1 {name=l177 lab=source_mirror}
+C {devices/lab_pin.sym} 2980 760 0 0 {name=l178 lab=amp_right}
+C {devices/lab_pin.sym} 3020 790 0 1 {name=l179 lab=copy_mid}
+C {devices/lab_pin.sym} 3020 760 0 1 {name=l180 lab=vss}
+C {asap7/nfet.sym} 3200 760 0 0 {name=N32 model=nmos_slvt nfin=8 reason="matches N30"}
+C {devices/lab_pin.sym} 3220 730 0 1 {name=l181 lab=copy_mid}
+C {devices/lab_pin.sym} 3180 760 0 0 {name=l182 lab=amp_right}
+C {devices/lab_pin.sym} 3220 790 0 1 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 3220 760 0 1 {name=l184 lab=vss}
+C {asap7/pfet.sym} 3400 760 0 0 {name=N33 model=pmos_lvt nfin=4 reason="diode of the source mirror, as N10 at the amplifier's 30 uA"}
+C {devices/lab_pin.sym} 3420 730 0 1 {name=l185 lab=source_mid}
+C {devices/lab_pin.sym} 3380 760 0 0 {name=l186 lab=source_mirror}
+C {devices/lab_pin.sym} 3420 790 0 1 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 3420 760 0 1 {name=l188 lab=vdd}
+C {asap7/pfet.sym} 3600 760 0 0 {name=N34 model=pmos_lvt nfin=4 reason="stacked under N33, so the copy holds its ratio as pbias rises"}
+C {devices/lab_pin.sym} 3620 730 0 1 {name=l189 lab=source_mirror}
+C {devices/lab_pin.sym} 3580 760 0 0 {name=l190 lab=source_mirror}
+C {devices/lab_pin.sym} 3620 790 0 1 {name=l191 lab=source_mid}
+C {devices/lab_pin.sym} 3620 760 0 1 {name=l192 lab=vdd}
+C {asap7/pfet.sym} 3800 760 0 0 {name=N35 model=pmos_lvt nfin=4 reason="copies N33, sources N13's current into pbias"}
+C {devices/lab_pin.sym} 3820 730 0 1 {name=l193 lab=out_mid}
+C {devices/lab_pin.sym} 3780 760 0 0 {name=l194 lab=source_mirror}
+C {devices/lab_pin.sym} 3820 790 0 1 {name=l195 lab=vdd}
+C {devices/lab_pin.sym} 3820 760 0 1 {name=l196 lab=vdd}
+C {asap7/pfet.sym} 4000 760 0 0 {name=N36 model=pmos_lvt nfin=4 reason="matches N34; with N15 and N17 bounds pbias's current by the tail's"}
+C {devices/lab_pin.sym} 4020 730 0 1 {name=l197 lab=pbias}
+C {devices/lab_pin.sym} 3980 760 0 0 {name=l198 lab=source_mirror}
+C {devices/lab_pin.sym} 4020 790 0 1 {name=l199 lab=out_mid}
+C {devices/lab_pin.sym} 4020 760 0 1 {name=l200 lab=vdd}
 T {wire load} 0 880 0 0 0.3 0.3 {}
 C {asap7/cap.sym} 0 960 0 0 {name=C4 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l87 lab=replica_tail}
@@ -249,3 +290,21 @@ C {devices/lab_pin.sym} 600 1150 0 1 {name=l118 lab=vss}
 C {asap7/cap.sym} 800 1120 0 0 {name=C16 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 800 1090 0 1 {name=l119 lab=mirror_right}
 C {devices/lab_pin.sym} 800 1150 0 1 {name=l120 lab=vss}
+C {asap7/cap.sym} 1000 1120 0 0 {name=C22 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 1000 1090 0 1 {name=l201 lab=amp_right}
+C {devices/lab_pin.sym} 1000 1150 0 1 {name=l202 lab=vss}
+C {asap7/cap.sym} 1200 1120 0 0 {name=C23 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 1200 1090 0 1 {name=l203 lab=right_mid}
+C {devices/lab_pin.sym} 1200 1150 0 1 {name=l204 lab=vss}
+C {asap7/cap.sym} 1400 1120 0 0 {name=C24 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 1400 1090 0 1 {name=l205 lab=copy_mid}
+C {devices/lab_pin.sym} 1400 1150 0 1 {name=l206 lab=vss}
+C {asap7/cap.sym} 1600 1120 0 0 {name=C25 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 1600 1090 0 1 {name=l207 lab=source_mirror}
+C {devices/lab_pin.sym} 1600 1150 0 1 {name=l208 lab=vss}
+C {asap7/cap.sym} 1800 1120 0 0 {name=C26 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 1800 1090 0 1 {name=l209 lab=source_mid}
+C {devices/lab_pin.sym} 1800 1150 0 1 {name=l210 lab=vss}
+C {asap7/cap.sym} 2000 1120 0 0 {name=C27 value="\{cwire\}" reason="wire load"}
+C {devices/lab_pin.sym} 2000 1090 0 1 {name=l211 lab=out_mid}
+C {devices/lab_pin.sym} 2000 1150 0 1 {name=l212 lab=vss}
