@@ -97,6 +97,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/asap7/*.sym) xschem/xsc
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+	@! awk '/^\+/ && comment { found = 1 } { comment = / \$$ / } END { exit !found }' $@ \
+		|| { echo "netlist of $* wraps a device's reason onto a continuation line: shorten it"; rm -f $@; exit 1; }
 
 # Convert the kit's standard cells for ngspice
 $(BUILD)/netlist/kitcells.spice: tools/kitcells.py

@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {asap7/pfet.sym} 400 0 0 0 {name=N3 model=pmos_slvt nfin=128 reason="reduced swing; keeps pbias over 0.19 V at ss, 125 C, where 96 fins left the replica amplifier at its floor"}
+C {asap7/pfet.sym} 400 0 0 0 {name=N3 model=pmos_slvt nfin=128 reason="keeps pbias off the replica amplifier's floor at ss, 125 C"}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=vdd}

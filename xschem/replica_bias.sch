@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 3820 730 0 1 {name=l193 lab=out_mid}
 C {devices/lab_pin.sym} 3780 760 0 0 {name=l194 lab=source_mirror}
 C {devices/lab_pin.sym} 3820 790 0 1 {name=l195 lab=vdd}
 C {devices/lab_pin.sym} 3820 760 0 1 {name=l196 lab=vdd}
-C {asap7/pfet.sym} 4000 760 0 0 {name=N36 model=pmos_lvt nfin=4 reason="matches N34; with N15 and N17 bounds pbias's current by the tail's"}
+C {asap7/pfet.sym} 4000 760 0 0 {name=N36 model=pmos_lvt nfin=4 reason="matches N34, bounds the current into pbias by the tail's"}
 C {devices/lab_pin.sym} 4020 730 0 1 {name=l197 lab=pbias}
 C {devices/lab_pin.sym} 3980 760 0 0 {name=l198 lab=source_mirror}
 C {devices/lab_pin.sym} 4020 790 0 1 {name=l199 lab=out_mid}
