@@ -233,9 +233,10 @@ class Simulation:
         Every name in `measures` must be found; every vector in `save` is written to waves.txt. A run
         whose time step collapses is run again with two thirds of the step, once, or as long as the
         step stays at or above `floor`, because BSIM-CMG gates can stall Newton at a step that serves
-        elsewhere. A run that still stalls at its first time point is run once more from its initial
-        conditions (uic) at the first step: the dco bench's probe at tt, 125 C stalled so at every step
-        down to 0.67 ps and ran from its initial conditions."""
+        elsewhere. A run that still stalls is run once more from its initial conditions (uic) at the
+        first step: the dco bench's probe at tt, 125 C stalled so at its first time point at every step
+        down to 0.67 ps, and at ss, 125 C at the reference edge at 7 ns, and both ran from their initial
+        conditions."""
         if step is None:
             raise SimulationError("a run needs its stop time and time step")
         floor = 2 * step / 3 if floor is None else floor
@@ -248,12 +249,13 @@ class Simulation:
                 if "timestep too small" not in message:
                     raise
                 if 2 * step / 3 < floor * (1 - 1e-9):
-                    # A run that stalls at its first time point at every step has an operating point
-                    # that the transient cannot leave; it starts once more from the initial conditions
-                    if uic or "initial timepoint" not in message:
+                    # A run that stalls at every step down to the floor starts once more from the
+                    # initial conditions, where the devices' internal nodes start from zero
+                    if uic:
                         raise
+                    where = "at the first time point" if "initial timepoint" in message else "in the run"
                     uic, step = True, first
-                    print(f"{self.name}: the time step collapsed at the first time point down to the floor, "
+                    print(f"{self.name}: the time step collapsed {where} down to the floor, "
                           f"running again from the initial conditions at {step:.3g} s", flush=True)
                     continue
                 step = 2 * step / 3

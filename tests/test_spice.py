@@ -152,14 +152,16 @@ def test_a_collapsed_step_is_retried_once_at_two_thirds(monkeypatch, tmp_path):
     simulation, tried = stalling(monkeypatch, tmp_path)
     with pytest.raises(spice.SimulationError):
         simulation.run("", stop=1e-9, step=1.5e-12)
-    assert tried == pytest.approx([1.5e-12, 1.0e-12])
+    assert tried[:2] == pytest.approx([1.5e-12, 1.0e-12])
+    assert tried[2:] == [(1.5e-12, True), (1.0e-12, True)]
 
 
 def test_a_collapsed_step_steps_down_to_its_floor(monkeypatch, tmp_path):
     simulation, tried = stalling(monkeypatch, tmp_path)
     with pytest.raises(spice.SimulationError):
         simulation.run("", stop=1e-9, step=3e-12, floor=1.3e-12)
-    assert tried == pytest.approx([3e-12, 2e-12, 4e-12 / 3])
+    assert tried[:3] == pytest.approx([3e-12, 2e-12, 4e-12 / 3])
+    assert tried[3:] == [(3e-12, True), (2e-12, True), (pytest.approx(4e-12 / 3), True)]
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
@@ -179,11 +181,13 @@ def test_a_stall_at_the_first_time_point_runs_once_from_initial_conditions(monke
     assert len(tried) == 4 and tried[3] == (1.0e-12, True)
 
 
-def test_a_stall_later_in_the_run_is_not_run_from_initial_conditions(monkeypatch, tmp_path):
-    simulation, tried = stalling(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; trouble with node")
+def test_a_stall_later_in_the_run_runs_once_from_initial_conditions(monkeypatch, tmp_path):
+    simulation, tried = stalling(monkeypatch, tmp_path,
+                                 "doAnalyses: TRAN:  Timestep too small; time = 7.00056e-09, trouble with node")
     with pytest.raises(spice.SimulationError):
         simulation.run("", stop=1e-9, step=1.5e-12, floor=1e-12)
-    assert tried == pytest.approx([1.5e-12, 1.0e-12])
+    assert tried[:2] == pytest.approx([1.5e-12, 1.0e-12])
+    assert tried[2:] == [(1.5e-12, True), (1.0e-12, True)]
 
 
 def test_a_run_from_initial_conditions_is_not_retried_from_them(monkeypatch, tmp_path):
