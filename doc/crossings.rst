@@ -6,7 +6,7 @@ The oscillator reaches 3.25 to 4.75 GHz in each of its two modes, reduced swing 
 Running the crossings
 ---------------------
 
-Run ``make crossings``. It runs the dco bench once at each point of the first table, two points at a time at the lowest priority (``nice -n 19``), and fails when any point fails, after the others have run. Each point writes its log to ``build/crossings/POINT.log`` and its ngspice runs to ``build/run/dco_POINT/``. To run one point alone, run ``make crossing-POINT``. The settings reach the bench through its ``--corner``, ``--temp``, ``--vdd``, ``--rscale`` and ``--cscale`` options, and ``cwire`` stays at the corner's 0.15 fF. Each point took 453 to 518 s of ngspice CPU.
+Run ``make crossings``. It runs the dco bench once at each point of the first table, two points at a time at the lowest priority (``nice -n 19``), and fails when any point fails, after the others have run. Each point writes its log to ``build/crossings/POINT.log`` and its ngspice runs to ``build/run/dco_POINT/``. To run one point alone, run ``make crossing-POINT``. The settings reach the bench through its ``--corner``, ``--temp``, ``--vdd``, ``--rscale`` and ``--cscale`` options, and ``cwire`` stays at the corner's 0.15 fF. Each point took 639 to 828 s of ngspice CPU in the run on commit e02abc8.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ Run ``make crossings``. It runs the dco bench once at each point of the first ta
 Results
 -------
 
-Every figure below is from the schematic, in one ``make crossings`` run on commit 1aae45a, outside signoff. Every point covered 3.25 to 4.75 GHz with no gap in both modes and met every row, so no case was added as a row and none is listed as a failure.
+Every figure below is from the schematic, in one ``make crossings`` run on commit e02abc8, outside signoff, with the current-mirror replica amplifier and 128-fin loads, each mode at the trim code that the sequencer's search picks at that point. Every point covered 3.25 to 4.75 GHz with no gap in both modes and met every row, so no case was added as a row and none is listed as a failure.
 
 .. list-table::
    :header-rows: 1
@@ -60,34 +60,34 @@ Every figure below is from the schematic, in one ``make crossings`` run on commi
      - at least 4.75 GHz
      - at least 20 %
    * - ``ss_cold``
-     - 2.009 GHz
-     - 5.819 GHz
-     - 46.43 %
-     - 2.029 GHz
-     - 5.811 GHz
-     - 44.27 %
+     - 2.051 GHz
+     - 5.943 GHz
+     - 49.18 %
+     - 2.090 GHz
+     - 5.998 GHz
+     - 45.74 %
    * - ``ff_hot_low``
-     - 2.425 GHz
-     - 6.898 GHz
-     - 65.41 %
-     - 2.665 GHz
-     - 7.361 GHz
-     - 58.23 %
+     - 2.321 GHz
+     - 6.740 GHz
+     - 65.81 %
+     - 2.486 GHz
+     - 7.070 GHz
+     - 67.70 %
    * - ``ss_fast_passives``
-     - 2.026 GHz
-     - 5.793 GHz
-     - 54.09 %
-     - 2.143 GHz
-     - 6.014 GHz
-     - 49.31 %
+     - 2.031 GHz
+     - 5.875 GHz
+     - 60.27 %
+     - 2.135 GHz
+     - 6.054 GHz
+     - 55.23 %
    * - ``ff_slow_passives``
-     - 2.439 GHz
-     - 7.007 GHz
-     - 54.48 %
+     - 2.444 GHz
+     - 7.056 GHz
+     - 55.27 %
      - 2.497 GHz
-     - 7.083 GHz
-     - 56.01 %
+     - 7.125 GHz
+     - 58.35 %
 
-The top of the range has the least margin at ``ss_fast_passives`` (5.793 GHz in reduced swing), and the bottom at ``ff_hot_low`` (2.665 GHz in fallback). Both are further from their rows than the corners themselves. In the clean-clone ``signoff run`` of commit 29767b7, ss at 125 C with its own slow passives reached only 5.110 GHz with 36.3 % of overlap in reduced swing, and at ff, 125 C and 0.735 V the bottom of fallback lay at 2.990 GHz. The fast passives lift the top at ss, and the low supply lowers the bottom at ff, so the corners' pairings remain the tighter cases for this block.
+The top of the range has the least margin at ``ss_fast_passives`` (5.875 GHz in reduced swing), and the bottom at ``ff_slow_passives`` (2.497 GHz in fallback). Both are further from their rows than the corners themselves: in the clean-clone ``signoff run`` of commit 564a2cb, ss at 125 C with its own slow passives reached 5.616 GHz in reduced swing (dco bench on commit e02abc8), and at ff, 125 C and 0.735 V the bottom of fallback lay at 2.694 GHz. ``ss_cold`` is the ss corner's own point at -40 C, and its figures equal those of that signoff run there.
 
-Band 8 at fine 0 moved no more than 0.039 % from the probe to the end of the run at any point, against the bench's 1 % limit. At ``ff_slow_passives`` the reduced-swing probe run stalled once at its 1.5 ps step and ran again at 1 ps, which the bench does by itself.
+Band 8 at fine 0 moved no more than 0.131 % from the probe to the end of the run at any point (``ff_hot_low`` in reduced swing), against the bench's 1 % limit. Each point took 639 to 828 s of ngspice CPU.

@@ -92,7 +92,7 @@ The logic is placed and routed by the kit's OpenROAD flow (``doc/flow.rst``). In
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit edba9c1. In each mode the bias first settles in the deck without the ring at the logic's reset codes (band 16, fine 512, trim 8) until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The swing comparator's answers over trim codes 15 to 0, taken as in the loop bench, give the code that the sequencer's search picks, and every later run of the mode is made at that code. A failed search fails the bench. The bias settles again at that code at band 31, fine 0, and the ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit 564a2cb. In each mode the bias first settles in the deck without the ring at the logic's reset codes (band 16, fine 512, trim 8) until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The swing comparator's answers over trim codes 15 to 0, taken as in the loop bench, give the code that the sequencer's search picks, and every later run of the mode is made at that code. A failed search fails the bench. The bias settles again at that code at band 31, fine 0, and the ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -104,29 +104,29 @@ The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benc
      - 9
      - 9
    * - Lowest frequency (band 31, fine 0)
-     - 2.125 GHz
-     - 2.275 GHz
+     - 2.204 GHz
+     - 2.316 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 6.145 GHz
-     - 6.448 GHz
+     - 6.363 GHz
+     - 6.594 GHz
    * - Bands measured at both fine ends
-     - 2 to 20
-     - 4 to 22
+     - 3 to 21
+     - 5 to 23
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 52.9 % of a band
-     - 53.2 % of a band
+     - 53.6 % of a band
+     - 56.0 % of a band
    * - Fine gain, at the band centred nearest 4.0 GHz
-     - 0.364 MHz per LSB
-     - 0.342 MHz per LSB
+     - 0.373 MHz per LSB
+     - 0.354 MHz per LSB
    * - Drift of band 8, fine 0, over the run
-     - -0.06 %
-     - +0.01 %
+     - +0.44 %
+     - +0.04 %
 
-The run took 1031 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
+The run took 635 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
-In the same signoff run the dco bench covered 3.25 to 4.75 GHz at eight of the nine points in both modes. At ss, 125 C the search picks trim 5 in reduced swing, and there the fine span of a band is about the band step, so the overlap reads -1.61 % (1.999 to 5.443 GHz, a 3 MHz gap between bands 2 and 3 at 4.83 GHz), against 46.4 % at ss, 25 C, the next lowest. At ff, 125 C no trim code reaches the fallback target, so the search fails in fallback there and that point printed no figure (``doc/failures.rst``). The least fallback overlap elsewhere was 44.3 % at ss, -40 C, and the highest fallback bottom 2.644 GHz at ff, 25 C. Each point took 1012 to 1387 s of one core, of which the comparator's two tables took 380 to 590 s.
+In the same signoff run the dco bench covered 3.25 to 4.75 GHz at eight of the nine points in both modes, with 49.18 % of overlap at least in reduced swing and 45.74 % in fallback, both at ss, -40 C, and the highest bottom 2.6939 GHz in fallback at ff, 125 C, where the search picks trim 10. At ss, 125 C its probe run stalled at the reference edge at 7 ns at every step (``doc/failures.rst``), and the bench on commit e02abc8, which runs such a stall once more from its initial conditions, read 1.9538 to 5.6160 GHz with 57.45 % of overlap at trim 8 in reduced swing and 1.9122 to 5.5094 GHz with 53.21 % at trim 9 in fallback, outside signoff. With the single-stage replica amplifier and 96-fin loads the search had picked trim 5 there and the overlap read -1.61 %, because pbias sat at the amplifier's floor and the fine span shrank to the band step. The current-mirror amplifier reaches within about 0.15 V of either rail, and the 128-fin loads keep pbias near 0.19 to 0.23 V at ss, 125 C. Each point took 623 to 848 s of one core, of which the comparator's two tables took 249 to 386 s.
 
-At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes, outside signoff on commit 1aae45a (``make crossings``, ``doc/crossings.rst``).
+At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes at the searched trim code, outside signoff on commit e02abc8 (``make crossings``, ``doc/crossings.rst``), with 45.74 % of overlap at least.
 
 Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
 
@@ -223,6 +223,8 @@ The figures below come from ``signoff sim signoff/mahtix.toml dco_mismatch`` at 
      - 667 s
      - 642 s
 
+With the current-mirror replica amplifier and 128-fin loads (clean-clone ``.ci/run`` of commit 564a2cb, schematic) the bench ran every seed at tt, where it read 47.84 ps (seed 21, rising edges in reduced swing), 4.36 and 3.36 ps on the nominal circuit in reduced swing and fallback, and 13.02 LSB of carry. At ss, 125 C it stopped on seed 1 and at ff, -40 C on seed 21, where clk_i gave no edge: the ring's nodes now swing about 93 mV single-ended near 4 GHz at ss, 125 C, and the I converter's first stage on seed 1 stays below its 1-fin inverter's threshold (``doc/failures.rst``). The nominal spacing error there read 8.17 ps in reduced swing at ss and 2.04 ps at ff, and the worst carry of seeds 1 to 20 at ff 17.11 LSB. The table above keeps the figures of commit de3c3b8, where every seed ran.
+
 Both rows are missed. The converters set the spacing. At tt, seed 4 gave -25.5 ps on rising and +49.3 ps on falling edges in reduced swing. With only the first inverter of the I and Q converters drawn (N6 and N7, one fin each) it gave -16.5 and +33.4 ps, with only their 1-fin mirror loads (N4, N5) -3.2 and +12.4 ps, and with only their 2-fin input pairs +3.9 and +5.3 ps, against +3.5 and +4.1 ps for the nominal circuit. The inverter's threshold offset acts through the slow single-ended output of the converter's first stage, so it moves each converter's duty and shows as errors of opposite sign on rising and falling edges. The input pair, which the plan's estimate took as the cause, adds about 1 ps. The nominal error comes from the unequal loads of the two converters, the output buffer's 6 fins on clk_i against the 0.75 fF that stands for the prescaler's 17 fins on clk_q. At tt in reduced swing, with clk_q loaded by a second output buffer as clk_i is, the nominal error fell from +3.52 and +4.15 ps to -0.03 and +0.02 ps (scratch run from the bench's nominal state).
 
 The carry error has a sigma of 3 to 5 LSB over all carries and seeds. Each carry adds a 64-fin unary element and takes away the 63 fins of the binary sinks, each fin at about 10 nA in weak inversion, so both parts contribute about equally.
@@ -255,6 +257,8 @@ The figures below come from the dac bench in the clean-clone ``signoff run`` of 
      - 43.26
      - 447 to 448
      - 96.6 s
+
+In the clean-clone ``.ci/run`` of commit 564a2cb, with the current-mirror replica amplifier, the bench read 39.36, 31.44 and 43.26 LSB ns at tt, ss, 125 C and ff, -40 C.
 
 Every element's node sits near 0 V while its line is off and is recharged from nbias when the line turns on, so each turn-on draws charge that the settled current does not have, and the carries, which turn the most elements on, are the worst. A current-steering trial that holds each element's node at nbias read 0.392 LSB ns at tt and 0.574 at ss, 125 C, but it is not in the design yet (``doc/failures.rst``).
 
@@ -305,7 +309,7 @@ Step agreement (fitted model)
 
 Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
-The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 0a0f87f (``.ci/run``) at tt in both modes and at ss, 125 C, where no third pass in hold ran, and from that of commit e62564a at ff, -40 C, where the third pass runs again as it did then (that run's figures repeated in commit 41ca4f4). At tt in reduced swing and at ss every figure but the CPU repeats that of commit 41ca4f4. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
+The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 564a2cb (``.ci/run``). A third pass in hold ran at tt in both modes and at ff, -40 C, where the second pass's last move exceeded 50 ps, and not at ss. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -317,66 +321,66 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
      - tt, fallback
    * - Trim code from the search
      - 9
-     - 5
+     - 8
      - 9
      - 9
    * - Band, frequency at fine 512, fine gain, dead time and pole
-     - 10, 3.9829 GHz, 0.365 MHz, 0.80 and 0.49 ns
-     - 8, 3.9673 GHz, 0.161 MHz, 2.19 and 1.83 ns
-     - 15, 4.0043 GHz, 0.338 MHz, 0.71 and 0.01 ns
-     - 12, 3.9811 GHz, 0.344 MHz, 0.48 and 0.23 ns
+     - 11, 4.0026 GHz, 0.382 MHz, 0.87 and 0.28 ns
+     - 8, 4.0102 GHz, 0.415 MHz, 1.66 and 1.95 ns
+     - 17, 3.9623 GHz, 0.349 MHz, 0.79 and 0.01 ns
+     - 13, 3.9361 GHz, 0.357 MHz, 0.75 and 0.01 ns
    * - Settling run: locked, cycles to tracking, mean code held
-     - yes, 192, 558.7
-     - yes, 610, 714.8
-     - yes, 192, 499.5
-     - yes, 192, 566.9
+     - yes, 192, 505.4
+     - yes, 192, 487.8
+     - yes, 264, 620.2
+     - yes, 502, 691.2
    * - Whole deck in hold at the fitted code (equal to the settling run's)
-     - 2.9 LSB fast
-     - 4.3 LSB slow
+     - 2.5 LSB fast
+     - 2.2 LSB fast
      - 3.2 LSB fast
-     - 2.7 LSB fast
+     - 2.8 LSB fast
    * - Whole deck's drift at a fixed code over the closed cycles
-     - -0.69 LSB
-     - +0.63 LSB
-     - -2.69 LSB
-     - -0.71 LSB
+     - -0.65 LSB
+     - +0.95 LSB
+     - -2.64 LSB
+     - +0.08 LSB
    * - Transistor run: code, start error, offset left
-     - 556, +5.18 ps, -0.94 LSB
-     - 720, +5.15 ps, -0.86 LSB
-     - 496, +5.58 ps, +0.07 LSB
-     - 564, +4.22 ps, -0.50 LSB
+     - 503, +5.54 ps, +0.20 LSB
+     - 486, +4.99 ps, +0.16 LSB
+     - 617, +4.97 ps, +0.17 LSB
+     - 688, +5.28 ps, -0.04 LSB
    * - Decisions of the wrong sign, code steps against their decision, against the fitted response, reversals
+     - 0 of 12, 0 of 5, 0 of 3, 2
+     - 0 of 13, 0 of 4, 0 of 3, 2
+     - 0 of 16, 0 of 4, 0 of 3, 2
      - 0 of 14, 0 of 5, 0 of 3, 2
-     - 0 of 5, 0 of 3, 0 of 2, 2
-     - 0 of 12, 0 of 3, 0 of 3, 2
-     - 0 of 13, 0 of 5, 0 of 3, 2
    * - Recovery after the 6 ps step, transistors and model, and step_error_pct
-     - +0.677 and +0.810 ps a cycle, 16.47 %
-     - +0.456 and +0.455 ps a cycle, 0.14 %
-     - +1.331 and +0.763 ps a cycle, 74.40 %
-     - +1.047 and +0.953 ps a cycle, 9.88 %
+     - +1.199 and +1.089 ps a cycle, 10.09 %
+     - +0.928 and +0.848 ps a cycle, 9.40 %
+     - +1.715 and +1.179 ps a cycle, 45.45 %
+     - +1.326 and +1.057 ps a cycle, 25.49 %
    * - locked
      - 1
      - 1
      - 1
      - 1
    * - Power of the IP's supply over the closed cycles
-     - 3.88 mW
-     - 3.84 mW
-     - 3.71 mW
-     - 5.76 mW
+     - 3.89 mW
+     - 3.77 mW
+     - 3.79 mW
+     - 5.87 mW
    * - Reference spur at clkout over the closed cycles
-     - -51.1 dBc
-     - -60.0 dBc
+     - -52.1 dBc
+     - -57.0 dBc
      - -45.5 dBc
-     - -52.9 dBc
+     - -53.3 dBc
    * - CPU of the whole deck a reference cycle, and of the bench
-     - 25.9 s, 2608 s
-     - 24.9 s, 2788 s
-     - 33.7 s, 3681 s
-     - 25.9 s, 2629 s
+     - 29.5 s, 2932 s
+     - 28.9 s, 2568 s
+     - 29.9 s, 3210 s
+     - 29.1 s, 3526 s
 
-The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The second pass's last move, or the third pass at ff, puts every start within 0.8 ps of the 5 ps aimed at, so the 6 ps step leaves the divider 1.6 to 2.9 ps early. At ss the transistors and the fitted model recover at the same rate. At ff the transistors recover 74 % faster than the model, because the first code step after the phase step (500 to 492) changes their phase slope by 3.55 ps a cycle where the settled fine gain gives 2.70 (``doc/failures.rst``), so step_agreement misses there. At ss the fine gain at band 8 and trim code 5 is 0.161 MHz a code, under half of that at tt.
+The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The last move in hold puts every start within 0.6 ps of the 5 ps aimed at. At tt and ss the transistors recover within 11 % of the fitted model. At ff they recover 45 % faster than the model, so step_agreement misses there, and in fallback at tt 25 % faster, which no row judges. With the single-stage replica amplifier these read 74.40 % at ff, where the first code step after the phase step changed the transistors' phase slope faster than the settled fine gain (``doc/failures.rst``), and 9.88 % in fallback at tt. The replica amplifier and loads of commit 564a2cb raised the fine gain at ss, 125 C from 0.161 MHz a code at trim 5 to 0.415 at trim 8.
 
 ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``: the settling run's phase error and fine code against cycles, and the transistor cycles' phase error beside the fitted model's, with the decisions and the code. The committed plots come from the two runs of ``benches/loop.py`` that ``make loop`` makes, run on commit dae7516, whose loop bench and logic are those of 29767b7 and whose figures repeat those of the signoff run above to the last digit.
 
@@ -425,7 +429,7 @@ Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 
 
 The jitter budget (``benches/jitter.py``) runs at ss, the corner of the jitter rows, and not at tt or ff. In each mode it starts as soon as the bands are measured, at the band nearest 4.0 GHz, fine 512 and the searched trim code, and runs beside the fine step and then the lock runs. Its bias settles from the bias that this bench settled in that mode, in one run of 200 ns where the budget on its own settles for 400 ns from power-up and then in runs of 200 ns. Its estimate takes the settled fine gain, dead time and time constant fitted here in place of its own fine step. Both modes run side by side, and in each the pref step runs beside the other runs after the ring transient. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report.
 
-The table below comes from the model bench in the clean-clone ``signoff run`` of commit edba9c1 (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
+The table below comes from the model bench in the clean-clone ``signoff run`` of commit 564a2cb (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -436,46 +440,46 @@ The table below comes from the model bench in the clean-clone ``signoff run`` of
      - ff (0.735 V, -40 C)
    * - Comparator answers, trim 0 to 15, reduced swing and fallback
      - 0000000001111111, 0000000001111111
-     - 0000011111111111, 0000000111111111
-     - 0000000001111111, 0000000000111111
+     - 0000000011111111, 0000000001111111
+     - 0000000001111111, 0000000001111111
    * - Searched trim code, reduced swing and fallback
      - 9, 9
-     - 5, 7
-     - 9, 10
+     - 8, 9
+     - 9, 9
    * - Band nearest 4.0 GHz, reduced swing and fallback
-     - 10, 12
+     - 11, 13
      - 8, 7
-     - 15, 16
+     - 17, 17
    * - Fine gain over the step, reduced swing and fallback
-     - 0.3639, 0.3431 MHz
-     - 0.1615, 0.3187 MHz
-     - 0.3370, 0.3777 MHz
+     - 0.3807, 0.3549 MHz
+     - 0.4143, 0.3607 MHz
+     - 0.3482, 0.3899 MHz
    * - Divider duty at N = 13, 16, 19, and delay
      - 46.3, 50.1, 52.7 %, 140.6 ps
      - 46.4, 50.2, 52.8 %, 146.5 ps
      - 46.3, 50.1, 52.7 %, 137.0 ps
    * - Lock from reset, reduced swing, N = 13, 16, 19
-     - 4.385, 3.545, 4.509 us
-     - no lock within 12 us, 6.205, 4.713 us
-     - 3.761, 4.337, 4.117 us
+     - 3.485, 3.657, 4.273 us
+     - 3.653, 3.829, 4.881 us
+     - 4.593, 4.417, 4.193 us
    * - Lock from reset after a failed trim, fallback, N = 13, 16, 19
-     - 4.489, 4.801, 5.037 us
-     - 5.537, 5.033, 5.209 us
-     - 4.221, 5.473, 5.157 us
+     - 5.325, 5.189, 5.181 us
+     - 5.129, 5.361, 5.109 us
+     - 4.997, 4.321, 4.141 us
    * - Relock after NDIV 16 to 13, reduced swing and fallback
-     - 3.608, 2.980 us
-     - no relock within 8 us, 3.944 us
-     - 4.356, 2.716 us
+     - 3.464, 3.704 us
+     - 3.488, 3.672 us
+     - 3.980, 3.680 us
    * - Power of the oscillator deck at 4.0 GHz, reduced swing and fallback, ratio
-     - 3.840, 5.719 mW, 67.1 %
-     - 3.805, 5.578 mW, 68.2 %
-     - 3.661, 5.344 mW, 68.5 %
+     - 3.848, 5.836 mW, 65.9 %
+     - 3.734, 5.444 mW, 68.6 %
+     - 3.737, 5.483 mW, 68.2 %
    * - Random jitter at KP = 4, reduced swing and fallback (estimate from every block's device noise)
      - not run
-     - 105.0, 109.8 ps
+     - 208.4, 131.5 ps
      - not run
 
-Every run from reset locks in both modes at tt and ff, -40 C, and in fallback at ss, 125 C. In reduced swing at ss, 125 C the searched trim code 5 leaves the slow bands with fine spans of about the band step, so at N = 13 band search picks band 14, which needs fine 879 of 1023 for 3.25 GHz, and acquisition hunts between bands 14 and 13 until its 1536-cycle limit sends it back to band search, which picks band 14 again. The relock to N = 13 fails the same way (``doc/failures.rst``). Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8. The bench took 2075 s of CPU at tt, 2641 s at ff and 3069 s at ss with the jitter budget, against the 6 minutes planned, and 28, 39 and 36 minutes of wall time in that signoff run.
+Every run from reset locks in both modes at every corner. With the single-stage replica amplifier, reduced swing at ss, 125 C had searched trim 5, where the slow bands' fine spans were about the band step, so at N = 13 acquisition hunted between bands 14 and 13 and neither lock nor relock came within 12 us (``doc/failures.rst``). With the current-mirror amplifier the search picks trim 8 there and band search picks band 14, which locks in 3.653 us. The jitter estimate at ss doubled in reduced swing, from 105.0 ps at trim 5 to 208.4 ps: the fine DAC's and replica's noise on pbias (124.8 nV/rtHz at 1 MHz) now gives 125.1 ps alone in the loop and sc_bias's noise on pref 113.0 ps, with the ring moving -0.463 % per mV of pbias and its nodes swinging 93 mV single-ended near 4 GHz. Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8. The bench took 1351 s of CPU at tt, 1538 s at ff and 1991 s at ss with the jitter budget, against the 6 minutes planned, and 18, 22 and 23 minutes of wall time in that signoff run.
 
 Jitter budget
 -------------
@@ -647,7 +651,7 @@ CI (``.ci/run``) installs the packages it uses, builds everything from source, r
 
 ``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
 
-The clean-clone ``.ci/run`` of commit edba9c1 (empty HOME, 8 cores, with up to four other benches beside it at the lowest priority for its first 35 minutes) took 98 minutes for the sign-off's spec runs (5890 s) and ended with the spec in error. The dco bench at ff, 125 C stopped at the failed fallback trim search without printing reduced swing's figures, which the bench now prints. Of the other rows, 17 of 31 passed and the unmet ones printed their pending reasons. The dco points took 1012 to 1387 s of one core each against 445 to 672 s before the trim search, the model runs 28 to 39 minutes of wall time, and the loop runs started 23 minutes in. The run before it is kept below for its table.
+The clean-clone ``.ci/run`` of commit 564a2cb (empty HOME, 8 cores; from about 20 minutes in, scratch decks and the dco bench at ss, 125 C beside it at normal priority for about 25 minutes, and from 45 minutes in two dco runs of ``make crossings`` at the lowest priority) took 4229 s and 29447 s of CPU, of which the sign-off's span was 69.5 minutes with 7.00 busy cores on average, and ended SIGNOFF FAIL, with 19 of 31 spec items passed and the three faults caught. The dco bench at ss, 125 C stalled in its probe run, which now runs once more from its initial conditions, and the dco_mismatch bench stopped at ss and ff on a seed whose I converter gives no edge (``doc/failures.rst``); every other unmet row printed its pending reason. The dco points took 623 to 848 s of one core, the model runs 18 to 23 minutes of wall time, and the loop runs started 16 to 17 minutes in and took 42 to 48 minutes. The run before the last is kept below for its table.
 
 The clean-clone ``.ci/run`` of commit 0a0f87f (empty HOME, 8 cores, nothing else running) took 5119 s, of which the sign-off took 83.9 minutes, and 27945 s of CPU. It printed this table:
 

@@ -381,7 +381,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - At the searched trim code at ss, 125 C, pbias sits at the amplifier's floor, so the fine span shrinks to the band step.
      - serious
      - Benches at the searched code, a per-band model, a wider-range amplifier.
-     - Built in part: not the amplifier.
+     - Built: a current-mirror amplifier with 128-fin loads, 57.45 % overlap there; jitter and converters worse.
 
 CPU time of the transistor loop
 -------------------------------

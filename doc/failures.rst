@@ -19,7 +19,7 @@ The tail does not double in fallback
    Symptom: the tail reaches about 1.56 times its reduced-swing current. Cause: the tail sits at 0.24 V while the nbias diode sits at 0.48 V, so the mirror ratio moves with the mode. Fix: a tail segment in every cell and in the replica, whose gate the fallback line switches from vss to nbias, so that the tail grows at the same gate voltage, and a load segment switched in with it. The mirror input keeps its 12 fins in both modes. Run: scratch headroom deck at ss, -40 C, 0.665 V in fallback.
 
 Wider loads collapse the swing at ff
-   Symptom: with 128-fin loads in the cells and 32 fins in the replica, pbias at ss, 125 C rose from 0.159 V, where the replica amplifier sits at the bottom of its range, to 0.231 V with sense within 3 mV of target, but at ff, 125 C the amplifier sat at the top of its range (pbias 0.409 V, sense 20 mV above target) with 171 mV of swing against 212 mV, and the I clock never crossed half the supply at band 31. Cause: at a given pbias the load current spreads more from ss to ff than the amplifier's output range (about 0.16 to 0.41 V) spans, so one load width cannot keep pbias inside that range at both corners. Fix: none yet. The reduced-swing loads stay at 96 fins, and pbias at ss, 125 C stays near 0.16 V. An amplifier whose output reaches higher at ff, or a second stage, is the remaining fix. Run: scratch settling of the bias without the ring at ss, 125 C and ff, 125 C in reduced swing and a hold run of the oscillator deck at band 31.
+   Symptom: with 128-fin loads in the cells and 32 fins in the replica, pbias at ss, 125 C rose from 0.159 V, where the replica amplifier sits at the bottom of its range, to 0.231 V with sense within 3 mV of target, but at ff, 125 C the amplifier sat at the top of its range (pbias 0.409 V, sense 20 mV above target) with 171 mV of swing against 212 mV, and the I clock never crossed half the supply at band 31. Cause: at a given pbias the load current spreads more from ss to ff than the amplifier's output range (about 0.16 to 0.41 V) spans, so one load width cannot keep pbias inside that range at both corners. Fix: none yet. The reduced-swing loads stay at 96 fins, and pbias at ss, 125 C stays near 0.16 V. An amplifier whose output reaches higher at ff, or a second stage, is the remaining fix. The current-mirror amplifier below is that fix, and the loads are now 128 fins. Run: scratch settling of the bias without the ring at ss, 125 C and ff, 125 C in reduced swing and a hold run of the oscillator deck at band 31.
 
 The load segment cannot hold fallback pbias inside the amplifier's range
    Symptom: in an operating-point deck of the replica alone with nbias held at its settled value and a tail segment of twice the tail, a load segment of 8, 12, 16, 24 and 32 replica fins gave pbias 0.163, 0.189, 0.212, 0.248 and 0.275 V at ss, 125 C, while at ff, 125 C 8, 12, 16 and 24 fins gave 0.351, 0.368, 0.382 and 0.404 V with sense 27 to 55 mV above target, at the top of the amplifier's range. Cause: the spread of the entry above, at the fallback current. Fix: none yet. The segment is 48 fins in a cell (12 in the replica), which keeps the top at ff from moving further and lifts pbias at ss, 125 C from 0.156 to 0.19 V. Run: scratch operating-point deck of the replica at ss, 125 C and ff, 125 C in fallback.
@@ -133,16 +133,19 @@ A quieter replica leaves the loop 1.06 LSB off at ss, 125 C
    Symptom: a trial replica_bias with a half cell in place of a quarter, an amplifier four times as wide at four times the current, the swing ladder at a quarter and the sense divider at half its resistance cut the fine DAC's and replica's share of the random-jitter estimate at ss, 125 C from 49.2 to 20.1 ps in reduced swing and from 24.3 to 11.8 ps in fallback (whole estimate 102.1 and 101.2 ps at KP = 4, sc_bias then setting it), made the fine step faster (1.82 ns to 63 % at ss in place of 2.05 ns), and met every range and overlap row at tt, ss, 125 C and ff, -40 C. With pref held, pbias fell only from 44.9 to 30.8 nV/rtHz at 1 MHz in reduced swing, because the fine DAC's mirror puts 18.6 nV/rtHz on it through the fine path (about 1.8 V/V). In the loop bench the closed transistor cycles at ss, 125 C left -1.06 LSB of offset against the 1.0 LSB bound, so that run did not pass (locked 0), and step_agreement rose to 24.43 % at tt (16.47 before); tt in both modes and ff, -40 C locked (step_agreement 7.46 % in fallback and 52.83 % at ff, spur -43.82 dBc at ff). Cause: the offset left at ss comes from the placement of the closed run, whose passes in hold put the whole deck +0.11 LSB from the target; the trial moved the whole deck's drift over the closed cycles, which was not looked into. Fix: none yet; the sheet stays as it was. Run: scratch .noise decks of the bias chain with pref held, ``make jitter`` and ``signoff sim signoff/mahtix.toml dco`` at tt, ss, 125 C and ff, -40 C, and the loop bench at tt in both modes, ss, 125 C and ff, -40 C outside signoff, all on the trial's commit 03619da (schematic).
 
 The bands of reduced swing at ss, 125 C do not overlap at the searched trim code
-   Symptom: with the dco bench at the code that the sequencer's trim search picks (5 at ss, 125 C in reduced swing, from the comparator's answers 0000011111111111), reduced swing read 1.999 to 5.443 GHz with a 3 MHz gap between bands 2 and 3 (overlap -1.61 % against 20 %), and the model bench, with each band straight between its measured fine ends, did not lock from reset at N = 13 within 12 us nor relock after the NDIV write from 16 to 13. Band search picked band 14 (3.131 to 3.270 GHz), which needs fine 879 for 3.25 GHz, and acquisition hunted between bands 14 and 13 until the 1536-cycle limit sent it back to band search. At trim 8, the code at which the benches had run, the same oscillator read 36.3 % of overlap. Cause: at the swing that the trim sets, pbias sits at 0.12 V at fine 0 and 0.10 V at fine 1023, at the bottom of the single-stage amplifier's range, so the replica's error grows with the fine code (sense 12.9 to 20.5 mV below target in the replica's operating-point deck) and the DAC's extra current raises the swing instead of shortening the delay. Band 5's fine span is 4.3 %, about the band step. Fix: none in the design yet (next entry). The benches now run at the searched code and the model uses each band's two ends, so ``overlap_rs``, ``lock_time_rs`` and ``relock_rs`` are listed in ``signoff/pending``. Run: the dco bench and the model bench at ss on the schematic, commits 4026453 and 0ce2021, outside signoff.
+   Symptom: with the dco bench at the code that the sequencer's trim search picks (5 at ss, 125 C in reduced swing, from the comparator's answers 0000011111111111), reduced swing read 1.999 to 5.443 GHz with a 3 MHz gap between bands 2 and 3 (overlap -1.61 % against 20 %), and the model bench, with each band straight between its measured fine ends, did not lock from reset at N = 13 within 12 us nor relock after the NDIV write from 16 to 13. Band search picked band 14 (3.131 to 3.270 GHz), which needs fine 879 for 3.25 GHz, and acquisition hunted between bands 14 and 13 until the 1536-cycle limit sent it back to band search. At trim 8, the code at which the benches had run, the same oscillator read 36.3 % of overlap. Cause: at the swing that the trim sets, pbias sits at 0.12 V at fine 0 and 0.10 V at fine 1023, at the bottom of the single-stage amplifier's range, so the replica's error grows with the fine code (sense 12.9 to 20.5 mV below target in the replica's operating-point deck) and the DAC's extra current raises the swing instead of shortening the delay. Band 5's fine span is 4.3 %, about the band step. Fix: the current-mirror amplifier with 128-fin loads (the entry on it below), with which the search picks trim 8 there. The benches now run at the searched code and the model uses each band's two ends, so ``overlap_rs``, ``lock_time_rs`` and ``relock_rs`` are listed in ``signoff/pending``. Run: the dco bench and the model bench at ss on the schematic, commits 4026453 and 0ce2021, outside signoff.
 
 No trim code sets the fallback swing at ff, 125 C
-   Symptom: in the clean-clone signoff run of commit edba9c1 the dco bench at ff, 125 C read the swing comparator's answers 0000000000000000 in fallback, so the search failed at code 15 and the bench stopped without printing the figures of either mode. Cause: in fallback at ff, 125 C the replica amplifier sits at the top of its range. At trim 15 pbias stops at 0.400 V with sense 39.6 mV above target, and the replica's swing reaches 401.6 mV against the comparator's 416.3 mV (the replica's operating-point deck with nbias at 0.3367 V). The logic would set cal_fail there after a failed reduced-swing trim. At trim 8, where the bench had run, no search was made. Fix: none in the circuit yet. The dco bench now prints no figure for a mode whose search fails and goes on with the other, so ``range_fb_low``, ``range_fb_high`` and ``overlap_fb`` are listed in ``signoff/pending``. Attempt 2 in the entries below trims there at code 10. Run: the dco bench at ff, 125 C in that signoff run and on the commit that follows it, and the replica's operating-point deck, schematic.
+   Symptom: in the clean-clone signoff run of commit edba9c1 the dco bench at ff, 125 C read the swing comparator's answers 0000000000000000 in fallback, so the search failed at code 15 and the bench stopped without printing the figures of either mode. Cause: in fallback at ff, 125 C the replica amplifier sits at the top of its range. At trim 15 pbias stops at 0.400 V with sense 39.6 mV above target, and the replica's swing reaches 401.6 mV against the comparator's 416.3 mV (the replica's operating-point deck with nbias at 0.3367 V). The logic would set cal_fail there after a failed reduced-swing trim. At trim 8, where the bench had run, no search was made. Fix: the current-mirror amplifier with 128-fin loads (the entry on it below), which trims there at code 10. The dco bench now prints no figure for a mode whose search fails and goes on with the other, so ``range_fb_low``, ``range_fb_high`` and ``overlap_fb`` are listed in ``signoff/pending``. Attempt 2 in the entries below trims there at code 10. Run: the dco bench at ff, 125 C in that signoff run and on the commit that follows it, and the replica's operating-point deck, schematic.
 
 A second amplifier stage holds the swing but stops the ring at the loop deck's start
    Symptom: a trial replica_bias with a second stage (two stacked 32-fin NMOS and a 120 uA PMOS source on pbias, 250 fF and 2.5 kohm of Miller compensation, the source's gate filtered over 20 ns) and 128-fin loads in the cells held the replica's swing within 1.6 mV from fine 0 to fine 1023 at all nine points in both modes, with sense within 2.7 mV of target and pbias between 0.195 and 0.441 V, and the search picked code 8 or 9 everywhere. The dco bench met every range and overlap row at tt, ss, 125 C, ff, -40 C and ff, 125 C (reduced swing 1.949 to 5.631 GHz and 61.1 % of overlap at ss, 125 C, 0.457 MHz a code), and the fine step at ss, 125 C settled with a 2.38 ns pole after 1.61 ns. But the loop bench at ss, 125 C failed, because the ring's record over a divider period spanned 3.01 periods, and at tt the divider landed 311 ps from its aim. Cause: every run of the whole deck starts from initial conditions, and the devices' internal nodes, which take no initial condition, start at zero. At that first step rep fell to 0.06 V and the fallback line rose to 0.56 V for about 30 ps, which kicked pbias from 0.212 to 0.41 V. The second stage then pulled pbias down to 0.178 V within 0.25 ns and back over about 5 ns, and with the loads that strong the ring decayed to its balanced point and restarted 4.5 ns later. The single-stage amplifier answers the same start without stopping the ring. Fix: none kept. The trial is attempt 1 against ``overlap_rs``. An output stage whose current is bounded, such as a current-mirror amplifier with a rail-to-rail output, keeps the range without the fast pull-down. Run: the replica's operating-point and step decks at all nine points, the dco bench at the four points, the loop bench at tt in both modes, ss and ff (stopped once ss had failed and tt had missed its aim), and its start and ring decks at ss rerun with the bias lines saved, all on the trial's commit e1381e4 on the schematic.
 
 A current-mirror replica amplifier holds the swing and keeps the ring at the loop deck's start
-   Symptom: a trial replica_bias with the single-stage amplifier turned into a current-mirror amplifier and 128-fin loads in the cells met every row that it was run against, but it has not been through every bench. N13's drain goes to a stacked NMOS diode (N29, N30, 8 fins each, as N14 and N16), a stacked copy (N31, N32) feeds a stacked pmos_lvt diode (N33, N34, 4 fins each), and its stacked copy (N35, N36) sources the output while N15 and N17 sink it, so pbias reaches within about 0.15 V of vdd and the output current stays within the tail's. C3, R13 and C20 stay as the dominant pole, and N1 grows to 32 fins. In the replica's operating-point deck sense stayed within 2.7 mV of target in reduced swing at ss, 125 C and ff, 125 C, with the swing moving 2.7 mV from fine 0 to fine 1023 at ss, 125 C, and the step deck read 1.99 ns to 63 % at ss, 125 C and 12 % of overshoot at ff, -40 C (2.04 ns and 5.6 % for the single stage at trim 8). The dco bench read 1.9555 to 5.6297 GHz with 58.11 % of overlap in reduced swing (trim 8) and 1.9122 to 5.5094 GHz with 53.21 % in fallback (trim 9) at ss, 125 C, and 2.4668 to 7.1003 GHz with 68.90 % and 2.6939 to 7.5567 GHz with 67.87 % at ff, 125 C. The ring kept running through the whole deck's start, and the loop bench locked at ss, 125 C (offset 0.159 LSB, step_agreement 9.39 %, spur -56.95 dBc, 3.768 mW) and at tt in reduced swing (0.195 LSB, 8.14 %, -52.14 dBc, 3.887 mW). Cause of the earlier trial's failure: its second stage, not the wider range. Fix: not yet in the design, because the loop bench at ff, -40 C and in fallback at tt, the model bench, the dco bench at the other points and the mismatch and dac benches were not run on it before the sign-off of this design had to start. It is attempt 2 against ``overlap_rs``. Run: the replica's decks, the dco bench at ss, 125 C and ff, 125 C and the loop bench at tt and ss in reduced swing on the schematic, outside signoff, on the trial's commit 41f83ff.
+   Symptom: a trial replica_bias with the single-stage amplifier turned into a current-mirror amplifier and 128-fin loads in the cells met every row that it was run against, but had not been through every bench. N13's drain goes to a stacked NMOS diode (N29, N30, 8 fins each, as N14 and N16), a stacked copy (N31, N32) feeds a stacked pmos_lvt diode (N33, N34, 4 fins each), and its stacked copy (N35, N36) sources the output while N15 and N17 sink it, so pbias reaches within about 0.15 V of vdd and the output current stays within the tail's. C3, R13 and C20 stay as the dominant pole, and N1 grows to 32 fins. In the replica's operating-point deck sense stayed within 2.7 mV of target in reduced swing at ss, 125 C and ff, 125 C, with the swing moving 2.7 mV from fine 0 to fine 1023 at ss, 125 C, and the step deck read 1.99 ns to 63 % at ss, 125 C and 12 % of overshoot at ff, -40 C (2.04 ns and 5.6 % for the single stage at trim 8). The dco bench read 1.9555 to 5.6297 GHz with 58.11 % of overlap in reduced swing (trim 8) and 1.9122 to 5.5094 GHz with 53.21 % in fallback (trim 9) at ss, 125 C, and 2.4668 to 7.1003 GHz with 68.90 % and 2.6939 to 7.5567 GHz with 67.87 % at ff, 125 C. The ring kept running through the whole deck's start, and the loop bench locked at ss, 125 C (offset 0.159 LSB, step_agreement 9.39 %, spur -56.95 dBc, 3.768 mW) and at tt in reduced swing (0.195 LSB, 8.14 %, -52.14 dBc, 3.887 mW). Cause of the earlier trial's failure: its second stage, not the wider range. Fix: in the design since commit 564a2cb, the third attempt against ``overlap_rs``, which it meets. In the clean-clone ``.ci/run`` of that commit every range and overlap row was met at the eight points other than ss, 125 C (least overlap 49.18 % in reduced swing at ss, -40 C and 45.74 % in fallback at ss, -40 C), and at ss, 125 C, where that run's probe stalled (the simulation entry below), the dco bench on commit e02abc8 read 1.9538 to 5.6160 GHz with 57.45 % at trim 8 and 1.9122 to 5.5094 GHz with 53.21 % at trim 9. The model locked from reset at N = 13, 16 and 19 within 4.881 us in reduced swing and 5.361 us in fallback at every corner and relocked within 3.980 us, and the loop bench locked at every point (offsets 0.195, 0.159 and 0.174 LSB in reduced swing at tt, ss, 125 C and ff, -40 C, -0.040 LSB in fallback at tt). It costs the figures that were already missed: the random-jitter estimate at ss rose to 208.36 ps in reduced swing and 131.49 ps in fallback, and the dco_mismatch bench stops at ss and ff (next entry). Run: the replica's decks, the dco bench at ss, 125 C and ff, 125 C and the loop bench at tt and ss in reduced swing on the trial's commit 41f83ff, then the clean-clone ``.ci/run`` of commit 564a2cb and the dco bench at ss, 125 C on commit e02abc8, schematic.
+
+A converter stops under mismatch with the 128-fin loads
+   Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the dco_mismatch bench stopped at ss, 125 C on seed 1 in reduced swing ("clk_i: no rise crossing of 0.3325"), where clk_i stayed between 0.595 and 0.666 V while clk_q switched, and at ff, -40 C on seed 21 (no rising edge of clk_i after 1 ns), so quadrature and carry have no figure there. At tt it read 47.84 ps of quadrature and 13.02 LSB of carry over all 30 seeds (49.34 ps and 13.02 LSB with the single-stage amplifier, whose runs finished every seed at all three corners on commit de3c3b8), and the nominal spacing error at ss, 125 C rose from 7.24 to 8.17 ps. Cause: not traced to the device. In the nominal deck at ss, 125 C, band 8 near 4 GHz, the ring's nodes swing only 93 mV single-ended (0.538 to 0.631 V), and on seed 1 the I converter's first stage swings 0.30 to 0.40 V, which its 1-fin inverter never turns on. The smaller input leaves the 1-fin converters' offsets (the quadrature entries below) less margin. Fix: none yet; the converters' redesign for quadrature is the next step. Run: that CI run and scratch reruns of its seed-1 and nominal decks at ss, 125 C with the ring and converter nodes saved, schematic.
 
 Fine DAC and capacitor bank
 ---------------------------
@@ -284,6 +287,12 @@ The tail cannot be held while the logic starts
 
 The fallback line went high for the logic's first 18 ps
    Symptom: in the signoff run of commit 850a363 at ff, -40 C in reduced swing, the whole deck's frequency rose 1 % over its first three pre-roll cycles at band 16 (3.766 to 3.800 GHz, against a steady 3.763 GHz in the oscillator bench from the same state), and after the band write fell 48 MHz (140 LSB) over ten cycles, 5 MHz a cycle, so that the first hold pass read 144 LSB fast and the closed cycles ran away. sc_bias's integrating node and pref moved over the same cycles, and neither moved in the oscillator bench over 60 ns after the same band change. Cause: d_cosim drives every output low from time zero until its first output, 10 ps later, and the kit inverter on the fallback line turned that into fallback = 1 for about 18 ps (as it did trim = 15 and band 31), which switched sc_bias's second capacitor onto its integrating node; the 10 pF node and the two 15 ns sections of pref then took tens of cycles to come back. The bridge's undefined level, meant to keep the line low, never applies, because d_cosim starts its outputs at zero, not unknown. Fix: the fallback line reaches the circuit through a kit buffer with its logic level, so that it is low from the start. With the line held low for the first 40 ps the pre-roll ran flat at 3.763 GHz and the hold at band 14, fine 630, read 4.0079, 4.0023 and 4.0019 GHz over its first three cycles in place of 4.0553, 4.0514 and 4.0466 GHz. Run: scratch hold runs of the loop deck at ff, -40 C, band 14, fine 630, taken from the signoff run's hold deck, as it was, with the logic's output delay cut to 0.01 ps, and with the fallback line held low for 40 ps.
+
+A run stalls at a reference edge after the current-mirror amplifier went in
+   Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the dco bench at ss, 125 C stopped in reduced swing's probe run with "Timestep too small; time = 7.00056e-09 ... trouble with node ven#branch" at 1.5, 1.0 and 0.67 ps, at the fourth rising edge of the reference, so that point printed no figure. Rerun from its operating point with a 1.2 ps or 2 ps step, a tenfold abstol or gear integration, the same deck stalled within its first picosecond instead. Cause: not traced. The deck is the one that ran clean with the single-stage amplifier, and the retries stepped down only while the stall came at the first time point. Fix: a run that stalls at every step down to its floor, wherever it stalls, runs once more from its initial conditions at its first step. That deck then ran its 24 ns from its initial conditions at 1.5 ps, and the bench read 57.45 % of overlap in reduced swing. Run: that CI run, scratch reruns of the saved deck, and ``python3 benches/dco.py --corner ss --temp 125`` on commit e02abc8, schematic.
+
+A device's reason wrapped onto a parameter line
+   Symptom: in the first clean-clone ``.ci/run`` of the current-mirror amplifier every bench stopped at its first deck with "unknown parameter (replica)" at the cells' load N3. Cause: xschem wraps a netlist line longer than about 120 characters onto a continuation line, and the wrapped end of the device's reason, after the ``$``, became parameters. Fix: shorter reasons, and ``make netlist`` fails a netlist where a continuation line follows a line with a reason. Run: that CI run of commit 71be5bd, stopped, and ``make netlist`` with a reason made long on purpose.
 
 Closed loop
 -----------

@@ -23,33 +23,33 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `signoff run` of commit edba9c1 in `.ci/run` (8 cores, empty HOME): the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the dco and pd_mismatch benches with doubled wire loads (`doc/wire_loads.rst`). The dco and model benches now run at the trim code that the sequencer's search picks at each point, and the model's oscillator is straight in the fine code between each band's measured ends. At ss, 125 C that search picks trim 5 in reduced swing, where the replica amplifier runs out of range and the bands no longer overlap, and at ff, 125 C no trim code sets the fallback swing. In that run the dco bench at ff, 125 C stopped at the failed fallback search without printing reduced swing's figures, so the sign-off ended SIGNOFF FAIL. The bench now prints the other mode's figures, and its reduced-swing figures at ff, 125 C below come from that bench outside signoff on commit c418170. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `.ci/run` of commit 564a2cb (8 cores, empty HOME), whose `signoff run` ran the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the dco and pd_mismatch benches with doubled wire loads (`doc/wire_loads.rst`). The dco and model benches run at the trim code that the sequencer's search picks at each point. In that run the dco bench at ss, 125 C stalled in its probe run; its figures below come from the bench outside signoff on commit e02abc8, which runs such a stall once more from its initial conditions. The replica amplifier is a current-mirror amplifier, whose output reaches within about 0.15 V of either rail, and the cells' loads are 128 fins. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
-| Range, reduced swing | 3.25 to 4.75 GHz | 1.999 to 5.443 GHz at ss, 125 C; 2.559 GHz at the bottom at ff, -40 C | schematic, dco bench | met |
-| Range, fallback | 3.25 to 4.75 GHz | 1.874 to 5.371 GHz at ss, 125 C; 2.644 GHz at the bottom at ff, 25 C; no figure at ff, 125 C, where no trim code sets the fallback swing | schematic, dco bench | not met at ff, 125 C |
-| Band overlap, reduced swing | at least 20 % | -1.61 % at ss, 125 C at the searched trim code 5, where the fine span is about the band step (46.4 % at ss, 25 C) | schematic, dco bench | not met at ss, 125 C |
-| Band overlap, fallback | at least 20 % | 44.3 % at ss, -40 C; no figure at ff, 125 C | schematic, dco bench | not met at ff, 125 C |
+| Range, reduced swing | 3.25 to 4.75 GHz | 1.954 to 5.616 GHz at ss, 125 C; 2.624 GHz at the bottom at ff, -40 C | schematic, dco bench | met |
+| Range, fallback | 3.25 to 4.75 GHz | 1.912 to 5.509 GHz at ss, 125 C; 2.694 GHz at the bottom at ff, 125 C | schematic, dco bench | met |
+| Band overlap, reduced swing | at least 20 % | 49.2 % at ss, -40 C (57.5 % at ss, 125 C at trim 8) | schematic, dco bench | met |
+| Band overlap, fallback | at least 20 % | 45.7 % at ss, -40 C | schematic, dco bench | met |
 | Lock on transistors at tt, both modes, and at every corner | 1 | 1 at tt in both modes, at ss, 125 C and at ff, -40 C | fitted model and schematic, loop bench | met |
-| Model against transistors, phase step | at most 20 % | 16.5 % at tt, 0.1 % at ss, 125 C; 74.4 % at ff, -40 C, where the transistors answer the first code step after the phase step faster than the fitted oscillator | model and schematic, loop bench | met at tt and ss, not at ff |
-| Reference spur, tracking gear | at most -35 dBc | -45.5 dBc at ff, -40 C (-51.1 dBc at tt, -60.0 dBc at ss, 125 C) | schematic, loop bench | met |
-| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.88 mW over the closed cycles at tt (5.76 mW in fallback), 4.30 mW with the routed logic's 0.43 mW; the oscillator deck alone draws 67.1 % of its fallback power in reduced swing (model bench) | schematic, loop and flow benches | met |
-| Lock from reset, with trim and band search | at most 8 us | reduced swing: no lock within 12 us at ss, 125 C, N = 13, where acquisition hunts between bands 14 and 13 (4.509 us at tt, N = 19, 4.337 us at ff, -40 C, N = 16); fallback after a failed trim: 5.537 us at ss, 125 C, N = 13 | model | not met in reduced swing at ss, 125 C |
-| Relock after an NDIV write from 16 to 13 (project rows) | within 8 us | reduced swing: no relock at ss, 125 C (4.356 us at ff, -40 C, 3.608 us at tt); fallback: 3.944 us at worst (ss, 125 C), timed to the last assertion of lock that holds | model | not met in reduced swing at ss, 125 C |
+| Model against transistors, phase step | at most 20 % | 10.1 % at tt, 9.4 % at ss, 125 C; 45.5 % at ff, -40 C, where the transistors recover faster than the fitted oscillator | model and schematic, loop bench | met at tt and ss, not at ff |
+| Reference spur, tracking gear | at most -35 dBc | -45.5 dBc at ff, -40 C (-52.1 dBc at tt, -57.0 dBc at ss, 125 C) | schematic, loop bench | met |
+| Power at tt, 4.0 GHz, reduced swing | at most 13 mW | 3.89 mW over the closed cycles at tt (5.87 mW in fallback), 4.31 mW with the routed logic's 0.43 mW; the oscillator deck alone draws 65.9 % of its fallback power in reduced swing (model bench) | schematic, loop and flow benches | met |
+| Lock from reset, with trim and band search | at most 8 us | reduced swing: 4.881 us at ss, 125 C, N = 19 (4.273 us at tt, 4.593 us at ff, -40 C); fallback after a failed trim: 5.361 us at ss, 125 C, N = 16 | model | met |
+| Relock after an NDIV write from 16 to 13 (project rows) | within 8 us | reduced swing: 3.980 us at ff, -40 C; fallback: 3.704 us at tt, timed to the last assertion of lock that holds | model | met |
 | Divider duty at N = 13, 16 and 19 | 40 to 60 % | 46.3 to 52.8 % | schematic, model bench | met at every corner |
-| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 105.0 ps and 109.8 ps at KP = 4 at the searched trim codes 5 and 7, estimated from every block's device noise: sc_bias's noise on pref and the fine DAC's and replica's on pbias set it, the ring alone gives under 5 ps | estimate, schematic noise | not met |
+| Random jitter at ss, 100 kHz to 100 MHz | 5.0 ps (200 mV), 4.0 ps (400 mV) | 208.4 ps and 131.5 ps at KP = 4 at the searched trim codes 8 and 9, estimated from every block's device noise: the fine DAC's and replica's noise on pbias and sc_bias's on pref set it, the ring alone gives 7.0 ps (white) | estimate, schematic noise | not met |
 | Detector static phase offset, 30 seeds | at most 8 ps | 6.71 ps at ss, 125 C (1.89 ps at tt and ff; 3.91 ps at ss with the wire loads doubled) | schematic, pd_mismatch bench | met |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 of 51 cases failed, 0 unknown outputs after reset | RTL, Verilator and Icarus | met |
 | Logic flow, slow and fast corners, 5 % derate | slack at least 0, no routing violation | setup 0.837 and 0.927 ns, hold 0.040 and 0.008 ns, 0 violations; 0.43 mW at tt, vectorless | routed logic, flow bench | met |
-| Lock with the wire loads doubled, tt (outside CI, `make wire2x`) | 1 | 1, spur -52.55 dBc (loop bench on commit 9d25f49); range, overlap and detector offset also met with doubled loads in CI (3.91 ps at ss), `doc/wire_loads.rst` | schematic, loop, dco and pd_mismatch benches | met |
-| Quadrature, 30 seeds | at most 3 ps | 68.71 ps at ff, -40 C (49.34 ps at tt, 47.43 ps at ss, 125 C; 4.15 ps at tt on the nominal circuit), set by the converters' 1-fin first inverters and mirror loads | schematic, dco_mismatch bench | not met |
-| Fine DAC step, charge after a code step (project row) | at most 0.5 LSB ns | 43.26 LSB ns at ff, -40 C (39.37 at tt, 31.52 at ss, 125 C), worst at the carry 447 to 448, where elements are recharged from nbias as they turn on | schematic, dac bench | not met |
-| Fine DAC carry, 30 seeds (project row) | at most 2 LSB | 17.11 LSB at ff, -40 C (13.02 LSB at tt, 9.66 LSB at ss, 125 C), from the one-fin-per-LSB binary sinks and weakly inverted elements | schematic, dco_mismatch bench | not met |
+| Lock with the wire loads doubled, tt (outside CI, `make wire2x`) | 1 | 1, spur -52.55 dBc (loop bench on commit 9d25f49, with the single-stage replica amplifier); range, overlap and detector offset also met with doubled loads in CI (54.97 % of overlap at tt, 3.91 ps at ss) | schematic, loop, dco and pd_mismatch benches | met |
+| Quadrature, 30 seeds | at most 3 ps | 47.84 ps at tt (4.36 ps on the nominal circuit); at ss, 125 C and ff, -40 C the bench stops on a seed whose I converter gives no edge (68.71 ps at ff with the single-stage replica amplifier) | schematic, dco_mismatch bench | not met |
+| Fine DAC step, charge after a code step (project row) | at most 0.5 LSB ns | 43.26 LSB ns at ff, -40 C (39.36 at tt, 31.44 at ss, 125 C), worst at the carry 447 to 448, where elements are recharged from nbias as they turn on | schematic, dac bench | not met |
+| Fine DAC carry, 30 seeds (project row) | at most 2 LSB | 13.02 LSB at tt; no figure at ss and ff, where the dco_mismatch bench stops (17.11 LSB at ff over seeds 1 to 20) | schematic, dco_mismatch bench | not met |
 
 Three deliberate slips are planted by `signoff run` in a copy of the project: an off-by-one NDIV range check, which the logic bench must catch, a one-fin detector tail, which the pd_mismatch bench must catch, and a reference period of 400 ps for 4000 in the logic's constraints, which the flow's slack must catch (`doc/datasheet.rst`). The area of every block, estimated from the netlists, is in `doc/area.rst`.
 
-Outside CI, `make crossings` ran the dco bench at slow and cold, fast and hot at 0.665 V, and each process against the other's passives, and every range and overlap row was met there too (`doc/crossings.rst`, schematic). That was at trim 8, before the bench ran at the searched trim code, and the crossings have not been run at the searched code yet.
+Outside CI, `make crossings` ran the dco bench at slow and cold, fast and hot at 0.665 V, and each process against the other's passives, at the searched trim code on commit e02abc8 (`doc/crossings.rst`, schematic).
 
 ## Commands
 
