@@ -653,6 +653,8 @@ CI (``.ci/run``) installs the packages it uses, builds everything from source, r
 
 The clean-clone ``.ci/run`` of commit 564a2cb (empty HOME, 8 cores; from about 20 minutes in, scratch decks and the dco bench at ss, 125 C beside it at normal priority for about 25 minutes, and from 45 minutes in two dco runs of ``make crossings`` at the lowest priority) took 4229 s and 29447 s of CPU, of which the sign-off's span was 69.5 minutes with 7.00 busy cores on average, and ended SIGNOFF FAIL, with 19 of 31 spec items passed and the three faults caught. The dco bench at ss, 125 C stalled in its probe run, which now runs once more from its initial conditions, and the dco_mismatch bench stopped at ss and ff on a seed whose I converter gives no edge (``doc/failures.rst``); every other unmet row printed its pending reason. The dco points took 623 to 848 s of one core, the model runs 18 to 23 minutes of wall time, and the loop runs started 16 to 17 minutes in and took 42 to 48 minutes. The run before the last is kept below for its table.
 
+The clean-clone ``.ci/run`` of commit aab861e (empty HOME, 8 cores, nothing else running) then took 4117 s and 29141 s of CPU, with a span of 67.5 minutes at 7.13 busy cores on average, and ended SIGNOFF OPEN: 25 of 31 spec items passed, every unmet one on the pending list, and the three faults caught. Every figure that the run of 564a2cb printed came out the same, and the dco bench at ss, 125 C, which now reran its stalled probe from its initial conditions, read the figures of the bench on commit e02abc8.
+
 The clean-clone ``.ci/run`` of commit 0a0f87f (empty HOME, 8 cores, nothing else running) took 5119 s, of which the sign-off took 83.9 minutes, and 27945 s of CPU. It printed this table:
 
 ::

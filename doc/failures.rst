@@ -289,7 +289,7 @@ The fallback line went high for the logic's first 18 ps
    Symptom: in the signoff run of commit 850a363 at ff, -40 C in reduced swing, the whole deck's frequency rose 1 % over its first three pre-roll cycles at band 16 (3.766 to 3.800 GHz, against a steady 3.763 GHz in the oscillator bench from the same state), and after the band write fell 48 MHz (140 LSB) over ten cycles, 5 MHz a cycle, so that the first hold pass read 144 LSB fast and the closed cycles ran away. sc_bias's integrating node and pref moved over the same cycles, and neither moved in the oscillator bench over 60 ns after the same band change. Cause: d_cosim drives every output low from time zero until its first output, 10 ps later, and the kit inverter on the fallback line turned that into fallback = 1 for about 18 ps (as it did trim = 15 and band 31), which switched sc_bias's second capacitor onto its integrating node; the 10 pF node and the two 15 ns sections of pref then took tens of cycles to come back. The bridge's undefined level, meant to keep the line low, never applies, because d_cosim starts its outputs at zero, not unknown. Fix: the fallback line reaches the circuit through a kit buffer with its logic level, so that it is low from the start. With the line held low for the first 40 ps the pre-roll ran flat at 3.763 GHz and the hold at band 14, fine 630, read 4.0079, 4.0023 and 4.0019 GHz over its first three cycles in place of 4.0553, 4.0514 and 4.0466 GHz. Run: scratch hold runs of the loop deck at ff, -40 C, band 14, fine 630, taken from the signoff run's hold deck, as it was, with the logic's output delay cut to 0.01 ps, and with the fallback line held low for 40 ps.
 
 A run stalls at a reference edge after the current-mirror amplifier went in
-   Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the dco bench at ss, 125 C stopped in reduced swing's probe run with "Timestep too small; time = 7.00056e-09 ... trouble with node ven#branch" at 1.5, 1.0 and 0.67 ps, at the fourth rising edge of the reference, so that point printed no figure. Rerun from its operating point with a 1.2 ps or 2 ps step, a tenfold abstol or gear integration, the same deck stalled within its first picosecond instead. Cause: not traced. The deck is the one that ran clean with the single-stage amplifier, and the retries stepped down only while the stall came at the first time point. Fix: a run that stalls at every step down to its floor, wherever it stalls, runs once more from its initial conditions at its first step. That deck then ran its 24 ns from its initial conditions at 1.5 ps, and the bench read 57.45 % of overlap in reduced swing. Run: that CI run, scratch reruns of the saved deck, and ``python3 benches/dco.py --corner ss --temp 125`` on commit e02abc8, schematic.
+   Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the dco bench at ss, 125 C stopped in reduced swing's probe run with "Timestep too small; time = 7.00056e-09 ... trouble with node ven#branch" at 1.5, 1.0 and 0.67 ps, at the reference's falling edge at 7 ns, so that point printed no figure. Rerun from its operating point with a 1.2 ps or 2 ps step, a tenfold abstol or gear integration, the same deck stalled within its first picosecond instead. Cause: not traced. The bench's decks had run clean at ss, 125 C with the single-stage amplifier, and the runner went back to the initial conditions only for a stall at the first time point. Fix: a run that stalls at every step down to its floor, wherever it stalls, runs once more from its initial conditions at its first step. That deck then ran its 24 ns from its initial conditions at 1.5 ps, and the bench read 57.45 % of overlap in reduced swing. Run: that CI run, scratch reruns of the saved deck, and ``python3 benches/dco.py --corner ss --temp 125`` on commit e02abc8, schematic.
 
 A device's reason wrapped onto a parameter line
    Symptom: in the first clean-clone ``.ci/run`` of the current-mirror amplifier every bench stopped at its first deck with "unknown parameter (replica)" at the cells' load N3. Cause: xschem wraps a netlist line longer than about 120 characters onto a continuation line, and the wrapped end of the device's reason, after the ``$``, became parameters. Fix: shorter reasons, and ``make netlist`` fails a netlist where a continuation line follows a line with a reason. Run: that CI run of commit 71be5bd, stopped, and ``make netlist`` with a reason made long on purpose.

@@ -1,4 +1,4 @@
-.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone signoff run of commit 0a0f87f; do not edit by hand.
+.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone signoff run of commit aab861e; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -14,75 +14,75 @@
    * - range_rs_high
      - ff
      - at least 4.75 GHz
-     - 7.4941
-     - 7.4249
-     - 2.744
-     - 2.675
-     - -0.0692
+     - 7.4575
+     - 7.3911
+     - 2.707
+     - 2.641
+     - -0.0664
    * - range_rs_high
      - ss
      - at least 4.75 GHz
-     - 5.1095
-     - 5.0749
-     - 0.3595
-     - 0.3249
-     - -0.0346
+     - 5.616
+     - 5.5903
+     - 0.866
+     - 0.8403
+     - -0.0257
    * - range_rs_high
      - tt
      - at least 4.75 GHz
-     - 6.3624
-     - 6.3134
+     - 6.3625
+     - 6.3131
      - 1.612
      - 1.563
-     - -0.049
+     - -0.0494
    * - range_fb_high
      - ff
      - at least 4.75 GHz
-     - 7.4647
-     - 7.3972
-     - 2.715
-     - 2.647
-     - -0.0675
+     - 7.3791
+     - 7.3132
+     - 2.629
+     - 2.563
+     - -0.0659
    * - range_fb_high
      - ss
      - at least 4.75 GHz
-     - 5.3111
-     - 5.2744
-     - 0.5611
-     - 0.5244
-     - -0.0367
+     - 5.5094
+     - 5.472
+     - 0.7594
+     - 0.722
+     - -0.0374
    * - range_fb_high
      - tt
      - at least 4.75 GHz
-     - 6.5084
-     - 6.458
-     - 1.758
-     - 1.708
-     - -0.0504
+     - 6.5943
+     - 6.5434
+     - 1.844
+     - 1.793
+     - -0.0509
    * - overlap_rs
      - ff
      - at least 20 %
-     - 52.45
-     - 52.8
-     - 32.45
-     - 32.8
-     - +0.35
+     - 54.94
+     - 55.5
+     - 34.94
+     - 35.5
+     - +0.56
    * - overlap_rs
      - ss
      - at least 20 %
-     - 36.26
-     - 38.12
-     - 16.26
-     - 18.12
-     - +1.86
+     - 57.45
+     - 59.28
+     - 37.45
+     - 39.28
+     - +1.83
    * - overlap_rs
      - tt
      - at least 20 %
-     - 52.72
-     - 54.32
-     - 32.72
-     - 34.32
-     - +1.6
+     - 53.57
+     - 54.97
+     - 33.57
+     - 34.97
+     - +1.4
    * - pd_offset
      - ff
      - at most 8 ps
