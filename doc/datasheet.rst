@@ -124,7 +124,7 @@ The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benc
 
 The run took 635 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
-In the same signoff run the dco bench covered 3.25 to 4.75 GHz at eight of the nine points in both modes, with 49.18 % of overlap at least in reduced swing and 45.74 % in fallback, both at ss, -40 C, and the highest bottom 2.6939 GHz in fallback at ff, 125 C, where the search picks trim 10. At ss, 125 C its probe run stalled at the reference edge at 7 ns at every step (``doc/failures.rst``), and the bench on commit e02abc8, which runs such a stall once more from its initial conditions, read 1.9538 to 5.6160 GHz with 57.45 % of overlap at trim 8 in reduced swing and 1.9122 to 5.5094 GHz with 53.21 % at trim 9 in fallback, outside signoff. With the single-stage replica amplifier and 96-fin loads the search had picked trim 5 there and the overlap read -1.61 %, because pbias sat at the amplifier's floor and the fine span shrank to the band step. The current-mirror amplifier reaches within about 0.15 V of either rail, and the 128-fin loads keep pbias near 0.19 to 0.23 V at ss, 125 C. Each point took 623 to 848 s of one core, of which the comparator's two tables took 249 to 386 s.
+In the same signoff run the dco bench covered 3.25 to 4.75 GHz at eight of the nine points in both modes, with 49.18 % of overlap at least in reduced swing and 45.74 % in fallback, both at ss, -40 C, and the highest bottom 2.6939 GHz in fallback at ff, 125 C, where the search picks trim 10. At ss, 125 C its probe run stalled at the reference edge at 7 ns at every step (``doc/failures.rst``), and the bench on commit e02abc8, which runs such a stall once more from its initial conditions, read 1.9538 to 5.6160 GHz with 57.45 % of overlap at trim 8 in reduced swing and 1.9122 to 5.5094 GHz with 53.21 % at trim 9 in fallback, outside signoff. With the single-stage replica amplifier and 96-fin loads the search had picked trim 5 there and the overlap read -1.61 %, because pbias sat at the amplifier's floor and the fine span shrank to the band step. The current-mirror amplifier reaches within about 0.15 V of vdd, and the 128-fin loads keep pbias near 0.19 to 0.23 V at ss, 125 C. Each point took 623 to 848 s of one core, of which the comparator's two tables took 249 to 386 s.
 
 At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes at the searched trim code, outside signoff on commit e02abc8 (``make crossings``, ``doc/crossings.rst``), with 45.74 % of overlap at least.
 

@@ -292,7 +292,7 @@ A run stalls at a reference edge after the current-mirror amplifier went in
    Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the dco bench at ss, 125 C stopped in reduced swing's probe run with "Timestep too small; time = 7.00056e-09 ... trouble with node ven#branch" at 1.5, 1.0 and 0.67 ps, at the reference's falling edge at 7 ns, so that point printed no figure. Rerun from its operating point with a 1.2 ps or 2 ps step, a tenfold abstol or gear integration, the same deck stalled within its first picosecond instead. Cause: not traced. The bench's decks had run clean at ss, 125 C with the single-stage amplifier, and the runner went back to the initial conditions only for a stall at the first time point. Fix: a run that stalls at every step down to its floor, wherever it stalls, runs once more from its initial conditions at its first step. That deck then ran its 24 ns from its initial conditions at 1.5 ps, and the bench read 57.45 % of overlap in reduced swing. Run: that CI run, scratch reruns of the saved deck, and ``python3 benches/dco.py --corner ss --temp 125`` on commit e02abc8, schematic.
 
 A device's reason wrapped onto a parameter line
-   Symptom: in the first clean-clone ``.ci/run`` of the current-mirror amplifier every bench stopped at its first deck with "unknown parameter (replica)" at the cells' load N3. Cause: xschem wraps a netlist line longer than about 120 characters onto a continuation line, and the wrapped end of the device's reason, after the ``$``, became parameters. Fix: shorter reasons, and ``make netlist`` fails a netlist where a continuation line follows a line with a reason. Run: that CI run of commit 71be5bd, stopped, and ``make netlist`` with a reason made long on purpose.
+   Symptom: in the first clean-clone ``.ci/run`` of the current-mirror amplifier every bench stopped at its first deck with "unknown parameter (replica)" at the cells' load N3. Cause: xschem wraps some netlist lines of more than about 120 characters onto a continuation line (a 127-character line wrapped after a neighbouring reason was shortened, where it had not before), and the wrapped end of the device's reason, after the ``$``, became parameters. Fix: shorter reasons, and ``make netlist`` fails a netlist where a continuation line follows a line with a reason. Run: that CI run of commit 71be5bd, stopped, and ``make netlist`` with a reason made long on purpose.
 
 Closed loop
 -----------

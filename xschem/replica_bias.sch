@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 2200 790 0 1 {name=l166 lab=vdd}
 C {asap7/cap.sym} 2400 760 0 0 {name=C21 value="\{cwire\}" reason="wire load"}
 C {devices/lab_pin.sym} 2400 730 0 1 {name=l167 lab=pbias_zero}
 C {devices/lab_pin.sym} 2400 790 0 1 {name=l168 lab=vss}
-T {source mirror: N13's current sourced into pbias, so pbias reaches about 0.15 V from either rail} 2600 680 0 0 0.3 0.3 {}
+T {source mirror: N13's current sourced into pbias, so pbias reaches within about 0.15 V of vdd} 2600 680 0 0 0.3 0.3 {}
 C {asap7/nfet.sym} 2600 760 0 0 {name=N29 model=nmos_slvt nfin=8 reason="diode for N13's current, as N14"}
 C {devices/lab_pin.sym} 2620 730 0 1 {name=l169 lab=amp_right}
 C {devices/lab_pin.sym} 2580 760 0 0 {name=l170 lab=amp_right}
@@ -230,12 +230,12 @@ C {devices/lab_pin.sym} 3220 730 0 1 {name=l181 lab=copy_mid}
 C {devices/lab_pin.sym} 3180 760 0 0 {name=l182 lab=amp_right}
 C {devices/lab_pin.sym} 3220 790 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 3220 760 0 1 {name=l184 lab=vss}
-C {asap7/pfet.sym} 3400 760 0 0 {name=N33 model=pmos_lvt nfin=4 reason="diode of the source mirror, as N10 at the amplifier's 30 uA"}
+C {asap7/pfet.sym} 3400 760 0 0 {name=N33 model=pmos_lvt nfin=4 reason="source mirror diode, 30 uA, 4 fins as N10"}
 C {devices/lab_pin.sym} 3420 730 0 1 {name=l185 lab=source_mid}
 C {devices/lab_pin.sym} 3380 760 0 0 {name=l186 lab=source_mirror}
 C {devices/lab_pin.sym} 3420 790 0 1 {name=l187 lab=vdd}
 C {devices/lab_pin.sym} 3420 760 0 1 {name=l188 lab=vdd}
-C {asap7/pfet.sym} 3600 760 0 0 {name=N34 model=pmos_lvt nfin=4 reason="stacked under N33, so the copy holds its ratio as pbias rises"}
+C {asap7/pfet.sym} 3600 760 0 0 {name=N34 model=pmos_lvt nfin=4 reason="stacked under N33, holds the ratio as pbias rises"}
 C {devices/lab_pin.sym} 3620 730 0 1 {name=l189 lab=source_mirror}
 C {devices/lab_pin.sym} 3580 760 0 0 {name=l190 lab=source_mirror}
 C {devices/lab_pin.sym} 3620 790 0 1 {name=l191 lab=source_mid}

@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `.ci/run` of commit aab861e (8 cores, empty HOME, SIGNOFF OPEN), whose `signoff run` ran the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the dco and pd_mismatch benches with doubled wire loads (`doc/wire_loads.rst`). The dco and model benches run at the trim code that the sequencer's search picks at each point. Every figure of that run that the run of commit 564a2cb also printed repeats it to the last digit, and its dco bench at ss, 125 C, where the earlier run's probe had stalled, repeats the bench outside signoff on commit e02abc8. The replica amplifier is a current-mirror amplifier, whose output reaches within about 0.15 V of either rail, and the cells' loads are 128 fins. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `.ci/run` of commit aab861e (8 cores, empty HOME, SIGNOFF OPEN), whose `signoff run` ran the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the dco and pd_mismatch benches with doubled wire loads (`doc/wire_loads.rst`). The dco and model benches run at the trim code that the sequencer's search picks at each point. Every figure of that run that the run of commit 564a2cb also printed repeats it to the last digit, and its dco bench at ss, 125 C, where the earlier run's probe had stalled, repeats the bench outside signoff on commit e02abc8. The replica amplifier is a current-mirror amplifier, whose output reaches within about 0.15 V of vdd, and the cells' loads are 128 fins. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
