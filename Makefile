@@ -5,7 +5,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlist model test loop loop-long dco crossings jitter wire-loads wire2x area ci-time flow clean
+.PHONY: all netlist model test loop loop-long dco crossings trim-check jitter wire-loads wire2x area ci-time flow clean
 
 all: netlist cosim model
 
@@ -88,6 +88,12 @@ crossing-%:
 	@nice -n 19 $(PYTHON) benches/dco.py $(CROSSING_$*) --runs dco_$* >$(BUILD)/crossings/$*.log 2>&1 \
 		&& grep '_ghz\|_pct\|cpu_s' $(BUILD)/crossings/$*.log | sed 's/^/crossing $*: /' \
 		|| { tail -5 $(BUILD)/crossings/$*.log | sed 's/^/crossing $*: /'; exit 1; }
+
+# Read the comparator's table both ways, by the transient of every trim code and by the operating
+# points with comparator copies that the benches use, at every point of the dco bench, outside CI
+TRIM_CHECK_JOBS ?= 4
+trim-check: all
+	nice -n 19 $(PYTHON) tools/trim_check.py --jobs $(TRIM_CHECK_JOBS)
 
 # Netlist every leaf schematic as a subcircuit
 netlist: $(NETLISTS) $(BUILD)/netlist/kitcells.spice

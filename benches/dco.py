@@ -86,13 +86,14 @@ def probe(folder, at, tag, bias, trim_code):
     return fine0, ratio, state
 
 
-def schedule(expected, ratio, first, last):
-    """The holds of the measuring run and the code that each measured hold stands for. The run
-    starts at the top band at full scale, as the probe ended at full scale, holds every band of the
-    span there, jumps once to fine 0 at band 31, comes back up the span, and ends at the drift band,
-    which the probe measured before its own jump."""
+def schedule(expected, ratio, first, last, periods=1 + dco.LEAD_PERIODS + dco.WINDOW_PERIODS):
+    """The holds of the measuring run and the code that each measured hold stands for, each hold
+    `periods` periods long at GUARD times the frequency expected. The run starts at the top band at
+    full scale, as the probe ended at full scale, holds every band of the span there, jumps once to
+    fine 0 at band 31, comes back up the span, and ends at the drift band, which the probe measured
+    before its own jump."""
     def hold(band, fine):
-        return dco.hold_time(GUARD * expected[band] * (ratio if fine else 1))
+        return dco.hold_time(GUARD * expected[band] * (ratio if fine else 1), periods)
 
     span = range(first, last + 1)
     codes = [(TOP, dco.FINE_MAX)] + [(band, dco.FINE_MAX) for band in span if band != TOP]

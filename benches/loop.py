@@ -53,8 +53,10 @@ SETTLE_MARGIN = 32
 # time above, at residuals of 0 to 250 LSB of either sign. The fitted run at tt in fallback, 77 LSB from
 # the target, left gear 0 at the pull-in time with its code 71 LSB below the target and lost the phase.
 RINGDOWN_CYCLES = 2 * GEAR_CYCLES
-# A cycle of the fitted run: at most this many minutes of a slow machine
-SETTLE_MINUTES_A_CYCLE = 0.05
+# A cycle of the fitted run: at most this many minutes of a slow machine. The run is bounded by its
+# cycles; this wall-clock guard only stops a hung run. At 0.05 minutes a cycle it cut off the run at ff,
+# -40 C in the clean-clone CI of commit 893d8fc, with three sign-off runs a core.
+SETTLE_MINUTES_A_CYCLE = 0.2
 # The long run of the whole deck, outside CI: the settling run's start and gears, at most this many cycles
 LONG_CYCLES = 300
 
@@ -72,6 +74,9 @@ MIN_GAIN_SPAN = 4
 # cycles with a 6 ps step, which still recovers 5 ps or more over four cycles or more.
 CLOSED_CYCLES = 18
 STEP_CYCLE = 3
+# The drift pass in hold covers the closed periods up to the recovery's end, which came at cycle 7 to 12
+# at every point of the clean-clone CI of commit 734b569; the fitted run holds the last drift after it
+DRIFT_PERIODS = 14
 PHASE_STEP = 6e-12
 START_ERROR = 5e-12
 START_BOUND = 10e-12
@@ -315,7 +320,8 @@ def code_steps(waves, vdd):
 def hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods=HOLD_PERIODS):
     """The whole deck in hold at one code from a state for `periods` periods from the closing edge: the
     divider's frequency over the first HOLD_PERIODS of them, its place against the reference at that
-    edge, and the drift of the frequency over them all (None over HOLD_PERIODS alone)."""
+    edge, and the drift of the frequency over them all (None over HOLD_PERIODS alone). With no periods
+    the run ends a quarter period after the closing edge and gives the place alone (frequency None)."""
     edges = edge_times(CLOSE + periods + 1)
     stop = edges[CLOSE + periods] + PERIOD / 4
     result = run_whole(f"{label}_{dco.tag(at)}", at, edges, preset_writes(mode, band, code, trim_code), state, stop,
@@ -323,9 +329,13 @@ def hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole,
     cpu_note(f"whole deck in hold at fine {code} ({label} pass)", result.cpu_seconds, spent)
     whole.append((result.cpu_seconds, CLOSE + periods + 0.25))
     reference, div = detector_edges(result.waves, at.vdd)
-    frequency = loop_measure.divider_frequency(div, DIVIDE, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
     ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
     error = div[np.argmin(abs(div - ref_edge))] - ref_edge
+    if not periods:
+        print(f"whole deck in hold at fine {code} ({label} pass): divider {1e12 * error:+.1f} ps from the reference "
+              f"at the closing edge", flush=True)
+        return None, error, None
+    frequency = loop_measure.divider_frequency(div, DIVIDE, edges[CLOSE], edges[CLOSE + HOLD_PERIODS] + PERIOD / 2)
     print(f"whole deck in hold at fine {code} ({label} pass): {frequency / 1e9:.6f} GHz from the closing edge, "
           f"{(TARGET_HZ - frequency) / gain:+.2f} LSB from the target at the bench's gain; divider "
           f"{1e12 * error:+.1f} ps from the reference at the closing edge", flush=True)
@@ -336,6 +346,28 @@ def hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole,
             f"{value * frequency / 1e6 / gain:+.2f}" for value in drift[1]) + " LSB over the periods from the closing edge",
             flush=True)
     return frequency, error, drift
+
+
+def second_pass(hold, state, fine, held, first_code, gain):
+    """The second pass in hold, at first_code from the state placed by the first: the whole deck's gain,
+    the code corrected once more, and the divider's place at the closing edge. A step of a few codes
+    gives the gain no better than the oscillator bench does, so under MIN_GAIN_SPAN codes from the
+    first pass's the pass ends at the closing edge with the place alone, the bench's gain stands and
+    the code stays where the first pass put it; the drift pass reads the frequency there."""
+    if abs(first_code - fine) < MIN_GAIN_SPAN:
+        _, placed, _ = hold(first_code, "place", state, 0)
+        print(f"whole deck: fine {first_code} is {first_code - fine:+d} LSB from the first pass's, under "
+              f"{MIN_GAIN_SPAN}, so the bench's gain stands", flush=True)
+        return gain, first_code, placed
+    again, placed, _ = hold(first_code, "place", state)
+    whole_gain = (again - held) / (first_code - fine)
+    if whole_gain <= 0:
+        raise spice.SimulationError(f"the whole deck's fine gain {whole_gain:.3g} Hz per LSB is not positive")
+    offset = (TARGET_HZ - again) / whole_gain
+    corrected = min(max(int(round(first_code + offset)), 0), dco.FINE_MAX)
+    print(f"whole deck: {whole_gain / 1e6:.4f} MHz per LSB, {offset:+.2f} LSB from the target at fine {first_code}",
+          flush=True)
+    return whole_gain, corrected, placed
 
 
 def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
@@ -353,8 +385,8 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
 
     # Measure the whole deck in hold at the settling run's code, then again at the code corrected by the
     # fine gain with the ring's nodes taken where they place the divider. The first pass gives the
-    # divider's place and the frequency, the second the whole deck's own gain and the place as it comes
-    # from the ring's new point in its cycle.
+    # divider's place and the frequency, the second the place as it comes from the ring's new point in
+    # its cycle, and the whole deck's own gain where the code moved by MIN_GAIN_SPAN or more.
     def hold(code, label, state, periods=HOLD_PERIODS):
         return hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods)
 
@@ -362,20 +394,11 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     periods = lambda time: time * TARGET_HZ
     cycle = periods(PERIOD)
     held, error, _ = hold(fine, "hold", hold_state)
-    whole_gain, per_code = gain, -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - tau)
+    per_code = -gain / TARGET_HZ * (edge_times(CLOSE + 1)[CLOSE] - tau)
     first_code = min(max(int(round(fine + (TARGET_HZ - held) / gain)), 0), dco.FINE_MAX)
     aimed = periods(error + per_code * (first_code - fine) - START_ERROR) % cycle
     state, aimed = advanced(start, ring, ring_waves, aimed)
-    again, placed, _ = hold(first_code, "place", state)
-    # A step of a few codes gives the gain no better than the oscillator bench does
-    if abs(first_code - fine) >= MIN_GAIN_SPAN:
-        whole_gain = (again - held) / (first_code - fine)
-        if whole_gain <= 0:
-            raise spice.SimulationError(f"the whole deck's fine gain {whole_gain:.3g} Hz per LSB is not positive")
-    offset = (TARGET_HZ - again) / whole_gain
-    corrected = min(max(int(round(first_code + offset)), 0), dco.FINE_MAX)
-    print(f"whole deck: {whole_gain / 1e6:.4f} MHz per LSB, {offset:+.2f} LSB from the target at fine {first_code}",
-          flush=True)
+    whole_gain, corrected, placed = second_pass(hold, state, fine, held, first_code, gain)
 
     # Place the divider from the second pass: the corrected code moves it by per_code a code at the
     # closing edge, and the ring's nodes taken some periods further move it earlier by as many periods
@@ -388,16 +411,16 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     # A move of the ring's nodes lands within about 4 % of its size. A last move of up to LAND_MOVE lands
     # within about 2 ps of the aim, and the run proper starts from it. A longer one (103 ps at ff, -40 C,
     # which left the start 8.5 ps late with no third pass, so that the fitted run read no recovery) is
-    # measured by a third pass in hold at the corrected code, whose place sets a last small move. The
-    # state placed by the second pass, held at the corrected code over the closed cycles, gives the drift
-    # of the frequency at this code from this start, which drives the fitted run; it runs beside the third
-    # pass and the closed run.
+    # measured by a third pass in hold at the corrected code, ending at the closing edge, whose place sets
+    # a last small move. The state placed by the second pass, held at the corrected code over the closed
+    # cycles, gives the drift of the frequency at this code from this start, which drives the fitted run;
+    # it runs beside the third pass and the closed run.
     closing = state
     with ThreadPoolExecutor(max_workers=1) as pool:
-        drifting = pool.submit(hold, corrected, "drift", state, CLOSED_CYCLES + 1)
+        drifting = pool.submit(hold, corrected, "drift", state, DRIFT_PERIODS)
         last_move = abs(cycles - aimed) / TARGET_HZ
         if last_move > LAND_MOVE:
-            _, landed, _ = hold(corrected, "land", state)
+            _, landed, _ = hold(corrected, "land", state, 0)
             nudged = (cycles + periods(landed - START_ERROR)) % cycle
             closing, nudged = advanced(start, ring, ring_waves, nudged)
             print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes "
@@ -600,6 +623,7 @@ def main():
     parser.add_argument("--long", type=int, default=None, metavar="CYCLES",
                         help="run only the whole deck from mid-scale in gear 0, for at most CYCLES cycles")
     args = parser.parse_args()
+
     at = spice.corner(args.corner)
     if args.fallback is not None:
         at = at.replace(fallback=args.fallback)
@@ -650,6 +674,9 @@ def main():
                                        transistor["drift"], transistor["errors"][0], mode)
         cpu_note("fitted step run", cpu, spent)
         end = loop_measure.recovery_end(transistor["early"], STEP_CYCLE, int(PHASE_STEP > 0))
+        if end >= DRIFT_PERIODS:
+            print(f"the recovery ends at cycle {end}, past the {DRIFT_PERIODS} periods of the drift pass, so the "
+                  f"fitted run holds the last drift over its end", flush=True)
         slope = loop_measure.recovery_slope(transistor["errors"], STEP_CYCLE, end)
         slope_model = loop_measure.recovery_slope(model_errors, STEP_CYCLE, end)
         print(f"recovery over cycles {STEP_CYCLE} to {max(end, STEP_CYCLE + 2)}: transistors {1e12 * slope:+.3f} ps, "

@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import dco as dco_bench  # noqa: E402
 from benches import jitter as budget  # noqa: E402
-from benches.dco import JUMP_S  # noqa: E402
 from mahtix import dco, divider, jitter, loop_measure, measure, model, spice, stimulus, trim  # noqa: E402
 from mahtix.dco import Step  # noqa: E402
 from mahtix.stimulus import NDIV, PERIOD  # noqa: E402
@@ -26,16 +26,12 @@ TARGET_HZ = 4.0e9
 BIAS_CHUNK_S = 64e-9
 BIAS_STEP_S = 10e-12
 
-# Bands: every band at both fine ends in one run from the settled bias, the ring joining at the reset
-# codes. Full scale is measured from band 0 to band 31 and fine 0 from band 31 back to band 0, so that
-# the run makes one full-scale jump, and each change of the fine code is held the dco bench's JUMP_S
-# before the next measured hold. Each hold is sized for a floor that starts at FLOOR_HZ at band 31 and
-# rises FLOOR_STEP a band, under every band measured so far at fine 0 (band 31 at ss, 125 C in
-# fallback 1.57 GHz, about 3 % a band).
-JOIN_S = 1e-9
-FLOOR_HZ = 1.25e9
-FLOOR_STEP = 1.025
+# Bands: the dco bench's probe run starts the ring from the settled bias, and the band run follows from
+# its end state with the dco bench's schedule over all 32 bands, so that every hold is sized for GUARD
+# below the frequency interpolated from the probes. Each frequency is read over BAND_PERIODS periods at
+# the end of a hold of five.
 BAND_PERIODS = 2
+TOP_BIT = dco.BANDS // 2
 
 # Fine gain, time constant and supply current: one step of FINE_SPAN codes either side of mid-scale at
 # the band nearest the target and back, each held FINE_HOLD, the first FINE_LEAD longer because the ring
@@ -83,14 +79,22 @@ def settle(at, presets, trim_code=8):
                            step=BIAS_STEP_S, trim=trim_code)
 
 
-def band_schedule():
-    """The holds of the band run and the (band, fine) code of each measured hold, in order."""
-    floor = [FLOOR_HZ * FLOOR_STEP ** (dco.BANDS - 1 - band) for band in range(dco.BANDS)]
-    codes = [(band, dco.FINE_MAX) for band in range(dco.BANDS)]
-    codes += [(band, 0) for band in reversed(range(dco.BANDS))]
-    steps = [Step(RESET_BAND, RESET_FINE, JOIN_S, measured=False)]
-    steps += dco.coded_steps(codes, RESET_FINE,
-                             lambda band, fine: dco.hold_time(floor[band], 2 + dco.LEAD_PERIODS + BAND_PERIODS), JUMP_S)
+def band_schedule(probes, ratio):
+    """The holds of the band run and the (band, fine) code of each measured hold, in order, sized from
+    the probes at fine 0 and band 31's ratio of full scale to fine 0."""
+    if not probes or sorted(probes) != sorted(dco_bench.PROBES):
+        raise measure.MeasureError(f"the probes hold bands {sorted(probes or ())}, not {sorted(dco_bench.PROBES)}")
+    expected = measure.expected_bands(probes, dco.BANDS)
+    steps, codes = dco_bench.schedule(expected, ratio, 0, dco.BANDS - 1, 2 + dco.LEAD_PERIODS + BAND_PERIODS)
+
+    # Lead each change of the top band bit with LEAD_S unmeasured. In fallback at tt the ring took four
+    # periods after it to come within 0.05 %, and a hold of five read band 15 at fine 0 0.16 % fast.
+    led = []
+    for previous, step in zip(steps, steps[1:]):
+        if step.measured and (previous.band ^ step.band) & TOP_BIT:
+            led.append(Step(step.band, step.fine, dco.LEAD_S, measured=False))
+        led.append(step)
+    steps = steps[:1] + led
 
     # End on a whole reference period, so that the next run's reference edges follow on
     total = sum(step.hold for step in steps)
@@ -101,16 +105,27 @@ def band_schedule():
 def bands(at, bias, trim_code):
     """Every band's frequencies at fine 0 and at full scale, as (fine 0, full scale) by band, at one
     trim code, and every node at the end of the run."""
-    steps, codes = band_schedule()
+    tag = f"bands, fallback {int(at.params['fallback'])}"
     before = spice.Simulation.thread_cpu()
-    found, state = dco.hold_run("model", "bands", at, steps, dco.kicked(bias, at), keep=True, periods=BAND_PERIODS,
+    probes, ratio, state = dco_bench.probe("model", at, MODES[int(at.params["fallback"])], bias, trim_code)
+    probed = spice.Simulation.thread_cpu() - before
+
+    # Measure every band from the probe's end state
+    steps, codes = band_schedule(probes, ratio)
+    found, state = dco.hold_run("model", "bands", at, steps, state, keep=True, periods=BAND_PERIODS,
                                 floor=dco.STEP_FLOOR_S, trim=trim_code)
     cpu = spice.Simulation.thread_cpu() - before
     measured = dict(zip(codes, [value for value in found if value is not None]))
     ranges = [(measured[(band, 0)], measured[(band, dco.FINE_MAX)]) for band in range(dco.BANDS)]
 
+    # Compare the last hold with the probe, read before either jump
+    drift = measured[(dco_bench.DRIFT_BAND, 0)] / probes[dco_bench.DRIFT_BAND] - 1
+    print(f"{tag}: band {dco_bench.DRIFT_BAND} at fine 0 moved {100 * drift:+.4f} % from the probe to the end of "
+          f"the run", flush=True)
+    if abs(drift) > dco.SWEEP_DRIFT:
+        raise spice.SimulationError(f"{tag}: the bias moved {100 * drift:+.3f} % during the run")
+
     # Both ends must fall with the band code
-    tag = f"bands, fallback {int(at.params['fallback'])}"
     for end, fine in enumerate((0, dco.FINE_MAX)):
         values = [pair[end] for pair in ranges]
         if any(not values[band] > values[band + 1] for band in range(dco.BANDS - 1)):
@@ -119,8 +134,8 @@ def bands(at, bias, trim_code):
     for band, (low, high) in enumerate(ranges):
         print(f"{tag}, band {band:2d}: {low / 1e9:.4f} GHz at fine 0, {high / 1e9:.4f} GHz at fine {dco.FINE_MAX}",
               flush=True)
-    print(f"{tag}: both fine ends measured in one run of {1e9 * sum(step.hold for step in steps):.1f} ns "
-          f"({cpu:.0f} s of CPU)", flush=True)
+    print(f"{tag}: both fine ends measured in one run of {1e9 * sum(step.hold for step in steps):.1f} ns after the "
+          f"probe ({cpu:.0f} s of CPU, {probed:.0f} s of it in the probe)", flush=True)
     return ranges, state
 
 
@@ -347,6 +362,7 @@ def main():
     parser.add_argument("--jitter", action=argparse.BooleanOptionalAction, default=None,
                         help="run the jitter budget (by default at the corners of JITTER_CORNERS alone)")
     args = parser.parse_args()
+
     at = spice.corner(args.corner)
     jitter_here = at.name in JITTER_CORNERS if args.jitter is None else args.jitter
     print(f"model bench at {at}", flush=True)

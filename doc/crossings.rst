@@ -6,7 +6,7 @@ The oscillator reaches 3.25 to 4.75 GHz in each of its two modes, reduced swing 
 Running the crossings
 ---------------------
 
-Run ``make crossings``. It runs the dco bench once at each point of the first table, two points at a time at the lowest priority (``nice -n 19``), and fails when any point fails, after the others have run. Each point writes its log to ``build/crossings/POINT.log`` and its ngspice runs to ``build/run/dco_POINT/``. To run one point alone, run ``make crossing-POINT``. The settings reach the bench through its ``--corner``, ``--temp``, ``--vdd``, ``--rscale`` and ``--cscale`` options, and ``cwire`` stays at the corner's 0.15 fF. Each point took 639 to 828 s of ngspice CPU in the run on commit e02abc8.
+Run ``make crossings``. It runs the dco bench once at each point of the first table, two points at a time at the lowest priority (``nice -n 19``), and fails when any point fails, after the others have run. Each point writes its log to ``build/crossings/POINT.log`` and its ngspice runs to ``build/run/dco_POINT/``. To run one point alone, run ``make crossing-POINT``. The settings reach the bench through its ``--corner``, ``--temp``, ``--vdd``, ``--rscale`` and ``--cscale`` options, and ``cwire`` stays at the corner's 0.15 fF. Each point took 968 to 1175 s of ngspice CPU in the run on the circuit of commit 0420b3c, with up to eight other runs on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ Run ``make crossings``. It runs the dco bench once at each point of the first ta
 Results
 -------
 
-Every figure below is from the schematic, in one ``make crossings`` run on commit e02abc8, outside signoff, with the current-mirror replica amplifier and 128-fin loads, each mode at the trim code that the sequencer's search picks at that point. Every point covered 3.25 to 4.75 GHz with no gap in both modes and met every row, so no case was added as a row and none is listed as a failure.
+Every figure below is from the schematic, in one ``make crossings`` run on the circuit of commit 0420b3c, outside signoff, with the current-mirror replica amplifier, 128-fin loads and the AC-coupled converters, each mode at the trim code that the sequencer's search picks at that point. Every point covered 3.25 to 4.75 GHz with no gap in both modes and met every row, so no case was added as a row and none is listed as a failure.
 
 .. list-table::
    :header-rows: 1
@@ -60,34 +60,34 @@ Every figure below is from the schematic, in one ``make crossings`` run on commi
      - at least 4.75 GHz
      - at least 20 %
    * - ``ss_cold``
-     - 2.051 GHz
-     - 5.943 GHz
-     - 49.18 %
-     - 2.090 GHz
-     - 5.998 GHz
-     - 45.74 %
+     - 2.053 GHz
+     - 5.944 GHz
+     - 49.07 %
+     - 2.091 GHz
+     - 5.996 GHz
+     - 45.86 %
    * - ``ff_hot_low``
-     - 2.321 GHz
-     - 6.740 GHz
-     - 65.81 %
-     - 2.486 GHz
-     - 7.070 GHz
-     - 67.70 %
+     - 2.323 GHz
+     - 6.745 GHz
+     - 65.82 %
+     - 2.487 GHz
+     - 7.067 GHz
+     - 67.83 %
    * - ``ss_fast_passives``
-     - 2.031 GHz
-     - 5.875 GHz
-     - 60.27 %
-     - 2.135 GHz
+     - 2.034 GHz
+     - 5.881 GHz
+     - 60.30 %
+     - 2.136 GHz
      - 6.054 GHz
-     - 55.23 %
+     - 55.44 %
    * - ``ff_slow_passives``
-     - 2.444 GHz
+     - 2.445 GHz
      - 7.056 GHz
-     - 55.27 %
+     - 55.60 %
      - 2.497 GHz
-     - 7.125 GHz
-     - 58.35 %
+     - 7.121 GHz
+     - 58.09 %
 
-The top of the range has the least margin at ``ss_fast_passives`` (5.875 GHz in reduced swing), and the bottom at ``ff_slow_passives`` (2.497 GHz in fallback). Both are further from their rows than the corners themselves: in the clean-clone ``signoff run`` of commit 564a2cb, ss at 125 C with its own slow passives reached 5.616 GHz in reduced swing (dco bench on commit e02abc8), and at ff, 125 C and 0.735 V the bottom of fallback lay at 2.694 GHz. ``ss_cold`` is the ss corner's own point at -40 C, and its figures equal those of that signoff run there.
+The top of the range has the least margin at ``ss_fast_passives`` (5.881 GHz in reduced swing), and the bottom at ``ff_slow_passives`` (2.497 GHz in fallback). Both are further from their rows than the corners themselves: ss at 125 C with its own slow passives reached 5.631 GHz in reduced swing (dco bench outside signoff on the same circuit), and at ff, 125 C and 0.735 V the bottom of fallback lay at 2.694 GHz in the clean-clone ``signoff run`` of commit 564a2cb.
 
-Band 8 at fine 0 moved no more than 0.131 % from the probe to the end of the run at any point (``ff_hot_low`` in reduced swing), against the bench's 1 % limit. Each point took 639 to 828 s of ngspice CPU.
+Band 8 at fine 0 moved no more than 0.078 % from the probe to the end of the run at any point (``ff_hot_low`` in fallback), against the bench's 1 % limit.

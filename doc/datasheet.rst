@@ -92,7 +92,7 @@ The logic is placed and routed by the kit's OpenROAD flow (``doc/flow.rst``). In
 Oscillator at typical
 ---------------------
 
-The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit 564a2cb. In each mode the bias first settles in the deck without the ring at the logic's reset codes (band 16, fine 512, trim 8) until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The swing comparator's answers over trim codes 15 to 0, taken as in the loop bench, give the code that the sequencer's search picks, and every later run of the mode is made at that code. A failed search fails the bench. The bias settles again at that code at band 31, fine 0, and the ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
+The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benches/dco.py``) on the schematic, in the clean-clone ``signoff run`` of commit 734b569. In each mode the bias first settles in the deck without the ring at the logic's reset codes (band 16, fine 512, trim 8) until the mean of every bias line over four reference periods moves less than 2 uV a period. Reduced swing settles from power-up, and fallback from the settled reduced-swing bias. The swing comparator's answers over trim codes 15 to 0, taken as in the loop bench, give the code that the sequencer's search picks, and every later run of the mode is made at that code. A failed search fails the bench. The bias settles again at that code at band 31, fine 0, and the ring then starts at band 31 in a probe run, which measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probes, with the period taken as linear in the band between them and the fine span of band 31 taken for every band, the bench keeps every band whose span can reach 3.25 to 4.75 GHz and one band more on each side. A single run from the probe's end state holds band 0 and every kept band at fine 1023, jumps once to fine 0 at band 31, holds every kept band at fine 0, and ends at band 8. Each frequency is taken over the last three periods of its hold, after at least one whole period at the new code, and each hold is sized in periods of the frequency expected there, so that the slowest band at the slowest corner fills its window too. Each full-scale jump is followed by 7 ns without a measurement. From the measured figures the bench then checks that the first kept band lies wholly above 4.75 GHz and the last wholly below 3.25 GHz, so that no band left out can reach the range, and it prints how far band 8 at fine 0 moved from the probe, before both jumps, to the end of the run. The run fails if that drift exceeds 1 %. The reference comes through 50 ohm, the code lines from sources at the levels of the logic's kit inverters, clk_i drives the output buffer, and the prescaler and the serializer's clock buffer are represented by their gate capacitance. The other corners are run by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -104,29 +104,29 @@ The oscillator was measured at tt (0.7 V, 25 C) by the dco bench (``python3 benc
      - 9
      - 9
    * - Lowest frequency (band 31, fine 0)
-     - 2.204 GHz
-     - 2.316 GHz
+     - 2.206 GHz
+     - 2.317 GHz
    * - Highest frequency (band 0, fine 1023)
-     - 6.363 GHz
-     - 6.594 GHz
+     - 6.364 GHz
+     - 6.592 GHz
    * - Bands measured at both fine ends
      - 3 to 21
      - 5 to 23
    * - Least band overlap over 3.25 to 4.75 GHz
-     - 53.6 % of a band
-     - 56.0 % of a band
+     - 53.3 % of a band
+     - 55.9 % of a band
    * - Fine gain, at the band centred nearest 4.0 GHz
      - 0.373 MHz per LSB
      - 0.354 MHz per LSB
    * - Drift of band 8, fine 0, over the run
-     - +0.44 %
-     - +0.04 %
+     - +0.49 %
+     - +0.09 %
 
-The run took 635 s of CPU on one core (``cpu_s``) with up to nine runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
+The run took 1066 s of CPU on one core (``cpu_s``) with up to eight runs on the machine. The bench measures two bands more than the probes call for on each side of the range: in runs with the swing ladder at a tenth of its resistance (tried for the fallback start and not kept, ``doc/failures.rst``), the last band measured in fallback reached 3.2507 GHz at tt and 3.2599 GHz at ss, 125 C with one band more, so the bench could not show that the next band stays out of the range.
 
-In the same signoff run the dco bench covered 3.25 to 4.75 GHz at eight of the nine points in both modes, with 49.18 % of overlap at least in reduced swing and 45.74 % in fallback, both at ss, -40 C, and the highest bottom 2.6939 GHz in fallback at ff, 125 C, where the search picks trim 10. At ss, 125 C its probe run stalled at the reference edge at 7 ns at every step (``doc/failures.rst``), and the bench on commit e02abc8, which runs such a stall once more from its initial conditions, read 1.9538 to 5.6160 GHz with 57.45 % of overlap at trim 8 in reduced swing and 1.9122 to 5.5094 GHz with 53.21 % at trim 9 in fallback, outside signoff. With the single-stage replica amplifier and 96-fin loads the search had picked trim 5 there and the overlap read -1.61 %, because pbias sat at the amplifier's floor and the fine span shrank to the band step. The current-mirror amplifier reaches within about 0.15 V of vdd, and the 128-fin loads keep pbias near 0.19 to 0.23 V at ss, 125 C. Each point took 623 to 848 s of one core, of which the comparator's two tables took 249 to 386 s.
+In the same signoff run the dco bench covered 3.25 to 4.75 GHz at all nine points in both modes, with 49.07 % of overlap at least in reduced swing and 45.86 % in fallback, both at ss, -40 C, and the highest bottom 2.6939 GHz in fallback at ff, 125 C, where the search picks trim 10. At ss, 125 C it read 1.9570 to 5.6307 GHz with 58.07 % of overlap at trim 8 in reduced swing and 1.9127 to 5.5064 GHz with 53.25 % at trim 9 in fallback. With the single-stage replica amplifier and 96-fin loads the search had picked trim 5 there and the overlap read -1.61 %, because pbias sat at the amplifier's floor and the fine span shrank to the band step. The current-mirror amplifier reaches within about 0.15 V of vdd, and the 128-fin loads keep pbias near 0.19 to 0.23 V at ss, 125 C. Each point took 1012 to 1487 s of one core, of which the comparator's two tables took 182 to 304 s. At tt, 25 C and tt, 125 C the probe run stalled at its first time point at every step down to the floor and ran again from its initial conditions.
 
-At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes at the searched trim code, outside signoff on commit e02abc8 (``make crossings``, ``doc/crossings.rst``), with 45.74 % of overlap at least.
+At the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each process against the other's passives) the dco bench also met every range and overlap row in both modes at the searched trim code, outside signoff on the circuit of commit 0420b3c (``make crossings``, ``doc/crossings.rst``), with 45.86 % of overlap at least.
 
 Band 31 at fine 0 is measured 7 ns after the jump to fine 0. In reduced swing it read 0.09 % above the probe's reading, which comes before any jump, at tt, and 0.46 % above it at ss, 125 C and 0.67 % at ff, -40 C in the runs of the same code, so the lowest frequency carries that much of the jump.
 
@@ -172,16 +172,18 @@ The static phase offset of the detector with its two paths is measured by ``pyth
 
 The limit is 8 ps. The rows come from the pd_mismatch bench in the clean-clone ``signoff run`` of commit e62564a (``.ci/run``). A run took 307 to 552 s of one core there, with the skew grids of two copies widened towards the change and the divider run stopped once its first settled edge has come; with the grids of the earlier bench every seed's offset at tt, ss and ff lay within 0.1 ps of these. With each seed walked one copy a deck and the divider run started at the stop that served the corner's earlier runs best, ``signoff sim`` runs on a loaded machine (commit 6c6f2ed at tt and ff, b7b2a4a at ss) repeated the worst seed and the nominal offset of every row of the table, with the mean and sigma within 0.01 ps. Each seed's offset stayed within one 0.1 ps point of a run with the grids on the same machine (1 of 30 seeds moved at tt, 1 at ss, 2 at ff and 6 at tt with the wire loads doubled). A run then took 174 to 206 s of one core at tt (282 s with the grids, and 214 s against 372 s with both run side by side), 358 s at ss (491 s) and 128 s at ff (295 s). At ss, 125 C the spread is widest, with seed 19 at +6.71 ps. The doubled wire loads at every corner are compared in ``doc/wire_loads.rst``.
 
-Quadrature and carries under mismatch
--------------------------------------
+Quadrature, converters and carries under mismatch
+-------------------------------------------------
 
-The dco_mismatch bench (``python3 benches/dco_mismatch.py``) measures the I to Q spacing and the fine DAC's carries on the schematic under the threshold mismatch of the specification. Every transistor of sc_bias, the fine DAC, the replica, the swing comparator, ref_buf, the output buffer, and each stage's delay cell, bank and converter takes a ``delvtrand`` drawn with numpy from seeds 1 to 30 (sigma 10 mV over the square root of its fins). Each stage has its own copy of its blocks, so that the four converters do not share one draw.
+Each ring node drives its converter through 4 fF into a self-biased inverter, which 500 kohm from its output to its input holds at its own threshold, so that no threshold offset moves the switching level. The inn side's inverter drives the output chain (two lvt inverters, the last of 2 fins), and the inp side's inverter carries the same load. The converter switches from 1 GHz to the top of the range.
 
-In each mode the bench first finds the code nearest 4.0 GHz on the nominal circuit at the corner, with the trim code at 8, the logic's reset code. The bias settles without the ring, bands are probed at fine 512 until two neighbours bracket 4.0 GHz, and the fine gain towards the target gives the fine code. The nominal ring then runs for one reference period from its own settled bias at that code. Every seed starts the whole oscillator deck from that nominal state and is measured over 1 to 2.5 ns, before the bias chain moves (its time constants are 27 to 46 ns). The bias chain's mismatch moves the frequency but not the spacing: at tt, seed 4 with only the bias chain drawn ran at 4.028 GHz where the nominal ring ran at 4.003 GHz, with the spacing within 0.02 ps of nominal. The spacing error is the mean delay from each clk_i edge to the next clk_q edge less a quarter of the mean period, for rising and for falling edges alike, and a seed's error is the larger of the two in size.
+The dco_mismatch bench (``python3 benches/dco_mismatch.py``) measures the I to Q spacing, the converters' edges and the fine DAC's carries on the schematic under the threshold mismatch of the specification. Every transistor of sc_bias, the fine DAC, the replica, the swing comparator, ref_buf, the output buffer, and each stage's delay cell, bank and converter takes a ``delvtrand`` drawn with numpy from seeds 1 to 30 (sigma 10 mV over the square root of its fins). Each stage has its own copy of its blocks, so that the four converters do not share one draw.
 
-The carries come from operating points of the fine DAC with its lines at each code and pref held at its settled level in reduced swing. The error of carry k is the step of the nbias diode's current from code 64k - 1 to 64k, against the seed's own mean LSB over full scale, less one LSB.
+Every seed runs at the trim code that its own search picks, in each mode. On the nominal circuit the bias settles at the logic's reset codes (band 16, fine 512, trim 8) without the ring, the search gives the nominal trim, and the bench finds the code nearest 4.0 GHz and the bands nearest 3.25 and 4.75 GHz at fine 512 at that trim. For a seed, pref settles in a deck of sc_bias alone from the nominal's, operating points of the fine DAC and the replica with that pref give rep and swref at every trim code, and one 9 ns run of comparator copies, each behind its own filters, reads the answers near the threshold. The sequencer's search over those answers gives the seed's trim. On the nominal circuit at ff, -40 C in both modes and at ss, 125 C in fallback, and on seed 21 at ff in reduced swing, this read the same table as the transient of the comparator over all 16 codes. An operating point at the seed's trim and the 4.0 GHz code puts the seed's bias in place, and the ring starts from the nominal ring's nodes. One run holds the 4.0 GHz code for 2.5 ns and then each end band at fine 512 for 2.5 ns.
 
-The figures below come from ``signoff sim signoff/mahtix.toml dco_mismatch`` at each corner on commit de3c3b8 (schematic).
+The spacing error is the mean delay from each clk_i edge to the next clk_q edge less a quarter of the mean period, over the first hold after 1 ns, for rising and for falling edges alike, and a seed's error is the larger of the two in size. ``converter_misses`` counts, in every hold after its first 1 ns or 0.5 ns, the ring periods (between rising crossings of ring1p less ring1n) in which clk_i, clk_q or clkout does not rise exactly once. A hold in which the ring gives fewer than three periods counts as a miss of every clock. The carries come from operating points of the fine DAC with its lines at each code and pref held at the nominal settled level in reduced swing. The error of carry k is the step of the nbias diode's current from code 64k - 1 to 64k, against the seed's own mean LSB over full scale, less one LSB.
+
+The figures below come from the bench outside signoff on the circuit of commit 0420b3c (schematic). At tt and ss, 125 C the end bands were held 2 ns, and the first hold, which gives the spacing, was the same.
 
 .. list-table::
    :header-rows: 1
@@ -190,46 +192,58 @@ The figures below come from ``signoff sim signoff/mahtix.toml dco_mismatch`` at 
      - tt
      - ss, 125 C
      - ff, -40 C
-   * - Code nearest 4.0 GHz, reduced swing
-     - band 11, fine 541
-     - band 5, fine 340
-     - band 17, fine 531
-   * - Code nearest 4.0 GHz, fallback
-     - band 12, fine 465
-     - band 6, fine 335
-     - band 17, fine 419
+   * - Nominal trim, code nearest 4.0 GHz, reduced swing
+     - trim 9, band 11, fine 487
+     - trim 8, band 8, fine 336 (3.938 GHz)
+     - trim 9, band 17, fine 604
+   * - Nominal trim, code nearest 4.0 GHz, fallback
+     - trim 9, band 13, fine 673
+     - trim 9, band 8, fine 678
+     - trim 9, band 17, fine 558
+   * - Seeds' trim codes, both modes
+     - 6 to 12
+     - 5 to 13
+     - 7 to 12
+   * - Seeds' frequency at the 4.0 GHz code
+     - 3.33 to 4.62 GHz
+     - 3.50 to 4.32 GHz
+     - 3.00 to 4.64 GHz
+   * - ``converter_misses`` (limit 0)
+     - 0
+     - 0
+     - 0
    * - Spacing error of the nominal circuit, reduced swing / fallback
-     - 4.15 / 3.29 ps
-     - 7.24 / 5.73 ps
-     - 1.98 / 1.57 ps
+     - 2.81 / 2.83 ps
+     - 5.83 / 5.96 ps
+     - 1.15 / 1.12 ps
    * - Mean and sigma over the seeds, reduced swing
-     - 12.79 and 12.31 ps
-     - 17.14 and 8.65 ps
-     - 6.29 and 22.98 ps
+     - 4.29 and 1.40 ps
+     - 8.24 and 2.33 ps
+     - 2.47 and 1.46 ps
    * - Mean and sigma over the seeds, fallback
-     - 7.30 and 3.59 ps
-     - 9.17 and 2.60 ps
-     - 4.93 and 7.56 ps
+     - 3.96 and 1.24 ps
+     - 7.06 and 1.69 ps
+     - 1.99 and 1.45 ps
    * - ``quad_error_ps``, worst of both modes and 30 seeds (limit 3 ps)
-     - 49.34 ps (seed 4)
-     - 47.43 ps (seed 4)
-     - 68.71 ps (seed 4)
+     - 7.57 ps (seed 30)
+     - 15.87 ps (seed 30)
+     - 5.80 ps (seed 17)
    * - ``carry_error_lsb``, worst of 15 carries and 30 seeds (limit 2 LSB)
      - 13.02 LSB
      - 9.66 LSB
      - 17.11 LSB
    * - ``cpu_s``, one core
-     - 586 s
-     - 667 s
-     - 642 s
+     - 1989 s
+     - 2033 s
+     - 2211 s
 
-With the current-mirror replica amplifier and 128-fin loads (clean-clone ``.ci/run`` of commit 564a2cb, schematic) the bench ran every seed at tt, where it read 47.84 ps (seed 21, rising edges in reduced swing), 4.36 and 3.36 ps on the nominal circuit in reduced swing and fallback, and 13.02 LSB of carry. At ss, 125 C it stopped on seed 1 and at ff, -40 C on seed 21, where clk_i gave no edge: the ring's nodes now swing about 93 mV single-ended near 4 GHz at ss, 125 C, and the I converter's first stage on seed 1 stays below its 1-fin inverter's threshold (``doc/failures.rst``). The nominal spacing error there read 8.17 ps in reduced swing at ss and 2.04 ps at ff, and the worst carry of seeds 1 to 20 at ff 17.11 LSB. The table above keeps the figures of commit de3c3b8, where every seed ran.
+With the earlier converter, an NMOS pair with a current-mirror load and a 1-fin inverter, seed 21 at ff, -40 C picked trim 8 from its own answers (0000000011111111) and missed 29 ring periods at clk_i and clkout, and the worst spacing error over the seeds that ran was 47.84 ps at tt (``doc/failures.rst``).
 
-Both rows are missed. The converters set the spacing. At tt, seed 4 gave -25.5 ps on rising and +49.3 ps on falling edges in reduced swing. With only the first inverter of the I and Q converters drawn (N6 and N7, one fin each) it gave -16.5 and +33.4 ps, with only their 1-fin mirror loads (N4, N5) -3.2 and +12.4 ps, and with only their 2-fin input pairs +3.9 and +5.3 ps, against +3.5 and +4.1 ps for the nominal circuit. The inverter's threshold offset acts through the slow single-ended output of the converter's first stage, so it moves each converter's duty and shows as errors of opposite sign on rising and falling edges. The input pair, which the plan's estimate took as the cause, adds about 1 ps. The nominal error comes from the unequal loads of the two converters, the output buffer's 6 fins on clk_i against the 0.75 fF that stands for the prescaler's 17 fins on clk_q. At tt in reduced swing, with clk_q loaded by a second output buffer as clk_i is, the nominal error fell from +3.52 and +4.15 ps to -0.03 and +0.02 ps (scratch run from the bench's nominal state).
+Both quadrature and carry are missed. The worst spacing errors are on rising edges in reduced swing, and the nominal error comes from the unequal loads of the two converters, the output buffer's 6 fins on clk_i against the 0.75 fF that stands for the prescaler's 17 fins on clk_q. At tt in reduced swing with the earlier converter, a second output buffer on clk_q as on clk_i brought the nominal error from +3.52 and +4.15 ps to -0.03 and +0.02 ps (scratch run from the bench's nominal state). Each seed is judged at the nominal 4.0 GHz code on its own bias, where it runs at 3.00 to 4.64 GHz, so a spacing error that is a share of the period reads larger on a slow seed.
 
 The carry error has a sigma of 3 to 5 LSB over all carries and seeds. Each carry adds a 64-fin unary element and takes away the 63 fins of the binary sinks, each fin at about 10 nA in weak inversion, so both parts contribute about equally.
 
-The bench took 586 s of one core at tt, 667 s at ss and 642 s at ff, over its 10-minute budget at ss and ff. Of that, 178 to 220 s finds the nominal codes and each seed takes 11 to 20 s (two oscillator runs and one DAC deck). A seed's spacing is not steady within 2.5 ns, because the seed's own bias chain goes on moving its frequency, and the converters' duty error is a share of the period. Run again for 12 ns at tt (``--steady 1,2,4`` outside signoff on commit 4b12d0b), seed 2 read within 0.03 ps over 8 to 12 ns of its figure, seed 1 within 0.31 ps, and seed 4 2.9 ps higher (52.26 against 49.34 ps on falling edges in reduced swing), while its frequency fell from 4.03 to 3.88 GHz and was still falling. The figures above are therefore taken a few nanoseconds into each seed, at the seed's own frequency then (3.74 to 4.22 GHz at tt, 3.93 to 4.11 GHz at ss, 3.50 to 4.38 GHz at ff), and can be a few percent off the figure of a seed whose bias has settled. Holding each seed at 4.0 GHz, as the loop would, needs its own settled bias and fine code in each mode, which the CPU budget does not allow.
+A seed costs 41 to 70 s of CPU for both modes, of which the ring run takes about 30 to 58 s, and the nominal points 290 to 450 s a corner, about 2,000 to 2,200 s a corner in all.
 
 Fine DAC step
 -------------
@@ -296,18 +310,18 @@ Closed loop
 A closed loop of the whole transistor deck costs about 45 s of CPU a reference cycle, so settling and then holding lock for 64 cycles would take over an hour a corner. The loop bench (``python3 benches/loop.py``) therefore proves lock at each corner by two runs, as the specification allows, and prints ``locked = 1`` only when both pass. Every figure it prints names the run that made it.
 
 Block measurements
-   The bias settles at the logic's reset codes (band 16, fine 512, trim 8) without the ring. The swing comparator's answer at each trim code, held six reference cycles from code 15 down, gives the trim code that the sequencer's search picks: from code 15 each bit, highest first, is cleared where the code without it still reaches the target, and the trim fails when the final code does not reach it or is code 0. A failed trim leaves ``locked`` at 0. Every later run uses that trim code. The oscillator settles with the ring, and a binary search over the bands at fine 512 picks the band nearest 4.0 GHz. One step of the fine code from 384 to 640 at that band gives the fine gain from the end of each 16 ns hold, the time to 63 % of the step, and the step's dead time and pole, fitted from 8 ns before the step with a linear drift. The transistor divider, clocked at 4.0 GHz through a kit buffer and loaded by the detector, gives its duty cycle and its delay from the clock's edge at N = 16, in a run beside the oscillator's.
+   The bias settles at the logic's reset codes (band 16, fine 512, trim 8) without the ring. The swing comparator's answer at each trim code, read from operating points of the fine DAC and the replica and a short run of comparator copies (``doc/trim_check.rst``), gives the trim code that the sequencer's search picks: from code 15 each bit, highest first, is cleared where the code without it still reaches the target, and the trim fails when the final code does not reach it or is code 0. A failed trim leaves ``locked`` at 0. Every later run uses that trim code. The oscillator settles with the ring, and a binary search over the bands at fine 512 picks the band nearest 4.0 GHz. One step of the fine code from 384 to 640 at that band gives the fine gain from the end of each 16 ns hold, the time to 63 % of the step, and the step's dead time and pole, fitted from 8 ns before the step with a linear drift. The transistor divider, clocked at 4.0 GHz through a kit buffer and loaded by the detector, gives its duty cycle and its delay from the clock's edge at N = 16, in a run beside the oscillator's.
 
 Settling run (fitted model)
    The Verilog-A oscillator takes the band frequencies met in the search and the fine gain, and follows the fine code after the fitted dead time (a chain of four equal poles) and pole. The Verilog-A divider takes the measured duty and delay. ref_buf and bbpd are transistors, and the logic runs through d_cosim. The run presets the band with the fine code at mid-scale, places the divider 60 ps late, and runs gear 0 for 1.5 times the residual squared over 2 KI KP cycles (at least 64), then gears 1 and 2 for 32 cycles each through the register port, then tracking. It passes when lock holds for 64 cycles in tracking: every divider edge within 10 ps of the mean error of those cycles, that mean within 20 ps, and no slip. It runs beside the transistor run, which starts from the fitted code (the fine code at which the fitted oscillator runs at 4.0 GHz), and the bench prints that code beside the settling run's mean code over its held cycles. The two were equal at tt in reduced swing (559).
 
 Transistor run (schematic)
-   The oscillator settles again at the fitted band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Two or three passes in hold, with the trim code, mode, fine code and band also written to the logic at the first to fourth edges after reset and the loop's closing edge at the fifth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the fitted code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the whole deck's own fine gain and the place as it comes from the ring's new point in its cycle. The run proper loads the code corrected once more through FINE, which also loads the integral, and starts with the ring's nodes taken as many periods further again as the second pass's place calls for. A move of the ring's nodes lands within about 4 % of its size. Where that last move exceeds 50 ps (103 ps at ff, -40 C), a third pass in hold at the corrected code from the moved state measures the place once more and sets a last move of a few picoseconds. A copy of the second pass's state in hold at the corrected code, started beside the third pass and the run proper, runs over the 18 closed cycles and gives the drift of the divider's frequency at that code from that start against its two periods after the close. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when ``locked`` is 1. A settling or fitted step run that fails in the simulator ends the bench with a non-zero exit after it has printed what was measured.
+   The oscillator settles again at the fitted band and fine code, and the whole deck starts from that state with those codes on the lines from time zero (below), with the divider, detector and interface taken from a short run of the whole deck. Two or three passes in hold, with the trim code, mode, fine code and band also written to the logic at the second to fifth reference edges and the loop's closing edge at the sixth, measure the divider period over the two periods from the closing edge and the divider's place at that edge. The first runs at the fitted code from the ring's own state. The second runs at the code corrected by the fine gain, with the ring's nodes (ring, banks, converters, output buffer, divider, detector) taken as many periods later as the first pass says place the divider 5 ps late, without moving the reference that sc_bias is clocked by. It gives the place as it comes from the ring's new point in its cycle and, where the code moved by four LSB or more, the whole deck's own fine gain and its offset there, by which the code is corrected once more. Where the code moved by less, the second pass ends at the closing edge and the code stays where the first pass and the bench's gain put it. The run proper loads that code through FINE, which also loads the integral, and starts with the ring's nodes taken as many periods further again as the second pass's place calls for. A move of the ring's nodes lands within about 4 % of its size. Where that last move exceeds 50 ps (103 ps at ff, -40 C), a third pass in hold at the corrected code from the moved state, which ends at the closing edge, measures the place once more and sets a last move of a few picoseconds. A copy of the second pass's state in hold at the corrected code, started beside the third pass and the run proper, runs over the first 14 closed cycles and gives the drift of the divider's frequency at that code from that start against its two periods after the close. It then runs 18 closed cycles in the tracking gear with the reference stepped 6 ps later at the fourth. It passes only if the divider starts within 10 ps of the reference, at most one LSB of offset remains (the divider's frequency before the step, less what the code's moves explain), every divider period spans exactly 16 periods of clk_q, every decision has the sign of the phase error at the detector's inputs where that error exceeds 3 ps, every code step has the sign of the decision two edges before it (the decisions of the two edges before the close included), at least four decisions and three code steps are judged, the decisions reverse at least once, no code step moves the divider against the deck's response to the other steps (the whole deck's gain with the oscillator's time constant, from the periods before the first step), and the phase recovers after the step by at least half the fitted model's slope, both taken from the step to the first turned decision. Power (the IP's supply) and the reference spur (fitted to the edge times of clkout) are taken over the closed cycles and printed only when ``locked`` is 1. A settling or fitted step run that fails in the simulator ends the bench with a non-zero exit after it has printed what was measured.
 
 Step agreement (fitted model)
-   The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step, and with the drift of the third pass in hold added to its oscillator's frequency from the closing edge on. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
+   The fitted loop runs from the transistor run's corrected code at the whole deck's frequency, with the same start error and step, and with the drift of the copy in hold added to its oscillator's frequency from the closing edge on, held at its last value after the 14 cycles it covers. ``step_error_pct`` compares the recovery slope (the phase change a cycle from the step on, less the change a cycle before it) of the transistors against the model.
 
-Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
+Every block of the plan is transistors in the transistor run, and the logic is co-simulated through Verilator. Every run of the whole deck starts the logic from reset at time zero, where the logic's registers hold band 16, fine 512 and reduced swing. The whole deck therefore runs the logic through a second build of its co-simulation wrapper (``build/cosim_preset``), which reads the band, fine code and mode from the register port's data, and the trim code from its address, while rst_n is low, and drives them to the circuit from time zero until the logic's own outputs reach them at the writes after reset, as for a logic that left reset long before with those codes. The logic's registers leave reset at the third reference edge, after its two-flop synchroniser, so the trim code's write at the second is not taken, and the wrapper keeps the searched trim code on the trim lines throughout unless it is the logic's reset code 8. The logic inside is the same. The reference is driven through 50 ohm with 30 ps edges, and clkout is loaded by a kit clock buffer and 1 fF. None of these figures is random jitter: ngspice devices are noiseless in a transient.
 
 The figures below come from the loop bench in the clean-clone ``signoff run`` of commit 564a2cb (``.ci/run``). A third pass in hold ran at tt in both modes and at ff, -40 C, where the second pass's last move exceeded 50 ps, and not at ss. The settling run and the step agreement come from the fitted model, the transistor run from the schematic.
 
@@ -380,6 +394,8 @@ The figures below come from the loop bench in the clean-clone ``signoff run`` of
      - 29.9 s, 3210 s
      - 29.1 s, 3526 s
 
+With the AC-coupled converters, in the clean-clone ``.ci/run`` of commit 734b569, and again with every figure below the same in that of commit 8fdd71a, the loop bench locked at all four points. It read 12.00 % of step error at tt (+0.777 and +0.883 ps a cycle), 32.49 % at ss, 125 C (+0.479 and +0.709), 60.43 % at ff, -40 C (+1.281 and +0.799) and 10.92 % in fallback at tt (+0.844 and +0.948), where the fitted dead time and pole were 0.86 and 0.28 ns, 1.52 and 2.05 ns, 0.71 and 0.01 ns, and 0.75 and 0.01 ns. The power over the closed cycles was 3.87, 3.75, 3.75 and 5.86 mW, and the spur -50.2, -57.4, -45.6 and -52.9 dBc. The table above keeps the run of commit 564a2cb, with the earlier converters. Small fine steps answer ahead of or behind the settled step according to which of the DAC's lines switch, so the step error moves with the codes that the loop steps through after the phase step (``doc/failures.rst``).
+
 The loop locks at tt in both modes, at ss, 125 C and at ff, -40 C. The last move in hold puts every start within 0.6 ps of the 5 ps aimed at. At tt and ss the transistors recover within 11 % of the fitted model. At ff they recover 45 % faster than the model, so step_agreement misses there, and in fallback at tt 25 % faster, which no row judges. With the single-stage replica amplifier these read 74.40 % at ff, where the first code step after the phase step changed the transistors' phase slope faster than the settled fine gain (``doc/failures.rst``), and 9.88 % in fallback at tt. The replica amplifier and loads of commit 564a2cb raised the fine gain at ss, 125 C from 0.161 MHz a code at trim 5 to 0.415 at trim 8.
 
 ``make loop`` writes ``doc/plots/loop_tt_rs.png`` and ``doc/plots/loop_tt_fb.png``: the settling run's phase error and fine code against cycles, and the transistor cycles' phase error beside the fitted model's, with the decisions and the code. The committed plots come from the two runs of ``benches/loop.py`` that ``make loop`` makes, run on commit dae7516, whose loop bench and logic are those of 29767b7 and whose figures repeat those of the signoff run above to the last digit.
@@ -418,8 +434,8 @@ Lock from reset
 The model bench (``python3 benches/model.py``) runs the logic from reset as it is used, with its sequencer doing the trim, the band search and the acquisition, around an oscillator, a divider and a comparator fitted to the transistors at the corner. It measures the blocks first:
 
 * In each mode the bias settles at the reset codes in the deck without the ring, as in the dco bench. Fallback settles from the reduced-swing bias, and the measurements below then run for both modes side by side.
-* The swing comparator is kept in that deck, and the trim code steps from 15 down to 0, each code held six reference cycles. The comparator's last answer in each hold is the table that the model's comparator follows, and the sequencer's search over that table gives the trim code of every later run in the mode. The bias then settles at that code.
-* The ring joins from the settled bias at the reset codes and steps through all 32 bands at fine 1023, jumps once to fine 0 at band 31 and steps back through all 32 bands, in one run. Each fine jump is held 7 ns before the next measurement, and each band's frequency is taken over two periods after one whole period at the new code.
+* The swing comparator's answers at trim codes 0 to 15 are read from operating points of the fine DAC and the replica and a short run of comparator copies (``doc/trim_check.rst``). They are the table that the model's comparator follows, and the sequencer's search over that table gives the trim code of every later run in the mode. The bias then settles at that code.
+* The dco bench's probe run starts the ring from that bias at band 31 and measures bands 31, 24, 16, 8 and 0 at fine 0 and band 31 at fine 1023. From the probe's end state a single run steps through all 32 bands at fine 1023 from band 0, jumps once to fine 0 at band 31, steps back through all 32 bands and ends at band 8. Each hold lasts five periods at 0.9 times the frequency interpolated from the probes, as in the dco bench, the fine jump is held 7 ns and each change between bands 15 and 16 2 ns before the next measurement, and each band's frequency is taken over two periods after one whole period at the new code. The change between bands 15 and 16 switches every band line, and in fallback the ring takes about four periods to settle after it. The run fails if band 8 at fine 0 drifts from the probe by more than the dco bench allows.
 * At the band whose two ends have their middle nearest 4.0 GHz the fine code steps from 384 to 640 and back, each held 16 ns. This gives the fine gain, the time constant of its response, and the power of the oscillator deck (``benches/dco.sp``, its one supply) at both codes, which is interpolated to 4.0 GHz. Where the jitter budget runs (ss), the settled step, its dead time and its time constant are also fitted over both steps (``settled_step``) for the budget. At tt and ff nothing reads the hold after the step back, so the run ends at the step back.
 * The transistor divider gives its duty cycle and delay at N = 13, 16 and 19, clocked at 4.0 GHz, beside the oscillator's runs.
 
@@ -429,7 +445,7 @@ Two more runs in each mode lock at N = 16 from reset, and NDIV is written to 13 
 
 The jitter budget (``benches/jitter.py``) runs at ss, the corner of the jitter rows, and not at tt or ff. In each mode it starts as soon as the bands are measured, at the band nearest 4.0 GHz, fine 512 and the searched trim code, and runs beside the fine step and then the lock runs. Its bias settles from the bias that this bench settled in that mode, in one run of 200 ns where the budget on its own settles for 400 ns from power-up and then in runs of 200 ns. Its estimate takes the settled fine gain, dead time and time constant fitted here in place of its own fine step. Both modes run side by side, and in each the pref step runs beside the other runs after the ring transient. Its figures are estimates from device noise (``rj_rs_ps``, ``rj_fb_ps``), and they are printed with the rest of its report.
 
-The table below comes from the model bench in the clean-clone ``signoff run`` of commit 564a2cb (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
+The table below comes from the model bench in the clean-clone ``signoff run`` of commit 8fdd71a (``.ci/run``). These figures come from the model fitted to the schematic, and the jitter figures are estimates from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -451,35 +467,35 @@ The table below comes from the model bench in the clean-clone ``signoff run`` of
      - 8, 7
      - 17, 17
    * - Fine gain over the step, reduced swing and fallback
-     - 0.3807, 0.3549 MHz
-     - 0.4143, 0.3607 MHz
-     - 0.3482, 0.3899 MHz
+     - 0.3800, 0.3546 MHz
+     - 0.4146, 0.3604 MHz
+     - 0.3480, 0.3898 MHz
    * - Divider duty at N = 13, 16, 19, and delay
      - 46.3, 50.1, 52.7 %, 140.6 ps
      - 46.4, 50.2, 52.8 %, 146.5 ps
      - 46.3, 50.1, 52.7 %, 137.0 ps
    * - Lock from reset, reduced swing, N = 13, 16, 19
-     - 3.485, 3.657, 4.273 us
-     - 3.653, 3.829, 4.881 us
-     - 4.593, 4.417, 4.193 us
+     - 3.953, 3.993, 3.753 us
+     - 3.769, 3.781, 4.805 us
+     - 4.489, 4.333, 4.325 us
    * - Lock from reset after a failed trim, fallback, N = 13, 16, 19
-     - 5.325, 5.189, 5.181 us
-     - 5.129, 5.361, 5.109 us
-     - 4.997, 4.321, 4.141 us
+     - 5.161, 5.425, 5.093 us
+     - 4.965, 5.429, 5.129 us
+     - 5.009, 4.713, 4.913 us
    * - Relock after NDIV 16 to 13, reduced swing and fallback
-     - 3.464, 3.704 us
-     - 3.488, 3.672 us
-     - 3.980, 3.680 us
+     - 2.920, 3.824 us
+     - 2.784, 3.664 us
+     - 3.540, 3.380 us
    * - Power of the oscillator deck at 4.0 GHz, reduced swing and fallback, ratio
-     - 3.848, 5.836 mW, 65.9 %
-     - 3.734, 5.444 mW, 68.6 %
-     - 3.737, 5.483 mW, 68.2 %
+     - 3.829, 5.817 mW, 65.8 %
+     - 3.721, 5.434 mW, 68.5 %
+     - 3.704, 5.449 mW, 68.0 %
    * - Random jitter at KP = 4, reduced swing and fallback (estimate from every block's device noise)
      - not run
-     - 208.4, 131.5 ps
+     - 206.6, 148.0 ps
      - not run
 
-Every run from reset locks in both modes at every corner. With the single-stage replica amplifier, reduced swing at ss, 125 C had searched trim 5, where the slow bands' fine spans were about the band step, so at N = 13 acquisition hunted between bands 14 and 13 and neither lock nor relock came within 12 us (``doc/failures.rst``). With the current-mirror amplifier the search picks trim 8 there and band search picks band 14, which locks in 3.653 us. The jitter estimate at ss doubled in reduced swing, from 105.0 ps at trim 5 to 208.4 ps: the fine DAC's and replica's noise on pbias (124.8 nV/rtHz at 1 MHz) now gives 125.1 ps alone in the loop and sc_bias's noise on pref 113.0 ps, with the ring moving -0.463 % per mV of pbias and its nodes swinging 93 mV single-ended near 4 GHz. Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8. The bench took 1351 s of CPU at tt, 1538 s at ff and 1991 s at ss with the jitter budget, against the 6 minutes planned, and 18, 22 and 23 minutes of wall time in that signoff run.
+Every run from reset locks in both modes at every corner. With the single-stage replica amplifier, reduced swing at ss, 125 C had searched trim 5, where the slow bands' fine spans were about the band step, so at N = 13 acquisition hunted between bands 14 and 13 and neither lock nor relock came within 12 us (``doc/failures.rst``). With the current-mirror amplifier the search picks trim 8 there and band search picks band 14, which locks in 3.769 us. The jitter estimate at ss doubled in reduced swing, from 105.0 ps at trim 5 to 206.6 ps: the fine DAC's and replica's noise on pbias (124.8 nV/rtHz at 1 MHz) now gives 123.8 ps alone in the loop and sc_bias's noise on pref 110.5 ps, with the ring moving -0.465 % per mV of pbias and its nodes swinging about 93 mV single-ended near 4 GHz. In fallback it read 131.5 ps before the converters were AC-coupled and 148.0 ps after, with each source alone within 1 ps of its earlier share. Acquisition in gear 0 settles into a limit cycle whose runs of equal decisions are set by the loop's delay, two reference cycles of logic latency and the oscillator's answer to a fine step. The sequencer therefore hands over to gear 1 after 32 cycles with no run of more than 10 equal decisions and a decision sum within 8. The bench took 1605 s of CPU at tt, 1672 s at ff and 3054 s at ss with the jitter budget, against the 6 minutes planned, and 21, 24 and 35 minutes of wall time in that signoff run, with a load average of up to 17 on the 8 cores. Its band run is now sized from the probe run, which moved the lock times by up to 0.2 us and the jitter estimates by 0.1 ps against the run of commit 734b569.
 
 Jitter budget
 -------------
@@ -647,71 +663,73 @@ Two changes of the bias chain were tried against this estimate and neither is in
 Verification
 ------------
 
-CI (``.ci/run``) installs the packages it uses, builds everything from source, runs ``make test``, and then ``signoff run signoff/mahtix.toml``, which runs every bench at every point its rows name and then plants the deliberate faults in copies of the project. It prints ``signoff/pending``, the table of run times below, its own wall time and the CPU of every child process. signoff starts its runs in the order of the limits file's rows, one a core, so the twelve dco points start first and the loop runs start when the first of the later runs end. Passing ``-j`` with more runs than cores would start every loop run at once. A processor-sharing model of the runs, with each loop run taken as 1.4 busy processes throughout, gave no shorter span and put the dco_mismatch runs within two minutes of their time-out, so CI keeps one run a core. The run below shows that model too kind to the loop runs, which are mostly one process and leave cores idle at the end, so an earlier start for them is still open.
+CI (``.ci/run``) installs the packages it uses, builds everything from source, runs ``make test``, and then ``signoff run signoff/mahtix.toml``, which runs every bench at every point its rows name and then plants the deliberate faults in copies of the project. It prints ``signoff/pending``, the table of run times below, its own wall time and the CPU of every child process. signoff starts its runs in the order of the limits file's rows, one a core, so the nine dco points of the range rows start first, the loop runs start when the first of the later runs end, and the dco and pd_mismatch points with doubled wire loads and the dac runs come after the loop runs. Passing ``-j`` with more runs than cores would start every loop run at once. A processor-sharing model of the runs, with each loop run taken as 1.4 busy processes throughout, gave no shorter span and put the dco_mismatch runs within two minutes of their time-out, so CI keeps one run a core. In the run below the four loop runs started 21 to 40 minutes in, but ran at well under a core each while the benches' own side-by-side threads held the machine's load over its cores, so that the CPU the benches take and the threads they run beside each other are what is left to cut.
 
-``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
+The last whole CI run, of commit 8fdd71a, took 124 minutes, past CI's 120 (below, and ``doc/failures.rst``, "The clean-clone CI run takes 132 minutes"). ``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
 
-The clean-clone ``.ci/run`` of commit 564a2cb (empty HOME, 8 cores; from about 20 minutes in, scratch decks and the dco bench at ss, 125 C beside it at normal priority for about 25 minutes, and from 45 minutes in two dco runs of ``make crossings`` at the lowest priority) took 4229 s and 29447 s of CPU, of which the sign-off's span was 69.5 minutes with 7.00 busy cores on average, and ended SIGNOFF FAIL, with 19 of 31 spec items passed and the three faults caught. The dco bench at ss, 125 C stalled in its probe run, which now runs once more from its initial conditions, and the dco_mismatch bench stopped at ss and ff on a seed whose I converter gives no edge (``doc/failures.rst``); every other unmet row printed its pending reason. The dco points took 623 to 848 s of one core, the model runs 18 to 23 minutes of wall time, and the loop runs started 16 to 17 minutes in and took 42 to 48 minutes. The run before the last is kept below for its table.
+The clean-clone ``.ci/run`` of commit 564a2cb (empty HOME, 8 cores; from about 20 minutes in, scratch decks and the dco bench at ss, 125 C beside it at normal priority for about 25 minutes, and from 45 minutes in two dco runs of ``make crossings`` at the lowest priority) took 4229 s and 29447 s of CPU, of which the sign-off's span was 69.5 minutes with 7.00 busy cores on average, and ended SIGNOFF FAIL, with 19 of 31 spec items passed and the three faults caught. The dco bench at ss, 125 C stalled in its probe run, which now runs once more from its initial conditions, and the dco_mismatch bench stopped at ss and ff on a seed whose I converter gives no edge (``doc/failures.rst``); every other unmet row printed its pending reason. The dco points took 623 to 848 s of one core, the model runs 18 to 23 minutes of wall time, and the loop runs started 16 to 17 minutes in and took 42 to 48 minutes.
 
 The clean-clone ``.ci/run`` of commit aab861e (empty HOME, 8 cores, nothing else running) then took 4117 s and 29141 s of CPU, with a span of 67.5 minutes at 7.13 busy cores on average, and ended SIGNOFF OPEN: 25 of 31 spec items passed, every unmet one on the pending list, and the three faults caught. Every figure that the run of 564a2cb printed came out the same, and the dco bench at ss, 125 C, which now reran its stalled probe from its initial conditions, read the figures of the bench on commit e02abc8.
 
-The clean-clone ``.ci/run`` of commit 0a0f87f (empty HOME, 8 cores, nothing else running) took 5119 s, of which the sign-off took 83.9 minutes, and 27945 s of CPU. It printed this table:
+The clean-clone ``.ci/run`` of commit 734b569 (empty HOME, 8 cores, nothing else running but one niced loop run of a trial for about its first 10 minutes) took 7911 s and 53871 s of CPU, with a span of 130.3 minutes at 6.84 busy cores on average, past CI's 120 minutes (``doc/failures.rst``). Its sign-off ended SIGNOFF FAIL on one item alone: the pending row for step agreement in fallback, under which nothing failed once the converters were AC-coupled (10.92 %), which is now removed. 27 of 34 spec items passed, every other unmet one was on the pending list, and the three faults were caught.
+
+The clean-clone ``.ci/run`` of commit 8fdd71a (empty HOME, 8 cores, nothing else running) took 7445 s and 50497 s of CPU, with a sign-off span of 122.4 minutes at 6.82 busy cores on average, and ended SIGNOFF OPEN: 27 of 33 spec items passed, every unmet one on the pending list, and the three faults caught. Every figure of the loop, dco, dco_mismatch, pd_mismatch and dac benches was that of the run of commit 734b569; the model bench's lock times and jitter estimates moved with its band run (above). It printed this table:
 
 ::
 
    run times of 38 runs under build/signoff/mahtix
    run                                      start      end     wall          cpu
                                               min      min      min          min
-   dco/ff_temp_25                             0.0      8.2      8.2          8.1
-   dco/ss_temp_-40                            0.0      8.1      8.1          8.1
-   dco/ss_temp_125                            0.0      7.5      7.5          7.5
-   dco/ss_temp_25                             0.0      8.0      8.0          7.9
-   dco/ff_temp_-40                            0.0     10.2     10.2         10.2
-   dco/tt_temp_-40                            0.0      7.8      7.8          7.8
-   dco/tt_temp_125                            0.0      7.7      7.7          7.6
-   dco/tt_temp_25                             0.0      7.8      7.8          7.8
-   dco/ff_temp_125                            7.5     23.8     16.3          7.8
-   dco_mismatch/tt                            7.7     19.3     11.7          8.7
-   dco_mismatch/ss                            7.8     21.5     13.8          9.1
-   dco_mismatch/ff                            7.8     22.4     14.5          9.5
-   pd_mismatch/tt                             8.0     11.6      3.7          2.9
-   pd_mismatch/ss                             8.1     18.9     10.8          5.1
-   pd_mismatch/ff                             8.2     10.6      2.5          2.2
-   model/tt                                  10.2     34.2     23.9         27.9
-   model/ss                                  10.6     39.9     29.3         39.5
-   model/ff                                  11.6     38.2     26.6         31.1
-   loop/tt_fallback_0                        18.9     76.8     57.9         43.5
-   loop/tt_fallback_1                        19.3     75.0     55.6         43.8
-   loop/ss_fallback_0                        21.5     76.4     54.8         46.5
-   loop/ff_fallback_0                        22.4     77.3     55.0         47.0
-   logic/tt                                  23.8     24.4      0.6          0.6
-   flow/tt                                   24.4     41.6     17.2         10.3
-   dco/tt_cwire_3e-16                        34.2     51.3     17.1          7.0
-   dco/ss_cwire_3e-16                        38.2     51.8     13.6          6.4
-   dco/ff_cwire_3e-16                        39.9     54.4     14.5          7.2
-   pd_mismatch/tt_cwire_3e-16                41.6     46.8      5.2          2.5
-   pd_mismatch/ss_cwire_3e-16                46.8     59.7     12.9          6.2
-   pd_mismatch/ff_cwire_3e-16                51.3     58.0      6.7          2.4
-   dac/tt                                    51.8     55.1      3.4          1.6
-   dac/ss                                    54.4     58.7      4.3          2.0
-   dac/ff                                    55.2     58.2      3.1          1.6
-   clock_period_dropped_zero: flow/tt        77.4     82.0      4.7         10.6
-   ndiv_min_off_by_one: logic/tt             77.4     77.6      0.3          0.5
-   detector_tail_one_fin: pd_mismatch/tt     77.4     80.7      3.3          3.3
-   detector_tail_one_fin: pd_mismatch/ss     77.4     83.4      6.0          6.0
-   detector_tail_one_fin: pd_mismatch/ff     80.7     83.9      3.3          3.2
+   dco/ff_temp_25                             0.0     12.8     12.8         12.8
+   dco/tt_temp_-40                            0.0     12.6     12.6         12.6
+   dco/ss_temp_25                             0.0     11.8     11.8         11.8
+   dco/ff_temp_-40                            0.0     15.3     15.3         15.2
+   dco/ss_temp_-40                            0.0     11.6     11.6         11.5
+   dco/tt_temp_125                            0.0     12.0     12.0         11.9
+   dco/tt_temp_25                             0.0     11.8     11.8         11.7
+   dco/ss_temp_125                            0.0     11.7     11.7         11.6
+   dco/ff_temp_125                           11.6     28.1     16.6         11.6
+   dco_mismatch/tt                           11.7     52.1     40.4         41.9
+   dco_mismatch/ss                           11.8     53.2     41.4         42.5
+   dco_mismatch/ff                           11.8     56.2     44.4         46.0
+   pd_mismatch/tt                            12.0     16.3      4.4          4.0
+   pd_mismatch/ss                            12.6     20.8      8.1          6.3
+   pd_mismatch/ff                            12.8     15.7      2.9          2.7
+   model/tt                                  15.3     36.6     21.3         26.8
+   model/ss                                  15.7     50.3     34.6         50.9
+   model/ff                                  16.4     40.0     23.6         27.9
+   loop/tt_fallback_0                        20.8     98.4     77.6         84.5
+   loop/tt_fallback_1                        28.1    103.2     75.1         97.9
+   loop/ss_fallback_0                        36.6    106.3     69.8         77.9
+   loop/ff_fallback_0                        40.0    112.0     72.0         90.7
+   logic/tt                                  50.3     51.3      1.0          1.1
+   flow/tt                                   51.3     64.0     12.7         16.4
+   dco/tt_cwire_3e-16                        52.1     72.8     20.6         14.3
+   dco/ss_cwire_3e-16                        53.2     73.7     20.5         13.9
+   dco/ff_cwire_3e-16                        56.2     76.6     20.4         14.3
+   pd_mismatch/tt_cwire_3e-16                64.0     70.5      6.5          4.4
+   pd_mismatch/ss_cwire_3e-16                70.5     83.1     12.6          9.2
+   pd_mismatch/ff_cwire_3e-16                72.8     78.7      6.0          3.7
+   dac/tt                                    73.7     77.3      3.6          2.6
+   dac/ss                                    76.6     80.2      3.6          2.8
+   dac/ff                                    77.3     80.3      3.0          2.4
+   detector_tail_one_fin: pd_mismatch/tt    112.0    117.7      5.7          5.6
+   detector_tail_one_fin: pd_mismatch/ss    112.0    121.6      9.6          9.4
+   ndiv_min_off_by_one: logic/tt            112.0    112.6      0.5          1.0
+   clock_period_dropped_zero: flow/tt       112.0    119.7      7.7         17.5
+   detector_tail_one_fin: pd_mismatch/ff    117.7    122.4      4.6          4.5
 
-   span 83.9 min from the first start to the last end (detector_tail_one_fin: pd_mismatch/ff)
-   CPU 461.0 min summed over 38 of 38 runs, 0 runs with cpu_s not printed
-   average load 5.49 cores over the span
+   span 122.4 min from the first start to the last end (detector_tail_one_fin: pd_mismatch/ff)
+   CPU 833.9 min summed over 38 of 38 runs, 0 runs with cpu_s not printed
+   average load 6.82 cores over the span
    CPU by bench:
-     dac               5.2 min over 3 runs, longest wall 4.3 min
-     dco              93.3 min over 12 runs, longest wall 17.1 min
-     dco_mismatch     27.3 min over 3 runs, longest wall 14.5 min
-     flow             20.8 min over 2 runs, longest wall 17.2 min
-     logic             1.1 min over 2 runs, longest wall 0.6 min
-     loop            180.8 min over 4 runs, longest wall 57.9 min
-     model            98.7 min over 3 runs, longest wall 29.3 min
-     pd_mismatch      33.9 min over 9 runs, longest wall 12.9 min
+     dac               7.8 min over 3 runs, longest wall 3.6 min
+     dco             153.2 min over 12 runs, longest wall 20.6 min
+     dco_mismatch    130.4 min over 3 runs, longest wall 44.4 min
+     flow             34.0 min over 2 runs, longest wall 12.7 min
+     logic             2.1 min over 2 runs, longest wall 1.0 min
+     loop            351.0 min over 4 runs, longest wall 77.6 min
+     model           105.5 min over 3 runs, longest wall 34.6 min
+     pd_mismatch      50.0 min over 9 runs, longest wall 12.6 min
 
-The loop runs set the span. They start when the dco, dco_mismatch, pd_mismatch and model runs that come before them in the limits file free their places, 19 to 22 minutes in, and then take 55 to 58 minutes for 44 to 47 minutes of CPU, most of it one ngspice run at a time. The machine averaged 5.5 busy cores, and over the last 17 minutes of the spec only the four loop runs were left. The three faults then took 6.5 minutes, the constraint slip's flow 4.7 of them. That run's loop bench had no third pass in hold at all, and its run at ff, -40 C failed (``doc/failures.rst``), so the sign-off ended SIGNOFF FAIL. Its model bench ran its eight runs from reset at once, which put the machine's load near 34 while the loop runs measured their oscillators; it now runs them four at a time. Neither change has been through a whole CI run yet.
+The loop runs set the span. They start when the dco, dco_mismatch, pd_mismatch and model runs before them in the limits file free their places, 21, 28, 37 and 40 minutes in, and take 70 to 78 minutes of wall time for 78 to 98 minutes of CPU, where the loop bench took 63 minutes of CPU at tt outside signoff on commit e8a6eef. From 15 to 83 minutes in, the machine's load average stood at 10 to 17 on its 8 cores in readings taken about every ten minutes: the model runs' two mode threads and jitter runs, the dco_mismatch runs' two seed workers, the loop runs' drift passes and settling runs, and from 51 minutes the flow's four threads and the later dco, pd_mismatch and dac runs. Every run that shares the cores so takes more CPU as well as more wall time. Only the loop runs were left from 83 minutes, and the faults then took 10.4 minutes, the detector slip's pd_mismatch run at ss 9.6 of them.

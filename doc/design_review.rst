@@ -101,7 +101,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - Each converter's input pair has 2 fins a side and 1-fin loads, about 14 mV sigma of input-referred offset. At the ring's slope of 4 to 6 mV/ps (200 mV, 4 GHz) that is 2.3 to 3.5 ps a converter and 3.3 to 5 ps sigma on the I to Q spacing, about twice that at the worst of 30 seeds, against 3 ps.
      - serious
      - The converters' input pairs and loads are sized for the quadrature row. Their gates add little to the ring's own load of 256 fins.
-     - Built: the dco_mismatch bench and its ``quadrature`` row, missed at 47.43 to 68.71 ps. The input pair adds about 1 ps; the converters' 1-fin first inverter and mirror loads set the error (``doc/datasheet.rst``). The converters keep their first sizes.
+     - Built: the dco_mismatch bench and its ``quadrature`` row, missed at 5.80 to 15.87 ps with the converters AC-coupled into self-biased inverters (47.43 to 68.71 ps with the first converters, whose 1-fin first inverter and mirror loads set the error). The unequal loads of the I and Q converters set the nominal error (``doc/datasheet.rst``).
    * - 19
      - The fine DAC's elements run at about 10 nA a fin (Iref/4 through the 480-fin scale diode), deep in weak inversion, where sigma(I)/I is about 30 % for one fin. The carry error then has a sigma of about 3.4 LSB and reaches nearly 10 LSB at the worst of 15 carries over 30 seeds, against 2 LSB, and the proportional step in lock widens with it.
      - moderate
@@ -356,7 +356,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - CI took 89.7 minutes and 496 CPU-minutes, and the coming circuits add devices to every oscillator deck.
      - serious
      - The doubled-wire loop run leaves CI for a make target, every loop run under 25 minutes and 30 CPU-minutes, the model bench under 15 minutes a corner, the flow under 8 minutes, and CI's wall time and CPU printed.
-     - Built in part. The doubled-wire loop run is ``make wire2x``, whose lock and spur are in ``doc/wire_loads.rst``. The flow takes 4.7 to 17.2 minutes in CI on four threads with the same routed database, and the faults 6.5 minutes in place of 12.8. ``.ci/run`` prints every run's start, end and CPU (``make ci-time``), its wall time and its CPU. The loop bench runs its third pass in hold only where the last move of the ring's nodes exceeds 50 ps, and a four-cycle pre-roll was tried and left the offset over its bound at tt and ss (``doc/failures.rst``). The clean-clone CI of commit 0a0f87f still took 5119 s and 466 CPU-minutes: the loop runs start 19 to 22 minutes in and take 55 to 58 minutes each, over the 25 minutes and 30 CPU-minutes aimed at, and the model bench took 24 to 29 minutes a corner.
+     - Built in part. The doubled-wire loop run is ``make wire2x``, whose lock and spur are in ``doc/wire_loads.rst``. The flow takes 4.7 to 17.2 minutes in CI on four threads with the same routed database, and the faults 6.5 minutes in place of 12.8. ``.ci/run`` prints every run's start, end and CPU (``make ci-time``), its wall time and its CPU. The loop bench runs its third pass in hold only where the last move of the ring's nodes exceeds 50 ps, and a four-cycle pre-roll was tried and left the offset over its bound at tt and ss (``doc/failures.rst``). The clean-clone CI of commit 0a0f87f still took 5119 s and 466 CPU-minutes: the loop runs start 19 to 22 minutes in and take 55 to 58 minutes each, over the 25 minutes and 30 CPU-minutes aimed at, and the model bench took 24 to 29 minutes a corner. The clean-clone CI of commit 734b569 took 132 minutes. The trim table now comes from operating points (``doc/trim_check.rst``), the model's band run from a probe, and the loop's later passes in hold are shorter, and with them the clean-clone CI of commit 8fdd71a took 124 minutes and 842 CPU-minutes, still past 120: the benches' CPU needs about 104 minutes of the 8 cores, and their side-by-side threads held the load at 10 to 17 while the loop runs went on. A lower priority for the benches that run before the loop runs and three sign-off runs a core were tried and left out (``doc/failures.rst``).
    * - 70
      - The fallback segments are switched through their gates, so their off switches would leak onto a filtered line.
      - serious
@@ -382,6 +382,16 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - serious
      - Benches at the searched code, a per-band model, a wider-range amplifier.
      - Built: a current-mirror amplifier with 128-fin loads, 57.45 % overlap there; jitter and converters worse.
+   * - 75
+     - A die's own search picks a trim at which its I converter gives no clock, while the mismatch bench held trim 8.
+     - serious
+     - Each seed at its searched trim, edges counted at three bands; AC-coupled self-biased converters.
+     - Built: row converters_switch, met at every corner; step agreement at ss, 125 C then read 32.49 %.
+   * - 76
+     - In fallback at tt the fitted model's phase-step recovery lags the transistors' by 25.49 %.
+     - moderate
+     - Fit the step's phase over a step up and back, or a current-steering DAC.
+     - Open: row step_agreement_fb reads 10.92 % with the AC-coupled converters; the cause stands.
 
 CPU time of the transistor loop
 -------------------------------

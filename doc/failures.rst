@@ -145,7 +145,10 @@ A current-mirror replica amplifier holds the swing and keeps the ring at the loo
    Symptom: a trial replica_bias with the single-stage amplifier turned into a current-mirror amplifier and 128-fin loads in the cells met every row that it was run against, but had not been through every bench. N13's drain goes to a stacked NMOS diode (N29, N30, 8 fins each, as N14 and N16), a stacked copy (N31, N32) feeds a stacked pmos_lvt diode (N33, N34, 4 fins each), and its stacked copy (N35, N36) sources the output while N15 and N17 sink it, so pbias reaches within about 0.15 V of vdd and the output current stays within the tail's. C3, R13 and C20 stay as the dominant pole, and N1 grows to 32 fins. In the replica's operating-point deck sense stayed within 2.7 mV of target in reduced swing at ss, 125 C and ff, 125 C, with the swing moving 2.7 mV from fine 0 to fine 1023 at ss, 125 C, and the step deck read 1.99 ns to 63 % at ss, 125 C and 12 % of overshoot at ff, -40 C (2.04 ns and 5.6 % for the single stage at trim 8). The dco bench read 1.9555 to 5.6297 GHz with 58.11 % of overlap in reduced swing (trim 8) and 1.9122 to 5.5094 GHz with 53.21 % in fallback (trim 9) at ss, 125 C, and 2.4668 to 7.1003 GHz with 68.90 % and 2.6939 to 7.5567 GHz with 67.87 % at ff, 125 C. The ring kept running through the whole deck's start, and the loop bench locked at ss, 125 C (offset 0.159 LSB, step_agreement 9.39 %, spur -56.95 dBc, 3.768 mW) and at tt in reduced swing (0.195 LSB, 8.14 %, -52.14 dBc, 3.887 mW). Cause of the earlier trial's failure: its second stage, not the wider range. Fix: in the design since commit 564a2cb, the third attempt against ``overlap_rs``, which it meets. In the clean-clone ``.ci/run`` of that commit every range and overlap row was met at the eight points other than ss, 125 C (least overlap 49.18 % in reduced swing at ss, -40 C and 45.74 % in fallback at ss, -40 C), and at ss, 125 C, where that run's probe stalled (the simulation entry below), the dco bench on commit e02abc8 read 1.9538 to 5.6160 GHz with 57.45 % at trim 8 and 1.9122 to 5.5094 GHz with 53.21 % at trim 9. The model locked from reset at N = 13, 16 and 19 within 4.881 us in reduced swing and 5.361 us in fallback at every corner and relocked within 3.980 us, and the loop bench locked at every point (offsets 0.195, 0.159 and 0.174 LSB in reduced swing at tt, ss, 125 C and ff, -40 C, -0.040 LSB in fallback at tt). It costs the figures that were already missed: the random-jitter estimate at ss rose to 208.36 ps in reduced swing and 131.49 ps in fallback, and the dco_mismatch bench stops at ss and ff (next entry). Run: the replica's decks, the dco bench at ss, 125 C and ff, 125 C and the loop bench at tt and ss in reduced swing on the trial's commit 41f83ff, then the clean-clone ``.ci/run`` of commit 564a2cb and the dco bench at ss, 125 C on commit e02abc8, schematic.
 
 A converter stops under mismatch with the 128-fin loads
-   Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the dco_mismatch bench stopped at ss, 125 C on seed 1 in reduced swing ("clk_i: no rise crossing of 0.3325"), where clk_i stayed between 0.595 and 0.666 V while clk_q switched, and at ff, -40 C on seed 21 (no rising edge of clk_i after 1 ns), so quadrature and carry have no figure there. At tt it read 47.84 ps of quadrature and 13.02 LSB of carry over all 30 seeds (49.34 ps and 13.02 LSB with the single-stage amplifier, whose runs finished every seed at all three corners on commit de3c3b8), and the nominal spacing error at ss, 125 C rose from 7.24 to 8.17 ps. Cause: not traced to the device. In the nominal deck at ss, 125 C, band 8 near 4 GHz, the ring's nodes swing only 93 mV single-ended (0.538 to 0.631 V), and on seed 1 the I converter's first stage swings 0.30 to 0.40 V, which its 1-fin inverter never turns on. The smaller input leaves the 1-fin converters' offsets (the quadrature entries below) less margin. Fix: none yet; the converters' redesign for quadrature is the next step. Run: that CI run and scratch reruns of its seed-1 and nominal decks at ss, 125 C with the ring and converter nodes saved, schematic.
+   Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the dco_mismatch bench stopped at ss, 125 C on seed 1 in reduced swing ("clk_i: no rise crossing of 0.3325"), where clk_i stayed between 0.595 and 0.666 V while clk_q switched, and at ff, -40 C on seed 21 (no rising edge of clk_i after 1 ns), so quadrature and carry had no figure there. Once each seed ran at the trim code that its own comparator answers pick, seed 21 at ff, -40 C picked trim 8 and missed 29 ring periods at clk_i and clkout at the bands nearest 3.25, 4.0 and 4.75 GHz (``converter_misses`` 29), while the nominal circuit missed none. Cause: the converter's first stage was an NMOS pair with a current-mirror load, whose gain at DC far exceeds its gain at the ring's frequency. The 1-fin loads' and inverter's offsets therefore moved its output level by about as much as the ring's 93 to 134 mV moved it, and its 1-fin inverter stayed on one side of its threshold. In a deck of the converter and the output buffer alone with ideal sine inputs of 100 mV at ff, -40 C, 2 of 3 seeds of that converter gave no clock at clkout at 4.75 GHz. Fix: each ring node drives its converter through 4 fF into a self-biased inverter, held at its own threshold by 500 kohm from its output to its input, so that no offset moves the switching level. The inn side's inverter drives the output chain, and the inp side's carries the same load. In the same deck the new converter switched on the nominal draw and 4 seeds at 3.25 and 4.75 GHz with 70 mV at ss, 125 C and 100 mV at ff, -40 C, and on the nominal draw and 2 seeds with 40 mV at 4.75 GHz and with 70 mV at 1.0 GHz. The dco_mismatch bench then read no missed period at tt, ss, 125 C and ff, -40 C over 30 seeds in both modes. Run: that CI run, the dco_mismatch bench with ``--seed-list 21`` at ff on commit c3d4a07, scratch sine decks of the converter alone, and the dco_mismatch bench at the three corners on the new converter (schematic).
+
+The mismatch bench held trim 8 on every seed
+   Symptom: the dco_mismatch bench ran every seed at trim 8, the logic's reset code, so at ss, 125 C it stopped on seed 1, whose own search picks trim 10 and whose converters switch there, and at ff, -40 C it could not show that seed 21 picks trim 8 itself. Cause: the seed's own search needs its comparator table, and the transient table costs about 300 s of CPU a mode. Fix: a seed's pref settles in a deck of sc_bias alone, operating points of the fine DAC and the replica give rep and swref at each trim code, and a 9 ns run of comparator copies reads the answers near the threshold, about 6 s a mode. On the nominal circuit at ff, -40 C in both modes and at ss, 125 C in fallback, and on seed 21 at ff in reduced swing, this read the same table as the transient. Run: the dco_mismatch bench at ff on commit c3d4a07 and transient tables on the same circuits.
 
 Fine DAC and capacitor bank
 ---------------------------
@@ -172,7 +175,7 @@ Detector, converters and buffers
 --------------------------------
 
 The I/Q spacing misses by more than ten times under mismatch
-   Symptom: the dco_mismatch bench read a worst spacing error of 49.34 ps at tt, 47.43 ps at ss and 68.71 ps at ff over 30 seeds against 3 ps, always seed 4 in reduced swing on falling edges; on seed 4 at tt the rising edges erred by -25.5 ps and the falling ones by +49.3 ps. Cause: with only some devices drawn on seed 4 at tt, the converters' first inverters (N6 and N7, one fin each) gave -16.5 and +33.4 ps, their mirror loads (N4 and N5, one fin) -3.2 and +12.4 ps, their two-fin input pair +3.9 and +5.3 ps and the ring cells +4.1 and +5.2 ps, against +3.5 and +4.1 ps with no draw. An inverter's threshold offset acts through the slow single-ended output of the converter's first stage and moves its duty, so rising and falling edges err in opposite directions; the input pair, which the plan's arithmetic blamed, adds about 1 ps. Fix: none yet; many more fins on N4 to N7, a differential second stage or a duty correction. Run: signoff sim of the dco_mismatch bench at tt, ss and ff on commit de3c3b8, and scratch runs of seeds 1 and 4 at tt with partial draws.
+   Symptom: the dco_mismatch bench read a worst spacing error of 49.34 ps at tt, 47.43 ps at ss and 68.71 ps at ff over 30 seeds against 3 ps, always seed 4 in reduced swing on falling edges; on seed 4 at tt the rising edges erred by -25.5 ps and the falling ones by +49.3 ps. Cause: with only some devices drawn on seed 4 at tt, the converters' first inverters (N6 and N7, one fin each) gave -16.5 and +33.4 ps, their mirror loads (N4 and N5, one fin) -3.2 and +12.4 ps, their two-fin input pair +3.9 and +5.3 ps and the ring cells +4.1 and +5.2 ps, against +3.5 and +4.1 ps with no draw. An inverter's threshold offset acts through the slow single-ended output of the converter's first stage and moves its duty, so rising and falling edges err in opposite directions; the input pair, which the plan's arithmetic blamed, adds about 1 ps. Fix: in part. The converters are now AC-coupled into self-biased inverters (the entry on a converter that stops, above), so no offset ahead of the output chain moves the duty, and the worst error over 30 seeds fell to 7.57 ps at tt, 15.87 ps at ss, 125 C and 5.80 ps at ff, -40 C, where the nominal circuit reads 2.81, 5.83 and 1.15 ps. Run: signoff sim of the dco_mismatch bench at tt, ss and ff on commit de3c3b8, scratch runs of seeds 1 and 4 at tt with partial draws, and the dco_mismatch bench at the three corners on the new converter (schematic).
 
 The I/Q spacing misses with no mismatch
    Symptom: +3.52 ps on rising and +4.15 ps on falling edges at tt and 7.24 ps at ss in reduced swing on the nominal circuit. Cause: clk_i drives the output buffer (6 fins), while clk_q drives 0.75 fF in place of the prescaler's 17 fins, so the converters carry unequal loads. With a second output buffer like clk_i's on clk_q the error fell to -0.03 and +0.02 ps. Fix: none yet; equal loads on both converters. Run: the same bench at tt and a scratch run with the matched load.
@@ -262,7 +265,7 @@ A 2.5 ps step takes the loop's offset past its bound
    Symptom: with the oscillator and loop decks at a 2.5 ps maximum step in place of 1.5 ps, the transistor run left -1.059 LSB of offset at tt and -1.240 LSB at ss, 125 C in reduced swing against the bound of 1 LSB (-0.935 and -0.857 at 1.5 ps), so neither point locked, and step_agreement read 23.27 % at tt and 28.32 % at tt in fallback (16.47 and 12.33 at 1.5 ps). At ff, -40 C every run of the whole deck stalled ("timestep too small") and ran again at 1.67 ps. The loop bench took 2836 s of CPU at tt against 3362 s, the dco bench 300 to 408 s against 430 to 634 s and the model bench 1630 s at tt against 2030 s, all with up to 19 runs on the eight cores. Cause: the step sets nearly every time point of these decks, but the ring's slowing grows as its square (0.015 % at 1.5 ps, 0.044 % at 2.5 ps and 0.064 % at 3 ps in the whole deck at tt over 12 ns, against the period extrapolated to a zero step from runs at 0.75 to 3 ps), and the offsets, which already sat at -0.86 to -0.94 LSB at 1.5 ps, moved by 0.12 and 0.38 LSB; which part of the deck moved them was not traced. The stalls that 1.5 ps avoids come back in the oscillator and whole decks at ff, -40 C and in the band runs at every corner. The retries cost their failed attempt and run at another step than the passes before them. Fix: none; the step stays at 1.5 ps. Run: scratch reruns of the loop bench's land deck at tt over 12 ns at 0.75, 1.5, 2, 2.5 and 3 ps, then a clean-clone ``.ci/run`` of the trial commit ad057cf, stopped after the loop bench's four main points had finished.
 
 A shorter pre-roll leaves the loop more than an LSB off at tt and ss
-   Symptom: two trials cut the loop bench's whole-deck passes for CI time, each with the band and trim code held on their lines by the preset wrapper (the logic in manual mode never steps them) and with the ring's states taken from the first pass in hold in place of a run of their own. With the mode written at the second edge after reset, the fine code at the third and the loop closed at the fourth, the closed run at tt never moved its fine code from 557, so ``locked`` read 0. With the writes one edge later and the loop closed at the fifth (a four-cycle pre-roll in place of five), the closed runs behaved as before, but ``transistor_offset_lsb`` read -1.149 at tt and -1.018 at ss, 125 C in reduced swing against the 1 LSB bound (-0.935 and -0.857 with the five-cycle pre-roll), so neither point locked. ff, -40 C locked (+0.244 LSB, step_error_pct 52.52 against 74.40). The bench took 3242 to 3500 s of CPU a corner with 11 runs on the eight cores, against 3512 s for the unchanged bench at tt beside 8 runs. Cause: the logic's registers stay in reset until its two-flop synchroniser releases them, so the first write they take is at the third edge, as the model bench's NDIV write already assumes. With one cycle less of pre-roll the whole deck's frequency at the closing edge has settled less, its drift over the first closed cycles grew (+0.50 LSB at the fourth period at tt against +0.31), and the offset measure, which already sat within 0.15 LSB of its bound, moved 0.16 to 0.21 LSB. Fix: none of the pre-roll cut is kept. The pre-roll keeps its four writes and five cycles, and the ring's states keep their own run. The third pass in hold, which moved the start by less than a time point at tt (ring nodes taken 9.006 periods further before and after it), runs only where the second pass leaves a long last move (next entry). Run: the loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the working tree of each trial, beside the unchanged bench at tt.
+   Symptom: two trials cut the loop bench's whole-deck passes for CI time, each with the band and trim code held on their lines by the preset wrapper (the logic in manual mode never steps them) and with the ring's states taken from the first pass in hold in place of a run of their own. With the mode written at the second edge after reset, the fine code at the third and the loop closed at the fourth, the closed run at tt never moved its fine code from 557, so ``locked`` read 0. With the writes one edge later and the loop closed at the fifth (a four-cycle pre-roll in place of five), the closed runs behaved as before, but ``transistor_offset_lsb`` read -1.149 at tt and -1.018 at ss, 125 C in reduced swing against the 1 LSB bound (-0.935 and -0.857 with the five-cycle pre-roll), so neither point locked. ff, -40 C locked (+0.244 LSB, step_error_pct 52.52 against 74.40). The bench took 3242 to 3500 s of CPU a corner with 11 runs on the eight cores, against 3512 s for the unchanged bench at tt beside 8 runs. Cause: the logic's registers stay in reset until its two-flop synchroniser releases them, so the first write they take is at the third edge, as the model bench's NDIV write already assumes. With one cycle less of pre-roll the whole deck's frequency at the closing edge has settled less, its drift over the first closed cycles grew (+0.50 LSB at the fourth period at tt against +0.31), and the offset measure, which already sat within 0.15 LSB of its bound, moved 0.16 to 0.21 LSB. Fix: none of the pre-roll cut is kept. The pre-roll keeps its four writes and five cycles, and the ring's states keep their own run. The third pass in hold, which moved the start by less than a time point at tt (ring nodes taken 9.006 periods further before and after it), runs only where the second pass leaves a long last move (next entry). Run: the loop bench at tt, ss, 125 C and ff, -40 C outside signoff on the working tree of each trial, beside the unchanged bench at tt. A third trial on commit e8a6eef left the trim code unwritten (the logic never takes the write at the second edge anyway, and the wrapper keeps the code on its lines), wrote the mode, fine code and band at the second to fourth edges and closed the loop at the fifth; its mode write came before the registers leave reset, as in the first trial, and its four loop runs were stopped after their passes in hold, before the closed cycles.
 
 Without its third pass in hold the loop at ff, -40 C starts too late to recover
    Symptom: in the clean-clone CI of commit 0a0f87f, whose loop bench started the run proper from the state placed by the second pass in hold with no third pass, the transistor run at ff, -40 C started 8.46 ps late in place of 5.58 ps, so the 6 ps step left the divider late, the fitted run recovered +0.016 ps a cycle against the transistors' +0.507, and ``locked`` read 0 (lock_corners failed, and spur and step_agreement had no figure there). tt in both modes and ss, 125 C locked, with every figure at tt and ss the same as commit 41ca4f4's and tt in fallback starting at 4.22 ps in place of 5.71. Cause: the second pass at ff placed the divider at +108.0 ps, so the last move of the ring's nodes was 103 ps, and such a move lands within about 4 % of its size, 3.46 ps here. At tt, ss and tt in fallback the last move was 12 to 26 ps. Fix: the third pass in hold runs only where the last move exceeds 50 ps, and the run proper then starts from its place as before. The loop bench at ff, -40 C on the fix (commit cbee024) then ran the third pass, started at +5.58 ps and locked, with every figure as in commit 41ca4f4 (offset +0.073 LSB, step_error_pct 74.40 %, spur -45.50 dBc) and 2749 s of CPU alone on the machine. Run: the clean-clone CI of commit 0a0f87f, and the loop bench at ff, -40 C outside signoff on commit cbee024.
@@ -374,6 +377,9 @@ The step left no error to recover from at ff, -40 C
 The fitted model recovers from the step at ff more slowly than the transistors
    Symptom: with the start placed (above), the transistor run at ff, -40 C recovered at 1.331 ps a cycle over cycles 3 to 7 and the fitted model's run at 0.763 (step_error_pct 74.40), while tt read 16.47 % and ss 0.14 %. Cause: the phase of both runs agrees to 0.1 ps up to the first code step after the phase step (500 to 492 at the fifth cycle). That step then changed the transistors' phase slope by 3.55 and 3.13 ps a cycle over the next two cycles, against the 2.70 ps a cycle that the settled fine gain (0.3378 MHz a code) gives and the model's 2.29 and 2.88, so the transistors' decisions turned a cycle earlier. The step back from 492 to 500 changed the slope by about 2.7 ps a cycle, as the gain says. The down step's first answer is thus larger than the settled step, which the fitted dead time (0.71 ns) and pole (0.01 ns) cannot carry. The oscillator deck alone shows the same first answer. Stepped at band 15, trim 9 from 500 to 492, 500 and 492 again and from 500 to 508 and back, each code held 12 ns, it moved its phase in the first 4 ns after each step by -3.18 and -3.27 ps (500 to 492), +1.98 ps (492 to 500), +2.53 ps (500 to 508) and -2.93 ps (508 to 500), against 2.22 ps for the settled step after the fitted dead time, and the step from 500 to 492 dipped by about 8 MHz for half a nanosecond. The first answer thus depends on which binary lines of the fine DAC switch, which points at the DAC's switching onto its mirror node rather than at the whole deck's loads. Fix: none yet. Charge-balanced switches in the fine DAC, or a first answer by code step in the fitted oscillator measured at the corner, are the candidates. Run: loop bench at ff, -40 C outside signoff on commit dae7516, with the fitted run's phase read again from its waveforms, and scratch runs of the oscillator deck at ff, -40 C with those code steps (schematic).
 
+The fitted model recovers from the step in fallback at tt more slowly than the transistors
+   Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the loop bench at tt in fallback (trim 9, band 13) read step_error_pct 25.49 %: the transistors recovered at 1.326 ps a cycle and the fitted model at 1.057, with a fitted dead time of 0.75 ns and a pole of 0.01 ns. With the single-stage replica amplifier it had read 9.88 % (0.48 and 0.23 ns). Cause: two parts. The fine step that the fit reads (384 to 640 at band 13) answers about 15 % within 0.25 to 0.5 ns and then overshoots by 13 % at 1.3 ns, so a first-order fit to each period's frequency settles on a pure delay of 0.75 ns, where the step moves the phase as 0.48 ns of dead time and a 0.11 ns pole. And a step down in code answers earlier than a step up (0.18 against 0.60 ns of phase delay for four unary lines, and -3.36 against +3.58 ns for 688 to 684 and back, where bit 4 turns against bits 3 and 2), while the recovery starts with a step down (692 to 684). This is the DAC's recharge of the entry "A fine step recharges the DAC's elements". The fine gain is not the cause (0.355 MHz a code in the closed run against 0.357 fitted). Fix: none in the design yet. A trial that steps the fine code up and back and fits the dead time and pole to the ring's phase over both steps read 0.22 and 0.08 ns and 10.99 % in fallback at tt, with every transistor figure repeated, but it has not been run in reduced swing or at ss and ff, so it is not in the design (attempt 1). The current-steering DAC of the entries on the DAC step would remove the cause. With the AC-coupled converters (clean-clone ``.ci/run`` of commit 734b569) the same fit still read 0.75 and 0.01 ns in fallback at tt, but the transistors recovered at 0.844 and the model at 0.948 ps a cycle, 10.92 %, while reduced swing read 32.49 % at ss, 125 C (9.40 % before) and 60.43 % at ff, -40 C (45.45 % before): the figure moves with the codes the loop passes after the phase step. The phase fit of the trial was then judged on the circuit of that CI at all four points without rerunning the whole deck, since the transistor cycles do not depend on the fit: each fine step was rerun with its step back (its first 34 ns matched the CI's edges exactly), and the fitted step run was rerun from the CI's own drift pass, start and codes, which repeated the CI's figures exactly with the old fit. The phase fit shortened every dead time (0.862 to 0.730 ns at tt, 0.755 to 0.228 ns in fallback at tt, 1.515 to 1.475 ns at ss, 0.714 to 0.127 ns at ff) and read 23.44 % at tt, 23.16 % in fallback at tt, 35.40 % at ss and 25.00 % at ff, against 12.00, 10.92, 32.49 and 60.43 %. It is left out (attempt 2). Fitted to the step down alone, the phase gave almost no dead time (0.000 ns at ff, 0.061 ns in fallback at tt) where the frequency fit of the same edges gave 0.510 and 0.569 ns, which is not traced. Run: that CI run, the loop bench at tt in fallback on commit bb63967 and with the trial, the clean-clone ``.ci/run`` of commit 734b569, scratch reruns of its fine steps and fitted step runs with each fit, and a scratch deck of small fine steps at band 13 (schematic and model).
+
 The clean-clone CI run takes 104 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 29767b7 took 6246 s against 60 minutes, where the run of 99a3aaf had taken 4764 s. Cause: the loop bench's run with the wire loads doubled is the last bench that signoff starts, about 53 minutes in, and it then runs alone for its 3000 s or so. Its third pass in hold adds 7.25 reference cycles of the whole deck, about 250 s, to every loop run, the flow bench adds 11 minutes of one core, and up to three scratch simulations ran beside CI for about 40 minutes. The pd_mismatch bench's cut saved 250 s a run. Fix: none yet. The loop bench's drift pass and closed run can run side by side once a short third pass has placed the divider, and its trim can follow the sequencer's search in place of all 16 codes. Run: the clean-clone CI run of commit 29767b7.
 
@@ -382,6 +388,12 @@ The searched trim codes alone read a toggling code differently at ss
 
 The clean-clone CI run still takes 84 minutes
    Symptom: with the loop and model benches' independent runs side by side, ``.ci/run`` on a clean clone of commit e62564a took 5056 s, against 6246 s for commit 29767b7 and the 60 minutes aimed at, with no other simulation on the machine. Cause: the signoff run starts the benches in the order of the specification's rows, so the nine dco runs, the detector and the model bench go first, the four loop runs start about 20 minutes in and the loop run with the doubled wire loads about 50 minutes in. That run then took about 35 minutes, the last 15 of them alone on the machine with six of the eight cores idle. A loop run takes 3390 to 3681 s of CPU, and the runs at the four points took about 55 minutes of wall time with the machine full. Fix: none yet. The loop bench's CPU is the lever: its five runs are over half of the run's CPU. Run: the clean-clone CI run of commit e62564a. The benches of that run took about 540 minutes of one core in all (loop 287, model 104, dco 102, pd_mismatch 39, flow 11), so eight cores need 68 minutes even with no gap between runs, and the benches' CPU must fall by about a third before the order of the runs matters. Measured since and not taken: ngspice's own threads gave waves identical to the last digit on the first 6 ns of the loop deck's first pass in hold at tt at 1 and 4 threads, but only 1.56 times the speed for 2.4 times the CPU, so they would slow the run while every core is busy; KLU in place of Sparse took 46.9 s of CPU against 42.8 s on the same deck. Delaying the reference to place the divider would save two of the three passes in hold, but a late first reference edge disturbs sc_bias for tens of cycles ("The loop deck's first reference edge came 3 ns late"), so the ring's nodes still place it. Run: scratch reruns of that CI run's hold deck at tt with each setting, and the cpu_s lines of its benches.
+
+The clean-clone CI run takes 132 minutes
+   Symptom: ``.ci/run`` on a clean clone of commit 734b569 took 7911 s and 53871 s of CPU, with a sign-off span of 130.3 minutes, where the run of commit bb63967 had taken 4067 s and 29421 s, and the CI run of commit 3905fec did not finish within its 7200 s. Cause: not the converters. The whole deck of the loop bench took 40 to 45 s of CPU a reference cycle against 29 to 30 s on commit 564a2cb, and the dco bench 1012 to 1487 s a point against 623 to 848 s, which first pointed at the AC-coupled converters. But under callgrind a 0.6 ns run of the dco bench's ring deck at tt executed 13.790 and 13.766 billion instructions with the old and the new converter, and the same 3 ns run took 10.1 to 16.0 s of CPU in four runs of either deck on this machine, so the CPU seconds of one run move by half with the machine's load and the converters cost nothing that was measured. What the CI run does show: the swing comparator's transient table took 190 to 350 s of CPU a mode in every dco, loop and model run, about 134 of the run's 891 CPU-minutes; the loop bench's passes in hold took about 1.9 times their CPU in wall time (709 s for 376 s at tt), because the model and dco_mismatch benches' side-by-side runs loaded the eight cores far past eight; the dco_mismatch bench, which now searches each seed's trim and runs its ring at three bands in both modes, took 2498 to 2659 s a corner against about 600 s; and the model bench's band run took 715 s of CPU a mode at ss. signoff starts runs in the order of the specification's rows, so the loop runs at ss, 125 C and ff, -40 C started 58 minutes in, and the faults ran after them. Fix: every bench reads the trim table from operating points and comparator copies, which read the same table as the transient at all 24 points and modes of the dco bench (``doc/trim_check.rst``); the loop bench's third pass in hold ends at the closing edge and its drift pass covers 14 closed cycles in place of 19; and the model bench sizes its band holds from the dco bench's probe run (a 24 ns probe and 112 to 132 ns of ring in place of 196 ns). The loop bench's second pass in hold also ends at the closing edge where the code moves by fewer than four LSB from the first, so that it measures no gain: rerun to that end from the CI of commit 893d8fc, its deck at tt placed the divider at -61.63 ps as the full pass had, to the femtosecond, and the codes there, 495, 478 and 685 at tt, ss, 125 C and tt in fallback, were the first pass's, so those runs are unchanged; the run at ff, -40 C, whose code moved by four, keeps the full pass. On the loop bench at tt these left every figure as it was and took 3795 s of CPU against 4706 s, and the model bench at ss 2345 s against 3612 s, with lock and jitter figures within 0.04 us and 0.2 ps. Tried and left out: running the dco_mismatch, model, pd_mismatch and dac benches at nice 10, below the loop bench. With eight runs at once the niced runs then held their places longer, and 41 minutes into the clean-clone CI of commit eed815e, when it was stopped, the loop runs at ss and ff had not started. Starting three runs a core as well (``signoff run -j 24``, commit 893d8fc) started every loop run at once, but with about 30 ngspice processes on the eight cores each run's CPU rose: the dco bench took 913 to 1248 s a point against 653 to 961 s in the stopped run, 71 minutes in no mismatch seed had run, and the loop bench's fitted settling run at ff, -40 C, which collapsed its step twice and ran at 1.11 ps, ran out of its 21.5-minute time-out, so ``locked`` read 0 there while every transistor check passed; that wall-clock guard, which only stops a hung run, is now 0.2 minutes a cycle in place of 0.05. Measured since and not taken: the kit's BSIM-CMG source compiled here by OpenVAF at its highest optimisation for a generic, an x86-64-v2, an x86-64-v3 or this machine's own processor ran the first 2 ns of the loop bench's first pass in hold at tt in 27.5 to 37.2 s of CPU against 31.9 to 38.0 s for the kit's build, run two and five at a time side by side, a difference inside the spread of repeated runs, with the same waves as the kit's for the generic build, so the kit's build stays. Eight copies of that deck at once took 34.5 to 38.8 s each against 36.0 s for one alone, so a run's CPU grows only where more processes than cores run, as with the model and dco_mismatch benches' side-by-side runs. The loop runs' other figures were those of commit 734b569: step_error_pct 12.00, 10.92 and 32.49 % at tt, tt in fallback and ss, 125 C, and 60.43 % at ff, and spur -50.24, -52.90 and -57.41 dBc, for 5194 to 6430 s of CPU a run. Run: that CI run and its ``make ci-time`` table, callgrind and timed scratch runs of the ring deck with each converter, ``make trim-check``, the dco bench at tt, the loop bench at tt and the model bench at ss outside signoff, and the clean-clone CI runs of commits eed815e (stopped) and 893d8fc.
+
+The clean-clone CI run still takes 124 minutes
+   Symptom: ``.ci/run`` on a clean clone of commit 8fdd71a, which carries every cut of the entry above, took 7445 s and 50497 s of CPU, with a sign-off span of 122.4 minutes, and ended SIGNOFF OPEN with every figure of the loop, dco, dco_mismatch, pd_mismatch and dac benches that the run of commit 734b569 printed. The dco points took 11.5 to 15.2 minutes of CPU each (16.9 to 24.8 minutes in the run of commit 734b569), but the four loop runs took 78 to 98 minutes of CPU and 70 to 78 minutes of wall time, starting 21 to 40 minutes in, and ended 98 to 112 minutes in; the faults then took 10.4 minutes. Cause: the benches' own side-by-side threads. From 15 to 83 minutes in, the load average read 10 to 17 on the 8 cores (every ten minutes or so): each model run's two mode threads, with the jitter runs at ss, each dco_mismatch run's two seed workers, the loop runs' drift passes and fitted settling runs beside their main chains, and from 51 minutes the flow's four threads with the later dco, pd_mismatch and dac runs. Counted from the run folders' file times, 12 to 18 ngspice runs went at once from 20 to 50 minutes in: up to 10 of the model runs (each runs four lock runs at once, and the jitter runs at ss), 6 of dco_mismatch's seed workers and up to 5 of the loop runs; and 9 to 11 from 55 to 80 minutes, 6 or 7 of them the loop runs with the later dco, pd_mismatch and dac runs, besides the flow's threads. Eight copies of one deck at once take the CPU of one alone (entry above), so the loop runs' extra CPU, 78 to 98 minutes against 63 at tt outside signoff, comes from more processes than cores, and their wall time from the share of a core that each chain got. The runs ahead of the loop runs in the limits file now end 12 to 56 minutes in, so the loop runs' start is no longer what sets the span. Fix: none in this run. The benches' summed CPU, 834 minutes, needs 104 minutes of 8 cores with no gap, so both the CPU and the threads must fall: the loop bench's drift pass and fitted settling run (about 19 and 8 minutes of CPU a run beside the main chain), the dco_mismatch bench's 30 seeds in both modes (42 to 46 minutes a corner) and the model bench's jitter runs at ss (51 minutes in all there) are the largest, and a priority below the loop runs for the runs that signoff starts after them (the flow, the dco and pd_mismatch runs with doubled wire loads, and the dac runs) would give the loop chains their cores without delaying their start, as the lower priority of commit eed815e did for the runs before them; those runs' wall-clock time-outs would have to allow for it. Run: the clean-clone CI run of commit 8fdd71a and its ``make ci-time`` table (``doc/datasheet.rst``), with the load average read during it and the ngspice runs counted from its run folders.
 
 Jitter
 ------

@@ -1,4 +1,4 @@
-.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone signoff run of commit aab861e; do not edit by hand.
+.. Written by python3 -m mahtix.wire_loads from the values.csv of the clean-clone .ci/run of commit 8fdd71a; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -14,75 +14,75 @@
    * - range_rs_high
      - ff
      - at least 4.75 GHz
-     - 7.4575
-     - 7.3911
-     - 2.707
-     - 2.641
-     - -0.0664
+     - 7.4669
+     - 7.3889
+     - 2.717
+     - 2.639
+     - -0.078
    * - range_rs_high
      - ss
      - at least 4.75 GHz
-     - 5.616
-     - 5.5903
-     - 0.866
-     - 0.8403
-     - -0.0257
+     - 5.6307
+     - 5.5878
+     - 0.8807
+     - 0.8378
+     - -0.0429
    * - range_rs_high
      - tt
      - at least 4.75 GHz
-     - 6.3625
-     - 6.3131
-     - 1.612
-     - 1.563
-     - -0.0494
+     - 6.3636
+     - 6.3096
+     - 1.614
+     - 1.56
+     - -0.054
    * - range_fb_high
      - ff
      - at least 4.75 GHz
-     - 7.3791
-     - 7.3132
-     - 2.629
-     - 2.563
-     - -0.0659
+     - 7.3795
+     - 7.3045
+     - 2.63
+     - 2.554
+     - -0.075
    * - range_fb_high
      - ss
      - at least 4.75 GHz
-     - 5.5094
-     - 5.472
-     - 0.7594
-     - 0.722
-     - -0.0374
+     - 5.5064
+     - 5.4647
+     - 0.7564
+     - 0.7147
+     - -0.0417
    * - range_fb_high
      - tt
      - at least 4.75 GHz
-     - 6.5943
-     - 6.5434
-     - 1.844
-     - 1.793
-     - -0.0509
+     - 6.5923
+     - 6.5345
+     - 1.842
+     - 1.785
+     - -0.0578
    * - overlap_rs
      - ff
      - at least 20 %
-     - 54.94
-     - 55.5
-     - 34.94
-     - 35.5
-     - +0.56
+     - 54.8
+     - 55.41
+     - 34.8
+     - 35.41
+     - +0.61
    * - overlap_rs
      - ss
      - at least 20 %
-     - 57.45
+     - 58.07
      - 59.28
-     - 37.45
+     - 38.07
      - 39.28
-     - +1.83
+     - +1.21
    * - overlap_rs
      - tt
      - at least 20 %
-     - 53.57
-     - 54.97
-     - 33.57
-     - 34.97
-     - +1.4
+     - 53.27
+     - 54.79
+     - 33.27
+     - 34.79
+     - +1.52
    * - pd_offset
      - ff
      - at most 8 ps

@@ -29,6 +29,7 @@ BIAS_STEP_S = 5e-12
 BIAS_STEP_FLOOR_S = 1.3e-12
 RING_PARTS = ("Xcell", "Xbank", "Xd2c", "Cwring", "Xswing")
 BENCH_LOADS = ("Xoutbuf", "Cclkout", "Vref ", "Rref ", "Xrefbuf ")
+IDEAL_REFERENCE = "Vrefideal ref 0 PULSE(0 {vdd} 1n 10p 10p {2n - 10p} 4n)"
 # Settling runs without the ring go on in chunks until the mean of every bias line moves less than
 # SETTLED_V a reference period, for at most SETTLE_CHUNKS chunks. One microvolt on nbias moves the ring
 # by about 0.001 %, a tenth of an LSB (scratch runs from power-up at tt), and the bias settles with a
@@ -146,15 +147,14 @@ def bias_body(at, band, fine, presets, trim=8, keep=()):
     dropped = tuple(part for part in RING_PARTS if part not in keep)
     kept = [line for line in level.split("\n") if not line.startswith(dropped)]
     deck = body(at, (band, fine), trim, presets=presets).split("\n")
-    reference = ["Vrefideal ref 0 PULSE(0 {vdd} 1n 10p 10p {2n - 10p} 4n)"]
-    return "\n".join([line for line in deck if not line.startswith(BENCH_LOADS)] + reference + kept)
+    return "\n".join([line for line in deck if not line.startswith(BENCH_LOADS)] + [IDEAL_REFERENCE] + kept)
 
 
-def settle_run(bench, name, at, text, stop, step, levels, uic):
+def settle_run(bench, name, at, text, stop, step, levels, uic, leaves=None, nodes=SETTLE_NODES):
     """One settling run that keeps every node's end value, and its drift a reference period from the
     next-to-last window of SETTLE_WINDOW_S to the last: the relative change of the ring's frequency
-    where the ring runs, and else the largest change of a bias line's mean, in volts."""
-    simulation = spice.Simulation(bench, name, at, levels)
+    where the ring runs, and else the largest change of the mean of a line of nodes, in volts."""
+    simulation = spice.Simulation(bench, name, at, levels, leaves=leaves)
     clock = simulation.folder / "clock.txt"
     names, lines = [], []
     windows = [(stop - 2 * SETTLE_WINDOW_S, stop - SETTLE_WINDOW_S), (stop - SETTLE_WINDOW_S, stop)]
@@ -163,7 +163,7 @@ def settle_run(bench, name, at, text, stop, step, levels, uic):
             clock.unlink()
         lines.append(f"wrdata {clock} v(clk_i)")
     else:
-        for index, node in enumerate(SETTLE_NODES):
+        for index, node in enumerate(nodes):
             for half, (start, end) in enumerate(windows):
                 names.append(f"mean{index}_{half}")
                 lines.append(f"meas tran {names[-1]} avg v({node}) from={start:.9g} to={end:.9g}")
@@ -175,7 +175,7 @@ def settle_run(bench, name, at, text, stop, step, levels, uic):
         drift = abs(found[1] - found[0]) / found[0]
     else:
         means = result.measures
-        drift = max(abs(means[f"mean{index}_1"] - means[f"mean{index}_0"]) for index in range(len(SETTLE_NODES)))
+        drift = max(abs(means[f"mean{index}_1"] - means[f"mean{index}_0"]) for index in range(len(nodes)))
     return snapshot(result.waves), drift * REFERENCE_S / SETTLE_WINDOW_S
 
 
@@ -189,7 +189,7 @@ def settle_bias(bench, at, band, fine, presets=None, first=BIAS_SETTLE_S, chunk=
         state, drift = settle_run(bench, f"settle_{tag(at)}_b{band}_f{fine}_trim{trim}_bias{index}", at,
                                   bias_body(at, band, fine, state, trim), first if index == 0 else chunk,
                                   step, (), index == 0 and presets is None)
-        print(f"settling the bias without the ring at band {band} fine {fine}: run {index}, drift "
+        print(f"settling the bias without the ring at band {band} fine {fine} trim {trim}: run {index}, drift "
               f"{1e6 * drift:.2f} uV a period", flush=True)
         if drift < SETTLED_V:
             return state

@@ -9,6 +9,8 @@ PERIOD_AGREEMENT = 0.01
 UNARY_STEP = 64
 UNARY_COUNT = 15
 FULL_SCALE = 1023
+# A hold in which the ring gives fewer periods than this is judged a miss of every converter
+LEAST_PERIODS = 3
 
 
 def spacing_error(time, clock_i, clock_q, level, start=0.0, edge="rise", least=3):
@@ -78,3 +80,49 @@ def carry_errors(currents):
     steps = {UNARY_STEP * k: currents[UNARY_STEP * k] - currents[UNARY_STEP * k - 1]
              for k in range(1, UNARY_COUNT + 1)}
     return measure.carry_errors(steps, lsb)
+
+
+def ring_periods(time, ring_p, ring_n, start, end):
+    """Rising zero crossings of ring_p - ring_n between start and end, which bound the ring's periods."""
+    time = measure._times("time", time)
+    ring_p = measure._vector("ring_p", ring_p)
+    ring_n = measure._vector("ring_n", ring_n)
+    measure._same_length(time=time, ring_p=ring_p, ring_n=ring_n)
+    start, end = measure._scalar("start", start), measure._scalar("end", end)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the window {start!r} to {end!r} s does not lie inside the record")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start!r} and {end!r} s")
+    return rising_edges(time[inside], (ring_p - ring_n)[inside], 0.0)
+
+
+def rising_edges(time, wave, level):
+    """Rising crossings of level, none where the wave never rises through it."""
+    try:
+        return measure.crossings(time, wave, level)
+    except MeasureError as error:
+        if "no rise crossing" not in str(error):
+            raise
+        return np.array([])
+
+
+def converter_misses(time, ring_p, ring_n, clocks, level, start, end, least=LEAST_PERIODS):
+    """The ring's periods between start and end, and for each clock of `clocks` (a dict of waves by
+    name) the number of those periods that do not hold exactly one rising crossing of level. With
+    fewer than `least` periods every clock counts one miss."""
+    bounds = ring_periods(time, ring_p, ring_n, start, end)
+    time = np.asarray(time, dtype=float)
+    level = measure._scalar("level", level)
+    if not clocks:
+        raise MeasureError("no clocks to count")
+    found = {}
+    for name, clock in clocks.items():
+        clock = measure._vector(name, clock)
+        measure._same_length(time=time, **{name: clock})
+        if bounds.size < least + 1:
+            found[name] = 1
+            continue
+        counts = np.diff(np.searchsorted(rising_edges(time, clock, level), bounds, side="left"))
+        found[name] = int(np.count_nonzero(counts != 1))
+    return max(bounds.size - 1, 0), found

@@ -1,19 +1,15 @@
 """Command line of the dco bench"""
-import importlib.util
-from pathlib import Path
 
 import pytest
 
 from mahtix import dco, spice
 from mahtix.measure import MeasureError
 
+import bench_module
+
 
 def dco_bench():
-    path = Path(__file__).resolve().parent.parent / "benches" / "dco.py"
-    spec = importlib.util.spec_from_file_location("dco_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("dco")
 
 
 def test_no_options_leave_the_corner_alone(monkeypatch):
@@ -126,3 +122,22 @@ def test_main_prints_only_the_modes_whose_search_passed(monkeypatch, capsys):
     assert "rs_trim_passed = 1" in printed and "fb_trim_passed = 0" in printed
     assert "rs_fmin_ghz = 2.9000" in printed and "rs_trim_code = 9" in printed
     assert "fb_fmin_ghz" not in printed and "fb_overlap_pct" not in printed
+
+
+@pytest.mark.parametrize("periods", [None, 3])
+def test_schedule_holds_the_periods_asked_for(periods):
+    bench = dco_bench()
+    print(f"span schedule at {periods or 'the default'} periods a hold")
+    # Period linear in the band, 200 ps at band 0 to 510 ps at band 31, and 10 % faster at full scale
+    expected = [1 / (200e-12 + 10e-12 * band) for band in range(dco.BANDS)]
+    options = {} if periods is None else {"periods": periods}
+    steps, codes = bench.schedule(expected, 1.1, 10, 20, **options)
+
+    measured = {(step.band, step.fine): step.hold for step in steps if step.measured}
+    assert sorted(measured) == sorted(codes)
+    count = periods or 5
+    assert measured[(31, 0)] == pytest.approx(count * 510e-12 / 0.9, rel=1e-9)
+    assert measured[(0, 1023)] == pytest.approx(count * 200e-12 / (0.9 * 1.1), rel=1e-9)
+    expected[15] = 0.0
+    with pytest.raises(ValueError):
+        bench.schedule(expected, 1.1, 10, 20, **options)

@@ -171,6 +171,16 @@ def test_nearest_band_from_any_start(start):
     assert len(measured) <= dco_mismatch.MAX_PROBES
 
 
+@pytest.mark.parametrize("target", [3.25e9, 4.75e9])
+def test_nearest_band_to_other_targets(target):
+    frequencies = {band: 5.5e9 / (1 + 0.035 * band) for band in range(32)}
+    band, measured = dco_mismatch.nearest_band(lambda key: frequencies[key], 10, target)
+    expected = min(frequencies, key=lambda key: abs(frequencies[key] - target))
+    print(f"{target / 1e9:g} GHz: band {band} after {len(measured)} probes")
+    assert band == expected and abs(frequencies[band] - target) < abs(frequencies[band + 1] - target)
+    assert abs(frequencies[band] - target) < abs(frequencies[band - 1] - target)
+
+
 def test_nearest_band_stops_at_the_fast_end():
     band, _ = dco_mismatch.nearest_band(lambda key: 3.0e9 / (1 + 0.035 * key))
     assert band == 0
@@ -188,3 +198,95 @@ def test_copies_rename_each_stage_and_take_their_own_draws():
         mismatch.copies(copied, "cell", 2)
     with pytest.raises(mismatch.MismatchError):
         mismatch.copies(text, "other", 2)
+
+
+# Converter edges in every ring period
+
+RING_DELAY = 60e-12
+
+
+def ring(periods=10, period=PERIOD, step=0.5e-12):
+    """A differential ring node whose rising zero crossings fall an eighth of a period after whole
+    periods."""
+    time = np.arange(0, periods * period, step)
+    ring_p = 0.35 + 0.1 * np.sin(2 * np.pi * (time / period - 0.125))
+    return time, ring_p, 0.7 - ring_p
+
+
+def count(time, ring_p, ring_n, clocks, start=0.0, end=None, **options):
+    return quadrature.converter_misses(time, ring_p, ring_n, clocks, VDD / 2, start,
+                                       time[-1] if end is None else end, **options)
+
+
+def test_clocks_at_the_ring_period_miss_nothing():
+    time, ring_p, ring_n = ring()
+    clocks = {"clk_i": square(time, RING_DELAY), "clk_q": square(time, RING_DELAY + PERIOD / 4),
+              "clkout": square(time, RING_DELAY + 0.7 * PERIOD)}
+    periods, misses = count(time, ring_p, ring_n, clocks)
+    print(f"{periods} periods, misses {misses}")
+    assert periods == 9
+    assert misses == {"clk_i": 0, "clk_q": 0, "clkout": 0}
+
+
+def test_a_missing_edge_and_a_glitch_are_one_miss_each():
+    time, ring_p, ring_n = ring()
+    missing = square(time, RING_DELAY)
+    missing[(time > 4 * PERIOD) & (time < 5 * PERIOD)] = 0.0
+    glitch = square(time, RING_DELAY)
+    glitch[(time > 6.8 * PERIOD) & (time < 6.82 * PERIOD)] = VDD
+    _, misses = count(time, ring_p, ring_n, {"missing": missing, "glitch": glitch})
+    assert misses == {"missing": 1, "glitch": 1}
+
+
+def test_clocks_at_half_and_twice_the_ring_frequency_miss():
+    time, ring_p, ring_n = ring(periods=11)
+    clocks = {"half": square(time, RING_DELAY, 2 * PERIOD), "double": square(time, RING_DELAY, PERIOD / 2)}
+    periods, misses = count(time, ring_p, ring_n, clocks)
+    assert periods == 10
+    assert misses == {"half": 5, "double": 10}
+
+
+def test_a_clock_without_edges_misses_every_period():
+    time, ring_p, ring_n = ring()
+    periods, misses = count(time, ring_p, ring_n, {"clk_i": np.full_like(time, 0.62)})
+    assert misses == {"clk_i": periods} and periods == 9
+
+
+def test_only_periods_inside_the_window_are_judged():
+    time, ring_p, ring_n = ring()
+    clock = square(time, RING_DELAY)
+    clock[(time > 1 * PERIOD) & (time < 2 * PERIOD)] = 0.0
+    periods, misses = count(time, ring_p, ring_n, {"clk_i": clock}, start=3 * PERIOD - 1e-12)
+    assert (periods, misses) == (6, {"clk_i": 0})
+    _, misses = count(time, ring_p, ring_n, {"clk_i": clock}, start=0.5 * PERIOD)
+    assert misses == {"clk_i": 1}
+
+
+def test_a_ring_with_too_few_periods_is_a_miss_of_every_clock():
+    time, ring_p, ring_n = ring()
+    clocks = {"clk_i": square(time, RING_DELAY), "clk_q": square(time, RING_DELAY + PERIOD / 4)}
+    periods, misses = count(time, ring_p, ring_n, clocks, start=0.5 * PERIOD, end=3.5 * PERIOD)
+    assert (periods, misses) == (2, {"clk_i": 1, "clk_q": 1})
+    periods, misses = count(time, np.full_like(time, 0.4), np.full_like(time, 0.3), clocks)
+    assert (periods, misses) == (0, {"clk_i": 1, "clk_q": 1})
+
+
+def test_missing_or_garbled_converter_inputs_fail():
+    time, ring_p, ring_n = ring()
+    clock = square(time, RING_DELAY)
+    with pytest.raises(MeasureError):
+        count(time, ring_p, ring_n, {"clk_i": clock[:-3]})
+    with pytest.raises(MeasureError):
+        count(time, ring_p[:-3], ring_n, {"clk_i": clock})
+    with pytest.raises(MeasureError):
+        count(time, ring_p, ring_n, {"clk_i": None})
+    with pytest.raises(MeasureError):
+        count(time, ring_p, ring_n, {})
+    garbled = clock.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError):
+        count(time, ring_p, ring_n, {"clk_i": garbled})
+    with pytest.raises(MeasureError):
+        count(time, ring_p, ring_n, {"clk_i": clock}, start=-1e-9)
+    with pytest.raises(MeasureError):
+        count(time, ring_p, ring_n, {"clk_i": clock}, start=2e-9, end=1e-9)

@@ -1,6 +1,5 @@
 """Jitter budget tests"""
 
-import importlib.util
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -13,6 +12,8 @@ from mahtix import jitter
 from mahtix.jitter import JitterError
 from mahtix.measure import MeasureError
 from mahtix.spice import SimulationError
+
+import bench_module
 
 PS = 1e-12
 FS = 1e-15
@@ -415,11 +416,7 @@ def test_last_passage_distribution_rises_from_zero_to_one_about_the_stage_delay(
 # Figures of the ring transient
 
 def jitter_bench():
-    path = Path(__file__).resolve().parent.parent / "benches" / "jitter.py"
-    spec = importlib.util.spec_from_file_location("jitter_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("jitter")
 
 
 def synthetic_ring(bench, frequency, fine_shift, delay_per_kick, running=True, tau=0.0):

@@ -1,14 +1,14 @@
 """Tests of the model bench's measurements"""
-import importlib.util
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mahtix import model
+from mahtix import model, spice
 from mahtix.measure import MeasureError
+
+import bench_module
 
 VDD = 0.7
 
@@ -346,11 +346,7 @@ def test_relock_time_counts_from_the_last_assertion_after_the_write():
 # Band and fine step runs of the model bench
 
 def model_bench():
-    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("model")
 
 
 @pytest.mark.parametrize("fitted", [False, True])
@@ -369,22 +365,109 @@ def test_fine_schedule_reads_every_window_before_the_run_ends(fitted):
     assert stop >= steps[-1] + (bench.FINE_HOLD if fitted else 0.0)
 
 
-def test_band_schedule_measures_both_ends_with_one_full_scale_jump():
-    bench = model_bench()
-    steps, codes = bench.band_schedule()
+# A ring whose period is linear in the band, 170 ps at band 0 to 480 ps at band 31, and 8 % faster at
+# full scale
+RATIO = 1.08
 
-    assert codes == [(band, 1023) for band in range(32)] + [(band, 0) for band in range(31, -1, -1)]
-    assert (steps[0].band, steps[0].fine, steps[0].measured) == (16, 512, False)
+
+def ring(band, fine=0):
+    return (RATIO if fine else 1.0) / (170e-12 + 10e-12 * band)
+
+
+def probed():
+    return {band: ring(band) for band in (31, 24, 16, 8, 0)}
+
+
+def test_band_schedule_sizes_each_hold_from_the_probes():
+    bench = model_bench()
+    print("band schedule from probes of a ring 170 to 480 ps")
+    steps, codes = bench.band_schedule(probed(), RATIO)
+
+    # Every band at both ends, full scale up from band 0 and fine 0 back down, band 8 last
+    assert sorted(codes) == sorted((band, fine) for band in range(32) for fine in (0, 1023))
+    assert codes[:32] == [(band, 1023) for band in range(32)]
+    assert codes[32:] == [(31, 0)] + [(band, 0) for band in range(30, -1, -1) if band != 8] + [(8, 0)]
     assert [(step.band, step.fine) for step in steps if step.measured] == codes
-    # Every change of the fine code is held JUMP_S unmeasured, and only one is full scale
-    changes = [(before.fine, after) for before, after in zip(steps, steps[1:]) if after.fine != before.fine]
-    assert [(fine, step.band, step.fine) for fine, step in changes] == [(512, 0, 1023), (1023, 31, 0)]
-    assert all(not step.measured and step.hold == bench.JUMP_S for _, step in changes)
-    # Band 31 at fine 0 holds its lead and window at the floor
-    slowest = next(step for step in steps if step.measured and (step.band, step.fine) == (31, 0))
-    assert slowest.hold >= (2 + 1 + bench.BAND_PERIODS) / bench.FLOOR_HZ * (1 - 1e-12)
+    assert (steps[0].band, steps[0].fine, steps[0].measured) == (0, 1023, False)
+
+    # One fine change, full scale to fine 0 at band 31, held JUMP_S unmeasured
+    changes = [step for before, step in zip(steps, steps[1:]) if step.fine != before.fine]
+    assert [(step.band, step.fine, step.measured) for step in changes] == [(31, 0, False)]
+    assert changes[0].hold == bench.dco_bench.JUMP_S
+
+    # After the run's own lead, band 16 at full scale and band 15 at fine 0 are each led by LEAD_S unmeasured
+    led = [(step.band, step.fine) for step, after in zip(steps, steps[1:])
+           if not step.measured and step.hold == 2e-9 and (after.band, after.fine) == (step.band, step.fine)][1:]
+    assert led == [(16, 1023), (15, 0)]
+    assert sum(not step.measured for step in steps) == 4
+
+    # Five periods at 0.9 of the expected frequency, the last hold padded to a whole reference period
+    measured = [step for step in steps if step.measured]
+    for step in measured[:-1]:
+        assert step.hold == pytest.approx(5 / (0.9 * ring(step.band, step.fine)), rel=1e-9)
+    assert measured[0].hold == pytest.approx(0.874486e-9, rel=1e-5)
+    assert measured[32].hold == pytest.approx(2.666667e-9, rel=1e-5)
+    assert 0 <= measured[-1].hold - 5 / (0.9 * ring(8)) < 4e-9
     total = sum(step.hold for step in steps)
     assert total / 4e-9 == pytest.approx(round(total / 4e-9), abs=1e-6)
+    print(f"band run of {1e9 * total:.1f} ns")
+
+
+@pytest.mark.parametrize("case", ["empty", "missing", "rising", "ratio"])
+def test_band_schedule_rejects_garbled_probes(case):
+    bench = model_bench()
+    probes, ratio = probed(), RATIO
+    if case == "empty":
+        probes = {}
+    elif case == "missing":
+        del probes[8]
+    elif case == "rising":
+        probes[16], probes[24] = probes[24], probes[16]
+    else:
+        ratio = float("nan")
+    with pytest.raises((MeasureError, ValueError)):
+        bench.band_schedule(probes, ratio)
+
+
+def stubbed_bands(monkeypatch, reading):
+    """The model bench's band run with the probe and the hold run stubbed: the probe reads the ring,
+    and the hold run reads each measured hold through reading(band, fine). Returns the ranges, the end
+    state and the presets that the hold run started from."""
+    bench = model_bench()
+    started = []
+    monkeypatch.setattr(bench.dco_bench, "probe", lambda folder, at, tag, bias, trim_code: (probed(), RATIO, "probed"))
+
+    def hold_run(bench_name, name, at, steps, presets, **options):
+        started.append(presets)
+        return [reading(step.band, step.fine) if step.measured else None for step in steps], "banded"
+
+    monkeypatch.setattr(bench.dco, "hold_run", hold_run)
+    ranges, state = bench.bands(spice.corner("tt"), {"xdco.nbias": 0.3}, 9)
+    return ranges, state, started
+
+
+def test_bands_run_from_the_probe_and_pair_both_ends(monkeypatch, capsys):
+    ranges, state, started = stubbed_bands(monkeypatch, ring)
+    print("bands from a stubbed probe and hold run")
+    assert started == ["probed"] and state == "banded"
+    assert ranges == [pytest.approx((ring(band), ring(band, 1023)), rel=1e-12) for band in range(32)]
+    assert "band 8 at fine 0 moved +0.0000 %" in capsys.readouterr().out
+
+
+def test_bands_fail_when_a_band_is_out_of_order(monkeypatch):
+    def swapped(band, fine):
+        return ring({12: 13, 13: 12}.get(band, band), fine)
+
+    with pytest.raises(MeasureError, match="do not fall"):
+        stubbed_bands(monkeypatch, swapped)
+
+
+def test_bands_fail_when_the_end_drifts_from_the_probe(monkeypatch):
+    def drifted(band, fine):
+        return ring(band, fine) * (1.02 if (band, fine) == (8, 0) else 1.0)
+
+    with pytest.raises(spice.SimulationError, match="moved"):
+        stubbed_bands(monkeypatch, drifted)
 
 
 def test_nearest_band_takes_the_middle_of_the_two_ends():
