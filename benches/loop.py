@@ -624,8 +624,6 @@ def main():
                         help="run only the whole deck from mid-scale in gear 0, for at most CYCLES cycles")
     args = parser.parse_args()
 
-    # Take free cores ahead of every other bench, since this chain sets the sign-off's span
-    spice.Simulation.rank = 0
     at = spice.corner(args.corner)
     if args.fallback is not None:
         at = at.replace(fallback=args.fallback)

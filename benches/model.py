@@ -363,8 +363,6 @@ def main():
                         help="run the jitter budget (by default at the corners of JITTER_CORNERS alone)")
     args = parser.parse_args()
 
-    # Take free cores ahead of the benches with short chains
-    spice.Simulation.rank = 1
     at = spice.corner(args.corner)
     jitter_here = at.name in JITTER_CORNERS if args.jitter is None else args.jitter
     print(f"model bench at {at}", flush=True)

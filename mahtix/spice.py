@@ -1,14 +1,9 @@
 """ngspice runs for the benches"""
-import fcntl
 import os
 import re
 import subprocess
-import tempfile
 import threading
-import time
 import tomllib
-import uuid
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -37,81 +32,6 @@ OPTIONS = ".options abstol=1e-11"
 
 class SimulationError(RuntimeError):
     """A simulation that failed, aborted, or left a result missing."""
-
-
-class Cores:
-    """One slot a core for the ngspice runs of every bench on the machine, held in locked files.
-
-    Sign-off starts every run at once, and with more ngspice runs than cores each would get an even
-    share, so the loop bench's chain, which sets the span, would go at a fraction of a core. A run
-    waits for a free slot instead and announces its rank while it waits, and no run takes a slot while
-    a run of a lower rank waits: the loop bench's first, then the benches with long chains of their
-    own. A process that dies releases its locks, and its stale announcement is removed by the next
-    reader."""
-
-    def __init__(self, folder, slots, poll=0.25):
-        if slots < 1:
-            raise SimulationError(f"a pool of {slots} cores")
-        self.folder = Path(folder)
-        self.slots = slots
-        self.poll = poll
-
-    @contextmanager
-    def slot(self, rank=0):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        handle, announced = self._announce(rank)
-        try:
-            while (held := None if self._ahead(rank) else self._take()) is None:
-                time.sleep(self.poll)
-        finally:
-            announced.unlink(missing_ok=True)
-            os.close(handle)
-        try:
-            yield
-        finally:
-            os.close(held)
-
-    def _take(self):
-        for index in range(self.slots):
-            handle = os.open(self.folder / f"core{index}", os.O_CREAT | os.O_RDWR, 0o666)
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                os.close(handle)
-        return None
-
-    def _announce(self, rank):
-        # Lock the file before it takes its name, so that no reader finds it unlocked and removes it
-        name = f"wait-{rank}-{os.getpid()}-{uuid.uuid4().hex}"
-        hidden = self.folder / f".{name}"
-        handle = os.open(hidden, os.O_CREAT | os.O_RDWR, 0o666)
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        os.rename(hidden, self.folder / name)
-        return handle, self.folder / name
-
-    def _ahead(self, rank):
-        """Whether a run of a lower rank is waiting."""
-        for path in self.folder.glob("wait-*"):
-            if int(path.name.split("-")[1]) >= rank:
-                continue
-            try:
-                handle = os.open(path, os.O_RDONLY)
-            except FileNotFoundError:
-                continue
-            try:
-                fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
-            except BlockingIOError:
-                return True
-            else:
-                path.unlink(missing_ok=True)
-            finally:
-                os.close(handle)
-        return False
-
-
-# Every checkout and bench on the machine shares one pool
-CORES = Cores(Path(tempfile.gettempdir()) / f"mahtix-cores-{os.getuid()}", len(os.sched_getaffinity(0)))
 
 
 @dataclass
@@ -279,9 +199,6 @@ class Simulation:
 
     # CPU seconds of every ngspice run of this process, failed attempts too, and of this thread's runs
     cpu_seconds = 0.0
-    # This process's runs take a free core ahead of runs of a higher rank: the loop bench's first, the
-    # model and dco_mismatch benches' next
-    rank = 2
     _count = threading.Lock()
     _thread = threading.local()
 
@@ -386,7 +303,7 @@ class Simulation:
         path.write_text("\n".join(deck))
         # The run's own resource usage gives its CPU, so that runs in other threads are not counted
         outputs = [self.folder / "ngspice.out", self.folder / "ngspice.err"]
-        with CORES.slot(Simulation.rank), open(outputs[0], "w") as stdout, open(outputs[1], "w") as stderr:
+        with open(outputs[0], "w") as stdout, open(outputs[1], "w") as stderr:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=stdout, stderr=stderr,
                                        stdin=subprocess.DEVNULL, env=os.environ | {"SPICE_USERINIT_DIR": str(self.folder)})
             expired = threading.Event()
