@@ -356,7 +356,7 @@ The plan was first reviewed before any circuit was drawn, from the specification
      - CI took 89.7 minutes and 496 CPU-minutes, and the coming circuits add devices to every oscillator deck.
      - serious
      - The doubled-wire loop run leaves CI for a make target, every loop run under 25 minutes and 30 CPU-minutes, the model bench under 15 minutes a corner, the flow under 8 minutes, and CI's wall time and CPU printed.
-     - Built in part. The doubled-wire loop run is ``make wire2x``, whose lock and spur are in ``doc/wire_loads.rst``. The flow takes 4.7 to 17.2 minutes in CI on four threads with the same routed database, and the faults 6.5 minutes in place of 12.8. ``.ci/run`` prints every run's start, end and CPU (``make ci-time``), its wall time and its CPU. The loop bench runs its third pass in hold only where the last move of the ring's nodes exceeds 50 ps, and a four-cycle pre-roll was tried and left the offset over its bound at tt and ss (``doc/failures.rst``). The clean-clone CI of commit 0a0f87f still took 5119 s and 466 CPU-minutes: the loop runs start 19 to 22 minutes in and take 55 to 58 minutes each, over the 25 minutes and 30 CPU-minutes aimed at, and the model bench took 24 to 29 minutes a corner. The clean-clone CI of commit 734b569 took 132 minutes. The trim table now comes from operating points (``doc/trim_check.rst``), the model's band run from a probe, and the loop's later passes in hold are shorter, and with them the clean-clone CI of commit 8fdd71a took 124 minutes and 842 CPU-minutes, still past 120: the benches' CPU needs about 104 minutes of the 8 cores, and their side-by-side threads held the load at 10 to 17 while the loop runs went on. A lower priority for the benches that run before the loop runs and three sign-off runs a core were tried and left out (``doc/failures.rst``).
+     - Built in part. The doubled-wire loop run is ``make wire2x``, whose lock and spur are in ``doc/wire_loads.rst``. The flow takes 4.7 to 17.2 minutes in CI on four threads with the same routed database, and the faults 6.5 minutes in place of 12.8. ``.ci/run`` prints every run's start, end and CPU (``make ci-time``), its wall time and its CPU. The loop bench runs its third pass in hold only where the last move of the ring's nodes exceeds 50 ps, and a four-cycle pre-roll was tried and left the offset over its bound at tt and ss (``doc/failures.rst``). The clean-clone CI of commit 0a0f87f still took 5119 s and 466 CPU-minutes: the loop runs start 19 to 22 minutes in and take 55 to 58 minutes each, over the 25 minutes and 30 CPU-minutes aimed at, and the model bench took 24 to 29 minutes a corner. The clean-clone CI of commit 734b569 took 132 minutes. The trim table now comes from operating points (``doc/trim_check.rst``), the model's band run from a probe, and the loop's later passes in hold are shorter, and with them the clean-clone CI of commit 8fdd71a took 124 minutes and 842 CPU-minutes, still past 120: the benches' CPU needs about 104 minutes of the 8 cores, and their side-by-side threads held the load at 10 to 17 while the loop runs went on. A lower priority for the benches that run before the loop runs, three sign-off runs a core, and a machine-wide pool of cores with the loop runs first (span 121.7 minutes, commit 51d49aa) were tried and left out: the benches' CPU must fall by about a fifth (``doc/failures.rst``).
    * - 70
      - The fallback segments are switched through their gates, so their off switches would leak onto a filtered line.
      - serious

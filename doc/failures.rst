@@ -380,6 +380,9 @@ The fitted model recovers from the step at ff more slowly than the transistors
 The fitted model recovers from the step in fallback at tt more slowly than the transistors
    Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the loop bench at tt in fallback (trim 9, band 13) read step_error_pct 25.49 %: the transistors recovered at 1.326 ps a cycle and the fitted model at 1.057, with a fitted dead time of 0.75 ns and a pole of 0.01 ns. With the single-stage replica amplifier it had read 9.88 % (0.48 and 0.23 ns). Cause: two parts. The fine step that the fit reads (384 to 640 at band 13) answers about 15 % within 0.25 to 0.5 ns and then overshoots by 13 % at 1.3 ns, so a first-order fit to each period's frequency settles on a pure delay of 0.75 ns, where the step moves the phase as 0.48 ns of dead time and a 0.11 ns pole. And a step down in code answers earlier than a step up (0.18 against 0.60 ns of phase delay for four unary lines, and -3.36 against +3.58 ns for 688 to 684 and back, where bit 4 turns against bits 3 and 2), while the recovery starts with a step down (692 to 684). This is the DAC's recharge of the entry "A fine step recharges the DAC's elements". The fine gain is not the cause (0.355 MHz a code in the closed run against 0.357 fitted). Fix: none in the design yet. A trial that steps the fine code up and back and fits the dead time and pole to the ring's phase over both steps read 0.22 and 0.08 ns and 10.99 % in fallback at tt, with every transistor figure repeated, but it has not been run in reduced swing or at ss and ff, so it is not in the design (attempt 1). The current-steering DAC of the entries on the DAC step would remove the cause. With the AC-coupled converters (clean-clone ``.ci/run`` of commit 734b569) the same fit still read 0.75 and 0.01 ns in fallback at tt, but the transistors recovered at 0.844 and the model at 0.948 ps a cycle, 10.92 %, while reduced swing read 32.49 % at ss, 125 C (9.40 % before) and 60.43 % at ff, -40 C (45.45 % before): the figure moves with the codes the loop passes after the phase step. The phase fit of the trial was then judged on the circuit of that CI at all four points without rerunning the whole deck, since the transistor cycles do not depend on the fit: each fine step was rerun with its step back (its first 34 ns matched the CI's edges exactly), and the fitted step run was rerun from the CI's own drift pass, start and codes, which repeated the CI's figures exactly with the old fit. The phase fit shortened every dead time (0.862 to 0.730 ns at tt, 0.755 to 0.228 ns in fallback at tt, 1.515 to 1.475 ns at ss, 0.714 to 0.127 ns at ff) and read 23.44 % at tt, 23.16 % in fallback at tt, 35.40 % at ss and 25.00 % at ff, against 12.00, 10.92, 32.49 and 60.43 %. It is left out (attempt 2). Fitted to the step down alone, the phase gave almost no dead time (0.000 ns at ff, 0.061 ns in fallback at tt) where the frequency fit of the same edges gave 0.510 and 0.569 ns, which is not traced. Run: that CI run, the loop bench at tt in fallback on commit bb63967 and with the trial, the clean-clone ``.ci/run`` of commit 734b569, scratch reruns of its fine steps and fitted step runs with each fit, and a scratch deck of small fine steps at band 13 (schematic and model).
 
+The fitted model recovers faster than the transistors at ss, 125 C since the converters are AC-coupled
+   Symptom: with the converters AC-coupled into self-biased inverters, step_error_pct at ss, 125 C in reduced swing rose from 9.40 % to 32.49 % (clean-clone ``.ci/run`` of commits 734b569, 8fdd71a and 51d49aa, figures identical): the fitted model recovers at 0.709 ps a cycle and the transistors at 0.479, with a fitted pole of 2.05 ns after 1.52 ns of dead time. Cause: not traced. A deck of one converter at ss, 125 C, driven by a 4 GHz differential sine of 93 mV on a 0.585 V common level, shows one candidate. A 5 mV step of the common level moved the AC-coupled converter's rising edges 3.4 ps early, decaying with about 0.6 ns, where the earlier converter moved them 2.6 ps and held them there. Each self-biased inverter sees one ring node alone, so a change of the ring's common level during the fit's 128-code steps reaches clk_i and clk_q as a phase transient. Weak cross-coupled inverters between the two inverters' outputs halved that transient (1.5 ps) in the same deck. The ring's own common-level answer to a fine step has not been measured, and neither variant has been run in the loop. Fix: none yet. Run: the loop bench in those CI runs and the scratch converter decks, schematic.
+
 The clean-clone CI run takes 104 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 29767b7 took 6246 s against 60 minutes, where the run of 99a3aaf had taken 4764 s. Cause: the loop bench's run with the wire loads doubled is the last bench that signoff starts, about 53 minutes in, and it then runs alone for its 3000 s or so. Its third pass in hold adds 7.25 reference cycles of the whole deck, about 250 s, to every loop run, the flow bench adds 11 minutes of one core, and up to three scratch simulations ran beside CI for about 40 minutes. The pd_mismatch bench's cut saved 250 s a run. Fix: none yet. The loop bench's drift pass and closed run can run side by side once a short third pass has placed the divider, and its trim can follow the sequencer's search in place of all 16 codes. Run: the clean-clone CI run of commit 29767b7.
 
@@ -393,7 +396,10 @@ The clean-clone CI run takes 132 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 734b569 took 7911 s and 53871 s of CPU, with a sign-off span of 130.3 minutes, where the run of commit bb63967 had taken 4067 s and 29421 s, and the CI run of commit 3905fec did not finish within its 7200 s. Cause: not the converters. The whole deck of the loop bench took 40 to 45 s of CPU a reference cycle against 29 to 30 s on commit 564a2cb, and the dco bench 1012 to 1487 s a point against 623 to 848 s, which first pointed at the AC-coupled converters. But under callgrind a 0.6 ns run of the dco bench's ring deck at tt executed 13.790 and 13.766 billion instructions with the old and the new converter, and the same 3 ns run took 10.1 to 16.0 s of CPU in four runs of either deck on this machine, so the CPU seconds of one run move by half with the machine's load and the converters cost nothing that was measured. What the CI run does show: the swing comparator's transient table took 190 to 350 s of CPU a mode in every dco, loop and model run, about 134 of the run's 891 CPU-minutes; the loop bench's passes in hold took about 1.9 times their CPU in wall time (709 s for 376 s at tt), because the model and dco_mismatch benches' side-by-side runs loaded the eight cores far past eight; the dco_mismatch bench, which now searches each seed's trim and runs its ring at three bands in both modes, took 2498 to 2659 s a corner against about 600 s; and the model bench's band run took 715 s of CPU a mode at ss. signoff starts runs in the order of the specification's rows, so the loop runs at ss, 125 C and ff, -40 C started 58 minutes in, and the faults ran after them. Fix: every bench reads the trim table from operating points and comparator copies, which read the same table as the transient at all 24 points and modes of the dco bench (``doc/trim_check.rst``); the loop bench's third pass in hold ends at the closing edge and its drift pass covers 14 closed cycles in place of 19; and the model bench sizes its band holds from the dco bench's probe run (a 24 ns probe and 112 to 132 ns of ring in place of 196 ns). The loop bench's second pass in hold also ends at the closing edge where the code moves by fewer than four LSB from the first, so that it measures no gain: rerun to that end from the CI of commit 893d8fc, its deck at tt placed the divider at -61.63 ps as the full pass had, to the femtosecond, and the codes there, 495, 478 and 685 at tt, ss, 125 C and tt in fallback, were the first pass's, so those runs are unchanged; the run at ff, -40 C, whose code moved by four, keeps the full pass. On the loop bench at tt these left every figure as it was and took 3795 s of CPU against 4706 s, and the model bench at ss 2345 s against 3612 s, with lock and jitter figures within 0.04 us and 0.2 ps. Tried and left out: running the dco_mismatch, model, pd_mismatch and dac benches at nice 10, below the loop bench. With eight runs at once the niced runs then held their places longer, and 41 minutes into the clean-clone CI of commit eed815e, when it was stopped, the loop runs at ss and ff had not started. Starting three runs a core as well (``signoff run -j 24``, commit 893d8fc) started every loop run at once, but with about 30 ngspice processes on the eight cores each run's CPU rose: the dco bench took 913 to 1248 s a point against 653 to 961 s in the stopped run, 71 minutes in no mismatch seed had run, and the loop bench's fitted settling run at ff, -40 C, which collapsed its step twice and ran at 1.11 ps, ran out of its 21.5-minute time-out, so ``locked`` read 0 there while every transistor check passed; that wall-clock guard, which only stops a hung run, is now 0.2 minutes a cycle in place of 0.05. Measured since and not taken: the kit's BSIM-CMG source compiled here by OpenVAF at its highest optimisation for a generic, an x86-64-v2, an x86-64-v3 or this machine's own processor ran the first 2 ns of the loop bench's first pass in hold at tt in 27.5 to 37.2 s of CPU against 31.9 to 38.0 s for the kit's build, run two and five at a time side by side, a difference inside the spread of repeated runs, with the same waves as the kit's for the generic build, so the kit's build stays. Eight copies of that deck at once took 34.5 to 38.8 s each against 36.0 s for one alone, so a run's CPU grows only where more processes than cores run, as with the model and dco_mismatch benches' side-by-side runs. The loop runs' other figures were those of commit 734b569: step_error_pct 12.00, 10.92 and 32.49 % at tt, tt in fallback and ss, 125 C, and 60.43 % at ff, and spur -50.24, -52.90 and -57.41 dBc, for 5194 to 6430 s of CPU a run. Run: that CI run and its ``make ci-time`` table, callgrind and timed scratch runs of the ring deck with each converter, ``make trim-check``, the dco bench at tt, the loop bench at tt and the model bench at ss outside signoff, and the clean-clone CI runs of commits eed815e (stopped) and 893d8fc.
 
 The clean-clone CI run still takes 124 minutes
-   Symptom: ``.ci/run`` on a clean clone of commit 8fdd71a, which carries every cut of the entry above, took 7445 s and 50497 s of CPU, with a sign-off span of 122.4 minutes, and ended SIGNOFF OPEN with every figure of the loop, dco, dco_mismatch, pd_mismatch and dac benches that the run of commit 734b569 printed. The dco points took 11.5 to 15.2 minutes of CPU each (16.9 to 24.8 minutes in the run of commit 734b569), but the four loop runs took 78 to 98 minutes of CPU and 70 to 78 minutes of wall time, starting 21 to 40 minutes in, and ended 98 to 112 minutes in; the faults then took 10.4 minutes. Cause: the benches' own side-by-side threads. From 15 to 83 minutes in, the load average read 10 to 17 on the 8 cores (every ten minutes or so): each model run's two mode threads, with the jitter runs at ss, each dco_mismatch run's two seed workers, the loop runs' drift passes and fitted settling runs beside their main chains, and from 51 minutes the flow's four threads with the later dco, pd_mismatch and dac runs. Counted from the run folders' file times, 12 to 18 ngspice runs went at once from 20 to 50 minutes in: up to 10 of the model runs (each runs four lock runs at once, and the jitter runs at ss), 6 of dco_mismatch's seed workers and up to 5 of the loop runs; and 9 to 11 from 55 to 80 minutes, 6 or 7 of them the loop runs with the later dco, pd_mismatch and dac runs, besides the flow's threads. Eight copies of one deck at once take the CPU of one alone (entry above), so the loop runs' extra CPU, 78 to 98 minutes against 63 at tt outside signoff, comes from more processes than cores, and their wall time from the share of a core that each chain got. The runs ahead of the loop runs in the limits file now end 12 to 56 minutes in, so the loop runs' start is no longer what sets the span. Fix: none in this run. The benches' summed CPU, 834 minutes, needs 104 minutes of 8 cores with no gap, so both the CPU and the threads must fall: the loop bench's drift pass and fitted settling run (about 19 and 8 minutes of CPU a run beside the main chain), the dco_mismatch bench's 30 seeds in both modes (42 to 46 minutes a corner) and the model bench's jitter runs at ss (51 minutes in all there) are the largest, and a priority below the loop runs for the runs that signoff starts after them (the flow, the dco and pd_mismatch runs with doubled wire loads, and the dac runs) would give the loop chains their cores without delaying their start, as the lower priority of commit eed815e did for the runs before them; those runs' wall-clock time-outs would have to allow for it. Run: the clean-clone CI run of commit 8fdd71a and its ``make ci-time`` table (``doc/datasheet.rst``), with the load average read during it and the ngspice runs counted from its run folders.
+   Symptom: ``.ci/run`` on a clean clone of commit 8fdd71a, which carries every cut of the entry above, took 7445 s and 50497 s of CPU, with a sign-off span of 122.4 minutes, and ended SIGNOFF OPEN with every figure of the loop, dco, dco_mismatch, pd_mismatch and dac benches that the run of commit 734b569 printed. The dco points took 11.5 to 15.2 minutes of CPU each (16.9 to 24.8 minutes in the run of commit 734b569), but the four loop runs took 78 to 98 minutes of CPU and 70 to 78 minutes of wall time, starting 21 to 40 minutes in, and ended 98 to 112 minutes in; the faults then took 10.4 minutes. Cause: the benches' own side-by-side threads. From 15 to 83 minutes in, the load average read 10 to 17 on the 8 cores (every ten minutes or so): each model run's two mode threads, with the jitter runs at ss, each dco_mismatch run's two seed workers, the loop runs' drift passes and fitted settling runs beside their main chains, and from 51 minutes the flow's four threads with the later dco, pd_mismatch and dac runs. Counted from the run folders' file times, 12 to 18 ngspice runs went at once from 20 to 50 minutes in: up to 10 of the model runs (each runs four lock runs at once, and the jitter runs at ss), 6 of dco_mismatch's seed workers and up to 5 of the loop runs; and 9 to 11 from 55 to 80 minutes, 6 or 7 of them the loop runs with the later dco, pd_mismatch and dac runs, besides the flow's threads. Eight copies of one deck at once took about the CPU of one alone (entry above), which pointed at more processes than cores for the loop runs' extra CPU, 78 to 98 minutes against 63 at tt outside signoff. A later scratch test does not bear that out (next entry). The runs ahead of the loop runs in the limits file now end 12 to 56 minutes in, so the loop runs' start is no longer what sets the span. Fix: none in this run. The benches' summed CPU, 834 minutes, needs 104 minutes of 8 cores with no gap, so both the CPU and the threads must fall: the loop bench's drift pass and fitted settling run (about 19 and 8 minutes of CPU a run beside the main chain), the dco_mismatch bench's 30 seeds in both modes (42 to 46 minutes a corner) and the model bench's jitter runs at ss (51 minutes in all there) are the largest, and a priority below the loop runs for the runs that signoff starts after them (the flow, the dco and pd_mismatch runs with doubled wire loads, and the dac runs) would give the loop chains their cores without delaying their start, as the lower priority of commit eed815e did for the runs before them; those runs' wall-clock time-outs would have to allow for it. Run: the clean-clone CI run of commit 8fdd71a and its ``make ci-time`` table (``doc/datasheet.rst``), with the load average read during it and the ngspice runs counted from its run folders.
+
+A pool of cores with the loop runs first does not shorten CI
+   Symptom: commit 51d49aa started every sign-off run at once (``signoff run -j 64``) and gave each ngspice run one of eight slots held in locked files, the loop bench's runs first, the model and dco_mismatch benches' next and the others last, with every bench's time-out at 110 minutes. On a clean clone it took 7416 s, with a sign-off span of 121.7 minutes against 122.4, and ended SIGNOFF FAIL: the pd_mismatch runs at ss ran out of their 110 minutes, so row wire2x_pd_offset had no value and fault detector_tail_one_fin could not be judged. The loop runs started at once and ended 60 to 70 minutes in with every figure of the run of commit 8fdd71a, but the dco, pd_mismatch and dac runs got cores only after them and ended 72 to 110 minutes in. Cause: the benches' CPU, not their order. The runs took 885 CPU-minutes, against 834 in the run of commit 8fdd71a, which needs 111 minutes of the eight cores with no gap, and the faults start only when every run has ended. A 3 ns ring deck took 11.6 s of CPU alone and 13.7 to 14.2 s a copy with 8, 16 or 24 copies at once, so a run costs about a fifth more with the eight cores busy whatever the number of processes beyond eight. Fix: none; the pool is left out (commit 34aa89b). The CPU must fall by about a fifth: the largest parts are the loop bench's 349 CPU-minutes (the whole deck's 520 BSIM-CMG devices at 3.2 Newton iterations a 1.5 ps time point, 85 % of it in device evaluation), the dco bench's 172, the dco_mismatch bench's 148, of which its ring runs take 92, and the model bench's 118. Run: the clean-clone CI run of commit 51d49aa and its ``make ci-time`` table, scratch copies of the loop bench's ring deck, and a profile of its first pass in hold at tt (``rusage all``).
 
 Jitter
 ------
