@@ -381,7 +381,7 @@ The fitted model recovers from the step in fallback at tt more slowly than the t
    Symptom: in the clean-clone ``.ci/run`` of commit 564a2cb the loop bench at tt in fallback (trim 9, band 13) read step_error_pct 25.49 %: the transistors recovered at 1.326 ps a cycle and the fitted model at 1.057, with a fitted dead time of 0.75 ns and a pole of 0.01 ns. With the single-stage replica amplifier it had read 9.88 % (0.48 and 0.23 ns). Cause: two parts. The fine step that the fit reads (384 to 640 at band 13) answers about 15 % within 0.25 to 0.5 ns and then overshoots by 13 % at 1.3 ns, so a first-order fit to each period's frequency settles on a pure delay of 0.75 ns, where the step moves the phase as 0.48 ns of dead time and a 0.11 ns pole. And a step down in code answers earlier than a step up (0.18 against 0.60 ns of phase delay for four unary lines, and -3.36 against +3.58 ns for 688 to 684 and back, where bit 4 turns against bits 3 and 2), while the recovery starts with a step down (692 to 684). This is the DAC's recharge of the entry "A fine step recharges the DAC's elements". The fine gain is not the cause (0.355 MHz a code in the closed run against 0.357 fitted). Fix: none in the design yet. A trial that steps the fine code up and back and fits the dead time and pole to the ring's phase over both steps read 0.22 and 0.08 ns and 10.99 % in fallback at tt, with every transistor figure repeated, but it has not been run in reduced swing or at ss and ff, so it is not in the design (attempt 1). The current-steering DAC of the entries on the DAC step would remove the cause. With the AC-coupled converters (clean-clone ``.ci/run`` of commit 734b569) the same fit still read 0.75 and 0.01 ns in fallback at tt, but the transistors recovered at 0.844 and the model at 0.948 ps a cycle, 10.92 %, while reduced swing read 32.49 % at ss, 125 C (9.40 % before) and 60.43 % at ff, -40 C (45.45 % before): the figure moves with the codes the loop passes after the phase step. The phase fit of the trial was then judged on the circuit of that CI at all four points without rerunning the whole deck, since the transistor cycles do not depend on the fit: each fine step was rerun with its step back (its first 34 ns matched the CI's edges exactly), and the fitted step run was rerun from the CI's own drift pass, start and codes, which repeated the CI's figures exactly with the old fit. The phase fit shortened every dead time (0.862 to 0.730 ns at tt, 0.755 to 0.228 ns in fallback at tt, 1.515 to 1.475 ns at ss, 0.714 to 0.127 ns at ff) and read 23.44 % at tt, 23.16 % in fallback at tt, 35.40 % at ss and 25.00 % at ff, against 12.00, 10.92, 32.49 and 60.43 %. It is left out (attempt 2). Fitted to the step down alone, the phase gave almost no dead time (0.000 ns at ff, 0.061 ns in fallback at tt) where the frequency fit of the same edges gave 0.510 and 0.569 ns, which is not traced. Run: that CI run, the loop bench at tt in fallback on commit bb63967 and with the trial, the clean-clone ``.ci/run`` of commit 734b569, scratch reruns of its fine steps and fitted step runs with each fit, and a scratch deck of small fine steps at band 13 (schematic and model).
 
 The fitted model recovers faster than the transistors at ss, 125 C since the converters are AC-coupled
-   Symptom: with the converters AC-coupled into self-biased inverters, step_error_pct at ss, 125 C in reduced swing rose from 9.40 % to 32.49 % (clean-clone ``.ci/run`` of commits 734b569, 8fdd71a and 51d49aa, figures identical): the fitted model recovers at 0.709 ps a cycle and the transistors at 0.479, with a fitted pole of 2.05 ns after 1.52 ns of dead time. Cause: not traced. A deck of one converter at ss, 125 C, driven by a 4 GHz differential sine of 93 mV on a 0.585 V common level, shows one candidate. A 5 mV step of the common level moved the AC-coupled converter's rising edges 3.4 ps early, decaying with about 0.6 ns, where the earlier converter moved them 2.6 ps and held them there. Each self-biased inverter sees one ring node alone, so a change of the ring's common level during the fit's 128-code steps reaches clk_i and clk_q as a phase transient. Weak cross-coupled inverters between the two inverters' outputs halved that transient (1.5 ps) in the same deck. The ring's own common-level answer to a fine step has not been measured, and neither variant has been run in the loop. Fix: none yet. Run: the loop bench in those CI runs and the scratch converter decks, schematic.
+   Symptom: with the converters AC-coupled into self-biased inverters, step_error_pct at ss, 125 C in reduced swing rose from 9.40 % to 32.49 % (clean-clone ``.ci/run`` of commits 734b569, 8fdd71a and 51d49aa, figures identical): the fitted model recovers at 0.709 ps a cycle and the transistors at 0.479, with a fitted pole of 2.05 ns after 1.52 ns of dead time. Cause: not traced. A deck of one converter at ss, 125 C, driven by a 4 GHz differential sine of 93 mV on a 0.585 V common level, shows one candidate. A 5 mV step of the common level moved the AC-coupled converter's rising edges 3.4 ps early, decaying with about 0.6 ns, where the earlier converter moved them 2.6 ps and held them there. Each self-biased inverter sees one ring node alone, so a change of the ring's common level during the fit's 128-code steps reaches clk_i and clk_q as a phase transient. Weak cross-coupled inverters between the two inverters' outputs halved that transient (1.5 ps) in the same deck. In the loop bench's own fine-step deck at ss, 125 C (band 8, 256 codes up at 18 ns) rerun with the ring's nodes saved, the ring's swing rose from 92.0 to 103.2 mV within 0.7 ns and was back to 93.6 mV 4.7 ns after the step, its common level fell 2.6 mV, its period first rose from 252.47 to 253.13 ps before falling to 247.2 ps, and the I converter's delay from the ring's differential crossing to clk_i fell from 41.49 to 39.35 ps and came back over about 4 ns. So the replica's slow answer to the step slows the ring first, and the converter's delay moves about 2 ps with the swing; which of the two the fitted dead time and pole follow has not been traced, and neither converter variant has been run in the loop. Fix: none yet. Run: the loop bench in those CI runs, its fine-step deck rerun from the CI run of commit 51d49aa with the ring's nodes saved, and the scratch converter decks, schematic.
 
 The clean-clone CI run takes 104 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 29767b7 took 6246 s against 60 minutes, where the run of 99a3aaf had taken 4764 s. Cause: the loop bench's run with the wire loads doubled is the last bench that signoff starts, about 53 minutes in, and it then runs alone for its 3000 s or so. Its third pass in hold adds 7.25 reference cycles of the whole deck, about 250 s, to every loop run, the flow bench adds 11 minutes of one core, and up to three scratch simulations ran beside CI for about 40 minutes. The pd_mismatch bench's cut saved 250 s a run. Fix: none yet. The loop bench's drift pass and closed run can run side by side once a short third pass has placed the divider, and its trim can follow the sequencer's search in place of all 16 codes. Run: the clean-clone CI run of commit 29767b7.
