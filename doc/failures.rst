@@ -399,7 +399,7 @@ The clean-clone CI run still takes 124 minutes
    Symptom: ``.ci/run`` on a clean clone of commit 8fdd71a, which carries every cut of the entry above, took 7445 s and 50497 s of CPU, with a sign-off span of 122.4 minutes, and ended SIGNOFF OPEN with every figure of the loop, dco, dco_mismatch, pd_mismatch and dac benches that the run of commit 734b569 printed. The dco points took 11.5 to 15.2 minutes of CPU each (16.9 to 24.8 minutes in the run of commit 734b569), but the four loop runs took 78 to 98 minutes of CPU and 70 to 78 minutes of wall time, starting 21 to 40 minutes in, and ended 98 to 112 minutes in; the faults then took 10.4 minutes. Cause: the benches' own side-by-side threads. From 15 to 83 minutes in, the load average read 10 to 17 on the 8 cores (every ten minutes or so): each model run's two mode threads, with the jitter runs at ss, each dco_mismatch run's two seed workers, the loop runs' drift passes and fitted settling runs beside their main chains, and from 51 minutes the flow's four threads with the later dco, pd_mismatch and dac runs. Counted from the run folders' file times, 12 to 18 ngspice runs went at once from 20 to 50 minutes in: up to 10 of the model runs (each runs four lock runs at once, and the jitter runs at ss), 6 of dco_mismatch's seed workers and up to 5 of the loop runs; and 9 to 11 from 55 to 80 minutes, 6 or 7 of them the loop runs with the later dco, pd_mismatch and dac runs, besides the flow's threads. Eight copies of one deck at once took about the CPU of one alone (entry above), which pointed at more processes than cores for the loop runs' extra CPU, 78 to 98 minutes against 63 at tt outside signoff. A later scratch test does not bear that out (next entry). The runs ahead of the loop runs in the limits file now end 12 to 56 minutes in, so the loop runs' start is no longer what sets the span. Fix: none in this run. The benches' summed CPU, 834 minutes, needs 104 minutes of 8 cores with no gap, so both the CPU and the threads must fall: the loop bench's drift pass and fitted settling run (about 19 and 8 minutes of CPU a run beside the main chain), the dco_mismatch bench's 30 seeds in both modes (42 to 46 minutes a corner) and the model bench's jitter runs at ss (51 minutes in all there) are the largest, and a priority below the loop runs for the runs that signoff starts after them (the flow, the dco and pd_mismatch runs with doubled wire loads, and the dac runs) would give the loop chains their cores without delaying their start, as the lower priority of commit eed815e did for the runs before them; those runs' wall-clock time-outs would have to allow for it. Run: the clean-clone CI run of commit 8fdd71a and its ``make ci-time`` table (``doc/datasheet.rst``), with the load average read during it and the ngspice runs counted from its run folders.
 
 A pool of cores with the loop runs first does not shorten CI
-   Symptom: commit 51d49aa started every sign-off run at once (``signoff run -j 64``) and gave each ngspice run one of eight slots held in locked files, the loop bench's runs first, the model and dco_mismatch benches' next and the others last, with every bench's time-out at 110 minutes. On a clean clone it took 7416 s, with a sign-off span of 121.7 minutes against 122.4, and ended SIGNOFF FAIL: the pd_mismatch runs at ss ran out of their 110 minutes, so row wire2x_pd_offset had no value and fault detector_tail_one_fin could not be judged. The loop runs started at once and ended 60 to 70 minutes in with every figure of the run of commit 8fdd71a, but the dco, pd_mismatch and dac runs got cores only after them and ended 72 to 110 minutes in. Cause: the benches' CPU, not their order. The runs took 885 CPU-minutes, against 834 in the run of commit 8fdd71a, which needs 111 minutes of the eight cores with no gap, and the faults start only when every run has ended. A 3 ns ring deck took 11.6 s of CPU alone and 13.7 to 14.2 s a copy with 8, 16 or 24 copies at once, so a run costs about a fifth more with the eight cores busy whatever the number of processes beyond eight. Fix: none; the pool is left out (commit 34aa89b). The CPU must fall by about a fifth: the largest parts are the loop bench's 349 CPU-minutes (the whole deck's 520 BSIM-CMG devices at 3.2 Newton iterations a 1.5 ps time point, 85 % of it in device evaluation), the dco bench's 172, the dco_mismatch bench's 148, of which its ring runs take 92, and the model bench's 118. Measured since and not taken: the dco bench at tt, 25 C, three copies side by side on the idle machine, took 947 s of CPU at its 1.5 ps step, 763 s at 2.0 ps and 798 s at 2.5 ps, where its probe and span runs stalled and stepped down, and its range and overlap figures moved by at most 0.06 % and 0.03 points (6.3616 against 6.3636 GHz at the top in reduced swing). Run: the clean-clone CI run of commit 51d49aa and its ``make ci-time`` table, scratch copies of the loop bench's ring deck, a profile of its first pass in hold at tt (``rusage all``), and the dco bench at tt with each step.
+   Symptom: commit 51d49aa started every sign-off run at once (``signoff run -j 64``) and gave each ngspice run one of eight slots held in locked files, the loop bench's runs first, the model and dco_mismatch benches' next and the others last, with every bench's time-out at 110 minutes. On a clean clone it took 7416 s, with a sign-off span of 121.7 minutes against 122.4, and ended SIGNOFF FAIL: the pd_mismatch runs at ss ran out of their 110 minutes, so row wire2x_pd_offset had no value and fault detector_tail_one_fin could not be judged. The loop runs started at once and ended 60 to 70 minutes in with every figure of the run of commit 8fdd71a, but the dco, pd_mismatch and dac runs got cores only after them and ended 72 to 110 minutes in. Cause: the benches' CPU, not their order. The runs took 885 CPU-minutes, against 834 in the run of commit 8fdd71a, which needs 111 minutes of the eight cores with no gap, and the faults start only when every run has ended. A 3 ns ring deck took 11.6 s of CPU alone and 13.7 to 14.2 s a copy with 8, 16 or 24 copies at once, so a run costs about a fifth more with the eight cores busy whatever the number of processes beyond eight. Fix: none; the pool is left out (commit 34aa89b). The CPU must fall by about a fifth: the largest parts are the loop bench's 349 CPU-minutes (the whole deck's 520 BSIM-CMG devices at 3.2 Newton iterations a 1.5 ps time point, 85 % of it in device evaluation), the dco bench's 172, the dco_mismatch bench's 148, of which its ring runs take 92, and the model bench's 118. Measured since and not taken: the dco bench at tt, 25 C, three copies side by side on the idle machine, took 947 s of CPU at its 1.5 ps step, 763 s at 2.0 ps and 798 s at 2.5 ps, where its probe and span runs stalled and stepped down, and its range and overlap figures moved by at most 0.06 % and 0.03 points (6.3616 against 6.3636 GHz at the top in reduced swing). The loop bench's first pass in hold at tt, rerun from the CI run of commit 51d49aa, took 305 s of CPU at 2.0 ps against 398 s at 1.5 ps, but its divider fell behind by 0.47 ps a reference period, about 120 ppm or 1.3 LSB of frequency at 0.38 MHz an LSB, against the loop's 1 LSB bound on the offset. Run: the clean-clone CI run of commit 51d49aa and its ``make ci-time`` table, scratch copies of the loop bench's ring deck, a profile of its first pass in hold at tt (``rusage all``), the dco bench at tt with each step, and that pass in hold at each step.
 
 Jitter
 ------
