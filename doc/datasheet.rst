@@ -665,7 +665,7 @@ Verification
 
 CI (``.ci/run``) installs the packages it uses, builds everything from source, runs ``make test``, and then ``signoff run signoff/mahtix.toml``, which runs every bench at every point its rows name and then plants the deliberate faults in copies of the project. It prints ``signoff/pending``, the table of run times below, its own wall time and the CPU of every child process. signoff starts its runs in the order of the limits file's rows, one a core, so the nine dco points of the range rows start first, the loop runs start when the first of the later runs end, and the dco and pd_mismatch points with doubled wire loads and the dac runs come after the loop runs. Passing ``-j`` with more runs than cores would start every loop run at once. A processor-sharing model of the runs, with each loop run taken as 1.4 busy processes throughout, gave no shorter span and put the dco_mismatch runs within two minutes of their time-out, so CI keeps one run a core. Every run started at once, with each ngspice run waiting for one of eight cores and the loop bench's runs taking a free core first, ended the loop runs 60 to 70 minutes in, but the sign-off's span was still 121.7 minutes and the pd_mismatch runs at ss ran out of their time-out, because the runs' CPU needs about 111 minutes of the eight cores (clean-clone CI run of commit 51d49aa, ``doc/failures.rst``). In the run below the four loop runs started 21 to 40 minutes in, but ran at well under a core each while the benches' own side-by-side threads held the machine's load over its cores, so that the CPU the benches take and the threads they run beside each other are what is left to cut.
 
-The last whole CI run, of commit 8fdd71a, took 124 minutes, past CI's 120 (below, and ``doc/failures.rst``, "The clean-clone CI run takes 132 minutes"). ``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
+The last whole CI runs, of commit 8fdd71a (whose circuit and benches are those of commit d59bbe7, ``doc/failures.rst``) and of commit 51d49aa, which only changed the order of the runs, took 124 and 123.6 minutes with the same figures, past CI's 120 (below, and ``doc/failures.rst``, "The clean-clone CI run takes 132 minutes"). ``make ci-time`` prints the same table for the last whole sign-off in ``build/signoff/mahtix``: each run's start, end, wall time and CPU in minutes from the first start, sorted by start, with the span and each bench's summed CPU. A run starts at the oldest file in its folder and ends at the last write of its ``command.log``, and its CPU is the ``cpu_s`` figure that the bench printed. A run that printed none reads "not printed".
 
 The clean-clone ``.ci/run`` of commit 564a2cb (empty HOME, 8 cores; from about 20 minutes in, scratch decks and the dco bench at ss, 125 C beside it at normal priority for about 25 minutes, and from 45 minutes in two dco runs of ``make crossings`` at the lowest priority) took 4229 s and 29447 s of CPU, of which the sign-off's span was 69.5 minutes with 7.00 busy cores on average, and ended SIGNOFF FAIL, with 19 of 31 spec items passed and the three faults caught. The dco bench at ss, 125 C stalled in its probe run, which now runs once more from its initial conditions, and the dco_mismatch bench stopped at ss and ff on a seed whose I converter gives no edge (``doc/failures.rst``); every other unmet row printed its pending reason. The dco points took 623 to 848 s of one core, the model runs 18 to 23 minutes of wall time, and the loop runs started 16 to 17 minutes in and took 42 to 48 minutes.
 

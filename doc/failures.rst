@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives the symptom, its cause, the fix, and the run that showed it. Runs named as scratch runs were block transients at tt outside the committed benches, and their decks are not kept.
+Each entry gives the symptom, its cause, the fix, and the run that showed it. Runs named as scratch runs were block transients at tt outside the committed benches, and their decks are not kept. The commits named from 3905fec to 8fdd71a were made on a line of work whose CI ran over its time limit, so they are not in this history; that work is commit d59bbe7, whose circuit and benches are those of commit 8fdd71a.
 
 Ring cell
 ---------

@@ -23,7 +23,7 @@ MAHTIX is a 4 GHz bang-bang digital PLL that clocks the serializer of a serial-l
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `.ci/run` of commit 8fdd71a (8 cores, empty HOME), whose `signoff run` ran the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the dco and pd_mismatch benches with doubled wire loads (`doc/wire_loads.rst`). Its sign-off ended SIGNOFF OPEN: 27 of 33 spec items passed, every unmet one is on the pending list, and the three planted faults were caught. It took 124 minutes and 842 minutes of CPU, still past CI's 120-minute limit: the benches' summed CPU needs about 104 minutes of the 8 cores, and their side-by-side threads slowed the four loop runs, which set the span (`doc/failures.rst`, `doc/datasheet.rst`). Every bench now reads the trim table from operating points (`doc/trim_check.rst`), the model bench sizes its band holds from a probe run, and the loop bench's later passes in hold end at the closing edge where they only place the divider; the loop, dco, dco_mismatch, pd_mismatch and dac figures are those of the run of commit 734b569. The dco, dco_mismatch and model benches run at the trim code that the sequencer's search picks at each point, each mismatch seed at its own. The replica amplifier is a current-mirror amplifier, the cells' loads are 128 fins, and each converter is AC-coupled into self-biased inverters. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
+All figures are from the schematic (transistors, pre-layout) or from the behavioural model, as the Source column says; none comes from a layout. Random jitter is an estimate from device noise. The figures come from the clean-clone `.ci/run` of the circuit and benches of commit d59bbe7 (8 cores, empty HOME), whose `signoff run` ran the dco bench at all nine points (tt, ss and ff at -40, 25 and 125 C), the loop bench at tt in both modes, ss, 125 C and ff, -40 C, the model bench at tt, ss, 125 C and ff, -40 C, the pd_mismatch, dco_mismatch and dac benches at the three corners, and the dco and pd_mismatch benches with doubled wire loads (`doc/wire_loads.rst`). That sign-off ended SIGNOFF OPEN: 27 of 33 spec items passed, every unmet one is on the pending list, and the three planted faults were caught. It took 124 minutes, past CI's 120-minute limit, and a second run of commit 51d49aa, which only changed the order of the runs, printed the same figures and took 123.6 minutes: the benches' summed CPU, 834 to 885 minutes, needs about 104 to 111 minutes of the 8 cores (`doc/failures.rst`, `doc/datasheet.rst`). The dco, dco_mismatch and model benches run at the trim code that the sequencer's search picks at each point, each mismatch seed at its own. The replica amplifier is a current-mirror amplifier, the cells' loads are 128 fins, and each converter is AC-coupled into self-biased inverters. Rows that are not met stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Worst figure, where | Source | State |
 |---|---|---|---|---|
