@@ -76,12 +76,13 @@ def _same_length(**arrays):
 
 # Threshold crossings
 
-def crossings(time, value, level, edge="rise"):
+def crossings(time, value, level, edge="rise", required=True):
     """Return the linearly interpolated times at which value crosses level.
 
     A rising crossing is a step from below level to at or above it, and a
     falling crossing the reverse, so a sample lying exactly on level is
-    counted once.
+    counted once. A wave without a crossing fails, or gives none where
+    not required.
     """
     time = _times("time", time)
     value = _vector("value", value)
@@ -98,7 +99,7 @@ def crossings(time, value, level, edge="rise"):
         index = np.flatnonzero(~above[:-1] & above[1:])
     else:
         index = np.flatnonzero(above[:-1] & ~above[1:])
-    if index.size == 0:
+    if index.size == 0 and required:
         raise MeasureError(f"no {edge} crossing of {level!r} in the waveform")
 
     # Interpolate inside each pair

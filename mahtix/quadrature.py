@@ -94,17 +94,7 @@ def ring_periods(time, ring_p, ring_n, start, end):
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two samples between {start!r} and {end!r} s")
-    return rising_edges(time[inside], (ring_p - ring_n)[inside], 0.0)
-
-
-def rising_edges(time, wave, level):
-    """Rising crossings of level, none where the wave never rises through it."""
-    try:
-        return measure.crossings(time, wave, level)
-    except MeasureError as error:
-        if "no rise crossing" not in str(error):
-            raise
-        return np.array([])
+    return measure.crossings(time[inside], (ring_p - ring_n)[inside], 0.0, required=False)
 
 
 def converter_misses(time, ring_p, ring_n, clocks, level, start, end, least=LEAST_PERIODS):
@@ -123,6 +113,6 @@ def converter_misses(time, ring_p, ring_n, clocks, level, start, end, least=LEAS
         if bounds.size < least + 1:
             found[name] = 1
             continue
-        counts = np.diff(np.searchsorted(rising_edges(time, clock, level), bounds, side="left"))
+        counts = np.diff(np.searchsorted(measure.crossings(time, clock, level, required=False), bounds, side="left"))
         found[name] = int(np.count_nonzero(counts != 1))
     return max(bounds.size - 1, 0), found

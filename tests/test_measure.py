@@ -73,6 +73,18 @@ def test_crossings_count_a_sample_on_the_level_once():
     np.testing.assert_allclose(crossings(time, value, 0.5, "fall"), [3.0])
 
 
+
+def test_crossings_not_required_give_none_and_still_check_input():
+    time = np.array([0.0, 1.0, 2.0])
+    flat = np.array([0.0, 0.1, 0.2])
+
+    assert crossings(time, flat, 0.5, "rise", required=False).size == 0
+    np.testing.assert_allclose(crossings(time, np.array([0.0, 1.0, 0.0]), 0.5, "fall", required=False), [1.5])
+    with pytest.raises(MeasureError):
+        crossings(time, flat, 0.5, "rise")
+    with pytest.raises(MeasureError):
+        crossings(time, np.array([0.0, math.nan, 1.0]), 0.5, "rise", required=False)
+
 @pytest.mark.parametrize(
     "time, value, level, edge",
     [
