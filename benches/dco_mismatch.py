@@ -417,7 +417,6 @@ def main():
     parser.add_argument("--workers", type=int, default=2, help="seeds run side by side")
     parser.add_argument("--steady", default="", help="comma-separated seeds to run again for the long-run check alone")
     args = parser.parse_args()
-
     at = spice.corner(args.corner)
     seeds = [int(word) for word in args.seed_list.split(",")] if args.seed_list else list(SEEDS)[:args.seeds]
     print(f"dco_mismatch bench at {at}, seeds {', '.join(map(str, seeds))}", flush=True)

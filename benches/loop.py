@@ -623,7 +623,6 @@ def main():
     parser.add_argument("--long", type=int, default=None, metavar="CYCLES",
                         help="run only the whole deck from mid-scale in gear 0, for at most CYCLES cycles")
     args = parser.parse_args()
-
     at = spice.corner(args.corner)
     if args.fallback is not None:
         at = at.replace(fallback=args.fallback)

@@ -362,7 +362,6 @@ def main():
     parser.add_argument("--jitter", action=argparse.BooleanOptionalAction, default=None,
                         help="run the jitter budget (by default at the corners of JITTER_CORNERS alone)")
     args = parser.parse_args()
-
     at = spice.corner(args.corner)
     jitter_here = at.name in JITTER_CORNERS if args.jitter is None else args.jitter
     print(f"model bench at {at}", flush=True)
