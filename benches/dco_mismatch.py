@@ -202,7 +202,8 @@ def nominal_point(at, presets, start=START_BAND):
 
     def probe(band):
         if band not in measured:
-            measured[band] = dco.frequency(BENCH, at, band, MID, dco.kicked(trimmed, at), trim=trim_code)
+            measured[band] = dco.frequency(BENCH, at, band, MID, dco.kicked(trimmed, at), trim=trim_code,
+                                             step=dco.SPAN_STEP_S)
             print(f"{tag}: band {band} at fine {MID}: {measured[band] / 1e9:.4f} GHz", flush=True)
         return measured[band]
 
@@ -215,7 +216,7 @@ def nominal_point(at, presets, start=START_BAND):
     # Fine gain towards the target from the end of the fine range
     end = dco.FINE_MAX if measured[band] < TARGET_HZ else 0
     end_bias = settle(at, band, end, trimmed, trim_code)
-    reached = dco.frequency(BENCH, at, band, end, dco.kicked(end_bias, at), trim=trim_code)
+    reached = dco.frequency(BENCH, at, band, end, dco.kicked(end_bias, at), trim=trim_code, step=dco.SPAN_STEP_S)
     gain = (reached - measured[band]) / (end - MID)
     if not gain > 0:
         raise measure.MeasureError(f"{tag}: fine gain {gain:.3g} Hz a code at band {band} is not positive")
@@ -238,7 +239,7 @@ def ring_run(at, name, files, trim_code, schedule, presets, stop):
     """The clocks and the ring's first nodes from one run of the whole deck with the seed's netlists."""
     simulation = spice.Simulation(BENCH, name, at, (), leaves=files)
     result = simulation.run(dco.body(at, schedule, trim_code, presets=presets), save=[*CLOCKS.values(), *RING],
-                            stop=stop, step=dco.STEP_S, floor=dco.STEP_FLOOR_S)
+                            stop=stop, step=dco.SPAN_STEP_S, floor=dco.STEP_FLOOR_S)
     return result.waves
 
 

@@ -2,6 +2,7 @@
 """Loop bench: a fitted settling run and closed transistor cycles started in lock"""
 import argparse
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -53,6 +54,10 @@ SETTLE_MARGIN = 32
 # time above, at residuals of 0 to 250 LSB of either sign. The fitted run at tt in fallback, 77 LSB from
 # the target, left gear 0 at the pull-in time with its code 71 LSB below the target and lost the phase.
 RINGDOWN_CYCLES = 2 * GEAR_CYCLES
+# The settling run starts at two thirds of the fitted deck's step, the step that it collapses to from
+# 2.5 ps: it collapsed at 2.5 ps at tt in both modes and at ff, -40 C, and ran at 1.67 and 1.11 ps
+# (clean-clone CI run of commit 51d49aa), after about 800 s of CPU in the runs that collapsed
+SETTLE_STEP = 2 * model.STEP_S / 3
 # A cycle of the fitted run: at most this many minutes of a slow machine. The run is bounded by its
 # cycles; this wall-clock guard only stops a hung run. At 0.05 minutes a cycle it cut off the run at ff,
 # -40 C in the clean-clone CI of commit 893d8fc, with three sign-off runs a core.
@@ -81,6 +86,8 @@ PHASE_STEP = 6e-12
 START_ERROR = 5e-12
 START_BOUND = 10e-12
 LAND_MOVE = 50e-12
+# The third pass is the start of the drift pass, which writes it on its way; the chain polls for it
+PAUSE_POLL_S = 2.0
 SIGN_THRESHOLD = 3e-12
 OFFSET_BOUND_LSB = 1.0
 # A pass judges at least this many decisions and code steps. A code step follows the decision taken
@@ -232,7 +239,7 @@ def settling_run(at, fit, mode):
           f"tracking from cycle {tracking - SETTLE_CLOSE}, {count} cycles in all", flush=True)
     save = ["v(ref)", "v(div)"] + [f"v({line})" for line in model.FINE_LINES]
     result, reference, div = model.run("loop", name, at, fit, DIVIDE, edges, writes, stop, phase0, start, save,
-                                       minutes=SETTLE_MINUTES_A_CYCLE * count + 5)
+                                       minutes=SETTLE_MINUTES_A_CYCLE * count + 5, step=SETTLE_STEP)
     reference = reference[reference > edges[SETTLE_CLOSE] - PERIOD / 2]
     errors, slips = measure.edge_pairs(reference, div, PERIOD)
     codes = model.fine_codes(result.waves, reference + PERIOD / 2, at.vdd)
@@ -259,11 +266,26 @@ def deck(at, edges, writes, presets, stop, codes):
                       f".ic {preset}"])
 
 
-def run_whole(name, at, edges, writes, presets, stop, save, codes, uic=False):
+def run_whole(name, at, edges, writes, presets, stop, save, codes, uic=False, pause=None):
     """The whole deck with the band and fine code of `codes` on the lines from time zero."""
     result = spice.Simulation("loop", name, at).run(deck(at, edges, writes, presets, stop, codes), save=save, stop=stop,
-                                                    step=STEP, minutes=MINUTES_A_CYCLE * stop / PERIOD + 10, uic=uic)
+                                                    step=STEP, minutes=MINUTES_A_CYCLE * stop / PERIOD + 10, uic=uic,
+                                                    pause=pause)
     return result
+
+
+def paused_place(path, running, at, name):
+    """The divider's place at the closing edge from the waves that a hold pass with pause, running in
+    another thread (the future `running`), writes to path on its way; fails where the pass ends or fails
+    without them."""
+    while not path.exists():
+        if running.done():
+            running.result()
+            raise spice.SimulationError(f"{name}: the pass ended without writing {path}")
+        time.sleep(PAUSE_POLL_S)
+    edges = edge_times(CLOSE + 1)
+    waves = spice.read_waves(path, edges[CLOSE] + PERIOD / 4, name)
+    return divider_place(*detector_edges(waves, at.vdd), edges)
 
 
 def detector_edges(waves, vdd):
@@ -317,20 +339,27 @@ def code_steps(waves, vdd):
     return loop_measure.code_steps(waves["time"], fine_codes(waves, waves["time"], vdd))
 
 
-def hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods=HOLD_PERIODS):
+def divider_place(reference, div, edges):
+    """The divider's edge less the reference's at the closing edge, from the edges of both."""
+    ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
+    return div[np.argmin(abs(div - ref_edge))] - ref_edge
+
+
+def hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods=HOLD_PERIODS, pause=False):
     """The whole deck in hold at one code from a state for `periods` periods from the closing edge: the
     divider's frequency over the first HOLD_PERIODS of them, its place against the reference at that
     edge, and the drift of the frequency over them all (None over HOLD_PERIODS alone). With no periods
-    the run ends a quarter period after the closing edge and gives the place alone (frequency None)."""
+    the run ends a quarter period after the closing edge and gives the place alone (frequency None).
+    With pause, the run writes its waves up to that end on the way (paused_place reads them)."""
     edges = edge_times(CLOSE + periods + 1)
     stop = edges[CLOSE + periods] + PERIOD / 4
     result = run_whole(f"{label}_{dco.tag(at)}", at, edges, preset_writes(mode, band, code, trim_code), state, stop,
-                       ["v(xmahtix.ref)", "v(xmahtix.div)"], (band, code, trim_code))
+                       ["v(xmahtix.ref)", "v(xmahtix.div)"], (band, code, trim_code),
+                       pause=edges[CLOSE] + PERIOD / 4 if pause else None)
     cpu_note(f"whole deck in hold at fine {code} ({label} pass)", result.cpu_seconds, spent)
     whole.append((result.cpu_seconds, CLOSE + periods + 0.25))
     reference, div = detector_edges(result.waves, at.vdd)
-    ref_edge = reference[np.argmin(abs(reference - edges[CLOSE]))]
-    error = div[np.argmin(abs(div - ref_edge))] - ref_edge
+    error = divider_place(reference, div, edges)
     if not periods:
         print(f"whole deck in hold at fine {code} ({label} pass): divider {1e12 * error:+.1f} ps from the reference "
               f"at the closing edge", flush=True)
@@ -387,8 +416,8 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     # fine gain with the ring's nodes taken where they place the divider. The first pass gives the
     # divider's place and the frequency, the second the place as it comes from the ring's new point in
     # its cycle, and the whole deck's own gain where the code moved by MIN_GAIN_SPAN or more.
-    def hold(code, label, state, periods=HOLD_PERIODS):
-        return hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods)
+    def hold(code, label, state, periods=HOLD_PERIODS, pause=False):
+        return hold_pass(at, mode, band, code, trim_code, label, state, gain, spent, whole, periods, pause)
 
     # Ring periods that move the divider by a time at the target, and a reference period of them
     periods = lambda time: time * TARGET_HZ
@@ -414,13 +443,21 @@ def transistor_run(at, base, band, fine, trim_code, gain, tau, mode, spent):
     # measured by a third pass in hold at the corrected code, ending at the closing edge, whose place sets
     # a last small move. The state placed by the second pass, held at the corrected code over the closed
     # cycles, gives the drift of the frequency at this code from this start, which drives the fitted run;
-    # it runs beside the third pass and the closed run.
+    # it runs beside the closed run. The third pass is the drift pass's start: a separate run to the
+    # closing edge gave the same time points and waves but the last (the clean-clone CI run of commit
+    # 51d49aa at tt), so the drift pass writes its waves there on its way and the third pass is read
+    # from them.
     closing = state
+    drift_name = f"drift_{dco.tag(at)}"
+    landing = spice.Simulation("loop", drift_name, at).paused
+    landing.unlink(missing_ok=True)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        drifting = pool.submit(hold, corrected, "drift", state, DRIFT_PERIODS)
+        drifting = pool.submit(hold, corrected, "drift", state, DRIFT_PERIODS, True)
         last_move = abs(cycles - aimed) / TARGET_HZ
         if last_move > LAND_MOVE:
-            _, landed, _ = hold(corrected, "land", state, 0)
+            landed = paused_place(landing, drifting, at, drift_name)
+            print(f"whole deck in hold at fine {corrected} (land pass, the drift pass's start): divider "
+                  f"{1e12 * landed:+.1f} ps from the reference at the closing edge", flush=True)
             nudged = (cycles + periods(landed - START_ERROR)) % cycle
             closing, nudged = advanced(start, ring, ring_waves, nudged)
             print(f"divider {1e12 * landed:+.2f} ps at fine {corrected} and {cycles:.3f} periods further, ring nodes "

@@ -162,7 +162,7 @@ def fine_step(at, state, band, trim_code, fitted=True):
     the step back is run too and the settled step fitted over both steps, else it is None."""
     codes, schedule, steps, windows, stop = fine_schedule(band, fitted)
     result = spice.Simulation("model", f"fine_{dco.tag(at)}_b{band}", at, dco.LEVELS).run(
-        dco.body(at, schedule, trim_code, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.STEP_S,
+        dco.body(at, schedule, trim_code, presets=state), save=["v(clk_i)", "i(vdd)"], stop=stop, step=dco.SPAN_STEP_S,
         floor=dco.STEP_FLOOR_S)
     time, clock = result.waves["time"], result.waves["v(clk_i)"]
     ends = [dco.window_frequency(time, clock, start, end, at.vdd) for start, end in windows]

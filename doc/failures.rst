@@ -401,6 +401,9 @@ The clean-clone CI run still takes 124 minutes
 A pool of cores with the loop runs first does not shorten CI
    Symptom: commit 51d49aa started every sign-off run at once (``signoff run -j 64``) and gave each ngspice run one of eight slots held in locked files, the loop bench's runs first, the model and dco_mismatch benches' next and the others last, with every bench's time-out at 110 minutes. On a clean clone it took 7416 s, with a sign-off span of 121.7 minutes against 122.4, and ended SIGNOFF FAIL: the pd_mismatch runs at ss ran out of their 110 minutes, so row wire2x_pd_offset had no value and fault detector_tail_one_fin could not be judged. The loop runs started at once and ended 60 to 70 minutes in with every figure of the run of commit 8fdd71a, but the dco, pd_mismatch and dac runs got cores only after them and ended 72 to 110 minutes in. Cause: the benches' CPU, not their order. The runs took 885 CPU-minutes, against 834 in the run of commit 8fdd71a, which needs 111 minutes of the eight cores with no gap, and the faults start only when every run has ended. A 3 ns ring deck took 11.6 s of CPU alone and 13.7 to 14.2 s a copy with 8, 16 or 24 copies at once, so a run costs about a fifth more with the eight cores busy whatever the number of processes beyond eight. Fix: none; the pool is left out (commit 34aa89b). The CPU must fall by about a fifth: the largest parts are the loop bench's 349 CPU-minutes (the whole deck's 520 BSIM-CMG devices at 3.2 Newton iterations a 1.5 ps time point, 85 % of it in device evaluation), the dco bench's 172, the dco_mismatch bench's 148, of which its ring runs take 92, and the model bench's 118. Measured since and not taken: the dco bench at tt, 25 C, three copies side by side on the idle machine, took 947 s of CPU at its 1.5 ps step, 763 s at 2.0 ps and 798 s at 2.5 ps, where its probe and span runs stalled and stepped down, and its range and overlap figures moved by at most 0.06 % and 0.03 points (6.3616 against 6.3636 GHz at the top in reduced swing). The loop bench's first pass in hold at tt, rerun from the CI run of commit 51d49aa, took 305 s of CPU at 2.0 ps against 398 s at 1.5 ps, but its divider fell behind by 0.47 ps a reference period, about 120 ppm or 1.3 LSB of frequency at 0.38 MHz an LSB, against the loop's 1 LSB bound on the offset. Run: the clean-clone CI run of commit 51d49aa and its ``make ci-time`` table, scratch copies of the loop bench's ring deck, a profile of its first pass in hold at tt (``rusage all``), the dco bench at tt with each step, and that pass in hold at each step.
 
+The loop runs end last because every run shares the cores alike
+   Symptom: in the clean-clone CI runs of commits 8fdd71a and 51d49aa the benches took 834 and 885 minutes of CPU, and the loop runs, whose chains of ngspice runs take about 55 minutes of CPU each, started 21 to 40 minutes in behind the dco, dco_mismatch, pd_mismatch and model runs ahead of them in the limits file, ran 70 to 78 minutes beside them and ended last; from 83 minutes on only the four loop runs went on. A model of the run that shares the eight cores among the runs in proportion to their threads, fitted to that run's 112-minute span, gives 105 to 111 minutes with a fifth less CPU in the other benches, since the loop runs still end last, and 90 to 100 minutes where the loop runs take the cores first. Cause: the benches' CPU, and the loop runs' place at the end. Fix: four cuts and an order. (1) The runs that read frequencies from held codes alone, the dco bench's probe and span, the model bench's bands and fine step and the dco_mismatch bench's rings and nominal band search, run at a 2.0 ps step in place of 1.5 ps (``dco.SPAN_STEP_S``); the loop bench keeps 1.5 ps. Outside signoff the dco bench took 656 s of CPU against 839 s at ss, 125 C and 853 s against 1100 s at ff, -40 C, with its figures within 0.08 % and its overlaps within 0.14 points; the dco_mismatch bench at ff, -40 C took 2404 s against 3081 s, with quadrature at 5.792 ps against 5.802 ps and carry unchanged at 17.107 LSB; the model bench's band run at ss, 125 C took 437 and 451 s against 637 and 620 s, and its lock times moved by up to 0.30 us (5.433 against 5.129 us in fallback at N = 19, against 8 us). (2) The loop bench's third pass in hold was a separate run of the drift pass's first 5.25 reference periods: in the CI run of commit 51d49aa at tt the two gave the same time points and waves but the last. The drift pass now stops there on its way (ngspice's ``stop when``), writes its waves so far, and goes on (``resume``), and the chain reads the third pass from them, so it no longer runs: rerun at tt, the waves so far matched that CI run's third pass in every time point and value but the last, and the divider read +2.0 ps as there. (3) The fitted settling run starts at 1.67 ps, to which it collapsed from 2.5 ps at tt in both modes and at ff, -40 C after about 800 s of CPU in all; rerun at tt and ff it read the same errors and codes as that CI run. (4) ``.ci/run`` starts a quarter more sign-off runs than cores (10 on this machine), so that the loop runs start as the detector's short runs end, and every bench but the loop bench runs at nice 10, with time-outs of 110 minutes a bench and 90 minutes an ngspice run, which only stop a hung run. Run: the dco bench at ss, 125 C and ff, -40 C, the dco_mismatch bench at ff, -40 C and the model bench at ss, 125 C outside signoff, the loop bench at tt in both modes and at ff, -40 C outside signoff, and the run-time tables of the CI runs of commits 8fdd71a and 51d49aa.
+
 Jitter
 ------
 

@@ -55,6 +55,12 @@ SKIP_S = 1e-9
 # 1 ps, so its settling runs step down to STEP_FLOOR_S.
 STEP_S = 1.5e-12
 STEP_FLOOR_S = 0.6e-12
+# The runs that read frequencies from held codes alone (the dco bench's probe and span, the model
+# bench's bands and fine step, the dco_mismatch bench's rings) run at SPAN_STEP_S: at tt, 25 C the dco
+# bench's range and overlap moved by at most 0.06 % and 0.03 points from 1.5 ps for 19 % less CPU, and
+# at 2.5 ps its runs stalled (doc/failures.rst). The loop bench places its divider to a picosecond and
+# keeps STEP_S.
+SPAN_STEP_S = 2.0e-12
 
 # Every frequency is taken over the last WINDOW_PERIODS periods of its hold, and at least
 # LEAD_PERIODS whole periods must lie between the hold's first rising crossing and the window: after a
@@ -237,11 +243,11 @@ def window_frequency(time, clock, start, end, vdd):
     return measure.frequency(time[keep], clock[keep], vdd / 2)
 
 
-def frequency(bench, at, band, fine, presets, trim=8):
+def frequency(bench, at, band, fine, presets, trim=8, step=STEP_S):
     """Oscillator frequency in Hz at one code, from the I-phase CMOS clock."""
     name = f"f_{tag(at)}_b{band}_f{fine}"
     result = spice.Simulation(bench, name, at, LEVELS).run(body(at, (band, fine), trim, presets), save=["v(clk_i)"],
-                                                           stop=RUN_S, step=STEP_S)
+                                                           stop=RUN_S, step=step)
     waves = result.waves
     return measure.frequency(waves["time"], waves["v(clk_i)"], at.vdd / 2, skip=SKIP_S)
 
@@ -264,11 +270,12 @@ def coded_steps(codes, fine, hold, jump):
     return steps
 
 
-def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS, floor=None, trim=8):
-    """Hold each step's code in turn in one run from presets at one trim code, and return the frequency
-    over the last `periods` periods of each measured hold, in the order of the steps (None where not
-    measured), and with keep every node voltage at the end (else None). A run whose step collapses is
-    run again at a smaller step, down to `floor`."""
+def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS, floor=None, trim=8,
+             time_step=SPAN_STEP_S):
+    """Hold each step's code in turn in one run from presets at one trim code at `time_step`, and
+    return the frequency over the last `periods` periods of each measured hold, in the order of the steps
+    (None where not measured), and with keep every node voltage at the end (else None). A run whose step
+    collapses is run again at a smaller step, down to `floor`."""
     schedule, start = [], 0.0
     for step in steps:
         schedule.append((start, step.band, step.fine))
@@ -281,12 +288,12 @@ def hold_run(bench, name, at, steps, presets, keep=False, periods=WINDOW_PERIODS
         clock = simulation.folder / "clock.txt"
         if clock.exists():
             clock.unlink()
-        result = simulation.run(text, save="all", stop=start, step=STEP_S, grid=start / 2,
+        result = simulation.run(text, save="all", stop=start, step=time_step, grid=start / 2,
                                 extra_control=f"wrdata {clock} v(clk_i)", floor=floor)
         waves = spice.read_waves(clock, start, simulation.name)
         state = snapshot(result.waves)
     else:
-        waves = simulation.run(text, save=["v(clk_i)"], stop=start, step=STEP_S, floor=floor).waves
+        waves = simulation.run(text, save=["v(clk_i)"], stop=start, step=time_step, floor=floor).waves
         state = None
     time, clock = waves["time"], waves["v(clk_i)"]
     found = []

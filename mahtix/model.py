@@ -68,9 +68,10 @@ def drift_source(drift):
     return f"Vdrift drift 0 PWL({pairs})"
 
 
-def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, minutes=30, fine0=512, drift=None):
-    """One run of the fitted loop, with the oscillator's drift at a fixed code where given; returns the
-    result and the rising edges at the detector's inputs."""
+def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, minutes=30, fine0=512, drift=None,
+        step=STEP_S):
+    """One run of the fitted loop at time step `step`, with the oscillator's drift at a fixed code where given;
+    returns the result and the rising edges at the detector's inputs."""
     for path in (COSIM, OSDI):
         if not path.exists():
             raise spice.SimulationError(f"{path} is missing: run make all first")
@@ -79,7 +80,7 @@ def run(bench, name, at, fit, ndiv, edges, writes, stop, phase0, start, save, mi
                       stimulus.reference_source(edges, at.vdd, stop), stimulus.port_sources(writes, edges, at.vdd),
                       drift_source(drift)])
     # The phase node has no operating point, so the run starts from initial conditions
-    result = spice.Simulation(bench, name, at, levels=()).run(body, save=save, stop=stop, step=STEP_S, uic=True,
+    result = spice.Simulation(bench, name, at, levels=()).run(body, save=save, stop=stop, step=step, uic=True,
                                                                  floor=STEP_FLOOR_S, minutes=minutes)
     waves = result.waves
     level = at.vdd / 2

@@ -24,6 +24,11 @@ FATAL = re.compile(
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\b", re.I | re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)|^(\w+)\s*=\s*failed", re.I | re.M)
 DONE = "mahtix run complete"
+# Wall-clock time-outs of one ngspice run, which only stop a hung run. Every bench but the loop bench runs
+# at a lower priority under signoff (signoff/mahtix.toml) and waits for cores while the loop runs run: at
+# a tenth of a core, the model bench's band run at ss, 125 C, about 450 s of CPU, would take 75 minutes.
+RUN_MINUTES = 90
+ANALYSIS_MINUTES = 30
 # BSIM-CMG's currents carry roundoff of about a picoampere, so at the default abstol of 1 pA Newton wanders
 # for tens of iterations a time point at the detector's high-impedance nodes. 10 pA is far below the
 # nanoamperes that any node of the design carries.
@@ -226,9 +231,14 @@ class Simulation:
         lines += [f"osdi {path}" for path in sorted((ROOT / "build" / "model").glob("*.osdi"))]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, body, save=(), stop=None, step=None, measures=(), minutes=30, extra_control="", grid=None, uic=False,
-            floor=None):
+    def run(self, body, save=(), stop=None, step=None, measures=(), minutes=RUN_MINUTES, extra_control="", grid=None,
+            uic=False, floor=None, pause=None):
         """Run a transient of `stop` seconds with the given body and return the saved waves and measures.
+
+        With pause, a time, the run stops at its first time point past that time, writes the saved vectors
+        so far to `paused` in its folder, and goes on, so that another thread can read the start of a
+        run while it runs; the file is written under another name and then renamed, so that it is whole
+        when it appears. A run taken up again may step differently from one that was not stopped.
 
         Every name in `measures` must be found; every vector in `save` is written to waves.txt. A run
         whose time step collapses is run again with two thirds of the step, once, or as long as the
@@ -243,7 +253,7 @@ class Simulation:
         first = step
         while True:
             try:
-                return self.attempt(body, save, stop, step, measures, minutes, extra_control, grid, uic)
+                return self.attempt(body, save, stop, step, measures, minutes, extra_control, grid, uic, pause)
             except SimulationError as error:
                 message = str(error).lower()
                 if "timestep too small" not in message:
@@ -261,18 +271,31 @@ class Simulation:
                 step = 2 * step / 3
                 print(f"{self.name}: the time step collapsed, running again at {step:.3g} s", flush=True)
 
-    def attempt(self, body, save, stop, step, measures, minutes, extra_control, grid, uic):
+    @property
+    def paused(self):
+        """The file of the saved vectors up to a pause."""
+        return self.folder / "paused.txt"
+
+    def attempt(self, body, save, stop, step, measures, minutes, extra_control, grid, uic, pause=None):
         if stop is None or step is None:
             raise SimulationError("a run needs its stop time and time step")
+        if pause is not None and (save == "all" or not save or not 0 < pause < stop):
+            raise SimulationError(f"{self.name}: a pause needs vectors to save and a time inside the run")
         self.spiceinit()
         waves = self.folder / "waves.txt"
         vectors = " ".join(save) if save != "all" else ""
         # A run that saves every vector keeps only its last two grid periods, at every time point for the
         # measures, and writes them resampled onto the grid
         kept = max(stop - 2 * grid, 0.0) if save == "all" and grid else 0.0
-        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                   f"tran {grid or step:.6g} {stop:.9g} {kept:.9g} {step:.6g}{' uic' if uic else ''}", "rusage time",
-                   extra_control]
+        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+        if pause is not None:
+            control.append(f"stop when time > {pause:.9g}")
+        control.append(f"tran {grid or step:.6g} {stop:.9g} {kept:.9g} {step:.6g}{' uic' if uic else ''}")
+        if pause is not None:
+            # The stop stays true once met, so it is deleted before the run goes on
+            writing = self.folder / "pausing.txt"
+            control += [f"wrdata {writing} {vectors}", f"shell mv {writing} {self.paused}", "delete all", "resume"]
+        control += ["rusage time", extra_control]
         if save == "all":
             control += ["linearize"] if grid else []
             control.append(f"wrdata {waves} all")
@@ -280,8 +303,9 @@ class Simulation:
             control.append(f"wrdata {waves} {vectors}")
         control += [f"echo {DONE}", ".endc"]
         saves = [".save all"] if save == "all" else [f".save {vector}" for vector in save]
-        if waves.exists():
-            waves.unlink()
+        for path in (waves, self.paused):
+            if path.exists():
+                path.unlink()
         log, cpu = self.execute(body, saves + control, minutes)
         found = {name.lower(): float(value) for name, value in MEASURE.findall(log)}
         missing = [name for name in measures if name.lower() not in found]
@@ -290,7 +314,7 @@ class Simulation:
         data = read_waves(waves, stop, self.name) if save else {}
         return Result(log, found, data, cpu)
 
-    def analyse(self, body, control, minutes=10):
+    def analyse(self, body, control, minutes=ANALYSIS_MINUTES):
         """Run the body with its own control lines, which must end with the runner's completion
         echo, and return the log and the CPU time."""
         self.spiceinit()

@@ -30,7 +30,7 @@ def fake_pass(bench, monkeypatch, late, divider_hz):
     closing edge; records the stop time of each run."""
     stops = []
 
-    def run_whole(name, at, edges, writes, presets, stop, save, codes):
+    def run_whole(name, at, edges, writes, presets, stop, save, codes, pause=None):
         stops.append(stop)
         time = np.arange(0.0, stop, 1e-12)
         div_period = bench.DIVIDE / divider_hz
@@ -75,7 +75,7 @@ def test_pass_with_no_periods_ends_at_the_closing_edge(monkeypatch):
 def test_pass_with_no_divider_edge_fails(monkeypatch):
     bench = loop_bench()
 
-    def run_whole(name, at, edges, writes, presets, stop, save, codes):
+    def run_whole(name, at, edges, writes, presets, stop, save, codes, pause=None):
         time = np.arange(0.0, stop, 1e-12)
         return SimpleNamespace(waves={"time": time, "v(xmahtix.ref)": square(time, edges, PERIOD / 2),
                                       "v(xmahtix.div)": np.zeros_like(time)}, cpu_seconds=1.0)
@@ -84,6 +84,68 @@ def test_pass_with_no_divider_edge_fails(monkeypatch):
     at = SimpleNamespace(vdd=VDD, name="tt", params={"fallback": 0, "cwire": 1.5e-16}, temp=25)
     with pytest.raises(MeasureError, match="no rise crossing"):
         bench.hold_pass(at, 0, 11, 500, 9, "land", {}, 0.4e6, [], [], 0)
+
+
+def test_a_pass_with_pause_asks_for_the_waves_to_the_closing_edge(monkeypatch):
+    bench = loop_bench()
+    pauses = []
+
+    def run_whole(name, at, edges, writes, presets, stop, save, codes, pause=None):
+        pauses.append(pause)
+        time = np.arange(0.0, stop, 1e-12)
+        return SimpleNamespace(waves={"time": time, "v(xmahtix.ref)": square(time, edges, PERIOD / 2),
+                                      "v(xmahtix.div)": square(time, edges + 3e-12, PERIOD / 2)}, cpu_seconds=1.0)
+
+    monkeypatch.setattr(bench, "run_whole", run_whole)
+    at = SimpleNamespace(vdd=VDD, name="tt", params={"fallback": 0, "cwire": 1.5e-16}, temp=25)
+    bench.hold_pass(at, 0, 11, 500, 9, "drift", {}, 0.4e6, [], [], bench.DRIFT_PERIODS, True)
+    bench.hold_pass(at, 0, 11, 500, 9, "hold", {}, 0.4e6, [], [])
+    assert pauses == [pytest.approx(bench.edge_times(bench.CLOSE + 1)[bench.CLOSE] + PERIOD / 4), None]
+
+
+def write_paused(path, late):
+    """A paused file of the whole deck to a quarter period past the closing edge, the divider late by late."""
+    bench = loop_bench()
+    edges = bench.edge_times(bench.CLOSE + 1)
+    time = np.arange(0.0, edges[bench.CLOSE] + PERIOD / 4 + 1e-12, 1e-12)
+    rows = np.column_stack([time, square(time, edges, PERIOD / 2), square(time, edges + late, PERIOD / 2)])
+    path.write_text("time v(xmahtix.ref) v(xmahtix.div)\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                                        for row in rows) + "\n")
+
+
+@pytest.mark.parametrize("late", [6e-12, -11e-12])
+def test_the_paused_start_gives_the_place_at_the_closing_edge(tmp_path, late):
+    bench = loop_bench()
+    path = tmp_path / "paused.txt"
+    write_paused(path, late)
+    running = SimpleNamespace(done=lambda: False)
+    assert bench.paused_place(path, running, SimpleNamespace(vdd=VDD), "drift") == pytest.approx(late, abs=0.3e-12)
+
+
+def test_a_pass_that_fails_before_its_pause_fails_the_wait(tmp_path):
+    bench = loop_bench()
+
+    def result():
+        raise bench.spice.SimulationError("drift: the time step collapsed")
+
+    running = SimpleNamespace(done=lambda: True, result=result)
+    with pytest.raises(bench.spice.SimulationError, match="collapsed"):
+        bench.paused_place(tmp_path / "paused.txt", running, SimpleNamespace(vdd=VDD), "drift")
+
+
+def test_a_pass_that_ends_without_its_pause_fails_the_wait(tmp_path):
+    bench = loop_bench()
+    running = SimpleNamespace(done=lambda: True, result=lambda: None)
+    with pytest.raises(bench.spice.SimulationError, match="without writing"):
+        bench.paused_place(tmp_path / "paused.txt", running, SimpleNamespace(vdd=VDD), "drift")
+
+
+def test_a_garbled_paused_start_fails(tmp_path):
+    bench = loop_bench()
+    path = tmp_path / "paused.txt"
+    path.write_text("time v(xmahtix.ref) v(xmahtix.div)\n0 0 nope\n")
+    with pytest.raises(bench.spice.SimulationError, match="unreadable"):
+        bench.paused_place(path, SimpleNamespace(done=lambda: False), SimpleNamespace(vdd=VDD), "drift")
 
 
 def hold_calls(results):

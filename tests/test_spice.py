@@ -140,7 +140,7 @@ def stalling(monkeypatch, tmp_path, message="doAnalyses: TRAN:  Timestep too sma
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tried = []
 
-    def attempt(self, body, save, stop, step, measures, minutes, extra_control, grid, uic):
+    def attempt(self, body, save, stop, step, measures, minutes, extra_control, grid, uic, pause=None):
         tried.append((step, uic) if uic else step)
         raise spice.SimulationError(f"run: ngspice exited with 1: {message}")
 
@@ -254,3 +254,40 @@ def test_a_run_that_exits_non_zero_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, f"echo '{spice.DONE}'; exit 3")
     with pytest.raises(spice.SimulationError, match="exited with 3"):
         spice.Simulation("test", "bad", spice.corner("tt")).analyse("", [])
+
+
+# A paused run, in ngspice itself: an RC of 1 ns charged from 0 to 1 V at time zero
+
+RC_DECK = "V1 in 0 PWL(0 0 1p 1)\nR1 in out 1k\nC1 out 0 1p"
+
+
+def rc_run(monkeypatch, tmp_path, **options):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(spice, "header", lambda at: "")
+    monkeypatch.setattr(spice, "netlists", lambda *args, **kwargs: "")
+    simulation = spice.Simulation("test", "rc", spice.corner("tt"))
+    return simulation, simulation.run(RC_DECK, **({"save": ["v(out)"], "stop": 5e-9, "step": 5e-12} | options))
+
+
+def test_a_paused_run_writes_its_start_and_runs_to_its_end(monkeypatch, tmp_path):
+    simulation, result = rc_run(monkeypatch, tmp_path, pause=2e-9)
+    start = spice.read_waves(simulation.paused, 2e-9, "rc")
+    assert 2e-9 <= start["time"][-1] < 2.02e-9
+    # 1 - exp(-2) at the pause, 1 - exp(-5) at the end: a pause at the wrong time or a run that stops
+    # there reads otherwise
+    assert start["v(out)"][-1] == pytest.approx(1 - np.exp(-start["time"][-1] / 1e-9), abs=2e-3)
+    assert result.waves["time"][-1] == pytest.approx(5e-9)
+    assert result.waves["v(out)"][-1] == pytest.approx(1 - np.exp(-5), abs=2e-3)
+    assert not (simulation.folder / "pausing.txt").exists()
+
+
+def test_a_run_without_a_pause_writes_no_start(monkeypatch, tmp_path):
+    simulation, _ = rc_run(monkeypatch, tmp_path)
+    assert not simulation.paused.exists()
+
+
+@pytest.mark.parametrize("options", [{"pause": 5e-9}, {"pause": 0.0}, {"pause": 1e-9, "save": "all"},
+                                     {"pause": 1e-9, "save": []}])
+def test_a_pause_outside_the_run_or_without_vectors_fails(monkeypatch, tmp_path, options):
+    with pytest.raises(spice.SimulationError, match="pause"):
+        rc_run(monkeypatch, tmp_path, **options)
